@@ -1,0 +1,3 @@
+* senrec fill cell, 1 site(s) (template cell): rails, taps and wells only.
+.SUBCKT fill1 VDD VSS
+.ENDS

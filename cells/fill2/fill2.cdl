@@ -1,0 +1,3 @@
+* senrec fill cell, 2 site(s) (template cell): rails, taps and wells only.
+.SUBCKT fill2 VDD VSS
+.ENDS

@@ -1,0 +1,63 @@
+# KLayout assembly: plan (JSON from `senrec place-route`) -> GDS, built from the kit's SG13_dev
+# nmos/pmos/ptap1/ntap1 PCells plus rails, wells, implant, contacts, vias, metal, pins, labels.
+# usage: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r assemble.py -rd plan=P.json -rd out=X.gds
+import json
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import template  # noqa: E402
+
+try:
+    plan_path, out_path = plan, out  # noqa: F821 (set by -rd)
+except NameError:
+    raise SystemExit('usage: klayout -zz -r assemble.py -rd plan=PLAN.json -rd out=CELL.gds')
+
+with open(plan_path) as f:
+    P = json.load(f)
+
+ly = pya.Layout()
+ly.technology_name = 'sg13g2'
+ly.dbu = 0.001
+top = ly.create_cell(P['cell'])
+lay = {k: ly.layer(*v) for k, v in template.LAYERS.items()}
+
+
+def place(pcell, params, x, y):
+    c = ly.create_cell(pcell, 'SG13_dev', params)
+    if c is None:
+        raise SystemExit(f'{plan_path}: SG13_dev PCell {pcell} not found (KLAYOUT_PATH set to the kit?)')
+    top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(x, y))))
+
+
+for d in P['devices']:
+    place(d['pcell'], {'w': d['w'], 'l': d['l'], 'ng': str(d['ng'])}, d['x'], d['y'])
+for t in P['taps']:
+    place(t['pcell'], {'w': t['w'], 'l': t['l']}, t['x'], t['y'])
+# flatten the PCells into the cell so that no library cell travels with the GDS, and drop
+# the PCells' own pin shapes and labels: the cell's pins are the ones the plan names
+top.flatten(True)
+# The taps' "sub!"/"well" texts (TEXT 63/0) are dropped too, so that the kit's LVS reads the
+# ptap1/ntap1 strips as plain substrate/well ties (as in the kit's own cells), and the ntap1's
+# nBuLay (32/0), 0.78 um tall in a tap strip (under NBL.a's 1.00 um width), is not drawn.
+for L in [(8, 2), (5, 2), (31, 2), (1, 2), (63, 0), (32, 0)]:
+    top.shapes(ly.layer(*L)).clear()
+
+for s in P['shapes']:
+    top.shapes(lay[s['layer']]).insert(pya.DBox(*s['box']))
+for p in P['pins']:
+    layer = p['layer']
+    b = pya.DBox(*p['box'])
+    top.shapes(lay[layer + '.pin']).insert(b)
+for name in {p['name'] for p in P['pins']}:
+    # one label per pin, on the largest shape of that pin
+    boxes = [pya.DBox(*p['box']) for p in P['pins'] if p['name'] == name]
+    layer = [p['layer'] for p in P['pins'] if p['name'] == name][0]
+    b = max(boxes, key=lambda b: b.area())
+    top.shapes(lay[layer + '.text']).insert(pya.DText(name, pya.DTrans(pya.DVector(b.center().x, b.center().y))))
+
+tmp = out_path + '.tmp.gds'
+ly.write(tmp)
+os.replace(tmp, out_path)

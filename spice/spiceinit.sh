@@ -1,0 +1,10 @@
+#!/bin/sh
+# Print an ngspice .spiceinit with absolute kit paths (written into build/, never the kit's copy).
+K=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
+cat <<EOT
+setcs sourcepath = ( \$sourcepath $K/libs.tech/ngspice/models $K/libs.ref/sg13g2_stdcell/spice )
+osdi '$K/libs.tech/ngspice/osdi/psp103.osdi'
+osdi '$K/libs.tech/ngspice/osdi/psp103_nqs.osdi'
+osdi '$K/libs.tech/ngspice/osdi/r3_cmc.osdi'
+osdi '$K/libs.tech/ngspice/osdi/mosvar.osdi'
+EOT

@@ -1,0 +1,18 @@
+// senrec sub-command table: one entry per command; each stage's folder adds its own.
+#pragma once
+#include <string>
+#include <vector>
+
+using CommandFn = int (*)(const std::vector<std::string>& args);
+struct Command {
+    const char* name;
+    CommandFn fn;
+    const char* help;
+};
+
+// Each of these is defined in the folder of its stage.
+int cmd_place_route(const std::vector<std::string>& args);   // src/plan/
+int cmd_check_cdl(const std::vector<std::string>& args);     // src/netlist/
+int cmd_spice(const std::vector<std::string>& args);         // src/netlist/
+int cmd_report_cells(const std::vector<std::string>& args);  // src/plan/
+int cmd_sim_check(const std::vector<std::string>& args);    // src/sim/

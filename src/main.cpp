@@ -1,0 +1,36 @@
+// senrec: sizes and lays out energy-recovery cells for IHP SG13G2.
+#include "commands.h"
+#include "util/error.h"
+#include <cstdio>
+#include <cstring>
+
+static const Command kCommands[] = {
+    {"sim-check", cmd_sim_check, "--windows F --wave F [--verilog F] [--result F]   check a schematic bench (swing, Verilog, energy)"},
+    {"place-route", cmd_place_route,
+     "--cdl FILE --sizes FILE --cell NAME --out DIR   place and route one cell, write DIR/NAME.plan.json"},
+    {"check-cdl", cmd_check_cdl, "FILE...   parse CDL files, report errors with file:line"},
+    {"spice", cmd_spice, "--cdl FILE --cell NAME [--out FILE]   write the cell as an ngspice subckt (X-lines)"},
+    {"report-cells", cmd_report_cells, "--out FILE BUILD_DIR CELL...   write reports/cells.md from run folders"},
+};
+
+static void usage() {
+    std::fprintf(stderr, "usage: senrec COMMAND [args]\ncommands:\n");
+    for (const auto& c : kCommands) std::fprintf(stderr, "  %-13s %s\n", c.name, c.help);
+}
+
+int main(int argc, char** argv) {
+    if (argc < 2) { usage(); return 2; }
+    std::vector<std::string> args(argv + 2, argv + argc);
+    for (const auto& c : kCommands) {
+        if (std::strcmp(argv[1], c.name) == 0) {
+            try {
+                return c.fn(args);
+            } catch (const senrec::Error& e) {
+                std::fprintf(stderr, "senrec %s: error: %s\n", c.name, e.what());
+                return 1;
+            }
+        }
+    }
+    usage();
+    return 2;
+}

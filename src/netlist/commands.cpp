@@ -1,0 +1,67 @@
+// Sub-commands of the netlist stage: check-cdl, spice.
+#include "commands.h"
+#include "netlist/cdl.h"
+#include "util/error.h"
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+
+using namespace senrec;
+
+int cmd_check_cdl(const std::vector<std::string>& args) {
+    if (args.empty()) throw Error("check-cdl needs at least one CDL file");
+    for (const auto& f : args) {
+        Netlist nl = read_cdl(f);
+        for (const auto& [name, s] : nl.subckts) {
+            auto devs = nl.flatten(name);
+            std::printf("%s: subckt %s: %zu pins, %zu devices\n", f.c_str(), name.c_str(), s.pins.size(), devs.size());
+        }
+    }
+    return 0;
+}
+
+static std::string fmt(double um) {
+    char b[32];
+    std::snprintf(b, sizeof b, "%.4gu", um);
+    return b;
+}
+
+int cmd_spice(const std::vector<std::string>& args) {
+    std::string cdl, cell, out;
+    for (size_t i = 0; i < args.size(); ++i) {
+        auto need = [&]() -> const std::string& {
+            if (i + 1 >= args.size()) throw Error("option " + args[i] + " needs a value");
+            return args[++i];
+        };
+        if (args[i] == "--cdl") cdl = need();
+        else if (args[i] == "--cell") cell = need();
+        else if (args[i] == "--out") out = need();
+        else throw Error("spice: unknown option '" + args[i] + "'");
+    }
+    if (cdl.empty() || cell.empty()) throw Error("spice needs --cdl FILE --cell NAME");
+    Netlist nl = read_cdl(cdl);
+    auto it = nl.subckts.find(cell);
+    if (it == nl.subckts.end()) throw Error(cdl + ": no subckt '" + cell + "'");
+    std::ostringstream o;
+    o << "* " << cell << " from " << cdl << " (senrec spice: M-lines as X-lines; taps are well ties, omitted)\n";
+    o << ".subckt " << cell;
+    for (const auto& p : it->second.pins) o << " " << p;
+    o << "\n";
+    for (const auto& d : nl.flatten(cell)) {
+        if (!d.is_mos()) continue;
+        std::string name = d.name;
+        for (auto& c : name) if (c == '/') c = '_';
+        o << "X" << name << " " << d.d << " " << d.g << " " << d.s << " " << d.b << " " << model_name(d.type)
+          << " w=" << fmt(d.w) << " l=" << fmt(d.l) << " ng=" << d.ng << " m=" << d.m << "\n";
+    }
+    o << ".ends " << cell << "\n";
+    if (out.empty()) { std::fputs(o.str().c_str(), stdout); return 0; }
+    std::string tmp = out + ".tmp";
+    {
+        std::ofstream f(tmp);
+        if (!f) throw Error("cannot write '" + out + "'");
+        f << o.str();
+    }
+    if (std::rename(tmp.c_str(), out.c_str()) != 0) throw Error("cannot write '" + out + "'");
+    return 0;
+}

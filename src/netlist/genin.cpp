@@ -1,0 +1,73 @@
+#include "netlist/genin.h"
+#include "netlist/cdl.h"
+#include "util/error.h"
+#include "util/yaml_lite.h"
+#include <cstdlib>
+
+namespace senrec {
+
+static int to_int(const YNode& n, const std::string& file, const std::string& what) {
+    char* end = nullptr;
+    long v = std::strtol(n.scalar.c_str(), &end, 10);
+    if (n.kind != YNode::Scalar || end == n.scalar.c_str() || *end)
+        throw Error(file, n.line, what + " must be an integer, got '" + n.scalar + "'");
+    return (int)v;
+}
+
+GenInput read_genin(const std::string& path) {
+    YNode root = parse_yaml_lite(path);
+    GenInput g;
+    g.file = path;
+    for (const auto& key : root.order) {
+        const YNode& n = root.map.at(key);
+        if (key == "cell") {
+            g.cell = n.scalar;
+        } else if (key == "pin_order") {
+            if (n.kind != YNode::List) throw Error(path, n.line, "pin_order must be a list [a, b, ...]");
+            g.pin_order = n.list;
+        } else if (key == "power_clocks") {
+            if (n.kind != YNode::Map) throw Error(path, n.line, "power_clocks must be a map {PC: phase}");
+            for (const auto& pc : n.order) {
+                int ph = to_int(n.map.at(pc), path, "phase of " + pc);
+                if (ph < 1 || ph > 6) throw Error(path, n.line, "phase of " + pc + " must be 1..6");
+                g.power_clocks.push_back({pc, ph});
+            }
+        } else if (key == "phases") {
+            g.phases = to_int(n, path, "phases");
+            if (g.phases != 4 && g.phases != 6 && g.phases != 0) throw Error(path, n.line, "phases must be 4 or 6");
+        } else if (key == "min_sites") {
+            g.min_sites = to_int(n, path, "min_sites");
+            if (g.min_sites < 1 || g.min_sites > 64) throw Error(path, n.line, "min_sites must be 1..64");
+        } else if (key == "devices") {
+            if (n.kind != YNode::Map) throw Error(path, n.line, "devices must be a block mapping");
+            for (const auto& dn : n.order) {
+                const YNode& d = n.map.at(dn);
+                if (d.kind != YNode::Map) throw Error(path, d.line, "device " + dn + " needs a map {w: .., nf: ..}");
+                DeviceOverride o;
+                o.line = d.line;
+                for (const auto& k : d.order) {
+                    if (k == "w") {
+                        bool ok = false;
+                        o.w = parse_si(d.map.at(k).scalar + (d.map.at(k).scalar.find_first_of("un") == std::string::npos ? "u" : ""), &ok);
+                        if (!ok || o.w <= 0) throw Error(path, d.line, "malformed w of " + dn);
+                    } else if (k == "nf") {
+                        o.nf = to_int(d.map.at(k), path, "nf of " + dn);
+                        if (o.nf < 1 || o.nf > 32) throw Error(path, d.line, "nf of " + dn + " must be 1..32");
+                    } else {
+                        throw Error(path, d.line, "unknown device key '" + k + "' (w, nf)");
+                    }
+                }
+                g.devices[dn] = o;
+            }
+        } else if (key == "description" || key == "load_ff" || key == "notes") {
+            // free text for people and benches
+        } else {
+            throw Error(path, n.line, "unknown key '" + key + "'");
+        }
+    }
+    if (g.cell.empty()) throw Error(path, 1, "missing 'cell:'");
+    if (g.pin_order.empty()) throw Error(path, 1, "missing 'pin_order:'");
+    if (!g.power_clocks.empty() && g.phases == 0) throw Error(path, 1, "power_clocks given but no 'phases:'");
+    return g;
+}
+}  // namespace senrec

@@ -1,0 +1,24 @@
+#pragma once
+// Generator input (cells/<cell>/<cell>.yaml): pin order, power-clock pins and phases,
+// per-device width / finger overrides (the "sizes").
+#include <map>
+#include <string>
+#include <vector>
+
+namespace senrec {
+struct DeviceOverride {
+    double w = 0;  // total width in um (0 = keep the CDL's)
+    int nf = 0;    // fingers (0 = fold automatically)
+    int line = 0;
+};
+struct GenInput {
+    std::string file;
+    std::string cell;
+    std::vector<std::string> pin_order;
+    std::vector<std::pair<std::string, int>> power_clocks;  // in column order: pin, phase
+    int phases = 0;
+    int min_sites = 1;  // fill cells: the width in sites
+    std::map<std::string, DeviceOverride> devices;
+};
+GenInput read_genin(const std::string& path);
+}  // namespace senrec

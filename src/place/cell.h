@@ -1,0 +1,42 @@
+#pragma once
+// The cell as the solvers see it: folded MOS devices in two rows, nets, pins.
+#include "netlist/cdl.h"
+#include "netlist/genin.h"
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace senrec {
+
+struct PDev {
+    std::string name;
+    bool pmos = false;
+    int ng = 1;          // fingers (after folding)
+    double wf = 0;       // width of one finger, um
+    double l = 0.13;
+    std::string s, d, g;
+    std::string file;
+    int line = 0;
+    // net on S/D column k (0..ng) of the device, given its flip
+    const std::string& sd(int k, bool flip) const { return ((k % 2 == 0) != flip) ? s : d; }
+};
+
+struct CellModel {
+    std::string name;
+    std::vector<PDev> devs;
+    std::vector<std::string> pins;                   // pin order
+    std::vector<std::pair<std::string, int>> pcs;    // power-clock pins, column order, phase
+    int phases = 0;
+    std::set<std::string> signal_pins() const;       // pins that are not rails or power-clocks
+    bool is_pc(const std::string& n) const;
+    int ntaps = 0, ptaps = 0;                        // tap devices named in the CDL
+    int min_sites = 1;                               // from the generator input (fill cells)
+    int cdl_devices = 0;                             // MOS devices as written (before folding)
+};
+
+// Builds and validates the cell: rails only on their own row's source/drain, bulks on the
+// rails, no gate on a rail, every non-pin net on two terminals or more, fingers that fit.
+CellModel build_cell(const Netlist& nl, const GenInput& gi, const std::string& cell);
+
+}  // namespace senrec

@@ -1,0 +1,180 @@
+// CP-SAT placer: per row an ordering with shared or broken diffusion between neighbours.
+#include "place/placer.h"
+#include "route/geom.h"
+#include "util/error.h"
+#include "util/template.h"
+#include "ortools/sat/cp_model.h"
+#include "ortools/sat/sat_parameters.pb.h"
+#include <chrono>
+#include <map>
+
+namespace senrec {
+using namespace operations_research::sat;
+using operations_research::Domain;
+
+namespace {
+struct PairLits { int i, j; BoolVar share_ij, gap_ij, share_ji, gap_ji; };
+
+class CpSatPlacer : public Placer {
+public:
+    explicit CpSatPlacer(const CellModel& c) : cell_(c) {}
+
+    bool next(Placement& out, int min_columns) override {
+        auto t0 = std::chrono::steady_clock::now();
+        const auto& devs = cell_.devs;
+        const int n = (int)devs.size();
+        if (n == 0) {
+            if (!nogoods_.empty()) return false;
+            nogoods_.push_back({});
+            out = Placement{};
+            out.columns = 0;
+            out.width_proved_min = true;
+            return true;
+        }
+        int kmax = 1;
+        for (int r = 0; r < 2; ++r) {
+            int k = 0;
+            for (const auto& d : devs) if (d.pmos == (r == 1)) k += d.ng + 1;
+            kmax = std::max(kmax, k + 1);
+        }
+        // Stage 1: fewest columns.  Stage 2: shortest wires at that width.
+        CpModelBuilder cp;
+        std::vector<IntVar> p;
+        std::vector<BoolVar> f;
+        for (int i = 0; i < n; ++i) {
+            p.push_back(cp.NewIntVar(Domain(0, kmax)));
+            f.push_back(cp.NewBoolVar());
+            if (devs[i].ng % 2 == 0) cp.FixVariable(f[i], false);  // both ends are S: flip is a mirror only
+        }
+        std::vector<PairLits> pairs;
+        for (int i = 0; i < n; ++i)
+            for (int j = i + 1; j < n; ++j) {
+                if (devs[i].pmos != devs[j].pmos) continue;
+                PairLits pl{i, j, cp.NewBoolVar(), cp.NewBoolVar(), cp.NewBoolVar(), cp.NewBoolVar()};
+                cp.AddExactlyOne({pl.share_ij, pl.gap_ij, pl.share_ji, pl.gap_ji});
+                add_order(cp, p, f, i, j, pl.share_ij, pl.gap_ij);
+                add_order(cp, p, f, j, i, pl.share_ji, pl.gap_ji);
+                pairs.push_back(pl);
+            }
+        IntVar kend = cp.NewIntVar(Domain(0, kmax));
+        for (int i = 0; i < n; ++i) cp.AddLessOrEqual(p[i] + devs[i].ng, kend);
+        cp.AddGreaterOrEqual(kend, min_columns - 1);
+        // exclude placements returned before (same orders and flips)
+        for (const auto& ng : nogoods_) {
+            std::vector<BoolVar> clause;
+            for (const auto& [idx, val] : ng) {
+                BoolVar v = lit_of(pairs, f, idx);
+                clause.push_back(val ? v.Not() : v);
+            }
+            cp.AddBoolOr(clause);
+        }
+        // wire length: span of every non-rail net over its terminals, in half-columns
+        std::map<std::string, std::vector<LinearExpr>> lo_terms, hi_terms;
+        for (int i = 0; i < n; ++i) {
+            const auto& d = devs[i];
+            for (const std::string* net : {&d.s, &d.d}) {
+                if (*net == "VDD" || *net == "VSS") continue;
+                int a0 = first_col(d, *net, false), a1 = first_col(d, *net, true);
+                int b0 = last_col(d, *net, false), b1 = last_col(d, *net, true);
+                if (a0 < 0 && a1 < 0) continue;
+                if (a0 < 0) { a0 = a1; b0 = b1; }
+                if (a1 < 0) { a1 = a0; b1 = b0; }
+                lo_terms[*net].push_back(2 * (p[i] + a0) + 2 * (a1 - a0) * LinearExpr(f[i]));
+                hi_terms[*net].push_back(2 * (p[i] + b0) + 2 * (b1 - b0) * LinearExpr(f[i]));
+            }
+            lo_terms[d.g].push_back(2 * p[i] + 1);
+            hi_terms[d.g].push_back(2 * p[i] + 2 * (d.ng - 1) + 1);
+        }
+        // a power-clock also reaches its Metal2 pin column (pc_first_track + k)
+        {
+            Geom g;
+            int k = 0;
+            for (const auto& pc : cell_.pcs) {
+                int j = (int)Template::get().num("pc_first_track") + k++;
+                int h = std::max(0, (int)std::lround((g.m2_x(j) - g.X(0)) / g.half));
+                lo_terms[pc.first].push_back(LinearExpr(h));
+                hi_terms[pc.first].push_back(LinearExpr(h));
+            }
+        }
+        LinearExpr wl;
+        for (auto& [net, los] : lo_terms) {
+            if (los.size() < 2 && hi_terms[net].size() < 2) continue;
+            IntVar lo = cp.NewIntVar(Domain(0, 2 * kmax + 2)), hi = cp.NewIntVar(Domain(0, 2 * kmax + 2));
+            cp.AddMinEquality(lo, los);
+            cp.AddMaxEquality(hi, hi_terms[net]);
+            wl += LinearExpr(hi) - LinearExpr(lo);
+        }
+        SatParameters params;
+        params.set_num_workers(1);            // deterministic: the committed LEF must regenerate equal
+        params.set_random_seed(1);
+        params.set_max_deterministic_time(20.0);
+        cp.Minimize(kend);
+        CpSolverResponse r1 = SolveWithParameters(cp.Build(), params);
+        if (r1.status() != CpSolverStatus::OPTIMAL && r1.status() != CpSolverStatus::FEASIBLE) return false;
+        int best = (int)SolutionIntegerValue(r1, kend);
+        bool proved = r1.status() == CpSolverStatus::OPTIMAL;
+        cp.AddEquality(kend, best);
+        cp.Minimize(wl);
+        CpSolverResponse r2 = SolveWithParameters(cp.Build(), params);
+        if (r2.status() != CpSolverStatus::OPTIMAL && r2.status() != CpSolverStatus::FEASIBLE) return false;
+        out.col.assign(n, 0);
+        out.flip.assign(n, false);
+        for (int i = 0; i < n; ++i) {
+            out.col[i] = (int)SolutionIntegerValue(r2, p[i]);
+            out.flip[i] = SolutionBooleanValue(r2, f[i]);
+        }
+        out.columns = best + 1;
+        out.width_proved_min = proved;  // optimal under this call's exclusions and bound
+        out.wirelength = (long)r2.objective_value();
+        // remember this one: its pair orders and flips
+        std::vector<std::pair<int, bool>> ng;
+        for (size_t k = 0; k < pairs.size(); ++k)
+            for (int q = 0; q < 4; ++q) ng.push_back({(int)(n + 4 * k + q), pair_lit(pairs[k], q, r2)});
+        for (int i = 0; i < n; ++i) ng.push_back({i, out.flip[i]});
+        nogoods_.push_back(ng);
+        out.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+        return true;
+    }
+
+private:
+    static int first_col(const PDev& d, const std::string& net, bool flip) {
+        for (int k = 0; k <= d.ng; ++k) if (d.sd(k, flip) == net) return k;
+        return -1;
+    }
+    static int last_col(const PDev& d, const std::string& net, bool flip) {
+        for (int k = d.ng; k >= 0; --k) if (d.sd(k, flip) == net) return k;
+        return -1;
+    }
+    // i left of j: either sharing the diffusion column (nets must agree) or with a break.
+    void add_order(CpModelBuilder& cp, const std::vector<IntVar>& p, const std::vector<BoolVar>& f, int i, int j,
+                   BoolVar share, BoolVar gap) {
+        const auto& a = cell_.devs[i];
+        const auto& b = cell_.devs[j];
+        cp.AddEquality(p[j], p[i] + a.ng).OnlyEnforceIf(share);
+        cp.AddGreaterOrEqual(p[j], p[i] + a.ng + 1).OnlyEnforceIf(gap);
+        bool same_size = std::abs(a.wf - b.wf) < 1e-9 && std::abs(a.l - b.l) < 1e-9;
+        if (!same_size) { cp.FixVariable(share, false); return; }
+        for (int fa = 0; fa < 2; ++fa)
+            for (int fb = 0; fb < 2; ++fb)
+                if (a.sd(a.ng, fa) != b.sd(0, fb))
+                    cp.AddBoolOr({share.Not(), fa ? f[i].Not() : f[i], fb ? f[j].Not() : f[j]});
+    }
+    static bool pair_lit(const PairLits& pl, int q, const CpSolverResponse& r) {
+        const BoolVar v[4] = {pl.share_ij, pl.gap_ij, pl.share_ji, pl.gap_ji};
+        return SolutionBooleanValue(r, v[q]);
+    }
+    BoolVar lit_of(const std::vector<PairLits>& pairs, const std::vector<BoolVar>& f, int idx) {
+        int n = (int)f.size();
+        if (idx < n) return f[idx];
+        int k = (idx - n) / 4, q = (idx - n) % 4;
+        const BoolVar v[4] = {pairs[k].share_ij, pairs[k].gap_ij, pairs[k].share_ji, pairs[k].gap_ji};
+        return v[q];
+    }
+    const CellModel& cell_;
+    std::vector<std::vector<std::pair<int, bool>>> nogoods_;
+};
+}  // namespace
+
+std::unique_ptr<Placer> make_cpsat_placer(const CellModel& cell) { return std::make_unique<CpSatPlacer>(cell); }
+
+}  // namespace senrec

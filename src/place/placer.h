@@ -1,0 +1,29 @@
+#pragma once
+// Placement stage: devices into the NMOS and PMOS rows, with diffusion sharing and flipping.
+// Placers sit behind this interface so that another solver can be tried.
+#include "place/cell.h"
+#include <memory>
+#include <vector>
+
+namespace senrec {
+
+struct Placement {
+    std::vector<int> col;      // first S/D column of each device (PDev order)
+    std::vector<bool> flip;    // false: S on column 0
+    int columns = 0;           // S/D columns used (max over rows of col+ng) + 1
+    bool width_proved_min = false;
+    double seconds = 0;
+    long wirelength = 0;       // sum of net spans in half-columns
+};
+
+class Placer {
+public:
+    virtual ~Placer() = default;
+    // Next-best placement: minimal columns (>= min_columns), then wire length; placements
+    // previously returned are excluded. Returns false when none is left.
+    virtual bool next(Placement& out, int min_columns) = 0;
+};
+
+std::unique_ptr<Placer> make_cpsat_placer(const CellModel& cell);
+
+}  // namespace senrec

@@ -1,0 +1,77 @@
+// place-route: CDL + generator input -> placement -> routing -> plan file.
+#include "commands.h"
+#include "netlist/cdl.h"
+#include "netlist/genin.h"
+#include "plan/plan.h"
+#include "util/error.h"
+#include <algorithm>
+#include <cstdio>
+#include <sys/stat.h>
+
+using namespace senrec;
+
+int cmd_place_route(const std::vector<std::string>& args) {
+    std::string cdl, sizes, cell, out;
+    for (size_t i = 0; i < args.size(); ++i) {
+        auto need = [&]() -> const std::string& {
+            if (i + 1 >= args.size()) throw Error("option " + args[i] + " needs a value");
+            return args[++i];
+        };
+        if (args[i] == "--cdl") cdl = need();
+        else if (args[i] == "--sizes") sizes = need();
+        else if (args[i] == "--cell") cell = need();
+        else if (args[i] == "--out") out = need();
+        else throw Error("place-route: unknown option '" + args[i] + "'");
+    }
+    if (cdl.empty() || sizes.empty() || cell.empty() || out.empty())
+        throw Error("place-route needs --cdl FILE --sizes FILE --cell NAME --out DIR");
+    Netlist nl = read_cdl(cdl);
+    GenInput gi = read_genin(sizes);
+    if (gi.cell != cell) throw Error(sizes, 1, "cell: '" + gi.cell + "' does not match --cell " + cell);
+    CellModel cm = build_cell(nl, gi, cell);
+
+    Geom g;
+    auto placer = make_cpsat_placer(cm);
+    auto router = make_cpsat_router();
+    PlanStats st;
+    Placement first, pl;
+    int min_cols = 1;
+    const int kTriesPerWidth = 6, kExtraSites = 4;
+    bool done = false;
+    RouteProblem rp;
+    RouteResult rr;
+    std::string last_why;
+    // widths in order: the minimal placement width first; for each width a few placements
+    for (int extra = 0; extra <= kExtraSites && !done; ++extra) {
+        auto placer_w = make_cpsat_placer(cm);
+        for (int t = 0; t < kTriesPerWidth && !done; ++t) {
+            Placement p;
+            if (!placer_w->next(p, min_cols)) break;
+            st.place_seconds += p.seconds;
+            ++st.placements_tried;
+            if (st.placements_tried == 1) first = p;
+            int sites = std::max({g.sites_for(p.columns), (int)cm.pcs.size(), cm.min_sites}) + extra;
+            if (sites < 1) sites = 1;
+            rp = make_route_problem(cm, p, sites);
+            rr = router->route(rp);
+            st.route_seconds += rr.seconds;
+            if (rr.ok) { pl = p; done = true; st.sites = sites; }
+            else last_why = rr.why;
+        }
+    }
+    if (!done) throw Error(cdl + ": cell " + cell + " could not be routed (" + last_why + ") after " +
+                           std::to_string(st.placements_tried) + " placements");
+    st.width_proved_min = first.width_proved_min && st.sites == std::max({g.sites_for(first.columns), (int)cm.pcs.size(), cm.min_sites});
+    for (const auto& [pin, js] : rr.access)
+        st.min_access = st.min_access < 0 ? (int)js.size() : std::min(st.min_access, (int)js.size());
+    mkdir(out.c_str(), 0777);
+    write_plan(out + "/" + cell + ".plan.json", cm, pl, rp, rr, st);
+    std::printf("%s: %d sites (%s), %zu fingers, placed in %.2f s, routed in %.2f s, %d placement(s), min pin access %d\n",
+                cell.c_str(), st.sites, st.width_proved_min ? "proved minimal" : "not proved minimal", pl.col.size(),
+                st.place_seconds, st.route_seconds, st.placements_tried, st.min_access);
+    return 0;
+}
+
+int cmd_report_cells(const std::vector<std::string>& args) {
+    throw Error("report-cells: not yet implemented");
+}

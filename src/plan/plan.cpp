@@ -1,0 +1,141 @@
+#include "plan/plan.h"
+#include "util/error.h"
+#include "util/template.h"
+#include <cstdio>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace senrec {
+namespace {
+struct Shape { std::string layer, net; double x1, y1, x2, y2; };
+std::string num(double v) {
+    char b[32];
+    std::snprintf(b, sizeof b, "%.3f", v + 0.0);
+    return b;
+}
+std::string box(const Shape& s) {
+    return "[" + num(s.x1) + ", " + num(s.y1) + ", " + num(s.x2) + ", " + num(s.y2) + "]";
+}
+}  // namespace
+
+void write_plan(const std::string& path, const CellModel& c, const Placement& p, const RouteProblem& rp,
+                const RouteResult& rr, const PlanStats& st) {
+    Geom g;
+    const Template& T_ = Template::get();
+    const double W = rp.sites * g.site, H = g.H, rw = T_.num("rail_width");
+    std::vector<Shape> sh, pins;
+    sh.push_back({"Metal1", "VSS", 0, -rw / 2, W, rw / 2});
+    sh.push_back({"Metal1", "VDD", 0, H - rw / 2, W, H + rw / 2});
+    pins.push_back(sh[0]);
+    pins.push_back(sh[1]);
+    sh.push_back({"NWell", "", 0, T_.num("well_edge"), W, H + T_.num("ntap_nwell_ext")});
+    sh.push_back({"pSD", "", 0, T_.num("well_edge"), W, T_.num("psd_top")});
+    sh.push_back({"prBoundary", "", 0, 0, W, H});
+    const int T = (int)rp.track_y.size();
+    auto Y = [&](int k) { return rp.track_y.at(k); };
+    const double hw = 0.08, tw = g.trunk_w / 2, pw = g.glen / 2;
+    std::set<std::string> routed;
+    for (const auto& n : rp.nets) routed.insert(n);
+    for (const auto& t : rp.terms) {
+        const PDev& d = c.devs[t.dev];
+        double x = g.X(t.h);
+        double act0 = d.pmos ? g.py1 - d.wf : g.ny0, act1 = d.pmos ? g.py1 : g.ny0 + d.wf;
+        bool r = routed.count(t.net) > 0;
+        if (!t.gate) {
+            if (t.net == "VSS") sh.push_back({"Metal1", "VSS", x - hw, 0, x + hw, act1});
+            else if (t.net == "VDD") sh.push_back({"Metal1", "VDD", x - hw, act0, x + hw, H});
+            else if (r && !d.pmos) sh.push_back({"Metal1", t.net, x - hw, act0, x + hw, Y(0)});
+            else if (r) sh.push_back({"Metal1", t.net, x - hw, Y(T - 1), x + hw, act1});
+            else if (!d.pmos) sh.push_back({"Metal1", t.net, x - hw, act0, x + hw, act0 + g.strip_len(d.wf)});
+            else sh.push_back({"Metal1", t.net, x - hw, act1 - g.strip_len(d.wf), x + hw, act1});
+        } else {
+            if (!r) throw Error("internal: gate net " + t.net + " is not routed");
+            if (!d.pmos) sh.push_back({"GatPoly", t.net, x - pw, act1, x + pw, Y(0)});
+            else sh.push_back({"GatPoly", t.net, x - pw, Y(T - 1), x + pw, act0});
+        }
+    }
+    for (const auto& sg : rr.segs) {
+        double x = g.X(sg.h), y = Y(sg.k);
+        switch (sg.kind) {
+            case Seg::M1NODE: sh.push_back({"Metal1", sg.net, x - g.trunk_end, y - tw, x + g.trunk_end, y + tw}); break;
+            case Seg::M1H: sh.push_back({"Metal1", sg.net, x, y - tw, g.X(sg.h + 1), y + tw}); break;
+            case Seg::M1V: sh.push_back({"Metal1", sg.net, x - hw, y, x + hw, Y(sg.k + 1)}); break;
+            case Seg::POV: sh.push_back({"GatPoly", sg.net, x - pw, y, x + pw, Y(sg.k + 1)}); break;
+            case Seg::POH: sh.push_back({"GatPoly", sg.net, x - pw, y - pw, g.X(sg.h + 1) + pw, y + pw}); break;
+            case Seg::CONT:
+                sh.push_back({"GatPoly", sg.net, x - g.pad / 2, y - g.pad / 2, x + g.pad / 2, y + g.pad / 2});
+                sh.push_back({"Cont", sg.net, x - g.cont / 2, y - g.cont / 2, x + g.cont / 2, y + g.cont / 2});
+                break;
+            case Seg::VIA1: break;
+        }
+    }
+    // signal pin shapes: the net's Metal1 on the channel (nodes and horizontal edges)
+    for (const auto& sg : rr.segs) {
+        if (!rp.pin_nets.count(sg.net)) continue;
+        double x = g.X(sg.h), y = Y(sg.k);
+        if (sg.kind == Seg::M1NODE) pins.push_back({"Metal1", sg.net, x - g.trunk_end, y - tw, x + g.trunk_end, y + tw});
+        if (sg.kind == Seg::M1H) pins.push_back({"Metal1", sg.net, x, y - tw, g.X(sg.h + 1), y + tw});
+        if (sg.kind == Seg::M1V) pins.push_back({"Metal1", sg.net, x - hw, y, x + hw, Y(sg.k + 1)});
+    }
+    for (const auto& [pc, j] : rp.pc_track) {
+        double x = g.m2_x(j), y = Y(rr.pc_track_k.at(pc));
+        sh.push_back({"Via1", pc, x - g.via / 2, y - g.via / 2, x + g.via / 2, y + g.via / 2});
+        Shape m2{"Metal2", pc, x - 0.10, T_.num("pc_pin_y0"), x + 0.10, T_.num("pc_pin_y1")};
+        sh.push_back(m2);
+        pins.push_back(m2);
+    }
+    std::ostringstream o;
+    o << "{\n  \"cell\": \"" << c.name << "\",\n  \"width\": " << num(W) << ",\n  \"height\": " << num(H)
+      << ",\n  \"sites\": " << rp.sites << ",\n  \"pin_order\": [";
+    for (size_t i = 0; i < c.pins.size(); ++i) o << (i ? ", " : "") << "\"" << c.pins[i] << "\"";
+    o << "],\n  \"power_clocks\": {";
+    for (size_t i = 0; i < c.pcs.size(); ++i)
+        o << (i ? ", " : "") << "\"" << c.pcs[i].first << "\": {\"phase\": " << c.pcs[i].second
+          << ", \"m2_track\": " << rp.pc_track.at(c.pcs[i].first) << "}";
+    o << "},\n  \"devices\": [\n";
+    for (size_t i = 0; i < c.devs.size(); ++i) {
+        const auto& d = c.devs[i];
+        double x = g.x0 + g.colp * p.col[i], y = d.pmos ? g.py1 - d.wf : g.ny0;
+        char w[32];
+        std::snprintf(w, sizeof w, "%.3fu", d.wf * d.ng);
+        o << "    {\"name\": \"" << d.name << "\", \"pcell\": \"" << (d.pmos ? "pmos" : "nmos") << "\", \"x\": " << num(x)
+          << ", \"y\": " << num(y) << ", \"w\": \"" << w << "\", \"l\": \"" << num(d.l) << "u\", \"ng\": " << d.ng
+          << ", \"flip\": " << (p.flip[i] ? "true" : "false") << "}" << (i + 1 < c.devs.size() ? "," : "") << "\n";
+    }
+    double th = T_.num("tap_height");
+    o << "  ],\n  \"taps\": [\n    {\"pcell\": \"ptap1\", \"x\": 0.000, \"y\": " << num(-th / 2) << ", \"w\": \"" << num(W)
+      << "u\", \"l\": \"" << num(th) << "u\"},\n    {\"pcell\": \"ntap1\", \"x\": 0.000, \"y\": " << num(H - th / 2)
+      << ", \"w\": \"" << num(W) << "u\", \"l\": \"" << num(th) << "u\"}\n  ],\n  \"shapes\": [\n";
+    for (size_t i = 0; i < sh.size(); ++i)
+        o << "    {\"layer\": \"" << sh[i].layer << "\", \"net\": \"" << sh[i].net << "\", \"box\": " << box(sh[i]) << "}"
+          << (i + 1 < sh.size() ? "," : "") << "\n";
+    o << "  ],\n  \"pins\": [\n";
+    for (size_t i = 0; i < pins.size(); ++i)
+        o << "    {\"name\": \"" << pins[i].net << "\", \"layer\": \"" << pins[i].layer << "\", \"box\": " << box(pins[i])
+          << "}" << (i + 1 < pins.size() ? "," : "") << "\n";
+    o << "  ],\n  \"pin_access\": {";
+    bool first = true;
+    for (const auto& [pin, js] : rr.access) {
+        o << (first ? "" : ", ") << "\"" << pin << "\": [";
+        for (size_t k = 0; k < js.size(); ++k) o << (k ? ", " : "") << js[k];
+        o << "]";
+        first = false;
+    }
+    o << "},\n  \"stats\": {\"transistors\": " << c.cdl_devices << ", \"fingers\": " << [&] {
+        int f = 0;
+        for (const auto& d : c.devs) f += d.ng;
+        return f;
+    }() << ", \"sites\": " << st.sites << ", \"width_proved_min\": " << (st.width_proved_min ? "true" : "false")
+      << ", \"place_seconds\": " << num(st.place_seconds) << ", \"route_seconds\": " << num(st.route_seconds)
+      << ", \"placements_tried\": " << st.placements_tried << ", \"min_access\": " << st.min_access << "}\n}\n";
+    std::string tmp = path + ".tmp";
+    {
+        std::ofstream f(tmp);
+        if (!f) throw Error("cannot write '" + path + "'");
+        f << o.str();
+        if (!f) throw Error("cannot write '" + path + "'");
+    }
+    if (std::rename(tmp.c_str(), path.c_str()) != 0) throw Error("cannot write '" + path + "'");
+}
+}  // namespace senrec

@@ -1,0 +1,298 @@
+// CP-SAT grid router for the channel between the NMOS and PMOS rows.
+//
+// Grid: half-columns h (x = Geom::X(h); even h = source/drain columns, odd h = gate columns)
+// by channel tracks k. Layers: Metal1 (horizontal anywhere, vertical on even h) and GatPoly
+// (horizontal anywhere, vertical on odd h), joined by contacts. Each net owns Boolean node and edge
+// variables; a single-commodity flow from one terminal to every used node keeps each net in
+// one piece. Design rules as constraints: one net per node and layer; no two nets on
+// neighbouring half-columns of one track (Metal1 spacing 0.18 at a 0.255 pitch; GatPoly likewise); no two
+// contact pads of different nets on neighbouring tracks of one gate column (GatPoly spacing);
+// every used Metal1 node has a Metal1 edge (minimum area). Every signal pin spans the Via1
+// windows of two free Metal2 tracks on one track; every power-clock spans its pin's column.
+#include "route/router.h"
+#include "util/error.h"
+#include "ortools/sat/cp_model.h"
+#include "ortools/sat/sat_parameters.pb.h"
+#include <chrono>
+
+namespace senrec {
+using namespace operations_research::sat;
+using operations_research::Domain;
+
+namespace {
+
+struct NetVars {
+    std::string name;
+    int hlo = 0, hhi = 0;                        // column window of this net's variables
+    std::map<std::pair<int, int>, BoolVar> m1;   // (h, k) Metal1 node
+    std::map<std::pair<int, int>, BoolVar> po;   // (h, k) GatPoly node
+    std::map<std::pair<int, int>, BoolVar> poh;  // (h, k): GatPoly edge h..h+1 on track k
+    std::map<std::pair<int, int>, BoolVar> m1h;  // (h, k): edge h..h+1 on track k
+    std::map<std::pair<int, int>, BoolVar> m1v;  // (h, k): edge k..k+1 in column h (even h)
+    std::map<std::pair<int, int>, BoolVar> pov;  // (h, k): edge k..k+1 in column h (odd h)
+    std::map<std::pair<int, int>, BoolVar> ct;   // (h, k): contact
+    std::map<std::pair<int, int>, BoolVar> acc;  // (j, k): Via1 window of Metal2 track j on track k
+};
+
+class CpSatGridRouter : public Router {
+public:
+    RouteResult route(const RouteProblem& rp) override {
+        auto t0 = std::chrono::steady_clock::now();
+        Geom g;
+        RouteResult res;
+        const int T = (int)rp.track_y.size();
+        const int hmax = g.h_max(rp.sites);
+        if (rp.nets.empty()) { res.ok = true; return res; }
+        if (T == 0) { res.why = "no channel track between the rows"; return res; }
+        CpModelBuilder cp;
+        std::vector<NetVars> nv(rp.nets.size());
+        std::map<std::string, int> idx;
+        for (size_t i = 0; i < rp.nets.size(); ++i) idx[rp.nets[i]] = (int)i;
+        // terminals per net, deduplicated by (row/kind, h)
+        struct TermAt { bool prow, gate; int h; };
+        std::vector<std::vector<TermAt>> terms(nv.size());
+        {
+            std::set<std::tuple<std::string, bool, bool, int>> seen;
+            for (const auto& t : rp.terms) {
+                if (!idx.count(t.net)) continue;
+                if (!seen.insert({t.net, t.prow, t.gate, t.h}).second) continue;
+                if (t.h > hmax) { res.why = "terminal outside the cell"; return res; }
+                terms[idx[t.net]].push_back({t.prow, t.gate, t.h});
+            }
+        }
+        std::map<std::pair<int, int>, std::string> used_by_term;  // (h, row-end) claims
+        for (size_t a = 0; a < nv.size(); ++a) {
+            NetVars& n = nv[a];
+            n.name = rp.nets[a];
+            bool wide = rp.pin_nets.count(n.name) || rp.pc_track.count(n.name);
+            int lo = hmax, hi = 0;
+            for (const auto& t : terms[a]) { lo = std::min(lo, t.h); hi = std::max(hi, t.h); }
+            if (terms[a].empty()) { lo = 0; hi = hmax; }
+            n.hlo = wide ? 0 : std::max(0, lo - 4);
+            n.hhi = wide ? hmax : std::min(hmax, hi + 4);
+            for (int h = n.hlo; h <= n.hhi; ++h)
+                for (int k = 0; k < T; ++k) {
+                    n.m1[{h, k}] = cp.NewBoolVar();
+                    n.po[{h, k}] = cp.NewBoolVar();
+                    n.ct[{h, k}] = cp.NewBoolVar();
+                    if (h < n.hhi) { n.m1h[{h, k}] = cp.NewBoolVar(); n.poh[{h, k}] = cp.NewBoolVar(); }
+                    if (k + 1 < T) (h % 2 ? n.pov : n.m1v)[{h, k}] = cp.NewBoolVar();
+                }
+        }
+        // ---- flow connectivity per net ----
+        for (size_t a = 0; a < nv.size(); ++a) {
+            NetVars& n = nv[a];
+            // nodes: grid nodes + one virtual node per terminal; edges with their Boolean
+            std::vector<BoolVar> node_used;
+            std::map<std::string, int> node_id;
+            auto add_node = [&](const std::string& key, BoolVar u) {
+                node_id[key] = (int)node_used.size();
+                node_used.push_back(u);
+            };
+            auto key = [](char L, int h, int k) { return std::string(1, L) + std::to_string(h) + "," + std::to_string(k); };
+            for (auto& [hk, v] : n.m1) add_node(key('m', hk.first, hk.second), v);
+            for (auto& [hk, v] : n.po) add_node(key('p', hk.first, hk.second), v);
+            struct E { int u, v; BoolVar b; };
+            std::vector<E> edges;
+            for (auto& [hk, v] : n.m1h) edges.push_back({node_id[key('m', hk.first, hk.second)], node_id[key('m', hk.first + 1, hk.second)], v});
+            for (auto& [hk, v] : n.m1v) edges.push_back({node_id[key('m', hk.first, hk.second)], node_id[key('m', hk.first, hk.second + 1)], v});
+            for (auto& [hk, v] : n.poh) edges.push_back({node_id[key('p', hk.first, hk.second)], node_id[key('p', hk.first + 1, hk.second)], v});
+            for (auto& [hk, v] : n.pov) edges.push_back({node_id[key('p', hk.first, hk.second)], node_id[key('p', hk.first, hk.second + 1)], v});
+            for (auto& [hk, v] : n.ct) edges.push_back({node_id[key('p', hk.first, hk.second)], node_id[key('m', hk.first, hk.second)], v});
+            // terminals: virtual node, forced used, fixed edge into the grid
+            BoolVar one = cp.TrueVar();
+            for (const auto& t : terms[a]) {
+                int k = t.prow ? T - 1 : 0;
+                char L = t.gate ? 'p' : 'm';
+                std::string gk = key(L, t.h, k);
+                if (!node_id.count(gk)) { res.why = "internal: terminal outside its window"; return res; }
+                cp.FixVariable(node_used[node_id[gk]], true);
+                add_node("t" + std::to_string(node_used.size()), one);
+                edges.push_back({(int)node_used.size() - 1, node_id[gk], one});
+            }
+            for (const auto& e : edges) {
+                cp.AddImplication(e.b, node_used[e.u]);
+                cp.AddImplication(e.b, node_used[e.v]);
+            }
+            const int N = (int)node_used.size();
+            // root: the first terminal's virtual node, or (pin with no terminal) none needed
+            int root = -1;
+            for (const auto& [k2, id] : node_id) if (k2[0] == 't') { root = root < 0 ? id : std::min(root, id); }
+            if (root < 0) continue;
+            std::vector<LinearExpr> inflow(N), outflow(N);
+            for (const auto& e : edges) {
+                IntVar f1 = cp.NewIntVar(Domain(0, N)), f2 = cp.NewIntVar(Domain(0, N));
+                cp.AddLessOrEqual(f1, N * LinearExpr(e.b));
+                cp.AddLessOrEqual(f2, N * LinearExpr(e.b));
+                outflow[e.u] += f1; inflow[e.v] += f1;
+                outflow[e.v] += f2; inflow[e.u] += f2;
+            }
+            LinearExpr total;
+            for (int v = 0; v < N; ++v)
+                if (v != root) {
+                    cp.AddEquality(inflow[v] - outflow[v], node_used[v]);
+                    total += node_used[v];
+                }
+            cp.AddEquality(outflow[root] - inflow[root], total);
+        }
+        // ---- design rules across nets ----
+        auto get = [](std::map<std::pair<int, int>, BoolVar>& m, int h, int k, BoolVar* out) {
+            auto it = m.find({h, k});
+            if (it == m.end()) return false;
+            *out = it->second;
+            return true;
+        };
+        for (int h = 0; h <= hmax; ++h)
+            for (int k = 0; k < T; ++k) {
+                std::vector<BoolVar> m1s, pos;
+                for (auto& n : nv) {
+                    BoolVar b;
+                    if (get(n.m1, h, k, &b)) m1s.push_back(b);
+                    if (get(n.po, h, k, &b)) pos.push_back(b);
+                }
+                if (m1s.size() > 1) cp.AddAtMostOne(m1s);
+                if (pos.size() > 1) cp.AddAtMostOne(pos);
+                // neighbouring half-columns on one track: one net only
+                for (size_t a = 0; a < nv.size(); ++a) {
+                    BoolVar x;
+                    if (!get(nv[a].m1, h, k, &x)) continue;
+                    std::vector<BoolVar> others{x};
+                    for (size_t b = 0; b < nv.size(); ++b) {
+                        BoolVar y;
+                        if (b != a && get(nv[b].m1, h + 1, k, &y)) others.push_back(y);
+                    }
+                    if (others.size() > 1) cp.AddAtMostOne(others);
+                    BoolVar px;
+                    if (get(nv[a].po, h, k, &px)) {
+                        std::vector<BoolVar> po_others{px};
+                        for (size_t b = 0; b < nv.size(); ++b) {
+                            BoolVar y;
+                            if (b != a && get(nv[b].po, h + 1, k, &y)) po_others.push_back(y);
+                        }
+                        if (po_others.size() > 1) cp.AddAtMostOne(po_others);
+                    }
+                    // contact pads of different nets on neighbouring tracks of one gate column
+                    BoolVar c;
+                    if (get(nv[a].ct, h, k, &c)) {
+                        std::vector<BoolVar> pads{c};
+                        for (size_t b = 0; b < nv.size(); ++b) {
+                            BoolVar d;
+                            if (b != a && get(nv[b].ct, h, k + 1, &d)) pads.push_back(d);
+                        }
+                        if (pads.size() > 1) cp.AddAtMostOne(pads);
+                        for (int dh : {-1, 1}) {  // diagonal neighbours: 0.30 pads overlap in x
+                            std::vector<BoolVar> diag{c};
+                            for (size_t b = 0; b < nv.size(); ++b) {
+                                BoolVar d;
+                                if (b != a && get(nv[b].ct, h + dh, k + 1, &d)) diag.push_back(d);
+                            }
+                            if (diag.size() > 1) cp.AddAtMostOne(diag);
+                        }
+                    }
+                }
+            }
+        // terminal claims: a row branch reaches track 0 (or T-1) in its column; no other net
+        // may use that column's node there (covered by AtMostOne), nor pass its poly/metal
+        // through a foreign terminal's column on the row side (nothing lies below track 0).
+        // Metal1 minimum area: every used Metal1 node has a Metal1 edge or a row branch.
+        for (size_t a = 0; a < nv.size(); ++a) {
+            NetVars& n = nv[a];
+            std::set<std::pair<int, int>> branch;
+            for (const auto& t : terms[a]) if (!t.gate) branch.insert({t.h, t.prow ? T - 1 : 0});
+            for (auto& [hk, u] : n.m1) {
+                if (branch.count(hk)) continue;
+                auto [h, k] = hk;
+                std::vector<BoolVar> inc;
+                BoolVar b;
+                if (get(n.m1h, h, k, &b)) inc.push_back(b);
+                if (get(n.m1h, h - 1, k, &b)) inc.push_back(b);
+                if (get(n.m1v, h, k, &b)) inc.push_back(b);
+                if (get(n.m1v, h, k - 1, &b)) inc.push_back(b);
+                if (inc.empty()) cp.FixVariable(u, false);
+                else cp.AddBoolOr(inc).OnlyEnforceIf(u);
+            }
+        }
+        // ---- pin access and power-clock columns ----
+        auto window_edges = [&](NetVars& n, int j, int k, std::vector<BoolVar>* out) {
+            int lo, hi;
+            via_window(g, g.m2_x(j), &lo, &hi);
+            if (lo < n.hlo || hi > n.hhi || lo < 0) return false;
+            for (int h = lo; h < hi; ++h) out->push_back(n.m1h.at({h, k}));
+            return true;
+        };
+        for (auto& n : nv) {
+            bool pin = rp.pin_nets.count(n.name) > 0;
+            auto pc = rp.pc_track.find(n.name);
+            if (!pin && pc == rp.pc_track.end()) continue;
+            std::vector<int> js = pin ? rp.free_m2 : std::vector<int>{pc->second};
+            std::vector<BoolVar> all;
+            for (int j : js) {
+                std::vector<BoolVar> per_j;
+                for (int k = 0; k < T; ++k) {
+                    std::vector<BoolVar> es;
+                    if (!window_edges(n, j, k, &es)) break;
+                    BoolVar acc = cp.NewBoolVar();
+                    for (auto& e : es) cp.AddImplication(acc, e);
+                    n.acc[{j, k}] = acc;
+                    per_j.push_back(acc);
+                }
+                if (!per_j.empty()) cp.AddAtMostOne(per_j);
+                all.insert(all.end(), per_j.begin(), per_j.end());
+            }
+            if (pin) cp.AddGreaterOrEqual(LinearExpr::Sum(all), 2);
+            else if (all.empty()) { res.why = "power-clock " + n.name + " column has no room for its Via1"; return res; }
+            else cp.AddEquality(LinearExpr::Sum(all), 1);
+        }
+        // ---- objective: short wires, few contacts ----
+        LinearExpr cost;
+        for (auto& n : nv) {
+            for (auto& [hk, b] : n.m1h) cost += 2 * LinearExpr(b);
+            for (auto& [hk, b] : n.m1v) cost += 3 * LinearExpr(b);
+            for (auto& [hk, b] : n.pov) cost += 2 * LinearExpr(b);
+            for (auto& [hk, b] : n.poh) cost += 3 * LinearExpr(b);
+            for (auto& [hk, b] : n.ct) cost += LinearExpr(b);
+        }
+        cp.Minimize(cost);
+        SatParameters params;
+        params.set_num_workers(1);  // deterministic: the committed LEF must regenerate equal
+        params.set_random_seed(1);
+        params.set_max_deterministic_time(30.0);
+        CpSolverResponse r = SolveWithParameters(cp.Build(), params);
+        res.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+        if (r.status() != CpSolverStatus::OPTIMAL && r.status() != CpSolverStatus::FEASIBLE) {
+            res.why = r.status() == CpSolverStatus::INFEASIBLE ? "infeasible" : "no routing found in the time limit";
+            return res;
+        }
+        res.ok = true;
+        auto val = [&](BoolVar b) { return SolutionBooleanValue(r, b); };
+        for (auto& n : nv) {
+            for (auto& [hk, b] : n.m1) if (val(b)) res.segs.push_back({n.name, Seg::M1NODE, hk.first, hk.second});
+            for (auto& [hk, b] : n.m1h) if (val(b)) res.segs.push_back({n.name, Seg::M1H, hk.first, hk.second});
+            for (auto& [hk, b] : n.m1v) if (val(b)) res.segs.push_back({n.name, Seg::M1V, hk.first, hk.second});
+            for (auto& [hk, b] : n.pov) if (val(b)) res.segs.push_back({n.name, Seg::POV, hk.first, hk.second});
+            for (auto& [hk, b] : n.poh) if (val(b)) res.segs.push_back({n.name, Seg::POH, hk.first, hk.second});
+            for (auto& [hk, b] : n.ct) if (val(b)) res.segs.push_back({n.name, Seg::CONT, hk.first, hk.second});
+            // access: every free Metal2 track whose Via1 window lies in this net's Metal1 on a track
+            if (rp.pin_nets.count(n.name)) {
+                res.access[n.name];
+                for (int j : rp.free_m2)
+                    for (int k = 0; k < T; ++k) {
+                        std::vector<BoolVar> es;
+                        if (!window_edges(n, j, k, &es)) break;
+                        bool all = true;
+                        for (auto& e : es) all &= val(e);
+                        if (all) { res.access[n.name].push_back(j); break; }
+                    }
+            }
+            auto pc = rp.pc_track.find(n.name);
+            if (pc != rp.pc_track.end())
+                for (auto& [jk, b] : n.acc)
+                    if (jk.first == pc->second && val(b)) res.pc_track_k[n.name] = jk.second;
+        }
+        return res;
+    }
+};
+}  // namespace
+
+std::unique_ptr<Router> make_cpsat_router() { return std::make_unique<CpSatGridRouter>(); }
+}  // namespace senrec

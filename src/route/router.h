@@ -1,0 +1,65 @@
+#pragma once
+// Routing stage: one Metal1 trunk per net on a channel track between the rows, Metal1
+// source/drain branches, GatPoly gate branches with a contact on the trunk, Metal2 power-clock
+// pins in their fixed columns. Routers sit behind this interface.
+#include "place/cell.h"
+#include "place/placer.h"
+#include "route/geom.h"
+#include <map>
+#include <memory>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace senrec {
+
+struct Term {
+    std::string net;
+    bool prow = false;   // PMOS row
+    bool gate = false;   // gate (GatPoly branch) or source/drain (Metal1 branch)
+    int h = 0;           // half-column
+    int dev = 0;         // device index
+};
+
+struct RouteProblem {
+    const CellModel* cell = nullptr;
+    const Placement* place = nullptr;
+    int sites = 0;
+    std::vector<Term> terms;
+    std::vector<std::string> nets;        // nets that get a trunk
+    std::set<std::string> pin_nets;       // signal pins: need >= 2 free Metal2 tracks
+    std::map<std::string, int> pc_track;  // power-clock pin -> Metal2 track index
+    std::vector<double> track_y;          // usable channel tracks, bottom to top
+    std::vector<int> free_m2;             // Metal2 tracks not taken by power-clock pins
+};
+
+// A routed piece on the channel grid (half-column h, track k). k = -1 is the NMOS row
+// (a branch from the device up to track 0), k = T is the PMOS row.
+struct Seg {
+    std::string net;
+    enum Kind { M1H, M1V, POV, POH, CONT, M1NODE, VIA1 } kind;
+    int h, k;     // start (M1H: h..h+1 on track k; M1V/POV: track k..k+1 in column h)
+};
+
+struct RouteResult {
+    bool ok = false;
+    std::string why;
+    std::vector<Seg> segs;
+    std::map<std::string, std::vector<int>> access;  // signal pin -> free Metal2 tracks reaching it
+    std::map<std::string, int> pc_track_k;           // power-clock -> channel track of its Via1
+    double seconds = 0;
+};
+
+RouteProblem make_route_problem(const CellModel& c, const Placement& p, int sites);
+
+class Router {
+public:
+    virtual ~Router() = default;
+    virtual RouteResult route(const RouteProblem& rp) = 0;
+};
+std::unique_ptr<Router> make_cpsat_router();
+
+// Half-column window of a Via1 on Metal2 track x: a trunk [L, R] holds it when L <= lo and R >= hi.
+void via_window(const Geom& g, double x, int* lo, int* hi);
+
+}  // namespace senrec

@@ -1,0 +1,20 @@
+# Cells: hand-written schematics and generator inputs
+
+One folder per cell: `<cell>.cdl` (the LVS reference, written by hand, never derived from the
+layout) and `<cell>.yaml` (the generator input: pin order, power-clock pins and phases, and
+per-device overrides of width `w` and fingers `nf`).
+
+## Taps
+Every cell carries a ptap1 strip under VSS and an ntap1 strip under VDD, drawn from the
+SG13_dev PCells. The assembly drops the PCells' device texts ("sub!", "well"), so the kit's
+LVS reads them as plain substrate and well ties, as in the kit's own standard cells. **The CDL
+therefore has no tap lines**: the nmos bulks are VSS and the pmos bulks are VDD, and those
+bulk connections are what the taps make.
+
+## Rules the generator enforces (with file:line errors)
+- nmos bulk = VSS, pmos bulk = VDD;
+- VSS only on nmos source/drain, VDD only on pmos source/drain, no gate on a rail
+  (use a tie structure);
+- L = 0.13u; finger width >= 0.30u (`w_min` in `tech/template.txt`); wide devices fold into
+  fingers of at most `finger_max_n` / `finger_max_p`;
+- pins: rails VDD and VSS, power-clocks PC or PC1..PC6, dual-rail signals `<x>`/`<x>b`.
