@@ -51,12 +51,19 @@ for p in P['pins']:
     layer = p['layer']
     b = pya.DBox(*p['box'])
     top.shapes(lay[layer + '.pin']).insert(b)
-for name in {p['name'] for p in P['pins']}:
-    # one label per pin, on the largest shape of that pin
-    boxes = [pya.DBox(*p['box']) for p in P['pins'] if p['name'] == name]
-    layer = [p['layer'] for p in P['pins'] if p['name'] == name][0]
-    b = max(boxes, key=lambda b: b.area())
-    top.shapes(lay[layer + '.text']).insert(pya.DText(name, pya.DTrans(pya.DVector(b.center().x, b.center().y))))
+# one label on every connected piece of every pin (a pin may be several Metal1 pieces joined
+# through GatPoly), placed at the centre of one of the piece's boxes
+dbu = ly.dbu
+for name in sorted({p['name'] for p in P['pins']}):
+    mine = [p for p in P['pins'] if p['name'] == name]
+    layer = mine[0]['layer']
+    boxes = [pya.DBox(*p['box']) for p in mine]
+    merged = pya.Region([pya.Box.from_dbox(b.transformed(pya.DCplxTrans(1 / dbu))) for b in boxes]).merged()
+    for poly in merged.each():
+        inside = [b for b in boxes if poly.bbox().contains(pya.Box.from_dbox(b.transformed(pya.DCplxTrans(1 / dbu))).center())
+                  and poly.inside(pya.Box.from_dbox(b.transformed(pya.DCplxTrans(1 / dbu))).center())]
+        b = max(inside, key=lambda b: b.area())
+        top.shapes(lay[layer + '.text']).insert(pya.DText(name, pya.DTrans(pya.DVector(b.center().x, b.center().y))))
 
 tmp = out_path + '.tmp.gds'
 ly.write(tmp)

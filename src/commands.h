@@ -15,4 +15,5 @@ int cmd_place_route(const std::vector<std::string>& args);   // src/plan/
 int cmd_check_cdl(const std::vector<std::string>& args);     // src/netlist/
 int cmd_spice(const std::vector<std::string>& args);         // src/netlist/
 int cmd_report_cells(const std::vector<std::string>& args);  // src/plan/
+int cmd_verdict(const std::vector<std::string>& args);       // src/plan/
 int cmd_sim_check(const std::vector<std::string>& args);    // src/sim/

@@ -10,7 +10,9 @@ static const Command kCommands[] = {
      "--cdl FILE --sizes FILE --cell NAME --out DIR   place and route one cell, write DIR/NAME.plan.json"},
     {"check-cdl", cmd_check_cdl, "FILE...   parse CDL files, report errors with file:line"},
     {"spice", cmd_spice, "--cdl FILE --cell NAME [--out FILE]   write the cell as an ngspice subckt (X-lines)"},
-    {"report-cells", cmd_report_cells, "--out FILE BUILD_DIR CELL...   write reports/cells.md from run folders"},
+    {"report-cells", cmd_report_cells,
+     "--build DIR --out FILE [--kit-lef LEF] [--abut RESULT] CELL...   write reports/cells.md"},
+    {"verdict", cmd_verdict, "--build DIR [--abut RESULT] CELL...   pass/fail table of DRC, LVS, pin access"},
 };
 
 static void usage() {

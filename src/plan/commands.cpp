@@ -10,6 +10,14 @@
 
 using namespace senrec;
 
+static void write_file(const std::string& path, const std::string& text) {
+    std::string tmp = path + ".tmp";
+    FILE* f = std::fopen(tmp.c_str(), "w");
+    if (!f) throw Error("cannot write '" + path + "'");
+    std::fputs(text.c_str(), f);
+    if (std::fclose(f) != 0 || std::rename(tmp.c_str(), path.c_str()) != 0) throw Error("cannot write '" + path + "'");
+}
+
 int cmd_place_route(const std::vector<std::string>& args) {
     std::string cdl, sizes, cell, out;
     for (size_t i = 0; i < args.size(); ++i) {
@@ -62,16 +70,24 @@ int cmd_place_route(const std::vector<std::string>& args) {
     if (!done) throw Error(cdl + ": cell " + cell + " could not be routed (" + last_why + ") after " +
                            std::to_string(st.placements_tried) + " placements");
     st.width_proved_min = first.width_proved_min && st.sites == std::max({g.sites_for(first.columns), (int)cm.pcs.size(), cm.min_sites});
-    for (const auto& [pin, js] : rr.access)
-        st.min_access = st.min_access < 0 ? (int)js.size() : std::min(st.min_access, (int)js.size());
     mkdir(out.c_str(), 0777);
-    write_plan(out + "/" + cell + ".plan.json", cm, pl, rp, rr, st);
+    auto counts = write_plan(out + "/" + cell + ".plan.json", cm, pl, rp, rr, st);
+    for (const auto& [pin, n] : counts) st.min_access = st.min_access < 0 ? n : std::min(st.min_access, n);
+    // the solver's pin-access counts (compared with the independent GDS checker) and the stats row
+    Geom g2;
+    std::string rows;
+    for (const auto& [pin, n] : counts) rows += pin + " " + std::to_string(n) + "\n";
+    write_file(out + "/" + cell + ".pins.solver", rows);
+    char buf[512];
+    std::snprintf(buf, sizeof buf,
+                  "cell %s\nsites %d\nwidth_um %.3f\narea_um2 %.4f\ntransistors %d\nwidth_proved_min %d\n"
+                  "place_seconds %.2f\nroute_seconds %.2f\nplacements_tried %d\nmin_access %d\n",
+                  cell.c_str(), st.sites, st.sites * g2.site, st.sites * g2.site * g2.H, cm.cdl_devices,
+                  st.width_proved_min ? 1 : 0, st.place_seconds, st.route_seconds, st.placements_tried, st.min_access);
+    write_file(out + "/" + cell + ".stats", buf);
     std::printf("%s: %d sites (%s), %zu fingers, placed in %.2f s, routed in %.2f s, %d placement(s), min pin access %d\n",
                 cell.c_str(), st.sites, st.width_proved_min ? "proved minimal" : "not proved minimal", pl.col.size(),
                 st.place_seconds, st.route_seconds, st.placements_tried, st.min_access);
     return 0;
 }
 
-int cmd_report_cells(const std::vector<std::string>& args) {
-    throw Error("report-cells: not yet implemented");
-}

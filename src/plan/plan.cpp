@@ -1,8 +1,10 @@
 #include "plan/plan.h"
 #include "util/error.h"
 #include "util/template.h"
+#include <algorithm>
 #include <cstdio>
 #include <fstream>
+#include <map>
 #include <set>
 #include <sstream>
 
@@ -17,9 +19,31 @@ std::string num(double v) {
 std::string box(const Shape& s) {
     return "[" + num(s.x1) + ", " + num(s.y1) + ", " + num(s.x2) + ", " + num(s.y2) + "]";
 }
+// Is box b covered by the union of rects? (subtract each rect, keep the leftover pieces)
+bool covered(const Shape& b, const std::vector<Shape>& rects) {
+    std::vector<Shape> left{b};
+    const double eps = 1e-6;
+    for (const auto& r : rects) {
+        std::vector<Shape> next;
+        for (const auto& p : left) {
+            if (r.x1 >= p.x2 - eps || r.x2 <= p.x1 + eps || r.y1 >= p.y2 - eps || r.y2 <= p.y1 + eps) {
+                next.push_back(p);
+                continue;
+            }
+            if (r.x1 > p.x1 + eps) next.push_back({"", "", p.x1, p.y1, r.x1, p.y2});
+            if (r.x2 < p.x2 - eps) next.push_back({"", "", r.x2, p.y1, p.x2, p.y2});
+            double xa = std::max(p.x1, r.x1), xb = std::min(p.x2, r.x2);
+            if (r.y1 > p.y1 + eps) next.push_back({"", "", xa, p.y1, xb, r.y1});
+            if (r.y2 < p.y2 - eps) next.push_back({"", "", xa, r.y2, xb, p.y2});
+        }
+        left.swap(next);
+        if (left.empty()) return true;
+    }
+    return left.empty();
+}
 }  // namespace
 
-void write_plan(const std::string& path, const CellModel& c, const Placement& p, const RouteProblem& rp,
+std::map<std::string, int> write_plan(const std::string& path, const CellModel& c, const Placement& p, const RouteProblem& rp,
                 const RouteResult& rr, const PlanStats& st) {
     Geom g;
     const Template& T_ = Template::get();
@@ -29,7 +53,9 @@ void write_plan(const std::string& path, const CellModel& c, const Placement& p,
     sh.push_back({"Metal1", "VDD", 0, H - rw / 2, W, H + rw / 2});
     pins.push_back(sh[0]);
     pins.push_back(sh[1]);
-    sh.push_back({"NWell", "", 0, T_.num("well_edge"), W, H + T_.num("ntap_nwell_ext")});
+    const double nwx = T_.num("nwell_side_ext"), psx = T_.num("ptap_psd_side_ext"), psh = T_.num("ptap_psd_half");
+    sh.push_back({"NWell", "", -nwx, T_.num("well_edge"), W + nwx, H + T_.num("ntap_nwell_ext")});
+    sh.push_back({"pSD", "", -psx, -psh, W + psx, psh});
     sh.push_back({"pSD", "", 0, T_.num("well_edge"), W, T_.num("psd_top")});
     sh.push_back({"prBoundary", "", 0, 0, W, H});
     const int T = (int)rp.track_y.size();
@@ -114,13 +140,32 @@ void write_plan(const std::string& path, const CellModel& c, const Placement& p,
     for (size_t i = 0; i < pins.size(); ++i)
         o << "    {\"name\": \"" << pins[i].net << "\", \"layer\": \"" << pins[i].layer << "\", \"box\": " << box(pins[i])
           << "}" << (i + 1 < pins.size() ? "," : "") << "\n";
+    // pin access, measured on the pin shapes written here: free Metal2 tracks (not a
+    // power-clock column) where a Via1 with its Metal1 enclosure fits inside the pin's Metal1
     o << "  ],\n  \"pin_access\": {";
     bool first = true;
-    for (const auto& [pin, js] : rr.access) {
+    int min_access = -1;
+    std::map<std::string, int> counts;
+    for (const auto& pin : rp.pin_nets) {
+        std::vector<Shape> rects;
+        double ylo = 1e9, yhi = -1e9;
+        for (const auto& p : pins)
+            if (p.net == pin && p.layer == "Metal1") { rects.push_back(p); ylo = std::min(ylo, p.y1); yhi = std::max(yhi, p.y2); }
+        std::vector<int> js;
+        const double vx = g.via / 2 + g.via_end, vy = g.via / 2 + 0.01;
+        for (int j : rp.free_m2) {
+            double x = g.m2_x(j);
+            for (int step = 0; ylo + step * 0.005 <= yhi + 1e-9; ++step) {
+                double y = ylo + step * 0.005;
+                if (covered({"", "", x - vx, y - vy, x + vx, y + vy}, rects)) { js.push_back(j); break; }
+            }
+        }
         o << (first ? "" : ", ") << "\"" << pin << "\": [";
         for (size_t k = 0; k < js.size(); ++k) o << (k ? ", " : "") << js[k];
         o << "]";
         first = false;
+        counts[pin] = (int)js.size();
+        min_access = min_access < 0 ? (int)js.size() : std::min(min_access, (int)js.size());
     }
     o << "},\n  \"stats\": {\"transistors\": " << c.cdl_devices << ", \"fingers\": " << [&] {
         int f = 0;
@@ -128,7 +173,7 @@ void write_plan(const std::string& path, const CellModel& c, const Placement& p,
         return f;
     }() << ", \"sites\": " << st.sites << ", \"width_proved_min\": " << (st.width_proved_min ? "true" : "false")
       << ", \"place_seconds\": " << num(st.place_seconds) << ", \"route_seconds\": " << num(st.route_seconds)
-      << ", \"placements_tried\": " << st.placements_tried << ", \"min_access\": " << st.min_access << "}\n}\n";
+      << ", \"placements_tried\": " << st.placements_tried << ", \"min_access\": " << min_access << "}\n}\n";
     std::string tmp = path + ".tmp";
     {
         std::ofstream f(tmp);
@@ -137,5 +182,6 @@ void write_plan(const std::string& path, const CellModel& c, const Placement& p,
         if (!f) throw Error("cannot write '" + path + "'");
     }
     if (std::rename(tmp.c_str(), path.c_str()) != 0) throw Error("cannot write '" + path + "'");
+    return counts;
 }
 }  // namespace senrec

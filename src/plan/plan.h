@@ -2,6 +2,7 @@
 #include "place/cell.h"
 #include "place/placer.h"
 #include "route/router.h"
+#include <map>
 #include <string>
 
 namespace senrec {
@@ -13,6 +14,7 @@ struct PlanStats {
     int min_access = -1;
 };
 // Writes the plan (JSON): PCell instances, taps, shapes by layer and net, pins, pin access.
-void write_plan(const std::string& path, const CellModel& c, const Placement& p, const RouteProblem& rp,
+// Returns the pin-access count of every signal pin, measured on the pin shapes written.
+std::map<std::string, int> write_plan(const std::string& path, const CellModel& c, const Placement& p, const RouteProblem& rp,
                 const RouteResult& rr, const PlanStats& st);
 }  // namespace senrec

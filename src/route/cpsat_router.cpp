@@ -1,18 +1,20 @@
 // CP-SAT grid router for the channel between the NMOS and PMOS rows.
 //
 // Grid: half-columns h (x = Geom::X(h); even h = source/drain columns, odd h = gate columns)
-// by channel tracks k. Layers: Metal1 (horizontal anywhere, vertical on even h) and GatPoly
-// (horizontal anywhere, vertical on odd h), joined by contacts. Each net owns Boolean node and edge
+// by channel tracks k. Layers: Metal1 and GatPoly, both horizontal and vertical anywhere in
+// the channel, joined by contacts (the node rules below keep both layers DRC-clean). Each net owns Boolean node and edge
 // variables; a single-commodity flow from one terminal to every used node keeps each net in
-// one piece. Design rules as constraints: one net per node and layer; no two nets on
+// one piece (terminals and pin-access windows are the demands). Design rules as constraints: one net per node and layer; no two nets on
 // neighbouring half-columns of one track (Metal1 spacing 0.18 at a 0.255 pitch; GatPoly likewise); no two
 // contact pads of different nets on neighbouring tracks of one gate column (GatPoly spacing);
 // every used Metal1 node has a Metal1 edge (minimum area). Every signal pin spans the Via1
 // windows of two free Metal2 tracks on one track; every power-clock spans its pin's column.
 #include "route/router.h"
 #include "util/error.h"
+#include "util/template.h"
 #include "ortools/sat/cp_model.h"
 #include "ortools/sat/sat_parameters.pb.h"
+#include <algorithm>
 #include <chrono>
 
 namespace senrec {
@@ -21,6 +23,10 @@ using operations_research::Domain;
 
 namespace {
 
+// Deterministic-time budget of one routing solve (CP-SAT work units, machine independent),
+// from tech/template.txt: the result is the same on every machine.
+double route_det_limit() { return Template::get().num("route_det_limit"); }
+
 struct NetVars {
     std::string name;
     int hlo = 0, hhi = 0;                        // column window of this net's variables
@@ -28,8 +34,8 @@ struct NetVars {
     std::map<std::pair<int, int>, BoolVar> po;   // (h, k) GatPoly node
     std::map<std::pair<int, int>, BoolVar> poh;  // (h, k): GatPoly edge h..h+1 on track k
     std::map<std::pair<int, int>, BoolVar> m1h;  // (h, k): edge h..h+1 on track k
-    std::map<std::pair<int, int>, BoolVar> m1v;  // (h, k): edge k..k+1 in column h (even h)
-    std::map<std::pair<int, int>, BoolVar> pov;  // (h, k): edge k..k+1 in column h (odd h)
+    std::map<std::pair<int, int>, BoolVar> m1v;  // (h, k): edge k..k+1 in column h
+    std::map<std::pair<int, int>, BoolVar> pov;  // (h, k): edge k..k+1 in column h
     std::map<std::pair<int, int>, BoolVar> ct;   // (h, k): contact
     std::map<std::pair<int, int>, BoolVar> acc;  // (j, k): Via1 window of Metal2 track j on track k
 };
@@ -76,8 +82,39 @@ public:
                     n.po[{h, k}] = cp.NewBoolVar();
                     n.ct[{h, k}] = cp.NewBoolVar();
                     if (h < n.hhi) { n.m1h[{h, k}] = cp.NewBoolVar(); n.poh[{h, k}] = cp.NewBoolVar(); }
-                    if (k + 1 < T) (h % 2 ? n.pov : n.m1v)[{h, k}] = cp.NewBoolVar();
+                    if (k + 1 < T) { n.pov[{h, k}] = cp.NewBoolVar(); n.m1v[{h, k}] = cp.NewBoolVar(); }
                 }
+        }
+        // ---- pin access and power-clock columns ----
+        auto window_edges = [&](NetVars& n, int j, int k, std::vector<BoolVar>* out) {
+            int lo, hi;
+            via_window(g, g.m2_x(j), &lo, &hi);
+            if (lo < n.hlo || hi > n.hhi || lo < 0) return false;
+            for (int h = lo; h < hi; ++h) out->push_back(n.m1h.at({h, k}));
+            return true;
+        };
+        for (auto& n : nv) {
+            bool pin = rp.pin_nets.count(n.name) > 0;
+            auto pc = rp.pc_track.find(n.name);
+            if (!pin && pc == rp.pc_track.end()) continue;
+            std::vector<int> js = pin ? rp.free_m2 : std::vector<int>{pc->second};
+            std::vector<BoolVar> all;
+            for (int j : js) {
+                std::vector<BoolVar> per_j;
+                for (int k = 0; k < T; ++k) {
+                    std::vector<BoolVar> es;
+                    if (!window_edges(n, j, k, &es)) break;
+                    BoolVar acc = cp.NewBoolVar();
+                    for (auto& e : es) cp.AddImplication(acc, e);
+                    n.acc[{j, k}] = acc;
+                    per_j.push_back(acc);
+                }
+                if (!per_j.empty()) cp.AddAtMostOne(per_j);
+                all.insert(all.end(), per_j.begin(), per_j.end());
+            }
+            if (pin && !getenv("DBG_NOPIN")) cp.AddGreaterOrEqual(LinearExpr::Sum(all), 2);
+            else if (all.empty()) { res.why = "power-clock " + n.name + " column has no room for its Via1"; return res; }
+            else if (!getenv("DBG_NOPC")) cp.AddEquality(LinearExpr::Sum(all), 1);
         }
         // ---- flow connectivity per net ----
         for (size_t a = 0; a < nv.size(); ++a) {
@@ -114,24 +151,42 @@ public:
                 cp.AddImplication(e.b, node_used[e.u]);
                 cp.AddImplication(e.b, node_used[e.v]);
             }
+            // access windows: a virtual node per (track j, channel track k) on the window's
+            // first Metal1 node, reached when the access literal is true
+            std::vector<std::pair<int, BoolVar>> acc_nodes;
+            for (auto& [jk, lit] : n.acc) {
+                int lo, hi;
+                via_window(g, g.m2_x(jk.first), &lo, &hi);
+                add_node("a" + std::to_string(node_used.size()), lit);
+                edges.push_back({(int)node_used.size() - 1, node_id[key('m', lo, jk.second)], lit});
+                acc_nodes.push_back({(int)node_used.size() - 1, lit});
+            }
             const int N = (int)node_used.size();
-            // root: the first terminal's virtual node, or (pin with no terminal) none needed
+            // root: the first terminal's virtual node (a pin with no terminal needs none)
             int root = -1;
-            for (const auto& [k2, id] : node_id) if (k2[0] == 't') { root = root < 0 ? id : std::min(root, id); }
-            if (root < 0) continue;
-            std::vector<LinearExpr> inflow(N), outflow(N);
+            std::vector<int> term_nodes;
+            for (const auto& [k2, id] : node_id) if (k2[0] == 't') term_nodes.push_back(id);
+            std::sort(term_nodes.begin(), term_nodes.end());
+            if (term_nodes.empty()) continue;
+            root = term_nodes.front();
+            // single-commodity flow: the root supplies one unit to every other terminal and to
+            // every access window in use; an edge carries flow only when it is used
+            const int M = (int)term_nodes.size() - 1 + (int)acc_nodes.size();
+            std::vector<LinearExpr> inflow(N), outflow(N), demand(N);
+            for (size_t q = 1; q < term_nodes.size(); ++q) demand[term_nodes[q]] += 1;
+            for (auto& [id, lit] : acc_nodes) demand[id] += lit;
             for (const auto& e : edges) {
-                IntVar f1 = cp.NewIntVar(Domain(0, N)), f2 = cp.NewIntVar(Domain(0, N));
-                cp.AddLessOrEqual(f1, N * LinearExpr(e.b));
-                cp.AddLessOrEqual(f2, N * LinearExpr(e.b));
+                IntVar f1 = cp.NewIntVar(Domain(0, M)), f2 = cp.NewIntVar(Domain(0, M));
+                cp.AddLessOrEqual(f1, M * LinearExpr(e.b));
+                cp.AddLessOrEqual(f2, M * LinearExpr(e.b));
                 outflow[e.u] += f1; inflow[e.v] += f1;
                 outflow[e.v] += f2; inflow[e.u] += f2;
             }
             LinearExpr total;
             for (int v = 0; v < N; ++v)
                 if (v != root) {
-                    cp.AddEquality(inflow[v] - outflow[v], node_used[v]);
-                    total += node_used[v];
+                    cp.AddEquality(inflow[v] - outflow[v], demand[v]);
+                    total += demand[v];
                 }
             cp.AddEquality(outflow[root] - inflow[root], total);
         }
@@ -212,37 +267,6 @@ public:
                 else cp.AddBoolOr(inc).OnlyEnforceIf(u);
             }
         }
-        // ---- pin access and power-clock columns ----
-        auto window_edges = [&](NetVars& n, int j, int k, std::vector<BoolVar>* out) {
-            int lo, hi;
-            via_window(g, g.m2_x(j), &lo, &hi);
-            if (lo < n.hlo || hi > n.hhi || lo < 0) return false;
-            for (int h = lo; h < hi; ++h) out->push_back(n.m1h.at({h, k}));
-            return true;
-        };
-        for (auto& n : nv) {
-            bool pin = rp.pin_nets.count(n.name) > 0;
-            auto pc = rp.pc_track.find(n.name);
-            if (!pin && pc == rp.pc_track.end()) continue;
-            std::vector<int> js = pin ? rp.free_m2 : std::vector<int>{pc->second};
-            std::vector<BoolVar> all;
-            for (int j : js) {
-                std::vector<BoolVar> per_j;
-                for (int k = 0; k < T; ++k) {
-                    std::vector<BoolVar> es;
-                    if (!window_edges(n, j, k, &es)) break;
-                    BoolVar acc = cp.NewBoolVar();
-                    for (auto& e : es) cp.AddImplication(acc, e);
-                    n.acc[{j, k}] = acc;
-                    per_j.push_back(acc);
-                }
-                if (!per_j.empty()) cp.AddAtMostOne(per_j);
-                all.insert(all.end(), per_j.begin(), per_j.end());
-            }
-            if (pin) cp.AddGreaterOrEqual(LinearExpr::Sum(all), 2);
-            else if (all.empty()) { res.why = "power-clock " + n.name + " column has no room for its Via1"; return res; }
-            else cp.AddEquality(LinearExpr::Sum(all), 1);
-        }
         // ---- objective: short wires, few contacts ----
         LinearExpr cost;
         for (auto& n : nv) {
@@ -256,7 +280,7 @@ public:
         SatParameters params;
         params.set_num_workers(1);  // deterministic: the committed LEF must regenerate equal
         params.set_random_seed(1);
-        params.set_max_deterministic_time(30.0);
+        params.set_max_deterministic_time(route_det_limit());
         CpSolverResponse r = SolveWithParameters(cp.Build(), params);
         res.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
         if (r.status() != CpSolverStatus::OPTIMAL && r.status() != CpSolverStatus::FEASIBLE) {
@@ -265,13 +289,58 @@ public:
         }
         res.ok = true;
         auto val = [&](BoolVar b) { return SolutionBooleanValue(r, b); };
-        for (auto& n : nv) {
-            for (auto& [hk, b] : n.m1) if (val(b)) res.segs.push_back({n.name, Seg::M1NODE, hk.first, hk.second});
-            for (auto& [hk, b] : n.m1h) if (val(b)) res.segs.push_back({n.name, Seg::M1H, hk.first, hk.second});
-            for (auto& [hk, b] : n.m1v) if (val(b)) res.segs.push_back({n.name, Seg::M1V, hk.first, hk.second});
-            for (auto& [hk, b] : n.pov) if (val(b)) res.segs.push_back({n.name, Seg::POV, hk.first, hk.second});
-            for (auto& [hk, b] : n.poh) if (val(b)) res.segs.push_back({n.name, Seg::POH, hk.first, hk.second});
-            for (auto& [hk, b] : n.ct) if (val(b)) res.segs.push_back({n.name, Seg::CONT, hk.first, hk.second});
+        for (size_t a = 0; a < nv.size(); ++a) {
+            NetVars& n = nv[a];
+            // Prune what a time-limited solve may leave: pieces not connected to the net's
+            // terminals or access windows, and dead-end branches. Removing shapes of one net
+            // never breaks a rule between nets.
+            using Node = std::tuple<char, int, int>;  // layer ('m'/'p'), h, k
+            std::map<Node, std::vector<std::pair<Node, Seg>>> adj;
+            auto link = [&](Node u, Node v, Seg sg) { adj[u].push_back({v, sg}); adj[v].push_back({u, sg}); };
+            for (auto& [hk, b] : n.m1h) if (val(b)) link({'m', hk.first, hk.second}, {'m', hk.first + 1, hk.second}, {n.name, Seg::M1H, hk.first, hk.second});
+            for (auto& [hk, b] : n.m1v) if (val(b)) link({'m', hk.first, hk.second}, {'m', hk.first, hk.second + 1}, {n.name, Seg::M1V, hk.first, hk.second});
+            for (auto& [hk, b] : n.pov) if (val(b)) link({'p', hk.first, hk.second}, {'p', hk.first, hk.second + 1}, {n.name, Seg::POV, hk.first, hk.second});
+            for (auto& [hk, b] : n.poh) if (val(b)) link({'p', hk.first, hk.second}, {'p', hk.first + 1, hk.second}, {n.name, Seg::POH, hk.first, hk.second});
+            for (auto& [hk, b] : n.ct) if (val(b)) link({'p', hk.first, hk.second}, {'m', hk.first, hk.second}, {n.name, Seg::CONT, hk.first, hk.second});
+            std::set<Node> need;
+            for (const auto& t : terms[a]) need.insert({t.gate ? 'p' : 'm', t.h, t.prow ? T - 1 : 0});
+            for (auto& [jk, b] : n.acc)
+                if (val(b)) {
+                    int lo, hi;
+                    via_window(g, g.m2_x(jk.first), &lo, &hi);
+                    for (int h = lo; h <= hi; ++h) need.insert({'m', h, jk.second});
+                }
+            // keep the component(s) holding required nodes
+            std::set<Node> keep;
+            std::vector<Node> stack(need.begin(), need.end());
+            while (!stack.empty()) {
+                Node u = stack.back();
+                stack.pop_back();
+                if (!keep.insert(u).second) continue;
+                for (auto& [v, sg] : adj[u]) stack.push_back(v);
+            }
+            // drop dead ends: nodes of degree 1 that are not required, until none is left
+            std::map<Node, int> deg;
+            for (const auto& u : keep) for (auto& [v, sg] : adj[u]) if (keep.count(v)) deg[u]++;
+            bool changed = true;
+            while (changed) {
+                changed = false;
+                for (auto it = keep.begin(); it != keep.end();) {
+                    if (!need.count(*it) && deg[*it] <= 1) {
+                        for (auto& [v, sg] : adj[*it]) if (keep.count(v)) deg[v]--;
+                        it = keep.erase(it);
+                        changed = true;
+                    } else {
+                        ++it;
+                    }
+                }
+            }
+            std::set<std::tuple<int, int, int>> emitted;
+            for (const auto& u : keep) {
+                if (std::get<0>(u) == 'm') res.segs.push_back({n.name, Seg::M1NODE, std::get<1>(u), std::get<2>(u)});
+                for (auto& [v, sg] : adj[u])
+                    if (keep.count(v) && emitted.insert({sg.kind, sg.h, sg.k}).second) res.segs.push_back(sg);
+            }
             // access: every free Metal2 track whose Via1 window lies in this net's Metal1 on a track
             if (rp.pin_nets.count(n.name)) {
                 res.access[n.name];

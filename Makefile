@@ -1,0 +1,88 @@
+# senrec: build the library (`make`) and test it (`make test`). Safe with -j$(nproc).
+# Stages per cell, each a target you can run and inspect alone (run folder build/<cell>/):
+#   plan   build/<cell>/<cell>.plan.json   senrec place-route (CP-SAT placement + routing)
+#   gds    build/<cell>/<cell>.gds         klayout/assemble.py (SG13_dev PCells + shapes)
+#   drc    build/<cell>/drc.result         kit run_drc.py --no_density (full rule set)
+#   lvs    build/<cell>/lvs.result         kit run_lvs.py against cells/<cell>/<cell>.cdl
+#   pins   build/<cell>/pins.result        klayout/pin_access.py on the GDS alone
+# e.g. `make build/inv/inv.gds`, `make drc-inv`, `make cell-inv` (all stages of one cell).
+SHELL    := /bin/bash
+ROOT     := $(abspath .)
+B        := $(ROOT)/build
+SENREC   := $(B)/cmake/senrec
+export SENREC_TEMPLATE := $(ROOT)/tech/template.txt
+export PDK_ROOT ?= /opt/pdk
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CELLS    := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.yaml)))))
+NPROC    := $(shell nproc)
+
+.PHONY: all test cells checks report tools unit faults abut spice-test clean $(addprefix cell-,$(CELLS)) \
+        $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix pins-,$(CELLS))
+.DELETE_ON_ERROR:
+
+all: report
+
+# ---- tools (installed / checked on first use) ----
+tools: $(B)/tools.ok
+$(B)/tools.ok: scripts/setup.sh
+	bash scripts/setup.sh
+	@mkdir -p $(B) && touch $@
+
+$(SENREC): $(B)/tools.ok CMakeLists.txt $(shell find src -name '*.cpp' -o -name '*.h')
+	cmake -S $(ROOT) -B $(B)/cmake -DCMAKE_PREFIX_PATH=/opt/or-tools -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(B)/cmake -j$(NPROC)
+	@touch $@
+
+# ---- per-cell stages ----
+define CELL_RULES
+$(B)/$(1)/$(1).plan.json: cells/$(1)/$(1).cdl cells/$(1)/$(1).yaml tech/template.txt $(SENREC)
+	@mkdir -p $(B)/$(1)
+	$(SENREC) place-route --cdl cells/$(1)/$(1).cdl --sizes cells/$(1)/$(1).yaml --cell $(1) --out $(B)/$(1)
+$(B)/$(1)/$(1).gds: $(B)/$(1)/$(1).plan.json klayout/assemble.py klayout/template.py
+	$(KLAYOUT) -r klayout/assemble.py -rd plan=$$< -rd out=$$@
+$(B)/$(1)/drc.result: $(B)/$(1)/$(1).gds scripts/drc.sh
+	scripts/drc.sh $$< $(1) $(B)/$(1)/drc $$@ || [ $$$$? = 1 ]
+$(B)/$(1)/lvs.result: $(B)/$(1)/$(1).gds cells/$(1)/$(1).cdl scripts/lvs.sh
+	scripts/lvs.sh $$< cells/$(1)/$(1).cdl $(1) $(B)/$(1)/lvs $$@ || [ $$$$? = 1 ]
+$(B)/$(1)/pins.result: $(B)/$(1)/$(1).gds klayout/pin_access.py
+	$(KLAYOUT) -r klayout/pin_access.py -rd gds=$$< -rd out=$$@ || [ -f $$@ ]
+drc-$(1): $(B)/$(1)/drc.result
+lvs-$(1): $(B)/$(1)/lvs.result
+pins-$(1): $(B)/$(1)/pins.result
+cell-$(1): $(B)/$(1)/drc.result $(B)/$(1)/lvs.result $(B)/$(1)/pins.result
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+cells: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
+checks: $(foreach c,$(CELLS),cell-$(c))
+
+# ---- abutment array: every cell beside every other, four orientations, rows sharing rails ----
+$(B)/abut/abut.gds: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) klayout/abut.py
+	@mkdir -p $(B)/abut
+	$(KLAYOUT) -r klayout/abut.py -rd cells="$(CELLS)" -rd build=$(B) -rd out=$@
+$(B)/abut/drc.result: $(B)/abut/abut.gds scripts/drc.sh
+	scripts/drc.sh $< abut $(B)/abut/drc $@ || [ $$? = 1 ]
+abut: $(B)/abut/drc.result
+
+# ---- report (committed) ----
+report: reports/cells.md
+reports/cells.md: checks $(B)/abut/drc.result
+	$(SENREC) report-cells --build $(B) --kit-lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
+	    --abut $(B)/abut/drc.result --out $@ $(CELLS)
+
+# ---- tests ----
+# verdict: every cell DRC-clean, LVS-matched, pin access >= 2 and equal to the solver's count
+test: all unit faults spice-test
+	$(SENREC) verdict --build $(B) --abut $(B)/abut/drc.result $(CELLS)
+
+unit: $(SENREC)
+	bash tests/run_unit.sh $(SENREC)
+
+faults: $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds
+	bash tests/run_faults.sh $(B)
+
+spice-test: $(SENREC)
+	$(MAKE) -C spice -j$(NPROC) test
+
+clean:
+	rm -rf $(B)
