@@ -130,9 +130,15 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
           << ", \"flip\": " << (p.flip[i] ? "true" : "false") << "}" << (i + 1 < c.devs.size() ? "," : "") << "\n";
     }
     double th = T_.num("tap_height");
-    o << "  ],\n  \"taps\": [\n    {\"pcell\": \"ptap1\", \"x\": 0.000, \"y\": " << num(-th / 2) << ", \"w\": \"" << num(W)
-      << "u\", \"l\": \"" << num(th) << "u\"},\n    {\"pcell\": \"ntap1\", \"x\": 0.000, \"y\": " << num(H - th / 2)
-      << ", \"w\": \"" << num(W) << "u\", \"l\": \"" << num(th) << "u\"}\n  ],\n  \"shapes\": [\n";
+    // taps: one ptap1 and one ntap1 PCell per site (0.48 um each, one contact 0.16 um from each
+    // end), so that contacts keep Cnt.b across every abutment whatever the cell width
+    o << "  ],\n  \"taps\": [\n";
+    for (int i = 0; i < rp.sites; ++i)
+        for (const std::string pc : {"ptap1", "ntap1"})
+            o << "    {\"pcell\": \"" << pc << "\", \"x\": " << num(i * g.site) << ", \"y\": "
+              << num(pc == "ptap1" ? -th / 2 : H - th / 2) << ", \"w\": \"" << num(g.site) << "u\", \"l\": \"" << num(th)
+              << "u\"}" << (i + 1 < rp.sites || pc == "ptap1" ? "," : "") << "\n";
+    o << "  ],\n  \"shapes\": [\n";
     for (size_t i = 0; i < sh.size(); ++i)
         o << "    {\"layer\": \"" << sh[i].layer << "\", \"net\": \"" << sh[i].net << "\", \"box\": " << box(sh[i]) << "}"
           << (i + 1 < sh.size() ? "," : "") << "\n";
