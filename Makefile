@@ -12,8 +12,8 @@ B        := $(ROOT)/build
 SENREC   := $(B)/cmake/senrec
 export SENREC_TEMPLATE := $(ROOT)/tech/template.txt
 export PDK_ROOT ?= /opt/pdk
-KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-CELLS    := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.yaml)))))
+KLAYOUT  := scripts/klayout.sh
+CELLS    := $(shell grep -v "^\#" cells/library.txt)
 NPROC    := $(shell nproc)
 
 .PHONY: all test cells checks report tools unit faults abut spice-test clean $(addprefix cell-,$(CELLS)) \

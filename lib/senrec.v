@@ -193,21 +193,22 @@ module trng_bit (y, yb, PC1, PC3);
 endmodule
 
 // power-clock tamper sensor: mon is the monitored phase-1 line, 1 in its hold
-// when its level is above the trip point; flag = 1 in PC2's hold when mon
-// fell short while the reference PC1 held.
-module tamper_pc (mon, flag, flagb, PC1, PC2, PC4);
-  input mon, PC1, PC2, PC4;
+// when its level is above the trip point; flag = 1 in PC3's hold when mon
+// fell short while the reference PC1 held (decided in PC2's ramp, read a
+// phase later).
+module tamper_pc (mon, flag, flagb, PC1, PC2, PC3);
+  input mon, PC1, PC2, PC3;
   output flag, flagb;
   reg ok, q;
   initial ok = 1'bx;
   always @(posedge PC1) ok = mon;
   always @(posedge mon) if (PC1 === 1'b1) ok = 1'b1;
-  always @(posedge PC2) q <= ~ok;
-  always @(negedge PC2) ok = 1'bx;
-  assign flag  = (PC2 === 1'b1) ? q : 1'bx;
-  assign flagb = (PC2 === 1'b1) ? ~q : 1'bx;
+  always @(posedge PC3) q <= ~ok;
+  always @(negedge PC3) ok = 1'bx;
+  assign flag  = (PC3 === 1'b1) ? q : 1'bx;
+  assign flagb = (PC3 === 1'b1) ? ~q : 1'bx;
   specify
-    (PC2 => flag) = 0; (PC2 => flagb) = 0; (mon => flag) = 0; (mon => flagb) = 0;
+    (PC3 => flag) = 0; (PC3 => flagb) = 0; (mon => flag) = 0; (mon => flagb) = 0;
     (PC1 => flag) = 0; (PC1 => flagb) = 0;
   endspecify
 endmodule

@@ -11,7 +11,7 @@ rm -rf "$dir"; mkdir -p "$dir"
 # a schematic with no device lines (fill): the kit's LVS cannot compare an empty cell (it fails
 # the kit's own sg13g2_fill_2), so the layout is checked for no devices and unshorted rails
 if ! grep -qiE '^[[:space:]]*[mxr]' "$cdl"; then
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r "$(dirname "$0")/../klayout/empty_check.py" \
+    "$(dirname "$0")/klayout.sh" -r "$(dirname "$0")/../klayout/empty_check.py" \
         -rd gds="$gds" -rd out="$result"
     exit $?
 fi

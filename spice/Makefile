@@ -30,21 +30,21 @@ $(SENREC):
 # a nominal run must pass (exit 0)
 $(OUT)/%/ok: $(SENREC) bench.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v
 	@b=$$(echo $* | cut -d. -f1); c=$$(echo $* | cut -d. -f2); \
-	cd $(ROOT) && SENREC=$(SENREC) sh spice/run_bench.sh spice/benches/$$b.yaml $$c none $(OUT)/$* > $(OUT)/$*.log 2>&1; rc=$$?; \
+	mkdir -p $(OUT) && cd $(ROOT) && SENREC=$(SENREC) sh spice/run_bench.sh spice/benches/$$b.yaml $$c none $(OUT)/$* > $(OUT)/$*.log 2>&1; rc=$$?; \
 	tail -1 $(OUT)/$*.log; \
 	if [ $$rc -ne 0 ]; then cat $(OUT)/$*.log; echo "FAILED: $* (exit $$rc)"; exit 1; fi; touch $@
 
 # a fault run must be caught by the harness: exit 3 (functional failure), not a broken run
 $(OUT)/%/caught: $(SENREC) bench.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v
 	@b=$$(echo $* | cut -d. -f1); c=$$(echo $* | cut -d. -f2); f=$$(echo $* | cut -d. -f3); \
-	cd $(ROOT) && SENREC=$(SENREC) sh spice/run_bench.sh spice/benches/$$b.yaml $$c $$f $(OUT)/$* > $(OUT)/$*.log 2>&1; rc=$$?; \
+	mkdir -p $(OUT) && cd $(ROOT) && SENREC=$(SENREC) sh spice/run_bench.sh spice/benches/$$b.yaml $$c $$f $(OUT)/$* > $(OUT)/$*.log 2>&1; rc=$$?; \
 	tail -1 $(OUT)/$*.log; \
 	if [ $$rc -ne 3 ]; then cat $(OUT)/$*.log; echo "FAULT NOT CAUGHT: $* (exit $$rc, want 3)"; exit 1; fi; \
 	echo "caught: $*"; mkdir -p $(dir $@); touch $@
 
 # harness self-tests: tests/cases/circuits/NAME.{windows,wave,verilog,expect}
 selftest: $(SENREC)
-	@cd $(ROOT)/tests/cases/circuits && for t in $(SELF); do \
+	@mkdir -p $(OUT) && cd $(ROOT)/tests/cases/circuits && for t in $(SELF); do \
 	  v=""; [ -f $$t.verilog ] && v="--verilog $$t.verilog"; \
 	  $(SENREC) sim-check --windows $$t.windows --wave $$t.wave $$v > $(OUT)/self.$$t.out 2>&1; rc=$$?; \
 	  want=$$(sed -n 's/^exit //p' $$t.expect); \

@@ -25,6 +25,7 @@ GenInput read_genin(const std::string& path) {
         } else if (key == "pin_order") {
             if (n.kind != YNode::List) throw Error(path, n.line, "pin_order must be a list [a, b, ...]");
             g.pin_order = n.list;
+            g.pin_order_line = n.line;
         } else if (key == "power_clocks") {
             if (n.kind != YNode::Map) throw Error(path, n.line, "power_clocks must be a map {PC: phase}");
             for (const auto& pc : n.order) {

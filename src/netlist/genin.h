@@ -15,6 +15,7 @@ struct GenInput {
     std::string file;
     std::string cell;
     std::vector<std::string> pin_order;
+    int pin_order_line = 1;
     std::vector<std::pair<std::string, int>> power_clocks;  // in column order: pin, phase
     int phases = 0;
     int min_sites = 1;  // fill cells: the width in sites

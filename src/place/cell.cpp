@@ -32,11 +32,11 @@ CellModel build_cell(const Netlist& nl, const GenInput& gi, const std::string& c
     // pins: the generator input's order must be the subckt's pin set
     {
         std::set<std::string> a(sc.pins.begin(), sc.pins.end()), b(gi.pin_order.begin(), gi.pin_order.end());
-        if (b.size() != gi.pin_order.size()) throw Error(gi.file, 1, "pin_order lists a pin twice");
+        if (b.size() != gi.pin_order.size()) throw Error(gi.file, gi.pin_order_line, "pin_order lists a pin twice");
         for (const auto& p : a)
-            if (!b.count(p)) throw Error(gi.file, 1, "pin_order lacks pin '" + p + "' of subckt " + cell + " (" + sc.file + ":" + std::to_string(sc.line) + ")");
+            if (!b.count(p)) throw Error(gi.file, gi.pin_order_line, "pin_order lacks pin '" + p + "' of subckt " + cell + " (" + sc.file + ":" + std::to_string(sc.line) + ")");
         for (const auto& p : b)
-            if (!a.count(p)) throw Error(gi.file, 1, "pin_order names '" + p + "', which subckt " + cell + " does not have");
+            if (!a.count(p)) throw Error(gi.file, gi.pin_order_line, "pin_order names '" + p + "', which subckt " + cell + " does not have");
         for (const auto& pc : gi.power_clocks)
             if (!a.count(pc.first)) throw Error(gi.file, 1, "power clock '" + pc.first + "' is not a pin of " + cell);
         if (!a.count("VDD") || !a.count("VSS")) throw Error(sc.file, sc.line, "subckt " + cell + " must have pins VDD and VSS");

@@ -112,9 +112,9 @@ public:
                 if (!per_j.empty()) cp.AddAtMostOne(per_j);
                 all.insert(all.end(), per_j.begin(), per_j.end());
             }
-            if (pin && !getenv("DBG_NOPIN")) cp.AddGreaterOrEqual(LinearExpr::Sum(all), 2);
+            if (pin) cp.AddGreaterOrEqual(LinearExpr::Sum(all), 2);
             else if (all.empty()) { res.why = "power-clock " + n.name + " column has no room for its Via1"; return res; }
-            else if (!getenv("DBG_NOPC")) cp.AddEquality(LinearExpr::Sum(all), 1);
+            else cp.AddEquality(LinearExpr::Sum(all), 1);
         }
         // ---- flow connectivity per net ----
         for (size_t a = 0; a < nv.size(); ++a) {

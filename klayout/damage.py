@@ -1,0 +1,97 @@
+# Damaged copies of a good cell, for the tests that prove the checks catch damage.
+#   klayout -zz -r damage.py -rd gds=GOOD.gds -rd out=BAD.gds -rd kind=KIND [-rd pin=NAME]
+# kinds:
+#   block_pin  Metal2 bars over every Metal2 track that reaches pin NAME (the pin-access checker
+#              must flag NAME)
+#   drop_cont  delete the Cont shapes under one S/D strip of the output net's first device
+#              column (LVS must see an open)
+#   squeeze    move the rightmost Metal1 trunk piece of the pin NAME 0.10 um towards its left
+#              neighbour of another net... (DRC must flag a Metal1 spacing rule)
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import template  # noqa: E402
+
+T = template.load()
+ly = pya.Layout()
+ly.read(gds)  # noqa: F821
+top = ly.top_cell()
+L = {k: ly.layer(*v) for k, v in template.LAYERS.items()}
+dbu = ly.dbu
+bnd = top.dbbox()
+
+
+def label_points(name):
+    pts = []
+    for sh in top.shapes(L['Metal1.text']).each():
+        if sh.is_text() and sh.text_string == name:
+            pts.append(pya.Point(sh.text_pos.x, sh.text_pos.y))
+    return pts
+
+
+if kind == 'block_pin':  # noqa: F821
+    pts = label_points(pin)  # noqa: F821
+    if not pts:
+        raise SystemExit(f'damage: no pin {pin}')  # noqa: F821
+    pinreg = pya.Region(top.begin_shapes_rec(L['Metal1.pin'])).merged()
+    mine = pya.Region([p for p in pinreg.each() if any(p.inside(q) for q in pts)])
+    x0, x1 = mine.bbox().left * dbu, mine.bbox().right * dbu
+    j = 0
+    while True:
+        x = T['m2_offset'] + j * T['m2_pitch']
+        if x > bnd.right:
+            break
+        if x0 - 0.2 <= x <= x1 + 0.2:
+            top.shapes(L['Metal2']).insert(pya.DBox(x - 0.1, 0.5, x + 0.1, 4.5))
+        j += 1
+elif kind == 'drop_cont':  # noqa: F821
+    # the contacts of the Activ region that lies under pin NAME's lowest Metal1 strip
+    conts = pya.Region(top.begin_shapes_rec(L['Cont']))
+    act = pya.Region(top.begin_shapes_rec(ly.layer(1, 0)))
+    m1 = pya.Region(top.begin_shapes_rec(L['Metal1'])).merged()
+    pts = label_points(pin)  # noqa: F821
+    net_m1 = pya.Region([p for p in m1.each() if any(p.inside(q) for q in pts)])
+    on_act = conts & act & net_m1
+    if on_act.is_empty():
+        raise SystemExit('damage: no contact on Activ under the pin net')
+    first = sorted(on_act.each(), key=lambda p: (p.bbox().bottom, p.bbox().left))[0]
+    col = pya.Region(pya.Box(first.bbox().left, act.bbox().bottom, first.bbox().right, act.bbox().top))
+    victims = pya.Region(top.shapes(L['Cont'])) & col & net_m1
+    top.shapes(L['Cont']).clear()
+    top.shapes(L['Cont']).insert(conts - victims)
+elif kind == 'squeeze':  # noqa: F821
+    # widen one Metal1 strip of the pin net by 0.12 um to the side nearest another net
+    m1 = pya.Region(top.begin_shapes_rec(L['Metal1']))
+    pts = label_points(pin)  # noqa: F821
+    merged = m1.merged()
+    mine = pya.Region([p for p in merged.each() if any(p.inside(q) for q in pts)])
+    others = merged - mine
+    best = None
+    for p in mine.each():
+        for q in others.each():
+            d = p.bbox().enlarged(1, 1)
+            dist = pya.Region(p).separation_check(pya.Region(q), int(0.40 / dbu))
+            if dist.count() and best is None:
+                best = (p, q)
+    if best is None:
+        raise SystemExit('damage: no other net within 0.40 um of the pin net')
+    p, q = best
+    pb, qb = p.bbox(), q.bbox()
+    grow = int(0.12 / dbu)
+    if qb.left >= pb.right:
+        nb = pya.Box(pb.right - 10, pb.bottom, pb.right + grow, pb.bottom + int(0.21 / dbu))
+    elif qb.right <= pb.left:
+        nb = pya.Box(pb.left - grow, pb.bottom, pb.left + 10, pb.bottom + int(0.21 / dbu))
+    elif qb.bottom >= pb.top:
+        nb = pya.Box(pb.left, pb.top - 10, pb.left + int(0.16 / dbu), pb.top + grow)
+    else:
+        nb = pya.Box(pb.left, pb.bottom - grow, pb.left + int(0.16 / dbu), pb.bottom + 10)
+    top.shapes(L['Metal1']).insert(nb)
+else:
+    raise SystemExit(f'damage: unknown kind {kind}')  # noqa: F821
+tmp = out + '.tmp.gds'  # noqa: F821
+ly.write(tmp)
+os.replace(tmp, out)  # noqa: F821

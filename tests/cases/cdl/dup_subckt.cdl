@@ -1,0 +1,7 @@
+* bad: duplicate subckt
+.SUBCKT c A Y VDD VSS
+MN1 Y A VSS VSS sg13_lv_nmos W=0.6u L=0.13u
+.ENDS
+.SUBCKT c A Y VDD VSS
+MN1 Y A VSS VSS sg13_lv_nmos W=0.6u L=0.13u
+.ENDS

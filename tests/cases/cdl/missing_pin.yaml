@@ -1,0 +1,2 @@
+cell: c
+pin_order: [A, Y, VDD]

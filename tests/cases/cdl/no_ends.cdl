@@ -1,0 +1,3 @@
+* bad: no .ENDS
+.SUBCKT c A Y VDD VSS
+MN1 Y A VSS VSS sg13_lv_nmos W=0.6u L=0.13u

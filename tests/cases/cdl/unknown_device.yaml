@@ -1,0 +1,4 @@
+cell: c
+pin_order: [A, Y, VDD, VSS]
+devices:
+  MN9: {nf: 2}

@@ -1,0 +1,52 @@
+#!/usr/bin/env bash
+# Damage tests: a damaged copy of a good cell must be caught by the named check, for the
+# right reason (the pin name, the LVS mismatch, the DRC rule). usage: tests/run_faults.sh BUILD
+set -u
+B=$1
+K="scripts/klayout.sh"
+
+d=$B/faults; rm -rf "$d"; mkdir -p "$d"
+fail=0 made=0 caught=0
+report() { printf '%-34s %-16s %s\n' "$1" "$2" "$3"; }
+printf '%-34s %-16s %s\n' damage check result
+# 1. one signal pin's Metal2 tracks blocked -> the pin-access checker names that pin
+for cp in inv:A ecrl_inv:inb; do
+    c=${cp%%:*} p=${cp##*:}; made=$((made+1))
+    $K -r klayout/damage.py -rd gds=$B/$c/$c.gds -rd out=$d/$c.block.gds -rd kind=block_pin -rd pin=$p
+    if $K -r klayout/pin_access.py -rd gds=$d/$c.block.gds -rd out=$d/$c.block.pins 2> $d/$c.block.err; then
+        report "$c: pin $p tracks blocked" pin-access "NOT CAUGHT"; fail=1
+    elif grep -q "pin access: .*\b$p (" $d/$c.block.err; then
+        report "$c: pin $p tracks blocked" pin-access "caught: $(cat $d/$c.block.err | sed 's/.*: //')"; caught=$((caught+1))
+    else
+        report "$c: pin $p tracks blocked" pin-access "failed for another reason: $(cat $d/$c.block.err)"; fail=1
+    fi
+done
+# 2. the only contacts of a node removed -> LVS mismatch
+c=inv; made=$((made+1))
+$K -r klayout/damage.py -rd gds=$B/$c/$c.gds -rd out=$d/$c.opencont.gds -rd kind=drop_cont -rd pin=Y
+if scripts/lvs.sh $d/$c.opencont.gds cells/$c/$c.cdl $c $d/lvs_open $d/$c.opencont.lvs 2>/dev/null; then
+    report "$c: contacts of Y removed" LVS "NOT CAUGHT"; fail=1
+elif [ "$(cat $d/$c.opencont.lvs 2>/dev/null)" = mismatch ]; then
+    report "$c: contacts of Y removed" LVS "caught: netlists do not match"; caught=$((caught+1))
+else
+    report "$c: contacts of Y removed" LVS "no verdict"; fail=1
+fi
+# 3. a schematic with two inputs swapped (asymmetric cell) -> LVS mismatch (the kit's LVS exits 0)
+c=ecrl_inv; made=$((made+1))
+sed 's/^MN1 out in VSS/MN1 out inb VSS/; s/^MN2 outb inb VSS/MN2 outb in VSS/' cells/$c/$c.cdl > $d/$c.swapped.cdl
+if scripts/lvs.sh $B/$c/$c.gds $d/$c.swapped.cdl $c $d/lvs_swap $d/$c.swap.lvs 2>/dev/null; then
+    report "$c: in/inb swapped in schematic" LVS "NOT CAUGHT"; fail=1
+else
+    report "$c: in/inb swapped in schematic" LVS "caught: $(cat $d/$c.swap.lvs)"; caught=$((caught+1))
+fi
+# 4. a Metal1 spacing cut below the rule -> DRC names the Metal1 spacing rule
+c=inv; made=$((made+1))
+$K -r klayout/damage.py -rd gds=$B/$c/$c.gds -rd out=$d/$c.squeeze.gds -rd kind=squeeze -rd pin=A
+scripts/drc.sh $d/$c.squeeze.gds $c $d/drc_sq $d/$c.squeeze.drc 2>/dev/null
+if grep -q "M1.b" $d/$c.squeeze.drc 2>/dev/null; then
+    report "$c: Metal1 moved 0.12 um closer" DRC "caught: $(cat $d/$c.squeeze.drc)"; caught=$((caught+1))
+else
+    report "$c: Metal1 moved 0.12 um closer" DRC "NOT CAUGHT ($(cat $d/$c.squeeze.drc 2>/dev/null))"; fail=1
+fi
+echo "faults: $caught of $made damaged copies caught"
+exit $fail

@@ -10,6 +10,14 @@ Hand schematics of the dual-rail, security and converter cells (issue 3): `cells
   previous phase, e.g. CAL's CX). Six-phase cells: `PC5` = phase-2, `PC6` = phase-1 (Ye & Roy's
   IS = Phi(i-2), ISbar = Phi(i+1), C = Phi(i+2), Cbar = Phi(i-1)).
 - tamper_pc: `mon` is the monitored phase-1 line (a signal pin), `PC1` the clean reference.
+  Two stages: a ratioed cross-coupled pmos pair on `PC2` with the sense nmos directly on its
+  nodes (gate `mon` 0.50u against gate `PC1` 0.30u, 5:3) decides during `PC2`'s ramp while
+  `mon` and `PC1` hold; an ECRL buffer on `PC3` reads it, so `flag`/`flagb` are valid in `PC3`'s
+  hold (one phase after the decision; reset by `PC1`). Detection threshold: `flag` = 1 when the
+  hold level of `mon` is below about 0.82 x `PC1`, i.e. 0.97-0.99 V at 1.2 V (simulated trip
+  0.974 V mos_tt, 0.993 V mos_ss, 0.946 V mos_ff); quiet at 1.2 and 1.14 V (5 % droop), flags at
+  0.84 V (30 % droop). The ratioed stage draws static current while `PC1` is high (about
+  0.3-0.5 pJ per cycle, more with a healthy line than a drooped one).
 
 ### Waveforms (spice/pclock.inc, the only definition)
 Four-phase: wait T, ramp up T, hold T, ramp down T; six-phase: ramp T, hold 2T, ramp T, low 2T.

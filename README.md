@@ -1,0 +1,91 @@
+# senrec
+
+senrec sizes and lays out dual-rail energy-recovery (adiabatic) cells, a few security cells
+that need data-independent supply current, and the CMOS cells a row needs around them, for the
+IHP SG13G2 130 nm open kit (`$PDK_ROOT/ihp-sg13g2`). The core is C++17 (`senrec`); KLayout,
+ngspice and Icarus Verilog do what they are made for, each called from a script.
+
+## The two commands
+
+```
+make -j$(nproc)          # builds the whole library (checks the tools and builds senrec on first use)
+make -j$(nproc) test     # runs every test; .ci/run calls exactly this
+```
+
+`make` builds `senrec`, lays out every cell listed in `cells/library.txt`, runs the kit's DRC
+and LVS and the pin-access checker on each, builds the abutment array and writes
+`reports/cells.md`. `make test` adds the verdict (every cell DRC-clean, LVS-matched, every
+signal pin reachable from two free Metal2 tracks as counted both by the solver and by the
+independent checker, abutment array DRC-clean), the input-syntax tests, the damage tests and
+the schematic benches (`make -C spice test`).
+
+Measured on this machine (8 cores), clean clone: `make -j8 test` takes about 6 minutes
+(see the issue notes for the latest figure). On a 2-core machine expect about three times that.
+
+### What it needs, and what it installs
+`scripts/setup.sh` runs on first use (target `tools`) and names anything missing:
+cmake, g++ (C++17), KLayout, ngspice, Icarus Verilog, python3 with PyYAML (installed with pip
+if absent), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), the kit's DRC/LVS
+Python `/opt/eda/bin/python`, and **OR-Tools CP-SAT** in `/opt/or-tools`.
+
+Solver choice: OR-Tools CP-SAT (C++ API, `find_package(ortools)`), the one the requirements
+name beside z3. It is already on machines of this kind (nothing to download), it solves the
+placement and routing models below in seconds, and run with one worker and a deterministic
+time budget (`route_det_limit` in `tech/template.txt`) it gives the same layout on every
+machine, which the committed LEF/Liberty comparison needs.
+
+## Generating a cell from any CDL
+
+```
+build/cmake/senrec place-route --cdl FILE.cdl --sizes FILE.yaml --cell NAME --out DIR
+KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r klayout/assemble.py \
+    -rd plan=DIR/NAME.plan.json -rd out=DIR/NAME.gds
+```
+
+`place-route` reads a CDL (`.SUBCKT`, M/X device lines with w, l, ng/nf, m, `+`
+continuations, `*` comments) and a sizes file (the generator input, see `cells/README.md`),
+writes `DIR/NAME.plan.json` (PCells with origins, shapes by layer and net, pins, pin access),
+`DIR/NAME.stats` and `DIR/NAME.pins.solver`. Bad input stops with `file:line: message` and a
+non-zero exit, and nothing is written. For a cell in `cells/`, `make build/NAME/NAME.gds`
+does both steps; `make cell-NAME` also runs DRC, LVS and the pin-access check.
+
+Other commands: `senrec check-cdl FILE...`, `senrec spice --cdl F --cell C` (ngspice subckt with
+X-lines), `senrec sim-check` (bench verdicts), `senrec report-cells`, `senrec verdict`.
+
+## The flow of one cell (each stage a make target, run folder `build/<cell>/`)
+1. **plan** (`senrec place-route`): netlist -> folded devices -> CP-SAT placement (NMOS row below
+   2.52 um, PMOS row above; diffusion sharing with device flipping; fewest columns first, then
+   wire length; records whether the width is proved minimal) -> CP-SAT grid routing of Metal1 and
+   GatPoly in the channel between the rows (contacts, design rules as constraints, every signal
+   pin spanning the Via1 windows of two free Metal2 tracks, every power-clock reaching its Metal2
+   pin column) -> plan file.
+2. **gds** (`klayout/assemble.py`): SG13_dev nmos/pmos/ptap1/ntap1 PCells, rails, wells, pSD,
+   contacts, vias, Metal1/Metal2, pins and labels on the kit's pin layers; PCells flattened (no
+   library cell travels with the GDS).
+3. **drc** (`scripts/drc.sh`): the kit's `run_drc.py --no_density`, full rule set.
+4. **lvs** (`scripts/lvs.sh`): the kit's `run_lvs.py` against the hand-written CDL, judged from
+   its output ("Netlists match" and "Status PASS"), never from its exit code.
+5. **pins** (`klayout/pin_access.py`): recounts pin access on the GDS alone.
+
+Placers and routers sit behind one interface each (`src/place/placer.h`, `src/route/router.h`).
+
+## Layout
+```
+src/        C++17 core: util/ netlist/ place/ route/ plan/ sim/
+klayout/    assemble.py, pin_access.py, abut.py, damage.py, empty_check.py, template.py
+cells/      one folder per cell: hand-written CDL + generator input; library.txt lists the laid-out cells
+spice/      schematic benches, power-clock waveforms, harness (see docs/circuits.md)
+lib/        Verilog models (senrec.v)
+tech/       template.txt: the template's numbers, read by C++, KLayout and the rest
+reports/    committed reports (cells.md, circuits.md)
+tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh
+```
+
+## Status
+See `reports/cells.md` for every laid-out cell (width, area, DRC, LVS, pin access, solve
+times) and `reports/circuits.md` for the schematic-level results. The dual-rail and security
+cells other than `ecrl_inv` have schematics, benches and Verilog models but are not laid out
+yet: the router does not yet finish them within its budget (issue 4).
+
+Where the template and the kit differ: our cells are 5.04 um high (the kit's 3.78 um), so they
+cannot share rows with the kit's cells; the inverter is 3 sites wide like `sg13g2_inv_1`.
