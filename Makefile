@@ -16,7 +16,7 @@ KLAYOUT  := scripts/klayout.sh
 CELLS    := $(shell grep -v "^\#" cells/library.txt)
 NPROC    := $(shell nproc)
 
-.PHONY: all test cells checks report tools unit faults abut spice-test clean $(addprefix cell-,$(CELLS)) \
+.PHONY: all test cells checks report tools unit faults abut spice-test lef lef-test clean $(addprefix cell-,$(CELLS)) \
         $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix pins-,$(CELLS))
 .DELETE_ON_ERROR:
 
@@ -64,15 +64,24 @@ $(B)/abut/drc.result: $(B)/abut/abut.gds scripts/drc.sh
 	scripts/drc.sh $< abut $(B)/abut/drc $@ || [ $$? = 1 ]
 abut: $(B)/abut/drc.result
 
+# ---- LEF of the library (committed; written from the GDS) ----
+lef: lib/senrec.lef
+lib/senrec.lef: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) klayout/lef_writer.py cells/library.txt
+	$(KLAYOUT) -r klayout/lef_writer.py -rd cells="$(CELLS)" -rd build=$(B) -rd out=$@
+# the LEF against the GDS, OpenROAD reading it, and the committed LEF equal to the regenerated one
+lef-test: lib/senrec.lef $(SENREC)
+	$(SENREC) lef-check --lef lib/senrec.lef --build $(B) $(CELLS)
+	bash tests/run_lef.sh $(B)
+
 # ---- report (committed) ----
-report: reports/cells.md
+report: reports/cells.md lib/senrec.lef
 reports/cells.md: checks $(B)/abut/drc.result
 	$(SENREC) report-cells --build $(B) --kit-lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
 	    --abut $(B)/abut/drc.result --out $@ $(CELLS)
 
 # ---- tests ----
 # verdict: every cell DRC-clean, LVS-matched, pin access >= 2 and equal to the solver's count
-test: all unit faults spice-test
+test: all unit faults spice-test lef-test
 	$(SENREC) verdict --build $(B) --abut $(B)/abut/drc.result $(CELLS)
 
 unit: $(SENREC)

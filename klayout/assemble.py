@@ -45,8 +45,19 @@ top.flatten(True)
 for L in [(8, 2), (5, 2), (31, 2), (1, 2), (63, 0), (32, 0)]:
     top.shapes(ly.layer(*L)).clear()
 
+# Shapes of one net on one layer closer than the layer's spacing (a contact pad beside a gate
+# branch, two branches of a net on neighbouring half-columns) are joined: a closing by half the
+# spacing, per net, so that a net never faces itself across a sub-minimum gap.
+CLOSE = {'Metal1': 0.18, 'GatPoly': 0.18}
+groups = {}
 for s in P['shapes']:
-    top.shapes(lay[s['layer']]).insert(pya.DBox(*s['box']))
+    groups.setdefault((s['layer'], s['net']), []).append(pya.DBox(*s['box']))
+for (layer, net), boxes in sorted(groups.items()):
+    reg = pya.Region([pya.Box.from_dbox(b.transformed(pya.DCplxTrans(1 / ly.dbu))) for b in boxes])
+    if layer in CLOSE and net not in ('', 'VDD', 'VSS'):
+        d = int(round(CLOSE[layer] / 2 / ly.dbu))
+        reg = reg.sized(d).sized(-d)
+    top.shapes(lay[layer]).insert(reg.merged())
 for p in P['pins']:
     layer = p['layer']
     b = pya.DBox(*p['box'])

@@ -16,4 +16,5 @@ int cmd_check_cdl(const std::vector<std::string>& args);     // src/netlist/
 int cmd_spice(const std::vector<std::string>& args);         // src/netlist/
 int cmd_report_cells(const std::vector<std::string>& args);  // src/plan/
 int cmd_verdict(const std::vector<std::string>& args);       // src/plan/
+int cmd_lef_check(const std::vector<std::string>& args);     // src/views/
 int cmd_sim_check(const std::vector<std::string>& args);    // src/sim/

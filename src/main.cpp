@@ -12,6 +12,7 @@ static const Command kCommands[] = {
     {"spice", cmd_spice, "--cdl FILE --cell NAME [--out FILE]   write the cell as an ngspice subckt (X-lines)"},
     {"report-cells", cmd_report_cells,
      "--build DIR --out FILE [--kit-lef LEF] [--abut RESULT] CELL...   write reports/cells.md"},
+    {"lef-check", cmd_lef_check, "--lef FILE --build DIR CELL...   every LEF pin rectangle against the GDS pin shapes"},
     {"verdict", cmd_verdict, "--build DIR [--abut RESULT] CELL...   pass/fail table of DRC, LVS, pin access"},
 };
 

@@ -43,7 +43,7 @@ GenInput read_genin(const std::string& path) {
             if (n.kind != YNode::Map) throw Error(path, n.line, "devices must be a block mapping");
             for (const auto& dn : n.order) {
                 const YNode& d = n.map.at(dn);
-                if (d.kind != YNode::Map) throw Error(path, d.line, "device " + dn + " needs a map {w: .., nf: ..}");
+                if (d.kind != YNode::Map) throw Error(path, d.line, "device " + dn + " needs a map {w: ..}");
                 DeviceOverride o;
                 o.line = d.line;
                 for (const auto& k : d.order) {
@@ -51,11 +51,8 @@ GenInput read_genin(const std::string& path) {
                         bool ok = false;
                         o.w = parse_si(d.map.at(k).scalar + (d.map.at(k).scalar.find_first_of("un") == std::string::npos ? "u" : ""), &ok);
                         if (!ok || o.w <= 0) throw Error(path, d.line, "malformed w of " + dn);
-                    } else if (k == "nf") {
-                        o.nf = to_int(d.map.at(k), path, "nf of " + dn);
-                        if (o.nf < 1 || o.nf > 32) throw Error(path, d.line, "nf of " + dn + " must be 1..32");
                     } else {
-                        throw Error(path, d.line, "unknown device key '" + k + "' (w, nf)");
+                        throw Error(path, d.line, "unknown device key '" + k + "' (w; fingers are the CDL's ng)");
                     }
                 }
                 g.devices[dn] = o;

@@ -1,6 +1,6 @@
 #pragma once
 // Generator input (cells/<cell>/<cell>.yaml): pin order, power-clock pins and phases,
-// per-device width / finger overrides (the "sizes").
+// per-device width overrides (the "sizes"; fingers are the CDL's ng x m).
 #include <map>
 #include <string>
 #include <vector>
@@ -8,7 +8,6 @@
 namespace senrec {
 struct DeviceOverride {
     double w = 0;  // total width in um (0 = keep the CDL's)
-    int nf = 0;    // fingers (0 = fold automatically)
     int line = 0;
 };
 struct GenInput {

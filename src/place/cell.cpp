@@ -54,19 +54,19 @@ CellModel build_cell(const Netlist& nl, const GenInput& gi, const std::string& c
         if (d.b != rail) throw where(std::string("bulk of ") + d.name + " must be " + rail + " (the template's shared " + (p ? "NWell tie" : "substrate tie") + "), got '" + d.b + "'");
         if (d.g == "VDD" || d.g == "VSS") throw where("gate of " + d.name + " is tied to rail " + d.g + "; use a tie structure (the rails run only above/below their own row)");
         if (d.s == other || d.d == other) throw where(std::string(p ? "pmos " : "nmos ") + d.name + " has a source/drain on " + other + ", which its row cannot reach");
+        // fingers are the schematic's (ng x m): the kit's LVS compares them, so the layout
+        // cannot fold differently; the sizes file may change the total width only
         double w = d.w * d.m;
         int nf = d.ng * d.m;
         auto ov = gi.devices.find(d.name);
         if (ov != gi.devices.end()) {
             seen_override.insert(d.name);
-            if (ov->second.w > 0) w = ov->second.w;
-            if (ov->second.nf > 0) nf = ov->second.nf;
+            if (ov->second.w > 0) w = ov->second.w * d.m;
         }
         double fmax = T.num(p ? "finger_max_p" : "finger_max_n");
-        if (ov == gi.devices.end() || ov->second.nf == 0) nf = std::max(nf, (int)std::ceil(w / fmax - 1e-9));
         double wf = std::round(w / nf * 200.0) / 200.0;  // 5 nm grid
         if (wf + 1e-9 < wmin) throw where("finger width " + std::to_string(wf) + "u of " + d.name + " is below the generator minimum " + std::to_string(wmin) + "u (fewer fingers or wider)");
-        if (wf > fmax + 1e-9) throw where("finger width " + std::to_string(wf) + "u of " + d.name + " is above the row limit " + std::to_string(fmax) + "u (more fingers)");
+        if (wf > fmax + 1e-9) throw where("finger width " + std::to_string(wf) + "u of " + d.name + " is above the row limit " + std::to_string(fmax) + "u (give it more fingers: ng= in the CDL)");
         PDev pd;
         pd.name = d.name;
         pd.pmos = p;

@@ -20,6 +20,7 @@ static void write_file(const std::string& path, const std::string& text) {
 
 int cmd_place_route(const std::vector<std::string>& args) {
     std::string cdl, sizes, cell, out;
+    bool verbose = false;
     for (size_t i = 0; i < args.size(); ++i) {
         auto need = [&]() -> const std::string& {
             if (i + 1 >= args.size()) throw Error("option " + args[i] + " needs a value");
@@ -29,6 +30,7 @@ int cmd_place_route(const std::vector<std::string>& args) {
         else if (args[i] == "--sizes") sizes = need();
         else if (args[i] == "--cell") cell = need();
         else if (args[i] == "--out") out = need();
+        else if (args[i] == "--verbose") verbose = true;
         else throw Error("place-route: unknown option '" + args[i] + "'");
     }
     if (cdl.empty() || sizes.empty() || cell.empty() || out.empty())
@@ -63,6 +65,10 @@ int cmd_place_route(const std::vector<std::string>& args) {
             rp = make_route_problem(cm, p, sites);
             rr = router->route(rp);
             st.route_seconds += rr.seconds;
+            if (verbose)
+                std::fprintf(stderr, "  placement %d: %d columns, %d sites, %zu tracks: %s (%.2f s)\n",
+                             st.placements_tried, p.columns, sites, rp.track_y.size(), rr.ok ? "routed" : rr.why.c_str(),
+                             rr.seconds);
             if (rr.ok) { pl = p; done = true; st.sites = sites; }
             else last_why = rr.why;
         }

@@ -1,5 +1,6 @@
 #include "plan/plan.h"
 #include "util/error.h"
+#include "util/rect.h"
 #include "util/template.h"
 #include <algorithm>
 #include <cstdio>
@@ -18,28 +19,6 @@ std::string num(double v) {
 }
 std::string box(const Shape& s) {
     return "[" + num(s.x1) + ", " + num(s.y1) + ", " + num(s.x2) + ", " + num(s.y2) + "]";
-}
-// Is box b covered by the union of rects? (subtract each rect, keep the leftover pieces)
-bool covered(const Shape& b, const std::vector<Shape>& rects) {
-    std::vector<Shape> left{b};
-    const double eps = 1e-6;
-    for (const auto& r : rects) {
-        std::vector<Shape> next;
-        for (const auto& p : left) {
-            if (r.x1 >= p.x2 - eps || r.x2 <= p.x1 + eps || r.y1 >= p.y2 - eps || r.y2 <= p.y1 + eps) {
-                next.push_back(p);
-                continue;
-            }
-            if (r.x1 > p.x1 + eps) next.push_back({"", "", p.x1, p.y1, r.x1, p.y2});
-            if (r.x2 < p.x2 - eps) next.push_back({"", "", r.x2, p.y1, p.x2, p.y2});
-            double xa = std::max(p.x1, r.x1), xb = std::min(p.x2, r.x2);
-            if (r.y1 > p.y1 + eps) next.push_back({"", "", xa, p.y1, xb, r.y1});
-            if (r.y2 < p.y2 - eps) next.push_back({"", "", xa, r.y2, xb, p.y2});
-        }
-        left.swap(next);
-        if (left.empty()) return true;
-    }
-    return left.empty();
 }
 }  // namespace
 
@@ -119,6 +98,20 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
     for (size_t i = 0; i < c.pcs.size(); ++i)
         o << (i ? ", " : "") << "\"" << c.pcs[i].first << "\": {\"phase\": " << c.pcs[i].second
           << ", \"m2_track\": " << rp.pc_track.at(c.pcs[i].first) << "}";
+    // pin directions for the views: a pin on a source/drain drives (OUTPUT), one on gates only
+    // is an INPUT; power-clocks are clock inputs; the rails are power and ground
+    o << "},\n  \"pin_use\": {";
+    for (size_t i = 0; i < c.pins.size(); ++i) {
+        const std::string& pn = c.pins[i];
+        std::string use = "INPUT SIGNAL";
+        if (pn == "VDD") use = "INOUT POWER";
+        else if (pn == "VSS") use = "INOUT GROUND";
+        else if (c.is_pc(pn)) use = "INPUT CLOCK";
+        else
+            for (const auto& d : c.devs)
+                if (d.s == pn || d.d == pn) use = "OUTPUT SIGNAL";
+        o << (i ? ", " : "") << "\"" << pn << "\": \"" << use << "\"";
+    }
     o << "},\n  \"devices\": [\n";
     for (size_t i = 0; i < c.devs.size(); ++i) {
         const auto& d = c.devs[i];
@@ -153,17 +146,21 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
     int min_access = -1;
     std::map<std::string, int> counts;
     for (const auto& pin : rp.pin_nets) {
-        std::vector<Shape> rects;
+        std::vector<Rect> rects;
         double ylo = 1e9, yhi = -1e9;
         for (const auto& p : pins)
-            if (p.net == pin && p.layer == "Metal1") { rects.push_back(p); ylo = std::min(ylo, p.y1); yhi = std::max(yhi, p.y2); }
+            if (p.net == pin && p.layer == "Metal1") {
+                rects.push_back({p.x1, p.y1, p.x2, p.y2});
+                ylo = std::min(ylo, p.y1);
+                yhi = std::max(yhi, p.y2);
+            }
         std::vector<int> js;
         const double vx = g.via / 2 + g.via_end, vy = g.via / 2 + 0.01;
         for (int j : rp.free_m2) {
             double x = g.m2_x(j);
             for (int step = 0; ylo + step * 0.005 <= yhi + 1e-9; ++step) {
                 double y = ylo + step * 0.005;
-                if (covered({"", "", x - vx, y - vy, x + vx, y + vy}, rects)) { js.push_back(j); break; }
+                if (covered({x - vx, y - vy, x + vx, y + vy}, rects)) { js.push_back(j); break; }
             }
         }
         o << (first ? "" : ", ") << "\"" << pin << "\": [";

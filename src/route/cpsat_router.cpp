@@ -74,8 +74,18 @@ public:
             int lo = hmax, hi = 0;
             for (const auto& t : terms[a]) { lo = std::min(lo, t.h); hi = std::max(hi, t.h); }
             if (terms[a].empty()) { lo = 0; hi = hmax; }
-            n.hlo = wide ? 0 : std::max(0, lo - 4);
-            n.hhi = wide ? hmax : std::min(hmax, hi + 4);
+            // column window: a few half-columns around the terminals; pins and power-clocks
+            // get more room for their Metal2 access windows (and the power-clock's column)
+            int margin = wide ? 8 : 4;
+            auto pc = rp.pc_track.find(n.name);
+            if (pc != rp.pc_track.end()) {
+                int wlo, whi;
+                via_window(g, g.m2_x(pc->second), &wlo, &whi);
+                lo = std::min(lo, wlo);
+                hi = std::max(hi, whi);
+            }
+            n.hlo = std::max(0, lo - margin);
+            n.hhi = std::min(hmax, hi + margin);
             for (int h = n.hlo; h <= n.hhi; ++h)
                 for (int k = 0; k < T; ++k) {
                     n.m1[{h, k}] = cp.NewBoolVar();
@@ -207,6 +217,16 @@ public:
                 }
                 if (m1s.size() > 1) cp.AddAtMostOne(m1s);
                 if (pos.size() > 1) cp.AddAtMostOne(pos);
+                // contacts on neighbouring half-columns of a track, of any nets: Cnt.b
+                {
+                    std::vector<BoolVar> cts;
+                    for (auto& n : nv) {
+                        BoolVar b;
+                        if (get(n.ct, h, k, &b)) cts.push_back(b);
+                        if (get(n.ct, h + 1, k, &b)) cts.push_back(b);
+                    }
+                    if (cts.size() > 1) cp.AddAtMostOne(cts);
+                }
                 // neighbouring half-columns on one track: one net only
                 for (size_t a = 0; a < nv.size(); ++a) {
                     BoolVar x;
@@ -235,11 +255,11 @@ public:
                             if (b != a && get(nv[b].ct, h, k + 1, &d)) pads.push_back(d);
                         }
                         if (pads.size() > 1) cp.AddAtMostOne(pads);
-                        for (int dh : {-1, 1}) {  // diagonal neighbours: 0.30 pads overlap in x
+                        for (int dh : {-1, 1}) {  // diagonal neighbours, of any net: 0.30 pads overlap in x
                             std::vector<BoolVar> diag{c};
                             for (size_t b = 0; b < nv.size(); ++b) {
                                 BoolVar d;
-                                if (b != a && get(nv[b].ct, h + dh, k + 1, &d)) diag.push_back(d);
+                                if (get(nv[b].ct, h + dh, k + 1, &d)) diag.push_back(d);
                             }
                             if (diag.size() > 1) cp.AddAtMostOne(diag);
                         }
@@ -276,12 +296,24 @@ public:
             for (auto& [hk, b] : n.poh) cost += 3 * LinearExpr(b);
             for (auto& [hk, b] : n.ct) cost += LinearExpr(b);
         }
-        cp.Minimize(cost);
+        // Two solves: first any routing (no objective: the search goes straight for a feasible
+        // one), then shorter wires from that routing as a hint, each within its budget.
         SatParameters params;
         params.set_num_workers(1);  // deterministic: the committed LEF must regenerate equal
         params.set_random_seed(1);
         params.set_max_deterministic_time(route_det_limit());
         CpSolverResponse r = SolveWithParameters(cp.Build(), params);
+        if (r.status() == CpSolverStatus::OPTIMAL || r.status() == CpSolverStatus::FEASIBLE) {
+            std::vector<BoolVar> all;
+            for (auto& n : nv)
+                for (auto* m : {&n.m1, &n.po, &n.m1h, &n.m1v, &n.poh, &n.pov, &n.ct, &n.acc})
+                    for (auto& [hk, b] : *m) all.push_back(b);
+            for (auto& b : all) cp.AddHint(b, SolutionBooleanValue(r, b));
+            cp.Minimize(cost);
+            params.set_max_deterministic_time(route_det_limit() / 2);
+            CpSolverResponse r2 = SolveWithParameters(cp.Build(), params);
+            if (r2.status() == CpSolverStatus::OPTIMAL || r2.status() == CpSolverStatus::FEASIBLE) r = r2;
+        }
         res.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
         if (r.status() != CpSolverStatus::OPTIMAL && r.status() != CpSolverStatus::FEASIBLE) {
             res.why = r.status() == CpSolverStatus::INFEASIBLE ? "infeasible" : "no routing found in the time limit";

@@ -1,4 +1,4 @@
 cell: c
 pin_order: [A, Y, VDD, VSS]
 devices:
-  MN9: {nf: 2}
+  MN9: {w: 0.8}

@@ -1,0 +1,862 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE senrec_site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.480 BY 5.040 ;
+END senrec_site
+
+MACRO inv
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN inv 0 0 ;
+  SIZE 1.440 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE senrec_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 2.205 0.865 2.415 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 1.785 1.120 1.995 ;
+        RECT 0.095 3.045 1.120 3.255 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 1.440 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.145 0.480 0.305 1.785 ;
+      RECT 0.145 3.255 0.305 4.560 ;
+      RECT 0.655 0.220 0.815 1.220 ;
+      RECT 0.655 3.440 0.815 4.820 ;
+  END
+END inv
+
+MACRO buf
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN buf 0 0 ;
+  SIZE 2.400 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE senrec_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 2.205 0.865 2.415 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.860 2.625 1.885 2.835 ;
+        RECT 1.625 1.785 1.885 1.995 ;
+        RECT 1.625 2.205 1.885 2.415 ;
+        RECT 1.625 3.045 1.885 3.255 ;
+        RECT 1.675 1.995 1.835 2.205 ;
+        RECT 1.675 2.415 1.835 2.625 ;
+        RECT 1.675 2.835 1.835 3.045 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 2.400 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 2.400 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.145 0.220 0.305 1.080 ;
+      RECT 0.145 3.660 0.305 4.820 ;
+      RECT 0.605 1.785 1.120 1.995 ;
+      RECT 0.605 3.045 1.120 3.255 ;
+      RECT 0.655 0.480 0.815 1.785 ;
+      RECT 0.655 3.255 0.815 4.560 ;
+      RECT 1.165 0.220 1.325 1.220 ;
+      RECT 1.165 3.440 1.325 4.820 ;
+      RECT 1.675 0.480 1.835 1.785 ;
+      RECT 1.675 3.255 1.835 4.560 ;
+  END
+END buf
+
+MACRO tiehi
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tiehi 0 0 ;
+  SIZE 1.440 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE senrec_site ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 3.045 0.610 3.255 ;
+        RECT 0.350 3.465 0.865 3.675 ;
+        RECT 0.400 3.255 0.560 3.465 ;
+    END
+  END HI
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 1.440 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.145 0.220 0.305 1.080 ;
+      RECT 0.145 3.960 0.305 4.820 ;
+      RECT 0.605 1.365 0.865 1.575 ;
+      RECT 0.605 1.785 0.865 1.995 ;
+      RECT 0.655 0.480 0.815 1.365 ;
+      RECT 0.655 1.575 0.815 1.785 ;
+      RECT 0.655 3.675 0.815 4.560 ;
+  END
+END tiehi
+
+MACRO tielo
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tielo 0 0 ;
+  SIZE 1.440 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE senrec_site ;
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 1.785 0.865 1.995 ;
+        RECT 0.605 1.365 0.865 1.575 ;
+        RECT 0.655 1.575 0.815 1.785 ;
+    END
+  END LO
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 1.440 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.145 0.220 0.305 1.080 ;
+      RECT 0.145 3.960 0.305 4.820 ;
+      RECT 0.605 3.045 0.865 3.255 ;
+      RECT 0.605 3.465 0.865 3.675 ;
+      RECT 0.655 0.480 0.815 1.365 ;
+      RECT 0.655 3.255 0.815 3.465 ;
+      RECT 0.655 3.675 0.815 4.560 ;
+  END
+END tielo
+
+MACRO decap
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN decap 0 0 ;
+  SIZE 2.880 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE senrec_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 2.880 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 2.880 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.145 0.220 0.305 1.080 ;
+      RECT 0.145 3.960 0.305 4.820 ;
+      RECT 0.350 2.205 1.630 2.415 ;
+      RECT 0.605 1.785 1.120 1.995 ;
+      RECT 0.605 2.625 0.865 2.835 ;
+      RECT 0.605 3.045 0.865 3.255 ;
+      RECT 0.655 0.480 0.815 1.785 ;
+      RECT 0.655 2.415 0.815 2.625 ;
+      RECT 0.655 2.835 0.815 3.045 ;
+      RECT 0.655 3.255 0.815 4.560 ;
+      RECT 1.165 0.220 1.325 1.380 ;
+      RECT 1.165 3.560 1.325 4.820 ;
+      RECT 1.675 0.220 1.835 1.380 ;
+      RECT 1.675 3.560 1.835 4.820 ;
+      RECT 2.185 0.220 2.345 1.380 ;
+      RECT 2.185 3.560 2.345 4.820 ;
+  END
+END decap
+
+MACRO fill1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN fill1 0 0 ;
+  SIZE 0.480 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE senrec_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 0.480 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 0.480 0.220 ;
+    END
+  END VSS
+  OBS
+  END
+END fill1
+
+MACRO fill2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN fill2 0 0 ;
+  SIZE 0.960 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE senrec_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 0.960 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 0.960 0.220 ;
+    END
+  END VSS
+  OBS
+  END
+END fill2
+
+MACRO fill4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN fill4 0 0 ;
+  SIZE 1.920 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE senrec_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 1.920 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+    END
+  END VSS
+  OBS
+  END
+END fill4
+
+MACRO ecrl_inv
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ecrl_inv 0 0 ;
+  SIZE 3.360 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE senrec_site ;
+  PIN in
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.370 2.205 2.395 2.415 ;
+    END
+  END in
+  PIN inb
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.880 1.785 2.905 1.995 ;
+    END
+  END inb
+  PIN out
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 1.365 0.865 1.575 ;
+        RECT 0.095 1.785 0.355 1.995 ;
+        RECT 0.095 2.205 1.120 2.415 ;
+        RECT 0.145 1.575 0.305 1.785 ;
+        RECT 0.145 1.995 0.305 2.205 ;
+        RECT 0.350 2.625 0.610 2.835 ;
+        RECT 0.350 3.465 0.865 3.675 ;
+        RECT 0.400 2.415 0.560 2.625 ;
+        RECT 0.860 2.625 1.375 2.835 ;
+        RECT 0.910 2.415 1.070 2.625 ;
+    END
+  END out
+  PIN outb
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.860 1.785 1.375 1.995 ;
+        RECT 1.115 1.365 3.160 1.575 ;
+        RECT 1.165 1.575 1.325 1.785 ;
+        RECT 1.625 3.045 2.140 3.255 ;
+        RECT 1.625 3.465 1.885 3.675 ;
+        RECT 1.675 3.255 1.835 3.465 ;
+        RECT 1.880 2.625 2.905 2.835 ;
+        RECT 1.930 2.835 2.090 3.045 ;
+        RECT 2.645 2.205 3.160 2.415 ;
+        RECT 2.695 2.415 2.855 2.625 ;
+    END
+  END outb
+  PIN PC
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.140 0.620 0.340 4.420 ;
+    END
+  END PC
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 3.360 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 3.360 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 3.045 1.375 3.255 ;
+      RECT 0.145 0.220 0.305 1.080 ;
+      RECT 0.655 0.480 0.815 1.365 ;
+      RECT 0.655 3.675 0.815 4.560 ;
+      RECT 1.115 3.465 1.375 3.675 ;
+      RECT 1.165 0.220 1.325 1.080 ;
+      RECT 1.165 3.255 1.325 3.465 ;
+      RECT 1.165 3.675 1.325 4.560 ;
+      RECT 1.675 0.480 1.835 1.365 ;
+      RECT 1.675 3.675 1.835 4.560 ;
+      RECT 2.185 0.220 2.345 1.080 ;
+  END
+END ecrl_inv
+
+MACRO cal_inv
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cal_inv 0 0 ;
+  SIZE 4.800 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE senrec_site ;
+  PIN in
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.410 3.465 4.435 3.675 ;
+    END
+  END in
+  PIN inb
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.900 1.785 3.415 1.995 ;
+        RECT 3.155 2.205 3.925 2.415 ;
+        RECT 3.205 1.995 3.365 2.205 ;
+    END
+  END inb
+  PIN out
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.115 1.365 1.885 1.575 ;
+        RECT 1.115 2.625 2.650 2.835 ;
+        RECT 1.115 3.045 1.375 3.255 ;
+        RECT 1.115 3.465 1.375 3.675 ;
+        RECT 1.165 2.835 1.325 3.045 ;
+        RECT 1.165 3.255 1.325 3.465 ;
+        RECT 1.625 1.785 2.650 1.995 ;
+        RECT 1.675 1.575 1.835 1.785 ;
+        RECT 1.880 2.205 2.650 2.415 ;
+        RECT 1.930 2.415 2.090 2.625 ;
+        RECT 2.135 3.045 4.180 3.255 ;
+        RECT 2.440 1.995 2.600 2.205 ;
+        RECT 2.440 2.835 2.600 3.045 ;
+        RECT 4.175 1.365 4.690 1.575 ;
+    END
+  END out
+  PIN outb
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 1.365 0.355 1.575 ;
+        RECT 0.095 1.785 1.120 1.995 ;
+        RECT 0.145 1.575 0.305 1.785 ;
+        RECT 2.135 1.365 3.925 1.575 ;
+        RECT 2.135 3.465 2.905 3.675 ;
+        RECT 2.900 2.625 4.435 2.835 ;
+        RECT 3.665 1.785 4.435 1.995 ;
+        RECT 3.715 1.575 3.875 1.785 ;
+        RECT 4.175 2.205 4.435 2.415 ;
+        RECT 4.225 1.995 4.385 2.205 ;
+        RECT 4.225 2.415 4.385 2.625 ;
+    END
+  END outb
+  PIN PC1
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.140 0.620 0.340 4.420 ;
+    END
+  END PC1
+  PIN PC3
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.620 0.620 0.820 4.420 ;
+    END
+  END PC3
+  PIN PC4
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.100 0.620 1.300 4.420 ;
+    END
+  END PC4
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 4.800 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 4.800 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 2.205 0.355 2.415 ;
+      RECT 0.095 2.625 0.865 2.835 ;
+      RECT 0.095 3.465 0.865 3.675 ;
+      RECT 0.145 0.480 0.305 1.365 ;
+      RECT 0.145 2.415 0.305 2.625 ;
+      RECT 0.605 3.045 0.865 3.255 ;
+      RECT 0.655 0.220 0.815 1.080 ;
+      RECT 0.655 3.255 0.815 3.465 ;
+      RECT 0.655 3.675 0.815 4.560 ;
+      RECT 0.860 2.205 1.630 2.415 ;
+      RECT 1.165 0.480 1.325 1.365 ;
+      RECT 1.165 3.675 1.325 4.560 ;
+      RECT 1.625 3.045 1.885 3.255 ;
+      RECT 1.625 3.465 1.885 3.675 ;
+      RECT 1.675 0.220 1.835 1.080 ;
+      RECT 1.675 3.255 1.835 3.465 ;
+      RECT 1.675 3.675 1.835 4.560 ;
+      RECT 2.185 0.480 2.345 1.365 ;
+      RECT 2.185 3.675 2.345 4.560 ;
+      RECT 2.695 0.480 2.855 1.080 ;
+      RECT 3.205 0.220 3.365 1.080 ;
+      RECT 3.715 0.480 3.875 1.080 ;
+      RECT 4.225 0.480 4.385 1.365 ;
+  END
+END cal_inv
+
+MACRO puf_bit
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN puf_bit 0 0 ;
+  SIZE 2.880 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE senrec_site ;
+  PIN y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.370 1.365 2.650 1.575 ;
+        RECT 1.625 3.465 2.395 3.675 ;
+        RECT 2.135 2.625 2.650 2.835 ;
+        RECT 2.135 3.045 2.395 3.255 ;
+        RECT 2.185 2.835 2.345 3.045 ;
+        RECT 2.185 3.255 2.345 3.465 ;
+        RECT 2.390 2.205 2.650 2.415 ;
+        RECT 2.440 2.415 2.600 2.625 ;
+    END
+  END y
+  PIN yb
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 2.625 1.885 2.835 ;
+        RECT 0.095 3.465 0.865 3.675 ;
+        RECT 0.605 1.365 1.120 1.575 ;
+        RECT 0.860 1.785 1.885 1.995 ;
+        RECT 0.910 1.575 1.070 1.785 ;
+        RECT 1.625 2.205 2.140 2.415 ;
+        RECT 1.625 3.045 1.885 3.255 ;
+        RECT 1.675 1.995 1.835 2.205 ;
+        RECT 1.675 2.415 1.835 2.625 ;
+        RECT 1.675 2.835 1.835 3.045 ;
+    END
+  END yb
+  PIN PC1
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.140 0.620 0.340 4.420 ;
+    END
+  END PC1
+  PIN PC3
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.620 0.620 0.820 4.420 ;
+    END
+  END PC3
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 2.880 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 2.880 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 1.785 0.610 1.995 ;
+      RECT 0.095 3.045 1.375 3.255 ;
+      RECT 0.145 0.220 0.305 1.080 ;
+      RECT 0.350 2.205 1.375 2.415 ;
+      RECT 0.400 1.995 0.560 2.205 ;
+      RECT 0.655 0.480 0.815 1.365 ;
+      RECT 0.655 3.675 0.815 4.560 ;
+      RECT 1.115 3.465 1.375 3.675 ;
+      RECT 1.165 0.220 1.325 1.080 ;
+      RECT 1.165 3.255 1.325 3.465 ;
+      RECT 1.165 3.675 1.325 4.560 ;
+      RECT 1.675 0.480 1.835 1.365 ;
+      RECT 1.675 3.675 1.835 4.560 ;
+      RECT 2.185 0.220 2.345 1.080 ;
+  END
+END puf_bit
+
+MACRO trng_bit
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN trng_bit 0 0 ;
+  SIZE 3.840 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE senrec_site ;
+  PIN y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.605 1.365 2.395 1.575 ;
+        RECT 0.605 3.045 0.865 3.255 ;
+        RECT 0.605 3.465 0.865 3.675 ;
+        RECT 0.655 3.255 0.815 3.465 ;
+        RECT 1.625 2.205 2.395 2.415 ;
+        RECT 2.135 1.785 2.905 1.995 ;
+        RECT 2.185 1.575 2.345 1.785 ;
+        RECT 2.185 1.995 2.345 2.205 ;
+    END
+  END y
+  PIN yb
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 1.365 0.355 1.575 ;
+        RECT 0.095 1.785 1.375 1.995 ;
+        RECT 0.145 1.575 0.305 1.785 ;
+        RECT 1.625 3.045 3.415 3.255 ;
+        RECT 1.625 3.465 1.885 3.675 ;
+        RECT 1.675 3.255 1.835 3.465 ;
+        RECT 2.645 1.365 3.670 1.575 ;
+    END
+  END yb
+  PIN PC1
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.140 0.620 0.340 4.420 ;
+    END
+  END PC1
+  PIN PC3
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.620 0.620 0.820 4.420 ;
+    END
+  END PC3
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 3.840 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 3.840 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.095 2.625 2.650 2.835 ;
+      RECT 0.095 3.045 0.355 3.255 ;
+      RECT 0.095 3.465 0.355 3.675 ;
+      RECT 0.145 0.480 0.305 1.365 ;
+      RECT 0.145 2.835 0.305 3.045 ;
+      RECT 0.145 3.255 0.305 3.465 ;
+      RECT 0.145 3.675 0.305 4.560 ;
+      RECT 0.350 2.205 0.865 2.415 ;
+      RECT 0.655 0.480 0.815 1.365 ;
+      RECT 0.655 3.675 0.815 4.560 ;
+      RECT 1.115 3.045 1.375 3.255 ;
+      RECT 1.115 3.465 1.375 3.675 ;
+      RECT 1.165 0.220 1.325 1.080 ;
+      RECT 1.165 2.835 1.325 3.045 ;
+      RECT 1.165 3.255 1.325 3.465 ;
+      RECT 1.165 3.675 1.325 4.560 ;
+      RECT 1.675 0.480 1.835 1.365 ;
+      RECT 1.675 3.675 1.835 4.560 ;
+      RECT 2.135 3.465 2.650 3.675 ;
+      RECT 2.185 0.220 2.345 1.080 ;
+      RECT 2.185 3.675 2.345 4.560 ;
+      RECT 2.695 0.480 2.855 1.365 ;
+      RECT 3.205 0.220 3.365 1.080 ;
+  END
+END trng_bit
+
+MACRO conv_dr2c
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN conv_dr2c 0 0 ;
+  SIZE 4.320 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE senrec_site ;
+  PIN a
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.350 2.625 1.375 2.835 ;
+    END
+  END a
+  PIN ab
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.370 3.045 1.885 3.255 ;
+        RECT 1.625 2.625 2.395 2.835 ;
+        RECT 1.675 2.835 1.835 3.045 ;
+    END
+  END ab
+  PIN q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 1.785 0.865 1.995 ;
+        RECT 0.095 2.205 0.355 2.415 ;
+        RECT 0.095 3.045 0.865 3.255 ;
+        RECT 0.145 1.995 0.305 2.205 ;
+    END
+  END q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 4.320 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 4.320 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.145 0.220 0.305 1.080 ;
+      RECT 0.605 2.205 1.375 2.415 ;
+      RECT 0.655 0.480 0.815 1.785 ;
+      RECT 0.655 3.255 0.815 4.560 ;
+      RECT 1.115 1.785 1.375 1.995 ;
+      RECT 1.165 0.480 1.325 1.785 ;
+      RECT 1.165 1.995 1.325 2.205 ;
+      RECT 1.165 3.660 1.325 4.820 ;
+      RECT 1.675 0.220 1.835 1.280 ;
+      RECT 2.135 1.785 2.905 1.995 ;
+      RECT 2.135 3.045 2.905 3.255 ;
+      RECT 2.185 0.480 2.345 1.785 ;
+      RECT 2.185 3.255 2.345 4.560 ;
+      RECT 2.645 2.205 2.905 2.415 ;
+      RECT 2.645 2.625 4.180 2.835 ;
+      RECT 2.695 0.480 2.855 1.785 ;
+      RECT 2.695 1.995 2.855 2.205 ;
+      RECT 2.695 2.415 2.855 2.625 ;
+      RECT 2.695 2.835 2.855 3.045 ;
+      RECT 2.695 4.260 2.855 4.820 ;
+      RECT 3.155 3.045 3.670 3.255 ;
+      RECT 3.205 0.220 3.365 0.780 ;
+      RECT 3.205 3.255 3.365 4.560 ;
+      RECT 3.410 1.785 3.925 1.995 ;
+      RECT 3.410 2.205 3.670 2.415 ;
+      RECT 3.460 1.995 3.620 2.205 ;
+      RECT 3.715 0.480 3.875 1.785 ;
+      RECT 3.920 2.205 4.180 2.415 ;
+      RECT 3.970 2.415 4.130 2.625 ;
+  END
+END conv_dr2c
+
+END LIBRARY

@@ -1,0 +1,33 @@
+#pragma once
+// Axis-aligned rectangles in micrometres and the one geometric test the checks need.
+#include <algorithm>
+#include <vector>
+
+namespace senrec {
+struct Rect {
+    double x1, y1, x2, y2;
+    double area() const { return (x2 - x1) * (y2 - y1); }
+    bool contains(double x, double y) const { return x >= x1 && x <= x2 && y >= y1 && y <= y2; }
+};
+// Is r covered by the union of `by`? (subtract each rectangle, keep the leftover pieces)
+inline bool covered(const Rect& r, const std::vector<Rect>& by, double eps = 1e-6) {
+    std::vector<Rect> left{r};
+    for (const auto& c : by) {
+        std::vector<Rect> next;
+        for (const auto& p : left) {
+            if (c.x1 >= p.x2 - eps || c.x2 <= p.x1 + eps || c.y1 >= p.y2 - eps || c.y2 <= p.y1 + eps) {
+                next.push_back(p);
+                continue;
+            }
+            if (c.x1 > p.x1 + eps) next.push_back({p.x1, p.y1, c.x1, p.y2});
+            if (c.x2 < p.x2 - eps) next.push_back({c.x2, p.y1, p.x2, p.y2});
+            double xa = std::max(p.x1, c.x1), xb = std::min(p.x2, c.x2);
+            if (c.y1 > p.y1 + eps) next.push_back({xa, p.y1, xb, c.y1});
+            if (c.y2 < p.y2 - eps) next.push_back({xa, c.y2, xb, p.y2});
+        }
+        left.swap(next);
+        if (left.empty()) return true;
+    }
+    return left.empty();
+}
+}  // namespace senrec

@@ -1,0 +1,36 @@
+#!/usr/bin/env bash
+# LEF tests: OpenROAD reads the kit's tech LEF and ours with no error; a damaged copy with one
+# pin rectangle moved off its shape is caught by `senrec lef-check`; the committed LEF equals
+# the one `make` just regenerated. usage: tests/run_lef.sh BUILD
+set -u
+B=$1
+d=$B/lef; rm -rf "$d"; mkdir -p "$d"
+fail=0
+tech=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+printf 'read_lef %s\nread_lef %s\nputs "macros: [llength [[ord::get_db] getLibs]]"\nexit\n' "$tech" "$PWD/lib/senrec.lef" > $d/read.tcl
+openroad -no_init -exit $d/read.tcl > $d/read.log 2>&1
+if grep -q "\[ERROR" $d/read.log || ! grep -q "macros:" $d/read.log; then
+    echo "FAIL openroad read_lef:"; cat $d/read.log; fail=1
+else
+    echo "ok   openroad read_lef: $(grep -c '^MACRO' lib/senrec.lef) macros, no error ($(grep -c WARNING $d/read.log) warnings)"
+fi
+# damage: the first signal pin rectangle of the first macro that has one, moved 1 um to the right
+awk 'BEGIN{done=0} /^  PIN / {pin=$2} /USE SIGNAL/ {sig=1} /^  END / {sig=0}
+     /^        RECT/ && sig && !done {printf "        RECT %.3f %s %.3f %s ;\n", $2+1.0, $3, $4+1.0, $5; done=1; print "moved " pin > "/dev/stderr"; next} {print}' \
+     lib/senrec.lef > $d/moved.lef 2> $d/moved.txt
+cells=$(grep '^MACRO' lib/senrec.lef | awk '{print $2}')
+if build/cmake/senrec lef-check --lef $d/moved.lef --build $B $cells > $d/moved.log 2>&1; then
+    echo "FAIL lef-check passed a LEF with a pin moved off its shape ($(cat $d/moved.txt))"; fail=1
+elif grep -q "is not on the pin's GDS shapes" $d/moved.log; then
+    echo "ok   lef-check caught: $(grep -m1 "is not on" $d/moved.log)"
+else
+    echo "FAIL lef-check failed for another reason:"; cat $d/moved.log; fail=1
+fi
+# the committed LEF equals the regenerated one (in a git checkout)
+if git rev-parse --git-dir > /dev/null 2>&1 && git ls-files --error-unmatch lib/senrec.lef > /dev/null 2>&1; then
+    if git diff --quiet -- lib/senrec.lef; then echo "ok   lib/senrec.lef equals the committed one"
+    else echo "FAIL lib/senrec.lef differs from the committed one:"; git diff --stat -- lib/senrec.lef; fail=1; fi
+else
+    echo "FAIL lib/senrec.lef is not committed"; fail=1
+fi
+exit $fail

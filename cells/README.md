@@ -2,7 +2,7 @@
 
 One folder per cell: `<cell>.cdl` (the LVS reference, written by hand, never derived from the
 layout) and `<cell>.yaml` (the generator input: pin order, power-clock pins and phases, and
-per-device overrides of width `w` and fingers `nf`).
+per-device width overrides `w`). `library.txt` lists the cells that `make` lays out.
 
 ## Taps
 Every cell carries a ptap1 strip under VSS and an ntap1 strip under VDD, drawn from the
@@ -15,6 +15,8 @@ bulk connections are what the taps make.
 - nmos bulk = VSS, pmos bulk = VDD;
 - VSS only on nmos source/drain, VDD only on pmos source/drain, no gate on a rail
   (use a tie structure);
-- L = 0.13u; finger width >= 0.30u (`w_min` in `tech/template.txt`); wide devices fold into
-  fingers of at most `finger_max_n` / `finger_max_p`;
+- L = 0.13u; finger width (W / ng) from 0.30u (`w_min`) to `finger_max_n` 1.00u /
+  `finger_max_p` 1.20u (`tech/template.txt`). The layout has exactly the CDL's ng x m fingers
+  (the kit's LVS compares them): give a wide device more fingers with `ng=` in the CDL. Fingers
+  up to 0.70u leave 6 channel tracks between the rows; wider ones leave fewer;
 - pins: rails VDD and VSS, power-clocks PC or PC1..PC6, dual-rail signals `<x>`/`<x>b`.

@@ -1,0 +1,62 @@
+# senrec design as built
+
+`../shared/DESIGN.md` is the proposal; this page says what the code does and where it departs.
+
+## Template (tech/template.txt, the one place for the numbers)
+- Height 5.04 um, SITE 0.48 x 5.04; VDD/VSS Metal1 rails 0.44 um centred on the top/bottom edges.
+- NMOS Activ from y = 0.48 (pSD.j: 0.30 from the ptap pSD), PMOS Activ up to y = 4.56 (its PCell
+  pSD stays 0.03 off the ntap: pSD.d1). NWell and pSD bands start at 2.52 um.
+- Taps: one ptap1 and one ntap1 PCell per site (0.48 um long, 0.30 um tall) under the rails.
+  One PCell spanning the cell puts its end contacts anywhere from 0.07 to 0.23 um from the
+  edge, which breaks Cnt.b across abutments; a PCell per site keeps 0.32 um everywhere.
+  The PCells' "sub!"/"well" texts are removed so that the kit's LVS reads the strips as plain
+  ties (as in the kit's own cells): the CDL has no tap lines. The ntap1's nBuLay (0.78 um tall,
+  under NBL.a's 1.00 um minimum) is removed.
+- NWell extends 0.24 um beyond each cell side and the ptap pSD 0.11 um, so that a one-site
+  fill cell passes NW.a and pSD.k alone; in a row these overlap the neighbours' same layers.
+- Columns: the SG13_dev PCell's shared-diffusion gate pitch is 0.51 um (0.30 S/D + 0.21);
+  a diffusion break costs one column. Activ keeps 0.075 um from the left cell side and
+  0.135 um from the right (0.21 = Act.b across an abutment), so Metal2 track 0 reaches the
+  first column.
+- Power-clock pins: pin k of the generator input's `power_clocks` (in order) is a Metal2 bar on
+  Metal2 track k (x = 0.24 + 0.48 k) from y = 0.62 to 4.42. Signal pins are Metal1.
+
+## Flow of one cell
+1. `senrec place-route` (C++, OR-Tools CP-SAT, one worker, deterministic time budgets: the same
+   layout on every machine):
+   - **netlist**: CDL reader (`src/netlist/cdl.cpp`), generator input (`src/netlist/genin.cpp`),
+     cell model with the layout rules checked with file:line errors (`src/place/cell.cpp`);
+     devices wider than `finger_max_n/p` fold into fingers.
+   - **placement** (`src/place/cpsat_placer.cpp`): per row, every pair of devices is ordered
+     with shared diffusion (nets must agree under the chosen flips, equal finger widths) or a
+     break; minimise columns (optimal = width proved minimal), then the sum of net spans; a
+     power-clock net also spans its pin column. Each call excludes the orders returned before.
+   - **routing** (`src/route/cpsat_router.cpp`): a grid of half-columns (0.255 um) by channel
+     tracks (y = 0.21 + 0.42 k, those clear of both rows); Metal1 and GatPoly nodes and edges,
+     contacts; one net per node and layer; no two nets on neighbouring half-columns of a track;
+     no contact pads of different nets on neighbouring tracks (also diagonally); every Metal1
+     node has a Metal1 edge (M1.d); a flow from one terminal to every other terminal and every
+     chosen access window keeps each net connected; every signal pin covers the Via1 windows of
+     two free Metal2 tracks on one track; every power-clock covers its pin column. First a
+     feasibility solve, then a wire-length solve hinted with it. Dead ends and stray pieces are
+     pruned. If no routing is found, the next placement is tried, then a wider cell.
+   - **plan** (`src/plan/plan.cpp`): PCell instances, shapes by layer and net, pins, and the
+     pin access measured on the written pin shapes.
+2. `klayout/assemble.py`: PCells placed and flattened, shapes, pins (Metal1.pin / Metal2.pin),
+   one label per connected pin piece (Metal1.text / Metal2.text).
+3. Kit DRC and LVS (scripts/drc.sh, scripts/lvs.sh), the independent pin-access checker
+   (klayout/pin_access.py, GDS only). Fill cells (no devices): the kit's LVS cannot compare an
+   empty cell (it fails the kit's own sg13g2_fill_2), so klayout/empty_check.py checks no
+   transistor and unshorted, labelled rails instead ("empty-ok").
+4. `scripts/klayout.sh` runs every KLayout with a private TMPDIR: the kit's PCell library
+   writes preprocessed modules into the temp directory, and parallel runs raced on them.
+
+## Tests
+- `tests/run_unit.sh`: input syntax (tests/cases/cdl, expected file:line messages, nothing left
+  written), a good input end to end, and a missing tool named by scripts/setup.sh.
+- `tests/run_faults.sh`: damaged copies (pin tracks blocked, contacts of a node removed, inputs
+  swapped in the schematic, Metal1 pushed under spacing), each caught by the named check for the
+  stated reason.
+- `senrec verdict`: one row per cell, exit 1 on any failure; abutment array (klayout/abut.py,
+  every ordered pair of cells, four orientations, rows sharing rails) DRC-clean.
+- `make -C spice test`: schematic benches (docs/circuits.md).
