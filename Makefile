@@ -16,7 +16,7 @@ KLAYOUT  := scripts/klayout.sh
 CELLS    := $(shell grep -v "^\#" cells/library.txt)
 NPROC    := $(shell nproc)
 
-.PHONY: all test cells checks report tools unit faults abut spice-test lef lef-test clean $(addprefix cell-,$(CELLS)) \
+.PHONY: all test cells checks report tools unit faults abut spice-test lef lef-test xor clean $(addprefix cell-,$(CELLS)) \
         $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix pins-,$(CELLS))
 .DELETE_ON_ERROR:
 
@@ -81,7 +81,7 @@ reports/cells.md: checks $(B)/abut/drc.result
 
 # ---- tests ----
 # verdict: every cell DRC-clean, LVS-matched, pin access >= 2 and equal to the solver's count
-test: all unit faults spice-test lef-test
+test: all unit faults spice-test lef-test xor
 	$(SENREC) verdict --build $(B) --abut $(B)/abut/drc.result $(CELLS)
 
 unit: $(SENREC)
@@ -89,6 +89,10 @@ unit: $(SENREC)
 
 faults: $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds
 	bash tests/run_faults.sh $(B)
+
+# no senrec cell equals a kit cell (XOR of Activ, GatPoly, Metal1), and a copied one is caught
+xor: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
+	bash tests/run_xor.sh $(B) $(CELLS)
 
 spice-test: $(SENREC)
 	$(MAKE) -C spice -j$(NPROC) test

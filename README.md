@@ -13,14 +13,17 @@ make -j$(nproc) test     # runs every test; .ci/run calls exactly this
 ```
 
 `make` builds `senrec`, lays out every cell listed in `cells/library.txt`, runs the kit's DRC
-and LVS and the pin-access checker on each, builds the abutment array and writes
-`reports/cells.md`. `make test` adds the verdict (every cell DRC-clean, LVS-matched, every
+and LVS and the pin-access checker on each, builds the abutment array, writes the library LEF
+`lib/senrec.lef` (from the GDS; commit it when it changes) and `reports/cells.md`. `make test` adds the verdict (every cell DRC-clean, LVS-matched, every
 signal pin reachable from two free Metal2 tracks as counted both by the solver and by the
 independent checker, abutment array DRC-clean), the input-syntax tests, the damage tests and
-the schematic benches (`make -C spice test`).
+the schematic benches (`make -C spice test`), and the LEF tests (every LEF pin rectangle on
+its GDS shapes, OpenROAD `read_lef`, a moved pin caught, the committed LEF equal to the
+regenerated one).
 
-Measured on this machine (8 cores), clean clone: `make -j8 test` takes about 6 minutes
-(see the issue notes for the latest figure). On a 2-core machine expect about three times that.
+Measured on this machine (8 cores), clean clone with `../shared` beside it: `.ci/run` takes
+4 min 14 s wall, 18.5 min CPU, so about 10 minutes on a 2-core machine (every stage runs in
+parallel by `nproc`; the routing budget is deterministic, so the layouts do not depend on speed).
 
 ### What it needs, and what it installs
 `scripts/setup.sh` runs on first use (target `tools`) and names anything missing:
@@ -83,9 +86,11 @@ tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh
 
 ## Status
 See `reports/cells.md` for every laid-out cell (width, area, DRC, LVS, pin access, solve
-times) and `reports/circuits.md` for the schematic-level results. The dual-rail and security
-cells other than `ecrl_inv` have schematics, benches and Verilog models but are not laid out
-yet: the router does not yet finish them within its budget (issue 4).
+times) and `reports/circuits.md` for the schematic-level results. Laid out and checked: inv, buf, tiehi,
+tielo, decap, fill1/2/4, ecrl_inv, cal_inv, puf_bit, trng_bit, conv_dr2c. The other dual-rail,
+security and converter cells (ecrl_and2, ecrl_xor2, scrb_buf, scrb_tg6, nsrb_buf, lpal_inv,
+tamper_pc, conv_c2dr) have schematics, benches and Verilog models but no layout yet: the router
+proves them infeasible or finds no routing within its budget (issue 4).
 
 Where the template and the kit differ: our cells are 5.04 um high (the kit's 3.78 um), so they
 cannot share rows with the kit's cells; the inverter is 3 sites wide like `sg13g2_inv_1`.

@@ -25,8 +25,10 @@
 1. `senrec place-route` (C++, OR-Tools CP-SAT, one worker, deterministic time budgets: the same
    layout on every machine):
    - **netlist**: CDL reader (`src/netlist/cdl.cpp`), generator input (`src/netlist/genin.cpp`),
-     cell model with the layout rules checked with file:line errors (`src/place/cell.cpp`);
-     devices wider than `finger_max_n/p` fold into fingers.
+     cell model with the layout rules checked with file:line errors (`src/place/cell.cpp`).
+     The layout has exactly the CDL's ng x m fingers: the kit's LVS compares finger counts (a
+     1.8u ng=2 schematic device against three 0.6u fingers fails), so folding is the schematic's
+     choice, and a finger wider than `finger_max_n/p` is an input error.
    - **placement** (`src/place/cpsat_placer.cpp`): per row, every pair of devices is ordered
      with shared diffusion (nets must agree under the chosen flips, equal finger widths) or a
      break; minimise columns (optimal = width proved minimal), then the sum of net spans; a
@@ -44,12 +46,25 @@
      pin access measured on the written pin shapes.
 2. `klayout/assemble.py`: PCells placed and flattened, shapes, pins (Metal1.pin / Metal2.pin),
    one label per connected pin piece (Metal1.text / Metal2.text).
+2a. Shapes of one net on one layer closer than the spacing (a contact pad beside a gate branch)
+   are joined by a closing in the assembly, so a net never faces itself across a sub-minimum gap.
 3. Kit DRC and LVS (scripts/drc.sh, scripts/lvs.sh), the independent pin-access checker
    (klayout/pin_access.py, GDS only). Fill cells (no devices): the kit's LVS cannot compare an
    empty cell (it fails the kit's own sg13g2_fill_2), so klayout/empty_check.py checks no
    transistor and unshorted, labelled rails instead ("empty-ok").
 4. `scripts/klayout.sh` runs every KLayout with a private TMPDIR: the kit's PCell library
    writes preprocessed modules into the temp directory, and parallel runs raced on them.
+
+## Views
+- `lib/senrec.lef` (committed; `make` rewrites it): written by `klayout/lef_writer.py` from the
+  GDS (SITE senrec_site; per cell SIZE, pins from the labelled Metal1.pin/Metal2.pin shapes,
+  OBS for the remaining Metal1/Metal2); directions from the plan (a pin on a source/drain is an
+  OUTPUT, on gates only an INPUT, power-clocks INPUT CLOCK, rails POWER/GROUND).
+- `senrec lef-check` reads the LEF text and the GDS (its own minimal GDSII reader,
+  `src/views/gds.cpp`) and checks every LEF pin rectangle lies on that pin's GDS shapes and
+  every GDS pin shape is in the LEF; `tests/run_lef.sh` has OpenROAD read the kit's tech LEF and
+  ours, moves one pin rectangle in a copy (must be caught), and checks the committed LEF equals
+  the regenerated one.
 
 ## Tests
 - `tests/run_unit.sh`: input syntax (tests/cases/cdl, expected file:line messages, nothing left
