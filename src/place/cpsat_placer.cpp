@@ -85,12 +85,12 @@ public:
             lo_terms[d.g].push_back(2 * p[i] + 1);
             hi_terms[d.g].push_back(2 * p[i] + 2 * (d.ng - 1) + 1);
         }
-        // a power-clock also reaches its Metal2 pin column (pc_first_track + k)
+        // a power-clock also reaches its Metal2 pin column (the fixed column rule)
         {
             Geom g;
             int k = 0;
             for (const auto& pc : cell_.pcs) {
-                int j = (int)Template::get().num("pc_first_track") + k++;
+                int j = g.pc_track(k++);
                 int h = std::max(0, (int)std::lround((g.m2_x(j) - g.X(0)) / g.half));
                 lo_terms[pc.first].push_back(LinearExpr(h));
                 hi_terms[pc.first].push_back(LinearExpr(h));
@@ -102,7 +102,9 @@ public:
             IntVar lo = cp.NewIntVar(Domain(0, 2 * kmax + 2)), hi = cp.NewIntVar(Domain(0, 2 * kmax + 2));
             cp.AddMinEquality(lo, los);
             cp.AddMaxEquality(hi, hi_terms[net]);
-            wl += LinearExpr(hi) - LinearExpr(lo);
+            // a power-clock's span to its fixed pin column weighs more: the router needs its
+            // source/drain or gates beside the column, or the pin's Via1 window blocks the rest
+            wl += (cell_.is_pc(net) ? 8 : 1) * (LinearExpr(hi) - LinearExpr(lo));
         }
         SatParameters params;
         params.set_num_workers(1);            // deterministic: the committed LEF must regenerate equal

@@ -6,6 +6,7 @@
 #include "util/error.h"
 #include <algorithm>
 #include <cstdio>
+#include <cstdlib>
 #include <sys/stat.h>
 
 using namespace senrec;
@@ -60,11 +61,15 @@ int cmd_place_route(const std::vector<std::string>& args) {
             st.place_seconds += p.seconds;
             ++st.placements_tried;
             if (st.placements_tried == 1) first = p;
-            int sites = std::max({g.sites_for(p.columns), (int)cm.pcs.size(), cm.min_sites}) + extra;
+            int sites = std::max({g.sites_for(p.columns), g.sites_for_pcs((int)cm.pcs.size()), cm.min_sites}) + extra;
             if (sites < 1) sites = 1;
             rp = make_route_problem(cm, p, sites);
             rr = router->route(rp);
             st.route_seconds += rr.seconds;
+            if (verbose && std::getenv("SENREC_VERBOSE_PLACE"))
+                for (size_t i = 0; i < cm.devs.size(); ++i)
+                    std::fprintf(stderr, "    %s %s col %d flip %d: %s\n", cm.devs[i].name.c_str(), cm.devs[i].pmos ? "P" : "N",
+                                 p.col[i], (int)p.flip[i], [&] { std::string s; for (int k = 0; k <= cm.devs[i].ng; ++k) s += cm.devs[i].sd(k, p.flip[i]) + " "; return s; }().c_str());
             if (verbose)
                 std::fprintf(stderr, "  placement %d: %d columns, %d sites, %zu tracks: %s (%.2f s)\n",
                              st.placements_tried, p.columns, sites, rp.track_y.size(), rr.ok ? "routed" : rr.why.c_str(),
@@ -75,7 +80,7 @@ int cmd_place_route(const std::vector<std::string>& args) {
     }
     if (!done) throw Error(cdl + ": cell " + cell + " could not be routed (" + last_why + ") after " +
                            std::to_string(st.placements_tried) + " placements");
-    st.width_proved_min = first.width_proved_min && st.sites == std::max({g.sites_for(first.columns), (int)cm.pcs.size(), cm.min_sites});
+    st.width_proved_min = first.width_proved_min && st.sites == std::max({g.sites_for(first.columns), g.sites_for_pcs((int)cm.pcs.size()), cm.min_sites});
     mkdir(out.c_str(), 0777);
     auto counts = write_plan(out + "/" + cell + ".plan.json", cm, pl, rp, rr, st);
     for (const auto& [pin, n] : counts) st.min_access = st.min_access < 0 ? n : std::min(st.min_access, n);

@@ -7,6 +7,7 @@ namespace senrec {
 struct Geom {
     double H, site, x0, xr, colp, half, sdw, goff, glen, ny0, py1, m1p, m1o, m2p, m2o, trunk_w, trunk_end, pad, cont, via,
         via_end, m1s, area;
+    int pc_first, pc_step;
     Geom() {
         const Template& T = Template::get();
         H = T.num("cell_height"); site = T.num("site_width"); x0 = T.num("x_margin"); xr = T.num("x_margin_right");
@@ -16,7 +17,12 @@ struct Geom {
         trunk_w = T.num("trunk_width"); trunk_end = T.num("trunk_endcap"); pad = T.num("poly_pad");
         cont = T.num("cont_size"); via = T.num("via1_size"); via_end = T.num("via1_endcap");
         m1s = T.num("m1_space"); area = T.num("m1_min_area");
+        pc_first = (int)T.num("pc_first_track"); pc_step = (int)T.num("pc_track_step");
     }
+    // the fixed column rule: Metal2 track of power-clock pin k
+    int pc_track(int k) const { return pc_first + k * pc_step; }
+    // cells must be wide enough for n power-clock pins
+    int sites_for_pcs(int n) const { return n == 0 ? 1 : pc_track(n - 1) + 1; }
     // x of half-column h: even h = S/D contact column h/2, odd h = gate between columns
     double X(int h) const { return x0 + sdw / 2 + half * h; }
     double track_y(int k) const { return m1o + m1p * k; }

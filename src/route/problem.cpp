@@ -45,7 +45,7 @@ RouteProblem make_route_problem(const CellModel& c, const Placement& p, int site
         if (pin) rp.pin_nets.insert(net);
     }
     int k = 0;
-    for (const auto& pc : c.pcs) rp.pc_track[pc.first] = (int)T.num("pc_first_track") + k++;
+    for (const auto& pc : c.pcs) rp.pc_track[pc.first] = g.pc_track(k++);
     for (int j = 0; j < sites; ++j) {
         bool taken = false;
         for (const auto& [n, t] : rp.pc_track) taken |= t == j;
