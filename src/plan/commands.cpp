@@ -57,7 +57,9 @@ int cmd_place_route(const std::vector<std::string>& args) {
         auto placer_w = make_cpsat_placer(cm);
         for (int t = 0; t < kTriesPerWidth && !done; ++t) {
             Placement p;
-            if (!placer_w->next(p, min_cols)) break;
+            // a wider try spreads the devices: at least `extra` more columns than the first
+            // placement, so the placer opens diffusion breaks where wires need room
+            if (!placer_w->next(p, extra == 0 || st.placements_tried == 0 ? min_cols : first.columns + extra)) break;
             st.place_seconds += p.seconds;
             ++st.placements_tried;
             if (st.placements_tried == 1) first = p;

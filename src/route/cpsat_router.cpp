@@ -91,6 +91,9 @@ public:
                     n.m1[{h, k}] = cp.NewBoolVar();
                     n.po[{h, k}] = cp.NewBoolVar();
                     n.ct[{h, k}] = cp.NewBoolVar();
+                    // no contact pad (0.30 GatPoly) on the first or last half-column: facing a
+                    // neighbour's pad across an abutment (or a mirrored one) it breaks Gat.b
+                    if (h == 0 || h == hmax) cp.FixVariable(n.ct[{h, k}], false);
                     if (h < n.hhi) { n.m1h[{h, k}] = cp.NewBoolVar(); n.poh[{h, k}] = cp.NewBoolVar(); }
                     if (k + 1 < T) { n.pov[{h, k}] = cp.NewBoolVar(); n.m1v[{h, k}] = cp.NewBoolVar(); }
                 }
