@@ -12,7 +12,7 @@ MACRO inv
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN inv 0 0 ;
-  SIZE 2.400 BY 5.040 ;
+  SIZE 1.440 BY 5.040 ;
   SYMMETRY X Y ;
   SITE senrec_site ;
   PIN A
@@ -20,7 +20,7 @@ MACRO inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 2.625 0.865 2.835 ;
+        RECT 0.095 2.205 0.865 2.415 ;
     END
   END A
   PIN Y
@@ -38,7 +38,7 @@ MACRO inv
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 2.400 5.260 ;
+        RECT 0.000 4.820 1.440 5.260 ;
     END
   END VDD
   PIN VSS
@@ -47,7 +47,7 @@ MACRO inv
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 2.400 0.220 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
     END
   END VSS
   OBS
@@ -71,7 +71,7 @@ MACRO buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 2.205 0.865 2.415 ;
+        RECT 0.095 2.625 0.865 2.835 ;
     END
   END A
   PIN Y
@@ -79,9 +79,9 @@ MACRO buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.860 2.625 1.885 2.835 ;
+        RECT 0.860 2.205 1.885 2.415 ;
         RECT 1.625 1.785 1.885 1.995 ;
-        RECT 1.625 2.205 1.885 2.415 ;
+        RECT 1.625 2.625 1.885 2.835 ;
         RECT 1.625 3.045 1.885 3.255 ;
         RECT 1.675 1.995 1.835 2.205 ;
         RECT 1.675 2.415 1.835 2.625 ;
@@ -110,8 +110,8 @@ MACRO buf
     LAYER Metal1 ;
       RECT 0.145 0.220 0.305 1.080 ;
       RECT 0.145 3.660 0.305 4.820 ;
-      RECT 0.605 1.785 1.375 1.995 ;
-      RECT 0.605 3.045 1.375 3.255 ;
+      RECT 0.605 1.785 1.120 1.995 ;
+      RECT 0.605 3.045 1.120 3.255 ;
       RECT 0.655 0.480 0.815 1.785 ;
       RECT 0.655 3.255 0.815 4.560 ;
       RECT 1.165 0.220 1.325 1.220 ;
@@ -133,15 +133,9 @@ MACRO tiehi
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 2.205 0.610 2.415 ;
-        RECT 0.095 2.625 0.355 2.835 ;
-        RECT 0.095 3.045 0.865 3.255 ;
-        RECT 0.145 2.415 0.305 2.625 ;
-        RECT 0.145 2.835 0.305 3.045 ;
-        RECT 0.350 1.785 0.610 1.995 ;
-        RECT 0.400 1.995 0.560 2.205 ;
-        RECT 0.605 3.465 0.865 3.675 ;
-        RECT 0.655 3.255 0.815 3.465 ;
+        RECT 0.095 3.465 0.865 3.675 ;
+        RECT 0.350 3.045 0.610 3.255 ;
+        RECT 0.400 3.255 0.560 3.465 ;
     END
   END HI
   PIN VDD
@@ -167,14 +161,8 @@ MACRO tiehi
       RECT 0.145 0.220 0.305 1.080 ;
       RECT 0.145 3.960 0.305 4.820 ;
       RECT 0.605 1.365 1.120 1.575 ;
-      RECT 0.605 2.625 1.120 2.835 ;
       RECT 0.655 0.480 0.815 1.365 ;
       RECT 0.655 3.675 0.815 4.560 ;
-      RECT 0.860 1.785 1.120 1.995 ;
-      RECT 0.860 2.205 1.120 2.415 ;
-      RECT 0.910 1.575 1.070 1.785 ;
-      RECT 0.910 1.995 1.070 2.205 ;
-      RECT 0.910 2.415 1.070 2.625 ;
   END
 END tiehi
 
@@ -191,12 +179,6 @@ MACRO tielo
     PORT
       LAYER Metal1 ;
         RECT 0.095 1.785 0.610 1.995 ;
-        RECT 0.095 2.205 0.355 2.415 ;
-        RECT 0.095 2.625 0.355 2.835 ;
-        RECT 0.095 3.045 0.610 3.255 ;
-        RECT 0.145 1.995 0.305 2.205 ;
-        RECT 0.145 2.415 0.305 2.625 ;
-        RECT 0.145 2.835 0.305 3.045 ;
         RECT 0.350 1.365 0.865 1.575 ;
         RECT 0.400 1.575 0.560 1.785 ;
     END
@@ -223,15 +205,9 @@ MACRO tielo
     LAYER Metal1 ;
       RECT 0.145 0.220 0.305 1.080 ;
       RECT 0.145 3.960 0.305 4.820 ;
-      RECT 0.605 2.205 0.865 2.415 ;
-      RECT 0.605 2.625 1.120 2.835 ;
       RECT 0.605 3.465 1.120 3.675 ;
       RECT 0.655 0.480 0.815 1.365 ;
-      RECT 0.655 2.415 0.815 2.625 ;
       RECT 0.655 3.675 0.815 4.560 ;
-      RECT 0.860 3.045 1.120 3.255 ;
-      RECT 0.910 2.835 1.070 3.045 ;
-      RECT 0.910 3.255 1.070 3.465 ;
   END
 END tielo
 
@@ -264,17 +240,19 @@ MACRO decap
     LAYER Metal1 ;
       RECT 0.145 0.220 0.305 1.080 ;
       RECT 0.145 3.960 0.305 4.820 ;
-      RECT 0.350 2.205 1.630 2.415 ;
-      RECT 0.605 1.785 1.120 1.995 ;
-      RECT 0.605 2.625 0.865 2.835 ;
-      RECT 0.605 3.045 0.865 3.255 ;
+      RECT 0.350 2.625 1.375 2.835 ;
+      RECT 0.605 1.785 0.865 1.995 ;
+      RECT 0.605 2.205 0.865 2.415 ;
+      RECT 0.605 3.045 1.885 3.255 ;
       RECT 0.655 0.480 0.815 1.785 ;
+      RECT 0.655 1.995 0.815 2.205 ;
       RECT 0.655 2.415 0.815 2.625 ;
-      RECT 0.655 2.835 0.815 3.045 ;
       RECT 0.655 3.255 0.815 4.560 ;
       RECT 1.165 0.220 1.325 1.380 ;
       RECT 1.165 3.560 1.325 4.820 ;
+      RECT 1.625 2.625 1.885 2.835 ;
       RECT 1.675 0.220 1.835 1.380 ;
+      RECT 1.675 2.835 1.835 3.045 ;
       RECT 1.675 3.560 1.835 4.820 ;
       RECT 2.185 0.220 2.345 1.380 ;
       RECT 2.185 3.560 2.345 4.820 ;
@@ -381,6 +359,8 @@ MACRO ecrl_inv
     PORT
       LAYER Metal1 ;
         RECT 2.390 3.045 3.415 3.255 ;
+        RECT 2.645 2.625 2.905 2.835 ;
+        RECT 2.695 2.835 2.855 3.045 ;
     END
   END in
   PIN inb
@@ -389,7 +369,7 @@ MACRO ecrl_inv
     PORT
       LAYER Metal1 ;
         RECT 0.095 1.785 0.865 1.995 ;
-        RECT 1.880 2.205 2.395 2.415 ;
+        RECT 2.390 1.785 2.905 1.995 ;
     END
   END inb
   PIN out
@@ -397,17 +377,16 @@ MACRO ecrl_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.115 3.465 1.885 3.675 ;
+        RECT 1.115 3.465 3.670 3.675 ;
         RECT 1.625 1.365 3.415 1.575 ;
-        RECT 1.625 3.045 2.140 3.255 ;
+        RECT 1.625 3.045 1.885 3.255 ;
         RECT 1.675 3.255 1.835 3.465 ;
-        RECT 1.880 2.625 3.415 2.835 ;
-        RECT 1.930 2.835 2.090 3.045 ;
-        RECT 3.155 1.785 3.415 1.995 ;
-        RECT 3.155 2.205 3.415 2.415 ;
+        RECT 3.155 1.785 3.670 1.995 ;
         RECT 3.205 1.575 3.365 1.785 ;
-        RECT 3.205 1.995 3.365 2.205 ;
-        RECT 3.205 2.415 3.365 2.625 ;
+        RECT 3.410 2.205 3.670 2.415 ;
+        RECT 3.410 2.625 3.670 2.835 ;
+        RECT 3.460 1.995 3.620 2.205 ;
+        RECT 3.460 2.415 3.620 2.625 ;
     END
   END out
   PIN outb
@@ -421,11 +400,13 @@ MACRO ecrl_inv
         RECT 0.145 2.835 0.305 3.045 ;
         RECT 0.145 3.255 0.305 3.465 ;
         RECT 0.605 1.365 1.375 1.575 ;
-        RECT 1.115 1.785 2.905 1.995 ;
+        RECT 1.115 1.785 1.630 1.995 ;
         RECT 1.165 1.575 1.325 1.785 ;
-        RECT 2.135 3.465 2.905 3.675 ;
-        RECT 2.645 2.205 2.905 2.415 ;
-        RECT 2.695 1.995 2.855 2.205 ;
+        RECT 1.880 1.785 2.140 1.995 ;
+        RECT 1.880 2.205 2.395 2.415 ;
+        RECT 1.930 1.995 2.090 2.205 ;
+        RECT 2.135 2.625 2.395 2.835 ;
+        RECT 2.185 2.415 2.345 2.625 ;
     END
   END outb
   PIN PC
@@ -458,17 +439,17 @@ MACRO ecrl_inv
     LAYER Metal1 ;
       RECT 0.145 0.220 0.305 1.080 ;
       RECT 0.145 3.675 0.305 4.560 ;
-      RECT 0.350 2.205 1.375 2.415 ;
+      RECT 0.350 2.205 1.630 2.415 ;
       RECT 0.605 3.045 1.375 3.255 ;
       RECT 0.605 3.465 0.865 3.675 ;
       RECT 0.655 0.480 0.815 1.365 ;
       RECT 0.655 3.255 0.815 3.465 ;
       RECT 0.655 3.675 0.815 4.560 ;
-      RECT 1.115 2.625 1.375 2.835 ;
+      RECT 1.115 2.625 1.630 2.835 ;
       RECT 1.165 0.220 1.325 1.080 ;
-      RECT 1.165 2.415 1.325 2.625 ;
       RECT 1.165 2.835 1.325 3.045 ;
       RECT 1.165 3.675 1.325 4.560 ;
+      RECT 1.420 2.415 1.580 2.625 ;
       RECT 1.675 0.480 1.835 1.365 ;
       RECT 2.185 0.220 2.345 1.080 ;
   END
@@ -486,7 +467,9 @@ MACRO cal_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.900 3.465 4.435 3.675 ;
+        RECT 3.410 3.465 4.435 3.675 ;
+        RECT 3.920 3.045 4.180 3.255 ;
+        RECT 3.970 3.255 4.130 3.465 ;
     END
   END in
   PIN inb
@@ -494,9 +477,9 @@ MACRO cal_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.900 1.365 3.925 1.575 ;
-        RECT 2.900 1.785 3.160 1.995 ;
-        RECT 2.950 1.575 3.110 1.785 ;
+        RECT 2.900 1.785 3.415 1.995 ;
+        RECT 2.900 2.205 3.925 2.415 ;
+        RECT 2.950 1.995 3.110 2.205 ;
     END
   END inb
   PIN out
@@ -510,16 +493,13 @@ MACRO cal_inv
         RECT 0.145 2.835 0.305 3.045 ;
         RECT 0.145 3.255 0.305 3.465 ;
         RECT 0.860 1.365 1.630 1.575 ;
-        RECT 1.115 1.785 1.630 1.995 ;
-        RECT 1.165 1.575 1.325 1.785 ;
+        RECT 1.370 1.785 1.630 1.995 ;
         RECT 1.370 2.205 1.630 2.415 ;
         RECT 1.370 2.625 1.630 2.835 ;
         RECT 1.420 1.575 1.580 1.785 ;
         RECT 1.420 1.995 1.580 2.205 ;
         RECT 1.420 2.415 1.580 2.625 ;
-        RECT 3.920 1.785 4.435 1.995 ;
-        RECT 4.175 1.365 4.435 1.575 ;
-        RECT 4.225 1.575 4.385 1.785 ;
+        RECT 4.175 1.365 4.690 1.575 ;
     END
   END out
   PIN outb
@@ -528,20 +508,18 @@ MACRO cal_inv
     PORT
       LAYER Metal1 ;
         RECT 0.095 1.365 0.610 1.575 ;
-        RECT 0.095 1.785 0.865 1.995 ;
-        RECT 0.145 1.575 0.305 1.785 ;
+        RECT 0.350 1.785 1.120 1.995 ;
         RECT 0.400 1.575 0.560 1.785 ;
-        RECT 1.115 3.465 2.650 3.675 ;
+        RECT 1.115 3.465 3.160 3.675 ;
         RECT 2.135 1.365 2.650 1.575 ;
         RECT 2.390 1.785 2.650 1.995 ;
-        RECT 2.390 2.205 4.435 2.415 ;
-        RECT 2.390 3.045 4.435 3.255 ;
+        RECT 2.390 2.205 2.650 2.415 ;
+        RECT 2.390 3.045 2.650 3.255 ;
         RECT 2.440 1.575 2.600 1.785 ;
         RECT 2.440 1.995 2.600 2.205 ;
         RECT 2.440 3.255 2.600 3.465 ;
-        RECT 4.175 2.625 4.435 2.835 ;
-        RECT 4.225 2.415 4.385 2.625 ;
-        RECT 4.225 2.835 4.385 3.045 ;
+        RECT 2.900 3.045 3.670 3.255 ;
+        RECT 2.950 3.255 3.110 3.465 ;
     END
   END outb
   PIN PC1
@@ -590,7 +568,6 @@ MACRO cal_inv
     LAYER Metal1 ;
       RECT 0.145 0.480 0.305 1.365 ;
       RECT 0.145 3.675 0.305 4.560 ;
-      RECT 0.305 1.575 0.400 1.785 ;
       RECT 0.350 2.205 1.120 2.415 ;
       RECT 0.605 3.045 1.120 3.255 ;
       RECT 0.605 3.465 0.865 3.675 ;
@@ -602,7 +579,6 @@ MACRO cal_inv
       RECT 0.910 2.835 1.070 3.045 ;
       RECT 1.165 0.480 1.325 1.365 ;
       RECT 1.165 3.675 1.325 4.560 ;
-      RECT 1.325 1.575 1.420 1.785 ;
       RECT 1.370 3.045 2.140 3.255 ;
       RECT 1.675 0.220 1.835 1.080 ;
       RECT 1.880 1.785 2.140 1.995 ;
@@ -612,11 +588,17 @@ MACRO cal_inv
       RECT 1.930 2.415 2.090 2.625 ;
       RECT 1.930 2.835 2.090 3.045 ;
       RECT 2.185 0.480 2.345 1.365 ;
-      RECT 2.390 2.625 3.670 2.835 ;
+      RECT 2.390 2.625 4.435 2.835 ;
       RECT 2.695 0.480 2.855 1.080 ;
       RECT 3.205 0.220 3.365 1.080 ;
+      RECT 3.410 1.365 3.925 1.575 ;
+      RECT 3.665 1.785 4.435 1.995 ;
       RECT 3.715 0.480 3.875 1.080 ;
+      RECT 3.715 1.575 3.875 1.785 ;
+      RECT 4.175 2.205 4.435 2.415 ;
       RECT 4.225 0.480 4.385 1.365 ;
+      RECT 4.225 1.995 4.385 2.205 ;
+      RECT 4.225 2.415 4.385 2.625 ;
   END
 END cal_inv
 
@@ -632,12 +614,15 @@ MACRO puf_bit
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.785 2.140 1.995 ;
-        RECT 0.605 1.365 0.865 1.575 ;
-        RECT 0.655 1.575 0.815 1.785 ;
+        RECT 0.095 1.365 0.610 1.575 ;
+        RECT 0.350 1.785 1.120 1.995 ;
+        RECT 0.400 1.575 0.560 1.785 ;
         RECT 1.115 3.465 1.630 3.675 ;
-        RECT 1.370 3.045 1.630 3.255 ;
+        RECT 1.370 3.045 2.650 3.255 ;
         RECT 1.420 3.255 1.580 3.465 ;
+        RECT 1.880 1.365 2.395 1.575 ;
+        RECT 1.880 1.785 2.140 1.995 ;
+        RECT 1.930 1.575 2.090 1.785 ;
     END
   END y
   PIN yb
@@ -650,17 +635,11 @@ MACRO puf_bit
         RECT 0.095 3.465 0.355 3.675 ;
         RECT 0.145 2.835 0.305 3.045 ;
         RECT 0.145 3.255 0.305 3.465 ;
-        RECT 1.625 1.365 2.650 1.575 ;
-        RECT 1.880 2.625 2.650 2.835 ;
-        RECT 1.880 3.045 2.140 3.255 ;
-        RECT 1.880 3.465 2.140 3.675 ;
-        RECT 1.930 2.835 2.090 3.045 ;
-        RECT 1.930 3.255 2.090 3.465 ;
-        RECT 2.390 1.785 2.650 1.995 ;
-        RECT 2.390 2.205 2.650 2.415 ;
-        RECT 2.440 1.575 2.600 1.785 ;
-        RECT 2.440 1.995 2.600 2.205 ;
-        RECT 2.440 2.415 2.600 2.625 ;
+        RECT 0.860 1.365 1.630 1.575 ;
+        RECT 1.370 1.785 1.630 1.995 ;
+        RECT 1.370 2.205 1.630 2.415 ;
+        RECT 1.420 1.575 1.580 1.785 ;
+        RECT 1.420 1.995 1.580 2.205 ;
     END
   END yb
   PIN PC1
@@ -699,22 +678,26 @@ MACRO puf_bit
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.145 0.220 0.305 1.080 ;
+      RECT 0.145 0.480 0.305 1.365 ;
       RECT 0.145 3.675 0.305 4.560 ;
       RECT 0.350 2.205 1.120 2.415 ;
       RECT 0.605 3.045 1.120 3.255 ;
       RECT 0.605 3.465 0.865 3.675 ;
-      RECT 0.655 0.480 0.815 1.365 ;
+      RECT 0.655 0.220 0.815 1.080 ;
       RECT 0.655 3.255 0.815 3.465 ;
       RECT 0.655 3.675 0.815 4.560 ;
       RECT 0.860 2.625 1.120 2.835 ;
       RECT 0.910 2.415 1.070 2.625 ;
       RECT 0.910 2.835 1.070 3.045 ;
-      RECT 1.165 0.220 1.325 1.080 ;
+      RECT 1.165 0.480 1.325 1.365 ;
       RECT 1.165 3.675 1.325 4.560 ;
-      RECT 1.370 2.205 1.885 2.415 ;
-      RECT 1.675 0.480 1.835 1.365 ;
-      RECT 2.185 0.220 2.345 1.080 ;
+      RECT 1.370 2.625 2.140 2.835 ;
+      RECT 1.675 0.220 1.835 1.080 ;
+      RECT 1.880 2.205 2.650 2.415 ;
+      RECT 1.930 2.415 2.090 2.625 ;
+      RECT 2.185 0.480 2.345 1.365 ;
+      RECT 2.390 1.785 2.650 1.995 ;
+      RECT 2.440 1.995 2.600 2.205 ;
   END
 END puf_bit
 
@@ -730,15 +713,15 @@ MACRO trng_bit
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.605 1.365 1.375 1.575 ;
-        RECT 1.115 1.785 1.375 1.995 ;
-        RECT 1.165 1.575 1.325 1.785 ;
-        RECT 2.135 3.045 2.905 3.255 ;
+        RECT 0.095 1.785 0.610 1.995 ;
+        RECT 0.350 1.365 1.375 1.575 ;
+        RECT 0.350 2.205 0.610 2.415 ;
+        RECT 0.400 1.575 0.560 1.785 ;
+        RECT 0.400 1.995 0.560 2.205 ;
+        RECT 2.135 3.045 2.650 3.255 ;
         RECT 2.135 3.465 2.395 3.675 ;
         RECT 2.185 3.255 2.345 3.465 ;
-        RECT 2.645 1.785 3.415 1.995 ;
-        RECT 3.155 1.365 3.415 1.575 ;
-        RECT 3.205 1.575 3.365 1.785 ;
+        RECT 3.155 1.365 3.670 1.575 ;
     END
   END y
   PIN yb
@@ -746,18 +729,22 @@ MACRO trng_bit
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.605 1.785 0.865 1.995 ;
-        RECT 0.605 2.205 0.865 2.415 ;
-        RECT 0.605 2.625 1.375 2.835 ;
-        RECT 0.655 1.995 0.815 2.205 ;
-        RECT 0.655 2.415 0.815 2.625 ;
-        RECT 1.115 3.045 1.375 3.255 ;
+        RECT 0.860 1.785 1.885 1.995 ;
+        RECT 0.860 3.045 1.375 3.255 ;
         RECT 1.115 3.465 1.375 3.675 ;
-        RECT 1.165 2.835 1.325 3.045 ;
         RECT 1.165 3.255 1.325 3.465 ;
         RECT 1.625 1.365 2.905 1.575 ;
-        RECT 1.880 1.785 2.395 1.995 ;
-        RECT 2.185 1.575 2.345 1.785 ;
+        RECT 1.675 1.575 1.835 1.785 ;
+        RECT 2.645 1.785 2.905 1.995 ;
+        RECT 2.645 2.205 3.670 2.415 ;
+        RECT 2.695 1.575 2.855 1.785 ;
+        RECT 2.695 1.995 2.855 2.205 ;
+        RECT 3.410 2.625 3.670 2.835 ;
+        RECT 3.410 3.045 3.670 3.255 ;
+        RECT 3.410 3.465 3.670 3.675 ;
+        RECT 3.460 2.415 3.620 2.625 ;
+        RECT 3.460 2.835 3.620 3.045 ;
+        RECT 3.460 3.255 3.620 3.465 ;
     END
   END yb
   PIN PC1
@@ -796,16 +783,17 @@ MACRO trng_bit
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 0.095 2.625 3.160 2.835 ;
+      RECT 0.095 3.045 0.355 3.255 ;
+      RECT 0.095 3.465 0.865 3.675 ;
       RECT 0.145 0.220 0.305 1.080 ;
-      RECT 0.350 3.465 0.865 3.675 ;
-      RECT 0.605 3.045 0.865 3.255 ;
+      RECT 0.145 2.835 0.305 3.045 ;
+      RECT 0.145 3.255 0.305 3.465 ;
       RECT 0.655 0.480 0.815 1.365 ;
-      RECT 0.655 3.255 0.815 3.465 ;
       RECT 0.655 3.675 0.815 4.560 ;
       RECT 1.165 0.220 1.325 1.080 ;
       RECT 1.165 3.675 1.325 4.560 ;
-      RECT 1.370 2.205 3.415 2.415 ;
-      RECT 1.625 2.625 3.415 2.835 ;
+      RECT 1.370 2.205 2.395 2.415 ;
       RECT 1.625 3.045 1.885 3.255 ;
       RECT 1.625 3.465 1.885 3.675 ;
       RECT 1.675 0.480 1.835 1.365 ;
@@ -814,13 +802,13 @@ MACRO trng_bit
       RECT 1.675 3.675 1.835 4.560 ;
       RECT 2.185 0.220 2.345 1.080 ;
       RECT 2.185 3.675 2.345 4.560 ;
-      RECT 2.645 3.465 3.415 3.675 ;
+      RECT 2.645 3.465 3.160 3.675 ;
       RECT 2.695 0.480 2.855 1.365 ;
       RECT 2.695 3.675 2.855 4.560 ;
-      RECT 3.155 3.045 3.415 3.255 ;
+      RECT 2.900 3.045 3.160 3.255 ;
+      RECT 2.950 2.835 3.110 3.045 ;
+      RECT 2.950 3.255 3.110 3.465 ;
       RECT 3.205 0.480 3.365 1.365 ;
-      RECT 3.205 2.835 3.365 3.045 ;
-      RECT 3.205 3.255 3.365 3.465 ;
   END
 END trng_bit
 
@@ -836,7 +824,7 @@ MACRO conv_dr2c
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.860 2.205 1.885 2.415 ;
+        RECT 1.370 2.625 2.395 2.835 ;
     END
   END a
   PIN ab
@@ -844,7 +832,7 @@ MACRO conv_dr2c
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.860 2.625 1.885 2.835 ;
+        RECT 1.370 2.205 2.395 2.415 ;
     END
   END ab
   PIN q
@@ -853,12 +841,12 @@ MACRO conv_dr2c
     PORT
       LAYER Metal1 ;
         RECT 0.095 1.785 0.355 1.995 ;
-        RECT 0.095 2.205 0.610 2.415 ;
-        RECT 0.095 3.045 0.865 3.255 ;
+        RECT 0.095 2.205 0.355 2.415 ;
+        RECT 0.095 2.625 0.865 2.835 ;
+        RECT 0.095 3.045 0.355 3.255 ;
         RECT 0.145 1.995 0.305 2.205 ;
-        RECT 0.350 2.625 0.610 2.835 ;
-        RECT 0.400 2.415 0.560 2.625 ;
-        RECT 0.400 2.835 0.560 3.045 ;
+        RECT 0.145 2.415 0.305 2.625 ;
+        RECT 0.145 2.835 0.305 3.045 ;
     END
   END q
   PIN VDD
@@ -889,28 +877,23 @@ MACRO conv_dr2c
       RECT 1.165 0.480 1.325 1.785 ;
       RECT 1.675 0.220 1.835 1.280 ;
       RECT 2.135 1.785 2.905 1.995 ;
-      RECT 2.135 2.205 2.395 2.415 ;
-      RECT 2.135 2.625 2.395 2.835 ;
-      RECT 2.135 3.045 2.395 3.255 ;
+      RECT 2.135 3.045 2.905 3.255 ;
       RECT 2.185 0.480 2.345 1.785 ;
-      RECT 2.185 1.995 2.345 2.205 ;
-      RECT 2.185 2.415 2.345 2.625 ;
-      RECT 2.185 2.835 2.345 3.045 ;
       RECT 2.185 3.255 2.345 4.560 ;
-      RECT 2.645 2.205 3.670 2.415 ;
+      RECT 2.645 2.205 2.905 2.415 ;
+      RECT 2.645 2.625 4.180 2.835 ;
       RECT 2.695 0.480 2.855 1.785 ;
       RECT 2.695 1.995 2.855 2.205 ;
+      RECT 2.695 2.415 2.855 2.625 ;
+      RECT 2.695 2.835 2.855 3.045 ;
       RECT 2.695 4.260 2.855 4.820 ;
-      RECT 2.900 2.625 4.180 2.835 ;
-      RECT 3.155 3.045 3.415 3.255 ;
+      RECT 3.155 3.045 3.670 3.255 ;
       RECT 3.205 0.220 3.365 0.780 ;
-      RECT 3.205 2.835 3.365 3.045 ;
       RECT 3.205 3.255 3.365 4.560 ;
-      RECT 3.665 1.785 4.180 1.995 ;
+      RECT 3.410 1.785 3.925 1.995 ;
+      RECT 3.410 2.205 3.670 2.415 ;
+      RECT 3.460 1.995 3.620 2.205 ;
       RECT 3.715 0.480 3.875 1.785 ;
-      RECT 3.920 2.205 4.180 2.415 ;
-      RECT 3.970 1.995 4.130 2.205 ;
-      RECT 3.970 2.415 4.130 2.625 ;
   END
 END conv_dr2c
 
@@ -926,12 +909,7 @@ MACRO conv_c2dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.880 3.045 2.905 3.255 ;
-        RECT 2.645 1.365 2.905 1.575 ;
-        RECT 2.645 1.785 2.905 1.995 ;
-        RECT 2.645 2.205 2.905 2.415 ;
-        RECT 2.695 1.575 2.855 1.785 ;
-        RECT 2.695 1.995 2.855 2.205 ;
+        RECT 2.900 2.625 3.925 2.835 ;
     END
   END d
   PIN y
@@ -953,14 +931,14 @@ MACRO conv_c2dr
     PORT
       LAYER Metal1 ;
         RECT 1.115 3.045 1.630 3.255 ;
-        RECT 1.370 2.625 2.905 2.835 ;
+        RECT 1.370 2.205 2.395 2.415 ;
+        RECT 1.370 2.625 1.630 2.835 ;
+        RECT 1.420 2.415 1.580 2.625 ;
         RECT 1.420 2.835 1.580 3.045 ;
-        RECT 2.135 1.365 2.395 1.575 ;
+        RECT 2.135 1.365 2.905 1.575 ;
         RECT 2.135 1.785 2.395 1.995 ;
-        RECT 2.135 2.205 2.395 2.415 ;
         RECT 2.185 1.575 2.345 1.785 ;
         RECT 2.185 1.995 2.345 2.205 ;
-        RECT 2.185 2.415 2.345 2.625 ;
     END
   END yb
   PIN PC1
@@ -1016,18 +994,14 @@ MACRO conv_c2dr
       RECT 1.675 0.220 1.835 1.080 ;
       RECT 1.675 1.575 1.835 1.785 ;
       RECT 2.185 0.480 2.345 1.365 ;
+      RECT 2.645 1.785 3.415 1.995 ;
       RECT 2.695 0.220 2.855 1.080 ;
       RECT 2.695 3.660 2.855 4.820 ;
-      RECT 3.155 1.365 3.415 1.575 ;
-      RECT 3.155 1.785 3.415 1.995 ;
-      RECT 3.155 2.205 3.670 2.415 ;
-      RECT 3.155 3.045 3.670 3.255 ;
+      RECT 3.155 1.365 4.180 1.575 ;
+      RECT 3.155 3.045 4.180 3.255 ;
       RECT 3.205 0.480 3.365 1.365 ;
       RECT 3.205 1.575 3.365 1.785 ;
       RECT 3.205 3.255 3.365 4.560 ;
-      RECT 3.410 2.625 3.670 2.835 ;
-      RECT 3.460 2.415 3.620 2.625 ;
-      RECT 3.460 2.835 3.620 3.045 ;
   END
 END conv_c2dr
 
@@ -1044,8 +1018,8 @@ MACRO lpal_inv
     PORT
       LAYER Metal1 ;
         RECT 3.410 1.785 4.435 1.995 ;
-        RECT 3.410 2.205 3.925 2.415 ;
-        RECT 3.715 1.995 3.875 2.205 ;
+        RECT 3.410 2.205 3.670 2.415 ;
+        RECT 3.460 1.995 3.620 2.205 ;
     END
   END in
   PIN inb
@@ -1053,9 +1027,8 @@ MACRO lpal_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.410 2.625 4.435 2.835 ;
-        RECT 4.175 2.205 4.435 2.415 ;
-        RECT 4.225 2.415 4.385 2.625 ;
+        RECT 3.920 2.205 4.435 2.415 ;
+        RECT 4.175 3.045 4.945 3.255 ;
     END
   END inb
   PIN out
@@ -1064,16 +1037,18 @@ MACRO lpal_inv
     PORT
       LAYER Metal1 ;
         RECT 3.155 1.365 4.945 1.575 ;
+        RECT 3.155 3.045 3.415 3.255 ;
         RECT 3.155 3.465 3.925 3.675 ;
-        RECT 3.665 3.045 4.945 3.255 ;
+        RECT 3.205 3.255 3.365 3.465 ;
+        RECT 3.665 2.625 4.945 2.835 ;
+        RECT 3.665 3.045 3.925 3.255 ;
+        RECT 3.715 2.835 3.875 3.045 ;
         RECT 3.715 3.255 3.875 3.465 ;
         RECT 4.685 1.785 4.945 1.995 ;
         RECT 4.685 2.205 4.945 2.415 ;
-        RECT 4.685 2.625 4.945 2.835 ;
         RECT 4.735 1.575 4.895 1.785 ;
         RECT 4.735 1.995 4.895 2.205 ;
         RECT 4.735 2.415 4.895 2.625 ;
-        RECT 4.735 2.835 4.895 3.045 ;
     END
   END out
   PIN outb
@@ -1097,15 +1072,11 @@ MACRO lpal_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.785 1.120 1.995 ;
-        RECT 0.095 2.205 0.355 2.415 ;
-        RECT 0.095 2.625 0.610 2.835 ;
-        RECT 0.145 1.995 0.305 2.205 ;
-        RECT 0.145 2.415 0.305 2.625 ;
-        RECT 0.860 2.205 1.120 2.415 ;
-        RECT 0.860 2.625 1.375 2.835 ;
-        RECT 0.910 1.995 1.070 2.205 ;
-        RECT 0.910 2.415 1.070 2.625 ;
+        RECT 0.095 1.785 0.610 1.995 ;
+        RECT 0.350 2.205 0.865 2.415 ;
+        RECT 0.400 1.995 0.560 2.205 ;
+        RECT 0.605 2.625 1.375 2.835 ;
+        RECT 0.655 2.415 0.815 2.625 ;
     END
   END mode
   PIN modeb
@@ -1148,14 +1119,14 @@ MACRO lpal_inv
       RECT 0.350 3.465 0.865 3.675 ;
       RECT 0.655 0.480 0.815 1.365 ;
       RECT 0.655 3.675 0.815 4.560 ;
-      RECT 1.115 1.365 1.630 1.575 ;
+      RECT 1.115 1.365 1.375 1.575 ;
+      RECT 1.115 1.785 1.375 1.995 ;
+      RECT 1.115 2.205 3.160 2.415 ;
       RECT 1.115 3.465 1.885 3.675 ;
       RECT 1.165 0.480 1.325 1.365 ;
+      RECT 1.165 1.575 1.325 1.785 ;
+      RECT 1.165 1.995 1.325 2.205 ;
       RECT 1.165 3.675 1.325 4.560 ;
-      RECT 1.370 1.785 1.630 1.995 ;
-      RECT 1.370 2.205 3.160 2.415 ;
-      RECT 1.420 1.575 1.580 1.785 ;
-      RECT 1.420 1.995 1.580 2.205 ;
       RECT 1.625 2.625 1.885 2.835 ;
       RECT 1.625 3.045 1.885 3.255 ;
       RECT 1.675 0.220 1.835 1.080 ;

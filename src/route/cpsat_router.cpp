@@ -91,9 +91,11 @@ public:
                     n.m1[{h, k}] = cp.NewBoolVar();
                     n.po[{h, k}] = cp.NewBoolVar();
                     n.ct[{h, k}] = cp.NewBoolVar();
-                    // no contact pad (0.30 GatPoly) on the first or last half-column: facing a
-                    // neighbour's pad across an abutment (or a mirrored one) it breaks Gat.b
-                    if (h == 0 || h == hmax) cp.FixVariable(n.ct[{h, k}], false);
+                    // a contact pad (0.30 GatPoly) keeps half the GatPoly spacing (0.09) from
+                    // both cell sides, so that pads facing across an abutment, mirrored or not,
+                    // keep Gat.b: none on the first half-column, none too near the right side
+                    if (g.X(h) - g.pad / 2 < 0.09 - 1e-9 || g.X(h) + g.pad / 2 > rp.sites * g.site - 0.09 + 1e-9)
+                        cp.FixVariable(n.ct[{h, k}], false);
                     if (h < n.hhi) { n.m1h[{h, k}] = cp.NewBoolVar(); n.poh[{h, k}] = cp.NewBoolVar(); }
                     if (k + 1 < T) { n.pov[{h, k}] = cp.NewBoolVar(); n.m1v[{h, k}] = cp.NewBoolVar(); }
                 }

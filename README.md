@@ -86,11 +86,11 @@ tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh
 
 ## Status
 See `reports/cells.md` for every laid-out cell (width, area, DRC, LVS, pin access, solve
-times) and `reports/circuits.md` for the schematic-level results. Laid out and checked: inv, buf, tiehi,
-tielo, decap, fill1/2/4, ecrl_inv, cal_inv, puf_bit, trng_bit, conv_dr2c. The other dual-rail,
-security and converter cells (ecrl_and2, ecrl_xor2, scrb_buf, scrb_tg6, nsrb_buf, lpal_inv,
-tamper_pc, conv_c2dr) have schematics, benches and Verilog models but no layout yet: the router
-proves them infeasible or finds no routing within its budget (issue 4).
+times) and `reports/circuits.md` for the schematic-level results. Laid out and checked (15 of 21): inv,
+buf, tiehi, tielo, decap, fill1/2/4, ecrl_inv, cal_inv, lpal_inv, puf_bit, trng_bit, conv_c2dr,
+conv_dr2c. The other six (ecrl_and2, ecrl_xor2, scrb_buf, scrb_tg6, nsrb_buf, tamper_pc) have
+schematics, benches and Verilog models but no layout yet: for every placement the router tries,
+it proves the channel unroutable or finds no routing within its budget (issue 4).
 
 Where the template and the kit differ: our cells are 5.04 um high (the kit's 3.78 um), so they
 cannot share rows with the kit's cells; the inverter is 3 sites wide like `sg13g2_inv_1`.
