@@ -22,7 +22,7 @@ its GDS shapes, OpenROAD `read_lef`, a moved pin caught, the committed LEF equal
 regenerated one).
 
 Measured on this machine (8 cores), clean clone with `../shared` beside it: `.ci/run` takes
-4 min 14 s wall, 18.5 min CPU, so about 10 minutes on a 2-core machine (every stage runs in
+3 min 15 s wall, 17.8 min CPU, so about 10 minutes on a 2-core machine (every stage runs in
 parallel by `nproc`; the routing budget is deterministic, so the layouts do not depend on speed).
 
 ### What it needs, and what it installs

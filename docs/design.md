@@ -18,8 +18,11 @@
   a diffusion break costs one column. Activ keeps 0.075 um from the left cell side and
   0.135 um from the right (0.21 = Act.b across an abutment), so Metal2 track 0 reaches the
   first column.
-- Power-clock pins: pin k of the generator input's `power_clocks` (in order) is a Metal2 bar on
-  Metal2 track k (x = 0.24 + 0.48 k) from y = 0.62 to 4.42. Signal pins are Metal1.
+- Power-clock pins (the fixed column rule, in the LEF): pin k of the generator input's
+  `power_clocks` (in order) is a Metal2 bar on Metal2 track 1 + 2k (x = 0.72 + 0.96 k), from
+  y = 0.62 to 4.42. Track 0 stays free for signals and the power-clocks' Via1 windows do not
+  crowd each other (with pins on tracks 0, 1, 2 the cross-coupled cells did not route).
+  Signal pins are Metal1.
 
 ## Flow of one cell
 1. `senrec place-route` (C++, OR-Tools CP-SAT, one worker, deterministic time budgets: the same
@@ -36,12 +39,17 @@
    - **routing** (`src/route/cpsat_router.cpp`): a grid of half-columns (0.255 um) by channel
      tracks (y = 0.21 + 0.42 k, those clear of both rows); Metal1 and GatPoly nodes and edges,
      contacts; one net per node and layer; no two nets on neighbouring half-columns of a track;
-     no contact pads of different nets on neighbouring tracks (also diagonally); every Metal1
+     no contact pads of different nets on neighbouring tracks; no two contacts of any nets on
+     neighbouring half-columns (Cnt.b) or diagonal neighbours (pads overlap); no pad within
+     0.09 um of a cell side (Gat.b across an abutment, mirrored or not); every Metal1
      node has a Metal1 edge (M1.d); a flow from one terminal to every other terminal and every
      chosen access window keeps each net connected; every signal pin covers the Via1 windows of
      two free Metal2 tracks on one track; every power-clock covers its pin column. First a
      feasibility solve, then a wire-length solve hinted with it. Dead ends and stray pieces are
-     pruned. If no routing is found, the next placement is tried, then a wider cell.
+     pruned. If no routing is found, the next placement is tried (six per width), then a wider
+     cell whose placement must use more columns (the placer opens diffusion breaks where the
+     wires need room). The budget is `route_det_limit` CP-SAT deterministic time units per
+     solve (machine independent).
    - **plan** (`src/plan/plan.cpp`): PCell instances, shapes by layer and net, pins, and the
      pin access measured on the written pin shapes.
 2. `klayout/assemble.py`: PCells placed and flattened, shapes, pins (Metal1.pin / Metal2.pin),
