@@ -1,6 +1,7 @@
 // Sub-commands of the netlist stage: check-cdl, spice.
 #include "commands.h"
 #include "netlist/cdl.h"
+#include "util/cli.h"
 #include "util/error.h"
 #include <cstdio>
 #include <fstream>
@@ -27,17 +28,8 @@ static std::string fmt(double um) {
 }
 
 int cmd_spice(const std::vector<std::string>& args) {
-    std::string cdl, cell, out;
-    for (size_t i = 0; i < args.size(); ++i) {
-        auto need = [&]() -> const std::string& {
-            if (i + 1 >= args.size()) throw Error("option " + args[i] + " needs a value");
-            return args[++i];
-        };
-        if (args[i] == "--cdl") cdl = need();
-        else if (args[i] == "--cell") cell = need();
-        else if (args[i] == "--out") out = need();
-        else throw Error("spice: unknown option '" + args[i] + "'");
-    }
+    Options op = parse_options("spice", args, {"--cdl", "--cell", "--out"});
+    std::string cdl = op.get("--cdl"), cell = op.get("--cell"), out = op.get("--out");
     if (cdl.empty() || cell.empty()) throw Error("spice needs --cdl FILE --cell NAME");
     Netlist nl = read_cdl(cdl);
     auto it = nl.subckts.find(cell);
@@ -56,12 +48,6 @@ int cmd_spice(const std::vector<std::string>& args) {
     }
     o << ".ends " << cell << "\n";
     if (out.empty()) { std::fputs(o.str().c_str(), stdout); return 0; }
-    std::string tmp = out + ".tmp";
-    {
-        std::ofstream f(tmp);
-        if (!f) throw Error("cannot write '" + out + "'");
-        f << o.str();
-    }
-    if (std::rename(tmp.c_str(), out.c_str()) != 0) throw Error("cannot write '" + out + "'");
+    write_file_atomic(out, o.str());
     return 0;
 }

@@ -3,6 +3,7 @@
 #include "netlist/cdl.h"
 #include "netlist/genin.h"
 #include "plan/plan.h"
+#include "util/cli.h"
 #include "util/error.h"
 #include <algorithm>
 #include <cstdio>
@@ -11,29 +12,12 @@
 
 using namespace senrec;
 
-static void write_file(const std::string& path, const std::string& text) {
-    std::string tmp = path + ".tmp";
-    FILE* f = std::fopen(tmp.c_str(), "w");
-    if (!f) throw Error("cannot write '" + path + "'");
-    std::fputs(text.c_str(), f);
-    if (std::fclose(f) != 0 || std::rename(tmp.c_str(), path.c_str()) != 0) throw Error("cannot write '" + path + "'");
-}
+
 
 int cmd_place_route(const std::vector<std::string>& args) {
-    std::string cdl, sizes, cell, out;
-    bool verbose = false;
-    for (size_t i = 0; i < args.size(); ++i) {
-        auto need = [&]() -> const std::string& {
-            if (i + 1 >= args.size()) throw Error("option " + args[i] + " needs a value");
-            return args[++i];
-        };
-        if (args[i] == "--cdl") cdl = need();
-        else if (args[i] == "--sizes") sizes = need();
-        else if (args[i] == "--cell") cell = need();
-        else if (args[i] == "--out") out = need();
-        else if (args[i] == "--verbose") verbose = true;
-        else throw Error("place-route: unknown option '" + args[i] + "'");
-    }
+    Options op = parse_options("place-route", args, {"--cdl", "--sizes", "--cell", "--out"}, {"--verbose"});
+    std::string cdl = op.get("--cdl"), sizes = op.get("--sizes"), cell = op.get("--cell"), out = op.get("--out");
+    bool verbose = op.flags.count("--verbose") > 0;
     if (cdl.empty() || sizes.empty() || cell.empty() || out.empty())
         throw Error("place-route needs --cdl FILE --sizes FILE --cell NAME --out DIR");
     Netlist nl = read_cdl(cdl);
@@ -90,14 +74,14 @@ int cmd_place_route(const std::vector<std::string>& args) {
     Geom g2;
     std::string rows;
     for (const auto& [pin, n] : counts) rows += pin + " " + std::to_string(n) + "\n";
-    write_file(out + "/" + cell + ".pins.solver", rows);
+    write_file_atomic(out + "/" + cell + ".pins.solver", rows);
     char buf[512];
     std::snprintf(buf, sizeof buf,
                   "cell %s\nsites %d\nwidth_um %.3f\narea_um2 %.4f\ntransistors %d\nwidth_proved_min %d\n"
                   "place_seconds %.2f\nroute_seconds %.2f\nplacements_tried %d\nmin_access %d\n",
                   cell.c_str(), st.sites, st.sites * g2.site, st.sites * g2.site * g2.H, cm.cdl_devices,
                   st.width_proved_min ? 1 : 0, st.place_seconds, st.route_seconds, st.placements_tried, st.min_access);
-    write_file(out + "/" + cell + ".stats", buf);
+    write_file_atomic(out + "/" + cell + ".stats", buf);
     std::printf("%s: %d sites (%s), %zu fingers, placed in %.2f s, routed in %.2f s, %d placement(s), min pin access %d\n",
                 cell.c_str(), st.sites, st.width_proved_min ? "proved minimal" : "not proved minimal", pl.col.size(),
                 st.place_seconds, st.route_seconds, st.placements_tried, st.min_access);

@@ -1,4 +1,5 @@
 #include "plan/plan.h"
+#include "util/cli.h"
 #include "util/error.h"
 #include "util/rect.h"
 #include "util/template.h"
@@ -177,14 +178,7 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
     }() << ", \"sites\": " << st.sites << ", \"width_proved_min\": " << (st.width_proved_min ? "true" : "false")
       << ", \"place_seconds\": " << num(st.place_seconds) << ", \"route_seconds\": " << num(st.route_seconds)
       << ", \"placements_tried\": " << st.placements_tried << ", \"min_access\": " << min_access << "}\n}\n";
-    std::string tmp = path + ".tmp";
-    {
-        std::ofstream f(tmp);
-        if (!f) throw Error("cannot write '" + path + "'");
-        f << o.str();
-        if (!f) throw Error("cannot write '" + path + "'");
-    }
-    if (std::rename(tmp.c_str(), path.c_str()) != 0) throw Error("cannot write '" + path + "'");
+    write_file_atomic(path, o.str());
     return counts;
 }
 }  // namespace senrec

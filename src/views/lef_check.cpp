@@ -1,6 +1,7 @@
 // lef-check: every LEF pin rectangle against the GDS shapes of that pin (both ways), and the
 // macro SIZE against the GDS boundary. Reads the LEF text and the GDS directly.
 #include "commands.h"
+#include "util/cli.h"
 #include "util/error.h"
 #include "util/rect.h"
 #include "views/gds.h"
@@ -57,13 +58,9 @@ bool touch(const Rect& a, const Rect& b) { return a.x1 <= b.x2 + 1e-6 && b.x1 <=
 }  // namespace
 
 int cmd_lef_check(const std::vector<std::string>& args) {
-    std::string lef, build;
-    std::vector<std::string> cells;
-    for (size_t i = 0; i < args.size(); ++i) {
-        if (args[i] == "--lef" && i + 1 < args.size()) lef = args[++i];
-        else if (args[i] == "--build" && i + 1 < args.size()) build = args[++i];
-        else cells.push_back(args[i]);
-    }
+    Options op = parse_options("lef-check", args, {"--lef", "--build"});
+    std::string lef = op.get("--lef"), build = op.get("--build");
+    const std::vector<std::string>& cells = op.positional;
     if (lef.empty() || build.empty() || cells.empty()) throw Error("lef-check needs --lef FILE --build DIR CELL...");
     auto macros = read_lef(lef);
     const std::map<std::string, std::pair<int, int>> pin_layer{{"Metal1", {8, 2}}, {"Metal2", {10, 2}}};
