@@ -66,7 +66,6 @@ public:
                 terms[idx[t.net]].push_back({t.prow, t.gate, t.h});
             }
         }
-        std::map<std::pair<int, int>, std::string> used_by_term;  // (h, row-end) claims
         for (size_t a = 0; a < nv.size(); ++a) {
             NetVars& n = nv[a];
             n.name = rp.nets[a];
@@ -377,18 +376,6 @@ public:
                 if (std::get<0>(u) == 'm') res.segs.push_back({n.name, Seg::M1NODE, std::get<1>(u), std::get<2>(u)});
                 for (auto& [v, sg] : adj[u])
                     if (keep.count(v) && emitted.insert({sg.kind, sg.h, sg.k}).second) res.segs.push_back(sg);
-            }
-            // access: every free Metal2 track whose Via1 window lies in this net's Metal1 on a track
-            if (rp.pin_nets.count(n.name)) {
-                res.access[n.name];
-                for (int j : rp.free_m2)
-                    for (int k = 0; k < T; ++k) {
-                        std::vector<BoolVar> es;
-                        if (!window_edges(n, j, k, &es)) break;
-                        bool all = true;
-                        for (auto& e : es) all &= val(e);
-                        if (all) { res.access[n.name].push_back(j); break; }
-                    }
             }
             auto pc = rp.pc_track.find(n.name);
             if (pc != rp.pc_track.end())

@@ -14,7 +14,6 @@ void via_window(const Geom& g, double x, int* lo, int* hi) {
 
 RouteProblem make_route_problem(const CellModel& c, const Placement& p, int sites) {
     Geom g;
-    const Template& T = Template::get();
     RouteProblem rp;
     rp.cell = &c;
     rp.place = &p;

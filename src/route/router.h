@@ -45,7 +45,6 @@ struct RouteResult {
     bool ok = false;
     std::string why;
     std::vector<Seg> segs;
-    std::map<std::string, std::vector<int>> access;  // signal pin -> free Metal2 tracks reaching it
     std::map<std::string, int> pc_track_k;           // power-clock -> channel track of its Via1
     double seconds = 0;
 };
