@@ -16,6 +16,8 @@ KLAYOUT  := scripts/klayout.sh
 CELLS    := $(shell grep -v "^\#" cells/library.txt)
 NPROC    := $(shell nproc)
 
+
+.PHONY: pex post energy
 .PHONY: all test cells checks report tools unit faults abut spice-test lef lef-test xor clean $(addprefix cell-,$(CELLS)) \
         $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix pins-,$(CELLS))
 .DELETE_ON_ERROR:
@@ -46,6 +48,8 @@ $(B)/$(1)/lvs.result: $(B)/$(1)/$(1).gds cells/$(1)/$(1).cdl scripts/lvs.sh
 	scripts/lvs.sh $$< cells/$(1)/$(1).cdl $(1) $(B)/$(1)/lvs $$@ || [ $$$$? = 1 ]
 $(B)/$(1)/pins.result: $(B)/$(1)/$(1).gds klayout/pin_access.py
 	$(KLAYOUT) -r klayout/pin_access.py -rd gds=$$< -rd out=$$@ || [ -f $$@ ]
+$(B)/$(1)/pex/$(1).pex.sp: $(B)/$(1)/$(1).gds cells/$(1)/$(1).cdl scripts/extract.sh magic/extract.tcl
+	scripts/extract.sh $$< $(1) cells/$(1)/$(1).cdl $(B)/$(1)/pex
 drc-$(1): $(B)/$(1)/drc.result
 lvs-$(1): $(B)/$(1)/lvs.result
 pins-$(1): $(B)/$(1)/pins.result
@@ -54,6 +58,7 @@ endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 cells: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
+pex: $(foreach c,$(CELLS),$(B)/$(c)/pex/$(c).pex.sp)
 checks: $(foreach c,$(CELLS),cell-$(c))
 
 # ---- abutment array: every cell beside every other, four orientations, rows sharing rails ----
@@ -96,6 +101,12 @@ xor: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 
 spice-test: $(SENREC)
 	$(MAKE) -C spice -j$(NPROC) test
+
+# ---- post-layout (issue 5): extracted netlists, benches, energy figures, reports/energy.md ----
+post: pex $(SENREC)
+	$(MAKE) -C spice -j$(NPROC) post
+energy: pex $(SENREC)
+	$(MAKE) -C spice -j$(NPROC) energy
 
 clean:
 	rm -rf $(B)

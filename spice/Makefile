@@ -61,3 +61,90 @@ report:
 
 clean:
 	rm -rf $(OUT)
+
+# ---------------------------------------------------------------------------------------------
+# Post-layout (issue 5): the same benches on the cells' extracted netlists (Magic, parasitic C),
+# for every laid-out cell (../cells/library.txt). Netlists come from the top Makefile
+# (build/<cell>/pex/<cell>.pex.sp); `make pex` there builds them.
+#   make -C spice post       harness at mos_tt/mos_ss, the T sweep and its fit, the balance
+#                            bound, the post-layout faults, the CMOS reference cells
+#   make -C spice energy     also writes reports/energy.md and the plots
+# Bounds (stated in bounds.txt, read here): MAX_BALANCE, MAX_FIT_RESIDUAL.
+include bounds.txt
+LAID    := $(shell grep -v '^\#' $(ROOT)/cells/library.txt)
+cellof   = $(shell sed -n 's/^cell: *//p' benches/$(1).yaml)
+POSTB   := $(foreach b,$(BENCHES),$(if $(filter $(call cellof,$(b)),$(LAID)),$(b)))
+SWEEP   := 1n 3n 10n 30n 100n 300n 1u
+BAL     := $(basename $(notdir $(shell grep -l '^balance: *true' benches/*.yaml)))
+POST    := $(OUT)/post
+PEX      = $(ROOT)/build/$(call cellof,$(1))/pex/$(call cellof,$(1)).pex.sp
+
+# one run: bench b, corner c, ramp time t, fault f; writes measure.result; $(4)=expect
+#   ok: harness passes (and the balance bound where the bench asserts it, at T = 10n)
+#   any: the run completes and is measured (sweep points; the harness verdict is kept)
+#   fail: the harness must fail (functional fault); unbalanced: the bound must break
+define POSTRUN
+$(POST)/$(1).$(2).$(3).$(4)/done: $(call PEX,$(1)) $(SENREC) bench.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v bounds.txt
+	@mkdir -p $(POST); cd $(ROOT) && \
+	BENCH_T=$(3) $(if $(and $(filter $(1),$(BAL)),$(filter 10n,$(3))),MAX_BALANCE=$(MAX_BALANCE)) SENREC=$(SENREC) \
+	  sh spice/run_bench.sh spice/benches/$(1).yaml $(2) $(4) $(POST)/$(1).$(2).$(3).$(4) $(call PEX,$(1)) \
+	  > $(POST)/$(1).$(2).$(3).$(4).log 2>&1; rc=$$$$?; log=$(POST)/$(1).$(2).$(3).$(4).log; \
+	case "$(5):$$$$rc" in \
+	  ok:0|any:0|any:3) ;; \
+	  fail:3) grep -q '^FAIL ' $$$$log || { cat $$$$log; echo "POST $(1) $(4): failed, but not in the harness"; exit 1; } ;; \
+	  unbalanced:3) grep -q '^PASS ' $$$$log && grep -q 'BALANCE BROKEN' $$$$log || { cat $$$$log; echo "POST $(1) $(4): not caught by the balance bound alone"; exit 1; } ;; \
+	  *) cat $$$$log; echo "POST $(1) $(2) T=$(3) fault=$(4): exit $$$$rc, expected $(5)"; exit 1 ;; \
+	esac; \
+	[ -s $(POST)/$(1).$(2).$(3).$(4)/measure.result ] || { echo "POST $(1): no measure result"; exit 1; }; \
+	echo "post $(1) $(2) T=$(3) $(4): $(5) ($$$$(tail -1 $$$$log))"; touch $$@
+endef
+POSTDONE :=
+NOSWEEP := $(basename $(notdir $(shell grep -l '^sweep: *false' benches/*.yaml)))
+FITB    := $(filter-out $(NOSWEEP),$(POSTB))
+$(foreach b,$(POSTB),$(foreach c,$(CORNERS),$(foreach t,$(if $(filter $(b),$(NOSWEEP)),10n,$(SWEEP)),\
+  $(eval $(call POSTRUN,$(b),$(c),$(t),none,$(if $(filter 10n,$(t)),ok,any)))\
+  $(eval POSTDONE += $(POST)/$(b).$(c).$(t).none/done))))
+$(foreach b,$(filter $(POSTB),$(SWAP)),$(eval $(call POSTRUN,$(b),mos_tt,10n,swap,fail))$(eval POSTDONE += $(POST)/$(b).mos_tt.10n.swap/done))
+$(foreach b,$(filter $(POSTB),$(ISO)),$(eval $(call POSTRUN,$(b),mos_tt,10n,iso,fail))$(eval POSTDONE += $(POST)/$(b).mos_tt.10n.iso/done))
+CUT     := $(basename $(notdir $(shell grep -l '^cut:' benches/*.yaml)))
+DUMMY   := $(basename $(notdir $(shell grep -l '^dummy:' benches/*.yaml)))
+$(foreach b,$(filter $(POSTB),$(CUT)),$(eval $(call POSTRUN,$(b),mos_tt,10n,cut,fail))$(eval POSTDONE += $(POST)/$(b).mos_tt.10n.cut/done))
+$(foreach b,$(filter $(POSTB),$(DUMMY)),$(eval $(call POSTRUN,$(b),mos_tt,10n,dummy,unbalanced))$(eval POSTDONE += $(POST)/$(b).mos_tt.10n.dummy/done))
+
+# the E(T) = a/T + b fit per bench and corner, its residual asserted
+# asserted for the dual-rail logic cells (`fit: true`); the others (converters with a static
+# CMOS part, PUF/TRNG) are fitted and reported, not asserted
+FITASSERT := $(basename $(notdir $(shell grep -l '^fit: *true' benches/*.yaml)))
+define POSTFIT
+$(POST)/$(1).$(2).fit: $(foreach t,$(SWEEP),$(POST)/$(1).$(2).$(t).none/done)
+	@$(SENREC) fit $(if $(filter $(1),$(FITASSERT)),--max-residual $(MAX_FIT_RESIDUAL)) --out $$@ $(foreach t,$(SWEEP),$(POST)/$(1).$(2).$(t).none/measure.result) \
+	  > $$@.log 2>&1 || { cat $$@.log; rm -f $$@; exit 1; }; cat $$@.log
+endef
+FITS := $(foreach b,$(FITB),$(foreach c,$(CORNERS),$(POST)/$(b).$(c).fit))
+$(foreach b,$(FITB),$(foreach c,$(CORNERS),$(eval $(call POSTFIT,$(b),$(c)))))
+
+# static CMOS references at the same load, data and cycle: the kit's cells (kit netlist) and ours
+KITSP   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+# name netlist subckt drive out ties
+CMOSREF := kit_inv1:$(KITSP):sg13g2_inv_1:A:Y: kit_and2_1:$(KITSP):sg13g2_and2_1:A:X:B=1 \
+           inv:$(ROOT)/build/inv/pex/inv.pex.sp:inv:A:Y: buf:$(ROOT)/build/buf/pex/buf.pex.sp:buf:A:Y:
+define CMOSRUN
+$(POST)/cmos.$(1).$(6)/done: $(2) $(SENREC) cmos_bench.py
+	@rm -rf $(POST)/cmos.$(1).$(6) && mkdir -p $(POST)/cmos.$(1).$(6) && \
+	python3 cmos_bench.py --netlist $(2) --cell $(3) --drive $(4) --out $(5) $(if $(7),--tie $(7)) --corner $(6) \
+	  --dir $(POST)/cmos.$(1).$(6) && sh spiceinit.sh > $(POST)/cmos.$(1).$(6)/.spiceinit && \
+	(cd $(POST)/cmos.$(1).$(6) && ngspice -b deck.sp > ngspice.log 2>&1) && \
+	$(SENREC) measure --spec $(POST)/cmos.$(1).$(6)/measure.txt --wave $(POST)/cmos.$(1).$(6)/wave.txt \
+	  --out $(POST)/cmos.$(1).$(6)/measure.result && \
+	grep -q '^delay_count [1-9]' $(POST)/cmos.$(1).$(6)/measure.result || { echo "CMOS reference $(1) $(6): no output transition"; exit 1; }
+	@touch $$@
+endef
+$(foreach r,$(CMOSREF),$(foreach c,$(CORNERS),$(eval $(call CMOSRUN,$(word 1,$(subst :, ,$(r))),$(word 2,$(subst :, ,$(r))),$(word 3,$(subst :, ,$(r))),$(word 4,$(subst :, ,$(r))),$(word 5,$(subst :, ,$(r))),$(c),$(word 6,$(subst :, ,$(r)))))))
+CMOSDONE := $(foreach r,$(CMOSREF),$(foreach c,$(CORNERS),$(POST)/cmos.$(word 1,$(subst :, ,$(r))).$(c)/done))
+
+.PHONY: post energy
+post: $(POSTDONE) $(FITS) $(CMOSDONE)
+	@echo "post-layout: $(words $(POSTDONE)) runs on $(words $(POSTB)) benches, $(words $(FITS)) fits ($(words $(filter $(FITASSERT),$(FITB)))x2 asserted within $(MAX_FIT_RESIDUAL)), $(words $(CMOSDONE)) CMOS references"
+energy: post
+	python3 energy_report.py --post $(POST) --benches "$(POSTB)" --corners "$(CORNERS)" --sweep "$(SWEEP)" \
+	  --cmos "$(foreach r,$(CMOSREF),$(word 1,$(subst :, ,$(r))))" --bounds bounds.txt --out $(ROOT)/reports/energy.md

@@ -2,8 +2,17 @@
 """Generate one schematic bench: an ngspice deck, an Icarus testbench and the
 window file that `senrec sim-check` reads.
 
-usage: bench.py SPEC --corner mos_tt|mos_ss --out DIR [--fault none|swap|iso]
-       [--senrec BIN] [--T 10n]
+usage: bench.py SPEC --corner mos_tt|mos_ss --out DIR [--fault none|swap|iso|dummy|cut]
+       [--senrec BIN] [--T 10n] [--netlist EXTRACTED.sp]
+
+With --netlist the cell is the extracted (post-layout) netlist instead of the
+schematic; its pins are read from its .subckt line. Faults that name schematic
+devices (iso, dummy, cut) find the extracted devices by their connections
+(model, gate, drain/source) and edit those lines:
+  iso    the isolation devices' gates tied off (spec `iso: {DEV: NET}`)
+  dummy  the devices of one constant-capacitance (dummy) branch deleted (`dummy: [DEV..]`)
+  cut    one terminal of some devices moved to a floating node (`cut: {DEV: d|g|s}`)
+Besides deck.sp, tb.v and windows.txt it writes measure.txt for `senrec measure`.
 
 SPEC is spice/benches/<bench>.yaml. The cell's netlist is converted by
 `senrec spice` (never by this script); the power-clock waveforms come from
@@ -67,6 +76,104 @@ def cell_pins(cdl, cell):
     sys.exit('bench.py: no .SUBCKT %s in %s' % (cell, cdl))
 
 
+def netlist_pins(path, text, cell):
+    for line in text.split('\n'):
+        t = line.split()
+        if len(t) > 1 and t[0].lower() == '.subckt' and t[1] == cell:
+            return t[2:]
+    sys.exit('bench.py: no .subckt %s in %s' % (cell, path))
+
+
+def schematic_devices(cdl, cell):
+    """name -> (model, d, g, s) of the cell's transistors in the CDL."""
+    devs, inside = {}, False
+    for line in open(cdl):
+        t = line.split()
+        if not t:
+            continue
+        if t[0].upper() == '.SUBCKT':
+            inside = len(t) > 1 and t[1] == cell
+        elif t[0].upper() == '.ENDS':
+            inside = False
+        elif inside and t[0][:1].upper() == 'M' and len(t) >= 6:
+            devs[t[0]] = (t[5], t[1], t[2], t[3])
+    return devs
+
+
+def net_map(devs, xdevs, pins):
+    """Schematic net -> netlist net. Pins map to themselves; an inner net of the schematic
+    (unnamed in the layout) is found through a device whose other terminals are already
+    known and which has exactly one kind of match among the netlist's devices."""
+    m = {p: p for p in pins}
+    changed = True
+    while changed:
+        changed = False
+        for name, (model, d, g, s_) in devs.items():
+            if all(n in m for n in (d, g, s_)):
+                continue
+            found = set()
+            for t in xdevs:
+                if t[5] != model:
+                    continue
+                for (xd, xs) in ((t[1], t[3]), (t[3], t[1])):
+                    pairs = ((d, xd), (g, t[2]), (s_, xs))
+                    ok = all((m[a] == x) if a in m else (x not in pins and x not in m.values())
+                             for a, x in pairs)
+                    # the same schematic net twice must map to the same netlist net
+                    seen = {}
+                    for a, x in pairs:
+                        if seen.setdefault(a, x) != x:
+                            ok = False
+                    if ok:
+                        found.add(tuple(sorted((a, x) for a, x in pairs if a not in m)))
+            if len(found) == 1:
+                for a, x in next(iter(found)):
+                    m[a] = x
+                changed = True
+    return m
+
+
+def edit_devices(sub, cdl, cell, fault, what):
+    """Apply a device fault to the X-lines of SUB. Devices are named as in the
+    schematic (MN1, ...); each is found by model, gate and {drain, source}, with the
+    schematic's inner nets mapped onto the netlist's (net_map); in an extracted netlist
+    every finger of the device is edited. A device that is not found is an error: a
+    fault that edits nothing would pass for the wrong reason."""
+    devs = schematic_devices(cdl, cell)
+    lines = open(sub).read().split('\n')
+    pins = set(cell_pins(cdl, cell))
+    xdevs = [l.split() for l in lines if l.split() and l.split()[0][:1].upper() == 'X' and len(l.split()) >= 6]
+    m = net_map(devs, xdevs, pins)
+    for name, arg in what.items():
+        if name not in devs:
+            sys.exit('bench.py: %s fault: no device %s in %s' % (fault, name, cdl))
+        model, d0, g0, s0 = devs[name]
+        if not all(n in m for n in (d0, g0, s0)):
+            sys.exit('bench.py: %s fault: the nets of %s (%s %s %s) are not all found in %s' % (fault, name, d0, g0, s0, sub))
+        d, g, s_ = m[d0], m[g0], m[s0]
+        hits = 0
+        for i, line in enumerate(lines):
+            t = line.split()
+            if len(t) < 6 or t[0][:1].upper() != 'X' or t[5] != model:
+                continue
+            if t[2] != g or {t[1], t[3]} != {d, s_}:
+                continue
+            hits += 1
+            if fault == 'iso':
+                t[2] = m.get(arg, arg)
+            elif fault == 'dummy':
+                t = ['*', 'deleted:'] + t
+            elif fault == 'cut':
+                k = 2
+                if arg in ('d', 's'):
+                    k = 1 if t[1] == (d if arg == 'd' else s_) else 3
+                t[k] = 'cut_%s_%d' % (name, hits)
+            lines[i] = ' '.join(t)
+        if hits == 0:
+            sys.exit('bench.py: %s fault: device %s (%s d=%s g=%s s=%s) not found in %s' % (fault, name, model, d, g, s_, sub))
+    open(sub, 'w').write('\n'.join(lines))
+
+
 def bits(data):
     return [ch for ch in str(data) if ch in '01-']
 
@@ -76,9 +183,10 @@ def main():
     ap.add_argument('spec')
     ap.add_argument('--corner', default='mos_tt')
     ap.add_argument('--out', required=True)
-    ap.add_argument('--fault', default='none', choices=['none', 'swap', 'iso'])
+    ap.add_argument('--fault', default='none', choices=['none', 'swap', 'iso', 'dummy', 'cut'])
     ap.add_argument('--senrec', default=os.path.join(ROOT, 'build', 'cmake', 'senrec'))
     ap.add_argument('--T', default='10n')
+    ap.add_argument('--netlist', default=None)
     a = ap.parse_args()
 
     with open(a.spec) as f:
@@ -94,26 +202,25 @@ def main():
     pins = cell_pins(cdl, cell)
     os.makedirs(a.out, exist_ok=True)
 
-    # netlist of the cell, converted by senrec, then the iso fault if asked
+    # netlist of the cell: the schematic converted by senrec, or the extracted one
     sub = os.path.join(a.out, cell + '.sp')
-    env = dict(os.environ, SENREC_TEMPLATE=os.path.join(ROOT, 'tech', 'template.txt'))
-    subprocess.run([a.senrec, 'spice', '--cdl', cdl, '--cell', cell, '--out', os.path.abspath(sub)],
-                   check=True, cwd=ROOT, env=env)
-    if a.fault == 'iso':
-        iso = spec.get('iso')
-        if not iso:
-            sys.exit('bench.py: %s has no isolation device (no iso: in the spec)' % a.spec)
-        txt = open(sub).read().split('\n')
-        done = set()
-        for i, line in enumerate(txt):
-            t = line.split()
-            if t and t[0][:1].upper() == 'X' and t[0][1:] in iso:
-                t[2] = iso[t[0][1:]]           # X<name> d g s b model ...
-                txt[i] = ' '.join(t)
-                done.add(t[0][1:])
-        if done != set(iso):
-            sys.exit('bench.py: isolation devices not found: %s' % (set(iso) - done))
-        open(sub, 'w').write('\n'.join(txt))
+    if a.netlist:
+        text = open(a.netlist).read()
+        pins = netlist_pins(a.netlist, text, cell)
+        if sorted(pins) != sorted(cell_pins(cdl, cell)):
+            sys.exit('bench.py: %s: pins %s differ from the schematic %s' % (a.netlist, pins, cell_pins(cdl, cell)))
+        open(sub, 'w').write(text)
+    else:
+        env = dict(os.environ, SENREC_TEMPLATE=os.path.join(ROOT, 'tech', 'template.txt'))
+        subprocess.run([a.senrec, 'spice', '--cdl', cdl, '--cell', cell, '--out', os.path.abspath(sub)],
+                       check=True, cwd=ROOT, env=env)
+    if a.fault in ('iso', 'dummy', 'cut'):
+        what = spec.get(a.fault)
+        if not what:
+            sys.exit('bench.py: %s has no %s: entry, the %s fault is not defined for it' % (a.spec, a.fault, a.fault))
+        if a.fault == 'dummy':
+            what = {d: None for d in what}
+        edit_devices(sub, cdl, cell, a.fault, what)
 
     pc_pins = {}
     for p, k in (cy.get('power_clocks') or {}).items():
@@ -141,11 +248,13 @@ def main():
     deck.append('VVDD VDD 0 {VDDV}')
     deck.append('VVSS VSS 0 0')
     power = [('VDD', 'i(vvdd)')]
+    roles = {'VDD': 'static'}      # measure.txt: how each power line is shaped
     pc_kind = 'pclock%d' % tm.P
     pd_kind = 'pcdata%d' % tm.P
     for p, k in sorted(pc_pins.items()):
         deck.append('XPC_%s %s %s k=%d' % (p, p, pc_kind, k))
         power.append((p, 'i(v.xpc_%s.v1)' % p.lower()))
+        roles[p] = 'ramp %d pc' % k
     vlog_events = []   # (time_s, statement)
 
     def pwl(name, node, points):
@@ -177,6 +286,7 @@ def main():
                 pwl('VEN_%s' % pin, en, steps(vals, edges, 1e-12))
                 deck.append('XIN_%s %s %s %s k=%d' % (pin, pin, en, pd_kind, p))
                 power.append((pin, 'i(b.xin_%s.b1)' % pin.lower()))
+                roles[pin] = 'ramp %d in' % p
                 for c in range(cycles + 1):
                     t0, t1 = tm.hold(p, c)
                     b = d[c] if c < cycles else '-'
@@ -193,6 +303,7 @@ def main():
             pwl('VEN_%s' % pin, 'en_' + pin, steps(vals, edges, 1e-12))
             deck.append('XIN_%s %s en_%s %s k=%d' % (pin, pin, pin, pd_kind, p))
             power.append((pin, 'i(b.xin_%s.b1)' % pin.lower()))
+            roles[pin] = 'ramp %d in' % p
             for c in range(cycles + 1):
                 t0, t1 = tm.hold(p, c)
                 v = '1' if vals[c + 1] >= trip else '0'
@@ -207,6 +318,7 @@ def main():
             edges = [(e + (c + 1) * tm.P) * T for c in range(-1, cycles + 1)]
             pwl('VIN_%s' % pin, pin, steps(vals, edges))
             power.append((pin, 'i(vin_%s)' % pin.lower()))
+            roles[pin] = 'static'
             for i, x in enumerate(dd):
                 vlog_events.append((edges[i] if i else 0.0, "%s = 1'b%s;" % (pin, x)))
         else:
@@ -254,7 +366,10 @@ def main():
     w.append('vdd %g' % VDD)
     w.append('period %g' % (tm.P * T))
     w.append('cycles %d' % cycles)
-    w.append('mode %s' % spec.get('mode', 'compare'))
+    mode = spec.get('mode', 'compare')
+    if a.netlist and spec.get('post_mode'):
+        mode = spec['post_mode']
+    w.append('mode %s' % mode)
     skip = int(spec.get('skip', 1))
     # energy over whole periods of the steady-state cycles skip..cycles-1
     w.append('energy %g %g %d' % ((skip + 1) * tm.P * T, (cycles + 1) * tm.P * T, cycles - skip))
@@ -269,6 +384,27 @@ def main():
             t0, t1 = tm.hold(k, c)
             w.append('window %d %g %g %s' % (c, t0 + margin, t1 - margin, ' '.join(o['pins'])))
     open(os.path.join(a.out, 'windows.txt'), 'w').write('\n'.join(w) + '\n')
+
+    # measure spec for `senrec measure` (post-layout energy, recovery, delay, balance)
+    m = ['cell %s' % cell, 'corner %s' % a.corner, 'fault %s' % a.fault, 'vdd %g' % VDD, 'T %g' % T,
+         'period_T %d' % tm.P, 'hold_T %d' % tm.H, 'cycles %d' % cycles, 'skip %d' % skip]
+    for node, cur in power:
+        m.append('line v(%s) %s %s' % (node, cur, roles[node]))
+    for o in outputs:
+        m.append('output %d %s' % (int(o['phase']), ' '.join(o['pins'])))
+    for c in range(cycles):
+        b = ''
+        # the data the cell computes on: dual-rail inputs (a static CMOS input only when there
+        # is no dual-rail one, e.g. the converter); control lines (lpal's mode) are not data
+        duals = [i for i in inputs if i.get('kind', 'dual') == 'dual']
+        for inp in (duals or [i for i in inputs if i.get('kind') == 'cmos']):
+            b += bits(inp['data'])[c]
+        for inp in inputs:
+            if inp.get('kind') == 'amp':
+                b += '1' if float(inp['data'][c]) >= float(inp['trip']) else '0'
+        if b and '-' not in b:
+            m.append('cycledata %d %s' % (c, b))
+    open(os.path.join(a.out, 'measure.txt'), 'w').write('\n'.join(m) + '\n')
 
     # Icarus testbench
     vp = [p for p in pins if p not in ('VDD', 'VSS')]

@@ -1,13 +1,19 @@
 #!/bin/sh
-# run_bench.sh SPEC CORNER FAULT OUTDIR : generate, simulate (ngspice + Icarus), check.
-# Exit: 0 pass, 3 functional failure (sim-check), anything else: the run itself broke.
+# run_bench.sh SPEC CORNER FAULT OUTDIR [NETLIST] : generate, simulate (ngspice + Icarus), check, measure.
+# NETLIST: an extracted netlist of the cell (post-layout bench); without it, the schematic.
+# Environment: BENCH_T ramp time (default 10n); MAX_BALANCE a bound on the input-combination
+# spread of the power-clock charge (senrec measure --max-balance).
+# Exit: 0 pass, 3 functional failure (sim-check) or a broken balance bound, anything else: the
+# run itself broke. The log says which: "FAIL ..." (sim-check) or "BALANCE BROKEN ..." (measure).
 set -u
-spec=$1; corner=$2; fault=$3; out=$4
+spec=$1; corner=$2; fault=$3; out=$4; netlist=${5:-}
 here=$(cd "$(dirname "$0")" && pwd); root=$(dirname "$here")
 senrec=${SENREC:-$root/build/cmake/senrec}
 mkdir -p "$out" || exit 2
 out=$(cd "$out" && pwd)
-python3 "$here/bench.py" "$spec" --corner "$corner" --fault "$fault" --out "$out" --senrec "$senrec" || exit 2
+nl=""; [ -n "$netlist" ] && nl="--netlist $netlist"
+python3 "$here/bench.py" "$spec" --corner "$corner" --fault "$fault" --out "$out" --senrec "$senrec" \
+    --T "${BENCH_T:-10n}" $nl || exit 2
 sh "$here/spiceinit.sh" > "$out/.spiceinit" || exit 2
 (cd "$out" && ngspice -b deck.sp > ngspice.log 2>&1) || { echo "ngspice failed: $out/ngspice.log"; exit 2; }
 grep -qi "error" "$out/ngspice.log" && grep -i "error" "$out/ngspice.log" | head -3
@@ -15,3 +21,11 @@ grep -qi "error" "$out/ngspice.log" && grep -i "error" "$out/ngspice.log" | head
 iverilog -g2005 -o "$out/tb.vvp" "$out/tb.v" "$root/lib/senrec.v" > "$out/iverilog.log" 2>&1 || { cat "$out/iverilog.log"; exit 2; }
 (cd "$out" && vvp -n tb.vvp > vvp.log 2>&1) || { cat "$out/vvp.log"; exit 2; }
 "$senrec" sim-check --windows "$out/windows.txt" --wave "$out/wave.txt" --verilog "$out/verilog.txt" --result "$out/result.txt"
+rc=$?
+[ $rc -eq 0 ] || [ $rc -eq 3 ] || exit $rc
+mb=""; [ -n "${MAX_BALANCE:-}" ] && mb="--max-balance $MAX_BALANCE"
+"$senrec" measure --spec "$out/measure.txt" --wave "$out/wave.txt" --out "$out/measure.result" $mb
+mrc=$?
+[ $mrc -eq 0 ] || [ $mrc -eq 3 ] || exit $mrc
+[ $rc -eq 0 ] && exit $mrc
+exit $rc

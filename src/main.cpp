@@ -13,6 +13,9 @@ static const Command kCommands[] = {
     {"report-cells", cmd_report_cells,
      "--build DIR --out FILE [--kit-lef LEF] [--abut RESULT] CELL...   write reports/cells.md"},
     {"lef-check", cmd_lef_check, "--lef FILE --build DIR CELL...   every LEF pin rectangle against the GDS pin shapes"},
+    {"measure", cmd_measure,
+     "--spec F --wave F --out F [--max-balance X]   energy/cycle, recovery, delay, balance of a post-layout bench"},
+    {"fit", cmd_fit, "--out F [--max-residual X] RESULT...   fit E(T) = a/T + b over measure results of a T sweep"},
     {"verdict", cmd_verdict, "--build DIR [--abut RESULT] CELL...   pass/fail table of DRC, LVS, pin access"},
 };
 

@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Static CMOS reference bench: the kit's sg13g2_inv_1 / sg13g2_and2_1 (from the kit's own
+netlist) or one of ours (extracted), driven with the same data sequence, cycle length and load
+as the adiabatic benches, so that energy per cycle and delay sit side by side.
+
+usage: cmos_bench.py --netlist F --cell NAME --drive PIN --out Y --tie PIN=0|1 ... --corner C
+                     --dir DIR [--T 10n] [--load 10f] [--data 01101001]
+
+One cycle is 4 T (the four-phase period). Input PIN gets bit c of --data at
+(c+1)*4T + T/2 with 50 ps edges; other inputs are tied (--tie). Writes DIR/deck.sp and
+DIR/measure.txt (static lines and 'edge' = the input's 50 % points) for `senrec measure`.
+"""
+import argparse
+import os
+import sys
+
+VDD = 1.2
+
+
+def si(s):
+    mult = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3}
+    s = str(s).strip()
+    return float(s[:-1]) * mult[s[-1]] if s and s[-1] in mult else float(s)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument('--netlist', required=True)
+    ap.add_argument('--cell', required=True)
+    ap.add_argument('--drive', required=True)
+    ap.add_argument('--out', required=True)
+    ap.add_argument('--tie', action='append', default=[])
+    ap.add_argument('--corner', default='mos_tt')
+    ap.add_argument('--dir', required=True)
+    ap.add_argument('--T', default='10n')
+    ap.add_argument('--load', default='10f')
+    ap.add_argument('--data', default='01101001')
+    a = ap.parse_args()
+    pins = None
+    for n, line in enumerate(open(a.netlist), 1):
+        t = line.split()
+        if len(t) > 1 and t[0].lower() == '.subckt' and t[1] == a.cell:
+            pins = t[2:]
+            break
+    if pins is None:
+        sys.exit('cmos_bench.py: no .subckt %s in %s' % (a.cell, a.netlist))
+    ties = dict(x.split('=') for x in a.tie)
+    for p in [a.drive, a.out] + list(ties):
+        if p not in pins:
+            sys.exit('cmos_bench.py: %s has no pin %s (pins %s)' % (a.cell, p, ' '.join(pins)))
+    T = si(a.T)
+    P = 4
+    data = [c for c in a.data if c in '01']
+    cycles = len(data)
+    rise = 50e-12
+    os.makedirs(a.dir, exist_ok=True)
+    d = ['* CMOS reference bench %s corner %s' % (a.cell, a.corner),
+         '.lib cornerMOSlv.lib %s' % a.corner,
+         '.include %s' % os.path.abspath(a.netlist),
+         'VVDD VDD 0 %g' % VDD, 'VVSS VSS 0 0']
+    pts = [(0.0, VDD if data[0] == '1' else 0.0)]
+    edges = []
+    for c in range(cycles):
+        v = VDD if data[c] == '1' else 0.0
+        t0 = ((c + 1) * P + 0.5) * T
+        edges.append(t0 + rise / 2)
+        if v != pts[-1][1]:
+            pts += [(t0, pts[-1][1]), (t0 + rise, v)]
+    d.append('VIN_%s %s 0 PWL(%s)' % (a.drive, a.drive, ' '.join('%.6g %.6g' % p for p in pts)))
+    vecs = ['v(%s)' % a.out, 'v(VDD)', 'i(vvdd)', 'v(%s)' % a.drive, 'i(vin_%s)' % a.drive.lower()]
+    for p, v in ties.items():
+        d.append('VTIE_%s %s 0 %g' % (p, p, VDD if v == '1' else 0.0))
+        vecs += ['v(%s)' % p, 'i(vtie_%s)' % p.lower()]
+    d.append('XDUT %s %s' % (' '.join(pins), a.cell))
+    d.append('CL %s 0 %s' % (a.out, a.load))
+    tstop = (cycles + 1) * P * T + P * T
+    d += ['.options reltol=1e-4', '.control', 'set wr_singlescale', 'set wr_vecnames',
+          'tran %g %g 0 %g' % (1e-12, tstop, 2e-12),
+          'wrdata %s %s' % (os.path.abspath(os.path.join(a.dir, 'wave.txt')), ' '.join(vecs)),
+          '.endc', '.end']
+    open(os.path.join(a.dir, 'deck.sp'), 'w').write('\n'.join(d) + '\n')
+    m = ['cell %s' % a.cell, 'corner %s' % a.corner, 'fault none', 'vdd %g' % VDD, 'T %g' % T,
+         'period_T %d' % P, 'hold_T 1', 'cycles %d' % cycles, 'skip 1',
+         'edge %g %g' % (edges[0], P * T),
+         'line v(VDD) i(vvdd) static', 'line v(%s) i(vin_%s) static' % (a.drive, a.drive.lower())]
+    for p in ties:
+        m.append('line v(%s) i(vtie_%s) static' % (p, p.lower()))
+    m.append('output 0 %s' % a.out)
+    for c in range(cycles):
+        m.append('cycledata %d %s' % (c, data[c]))
+    open(os.path.join(a.dir, 'measure.txt'), 'w').write('\n'.join(m) + '\n')
+
+
+if __name__ == '__main__':
+    main()

@@ -1,0 +1,264 @@
+// senrec measure / fit: energy per cycle, recovery, delay, balance and the E(T) = a/T + b fit.
+#include "measure/measure.h"
+
+#include "util/error.h"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+namespace senrec {
+namespace measure {
+
+Spec read_spec(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw Error("cannot open measure spec '" + path + "'");
+    Spec s;
+    s.path = path;
+    std::string line;
+    int n = 0;
+    while (std::getline(in, line)) {
+        ++n;
+        std::istringstream ss(line);
+        std::string key;
+        if (!(ss >> key) || key[0] == '#') continue;
+        auto need = [&](bool ok) {
+            if (!ok) throw Error(path, n, "malformed '" + key + "' line");
+        };
+        if (key == "cell") need((bool)(ss >> s.cell));
+        else if (key == "corner") need((bool)(ss >> s.corner));
+        else if (key == "fault") need((bool)(ss >> s.fault));
+        else if (key == "vdd") need((bool)(ss >> s.vdd) && s.vdd > 0);
+        else if (key == "T") need((bool)(ss >> s.T) && s.T > 0);
+        else if (key == "period_T") need((bool)(ss >> s.P) && s.P > 0);
+        else if (key == "hold_T") need((bool)(ss >> s.H) && s.H > 0);
+        else if (key == "cycles") need((bool)(ss >> s.cycles) && s.cycles > 0);
+        else if (key == "skip") need((bool)(ss >> s.skip) && s.skip >= 0);
+        else if (key == "edge") need((bool)(ss >> s.edge0 >> s.edge_period) && s.edge0 >= 0 && s.edge_period > 0);
+        else if (key == "line") {
+            Line l;
+            std::string kind, role;
+            need((bool)(ss >> l.vcol >> l.icol >> kind));
+            if (kind == "ramp") {
+                need((bool)(ss >> l.phase >> role) && (role == "pc" || role == "in") && l.phase >= 0);
+                l.ramp = true;
+                l.pc = role == "pc";
+            } else if (kind != "static") {
+                throw Error(path, n, "line kind must be 'ramp K pc|in' or 'static'");
+            }
+            s.lines.push_back(l);
+        } else if (key == "output") {
+            Output o;
+            std::string p;
+            need((bool)(ss >> o.phase));
+            while (ss >> p) o.pins.push_back(p);
+            need(!o.pins.empty());
+            s.outputs.push_back(o);
+        } else if (key == "cycledata") {
+            int c;
+            std::string bits;
+            need((bool)(ss >> c >> bits) && c >= 0);
+            s.cycledata[c] = bits;
+        } else {
+            throw Error(path, n, "unknown key '" + key + "'");
+        }
+    }
+    if (s.T <= 0) throw Error(path, n, "no 'T' line");
+    if (s.cycles <= s.skip) throw Error(path, n, "cycles must exceed skip");
+    if (s.lines.empty()) throw Error(path, n, "no 'line' entries");
+    return s;
+}
+
+namespace {
+// cumulative trapezoid integral of y over the time column; value at any time by interpolation
+struct Cumulative {
+    const std::vector<double>* t;
+    std::vector<double> c;
+    Cumulative(const std::vector<double>& tt, const std::vector<double>& y) : t(&tt), c(tt.size(), 0.0) {
+        for (size_t k = 1; k < tt.size(); ++k) c[k] = c[k - 1] + 0.5 * (y[k] + y[k - 1]) * (tt[k] - tt[k - 1]);
+    }
+    double at(double x) const {
+        const auto& tt = *t;
+        if (x < tt.front() - 1e-15 || x > tt.back() + 1e-15) throw Error("measure: time beyond the simulated time");
+        auto it = std::lower_bound(tt.begin(), tt.end(), x);
+        if (it == tt.begin()) return c.front();
+        if (it == tt.end()) return c.back();
+        size_t i = it - tt.begin();
+        double f = (x - tt[i - 1]) / (tt[i] - tt[i - 1]);
+        return c[i - 1] + f * (c[i] - c[i - 1]);
+    }
+    double over(double a, double b) const { return at(b) - at(a); }
+};
+
+// first crossing of level by column v within [a, b]; dir +1 rising, -1 falling, 0 either
+double crossing(const std::vector<double>& t, const std::vector<double>& v, double a, double b, double level,
+                int dir) {
+    auto it = std::lower_bound(t.begin(), t.end(), a);
+    size_t i = std::max<size_t>(1, it - t.begin());
+    for (; i < t.size() && t[i - 1] <= b; ++i) {
+        double v0 = v[i - 1] - level, v1 = v[i] - level;
+        bool up = v0 < 0 && v1 >= 0, down = v0 > 0 && v1 <= 0;
+        if ((dir >= 0 && up) || (dir <= 0 && down)) {
+            double x = t[i - 1] + (t[i] - t[i - 1]) * (v0 / (v0 - v1));
+            if (x >= a && x <= b) return x;
+        }
+    }
+    return -1;
+}
+}  // namespace
+
+Result measure(const sim::Table& tab, const Spec& s) {
+    Result r;
+    const auto& t = tab.cols[0];
+    double period = s.P * s.T;
+    int nc = s.cycles - s.skip;
+    // steady-state cycles skip..cycles-1; cycle c spans [(c+1)P T, (c+2)P T]
+    double ta = (s.skip + 1) * period, tb = (s.cycles + 1) * period;
+    std::map<int, double> qc, ec;  // per cycle: ramped-line charge, net energy
+    std::map<int, std::map<int, double>> qk;  // per phase, per cycle: charge of that phase's lines
+    for (const auto& l : s.lines) {
+        int cv = tab.col(l.vcol), ci = tab.col(l.icol);
+        std::vector<double> p(t.size()), i_in(t.size());
+        // ngspice's branch current flows into the source's + node: the source delivers -v*i
+        for (size_t k = 0; k < t.size(); ++k) {
+            i_in[k] = -tab.cols[ci][k];
+            p[k] = tab.cols[cv][k] * i_in[k];
+        }
+        Cumulative E(t, p), Q(t, i_in);
+        double e = E.over(ta, tb) / nc;
+        r.e_cycle += e;
+        if (!l.ramp) {
+            r.e_static += e;
+            for (int c = s.skip; c < s.cycles; ++c) ec[c] += E.over((c + 1) * period, (c + 2) * period);
+            continue;
+        }
+        for (int c = s.skip; c < s.cycles; ++c) {
+            double up0 = (l.phase + (c + 1) * s.P) * s.T;
+            double dn0 = up0 + (1 + s.H) * s.T;
+            r.e_up += E.over(up0, up0 + s.T) / nc;
+            r.e_down -= E.over(dn0, dn0 + s.T) / nc;
+            ec[c] += E.over((c + 1) * period, (c + 2) * period);
+            {  // every ramped line: the cell's power-clocks and the previous stage's clock via the inputs
+                double q = Q.over(up0, up0 + s.T);
+                r.q_pc += q / nc;
+                qc[c] += q;
+                qk[l.phase][c] += q;
+            }
+        }
+    }
+    r.recovered = r.e_up > 0 ? r.e_down / r.e_up : 0;
+
+    // delay: ramp midpoint of the output's phase to the rising rail crossing Vdd/2 (adiabatic);
+    // input edge (50%) to the output crossing Vdd/2 either way (static CMOS benches)
+    double sum = 0;
+    for (const auto& o : s.outputs) {
+        for (const auto& pin : o.pins) {
+            const auto& v = tab.cols[tab.col("v(" + pin + ")")];
+            for (int c = s.skip; c < s.cycles; ++c) {
+                double x = -1, from = 0;
+                if (s.edge0 >= 0) {
+                    from = s.edge0 + c * s.edge_period;
+                    x = crossing(t, v, from, from + 0.5 * s.edge_period, 0.5 * s.vdd, 0);
+                } else {
+                    double up0 = (o.phase + (c + 1) * s.P) * s.T;
+                    from = up0 + 0.5 * s.T;
+                    x = crossing(t, v, up0, up0 + (1 + s.H) * s.T, 0.5 * s.vdd, +1);
+                }
+                if (x < 0) continue;
+                double d = x - from;
+                sum += d;
+                r.delay_count++;
+                r.delay_max = std::max(r.delay_max, d);
+            }
+        }
+    }
+    if (r.delay_count) r.delay_mean = sum / r.delay_count;
+
+    // balance: the input value must not show in the power-clock charge. The charge also depends
+    // on the previous cycle (a rail that stayed high from the previous evaluation needs less), so
+    // cycles are grouped by (previous inputs > inputs) and compared within a history class: the
+    // cycles whose inputs repeat the previous ones, and the cycles whose inputs changed.
+    for (int c = s.skip; c < s.cycles; ++c) {
+        r.q_per_cycle.push_back({c, qc[c]});
+        r.e_per_cycle.push_back({c, ec[c]});
+        auto it = s.cycledata.find(c), prev = s.cycledata.find(c - 1);
+        if (it == s.cycledata.end() || prev == s.cycledata.end()) continue;
+        std::string key = prev->second + ">" + it->second;
+        auto& acc = r.by_data[key];
+        acc.first += qc[c];
+        acc.second += ec[c];
+        r.by_data_n[key]++;
+    }
+    for (auto& kv : r.by_data) {
+        int n = r.by_data_n[kv.first];
+        kv.second.first /= n;
+        kv.second.second /= n;
+    }
+    // the spread is taken per clock phase: the lines of one phase (a power-clock, or the
+    // dual-rail inputs driven by the previous stage's clock) are one supply net an observer
+    // can probe; the figure is the worst phase and history class
+    for (const auto& ph : qk) {
+        std::map<std::string, std::pair<double, int>> g;  // key -> (sum, n)
+        for (int c = s.skip; c < s.cycles; ++c) {
+            auto it = s.cycledata.find(c), prev = s.cycledata.find(c - 1);
+            if (it == s.cycledata.end() || prev == s.cycledata.end()) continue;
+            auto& x = g[prev->second + ">" + it->second];
+            x.first += ph.second.count(c) ? ph.second.at(c) : 0.0;
+            x.second++;
+        }
+        std::map<bool, std::vector<double>> means;  // repeat? -> group means
+        for (const auto& kv : g) {
+            size_t gt = kv.first.find('>');
+            means[kv.first.substr(0, gt) == kv.first.substr(gt + 1)].push_back(kv.second.first / kv.second.second);
+        }
+        for (const auto& m : means) {
+            double mean = 0;
+            for (double x : m.second) mean += x;
+            mean /= m.second.size();
+            (m.first ? r.spread_repeat : r.spread_change) += mean;
+            if (m.second.size() < 2 || mean <= 0) continue;
+            double lo = *std::min_element(m.second.begin(), m.second.end());
+            double hi = *std::max_element(m.second.begin(), m.second.end());
+            double b = (hi - lo) / mean;
+            if (b > r.balance) {
+                r.balance = b;
+                r.balance_phase = ph.first;
+            }
+        }
+    }
+    return r;
+}
+
+Fit fit(const std::vector<FitPoint>& pts, double vdd) {
+    if (pts.size() < 3) throw Error("fit: needs at least three ramp times, got " + std::to_string(pts.size()));
+    // least squares of E = a x + b with x = 1/T, weighted by 1/E (relative deviations)
+    double sw = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
+    for (const auto& p : pts) {
+        if (p.T <= 0 || p.E <= 0) throw Error("fit: ramp times and energies must be positive");
+        double w = 1.0 / (p.E * p.E), x = 1.0 / p.T;
+        sw += w; sx += w * x; sy += w * p.E; sxx += w * x * x; sxy += w * x * p.E;
+    }
+    double det = sw * sxx - sx * sx;
+    if (std::fabs(det) < 1e-300) throw Error("fit: ramp times are not distinct");
+    Fit f;
+    f.a = (sw * sxy - sx * sy) / det;
+    f.b = (sy - f.a * sx) / sw;
+    double ss = 0;
+    for (const auto& p : pts) {
+        double d = std::fabs(f.a / p.T + f.b - p.E) / p.E;
+        f.residual = std::max(f.residual, d);
+        ss += d * d;
+    }
+    f.rms = std::sqrt(ss / pts.size());
+    auto slow = *std::max_element(pts.begin(), pts.end(), [](const FitPoint& x, const FitPoint& y) { return x.T < y.T; });
+    f.C = slow.q / vdd;
+    if (f.C > 0) {
+        f.R = f.a / (f.C * f.C * vdd * vdd);
+        f.Vt = f.b > 0 ? std::sqrt(2 * f.b / f.C) : 0;
+    }
+    return f;
+}
+
+}  // namespace measure
+}  // namespace senrec

@@ -1,0 +1,76 @@
+#pragma once
+// senrec measure / fit: the energy maths of a post-layout bench (issue 5).
+//
+// A bench (spice/bench.py) writes a measure spec beside its ngspice deck:
+//   cell NAME | corner C | fault F | vdd V | T SECONDS | period_T P | hold_T H | cycles N | skip S
+//   line VCOL ICOL ramp K pc|in   a line shaped like phase K (the cell's own power-clock, or a
+//                                 dual-rail input driven like the previous phase)
+//   line VCOL ICOL static         a DC supply or a static CMOS input
+//   output K PIN [PIN]            output pins evaluated by phase K
+//   cycledata C BITS              the input bits the cell sees in cycle C
+//   edge T0 PERIOD                static CMOS benches: input edge times T0 + c*PERIOD (delay origin)
+// Timing: phase K of cycle C ramps up over [(K + (C+1)P) T, +T], holds H*T, ramps down over T.
+#include <map>
+#include <string>
+#include <vector>
+
+#include "sim/simcheck.h"
+
+namespace senrec {
+namespace measure {
+
+struct Line {
+    std::string vcol, icol;
+    bool ramp = false, pc = false;
+    int phase = 0;
+};
+struct Output {
+    int phase = 0;
+    std::vector<std::string> pins;
+};
+struct Spec {
+    std::string path, cell, corner, fault = "none";
+    double vdd = 1.2, T = 0;
+    int P = 4, H = 1, cycles = 0, skip = 1;
+    double edge0 = -1, edge_period = 0;  // static CMOS benches
+    std::vector<Line> lines;
+    std::vector<Output> outputs;
+    std::map<int, std::string> cycledata;
+};
+Spec read_spec(const std::string& path);
+
+struct Result {
+    double e_cycle = 0;       // net energy into the cell per steady-state cycle (all lines), J
+    double e_up = 0;          // delivered on the ramps up (ramped lines), per cycle
+    double e_down = 0;        // returned on the ramps down (ramped lines), per cycle
+    double e_static = 0;      // from static lines, per cycle
+    double recovered = 0;     // e_down / e_up
+    double q_pc = 0;          // charge the ramped lines (power-clocks and dual-rail inputs) deliver on
+                              // their ramps up, per cycle, C: what the clock network sees
+    double delay_mean = -1, delay_max = -1;  // s; -1: no output crossing measured
+    int delay_count = 0;
+    // per (previous inputs > inputs): mean power-clock charge and energy per cycle
+    std::map<std::string, std::pair<double, double>> by_data;  // bits -> (q, e)
+    std::map<std::string, int> by_data_n;
+    // per clock phase and history class (inputs repeated / changed): (max - min) / mean of the
+    // group charges; balance is the worst; -1: no class has two input combinations
+    double balance = -1;
+    int balance_phase = -1;                       // the phase where it was found
+    double spread_repeat = 0, spread_change = 0;  // mean charge of the repeat / change classes
+    std::vector<std::pair<int, double>> q_per_cycle, e_per_cycle;
+};
+Result measure(const sim::Table& t, const Spec& s);
+
+struct FitPoint {
+    double T, E, q;  // ramp time, energy per cycle, ramped-line charge per cycle
+};
+struct Fit {
+    double a = 0, b = 0;         // E = a/T + b
+    double C = 0, R = 0, Vt = 0;  // a = R C^2 Vdd^2, b = C Vt^2 / 2, C = q / Vdd (slowest point)
+    double residual = 0;          // max |E_fit - E| / E over the points
+    double rms = 0;               // rms of the relative deviations
+};
+Fit fit(const std::vector<FitPoint>& pts, double vdd);
+
+}  // namespace measure
+}  // namespace senrec
