@@ -86,7 +86,7 @@ reports/cells.md: checks $(B)/abut/drc.result
 
 # ---- tests ----
 # verdict: every cell DRC-clean, LVS-matched, pin access >= 2 and equal to the solver's count
-test: all unit faults spice-test lef-test xor
+test: all unit faults spice-test lef-test xor energy
 	$(SENREC) verdict --build $(B) --abut $(B)/abut/drc.result $(CELLS)
 
 unit: $(SENREC)

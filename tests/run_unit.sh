@@ -38,5 +38,23 @@ elif grep -q "'cmake' not found" "$out/setup.log"; then
 else
     echo "FAIL setup.sh: no message naming the missing tool"; fail=1
 fi
+# measurement maths (senrec measure / fit) on synthetic inputs in tests/cases/measure
+m=tests/cases/measure
+expect() {  # NAME WANT_RC PATTERN CMD...
+    local name=$1 want=$2 pat=$3; shift 3; n=$((n+1))
+    local msg; msg=$("$@" 2>&1); local rc=$?
+    if [ $rc != "$want" ]; then echo "FAIL $name: exit $rc, want $want: $msg"; fail=1; return; fi
+    case "$msg" in *"$pat"*) echo "ok   $name: $pat";; *) echo "FAIL $name: '$msg' lacks '$pat'"; fail=1;; esac
+}
+expect "measure: balanced clock charge" 0 "balance ok: 0.000 %" "$senrec" measure --spec $m/balanced.spec --wave $m/balanced.wave --out "$out/mb" --max-balance 0.10
+expect "measure: energy of the synthetic pulse" 0 "E/cycle 12.000 fJ" "$senrec" measure --spec $m/balanced.spec --wave $m/balanced.wave --out "$out/mb2"
+expect "measure: unbalanced clock charge" 3 "BALANCE BROKEN" "$senrec" measure --spec $m/unbalanced.spec --wave $m/unbalanced.wave --out "$out/mu" --max-balance 0.10
+expect "measure: unknown key" 1 "bad_key.txt:4: unknown key 'colour'" "$senrec" measure --spec $m/bad_key.txt --wave $m/balanced.wave --out "$out/mk"
+[ -e "$out/mk" ] && { echo "FAIL measure: bad spec left output"; fail=1; }
+expect "measure: malformed line" 1 "bad_line.txt:4: malformed 'line' line" "$senrec" measure --spec $m/bad_line.txt --wave $m/balanced.wave --out "$out/ml"
+expect "fit: a/T + b data within 30 %" 0 "max residual 6.22 %" "$senrec" fit --max-residual 0.30 --out "$out/fa" $m/adiabatic.*.result
+expect "fit: energy growing with T" 3 "FIT RESIDUAL BROKEN" "$senrec" fit --max-residual 0.30 --out "$out/fc" $m/crowbar.*.result
+expect "fit: result without energy" 1 "bad_result.result:4: no 'e_cycle' line" "$senrec" fit --out "$out/fb" $m/bad_result.result $m/adiabatic.0.result
+[ -e "$out/fb" ] && { echo "FAIL fit: bad input left output"; fail=1; }
 echo "unit: $n cases, $([ $fail = 0 ] && echo all passed || echo FAILURES)"
 exit $fail

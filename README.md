@@ -19,7 +19,29 @@ signal pin reachable from two free Metal2 tracks as counted both by the solver a
 independent checker, abutment array DRC-clean), the input-syntax tests, the damage tests and
 the schematic benches (`make -C spice test`), and the LEF tests (every LEF pin rectangle on
 its GDS shapes, OpenROAD `read_lef`, a moved pin caught, the committed LEF equal to the
-regenerated one).
+regenerated one), and the post-layout measurements (`make energy`, below), which rewrite
+`reports/energy.md`.
+
+## Post-layout energy (`make energy`, part of `make test`)
+1. **pex** (`scripts/extract.sh`, `magic/extract.tcl`): **Magic** with the kit's magicrc extracts
+   every laid-out cell to `build/<cell>/pex/<cell>.pex.sp` (X-lines for ngspice, every coupling
+   and ground capacitor, no resistors). The script checks the extracted pins equal the
+   schematic's and the transistor count equals the schematic's fingers. Magic is on machines of
+   this kind; klayout-pex (Python 3.12 venv) was not needed.
+2. **benches** (`spice/bench.py --netlist`, `spice/run_bench.sh`): the schematic benches of
+   `spice/benches/` on the extracted netlist: the Verilog-versus-ngspice harness at mos_tt and
+   mos_ss, a ramp-time sweep (1 ns .. 1 us), and post-layout faults (inputs swapped, an inner node
+   cut, the isolation gates cut, one dummy-branch device deleted) applied to the extracted
+   devices, found by their connections.
+3. **measure** (`senrec measure`, C++ `src/measure/`): from ngspice's `wrdata` output, the net
+   energy flow E(t) over every power-clock, input and supply line; energy per cycle; energy
+   delivered on the ramps up and returned on the ramps down; delay from the ramp midpoint to
+   the output crossing Vdd/2; the clock charge per cycle per input combination and the balance
+   figure. **fit** (`senrec fit`): E(T) = a/T + b, with the C, R and Vt it implies.
+4. **report** (`spice/energy_report.py`): `reports/energy.md` beside the kit's `sg13g2_inv_1` and
+   `sg13g2_and2_1` (the kit's netlist) and our extracted inv/buf at the same load, with plots in
+   `build/spice/post/plots/`. The bounds asserted (balance, fit residual) are in
+   `spice/bounds.txt`.
 
 Measured on this machine (8 cores), clean clone with `../shared` beside it: `.ci/run` takes
 3 min 15 s wall, 17.8 min CPU, so about 10 minutes on a 2-core machine (every stage runs in
@@ -27,8 +49,8 @@ parallel by `nproc`; the routing budget is deterministic, so the layouts do not 
 
 ### What it needs, and what it installs
 `scripts/setup.sh` runs on first use (target `tools`) and names anything missing:
-cmake, g++ (C++17), KLayout, ngspice, Icarus Verilog, python3 with PyYAML (installed with pip
-if absent), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), the kit's DRC/LVS
+cmake, g++ (C++17), KLayout, Magic, ngspice, Icarus Verilog, python3 with PyYAML and
+matplotlib (installed with pip if absent), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), the kit's DRC/LVS
 Python `/opt/eda/bin/python`, and **OR-Tools CP-SAT** in `/opt/or-tools`.
 
 Solver choice: OR-Tools CP-SAT (C++ API, `find_package(ortools)`), the one the requirements
@@ -53,7 +75,8 @@ non-zero exit, and nothing is written. For a cell in `cells/`, `make build/NAME/
 does both steps; `make cell-NAME` also runs DRC, LVS and the pin-access check.
 
 Other commands: `senrec check-cdl FILE...`, `senrec spice --cdl F --cell C` (ngspice subckt with
-X-lines), `senrec sim-check` (bench verdicts), `senrec report-cells`, `senrec verdict`.
+X-lines), `senrec sim-check` (bench verdicts), `senrec measure` and `senrec fit` (post-layout
+energy), `senrec report-cells`, `senrec verdict`.
 
 ## The flow of one cell (each stage a make target, run folder `build/<cell>/`)
 1. **plan** (`senrec place-route`): netlist -> folded devices -> CP-SAT placement (NMOS row below
@@ -74,23 +97,30 @@ Placers and routers sit behind one interface each (`src/place/placer.h`, `src/ro
 
 ## Layout
 ```
-src/        C++17 core: util/ netlist/ place/ route/ plan/ sim/
+src/        C++17 core: util/ netlist/ place/ route/ plan/ sim/ measure/ views/
 klayout/    assemble.py, pin_access.py, abut.py, damage.py, empty_check.py, template.py
 cells/      one folder per cell: hand-written CDL + generator input; library.txt lists the laid-out cells
 spice/      schematic benches, power-clock waveforms, harness (see docs/circuits.md)
 lib/        Verilog models (senrec.v)
 tech/       template.txt: the template's numbers, read by C++, KLayout and the rest
-reports/    committed reports (cells.md, circuits.md)
+reports/    committed reports (cells.md, circuits.md, energy.md)
+magic/      extract.tcl (parasitic extraction)
 tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh
 ```
 
 ## Status
 See `reports/cells.md` for every laid-out cell (width, area, DRC, LVS, pin access, solve
-times) and `reports/circuits.md` for the schematic-level results. Laid out and checked (15 of 21): inv,
-buf, tiehi, tielo, decap, fill1/2/4, ecrl_inv, cal_inv, lpal_inv, puf_bit, trng_bit, conv_c2dr,
-conv_dr2c. The other six (ecrl_and2, ecrl_xor2, scrb_buf, scrb_tg6, nsrb_buf, tamper_pc) have
-schematics, benches and Verilog models but no layout yet: for every placement the router tries,
-it proves the channel unroutable or finds no routing within its budget (issue 4).
+times), `reports/energy.md` for the post-layout energy figures and `reports/circuits.md` for
+the schematic-level results. The library (`cells/library.txt`, every check passing, 13 of 21
+cells): inv, buf, tiehi, tielo, decap, fill1/2/4, ecrl_inv, puf_bit, trng_bit, conv_c2dr,
+conv_dr2c. Not in it:
+- cal_inv and lpal_inv are laid out DRC- and LVS-clean (`make cell-cal_inv`) but fail the
+  post-layout acceptance: cal_inv's energy grows with the ramp time (a crowbar path in the
+  circuit, so E(T) does not fit a/T + b), lpal_inv's clock charge differs by 13 % between inputs
+  (bound 10 %: its in/inb wires couple unequally to the outputs).
+- ecrl_and2, ecrl_xor2, scrb_buf, scrb_tg6, nsrb_buf and tamper_pc have schematics, benches and
+  Verilog models but no layout yet: for every placement the router tries, it proves the channel
+  unroutable or finds no routing within its budget (issue 4).
 
 Where the template and the kit differ: our cells are 5.04 um high (the kit's 3.78 um), so they
 cannot share rows with the kit's cells; the inverter is 3 sites wide like `sg13g2_inv_1`.
