@@ -13,6 +13,7 @@ SENREC   := $(B)/cmake/senrec
 export SENREC_TEMPLATE := $(ROOT)/tech/template.txt
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT  := scripts/klayout.sh
+ST       := scripts/stamp.sh
 CELLS    := $(shell grep -v "^\#" cells/library.txt)
 NPROC    := $(shell nproc)
 
@@ -39,17 +40,17 @@ $(SENREC): $(B)/tools.ok CMakeLists.txt $(shell find src -name '*.cpp' -o -name 
 define CELL_RULES
 $(B)/$(1)/$(1).plan.json: cells/$(1)/$(1).cdl cells/$(1)/$(1).yaml tech/template.txt $(SENREC)
 	@mkdir -p $(B)/$(1)
-	$(SENREC) place-route --cdl cells/$(1)/$(1).cdl --sizes cells/$(1)/$(1).yaml --cell $(1) --out $(B)/$(1)
+	$(ST) place-route $(SENREC) place-route --cdl cells/$(1)/$(1).cdl --sizes cells/$(1)/$(1).yaml --cell $(1) --out $(B)/$(1)
 $(B)/$(1)/$(1).gds: $(B)/$(1)/$(1).plan.json klayout/assemble.py klayout/template.py
-	$(KLAYOUT) -r klayout/assemble.py -rd plan=$$< -rd out=$$@
+	$(ST) assemble $(KLAYOUT) -r klayout/assemble.py -rd plan=$$< -rd out=$$@
 $(B)/$(1)/drc.result: $(B)/$(1)/$(1).gds scripts/drc.sh
-	scripts/drc.sh $$< $(1) $(B)/$(1)/drc $$@ || [ $$$$? = 1 ]
+	$(ST) drc scripts/drc.sh $$< $(1) $(B)/$(1)/drc $$@ || [ $$$$? = 1 ]
 $(B)/$(1)/lvs.result: $(B)/$(1)/$(1).gds cells/$(1)/$(1).cdl scripts/lvs.sh
-	scripts/lvs.sh $$< cells/$(1)/$(1).cdl $(1) $(B)/$(1)/lvs $$@ || [ $$$$? = 1 ]
+	$(ST) lvs scripts/lvs.sh $$< cells/$(1)/$(1).cdl $(1) $(B)/$(1)/lvs $$@ || [ $$$$? = 1 ]
 $(B)/$(1)/pins.result: $(B)/$(1)/$(1).gds klayout/pin_access.py
-	$(KLAYOUT) -r klayout/pin_access.py -rd gds=$$< -rd out=$$@ || [ -f $$@ ]
+	$(ST) pin-access $(KLAYOUT) -r klayout/pin_access.py -rd gds=$$< -rd out=$$@ || [ -f $$@ ]
 $(B)/$(1)/pex/$(1).pex.sp: $(B)/$(1)/$(1).gds cells/$(1)/$(1).cdl scripts/extract.sh magic/extract.tcl
-	scripts/extract.sh $$< $(1) cells/$(1)/$(1).cdl $(B)/$(1)/pex
+	$(ST) extract scripts/extract.sh $$< $(1) cells/$(1)/$(1).cdl $(B)/$(1)/pex
 drc-$(1): $(B)/$(1)/drc.result
 lvs-$(1): $(B)/$(1)/lvs.result
 pins-$(1): $(B)/$(1)/pins.result
@@ -66,7 +67,7 @@ $(B)/abut/abut.gds: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) klayout/abut.py
 	@mkdir -p $(B)/abut
 	$(KLAYOUT) -r klayout/abut.py -rd cells="$(CELLS)" -rd build=$(B) -rd out=$@
 $(B)/abut/drc.result: $(B)/abut/abut.gds scripts/drc.sh
-	scripts/drc.sh $< abut $(B)/abut/drc $@ || [ $$? = 1 ]
+	$(ST) drc-abut scripts/drc.sh $< abut $(B)/abut/drc $@ || [ $$? = 1 ]
 abut: $(B)/abut/drc.result
 
 # ---- LEF of the library (committed; written from the GDS) ----
@@ -76,7 +77,7 @@ lib/senrec.lef: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) klayout/lef_writer.py c
 # the LEF against the GDS, OpenROAD reading it, and the committed LEF equal to the regenerated one
 lef-test: lib/senrec.lef $(SENREC)
 	$(SENREC) lef-check --lef lib/senrec.lef --build $(B) $(CELLS)
-	bash tests/run_lef.sh $(B)
+	$(ST) lef-test bash tests/run_lef.sh $(B) 2>&1 | tee $(B)/lef-test.log; exit $${PIPESTATUS[0]}
 
 # ---- report (committed) ----
 report: reports/cells.md lib/senrec.lef
@@ -88,25 +89,26 @@ reports/cells.md: checks $(B)/abut/drc.result
 # verdict: every cell DRC-clean, LVS-matched, pin access >= 2 and equal to the solver's count
 test: all unit faults spice-test lef-test xor energy
 	$(SENREC) verdict --build $(B) --abut $(B)/abut/drc.result $(CELLS)
+	@bash scripts/ci_summary.sh $(B) $(CELLS)
 
 unit: $(SENREC)
-	bash tests/run_unit.sh $(SENREC)
+	$(ST) unit bash tests/run_unit.sh $(SENREC)
 
 faults: $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds
-	bash tests/run_faults.sh $(B)
+	$(ST) damage bash tests/run_faults.sh $(B) 2>&1 | tee $(B)/faults.log; exit $${PIPESTATUS[0]}
 
 # no senrec cell equals a kit cell (XOR of Activ, GatPoly, Metal1), and a copied one is caught
 xor: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
-	bash tests/run_xor.sh $(B) $(CELLS)
+	$(ST) xor bash tests/run_xor.sh $(B) $(CELLS) 2>&1 | tee $(B)/xor.log; exit $${PIPESTATUS[0]}
 
 spice-test: $(SENREC)
-	$(MAKE) -C spice -j$(NPROC) test
+	$(ST) spice-schem $(MAKE) -C spice -j$(NPROC) test
 
 # ---- post-layout (issue 5): extracted netlists, benches, energy figures, reports/energy.md ----
 post: pex $(SENREC)
 	$(MAKE) -C spice -j$(NPROC) post
 energy: pex $(SENREC)
-	$(MAKE) -C spice -j$(NPROC) energy
+	$(ST) post-layout $(MAKE) -C spice -j$(NPROC) energy
 
 clean:
 	rm -rf $(B)

@@ -455,153 +455,6 @@ MACRO ecrl_inv
   END
 END ecrl_inv
 
-MACRO cal_inv
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN cal_inv 0 0 ;
-  SIZE 4.800 BY 5.040 ;
-  SYMMETRY X Y ;
-  SITE senrec_site ;
-  PIN in
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.410 3.465 4.435 3.675 ;
-        RECT 3.920 3.045 4.180 3.255 ;
-        RECT 3.970 3.255 4.130 3.465 ;
-    END
-  END in
-  PIN inb
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 2.900 1.785 3.415 1.995 ;
-        RECT 2.900 2.205 3.925 2.415 ;
-        RECT 2.950 1.995 3.110 2.205 ;
-    END
-  END inb
-  PIN out
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.095 2.625 0.610 2.835 ;
-        RECT 0.095 3.045 0.355 3.255 ;
-        RECT 0.095 3.465 0.355 3.675 ;
-        RECT 0.145 2.835 0.305 3.045 ;
-        RECT 0.145 3.255 0.305 3.465 ;
-        RECT 0.860 1.365 1.630 1.575 ;
-        RECT 1.370 1.785 1.630 1.995 ;
-        RECT 1.370 2.205 1.630 2.415 ;
-        RECT 1.370 2.625 1.630 2.835 ;
-        RECT 1.420 1.575 1.580 1.785 ;
-        RECT 1.420 1.995 1.580 2.205 ;
-        RECT 1.420 2.415 1.580 2.625 ;
-        RECT 4.175 1.365 4.690 1.575 ;
-    END
-  END out
-  PIN outb
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.095 1.365 0.610 1.575 ;
-        RECT 0.350 1.785 1.120 1.995 ;
-        RECT 0.400 1.575 0.560 1.785 ;
-        RECT 1.115 3.465 3.160 3.675 ;
-        RECT 2.135 1.365 2.650 1.575 ;
-        RECT 2.390 1.785 2.650 1.995 ;
-        RECT 2.390 2.205 2.650 2.415 ;
-        RECT 2.390 3.045 2.650 3.255 ;
-        RECT 2.440 1.575 2.600 1.785 ;
-        RECT 2.440 1.995 2.600 2.205 ;
-        RECT 2.440 3.255 2.600 3.465 ;
-        RECT 2.900 3.045 3.670 3.255 ;
-        RECT 2.950 3.255 3.110 3.465 ;
-    END
-  END outb
-  PIN PC1
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 0.620 0.620 0.820 4.420 ;
-    END
-  END PC1
-  PIN PC3
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 1.580 0.620 1.780 4.420 ;
-    END
-  END PC3
-  PIN PC4
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 2.540 0.620 2.740 4.420 ;
-    END
-  END PC4
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 4.820 4.800 5.260 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.220 4.800 0.220 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.145 0.480 0.305 1.365 ;
-      RECT 0.145 3.675 0.305 4.560 ;
-      RECT 0.350 2.205 1.120 2.415 ;
-      RECT 0.605 3.045 1.120 3.255 ;
-      RECT 0.605 3.465 0.865 3.675 ;
-      RECT 0.655 0.220 0.815 1.080 ;
-      RECT 0.655 3.255 0.815 3.465 ;
-      RECT 0.655 3.675 0.815 4.560 ;
-      RECT 0.860 2.625 1.120 2.835 ;
-      RECT 0.910 2.415 1.070 2.625 ;
-      RECT 0.910 2.835 1.070 3.045 ;
-      RECT 1.165 0.480 1.325 1.365 ;
-      RECT 1.165 3.675 1.325 4.560 ;
-      RECT 1.370 3.045 2.140 3.255 ;
-      RECT 1.675 0.220 1.835 1.080 ;
-      RECT 1.880 1.785 2.140 1.995 ;
-      RECT 1.880 2.205 2.140 2.415 ;
-      RECT 1.880 2.625 2.140 2.835 ;
-      RECT 1.930 1.995 2.090 2.205 ;
-      RECT 1.930 2.415 2.090 2.625 ;
-      RECT 1.930 2.835 2.090 3.045 ;
-      RECT 2.185 0.480 2.345 1.365 ;
-      RECT 2.390 2.625 4.435 2.835 ;
-      RECT 2.695 0.480 2.855 1.080 ;
-      RECT 3.205 0.220 3.365 1.080 ;
-      RECT 3.410 1.365 3.925 1.575 ;
-      RECT 3.665 1.785 4.435 1.995 ;
-      RECT 3.715 0.480 3.875 1.080 ;
-      RECT 3.715 1.575 3.875 1.785 ;
-      RECT 4.175 2.205 4.435 2.415 ;
-      RECT 4.225 0.480 4.385 1.365 ;
-      RECT 4.225 1.995 4.385 2.205 ;
-      RECT 4.225 2.415 4.385 2.625 ;
-  END
-END cal_inv
-
 MACRO puf_bit
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -1004,154 +857,5 @@ MACRO conv_c2dr
       RECT 3.205 3.255 3.365 4.560 ;
   END
 END conv_c2dr
-
-MACRO lpal_inv
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN lpal_inv 0 0 ;
-  SIZE 5.280 BY 5.040 ;
-  SYMMETRY X Y ;
-  SITE senrec_site ;
-  PIN in
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.410 1.785 4.435 1.995 ;
-        RECT 3.410 2.205 3.670 2.415 ;
-        RECT 3.460 1.995 3.620 2.205 ;
-    END
-  END in
-  PIN inb
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.920 2.205 4.435 2.415 ;
-        RECT 4.175 3.045 4.945 3.255 ;
-    END
-  END inb
-  PIN out
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.155 1.365 4.945 1.575 ;
-        RECT 3.155 3.045 3.415 3.255 ;
-        RECT 3.155 3.465 3.925 3.675 ;
-        RECT 3.205 3.255 3.365 3.465 ;
-        RECT 3.665 2.625 4.945 2.835 ;
-        RECT 3.665 3.045 3.925 3.255 ;
-        RECT 3.715 2.835 3.875 3.045 ;
-        RECT 3.715 3.255 3.875 3.465 ;
-        RECT 4.685 1.785 4.945 1.995 ;
-        RECT 4.685 2.205 4.945 2.415 ;
-        RECT 4.735 1.575 4.895 1.785 ;
-        RECT 4.735 1.995 4.895 2.205 ;
-        RECT 4.735 2.415 4.895 2.625 ;
-    END
-  END out
-  PIN outb
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 1.880 1.365 2.395 1.575 ;
-        RECT 1.880 1.785 2.140 1.995 ;
-        RECT 1.930 1.575 2.090 1.785 ;
-        RECT 2.135 2.625 2.395 2.835 ;
-        RECT 2.135 3.045 2.395 3.255 ;
-        RECT 2.135 3.465 2.395 3.675 ;
-        RECT 2.185 2.835 2.345 3.045 ;
-        RECT 2.185 3.255 2.345 3.465 ;
-        RECT 4.175 3.465 4.945 3.675 ;
-    END
-  END outb
-  PIN mode
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.095 1.785 0.610 1.995 ;
-        RECT 0.350 2.205 0.865 2.415 ;
-        RECT 0.400 1.995 0.560 2.205 ;
-        RECT 0.605 2.625 1.375 2.835 ;
-        RECT 0.655 2.415 0.815 2.625 ;
-    END
-  END mode
-  PIN modeb
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.095 3.045 1.375 3.255 ;
-    END
-  END modeb
-  PIN PC
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 0.620 0.620 0.820 4.420 ;
-    END
-  END PC
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 4.820 5.280 5.260 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.220 5.280 0.220 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.350 1.365 0.865 1.575 ;
-      RECT 0.350 3.465 0.865 3.675 ;
-      RECT 0.655 0.480 0.815 1.365 ;
-      RECT 0.655 3.675 0.815 4.560 ;
-      RECT 1.115 1.365 1.375 1.575 ;
-      RECT 1.115 1.785 1.375 1.995 ;
-      RECT 1.115 2.205 3.160 2.415 ;
-      RECT 1.115 3.465 1.885 3.675 ;
-      RECT 1.165 0.480 1.325 1.365 ;
-      RECT 1.165 1.575 1.325 1.785 ;
-      RECT 1.165 1.995 1.325 2.205 ;
-      RECT 1.165 3.675 1.325 4.560 ;
-      RECT 1.625 2.625 1.885 2.835 ;
-      RECT 1.625 3.045 1.885 3.255 ;
-      RECT 1.675 0.220 1.835 1.080 ;
-      RECT 1.675 2.415 1.835 2.625 ;
-      RECT 1.675 2.835 1.835 3.045 ;
-      RECT 1.675 3.255 1.835 3.465 ;
-      RECT 1.675 3.675 1.835 4.560 ;
-      RECT 2.185 0.480 2.345 1.365 ;
-      RECT 2.185 3.675 2.345 4.560 ;
-      RECT 2.390 1.785 2.905 1.995 ;
-      RECT 2.440 1.995 2.855 2.205 ;
-      RECT 2.645 1.365 2.905 1.575 ;
-      RECT 2.645 2.625 3.160 2.835 ;
-      RECT 2.645 3.045 2.905 3.255 ;
-      RECT 2.645 3.465 2.905 3.675 ;
-      RECT 2.695 0.480 2.855 1.365 ;
-      RECT 2.695 1.575 2.855 1.785 ;
-      RECT 2.695 2.835 2.855 3.045 ;
-      RECT 2.695 3.255 2.855 3.465 ;
-      RECT 2.695 3.675 2.855 4.560 ;
-      RECT 2.950 2.415 3.110 2.625 ;
-      RECT 3.205 0.480 3.365 1.365 ;
-      RECT 3.205 3.675 3.365 4.560 ;
-      RECT 3.715 0.220 3.875 1.080 ;
-  END
-END lpal_inv
 
 END LIBRARY

@@ -1,0 +1,38 @@
+#!/usr/bin/env bash
+# The CI summary table (end of `make test`): cells rebuilt, DRC-clean, LVS-clean, simulation-
+# matched, damage cases caught out of made, and wall time per stage (from build/times.log,
+# written by scripts/stamp.sh). usage: scripts/ci_summary.sh BUILD CELL...
+# Exit 1 if any count falls short (the stages themselves have already failed the run then).
+B=$1; shift
+cells=("$@"); n=${#cells[@]}
+gds=0 drc=0 lvs=0 pins=0 pex=0
+for c in "${cells[@]}"; do
+    [ -s "$B/$c/$c.gds" ] && gds=$((gds+1))
+    [ "$(cut -d' ' -f1 "$B/$c/drc.result" 2>/dev/null)" = 0 ] && drc=$((drc+1))
+    case "$(cat "$B/$c/lvs.result" 2>/dev/null)" in match|empty-ok) lvs=$((lvs+1));; esac
+    [ -s "$B/$c/pex/$c.pex.sp" ] && pex=$((pex+1))
+done
+abut=$(cut -d' ' -f1 "$B/abut/drc.result" 2>/dev/null)
+sch=$(ls -d "$B"/spice/*.none/ok 2>/dev/null | wc -l)
+post=$(ls -d "$B"/spice/post/*.10n.none/done 2>/dev/null | wc -l)
+postb=$(ls -d "$B"/spice/post/*.10n.none 2>/dev/null | wc -l)
+fl=$(grep -h "^faults:" "$B/faults.log" 2>/dev/null | sed 's/faults: \([0-9]*\) of \([0-9]*\).*/\1 \2/')
+fc=${fl% *}; fm=${fl#* }
+sf=$(ls -d "$B"/spice/*/caught 2>/dev/null | wc -l); sfm=$(ls -d "$B"/spice/*.swap "$B"/spice/*.iso 2>/dev/null | wc -l)
+pf=$(ls -d "$B"/spice/post/*.{swap,iso,cut,dummy}/done 2>/dev/null | wc -l); pfm=$(ls -d "$B"/spice/post/*.{swap,iso,cut,dummy} 2>/dev/null | wc -l)
+lef=$(grep -c "^ok   lef-check caught" "$B/lef-test.log" 2>/dev/null); xor=$(grep -c "^ok   xor caught" "$B/xor.log" 2>/dev/null)
+caught=$(( ${fc:-0} + sf + pf + lef + xor )); made=$(( ${fm:-0} + sfm + pfm + 2 ))
+printf '\n== senrec CI summary ==\n'
+printf '%-44s %s\n' "cells rebuilt from source (GDS)" "$gds of $n"
+printf '%-44s %s\n' "DRC-clean (run_drc.py --no_density)" "$drc of $n; abutment array: ${abut:-?} errors"
+printf '%-44s %s\n' "LVS-clean (kit LVS vs hand CDL; fills: empty-ok)" "$lvs of $n"
+printf '%-44s %s\n' "extracted (Magic, parasitic C)" "$pex of $n"
+printf '%-44s %s\n' "simulation-matched, schematic (tt, ss)" "$sch benches x corners"
+printf '%-44s %s\n' "simulation-matched, extracted (tt, ss)" "$post of $postb bench x corner runs"
+printf '%-44s %s\n' "damage cases caught" "$caught of $made (layout ${fc:-?}/${fm:-?}, schematic $sf/$sfm, post-layout $pf/$pfm, LEF $lef/1, XOR $xor/1)"
+if [ -f "$B/times.log" ]; then
+    printf '\n%-14s %10s %12s %6s\n' stage "wall s" "summed s" runs
+    awk '{ s=$1; if (!(s in a) || $2 < a[s]) a[s]=$2; if (!(s in z) || $3 > z[s]) z[s]=$3; t[s]+=$3-$2; n[s]++ }
+         END { for (s in a) printf "%-14s %10.1f %12.1f %6d\n", s, z[s]-a[s], t[s], n[s] }' "$B/times.log" | sort -k2 -nr
+fi
+[ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ $caught = $made ]

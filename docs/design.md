@@ -83,3 +83,36 @@
 - `senrec verdict`: one row per cell, exit 1 on any failure; abutment array (klayout/abut.py,
   every ordered pair of cells, four orientations, rows sharing rails) DRC-clean.
 - `make -C spice test`: schematic benches (docs/circuits.md).
+
+## Post-layout measurement (issue 5)
+- **Extraction**: Magic with the kit's magicrc (`scripts/extract.sh`, `magic/extract.tcl`):
+  `extract all`, `ext2spice lvs`, `ext2spice cthresh 0`: device X-lines and every coupling and
+  ground capacitor, no resistors (CC only; `extresist` is the next step when R matters). The
+  script refuses a netlist whose pins differ from the schematic's or whose transistor count is
+  not the schematic's fingers. klayout-pex was not needed (it would want a Python 3.12 venv).
+- **Benches** are the schematic benches (`spice/bench.py --netlist`): pins are read from the
+  extracted `.subckt`; device faults (iso, dummy, cut) find the extracted devices by model, gate
+  and drain/source, with the schematic's inner nets mapped onto the layout's unnamed nets through
+  devices whose other terminals are known (`net_map`). Every bench also writes `measure.txt`.
+- **senrec measure** (`src/measure/`): energy per line is the integral of -v*i (ngspice's branch
+  current flows into the source's + node). Per steady-state cycle (all but the first):
+  net energy, energy on the ramps up and back on the ramps down of every ramped line (the cell's
+  power-clocks and its dual-rail inputs), the clock charge on the ramps up, and the delay from the
+  output phase's ramp midpoint to the rising rail crossing Vdd/2.
+- **Balance**: the clock charge of an ECRL-type cell depends on the previous cycle (a rail left at
+  |Vtp| needs less charge: 13 fC after a repeated input against 21 fC after a change in
+  ecrl_inv), so grouping by input value alone measures the data sequence, not the cell. Cycles
+  are grouped by (previous inputs > inputs) and compared within the "repeated" and the "changed"
+  class, per clock phase (each phase is one supply net an observer can probe); the figure is the
+  worst (max - min) / mean. The schematics give 0.000 %; extracted cells 5-7 %.
+- **Fit**: weighted least squares (relative deviations) of E = a/T + b; C is the clock charge per
+  cycle over Vdd at the slowest ramp, R = a / (C^2 Vdd^2), Vt = sqrt(2b/C).
+- **Reset by a later phase is a crowbar**: puf_bit, conv_c2dr and cal_inv clear their rails with
+  nmos gated by the phase two ahead (PC3). In four-phase timing PC3 ramps up while PC1 ramps
+  down, so the reset conducts against the falling clock through the on pmos for the whole ramp:
+  their energy grows with T (puf_bit 19 fJ at 10 ns, 93 fJ at 100 ns). conv_dr2c's ramped inputs
+  fight its latch the same way. Reported in `reports/energy.md`; the fit is asserted only for the
+  dual-rail logic cells (`fit: true`), where cal_inv fails it.
+- **CI summary** (`scripts/ci_summary.sh`, end of `make test`): counts from the build folder and
+  wall time per stage from `build/times.log` (every stage command runs under `scripts/stamp.sh`;
+  the log accumulates until `make clean`).
