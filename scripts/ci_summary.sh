@@ -14,12 +14,15 @@ for c in "${cells[@]}"; do
 done
 abut=$(cut -d' ' -f1 "$B/abut/drc.result" 2>/dev/null)
 sch=$(ls -d "$B"/spice/*.none/ok 2>/dev/null | wc -l)
-post=$(ls -d "$B"/spice/post/*.10n.none/done 2>/dev/null | wc -l)
-postb=$(ls -d "$B"/spice/post/*.10n.none 2>/dev/null | wc -l)
+# the runs the post-layout Makefile made this time (spice/Makefile writes the list)
+exp=$B/spice/post/expected.txt
+postb=$(grep -c '\.10n\.none/done$' "$exp" 2>/dev/null); post=0
+for f in $(grep '\.10n\.none/done$' "$exp" 2>/dev/null); do [ -e "$f" ] && post=$((post+1)); done
 fl=$(grep -h "^faults:" "$B/faults.log" 2>/dev/null | sed 's/faults: \([0-9]*\) of \([0-9]*\).*/\1 \2/')
 fc=${fl% *}; fm=${fl#* }
 sf=$(ls -d "$B"/spice/*/caught 2>/dev/null | wc -l); sfm=$(ls -d "$B"/spice/*.swap "$B"/spice/*.iso 2>/dev/null | wc -l)
-pf=$(ls -d "$B"/spice/post/*.{swap,iso,cut,dummy}/done 2>/dev/null | wc -l); pfm=$(ls -d "$B"/spice/post/*.{swap,iso,cut,dummy} 2>/dev/null | wc -l)
+pfm=$(grep -cE '\.(swap|iso|cut|dummy)/done$' "$exp" 2>/dev/null); pf=0
+for f in $(grep -E '\.(swap|iso|cut|dummy)/done$' "$exp" 2>/dev/null); do [ -e "$f" ] && pf=$((pf+1)); done
 lef=$(grep -c "^ok   lef-check caught" "$B/lef-test.log" 2>/dev/null); xor=$(grep -c "^ok   xor caught" "$B/xor.log" 2>/dev/null)
 caught=$(( ${fc:-0} + sf + pf + lef + xor )); made=$(( ${fm:-0} + sfm + pfm + 2 ))
 printf '\n== senrec CI summary ==\n'

@@ -144,6 +144,7 @@ CMOSDONE := $(foreach r,$(CMOSREF),$(foreach c,$(CORNERS),$(POST)/cmos.$(word 1,
 
 .PHONY: post energy
 post: $(POSTDONE) $(FITS) $(CMOSDONE)
+	@printf '%s\n' $(POSTDONE) > $(POST)/expected.txt
 	@echo "post-layout: $(words $(POSTDONE)) runs on $(words $(POSTB)) benches, $(words $(FITS)) fits ($(words $(filter $(FITASSERT),$(FITB)))x2 asserted within $(MAX_FIT_RESIDUAL)), $(words $(CMOSDONE)) CMOS references"
 energy: post
 	python3 energy_report.py --post $(POST) --benches "$(POSTB)" --corners "$(CORNERS)" --sweep "$(SWEEP)" \
