@@ -87,7 +87,7 @@ test: all unit faults spice-test lef-test xor
 unit: $(SENREC)
 	bash tests/run_unit.sh $(SENREC)
 
-faults: $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds
+faults: $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds $(B)/ecrl_and2/pins.result
 	bash tests/run_faults.sh $(B)
 
 # no senrec cell equals a kit cell (XOR of Activ, GatPoly, Metal1), and a copied one is caught

@@ -5,6 +5,10 @@
 #              must flag NAME)
 #   drop_cont  delete the Cont shapes under one S/D strip of the output net's first device
 #              column (LVS must see an open)
+#   drop_jumper  delete the Metal2 of one Metal2 jumper (Metal2 that is not a pin) and its Via1s
+#              (LVS must see an open)
+#   jumper_on_pin  copy one Metal2 jumper onto the first free Metal2 track pin NAME counts
+#              (the pin-access checker must count one track fewer for NAME)
 #   squeeze    move the rightmost Metal1 trunk piece of the pin NAME 0.10 um towards its left
 #              neighbour of another net... (DRC must flag a Metal1 spacing rule)
 import os
@@ -90,6 +94,37 @@ elif kind == 'squeeze':  # noqa: F821
     else:
         nb = pya.Box(pb.left, pb.bottom - grow, pb.left + int(0.16 / dbu), pb.bottom + 10)
     top.shapes(L['Metal1']).insert(nb)
+elif kind in ('drop_jumper', 'jumper_on_pin'):  # noqa: F821
+    m2 = pya.Region(top.begin_shapes_rec(L['Metal2'])).merged()
+    pins2 = pya.Region(top.begin_shapes_rec(L['Metal2.pin']))
+    jumpers = [p for p in m2.each() if (pya.Region(p) & pins2).is_empty()]
+    if not jumpers:
+        raise SystemExit('damage: the cell has no Metal2 jumper')
+    victim = sorted(jumpers, key=lambda p: (p.bbox().left, p.bbox().bottom))[0]
+    if kind == 'drop_jumper':
+        vias = pya.Region(top.begin_shapes_rec(L['Via1']))
+        keep_v = vias - pya.Region(victim)
+        top.shapes(L['Metal2']).clear()
+        top.shapes(L['Metal2']).insert(m2 - pya.Region(victim))
+        top.shapes(L['Via1']).clear()
+        top.shapes(L['Via1']).insert(keep_v)
+    else:
+        # the first track the pin's Via1 lands on: centre of a Metal2 track over the pin's Metal1
+        pts = label_points(pin)  # noqa: F821
+        pinreg = pya.Region(top.begin_shapes_rec(L['Metal1.pin'])).merged()
+        mine = pya.Region([p for p in pinreg.each() if any(p.inside(q) for q in pts)])
+        bb = mine.bbox()
+        used = {int(round((p.bbox().center().x * dbu - T['m2_offset']) / T['m2_pitch'])) for p in m2.each()}
+        j = 0
+        while True:
+            x = T['m2_offset'] + j * T['m2_pitch']
+            if x > bnd.right:
+                raise SystemExit(f'damage: no free Metal2 track over pin {pin}')  # noqa: F821
+            if j not in used and bb.left * dbu <= x - 0.145 and x + 0.145 <= bb.right * dbu:
+                break
+            j += 1
+        dx = int(round(x / dbu)) - victim.bbox().center().x
+        top.shapes(L['Metal2']).insert(victim.moved(dx, 0))
 else:
     raise SystemExit(f'damage: unknown kind {kind}')  # noqa: F821
 tmp = out + '.tmp.gds'  # noqa: F821

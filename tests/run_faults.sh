@@ -48,5 +48,25 @@ if grep -q "M1.b" $d/$c.squeeze.drc 2>/dev/null; then
 else
     report "$c: Metal1 moved 0.12 um closer" DRC "NOT CAUGHT ($(cat $d/$c.squeeze.drc 2>/dev/null))"; fail=1
 fi
+# 5. a Metal2 jumper removed (ecrl_and2 routes with jumpers) -> LVS mismatch
+c=ecrl_and2; made=$((made+1))
+$K -r klayout/damage.py -rd gds=$B/$c/$c.gds -rd out=$d/$c.nojumper.gds -rd kind=drop_jumper
+if scripts/lvs.sh $d/$c.nojumper.gds cells/$c/$c.cdl $c $d/lvs_jumper $d/$c.nojumper.lvs 2>/dev/null; then
+    report "$c: one Metal2 jumper removed" LVS "NOT CAUGHT"; fail=1
+elif [ "$(cat $d/$c.nojumper.lvs 2>/dev/null)" = mismatch ]; then
+    report "$c: one Metal2 jumper removed" LVS "caught: netlists do not match"; caught=$((caught+1))
+else
+    report "$c: one Metal2 jumper removed" LVS "no verdict"; fail=1
+fi
+# 6. a jumper copied onto a Metal2 track that pin a counts -> the checker counts one track fewer
+c=ecrl_and2 p=a; made=$((made+1))
+$K -r klayout/damage.py -rd gds=$B/$c/$c.gds -rd out=$d/$c.jtrack.gds -rd kind=jumper_on_pin -rd pin=$p
+$K -r klayout/pin_access.py -rd gds=$d/$c.jtrack.gds -rd out=$d/$c.jtrack.pins -rd need=0
+good=$(awk -v p=$p '$1==p{print $2}' $B/$c/pins.result) bad=$(awk -v p=$p '$1==p{print $2}' $d/$c.jtrack.pins)
+if [ -n "$good" ] && [ -n "$bad" ] && [ "$bad" -eq $((good-1)) ]; then
+    report "$c: jumper on a track of pin $p" pin-access "caught: $good -> $bad free tracks"; caught=$((caught+1))
+else
+    report "$c: jumper on a track of pin $p" pin-access "NOT CAUGHT ($good -> $bad)"; fail=1
+fi
 echo "faults: $caught of $made damaged copies caught"
 exit $fail

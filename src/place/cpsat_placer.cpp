@@ -17,7 +17,7 @@ struct PairLits { int i, j; BoolVar share_ij, gap_ij, share_ji, gap_ji; };
 
 class CpSatPlacer : public Placer {
 public:
-    explicit CpSatPlacer(const CellModel& c) : cell_(c) {}
+    CpSatPlacer(const CellModel& c, bool nest) : cell_(c), nest_(c.devs.size() > 0 && nest) {}
 
     bool next(Placement& out, int min_columns) override {
         auto t0 = std::chrono::steady_clock::now();
@@ -55,6 +55,21 @@ public:
                 add_order(cp, p, f, i, j, pl.share_ij, pl.gap_ij);
                 add_order(cp, p, f, j, i, pl.share_ji, pl.gap_ji);
                 pairs.push_back(pl);
+            }
+        // cross-coupled pairs (the gate of each on a source/drain of the other): nest their
+        // two nets instead of interleaving them
+        if (nest_)
+        for (int i = 0; i < n; ++i)
+            for (int j = i + 1; j < n; ++j) {
+                const auto& a = devs[i];
+                const auto& b = devs[j];
+                if (a.pmos != b.pmos || a.ng != 1 || b.ng != 1 || a.g == b.g) continue;
+                if ((a.s != b.g && a.d != b.g) || (b.s != a.g && b.d != a.g)) continue;
+                if (a.s == a.d || b.s == b.d) continue;
+                bool xa0 = a.sd(0, false) == b.g, yb0 = b.sd(0, false) == a.g;
+                // X on the left of i: xa0 != f[i]; Y on the left of j: yb0 != f[j]; nested when equal
+                if (xa0 == yb0) cp.AddEquality(f[i], f[j]);
+                else cp.AddEquality(f[i], f[j].Not());
             }
         IntVar kend = cp.NewIntVar(Domain(0, kmax));
         for (int i = 0; i < n; ++i) cp.AddLessOrEqual(p[i] + devs[i].ng, kend);
@@ -173,10 +188,13 @@ private:
         return v[q];
     }
     const CellModel& cell_;
+    bool nest_ = false;
     std::vector<std::vector<std::pair<int, bool>>> nogoods_;
 };
 }  // namespace
 
-std::unique_ptr<Placer> make_cpsat_placer(const CellModel& cell) { return std::make_unique<CpSatPlacer>(cell); }
+std::unique_ptr<Placer> make_cpsat_placer(const CellModel& cell, bool nest_cross_coupled) {
+    return std::make_unique<CpSatPlacer>(cell, nest_cross_coupled);
+}
 
 }  // namespace senrec

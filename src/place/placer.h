@@ -24,6 +24,9 @@ public:
     virtual bool next(Placement& out, int min_columns) = 0;
 };
 
-std::unique_ptr<Placer> make_cpsat_placer(const CellModel& cell);
+// nest_cross_coupled: the two nets of every cross-coupled pair (single-finger devices of one
+// row, the gate of each on a source/drain of the other) nest instead of interleaving, which
+// keeps the pair's shared diffusion outside the crossing (the second routing stage).
+std::unique_ptr<Placer> make_cpsat_placer(const CellModel& cell, bool nest_cross_coupled = false);
 
 }  // namespace senrec

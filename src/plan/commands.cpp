@@ -26,7 +26,6 @@ int cmd_place_route(const std::vector<std::string>& args) {
     CellModel cm = build_cell(nl, gi, cell);
 
     Geom g;
-    auto placer = make_cpsat_placer(cm);
     auto router = make_cpsat_router();
     PlanStats st;
     Placement first, pl;
@@ -36,10 +35,16 @@ int cmd_place_route(const std::vector<std::string>& args) {
     RouteProblem rp;
     RouteResult rr;
     std::string last_why;
-    // widths in order: the minimal placement width first; for each width a few placements
-    for (int extra = 0; extra <= kExtraSites && !done; ++extra) {
-        auto placer_w = make_cpsat_placer(cm);
-        for (int t = 0; t < kTriesPerWidth && !done; ++t) {
+    // Stage 0: Metal1/GatPoly channel only. Widths in order: the minimal placement width first;
+    // for each width a few placements.
+    // Stage 1 (only when stage 0 finds nothing): cross-coupled pairs placed nested, Metal2
+    // jumpers on free Metal2 tracks, several Via1s on a power-clock's bar, and the larger
+    // routing budget route_det_limit_jumpers; a few placements at the minimal width.
+    const int kStage1Tries = 2;
+    for (int stage = 0; stage < 2 && !done; ++stage)
+    for (int extra = 0; extra <= (stage == 0 ? kExtraSites : 0) && !done; ++extra) {
+        auto placer_w = make_cpsat_placer(cm, stage == 1);
+        for (int t = 0; t < (stage == 0 ? kTriesPerWidth : kStage1Tries) && !done; ++t) {
             Placement p;
             // a wider try spreads the devices: at least `extra` more columns than the first
             // placement, so the placer opens diffusion breaks where wires need room
@@ -50,6 +55,7 @@ int cmd_place_route(const std::vector<std::string>& args) {
             int sites = std::max({g.sites_for(p.columns), g.sites_for_pcs((int)cm.pcs.size()), cm.min_sites}) + extra;
             if (sites < 1) sites = 1;
             rp = make_route_problem(cm, p, sites);
+            rp.jumpers = stage == 1;
             rr = router->route(rp);
             st.route_seconds += rr.seconds;
             if (verbose && std::getenv("SENREC_VERBOSE_PLACE"))
@@ -57,8 +63,8 @@ int cmd_place_route(const std::vector<std::string>& args) {
                     std::fprintf(stderr, "    %s %s col %d flip %d: %s\n", cm.devs[i].name.c_str(), cm.devs[i].pmos ? "P" : "N",
                                  p.col[i], (int)p.flip[i], [&] { std::string s; for (int k = 0; k <= cm.devs[i].ng; ++k) s += cm.devs[i].sd(k, p.flip[i]) + " "; return s; }().c_str());
             if (verbose)
-                std::fprintf(stderr, "  placement %d: %d columns, %d sites, %zu tracks: %s (%.2f s)\n",
-                             st.placements_tried, p.columns, sites, rp.track_y.size(), rr.ok ? "routed" : rr.why.c_str(),
+                std::fprintf(stderr, "  placement %d (stage %d): %d columns, %d sites, %zu tracks: %s (%.2f s)\n",
+                             st.placements_tried, stage, p.columns, sites, rp.track_y.size(), rr.ok ? "routed" : rr.why.c_str(),
                              rr.seconds);
             if (rr.ok) { pl = p; done = true; st.sites = sites; }
             else last_why = rr.why;

@@ -73,7 +73,20 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
                 sh.push_back({"GatPoly", sg.net, x - g.pad / 2, y - g.pad / 2, x + g.pad / 2, y + g.pad / 2});
                 sh.push_back({"Cont", sg.net, x - g.cont / 2, y - g.cont / 2, x + g.cont / 2, y + g.cont / 2});
                 break;
-            case Seg::VIA1: break;
+            case Seg::VIA1:
+                x = g.m2_x(sg.h);
+                sh.push_back({"Via1", sg.net, x - g.via / 2, y - g.via / 2, x + g.via / 2, y + g.via / 2});
+                break;
+            case Seg::M2NODE: {
+                x = g.m2_x(sg.h);
+                double e = g.via / 2 + g.m2_end;
+                sh.push_back({"Metal2", sg.net, x - g.m2w / 2, y - e, x + g.m2w / 2, y + e});
+                break;
+            }
+            case Seg::M2V:
+                x = g.m2_x(sg.h);
+                sh.push_back({"Metal2", sg.net, x - g.m2w / 2, y, x + g.m2w / 2, Y(sg.k + 1)});
+                break;
         }
     }
     // signal pin shapes: the net's Metal1 on the channel (nodes and horizontal edges)
@@ -85,8 +98,11 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
         if (sg.kind == Seg::M1V) pins.push_back({"Metal1", sg.net, x - hw, y, x + hw, Y(sg.k + 1)});
     }
     for (const auto& [pc, j] : rp.pc_track) {
-        double x = g.m2_x(j), y = Y(rr.pc_track_k.at(pc));
-        sh.push_back({"Via1", pc, x - g.via / 2, y - g.via / 2, x + g.via / 2, y + g.via / 2});
+        double x = g.m2_x(j);
+        for (int k : rr.pc_track_k.at(pc)) {
+            double y = Y(k);
+            sh.push_back({"Via1", pc, x - g.via / 2, y - g.via / 2, x + g.via / 2, y + g.via / 2});
+        }
         Shape m2{"Metal2", pc, x - 0.10, T_.num("pc_pin_y0"), x + 0.10, T_.num("pc_pin_y1")};
         sh.push_back(m2);
         pins.push_back(m2);
@@ -158,6 +174,7 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
         std::vector<int> js;
         const double vx = g.via / 2 + g.via_end, vy = g.via / 2 + 0.01;
         for (int j : rp.free_m2) {
+            if (rr.m2_used.count(j)) continue;  // a jumper's track is not free
             double x = g.m2_x(j);
             for (int step = 0; ylo + step * 0.005 <= yhi + 1e-9; ++step) {
                 double y = ylo + step * 0.005;

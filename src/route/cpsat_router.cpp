@@ -38,6 +38,9 @@ struct NetVars {
     std::map<std::pair<int, int>, BoolVar> pov;  // (h, k): edge k..k+1 in column h
     std::map<std::pair<int, int>, BoolVar> ct;   // (h, k): contact
     std::map<std::pair<int, int>, BoolVar> acc;  // (j, k): Via1 window of Metal2 track j on track k
+    // Metal2 jumpers on free Metal2 tracks: node (j, k) = Metal2 at channel track k on track j,
+    // m2e (j, k) = Metal2 from track k to k+1, v1 (j, k) = Via1 onto the Metal1 window there
+    std::map<std::pair<int, int>, BoolVar> m2, m2e, v1;
 };
 
 class CpSatGridRouter : public Router {
@@ -123,12 +126,78 @@ public:
                     n.acc[{j, k}] = acc;
                     per_j.push_back(acc);
                 }
-                if (!per_j.empty()) cp.AddAtMostOne(per_j);
+                if (!per_j.empty() && (pin || !rp.jumpers)) cp.AddAtMostOne(per_j);
                 all.insert(all.end(), per_j.begin(), per_j.end());
             }
             if (pin) cp.AddGreaterOrEqual(LinearExpr::Sum(all), 2);
             else if (all.empty()) { res.why = "power-clock " + n.name + " column has no room for its Via1"; return res; }
+            else if (rp.jumpers) cp.AddGreaterOrEqual(LinearExpr::Sum(all), 1);  // Via1s anywhere on its bar
             else cp.AddEquality(LinearExpr::Sum(all), 1);
+        }
+        // ---- Metal2 jumpers: vertical Metal2 on a free Metal2 track between two Via1s ----
+        // A track that carries any jumper is no longer free: no pin may count it.
+        std::map<int, BoolVar> m2_used;
+        if (rp.jumpers) {
+            for (int j : rp.free_m2) m2_used[j] = cp.NewBoolVar();
+            for (auto& n : nv) {
+                if (rp.pc_track.count(n.name)) continue;  // a power-clock has its own bar
+                for (int j : rp.free_m2) {
+                    int lo, hi;
+                    via_window(g, g.m2_x(j), &lo, &hi);
+                    if (lo < n.hlo || hi > n.hhi || lo < 0) continue;
+                    for (int k = 0; k < T; ++k) {
+                        n.m2[{j, k}] = cp.NewBoolVar();
+                        n.v1[{j, k}] = cp.NewBoolVar();
+                        if (k + 1 < T) n.m2e[{j, k}] = cp.NewBoolVar();
+                        cp.AddImplication(n.m2[{j, k}], m2_used[j]);
+                        std::vector<BoolVar> es;
+                        window_edges(n, j, k, &es);
+                        for (auto& e : es) cp.AddImplication(n.v1[{j, k}], e);
+                        cp.AddImplication(n.v1[{j, k}], n.m2[{j, k}]);
+                    }
+                    for (int k = 0; k < T; ++k) {
+                        BoolVar node = n.m2[{j, k}], via = n.v1[{j, k}];
+                        std::vector<BoolVar> up, down;
+                        if (k + 1 < T) { cp.AddImplication(n.m2e[{j, k}], node); cp.AddImplication(n.m2e[{j, k}], n.m2[{j, k + 1}]); }
+                        // a node ends in a Via1 or passes through; a Via1 has Metal2 leaving it
+                        // (no lone Via1 pad: Metal2 area)
+                        std::vector<BoolVar> nb;
+                        if (k > 0) nb.push_back(n.m2e[{j, k - 1}]);
+                        if (k + 1 < T) nb.push_back(n.m2e[{j, k}]);
+                        if (nb.empty()) { cp.FixVariable(node, false); continue; }
+                        cp.AddBoolOr(nb).OnlyEnforceIf(via);
+                        if (k > 0) cp.AddBoolOr({via, n.m2e[{j, k - 1}]}).OnlyEnforceIf(node);
+                        else cp.AddImplication(node, via);
+                        if (k + 1 < T) cp.AddBoolOr({via, n.m2e[{j, k}]}).OnlyEnforceIf(node);
+                        else cp.AddImplication(node, via);
+                    }
+                }
+            }
+            // one net per Metal2 node; different nets on one track keep a channel track between
+            // their ends (0.42 pitch less the Via1 pads is under M2.b)
+            for (int j : rp.free_m2)
+                for (int k = 0; k < T; ++k) {
+                    std::vector<BoolVar> here;
+                    for (auto& n : nv) { auto it = n.m2.find({j, k}); if (it != n.m2.end()) here.push_back(it->second); }
+                    if (here.size() > 1) cp.AddAtMostOne(here);
+                    for (size_t a = 0; a < nv.size(); ++a) {
+                        auto it = nv[a].m2.find({j, k});
+                        if (it == nv[a].m2.end()) continue;
+                        std::vector<BoolVar> nbr{it->second};
+                        for (size_t b = 0; b < nv.size(); ++b) {
+                            auto jt = nv[b].m2.find({j, k + 1});
+                            if (b != a && jt != nv[b].m2.end()) nbr.push_back(jt->second);
+                        }
+                        if (nbr.size() > 1) cp.AddAtMostOne(nbr);
+                    }
+                }
+            // pin access counts free tracks only
+            for (auto& n : nv)
+                if (rp.pin_nets.count(n.name))
+                    for (auto& [jk, lit] : n.acc) {
+                        auto u = m2_used.find(jk.first);
+                        if (u != m2_used.end()) cp.AddImplication(lit, u->second.Not());
+                    }
         }
         // ---- flow connectivity per net ----
         for (size_t a = 0; a < nv.size(); ++a) {
@@ -150,6 +219,13 @@ public:
             for (auto& [hk, v] : n.poh) edges.push_back({node_id[key('p', hk.first, hk.second)], node_id[key('p', hk.first + 1, hk.second)], v});
             for (auto& [hk, v] : n.pov) edges.push_back({node_id[key('p', hk.first, hk.second)], node_id[key('p', hk.first, hk.second + 1)], v});
             for (auto& [hk, v] : n.ct) edges.push_back({node_id[key('p', hk.first, hk.second)], node_id[key('m', hk.first, hk.second)], v});
+            for (auto& [jk, v] : n.m2) add_node(key('w', jk.first, jk.second), v);
+            for (auto& [jk, v] : n.m2e) edges.push_back({node_id[key('w', jk.first, jk.second)], node_id[key('w', jk.first, jk.second + 1)], v});
+            for (auto& [jk, v] : n.v1) {
+                int lo, hi;
+                via_window(g, g.m2_x(jk.first), &lo, &hi);
+                edges.push_back({node_id[key('w', jk.first, jk.second)], node_id[key('m', lo, jk.second)], v});
+            }
             // terminals: virtual node, forced used, fixed edge into the grid
             BoolVar one = cp.TrueVar();
             for (const auto& t : terms[a]) {
@@ -174,6 +250,13 @@ public:
                 add_node("a" + std::to_string(node_used.size()), lit);
                 edges.push_back({(int)node_used.size() - 1, node_id[key('m', lo, jk.second)], lit});
                 acc_nodes.push_back({(int)node_used.size() - 1, lit});
+            }
+            // a power-clock's Metal2 bar spans the whole channel: every Via1 on it joins the
+            // bar, so the bar itself carries the net between its windows (N row to P row)
+            if (rp.jumpers && rp.pc_track.count(n.name) && !acc_nodes.empty()) {
+                add_node("bar", cp.TrueVar());
+                const int bar = (int)node_used.size() - 1;
+                for (auto& [id, lit] : acc_nodes) edges.push_back({id, bar, lit});
             }
             const int N = (int)node_used.size();
             // root: the first terminal's virtual node (a pin with no terminal needs none)
@@ -299,18 +382,20 @@ public:
             for (auto& [hk, b] : n.pov) cost += 2 * LinearExpr(b);
             for (auto& [hk, b] : n.poh) cost += 3 * LinearExpr(b);
             for (auto& [hk, b] : n.ct) cost += LinearExpr(b);
+            for (auto& [jk, b] : n.m2e) cost += 2 * LinearExpr(b);
+            for (auto& [jk, b] : n.v1) cost += 4 * LinearExpr(b);
         }
         // Two solves: first any routing (no objective: the search goes straight for a feasible
         // one), then shorter wires from that routing as a hint, each within its budget.
         SatParameters params;
         params.set_num_workers(1);  // deterministic: the committed LEF must regenerate equal
         params.set_random_seed(1);
-        params.set_max_deterministic_time(route_det_limit());
+        params.set_max_deterministic_time(rp.jumpers ? Template::get().num("route_det_limit_jumpers") : route_det_limit());
         CpSolverResponse r = SolveWithParameters(cp.Build(), params);
         if (r.status() == CpSolverStatus::OPTIMAL || r.status() == CpSolverStatus::FEASIBLE) {
             std::vector<BoolVar> all;
             for (auto& n : nv)
-                for (auto* m : {&n.m1, &n.po, &n.m1h, &n.m1v, &n.poh, &n.pov, &n.ct, &n.acc})
+                for (auto* m : {&n.m1, &n.po, &n.m1h, &n.m1v, &n.poh, &n.pov, &n.ct, &n.acc, &n.m2, &n.m2e, &n.v1})
                     for (auto& [hk, b] : *m) all.push_back(b);
             for (auto& b : all) cp.AddHint(b, SolutionBooleanValue(r, b));
             cp.Minimize(cost);
@@ -338,6 +423,15 @@ public:
             for (auto& [hk, b] : n.pov) if (val(b)) link({'p', hk.first, hk.second}, {'p', hk.first, hk.second + 1}, {n.name, Seg::POV, hk.first, hk.second});
             for (auto& [hk, b] : n.poh) if (val(b)) link({'p', hk.first, hk.second}, {'p', hk.first + 1, hk.second}, {n.name, Seg::POH, hk.first, hk.second});
             for (auto& [hk, b] : n.ct) if (val(b)) link({'p', hk.first, hk.second}, {'m', hk.first, hk.second}, {n.name, Seg::CONT, hk.first, hk.second});
+            for (auto& [jk, b] : n.m2e) if (val(b)) link({'w', jk.first, jk.second}, {'w', jk.first, jk.second + 1}, {n.name, Seg::M2V, jk.first, jk.second});
+            // a Via1 links its Metal2 node to every Metal1 node of its window: pruning keeps
+            // the whole enclosure or drops the jumper with it
+            for (auto& [jk, b] : n.v1)
+                if (val(b)) {
+                    int lo, hi;
+                    via_window(g, g.m2_x(jk.first), &lo, &hi);
+                    for (int h = lo; h <= hi; ++h) link({'w', jk.first, jk.second}, {'m', h, jk.second}, {n.name, Seg::VIA1, jk.first, jk.second});
+                }
             std::set<Node> need;
             for (const auto& t : terms[a]) need.insert({t.gate ? 'p' : 'm', t.h, t.prow ? T - 1 : 0});
             for (auto& [jk, b] : n.acc)
@@ -374,13 +468,14 @@ public:
             std::set<std::tuple<int, int, int>> emitted;
             for (const auto& u : keep) {
                 if (std::get<0>(u) == 'm') res.segs.push_back({n.name, Seg::M1NODE, std::get<1>(u), std::get<2>(u)});
+                if (std::get<0>(u) == 'w') { res.segs.push_back({n.name, Seg::M2NODE, std::get<1>(u), std::get<2>(u)}); res.m2_used.insert(std::get<1>(u)); }
                 for (auto& [v, sg] : adj[u])
                     if (keep.count(v) && emitted.insert({sg.kind, sg.h, sg.k}).second) res.segs.push_back(sg);
             }
             auto pc = rp.pc_track.find(n.name);
             if (pc != rp.pc_track.end())
                 for (auto& [jk, b] : n.acc)
-                    if (jk.first == pc->second && val(b)) res.pc_track_k[n.name] = jk.second;
+                    if (jk.first == pc->second && val(b)) res.pc_track_k[n.name].push_back(jk.second);
         }
         return res;
     }

@@ -31,21 +31,24 @@ struct RouteProblem {
     std::map<std::string, int> pc_track;  // power-clock pin -> Metal2 track index
     std::vector<double> track_y;          // usable channel tracks, bottom to top
     std::vector<int> free_m2;             // Metal2 tracks not taken by power-clock pins
+    bool jumpers = false;                 // allow Metal2 jumpers on free Metal2 tracks
 };
 
 // A routed piece on the channel grid (half-column h, track k). k = -1 is the NMOS row
 // (a branch from the device up to track 0), k = T is the PMOS row.
 struct Seg {
     std::string net;
-    enum Kind { M1H, M1V, POV, POH, CONT, M1NODE, VIA1 } kind;
-    int h, k;     // start (M1H: h..h+1 on track k; M1V/POV: track k..k+1 in column h)
+    enum Kind { M1H, M1V, POV, POH, CONT, M1NODE, VIA1, M2V, M2NODE } kind;
+    int h, k;     // start (M1H: h..h+1 on track k; M1V/POV: track k..k+1 in column h);
+                  // VIA1, M2V, M2NODE: h is the Metal2 track j
 };
 
 struct RouteResult {
     bool ok = false;
     std::string why;
     std::vector<Seg> segs;
-    std::map<std::string, int> pc_track_k;           // power-clock -> channel track of its Via1
+    std::map<std::string, std::vector<int>> pc_track_k;  // power-clock -> channel tracks of its Via1s on its bar
+    std::set<int> m2_used;                           // free Metal2 tracks taken by jumpers
     double seconds = 0;
 };
 

@@ -61,7 +61,9 @@ X-lines), `senrec sim-check` (bench verdicts), `senrec report-cells`, `senrec ve
    wire length; records whether the width is proved minimal) -> CP-SAT grid routing of Metal1 and
    GatPoly in the channel between the rows (contacts, design rules as constraints, every signal
    pin spanning the Via1 windows of two free Metal2 tracks, every power-clock reaching its Metal2
-   pin column) -> plan file.
+   pin column); when no placement routes, a second stage nests cross-coupled pairs and adds
+   Metal2 jumpers on free Metal2 tracks (those tracks no longer count for pin access) and
+   several Via1s per power-clock bar (docs/design.md) -> plan file.
 2. **gds** (`klayout/assemble.py`): SG13_dev nmos/pmos/ptap1/ntap1 PCells, rails, wells, pSD,
    contacts, vias, Metal1/Metal2, pins and labels on the kit's pin layers; PCells flattened (no
    library cell travels with the GDS).

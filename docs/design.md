@@ -50,6 +50,24 @@
      cell whose placement must use more columns (the placer opens diffusion breaks where the
      wires need room). The budget is `route_det_limit` CP-SAT deterministic time units per
      solve (machine independent).
+   - **second stage** (only when every placement and width above fails): the placer nests the
+     nets of every cross-coupled pair (two single-finger devices of one row, the gate of each
+     on a source/drain of the other: the source/drain that carries the partner's gate sits on
+     the same side of both gates, so the pair does not share its middle diffusion with the two
+     nets crossing over it), and the router adds
+     - **Metal2 jumpers**: on every free Metal2 track (not a power-clock column) a net may run
+       vertical Metal2 between channel tracks, entering and leaving by Via1 on a Metal1 window
+       (the same Via1 window as pin access). Metal2 ends 0.075 um beyond its Via1
+       (`m2_jumper_endcap`, so a one-track jumper keeps M2.d 0.144); Metal2 of different nets
+       on one track keeps a channel track between their nodes (M2.b); a Via1 always has
+       Metal2 leaving it. A track that carries any jumper is no longer free: no signal pin may
+       count it, in the solver, in the plan's pin-access count and in klayout/pin_access.py
+       (which already calls a track taken when any Metal2 comes within spacing of it);
+     - **several Via1s on a power-clock's bar**: the bar spans the channel, so a power-clock
+       may drop a Via1 on any channel track of its column and the bar joins them (its N-row
+       and P-row pieces need no Metal1 between them).
+     Two placements at the minimal width, budget `route_det_limit_jumpers` (40) for the
+     feasibility solve, `route_det_limit`/2 for the wire-length solve. ecrl_and2 routes here.
    - **plan** (`src/plan/plan.cpp`): PCell instances, shapes by layer and net, pins, and the
      pin access measured on the written pin shapes.
 2. `klayout/assemble.py`: PCells placed and flattened, shapes, pins (Metal1.pin / Metal2.pin),
@@ -78,8 +96,9 @@
 - `tests/run_unit.sh`: input syntax (tests/cases/cdl, expected file:line messages, nothing left
   written), a good input end to end, and a missing tool named by scripts/setup.sh.
 - `tests/run_faults.sh`: damaged copies (pin tracks blocked, contacts of a node removed, inputs
-  swapped in the schematic, Metal1 pushed under spacing), each caught by the named check for the
-  stated reason.
+  swapped in the schematic, Metal1 pushed under spacing, a Metal2 jumper removed (LVS), a jumper
+  copied onto a track a pin counts (the checker must count one track fewer)), each caught by the
+  named check for the stated reason.
 - `senrec verdict`: one row per cell, exit 1 on any failure; abutment array (klayout/abut.py,
   every ordered pair of cells, four orientations, rows sharing rails) DRC-clean.
 - `make -C spice test`: schematic benches (docs/circuits.md).
