@@ -94,7 +94,7 @@ test: all unit faults spice-test lef-test xor energy
 unit: $(SENREC)
 	$(ST) unit bash tests/run_unit.sh $(SENREC)
 
-faults: $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds
+faults: $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds $(B)/ecrl_and2/pins.result
 	$(ST) damage bash tests/run_faults.sh $(B) 2>&1 | tee $(B)/faults.log; exit $${PIPESTATUS[0]}
 
 # no senrec cell equals a kit cell (XOR of Activ, GatPoly, Metal1), and a copied one is caught
