@@ -43,9 +43,13 @@ regenerated one), and the post-layout measurements (`make energy`, below), which
    `build/spice/post/plots/`. The bounds asserted (balance, fit residual) are in
    `spice/bounds.txt`.
 
-Measured on this machine (8 cores), clean clone with `../shared` beside it: `.ci/run` takes
-3 min 15 s wall, 17.8 min CPU, so about 10 minutes on a 2-core machine (every stage runs in
-parallel by `nproc`; the routing budget is deterministic, so the layouts do not depend on speed).
+Measured on this machine (8 cores), clean clone with `../shared` beside it, with the post-layout
+stage: `.ci/run` took 17 min wall and 68 min CPU (while another job shared the cores), so expect
+35-40 minutes on a 2-core machine (every stage runs in parallel by `nproc`; the routing budget is
+deterministic, so the layouts do not depend on speed). The longest runs are trng_bit's noise
+benches (about 4 CPU minutes each) and the drc of the abutment array. `make test` ends with a
+summary table (cells rebuilt, DRC/LVS-clean, simulation-matched, damage caught, wall time per
+stage).
 
 ### What it needs, and what it installs
 `scripts/setup.sh` runs on first use (target `tools`) and names anything missing:
@@ -120,8 +124,11 @@ conv_dr2c. Not in it:
   post-layout acceptance: cal_inv's energy grows with the ramp time (a crowbar path in the
   circuit, so E(T) does not fit a/T + b), lpal_inv's clock charge differs by 13 % between inputs
   (bound 10 %: its in/inb wires couple unequally to the outputs).
-- ecrl_and2, ecrl_xor2, scrb_buf, scrb_tg6, nsrb_buf and tamper_pc have schematics, benches and
-  Verilog models but no layout yet: for every placement the router tries, it proves the channel
+- ecrl_and2 routes (the router's second stage: nested cross-coupled pairs, Metal2 jumpers) and
+  is DRC- and LVS-clean, but its clock charge depends on its inputs: 39 % after extraction and
+  30 % in the schematic (bound 10 %), a property of the 2N-2N2P AND2 circuit.
+- ecrl_xor2, scrb_buf, scrb_tg6, nsrb_buf and tamper_pc have schematics, benches and Verilog
+  models but no layout yet: for every placement the router tries, it proves the channel
   unroutable or finds no routing within its budget (issue 4).
 
 Where the template and the kit differ: our cells are 5.04 um high (the kit's 3.78 um), so they
