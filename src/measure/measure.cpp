@@ -2,6 +2,7 @@
 #include "measure/measure.h"
 
 #include "util/error.h"
+#include "util/keyfile.h"
 
 #include <algorithm>
 #include <cmath>
@@ -12,20 +13,12 @@ namespace senrec {
 namespace measure {
 
 Spec read_spec(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw Error("cannot open measure spec '" + path + "'");
     Spec s;
     s.path = path;
-    std::string line;
-    int n = 0;
-    while (std::getline(in, line)) {
-        ++n;
-        std::istringstream ss(line);
-        std::string key;
-        if (!(ss >> key) || key[0] == '#') continue;
-        auto need = [&](bool ok) {
-            if (!ok) throw Error(path, n, "malformed '" + key + "' line");
-        };
+    int n = read_key_lines(path, "measure spec", [&](const KeyLine& kl) {
+        const std::string& key = kl.key;
+        std::istringstream& ss = kl.ss;
+        auto need = [&](bool ok) { kl.need(ok); };
         if (key == "cell") need((bool)(ss >> s.cell));
         else if (key == "corner") need((bool)(ss >> s.corner));
         else if (key == "fault") need((bool)(ss >> s.fault));
@@ -42,10 +35,9 @@ Spec read_spec(const std::string& path) {
             need((bool)(ss >> l.vcol >> l.icol >> kind));
             if (kind == "ramp") {
                 need((bool)(ss >> l.phase >> role) && (role == "pc" || role == "in") && l.phase >= 0);
-                l.ramp = true;
-                l.pc = role == "pc";
+                l.ramp = true;  // pc/in is the line's role for a reader; both count as clock charge
             } else if (kind != "static") {
-                throw Error(path, n, "line kind must be 'ramp K pc|in' or 'static'");
+                kl.fail("line kind must be 'ramp K pc|in' or 'static'");
             }
             s.lines.push_back(l);
         } else if (key == "output") {
@@ -61,9 +53,9 @@ Spec read_spec(const std::string& path) {
             need((bool)(ss >> c >> bits) && c >= 0);
             s.cycledata[c] = bits;
         } else {
-            throw Error(path, n, "unknown key '" + key + "'");
+            kl.fail("unknown key '" + key + "'");
         }
-    }
+    });
     if (s.T <= 0) throw Error(path, n, "no 'T' line");
     if (s.cycles <= s.skip) throw Error(path, n, "cycles must exceed skip");
     if (s.lines.empty()) throw Error(path, n, "no 'line' entries");
@@ -128,9 +120,9 @@ Result measure(const sim::Table& tab, const Spec& s) {
         Cumulative E(t, p), Q(t, i_in);
         double e = E.over(ta, tb) / nc;
         r.e_cycle += e;
+        for (int c = s.skip; c < s.cycles; ++c) ec[c] += E.over((c + 1) * period, (c + 2) * period);
         if (!l.ramp) {
             r.e_static += e;
-            for (int c = s.skip; c < s.cycles; ++c) ec[c] += E.over((c + 1) * period, (c + 2) * period);
             continue;
         }
         for (int c = s.skip; c < s.cycles; ++c) {
@@ -138,13 +130,11 @@ Result measure(const sim::Table& tab, const Spec& s) {
             double dn0 = up0 + (1 + s.H) * s.T;
             r.e_up += E.over(up0, up0 + s.T) / nc;
             r.e_down -= E.over(dn0, dn0 + s.T) / nc;
-            ec[c] += E.over((c + 1) * period, (c + 2) * period);
-            {  // every ramped line: the cell's power-clocks and the previous stage's clock via the inputs
-                double q = Q.over(up0, up0 + s.T);
-                r.q_pc += q / nc;
-                qc[c] += q;
-                qk[l.phase][c] += q;
-            }
+            // every ramped line counts: the cell's power-clocks and, through the inputs, the previous stage's
+            double q = Q.over(up0, up0 + s.T);
+            r.q_pc += q / nc;
+            qc[c] += q;
+            qk[l.phase][c] += q;
         }
     }
     r.recovered = r.e_up > 0 ? r.e_down / r.e_up : 0;

@@ -21,7 +21,7 @@ namespace measure {
 
 struct Line {
     std::string vcol, icol;
-    bool ramp = false, pc = false;
+    bool ramp = false;
     int phase = 0;
 };
 struct Output {

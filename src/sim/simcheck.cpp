@@ -14,6 +14,7 @@
 #include "sim/simcheck.h"
 
 #include "util/error.h"
+#include "util/keyfile.h"
 
 #include <algorithm>
 #include <cmath>
@@ -63,26 +64,18 @@ int Table::col(const std::string& name) const {
 }
 
 Windows read_windows(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw Error("cannot open window file '" + path + "'");
     Windows w;
-    std::string line;
-    int n = 0;
-    while (std::getline(in, line)) {
-        ++n;
-        std::istringstream ss(line);
-        std::string key;
-        if (!(ss >> key) || key[0] == '#') continue;
-        auto need = [&](bool ok) {
-            if (!ok) throw Error(path, n, "malformed '" + key + "' line");
-        };
+    int n = read_key_lines(path, "window file", [&](const KeyLine& kl) {
+        const std::string& key = kl.key;
+        std::istringstream& ss = kl.ss;
+        auto need = [&](bool ok) { kl.need(ok); };
         if (key == "bench") need((bool)(ss >> w.bench));
         else if (key == "cell") need((bool)(ss >> w.cell));
         else if (key == "corner") need((bool)(ss >> w.corner));
         else if (key == "fault") need((bool)(ss >> w.fault));
         else if (key == "mode") {
             need((bool)(ss >> w.mode));
-            if (w.mode != "compare" && w.mode != "resolve") throw Error(path, n, "mode must be compare or resolve");
+            if (w.mode != "compare" && w.mode != "resolve") kl.fail("mode must be compare or resolve");
         } else if (key == "vdd") need((bool)(ss >> w.vdd) && w.vdd > 0);
         else if (key == "period") need((bool)(ss >> w.period) && w.period > 0);
         else if (key == "cycles") need((bool)(ss >> w.cycles) && w.cycles > 0);
@@ -106,9 +99,9 @@ Windows read_windows(const std::string& path) {
             need(!x.pins.empty());
             w.windows.push_back(x);
         } else {
-            throw Error(path, n, "unknown key '" + key + "'");
+            kl.fail("unknown key '" + key + "'");
         }
-    }
+    });
     if (w.windows.empty()) throw Error(path, n, "no windows");
     if (w.e_cycles == 0) throw Error(path, n, "no 'energy T0 T1 CYCLES' line");
     return w;

@@ -1,0 +1,20 @@
+#pragma once
+// "key value ..." text files (bench window files, measure specs): one reader loop for all.
+#include <functional>
+#include <sstream>
+#include <string>
+
+namespace senrec {
+struct KeyLine {
+    const std::string& path;
+    int n;                   // line number
+    std::string key;
+    std::istringstream& ss;  // the rest of the line
+    // a failed read or a value out of range: "path:n: malformed 'key' line"
+    void need(bool ok) const;
+    [[noreturn]] void fail(const std::string& msg) const;
+};
+// Calls fn for every line that is not blank or a '#' comment; `what` names the file in the
+// error when it cannot be opened. Returns the number of lines read (for end-of-file errors).
+int read_key_lines(const std::string& path, const std::string& what, const std::function<void(const KeyLine&)>& fn);
+}  // namespace senrec
