@@ -15,6 +15,9 @@ export PDK_ROOT ?= /opt/pdk
 KLAYOUT  := scripts/klayout.sh
 ST       := scripts/stamp.sh
 CELLS    := $(shell grep -v "^\#" cells/library.txt)
+# laid out and checked by the damage tests (Metal2 jumpers) but kept out of the library
+# (see cells/library.txt): they get the per-cell stage rules, not the library targets
+EXTRA    := ecrl_and2
 NPROC    := $(shell nproc)
 
 
@@ -56,7 +59,7 @@ lvs-$(1): $(B)/$(1)/lvs.result
 pins-$(1): $(B)/$(1)/pins.result
 cell-$(1): $(B)/$(1)/drc.result $(B)/$(1)/lvs.result $(B)/$(1)/pins.result
 endef
-$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+$(foreach c,$(CELLS) $(EXTRA),$(eval $(call CELL_RULES,$(c))))
 
 cells: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 pex: $(foreach c,$(CELLS),$(B)/$(c)/pex/$(c).pex.sp)
