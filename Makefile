@@ -15,9 +15,9 @@ export PDK_ROOT ?= /opt/pdk
 KLAYOUT  := scripts/klayout.sh
 ST       := scripts/stamp.sh
 CELLS    := $(shell grep -v "^\#" cells/library.txt)
-# laid out and checked by the damage tests (Metal2 jumpers) but kept out of the library
-# (see cells/library.txt): they get the per-cell stage rules, not the library targets
-EXTRA    := ecrl_and2
+# laid out but kept out of the library (see cells/library.txt): they get the per-cell stage
+# rules (`make cell-lpal_inv`), not the library targets; the damage tests use ecrl_and2's jumpers
+EXTRA    := ecrl_and2 lpal_inv cal_inv
 NPROC    := $(shell nproc)
 
 
