@@ -242,3 +242,43 @@ module conv_dr2c (a, ab, q);
     (a => q) = 0; (ab => q) = 0;
   endspecify
 endmodule
+
+// ---- static CMOS cells of the row (inverter, buffer, ties, decap, fills) ----
+// `buf` is a Verilog keyword, so that module is named by the escaped identifier \buf .
+module inv (A, Y);
+  input A;
+  output Y;
+  assign Y = ~A;
+  specify
+    (A => Y) = 0;
+  endspecify
+endmodule
+
+module \buf  (A, Y);
+  input A;
+  output Y;
+  assign Y = A;
+  specify
+    (A => Y) = 0;
+  endspecify
+endmodule
+
+module tiehi (HI);
+  output HI;
+  assign HI = 1'b1;
+endmodule
+
+module tielo (LO);
+  output LO;
+  assign LO = 1'b0;
+endmodule
+
+// no logic: supply decoupling and row fill
+module decap ();
+endmodule
+module fill1 ();
+endmodule
+module fill2 ();
+endmodule
+module fill4 ();
+endmodule

@@ -18,11 +18,19 @@ sch=$(ls -d "$B"/spice/*.none/ok 2>/dev/null | wc -l)
 exp=$B/spice/post/expected.txt
 postb=$(grep -c '\.10n\.none/done$' "$exp" 2>/dev/null); post=0
 for f in $(grep '\.10n\.none/done$' "$exp" 2>/dev/null); do [ -e "$f" ] && post=$((post+1)); done
+# our static CMOS cells through the same harness (cmos.<cell>.<corner> with a windows file)
+for d in "$B"/spice/post/cmos.*.mos_*; do
+    [ -f "$d/windows.txt" ] || continue; postb=$((postb+1))
+    [ -e "$d/done" ] && grep -q '^PASS' "$d/check.log" 2>/dev/null && post=$((post+1))
+done
+# cells with no logic: the stated DC test (spice/dc_check.py) on the extracted netlist
+dcb=$(grep -c '/dc\..*\.none/done$' "$exp" 2>/dev/null); dc=0
+for f in $(grep '/dc\..*\.none/done$' "$exp" 2>/dev/null); do [ -e "$f" ] && dc=$((dc+1)); done
 fl=$(grep -h "^faults:" "$B/faults.log" 2>/dev/null | sed 's/faults: \([0-9]*\) of \([0-9]*\).*/\1 \2/')
 fc=${fl% *}; fm=${fl#* }
 sf=$(ls -d "$B"/spice/*/caught 2>/dev/null | wc -l); sfm=$(ls -d "$B"/spice/*.swap "$B"/spice/*.iso 2>/dev/null | wc -l)
-pfm=$(grep -cE '\.(swap|iso|cut|dummy)/done$' "$exp" 2>/dev/null); pf=0
-for f in $(grep -E '\.(swap|iso|cut|dummy)/done$' "$exp" 2>/dev/null); do [ -e "$f" ] && pf=$((pf+1)); done
+pfm=$(grep -cE '\.(swap|iso|cut|dummy|damaged)/done$' "$exp" 2>/dev/null); pf=0
+for f in $(grep -E '\.(swap|iso|cut|dummy|damaged)/done$' "$exp" 2>/dev/null); do [ -e "$f" ] && pf=$((pf+1)); done
 lef=$(grep -c "^ok   lef-check caught" "$B/lef-test.log" 2>/dev/null); xor=$(grep -c "^ok   xor caught" "$B/xor.log" 2>/dev/null)
 caught=$(( ${fc:-0} + sf + pf + lef + xor )); made=$(( ${fm:-0} + sfm + pfm + 2 ))
 printf '\n== senrec CI summary ==\n'
@@ -32,10 +40,11 @@ printf '%-44s %s\n' "LVS-clean (kit LVS vs hand CDL; fills: empty-ok)" "$lvs of 
 printf '%-44s %s\n' "extracted (Magic, parasitic C)" "$pex of $n"
 printf '%-44s %s\n' "simulation-matched, schematic (tt, ss)" "$sch benches x corners"
 printf '%-44s %s\n' "simulation-matched, extracted (tt, ss)" "$post of $postb bench x corner runs"
+printf '%-44s %s\n' "DC test, no-logic cells, extracted (tt, ss)" "$dc of ${dcb:-0} runs"
 printf '%-44s %s\n' "damage cases caught" "$caught of $made (layout ${fc:-?}/${fm:-?}, schematic $sf/$sfm, post-layout $pf/$pfm, LEF $lef/1, XOR $xor/1)"
 if [ -f "$B/times.log" ]; then
     printf '\n%-14s %10s %12s %6s\n' stage "wall s" "summed s" runs
     awk '{ s=$1; if (!(s in a) || $2 < a[s]) a[s]=$2; if (!(s in z) || $3 > z[s]) z[s]=$3; t[s]+=$3-$2; n[s]++ }
          END { for (s in a) printf "%-14s %10.1f %12.1f %6d\n", s, z[s]-a[s], t[s], n[s] }' "$B/times.log" | sort -k2 -nr
 fi
-[ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ $caught = $made ]
+[ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ "$dc" = "${dcb:-0}" ] && [ $caught = $made ]

@@ -5,6 +5,7 @@
 # Safe with -j: one folder per run under build/spice/.
 ROOT    := $(abspath ..)
 SENREC  ?= $(ROOT)/build/cmake/senrec
+export SENREC_TEMPLATE ?= $(ROOT)/tech/template.txt
 OUT     := $(ROOT)/build/spice
 BENCHES := $(basename $(notdir $(wildcard benches/*.yaml)))
 CORNERS := mos_tt mos_ss
@@ -125,27 +126,61 @@ $(foreach b,$(FITB),$(foreach c,$(CORNERS),$(eval $(call POSTFIT,$(b),$(c)))))
 
 # static CMOS references at the same load, data and cycle: the kit's cells (kit netlist) and ours
 KITSP   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-# name netlist subckt drive out ties
-CMOSREF := kit_inv1:$(KITSP):sg13g2_inv_1:A:Y: kit_and2_1:$(KITSP):sg13g2_and2_1:A:X:B=1 \
-           inv:$(ROOT)/build/inv/pex/inv.pex.sp:inv:A:Y: buf:$(ROOT)/build/buf/pex/buf.pex.sp:buf:A:Y:
+# name:netlist:subckt:drive:out:ties:verilog-module ('-' for none)
+# Ours (extracted) also run the Verilog-versus-ngspice harness (senrec sim-check, compare mode)
+# against lib/senrec.v at both corners: the post-layout function check of the static cells.
+CMOSREF := kit_inv1:$(KITSP):sg13g2_inv_1:A:Y:-:- kit_and2_1:$(KITSP):sg13g2_and2_1:A:X:B=1:- \
+           inv:$(ROOT)/build/inv/pex/inv.pex.sp:inv:A:Y:-:inv buf:$(ROOT)/build/buf/pex/buf.pex.sp:buf:A:Y:-:buf
 define CMOSRUN
-$(POST)/cmos.$(1).$(6)/done: $(2) $(SENREC) cmos_bench.py
+$(POST)/cmos.$(1).$(6)/done: $(2) $(SENREC) cmos_bench.py $(ROOT)/lib/senrec.v
 	@rm -rf $(POST)/cmos.$(1).$(6) && mkdir -p $(POST)/cmos.$(1).$(6) && \
 	python3 cmos_bench.py --netlist $(2) --cell $(3) --drive $(4) --out $(5) $(if $(7),--tie $(7)) --corner $(6) \
-	  --dir $(POST)/cmos.$(1).$(6) && sh spiceinit.sh > $(POST)/cmos.$(1).$(6)/.spiceinit && \
+	  $(if $(8),--verilog $(8)) --dir $(POST)/cmos.$(1).$(6) && sh spiceinit.sh > $(POST)/cmos.$(1).$(6)/.spiceinit && \
 	(cd $(POST)/cmos.$(1).$(6) && ngspice -b deck.sp > ngspice.log 2>&1) && \
 	$(SENREC) measure --spec $(POST)/cmos.$(1).$(6)/measure.txt --wave $(POST)/cmos.$(1).$(6)/wave.txt \
 	  --out $(POST)/cmos.$(1).$(6)/measure.result && \
 	grep -q '^delay_count [1-9]' $(POST)/cmos.$(1).$(6)/measure.result || { echo "CMOS reference $(1) $(6): no output transition"; exit 1; }
+	$(if $(8),@d=$(POST)/cmos.$(1).$(6); iverilog -g2005 -o $$$$d/tb.vvp $$$$d/tb.v $(ROOT)/lib/senrec.v && (cd $$$$d && vvp -n tb.vvp > vvp.log) && \
+	  $(SENREC) sim-check --windows $$$$d/windows.txt --wave $$$$d/wave.txt --verilog $$$$d/verilog.txt --result $$$$d/result.txt \
+	  > $$$$d/check.log 2>&1; rc=$$$$?; cat $$$$d/check.log; [ $$$$rc = 0 ] || { echo "POST $(1) $(6): harness failed (exit $$$$rc)"; exit 1; })
 	@touch $$@
 endef
-$(foreach r,$(CMOSREF),$(foreach c,$(CORNERS),$(eval $(call CMOSRUN,$(word 1,$(subst :, ,$(r))),$(word 2,$(subst :, ,$(r))),$(word 3,$(subst :, ,$(r))),$(word 4,$(subst :, ,$(r))),$(word 5,$(subst :, ,$(r))),$(c),$(word 6,$(subst :, ,$(r)))))))
+$(foreach r,$(CMOSREF),$(foreach c,$(CORNERS),$(eval $(call CMOSRUN,$(word 1,$(subst :, ,$(r))),$(word 2,$(subst :, ,$(r))),$(word 3,$(subst :, ,$(r))),$(word 4,$(subst :, ,$(r))),$(word 5,$(subst :, ,$(r))),$(c),$(filter-out -,$(word 6,$(subst :, ,$(r)))),$(filter-out -,$(word 7,$(subst :, ,$(r))))))))
 CMOSDONE := $(foreach r,$(CMOSREF),$(foreach c,$(CORNERS),$(POST)/cmos.$(word 1,$(subst :, ,$(r))).$(c)/done))
 
+# cells with no logic function: the stated DC test (spice/dc_check.py) on the extracted netlist
+# at both corners, and damaged netlists it must catch (exit 3): a fill with a VDD-VSS leak, a
+# tiehi without its pull-up, a decap without its capacitor devices (gate of the hi/lo pair kept)
+DCCELLS := $(filter $(addsuffix :%,$(LAID)),tiehi:tie1 tielo:tie0 decap:decap fill1:fill fill2:fill fill4:fill)
+DCNAME   = $(word 1,$(subst :, ,$(1)))
+DCKIND   = $(word 2,$(subst :, ,$(1)))
+$(POST)/decap.sch.sp: $(ROOT)/cells/decap/decap.cdl $(SENREC)
+	@mkdir -p $(POST) && $(SENREC) spice --cdl $< --cell decap > $@.tmp && mv $@.tmp $@
+define DCRUN
+$(POST)/dc.$(1).$(3).$(4)/done: $(2) dc_check.py spiceinit.sh $(POST)/decap.sch.sp
+	@rm -rf $(POST)/dc.$(1).$(3).$(4) && mkdir -p $(POST)/dc.$(1).$(3).$(4) && \
+	python3 dc_check.py --netlist $(2) --cell $(1) --kind $(5) --corner $(3) --dir $(POST)/dc.$(1).$(3).$(4) \
+	  --schematic $(POST)/decap.sch.sp > $(POST)/dc.$(1).$(3).$(4).log 2>&1; rc=$$$$?; cat $(POST)/dc.$(1).$(3).$(4).log; \
+	case "$(4):$$$$rc" in none:0) ;; damaged:3) echo "caught: dc $(1) damaged" ;; \
+	  *) echo "DC $(1) $(3) $(4): exit $$$$rc, expected $(if $(filter none,$(4)),0,3)"; exit 1 ;; esac
+	@touch $$@
+endef
+$(foreach d,$(DCCELLS),$(foreach c,$(CORNERS),$(eval $(call DCRUN,$(call DCNAME,$(d)),$(ROOT)/build/$(call DCNAME,$(d))/pex/$(call DCNAME,$(d)).pex.sp,$(c),none,$(call DCKIND,$(d))))))
+DCDONE  := $(foreach d,$(DCCELLS),$(foreach c,$(CORNERS),$(POST)/dc.$(call DCNAME,$(d)).$(c).none/done))
+DMG     := $(POST)/damaged
+$(DMG)/fill1.sp: $(ROOT)/build/fill1/pex/fill1.pex.sp
+	@mkdir -p $(DMG) && sed '/^\.ends/i Rleak VDD VSS 100meg' $< > $@
+$(DMG)/tiehi.sp: $(ROOT)/build/tiehi/pex/tiehi.pex.sp
+	@mkdir -p $(DMG) && grep -v 'sg13_lv_pmos' $< > $@
+$(DMG)/decap.sp: $(ROOT)/build/decap/pex/decap.pex.sp
+	@mkdir -p $(DMG) && grep -v -E '^X[0-9]+ (VDD|VSS) .* (VDD|VSS) (VDD|VSS) sg13_lv' $< > $@
+$(foreach d,$(filter fill1:% tiehi:% decap:%,$(DCCELLS)),$(eval $(call DCRUN,$(call DCNAME,$(d)),$(DMG)/$(call DCNAME,$(d)).sp,mos_tt,damaged,$(call DCKIND,$(d)))))
+DCDONE  += $(foreach d,$(filter fill1:% tiehi:% decap:%,$(DCCELLS)),$(POST)/dc.$(call DCNAME,$(d)).mos_tt.damaged/done)
+
 .PHONY: post energy
-post: $(POSTDONE) $(FITS) $(CMOSDONE)
-	@printf '%s\n' $(POSTDONE) > $(POST)/expected.txt
-	@echo "post-layout: $(words $(POSTDONE)) runs on $(words $(POSTB)) benches, $(words $(FITS)) fits ($(words $(filter $(FITASSERT),$(FITB)))x2 asserted within $(MAX_FIT_RESIDUAL)), $(words $(CMOSDONE)) CMOS references"
+post: $(POSTDONE) $(FITS) $(CMOSDONE) $(DCDONE)
+	@printf '%s\n' $(POSTDONE) $(DCDONE) > $(POST)/expected.txt
+	@echo "post-layout: $(words $(POSTDONE)) runs on $(words $(POSTB)) benches, $(words $(FITS)) fits ($(words $(filter $(FITASSERT),$(FITB)))x2 asserted within $(MAX_FIT_RESIDUAL)), $(words $(CMOSDONE)) CMOS references (ours with the harness), $(words $(DCDONE)) DC tests and damaged DC runs"
 energy: post
 	python3 energy_report.py --post $(POST) --benches "$(POSTB)" --corners "$(CORNERS)" --sweep "$(SWEEP)" \
 	  --cmos "$(foreach r,$(CMOSREF),$(word 1,$(subst :, ,$(r))))" --bounds bounds.txt --out $(ROOT)/reports/energy.md

@@ -9,6 +9,10 @@ usage: cmos_bench.py --netlist F --cell NAME --drive PIN --out Y --tie PIN=0|1 .
 One cycle is 4 T (the four-phase period). Input PIN gets bit c of --data at
 (c+1)*4T + T/2 with 50 ps edges; other inputs are tied (--tie). Writes DIR/deck.sp and
 DIR/measure.txt (static lines and 'edge' = the input's 50 % points) for `senrec measure`.
+With --verilog MODULE (one of our cells) it also writes DIR/windows.txt and DIR/tb.v: the
+Verilog model driven with the same data, sampled in the middle of each cycle's settled window
+(from T after the input edge to T/2 before the next), for `senrec sim-check` (post-layout
+function check of the static CMOS cells, the same harness as the adiabatic benches).
 """
 import argparse
 import os
@@ -35,6 +39,7 @@ def main():
     ap.add_argument('--T', default='10n')
     ap.add_argument('--load', default='10f')
     ap.add_argument('--data', default='01101001')
+    ap.add_argument('--verilog', default='', help='Verilog module of the cell: also write windows.txt and tb.v')
     a = ap.parse_args()
     pins = None
     for n, line in enumerate(open(a.netlist), 1):
@@ -89,6 +94,42 @@ def main():
     for c in range(cycles):
         m.append('cycledata %d %s' % (c, data[c]))
     open(os.path.join(a.dir, 'measure.txt'), 'w').write('\n'.join(m) + '\n')
+    if a.verilog:
+        write_check(a, ties, data, edges, T, P)
+
+
+def write_check(a, ties, data, edges, T, P):
+    """windows.txt and tb.v for `senrec sim-check` (mode compare)."""
+    cycles = len(data)
+    win = [(e + T, e + (P - 0.5) * T) for e in edges]
+    w = ['bench cmos_%s' % a.cell, 'cell %s' % a.cell, 'corner %s' % a.corner, 'fault none', 'vdd %g' % VDD,
+         'period %g' % (P * T), 'cycles %d' % cycles, 'mode compare',
+         'energy %g %g %d' % (2 * P * T, (cycles + 1) * P * T, cycles - 1),
+         'power v(VDD) i(vvdd)', 'output %s' % a.out]
+    w += ['window %d %g %g %s' % (c, t0, t1, a.out) for c, (t0, t1) in enumerate(win)]
+    open(os.path.join(a.dir, 'windows.txt'), 'w').write('\n'.join(w) + '\n')
+    ins = [a.drive] + list(ties)
+    # escaped identifier: `buf` is a Verilog keyword (\\inv  and inv name the same module)
+    mod = '\\%s ' % a.verilog
+    v = ['`timescale 1ps/1ps', 'module tb;', '  reg %s;' % ', '.join(ins), '  wire %s;' % a.out,
+         '  %s dut(%s);' % (mod, ', '.join('.%s(%s)' % (p, p) for p in ins + [a.out])),
+         '  integer f;', '  initial begin',
+         '    f = $fopen("%s");' % os.path.abspath(os.path.join(a.dir, 'verilog.txt'))]
+    v += ["    %s = 1'b%s;" % (p, x) for p, x in ties.items()]
+    v.append("    %s = 1'b%s;" % (a.drive, data[0]))
+    ev = []
+    for c in range(cycles):
+        ev.append((edges[c], "%s = 1'b%s;" % (a.drive, data[c])))
+        ev.append(((win[c][0] + win[c][1]) / 2, '$fdisplay(f, "sample %d %s %%b", %s);' % (c, a.out, a.out)))
+    now = 0
+    for t, s in sorted(ev):
+        tp = int(round(t * 1e12))
+        if tp > now:
+            v.append('    #%d;' % (tp - now))
+            now = tp
+        v.append('    ' + s)
+    v += ['    #1000; $fclose(f); $finish;', '  end', 'endmodule']
+    open(os.path.join(a.dir, 'tb.v'), 'w').write('\n'.join(v) + '\n')
 
 
 if __name__ == '__main__':

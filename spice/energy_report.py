@@ -123,6 +123,37 @@ def main():
             src = "kit's own netlist (no parasitics)" if r.startswith('kit_') else 'ours, extracted'
             out.append('| %s | %s | %s | %s | %s |' % (m['cell'], src, c, f(m['e_cycle'], 1e15),
                                                      f(m['delay_mean'], 1e12, '%.1f')))
+    # harness verdict of our static cells (Verilog model vs ngspice on the extracted netlist)
+    hv = []
+    for r in a.cmos.split():
+        for c in corners:
+            lg = os.path.join(P, 'cmos.%s.%s' % (r, c), 'check.log')
+            if os.path.exists(lg):
+                hv += [l for l in open(lg).read().split('\n') if l.startswith(('PASS', 'FAIL'))]
+    if hv:
+        out += ['', 'Function after extraction (`senrec sim-check` against lib/senrec.v, every cycle):', '']
+        out += ['- ' + l for l in hv]
+    # cells with no logic: the stated DC test (spice/dc_check.py)
+    dcs = sorted(d for d in os.listdir(P) if d.startswith('dc.') and d.endswith('.none')
+                 and os.path.exists(os.path.join(P, d, 'dc.result')))
+    if dcs:
+        out += ['', '## Cells with no logic: DC test after extraction (spice/dc_check.py)', '',
+                'Stated tests: DC supply current below 1 nA (fills: below 1 pA and no transistor); a tie output '
+                'within 1 % of its rail unloaded and within 5 % while sourcing/sinking 10 uA; the decap\'s '
+                'VDD-VSS capacitance at 1 MHz at least its schematic\'s. Damaged copies (a fill with a 100 Mohm '
+                'leak, a tiehi without its pull-up, a decap without its capacitor devices) must fail.', '',
+                '| cell | corner | supply current pA | output V unloaded | output V at 10 uA | C fF (schematic) | verdict |',
+                '|---|---|---|---|---|---|---|']
+        for d in dcs:
+            m = kv(os.path.join(P, d, 'dc.result'))
+            cc = '%s (%s)' % (f(m.get('c_extracted_F'), 1e15), f(m.get('c_schematic_F'), 1e15)) if 'c_extracted_F' in m else '-'
+            out.append('| %s | %s | %s | %s | %s | %s | %s |' % (
+                m['cell'], m['corner'], f(m['supply_current_A'], 1e12), f(m.get('v_unloaded'), 1, '%.4f'),
+                f(m.get('v_10uA'), 1, '%.4f'), cc, m['verdict']))
+        dm = sorted(d for d in os.listdir(P) if d.startswith('dc.') and d.endswith('.damaged.log'))
+        out += [''] if dm else []
+        for d in dm:
+            out.append('- damaged %s: %s' % (d.split('.')[1], open(os.path.join(P, d)).read().strip().split('\n')[0][:160]))
     out += ['', 'Plots (regenerated, not committed): `build/spice/post/plots/<bench>.Et.png` (E(t) over the '
             'steady-state cycles at T = 10 ns, mos_tt) and `<bench>.fit.png` (E versus T with the fit).', '']
     tmp = a.out + '.tmp'

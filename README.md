@@ -30,7 +30,8 @@ regenerated one), and the post-layout measurements (`make energy`, below), which
    this kind; klayout-pex (Python 3.12 venv) was not needed.
 2. **benches** (`spice/bench.py --netlist`, `spice/run_bench.sh`): the schematic benches of
    `spice/benches/` on the extracted netlist: the Verilog-versus-ngspice harness at mos_tt and
-   mos_ss, a ramp-time sweep (1 ns .. 1 us), and post-layout faults (inputs swapped, an inner node
+   mos_ss (inv and buf too, against their Verilog models; the ties, decap and fills get a stated
+   DC test instead, `spice/dc_check.py`), a ramp-time sweep (1 ns .. 1 us), and post-layout faults (inputs swapped, an inner node
    cut, the isolation gates cut, one dummy-branch device deleted) applied to the extracted
    devices, found by their connections.
 3. **measure** (`senrec measure`, C++ `src/measure/`): from ngspice's `wrdata` output, the net

@@ -102,6 +102,15 @@
 - `senrec verdict`: one row per cell, exit 1 on any failure; abutment array (klayout/abut.py,
   every ordered pair of cells, four orientations, rows sharing rails) DRC-clean.
 - `make -C spice test`: schematic benches (docs/circuits.md).
+- Post-layout function of the static cells: inv and buf run through the same Verilog-versus-
+  ngspice harness as the adiabatic benches (`spice/cmos_bench.py --verilog`, `senrec sim-check`,
+  models in lib/senrec.v; `buf` is a Verilog keyword, so its module is the escaped `\buf `) at
+  mos_tt and mos_ss on their extracted netlists.
+- Cells with no logic (tiehi, tielo, decap, fill1/2/4): the stated DC test `spice/dc_check.py` on
+  the extracted netlist at both corners: DC supply current < 1 nA (fills: < 1 pA and no
+  transistor), a tie's output within 1 % of its rail unloaded and within 5 % at 10 uA, the decap's
+  VDD-VSS capacitance at 1 MHz at least its schematic's. Three damaged netlists (a fill with a
+  100 Mohm leak, tiehi without its pmos, decap without its capacitor devices) must fail it.
 
 ## Post-layout measurement (issue 5)
 - **Extraction**: Magic with the kit's magicrc (`scripts/extract.sh`, `magic/extract.tcl`):
@@ -109,6 +118,13 @@
   ground capacitor, no resistors (CC only; `extresist` is the next step when R matters). The
   script refuses a netlist whose pins differ from the schematic's or whose transistor count is
   not the schematic's fingers. klayout-pex was not needed (it would want a Python 3.12 venv).
+  Wire resistance was tried and is not used: Magic's `extract do resistance` + `ext2spice
+  extresist on` (with or without `ext2sim`/`extresist all`) double-counts the coupling
+  capacitance (it moves each coupling cap to substrate on both nodes and keeps the original,
+  Magic issue #550): ecrl_inv's total capacitance goes from 5.61 fF to 12.58 fF and its energy
+  per cycle up by 13-16 % at every T (1, 10, 100 ns), which is the capacitance, not the ~1.7 kOhm
+  of contact and wire resistance it adds. `ext2spice lvs` turning hierarchy on (Magic #557)
+  does not touch our flat cells: with `hierarchy off` every capacitor is the same.
 - **Benches** are the schematic benches (`spice/bench.py --netlist`): pins are read from the
   extracted `.subckt`; device faults (iso, dummy, cut) find the extracted devices by model, gate
   and drain/source, with the schematic's inner nets mapped onto the layout's unnamed nets through
