@@ -23,6 +23,7 @@ Cycle c adds c*period. Inputs of phase p carry bit c in cycle c.
 """
 import argparse
 import os
+import random
 import re
 import subprocess
 import sys
@@ -172,6 +173,28 @@ def edit_devices(sub, cdl, cell, fault, what):
         if hits == 0:
             sys.exit('bench.py: %s fault: device %s (%s d=%s g=%s s=%s) not found in %s' % (fault, name, model, d, g, s_, sub))
     open(sub, 'w').write('\n'.join(lines))
+
+
+def tstop_of(cycles, tm, outputs, T):
+    last_phase = max(int(o['phase']) for o in outputs)
+    return ((cycles + 1) * tm.P + last_phase + 1 + tm.H) * T
+
+
+def noise_source(pin, nz, tstop):
+    """A transient noise current into `pin`: Gaussian samples of `rms` every `step`, joined
+    linearly (as ngspice's trnoise), from a fixed `seed`, so that every run of a bench sees the
+    same noise (ngspice seeds trnoise from its process id; no option here fixed it)."""
+    if not isinstance(nz, dict) or not {'rms', 'step', 'seed'} <= set(nz):
+        sys.exit('bench.py: noise on %s needs {rms, step, seed}' % pin)
+    rng = random.Random(int(nz['seed']))
+    rms, step = si(nz['rms']), si(nz['step'])
+    n = int(tstop / step) + 2
+    pts = ['%.4g %.4g' % (k * step, rng.gauss(0.0, rms)) for k in range(n)]
+    lines = ['INOISE_%s %s 0 PWL(' % (pin, pin)]
+    for k in range(0, n, 8):
+        lines.append('+ ' + ' '.join(pts[k:k + 8]))
+    lines.append('+ )')
+    return lines
 
 
 def bits(data):
@@ -337,11 +360,10 @@ def main():
     for o in outputs:
         for pin in o['pins']:
             deck.append('CL_%s %s 0 %s' % (pin, pin, loads.get(pin, load)))
-    for pin, src in (spec.get('noise') or {}).items():
-        deck.append('INOISE_%s %s 0 %s' % (pin, pin, src))
+    for pin, nz in (spec.get('noise') or {}).items():
+        deck += noise_source(pin, nz, tstop_of(cycles, tm, outputs, T))
 
-    last_phase = max(int(o['phase']) for o in outputs)
-    tstop = ((cycles + 1) * tm.P + last_phase + 1 + tm.H) * T
+    tstop = tstop_of(cycles, tm, outputs, T)
     vecs = []
     for o in outputs:
         vecs += ['v(%s)' % p for p in o['pins']]

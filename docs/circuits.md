@@ -30,6 +30,10 @@ previous phase whose data enable changes only while that phase is low.
   the isolation fault (`iso:`).
 - `spice/bench.py` writes the ngspice deck (cell netlist from `senrec spice`), the Icarus testbench
   (same input sequence, `lib/senrec.v`) and the window file. `spice/run_bench.sh` runs all three.
+  A bench's `noise:` (trng_bit) is a current of Gaussian samples (`rms`, every `step`, joined
+  linearly) from a fixed `seed`, written as a PWL source: ngspice's own `trnoise` seeds itself from
+  the process id (neither `.options seed`, `set rndseed` nor `setseed` fixed it in ngspice 45), so
+  runs differed in their bits and in their run time (5 to over 25 CPU minutes post-layout).
 - `senrec sim-check` (src/sim/simcheck.cpp): a rail is 1 in a hold window when its minimum is
   >= 0.9 Vdd, 0 when its maximum is <= 0.1 Vdd; every rail must equal the Verilog model bit for bit
   (`resolve` mode, trng_bit: every pair must be full-swing complementary). Energy per cycle is the
