@@ -22,7 +22,7 @@ NPROC    := $(shell nproc)
 
 
 .PHONY: pex post energy
-.PHONY: all test cells checks report tools unit faults abut spice-test lef lef-test xor clean $(addprefix cell-,$(CELLS)) \
+.PHONY: all test cells checks report tools unit faults abut spice-test lef lef-test xor twins clean $(addprefix cell-,$(CELLS)) \
         $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix pins-,$(CELLS))
 .DELETE_ON_ERROR:
 
@@ -90,7 +90,7 @@ reports/cells.md: checks $(B)/abut/drc.result
 
 # ---- tests ----
 # verdict: every cell DRC-clean, LVS-matched, pin access >= 2 and equal to the solver's count
-test: all unit faults spice-test lef-test xor energy
+test: all unit faults spice-test lef-test xor energy twins
 	$(SENREC) verdict --build $(B) --abut $(B)/abut/drc.result $(CELLS)
 	@bash scripts/ci_summary.sh $(B) $(CELLS)
 
@@ -103,6 +103,11 @@ faults: $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds $(B)/ecrl_and2/pins.result
 # no senrec cell equals a kit cell (XOR of Activ, GatPoly, Metal1), and a copied one is caught
 xor: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 	$(ST) xor bash tests/run_xor.sh $(B) $(CELLS) 2>&1 | tee $(B)/xor.log; exit $${PIPESTATUS[0]}
+
+# library cells with twin rails (`twins:` in the generator input): the plan mirrors them
+TWINS    := $(foreach c,$(CELLS),$(if $(shell grep -l '^twins:' cells/$(c)/$(c).yaml),$(c)))
+twins: $(foreach c,$(TWINS),$(B)/$(c)/$(c).plan.json)
+	$(ST) twins bash -c 'for p in $^; do python3 tests/check_twins.py $$p || exit 1; done'
 
 spice-test: $(SENREC)
 	$(ST) spice-schem $(MAKE) -C spice -j$(NPROC) test

@@ -92,6 +92,7 @@ $(POST)/$(1).$(2).$(3).$(4)/done: $(call PEX,$(1)) $(SENREC) bench.py run_bench.
 	case "$(5):$$$$rc" in \
 	  ok:0|any:0|any:3) ;; \
 	  fail:3) grep -q '^FAIL ' $$$$log || { cat $$$$log; echo "POST $(1) $(4): failed, but not in the harness"; exit 1; } ;; \
+	  unbalanced+fail:3) grep -q '^FAIL ' $$$$log && grep -q 'BALANCE BROKEN' $$$$log || { cat $$$$log; echo "POST $(1) $(4): not caught by both the harness and the balance bound"; exit 1; } ;; \
 	  unbalanced:3) grep -q '^PASS ' $$$$log && grep -q 'BALANCE BROKEN' $$$$log || { cat $$$$log; echo "POST $(1) $(4): not caught by the balance bound alone"; exit 1; } ;; \
 	  *) cat $$$$log; echo "POST $(1) $(2) T=$(3) fault=$(4): exit $$$$rc, expected $(5)"; exit 1 ;; \
 	esac; \
@@ -109,7 +110,10 @@ $(foreach b,$(filter $(POSTB),$(ISO)),$(eval $(call POSTRUN,$(b),mos_tt,10n,iso,
 CUT     := $(basename $(notdir $(shell grep -l '^cut:' benches/*.yaml)))
 DUMMY   := $(basename $(notdir $(shell grep -l '^dummy:' benches/*.yaml)))
 $(foreach b,$(filter $(POSTB),$(CUT)),$(eval $(call POSTRUN,$(b),mos_tt,10n,cut,fail))$(eval POSTDONE += $(POST)/$(b).mos_tt.10n.cut/done))
-$(foreach b,$(filter $(POSTB),$(DUMMY)),$(eval $(call POSTRUN,$(b),mos_tt,10n,dummy,unbalanced))$(eval POSTDONE += $(POST)/$(b).mos_tt.10n.dummy/done))
+# a cell whose every branch works (`dummy_functional: true`, lpal_inv) has no spare branch to
+# delete: the deletion must break the balance bound and the function both
+DUMMYF  := $(basename $(notdir $(shell grep -l '^dummy_functional: *true' benches/*.yaml)))
+$(foreach b,$(filter $(POSTB),$(DUMMY)),$(eval $(call POSTRUN,$(b),mos_tt,10n,dummy,$(if $(filter $(b),$(DUMMYF)),unbalanced+fail,unbalanced)))$(eval POSTDONE += $(POST)/$(b).mos_tt.10n.dummy/done))
 
 # the E(T) = a/T + b fit per bench and corner, its residual asserted
 # asserted for the dual-rail logic cells (`fit: true`); the others (converters with a static

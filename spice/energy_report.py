@@ -8,6 +8,7 @@ usage: energy_report.py --post DIR --benches "B.." --corners "C.." --sweep "T.."
 """
 import argparse
 import os
+import re
 import sys
 
 
@@ -111,7 +112,12 @@ def main():
         if len(parts) == 4 and parts[0] in benches and parts[3] in ('swap', 'iso', 'cut', 'dummy') \
                 and os.path.isdir(os.path.join(P, d)):
             log = open(os.path.join(P, d + '.log')).read().strip().split('\n')
-            exp = 'balance bound broken, function kept' if parts[3] == 'dummy' else 'harness fails'
+            spec = open(os.path.join(os.path.dirname(a.bounds), 'benches', parts[0] + '.yaml')).read()
+            exp = 'harness fails'
+            if parts[3] == 'dummy':
+                exp = 'balance bound broken, function kept'
+                if re.search(r'^dummy_functional: *true', spec, re.M):
+                    exp = 'balance bound broken, harness fails (no spare branch)'
             key = 'BALANCE BROKEN' if parts[3] == 'dummy' else 'FAIL '
             res = [l for l in log if l.startswith(key)]
             out.append('| %s | %s | %s | %s |' % (parts[0], parts[3], exp, (res[-1] if res else 'NOT CAUGHT')[:110]))

@@ -30,6 +30,14 @@ if "$senrec" place-route --cdl $dir/good.cdl --sizes $dir/c.yaml --cell c --out 
 else
     echo "FAIL good.cdl: not placed and routed"; fail=1
 fi
+# twin rails: the generator input's `twins` reaches the plan, and the mirrored devices sit at
+# mirror-image positions (tests/check_twins.py; make test also checks lpal_inv's routed rails)
+if "$senrec" place-route --cdl $dir/twins.cdl --sizes $dir/twins.yaml --cell c --out "$out/twins" > /dev/null 2>&1 \
+   && python3 tests/check_twins.py "$out/twins/c.plan.json" > "$out/twins.log" 2>&1; then
+    echo "ok   twins.cdl: twin rails placed as mirror images"; n=$((n+1))
+else
+    echo "FAIL twins.cdl: $(cat "$out/twins.log" 2>/dev/null)"; fail=1
+fi
 # a missing tool is named
 if PATH=/nonexistent /bin/bash scripts/setup.sh > "$out/setup.log" 2>&1; then
     echo "FAIL setup.sh: passed with an empty PATH"; fail=1

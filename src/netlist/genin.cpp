@@ -3,6 +3,7 @@
 #include "util/error.h"
 #include "util/yaml_lite.h"
 #include <cstdlib>
+#include <set>
 
 namespace senrec {
 
@@ -56,6 +57,22 @@ GenInput read_genin(const std::string& path) {
                     }
                 }
                 g.devices[dn] = o;
+            }
+        } else if (key == "twins") {
+            if (n.kind != YNode::List || n.list.empty())
+                throw Error(path, n.line, "twins must be a list of pairs [[a, ab], [b, bb], ...]");
+            g.twins_line = n.line;
+            std::set<std::string> seen;
+            for (const auto& item : n.list) {
+                YNode pr = parse_yaml_value(item, path, n.line);
+                if (pr.kind != YNode::List || pr.list.size() != 2)
+                    throw Error(path, n.line, "twins: '" + item + "' is not a pair [a, ab]");
+                for (const auto& net : pr.list) {
+                    if (net.empty() || net.find_first_of("[]{}:") != std::string::npos)
+                        throw Error(path, n.line, "twins: '" + net + "' is not a net name");
+                    if (!seen.insert(net).second) throw Error(path, n.line, "twins: net '" + net + "' named twice");
+                }
+                g.twins.push_back({pr.list[0], pr.list[1]});
             }
         } else if (key == "description" || key == "load_ff" || key == "notes") {
             // free text for people and benches

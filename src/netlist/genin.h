@@ -19,6 +19,10 @@ struct GenInput {
     int phases = 0;
     int min_sites = 1;  // fill cells: the width in sites
     std::map<std::string, DeviceOverride> devices;
+    // twins: [[in, inb], [out, outb]]: the two rails of each dual-rail signal. The placer
+    // mirrors the devices of one rail onto those of the other, the router matches their wires.
+    std::vector<std::pair<std::string, std::string>> twins;
+    int twins_line = 0;
 };
 GenInput read_genin(const std::string& path);
 }  // namespace senrec

@@ -18,6 +18,17 @@ bool CellModel::is_pc(const std::string& n) const {
     return false;
 }
 
+bool CellModel::mirror_ok(int i, int j, bool fi, bool fj) const {
+    const PDev& a = devs[i];
+    const PDev& b = devs[j];
+    if (a.pmos != b.pmos || a.ng != b.ng || std::abs(a.wf - b.wf) > 1e-9 || std::abs(a.l - b.l) > 1e-9) return false;
+    if (sigma(a.g) != b.g) return false;
+    if (a.ng % 2 == 0 && (fi || fj)) return false;  // even fingers are never flipped
+    for (int k = 0; k <= a.ng; ++k)
+        if (sigma(a.sd(k, fi)) != b.sd(a.ng - k, fj)) return false;
+    return true;
+}
+
 CellModel build_cell(const Netlist& nl, const GenInput& gi, const std::string& cell) {
     const Template& T = Template::get();
     auto it = nl.subckts.find(cell);
@@ -88,6 +99,38 @@ CellModel build_cell(const Netlist& nl, const GenInput& gi, const std::string& c
     for (const auto& d : m.devs)
         if (uses[d.g] == 1 && std::find(m.pins.begin(), m.pins.end(), d.g) == m.pins.end())
             throw Error(d.file, d.line, "gate net '" + d.g + "' of " + d.name + " is floating (no other terminal, not a pin)");
+    // twin rails: every net named must be a net of the cell; every device on a twin net needs
+    // its mirror image (another device, or itself) so that the placer can mirror the rails
+    if (!gi.twins.empty()) {
+        for (const auto& [a, b] : gi.twins) {
+            for (const auto& n : {a, b}) {
+                if (n == "VDD" || n == "VSS" || m.is_pc(n))
+                    throw Error(gi.file, gi.twins_line, "twins: '" + n + "' is a rail or power-clock, not a dual-rail signal");
+                if (!uses.count(n)) throw Error(gi.file, gi.twins_line, "twins: net '" + n + "' is not in " + cell);
+            }
+            m.twin[a] = b;
+            m.twin[b] = a;
+        }
+        const int n = (int)m.devs.size();
+        m.mirror.assign(n, -1);
+        for (int i = 0; i < n; ++i) {
+            const auto& d = m.devs[i];
+            bool touches = m.twin.count(d.s) || m.twin.count(d.d) || m.twin.count(d.g);
+            if (!touches) continue;
+            // a partner first (another device), then the device itself on the axis
+            for (int j = 0; j < n && m.mirror[i] < 0; ++j) {
+                if (j == i || (m.mirror[j] >= 0 && m.mirror[j] != i)) continue;
+                for (int f = 0; f < 4; ++f)
+                    if (m.mirror_ok(i, j, f & 1, f & 2)) { m.mirror[i] = j; break; }
+            }
+            for (int f = 0; f < 4 && m.mirror[i] < 0; ++f)
+                if (m.mirror_ok(i, i, f & 1, f & 2)) m.mirror[i] = i;
+            if (m.mirror[i] < 0)
+                throw Error(d.file, d.line, "twins: " + d.name + " has no mirror image (no device of its type and size with its terminals' twins: " +
+                                                m.sigma(d.g) + " on the gate, " + m.sigma(d.s) + "/" + m.sigma(d.d) + " on source/drain)");
+            if (m.mirror[i] != i) m.mirror[m.mirror[i]] = i;
+        }
+    }
     return m;
 }
 }  // namespace senrec

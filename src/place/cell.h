@@ -33,6 +33,20 @@ struct CellModel {
     int ntaps = 0, ptaps = 0;                        // tap devices named in the CDL
     int min_sites = 1;                               // from the generator input (fill cells)
     int cdl_devices = 0;                             // MOS devices as written (before folding)
+    // Twin rails (generator input `twins`): sigma maps each rail to its twin (both ways; nets
+    // not named map to themselves). mirror[i] is the device that mirrors device i: another
+    // device (its terminals are i's under sigma), i itself (it maps onto itself and sits on
+    // the axis), or -1 (no twin net on it: placed freely).
+    std::map<std::string, std::string> twin;
+    std::vector<int> mirror;
+    bool has_twins() const { return !twin.empty(); }
+    std::string sigma(const std::string& n) const {
+        auto it = twin.find(n);
+        return it == twin.end() ? n : it->second;
+    }
+    // flips (fi, fj) under which device j, mirrored, is device i under sigma: column k of i
+    // holds sigma of column ng-k of j
+    bool mirror_ok(int i, int j, bool fi, bool fj) const;
 };
 
 // Builds and validates the cell: rails only on their own row's source/drain, bulks on the

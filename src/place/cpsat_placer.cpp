@@ -71,6 +71,25 @@ public:
                 if (xa0 == yb0) cp.AddEquality(f[i], f[j]);
                 else cp.AddEquality(f[i], f[j].Not());
             }
+        // twin rails: the devices of one rail mirror those of the other about one axis
+        // (column c <-> axis - c, the same axis in both rows); a device that is its own mirror
+        // image sits on the axis; devices without twin nets are free
+        // (no axis variable without twins: the other cells' models stay as they were)
+        IntVar axis;
+        if (cell_.has_twins()) axis = cp.NewIntVar(Domain(0, 2 * kmax));
+        if (cell_.has_twins())
+            for (int i = 0; i < n; ++i) {
+                int j = cell_.mirror[i];
+                if (j < i) continue;
+                cp.AddEquality(p[i] + p[j] + devs[i].ng, axis);
+                for (int q = 0; q < 4; ++q) {
+                    bool fi = q & 1, fj = q & 2;
+                    if (i == j && fi != fj) continue;
+                    if (cell_.mirror_ok(i, j, fi, fj)) continue;
+                    if (i == j) cp.AddBoolOr({fi ? f[i].Not() : f[i]});
+                    else cp.AddBoolOr({fi ? f[i].Not() : f[i], fj ? f[j].Not() : f[j]});
+                }
+            }
         IntVar kend = cp.NewIntVar(Domain(0, kmax));
         for (int i = 0; i < n; ++i) cp.AddLessOrEqual(p[i] + devs[i].ng, kend);
         cp.AddGreaterOrEqual(kend, min_columns - 1);
@@ -141,6 +160,7 @@ public:
             out.flip[i] = SolutionBooleanValue(r2, f[i]);
         }
         out.columns = best + 1;
+        out.mirror2 = cell_.has_twins() ? 2 * (int)SolutionIntegerValue(r2, axis) : -1;
         out.width_proved_min = proved;  // optimal under this call's exclusions and bound
         out.wirelength = (long)r2.objective_value();
         // remember this one: its pair orders and flips

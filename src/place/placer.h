@@ -14,6 +14,7 @@ struct Placement {
     bool width_proved_min = false;
     double seconds = 0;
     long wirelength = 0;       // sum of net spans in half-columns
+    int mirror2 = -1;          // twin rails: half-column h mirrors onto mirror2 - h (-1: no twins)
 };
 
 class Placer {

@@ -188,7 +188,22 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
         counts[pin] = (int)js.size();
         min_access = min_access < 0 ? (int)js.size() : std::min(min_access, (int)js.size());
     }
-    o << "},\n  \"stats\": {\"transistors\": " << c.cdl_devices << ", \"fingers\": " << [&] {
+    o << "},\n";
+    // twin rails: the pairs, the mirrored devices, the axis and the band where the rails cross
+    // it (tests/check_twins.py checks the mirror on the written shapes)
+    if (rp.mirror2 >= 0) {
+        o << "  \"twins\": {\"pairs\": [";
+        bool f1 = true;
+        for (const auto& [a, b] : c.twin)
+            if (a < b) { o << (f1 ? "" : ", ") << "[\"" << a << "\", \"" << b << "\"]"; f1 = false; }
+        o << "], \"mirror\": {";
+        f1 = true;
+        for (size_t i = 0; i < c.devs.size(); ++i)
+            if (c.mirror[i] >= 0) { o << (f1 ? "" : ", ") << "\"" << c.devs[i].name << "\": \"" << c.devs[c.mirror[i]].name << "\""; f1 = false; }
+        o << "}, \"axis_x\": " << num(g.X(0) + g.half * rp.mirror2 / 2.0) << ", \"band_um\": "
+          << num(g.half * T_.num("route_mirror_band")) << "},\n";
+    }
+    o << "  \"stats\": {\"transistors\": " << c.cdl_devices << ", \"fingers\": " << [&] {
         int f = 0;
         for (const auto& d : c.devs) f += d.ng;
         return f;

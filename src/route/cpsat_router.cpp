@@ -200,6 +200,7 @@ public:
                     }
         }
         // ---- flow connectivity per net ----
+        std::vector<IntVar> flows;  // hinted from the first solve (a complete hint)
         for (size_t a = 0; a < nv.size(); ++a) {
             NetVars& n = nv[a];
             // nodes: grid nodes + one virtual node per terminal; edges with their Boolean
@@ -274,6 +275,8 @@ public:
             for (auto& [id, lit] : acc_nodes) demand[id] += lit;
             for (const auto& e : edges) {
                 IntVar f1 = cp.NewIntVar(Domain(0, M)), f2 = cp.NewIntVar(Domain(0, M));
+                flows.push_back(f1);
+                flows.push_back(f2);
                 cp.AddLessOrEqual(f1, M * LinearExpr(e.b));
                 cp.AddLessOrEqual(f2, M * LinearExpr(e.b));
                 outflow[e.u] += f1; inflow[e.v] += f1;
@@ -385,6 +388,56 @@ public:
             for (auto& [jk, b] : n.m2e) cost += 2 * LinearExpr(b);
             for (auto& [jk, b] : n.v1) cost += 4 * LinearExpr(b);
         }
+        // ---- twin rails (generator input `twins`; rp.mirror2 >= 0) ----
+        // Half-column h mirrors onto S - h (S = rp.mirror2; a horizontal edge h..h+1 onto
+        // S-h-1..S-h), same channel track, same layer. The twin rails (a, b) are exact mirror
+        // images of each other everywhere except in the band of half-columns around the axis
+        // (|2h - S| <= 2 route_mirror_band) where they cross it: a rail cannot cross the axis
+        // onto its own mirror image, which is its twin's. A net shared by mirrored devices
+        // (a, a) is its own mirror image inside the twin region [rp.mirror_lo, S - rp.mirror_lo]
+        // outside that band, and free beyond it (where it reaches devices without a mirror
+        // image). So each rail sees the same wires of the shared nets and of the other
+        // rails beside it, except in the band.
+        const bool mirrored = rp.mirror2 >= 0 && !rp.mirror_nets.empty();
+        std::set<std::string> twin_rail;
+        for (const auto& [an, bn] : rp.mirror_nets)
+            if (an != bn) { twin_rail.insert(an); twin_rail.insert(bn); }
+        if (mirrored) {
+            const int S = rp.mirror2, L = rp.mirror_lo;
+            const int band = (int)Template::get().num("route_mirror_band");
+            using VarMap = std::map<std::pair<int, int>, BoolVar>;
+            using Key = std::pair<int, int>;
+            auto in_band = [&](int h, int dh) { return std::abs(2 * h + dh - S) <= 2 * band; };
+            auto in_region = [&](int h, int dh) { return h >= L && h + dh <= S - L; };
+            auto mirror = [&](const Key& hk, int dh) { return Key{S - hk.first - dh, hk.second}; };
+            // dh = 1 for horizontal edges (key h is the edge h..h+1)
+            auto mirror_hard = [&](const VarMap& A, const VarMap& B, bool same, int dh) {
+                for (const auto& [hk, x] : A) {
+                    if (in_band(hk.first, dh) || (same && !in_region(hk.first, dh))) continue;
+                    auto it = B.find(mirror(hk, dh));
+                    if (it == B.end()) cp.FixVariable(x, false);  // its image lies outside the twin's window
+                    else if (!same || hk < it->first) cp.AddEquality(x, it->second);
+                }
+            };
+            for (const auto& [an, bn] : rp.mirror_nets) {
+                auto ia = idx.find(an), ib = idx.find(bn);
+                if (ia == idx.end() || ib == idx.end()) continue;
+                NetVars& a = nv[ia->second];
+                NetVars& b = nv[ib->second];
+                const bool same = an == bn;
+                for (int dir = 0; dir < (same ? 1 : 2); ++dir) {
+                    NetVars& x = dir ? b : a;
+                    NetVars& y = dir ? a : b;
+                    mirror_hard(x.m1, y.m1, same, 0);
+                    mirror_hard(x.po, y.po, same, 0);
+                    mirror_hard(x.ct, y.ct, same, 0);
+                    mirror_hard(x.m1v, y.m1v, same, 0);
+                    mirror_hard(x.pov, y.pov, same, 0);
+                    mirror_hard(x.m1h, y.m1h, same, 1);
+                    mirror_hard(x.poh, y.poh, same, 1);
+                }
+            }
+        }
         // Two solves: first any routing (no objective: the search goes straight for a feasible
         // one), then shorter wires from that routing as a hint, each within its budget.
         SatParameters params;
@@ -398,6 +451,10 @@ public:
                 for (auto* m : {&n.m1, &n.po, &n.m1h, &n.m1v, &n.poh, &n.pov, &n.ct, &n.acc, &n.m2, &n.m2e, &n.v1})
                     for (auto& [hk, b] : *m) all.push_back(b);
             for (auto& b : all) cp.AddHint(b, SolutionBooleanValue(r, b));
+            // the mirror constraints leave the solver little room to complete a partial hint:
+            // the flows too (only there, so that the other cells keep their layouts)
+            if (mirrored)
+                for (auto& f : flows) cp.AddHint(f, SolutionIntegerValue(r, f));
             cp.Minimize(cost);
             params.set_max_deterministic_time(route_det_limit() / 2);
             CpSolverResponse r2 = SolveWithParameters(cp.Build(), params);
@@ -440,6 +497,16 @@ public:
                     via_window(g, g.m2_x(jk.first), &lo, &hi);
                     for (int h = lo; h <= hi; ++h) need.insert({'m', h, jk.second});
                 }
+            // a twin rail keeps its pieces outside the band whether they lead anywhere or not:
+            // they are the mirror image of its twin's (a pin's access stub, say), and pruning
+            // one side only would undo the mirror
+            if (mirrored && twin_rail.count(n.name)) {
+                const int band = (int)Template::get().num("route_mirror_band");
+                for (auto& [hk, b] : n.m1)
+                    if (val(b) && std::abs(2 * hk.first - rp.mirror2) > 2 * band) need.insert({'m', hk.first, hk.second});
+                for (auto& [hk, b] : n.po)
+                    if (val(b) && std::abs(2 * hk.first - rp.mirror2) > 2 * band) need.insert({'p', hk.first, hk.second});
+            }
             // keep the component(s) holding required nodes
             std::set<Node> keep;
             std::vector<Node> stack(need.begin(), need.end());

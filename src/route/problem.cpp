@@ -43,6 +43,23 @@ RouteProblem make_route_problem(const CellModel& c, const Placement& p, int site
         if (l.size() >= 2 || pin || c.is_pc(net)) rp.nets.push_back(net);
         if (pin) rp.pin_nets.insert(net);
     }
+    if (c.has_twins() && p.mirror2 >= 0) {
+        rp.mirror2 = p.mirror2;
+        rp.mirror_lo = p.mirror2 / 2;
+        for (const auto& t : rp.terms)
+            if (c.mirror[t.dev] >= 0 && c.mirror[t.dev] != t.dev) rp.mirror_lo = std::min(rp.mirror_lo, t.h);
+        std::set<std::string> routed(rp.nets.begin(), rp.nets.end()), shared;
+        for (size_t i = 0; i < c.devs.size(); ++i) {
+            int j = c.mirror[i];
+            if (j < 0 || j == (int)i) continue;
+            for (const std::string* n : {&c.devs[i].s, &c.devs[i].d, &c.devs[i].g})
+                if (!c.twin.count(*n)) shared.insert(*n);
+        }
+        for (const auto& n : rp.nets) {
+            if (!c.twin.count(n) && shared.count(n)) rp.mirror_nets.push_back({n, n});
+            else if (c.twin.count(n) && n < c.sigma(n) && routed.count(c.sigma(n))) rp.mirror_nets.push_back({n, c.sigma(n)});
+        }
+    }
     int k = 0;
     for (const auto& pc : c.pcs) rp.pc_track[pc.first] = g.pc_track(k++);
     for (int j = 0; j < sites; ++j) {

@@ -32,6 +32,12 @@ struct RouteProblem {
     std::vector<double> track_y;          // usable channel tracks, bottom to top
     std::vector<int> free_m2;             // Metal2 tracks not taken by power-clock pins
     bool jumpers = false;                 // allow Metal2 jumpers on free Metal2 tracks
+    // twin rails: half-column h mirrors onto mirror2 - h; the router prices every piece of
+    // net a whose mirror image is not net b, for each pair (a, b) here: the twin rails
+    // (a, its twin) and the nets shared by a mirrored device pair (a, a)
+    int mirror2 = -1;
+    int mirror_lo = 0;                    // twin region: half-columns mirror_lo .. mirror2 - mirror_lo
+    std::vector<std::pair<std::string, std::string>> mirror_nets;
 };
 
 // A routed piece on the channel grid (half-column h, track k). k = -1 is the NMOS row

@@ -52,6 +52,10 @@ YNode parse_value(const std::string& v, const std::string& file, int line) {
 }
 }  // namespace
 
+YNode parse_yaml_value(const std::string& text, const std::string& file, int line) {
+    return parse_value(trim(text), file, line);
+}
+
 YNode parse_yaml_lite(const std::string& path) {
     std::ifstream in(path);
     if (!in) throw Error("cannot open '" + path + "'");

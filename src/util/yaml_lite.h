@@ -15,4 +15,6 @@ struct YNode {
     int line = 0;
 };
 YNode parse_yaml_lite(const std::string& path);
+// one value (scalar, [list] or {map}) as written on a line, e.g. an element of a list of lists
+YNode parse_yaml_value(const std::string& text, const std::string& file, int line);
 }  // namespace senrec

@@ -1,0 +1,7 @@
+* twins: two inverters on twin rails (out = NOT inb, outb = NOT in), the twin-rails case
+.SUBCKT c in inb out outb VDD VSS
+MN1 out inb VSS VSS sg13_lv_nmos W=0.60u L=0.13u ng=1 m=1
+MP1 out inb VDD VDD sg13_lv_pmos W=0.60u L=0.13u ng=1 m=1
+MN2 outb in VSS VSS sg13_lv_nmos W=0.60u L=0.13u ng=1 m=1
+MP2 outb in VDD VDD sg13_lv_pmos W=0.60u L=0.13u ng=1 m=1
+.ENDS

@@ -1,0 +1,3 @@
+cell: c
+pin_order: [in, inb, out, outb, VDD, VSS]
+twins: [[in, inb], [out, in]]

@@ -2,7 +2,10 @@
 
 One folder per cell: `<cell>.cdl` (the LVS reference, written by hand, never derived from the
 layout) and `<cell>.yaml` (the generator input: pin order, power-clock pins and phases, and
-per-device width overrides `w`). `library.txt` lists the cells that `make` lays out.
+per-device width overrides `w`, and for a dual-rail cell its twin rails, e.g.
+`twins: [[in, inb], [out, outb]]`: the placer mirrors the devices of one rail onto those of the
+other and the router makes the rails mirror images, so that both see the same parasitics
+(docs/design.md)). `library.txt` lists the cells that `make` lays out.
 
 ## Taps
 Every cell carries a ptap1 strip under VSS and an ntap1 strip under VDD, drawn from the

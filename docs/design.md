@@ -68,6 +68,32 @@
        and P-row pieces need no Metal1 between them).
      Two placements at the minimal width, budget `route_det_limit_jumpers` (40) for the
      feasibility solve, `route_det_limit`/2 for the wire-length solve. ecrl_and2 routes here.
+   - **twin rails** (generator input `twins: [[in, inb], [out, outb]]`, lpal_inv): a
+     dual-rail cell's clock charge must not depend on which rail rises, so both rails need the
+     same parasitics. sigma maps each named net to its twin; every device on a twin net needs a
+     mirror image (same type and size, sigma of its gate on the gate, sigma of its source/drain
+     nets on the mirrored columns: `src/place/cell.cpp`, file:line error otherwise), another
+     device or itself. The placer adds one axis variable: column c of a device mirrors column
+     axis - c of its image in both rows (flips chosen so the mirrored columns carry the twin
+     nets); a device that is its own image sits on the axis; devices with no twin net (the mode
+     switch of lpal_inv) are free. The router makes the twin rails exact mirror images of each
+     other (half-column h <-> 2 axis - h, same track and layer, every Metal1/GatPoly node, edge
+     and contact) except in a band of `route_mirror_band` (4) half-columns either side of the
+     axis, where the cross-coupled rails cross it (a rail cannot cross onto its own image, which
+     is its twin's); a net shared by mirrored devices (lpal_inv's vp) is its own mirror image
+     inside the twin region (the columns of the mirrored devices) outside the band. Dead-end
+     pruning keeps a rail's pieces outside the band (a pin's access stub has its image on the
+     twin: Metal2 tracks do not mirror onto Metal2 tracks). The wire-length solve gets the first
+     solve's flows in its hint too (with the mirror constraints it could not complete the hint
+     alone). Cells without `twins` are modelled exactly as before. The plan records the pairs,
+     the mirrored devices, the axis and the band (`"twins"`). A soft objective (price of every
+     piece without its image, and of every unequal neighbour count) was tried and dropped: the
+     solve did not finish within budgets up to 20 units and the layouts it did find were no better
+     balanced after extraction (7.7 % against 3.8 % for the pure mirror, before the stubs were kept).
+     Results (Magic extraction, T = 10 ns, mos_tt / mos_ss): lpal_inv 13.4 / 13.8 % before,
+     6.9 / 7.1 % with twins (11 sites as before). ecrl_inv keeps no `twins`: at its 6 sites the
+     band covers nearly the whole cell and the mirrored layout measured 13.7 / 14.4 % against its
+     6.0 / 6.2 % today; with a smaller band no placement routes.
    - **plan** (`src/plan/plan.cpp`): PCell instances, shapes by layer and net, pins, and the
      pin access measured on the written pin shapes.
 2. `klayout/assemble.py`: PCells placed and flattened, shapes, pins (Metal1.pin / Metal2.pin),
@@ -95,6 +121,12 @@
 ## Tests
 - `tests/run_unit.sh`: input syntax (tests/cases/cdl, expected file:line messages, nothing left
   written), a good input end to end, and a missing tool named by scripts/setup.sh.
+- twin rails: tests/cases/cdl has the malformed `twins` inputs (not a list, not a pair, a net
+  named twice, a net not in the cell, a rail, a device with no mirror image), each with its
+  file:line message, and `twins.cdl` (two inverters on twin rails) whose plan must carry the
+  twins and mirrored devices; `make twins` (part of `make test`) runs `tests/check_twins.py` on
+  every library cell with `twins`: mirrored devices at mirror-image positions, and every
+  Metal1/GatPoly/Cont shape of a rail outside the band with its image on the twin.
 - `tests/run_faults.sh`: damaged copies (pin tracks blocked, contacts of a node removed, inputs
   swapped in the schematic, Metal1 pushed under spacing, a Metal2 jumper removed (LVS), a jumper
   copied onto a track a pin counts (the checker must count one track fewer)), each caught by the
@@ -124,6 +156,10 @@
   are grouped by (previous inputs > inputs) and compared within the "repeated" and the "changed"
   class, per clock phase (each phase is one supply net an observer can probe); the figure is the
   worst (max - min) / mean. The schematics give 0.000 %; extracted cells 5-7 %.
+- **Dummy-branch fault**: the deleted branch must break the balance bound while the harness
+  passes. lpal_inv has no spare branch (its two halves are the constant-capacitance pair and
+  every device works: deleting MN1, MN2, MP1, MP2 or MNA fails the harness and breaks the bound
+  by 67-155 %), so its bench says `dummy_functional: true` and the deletion must break both.
 - **Fit**: weighted least squares (relative deviations) of E = a/T + b; C is the clock charge per
   cycle over Vdd at the slowest ramp, R = a / (C^2 Vdd^2), Vt = sqrt(2b/C).
 - **Reset by a later phase is a crowbar**: puf_bit, conv_c2dr and cal_inv clear their rails with
