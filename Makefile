@@ -15,9 +15,10 @@ export PDK_ROOT ?= /opt/pdk
 KLAYOUT  := scripts/klayout.sh
 ST       := scripts/stamp.sh
 CELLS    := $(shell grep -v "^\#" cells/library.txt)
-# laid out and checked by the damage tests (Metal2 jumpers) but kept out of the library
-# (see cells/library.txt): they get the per-cell stage rules, not the library targets
-EXTRA    := ecrl_and2
+# laid out and checked by the damage tests (Metal2 jumpers: ecrl_and2) or the twin-rails check
+# (lpal_inv) but kept out of the library (see cells/library.txt): they get the per-cell stage
+# rules, not the library targets
+EXTRA    := ecrl_and2 lpal_inv
 NPROC    := $(shell nproc)
 
 
@@ -104,8 +105,8 @@ faults: $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds $(B)/ecrl_and2/pins.result
 xor: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 	$(ST) xor bash tests/run_xor.sh $(B) $(CELLS) 2>&1 | tee $(B)/xor.log; exit $${PIPESTATUS[0]}
 
-# library cells with twin rails (`twins:` in the generator input): the plan mirrors them
-TWINS    := $(foreach c,$(CELLS),$(if $(shell grep -l '^twins:' cells/$(c)/$(c).yaml),$(c)))
+# cells with twin rails (`twins:` in the generator input), in the library or not: the plan mirrors them
+TWINS    := $(foreach c,$(CELLS) $(EXTRA),$(if $(shell grep -l '^twins:' cells/$(c)/$(c).yaml),$(c)))
 twins: $(foreach c,$(TWINS),$(B)/$(c)/$(c).plan.json)
 	$(ST) twins bash -c 'for p in $^; do python3 tests/check_twins.py $$p || exit 1; done'
 

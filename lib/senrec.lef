@@ -858,141 +858,4 @@ MACRO conv_c2dr
   END
 END conv_c2dr
 
-MACRO lpal_inv
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN lpal_inv 0 0 ;
-  SIZE 5.280 BY 5.040 ;
-  SYMMETRY X Y ;
-  SITE senrec_site ;
-  PIN in
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.665 1.785 3.925 1.995 ;
-        RECT 3.665 2.205 4.945 2.415 ;
-        RECT 3.715 1.995 3.875 2.205 ;
-    END
-  END in
-  PIN inb
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.605 2.205 1.885 2.415 ;
-    END
-  END inb
-  PIN out
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 1.880 3.465 2.395 3.675 ;
-        RECT 2.135 1.365 2.395 1.575 ;
-        RECT 2.135 1.785 2.395 1.995 ;
-        RECT 2.135 2.205 2.395 2.415 ;
-        RECT 2.135 2.625 3.415 2.835 ;
-        RECT 2.185 1.575 2.345 1.785 ;
-        RECT 2.185 1.995 2.345 2.205 ;
-        RECT 2.185 2.415 2.345 2.625 ;
-        RECT 3.155 1.785 3.415 1.995 ;
-        RECT 3.155 2.205 3.415 2.415 ;
-        RECT 3.205 1.995 3.365 2.205 ;
-        RECT 3.205 2.415 3.365 2.625 ;
-    END
-  END out
-  PIN outb
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 2.645 1.365 3.415 1.575 ;
-        RECT 2.645 1.785 2.905 1.995 ;
-        RECT 2.645 2.205 2.905 2.415 ;
-        RECT 2.695 1.575 2.855 1.785 ;
-        RECT 2.695 1.995 2.855 2.205 ;
-        RECT 3.155 3.465 3.925 3.675 ;
-    END
-  END outb
-  PIN mode
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.605 1.785 1.885 1.995 ;
-    END
-  END mode
-  PIN modeb
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.860 2.625 1.885 2.835 ;
-        RECT 0.860 3.045 1.120 3.255 ;
-        RECT 0.910 2.835 1.070 3.045 ;
-    END
-  END modeb
-  PIN PC
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 0.620 0.620 0.820 4.420 ;
-    END
-  END PC
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 4.820 5.280 5.260 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.220 5.280 0.220 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.095 1.365 0.865 1.575 ;
-      RECT 0.095 1.785 0.355 1.995 ;
-      RECT 0.095 2.205 0.355 2.415 ;
-      RECT 0.095 2.625 0.610 2.835 ;
-      RECT 0.145 1.575 0.305 1.785 ;
-      RECT 0.145 1.995 0.305 2.205 ;
-      RECT 0.145 2.415 0.305 2.625 ;
-      RECT 0.350 3.465 0.865 3.675 ;
-      RECT 0.655 0.480 0.815 1.365 ;
-      RECT 0.655 3.675 0.815 4.560 ;
-      RECT 1.115 1.365 1.885 1.575 ;
-      RECT 1.115 3.465 1.630 3.675 ;
-      RECT 1.165 0.480 1.325 1.365 ;
-      RECT 1.165 3.675 1.325 4.560 ;
-      RECT 1.370 3.045 3.925 3.255 ;
-      RECT 1.420 3.255 1.580 3.465 ;
-      RECT 1.675 0.480 1.835 1.365 ;
-      RECT 2.185 0.480 2.345 1.365 ;
-      RECT 2.185 3.675 2.345 4.560 ;
-      RECT 2.645 3.465 2.905 3.675 ;
-      RECT 2.695 0.220 2.855 1.080 ;
-      RECT 2.695 3.255 2.855 3.465 ;
-      RECT 2.695 3.675 2.855 4.560 ;
-      RECT 3.205 0.480 3.365 1.365 ;
-      RECT 3.205 3.675 3.365 4.560 ;
-      RECT 3.665 1.365 4.435 1.575 ;
-      RECT 3.665 2.625 4.435 2.835 ;
-      RECT 3.715 0.480 3.875 1.365 ;
-      RECT 3.715 2.835 3.875 3.045 ;
-      RECT 4.175 1.785 4.435 1.995 ;
-      RECT 4.225 1.575 4.385 1.785 ;
-  END
-END lpal_inv
-
 END LIBRARY

@@ -117,14 +117,16 @@ tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh
 ## Status
 See `reports/cells.md` for every laid-out cell (width, area, DRC, LVS, pin access, solve
 times), `reports/energy.md` for the post-layout energy figures and `reports/circuits.md` for
-the schematic-level results. The library (`cells/library.txt`, every check passing, 14 of 21
+the schematic-level results. The library (`cells/library.txt`, every check passing, 13 of 21
 cells): inv, buf, tiehi, tielo, decap, fill1/2/4, ecrl_inv, puf_bit, trng_bit, conv_c2dr,
-conv_dr2c, lpal_inv. lpal_inv declares its twin rails (`twins:` in its generator input): the
-placer mirrors its twin branches and the router makes the rails mirror images, which brought its
-extracted clock-charge spread from 13.4 % to 6.9 % (bound 10 %; docs/design.md). Not in it:
-- cal_inv is laid out DRC- and LVS-clean (`make cell-cal_inv`) but fails the post-layout
-  acceptance: its energy grows with the ramp time (a crowbar path in the circuit, so E(T) does
-  not fit a/T + b).
+conv_dr2c. Not in it:
+- cal_inv and lpal_inv are laid out DRC- and LVS-clean (`make cell-cal_inv`) but fail the
+  post-layout acceptance: cal_inv's energy grows with the ramp time (a crowbar path in the
+  circuit, so E(T) does not fit a/T + b). lpal_inv declares its twin rails (`twins:` in its
+  generator input: mirrored twin branches and rails, docs/design.md), which brought its
+  extracted clock-charge spread from 13.4 % to 6.9 % / 7.1 % (mos_tt / mos_ss, bound 10 %), but
+  at mos_ss it fails the harness for ramps of 3 ns and less, so its E(T) fit there is 70 % off
+  (bound 30 %; 64 % with the earlier layout; the schematic fails the harness there too).
 - ecrl_and2 routes (the router's second stage: nested cross-coupled pairs, Metal2 jumpers) and
   is DRC- and LVS-clean, but its clock charge depends on its inputs: 39 % after extraction and
   30 % in the schematic (bound 10 %), a property of the 2N-2N2P AND2 circuit.

@@ -91,7 +91,8 @@
      solve did not finish within budgets up to 20 units and the layouts it did find were no better
      balanced after extraction (7.7 % against 3.8 % for the pure mirror, before the stubs were kept).
      Results (Magic extraction, T = 10 ns, mos_tt / mos_ss): lpal_inv 13.4 / 13.8 % before,
-     6.9 / 7.1 % with twins (11 sites as before). ecrl_inv keeps no `twins`: at its 6 sites the
+     6.9 / 7.1 % with twins (11 sites as before; it stays out of the library for its mos_ss E(T)
+     fit, cells/library.txt). ecrl_inv keeps no `twins`: at its 6 sites the
      band covers nearly the whole cell and the mirrored layout measured 13.7 / 14.4 % against its
      6.0 / 6.2 % today; with a smaller band no placement routes.
    - **plan** (`src/plan/plan.cpp`): PCell instances, shapes by layer and net, pins, and the
@@ -125,8 +126,9 @@
   named twice, a net not in the cell, a rail, a device with no mirror image), each with its
   file:line message, and `twins.cdl` (two inverters on twin rails) whose plan must carry the
   twins and mirrored devices; `make twins` (part of `make test`) runs `tests/check_twins.py` on
-  every library cell with `twins`: mirrored devices at mirror-image positions, and every
-  Metal1/GatPoly/Cont shape of a rail outside the band with its image on the twin.
+  every cell with `twins` (lpal_inv, laid out for it though outside the library): mirrored
+  devices at mirror-image positions, and every Metal1/GatPoly/Cont shape of a rail outside the
+  band with its image on the twin.
 - `tests/run_faults.sh`: damaged copies (pin tracks blocked, contacts of a node removed, inputs
   swapped in the schematic, Metal1 pushed under spacing, a Metal2 jumper removed (LVS), a jumper
   copied onto a track a pin counts (the checker must count one track fewer)), each caught by the
@@ -159,7 +161,8 @@
 - **Dummy-branch fault**: the deleted branch must break the balance bound while the harness
   passes. lpal_inv has no spare branch (its two halves are the constant-capacitance pair and
   every device works: deleting MN1, MN2, MP1, MP2 or MNA fails the harness and breaks the bound
-  by 67-155 %), so its bench says `dummy_functional: true` and the deletion must break both.
+  by 67-155 %), so its bench says `dummy_functional: true` and the deletion must break both
+  (spice/Makefile; it applies once lpal_inv is in the library).
 - **Fit**: weighted least squares (relative deviations) of E = a/T + b; C is the clock charge per
   cycle over Vdd at the slowest ramp, R = a / (C^2 Vdd^2), Vt = sqrt(2b/C).
 - **Reset by a later phase is a crowbar**: puf_bit, conv_c2dr and cal_inv clear their rails with
