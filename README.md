@@ -44,12 +44,16 @@ regenerated one), and the post-layout measurements (`make energy`, below), which
    `build/spice/post/plots/`. The bounds asserted (balance, fit residual) are in
    `spice/bounds.txt`.
 
-Measured on this machine (8 cores), clean clone with `../shared` beside it, with the post-layout
-stage: `.ci/run` took 17 min wall and 68 min CPU (while another job shared the cores), so expect
-35-40 minutes on a 2-core machine (every stage runs in parallel by `nproc`; the routing budget is
-deterministic, so the layouts do not depend on speed). The longest runs are trng_bit's noise
-benches (about 4 CPU minutes each) and the drc of the abutment array. `make test` ends with a
-summary table (cells rebuilt, DRC/LVS-clean, simulation-matched, damage caught, wall time per
+Measured on this machine (8 cores), clean clone with `../shared` beside it: `.ci/run` took
+12 min 38 s wall and 71 min CPU (2026-12-16, before the trng_bit bench was seeded; its two
+post-layout runs then took 5 to over 25 CPU minutes each depending on ngspice's unseeded noise,
+now about 2 each). A 2-core run pinned with `taskset -c 6,7` while three other jobs loaded the
+machine took over 80 minutes, almost all of it in those unseeded trng_bit runs; on an idle
+2-core machine expect about 30-35 minutes (summed CPU over 2; every stage runs in parallel by
+`nproc`; the routing budget is deterministic, so the layouts do not depend on speed). The
+longest single runs are ecrl_and2's routing (about 3 CPU minutes, outside the library but used by
+the damage tests) and the DRC of the abutment array. `make test` ends with a summary table
+(cells rebuilt, DRC/LVS-clean, simulation-matched, DC-tested, damage caught, wall time per
 stage).
 
 ### What it needs, and what it installs
