@@ -39,6 +39,9 @@ GenInput read_genin(const std::string& path) {
         } else if (key == "min_sites") {
             g.min_sites = to_int(n, path, "min_sites");
             if (g.min_sites < 1 || g.min_sites > 64) throw Error(path, n.line, "min_sites must be 1..64");
+        } else if (key == "second_stage") {
+            if (n.scalar != "true" && n.scalar != "false") throw Error(path, n.line, "second_stage must be true or false");
+            g.second_stage = n.scalar == "true";
         } else if (key == "devices") {
             if (n.kind != YNode::Map) throw Error(path, n.line, "devices must be a block mapping");
             for (const auto& dn : n.order) {

@@ -17,7 +17,8 @@ struct GenInput {
     int pin_order_line = 1;
     std::vector<std::pair<std::string, int>> power_clocks;  // in column order: pin, phase
     int phases = 0;
-    int min_sites = 1;  // fill cells: the width in sites
+    int min_sites = 1;  // fill cells: the width in sites; a cell that routes only wider
+    bool second_stage = false;  // start with the second routing stage (jumpers): stage 0 is known to fail
     std::map<std::string, DeviceOverride> devices;
 };
 GenInput read_genin(const std::string& path);

@@ -32,6 +32,7 @@ struct CellModel {
     bool is_pc(const std::string& n) const;
     int ntaps = 0, ptaps = 0;                        // tap devices named in the CDL
     int min_sites = 1;                               // from the generator input (fill cells)
+    bool second_stage = false;                       // from the generator input: skip routing stage 0
     int cdl_devices = 0;                             // MOS devices as written (before folding)
 };
 

@@ -41,7 +41,8 @@ int cmd_place_route(const std::vector<std::string>& args) {
     // jumpers on free Metal2 tracks, several Via1s on a power-clock's bar, and the larger
     // routing budget route_det_limit_jumpers; a few placements at the minimal width.
     const int kStage1Tries = 2;
-    for (int stage = 0; stage < 2 && !done; ++stage)
+    // (a generator input with `second_stage: true` starts there: stage 0 is known to fail)
+    for (int stage = cm.second_stage ? 1 : 0; stage < 2 && !done; ++stage)
     for (int extra = 0; extra <= (stage == 0 ? kExtraSites : 0) && !done; ++extra) {
         auto placer_w = make_cpsat_placer(cm, stage == 1);
         for (int t = 0; t < (stage == 0 ? kTriesPerWidth : kStage1Tries) && !done; ++t) {
@@ -72,7 +73,10 @@ int cmd_place_route(const std::vector<std::string>& args) {
     }
     if (!done) throw Error(cdl + ": cell " + cell + " could not be routed (" + last_why + ") after " +
                            std::to_string(st.placements_tried) + " placements");
-    st.width_proved_min = first.width_proved_min && st.sites == std::max({g.sites_for(first.columns), g.sites_for_pcs((int)cm.pcs.size()), cm.min_sites});
+    // a min_sites that widens a cell with devices beyond its placement is a choice, not a proof
+    const int placed_sites = std::max(g.sites_for(first.columns), g.sites_for_pcs((int)cm.pcs.size()));
+    st.width_proved_min = first.width_proved_min && st.sites == std::max(placed_sites, cm.min_sites) &&
+                          (cm.devs.empty() || cm.min_sites <= placed_sites);
     mkdir(out.c_str(), 0777);
     auto counts = write_plan(out + "/" + cell + ".plan.json", cm, pl, rp, rr, st);
     for (const auto& [pin, n] : counts) st.min_access = st.min_access < 0 ? n : std::min(st.min_access, n);

@@ -43,3 +43,30 @@ previous phase whose data enable changes only while that phase is low.
 A power-clock port is 1 during that clock's hold phase. Outputs are valid only then and X
 otherwise (lpal_inv with mode = 0 keeps its outputs; conv_dr2c is static). Each model captures
 its dual-rail inputs while they are valid and forgets them at the end of its own hold.
+
+### ecrl_and2: a clock charge independent of the inputs
+The balance figure (docs/design.md, "Balance") compares the charge each clock phase delivers per
+cycle across input combinations with the same history class. The former 9-device AND2 (the
+fully connected CVSL network, PC3 resets on y and yb and a third PC3 nmos MND on yb as its
+"dummy") spread by 29.8 % in the schematic, for three reasons found with per-line charges:
+1. **Stale inner node** (input lines, 29 %): with a=1, b=0 the series node n1 hangs on the rising
+   yb, rises to about 0.8 V and floats once the inputs fall; nothing clears it. In the next
+   cycle b's and ab's gates see it (1.41 fC instead of 1.17 fC each).
+2. **n1 on the rising output only for a=1, b=0** (PC1, +1.8 fC of 25 fC).
+3. **Two resets on yb, one on y** (PC1 and PC3: the reset overlaps PC1's ramp, so a rising yb
+   fights twice the current of a rising y: +3.4 fC).
+
+The balanced form (cells/ecrl_and2/ecrl_and2.cdl, 12 devices) adds a dummy node x fully
+connected the other way (yb-[ab]-x, y-[a]-x), so the rising output carries exactly one inner node
+for every input and every input rail drives the same gates; and one identical PC3 reset per node
+(y, yb, n1, x), so every node is at VSS when the inputs ramp. Schematic balance 2.4 % (mos_tt) and
+3.3 % (mos_ss), the same over all 16 input transitions; the bench's `dummy` fault deletes the x
+branch (MX1, MX2, MRX): 21 %. What is left comes from yb and x having three source/drains to
+y's and n1's four. An always-off nmos from yb to x evens that (0.23 % / 0.29 %), but its gate must
+be at VSS, and the template routes no gate to a rail: with the tie structure that needs (two more
+devices), the 15-device cell is proved unroutable (stage 2, every placement tried at 14, 16 and
+18 sites).
+Tried and dropped: equalisers gated by PC3 (n1-x, y-yb) instead of resets (5-6 %, the inner nodes
+are not equal); a PC3-gated yb-x link (5.9 %); a pmos gated by PC1 as the always-off device
+(2.0 %, a PC1 gate load); widths in place of the missing device (the input rails then drive
+different gate areas: 4-8 %).
