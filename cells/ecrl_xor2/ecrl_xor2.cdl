@@ -1,13 +1,15 @@
 * ecrl_xor2: dual-rail XOR2 from three dual-rail ECRL AND2s in one cell.
 * Source: Ye & Roy sec.6 ("three 2-input AND gates can form an 2-input XOR")
-* and Fig.5; each AND2 is the ecrl_and2 circuit (Khandekar III.A style).
+* and Fig.5; each AND2 is the former 9-device ecrl_and2 circuit (Khandekar
+* III.A style), not the balanced 12-device form ecrl_and2 has now (dummy node
+* x, a reset per inner node: docs/circuits.md); this cell has no layout yet.
 * Choices where the text is silent:
 * - Stage 1 (power-clock PC1): P = a.bb (a AND NOT b), Q = ab.b (NOT a AND b),
 *   each with its complement rail (pb, qb).
 * - Stage 2 (PC2, one phase later): R = pb.qb (NOT P AND NOT Q) = XNOR;
 *   the XOR is its complement rail, so pin y is stage 2's "NAND" node and
 *   yb its "AND" node. Output valid in PC2's hold phase (latency one phase).
-* - Constant-capacitance (dummy) branches: as ecrl_and2, a dummy nmos on the
+* - Constant-capacitance (dummy) branches: as the former ecrl_and2, a dummy nmos on the
 *   series-network output of every AND plus reset nmos on every rail,
 *   gated two phases later (stage 1 by PC3, stage 2 by PC4).
 * - All devices 0.60u; 27 transistors.

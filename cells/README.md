@@ -2,7 +2,8 @@
 
 One folder per cell: `<cell>.cdl` (the LVS reference, written by hand, never derived from the
 layout) and `<cell>.yaml` (the generator input: pin order, power-clock pins and phases, and
-per-device width overrides `w`). `library.txt` lists the cells that `make` lays out.
+per-device width overrides `w`; `min_sites` widens a cell, `second_stage: true` starts the
+router at its second stage, docs/design.md). `library.txt` lists the cells that `make` lays out.
 
 ## Taps
 Every cell carries a ptap1 strip under VSS and an ntap1 strip under VDD, drawn from the

@@ -66,8 +66,15 @@
      - **several Via1s on a power-clock's bar**: the bar spans the channel, so a power-clock
        may drop a Via1 on any channel track of its column and the bar joins them (its N-row
        and P-row pieces need no Metal1 between them).
-     Two placements at the minimal width, budget `route_det_limit_jumpers` (40) for the
+     Two placements at the minimal width, budget `route_det_limit_jumpers` (150) for the
      feasibility solve, `route_det_limit`/2 for the wire-length solve. ecrl_and2 routes here.
+     A generator input may start here (`second_stage: true`: stage 0 is known to fail) and
+     widen the cell (`min_sites`; the width is then not reported as proved minimal).
+     ecrl_and2's balanced 12-device form: stage 0 proves all 30 placements unroutable (12 to
+     20 sites), stage 2 proves 12 sites unroutable (pin access: with the input pins, y and yb
+     each on two free Metal2 tracks; without that requirement it routes) and routes at 14
+     sites with budget 150 (about 13 CPU minutes; at 40 it runs out of time). The 9-device
+     form routed at 40.
    - **plan** (`src/plan/plan.cpp`): PCell instances, shapes by layer and net, pins, and the
      pin access measured on the written pin shapes.
 2. `klayout/assemble.py`: PCells placed and flattened, shapes, pins (Metal1.pin / Metal2.pin),
