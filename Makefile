@@ -15,9 +15,10 @@ export PDK_ROOT ?= /opt/pdk
 KLAYOUT  := scripts/klayout.sh
 ST       := scripts/stamp.sh
 CELLS    := $(shell grep -v "^\#" cells/library.txt)
-# laid out and checked by the damage tests (Metal2 jumpers) but kept out of the library
-# (see cells/library.txt): they get the per-cell stage rules, not the library targets
-EXTRA    := ecrl_and2
+# laid out cells kept out of the library (see cells/library.txt): they get the per-cell stage
+# rules, not the library targets (none at present; ecrl_and2, used by the jumper damage tests,
+# is in the library)
+EXTRA    :=
 NPROC    := $(shell nproc)
 
 

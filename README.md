@@ -117,16 +117,15 @@ tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh
 ## Status
 See `reports/cells.md` for every laid-out cell (width, area, DRC, LVS, pin access, solve
 times), `reports/energy.md` for the post-layout energy figures and `reports/circuits.md` for
-the schematic-level results. The library (`cells/library.txt`, every check passing, 13 of 21
-cells): inv, buf, tiehi, tielo, decap, fill1/2/4, ecrl_inv, puf_bit, trng_bit, conv_c2dr,
-conv_dr2c. Not in it:
+the schematic-level results. The library (`cells/library.txt`, every check passing, 14 of 21
+cells): inv, buf, tiehi, tielo, decap, fill1/2/4, ecrl_inv, ecrl_and2, puf_bit, trng_bit,
+conv_c2dr, conv_dr2c. ecrl_and2 is the balanced 12-device AND2 (a dummy node fully connected the
+other way, a PC3 reset on every node; docs/circuits.md): clock charge within 2.4 % (schematic)
+and 3.1 % (extracted) across inputs, where the former 9-device circuit spread 30 % and 39 %. Not in it:
 - cal_inv and lpal_inv are laid out DRC- and LVS-clean (`make cell-cal_inv`) but fail the
   post-layout acceptance: cal_inv's energy grows with the ramp time (a crowbar path in the
   circuit, so E(T) does not fit a/T + b), lpal_inv's clock charge differs by 13 % between inputs
   (bound 10 %: its in/inb wires couple unequally to the outputs).
-- ecrl_and2 routes (the router's second stage: nested cross-coupled pairs, Metal2 jumpers) and
-  is DRC- and LVS-clean, but its clock charge depends on its inputs: 39 % after extraction and
-  30 % in the schematic (bound 10 %), a property of the 2N-2N2P AND2 circuit.
 - ecrl_xor2, scrb_buf, scrb_tg6, nsrb_buf and tamper_pc have schematics, benches and Verilog
   models but no layout yet: for every placement the router tries, it proves the channel
   unroutable or finds no routing within its budget (issue 4).

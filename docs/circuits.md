@@ -66,6 +66,9 @@ y's and n1's four. An always-off nmos from yb to x evens that (0.23 % / 0.29 %),
 be at VSS, and the template routes no gate to a rail: with the tie structure that needs (two more
 devices), the 15-device cell is proved unroutable (stage 2, every placement tried at 14, 16 and
 18 sites).
+Layout (16 sites, docs/design.md): extracted balance 3.1 % (mos_tt) and 3.0 % (mos_ss), the same
+over all 16 transitions; the `dummy` fault gives 17.6 %. At 14 sites the router reached ab's second
+free pin track across the whole cell (0.6 fF more on ab than on a): 21 %.
 Tried and dropped: equalisers gated by PC3 (n1-x, y-yb) instead of resets (5-6 %, the inner nodes
 are not equal); a PC3-gated yb-x link (5.9 %); a pmos gated by PC1 as the always-off device
 (2.0 %, a PC1 gate load); widths in place of the missing device (the input rails then drive

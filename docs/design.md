@@ -73,8 +73,10 @@
      ecrl_and2's balanced 12-device form: stage 0 proves all 30 placements unroutable (12 to
      20 sites), stage 2 proves 12 sites unroutable (pin access: with the input pins, y and yb
      each on two free Metal2 tracks; without that requirement it routes) and routes at 14
-     sites with budget 150 (about 13 CPU minutes; at 40 it runs out of time). The 9-device
-     form routed at 40.
+     sites with budget 150 (about 13 CPU minutes; at 40 it runs out of time), at 16 sites in
+     about 6 minutes. It is built at 16 (`min_sites`): at 14 the ab pin reaches its second
+     free track across the whole cell and the extracted balance is 21 %; at 16 it is 3.1 %.
+     The 9-device form routed at 40.
    - **plan** (`src/plan/plan.cpp`): PCell instances, shapes by layer and net, pins, and the
      pin access measured on the written pin shapes.
 2. `klayout/assemble.py`: PCells placed and flattened, shapes, pins (Metal1.pin / Metal2.pin),
@@ -130,7 +132,7 @@
   ecrl_inv), so grouping by input value alone measures the data sequence, not the cell. Cycles
   are grouped by (previous inputs > inputs) and compared within the "repeated" and the "changed"
   class, per clock phase (each phase is one supply net an observer can probe); the figure is the
-  worst (max - min) / mean. The schematics give 0.000 %; extracted cells 5-7 %.
+  worst (max - min) / mean. The schematics give 0.000 % (ecrl_and2: 2.4 %, docs/circuits.md); extracted cells 3-7 %.
 - **Fit**: weighted least squares (relative deviations) of E = a/T + b; C is the clock charge per
   cycle over Vdd at the slowest ramp, R = a / (C^2 Vdd^2), Vt = sqrt(2b/C).
 - **Reset by a later phase is a crowbar**: puf_bit, conv_c2dr and cal_inv clear their rails with
