@@ -858,165 +858,4 @@ MACRO conv_c2dr
   END
 END conv_c2dr
 
-MACRO ecrl_and2
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN ecrl_and2 0 0 ;
-  SIZE 7.680 BY 5.040 ;
-  SYMMETRY X Y ;
-  SITE senrec_site ;
-  PIN a
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 5.195 2.625 5.710 2.835 ;
-        RECT 5.450 3.045 6.730 3.255 ;
-        RECT 5.500 2.835 5.660 3.045 ;
-        RECT 6.725 1.365 7.240 1.575 ;
-        RECT 6.980 3.045 7.240 3.255 ;
-        RECT 6.980 3.465 7.240 3.675 ;
-        RECT 7.030 3.255 7.190 3.465 ;
-    END
-  END a
-  PIN ab
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 4.175 3.045 5.200 3.255 ;
-        RECT 4.685 2.625 4.945 2.835 ;
-        RECT 4.735 2.835 4.895 3.045 ;
-    END
-  END ab
-  PIN b
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.920 1.785 4.435 1.995 ;
-        RECT 4.175 2.205 5.200 2.415 ;
-        RECT 4.225 1.995 4.385 2.205 ;
-    END
-  END b
-  PIN bb
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 5.705 2.205 6.220 2.415 ;
-        RECT 5.960 2.625 6.730 2.835 ;
-        RECT 6.010 2.415 6.170 2.625 ;
-    END
-  END bb
-  PIN y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.860 1.365 1.375 1.575 ;
-        RECT 0.860 3.045 1.375 3.255 ;
-        RECT 1.115 3.465 1.375 3.675 ;
-        RECT 1.165 3.255 1.325 3.465 ;
-        RECT 4.685 1.365 4.945 1.575 ;
-        RECT 4.685 1.785 5.710 1.995 ;
-        RECT 4.735 1.575 4.895 1.785 ;
-        RECT 5.195 3.465 6.220 3.675 ;
-    END
-  END y
-  PIN yb
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.095 1.365 0.610 1.575 ;
-        RECT 0.095 2.205 3.925 2.415 ;
-        RECT 0.095 3.045 0.610 3.255 ;
-        RECT 2.135 3.465 4.945 3.675 ;
-        RECT 3.155 1.365 3.415 1.575 ;
-        RECT 3.155 1.785 3.670 1.995 ;
-        RECT 3.205 1.575 3.365 1.785 ;
-        RECT 3.205 1.995 3.365 2.205 ;
-        RECT 3.460 1.995 3.620 2.205 ;
-    END
-  END yb
-  PIN PC1
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 0.620 0.620 0.820 4.420 ;
-    END
-  END PC1
-  PIN PC3
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 1.580 0.620 1.780 4.420 ;
-    END
-  END PC3
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 4.820 7.680 5.260 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.220 7.680 0.220 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.145 0.480 0.305 1.365 ;
-      RECT 0.350 1.785 2.140 1.995 ;
-      RECT 0.350 2.625 1.630 2.835 ;
-      RECT 0.350 3.465 0.865 3.675 ;
-      RECT 0.655 0.220 0.815 1.080 ;
-      RECT 0.655 3.675 0.815 4.560 ;
-      RECT 1.165 0.480 1.325 1.365 ;
-      RECT 1.165 3.675 1.325 4.560 ;
-      RECT 1.625 1.365 2.395 1.575 ;
-      RECT 1.625 3.045 2.140 3.255 ;
-      RECT 1.625 3.465 1.885 3.675 ;
-      RECT 1.675 0.480 1.835 1.365 ;
-      RECT 1.675 3.255 1.835 3.465 ;
-      RECT 1.675 3.675 1.835 4.560 ;
-      RECT 1.880 2.625 4.435 2.835 ;
-      RECT 2.185 0.220 2.345 1.080 ;
-      RECT 2.185 3.675 2.345 4.560 ;
-      RECT 2.390 1.785 2.905 1.995 ;
-      RECT 2.390 3.045 3.670 3.255 ;
-      RECT 2.645 1.365 2.905 1.575 ;
-      RECT 2.695 0.480 2.855 1.365 ;
-      RECT 2.695 1.575 2.855 1.785 ;
-      RECT 3.205 0.480 3.365 1.365 ;
-      RECT 3.365 1.995 3.460 2.205 ;
-      RECT 3.665 1.365 4.435 1.575 ;
-      RECT 3.715 0.480 3.875 1.365 ;
-      RECT 4.225 0.220 4.385 1.080 ;
-      RECT 4.735 0.480 4.895 1.365 ;
-      RECT 5.195 1.365 6.475 1.575 ;
-      RECT 5.245 0.480 5.405 1.365 ;
-      RECT 5.960 1.785 6.475 1.995 ;
-      RECT 6.010 1.575 6.425 1.785 ;
-    LAYER Metal2 ;
-      RECT 0.140 1.300 0.340 3.320 ;
-      RECT 1.100 1.300 1.300 3.320 ;
-      RECT 2.060 1.300 2.260 2.900 ;
-      RECT 2.540 1.720 2.740 3.320 ;
-      RECT 3.500 2.140 3.700 3.740 ;
-      RECT 3.980 1.300 4.180 2.900 ;
-      RECT 5.420 1.720 5.620 3.740 ;
-  END
-END ecrl_and2
-
 END LIBRARY

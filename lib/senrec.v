@@ -45,9 +45,9 @@ module ecrl_inv (in, inb, out, outb, PC);
   endspecify
 endmodule
 
-// ECRL AND2 / NAND2: y = a & b, yb = ~(a & b)
-module ecrl_and2 (a, ab, b, bb, y, yb, PC1, PC3);
-  input a, ab, b, bb, PC1, PC3;
+// ECRL AND2 / NAND2: y = a & b, yb = ~(a & b); PC2 and PC3 only time its reset (no logic)
+module ecrl_and2 (a, ab, b, bb, y, yb, PC1, PC2, PC3);
+  input a, ab, b, bb, PC1, PC2, PC3;
   output y, yb;
   wire av, bv;
   reg q;

@@ -119,9 +119,10 @@ See `reports/cells.md` for every laid-out cell (width, area, DRC, LVS, pin acces
 times), `reports/energy.md` for the post-layout energy figures and `reports/circuits.md` for
 the schematic-level results. The library (`cells/library.txt`, every check passing, 14 of 21
 cells): inv, buf, tiehi, tielo, decap, fill1/2/4, ecrl_inv, ecrl_and2, puf_bit, trng_bit,
-conv_c2dr, conv_dr2c. ecrl_and2 is the balanced 12-device AND2 (a dummy node fully connected the
-other way, a PC3 reset on every node; docs/circuits.md): clock charge within 2.4 % (schematic)
-and 3.1 % (extracted) across inputs, where the former 9-device circuit spread 30 % and 39 %. Not in it:
+conv_c2dr, conv_dr2c. ecrl_and2 is the balanced 16-device AND2 (a dummy node fully connected the
+other way; every node reset through PC3 and PC2 in series, so no reset conducts against PC1's
+ramps; docs/circuits.md): clock charge within 2.8 % (schematic) and 6.6 % (extracted) across
+inputs, where the former 9-device circuit spread 30 % and 39 %. Not in it:
 - cal_inv and lpal_inv are laid out DRC- and LVS-clean (`make cell-cal_inv`) but fail the
   post-layout acceptance: cal_inv's energy grows with the ramp time (a crowbar path in the
   circuit, so E(T) does not fit a/T + b), lpal_inv's clock charge differs by 13 % between inputs

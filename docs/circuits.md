@@ -6,7 +6,9 @@ Hand schematics of the dual-rail, security and converter cells (issue 3): `cells
 
 ### Pin roles
 - `PC` / `PC1` is the cell's own power-clock; `PCn` is the phase n-1 after it (four-phase:
-  `PC3` = two phases later, high in the cell's wait phase, used by reset devices; `PC4` = the
+  `PC3` = two phases later, high in the cell's wait phase, used by reset devices (ecrl_and2
+  resets through PC3 and `PC2`, the next phase, in series: both are up only while PC1 ramps down
+  and waits); `PC4` = the
   previous phase, e.g. CAL's CX). Six-phase cells: `PC5` = phase-2, `PC6` = phase-1 (Ye & Roy's
   IS = Phi(i-2), ISbar = Phi(i+1), C = Phi(i+2), Cbar = Phi(i-1)).
 - tamper_pc: `mon` is the monitored phase-1 line (a signal pin), `PC1` the clean reference.
@@ -56,20 +58,44 @@ fully connected CVSL network, PC3 resets on y and yb and a third PC3 nmos MND on
 3. **Two resets on yb, one on y** (PC1 and PC3: the reset overlaps PC1's ramp, so a rising yb
    fights twice the current of a rising y: +3.4 fC).
 
-The balanced form (cells/ecrl_and2/ecrl_and2.cdl, 12 devices) adds a dummy node x fully
-connected the other way (yb-[ab]-x, y-[a]-x), so the rising output carries exactly one inner node
-for every input and every input rail drives the same gates; and one identical PC3 reset per node
-(y, yb, n1, x), so every node is at VSS when the inputs ramp. Schematic balance 2.4 % (mos_tt) and
-3.3 % (mos_ss), the same over all 16 input transitions; the bench's `dummy` fault deletes the x
-branch (MX1, MX2, MRX): 21 %. What is left comes from yb and x having three source/drains to
-y's and n1's four. An always-off nmos from yb to x evens that (0.23 % / 0.29 %), but its gate must
-be at VSS, and the template routes no gate to a rail: with the tie structure that needs (two more
-devices), the 15-device cell is proved unroutable (stage 2, every placement tried at 14, 16 and
-18 sites).
-Layout (16 sites, docs/design.md): extracted balance 3.1 % (mos_tt) and 3.0 % (mos_ss), the same
-over all 16 transitions; the `dummy` fault gives 17.6 %. At 14 sites the router reached ab's second
-free pin track across the whole cell (0.6 fF more on ab than on a): 21 %.
+The balanced form (cells/ecrl_and2/ecrl_and2.cdl, 16 devices, pins a ab b bb y yb PC1 PC2 PC3):
+- a dummy node x fully connected the other way (yb-[ab]-x, y-[a]-x), so the rising output carries
+  exactly one inner node for every input and every input rail drives the same gates;
+- every node (y, yb, n1, x) reset by two identical nmos in series, gates PC3 and PC2, the outputs
+  to PC1 and the inner nodes to VSS: every node is at 0 when the inputs ramp.
+
+A reset gated by PC3 alone (the former cell, and this cell's first, 12-device form) is balanced
+(2.4 % schematic, 3.1 % extracted) but conducts against PC1's ramps: PC3 falls while PC1 rises
+with the pull-down on, and rises while PC1 falls with the high rail's pmos on, so the energy grows
+with the ramp time (17 fJ at 10 ns, 1.1 pJ at 1 us; the former cell 1.2 pJ) and the E(T) fit fails
+(98 % > 30 %). Without any reset the cell is adiabatic (3 fJ) but the |Vtp| left on the last high
+rail makes the charge depend on the previous output (50-60 %). PC2 AND PC3 are both up only from
+PC1's ramp down to the inputs' ramp; then the inputs are low (no pull-down path) and a rail reset
+into PC1 follows PC1 down with no path to VSS. Results (T = 10 ns):
+
+| | schematic tt / ss | extracted tt / ss |
+|---|---|---|
+| balance (bench) | 2.8 % / 2.9 % | 6.6 % / 6.7 % |
+| balance, all 16 input transitions | 3.3 % / 3.4 % | 6.7 % / 6.9 % |
+| energy per cycle | 11.5 fJ / 12.3 fJ | 14.1 fJ / 14.8 fJ |
+| `dummy` fault (x branch: MX1, MX2, MRX, MRX2) | 16.9 % | 18.7 % |
+
+E(T) fit over 1 ns .. 1 us: residual 8.8 % (mos_tt) and 9.6 % (mos_ss) extracted. At T = 1 ns the
+extracted cell misses the 0.9 Vdd swing in some hold windows (a sweep point, reported, not
+asserted). What is left in the schematic comes from yb and x having one source/drain fewer than
+y and n1 (MN4 and MN2 have no partner). An always-off nmos from yb to x evens that (0.23 % with
+PC3-only resets), but its gate must be at VSS, and the template routes no gate to a rail: with the
+tie structure that needs (two more devices) the 15-device PC3-only form is proved unroutable
+(stage 2, every placement tried at 14, 16 and 18 sites).
+
+Layout: 20 sites, second routing stage (docs/design.md). The extracted balance depends on the
+routing, which depends on the width and the CDL's device order: seven distinct layouts gave
+6.6 % to 22 %, most with y's wiring heavier than yb's (y has MN4's drain more); the CDL keeps the
+order of the best one. (The 12-device form: 3.1 % at 16 sites, 21 % at 14 where the ab pin wire
+spanned the cell.)
+
 Tried and dropped: equalisers gated by PC3 (n1-x, y-yb) instead of resets (5-6 %, the inner nodes
 are not equal); a PC3-gated yb-x link (5.9 %); a pmos gated by PC1 as the always-off device
 (2.0 %, a PC1 gate load); widths in place of the missing device (the input rails then drive
-different gate areas: 4-8 %).
+different gate areas: 4-8 %); a Metal1/GatPoly length-matching term for the twin pins in the
+router's wire-length solve (no better: 14.5 %).

@@ -70,12 +70,13 @@
      feasibility solve, `route_det_limit`/2 for the wire-length solve. ecrl_and2 routes here.
      A generator input may start here (`second_stage: true`: stage 0 is known to fail) and
      widen the cell (`min_sites`; the width is then not reported as proved minimal).
-     ecrl_and2's balanced 12-device form: stage 0 proves all 30 placements unroutable (12 to
-     20 sites), stage 2 proves 12 sites unroutable (pin access: with the input pins, y and yb
-     each on two free Metal2 tracks; without that requirement it routes) and routes at 14
-     sites with budget 150 (about 13 CPU minutes; at 40 it runs out of time), at 16 sites in
-     about 6 minutes. It is built at 16 (`min_sites`): at 14 the ab pin reaches its second
-     free track across the whole cell and the extracted balance is 21 %; at 16 it is 3.1 %.
+     ecrl_and2's balanced forms: for the 12-device one stage 0 proves all 30 placements
+     unroutable (12 to 20 sites) and stage 2 proves 12 sites unroutable (pin access: with the
+     input pins, y and yb each on two free Metal2 tracks; without that requirement it routes);
+     it routes at 14 sites with budget 150 (at 40 it runs out of time). The 16-device one
+     (crowbar-free reset) routes at 19 to 22 sites in 8 to 20 CPU minutes and is built at 20;
+     its extracted balance depends on the layout (width, device order: 6.6 % to 22 %,
+     docs/circuits.md).
      The 9-device form routed at 40.
    - **plan** (`src/plan/plan.cpp`): PCell instances, shapes by layer and net, pins, and the
      pin access measured on the written pin shapes.
@@ -132,7 +133,7 @@
   ecrl_inv), so grouping by input value alone measures the data sequence, not the cell. Cycles
   are grouped by (previous inputs > inputs) and compared within the "repeated" and the "changed"
   class, per clock phase (each phase is one supply net an observer can probe); the figure is the
-  worst (max - min) / mean. The schematics give 0.000 % (ecrl_and2: 2.4 %, docs/circuits.md); extracted cells 3-7 %.
+  worst (max - min) / mean. The schematics give 0.000 % (ecrl_and2: 2.8 %, docs/circuits.md); extracted cells 5-7 %.
 - **Fit**: weighted least squares (relative deviations) of E = a/T + b; C is the clock charge per
   cycle over Vdd at the slowest ramp, R = a / (C^2 Vdd^2), Vt = sqrt(2b/C).
 - **Reset by a later phase is a crowbar**: puf_bit, conv_c2dr and cal_inv clear their rails with
@@ -140,7 +141,8 @@
   down, so the reset conducts against the falling clock through the on pmos for the whole ramp:
   their energy grows with T (puf_bit 19 fJ at 10 ns, 93 fJ at 100 ns). conv_dr2c's ramped inputs
   fight its latch the same way. Reported in `reports/energy.md`; the fit is asserted only for the
-  dual-rail logic cells (`fit: true`), where cal_inv fails it.
+  dual-rail logic cells (`fit: true`), where cal_inv fails it. ecrl_and2 avoids it: its resets need PC2
+  and PC3 in series, both up only while PC1 ramps down and waits (docs/circuits.md).
 - **CI summary** (`scripts/ci_summary.sh`, end of `make test`): counts from the build folder and
   wall time per stage from `build/times.log` (every stage command runs under `scripts/stamp.sh`;
   the log accumulates until `make clean`).
