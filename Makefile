@@ -16,9 +16,9 @@ KLAYOUT  := scripts/klayout.sh
 ST       := scripts/stamp.sh
 CELLS    := $(shell grep -v "^\#" cells/library.txt)
 # laid out but kept out of the library (see cells/library.txt): they get the per-cell stage
-# rules (`make cell-lpal_inv`), not the library targets; the damage tests use ecrl_and2's
-# jumpers and the twin-rails check (`make twins`) lpal_inv
-EXTRA    := ecrl_and2 lpal_inv cal_inv
+# rules (`make cell-lpal_inv`), not the library targets; the twin-rails check (`make twins`)
+# uses lpal_inv
+EXTRA    := lpal_inv cal_inv
 NPROC    := $(shell nproc)
 
 

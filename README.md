@@ -122,9 +122,12 @@ tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh
 ## Status
 See `reports/cells.md` for every laid-out cell (width, area, DRC, LVS, pin access, solve
 times), `reports/energy.md` for the post-layout energy figures and `reports/circuits.md` for
-the schematic-level results. The library (`cells/library.txt`, every check passing, 13 of 21
-cells): inv, buf, tiehi, tielo, decap, fill1/2/4, ecrl_inv, puf_bit, trng_bit, conv_c2dr,
-conv_dr2c. Not in it:
+the schematic-level results. The library (`cells/library.txt`, every check passing, 14 of 21
+cells): inv, buf, tiehi, tielo, decap, fill1/2/4, ecrl_inv, ecrl_and2, puf_bit, trng_bit,
+conv_c2dr, conv_dr2c. ecrl_and2 is the balanced 16-device AND2 (a dummy node fully connected the
+other way; every node reset through PC3 and PC2 in series, so no reset conducts against PC1's
+ramps; docs/circuits.md): clock charge within 2.8 % (schematic) and 6.6 % (extracted) across
+inputs, where the former 9-device circuit spread 30 % and 39 %. Not in it:
 - cal_inv and lpal_inv are laid out DRC- and LVS-clean (`make cell-cal_inv`) but fail the
   post-layout acceptance: cal_inv's energy grows with the ramp time (a crowbar path in the
   circuit, so E(T) does not fit a/T + b). lpal_inv declares its twin rails (`twins:` in its
@@ -132,9 +135,6 @@ conv_dr2c. Not in it:
   extracted clock-charge spread from 13.4 % to 6.9 % / 7.1 % (mos_tt / mos_ss, bound 10 %), but
   at mos_ss it fails the harness for ramps of 3 ns and less, so its E(T) fit there is 70 % off
   (bound 30 %; 64 % with the earlier layout; the schematic fails the harness there too).
-- ecrl_and2 routes (the router's second stage: nested cross-coupled pairs, Metal2 jumpers) and
-  is DRC- and LVS-clean, but its clock charge depends on its inputs: 39 % after extraction and
-  30 % in the schematic (bound 10 %), a property of the 2N-2N2P AND2 circuit.
 - ecrl_xor2, scrb_buf, scrb_tg6, nsrb_buf and tamper_pc have schematics, benches and Verilog
   models but no layout yet: for every placement the router tries, it proves the channel
   unroutable or finds no routing within its budget (issue 4).

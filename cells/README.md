@@ -2,7 +2,8 @@
 
 One folder per cell: `<cell>.cdl` (the LVS reference, written by hand, never derived from the
 layout) and `<cell>.yaml` (the generator input: pin order, power-clock pins and phases, and
-per-device width overrides `w`, and for a dual-rail cell its twin rails, e.g.
+per-device width overrides `w`; `min_sites` widens a cell, `second_stage: true` starts the
+router at its second stage; for a dual-rail cell its twin rails, e.g.
 `twins: [[in, inb], [out, outb]]`: the placer mirrors the devices of one rail onto those of the
 other and the router makes the rails mirror images, so that both see the same parasitics
 (docs/design.md)). `library.txt` lists the cells that `make` lays out.

@@ -66,8 +66,18 @@
      - **several Via1s on a power-clock's bar**: the bar spans the channel, so a power-clock
        may drop a Via1 on any channel track of its column and the bar joins them (its N-row
        and P-row pieces need no Metal1 between them).
-     Two placements at the minimal width, budget `route_det_limit_jumpers` (40) for the
+     Two placements at the minimal width, budget `route_det_limit_jumpers` (150) for the
      feasibility solve, `route_det_limit`/2 for the wire-length solve. ecrl_and2 routes here.
+     A generator input may start here (`second_stage: true`: stage 0 is known to fail) and
+     widen the cell (`min_sites`; the width is then not reported as proved minimal).
+     ecrl_and2's balanced forms: for the 12-device one stage 0 proves all 30 placements
+     unroutable (12 to 20 sites) and stage 2 proves 12 sites unroutable (pin access: with the
+     input pins, y and yb each on two free Metal2 tracks; without that requirement it routes);
+     it routes at 14 sites with budget 150 (at 40 it runs out of time). The 16-device one
+     (crowbar-free reset) routes at 19 to 22 sites in 8 to 20 CPU minutes and is built at 20;
+     its extracted balance depends on the layout (width, device order: 6.6 % to 22 %,
+     docs/circuits.md).
+     The 9-device form routed at 40.
    - **twin rails** (generator input `twins: [[in, inb], [out, outb]]`, lpal_inv): a
      dual-rail cell's clock charge must not depend on which rail rises, so both rails need the
      same parasitics. sigma maps each named net to its twin; every device on a twin net needs a
@@ -173,7 +183,7 @@
   ecrl_inv), so grouping by input value alone measures the data sequence, not the cell. Cycles
   are grouped by (previous inputs > inputs) and compared within the "repeated" and the "changed"
   class, per clock phase (each phase is one supply net an observer can probe); the figure is the
-  worst (max - min) / mean. The schematics give 0.000 %; extracted cells 5-7 %.
+  worst (max - min) / mean. The schematics give 0.000 % (ecrl_and2: 2.8 %, docs/circuits.md); extracted cells 5-7 %.
 - **Dummy-branch fault**: the deleted branch must break the balance bound while the harness
   passes. lpal_inv has no spare branch (its two halves are the constant-capacitance pair and
   every device works: deleting MN1, MN2, MP1, MP2 or MNA fails the harness and breaks the bound
@@ -186,7 +196,8 @@
   down, so the reset conducts against the falling clock through the on pmos for the whole ramp:
   their energy grows with T (puf_bit 19 fJ at 10 ns, 93 fJ at 100 ns). conv_dr2c's ramped inputs
   fight its latch the same way. Reported in `reports/energy.md`; the fit is asserted only for the
-  dual-rail logic cells (`fit: true`), where cal_inv fails it.
+  dual-rail logic cells (`fit: true`), where cal_inv fails it. ecrl_and2 avoids it: its resets need PC2
+  and PC3 in series, both up only while PC1 ramps down and waits (docs/circuits.md).
 - **CI summary** (`scripts/ci_summary.sh`, end of `make test`): counts from the build folder and
   wall time per stage from `build/times.log` (every stage command runs under `scripts/stamp.sh`;
   the log accumulates until `make clean`).
