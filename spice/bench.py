@@ -294,6 +294,11 @@ def main():
 
     for n, inp in enumerate(inputs):
         kind = inp.get('kind', 'dual')
+        if 'follows' in inp:
+            lead = [i for i in inputs if inp['follows'] in i['pins']]
+            if not lead or lead[0] is inp or bits(lead[0]['data']) != bits(inp['data']):
+                sys.exit('bench.py: %s: input %s follows %s, which is not another input with the same data'
+                         % (a.spec, inp['pins'], inp['follows']))
         if kind == 'dual':            # dual-rail pcdata lines of phase p
             p = int(inp['phase'])
             d = bits(inp['data'])
@@ -418,7 +423,9 @@ def main():
         b = ''
         # the data the cell computes on: dual-rail inputs (a static CMOS input only when there
         # is no dual-rail one, e.g. the converter); control lines (lpal's mode) are not data
-        duals = [i for i in inputs if i.get('kind', 'dual') == 'dual']
+        # an input that `follows` another (nsrb_buf's z: the next stage's output, the same value
+        # by construction) is not an independent data input
+        duals = [i for i in inputs if i.get('kind', 'dual') == 'dual' and 'follows' not in i]
         for inp in (duals or [i for i in inputs if i.get('kind') == 'cmos']):
             b += bits(inp['data'])[c]
         for inp in inputs:

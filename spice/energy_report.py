@@ -105,6 +105,20 @@ def main():
                 plot_et(plt, wave, spec_m, os.path.join(plots, '%s.Et.png' % b), b)
                 if ft:
                     plot_fit(plt, fitf, os.path.join(plots, '%s.fit.png' % b), b)
+    # the figures behind the balance: clock charge per cycle by (previous inputs > inputs)
+    out += ['', '## Clock charge by input combination (T = 10 ns)', '',
+            'Charge per cycle drawn from all ramped lines (fC), averaged over the cycles of each '
+            '(previous inputs > inputs) class; n = cycles in the class. The balance bound is asserted '
+            'only when every input combination is measured (`senrec measure` refuses otherwise).', '',
+            '| bench | corner | class: charge fC (n) |', '|---|---|---|']
+    for b in benches:
+        for c in corners:
+            r10 = os.path.join(P, '%s.%s.10n.none' % (b, c), 'measure.result')
+            rows = lines(r10, 'data')
+            if not rows:
+                continue
+            out.append('| %s | %s | %s |' % (b, c, ', '.join(
+                '%s: %.2f (%s)' % (r[0], float(r[1]) * 1e15, r[3]) for r in rows)))
     out += ['', '## Post-layout faults (mos_tt, T = 10 ns)', '',
             '| bench | fault | expected | result |', '|---|---|---|---|']
     for d in sorted(os.listdir(P)):

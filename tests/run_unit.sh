@@ -57,6 +57,8 @@ expect() {  # NAME WANT_RC PATTERN CMD...
 expect "measure: balanced clock charge" 0 "balance ok: 0.000 %" "$senrec" measure --spec $m/balanced.spec --wave $m/balanced.wave --out "$out/mb" --max-balance 0.10
 expect "measure: energy of the synthetic pulse" 0 "E/cycle 12.000 fJ" "$senrec" measure --spec $m/balanced.spec --wave $m/balanced.wave --out "$out/mb2"
 expect "measure: unbalanced clock charge" 3 "BALANCE BROKEN" "$senrec" measure --spec $m/unbalanced.spec --wave $m/unbalanced.wave --out "$out/mu" --max-balance 0.10
+expect "measure: balance bound without every input combination" 1 "uncovered.spec: the balance bound needs every input combination in a measured cycle (from cycle 1); missing: 0" "$senrec" measure --spec $m/uncovered.spec --wave $m/balanced.wave --out "$out/mc" --max-balance 0.10
+[ -e "$out/mc" ] && { echo "FAIL measure: uncovered spec left output"; fail=1; }
 expect "measure: unknown key" 1 "bad_key.txt:4: unknown key 'colour'" "$senrec" measure --spec $m/bad_key.txt --wave $m/balanced.wave --out "$out/mk"
 [ -e "$out/mk" ] && { echo "FAIL measure: bad spec left output"; fail=1; }
 expect "measure: malformed line" 1 "bad_line.txt:4: malformed 'line' line" "$senrec" measure --spec $m/bad_line.txt --wave $m/balanced.wave --out "$out/ml"

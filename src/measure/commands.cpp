@@ -7,6 +7,7 @@
 
 #include <cstdio>
 #include <fstream>
+#include <set>
 #include <sstream>
 
 using namespace senrec;
@@ -28,6 +29,28 @@ int cmd_measure(const std::vector<std::string>& args) {
     auto s = measure::read_spec(o.get("--spec"));
     auto t = sim::read_wrdata(o.get("--wave"));
     auto r = measure::measure(t, s);
+    if (!o.get("--max-balance").empty()) {
+        // the balance bound speaks for every input combination only if each one is measured
+        std::set<std::string> seen;
+        size_t bits = 0;
+        for (int c = s.skip; c < s.cycles; ++c) {
+            auto it = s.cycledata.find(c);
+            if (it == s.cycledata.end() || !s.cycledata.count(c - 1)) continue;
+            seen.insert(it->second);
+            bits = it->second.size();
+        }
+        if (bits > 0 && bits <= 8) {
+            std::string missing;
+            for (unsigned v = 0; v < (1u << bits); ++v) {
+                std::string k;
+                for (size_t b = 0; b < bits; ++b) k += ((v >> (bits - 1 - b)) & 1) ? '1' : '0';
+                if (!seen.count(k)) missing += (missing.empty() ? "" : " ") + k;
+            }
+            if (!missing.empty())
+                throw Error("measure: " + o.get("--spec") + ": the balance bound needs every input combination in a "
+                            "measured cycle (from cycle " + std::to_string(s.skip) + "); missing: " + missing);
+        }
+    }
     std::ostringstream out;
     out << "cell " << s.cell << "\ncorner " << s.corner << "\nfault " << s.fault << "\nT " << s.T
         << "\nvdd " << s.vdd << "\ne_cycle " << r.e_cycle << "\ne_up " << r.e_up << "\ne_down " << r.e_down

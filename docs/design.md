@@ -184,6 +184,11 @@
   are grouped by (previous inputs > inputs) and compared within the "repeated" and the "changed"
   class, per clock phase (each phase is one supply net an observer can probe); the figure is the
   worst (max - min) / mean. The schematics give 0.000 % (ecrl_and2: 2.8 %, docs/circuits.md); extracted cells 5-7 %.
+  With a bound (`senrec measure --max-balance`) every input combination must occur in a measured
+  cycle, or the run is refused (exit 1, naming the spec): the AND2/XOR benches run 10 cycles so
+  that 00 is measured too. An input that `follows` another in a bench (nsrb_buf's z, the next
+  stage's output) must carry the same data and is not counted as an independent input.
+  `reports/energy.md` lists the clock charge of every (previous > current) class.
 - **Dummy-branch fault**: the deleted branch must break the balance bound while the harness
   passes. lpal_inv has no spare branch (its two halves are the constant-capacitance pair and
   every device works: deleting MN1, MN2, MP1, MP2 or MNA fails the harness and breaks the bound
