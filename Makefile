@@ -15,10 +15,10 @@ export PDK_ROOT ?= /opt/pdk
 KLAYOUT  := scripts/klayout.sh
 ST       := scripts/stamp.sh
 CELLS    := $(shell grep -v "^\#" cells/library.txt)
-# laid out but kept out of the library (see cells/library.txt): they get the per-cell stage
-# rules (`make cell-lpal_inv`), not the library targets; the twin-rails check (`make twins`)
-# uses lpal_inv
-EXTRA    := lpal_inv cal_inv
+# laid out but kept out of the library ('laid-out' in cells/outside.txt): they get the per-cell
+# stage rules (`make cell-lpal_inv`), not the library targets; reports/cells.md lists them with
+# their DRC and LVS, and the twin-rails check (`make twins`) uses lpal_inv
+EXTRA    := $(shell awk '$$2 == "laid-out" {print $$1}' cells/outside.txt)
 NPROC    := $(shell nproc)
 
 
@@ -85,9 +85,11 @@ lef-test: lib/senrec.lef $(SENREC)
 
 # ---- report (committed) ----
 report: reports/cells.md lib/senrec.lef
-reports/cells.md: checks $(B)/abut/drc.result
+# the cells outside the library (cells/outside.txt) are listed too; the laid-out ones among
+# them (EXTRA) are rebuilt and DRC/LVS-checked for it
+reports/cells.md: checks $(B)/abut/drc.result cells/outside.txt $(foreach c,$(EXTRA),$(B)/$(c)/drc.result $(B)/$(c)/lvs.result)
 	$(SENREC) report-cells --build $(B) --kit-lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
-	    --abut $(B)/abut/drc.result --out $@ $(CELLS)
+	    --abut $(B)/abut/drc.result --outside cells/outside.txt --cells-dir cells --out $@ $(CELLS)
 
 # ---- tests ----
 # verdict: every cell DRC-clean, LVS-matched, pin access >= 2 and equal to the solver's count

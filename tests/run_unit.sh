@@ -66,5 +66,14 @@ expect "fit: a/T + b data within 30 %" 0 "max residual 6.22 %" "$senrec" fit --m
 expect "fit: energy growing with T" 3 "FIT RESIDUAL BROKEN" "$senrec" fit --max-residual 0.30 --out "$out/fc" $m/crowbar.*.result
 expect "fit: result without energy" 1 "bad_result.result:4: no 'e_cycle' line" "$senrec" fit --out "$out/fb" $m/bad_result.result $m/adiabatic.0.result
 [ -e "$out/fb" ] && { echo "FAIL fit: bad input left output"; fail=1; }
+# cells/outside.txt: every cell folder in exactly one of the two lists, a status and a reason
+o=tests/cases/outside
+expect "outside: good list" 0 "" "$senrec" report-cells --build $o/build --outside $o/good.txt --cells-dir $o/cells --out "$out/og" a
+grep -q '^| c | no-layout | - | - | - | another reason |$' "$out/og" || { echo "FAIL outside: good list not in the report"; fail=1; }
+expect "outside: bad status" 1 "bad_status.txt:2: status must be laid-out or no-layout" "$senrec" report-cells --build $o/build --outside $o/bad_status.txt --cells-dir $o/cells --out "$out/ob" a
+expect "outside: unlisted folder" 1 "missing.txt: cell folder 'c' is in neither the library list nor this file" "$senrec" report-cells --build $o/build --outside $o/missing.txt --cells-dir $o/cells --out "$out/om" a
+expect "outside: in both lists" 1 "both.txt:1: 'a' is in the library list too" "$senrec" report-cells --build $o/build --outside $o/both.txt --cells-dir $o/cells --out "$out/o2" a
+expect "outside: no reason" 1 "noreason.txt:1: no reason given for 'b'" "$senrec" report-cells --build $o/build --outside $o/noreason.txt --cells-dir $o/cells --out "$out/on" a
+for x in ob om o2 on; do [ -e "$out/$x" ] && { echo "FAIL outside: bad list left $x"; fail=1; }; done
 echo "unit: $n cases, $([ $fail = 0 ] && echo all passed || echo FAILURES)"
 exit $fail

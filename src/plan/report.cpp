@@ -4,6 +4,8 @@
 #include "util/error.h"
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
+#include <set>
 #include <fstream>
 #include <map>
 #include <sstream>
@@ -80,10 +82,57 @@ bool lef_size(const std::string& lef, const std::string& macro, double* w, doubl
     }
     return false;
 }
+// cells/outside.txt: CELL STATUS REASON... for every cell folder not in the library. Every folder
+// of the cells directory must be in exactly one of the two lists.
+std::string outside_section(const std::string& path, const std::string& cells_dir, const std::string& build,
+                            const std::vector<std::string>& lib) {
+    std::ifstream in(path);
+    if (!in) throw Error("cannot read '" + path + "'");
+    std::set<std::string> in_lib(lib.begin(), lib.end()), seen;
+    std::ostringstream o;
+    o << "\n## Cells outside the library\n\nFrom `cells/outside.txt`. *laid-out*: the generator lays the cell out; "
+         "it fails a post-layout acceptance (`make cell-CELL` builds it). *no-layout*: no routing found.\n\n"
+         "| cell | status | sites | DRC errors | LVS | why it is out |\n|---|---|---|---|---|---|\n";
+    std::string line;
+    int n = 0;
+    while (std::getline(in, line)) {
+        ++n;
+        std::istringstream ss(line);
+        std::string cell, status, reason;
+        if (!(ss >> cell) || cell[0] == '#') continue;
+        std::string where = path + ":" + std::to_string(n) + ": ";
+        if (!(ss >> status) || (status != "laid-out" && status != "no-layout"))
+            throw Error(where + "status must be laid-out or no-layout");
+        std::getline(ss, reason);
+        reason = reason.substr(std::min(reason.size(), reason.find_first_not_of(' ')));
+        if (reason.empty()) throw Error(where + "no reason given for '" + cell + "'");
+        if (in_lib.count(cell)) throw Error(where + "'" + cell + "' is in the library list too");
+        if (!seen.insert(cell).second) throw Error(where + "'" + cell + "' named twice");
+        if (!cells_dir.empty() && !std::filesystem::is_directory(cells_dir + "/" + cell))
+            throw Error(where + "no folder '" + cells_dir + "/" + cell + "'");
+        std::string sites = "-", drc = "-", lvs = "-";
+        if (status == "laid-out") {
+            std::string dir = build + "/" + cell + "/";
+            try { sites = read_kv(dir + cell + ".stats")["sites"]; } catch (const Error&) { sites = "not built"; }
+            std::string d = first_line(dir + "drc.result"), l = first_line(dir + "lvs.result");
+            if (!d.empty()) drc = std::to_string(std::atoi(d.c_str()));
+            if (!l.empty()) lvs = l;
+        }
+        o << "| " << cell << " | " << status << " | " << sites << " | " << drc << " | " << lvs << " | " << reason << " |\n";
+    }
+    if (!cells_dir.empty())
+        for (const auto& e : std::filesystem::directory_iterator(cells_dir))
+            if (e.is_directory()) {
+                std::string c = e.path().filename().string();
+                if (!in_lib.count(c) && !seen.count(c))
+                    throw Error(path + ": cell folder '" + c + "' is in neither the library list nor this file");
+            }
+    return o.str();
+}
 }  // namespace
 
 int cmd_report_cells(const std::vector<std::string>& args) {
-    Options op = parse_options("report-cells", args, {"--build", "--out", "--kit-lef", "--abut"});
+    Options op = parse_options("report-cells", args, {"--build", "--out", "--kit-lef", "--abut", "--outside", "--cells-dir"});
     std::string build = op.get("--build"), out = op.get("--out"), kit_lef = op.get("--kit-lef"), abut = op.get("--abut");
     const std::vector<std::string>& cells = op.positional;
     if (build.empty() || out.empty()) throw Error("report-cells needs --build DIR --out FILE CELL...");
@@ -110,11 +159,14 @@ int cmd_report_cells(const std::vector<std::string>& args) {
     char buf[128];
     std::snprintf(buf, sizeof buf, "| **library (%zu cells)** | | | %.2f | %d | | | | | | | | |\n", cells.size(), total_area, total_t);
     o << buf;
+    if (!op.get("--outside").empty()) o << outside_section(op.get("--outside"), op.get("--cells-dir"), build, cells);
     if (!abut.empty()) o << "\nAbutment array (every cell beside every other, four orientations, rows sharing rails): DRC errors "
                          << first_line(abut) << ".\n";
     if (!kit_lef.empty()) {
         o << "\n## Beside the kit's cells (same function)\n\n| senrec cell | sites | area um2 | kit cell | kit sites (0.48 um) | kit area um2 |\n|---|---|---|---|---|---|\n";
-        for (auto [mine, kit] : std::vector<std::pair<std::string, std::string>>{{"inv", "sg13g2_inv_1"}, {"buf", "sg13g2_buf_1"}}) {
+        for (auto [mine, kit] : std::vector<std::pair<std::string, std::string>>{
+                 {"inv", "sg13g2_inv_1"}, {"buf", "sg13g2_buf_1"}, {"tiehi", "sg13g2_tiehi"}, {"tielo", "sg13g2_tielo"},
+                 {"decap", "sg13g2_decap_4"}, {"fill1", "sg13g2_fill_1"}, {"fill2", "sg13g2_fill_2"}, {"fill4", "sg13g2_fill_4"}}) {
             double w = 0, h = 0;
             if (!lef_size(kit_lef, kit, &w, &h)) throw Error(kit_lef + ": no MACRO " + kit);
             std::map<std::string, std::string> st;

@@ -110,7 +110,8 @@ Placers and routers sit behind one interface each (`src/place/placer.h`, `src/ro
 ```
 src/        C++17 core: util/ netlist/ place/ route/ plan/ sim/ measure/ views/
 klayout/    assemble.py, pin_access.py, abut.py, damage.py, empty_check.py, template.py
-cells/      one folder per cell: hand-written CDL + generator input; library.txt lists the laid-out cells
+cells/      one folder per cell: hand-written CDL + generator input; library.txt lists the library,
+            outside.txt every other cell with the reason it is out
 spice/      schematic benches, power-clock waveforms, harness (see docs/circuits.md)
 lib/        Verilog models (senrec.v)
 tech/       template.txt: the template's numbers, read by C++, KLayout and the rest
@@ -127,14 +128,13 @@ cells): inv, buf, tiehi, tielo, decap, fill1/2/4, ecrl_inv, ecrl_and2, puf_bit, 
 conv_c2dr, conv_dr2c. ecrl_and2 is the balanced 16-device AND2 (a dummy node fully connected the
 other way; every node reset through PC3 and PC2 in series, so no reset conducts against PC1's
 ramps; docs/circuits.md): clock charge within 2.8 % (schematic) and 6.6 % (extracted) across
-inputs, where the former 9-device circuit spread 30 % and 39 %. Not in it:
-- cal_inv and lpal_inv are laid out DRC- and LVS-clean (`make cell-cal_inv`) but fail the
-  post-layout acceptance: cal_inv's energy grows with the ramp time (a crowbar path in the
-  circuit, so E(T) does not fit a/T + b). lpal_inv declares its twin rails (`twins:` in its
-  generator input: mirrored twin branches and rails, docs/design.md), which brought its
-  extracted clock-charge spread from 13.4 % to 6.9 % / 7.1 % (mos_tt / mos_ss, bound 10 %), but
-  at mos_ss it fails the harness for ramps of 3 ns and less, so its E(T) fit there is 70 % off
-  (bound 30 %; 64 % with the earlier layout; the schematic fails the harness there too).
+inputs (all four input combinations measured), where the former 9-device circuit spread 30 % and
+39 %. The other cells are in `cells/outside.txt` with the reason each is out, and
+`reports/cells.md` lists them (the laid-out ones with their DRC and LVS):
+- cal_inv and lpal_inv are laid out DRC- and LVS-clean but fail a post-layout acceptance:
+  cal_inv's energy grows with the ramp time (a crowbar path in the circuit); lpal_inv fails the
+  harness at mos_ss for ramps of 3 ns and less (the schematic too), so its mos_ss E(T) fit is
+  70 % off (bound 30 %).
 - ecrl_xor2, scrb_buf, scrb_tg6, nsrb_buf and tamper_pc have schematics, benches and Verilog
   models but no layout yet: for every placement the router tries, it proves the channel
   unroutable or finds no routing within its budget (issue 4).

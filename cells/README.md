@@ -6,7 +6,10 @@ per-device width overrides `w`; `min_sites` widens a cell, `second_stage: true` 
 router at its second stage; for a dual-rail cell its twin rails, e.g.
 `twins: [[in, inb], [out, outb]]`: the placer mirrors the devices of one rail onto those of the
 other and the router makes the rails mirror images, so that both see the same parasitics
-(docs/design.md)). `library.txt` lists the cells that `make` lays out.
+(docs/design.md)). `library.txt` lists the cells that `make` lays out; `outside.txt` lists every other cell
+folder with its status (`laid-out`: DRC- and LVS-clean, built for the report, but failing a
+post-layout acceptance; `no-layout`) and the reason. `senrec report-cells` refuses a folder in
+neither list or in both.
 
 ## Taps
 Every cell carries a ptap1 strip under VSS and an ntap1 strip under VDD, drawn from the

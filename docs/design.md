@@ -102,7 +102,7 @@
      balanced after extraction (7.7 % against 3.8 % for the pure mirror, before the stubs were kept).
      Results (Magic extraction, T = 10 ns, mos_tt / mos_ss): lpal_inv 13.4 / 13.8 % before,
      6.9 / 7.1 % with twins (11 sites as before; it stays out of the library for its mos_ss E(T)
-     fit, cells/library.txt). ecrl_inv keeps no `twins`: at its 6 sites the
+     fit, cells/outside.txt). ecrl_inv keeps no `twins`: at its 6 sites the
      band covers nearly the whole cell and the mirrored layout measured 13.7 / 14.4 % against its
      6.0 / 6.2 % today; with a smaller band no placement routes.
    - **plan** (`src/plan/plan.cpp`): PCell instances, shapes by layer and net, pins, and the
