@@ -10,6 +10,7 @@ SHELL    := /bin/bash
 ROOT     := $(abspath .)
 B        := $(ROOT)/build
 SENREC   := $(B)/cmake/senrec
+export OMP_NUM_THREADS := 1   # ngspice: one thread per run, make runs them in parallel (spice/spiceinit.sh)
 export SENREC_TEMPLATE := $(ROOT)/tech/template.txt
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT  := scripts/klayout.sh

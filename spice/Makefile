@@ -5,6 +5,7 @@
 # Safe with -j: one folder per run under build/spice/.
 ROOT    := $(abspath ..)
 SENREC  ?= $(ROOT)/build/cmake/senrec
+export OMP_NUM_THREADS := 1   # ngspice: one thread per run, make runs them in parallel (spice/spiceinit.sh)
 export SENREC_TEMPLATE ?= $(ROOT)/tech/template.txt
 OUT     := $(ROOT)/build/spice
 BENCHES := $(basename $(notdir $(wildcard benches/*.yaml)))
