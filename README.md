@@ -44,15 +44,15 @@ regenerated one), and the post-layout measurements (`make energy`, below), which
    `build/spice/post/plots/`. The bounds asserted (balance, fit residual) are in
    `spice/bounds.txt`.
 
-Measured on this machine (8 cores), clean clone with `../shared` beside it: `.ci/run` took
-12 min 38 s wall and 71 min CPU (2026-12-16, before the trng_bit bench was seeded; its two
-post-layout runs then took 5 to over 25 CPU minutes each depending on ngspice's unseeded noise,
-now about 2 each). A 2-core run pinned with `taskset -c 6,7` while three other jobs loaded the
-machine took over 80 minutes, almost all of it in those unseeded trng_bit runs; on an idle
-2-core machine expect about 30-35 minutes (summed CPU over 2; every stage runs in parallel by
-`nproc`; the routing budget is deterministic, so the layouts do not depend on speed). The
-longest single runs are ecrl_and2's routing (about 3 CPU minutes, outside the library but used by
-the damage tests) and the DRC of the abutment array. `make test` ends with a summary table
+Measured on this machine, clean clone with `../shared` beside it, `.ci/run` pinned to 2 cores
+(`taskset -c 0,1`, so `nproc` = 2) while a helper's build loaded the other cores: **20 min 17 s
+wall, 36 min CPU** (2026-12-16, 14 library cells). Earlier runs were much slower because ngspice
+started one OpenMP thread per core and its threads spin-wait: with parallel make jobs on two busy
+cores a post-layout run took 91 s instead of 2.9 s. Every ngspice run is now single-threaded
+(`set num_threads=1` in the generated `.spiceinit`, `OMP_NUM_THREADS=1` exported by the
+Makefiles) and make runs them side by side. The routing budget is deterministic, so the layouts
+do not depend on speed. The longest single run is ecrl_and2's routing (about 10 CPU minutes:
+placement 83 s, routing 515 s), then the DRC of the abutment array. `make test` ends with a summary table
 (cells rebuilt, DRC/LVS-clean, simulation-matched, DC-tested, damage caught, wall time per
 stage).
 
