@@ -374,7 +374,9 @@ def main():
         vecs += ['v(%s)' % p for p in o['pins']]
     for node, cur in power:
         vecs += ['v(%s)' % node, cur]
-    deck.append('.options reltol=1e-4')
+    # reltol 1e-5: at 1e-4 conv_dr2c's T = 100 ns energy moved 2.6 % with the order of the extracted
+    # capacitors alone (484.5 / 471.9 fJ); at 1e-5 the two orders agree within 0.05 % (500.6 / 500.8)
+    deck.append('.options reltol=1e-5')
     deck.append('.control')
     deck.append('set wr_singlescale')
     deck.append('set wr_vecnames')

@@ -79,7 +79,7 @@ def main():
     d.append('XDUT %s %s' % (' '.join(pins), a.cell))
     d.append('CL %s 0 %s' % (a.out, a.load))
     tstop = (cycles + 1) * P * T + P * T
-    d += ['.options reltol=1e-4', '.control', 'set wr_singlescale', 'set wr_vecnames',
+    d += ['.options reltol=1e-5', '.control', 'set wr_singlescale', 'set wr_vecnames',
           'tran %g %g 0 %g' % (1e-12, tstop, 5e-12),
           'wrdata %s %s' % (os.path.abspath(os.path.join(a.dir, 'wave.txt')), ' '.join(vecs)),
           '.endc', '.end']
