@@ -57,6 +57,9 @@ int cmd_place_route(const std::vector<std::string>& args) {
             if (sites < 1) sites = 1;
             rp = make_route_problem(cm, p, sites);
             rp.jumpers = stage == 1;
+            // SENREC_ROUTE_DIAG=N (a debugging aid, docs/design.md): diagnose placements N, N+1, ...
+            // (counted over all stages from 1) instead of routing them
+            if (const char* dg = std::getenv("SENREC_ROUTE_DIAG")) rp.diagnose = st.placements_tried >= std::max(1, std::atoi(dg));
             rr = router->route(rp);
             st.route_seconds += rr.seconds;
             if (verbose && std::getenv("SENREC_VERBOSE_PLACE"))

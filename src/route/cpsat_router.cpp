@@ -16,6 +16,7 @@
 #include "ortools/sat/sat_parameters.pb.h"
 #include <algorithm>
 #include <chrono>
+#include <cstdio>
 
 namespace senrec {
 using namespace operations_research::sat;
@@ -43,6 +44,76 @@ struct NetVars {
     std::map<std::pair<int, int>, BoolVar> m2, m2e, v1;
 };
 
+// Diagnosis: which requirements (net connected, pin access, power-clock column) and which rule
+// classes conflict. Deletion-minimal set of the requirements with every rule on, then the rule
+// classes whose removal alone makes the routing feasible, then a deletion-minimal set of rule
+// classes that still conflicts with that requirement set. "Minimal" within the budget: a
+// deletion whose solve ends UNKNOWN keeps the element.
+// One diagnosis solve: the literals in `on` are fixed true in a copy of the model (not passed as
+// assumptions: presolve stays on and proves infeasibility as fast as the real solve does); the
+// others are free. 0 infeasible, 1 feasible, 2 unknown within route_diag_limit.
+int diag_solve(const CpModelProto& base, const std::vector<BoolVar>& on) {
+    CpModelProto m = base;
+    for (const auto& b : on) {
+        auto* d = m.mutable_variables(b.index())->mutable_domain();
+        d->Clear();
+        d->Add(1);
+        d->Add(1);
+    }
+    SatParameters params;
+    params.set_num_workers(1);
+    params.set_random_seed(1);
+    params.set_max_deterministic_time(Template::get().num("route_diag_limit"));
+    CpSolverResponse r = SolveWithParameters(m, params);
+    if (r.status() == CpSolverStatus::INFEASIBLE) return 0;
+    if (r.status() == CpSolverStatus::FEASIBLE || r.status() == CpSolverStatus::OPTIMAL) return 1;
+    return 2;
+}
+void diagnose(CpModelBuilder& cp, const std::vector<BoolVar>& rule_on, const char* const* rule_name,
+              const std::vector<std::pair<std::string, BoolVar>>& reqs, const RouteProblem& rp, RouteResult& res) {
+    const CpModelProto base = cp.Build();
+    std::vector<BoolVar> all = rule_on;
+    for (const auto& [n, b] : reqs) all.push_back(b);
+    int st = diag_solve(base, all);
+    const char* sname[] = {"INFEASIBLE", "FEASIBLE", "UNKNOWN"};
+    std::fprintf(stderr, "  diag: %d requirements, all rules on: %s\n", (int)reqs.size(), sname[st]);
+    res.why = "diagnosis only";
+    if (st != 0) return;
+    // requirements: delete one at a time, keep it when the rest is no longer proved infeasible
+    std::vector<size_t> keep;
+    for (size_t i = 0; i < reqs.size(); ++i) keep.push_back(i);
+    for (size_t q = 0; q < keep.size();) {
+        std::vector<BoolVar> on = rule_on;
+        for (size_t r = 0; r < keep.size(); ++r) if (r != q) on.push_back(reqs[keep[r]].second);
+        if (diag_solve(base, on) == 0) keep.erase(keep.begin() + q);
+        else ++q;
+    }
+    std::fprintf(stderr, "  diag: minimal conflicting requirements (every rule on):");
+    for (size_t i : keep) std::fprintf(stderr, " [%s]", reqs[i].first.c_str());
+    std::fprintf(stderr, "\n");
+    // rule classes, with every requirement on: which single relaxation routes?
+    for (size_t q = 0; q < rule_on.size(); ++q) {
+        std::vector<BoolVar> on;
+        for (size_t r = 0; r < rule_on.size(); ++r) if (r != q) on.push_back(rule_on[r]);
+        for (const auto& [n, b] : reqs) on.push_back(b);
+        std::fprintf(stderr, "  diag: without rule %-15s %s\n", rule_name[q], sname[diag_solve(base, on)]);
+    }
+    // minimal set of rule classes in conflict with the minimal requirement set
+    std::vector<size_t> rk;
+    for (size_t q = 0; q < rule_on.size(); ++q) rk.push_back(q);
+    for (size_t q = 0; q < rk.size();) {
+        std::vector<BoolVar> on;
+        for (size_t r = 0; r < rk.size(); ++r) if (r != q) on.push_back(rule_on[rk[r]]);
+        for (size_t i : keep) on.push_back(reqs[i].second);
+        if (diag_solve(base, on) == 0) rk.erase(rk.begin() + q);
+        else ++q;
+    }
+    std::fprintf(stderr, "  diag: rule classes needed for that conflict:");
+    for (size_t q : rk) std::fprintf(stderr, " %s", rule_name[q]);
+    std::fprintf(stderr, "\n");
+    (void)rp;
+}
+
 class CpSatGridRouter : public Router {
 public:
     RouteResult route(const RouteProblem& rp) override {
@@ -54,6 +125,28 @@ public:
         if (rp.nets.empty()) { res.ok = true; return res; }
         if (T == 0) { res.why = "no channel track between the rows"; return res; }
         CpModelBuilder cp;
+        // Diagnosis (rp.diagnose, SENREC_ROUTE_DIAG): every rule class and every net's requirement
+        // gets an enforcement literal, and the solver names a small set of them that cannot hold
+        // together. Without it the model is built exactly as before (no extra literals).
+        const bool diag = rp.diagnose;
+        static const char* kRule[] = {"m1-node", "poly-node", "Cnt.b", "m1-neighbour", "poly-neighbour",
+                                      "pad-vertical", "pad-diagonal", "M1.d-min-area", "side-keepout", "m2-rules",
+                                      "twin-mirror"};
+        const int kRules = 11;
+        std::vector<BoolVar> rule_on;
+        if (diag) for (int q = 0; q < kRules; ++q) rule_on.push_back(cp.NewBoolVar());
+        auto amo = [&](const std::vector<BoolVar>& v, int cls) {
+            if (!diag) { cp.AddAtMostOne(v); return; }
+            cp.AddLessOrEqual(LinearExpr::Sum(v), 1).OnlyEnforceIf(rule_on[cls]);
+        };
+        std::vector<std::pair<std::string, BoolVar>> reqs;  // requirement name -> literal (diag)
+        // a requirement's constraint, enforced by its own literal in diagnosis mode only
+        auto req = [&](Constraint c, const std::string& name) {
+            if (!diag) return;
+            BoolVar b = cp.NewBoolVar();
+            reqs.push_back({name, b});
+            c.OnlyEnforceIf(b);
+        };
         std::vector<NetVars> nv(rp.nets.size());
         std::map<std::string, int> idx;
         for (size_t i = 0; i < rp.nets.size(); ++i) idx[rp.nets[i]] = (int)i;
@@ -97,7 +190,7 @@ public:
                     // both cell sides, so that pads facing across an abutment, mirrored or not,
                     // keep Gat.b: none on the first half-column, none too near the right side
                     if (g.X(h) - g.pad / 2 < 0.09 - 1e-9 || g.X(h) + g.pad / 2 > rp.sites * g.site - 0.09 + 1e-9)
-                        cp.FixVariable(n.ct[{h, k}], false);
+                        { if (diag) cp.AddImplication(rule_on[8], n.ct[{h, k}].Not()); else cp.FixVariable(n.ct[{h, k}], false); }
                     if (h < n.hhi) { n.m1h[{h, k}] = cp.NewBoolVar(); n.poh[{h, k}] = cp.NewBoolVar(); }
                     if (k + 1 < T) { n.pov[{h, k}] = cp.NewBoolVar(); n.m1v[{h, k}] = cp.NewBoolVar(); }
                 }
@@ -129,10 +222,11 @@ public:
                 if (!per_j.empty() && (pin || !rp.jumpers)) cp.AddAtMostOne(per_j);
                 all.insert(all.end(), per_j.begin(), per_j.end());
             }
-            if (pin) cp.AddGreaterOrEqual(LinearExpr::Sum(all), 2);
+            if (pin) req(cp.AddGreaterOrEqual(LinearExpr::Sum(all), 2), "access " + n.name);
             else if (all.empty()) { res.why = "power-clock " + n.name + " column has no room for its Via1"; return res; }
-            else if (rp.jumpers) cp.AddGreaterOrEqual(LinearExpr::Sum(all), 1);  // Via1s anywhere on its bar
-            else cp.AddEquality(LinearExpr::Sum(all), 1);
+            else if (rp.jumpers) req(cp.AddGreaterOrEqual(LinearExpr::Sum(all), 1), "column " + n.name);  // Via1s anywhere on its bar
+            else if (!diag) cp.AddEquality(LinearExpr::Sum(all), 1);
+            else { cp.AddLessOrEqual(LinearExpr::Sum(all), 1); req(cp.AddGreaterOrEqual(LinearExpr::Sum(all), 1), "column " + n.name); }
         }
         // ---- Metal2 jumpers: vertical Metal2 on a free Metal2 track between two Via1s ----
         // A track that carries any jumper is no longer free: no pin may count it.
@@ -179,7 +273,7 @@ public:
                 for (int k = 0; k < T; ++k) {
                     std::vector<BoolVar> here;
                     for (auto& n : nv) { auto it = n.m2.find({j, k}); if (it != n.m2.end()) here.push_back(it->second); }
-                    if (here.size() > 1) cp.AddAtMostOne(here);
+                    if (here.size() > 1) amo(here, 9);
                     for (size_t a = 0; a < nv.size(); ++a) {
                         auto it = nv[a].m2.find({j, k});
                         if (it == nv[a].m2.end()) continue;
@@ -188,7 +282,7 @@ public:
                             auto jt = nv[b].m2.find({j, k + 1});
                             if (b != a && jt != nv[b].m2.end()) nbr.push_back(jt->second);
                         }
-                        if (nbr.size() > 1) cp.AddAtMostOne(nbr);
+                        if (nbr.size() > 1) amo(nbr, 9);
                     }
                 }
             // pin access counts free tracks only
@@ -283,12 +377,18 @@ public:
                 outflow[e.v] += f2; inflow[e.u] += f2;
             }
             LinearExpr total;
+            std::vector<Constraint> conn;
             for (int v = 0; v < N; ++v)
                 if (v != root) {
-                    cp.AddEquality(inflow[v] - outflow[v], demand[v]);
+                    conn.push_back(cp.AddEquality(inflow[v] - outflow[v], demand[v]));
                     total += demand[v];
                 }
-            cp.AddEquality(outflow[root] - inflow[root], total);
+            conn.push_back(cp.AddEquality(outflow[root] - inflow[root], total));
+            if (diag) {
+                BoolVar b = cp.NewBoolVar();
+                reqs.push_back({"connect " + n.name, b});
+                for (auto& c : conn) c.OnlyEnforceIf(b);
+            }
         }
         // ---- design rules across nets ----
         auto get = [](std::map<std::pair<int, int>, BoolVar>& m, int h, int k, BoolVar* out) {
@@ -305,8 +405,8 @@ public:
                     if (get(n.m1, h, k, &b)) m1s.push_back(b);
                     if (get(n.po, h, k, &b)) pos.push_back(b);
                 }
-                if (m1s.size() > 1) cp.AddAtMostOne(m1s);
-                if (pos.size() > 1) cp.AddAtMostOne(pos);
+                if (m1s.size() > 1) amo(m1s, 0);
+                if (pos.size() > 1) amo(pos, 1);
                 // contacts on neighbouring half-columns of a track, of any nets: Cnt.b
                 {
                     std::vector<BoolVar> cts;
@@ -315,7 +415,7 @@ public:
                         if (get(n.ct, h, k, &b)) cts.push_back(b);
                         if (get(n.ct, h + 1, k, &b)) cts.push_back(b);
                     }
-                    if (cts.size() > 1) cp.AddAtMostOne(cts);
+                    if (cts.size() > 1) amo(cts, 2);
                 }
                 // neighbouring half-columns on one track: one net only
                 for (size_t a = 0; a < nv.size(); ++a) {
@@ -326,7 +426,7 @@ public:
                         BoolVar y;
                         if (b != a && get(nv[b].m1, h + 1, k, &y)) others.push_back(y);
                     }
-                    if (others.size() > 1) cp.AddAtMostOne(others);
+                    if (others.size() > 1) amo(others, 3);
                     BoolVar px;
                     if (get(nv[a].po, h, k, &px)) {
                         std::vector<BoolVar> po_others{px};
@@ -334,7 +434,7 @@ public:
                             BoolVar y;
                             if (b != a && get(nv[b].po, h + 1, k, &y)) po_others.push_back(y);
                         }
-                        if (po_others.size() > 1) cp.AddAtMostOne(po_others);
+                        if (po_others.size() > 1) amo(po_others, 4);
                     }
                     // contact pads of different nets on neighbouring tracks of one gate column
                     BoolVar c;
@@ -344,14 +444,14 @@ public:
                             BoolVar d;
                             if (b != a && get(nv[b].ct, h, k + 1, &d)) pads.push_back(d);
                         }
-                        if (pads.size() > 1) cp.AddAtMostOne(pads);
+                        if (pads.size() > 1) amo(pads, 5);
                         for (int dh : {-1, 1}) {  // diagonal neighbours, of any net: 0.30 pads overlap in x
-                            std::vector<BoolVar> diag{c};
+                            std::vector<BoolVar> dg{c};
                             for (size_t b = 0; b < nv.size(); ++b) {
                                 BoolVar d;
-                                if (get(nv[b].ct, h + dh, k + 1, &d)) diag.push_back(d);
+                                if (get(nv[b].ct, h + dh, k + 1, &d)) dg.push_back(d);
                             }
-                            if (diag.size() > 1) cp.AddAtMostOne(diag);
+                            if (dg.size() > 1) amo(dg, 6);
                         }
                     }
                 }
@@ -373,7 +473,8 @@ public:
                 if (get(n.m1h, h - 1, k, &b)) inc.push_back(b);
                 if (get(n.m1v, h, k, &b)) inc.push_back(b);
                 if (get(n.m1v, h, k - 1, &b)) inc.push_back(b);
-                if (inc.empty()) cp.FixVariable(u, false);
+                if (inc.empty()) { if (diag) cp.AddImplication(rule_on[7], u.Not()); else cp.FixVariable(u, false); }
+                else if (diag) cp.AddBoolOr(inc).OnlyEnforceIf({u, rule_on[7]});
                 else cp.AddBoolOr(inc).OnlyEnforceIf(u);
             }
         }
@@ -415,8 +516,11 @@ public:
                 for (const auto& [hk, x] : A) {
                     if (in_band(hk.first, dh) || (same && !in_region(hk.first, dh))) continue;
                     auto it = B.find(mirror(hk, dh));
-                    if (it == B.end()) cp.FixVariable(x, false);  // its image lies outside the twin's window
-                    else if (!same || hk < it->first) cp.AddEquality(x, it->second);
+                    if (it == B.end()) {  // its image lies outside the twin's window
+                        if (diag) cp.AddImplication(rule_on[10], x.Not()); else cp.FixVariable(x, false);
+                    } else if (!same || hk < it->first) {
+                        if (diag) cp.AddEquality(x, it->second).OnlyEnforceIf(rule_on[10]); else cp.AddEquality(x, it->second);
+                    }
                 }
             };
             for (const auto& [an, bn] : rp.mirror_nets) {
@@ -438,6 +542,7 @@ public:
                 }
             }
         }
+        if (diag) { diagnose(cp, rule_on, kRule, reqs, rp, res); return res; }
         // Two solves: first any routing (no objective: the search goes straight for a feasible
         // one), then shorter wires from that routing as a hint, each within its budget.
         SatParameters params;

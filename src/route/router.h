@@ -32,6 +32,9 @@ struct RouteProblem {
     std::vector<double> track_y;          // usable channel tracks, bottom to top
     std::vector<int> free_m2;             // Metal2 tracks not taken by power-clock pins
     bool jumpers = false;                 // allow Metal2 jumpers on free Metal2 tracks
+    // diagnosis (SENREC_ROUTE_DIAG): do not route; name a deletion-minimal set of requirements
+    // and rule classes that cannot hold together (printed on stderr; why = "diagnosis only")
+    bool diagnose = false;
     // twin rails: half-column h mirrors onto mirror2 - h; the router prices every piece of
     // net a whose mirror image is not net b, for each pair (a, b) here: the twin rails
     // (a, its twin) and the nets shared by a mirrored device pair (a, a)

@@ -105,6 +105,20 @@
      fit, cells/library.txt). ecrl_inv keeps no `twins`: at its 6 sites the
      band covers nearly the whole cell and the mirrored layout measured 13.7 / 14.4 % against its
      6.0 / 6.2 % today; with a smaller band no placement routes.
+   - **diagnosis** (`SENREC_ROUTE_DIAG=N`, a debugging aid, not a generator input): placements N,
+     N+1, ... (counted from 1 over all stages) are not routed but diagnosed: every rule class
+     (m1-node, poly-node, Cnt.b, m1-neighbour, poly-neighbour, pad-vertical, pad-diagonal,
+     M1.d-min-area, side-keepout, m2-rules, twin-mirror) and every net's requirement (connect
+     NET, access PIN, column PC) gets an enforcement literal; the router prints on stderr a
+     deletion-minimal set of requirements that cannot hold together with every rule on, which
+     single rule class, left out, lets everything route, and a deletion-minimal set of rule
+     classes that still conflicts with those requirements. Each solve has `route_diag_limit`
+     (20) units; a deletion whose solve ends UNKNOWN keeps the element, so "minimal" is within
+     that budget. Run with `--verbose` to see the placement each diagnosis belongs to; the
+     command then fails ("diagnosis only"). Without the variable the model is built exactly as
+     before (no extra literals). E.g. tamper_pc, stage 1, either placement at 13 sites:
+     `[connect a] [connect ab] [connect flag] [connect flagb]`, feasible without m1-neighbour,
+     conflict needs m1-neighbour + poly-neighbour (378 CPU s for both).
    - **plan** (`src/plan/plan.cpp`): PCell instances, shapes by layer and net, pins, and the
      pin access measured on the written pin shapes.
 2. `klayout/assemble.py`: PCells placed and flattened, shapes, pins (Metal1.pin / Metal2.pin),
