@@ -858,4 +858,340 @@ MACRO conv_c2dr
   END
 END conv_c2dr
 
+MACRO ecrl_and2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ecrl_and2 0 0 ;
+  SIZE 9.600 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE senrec_site ;
+  PIN a
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.470 2.625 8.260 2.835 ;
+        RECT 8.000 2.205 8.770 2.415 ;
+        RECT 8.050 2.415 8.210 2.625 ;
+        RECT 8.510 2.625 9.280 2.835 ;
+        RECT 8.560 2.415 8.720 2.625 ;
+        RECT 9.020 2.205 9.280 2.415 ;
+        RECT 9.070 2.415 9.230 2.625 ;
+    END
+  END a
+  PIN ab
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.705 3.045 7.240 3.255 ;
+    END
+  END ab
+  PIN b
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.215 3.465 7.240 3.675 ;
+    END
+  END b
+  PIN bb
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.745 3.465 8.770 3.675 ;
+    END
+  END bb
+  PIN y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.115 2.625 2.395 2.835 ;
+        RECT 1.115 3.045 1.375 3.255 ;
+        RECT 1.115 3.465 1.375 3.675 ;
+        RECT 1.165 2.835 1.325 3.045 ;
+        RECT 1.165 3.255 1.325 3.465 ;
+        RECT 1.880 1.365 2.395 1.575 ;
+        RECT 2.135 3.045 2.395 3.255 ;
+        RECT 2.185 2.835 2.345 3.045 ;
+        RECT 6.725 1.365 6.985 1.575 ;
+        RECT 6.725 1.785 8.260 1.995 ;
+        RECT 6.775 1.575 6.935 1.785 ;
+        RECT 7.490 3.045 9.025 3.255 ;
+        RECT 8.000 1.365 9.025 1.575 ;
+        RECT 8.050 1.575 8.210 1.785 ;
+    END
+  END y
+  PIN yb
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 1.365 0.610 1.575 ;
+        RECT 0.095 2.205 1.375 2.415 ;
+        RECT 0.095 2.625 0.610 2.835 ;
+        RECT 2.135 3.465 5.710 3.675 ;
+        RECT 4.430 3.045 5.200 3.255 ;
+        RECT 4.990 3.255 5.150 3.465 ;
+        RECT 5.195 1.365 5.455 1.575 ;
+        RECT 5.195 1.785 5.710 1.995 ;
+        RECT 5.245 1.575 5.405 1.785 ;
+    END
+  END yb
+  PIN PC1
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.620 0.620 0.820 4.420 ;
+    END
+  END PC1
+  PIN PC2
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.580 0.620 1.780 4.420 ;
+    END
+  END PC2
+  PIN PC3
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.540 0.620 2.740 4.420 ;
+    END
+  END PC3
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 9.600 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 9.600 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.145 0.480 0.305 1.365 ;
+      RECT 0.350 1.785 1.120 1.995 ;
+      RECT 0.350 3.465 0.865 3.675 ;
+      RECT 0.605 3.045 0.865 3.255 ;
+      RECT 0.655 0.480 0.815 1.080 ;
+      RECT 0.655 3.255 0.815 3.465 ;
+      RECT 0.655 3.675 0.815 4.560 ;
+      RECT 0.860 1.365 1.375 1.575 ;
+      RECT 0.910 1.575 1.070 1.785 ;
+      RECT 1.165 0.480 1.325 1.365 ;
+      RECT 1.165 3.675 1.325 4.560 ;
+      RECT 1.370 1.785 3.925 1.995 ;
+      RECT 1.625 3.045 1.885 3.255 ;
+      RECT 1.625 3.465 1.885 3.675 ;
+      RECT 1.675 0.480 1.835 1.080 ;
+      RECT 1.675 3.255 1.835 3.465 ;
+      RECT 1.675 3.675 1.835 4.560 ;
+      RECT 1.880 2.205 4.435 2.415 ;
+      RECT 2.185 0.480 2.345 1.365 ;
+      RECT 2.185 3.675 2.345 4.560 ;
+      RECT 2.645 1.365 3.415 1.575 ;
+      RECT 2.695 0.480 2.855 1.365 ;
+      RECT 2.900 3.045 4.180 3.255 ;
+      RECT 3.205 0.480 3.365 1.080 ;
+      RECT 3.665 1.365 3.925 1.575 ;
+      RECT 3.715 0.220 3.875 1.080 ;
+      RECT 3.715 1.575 3.875 1.785 ;
+      RECT 3.920 2.625 6.220 2.835 ;
+      RECT 3.970 2.835 4.130 3.045 ;
+      RECT 4.175 1.785 4.435 1.995 ;
+      RECT 4.225 0.480 4.385 1.080 ;
+      RECT 4.225 1.995 4.385 2.205 ;
+      RECT 4.685 1.365 4.945 1.575 ;
+      RECT 4.685 1.785 4.945 1.995 ;
+      RECT 4.685 2.205 7.750 2.415 ;
+      RECT 4.735 0.480 4.895 1.365 ;
+      RECT 4.735 1.575 4.895 1.785 ;
+      RECT 4.735 1.995 4.895 2.205 ;
+      RECT 5.245 0.480 5.405 1.365 ;
+      RECT 5.705 1.365 6.220 1.575 ;
+      RECT 5.755 0.480 5.915 1.365 ;
+      RECT 6.265 0.220 6.425 1.080 ;
+      RECT 6.775 0.480 6.935 1.365 ;
+      RECT 7.235 1.365 7.750 1.575 ;
+      RECT 7.285 0.480 7.445 1.365 ;
+    LAYER Metal2 ;
+      RECT 0.140 1.300 0.340 2.900 ;
+      RECT 2.060 1.300 2.260 2.900 ;
+      RECT 3.020 1.300 3.220 3.320 ;
+      RECT 4.940 2.980 5.140 3.740 ;
+      RECT 5.420 1.720 5.620 3.740 ;
+      RECT 5.900 1.300 6.100 2.900 ;
+      RECT 7.340 1.300 7.540 2.480 ;
+      RECT 8.780 1.300 8.980 3.320 ;
+  END
+END ecrl_and2
+
+MACRO tamper_pc
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tamper_pc 0 0 ;
+  SIZE 6.720 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE senrec_site ;
+  PIN mon
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.195 3.260 6.475 3.470 ;
+    END
+  END mon
+  PIN flag
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 1.260 0.610 1.470 ;
+        RECT 0.095 2.860 0.610 3.070 ;
+        RECT 0.095 3.260 0.610 3.470 ;
+        RECT 0.145 3.070 0.305 3.260 ;
+        RECT 0.400 3.070 0.560 3.260 ;
+        RECT 0.605 2.460 4.435 2.670 ;
+        RECT 4.175 1.260 4.945 1.470 ;
+        RECT 4.175 2.860 4.435 3.070 ;
+        RECT 4.175 3.260 4.945 3.470 ;
+        RECT 4.225 2.670 4.385 2.860 ;
+        RECT 4.225 3.070 4.385 3.260 ;
+    END
+  END flag
+  PIN flagb
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.860 1.260 1.375 1.470 ;
+        RECT 0.860 1.660 1.120 1.870 ;
+        RECT 0.910 1.470 1.070 1.660 ;
+        RECT 1.880 2.060 5.200 2.270 ;
+        RECT 2.900 3.260 3.415 3.470 ;
+        RECT 4.685 2.460 5.200 2.670 ;
+        RECT 4.685 2.860 6.220 3.070 ;
+        RECT 4.735 2.670 4.895 2.860 ;
+        RECT 4.990 2.270 5.150 2.460 ;
+        RECT 5.195 1.260 6.475 1.470 ;
+        RECT 5.960 1.660 6.475 1.870 ;
+        RECT 5.960 2.060 6.220 2.270 ;
+        RECT 5.960 2.460 6.220 2.670 ;
+        RECT 6.010 1.870 6.170 2.060 ;
+        RECT 6.010 2.270 6.170 2.460 ;
+        RECT 6.010 2.670 6.170 2.860 ;
+        RECT 6.265 1.470 6.425 1.660 ;
+    END
+  END flagb
+  PIN PC1
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.620 0.620 0.820 4.420 ;
+    END
+  END PC1
+  PIN PC2
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.580 0.620 1.780 4.420 ;
+    END
+  END PC2
+  PIN PC3
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.540 0.620 2.740 4.420 ;
+    END
+  END PC3
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 6.720 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 6.720 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.145 0.480 0.305 1.260 ;
+      RECT 0.305 3.070 0.400 3.260 ;
+      RECT 0.350 1.660 0.610 1.870 ;
+      RECT 0.350 2.060 0.865 2.270 ;
+      RECT 0.400 1.870 0.560 2.060 ;
+      RECT 0.655 0.220 0.815 0.780 ;
+      RECT 1.115 2.860 2.140 3.070 ;
+      RECT 1.115 3.260 1.375 3.470 ;
+      RECT 1.165 0.480 1.325 1.260 ;
+      RECT 1.165 3.070 1.325 3.260 ;
+      RECT 1.165 3.470 1.325 4.560 ;
+      RECT 1.370 1.660 3.415 1.870 ;
+      RECT 1.370 2.060 1.630 2.270 ;
+      RECT 1.420 1.870 1.580 2.060 ;
+      RECT 1.575 3.965 1.835 4.255 ;
+      RECT 1.625 1.260 1.885 1.470 ;
+      RECT 1.675 0.480 1.835 1.260 ;
+      RECT 1.675 1.470 1.835 1.660 ;
+      RECT 1.675 3.660 1.835 3.965 ;
+      RECT 1.675 4.255 1.835 4.560 ;
+      RECT 1.880 3.260 2.395 3.470 ;
+      RECT 2.135 1.260 3.415 1.470 ;
+      RECT 2.185 0.480 2.345 1.260 ;
+      RECT 2.185 3.470 2.345 4.560 ;
+      RECT 2.390 2.860 3.925 3.070 ;
+      RECT 3.205 0.480 3.365 1.260 ;
+      RECT 3.205 3.470 3.365 4.560 ;
+      RECT 3.665 1.260 3.925 1.470 ;
+      RECT 3.665 1.660 5.710 1.870 ;
+      RECT 3.665 3.260 3.925 3.470 ;
+      RECT 3.715 0.480 3.875 1.260 ;
+      RECT 3.715 1.470 3.875 1.660 ;
+      RECT 3.715 3.070 3.875 3.260 ;
+      RECT 3.715 3.470 3.875 4.560 ;
+      RECT 4.225 0.480 4.385 1.260 ;
+      RECT 4.225 3.470 4.385 4.560 ;
+      RECT 4.735 0.220 4.895 1.080 ;
+      RECT 5.245 0.480 5.405 1.260 ;
+      RECT 5.450 2.060 5.710 2.270 ;
+      RECT 5.450 2.460 5.710 2.670 ;
+      RECT 5.500 1.870 5.660 2.060 ;
+      RECT 5.500 2.270 5.660 2.460 ;
+      RECT 5.755 0.220 5.915 0.880 ;
+      RECT 6.265 0.220 6.425 0.880 ;
+    LAYER Metal2 ;
+      RECT 0.140 1.195 0.340 3.135 ;
+      RECT 2.060 1.595 2.260 3.535 ;
+      RECT 3.020 1.995 3.220 3.535 ;
+      RECT 4.460 1.195 4.660 3.535 ;
+  END
+END tamper_pc
+
 END LIBRARY

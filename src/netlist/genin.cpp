@@ -1,7 +1,11 @@
 #include "netlist/genin.h"
 #include "netlist/cdl.h"
 #include "util/error.h"
+#include "util/template.h"
 #include "util/yaml_lite.h"
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <set>
 
@@ -43,6 +47,27 @@ GenInput read_genin(const std::string& path) {
         } else if (key == "second_stage") {
             if (n.scalar != "true" && n.scalar != "false") throw Error(path, n.line, "second_stage must be true or false");
             g.second_stage = n.scalar == "true";
+        } else if (key == "knots") {
+            if (n.scalar != "true" && n.scalar != "false") throw Error(path, n.line, "knots must be true or false");
+            g.knots = n.scalar == "true";
+        } else if (key == "channel_pitch") {
+            const Template& T = Template::get();
+            char* end = nullptr;
+            double v = std::strtod(n.scalar.c_str(), &end);
+            if (n.kind != YNode::Scalar || end == n.scalar.c_str() || *end)
+                throw Error(path, n.line, "channel_pitch must be a number (um), got '" + n.scalar + "'");
+            // neighbouring tracks: Metal1 trunks keep M1.b, a contact pad keeps Gat.b from a
+            // GatPoly wire of another net on the next track; no wider than the Metal1 grid
+            const double lo = std::max(T.num("trunk_width") + T.num("m1_space"),
+                                       (T.num("poly_pad") + T.num("gate_length")) / 2 + T.num("poly_space"));
+            const double grid = T.num("mfg_grid");
+            char b[96];
+            std::snprintf(b, sizeof b, "%.3f .. %.3f", lo, T.num("m1_pitch"));
+            if (v < lo - 1e-9 || v > T.num("m1_pitch") + 1e-9)
+                throw Error(path, n.line, "channel_pitch " + n.scalar + " is outside " + b + " (spacing rules, Metal1 pitch)");
+            if (std::fabs(v / grid - std::round(v / grid)) > 1e-6)
+                throw Error(path, n.line, "channel_pitch " + n.scalar + " is not on the manufacturing grid");
+            g.channel_pitch = v;
         } else if (key == "devices") {
             if (n.kind != YNode::Map) throw Error(path, n.line, "devices must be a block mapping");
             for (const auto& dn : n.order) {

@@ -19,6 +19,13 @@ struct GenInput {
     int phases = 0;
     int min_sites = 1;  // fill cells: the width in sites; a cell that routes only wider
     bool second_stage = false;  // start with the second routing stage (jumpers): stage 0 is known to fail
+    // channel_pitch: channel tracks this far apart (um), from the lowest legal y on the
+    // manufacturing grid, instead of the Metal1 track grid (0 = the grid). Checked against the
+    // template's spacing rules here; a cell whose rows leave one track too few on the grid.
+    double channel_pitch = 0;
+    // knots: route with the knot-aware third stage only (stages 0 and 1 are known to fail):
+    // knot-aware placer, power-clock source/drains joined to their bar in the row, jumpers
+    bool knots = false;
     std::map<std::string, DeviceOverride> devices;
     // twins: [[in, inb], [out, outb]]: the two rails of each dual-rail signal. The placer
     // mirrors the devices of one rail onto those of the other, the router matches their wires.

@@ -41,6 +41,8 @@ CellModel build_cell(const Netlist& nl, const GenInput& gi, const std::string& c
     m.phases = gi.phases;
     m.min_sites = gi.min_sites;
     m.second_stage = gi.second_stage;
+    m.channel_pitch = gi.channel_pitch;
+    m.knots = gi.knots;
     // pins: the generator input's order must be the subckt's pin set
     {
         std::set<std::string> a(sc.pins.begin(), sc.pins.end()), b(gi.pin_order.begin(), gi.pin_order.end());

@@ -33,6 +33,8 @@ struct CellModel {
     int ntaps = 0, ptaps = 0;                        // tap devices named in the CDL
     int min_sites = 1;                               // from the generator input (fill cells)
     bool second_stage = false;                       // from the generator input: skip routing stage 0
+    double channel_pitch = 0;                        // from the generator input: channel track pitch (0: Metal1 grid)
+    bool knots = false;                              // from the generator input: knot-aware third stage only
     int cdl_devices = 0;                             // MOS devices as written (before folding)
     // Twin rails (generator input `twins`): sigma maps each rail to its twin (both ways; nets
     // not named map to themselves). mirror[i] is the device that mirrors device i: another

@@ -6,6 +6,7 @@
 #include "ortools/sat/cp_model.h"
 #include "ortools/sat/sat_parameters.pb.h"
 #include <chrono>
+#include <cmath>
 #include <map>
 
 namespace senrec {
@@ -17,7 +18,9 @@ struct PairLits { int i, j; BoolVar share_ij, gap_ij, share_ji, gap_ji; };
 
 class CpSatPlacer : public Placer {
 public:
-    CpSatPlacer(const CellModel& c, bool nest) : cell_(c), nest_(c.devs.size() > 0 && nest) {}
+    CpSatPlacer(const CellModel& c, bool nest, bool knots)
+        : cell_(c), nest_(c.devs.size() > 0 && nest), knots_(knots),
+          knot_slack_(knots ? (int)Template::get().num("knot_slack") : 0) {}
 
     bool next(Placement& out, int min_columns) override {
         auto t0 = std::chrono::steady_clock::now();
@@ -113,6 +116,27 @@ public:
                 if (a0 < 0 && a1 < 0) continue;
                 if (a0 < 0) { a0 = a1; b0 = b1; }
                 if (a1 < 0) { a1 = a0; b1 = b0; }
+                // knots: a power-clock source/drain in a column within reach of its pin's bar
+                // joins the bar by a Via1 in the row (use_bar_vias): it adds nothing to the span
+                if (knots_ && cell_.is_pc(*net) && a0 == b0 && a1 == b1) {
+                    Geom g;
+                    const double xb = g.m2_x(g.pc_track(pc_index(*net)));
+                    const int hb = std::max(0, (int)std::lround((xb - g.X(0)) / g.half));
+                    std::vector<int64_t> reach;
+                    for (int c = 0; c <= kmax; ++c)
+                        if (std::fabs(g.X(2 * c) - xb) <= g.bar_reach() + 1e-9) reach.push_back(c);
+                    if (!reach.empty()) {
+                        LinearExpr col = p[i] + a0 + (a1 - a0) * LinearExpr(f[i]);
+                        BoolVar on = cp.NewBoolVar();
+                        cp.AddLinearConstraint(col, Domain::FromValues(reach)).OnlyEnforceIf(on);
+                        IntVar t = cp.NewIntVar(Domain(0, 2 * kmax + 2));
+                        cp.AddEquality(t, hb).OnlyEnforceIf(on);
+                        cp.AddEquality(t, 2 * col).OnlyEnforceIf(on.Not());
+                        lo_terms[*net].push_back(t);
+                        hi_terms[*net].push_back(t);
+                        continue;
+                    }
+                }
                 lo_terms[*net].push_back(2 * (p[i] + a0) + 2 * (a1 - a0) * LinearExpr(f[i]));
                 hi_terms[*net].push_back(2 * (p[i] + b0) + 2 * (b1 - b0) * LinearExpr(f[i]));
             }
@@ -149,6 +173,21 @@ public:
         if (r1.status() != CpSolverStatus::OPTIMAL && r1.status() != CpSolverStatus::FEASIBLE) return false;
         int best = (int)SolutionIntegerValue(r1, kend);
         bool proved = r1.status() == CpSolverStatus::OPTIMAL;
+        if (knots_) {
+            // fewest enclosed gates within knot_slack more columns, then the fewest columns again
+            std::vector<BoolVar> stuck = enclosed_gates(cp, p, f, pairs, kend, kmax);
+            cp.AddLessOrEqual(kend, best + knot_slack_);
+            cp.Minimize(LinearExpr::Sum(stuck));
+            CpSolverResponse rk = SolveWithParameters(cp.Build(), params);
+            if (rk.status() != CpSolverStatus::OPTIMAL && rk.status() != CpSolverStatus::FEASIBLE) return false;
+            out.enclosed = (int)std::lround(rk.objective_value());
+            cp.AddLessOrEqual(LinearExpr::Sum(stuck), out.enclosed);
+            cp.Minimize(kend);
+            CpSolverResponse rk2 = SolveWithParameters(cp.Build(), params);
+            if (rk2.status() != CpSolverStatus::OPTIMAL && rk2.status() != CpSolverStatus::FEASIBLE) return false;
+            proved = proved && best == (int)SolutionIntegerValue(rk2, kend);
+            best = (int)SolutionIntegerValue(rk2, kend);
+        }
         cp.AddEquality(kend, best);
         cp.Minimize(wl);
         CpSolverResponse r2 = SolveWithParameters(cp.Build(), params);
@@ -174,6 +213,73 @@ public:
     }
 
 private:
+    int pc_index(const std::string& net) const {
+        int k = 0;
+        while (cell_.pcs[k].first != net) ++k;
+        return k;
+    }
+    // A gate whose two neighbouring source/drains both carry other routed nets is enclosed: its
+    // GatPoly cannot reach a contact beside them until one of the branches ends (docs/design.md,
+    // knot-aware stage). A neighbour frees the gate when it is a rail (no branch into the
+    // channel), the gate's own net, a power-clock on its bar (use_bar_vias), or the device's end
+    // with an empty column beyond (el/er: no neighbour sharing or abutting that side). One
+    // literal per gate finger that no neighbour frees.
+    std::vector<BoolVar> enclosed_gates(CpModelBuilder& cp, const std::vector<IntVar>& p, const std::vector<BoolVar>& f,
+                                        const std::vector<PairLits>& pairs, IntVar kend, int kmax) {
+        const auto& devs = cell_.devs;
+        const int n = (int)devs.size();
+        Geom g;
+        std::vector<BoolVar> el(n), er(n);
+        for (int i = 0; i < n; ++i) {
+            el[i] = cp.NewBoolVar();
+            er[i] = cp.NewBoolVar();
+            cp.AddGreaterOrEqual(p[i], 1).OnlyEnforceIf(el[i]);
+            cp.AddLessOrEqual(p[i] + devs[i].ng + 1, kend).OnlyEnforceIf(er[i]);
+        }
+        for (const auto& pl : pairs) {
+            const int i = pl.i, j = pl.j;  // share_ij / gap_ij: i left of j; share_ji / gap_ji: j left of i
+            cp.AddImplication(er[i], pl.share_ij.Not());
+            cp.AddImplication(el[j], pl.share_ij.Not());
+            cp.AddGreaterOrEqual(p[j], p[i] + devs[i].ng + 2).OnlyEnforceIf({er[i], pl.gap_ij});
+            cp.AddGreaterOrEqual(p[j], p[i] + devs[i].ng + 2).OnlyEnforceIf({el[j], pl.gap_ij});
+            cp.AddImplication(er[j], pl.share_ji.Not());
+            cp.AddImplication(el[i], pl.share_ji.Not());
+            cp.AddGreaterOrEqual(p[i], p[j] + devs[j].ng + 2).OnlyEnforceIf({er[j], pl.gap_ji});
+            cp.AddGreaterOrEqual(p[i], p[j] + devs[j].ng + 2).OnlyEnforceIf({el[i], pl.gap_ji});
+        }
+        std::vector<BoolVar> stuck;
+        for (int i = 0; i < n; ++i) {
+            const auto& d = devs[i];
+            const bool can_flip = d.ng % 2 != 0;
+            for (int k = 0; k < d.ng; ++k) {
+                std::vector<BoolVar> opts;
+                for (int side = 0; side < 2; ++side) {
+                    const int pos = k + side;
+                    for (int fl = 0; fl < (can_flip ? 2 : 1); ++fl) {
+                        const std::string& net = d.sd(pos, fl);
+                        BoolVar fv = fl ? f[i] : f[i].Not();
+                        if (net == "VDD" || net == "VSS" || net == d.g) { opts.push_back(can_flip ? fv : cp.TrueVar()); continue; }
+                        if (!cell_.is_pc(net)) continue;
+                        const double xb = g.m2_x(g.pc_track(pc_index(net)));
+                        std::vector<int64_t> reach;
+                        for (int c = 0; c <= kmax; ++c)
+                            if (std::fabs(g.X(2 * (c + pos)) - xb) <= g.bar_reach() + 1e-9) reach.push_back(c);
+                        if (reach.empty()) continue;
+                        BoolVar o = cp.NewBoolVar();
+                        if (can_flip) cp.AddImplication(o, fv);
+                        cp.AddLinearConstraint(LinearExpr(p[i]), Domain::FromValues(reach)).OnlyEnforceIf(o);
+                        opts.push_back(o);
+                    }
+                }
+                if (k == 0) opts.push_back(el[i]);
+                if (k + 1 == d.ng) opts.push_back(er[i]);
+                BoolVar ok = cp.NewBoolVar();
+                cp.AddBoolOr(opts).OnlyEnforceIf(ok);
+                stuck.push_back(ok.Not());
+            }
+        }
+        return stuck;
+    }
     static int first_col(const PDev& d, const std::string& net, bool flip) {
         for (int k = 0; k <= d.ng; ++k) if (d.sd(k, flip) == net) return k;
         return -1;
@@ -209,12 +315,14 @@ private:
     }
     const CellModel& cell_;
     bool nest_ = false;
+    bool knots_ = false;
+    int knot_slack_ = 0;
     std::vector<std::vector<std::pair<int, bool>>> nogoods_;
 };
 }  // namespace
 
-std::unique_ptr<Placer> make_cpsat_placer(const CellModel& cell, bool nest_cross_coupled) {
-    return std::make_unique<CpSatPlacer>(cell, nest_cross_coupled);
+std::unique_ptr<Placer> make_cpsat_placer(const CellModel& cell, bool nest_cross_coupled, bool knots) {
+    return std::make_unique<CpSatPlacer>(cell, nest_cross_coupled, knots);
 }
 
 }  // namespace senrec

@@ -5,6 +5,7 @@
 #include "plan/plan.h"
 #include "util/cli.h"
 #include "util/error.h"
+#include "util/template.h"
 #include <algorithm>
 #include <cstdio>
 #include <cstdlib>
@@ -42,10 +43,16 @@ int cmd_place_route(const std::vector<std::string>& args) {
     // routing budget route_det_limit_jumpers; a few placements at the minimal width.
     const int kStage1Tries = 2;
     // (a generator input with `second_stage: true` starts there: stage 0 is known to fail)
-    for (int stage = cm.second_stage ? 1 : 0; stage < 2 && !done; ++stage)
+    // Stage 2, the knot-aware stage, only for a generator input with `knots: true` (and then
+    // only it): the knot-aware placer (fewest enclosed gates), power-clock source/drains joined
+    // to their bar in the row (use_bar_vias), jumpers, budget route_det_limit_knots;
+    // knot_tries placements at the minimal width (docs/design.md).
+    const Template& TT = Template::get();
+    const int kTries2 = cm.knots ? (int)TT.num("knot_tries") : 0;
+    for (int stage = cm.knots ? 2 : cm.second_stage ? 1 : 0; stage < (cm.knots ? 3 : 2) && !done; ++stage)
     for (int extra = 0; extra <= (stage == 0 ? kExtraSites : 0) && !done; ++extra) {
-        auto placer_w = make_cpsat_placer(cm, stage == 1);
-        for (int t = 0; t < (stage == 0 ? kTriesPerWidth : kStage1Tries) && !done; ++t) {
+        auto placer_w = make_cpsat_placer(cm, stage == 1, stage == 2);
+        for (int t = 0; t < (stage == 0 ? kTriesPerWidth : stage == 1 ? kStage1Tries : kTries2) && !done; ++t) {
             Placement p;
             // a wider try spreads the devices: at least `extra` more columns than the first
             // placement, so the placer opens diffusion breaks where wires need room
@@ -56,7 +63,11 @@ int cmd_place_route(const std::vector<std::string>& args) {
             int sites = std::max({g.sites_for(p.columns), g.sites_for_pcs((int)cm.pcs.size()), cm.min_sites}) + extra;
             if (sites < 1) sites = 1;
             rp = make_route_problem(cm, p, sites);
-            rp.jumpers = stage == 1;
+            rp.jumpers = stage >= 1;
+            if (stage == 2) {
+                use_bar_vias(rp);
+                rp.det_limit = TT.num("route_det_limit_knots");
+            }
             // SENREC_ROUTE_DIAG=N (a debugging aid, docs/design.md): diagnose placements N, N+1, ...
             // (counted over all stages from 1) instead of routing them
             if (const char* dg = std::getenv("SENREC_ROUTE_DIAG")) rp.diagnose = st.placements_tried >= std::max(1, std::atoi(dg));
@@ -67,9 +78,10 @@ int cmd_place_route(const std::vector<std::string>& args) {
                     std::fprintf(stderr, "    %s %s col %d flip %d: %s\n", cm.devs[i].name.c_str(), cm.devs[i].pmos ? "P" : "N",
                                  p.col[i], (int)p.flip[i], [&] { std::string s; for (int k = 0; k <= cm.devs[i].ng; ++k) s += cm.devs[i].sd(k, p.flip[i]) + " "; return s; }().c_str());
             if (verbose)
-                std::fprintf(stderr, "  placement %d (stage %d): %d columns, %d sites, %zu tracks: %s (%.2f s)\n",
-                             st.placements_tried, stage, p.columns, sites, rp.track_y.size(), rr.ok ? "routed" : rr.why.c_str(),
-                             rr.seconds);
+                std::fprintf(stderr, "  placement %d (stage %d): %d columns, %d sites, %zu tracks%s: %s (%.2f s)\n",
+                             st.placements_tried, stage, p.columns, sites, rp.track_y.size(),
+                             p.enclosed >= 0 ? (", " + std::to_string(p.enclosed) + " enclosed gates").c_str() : "",
+                             rr.ok ? "routed" : rr.why.c_str(), rr.seconds);
             if (rr.ok) { pl = p; done = true; st.sites = sites; }
             else last_why = rr.why;
         }

@@ -4,6 +4,7 @@
 #include "util/rect.h"
 #include "util/template.h"
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <map>
@@ -61,6 +62,20 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
             else sh.push_back({"GatPoly", t.net, x - pw, Y(T - 1), x + pw, act0});
         }
     }
+    // knot-aware stage: power-clock source/drains on their bar: the strip (grown to the Metal1
+    // minimum area, on the manufacturing grid), a Metal1 pad under the bar and a Via1
+    const double grid = T_.num("mfg_grid");
+    for (const auto& t : rp.bar_terms) {
+        const PDev& d = c.devs[t.dev];
+        double x = g.X(t.h), xb = g.m2_x(rp.pc_track.at(t.net));
+        double act0 = d.pmos ? g.py1 - d.wf : g.ny0, act1 = d.pmos ? g.py1 : g.ny0 + d.wf;
+        const double len = std::ceil(g.strip_len(d.wf) / grid - 1e-6) * grid;
+        if (!d.pmos) sh.push_back({"Metal1", t.net, x - hw, act0, x + hw, act0 + len});
+        else sh.push_back({"Metal1", t.net, x - hw, act1 - len, x + hw, act1});
+        double yv = bar_via_y(g, d.pmos, d.wf), ph = g.via_pad_half(), pv = g.via / 2 + g.via_end;
+        sh.push_back({"Metal1", t.net, xb - ph, yv - pv, xb + ph, yv + pv});
+        sh.push_back({"Via1", t.net, xb - g.via / 2, yv - g.via / 2, xb + g.via / 2, yv + g.via / 2});
+    }
     for (const auto& sg : rr.segs) {
         double x = g.X(sg.h), y = Y(sg.k);
         switch (sg.kind) {
@@ -99,7 +114,9 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
     }
     for (const auto& [pc, j] : rp.pc_track) {
         double x = g.m2_x(j);
-        for (int k : rr.pc_track_k.at(pc)) {
+        auto ks = rr.pc_track_k.find(pc);  // none when every terminal joins the bar in the rows
+        if (ks != rr.pc_track_k.end())
+        for (int k : ks->second) {
             double y = Y(k);
             sh.push_back({"Via1", pc, x - g.via / 2, y - g.via / 2, x + g.via / 2, y + g.via / 2});
         }

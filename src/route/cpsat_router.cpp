@@ -131,8 +131,8 @@ public:
         const bool diag = rp.diagnose;
         static const char* kRule[] = {"m1-node", "poly-node", "Cnt.b", "m1-neighbour", "poly-neighbour",
                                       "pad-vertical", "pad-diagonal", "M1.d-min-area", "side-keepout", "m2-rules",
-                                      "twin-mirror"};
-        const int kRules = 11;
+                                      "twin-mirror", "V1.b"};
+        const int kRules = 12;
         std::vector<BoolVar> rule_on;
         if (diag) for (int q = 0; q < kRules; ++q) rule_on.push_back(cp.NewBoolVar());
         auto amo = [&](const std::vector<BoolVar>& v, int cls) {
@@ -292,6 +292,32 @@ public:
                         auto u = m2_used.find(jk.first);
                         if (u != m2_used.end()) cp.AddImplication(lit, u->second.Not());
                     }
+        }
+        // ---- Via1 on neighbouring channel tracks of one Metal2 track ----
+        // At the Metal1 grid (0.42) two Via1s there keep V1.b; a generator input's tighter
+        // channel_pitch does not: then at most one Via1 (jumper ends, a power-clock's Via1s on
+        // its bar) on any two neighbouring tracks of a Metal2 track. Pin-access windows are
+        // not drawn. (Not added at the grid pitch: those cells' models stay as they were.)
+        if (T >= 2 && rp.track_y[1] - rp.track_y[0] < g.via + Template::get().num("via1_space") - 1e-9) {
+            std::map<int, std::vector<std::vector<BoolVar>>> vias;  // Metal2 track -> channel track -> Via1s
+            auto add = [&](int j, int k, const BoolVar& b) {
+                auto& v = vias[j];
+                if (v.empty()) v.resize(T);
+                v[k].push_back(b);
+            };
+            for (auto& n : nv) {
+                for (auto& [jk, b] : n.v1) add(jk.first, jk.second, b);
+                auto pc = rp.pc_track.find(n.name);
+                if (pc != rp.pc_track.end())
+                    for (auto& [jk, b] : n.acc)
+                        if (jk.first == pc->second) add(jk.first, jk.second, b);
+            }
+            for (auto& [j, v] : vias)
+                for (int k = 0; k + 1 < T; ++k) {
+                    std::vector<BoolVar> two = v[k];
+                    two.insert(two.end(), v[k + 1].begin(), v[k + 1].end());
+                    if (two.size() > 1) amo(two, 11);
+                }
         }
         // ---- flow connectivity per net ----
         std::vector<IntVar> flows;  // hinted from the first solve (a complete hint)
@@ -548,7 +574,8 @@ public:
         SatParameters params;
         params.set_num_workers(1);  // deterministic: the committed LEF must regenerate equal
         params.set_random_seed(1);
-        params.set_max_deterministic_time(rp.jumpers ? Template::get().num("route_det_limit_jumpers") : route_det_limit());
+        params.set_max_deterministic_time(rp.det_limit > 0 ? rp.det_limit
+                                          : rp.jumpers ? Template::get().num("route_det_limit_jumpers") : route_det_limit());
         CpSolverResponse r = SolveWithParameters(cp.Build(), params);
         if (r.status() == CpSolverStatus::OPTIMAL || r.status() == CpSolverStatus::FEASIBLE) {
             std::vector<BoolVar> all;

@@ -36,6 +36,11 @@ struct Geom {
     }
     // largest half-column a trunk may reach in a cell of `sites`
     int h_max(int sites) const { return (int)std::floor((sites * site - 0.09 - trunk_end - X(0)) / half + 1e-9); }
+    // Metal1 pad holding a Via1 (sides: Via1 + 2 x 0.01 = trunk width)
+    double via_pad_half() const { return trunk_w / 2; }
+    // largest offset of a power-clock bar from a source/drain column for a Via1 pad on the bar
+    // that keeps M1.b from the neighbouring source/drain strips (0.16 wide, one column away)
+    double bar_reach() const { return colp - 0.08 - m1s - via_pad_half(); }
     // strip top of an S/D region that must grow to the Metal1 minimum area
     double strip_len(double w) const { return std::max(w, area / 0.16); }
 };

@@ -2,6 +2,7 @@
 #include "util/error.h"
 #include "util/template.h"
 #include <algorithm>
+#include <cmath>
 
 namespace senrec {
 
@@ -10,6 +11,36 @@ void via_window(const Geom& g, double x, int* lo, int* hi) {
     double need = g.via / 2 + g.via_end - g.trunk_end;
     *lo = (int)std::floor((x - need - g.X(0)) / g.half + 1e-9);
     *hi = (int)std::ceil((x + need - g.X(0)) / g.half - 1e-9);
+}
+
+double bar_via_y(const Geom& g, bool pmos, double wf) {
+    const Template& T = Template::get();
+    const double grid = T.num("mfg_grid"), m2_end = 0.05;  // M2.c1: Metal2 beyond a Via1 at its end
+    auto on_grid = [&](double v, bool up) { return (up ? std::ceil(v / grid - 1e-6) : std::floor(v / grid + 1e-6)) * grid; };
+    // mid-finger, but inside the pin bar with M2.c1 beyond the Via1
+    if (!pmos) return on_grid(std::max(g.ny0 + wf / 2, T.num("pc_pin_y0") + g.via / 2 + m2_end), true);
+    return on_grid(std::min(g.py1 - wf / 2, T.num("pc_pin_y1") - g.via / 2 - m2_end), false);
+}
+
+void use_bar_vias(RouteProblem& rp) {
+    Geom g;
+    std::vector<Term> keep;
+    std::map<std::string, int> left;
+    for (const auto& t : rp.terms) {
+        auto pc = rp.pc_track.find(t.net);
+        if (pc != rp.pc_track.end() && !t.gate && std::fabs(g.X(t.h) - g.m2_x(pc->second)) <= g.bar_reach() + 1e-9) {
+            rp.bar_terms.push_back(t);
+            continue;
+        }
+        if (pc != rp.pc_track.end()) left[t.net]++;
+        keep.push_back(t);
+    }
+    if (rp.bar_terms.empty()) return;
+    rp.terms = keep;
+    std::vector<std::string> nets;
+    for (const auto& n : rp.nets)
+        if (!rp.pc_track.count(n) || left[n] > 0) nets.push_back(n);
+    rp.nets = nets;
 }
 
 RouteProblem make_route_problem(const CellModel& c, const Placement& p, int sites) {
@@ -67,13 +98,30 @@ RouteProblem make_route_problem(const CellModel& c, const Placement& p, int site
         for (const auto& [n, t] : rp.pc_track) taken |= t == j;
         if (!taken) rp.free_m2.push_back(j);
     }
+    // a channel track keeps its trunk M1.b from the source/drain strips, its contact pad Gat.d
+    // (0.07) and its contact Cnt.e (0.14) from the Activ of both rows
+    auto lo_ok = [&](double y) {
+        return y - g.trunk_w / 2 - g.m1s >= ntop - 1e-9 && y - g.pad / 2 - 0.07 >= nact - 1e-9 &&
+               y - g.cont / 2 - 0.14 >= nact - 1e-9;
+    };
+    auto hi_ok = [&](double y) {
+        return y + g.trunk_w / 2 + g.m1s <= ptop + 1e-9 && y + g.pad / 2 + 0.07 <= pact + 1e-9 &&
+               y + g.cont / 2 + 0.14 <= pact + 1e-9;
+    };
+    if (c.channel_pitch > 0) {
+        // generator input channel_pitch: from the lowest legal y on the manufacturing grid
+        const double grid = Template::get().num("mfg_grid");
+        const double y0 = std::ceil(std::max({ntop + g.trunk_w / 2 + g.m1s, nact + g.pad / 2 + 0.07, nact + g.cont / 2 + 0.14}) / grid - 1e-6) * grid;
+        for (int t = 0;; ++t) {
+            const double y = std::round((y0 + t * c.channel_pitch) / grid) * grid;
+            if (!hi_ok(y)) break;
+            if (lo_ok(y)) rp.track_y.push_back(y);
+        }
+        return rp;
+    }
     for (int t = 0; g.track_y(t) < g.H; ++t) {
         double y = g.track_y(t);
-        bool lo_ok = y - g.trunk_w / 2 - g.m1s >= ntop - 1e-9 && y - g.pad / 2 - 0.07 >= nact - 1e-9 &&
-                     y - g.cont / 2 - 0.14 >= nact - 1e-9;
-        bool hi_ok = y + g.trunk_w / 2 + g.m1s <= ptop + 1e-9 && y + g.pad / 2 + 0.07 <= pact + 1e-9 &&
-                     y + g.cont / 2 + 0.14 <= pact + 1e-9;
-        if (lo_ok && hi_ok) rp.track_y.push_back(y);
+        if (lo_ok(y) && hi_ok(y)) rp.track_y.push_back(y);
     }
     return rp;
 }

@@ -35,12 +35,16 @@ struct RouteProblem {
     // diagnosis (SENREC_ROUTE_DIAG): do not route; name a deletion-minimal set of requirements
     // and rule classes that cannot hold together (printed on stderr; why = "diagnosis only")
     bool diagnose = false;
+    double det_limit = 0;                 // feasibility budget (0: route_det_limit, or _jumpers with jumpers)
     // twin rails: half-column h mirrors onto mirror2 - h; the router prices every piece of
     // net a whose mirror image is not net b, for each pair (a, b) here: the twin rails
     // (a, its twin) and the nets shared by a mirrored device pair (a, a)
     int mirror2 = -1;
     int mirror_lo = 0;                    // twin region: half-columns mirror_lo .. mirror2 - mirror_lo
     std::vector<std::pair<std::string, std::string>> mirror_nets;
+    // Power-clock source/drains joined to their pin's Metal2 bar by a Via1 inside the row (the
+    // bar runs over both rows): no branch into the channel. See use_bar_vias().
+    std::vector<Term> bar_terms;
 };
 
 // A routed piece on the channel grid (half-column h, track k). k = -1 is the NMOS row
@@ -62,6 +66,13 @@ struct RouteResult {
 };
 
 RouteProblem make_route_problem(const CellModel& c, const Placement& p, int sites);
+
+// Knot-aware stage: a power-clock source/drain whose column lies within bar_reach of its pin's
+// Metal2 bar is joined to the bar by a Via1 on a Metal1 pad inside the row; those terminals leave
+// rp.terms for rp.bar_terms, and a power-clock left with no terminal leaves rp.nets.
+void use_bar_vias(RouteProblem& rp);
+// y of that Via1 (on the manufacturing grid) for a device of the given row and finger width
+double bar_via_y(const Geom& g, bool pmos, double wf);
 
 class Router {
 public:

@@ -1,0 +1,3 @@
+cell: c
+pin_order: [A, Y, VDD, VSS]
+channel_pitch: 0.38

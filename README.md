@@ -95,7 +95,10 @@ energy), `senrec report-cells`, `senrec verdict`.
    pin spanning the Via1 windows of two free Metal2 tracks, every power-clock reaching its Metal2
    pin column); when no placement routes, a second stage nests cross-coupled pairs and adds
    Metal2 jumpers on free Metal2 tracks (those tracks no longer count for pin access) and
-   several Via1s per power-clock bar (docs/design.md) -> plan file.
+   several Via1s per power-clock bar (docs/design.md); a cell whose generator input says
+   `knots: true` routes with a third stage instead (a placer that avoids gates enclosed by other
+   nets' branches, power-clock source/drains joined to their Metal2 bar inside the row) -> plan
+   file.
 2. **gds** (`klayout/assemble.py`): SG13_dev nmos/pmos/ptap1/ntap1 PCells, rails, wells, pSD,
    contacts, vias, Metal1/Metal2, pins and labels on the kit's pin layers; PCells flattened (no
    library cell travels with the GDS).
@@ -122,9 +125,11 @@ tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh
 ## Status
 See `reports/cells.md` for every laid-out cell (width, area, DRC, LVS, pin access, solve
 times), `reports/energy.md` for the post-layout energy figures and `reports/circuits.md` for
-the schematic-level results. The library (`cells/library.txt`, every check passing, 14 of 21
+the schematic-level results. The library (`cells/library.txt`, every check passing, 15 of 21
 cells): inv, buf, tiehi, tielo, decap, fill1/2/4, ecrl_inv, ecrl_and2, puf_bit, trng_bit,
-conv_c2dr, conv_dr2c. ecrl_and2 is the balanced 16-device AND2 (a dummy node fully connected the
+conv_c2dr, conv_dr2c, tamper_pc. tamper_pc routes in the knot-aware third routing stage with six
+channel tracks at 0.40 um (generator input `knots: true`, `channel_pitch: 0.40`; docs/design.md):
+14 sites, about 160 CPU s of routing; its post-layout harness passes at both corners (T = 10 ns). ecrl_and2 is the balanced 16-device AND2 (a dummy node fully connected the
 other way; every node reset through PC3 and PC2 in series, so no reset conducts against PC1's
 ramps; docs/circuits.md): clock charge within 2.8 % (schematic) and 6.6 % (extracted) across
 inputs, where the former 9-device circuit spread 30 % and 39 %. Not in it:
@@ -135,9 +140,11 @@ inputs, where the former 9-device circuit spread 30 % and 39 %. Not in it:
   extracted clock-charge spread from 13.4 % to 6.9 % / 7.1 % (mos_tt / mos_ss, bound 10 %), but
   at mos_ss it fails the harness for ramps of 3 ns and less, so its E(T) fit there is 70 % off
   (bound 30 %; 64 % with the earlier layout; the schematic fails the harness there too).
-- ecrl_xor2, scrb_buf, scrb_tg6, nsrb_buf and tamper_pc have schematics, benches and Verilog
+- ecrl_xor2, scrb_buf, scrb_tg6 and nsrb_buf have schematics, benches and Verilog
   models but no layout yet: for every placement the router tries, it proves the channel
-  unroutable or finds no routing within its budget (issue 4).
+  unroutable or finds no routing within its budget (issue 4; cells/library.txt has the figures
+  per cell). `SENREC_ROUTE_DIAG=N` names the conflicting requirements and rule classes
+  (docs/design.md).
 
 Where the template and the kit differ: our cells are 5.04 um high (the kit's 3.78 um), so they
 cannot share rows with the kit's cells; the inverter is 3 sites wide like `sg13g2_inv_1`.

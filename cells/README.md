@@ -3,7 +3,9 @@
 One folder per cell: `<cell>.cdl` (the LVS reference, written by hand, never derived from the
 layout) and `<cell>.yaml` (the generator input: pin order, power-clock pins and phases, and
 per-device width overrides `w`; `min_sites` widens a cell, `second_stage: true` starts the
-router at its second stage; for a dual-rail cell its twin rails, e.g.
+router at its second stage, `knots: true` routes with the knot-aware third stage only,
+`channel_pitch: 0.40` spaces the channel tracks 0.40 um apart instead of the Metal1 grid's 0.42
+(one track more where the rows leave just too little room; docs/design.md); for a dual-rail cell its twin rails, e.g.
 `twins: [[in, inb], [out, outb]]`: the placer mirrors the devices of one rail onto those of the
 other and the router makes the rails mirror images, so that both see the same parasitics
 (docs/design.md)). `library.txt` lists the cells that `make` lays out.

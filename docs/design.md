@@ -78,6 +78,46 @@
      its extracted balance depends on the layout (width, device order: 6.6 % to 22 %,
      docs/circuits.md).
      The 9-device form routed at 40.
+   - **knot-aware third stage** (generator input `knots: true`, and then only this stage: stages 0
+     and 1 are known to fail; from route7 fa18ef7/901cf9d, without their environment knobs). A
+     gate whose two neighbouring source/drains both carry other routed nets is *enclosed*: its
+     GatPoly cannot reach a contact beside their Metal1 branches until one of them ends. The
+     placer counts, per gate finger, whether a neighbour frees it (a rail, the gate's own net,
+     a power-clock on its bar, or the device's end with an empty column beyond); after the
+     fewest columns it minimises the enclosed gates within `knot_slack` (4) more columns, then
+     the columns again, then the wire length (a power-clock source/drain that can sit on its
+     bar adds nothing to the span). The router joins every power-clock source/drain whose
+     column lies within `bar_reach` (0.145 um: the Via1 pad keeps M1.b from the neighbouring
+     strips) of its pin's Metal2 bar by a Via1 on a Metal1 pad inside the row (`use_bar_vias`,
+     y on the 5 nm grid, strip grown to M1.d on the grid): no branch into the channel; a
+     power-clock left with no other terminal leaves the channel altogether. Jumpers and several
+     Via1s per bar as in stage 1, no nesting. `knot_tries` (20) placements at the minimal width,
+     feasibility budget `route_det_limit_knots` (10) each. tamper_pc routes here (below); each
+     part is needed: with the plain placer (no bar vias) all 20 placements are proved
+     unroutable, with the knot-aware placer but no bar vias none of the first 18 routes (10 proved
+     unroutable, 8 out of budget).
+   - **channel pitch** (generator input `channel_pitch: 0.40`): the channel tracks start at the
+     lowest y that keeps the trunk M1.b from the source/drain strips, the contact pad Gat.d and
+     the contact Cnt.e from Activ (rounded up to `mfg_grid`, 5 nm) and follow every
+     `channel_pitch` um instead of the Metal1 grid (0.21 + 0.42 k), so a cell whose rows leave
+     2.01 um between those limits gets 6 tracks instead of 5. The reader refuses a pitch under
+     max(trunk 0.21 + M1.b 0.18, (pad 0.30 + GatPoly 0.13) / 2 + Gat.b 0.18) = 0.395 or over
+     0.42, or off the grid (file:line). Below `via1_size` + `via1_space` (0.41) two Via1s on
+     neighbouring tracks of one Metal2 track would break V1.b, so the router then allows at
+     most one Via1 (jumper ends, a power-clock's Via1s on its bar) on any two neighbouring
+     tracks of a Metal2 track (rule class V1.b in the diagnosis). Everything else the router
+     models is between non-neighbouring tracks or already excluded at 0.42 (pads of different
+     nets on neighbouring tracks); the kit's DRC is the judge (tamper_pc: 0 errors). Signal
+     pins then lie off the Metal1 routing grid; they are reached from Metal2 (pin access
+     counts Metal2 tracks) and the LEF carries their true shapes. route7's experiment
+     (`SENREC_PITCH=0.39`, measured from 0.26 above the strips) routed tamper_pc but failed DRC
+     (Gat.b 18: pad to GatPoly 0.175; M1.b 1).
+     tamper_pc (two cross-coupled pairs, a, ab, flag and flagb all in both rows; 0.90u pmos
+     leave 5 tracks on the grid): stage 0 proves 30 placements (13-21 sites) unroutable, stage 1
+     its 2 (30 tried, 6 at 6 tracks), the knot-aware stage at 5 tracks all 20. With 6 tracks at
+     0.40 the knot-aware stage routes its third placement at 14 sites (13 columns, 0 enclosed
+     gates): placements 1 and 2 run out of budget; about 160 CPU s in all (the same layout at
+     budget 40, 450 s).
    - **twin rails** (generator input `twins: [[in, inb], [out, outb]]`, lpal_inv): a
      dual-rail cell's clock charge must not depend on which rail rises, so both rails need the
      same parasitics. sigma maps each named net to its twin; every device on a twin net needs a
