@@ -1041,4 +1041,157 @@ MACRO ecrl_and2
   END
 END ecrl_and2
 
+MACRO tamper_pc
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tamper_pc 0 0 ;
+  SIZE 6.720 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE senrec_site ;
+  PIN mon
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.195 3.260 6.475 3.470 ;
+    END
+  END mon
+  PIN flag
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 1.260 0.610 1.470 ;
+        RECT 0.095 2.860 0.610 3.070 ;
+        RECT 0.095 3.260 0.610 3.470 ;
+        RECT 0.145 3.070 0.305 3.260 ;
+        RECT 0.400 3.070 0.560 3.260 ;
+        RECT 0.605 2.460 4.435 2.670 ;
+        RECT 4.175 1.260 4.945 1.470 ;
+        RECT 4.175 2.860 4.435 3.070 ;
+        RECT 4.175 3.260 4.945 3.470 ;
+        RECT 4.225 2.670 4.385 2.860 ;
+        RECT 4.225 3.070 4.385 3.260 ;
+    END
+  END flag
+  PIN flagb
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.860 1.260 1.375 1.470 ;
+        RECT 0.860 1.660 1.120 1.870 ;
+        RECT 0.910 1.470 1.070 1.660 ;
+        RECT 1.880 2.060 5.200 2.270 ;
+        RECT 2.900 3.260 3.415 3.470 ;
+        RECT 4.685 2.460 5.200 2.670 ;
+        RECT 4.685 2.860 6.220 3.070 ;
+        RECT 4.735 2.670 4.895 2.860 ;
+        RECT 4.990 2.270 5.150 2.460 ;
+        RECT 5.195 1.260 6.475 1.470 ;
+        RECT 5.960 1.660 6.475 1.870 ;
+        RECT 5.960 2.060 6.220 2.270 ;
+        RECT 5.960 2.460 6.220 2.670 ;
+        RECT 6.010 1.870 6.170 2.060 ;
+        RECT 6.010 2.270 6.170 2.460 ;
+        RECT 6.010 2.670 6.170 2.860 ;
+        RECT 6.265 1.470 6.425 1.660 ;
+    END
+  END flagb
+  PIN PC1
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.620 0.620 0.820 4.420 ;
+    END
+  END PC1
+  PIN PC2
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.580 0.620 1.780 4.420 ;
+    END
+  END PC2
+  PIN PC3
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.540 0.620 2.740 4.420 ;
+    END
+  END PC3
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.820 6.720 5.260 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 6.720 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.145 0.480 0.305 1.260 ;
+      RECT 0.305 3.070 0.400 3.260 ;
+      RECT 0.350 1.660 0.610 1.870 ;
+      RECT 0.350 2.060 0.865 2.270 ;
+      RECT 0.400 1.870 0.560 2.060 ;
+      RECT 0.655 0.220 0.815 0.780 ;
+      RECT 1.115 2.860 2.140 3.070 ;
+      RECT 1.115 3.260 1.375 3.470 ;
+      RECT 1.165 0.480 1.325 1.260 ;
+      RECT 1.165 3.070 1.325 3.260 ;
+      RECT 1.165 3.470 1.325 4.560 ;
+      RECT 1.370 1.660 3.415 1.870 ;
+      RECT 1.370 2.060 1.630 2.270 ;
+      RECT 1.420 1.870 1.580 2.060 ;
+      RECT 1.575 3.965 1.835 4.255 ;
+      RECT 1.625 1.260 1.885 1.470 ;
+      RECT 1.675 0.480 1.835 1.260 ;
+      RECT 1.675 1.470 1.835 1.660 ;
+      RECT 1.675 3.660 1.835 3.965 ;
+      RECT 1.675 4.255 1.835 4.560 ;
+      RECT 1.880 3.260 2.395 3.470 ;
+      RECT 2.135 1.260 3.415 1.470 ;
+      RECT 2.185 0.480 2.345 1.260 ;
+      RECT 2.185 3.470 2.345 4.560 ;
+      RECT 2.390 2.860 3.925 3.070 ;
+      RECT 3.205 0.480 3.365 1.260 ;
+      RECT 3.205 3.470 3.365 4.560 ;
+      RECT 3.665 1.260 3.925 1.470 ;
+      RECT 3.665 1.660 5.710 1.870 ;
+      RECT 3.665 3.260 3.925 3.470 ;
+      RECT 3.715 0.480 3.875 1.260 ;
+      RECT 3.715 1.470 3.875 1.660 ;
+      RECT 3.715 3.070 3.875 3.260 ;
+      RECT 3.715 3.470 3.875 4.560 ;
+      RECT 4.225 0.480 4.385 1.260 ;
+      RECT 4.225 3.470 4.385 4.560 ;
+      RECT 4.735 0.220 4.895 1.080 ;
+      RECT 5.245 0.480 5.405 1.260 ;
+      RECT 5.450 2.060 5.710 2.270 ;
+      RECT 5.450 2.460 5.710 2.670 ;
+      RECT 5.500 1.870 5.660 2.060 ;
+      RECT 5.500 2.270 5.660 2.460 ;
+      RECT 5.755 0.220 5.915 0.880 ;
+      RECT 6.265 0.220 6.425 0.880 ;
+    LAYER Metal2 ;
+      RECT 0.140 1.195 0.340 3.135 ;
+      RECT 2.060 1.595 2.260 3.535 ;
+      RECT 3.020 1.995 3.220 3.535 ;
+      RECT 4.460 1.195 4.660 3.535 ;
+  END
+END tamper_pc
+
 END LIBRARY
