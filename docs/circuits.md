@@ -103,3 +103,19 @@ are not equal); a PC3-gated yb-x link (5.9 %); a pmos gated by PC1 as the always
 (2.0 %, a PC1 gate load); widths in place of the missing device (the input rails then drive
 different gate areas: 4-8 %); a Metal1/GatPoly length-matching term for the twin pins in the
 router's wire-length solve (no better: 14.5 %).
+
+### ecrl_xor2: three balanced AND2s
+The users ask for "an XOR built from three dual-rail AND2s". The cell now instantiates the
+balanced 16-device ecrl_and2 three times at device level (48 devices): P = a.bb and Q = ab.b on
+PC1 (each the AND2 with one input's rails swapped), R = pb.qb on PC2 (its resets on PC4 then PC3,
+its outputs reset to PC2); y is R's NAND rail (the XOR), valid in PC2's hold phase. Schematic,
+T = 10 ns, all four input combinations measured (spice/benches/ecrl_xor2.yaml, 10 cycles):
+
+| form | balance mos_tt | balance mos_ss | E/cycle mos_tt | recovered |
+|---|---|---|---|---|
+| three 9-device AND2s (27 devices, before) | 20.1 % | - | 42.9 fJ | 17 % |
+| three balanced AND2s (48 devices) | 2.75 % | 2.59 % | 26.6 fJ | 68 % |
+
+The dummy fault deletes stage R's constant-capacitance branch (R alone loads PC2, and the
+balance is taken per phase): 12.6 % in the schematic. Deleting stage P's branch gives only 8.1 %
+(P shares PC1 with Q). The cell has no layout yet (cells/outside.txt).
