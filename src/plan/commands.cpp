@@ -86,6 +86,7 @@ int cmd_place_route(const std::vector<std::string>& args) {
             else last_why = rr.why;
         }
     }
+    if (!done && st.placements_tried == 0) last_why = "the placer found no placement within its budget";
     if (!done) throw Error(cdl + ": cell " + cell + " could not be routed (" + last_why + ") after " +
                            std::to_string(st.placements_tried) + " placements");
     // a min_sites that widens a cell with devices beyond its placement is a choice, not a proof
