@@ -51,8 +51,12 @@ now about 2 each). A 2-core run pinned with `taskset -c 6,7` while three other j
 machine took over 80 minutes, almost all of it in those unseeded trng_bit runs; on an idle
 2-core machine expect about 30-35 minutes (summed CPU over 2; every stage runs in parallel by
 `nproc`; the routing budget is deterministic, so the layouts do not depend on speed). The
-longest single runs are ecrl_and2's routing (about 3 CPU minutes, outside the library but used by
-the damage tests) and the DRC of the abutment array. `make test` ends with a summary table
+longest single runs are ecrl_and2's routing (about 3 CPU minutes on a quiet machine; 589 s measured
+on a loaded one) and the DRC of the abutment array. tamper_pc (added after those measurements)
+adds about 3.5 CPU minutes: routing 131-140 s (two of its three placements run out of the
+knot-aware budget), DRC, LVS, extraction and its 14 post-layout runs about a minute; so a clean
+run is about 75 CPU minutes, under 40 minutes on an idle 2-core machine (estimated, not measured
+there). `make test` ends with a summary table
 (cells rebuilt, DRC/LVS-clean, simulation-matched, DC-tested, damage caught, wall time per
 stage).
 
