@@ -186,6 +186,10 @@
 ## Tests
 - `tests/run_unit.sh`: input syntax (tests/cases/cdl, expected file:line messages, nothing left
   written), a good input end to end, and a missing tool named by scripts/setup.sh.
+- knot-aware stage and channel pitch: tests/cases/cdl has a malformed `knots` (not true/false)
+  and `channel_pitch` inputs (under the 0.395 the spacing rules allow, off the 5 nm grid, not a
+  number), each with its file:line message; tamper_pc (in the library) exercises both keys
+  through DRC, LVS, pin access, LEF and the post-layout benches.
 - twin rails: tests/cases/cdl has the malformed `twins` inputs (not a list, not a pair, a net
   named twice, a net not in the cell, a rail, a device with no mirror image), each with its
   file:line message, and `twins.cdl` (two inverters on twin rails) whose plan must carry the
