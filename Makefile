@@ -115,6 +115,7 @@ twins: $(foreach c,$(TWINS),$(B)/$(c)/$(c).plan.json)
 
 spice-test: $(SENREC)
 	$(ST) spice-schem $(MAKE) -C spice -j$(NPROC) test
+	$(MAKE) -C spice report   # reports/circuits.md from the runs just made (no new simulation)
 
 # ---- post-layout (issue 5): extracted netlists, benches, energy figures, reports/energy.md ----
 post: pex $(SENREC)
