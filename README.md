@@ -45,14 +45,15 @@ regenerated one), and the post-layout measurements (`make energy`, below), which
    `spice/bounds.txt`.
 
 Measured on this machine, clean clone with `../shared` beside it, `.ci/run` pinned to 2 cores
-(`taskset -c 0,1`, so `nproc` = 2) while a helper's build loaded the other cores: **20 min 17 s
-wall, 36 min CPU** (2026-12-16, 14 library cells). Earlier runs were much slower because ngspice
+(`taskset -c 0,1`, so `nproc` = 2) while another build loaded the other cores: **22 min 43 s
+wall, 41 min CPU** (2026-12-16, 15 library cells; 20 min 17 s with 14). Earlier runs were much slower because ngspice
 started one OpenMP thread per core and its threads spin-wait: with parallel make jobs on two busy
 cores a post-layout run took 91 s instead of 2.9 s. Every ngspice run is now single-threaded
 (`set num_threads=1` in the generated `.spiceinit`, `OMP_NUM_THREADS=1` exported by the
 Makefiles) and make runs them side by side. The routing budget is deterministic, so the layouts
 do not depend on speed. The longest single run is ecrl_and2's routing (about 10 CPU minutes:
-placement 83 s, routing 515 s), then the DRC of the abutment array. `make test` ends with a summary table
+placement 83 s, routing 515 s), then tamper_pc's (about 2-4 minutes) and the DRC of the
+abutment array. `make test` ends with a summary table
 (cells rebuilt, DRC/LVS-clean, simulation-matched, DC-tested, damage caught, wall time per
 stage).
 
