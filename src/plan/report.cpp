@@ -2,6 +2,7 @@
 #include "commands.h"
 #include "util/cli.h"
 #include "util/error.h"
+#include "util/keyfile.h"
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -86,30 +87,23 @@ bool lef_size(const std::string& lef, const std::string& macro, double* w, doubl
 // of the cells directory must be in exactly one of the two lists.
 std::string outside_section(const std::string& path, const std::string& cells_dir, const std::string& build,
                             const std::vector<std::string>& lib) {
-    std::ifstream in(path);
-    if (!in) throw Error("cannot read '" + path + "'");
     std::set<std::string> in_lib(lib.begin(), lib.end()), seen;
     std::ostringstream o;
     o << "\n## Cells outside the library\n\nFrom `cells/outside.txt`. *laid-out*: the generator lays the cell out; "
          "it fails a post-layout acceptance (`make cell-CELL` builds it). *no-layout*: no routing found.\n\n"
          "| cell | status | sites | DRC errors | LVS | why it is out |\n|---|---|---|---|---|---|\n";
-    std::string line;
-    int n = 0;
-    while (std::getline(in, line)) {
-        ++n;
-        std::istringstream ss(line);
-        std::string cell, status, reason;
-        if (!(ss >> cell) || cell[0] == '#') continue;
-        std::string where = path + ":" + std::to_string(n) + ": ";
-        if (!(ss >> status) || (status != "laid-out" && status != "no-layout"))
-            throw Error(where + "status must be laid-out or no-layout");
-        std::getline(ss, reason);
+    read_key_lines(path, "outside list", [&](const KeyLine& kl) {
+        const std::string& cell = kl.key;
+        std::string status, reason;
+        if (!(kl.ss >> status) || (status != "laid-out" && status != "no-layout"))
+            kl.fail("status must be laid-out or no-layout");
+        std::getline(kl.ss, reason);
         reason = reason.substr(std::min(reason.size(), reason.find_first_not_of(' ')));
-        if (reason.empty()) throw Error(where + "no reason given for '" + cell + "'");
-        if (in_lib.count(cell)) throw Error(where + "'" + cell + "' is in the library list too");
-        if (!seen.insert(cell).second) throw Error(where + "'" + cell + "' named twice");
+        if (reason.empty()) kl.fail("no reason given for '" + cell + "'");
+        if (in_lib.count(cell)) kl.fail("'" + cell + "' is in the library list too");
+        if (!seen.insert(cell).second) kl.fail("'" + cell + "' named twice");
         if (!cells_dir.empty() && !std::filesystem::is_directory(cells_dir + "/" + cell))
-            throw Error(where + "no folder '" + cells_dir + "/" + cell + "'");
+            kl.fail("no folder '" + cells_dir + "/" + cell + "'");
         std::string sites = "-", drc = "-", lvs = "-";
         if (status == "laid-out") {
             std::string dir = build + "/" + cell + "/";
@@ -119,7 +113,7 @@ std::string outside_section(const std::string& path, const std::string& cells_di
             if (!l.empty()) lvs = l;
         }
         o << "| " << cell << " | " << status << " | " << sites << " | " << drc << " | " << lvs << " | " << reason << " |\n";
-    }
+    });
     if (!cells_dir.empty())
         for (const auto& e : std::filesystem::directory_iterator(cells_dir))
             if (e.is_directory()) {
