@@ -64,12 +64,11 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
     }
     // knot-aware stage: power-clock source/drains on their bar: the strip (grown to the Metal1
     // minimum area, on the manufacturing grid), a Metal1 pad under the bar and a Via1
-    const double grid = T_.num("mfg_grid");
     for (const auto& t : rp.bar_terms) {
         const PDev& d = c.devs[t.dev];
         double x = g.X(t.h), xb = g.m2_x(rp.pc_track.at(t.net));
         double act0 = d.pmos ? g.py1 - d.wf : g.ny0, act1 = d.pmos ? g.py1 : g.ny0 + d.wf;
-        const double len = std::ceil(g.strip_len(d.wf) / grid - 1e-6) * grid;
+        const double len = g.on_grid(g.strip_len(d.wf), true);
         if (!d.pmos) sh.push_back({"Metal1", t.net, x - hw, act0, x + hw, act0 + len});
         else sh.push_back({"Metal1", t.net, x - hw, act1 - len, x + hw, act1});
         double yv = bar_via_y(g, d.pmos, d.wf), ph = g.via_pad_half(), pv = g.via / 2 + g.via_end;

@@ -6,7 +6,7 @@
 namespace senrec {
 struct Geom {
     double H, site, x0, xr, colp, half, sdw, goff, glen, ny0, py1, m1p, m1o, m2p, m2o, trunk_w, trunk_end, pad, cont, via,
-        via_end, m1s, area, m2w, m2_end;
+        via_end, m1s, area, m2w, m2_end, grid;
     int pc_first, pc_step;
     Geom() {
         const Template& T = Template::get();
@@ -18,7 +18,12 @@ struct Geom {
         cont = T.num("cont_size"); via = T.num("via1_size"); via_end = T.num("via1_endcap");
         m1s = T.num("m1_space"); area = T.num("m1_min_area");
         m2w = T.num("m2_width"); m2_end = T.num("m2_jumper_endcap");
+        grid = T.num("mfg_grid");
         pc_first = (int)T.num("pc_first_track"); pc_step = (int)T.num("pc_track_step");
+    }
+    // v on the manufacturing grid, rounded up or down
+    double on_grid(double v, bool up) const {
+        return (up ? std::ceil(v / grid - 1e-6) : std::floor(v / grid + 1e-6)) * grid;
     }
     // the fixed column rule: Metal2 track of power-clock pin k
     int pc_track(int k) const { return pc_first + k * pc_step; }

@@ -15,11 +15,10 @@ void via_window(const Geom& g, double x, int* lo, int* hi) {
 
 double bar_via_y(const Geom& g, bool pmos, double wf) {
     const Template& T = Template::get();
-    const double grid = T.num("mfg_grid"), m2_end = 0.05;  // M2.c1: Metal2 beyond a Via1 at its end
-    auto on_grid = [&](double v, bool up) { return (up ? std::ceil(v / grid - 1e-6) : std::floor(v / grid + 1e-6)) * grid; };
+    const double m2_end = 0.05;  // M2.c1: Metal2 beyond a Via1 at its end
     // mid-finger, but inside the pin bar with M2.c1 beyond the Via1
-    if (!pmos) return on_grid(std::max(g.ny0 + wf / 2, T.num("pc_pin_y0") + g.via / 2 + m2_end), true);
-    return on_grid(std::min(g.py1 - wf / 2, T.num("pc_pin_y1") - g.via / 2 - m2_end), false);
+    if (!pmos) return g.on_grid(std::max(g.ny0 + wf / 2, T.num("pc_pin_y0") + g.via / 2 + m2_end), true);
+    return g.on_grid(std::min(g.py1 - wf / 2, T.num("pc_pin_y1") - g.via / 2 - m2_end), false);
 }
 
 void use_bar_vias(RouteProblem& rp) {
@@ -110,10 +109,9 @@ RouteProblem make_route_problem(const CellModel& c, const Placement& p, int site
     };
     if (c.channel_pitch > 0) {
         // generator input channel_pitch: from the lowest legal y on the manufacturing grid
-        const double grid = Template::get().num("mfg_grid");
-        const double y0 = std::ceil(std::max({ntop + g.trunk_w / 2 + g.m1s, nact + g.pad / 2 + 0.07, nact + g.cont / 2 + 0.14}) / grid - 1e-6) * grid;
+        const double y0 = g.on_grid(std::max({ntop + g.trunk_w / 2 + g.m1s, nact + g.pad / 2 + 0.07, nact + g.cont / 2 + 0.14}), true);
         for (int t = 0;; ++t) {
-            const double y = std::round((y0 + t * c.channel_pitch) / grid) * grid;
+            const double y = std::round((y0 + t * c.channel_pitch) / g.grid) * g.grid;
             if (!hi_ok(y)) break;
             if (lo_ok(y)) rp.track_y.push_back(y);
         }
