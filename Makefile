@@ -41,11 +41,29 @@ $(SENREC): $(B)/tools.ok CMakeLists.txt $(shell find src -name '*.cpp' -o -name 
 	cmake --build $(B)/cmake -j$(NPROC)
 	@touch $@
 
+# ---- parts of composed cells (cells/parts/<part>.cdl/.yaml): routed like a cell, never a cell alone ----
+PARTS    := $(basename $(notdir $(wildcard cells/parts/*.cdl)))
+define PART_RULES
+$(B)/parts/$(1)/$(1).plan.json: cells/parts/$(1).cdl cells/parts/$(1).yaml tech/template.txt $(SENREC)
+	@mkdir -p $(B)/parts/$(1)
+	$(ST) place-route $(SENREC) place-route --cdl cells/parts/$(1).cdl --sizes cells/parts/$(1).yaml --cell $(1) --out $(B)/parts/$(1)
+endef
+$(foreach p,$(PARTS),$(eval $(call PART_RULES,$(p))))
+# a composed cell (`parts: [..]` in its generator input) is its parts' plans joined on Metal3
+parts_of = $(shell sed -n 's/^parts: *\[\(.*\)\]/\1/p' cells/$(1)/$(1).yaml | tr ',' ' ')
+part_plan = $(if $(wildcard cells/parts/$(1).cdl),$(B)/parts/$(1)/$(1).plan.json,$(B)/$(1)/$(1).plan.json)
+
 # ---- per-cell stages ----
 define CELL_RULES
+ifeq ($(strip $(call parts_of,$(1))),)
 $(B)/$(1)/$(1).plan.json: cells/$(1)/$(1).cdl cells/$(1)/$(1).yaml tech/template.txt $(SENREC)
 	@mkdir -p $(B)/$(1)
 	$(ST) place-route $(SENREC) place-route --cdl cells/$(1)/$(1).cdl --sizes cells/$(1)/$(1).yaml --cell $(1) --out $(B)/$(1)
+else
+$(B)/$(1)/$(1).plan.json: cells/$(1)/$(1).cdl cells/$(1)/$(1).yaml tech/template.txt $(SENREC) $(foreach p,$(call parts_of,$(1)),$(call part_plan,$(p)) $(wildcard cells/parts/$(p).cdl))
+	@mkdir -p $(B)/$(1)
+	$(ST) compose $(SENREC) compose --cdl cells/$(1)/$(1).cdl --sizes cells/$(1)/$(1).yaml --cell $(1) --cells cells --build $(B) --out $(B)/$(1)
+endif
 $(B)/$(1)/$(1).gds: $(B)/$(1)/$(1).plan.json klayout/assemble.py klayout/template.py
 	$(ST) assemble $(KLAYOUT) -r klayout/assemble.py -rd plan=$$< -rd out=$$@
 $(B)/$(1)/drc.result: $(B)/$(1)/$(1).gds scripts/drc.sh

@@ -76,7 +76,7 @@ for n in names:
             raise SystemExit(f'lef_writer: {n}: pin {pin} has no labelled shape in the GDS')
         lines += ['    END', f'  END {pin}']
     lines.append('  OBS')
-    for layer in ('Metal1', 'Metal2'):
+    for layer in ('Metal1', 'Metal2', 'Metal3'):  # Metal3: the wires joining a composed cell's parts
         obs = reg(layer) - reg(layer + '.pin')
         rs = rects(obs, dbu)
         if rs:

@@ -12,6 +12,7 @@ struct Command {
 
 // Each of these is defined in the folder of its stage.
 int cmd_place_route(const std::vector<std::string>& args);   // src/plan/
+int cmd_compose(const std::vector<std::string>& args);       // src/plan/
 int cmd_check_cdl(const std::vector<std::string>& args);     // src/netlist/
 int cmd_spice(const std::vector<std::string>& args);         // src/netlist/
 int cmd_report_cells(const std::vector<std::string>& args);  // src/plan/

@@ -8,6 +8,8 @@ static const Command kCommands[] = {
     {"sim-check", cmd_sim_check, "--windows F --wave F [--verilog F] [--result F]   check a schematic bench (swing, Verilog, energy)"},
     {"place-route", cmd_place_route,
      "--cdl FILE --sizes FILE --cell NAME --out DIR   place and route one cell, write DIR/NAME.plan.json"},
+    {"compose", cmd_compose,
+     "--cdl F --sizes F --cell C --cells DIR --build DIR --out DIR   join the routed parts of a composed cell (parts:) on Metal3"},
     {"check-cdl", cmd_check_cdl, "FILE...   parse CDL files, report errors with file:line"},
     {"spice", cmd_spice, "--cdl FILE --cell NAME [--out FILE]   write the cell as an ngspice subckt (X-lines)"},
     {"report-cells", cmd_report_cells,

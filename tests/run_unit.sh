@@ -38,6 +38,31 @@ if "$senrec" place-route --cdl $dir/twins.cdl --sizes $dir/twins.yaml --cell c -
 else
     echo "FAIL twins.cdl: $(cat "$out/twins.log" 2>/dev/null)"; fail=1
 fi
+# composed cells (senrec compose, tests/cases/compose): the part routed, two of it joined on
+# Metal3 into c2, each pin keeping two free Metal2 tracks; bad generator inputs named, nothing written
+C=tests/cases/compose
+mkdir -p "$out/build/parts"
+if "$senrec" place-route --cdl $C/cells/parts/pinv.cdl --sizes $C/cells/parts/pinv.yaml --cell pinv --out "$out/build/parts/pinv" > /dev/null 2>&1 \
+   && "$senrec" compose --cdl $C/cells/c2/c2.cdl --sizes $C/cells/c2/c2.yaml --cell c2 --cells $C/cells --build "$out/build" --out "$out/c2" > /dev/null 2>&1 \
+   && grep -q '"layer": "Metal3", "net": "x"' "$out/c2/c2.plan.json" && grep -q '"layer": "Via2", "net": "x"' "$out/c2/c2.plan.json" \
+   && awk '$2 < 2 {bad=1} END {exit bad || NR != 2}' "$out/c2/c2.pins.solver"; then
+    echo "ok   compose: c2 from two pinv parts, x joined on Metal3, pins a and y keep 2 tracks"; n=$((n+1))
+else
+    echo "FAIL compose: c2 not composed"; fail=1
+fi
+while IFS='|' read -r y want; do
+    y=$(echo $y); want=$(echo "$want" | sed 's/^ *//; s/ *$//')
+    [ -z "$y" ] || [ "${y:0:1}" = "#" ] && continue
+    n=$((n+1)); rm -rf "$out/cbad"
+    msg=$("$senrec" compose --cdl $C/cells/c2/c2.cdl --sizes $C/$y --cell c2 --cells $C/cells --build "$out/build" --out "$out/cbad" 2>&1); rc=$?
+    if [ $rc = 0 ]; then echo "FAIL compose $y: accepted, want '$want'"; fail=1; continue; fi
+    case "$msg" in *"$want"*) ;; *) echo "FAIL compose $y: message '$msg', want '$want'"; fail=1; continue;; esac
+    [ -e "$out/cbad" ] && { echo "FAIL compose $y: left output behind"; fail=1; continue; }
+    echo "ok   compose $y: $want"
+done < $C/expect.txt
+n=$((n+1)); rm -rf "$out/cbad"
+msg=$("$senrec" compose --cdl $C/cells/c2/c2.cdl --sizes $C/cells/c2/c2.yaml --cell c2 --cells $C/cells --build "$out/nobuild" --out "$out/cbad" 2>&1)
+case "$msg" in *"plan $out/nobuild/parts/pinv/pinv.plan.json not built"*) echo "ok   compose: an unbuilt part named";; *) echo "FAIL compose: unbuilt part: '$msg'"; fail=1;; esac
 # a missing tool is named
 if PATH=/nonexistent /bin/bash scripts/setup.sh > "$out/setup.log" 2>&1; then
     echo "FAIL setup.sh: passed with an empty PATH"; fail=1

@@ -50,6 +50,19 @@ GenInput read_genin(const std::string& path) {
         } else if (key == "knots") {
             if (n.scalar != "true" && n.scalar != "false") throw Error(path, n.line, "knots must be true or false");
             g.knots = n.scalar == "true";
+        } else if (key == "pin_access") {
+            g.pin_access_line = n.line;
+            // pin_access: N (every signal pin) or {pin: N, ...} (the pins named; others 2)
+            if (n.kind == YNode::Map) {
+                for (const auto& pn : n.order) {
+                    int v = to_int(n.map.at(pn), path, "pin_access of " + pn);
+                    if (v < 1 || v > 4) throw Error(path, n.line, "pin_access of " + pn + " must be 1..4");
+                    g.pin_access_of[pn] = v;
+                }
+            } else {
+                g.pin_access = to_int(n, path, "pin_access");
+                if (g.pin_access < 1 || g.pin_access > 4) throw Error(path, n.line, "pin_access must be 1..4");
+            }
         } else if (key == "channel_pitch") {
             const Template& T = Template::get();
             char* end = nullptr;
@@ -68,6 +81,28 @@ GenInput read_genin(const std::string& path) {
             if (std::fabs(v / grid - std::round(v / grid)) > 1e-6)
                 throw Error(path, n.line, "channel_pitch " + n.scalar + " is not on the manufacturing grid");
             g.channel_pitch = v;
+        } else if (key == "parts") {
+            if (n.kind != YNode::List || n.list.empty()) throw Error(path, n.line, "parts must be a list [cell, cell, ...]");
+            for (const auto& p : n.list)
+                if (p.find_first_of("[]{}: /") != std::string::npos) throw Error(path, n.line, "parts: '" + p + "' is not a cell name");
+            g.parts = n.list;
+            g.parts_line = n.line;
+        } else if (key == "part_nets") {
+            if (n.kind != YNode::Map) throw Error(path, n.line, "part_nets must be a block mapping (1: {pin: net, ...})");
+            for (const auto& pk : n.order) {
+                const YNode& m = n.map.at(pk);
+                YNode idx;
+                idx.scalar = pk;
+                idx.line = m.line;
+                int i = to_int(idx, path, "part_nets key");
+                if (m.kind != YNode::Map) throw Error(path, m.line, "part_nets " + pk + " must be a map {pin: net, ...}");
+                for (const auto& pin : m.order) {
+                    const YNode& v = m.map.at(pin);
+                    if (v.kind != YNode::Scalar || v.scalar.empty()) throw Error(path, m.line, "part_nets " + pk + ": " + pin + " needs a net name");
+                    g.part_nets[i][pin] = v.scalar;
+                }
+                g.part_nets_line[i] = m.line;
+            }
         } else if (key == "devices") {
             if (n.kind != YNode::Map) throw Error(path, n.line, "devices must be a block mapping");
             for (const auto& dn : n.order) {

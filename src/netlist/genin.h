@@ -26,7 +26,19 @@ struct GenInput {
     // knots: route with the knot-aware third stage only (stages 0 and 1 are known to fail):
     // knot-aware placer, power-clock source/drains joined to their bar in the row, jumpers
     bool knots = false;
+    // pin_access: free Metal2 tracks each signal pin must reach (default 2, the users' rule). A
+    // part of a composed cell (`parts:`) may ask 1: the composed cell's pins count again (compose)
+    int pin_access = 2;
+    std::map<std::string, int> pin_access_of;  // per pin, from the map form {pin: N}
+    int pin_access_line = 0;
     std::map<std::string, DeviceOverride> devices;
+    // parts: [P, Q, ...]: a composed cell (senrec compose): each part is a cell routed on its
+    // own (cells/parts/<P>.cdl/.yaml, else the library's cells/<P>/), placed left to right;
+    // part_nets: {1: {part pin: net of this cell, ...}, ...} (a pin not named keeps its name)
+    std::vector<std::string> parts;
+    int parts_line = 0;
+    std::map<int, std::map<std::string, std::string>> part_nets;
+    std::map<int, int> part_nets_line;
     // twins: [[in, inb], [out, outb]]: the two rails of each dual-rail signal. The placer
     // mirrors the devices of one rail onto those of the other, the router matches their wires.
     std::vector<std::pair<std::string, std::string>> twins;

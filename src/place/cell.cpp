@@ -43,6 +43,8 @@ CellModel build_cell(const Netlist& nl, const GenInput& gi, const std::string& c
     m.second_stage = gi.second_stage;
     m.channel_pitch = gi.channel_pitch;
     m.knots = gi.knots;
+    m.pin_access = gi.pin_access;
+    m.pin_access_of = gi.pin_access_of;
     // pins: the generator input's order must be the subckt's pin set
     {
         std::set<std::string> a(sc.pins.begin(), sc.pins.end()), b(gi.pin_order.begin(), gi.pin_order.end());
@@ -54,6 +56,12 @@ CellModel build_cell(const Netlist& nl, const GenInput& gi, const std::string& c
         for (const auto& pc : gi.power_clocks)
             if (!a.count(pc.first)) throw Error(gi.file, 1, "power clock '" + pc.first + "' is not a pin of " + cell);
         if (!a.count("VDD") || !a.count("VSS")) throw Error(sc.file, sc.line, "subckt " + cell + " must have pins VDD and VSS");
+        for (const auto& [pn, v] : gi.pin_access_of) {
+            bool pc = false;
+            for (const auto& q : gi.power_clocks) pc |= q.first == pn;
+            if (!a.count(pn) || pc || pn == "VDD" || pn == "VSS")
+                throw Error(gi.file, gi.pin_access_line, "pin_access: '" + pn + "' is not a signal pin of " + cell);
+        }
     }
     const double wmin = T.num("w_min");
     std::set<std::string> seen_override;

@@ -24,6 +24,8 @@ int cmd_place_route(const std::vector<std::string>& args) {
     Netlist nl = read_cdl(cdl);
     GenInput gi = read_genin(sizes);
     if (gi.cell != cell) throw Error(sizes, 1, "cell: '" + gi.cell + "' does not match --cell " + cell);
+    if (!gi.parts.empty())
+        throw Error(sizes, gi.parts_line, "cell " + cell + " is composed of parts: lay it out with senrec compose");
     CellModel cm = build_cell(nl, gi, cell);
 
     Geom g;

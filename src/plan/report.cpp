@@ -118,6 +118,7 @@ std::string outside_section(const std::string& path, const std::string& cells_di
         for (const auto& e : std::filesystem::directory_iterator(cells_dir))
             if (e.is_directory()) {
                 std::string c = e.path().filename().string();
+                if (c == "parts") continue;  // parts of composed cells (cells/parts/*.cdl), never a cell alone
                 if (!in_lib.count(c) && !seen.count(c))
                     throw Error(path + ": cell folder '" + c + "' is in neither the library list nor this file");
             }

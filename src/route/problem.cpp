@@ -45,6 +45,8 @@ void use_bar_vias(RouteProblem& rp) {
 RouteProblem make_route_problem(const CellModel& c, const Placement& p, int sites) {
     Geom g;
     RouteProblem rp;
+    rp.min_access = c.pin_access;
+    rp.min_access_of = c.pin_access_of;
     rp.cell = &c;
     rp.place = &p;
     rp.sites = sites;

@@ -27,7 +27,9 @@ struct RouteProblem {
     int sites = 0;
     std::vector<Term> terms;
     std::vector<std::string> nets;        // nets that get a trunk
-    std::set<std::string> pin_nets;       // signal pins: need >= 2 free Metal2 tracks
+    std::set<std::string> pin_nets;       // signal pins: need >= min_access free Metal2 tracks
+    int min_access = 2;                   // the generator input's pin_access
+    std::map<std::string, int> min_access_of;  // ... per pin where it names one
     std::map<std::string, int> pc_track;  // power-clock pin -> Metal2 track index
     std::vector<double> track_y;          // usable channel tracks, bottom to top
     std::vector<int> free_m2;             // Metal2 tracks not taken by power-clock pins

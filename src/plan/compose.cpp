@@ -1,0 +1,518 @@
+// compose: a cell made of parts, each a cell routed on its own (its plan file), placed left to
+// right in one row and joined on Metal3 (docs/design.md, "Composed cells").
+//   senrec compose --cdl C.cdl --sizes C.yaml --cell C --cells DIR --build DIR --out DIR
+// A net of the cell that appears in several parts gets one horizontal Metal3 wire on a Metal3
+// track (y = m1_offset + k * m1_pitch). A signal part pin reaches it by a Metal2 stub on one of
+// its free Metal2 tracks (Via1 on the pin's Metal1, Via2 on the wire); a power-clock bar takes a
+// Via2 where the wire crosses it. CP-SAT chooses the Metal3 track of every net and the stub track
+// of every part pin such that wires of different nets on one Metal3 track, and stubs of different
+// nets on one Metal2 track, keep their spacing, and every signal pin of the cell keeps at least
+// pin_access (2) Metal2 tracks that no Metal2 touches.
+#include "commands.h"
+#include "netlist/cdl.h"
+#include "netlist/genin.h"
+#include "route/geom.h"
+#include "util/cli.h"
+#include "util/error.h"
+#include "util/json_lite.h"
+#include "util/rect.h"
+#include "util/template.h"
+#include "ortools/sat/cp_model.h"
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <set>
+#include <sstream>
+#include <sys/stat.h>
+
+using namespace senrec;
+using namespace operations_research::sat;
+
+namespace {
+bool exists(const std::string& p) {
+    struct stat st;
+    return stat(p.c_str(), &st) == 0;
+}
+std::string num(double v) {
+    char b[32];
+    std::snprintf(b, sizeof b, "%.3f", v + 0.0);
+    return b;
+}
+struct Box { std::string layer, net; double x1, y1, x2, y2; };
+std::string box(const Box& s) { return "[" + num(s.x1) + ", " + num(s.y1) + ", " + num(s.x2) + ", " + num(s.y2) + "]"; }
+
+struct Part {
+    std::string name, cdl, plan;
+    JValue P;
+    const Subckt* sc = nullptr;
+    std::map<std::string, std::string> net;  // part pin -> cell net
+    double x0 = 0;
+    int sites = 0, site0 = 0;
+    std::string map(const std::string& n, int idx) const {
+        if (n.empty()) return n;
+        auto it = net.find(n);
+        if (it != net.end()) return it->second;
+        return "p" + std::to_string(idx) + "." + n;  // a part's inner net
+    }
+};
+
+// one place a net's Metal3 wire is joined: a part pin (signal) or a power-clock bar
+struct End {
+    std::string net;
+    int part = 0;
+    bool bar = false;
+    double bar_x = 0;                      // bar: its Metal2 centre
+    std::vector<std::pair<int, double>> opts;  // signal: (global Metal2 track, Via1 y)
+};
+
+// device signature for the check that the parts make up the schematic: type, size, gate net,
+// source/drain nets (sorted); a cell's inner nets are anonymous
+std::string sig(const Device& d, const std::set<std::string>& named, const std::function<std::string(const std::string&)>& f) {
+    auto nm = [&](const std::string& n) { std::string m = f(n); return named.count(m) ? m : std::string("*"); };
+    std::string a = nm(d.d), b = nm(d.s);
+    if (b < a) std::swap(a, b);
+    char w[64];
+    std::snprintf(w, sizeof w, "%.3f/%.3f/%d", d.w, d.l, d.ng * d.m);
+    return std::string(model_name(d.type)) + " " + w + " g=" + nm(d.g) + " sd=" + a + "," + b;
+}
+}  // namespace
+
+int cmd_compose(const std::vector<std::string>& args) {
+    auto t0 = std::chrono::steady_clock::now();
+    Options op = parse_options("compose", args, {"--cdl", "--sizes", "--cell", "--cells", "--build", "--out"}, {"--verbose"});
+    std::string cdl = op.get("--cdl"), sizes = op.get("--sizes"), cell = op.get("--cell"), cells = op.get("--cells"),
+                build = op.get("--build"), out = op.get("--out");
+    if (cdl.empty() || sizes.empty() || cell.empty() || cells.empty() || build.empty() || out.empty())
+        throw Error("compose needs --cdl FILE --sizes FILE --cell NAME --cells DIR --build DIR --out DIR");
+    Netlist nl = read_cdl(cdl);
+    GenInput gi = read_genin(sizes);
+    if (gi.cell != cell) throw Error(sizes, 1, "cell: '" + gi.cell + "' does not match --cell " + cell);
+    if (gi.parts.empty()) throw Error(sizes, 1, "cell " + cell + " has no parts: (compose is for composed cells; place-route lays out the others)");
+    auto sit = nl.subckts.find(cell);
+    if (sit == nl.subckts.end()) throw Error(cdl + ": no .SUBCKT " + cell);
+    const Subckt& top = sit->second;
+    std::set<std::string> top_pins(top.pins.begin(), top.pins.end());
+    std::set<std::string> pcs;
+    for (const auto& [pc, ph] : gi.power_clocks) {
+        if (!top_pins.count(pc)) throw Error(sizes, 1, "power clock " + pc + " is not a pin of " + cell);
+        pcs.insert(pc);
+    }
+    for (const auto& [i, m] : gi.part_nets)
+        if (i < 1 || i > (int)gi.parts.size())
+            throw Error(sizes, gi.part_nets_line.at(i), "part_nets " + std::to_string(i) + ": there are " + std::to_string(gi.parts.size()) + " parts");
+    Geom g;
+    const Template& T = Template::get();
+    const double H = g.H;
+
+    // ---- parts: files, plans, net maps ----
+    std::vector<Part> parts(gi.parts.size());
+    std::vector<Netlist> part_nl(gi.parts.size());
+    int site = 0;
+    for (size_t i = 0; i < parts.size(); ++i) {
+        Part& p = parts[i];
+        p.name = gi.parts[i];
+        if (exists(cells + "/parts/" + p.name + ".cdl")) {
+            p.cdl = cells + "/parts/" + p.name + ".cdl";
+            p.plan = build + "/parts/" + p.name + "/" + p.name + ".plan.json";
+        } else if (exists(cells + "/" + p.name + "/" + p.name + ".cdl")) {
+            p.cdl = cells + "/" + p.name + "/" + p.name + ".cdl";
+            p.plan = build + "/" + p.name + "/" + p.name + ".plan.json";
+        } else {
+            throw Error(sizes, gi.parts_line, "part " + p.name + ": no " + cells + "/parts/" + p.name + ".cdl nor " + cells + "/" + p.name + "/" + p.name + ".cdl");
+        }
+        if (!exists(p.plan)) throw Error(sizes, gi.parts_line, "part " + p.name + ": plan " + p.plan + " not built (make it first)");
+        part_nl[i] = read_cdl(p.cdl);
+        auto ps = part_nl[i].subckts.find(p.name);
+        if (ps == part_nl[i].subckts.end()) throw Error(p.cdl + ": no .SUBCKT " + p.name);
+        p.sc = &ps->second;
+        std::set<std::string> ppins(p.sc->pins.begin(), p.sc->pins.end());
+        auto pm = gi.part_nets.find((int)i + 1);
+        for (const auto& pin : p.sc->pins) p.net[pin] = pin;
+        if (pm != gi.part_nets.end())
+            for (const auto& [pin, n] : pm->second) {
+                if (!ppins.count(pin))
+                    throw Error(sizes, gi.part_nets_line.at((int)i + 1), "part_nets " + std::to_string(i + 1) + ": " + pin + " is not a pin of " + p.name + " (" + p.cdl + ")");
+                p.net[pin] = n;
+            }
+        for (const auto& pin : p.sc->pins)
+            if ((pin == "VDD" || pin == "VSS") != (p.net[pin] == "VDD" || p.net[pin] == "VSS") || ((pin == "VDD" || pin == "VSS") && p.net[pin] != pin))
+                throw Error(sizes, gi.parts_line, "part " + std::to_string(i + 1) + " (" + p.name + "): rail " + pin + " must stay " + pin);
+        p.P = read_json(p.plan);
+        if (p.P.at("cell").string() != p.name) throw Error(p.plan + ": plan of " + p.P.at("cell").string() + ", not " + p.name);
+        p.sites = (int)std::lround(p.P.at("sites").number());
+        p.site0 = site;
+        p.x0 = site * g.site;
+        site += p.sites;
+    }
+    const int sites = site;
+    const double W = sites * g.site;
+
+    // ---- the parts must make up the schematic (the kit's LVS is the judge; this names a wrong map early) ----
+    {
+        std::set<std::string> named(top.pins.begin(), top.pins.end());
+        std::multiset<std::string> want, have;
+        for (const auto& d : nl.flatten(cell)) want.insert(sig(d, named, [](const std::string& n) { return n; }));
+        for (size_t i = 0; i < parts.size(); ++i)
+            for (const auto& d : part_nl[i].flatten(parts[i].name))
+                have.insert(sig(d, named, [&](const std::string& n) { return parts[i].map(n, (int)i + 1); }));
+        if (want != have) {
+            std::string miss;
+            for (const auto& s : want) if (have.count(s) < want.count(s)) { miss = "schematic has '" + s + "' more often than the parts"; break; }
+            if (miss.empty())
+                for (const auto& s : have) if (want.count(s) < have.count(s)) { miss = "parts have '" + s + "' more often than the schematic"; break; }
+            throw Error(sizes, gi.parts_line, "the parts do not make up " + cell + " (" + cdl + "): " + miss);
+        }
+    }
+
+    // ---- everything the parts draw, moved and renamed ----
+    std::vector<Box> sh, pins;
+    std::ostringstream devs, taps;
+    int ndev = 0, ntap = 0, fingers = 0, transistors = 0;
+    double place_s = 0, route_s = 0;
+    int tried = 0;
+    std::map<std::string, std::vector<int>> net_parts;
+    for (size_t i = 0; i < parts.size(); ++i) {
+        const Part& p = parts[i];
+        for (const auto& d : p.P.at("devices").array()) {
+            devs << (ndev++ ? ",\n" : "") << "    {\"name\": \"" << p.name << (i + 1) << "/" << d.at("name").string()
+                 << "\", \"pcell\": \"" << d.at("pcell").string() << "\", \"x\": " << num(d.at("x").number() + p.x0)
+                 << ", \"y\": " << num(d.at("y").number()) << ", \"w\": \"" << d.at("w").string() << "\", \"l\": \""
+                 << d.at("l").string() << "\", \"ng\": " << (int)d.at("ng").number() << ", \"flip\": " << (d.at("flip").b ? "true" : "false") << "}";
+        }
+        for (const auto& t : p.P.at("taps").array())
+            taps << (ntap++ ? ",\n" : "") << "    {\"pcell\": \"" << t.at("pcell").string() << "\", \"x\": " << num(t.at("x").number() + p.x0)
+                 << ", \"y\": " << num(t.at("y").number()) << ", \"w\": \"" << t.at("w").string() << "\", \"l\": \"" << t.at("l").string() << "\"}";
+        for (const auto& s : p.P.at("shapes").array()) {
+            const auto& b = s.at("box").array();
+            std::string layer = s.at("layer").string();
+            if (layer == "prBoundary") continue;
+            sh.push_back({layer, p.map(s.at("net").string(), (int)i + 1), b[0].number() + p.x0, b[1].number(), b[2].number() + p.x0, b[3].number()});
+        }
+        for (const auto& s : p.P.at("pins").array()) {
+            const auto& b = s.at("box").array();
+            std::string n = p.map(s.at("name").string(), (int)i + 1);
+            Box bx{s.at("layer").string(), n, b[0].number() + p.x0, b[1].number(), b[2].number() + p.x0, b[3].number()};
+            if (top_pins.count(n)) pins.push_back(bx);
+        }
+        for (const auto& pin : p.sc->pins) {
+            const std::string& n = p.net.at(pin);
+            if (n != "VDD" && n != "VSS") net_parts[n].push_back((int)i);
+        }
+        const JValue& st = p.P.at("stats");
+        fingers += (int)st.at("fingers").number();
+        transistors += (int)st.at("transistors").number();
+        place_s += st.at("place_seconds").number();
+        route_s += st.at("route_seconds").number();
+        tried += (int)st.at("placements_tried").number();
+    }
+    sh.push_back({"prBoundary", "", 0, 0, W, H});
+
+    // ---- the ends of every net joined on Metal3 ----
+    const double via = g.via, v1_end = g.via_end, v2 = T.num("via2_size"), v2_end = T.num("via2_endcap");
+    const double m2s = T.num("m2_space"), m3w = T.num("m3_width"), m3s = T.num("m3_space"), m2_len = T.num("m2_min_area") / g.m2w;
+    const int n3 = (int)std::lround(H / g.m1p);  // Metal3 tracks in the cell height
+    auto y3 = [&](int k) { return g.m1o + g.m1p * k; };
+    std::vector<End> ends;
+    std::map<std::string, std::vector<int>> net_ends;
+    std::map<std::string, int> top_access;  // cell pins that keep pin access: net -> required
+    for (const auto& pn : top.pins)
+        if (pn != "VDD" && pn != "VSS" && !pcs.count(pn)) top_access[pn] = gi.pin_access_of.count(pn) ? gi.pin_access_of.at(pn) : gi.pin_access;
+    // every part pin's free tracks (the part's pin access: no Metal2 on them), as global tracks
+    std::vector<std::map<std::string, std::vector<int>>> pin_free(parts.size());
+    // stub options of every part pin: (global track, Via1 y) on any Metal2 track of the part where
+    // a Via1 lands on the pin's Metal1; the part's own Metal2 on that track is an obstacle (m2obs)
+    std::vector<std::map<std::string, std::vector<std::pair<int, double>>>> pin_opts(parts.size());
+    std::vector<Rect> m2obs;
+    for (size_t i = 0; i < parts.size(); ++i) {
+        const Part& p = parts[i];
+        for (const auto& s : p.P.at("shapes").array())
+            if (s.at("layer").string() == "Metal2") {
+                const auto& b = s.at("box").array();
+                m2obs.push_back({b[0].number() + p.x0, b[1].number(), b[2].number() + p.x0, b[3].number()});
+            }
+        if (!p.P.has("pin_access")) continue;
+        const JValue& pa = p.P.at("pin_access");
+        for (const auto& pin : pa.keys) {
+            for (const auto& jv : pa.at(pin).array()) pin_free[i][pin].push_back((int)std::lround(jv.number()) + p.site0);
+            std::vector<Rect> rects;
+            double ylo = 1e9, yhi = -1e9;
+            for (const auto& s : p.P.at("pins").array())
+                if (s.at("name").string() == pin && s.at("layer").string() == "Metal1") {
+                    const auto& b = s.at("box").array();
+                    rects.push_back({b[0].number(), b[1].number(), b[2].number(), b[3].number()});
+                    ylo = std::min(ylo, b[1].number());
+                    yhi = std::max(yhi, b[3].number());
+                }
+            for (int j = 0; j < p.sites; ++j) {
+                double x = g.m2_x(j), vx = via / 2 + v1_end, vy = via / 2 + 0.01;
+                std::vector<double> ys;
+                for (int step = 0; ylo + step * 0.005 <= yhi + 1e-9; ++step) {
+                    double y = ylo + step * 0.005;
+                    if (covered({x - vx, y - vy, x + vx, y + vy}, rects)) ys.push_back(y);
+                }
+                if (ys.empty()) continue;
+                // pieces on several channel tracks: the lowest, middle and highest landing
+                std::set<double> cand{g.on_grid(ys.front(), true), g.on_grid(ys[ys.size() / 2], false), g.on_grid(ys.back(), false)};
+                for (double y : cand)
+                    if (covered({x - vx, y - vy, x + vx, y + vy}, rects)) pin_opts[i][pin].push_back({j + p.site0, y});
+            }
+        }
+    }
+    for (const auto& [n, ps] : net_parts) {
+        if (ps.size() < 2) continue;
+        for (int i : ps) {
+            const Part& p = parts[i];
+            for (const auto& pin : p.sc->pins) {
+                if (p.net.at(pin) != n) continue;
+                End e;
+                e.net = n;
+                e.part = i;
+                if (pcs.count(n)) {
+                    e.bar = true;
+                    e.bar_x = p.x0 + g.m2_x((int)std::lround(p.P.at("power_clocks").at(pin).at("m2_track").number()));
+                } else {
+                    auto it = pin_opts[i].find(pin);
+                    if (it == pin_opts[i].end() || it->second.empty())
+                        throw Error(p.plan + ": pin " + pin + " of part " + std::to_string(i + 1) + " has no Metal2 track to join net " + n);
+                    e.opts = it->second;
+                }
+                net_ends[n].push_back((int)ends.size());
+                ends.push_back(e);
+            }
+        }
+    }
+
+    if (op.flags.count("--verbose"))
+        for (const auto& e : ends) {
+            std::fprintf(stderr, "  end %s part %d%s:", e.net.c_str(), e.part + 1, e.bar ? " (bar)" : "");
+            for (const auto& [j, y] : e.opts) std::fprintf(stderr, " %d@%.3f", j, y);
+            std::fprintf(stderr, "\n");
+        }
+    // ---- the model ----
+    CpModelBuilder cp;
+    const double pc_lo = T.num("pc_pin_y0") + v2 / 2 + v2_end, pc_hi = T.num("pc_pin_y1") - v2 / 2 - v2_end;
+    std::map<std::string, std::map<int, BoolVar>> tk;   // net -> Metal3 track -> chosen
+    std::map<std::string, std::pair<double, double>> span;  // net -> x extent of its wire (every option)
+    for (const auto& [n, es] : net_ends) {
+        bool pc = pcs.count(n) > 0;
+        double lo = 1e9, hi = -1e9;
+        for (int e : es) {
+            if (ends[e].bar) { lo = std::min(lo, ends[e].bar_x); hi = std::max(hi, ends[e].bar_x); }
+            for (const auto& [j, y] : ends[e].opts) { lo = std::min(lo, g.m2_x(j)); hi = std::max(hi, g.m2_x(j)); }
+        }
+        span[n] = {lo - v2 / 2 - v2_end, hi + v2 / 2 + v2_end};
+        std::vector<BoolVar> all;
+        for (int k = 0; k < n3; ++k) {
+            if (pc && (y3(k) < pc_lo - 1e-9 || y3(k) > pc_hi + 1e-9)) continue;
+            if (y3(k) - m3w / 2 < 0 || y3(k) + m3w / 2 > H) continue;
+            tk[n][k] = cp.NewBoolVar();
+            all.push_back(tk[n][k]);
+        }
+        if (all.empty()) throw Error(sizes, gi.parts_line, "net " + n + ": no Metal3 track where its Via2s fit");
+        cp.AddExactlyOne(all);
+    }
+    // wires of different nets on one track keep m3_space
+    for (auto a = span.begin(); a != span.end(); ++a)
+        for (auto b = std::next(a); b != span.end(); ++b)
+            if (a->second.first < b->second.second + m3s && b->second.first < a->second.second + m3s)
+                for (const auto& [k, va] : tk[a->first])
+                    if (tk[b->first].count(k)) cp.AddBoolOr({va.Not(), tk[b->first].at(k).Not()});
+    // stubs: one option per signal end
+    std::vector<std::vector<BoolVar>> uo(ends.size());
+    std::map<int, std::vector<std::pair<int, int>>> on_track;  // global Metal2 track -> (end, option)
+    for (size_t e = 0; e < ends.size(); ++e) {
+        if (ends[e].bar) continue;
+        for (size_t o = 0; o < ends[e].opts.size(); ++o) {
+            uo[e].push_back(cp.NewBoolVar());
+            on_track[ends[e].opts[o].first].push_back({(int)e, (int)o});
+        }
+        cp.AddExactlyOne(uo[e]);
+    }
+    auto stub = [&](double yv, double yk) {
+        double lo = std::min(yv, yk) - v2 / 2 - std::max(v1_end, v2_end), hi = std::max(yv, yk) + v2 / 2 + std::max(v1_end, v2_end);
+        if (hi - lo < m2_len) {  // Metal2 minimum area: grow towards the cell's middle
+            if (lo + m2_len <= H - 0.5) hi = lo + m2_len; else lo = hi - m2_len;
+        }
+        return std::make_pair(g.on_grid(lo, false), g.on_grid(hi, true));
+    };
+    // a stub keeps m2_space from the parts' own Metal2 (jumpers, power-clock bars)
+    for (size_t e = 0; e < ends.size(); ++e)
+        for (size_t o = 0; o < uo[e].size(); ++o) {
+            double x = g.m2_x(ends[e].opts[o].first);
+            for (const auto& [k, v] : tk[ends[e].net]) {
+                auto st = stub(ends[e].opts[o].second, y3(k));
+                for (const auto& b : m2obs)
+                    if (b.x1 < x + g.m2w / 2 + m2s - 1e-6 && b.x2 > x - g.m2w / 2 - m2s + 1e-6 && b.y1 < st.second + m2s - 1e-6 &&
+                        b.y2 > st.first - m2s + 1e-6) {
+                        cp.AddBoolOr({uo[e][o].Not(), v.Not()});
+                        break;
+                    }
+            }
+        }
+    for (const auto& [j, list] : on_track)
+        for (size_t a = 0; a < list.size(); ++a)
+            for (size_t b = a + 1; b < list.size(); ++b) {
+                const End &ea = ends[list[a].first], &eb = ends[list[b].first];
+                if (ea.net == eb.net) continue;
+                double ya = ea.opts[list[a].second].second, yb = eb.opts[list[b].second].second;
+                for (const auto& [ka, va] : tk[ea.net])
+                    for (const auto& [kb, vb] : tk[eb.net]) {
+                        auto sa = stub(ya, y3(ka)), sb = stub(yb, y3(kb));
+                        if (sa.first < sb.second + m2s && sb.first < sa.second + m2s)
+                            cp.AddBoolOr({uo[list[a].first][list[a].second].Not(), uo[list[b].first][list[b].second].Not(), va.Not(), vb.Not()});
+                    }
+            }
+    // a track carrying any stub is not free; every cell pin keeps its access
+    std::map<int, BoolVar> used;
+    for (const auto& [j, list] : on_track) {
+        used[j] = cp.NewBoolVar();
+        std::vector<BoolVar> us;
+        for (const auto& [e, o] : list) { cp.AddImplication(uo[e][o], used[j]); us.push_back(uo[e][o]); }
+        cp.AddBoolOr(us).OnlyEnforceIf(used[j]);
+    }
+    std::set<int> freeset;  // tracks some part pin counts as free: a stub there costs access
+    for (const auto& pf : pin_free)
+        for (const auto& [pin, js] : pf) freeset.insert(js.begin(), js.end());
+    std::map<std::string, std::vector<int>> top_tracks;  // cell pin -> its tracks (all parts)
+    for (size_t i = 0; i < parts.size(); ++i)
+        for (const auto& [pin, js] : pin_free[i]) {
+            std::string n = parts[i].map(pin, (int)i + 1);
+            if (!top_access.count(n)) continue;
+            for (int j : js) top_tracks[n].push_back(j);
+        }
+    for (const auto& [n, need] : top_access) {
+        LinearExpr free_;
+        int fixed = 0;
+        for (int j : top_tracks[n]) {
+            if (used.count(j)) free_ += 1 - used[j];
+            else ++fixed;
+        }
+        cp.AddGreaterOrEqual(free_ + fixed, need);
+    }
+    // wires near their pins: the Metal3 track close to the mean Via1 height of its ends
+    LinearExpr cost;
+    for (const auto& [n, ks] : tk) {
+        double ym = 0;
+        int cnt = 0;
+        for (int e : net_ends[n])
+            for (const auto& [j, y] : ends[e].opts) { ym += y; ++cnt; }
+        if (!cnt) ym = H / 2; else ym /= cnt;
+        for (const auto& [k, v] : ks) cost += v * (int64_t)std::lround(100 * std::fabs(y3(k) - ym));
+    }
+    for (size_t e = 0; e < ends.size(); ++e)  // short stubs: a track towards the middle of the options
+        for (size_t o = 0; o < uo[e].size(); ++o) cost += uo[e][o] * (int64_t)(freeset.count(ends[e].opts[o].first) ? 50 : 0);
+    cp.Minimize(cost);
+    SatParameters prm;
+    prm.set_num_workers(1);
+    prm.set_max_deterministic_time(T.num("compose_det_limit"));
+    prm.set_random_seed(1);
+    CpSolverResponse r = SolveWithParameters(cp.Build(), prm);
+    if (r.status() != CpSolverStatus::OPTIMAL && r.status() != CpSolverStatus::FEASIBLE)
+        throw Error(sizes + ": cell " + cell + ": the parts cannot be joined on Metal3 (" +
+                    (r.status() == CpSolverStatus::INFEASIBLE ? std::string("proved infeasible: tracks or pin access") : "no solution within compose_det_limit") + ")");
+
+    // ---- the joining shapes ----
+    std::set<int> taken;
+    for (const auto& [n, es] : net_ends) {
+        int k = -1;
+        for (const auto& [kk, v] : tk[n]) if (SolutionBooleanValue(r, v)) k = kk;
+        double yk = y3(k), lo = 1e9, hi = -1e9;
+        for (int e : es) {
+            const End& en = ends[e];
+            double x;
+            if (en.bar) x = en.bar_x;
+            else {
+                int o = 0;
+                for (size_t q = 0; q < uo[e].size(); ++q) if (SolutionBooleanValue(r, uo[e][q])) o = (int)q;
+                int j = en.opts[o].first;
+                double yv = en.opts[o].second;
+                x = g.m2_x(j);
+                taken.insert(j);
+                auto s = stub(yv, yk);
+                sh.push_back({"Via1", n, x - via / 2, yv - via / 2, x + via / 2, yv + via / 2});
+                sh.push_back({"Metal2", n, x - g.m2w / 2, s.first, x + g.m2w / 2, s.second});
+            }
+            sh.push_back({"Via2", n, x - v2 / 2, yk - v2 / 2, x + v2 / 2, yk + v2 / 2});
+            lo = std::min(lo, x);
+            hi = std::max(hi, x);
+        }
+        sh.push_back({"Metal3", n, lo - v2 / 2 - v2_end, yk - m3w / 2, hi + v2 / 2 + v2_end, yk + m3w / 2});
+    }
+
+    // ---- the plan ----
+    std::map<std::string, std::vector<int>> access;
+    for (const auto& [n, need] : top_access) {
+        for (int j : top_tracks[n]) if (!taken.count(j)) access[n].push_back(j);
+        std::sort(access[n].begin(), access[n].end());
+    }
+    std::ostringstream o;
+    o << "{\n  \"cell\": \"" << cell << "\",\n  \"width\": " << num(W) << ",\n  \"height\": " << num(H) << ",\n  \"sites\": " << sites
+      << ",\n  \"pin_order\": [";
+    for (size_t i = 0; i < top.pins.size(); ++i) o << (i ? ", " : "") << "\"" << top.pins[i] << "\"";
+    o << "],\n  \"power_clocks\": {";
+    for (size_t i = 0; i < gi.power_clocks.size(); ++i) {
+        const std::string& pc = gi.power_clocks[i].first;
+        o << (i ? ", " : "") << "\"" << pc << "\": {\"phase\": " << gi.power_clocks[i].second << ", \"m2_tracks\": [";
+        bool f = true;
+        for (size_t q = 0; q < parts.size(); ++q)
+            for (const auto& pin : parts[q].sc->pins)
+                if (parts[q].net.at(pin) == pc) {
+                    o << (f ? "" : ", ") << parts[q].site0 + (int)std::lround(parts[q].P.at("power_clocks").at(pin).at("m2_track").number());
+                    f = false;
+                }
+        o << "]}";
+    }
+    o << "},\n  \"pin_use\": {";
+    const auto flat = nl.flatten(cell);
+    for (size_t i = 0; i < top.pins.size(); ++i) {
+        const std::string& pn = top.pins[i];
+        std::string use = "INPUT SIGNAL";
+        if (pn == "VDD") use = "INOUT POWER";
+        else if (pn == "VSS") use = "INOUT GROUND";
+        else if (pcs.count(pn)) use = "INPUT CLOCK";
+        else
+            for (const auto& d : flat)
+                if (d.s == pn || d.d == pn) use = "OUTPUT SIGNAL";
+        o << (i ? ", " : "") << "\"" << pn << "\": \"" << use << "\"";
+    }
+    o << "},\n  \"parts\": [";
+    for (size_t i = 0; i < parts.size(); ++i)
+        o << (i ? ", " : "") << "{\"cell\": \"" << parts[i].name << "\", \"x\": " << num(parts[i].x0) << ", \"sites\": " << parts[i].sites << "}";
+    o << "],\n  \"devices\": [\n" << devs.str() << "\n  ],\n  \"taps\": [\n" << taps.str() << "\n  ],\n  \"shapes\": [\n";
+    for (size_t i = 0; i < sh.size(); ++i)
+        o << "    {\"layer\": \"" << sh[i].layer << "\", \"net\": \"" << sh[i].net << "\", \"box\": " << box(sh[i]) << "}" << (i + 1 < sh.size() ? "," : "") << "\n";
+    o << "  ],\n  \"pins\": [\n";
+    for (size_t i = 0; i < pins.size(); ++i)
+        o << "    {\"name\": \"" << pins[i].net << "\", \"layer\": \"" << pins[i].layer << "\", \"box\": " << box(pins[i]) << "}" << (i + 1 < pins.size() ? "," : "") << "\n";
+    o << "  ],\n  \"pin_access\": {";
+    int min_access = -1;
+    bool first = true;
+    std::string rows;
+    for (const auto& [n, js] : access) {
+        o << (first ? "" : ", ") << "\"" << n << "\": [";
+        for (size_t q = 0; q < js.size(); ++q) o << (q ? ", " : "") << js[q];
+        o << "]";
+        first = false;
+        min_access = min_access < 0 ? (int)js.size() : std::min(min_access, (int)js.size());
+        rows += n + " " + std::to_string(js.size()) + "\n";
+    }
+    double compose_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    o << "},\n  \"stats\": {\"transistors\": " << transistors << ", \"fingers\": " << fingers << ", \"sites\": " << sites
+      << ", \"width_proved_min\": false, \"place_seconds\": " << num(place_s) << ", \"route_seconds\": " << num(route_s + compose_s)
+      << ", \"placements_tried\": " << tried << ", \"min_access\": " << min_access << "}\n}\n";
+    mkdir(out.c_str(), 0777);
+    write_file_atomic(out + "/" + cell + ".plan.json", o.str());
+    write_file_atomic(out + "/" + cell + ".pins.solver", rows);
+    char buf[512];
+    std::snprintf(buf, sizeof buf,
+                  "cell %s\nsites %d\nwidth_um %.3f\narea_um2 %.4f\ntransistors %d\nwidth_proved_min 0\n"
+                  "place_seconds %.2f\nroute_seconds %.2f\nplacements_tried %d\nmin_access %d\nparts %zu\n",
+                  cell.c_str(), sites, W, W * H, transistors, place_s, route_s + compose_s, tried, min_access, parts.size());
+    write_file_atomic(out + "/" + cell + ".stats", buf);
+    std::printf("%s: %d sites from %zu parts, %zu nets joined on Metal3, min pin access %d\n", cell.c_str(), sites, parts.size(),
+                net_ends.size(), min_access);
+    return 0;
+}

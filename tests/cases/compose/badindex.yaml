@@ -1,0 +1,6 @@
+cell: c2
+pin_order: [a, y, VDD, VSS]
+parts: [pinv, pinv]
+part_nets:
+  1: {y: x}
+  3: {a: x}
