@@ -127,7 +127,8 @@ xor: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 	$(ST) xor bash tests/run_xor.sh $(B) $(CELLS) 2>&1 | tee $(B)/xor.log; exit $${PIPESTATUS[0]}
 
 # cells with twin rails (`twins:` in the generator input), in the library or not: the plan mirrors them
-TWINS    := $(foreach c,$(CELLS) $(EXTRA),$(if $(shell grep -l '^twins:' cells/$(c)/$(c).yaml),$(c)))
+# (a composed cell's `twins` mirror its Metal3 join instead, senrec compose; its balance is measured)
+TWINS    := $(foreach c,$(CELLS) $(EXTRA),$(if $(shell grep -l '^twins:' cells/$(c)/$(c).yaml),$(if $(call parts_of,$(c)),,$(c))))
 twins: $(foreach c,$(TWINS),$(B)/$(c)/$(c).plan.json)
 	$(ST) twins bash -c 'for p in $^; do python3 tests/check_twins.py $$p || exit 1; done'
 

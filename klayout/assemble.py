@@ -25,17 +25,19 @@ top = ly.create_cell(P['cell'])
 lay = {k: ly.layer(*v) for k, v in template.LAYERS.items()}
 
 
-def place(pcell, params, x, y):
+def place(pcell, params, x, y, mirror=False):
     c = ly.create_cell(pcell, 'SG13_dev', params)
     if c is None:
         raise SystemExit(f'{plan_path}: SG13_dev PCell {pcell} not found (KLAYOUT_PATH set to the kit?)')
-    top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    # a mirrored part of a composed cell: the PCell mirrored at the y axis, then moved to x
+    tr = pya.DTrans(pya.DTrans.M90, pya.DVector(x, y)) if mirror else pya.DTrans(pya.DVector(x, y))
+    top.insert(pya.DCellInstArray(c.cell_index(), tr))
 
 
 for d in P['devices']:
-    place(d['pcell'], {'w': d['w'], 'l': d['l'], 'ng': str(d['ng'])}, d['x'], d['y'])
+    place(d['pcell'], {'w': d['w'], 'l': d['l'], 'ng': str(d['ng'])}, d['x'], d['y'], d.get('mirror', False))
 for t in P['taps']:
-    place(t['pcell'], {'w': t['w'], 'l': t['l']}, t['x'], t['y'])
+    place(t['pcell'], {'w': t['w'], 'l': t['l']}, t['x'], t['y'], t.get('mirror', False))
 # flatten the PCells into the cell so that no library cell travels with the GDS, and drop
 # the PCells' own pin shapes and labels: the cell's pins are the ones the plan names
 top.flatten(True)

@@ -87,6 +87,15 @@ GenInput read_genin(const std::string& path) {
                 if (p.find_first_of("[]{}: /") != std::string::npos) throw Error(path, n.line, "parts: '" + p + "' is not a cell name");
             g.parts = n.list;
             g.parts_line = n.line;
+        } else if (key == "mirrored") {
+            if (n.kind != YNode::List) throw Error(path, n.line, "mirrored must be a list of part numbers [2, 4]");
+            for (const auto& v : n.list) {
+                YNode x;
+                x.scalar = v;
+                x.line = n.line;
+                g.mirrored.insert(to_int(x, path, "mirrored part"));
+            }
+            g.mirrored_line = n.line;
         } else if (key == "part_nets") {
             if (n.kind != YNode::Map) throw Error(path, n.line, "part_nets must be a block mapping (1: {pin: net, ...})");
             for (const auto& pk : n.order) {

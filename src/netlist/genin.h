@@ -2,6 +2,7 @@
 // Generator input (cells/<cell>/<cell>.yaml): pin order, power-clock pins and phases,
 // per-device width overrides (the "sizes"; fingers are the CDL's ng x m).
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -39,6 +40,9 @@ struct GenInput {
     int parts_line = 0;
     std::map<int, std::map<std::string, std::string>> part_nets;
     std::map<int, int> part_nets_line;
+    // mirrored: [2, 4]: those parts are placed mirrored (x -> its width - x)
+    std::set<int> mirrored;
+    int mirrored_line = 0;
     // twins: [[in, inb], [out, outb]]: the two rails of each dual-rail signal. The placer
     // mirrors the devices of one rail onto those of the other, the router matches their wires.
     std::vector<std::pair<std::string, std::string>> twins;

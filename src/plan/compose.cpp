@@ -51,6 +51,10 @@ struct Part {
     std::map<std::string, std::string> net;  // part pin -> cell net
     double x0 = 0;
     int sites = 0, site0 = 0;
+    bool mirror = false;  // placed mirrored: part x -> x0 + width - x
+    double w = 0;         // width
+    double X(double x) const { return mirror ? x0 + w - x : x0 + x; }
+    int J(int j) const { return site0 + (mirror ? sites - 1 - j : j); }  // global Metal2 track of part track j
     std::string map(const std::string& n, int idx) const {
         if (n.empty()) return n;
         auto it = net.find(n);
@@ -61,7 +65,7 @@ struct Part {
 
 // one place a net's Metal3 wire is joined: a part pin (signal) or a power-clock bar
 struct End {
-    std::string net;
+    std::string net, pin;
     int part = 0;
     bool bar = false;
     double bar_x = 0;                      // bar: its Metal2 centre
@@ -100,6 +104,13 @@ int cmd_compose(const std::vector<std::string>& args) {
         if (!top_pins.count(pc)) throw Error(sizes, 1, "power clock " + pc + " is not a pin of " + cell);
         pcs.insert(pc);
     }
+    for (const auto& [a, b] : gi.twins)
+        for (const auto& n : {a, b})
+            if (!top_pins.count(n) || pcs.count(n) || n == "VDD" || n == "VSS")
+                throw Error(sizes, gi.twins_line, "twins: '" + n + "' is not a signal pin of " + cell);
+    for (int i : gi.mirrored)
+        if (i < 1 || i > (int)gi.parts.size())
+            throw Error(sizes, gi.mirrored_line, "mirrored: part " + std::to_string(i) + ": there are " + std::to_string(gi.parts.size()) + " parts");
     for (const auto& [i, m] : gi.part_nets)
         if (i < 1 || i > (int)gi.parts.size())
             throw Error(sizes, gi.part_nets_line.at(i), "part_nets " + std::to_string(i) + ": there are " + std::to_string(gi.parts.size()) + " parts");
@@ -145,6 +156,8 @@ int cmd_compose(const std::vector<std::string>& args) {
         p.sites = (int)std::lround(p.P.at("sites").number());
         p.site0 = site;
         p.x0 = site * g.site;
+        p.mirror = gi.mirrored.count((int)i + 1) > 0;
+        p.w = p.sites * g.site;
         site += p.sites;
     }
     const int sites = site;
@@ -178,23 +191,27 @@ int cmd_compose(const std::vector<std::string>& args) {
         const Part& p = parts[i];
         for (const auto& d : p.P.at("devices").array()) {
             devs << (ndev++ ? ",\n" : "") << "    {\"name\": \"" << p.name << (i + 1) << "/" << d.at("name").string()
-                 << "\", \"pcell\": \"" << d.at("pcell").string() << "\", \"x\": " << num(d.at("x").number() + p.x0)
+                 << "\", \"pcell\": \"" << d.at("pcell").string() << "\", \"x\": " << num(p.X(d.at("x").number()))
+                 << (p.mirror ? ", \"mirror\": true" : "")
                  << ", \"y\": " << num(d.at("y").number()) << ", \"w\": \"" << d.at("w").string() << "\", \"l\": \""
                  << d.at("l").string() << "\", \"ng\": " << (int)d.at("ng").number() << ", \"flip\": " << (d.at("flip").b ? "true" : "false") << "}";
         }
         for (const auto& t : p.P.at("taps").array())
-            taps << (ntap++ ? ",\n" : "") << "    {\"pcell\": \"" << t.at("pcell").string() << "\", \"x\": " << num(t.at("x").number() + p.x0)
+            taps << (ntap++ ? ",\n" : "") << "    {\"pcell\": \"" << t.at("pcell").string() << "\", \"x\": " << num(p.X(t.at("x").number()))
+                 << (p.mirror ? ", \"mirror\": true" : "")
                  << ", \"y\": " << num(t.at("y").number()) << ", \"w\": \"" << t.at("w").string() << "\", \"l\": \"" << t.at("l").string() << "\"}";
         for (const auto& s : p.P.at("shapes").array()) {
             const auto& b = s.at("box").array();
             std::string layer = s.at("layer").string();
             if (layer == "prBoundary") continue;
-            sh.push_back({layer, p.map(s.at("net").string(), (int)i + 1), b[0].number() + p.x0, b[1].number(), b[2].number() + p.x0, b[3].number()});
+            sh.push_back({layer, p.map(s.at("net").string(), (int)i + 1), std::min(p.X(b[0].number()), p.X(b[2].number())), b[1].number(),
+                          std::max(p.X(b[0].number()), p.X(b[2].number())), b[3].number()});
         }
         for (const auto& s : p.P.at("pins").array()) {
             const auto& b = s.at("box").array();
             std::string n = p.map(s.at("name").string(), (int)i + 1);
-            Box bx{s.at("layer").string(), n, b[0].number() + p.x0, b[1].number(), b[2].number() + p.x0, b[3].number()};
+            Box bx{s.at("layer").string(), n, std::min(p.X(b[0].number()), p.X(b[2].number())), b[1].number(),
+                   std::max(p.X(b[0].number()), p.X(b[2].number())), b[3].number()};
             if (top_pins.count(n)) pins.push_back(bx);
         }
         for (const auto& pin : p.sc->pins) {
@@ -231,12 +248,12 @@ int cmd_compose(const std::vector<std::string>& args) {
         for (const auto& s : p.P.at("shapes").array())
             if (s.at("layer").string() == "Metal2") {
                 const auto& b = s.at("box").array();
-                m2obs.push_back({b[0].number() + p.x0, b[1].number(), b[2].number() + p.x0, b[3].number()});
+                m2obs.push_back({std::min(p.X(b[0].number()), p.X(b[2].number())), b[1].number(), std::max(p.X(b[0].number()), p.X(b[2].number())), b[3].number()});
             }
         if (!p.P.has("pin_access")) continue;
         const JValue& pa = p.P.at("pin_access");
         for (const auto& pin : pa.keys) {
-            for (const auto& jv : pa.at(pin).array()) pin_free[i][pin].push_back((int)std::lround(jv.number()) + p.site0);
+            for (const auto& jv : pa.at(pin).array()) pin_free[i][pin].push_back(p.J((int)std::lround(jv.number())));
             std::vector<Rect> rects;
             double ylo = 1e9, yhi = -1e9;
             for (const auto& s : p.P.at("pins").array())
@@ -257,7 +274,7 @@ int cmd_compose(const std::vector<std::string>& args) {
                 // pieces on several channel tracks: the lowest, middle and highest landing
                 std::set<double> cand{g.on_grid(ys.front(), true), g.on_grid(ys[ys.size() / 2], false), g.on_grid(ys.back(), false)};
                 for (double y : cand)
-                    if (covered({x - vx, y - vy, x + vx, y + vy}, rects)) pin_opts[i][pin].push_back({j + p.site0, y});
+                    if (covered({x - vx, y - vy, x + vx, y + vy}, rects)) pin_opts[i][pin].push_back({p.J(j), y});
             }
         }
     }
@@ -269,10 +286,11 @@ int cmd_compose(const std::vector<std::string>& args) {
                 if (p.net.at(pin) != n) continue;
                 End e;
                 e.net = n;
+                e.pin = pin;
                 e.part = i;
                 if (pcs.count(n)) {
                     e.bar = true;
-                    e.bar_x = p.x0 + g.m2_x((int)std::lround(p.P.at("power_clocks").at(pin).at("m2_track").number()));
+                    e.bar_x = g.m2_x(p.J((int)std::lround(p.P.at("power_clocks").at(pin).at("m2_track").number())));
                 } else {
                     auto it = pin_opts[i].find(pin);
                     if (it == pin_opts[i].end() || it->second.empty())
@@ -330,6 +348,75 @@ int cmd_compose(const std::vector<std::string>& args) {
             on_track[ends[e].opts[o].first].push_back({(int)e, (int)o});
         }
         cp.AddExactlyOne(uo[e]);
+    }
+    // twin rails (generator input `twins`) with mirrored parts: the join is the mirror image of
+    // itself. Part i and part N-1-i are the same cell, one of them mirrored, and carry twin nets
+    // on the same pins; every stub has its image (mirror track, same height) on the twin's end,
+    // so twin rails get wires of the same lengths (their Metal3 tracks may differ)
+    LinearExpr twin_cost;
+    if (!gi.twins.empty() && !gi.mirrored.empty()) {
+        std::map<std::string, std::string> sigma;
+        for (const auto& [a, b] : gi.twins) { sigma[a] = b; sigma[b] = a; }
+        auto sg = [&](const std::string& n) { auto it = sigma.find(n); return it == sigma.end() ? n : it->second; };
+        const int N = (int)parts.size();
+        for (int i = 0; i < N; ++i) {
+            const Part &p = parts[i], &q = parts[N - 1 - i];
+            if (i == N - 1 - i || p.name != q.name || p.mirror == q.mirror)
+                throw Error(sizes, gi.twins_line, "twins with mirrored parts: part " + std::to_string(i + 1) + " (" + p.name +
+                            ") needs its mirror image as part " + std::to_string(N - i) + " (the same cell, mirrored the other way)");
+            for (const auto& pin : p.sc->pins)
+                if (q.net.at(pin) != sg(p.net.at(pin)))
+                    throw Error(sizes, gi.twins_line, "twins with mirrored parts: pin " + pin + " of part " + std::to_string(N - i) + " carries " +
+                                q.net.at(pin) + ", the mirror image of part " + std::to_string(i + 1) + "'s " + p.net.at(pin) + " needs " + sg(p.net.at(pin)));
+        }
+        std::map<std::pair<int, std::string>, int> end_of;  // (part, pin) -> end
+        for (size_t e = 0; e < ends.size(); ++e) end_of[{ends[e].part, ends[e].pin}] = (int)e;
+        for (size_t e = 0; e < ends.size(); ++e) {
+            if (ends[e].bar) continue;
+            int f = end_of.at({N - 1 - ends[e].part, ends[e].pin});
+            for (size_t o = 0; o < ends[e].opts.size(); ++o) {
+                int img = -1;
+                for (size_t q = 0; q < ends[f].opts.size(); ++q)
+                    if (ends[f].opts[q].first == sites - 1 - ends[e].opts[o].first && std::fabs(ends[f].opts[q].second - ends[e].opts[o].second) < 1e-6) img = (int)q;
+                if (img < 0) cp.AddEquality(uo[e][o], 0);
+                else cp.AddEquality(uo[e][o], uo[f][img]);
+            }
+        }
+        // neighbours: two wires on neighbouring Metal3 tracks couple along their overlap (about
+        // 0.2 fF/um at minimum spacing, measured on the extracted cells, the largest parasitic
+        // of a long wire). Nets n and m should be neighbours exactly when their twins are, so that
+        // each rail couples to the same nets (or their twins) along the same lengths
+        auto adj = [&](const std::string& n, const std::string& m) {
+            LinearExpr s;
+            for (const auto& [k, vn] : tk[n]) {
+                for (int d : {-1, 1}) {
+                    auto it = tk[m].find(k + d);
+                    if (it == tk[m].end()) continue;
+                    BoolVar b = cp.NewBoolVar();
+                    cp.AddBoolAnd({vn, it->second}).OnlyEnforceIf(b);
+                    cp.AddBoolOr({vn.Not(), it->second.Not()}).OnlyEnforceIf(b.Not());
+                    s += b;
+                }
+            }
+            return s;
+        };
+        std::set<std::pair<std::string, std::string>> done;
+        for (auto a = span.begin(); a != span.end(); ++a)
+            for (auto b = std::next(a); b != span.end(); ++b) {
+                std::string n = a->first, m = b->first, sn = sg(n), sm = sg(m);
+                auto key = std::minmax(n, m), skey = std::minmax(sn, sm);
+                if (key == skey || done.count(key) || !span.count(sn) || !span.count(sm)) continue;
+                done.insert(key);
+                done.insert(skey);
+                // soft: where the tracks cannot all pair up (nsrb_buf: 11 wires cross the middle of
+                // 12 tracks), the least unmatched coupling length
+                IntVar d = cp.NewIntVar({0, 2});
+                LinearExpr an = adj(n, m), as = adj(sn, sm);
+                cp.AddGreaterOrEqual(d, an - as);
+                cp.AddGreaterOrEqual(d, as - an);
+                double ov = std::min(span[n].second, span[m].second) - std::max(span[n].first, span[m].first);
+                if (ov > 0) twin_cost += d * (int64_t)std::lround(1000 * ov);
+            }
     }
     auto stub = [&](double yv, double yk) {
         double lo = std::min(yv, yk) - v2 / 2 - std::max(v1_end, v2_end), hi = std::max(yv, yk) + v2 / 2 + std::max(v1_end, v2_end);
@@ -404,7 +491,7 @@ int cmd_compose(const std::vector<std::string>& args) {
     }
     for (size_t e = 0; e < ends.size(); ++e)  // short stubs: a track towards the middle of the options
         for (size_t o = 0; o < uo[e].size(); ++o) cost += uo[e][o] * (int64_t)(freeset.count(ends[e].opts[o].first) ? 50 : 0);
-    cp.Minimize(cost);
+    cp.Minimize(cost + twin_cost);
     SatParameters prm;
     prm.set_num_workers(1);
     prm.set_max_deterministic_time(T.num("compose_det_limit"));
@@ -460,7 +547,7 @@ int cmd_compose(const std::vector<std::string>& args) {
         for (size_t q = 0; q < parts.size(); ++q)
             for (const auto& pin : parts[q].sc->pins)
                 if (parts[q].net.at(pin) == pc) {
-                    o << (f ? "" : ", ") << parts[q].site0 + (int)std::lround(parts[q].P.at("power_clocks").at(pin).at("m2_track").number());
+                    o << (f ? "" : ", ") << parts[q].J((int)std::lround(parts[q].P.at("power_clocks").at(pin).at("m2_track").number()));
                     f = false;
                 }
         o << "]}";
@@ -480,7 +567,8 @@ int cmd_compose(const std::vector<std::string>& args) {
     }
     o << "},\n  \"parts\": [";
     for (size_t i = 0; i < parts.size(); ++i)
-        o << (i ? ", " : "") << "{\"cell\": \"" << parts[i].name << "\", \"x\": " << num(parts[i].x0) << ", \"sites\": " << parts[i].sites << "}";
+        o << (i ? ", " : "") << "{\"cell\": \"" << parts[i].name << "\", \"x\": " << num(parts[i].x0) << ", \"sites\": " << parts[i].sites
+          << ", \"mirrored\": " << (parts[i].mirror ? "true" : "false") << "}";
     o << "],\n  \"devices\": [\n" << devs.str() << "\n  ],\n  \"taps\": [\n" << taps.str() << "\n  ],\n  \"shapes\": [\n";
     for (size_t i = 0; i < sh.size(); ++i)
         o << "    {\"layer\": \"" << sh[i].layer << "\", \"net\": \"" << sh[i].net << "\", \"box\": " << box(sh[i]) << "}" << (i + 1 < sh.size() ? "," : "") << "\n";

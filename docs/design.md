@@ -161,6 +161,32 @@
      conflict needs m1-neighbour + poly-neighbour (378 CPU s for both).
    - **plan** (`src/plan/plan.cpp`): PCell instances, shapes by layer and net, pins, and the
      pin access measured on the written pin shapes.
+   - **composed cells** (generator input `parts: [P, Q, ...]` and `part_nets: {i: {part pin:
+     net}}`; `senrec compose`, `src/plan/compose.cpp`): a cell too large for one routing model is
+     laid out as parts, each a cell of its own (`cells/parts/<P>.cdl/.yaml`, or a library cell such
+     as `ecrl_and2`) routed by `place-route` to `build/parts/<P>/`, then placed left to right in one
+     row (abutting as any two cells do: rails, taps, wells) and joined on **Metal3**. Every net of
+     the cell that appears in more than one part gets one horizontal Metal3 wire on a Metal3 track
+     (y = 0.21 + 0.42 k, the tech LEF's pitch); each part pin on it drops a Metal2 stub from a Via1 on
+     its Metal1 to a Via2 under the wire, and each power-clock bar takes a Via2 where its wire
+     crosses it (tracks k = 2..9, where the Via2 fits the bar). A CP-SAT model chooses the Metal3
+     track of every net and the Metal2 track of every stub: wires of different nets on one track
+     keep M3.b (over the extent of every option), stubs keep M2.b from each other and from the
+     parts' own Metal2 (jumpers, bars), stubs grow to M2.d, and every signal pin of the cell keeps
+     `pin_access` (2) Metal2 tracks that no Metal2 touches, counted over all its parts' pieces (a
+     stub takes its track). Budget `compose_det_limit`. The parts therefore route with `pin_access:
+     3`: the stub takes one, and a pin of the cell keeps one in each of the two parts it joins. The
+     parts must make up the cell's hand-written CDL (device types, sizes and the cell's named nets
+     compared as multisets, file:line error otherwise); the kit's LVS against that CDL is the judge.
+     The composed plan has the same form as any plan (the parts' inner nets renamed `p<i>.<net>`),
+     so assembly, DRC, LVS, pin access, LEF and extraction need nothing new but the Metal3/Via2
+     layers. The power-clock pins are the parts' bars, each on its part's column rule (pin k of a
+     part on its Metal2 track 1 + 2k), joined by their Metal3 wires; a block's Metal3 straps meet
+     the bars where they cross. Within a composed cell the Metal3 tracks its wires use are taken
+     (LEF OBS). scrb_buf, nsrb_buf and scrb_tg6 are composed of an input part and a restoration
+     part per rail (both rails the same two layouts): as one 16- or 18-device cell no placement
+     routed in any stage, nor as two halves of 8 devices with two free tracks per pin left after
+     joining (the halves' a/ab and y/yb pins shared their only tracks).
 2. `klayout/assemble.py`: PCells placed and flattened, shapes, pins (Metal1.pin / Metal2.pin),
    one label per connected pin piece (Metal1.text / Metal2.text).
 2a. Shapes of one net on one layer closer than the spacing (a contact pad beside a gate branch)
