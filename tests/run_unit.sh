@@ -50,6 +50,13 @@ if "$senrec" place-route --cdl $C/cells/parts/pinv.cdl --sizes $C/cells/parts/pi
 else
     echo "FAIL compose: c2 not composed"; fail=1
 fi
+# a mirrored part: its devices placed mirrored, the join still made
+if "$senrec" compose --cdl $C/cells/c2/c2.cdl --sizes $C/mirror.yaml --cell c2 --cells $C/cells --build "$out/build" --out "$out/c2m" > /dev/null 2>&1 \
+   && [ "$(grep -c '"mirror": true' "$out/c2m/c2.plan.json")" -ge 2 ] && grep -q '"layer": "Metal3", "net": "x"' "$out/c2m/c2.plan.json"; then
+    echo "ok   compose: c2 with part 2 mirrored"; n=$((n+1))
+else
+    echo "FAIL compose: mirrored part"; fail=1
+fi
 while IFS='|' read -r y want; do
     y=$(echo $y); want=$(echo "$want" | sed 's/^ *//; s/ *$//')
     [ -z "$y" ] || [ "${y:0:1}" = "#" ] && continue

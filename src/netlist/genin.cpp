@@ -96,6 +96,17 @@ GenInput read_genin(const std::string& path) {
                 g.mirrored.insert(to_int(x, path, "mirrored part"));
             }
             g.mirrored_line = n.line;
+        } else if (key == "twin_parts") {
+            if (n.kind != YNode::List || n.list.empty()) throw Error(path, n.line, "twin_parts must be a list of pairs [[1, 2], [3, 4]]");
+            for (const auto& item : n.list) {
+                YNode pr = parse_yaml_value(item, path, n.line);
+                if (pr.kind != YNode::List || pr.list.size() != 2) throw Error(path, n.line, "twin_parts: '" + item + "' is not a pair [i, j]");
+                YNode a, b;
+                a.scalar = pr.list[0]; b.scalar = pr.list[1];
+                a.line = b.line = n.line;
+                g.twin_parts.push_back({to_int(a, path, "twin_parts"), to_int(b, path, "twin_parts")});
+            }
+            g.twin_parts_line = n.line;
         } else if (key == "part_nets") {
             if (n.kind != YNode::Map) throw Error(path, n.line, "part_nets must be a block mapping (1: {pin: net, ...})");
             for (const auto& pk : n.order) {

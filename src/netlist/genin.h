@@ -43,6 +43,10 @@ struct GenInput {
     // mirrored: [2, 4]: those parts are placed mirrored (x -> its width - x)
     std::set<int> mirrored;
     int mirrored_line = 0;
+    // twin_parts: [[1, 2], [3, 4]]: with twins, each pair is a part and its mirror image (the same
+    // cell, one mirrored) carrying the twin nets; default: part i and part N+1-i
+    std::vector<std::pair<int, int>> twin_parts;
+    int twin_parts_line = 0;
     // twins: [[in, inb], [out, outb]]: the two rails of each dual-rail signal. The placer
     // mirrors the devices of one rail onto those of the other, the router matches their wires.
     std::vector<std::pair<std::string, std::string>> twins;

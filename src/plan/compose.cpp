@@ -158,7 +158,10 @@ int cmd_compose(const std::vector<std::string>& args) {
         p.x0 = site * g.site;
         p.mirror = gi.mirrored.count((int)i + 1) > 0;
         p.w = p.sites * g.site;
-        site += p.sites;
+        // a part keeps Activ 0.075 from its left side and 0.135 from its right (Act.b across any
+        // abutment); mirrored, its right side would keep only 0.075: it takes one empty site more
+        // on its right (whole sites keep the Metal2 tracks on the grid)
+        site += p.sites + (p.mirror ? 1 : 0);
     }
     const int sites = site;
     const double W = sites * g.site;
@@ -196,10 +199,7 @@ int cmd_compose(const std::vector<std::string>& args) {
                  << ", \"y\": " << num(d.at("y").number()) << ", \"w\": \"" << d.at("w").string() << "\", \"l\": \""
                  << d.at("l").string() << "\", \"ng\": " << (int)d.at("ng").number() << ", \"flip\": " << (d.at("flip").b ? "true" : "false") << "}";
         }
-        for (const auto& t : p.P.at("taps").array())
-            taps << (ntap++ ? ",\n" : "") << "    {\"pcell\": \"" << t.at("pcell").string() << "\", \"x\": " << num(p.X(t.at("x").number()))
-                 << (p.mirror ? ", \"mirror\": true" : "")
-                 << ", \"y\": " << num(t.at("y").number()) << ", \"w\": \"" << t.at("w").string() << "\", \"l\": \"" << t.at("l").string() << "\"}";
+
         for (const auto& s : p.P.at("shapes").array()) {
             const auto& b = s.at("box").array();
             std::string layer = s.at("layer").string();
@@ -212,7 +212,7 @@ int cmd_compose(const std::vector<std::string>& args) {
             std::string n = p.map(s.at("name").string(), (int)i + 1);
             Box bx{s.at("layer").string(), n, std::min(p.X(b[0].number()), p.X(b[2].number())), b[1].number(),
                    std::max(p.X(b[0].number()), p.X(b[2].number())), b[3].number()};
-            if (top_pins.count(n)) pins.push_back(bx);
+            if (top_pins.count(n) && n != "VDD" && n != "VSS") pins.push_back(bx);  // rails: full width below
         }
         for (const auto& pin : p.sc->pins) {
             const std::string& n = p.net.at(pin);
@@ -224,6 +224,23 @@ int cmd_compose(const std::vector<std::string>& args) {
         place_s += st.at("place_seconds").number();
         route_s += st.at("route_seconds").number();
         tried += (int)st.at("placements_tried").number();
+    }
+    // the template's rails, wells, implants and taps over the whole width (the parts' own shapes
+    // of these layers are inside them; an empty site beside a mirrored part needs them too)
+    {
+        const double rw = T.num("rail_width"), nwx = T.num("nwell_side_ext"), psx = T.num("ptap_psd_side_ext"),
+                     psh = T.num("ptap_psd_half"), th = T.num("tap_height");
+        sh.push_back({"Metal1", "VSS", 0, -rw / 2, W, rw / 2});
+        sh.push_back({"Metal1", "VDD", 0, H - rw / 2, W, H + rw / 2});
+        pins.push_back(sh[sh.size() - 2]);
+        pins.push_back(sh.back());
+        sh.push_back({"NWell", "", -nwx, T.num("well_edge"), W + nwx, H + T.num("ntap_nwell_ext")});
+        sh.push_back({"pSD", "", -psx, -psh, W + psx, psh});
+        sh.push_back({"pSD", "", 0, T.num("well_edge"), W, T.num("psd_top")});
+        for (int i = 0; i < sites; ++i)
+            for (const std::string pc : {"ptap1", "ntap1"})
+                taps << (ntap++ ? ",\n" : "") << "    {\"pcell\": \"" << pc << "\", \"x\": " << num(i * g.site) << ", \"y\": "
+                     << num(pc == "ptap1" ? -th / 2 : H - th / 2) << ", \"w\": \"" << num(g.site) << "u\", \"l\": \"" << num(th) << "u\"}";
     }
     sh.push_back({"prBoundary", "", 0, 0, W, H});
 
@@ -325,7 +342,9 @@ int cmd_compose(const std::vector<std::string>& args) {
         std::vector<BoolVar> all;
         for (int k = 0; k < n3; ++k) {
             if (pc && (y3(k) < pc_lo - 1e-9 || y3(k) > pc_hi + 1e-9)) continue;
-            if (y3(k) - m3w / 2 < 0 || y3(k) + m3w / 2 > H) continue;
+            // abutment: a stub keeps half the Metal2 spacing from the cell's top and bottom (a
+            // flipped row's cell has its own Metal2 beyond), so the wire's Via2 does too
+            if (y3(k) - v2 / 2 - v2_end < m2s / 2 - 1e-9 || y3(k) + v2 / 2 + v2_end > H - m2s / 2 + 1e-9) continue;
             tk[n][k] = cp.NewBoolVar();
             all.push_back(tk[n][k]);
         }
@@ -346,6 +365,9 @@ int cmd_compose(const std::vector<std::string>& args) {
         for (size_t o = 0; o < ends[e].opts.size(); ++o) {
             uo[e].push_back(cp.NewBoolVar());
             on_track[ends[e].opts[o].first].push_back({(int)e, (int)o});
+            // abutment: the wire's end beyond its Via2 keeps half the Metal3 spacing from the sides
+            double x = g.m2_x(ends[e].opts[o].first);
+            if (x - v2 / 2 - v2_end < m3s / 2 - 1e-9 || x + v2 / 2 + v2_end > W - m3s / 2 + 1e-9) cp.AddEquality(uo[e].back(), 0);
         }
         cp.AddExactlyOne(uo[e]);
     }
@@ -359,27 +381,43 @@ int cmd_compose(const std::vector<std::string>& args) {
         for (const auto& [a, b] : gi.twins) { sigma[a] = b; sigma[b] = a; }
         auto sg = [&](const std::string& n) { auto it = sigma.find(n); return it == sigma.end() ? n : it->second; };
         const int N = (int)parts.size();
+        std::vector<int> img_part(N, -1);  // the part that is each part's mirror image
+        const int tl = gi.twin_parts.empty() ? gi.twins_line : gi.twin_parts_line;
+        if (gi.twin_parts.empty())
+            for (int i = 0; i < N; ++i) img_part[i] = N - 1 - i;
+        for (const auto& [a, b] : gi.twin_parts) {
+            if (a < 1 || a > N || b < 1 || b > N || a == b || img_part[a - 1] >= 0 || img_part[b - 1] >= 0)
+                throw Error(sizes, tl, "twin_parts: [" + std::to_string(a) + ", " + std::to_string(b) + "] must name two other parts of 1.." + std::to_string(N));
+            img_part[a - 1] = b - 1;
+            img_part[b - 1] = a - 1;
+        }
         for (int i = 0; i < N; ++i) {
-            const Part &p = parts[i], &q = parts[N - 1 - i];
-            if (i == N - 1 - i || p.name != q.name || p.mirror == q.mirror)
-                throw Error(sizes, gi.twins_line, "twins with mirrored parts: part " + std::to_string(i + 1) + " (" + p.name +
-                            ") needs its mirror image as part " + std::to_string(N - i) + " (the same cell, mirrored the other way)");
+            if (img_part[i] < 0) throw Error(sizes, tl, "twin_parts: part " + std::to_string(i + 1) + " has no mirror image");
+            const Part &p = parts[i], &q = parts[img_part[i]];
+            const int qi = img_part[i] + 1;
+            if (img_part[i] == i || p.name != q.name || p.mirror == q.mirror)
+                throw Error(sizes, tl, "twins with mirrored parts: part " + std::to_string(i + 1) + " (" + p.name +
+                            ") needs its mirror image as part " + std::to_string(qi) + " (the same cell, mirrored the other way)");
             for (const auto& pin : p.sc->pins)
                 if (q.net.at(pin) != sg(p.net.at(pin)))
-                    throw Error(sizes, gi.twins_line, "twins with mirrored parts: pin " + pin + " of part " + std::to_string(N - i) + " carries " +
+                    throw Error(sizes, tl, "twins with mirrored parts: pin " + pin + " of part " + std::to_string(qi) + " carries " +
                                 q.net.at(pin) + ", the mirror image of part " + std::to_string(i + 1) + "'s " + p.net.at(pin) + " needs " + sg(p.net.at(pin)));
         }
         std::map<std::pair<int, std::string>, int> end_of;  // (part, pin) -> end
         for (size_t e = 0; e < ends.size(); ++e) end_of[{ends[e].part, ends[e].pin}] = (int)e;
         for (size_t e = 0; e < ends.size(); ++e) {
             if (ends[e].bar) continue;
-            int f = end_of.at({N - 1 - ends[e].part, ends[e].pin});
+            const Part &p = parts[ends[e].part], &q = parts[img_part[ends[e].part]];
+            int f = end_of.at({img_part[ends[e].part], ends[e].pin});
             for (size_t o = 0; o < ends[e].opts.size(); ++o) {
-                int img = -1;
-                for (size_t q = 0; q < ends[f].opts.size(); ++q)
-                    if (ends[f].opts[q].first == sites - 1 - ends[e].opts[o].first && std::fabs(ends[f].opts[q].second - ends[e].opts[o].second) < 1e-6) img = (int)q;
+                // the same track of the part in its image: the mirror position
+                int g0 = ends[e].opts[o].first - p.site0, local = p.mirror ? p.sites - 1 - g0 : g0;
+                int want = q.J(local), img = -1;
+                for (size_t k = 0; k < ends[f].opts.size(); ++k)
+                    if (ends[f].opts[k].first == want && std::fabs(ends[f].opts[k].second - ends[e].opts[o].second) < 1e-6) img = (int)k;
                 if (img < 0) cp.AddEquality(uo[e][o], 0);
                 else cp.AddEquality(uo[e][o], uo[f][img]);
+                (void)q;
             }
         }
         // neighbours: two wires on neighbouring Metal3 tracks couple along their overlap (about
@@ -400,6 +438,17 @@ int cmd_compose(const std::vector<std::string>& args) {
             }
             return s;
         };
+        std::map<std::pair<std::string, std::string>, LinearExpr> adjx;  // (n < m) -> neighbours 0/1
+        auto ovl = [&](const std::string& n, const std::string& m) {
+            return std::max(0.0, std::min(span[n].second, span[m].second) - std::max(span[n].first, span[m].first));
+        };
+        for (auto a = span.begin(); a != span.end(); ++a)
+            for (auto b = std::next(a); b != span.end(); ++b)
+                if (ovl(a->first, b->first) > 0) adjx[{a->first, b->first}] = adj(a->first, b->first);
+        auto A = [&](const std::string& n, const std::string& m) {
+            auto it = adjx.find(std::minmax(n, m));
+            return it == adjx.end() ? LinearExpr() : it->second;
+        };
         std::set<std::pair<std::string, std::string>> done;
         for (auto a = span.begin(); a != span.end(); ++a)
             for (auto b = std::next(a); b != span.end(); ++b) {
@@ -411,7 +460,7 @@ int cmd_compose(const std::vector<std::string>& args) {
                 // soft: where the tracks cannot all pair up (nsrb_buf: 11 wires cross the middle of
                 // 12 tracks), the least unmatched coupling length
                 IntVar d = cp.NewIntVar({0, 2});
-                LinearExpr an = adj(n, m), as = adj(sn, sm);
+                LinearExpr an = A(n, m), as = A(sn, sm);
                 cp.AddGreaterOrEqual(d, an - as);
                 cp.AddGreaterOrEqual(d, as - an);
                 double ov = std::min(span[n].second, span[m].second) - std::max(span[n].first, span[m].first);
@@ -470,6 +519,7 @@ int cmd_compose(const std::vector<std::string>& args) {
             if (!top_access.count(n)) continue;
             for (int j : js) top_tracks[n].push_back(j);
         }
+    std::vector<std::pair<std::string, BoolVar>> access_lit;
     for (const auto& [n, need] : top_access) {
         LinearExpr free_;
         int fixed = 0;
@@ -477,7 +527,11 @@ int cmd_compose(const std::vector<std::string>& args) {
             if (used.count(j)) free_ += 1 - used[j];
             else ++fixed;
         }
-        cp.AddGreaterOrEqual(free_ + fixed, need);
+        // an assumption per pin: when the join is infeasible, the solver names the pins whose
+        // access conflicts (an infeasible core)
+        BoolVar lit = cp.NewBoolVar();
+        cp.AddGreaterOrEqual(free_ + fixed, need).OnlyEnforceIf(lit);
+        access_lit.push_back({n, lit});
     }
     // wires near their pins: the Metal3 track close to the mean Via1 height of its ends
     LinearExpr cost;
@@ -496,10 +550,20 @@ int cmd_compose(const std::vector<std::string>& args) {
     prm.set_num_workers(1);
     prm.set_max_deterministic_time(T.num("compose_det_limit"));
     prm.set_random_seed(1);
+    for (const auto& [n, lit] : access_lit) cp.AddAssumption(lit);
     CpSolverResponse r = SolveWithParameters(cp.Build(), prm);
-    if (r.status() != CpSolverStatus::OPTIMAL && r.status() != CpSolverStatus::FEASIBLE)
-        throw Error(sizes + ": cell " + cell + ": the parts cannot be joined on Metal3 (" +
-                    (r.status() == CpSolverStatus::INFEASIBLE ? std::string("proved infeasible: tracks or pin access") : "no solution within compose_det_limit") + ")");
+    if (r.status() != CpSolverStatus::OPTIMAL && r.status() != CpSolverStatus::FEASIBLE) {
+        std::string why = "no solution within compose_det_limit";
+        if (r.status() == CpSolverStatus::INFEASIBLE) {
+            std::string pins_;
+            for (int idx : r.sufficient_assumptions_for_infeasibility())
+                for (const auto& [n, lit] : access_lit)
+                    if (lit.index() == idx) pins_ += (pins_.empty() ? "" : ", ") + n;
+            why = pins_.empty() ? "proved infeasible: Metal3 tracks" : "proved infeasible: pin access of " + pins_ + " (" +
+                  std::to_string(gi.pin_access) + " free Metal2 tracks each) together";
+        }
+        throw Error(sizes + ": cell " + cell + ": the parts cannot be joined on Metal3 (" + why + ")");
+    }
 
     // ---- the joining shapes ----
     std::set<int> taken;

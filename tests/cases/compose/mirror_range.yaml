@@ -1,0 +1,7 @@
+cell: c2
+pin_order: [a, y, VDD, VSS]
+parts: [pinv, pinv]
+mirrored: [3]
+part_nets:
+  1: {y: x}
+  2: {a: x}

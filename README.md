@@ -84,6 +84,9 @@ writes `DIR/NAME.plan.json` (PCells with origins, shapes by layer and net, pins,
 non-zero exit, and nothing is written. For a cell in `cells/`, `make build/NAME/NAME.gds`
 does both steps; `make cell-NAME` also runs DRC, LVS and the pin-access check.
 
+A composed cell: `build/cmake/senrec compose --cdl C.cdl --sizes C.yaml --cell C --cells cells
+--build build --out DIR` once its parts' plans are built (`make build/C/C.gds` does both).
+
 Other commands: `senrec check-cdl FILE...`, `senrec spice --cdl F --cell C` (ngspice subckt with
 X-lines), `senrec sim-check` (bench verdicts), `senrec measure` and `senrec fit` (post-layout
 energy), `senrec report-cells`, `senrec verdict`.
@@ -99,7 +102,11 @@ energy), `senrec report-cells`, `senrec verdict`.
    several Via1s per power-clock bar (docs/design.md); a cell whose generator input says
    `knots: true` routes with a third stage instead (a placer that avoids gates enclosed by other
    nets' branches, power-clock source/drains joined to their Metal2 bar inside the row) -> plan
-   file.
+   file. A **composed cell** (generator input `parts: [..]`, `part_nets`, `mirrored`, `twins`)
+   instead runs `senrec compose`: its parts (`cells/parts/`, each routed by `place-route` into
+   `build/parts/<part>/`) are placed side by side, mirrored where asked, and joined on Metal3 by
+   a CP-SAT track assignment (a Metal2 stub per part pin, every cell pin keeping two free Metal2
+   tracks; for twin rails a mirror-symmetric join, docs/design.md) -> the same plan file.
 2. **gds** (`klayout/assemble.py`): SG13_dev nmos/pmos/ptap1/ntap1 PCells, rails, wells, pSD,
    contacts, vias, Metal1/Metal2, pins and labels on the kit's pin layers; PCells flattened (no
    library cell travels with the GDS).

@@ -13,6 +13,19 @@ folder with its status (`laid-out`: DRC- and LVS-clean, built for the report, bu
 post-layout acceptance; `no-layout`) and the reason. `senrec report-cells` refuses a folder in
 neither list or in both.
 
+## Composed cells and parts
+A cell whose generator input has `parts: [P, Q, ...]` is laid out by `senrec compose` from parts
+routed on their own: `cells/parts/<P>.cdl` and `<P>.yaml` (a part is never a cell of the library;
+`cells/parts/` is in neither list), or a library cell (`parts: [ecrl_and2, ...]`). The parts sit
+left to right; `mirrored: [3, 4]` places those parts mirrored; `part_nets: {i: {part pin: net}}`
+maps part i's pins to the cell's nets (a pin not named keeps its name; a part's inner nets stay
+its own). With `twins: [[a, ab], [y, yb]]` and mirrored parts the join is its own mirror image
+(part N+1-i is part i mirrored, carrying the twin nets; or the pairs `twin_parts: [[1, 2], [3, 4]]`). The cell's own CDL stays the hand-written
+LVS reference; the parts must make up its devices. Parts route with `pin_access: 3` (free Metal2
+tracks per signal pin, default 2, or `{pin: N}` per pin), so that a joined pin keeps two after the
+composer's Metal2 stub takes one. scrb_buf, nsrb_buf and scrb_tg6 are composed of an input part
+and a restoration part per rail (docs/design.md).
+
 ## Taps
 Every cell carries a ptap1 strip under VSS and an ntap1 strip under VDD, drawn from the
 SG13_dev PCells. The assembly drops the PCells' device texts ("sub!", "well"), so the kit's

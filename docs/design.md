@@ -183,10 +183,38 @@
      layers. The power-clock pins are the parts' bars, each on its part's column rule (pin k of a
      part on its Metal2 track 1 + 2k), joined by their Metal3 wires; a block's Metal3 straps meet
      the bars where they cross. Within a composed cell the Metal3 tracks its wires use are taken
-     (LEF OBS). scrb_buf, nsrb_buf and scrb_tg6 are composed of an input part and a restoration
-     part per rail (both rails the same two layouts): as one 16- or 18-device cell no placement
-     routed in any stage, nor as two halves of 8 devices with two free tracks per pin left after
-     joining (the halves' a/ab and y/yb pins shared their only tracks).
+     (LEF OBS). When the join is infeasible, the pins' access requirements are assumptions and
+     the error names the pins of the infeasible core. Abutment: a stub keeps half the Metal2
+     spacing from the cell's top and bottom (so Metal3 tracks k = 1..10) and a wire end half the
+     Metal3 spacing from the sides (no Via2 on the first or last Metal2 track), whatever stands
+     beside or above the cell. The composed cell draws its own rails, wells, implants and taps
+     over its whole width.
+     **Mirrored parts** (`mirrored: [i, ...]`): part i is placed mirrored (x -> its width - x; the
+     PCells with KLayout's M90, `"mirror": true` in the plan). A part keeps Activ 0.075 um from its
+     left side and 0.135 um from its right (Act.b 0.21 across any abutment); mirrored, these swap,
+     so a mirrored part takes one empty site more on its right (whole sites keep the Metal2 tracks
+     on the grid; without it the kit's DRC found 3 and 6 Act.b errors between parts).
+     **Twin rails** (`twins:` with mirrored parts): each part has a mirror image, part N+1-i by
+     default or the pairs of `twin_parts: [[1, 2], [3, 4]]` - the same cell, mirrored the other
+     way, carrying the twin nets on the same pins (checked, file:line); every stub has its image
+     (mirror track, same height) on the twin's end, so twin wires in one mirror pair have mirrored
+     extents, and two wires should be Metal3 neighbours exactly when their twins are (a soft
+     constraint weighted by the overlap length: where the tracks run out, the fewest unmatched).
+     Two further terms were tried and dropped: equal total neighbour overlap per rail and equal
+     stub length per rail (nsrb_buf 9.8 % and 8.8 %, scrb_tg6 3.3 % and 7.2 %, against 2.1 % and
+     3.3 % without them); the extracted balance is the judge, and it moves by several per cent
+     with choices the solver sees as equal. This matters:
+     a wire at minimum spacing couples about 0.2 fF/um to its neighbour, and with a plain join
+     (parts in rail order, no mirror) the extracted a/ab and y/yb differed by 0.9 and 1.6 fF in
+     scrb_buf, 17-20 % clock-charge imbalance (bound 10 %); mirrored without matched neighbours
+     still 12-17 %; with both 2.5 % (scrb_buf), 8.6 % (nsrb_buf), 3.2 % (scrb_tg6) at mos_tt.
+     scrb_buf, nsrb_buf and scrb_tg6 are composed of an input part and a restoration part per rail,
+     each beside its mirror image ([rest, rest mirrored, in, in mirrored], `twin_parts: [[1, 2],
+     [3, 4]]`): as one 16- or 18-device cell no placement routed in any stage, nor as two halves of
+     8 devices with two free tracks per pin left after joining (the halves' a/ab and y/yb pins
+     shared their only tracks). One mirror axis for the whole cell ([in, rest, rest mirrored, in
+     mirrored]) made every rail cross the cell: scrb_buf 8.1 % against 3.9 %, and no join at all
+     for nsrb_buf within the keep-outs.
 2. `klayout/assemble.py`: PCells placed and flattened, shapes, pins (Metal1.pin / Metal2.pin),
    one label per connected pin piece (Metal1.text / Metal2.text).
 2a. Shapes of one net on one layer closer than the spacing (a contact pad beside a gate branch)
