@@ -1194,254 +1194,6 @@ MACRO tamper_pc
   END
 END tamper_pc
 
-MACRO scrb_buf
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN scrb_buf 0 0 ;
-  SIZE 18.240 BY 5.040 ;
-  SYMMETRY X Y ;
-  SITE senrec_site ;
-  PIN a
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 10.175 2.205 11.455 2.415 ;
-        RECT 11.450 2.625 12.475 2.835 ;
-        RECT 11.960 1.785 12.730 1.995 ;
-        RECT 12.215 2.205 12.475 2.415 ;
-        RECT 12.265 1.995 12.425 2.205 ;
-        RECT 12.265 2.415 12.425 2.625 ;
-        RECT 14.600 2.625 14.860 2.835 ;
-        RECT 14.600 3.045 16.390 3.255 ;
-        RECT 14.650 2.835 14.810 3.045 ;
-    END
-  END a
-  PIN ab
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 11.450 3.045 13.240 3.255 ;
-        RECT 12.980 2.625 13.240 2.835 ;
-        RECT 13.030 2.835 13.190 3.045 ;
-        RECT 15.110 1.785 15.880 1.995 ;
-        RECT 15.365 2.205 15.625 2.415 ;
-        RECT 15.365 2.625 16.390 2.835 ;
-        RECT 15.415 1.995 15.575 2.205 ;
-        RECT 15.415 2.415 15.575 2.625 ;
-        RECT 16.385 2.205 17.665 2.415 ;
-    END
-  END ab
-  PIN y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.095 2.625 3.415 2.835 ;
-        RECT 1.625 1.365 3.415 1.575 ;
-        RECT 1.625 3.465 3.415 3.675 ;
-        RECT 6.440 3.045 7.720 3.255 ;
-        RECT 7.715 1.785 9.505 1.995 ;
-        RECT 11.705 3.465 13.495 3.675 ;
-        RECT 14.090 1.365 15.880 1.575 ;
-        RECT 14.090 1.785 14.350 1.995 ;
-        RECT 14.090 2.205 14.350 2.415 ;
-        RECT 14.090 2.625 14.350 2.835 ;
-        RECT 14.090 3.045 14.350 3.255 ;
-        RECT 14.140 1.575 14.300 1.785 ;
-        RECT 14.140 1.995 14.300 2.205 ;
-        RECT 14.140 2.415 14.300 2.625 ;
-        RECT 14.140 2.835 14.300 3.045 ;
-    END
-  END y
-  PIN yb
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.095 1.785 1.885 1.995 ;
-        RECT 1.880 3.045 3.160 3.255 ;
-        RECT 6.185 1.365 7.975 1.575 ;
-        RECT 6.185 2.625 9.505 2.835 ;
-        RECT 6.185 3.465 7.975 3.675 ;
-        RECT 11.960 1.365 13.750 1.575 ;
-        RECT 13.490 1.785 13.750 1.995 ;
-        RECT 13.490 2.205 13.750 2.415 ;
-        RECT 13.490 2.625 13.750 2.835 ;
-        RECT 13.490 3.045 13.750 3.255 ;
-        RECT 13.540 1.575 13.700 1.785 ;
-        RECT 13.540 1.995 13.700 2.205 ;
-        RECT 13.540 2.415 13.700 2.625 ;
-        RECT 13.540 2.835 13.700 3.045 ;
-        RECT 14.345 3.465 16.135 3.675 ;
-    END
-  END yb
-  PIN PC1
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 0.620 0.620 0.820 4.420 ;
-        RECT 8.780 0.620 8.980 4.420 ;
-        RECT 10.700 0.620 10.900 4.420 ;
-        RECT 16.940 0.620 17.140 4.420 ;
-    END
-  END PC1
-  PIN PC2
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 1.580 0.620 1.780 4.420 ;
-        RECT 7.820 0.620 8.020 4.420 ;
-    END
-  END PC2
-  PIN PC3
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 2.540 0.620 2.740 4.420 ;
-        RECT 6.860 0.620 7.060 4.420 ;
-    END
-  END PC3
-  PIN PC4
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 3.500 0.620 3.700 4.420 ;
-        RECT 5.900 0.620 6.100 4.420 ;
-    END
-  END PC4
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 4.820 18.240 5.260 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.220 18.240 0.220 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.095 1.365 1.120 1.575 ;
-      RECT 0.145 0.480 0.305 1.365 ;
-      RECT 0.350 2.205 1.885 2.415 ;
-      RECT 0.350 3.465 1.375 3.675 ;
-      RECT 0.615 0.635 0.825 0.925 ;
-      RECT 0.615 4.115 0.825 4.405 ;
-      RECT 0.655 0.480 0.815 0.635 ;
-      RECT 0.655 0.925 0.815 1.080 ;
-      RECT 0.655 3.960 0.815 4.115 ;
-      RECT 0.655 4.405 0.815 4.560 ;
-      RECT 0.860 3.045 1.630 3.255 ;
-      RECT 1.165 0.220 1.325 1.080 ;
-      RECT 1.165 3.675 1.325 4.560 ;
-      RECT 1.675 0.480 1.835 1.365 ;
-      RECT 1.675 3.675 1.835 4.560 ;
-      RECT 2.185 0.220 2.345 1.080 ;
-      RECT 2.390 1.785 4.435 1.995 ;
-      RECT 2.645 2.205 4.690 2.415 ;
-      RECT 3.410 3.045 4.690 3.255 ;
-      RECT 3.920 2.625 4.690 2.835 ;
-      RECT 3.970 2.415 4.640 2.625 ;
-      RECT 4.175 1.365 4.435 1.575 ;
-      RECT 4.175 3.465 4.690 3.675 ;
-      RECT 4.225 1.575 4.385 1.785 ;
-      RECT 4.225 2.835 4.640 3.045 ;
-      RECT 4.225 3.255 4.640 3.465 ;
-      RECT 4.910 2.205 6.955 2.415 ;
-      RECT 4.910 2.625 5.680 2.835 ;
-      RECT 4.910 3.045 6.190 3.255 ;
-      RECT 4.910 3.465 5.425 3.675 ;
-      RECT 4.960 2.415 5.630 2.625 ;
-      RECT 4.960 2.835 5.375 3.045 ;
-      RECT 4.960 3.255 5.375 3.465 ;
-      RECT 5.165 1.365 5.425 1.575 ;
-      RECT 5.165 1.785 7.210 1.995 ;
-      RECT 5.215 1.575 5.375 1.785 ;
-      RECT 7.255 0.220 7.415 1.080 ;
-      RECT 7.715 2.205 9.250 2.415 ;
-      RECT 7.765 0.480 7.925 1.365 ;
-      RECT 7.765 3.675 7.925 4.560 ;
-      RECT 7.970 3.045 8.740 3.255 ;
-      RECT 8.225 3.465 9.250 3.675 ;
-      RECT 8.275 0.220 8.435 1.080 ;
-      RECT 8.275 3.675 8.435 4.560 ;
-      RECT 8.480 1.365 9.505 1.575 ;
-      RECT 8.775 0.635 8.985 0.925 ;
-      RECT 8.775 4.115 8.985 4.405 ;
-      RECT 8.785 0.480 8.945 0.635 ;
-      RECT 8.785 0.925 8.945 1.080 ;
-      RECT 8.785 3.960 8.945 4.115 ;
-      RECT 8.785 4.405 8.945 4.560 ;
-      RECT 9.295 0.480 9.455 1.365 ;
-      RECT 10.685 1.365 11.455 1.575 ;
-      RECT 10.685 1.785 10.945 1.995 ;
-      RECT 10.695 0.635 10.905 0.925 ;
-      RECT 10.695 4.115 10.905 4.405 ;
-      RECT 10.735 0.480 10.895 0.635 ;
-      RECT 10.735 0.925 10.895 1.080 ;
-      RECT 10.735 1.575 10.895 1.785 ;
-      RECT 10.735 3.960 10.895 4.115 ;
-      RECT 10.735 4.405 10.895 4.560 ;
-      RECT 10.940 3.465 11.455 3.675 ;
-      RECT 11.245 0.480 11.405 1.365 ;
-      RECT 11.245 3.675 11.405 4.560 ;
-      RECT 11.755 3.675 11.915 4.560 ;
-      RECT 15.925 3.675 16.085 4.560 ;
-      RECT 16.385 1.365 17.155 1.575 ;
-      RECT 16.385 3.465 16.900 3.675 ;
-      RECT 16.435 0.480 16.595 1.365 ;
-      RECT 16.435 3.675 16.595 4.560 ;
-      RECT 16.895 1.785 17.155 1.995 ;
-      RECT 16.935 0.635 17.145 0.925 ;
-      RECT 16.935 4.115 17.145 4.405 ;
-      RECT 16.945 0.480 17.105 0.635 ;
-      RECT 16.945 0.925 17.105 1.080 ;
-      RECT 16.945 1.575 17.105 1.785 ;
-      RECT 16.945 3.960 17.105 4.115 ;
-      RECT 16.945 4.405 17.105 4.560 ;
-    LAYER Metal2 ;
-      RECT 1.100 2.585 1.300 4.135 ;
-      RECT 2.060 3.005 2.260 3.725 ;
-      RECT 3.020 1.300 3.220 3.740 ;
-      RECT 6.380 1.300 6.580 3.740 ;
-      RECT 7.340 3.005 7.540 4.135 ;
-      RECT 8.300 2.585 8.500 3.715 ;
-      RECT 10.220 2.165 10.420 2.885 ;
-      RECT 11.180 1.300 11.380 3.740 ;
-      RECT 12.140 2.585 12.340 3.305 ;
-      RECT 12.620 1.325 12.820 3.715 ;
-      RECT 13.100 3.425 13.300 4.145 ;
-      RECT 14.540 3.425 14.740 4.145 ;
-      RECT 15.020 1.325 15.220 4.135 ;
-      RECT 15.500 2.165 15.700 3.295 ;
-      RECT 16.460 1.300 16.660 3.740 ;
-      RECT 17.420 2.165 17.620 2.885 ;
-    LAYER Metal3 ;
-      RECT 0.575 1.370 17.185 1.570 ;
-      RECT 1.055 3.890 15.265 4.090 ;
-      RECT 1.535 2.630 8.065 2.830 ;
-      RECT 2.015 3.470 14.785 3.670 ;
-      RECT 2.495 2.210 7.105 2.410 ;
-      RECT 3.455 1.790 6.145 1.990 ;
-      RECT 10.175 2.210 15.745 2.410 ;
-      RECT 12.095 2.630 17.665 2.830 ;
-  END
-END scrb_buf
-
 MACRO nsrb_buf
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -1757,275 +1509,5 @@ MACRO nsrb_buf
       RECT 12.575 3.470 15.265 3.670 ;
   END
 END nsrb_buf
-
-MACRO scrb_tg6
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN scrb_tg6 0 0 ;
-  SIZE 18.240 BY 5.040 ;
-  SYMMETRY X Y ;
-  SITE senrec_site ;
-  PIN a
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 10.175 2.205 11.200 2.415 ;
-        RECT 10.940 1.785 12.475 1.995 ;
-        RECT 10.990 1.995 11.150 2.205 ;
-        RECT 15.365 2.625 16.900 2.835 ;
-        RECT 17.150 1.785 17.665 1.995 ;
-    END
-  END a
-  PIN ab
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 10.175 1.785 10.690 1.995 ;
-        RECT 10.940 2.625 12.475 2.835 ;
-        RECT 15.365 1.785 16.900 1.995 ;
-        RECT 16.640 2.205 17.665 2.415 ;
-        RECT 16.690 1.995 16.850 2.205 ;
-    END
-  END ab
-  PIN y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.095 2.625 3.415 2.835 ;
-        RECT 1.625 1.365 3.415 1.575 ;
-        RECT 1.625 3.465 3.415 3.675 ;
-        RECT 6.440 3.045 7.720 3.255 ;
-        RECT 7.715 1.785 9.505 1.995 ;
-        RECT 10.940 3.045 12.475 3.255 ;
-        RECT 12.215 1.365 12.730 1.575 ;
-        RECT 12.215 3.465 13.495 3.675 ;
-        RECT 12.265 3.255 12.425 3.465 ;
-        RECT 12.980 2.625 13.750 2.835 ;
-        RECT 12.980 3.045 13.750 3.255 ;
-        RECT 13.030 2.835 13.190 3.045 ;
-        RECT 13.285 3.255 13.445 3.465 ;
-        RECT 13.490 1.365 13.750 1.575 ;
-        RECT 13.490 1.785 13.750 1.995 ;
-        RECT 13.490 2.205 13.750 2.415 ;
-        RECT 13.540 1.575 13.700 1.785 ;
-        RECT 13.540 1.995 13.700 2.205 ;
-        RECT 13.540 2.835 13.700 3.045 ;
-    END
-  END y
-  PIN yb
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.095 1.785 1.885 1.995 ;
-        RECT 1.880 3.045 3.160 3.255 ;
-        RECT 6.185 1.365 7.975 1.575 ;
-        RECT 6.185 2.625 9.505 2.835 ;
-        RECT 6.185 3.465 7.975 3.675 ;
-        RECT 14.090 1.365 14.350 1.575 ;
-        RECT 14.090 1.785 14.350 1.995 ;
-        RECT 14.090 2.205 14.350 2.415 ;
-        RECT 14.090 2.625 14.860 2.835 ;
-        RECT 14.090 3.045 14.860 3.255 ;
-        RECT 14.140 1.575 14.300 1.785 ;
-        RECT 14.140 1.995 14.300 2.205 ;
-        RECT 14.140 2.835 14.300 3.045 ;
-        RECT 14.345 3.465 15.625 3.675 ;
-        RECT 14.395 3.255 14.555 3.465 ;
-        RECT 14.650 2.835 14.810 3.045 ;
-        RECT 15.110 1.365 15.625 1.575 ;
-        RECT 15.365 3.045 16.900 3.255 ;
-        RECT 15.415 3.255 15.575 3.465 ;
-    END
-  END yb
-  PIN PC1
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 0.620 0.620 0.820 4.420 ;
-        RECT 8.780 0.620 8.980 4.420 ;
-        RECT 10.700 0.620 10.900 4.420 ;
-        RECT 16.940 0.620 17.140 4.420 ;
-    END
-  END PC1
-  PIN PC2
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 11.660 0.620 11.860 4.420 ;
-        RECT 15.980 0.620 16.180 4.420 ;
-    END
-  END PC2
-  PIN PC3
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 1.580 0.620 1.780 4.420 ;
-        RECT 7.820 0.620 8.020 4.420 ;
-    END
-  END PC3
-  PIN PC4
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 2.540 0.620 2.740 4.420 ;
-        RECT 6.860 0.620 7.060 4.420 ;
-    END
-  END PC4
-  PIN PC5
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 12.620 0.620 12.820 4.420 ;
-        RECT 15.020 0.620 15.220 4.420 ;
-    END
-  END PC5
-  PIN PC6
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal2 ;
-        RECT 3.500 0.620 3.700 4.420 ;
-        RECT 5.900 0.620 6.100 4.420 ;
-    END
-  END PC6
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 4.820 18.240 5.260 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.220 18.240 0.220 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.095 1.365 1.120 1.575 ;
-      RECT 0.145 0.480 0.305 1.365 ;
-      RECT 0.350 2.205 1.885 2.415 ;
-      RECT 0.350 3.465 1.375 3.675 ;
-      RECT 0.615 0.635 0.825 0.925 ;
-      RECT 0.615 4.115 0.825 4.405 ;
-      RECT 0.655 0.480 0.815 0.635 ;
-      RECT 0.655 0.925 0.815 1.080 ;
-      RECT 0.655 3.960 0.815 4.115 ;
-      RECT 0.655 4.405 0.815 4.560 ;
-      RECT 0.860 3.045 1.630 3.255 ;
-      RECT 1.165 0.220 1.325 1.080 ;
-      RECT 1.165 3.675 1.325 4.560 ;
-      RECT 1.675 0.480 1.835 1.365 ;
-      RECT 1.675 3.675 1.835 4.560 ;
-      RECT 2.185 0.220 2.345 1.080 ;
-      RECT 2.390 1.785 4.435 1.995 ;
-      RECT 2.645 2.205 4.690 2.415 ;
-      RECT 3.410 3.045 4.690 3.255 ;
-      RECT 3.920 2.625 4.690 2.835 ;
-      RECT 3.970 2.415 4.640 2.625 ;
-      RECT 4.175 1.365 4.435 1.575 ;
-      RECT 4.175 3.465 4.690 3.675 ;
-      RECT 4.225 1.575 4.385 1.785 ;
-      RECT 4.225 2.835 4.640 3.045 ;
-      RECT 4.225 3.255 4.640 3.465 ;
-      RECT 4.910 2.205 6.955 2.415 ;
-      RECT 4.910 2.625 5.680 2.835 ;
-      RECT 4.910 3.045 6.190 3.255 ;
-      RECT 4.910 3.465 5.425 3.675 ;
-      RECT 4.960 2.415 5.630 2.625 ;
-      RECT 4.960 2.835 5.375 3.045 ;
-      RECT 4.960 3.255 5.375 3.465 ;
-      RECT 5.165 1.365 5.425 1.575 ;
-      RECT 5.165 1.785 7.210 1.995 ;
-      RECT 5.215 1.575 5.375 1.785 ;
-      RECT 7.255 0.220 7.415 1.080 ;
-      RECT 7.715 2.205 9.250 2.415 ;
-      RECT 7.765 0.480 7.925 1.365 ;
-      RECT 7.765 3.675 7.925 4.560 ;
-      RECT 7.970 3.045 8.740 3.255 ;
-      RECT 8.225 3.465 9.250 3.675 ;
-      RECT 8.275 0.220 8.435 1.080 ;
-      RECT 8.275 3.675 8.435 4.560 ;
-      RECT 8.480 1.365 9.505 1.575 ;
-      RECT 8.775 0.635 8.985 0.925 ;
-      RECT 8.775 4.115 8.985 4.405 ;
-      RECT 8.785 0.480 8.945 0.635 ;
-      RECT 8.785 0.925 8.945 1.080 ;
-      RECT 8.785 3.960 8.945 4.115 ;
-      RECT 8.785 4.405 8.945 4.560 ;
-      RECT 9.295 0.480 9.455 1.365 ;
-      RECT 10.175 1.365 11.965 1.575 ;
-      RECT 10.175 3.465 11.965 3.675 ;
-      RECT 10.225 0.480 10.385 1.365 ;
-      RECT 10.225 3.675 10.385 4.560 ;
-      RECT 10.695 0.635 10.905 0.925 ;
-      RECT 10.695 4.115 10.905 4.405 ;
-      RECT 10.735 0.480 10.895 0.635 ;
-      RECT 10.735 0.925 10.895 1.080 ;
-      RECT 10.735 3.960 10.895 4.115 ;
-      RECT 10.735 4.405 10.895 4.560 ;
-      RECT 11.450 2.205 12.220 2.415 ;
-      RECT 11.755 0.480 11.915 1.365 ;
-      RECT 11.755 3.675 11.915 4.560 ;
-      RECT 12.265 0.480 12.425 1.365 ;
-      RECT 12.265 3.675 12.425 4.560 ;
-      RECT 12.470 2.205 12.985 2.415 ;
-      RECT 14.855 2.205 15.370 2.415 ;
-      RECT 15.415 0.480 15.575 1.365 ;
-      RECT 15.415 3.675 15.575 4.560 ;
-      RECT 15.620 2.205 16.390 2.415 ;
-      RECT 15.875 1.365 17.665 1.575 ;
-      RECT 15.875 3.465 17.665 3.675 ;
-      RECT 15.925 0.480 16.085 1.365 ;
-      RECT 15.925 3.675 16.085 4.560 ;
-      RECT 16.935 0.635 17.145 0.925 ;
-      RECT 16.935 4.115 17.145 4.405 ;
-      RECT 16.945 0.480 17.105 0.635 ;
-      RECT 16.945 0.925 17.105 1.080 ;
-      RECT 16.945 3.960 17.105 4.115 ;
-      RECT 16.945 4.405 17.105 4.560 ;
-      RECT 17.455 0.480 17.615 1.365 ;
-      RECT 17.455 3.675 17.615 4.560 ;
-    LAYER Metal2 ;
-      RECT 1.100 1.745 1.300 4.555 ;
-      RECT 2.060 3.425 2.260 4.145 ;
-      RECT 3.020 1.300 3.220 3.740 ;
-      RECT 6.380 1.300 6.580 3.740 ;
-      RECT 7.340 3.425 7.540 4.555 ;
-      RECT 8.300 1.745 8.500 4.135 ;
-      RECT 10.220 0.905 10.420 2.035 ;
-      RECT 11.180 1.325 11.380 2.045 ;
-      RECT 13.100 3.005 13.300 4.135 ;
-      RECT 14.540 3.005 14.740 4.555 ;
-      RECT 16.460 0.905 16.660 2.035 ;
-      RECT 17.420 1.325 17.620 2.045 ;
-    LAYER Metal3 ;
-      RECT 0.575 3.050 17.185 3.250 ;
-      RECT 1.055 4.310 14.785 4.510 ;
-      RECT 1.535 2.210 8.065 2.410 ;
-      RECT 2.015 3.890 13.345 4.090 ;
-      RECT 2.495 1.790 7.105 1.990 ;
-      RECT 3.455 2.630 6.145 2.830 ;
-      RECT 10.175 0.950 16.705 1.150 ;
-      RECT 11.135 1.370 17.665 1.570 ;
-      RECT 11.615 2.630 16.225 2.830 ;
-      RECT 12.575 2.210 15.265 2.410 ;
-  END
-END scrb_tg6
 
 END LIBRARY

@@ -134,25 +134,33 @@ tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh
 ## Status
 See `reports/cells.md` for every laid-out cell (width, area, DRC, LVS, pin access, solve
 times), `reports/energy.md` for the post-layout energy figures and `reports/circuits.md` for
-the schematic-level results. The library (`cells/library.txt`, every check passing, 15 of 21
+the schematic-level results. The library (`cells/library.txt`, every check passing, 16 of 21
 cells): inv, buf, tiehi, tielo, decap, fill1/2/4, ecrl_inv, ecrl_and2, puf_bit, trng_bit,
-conv_c2dr, conv_dr2c, tamper_pc. tamper_pc routes in the knot-aware third routing stage with six
+conv_c2dr, conv_dr2c, tamper_pc, nsrb_buf. tamper_pc routes in the knot-aware third routing stage with six
 channel tracks at 0.40 um (generator input `knots: true`, `channel_pitch: 0.40`; docs/design.md):
 14 sites, about 160 CPU s of routing; its post-layout harness passes at both corners (T = 10 ns). ecrl_and2 is the balanced 16-device AND2 (a dummy node fully connected the
 other way; every node reset through PC3 and PC2 in series, so no reset conducts against PC1's
 ramps; docs/circuits.md): clock charge within 2.8 % (schematic) and 6.6 % (extracted) across
 inputs (all four input combinations measured), where the former 9-device circuit spread 30 % and
-39 %. The other cells are in `cells/outside.txt` with the reason each is out, and
+39 %. nsrb_buf is the first **composed cell** (`senrec compose`, docs/design.md): four parts (an
+input and a restoration part per rail, each beside its mirror image) routed on their own and
+joined on Metal3, 38 sites; as one 18-device cell no placement routed. Extracted balance 2.1 %
+(bound 10 %), E(T) fit 8.4 % / 12.1 % (bound 30 %), harness and faults pass at both corners.
+The other cells are in `cells/outside.txt` with the reason each is out, and
 `reports/cells.md` lists them (the laid-out ones with their DRC and LVS):
 - cal_inv and lpal_inv are laid out DRC- and LVS-clean but fail a post-layout acceptance:
   cal_inv's energy grows with the ramp time (a crowbar path in the circuit); lpal_inv fails the
   harness at mos_ss for ramps of 3 ns and less (the schematic too), so its mos_ss E(T) fit is
   70 % off (bound 30 %).
-- ecrl_xor2, scrb_buf, scrb_tg6 and nsrb_buf have schematics, benches and Verilog
-  models but no layout yet: for every placement the router tries, it proves the channel
-  unroutable or finds no routing within its budget (issue 4; cells/outside.txt has the figures
-  per cell). `SENREC_ROUTE_DIAG=N` names the conflicting requirements and rule classes
-  (docs/design.md).
+- scrb_buf and scrb_tg6 are now laid out (composed like nsrb_buf: DRC 0, LVS match, pin access
+  2, harness, balance 3.9 % and 3.3 %, faults caught) but their energy grows with the ramp time
+  in the schematic as well (scrb_buf 15 / 81 / 794 fJ at T = 10 ns / 100 ns / 1 us): the output
+  reset conducts against PC1's falling ramp while the rail recovers, so E(T) does not fit a/T + b.
+  A series reset to PC1 as in ecrl_and2 was tried in the schematic and crowbars through the
+  keeper instead (72 fJ at 100 ns). A circuit finding for the circuits issue.
+- ecrl_xor2 is laid out from nine parts (three per AND2, 86 sites; DRC 0, LVS match, pin access
+  2, harness passes) but its extracted balance is 18.5 % / 23.9 % (bound 10 %; schematic 2.75 %):
+  long Metal3 wires of one rail run beside clock wires the other rail's do not.
 
 Where the template and the kit differ: our cells are 5.04 um high (the kit's 3.78 um), so they
 cannot share rows with the kit's cells; the inverter is 3 sites wide like `sg13g2_inv_1`.
