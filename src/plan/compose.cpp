@@ -11,6 +11,7 @@
 #include "commands.h"
 #include "netlist/cdl.h"
 #include "netlist/genin.h"
+#include "plan/plan.h"
 #include "route/geom.h"
 #include "util/cli.h"
 #include "util/error.h"
@@ -620,14 +621,7 @@ int cmd_compose(const std::vector<std::string>& args) {
     const auto flat = nl.flatten(cell);
     for (size_t i = 0; i < top.pins.size(); ++i) {
         const std::string& pn = top.pins[i];
-        std::string use = "INPUT SIGNAL";
-        if (pn == "VDD") use = "INOUT POWER";
-        else if (pn == "VSS") use = "INOUT GROUND";
-        else if (pcs.count(pn)) use = "INPUT CLOCK";
-        else
-            for (const auto& d : flat)
-                if (d.s == pn || d.d == pn) use = "OUTPUT SIGNAL";
-        o << (i ? ", " : "") << "\"" << pn << "\": \"" << use << "\"";
+        o << (i ? ", " : "") << "\"" << pn << "\": \"" << pin_use(pn, pcs.count(pn) > 0, flat) << "\"";
     }
     o << "},\n  \"parts\": [";
     for (size_t i = 0; i < parts.size(); ++i)

@@ -131,19 +131,10 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
     for (size_t i = 0; i < c.pcs.size(); ++i)
         o << (i ? ", " : "") << "\"" << c.pcs[i].first << "\": {\"phase\": " << c.pcs[i].second
           << ", \"m2_track\": " << rp.pc_track.at(c.pcs[i].first) << "}";
-    // pin directions for the views: a pin on a source/drain drives (OUTPUT), one on gates only
-    // is an INPUT; power-clocks are clock inputs; the rails are power and ground
     o << "},\n  \"pin_use\": {";
     for (size_t i = 0; i < c.pins.size(); ++i) {
         const std::string& pn = c.pins[i];
-        std::string use = "INPUT SIGNAL";
-        if (pn == "VDD") use = "INOUT POWER";
-        else if (pn == "VSS") use = "INOUT GROUND";
-        else if (c.is_pc(pn)) use = "INPUT CLOCK";
-        else
-            for (const auto& d : c.devs)
-                if (d.s == pn || d.d == pn) use = "OUTPUT SIGNAL";
-        o << (i ? ", " : "") << "\"" << pn << "\": \"" << use << "\"";
+        o << (i ? ", " : "") << "\"" << pn << "\": \"" << pin_use(pn, c.is_pc(pn), c.devs) << "\"";
     }
     o << "},\n  \"devices\": [\n";
     for (size_t i = 0; i < c.devs.size(); ++i) {
