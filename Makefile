@@ -106,7 +106,7 @@ lef-test: lib/senrec.lef $(SENREC)
 report: reports/cells.md lib/senrec.lef
 # the cells outside the library (cells/outside.txt) are listed too; the laid-out ones among
 # them (EXTRA) are rebuilt and DRC/LVS-checked for it
-reports/cells.md: checks $(B)/abut/drc.result cells/outside.txt $(foreach c,$(EXTRA),$(B)/$(c)/drc.result $(B)/$(c)/lvs.result)
+reports/cells.md: checks $(B)/abut/drc.result cells/outside.txt $(foreach c,$(EXTRA),$(B)/$(c)/drc.result $(B)/$(c)/lvs.result $(B)/$(c)/pins.result)
 	$(SENREC) report-cells --build $(B) --kit-lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
 	    --abut $(B)/abut/drc.result --outside cells/outside.txt --cells-dir cells --out $@ $(CELLS)
 

@@ -101,7 +101,7 @@ expect "fit: result without energy" 1 "bad_result.result:4: no 'e_cycle' line" "
 # cells/outside.txt: every cell folder in exactly one of the two lists, a status and a reason
 o=tests/cases/outside
 expect "outside: good list" 0 "" "$senrec" report-cells --build $o/build --outside $o/good.txt --cells-dir $o/cells --out "$out/og" a
-grep -q '^| c | no-layout | - | - | - | another reason |$' "$out/og" || { echo "FAIL outside: good list not in the report"; fail=1; }
+grep -q '^| c | no-layout | - | - | - | - | another reason |$' "$out/og" || { echo "FAIL outside: good list not in the report"; fail=1; }
 expect "outside: bad status" 1 "bad_status.txt:2: status must be laid-out or no-layout" "$senrec" report-cells --build $o/build --outside $o/bad_status.txt --cells-dir $o/cells --out "$out/ob" a
 expect "outside: unlisted folder" 1 "missing.txt: cell folder 'c' is in neither the library list nor this file" "$senrec" report-cells --build $o/build --outside $o/missing.txt --cells-dir $o/cells --out "$out/om" a
 expect "outside: in both lists" 1 "both.txt:1: 'a' is in the library list too" "$senrec" report-cells --build $o/build --outside $o/both.txt --cells-dir $o/cells --out "$out/o2" a

@@ -91,7 +91,7 @@ std::string outside_section(const std::string& path, const std::string& cells_di
     std::ostringstream o;
     o << "\n## Cells outside the library\n\nFrom `cells/outside.txt`. *laid-out*: the generator lays the cell out; "
          "it fails a post-layout acceptance (`make cell-CELL` builds it). *no-layout*: no routing found.\n\n"
-         "| cell | status | sites | DRC errors | LVS | why it is out |\n|---|---|---|---|---|---|\n";
+         "| cell | status | sites | DRC errors | LVS | pin access (checker = solver) | why it is out |\n|---|---|---|---|---|---|---|\n";
     read_key_lines(path, "outside list", [&](const KeyLine& kl) {
         const std::string& cell = kl.key;
         std::string status, reason;
@@ -104,15 +104,21 @@ std::string outside_section(const std::string& path, const std::string& cells_di
         if (!seen.insert(cell).second) kl.fail("'" + cell + "' named twice");
         if (!cells_dir.empty() && !std::filesystem::is_directory(cells_dir + "/" + cell))
             kl.fail("no folder '" + cells_dir + "/" + cell + "'");
-        std::string sites = "-", drc = "-", lvs = "-";
+        std::string sites = "-", drc = "-", lvs = "-", pins = "-";
         if (status == "laid-out") {
             std::string dir = build + "/" + cell + "/";
             try { sites = read_kv(dir + cell + ".stats")["sites"]; } catch (const Error&) { sites = "not built"; }
             std::string d = first_line(dir + "drc.result"), l = first_line(dir + "lvs.result");
             if (!d.empty()) drc = std::to_string(std::atoi(d.c_str()));
             if (!l.empty()) lvs = l;
+            auto got = read_counts(dir + "pins.result"), want = read_counts(dir + cell + ".pins.solver");
+            if (!got.empty()) {
+                int m = -1;
+                for (const auto& [p, n] : got) m = m < 0 ? n : std::min(m, n);
+                pins = "min " + std::to_string(m) + (got == want ? " (equal)" : " (DIFFERS)");
+            }
         }
-        o << "| " << cell << " | " << status << " | " << sites << " | " << drc << " | " << lvs << " | " << reason << " |\n";
+        o << "| " << cell << " | " << status << " | " << sites << " | " << drc << " | " << lvs << " | " << pins << " | " << reason << " |\n";
     });
     if (!cells_dir.empty())
         for (const auto& e : std::filesystem::directory_iterator(cells_dir))

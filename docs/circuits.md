@@ -118,4 +118,29 @@ T = 10 ns, all four input combinations measured (spice/benches/ecrl_xor2.yaml, 1
 
 The dummy fault deletes stage R's constant-capacitance branch (R alone loads PC2, and the
 balance is taken per phase): 12.6 % in the schematic. Deleting stage P's branch gives only 8.1 %
-(P shares PC1 with Q). The cell has no layout yet (cells/outside.txt).
+(P shares PC1 with Q). Layout: nine parts, three per AND2 (cells/parts/ecrl_ld: the pmos pair and
+the output resets; ecrl_dum: node x and its reset; ecrl_pdn: the pull-down network and n1's
+reset), 86 sites, DRC- and LVS-clean; the extracted balance is 18.5 % / 23.9 % (cells/outside.txt).
+
+### scrb_buf and scrb_tg6: energy that grows with the ramp time
+Laid out (composed cells, docs/design.md) and swept over T for the first time, both cells use
+more energy per cycle the slower the ramp, in the schematic as in the extracted cell:
+
+| cell | T = 10 ns | 100 ns | 1 us |
+|---|---|---|---|
+| scrb_buf, schematic (mos_tt) | 15.2 fJ | 81.1 fJ | 794 fJ |
+| scrb_buf, extracted | 24.0 fJ | 83.8 fJ | 793 fJ |
+| scrb_tg6, schematic | 57.5 fJ | 511 fJ | 5080 fJ |
+| scrb_tg6, extracted | 64.5 fJ | 515 fJ | 5081 fJ |
+
+Per line and per sixteenth of a cycle (scrb_buf, T = 1 us): PC1 delivers about 490 fJ during its
+own ramp down, while the charged rail y follows it back through the restoration path. In
+four-phase timing the reset MR (gate PC3, to VSS) turns on during that ramp (PC3 ramps up while
+PC1 ramps down), so current flows PC1 -> restoration gate -> m -> MPC -> y -> MR -> VSS for the
+whole ramp: a crowbar whose energy is proportional to T, like cal_inv's and puf_bit's. The series
+reset to PC1 of ecrl_and2 (MR y-PC3-mr, MRR mr-PC2-PC1) was tried in the schematic: the rail then
+recovers into PC1, but the other rail's reset now connects it to PC1 while its keeper MK (gate y,
+high) holds it at VSS, so the crowbar moves there (72 fJ at 100 ns, 524 fJ at 1 us). A reset that
+acts only after PC1 has returned to 0 (PC3's hold) and never during PC1's ramps needs a gate
+signal the four clock phases do not give an nmos; the keeper, added for charge sharing, is part
+of the problem. The cells stay outside the library until the circuit is changed.
