@@ -45,8 +45,9 @@ regenerated one), and the post-layout measurements (`make energy`, below), which
    `spice/bounds.txt`.
 
 Measured on this machine, clean clone with `../shared` beside it, `.ci/run` pinned to 2 cores
-(`taskset -c 0,1`, so `nproc` = 2) while another build loaded the other cores: **22 min 43 s
-wall, 41 min CPU** (2026-12-16, 15 library cells; 20 min 17 s with 14). Earlier runs were much slower because ngspice
+(`taskset -c 0,1`, so `nproc` = 2) while other work loaded the other cores: **22 min 39 s
+wall, 40 min CPU** (2026-12-16, 16 library cells and the five laid-out cells outside it, the
+composed ones with their 13 routed parts; 22 min 43 s with 15 cells before). Earlier runs were much slower because ngspice
 started one OpenMP thread per core and its threads spin-wait: with parallel make jobs on two busy
 cores a post-layout run took 91 s instead of 2.9 s. Every ngspice run is now single-threaded
 (`set num_threads=1` in the generated `.spiceinit`, `OMP_NUM_THREADS=1` exported by the
