@@ -200,6 +200,12 @@
      (mirror track, same height) on the twin's end, so twin wires in one mirror pair have mirrored
      extents, and two wires should be Metal3 neighbours exactly when their twins are (a soft
      constraint weighted by the overlap length: where the tracks run out, the fewest unmatched).
+     ecrl_xor2's nine parts (three kinds, no mirror pairs) cannot use this; the branch `xortwins`
+     (not merged) matches twin rails by their Metal3 coupling without mirror pairs (per net, in
+     total, and for two pairs rising in one phase): 18.5 / 23.9 % -> 11.0 / 12.2 %, and 7.9 / 8.2 %
+     only by raising the mean PC1 charge (E/cycle 55.5 -> 80.6 fJ; the absolute spread between
+     inputs stayed about 8.5 fC), so it meets the relative bound by clock load, not by matching.
+     The parts' inner nodes differ (n1 3.7 fF, x 1.4 fF), which no join can see.
      Two further terms were tried and dropped: equal total neighbour overlap per rail and equal
      stub length per rail (nsrb_buf 9.8 % and 8.8 %, scrb_tg6 3.3 % and 7.2 %, against 2.1 % and
      3.3 % without them); the extracted balance is the judge, and it moves by several per cent
