@@ -32,7 +32,7 @@ From `cells/outside.txt`. *laid-out*: the generator lays the cell out; it fails 
 | lpal_inv | laid-out | 11 | 0 | match | min 2 (equal) | twin rails bring the extracted balance to 6.9 % (mos_tt) / 7.1 % (mos_ss), bound 10 %, but at mos_ss the cell fails the harness for T <= 3 ns (the schematic at 1 and 3 ns too, also with every device at 1.2 um), so its mos_ss E(T) fit is 70 % off (bound 30 %) |
 | scrb_buf | laid-out | 38 | 0 | match | min 2 (equal) | composed of four parts (38 sites), DRC 0, LVS match, pin access 2, harness passes at mos_tt/mos_ss, balance 3.9 % (bound 10 %), all four faults caught; but its energy grows with the ramp time (extracted 24 fJ at T = 10 ns, 84 fJ at 100 ns, 793 fJ at 1 us; the schematic 15 / 81 / 794 fJ), so the E(T) fit is 96 % off (bound 30 %): the reset MR (gate PC3, to VSS) conducts against PC1's falling ramp through the restoration path (a circuit finding, as cal_inv) |
 | scrb_tg6 | laid-out | 38 | 0 | match | min 2 (equal) | composed of four parts (38 sites), DRC 0, LVS match, pin access 2, harness passes at mos_tt/mos_ss, balance 3.3 %, faults caught; but its energy grows with the ramp time (extracted 64 fJ at T = 10 ns, 515 fJ at 100 ns, 5.1 pJ at 1 us; the schematic 58 / 511 / 5080 fJ), so the E(T) fit fails: its reset and restoration paths conduct between clock phases (a circuit finding) |
-| ecrl_xor2 | laid-out | 86 | 0 | match | min 2 (equal) | composed of nine parts (three per AND2: cells/parts/ecrl_ld, ecrl_dum, ecrl_pdn), 86 sites, DRC 0, LVS match, pin access 2, harness passes at mos_tt/mos_ss; but the extracted balance is 18.5 % (mos_tt) / 23.9 % (mos_ss), bound 10 % (schematic 2.75 %): long Metal3 wires of one rail run beside clock and input wires that the other rail's do not (pb to PC2 4.7 fF); its parts have no mirror images for the composer's twin matching |
+| ecrl_xor2 | laid-out | 86 | 0 | match | min 2 (equal) | composed of nine parts (three per AND2: cells/parts/ecrl_ld, ecrl_dum, ecrl_pdn), 86 sites, DRC 0, LVS match, pin access 2, harness passes at mos_tt/mos_ss; but the extracted balance is 18.5 % (mos_tt) / 23.9 % (mos_ss), bound 10 % (schematic 2.75 %): long Metal3 wires of one rail run beside clock and input wires that the other rail's do not (pb to PC2 4.7 fF); its parts have no mirror images for the composer's twin matching. Branch xortwins (not merged): a coupling-matching objective without mirror pairs reached 11.0 / 12.2 %, and 7.9 / 8.2 % only by raising the mean PC1 charge (E/cycle 55.5 -> 80.6 fJ, the absolute spread between inputs unchanged at about 8.5 fC); the inner nodes n1 (3.7 fF) and x (1.4 fF) of the pull-down and dummy parts differ, which no join can see |
 
 Abutment array (every cell beside every other, four orientations, rows sharing rails): DRC errors 0 -.
 
