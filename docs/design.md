@@ -257,6 +257,14 @@
   every cell with `twins` (lpal_inv, laid out for it though outside the library): mirrored
   devices at mirror-image positions, and every Metal1/GatPoly/Cont shape of a rail outside the
   band with its image on the twin.
+- composed cells: `tests/cases/compose` has c2 (two routed inverter parts joined on Metal3, also
+  with part 2 mirrored: the plan must carry the Metal3/Via2 join and keep two tracks per pin) and
+  the malformed generator inputs (unknown part pin, part index out of range, a map that does not
+  make up the schematic, a missing part, infeasible pin access with the pins named, a remapped rail,
+  `mirrored` out of range, twins without a mirror image, bad `twin_parts`), each with its
+  message and nothing written; an unbuilt part's plan is named. nsrb_buf (in the library) runs
+  compose through DRC, LVS, pin access, LEF, the abutment array and the post-layout benches;
+  scrb_buf, scrb_tg6 and ecrl_xor2 (outside) through DRC, LVS and pin access.
 - `tests/run_faults.sh`: damaged copies (pin tracks blocked, contacts of a node removed, inputs
   swapped in the schematic, Metal1 pushed under spacing, a Metal2 jumper removed (LVS), a jumper
   copied onto a track a pin counts (the checker must count one track fewer)), each caught by the
