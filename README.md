@@ -123,7 +123,8 @@ Placers and routers sit behind one interface each (`src/place/placer.h`, `src/ro
 src/        C++17 core: util/ netlist/ place/ route/ plan/ sim/ measure/ views/
 klayout/    assemble.py, pin_access.py, abut.py, damage.py, empty_check.py, template.py
 cells/      one folder per cell: hand-written CDL + generator input; library.txt lists the library,
-            outside.txt every other cell with the reason it is out
+            outside.txt every other cell with the reason it is out; parts/ the parts of composed
+            cells (CDL + generator input each, never a cell alone)
 spice/      schematic benches, power-clock waveforms, harness (see docs/circuits.md)
 lib/        Verilog models (senrec.v)
 tech/       template.txt: the template's numbers, read by C++, KLayout and the rest
