@@ -11,12 +11,16 @@
 
 namespace senrec {
 
-static int to_int(const YNode& n, const std::string& file, const std::string& what) {
+// an integer written as `s` on line `line` (a scalar, a list element or a map key)
+static int to_int(const std::string& s, int line, const std::string& file, const std::string& what) {
     char* end = nullptr;
-    long v = std::strtol(n.scalar.c_str(), &end, 10);
-    if (n.kind != YNode::Scalar || end == n.scalar.c_str() || *end)
-        throw Error(file, n.line, what + " must be an integer, got '" + n.scalar + "'");
+    long v = std::strtol(s.c_str(), &end, 10);
+    if (end == s.c_str() || *end) throw Error(file, line, what + " must be an integer, got '" + s + "'");
     return (int)v;
+}
+static int to_int(const YNode& n, const std::string& file, const std::string& what) {
+    if (n.kind != YNode::Scalar) throw Error(file, n.line, what + " must be an integer, got '" + n.scalar + "'");
+    return to_int(n.scalar, n.line, file, what);
 }
 
 GenInput read_genin(const std::string& path) {
@@ -89,32 +93,21 @@ GenInput read_genin(const std::string& path) {
             g.parts_line = n.line;
         } else if (key == "mirrored") {
             if (n.kind != YNode::List) throw Error(path, n.line, "mirrored must be a list of part numbers [2, 4]");
-            for (const auto& v : n.list) {
-                YNode x;
-                x.scalar = v;
-                x.line = n.line;
-                g.mirrored.insert(to_int(x, path, "mirrored part"));
-            }
+            for (const auto& v : n.list) g.mirrored.insert(to_int(v, n.line, path, "mirrored part"));
             g.mirrored_line = n.line;
         } else if (key == "twin_parts") {
             if (n.kind != YNode::List || n.list.empty()) throw Error(path, n.line, "twin_parts must be a list of pairs [[1, 2], [3, 4]]");
             for (const auto& item : n.list) {
                 YNode pr = parse_yaml_value(item, path, n.line);
                 if (pr.kind != YNode::List || pr.list.size() != 2) throw Error(path, n.line, "twin_parts: '" + item + "' is not a pair [i, j]");
-                YNode a, b;
-                a.scalar = pr.list[0]; b.scalar = pr.list[1];
-                a.line = b.line = n.line;
-                g.twin_parts.push_back({to_int(a, path, "twin_parts"), to_int(b, path, "twin_parts")});
+                g.twin_parts.push_back({to_int(pr.list[0], n.line, path, "twin_parts"), to_int(pr.list[1], n.line, path, "twin_parts")});
             }
             g.twin_parts_line = n.line;
         } else if (key == "part_nets") {
             if (n.kind != YNode::Map) throw Error(path, n.line, "part_nets must be a block mapping (1: {pin: net, ...})");
             for (const auto& pk : n.order) {
                 const YNode& m = n.map.at(pk);
-                YNode idx;
-                idx.scalar = pk;
-                idx.line = m.line;
-                int i = to_int(idx, path, "part_nets key");
+                int i = to_int(pk, m.line, path, "part_nets key");
                 if (m.kind != YNode::Map) throw Error(path, m.line, "part_nets " + pk + " must be a map {pin: net, ...}");
                 for (const auto& pin : m.order) {
                     const YNode& v = m.map.at(pin);

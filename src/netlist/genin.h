@@ -32,6 +32,10 @@ struct GenInput {
     int pin_access = 2;
     std::map<std::string, int> pin_access_of;  // per pin, from the map form {pin: N}
     int pin_access_line = 0;
+    int access_of(const std::string& pin) const {
+        auto it = pin_access_of.find(pin);
+        return it == pin_access_of.end() ? pin_access : it->second;
+    }
     std::map<std::string, DeviceOverride> devices;
     // parts: [P, Q, ...]: a composed cell (senrec compose): each part is a cell routed on its
     // own (cells/parts/<P>.cdl/.yaml, else the library's cells/<P>/), placed left to right;

@@ -43,8 +43,6 @@ CellModel build_cell(const Netlist& nl, const GenInput& gi, const std::string& c
     m.second_stage = gi.second_stage;
     m.channel_pitch = gi.channel_pitch;
     m.knots = gi.knots;
-    m.pin_access = gi.pin_access;
-    m.pin_access_of = gi.pin_access_of;
     // pins: the generator input's order must be the subckt's pin set
     {
         std::set<std::string> a(sc.pins.begin(), sc.pins.end()), b(gi.pin_order.begin(), gi.pin_order.end());
@@ -62,6 +60,7 @@ CellModel build_cell(const Netlist& nl, const GenInput& gi, const std::string& c
             if (!a.count(pn) || pc || pn == "VDD" || pn == "VSS")
                 throw Error(gi.file, gi.pin_access_line, "pin_access: '" + pn + "' is not a signal pin of " + cell);
         }
+        for (const auto& s : m.signal_pins()) m.pin_access[s] = gi.access_of(s);
     }
     const double wmin = T.num("w_min");
     std::set<std::string> seen_override;

@@ -34,8 +34,7 @@ struct CellModel {
     int min_sites = 1;                               // from the generator input (fill cells)
     bool second_stage = false;                       // from the generator input: skip routing stage 0
     double channel_pitch = 0;                        // from the generator input: channel track pitch (0: Metal1 grid)
-    int pin_access = 2;                              // from the generator input: free Metal2 tracks per signal pin
-    std::map<std::string, int> pin_access_of;        // ... per pin where the input names it
+    std::map<std::string, int> pin_access;           // signal pin -> free Metal2 tracks it must reach (generator input)
     bool knots = false;                              // from the generator input: knot-aware third stage only
     int cdl_devices = 0;                             // MOS devices as written (before folding)
     // Twin rails (generator input `twins`): sigma maps each rail to its twin (both ways; nets

@@ -98,18 +98,7 @@ int cmd_place_route(const std::vector<std::string>& args) {
     mkdir(out.c_str(), 0777);
     auto counts = write_plan(out + "/" + cell + ".plan.json", cm, pl, rp, rr, st);
     for (const auto& [pin, n] : counts) st.min_access = st.min_access < 0 ? n : std::min(st.min_access, n);
-    // the solver's pin-access counts (compared with the independent GDS checker) and the stats row
-    Geom g2;
-    std::string rows;
-    for (const auto& [pin, n] : counts) rows += pin + " " + std::to_string(n) + "\n";
-    write_file_atomic(out + "/" + cell + ".pins.solver", rows);
-    char buf[512];
-    std::snprintf(buf, sizeof buf,
-                  "cell %s\nsites %d\nwidth_um %.3f\narea_um2 %.4f\ntransistors %d\nwidth_proved_min %d\n"
-                  "place_seconds %.2f\nroute_seconds %.2f\nplacements_tried %d\nmin_access %d\n",
-                  cell.c_str(), st.sites, st.sites * g2.site, st.sites * g2.site * g2.H, cm.cdl_devices,
-                  st.width_proved_min ? 1 : 0, st.place_seconds, st.route_seconds, st.placements_tried, st.min_access);
-    write_file_atomic(out + "/" + cell + ".stats", buf);
+    write_plan_stats(out, cell, st, cm.cdl_devices, counts);
     std::printf("%s: %d sites (%s), %zu fingers, placed in %.2f s, routed in %.2f s, %d placement(s), min pin access %d\n",
                 cell.c_str(), st.sites, st.width_proved_min ? "proved minimal" : "not proved minimal", pl.col.size(),
                 st.place_seconds, st.route_seconds, st.placements_tried, st.min_access);

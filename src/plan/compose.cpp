@@ -37,13 +37,7 @@ bool exists(const std::string& p) {
     struct stat st;
     return stat(p.c_str(), &st) == 0;
 }
-std::string num(double v) {
-    char b[32];
-    std::snprintf(b, sizeof b, "%.3f", v + 0.0);
-    return b;
-}
-struct Box { std::string layer, net; double x1, y1, x2, y2; };
-std::string box(const Box& s) { return "[" + num(s.x1) + ", " + num(s.y1) + ", " + num(s.x2) + ", " + num(s.y2) + "]"; }
+const auto num = plan_num;
 
 struct Part {
     std::string name, cdl, plan;
@@ -56,6 +50,12 @@ struct Part {
     double w = 0;         // width
     double X(double x) const { return mirror ? x0 + w - x : x0 + x; }
     int J(int j) const { return site0 + (mirror ? sites - 1 - j : j); }  // global Metal2 track of part track j
+    // a box [x1, y1, x2, y2] of the part's plan, placed (and mirrored) in the cell
+    Rect rect(const JValue& box) const {
+        const auto& b = box.array();
+        double xa = X(b[0].number()), xb = X(b[2].number());
+        return {std::min(xa, xb), b[1].number(), std::max(xa, xb), b[3].number()};
+    }
     std::string map(const std::string& n, int idx) const {
         if (n.empty()) return n;
         auto it = net.find(n);
@@ -185,9 +185,9 @@ int cmd_compose(const std::vector<std::string>& args) {
     }
 
     // ---- everything the parts draw, moved and renamed ----
-    std::vector<Box> sh, pins;
-    std::ostringstream devs, taps;
-    int ndev = 0, ntap = 0, fingers = 0, transistors = 0;
+    std::vector<PlanShape> sh, pins;
+    std::ostringstream devs;
+    int ndev = 0, fingers = 0, transistors = 0;
     double place_s = 0, route_s = 0;
     int tried = 0;
     std::map<std::string, std::vector<int>> net_parts;
@@ -202,18 +202,15 @@ int cmd_compose(const std::vector<std::string>& args) {
         }
 
         for (const auto& s : p.P.at("shapes").array()) {
-            const auto& b = s.at("box").array();
             std::string layer = s.at("layer").string();
             if (layer == "prBoundary") continue;
-            sh.push_back({layer, p.map(s.at("net").string(), (int)i + 1), std::min(p.X(b[0].number()), p.X(b[2].number())), b[1].number(),
-                          std::max(p.X(b[0].number()), p.X(b[2].number())), b[3].number()});
+            Rect r = p.rect(s.at("box"));
+            sh.push_back({layer, p.map(s.at("net").string(), (int)i + 1), r.x1, r.y1, r.x2, r.y2});
         }
         for (const auto& s : p.P.at("pins").array()) {
-            const auto& b = s.at("box").array();
             std::string n = p.map(s.at("name").string(), (int)i + 1);
-            Box bx{s.at("layer").string(), n, std::min(p.X(b[0].number()), p.X(b[2].number())), b[1].number(),
-                   std::max(p.X(b[0].number()), p.X(b[2].number())), b[3].number()};
-            if (top_pins.count(n) && n != "VDD" && n != "VSS") pins.push_back(bx);  // rails: full width below
+            Rect r = p.rect(s.at("box"));
+            if (top_pins.count(n) && n != "VDD" && n != "VSS") pins.push_back({s.at("layer").string(), n, r.x1, r.y1, r.x2, r.y2});  // rails: add_frame
         }
         for (const auto& pin : p.sc->pins) {
             const std::string& n = p.net.at(pin);
@@ -226,24 +223,10 @@ int cmd_compose(const std::vector<std::string>& args) {
         route_s += st.at("route_seconds").number();
         tried += (int)st.at("placements_tried").number();
     }
-    // the template's rails, wells, implants and taps over the whole width (the parts' own shapes
-    // of these layers are inside them; an empty site beside a mirrored part needs them too)
-    {
-        const double rw = T.num("rail_width"), nwx = T.num("nwell_side_ext"), psx = T.num("ptap_psd_side_ext"),
-                     psh = T.num("ptap_psd_half"), th = T.num("tap_height");
-        sh.push_back({"Metal1", "VSS", 0, -rw / 2, W, rw / 2});
-        sh.push_back({"Metal1", "VDD", 0, H - rw / 2, W, H + rw / 2});
-        pins.push_back(sh[sh.size() - 2]);
-        pins.push_back(sh.back());
-        sh.push_back({"NWell", "", -nwx, T.num("well_edge"), W + nwx, H + T.num("ntap_nwell_ext")});
-        sh.push_back({"pSD", "", -psx, -psh, W + psx, psh});
-        sh.push_back({"pSD", "", 0, T.num("well_edge"), W, T.num("psd_top")});
-        for (int i = 0; i < sites; ++i)
-            for (const std::string pc : {"ptap1", "ntap1"})
-                taps << (ntap++ ? ",\n" : "") << "    {\"pcell\": \"" << pc << "\", \"x\": " << num(i * g.site) << ", \"y\": "
-                     << num(pc == "ptap1" ? -th / 2 : H - th / 2) << ", \"w\": \"" << num(g.site) << "u\", \"l\": \"" << num(th) << "u\"}";
-    }
-    sh.push_back({"prBoundary", "", 0, 0, W, H});
+    // the template's rails, wells, implants, boundary and taps (taps_json below) over the whole
+    // width: the parts' own shapes of these layers are inside them, and an empty site beside a
+    // mirrored part needs them too
+    add_frame(sites, sh, pins);
 
     // ---- the ends of every net joined on Metal3 ----
     const double via = g.via, v1_end = g.via_end, v2 = T.num("via2_size"), v2_end = T.num("via2_endcap");
@@ -254,7 +237,7 @@ int cmd_compose(const std::vector<std::string>& args) {
     std::map<std::string, std::vector<int>> net_ends;
     std::map<std::string, int> top_access;  // cell pins that keep pin access: net -> required
     for (const auto& pn : top.pins)
-        if (pn != "VDD" && pn != "VSS" && !pcs.count(pn)) top_access[pn] = gi.pin_access_of.count(pn) ? gi.pin_access_of.at(pn) : gi.pin_access;
+        if (pn != "VDD" && pn != "VSS" && !pcs.count(pn)) top_access[pn] = gi.access_of(pn);
     // every part pin's free tracks (the part's pin access: no Metal2 on them), as global tracks
     std::vector<std::map<std::string, std::vector<int>>> pin_free(parts.size());
     // stub options of every part pin: (global track, Via1 y) on any Metal2 track of the part where
@@ -264,35 +247,27 @@ int cmd_compose(const std::vector<std::string>& args) {
     for (size_t i = 0; i < parts.size(); ++i) {
         const Part& p = parts[i];
         for (const auto& s : p.P.at("shapes").array())
-            if (s.at("layer").string() == "Metal2") {
-                const auto& b = s.at("box").array();
-                m2obs.push_back({std::min(p.X(b[0].number()), p.X(b[2].number())), b[1].number(), std::max(p.X(b[0].number()), p.X(b[2].number())), b[3].number()});
-            }
+            if (s.at("layer").string() == "Metal2") m2obs.push_back(p.rect(s.at("box")));
         if (!p.P.has("pin_access")) continue;
         const JValue& pa = p.P.at("pin_access");
         for (const auto& pin : pa.keys) {
             for (const auto& jv : pa.at(pin).array()) pin_free[i][pin].push_back(p.J((int)std::lround(jv.number())));
-            std::vector<Rect> rects;
-            double ylo = 1e9, yhi = -1e9;
+            std::vector<Rect> rects;  // in the part's own coordinates
             for (const auto& s : p.P.at("pins").array())
                 if (s.at("name").string() == pin && s.at("layer").string() == "Metal1") {
                     const auto& b = s.at("box").array();
                     rects.push_back({b[0].number(), b[1].number(), b[2].number(), b[3].number()});
-                    ylo = std::min(ylo, b[1].number());
-                    yhi = std::max(yhi, b[3].number());
                 }
             for (int j = 0; j < p.sites; ++j) {
-                double x = g.m2_x(j), vx = via / 2 + v1_end, vy = via / 2 + 0.01;
-                std::vector<double> ys;
-                for (int step = 0; ylo + step * 0.005 <= yhi + 1e-9; ++step) {
-                    double y = ylo + step * 0.005;
-                    if (covered({x - vx, y - vy, x + vx, y + vy}, rects)) ys.push_back(y);
-                }
+                const double x = g.m2_x(j);
+                std::vector<double> ys = via1_landings(x, rects);
                 if (ys.empty()) continue;
-                // pieces on several channel tracks: the lowest, middle and highest landing
+                // pieces on several channel tracks: the lowest, middle and highest landing, on the
+                // manufacturing grid where the Via1 still lands
                 std::set<double> cand{g.on_grid(ys.front(), true), g.on_grid(ys[ys.size() / 2], false), g.on_grid(ys.back(), false)};
                 for (double y : cand)
-                    if (covered({x - vx, y - vy, x + vx, y + vy}, rects)) pin_opts[i][pin].push_back({p.J(j), y});
+                    if (via1_lands(x, y, rects))
+                        pin_opts[i][pin].push_back({p.J(j), y});
             }
         }
     }
@@ -373,9 +348,10 @@ int cmd_compose(const std::vector<std::string>& args) {
         cp.AddExactlyOne(uo[e]);
     }
     // twin rails (generator input `twins`) with mirrored parts: the join is the mirror image of
-    // itself. Part i and part N-1-i are the same cell, one of them mirrored, and carry twin nets
-    // on the same pins; every stub has its image (mirror track, same height) on the twin's end,
-    // so twin rails get wires of the same lengths (their Metal3 tracks may differ)
+    // itself. Each part has a mirror image (the pairs of `twin_parts`, else part N+1-i): the same
+    // cell, mirrored the other way, carrying the twin nets on the same pins; every stub has its
+    // image (mirror track, same height) on the twin's end, so twin rails in one mirror pair get
+    // wires of the same extent (their Metal3 tracks may differ)
     LinearExpr twin_cost;
     if (!gi.twins.empty() && !gi.mirrored.empty()) {
         std::map<std::string, std::string> sigma;
@@ -418,7 +394,6 @@ int cmd_compose(const std::vector<std::string>& args) {
                     if (ends[f].opts[k].first == want && std::fabs(ends[f].opts[k].second - ends[e].opts[o].second) < 1e-6) img = (int)k;
                 if (img < 0) cp.AddEquality(uo[e][o], 0);
                 else cp.AddEquality(uo[e][o], uo[f][img]);
-                (void)q;
             }
         }
         // neighbours: two wires on neighbouring Metal3 tracks couple along their overlap (about
@@ -464,8 +439,7 @@ int cmd_compose(const std::vector<std::string>& args) {
                 LinearExpr an = A(n, m), as = A(sn, sm);
                 cp.AddGreaterOrEqual(d, an - as);
                 cp.AddGreaterOrEqual(d, as - an);
-                double ov = std::min(span[n].second, span[m].second) - std::max(span[n].first, span[m].first);
-                if (ov > 0) twin_cost += d * (int64_t)std::lround(1000 * ov);
+                if (ovl(n, m) > 0) twin_cost += d * (int64_t)std::lround(1000 * ovl(n, m));
             }
     }
     auto stub = [&](double yv, double yk) {
@@ -627,38 +601,31 @@ int cmd_compose(const std::vector<std::string>& args) {
     for (size_t i = 0; i < parts.size(); ++i)
         o << (i ? ", " : "") << "{\"cell\": \"" << parts[i].name << "\", \"x\": " << num(parts[i].x0) << ", \"sites\": " << parts[i].sites
           << ", \"mirrored\": " << (parts[i].mirror ? "true" : "false") << "}";
-    o << "],\n  \"devices\": [\n" << devs.str() << "\n  ],\n  \"taps\": [\n" << taps.str() << "\n  ],\n  \"shapes\": [\n";
-    for (size_t i = 0; i < sh.size(); ++i)
-        o << "    {\"layer\": \"" << sh[i].layer << "\", \"net\": \"" << sh[i].net << "\", \"box\": " << box(sh[i]) << "}" << (i + 1 < sh.size() ? "," : "") << "\n";
-    o << "  ],\n  \"pins\": [\n";
-    for (size_t i = 0; i < pins.size(); ++i)
-        o << "    {\"name\": \"" << pins[i].net << "\", \"layer\": \"" << pins[i].layer << "\", \"box\": " << box(pins[i]) << "}" << (i + 1 < pins.size() ? "," : "") << "\n";
-    o << "  ],\n  \"pin_access\": {";
-    int min_access = -1;
+    o << "],\n  \"devices\": [\n" << devs.str() << "\n  ],\n  \"taps\": [\n" << taps_json(sites) << "  ],\n  \"shapes\": [\n"
+      << shapes_json(sh) << "  ],\n  \"pins\": [\n" << pins_json(pins) << "  ],\n  \"pin_access\": {";
+    PlanStats st;
+    st.sites = sites;
+    st.place_seconds = place_s;
+    st.placements_tried = tried;
+    std::map<std::string, int> counts;
     bool first = true;
-    std::string rows;
     for (const auto& [n, js] : access) {
         o << (first ? "" : ", ") << "\"" << n << "\": [";
         for (size_t q = 0; q < js.size(); ++q) o << (q ? ", " : "") << js[q];
         o << "]";
         first = false;
-        min_access = min_access < 0 ? (int)js.size() : std::min(min_access, (int)js.size());
-        rows += n + " " + std::to_string(js.size()) + "\n";
+        counts[n] = (int)js.size();
+        st.min_access = st.min_access < 0 ? (int)js.size() : std::min(st.min_access, (int)js.size());
     }
-    double compose_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    // the parts' routing time and this join's (a composed width is never proved minimal)
+    st.route_seconds = route_s + std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     o << "},\n  \"stats\": {\"transistors\": " << transistors << ", \"fingers\": " << fingers << ", \"sites\": " << sites
-      << ", \"width_proved_min\": false, \"place_seconds\": " << num(place_s) << ", \"route_seconds\": " << num(route_s + compose_s)
-      << ", \"placements_tried\": " << tried << ", \"min_access\": " << min_access << "}\n}\n";
+      << ", \"width_proved_min\": false, \"place_seconds\": " << num(place_s) << ", \"route_seconds\": " << num(st.route_seconds)
+      << ", \"placements_tried\": " << tried << ", \"min_access\": " << st.min_access << "}\n}\n";
     mkdir(out.c_str(), 0777);
     write_file_atomic(out + "/" + cell + ".plan.json", o.str());
-    write_file_atomic(out + "/" + cell + ".pins.solver", rows);
-    char buf[512];
-    std::snprintf(buf, sizeof buf,
-                  "cell %s\nsites %d\nwidth_um %.3f\narea_um2 %.4f\ntransistors %d\nwidth_proved_min 0\n"
-                  "place_seconds %.2f\nroute_seconds %.2f\nplacements_tried %d\nmin_access %d\nparts %zu\n",
-                  cell.c_str(), sites, W, W * H, transistors, place_s, route_s + compose_s, tried, min_access, parts.size());
-    write_file_atomic(out + "/" + cell + ".stats", buf);
+    write_plan_stats(out, cell, st, transistors, counts, "parts " + std::to_string(parts.size()) + "\n");
     std::printf("%s: %d sites from %zu parts, %zu nets joined on Metal3, min pin access %d\n", cell.c_str(), sites, parts.size(),
-                net_ends.size(), min_access);
+                net_ends.size(), st.min_access);
     return 0;
 }

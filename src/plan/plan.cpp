@@ -12,33 +12,103 @@
 #include <sstream>
 
 namespace senrec {
-namespace {
-struct Shape { std::string layer, net; double x1, y1, x2, y2; };
-std::string num(double v) {
+std::string plan_num(double v) {
     char b[32];
     std::snprintf(b, sizeof b, "%.3f", v + 0.0);
     return b;
 }
-std::string box(const Shape& s) {
+namespace {
+const auto num = plan_num;
+std::string box(const PlanShape& s) {
     return "[" + num(s.x1) + ", " + num(s.y1) + ", " + num(s.x2) + ", " + num(s.y2) + "]";
 }
 }  // namespace
+
+void add_frame(int sites, std::vector<PlanShape>& sh, std::vector<PlanShape>& pins) {
+    Geom g;
+    const Template& T = Template::get();
+    const double W = sites * g.site, H = g.H, rw = T.num("rail_width");
+    sh.push_back({"Metal1", "VSS", 0, -rw / 2, W, rw / 2});
+    sh.push_back({"Metal1", "VDD", 0, H - rw / 2, W, H + rw / 2});
+    pins.push_back(sh[sh.size() - 2]);
+    pins.push_back(sh.back());
+    const double nwx = T.num("nwell_side_ext"), psx = T.num("ptap_psd_side_ext"), psh = T.num("ptap_psd_half");
+    sh.push_back({"NWell", "", -nwx, T.num("well_edge"), W + nwx, H + T.num("ntap_nwell_ext")});
+    sh.push_back({"pSD", "", -psx, -psh, W + psx, psh});
+    sh.push_back({"pSD", "", 0, T.num("well_edge"), W, T.num("psd_top")});
+    sh.push_back({"prBoundary", "", 0, 0, W, H});
+}
+
+std::string taps_json(int sites) {
+    Geom g;
+    const double th = Template::get().num("tap_height");
+    std::ostringstream o;
+    for (int i = 0; i < sites; ++i)
+        for (const std::string pc : {"ptap1", "ntap1"})
+            o << "    {\"pcell\": \"" << pc << "\", \"x\": " << num(i * g.site) << ", \"y\": "
+              << num(pc == "ptap1" ? -th / 2 : g.H - th / 2) << ", \"w\": \"" << num(g.site) << "u\", \"l\": \"" << num(th)
+              << "u\"}" << (i + 1 < sites || pc == "ptap1" ? "," : "") << "\n";
+    return o.str();
+}
+
+std::string shapes_json(const std::vector<PlanShape>& sh) {
+    std::ostringstream o;
+    for (size_t i = 0; i < sh.size(); ++i)
+        o << "    {\"layer\": \"" << sh[i].layer << "\", \"net\": \"" << sh[i].net << "\", \"box\": " << box(sh[i]) << "}"
+          << (i + 1 < sh.size() ? "," : "") << "\n";
+    return o.str();
+}
+
+std::string pins_json(const std::vector<PlanShape>& pins) {
+    std::ostringstream o;
+    for (size_t i = 0; i < pins.size(); ++i)
+        o << "    {\"name\": \"" << pins[i].net << "\", \"layer\": \"" << pins[i].layer << "\", \"box\": " << box(pins[i])
+          << "}" << (i + 1 < pins.size() ? "," : "") << "\n";
+    return o.str();
+}
+
+bool via1_lands(double x, double y, const std::vector<Rect>& rects) {
+    static const Geom g;
+    const double vx = g.via / 2 + g.via_end, vy = g.via / 2 + 0.01;
+    return covered({x - vx, y - vy, x + vx, y + vy}, rects);
+}
+
+std::vector<double> via1_landings(double x, const std::vector<Rect>& rects) {
+    double ylo = 1e9, yhi = -1e9;
+    for (const auto& r : rects) {
+        ylo = std::min(ylo, r.y1);
+        yhi = std::max(yhi, r.y2);
+    }
+    std::vector<double> ys;
+    for (int step = 0; ylo + step * 0.005 <= yhi + 1e-9; ++step) {
+        double y = ylo + step * 0.005;
+        if (via1_lands(x, y, rects)) ys.push_back(y);
+    }
+    return ys;
+}
+
+void write_plan_stats(const std::string& dir, const std::string& cell, const PlanStats& st, int transistors,
+                      const std::map<std::string, int>& counts, const std::string& extra) {
+    Geom g;
+    std::string rows;
+    for (const auto& [pin, n] : counts) rows += pin + " " + std::to_string(n) + "\n";
+    write_file_atomic(dir + "/" + cell + ".pins.solver", rows);
+    char buf[512];
+    std::snprintf(buf, sizeof buf,
+                  "cell %s\nsites %d\nwidth_um %.3f\narea_um2 %.4f\ntransistors %d\nwidth_proved_min %d\n"
+                  "place_seconds %.2f\nroute_seconds %.2f\nplacements_tried %d\nmin_access %d\n",
+                  cell.c_str(), st.sites, st.sites * g.site, st.sites * g.site * g.H, transistors,
+                  st.width_proved_min ? 1 : 0, st.place_seconds, st.route_seconds, st.placements_tried, st.min_access);
+    write_file_atomic(dir + "/" + cell + ".stats", buf + extra);
+}
 
 std::map<std::string, int> write_plan(const std::string& path, const CellModel& c, const Placement& p, const RouteProblem& rp,
                 const RouteResult& rr, const PlanStats& st) {
     Geom g;
     const Template& T_ = Template::get();
-    const double W = rp.sites * g.site, H = g.H, rw = T_.num("rail_width");
-    std::vector<Shape> sh, pins;
-    sh.push_back({"Metal1", "VSS", 0, -rw / 2, W, rw / 2});
-    sh.push_back({"Metal1", "VDD", 0, H - rw / 2, W, H + rw / 2});
-    pins.push_back(sh[0]);
-    pins.push_back(sh[1]);
-    const double nwx = T_.num("nwell_side_ext"), psx = T_.num("ptap_psd_side_ext"), psh = T_.num("ptap_psd_half");
-    sh.push_back({"NWell", "", -nwx, T_.num("well_edge"), W + nwx, H + T_.num("ntap_nwell_ext")});
-    sh.push_back({"pSD", "", -psx, -psh, W + psx, psh});
-    sh.push_back({"pSD", "", 0, T_.num("well_edge"), W, T_.num("psd_top")});
-    sh.push_back({"prBoundary", "", 0, 0, W, H});
+    const double W = rp.sites * g.site, H = g.H;
+    std::vector<PlanShape> sh, pins;
+    add_frame(rp.sites, sh, pins);
     const int T = (int)rp.track_y.size();
     auto Y = [&](int k) { return rp.track_y.at(k); };
     const double hw = 0.08, tw = g.trunk_w / 2, pw = g.glen / 2;
@@ -119,7 +189,7 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
             double y = Y(k);
             sh.push_back({"Via1", pc, x - g.via / 2, y - g.via / 2, x + g.via / 2, y + g.via / 2});
         }
-        Shape m2{"Metal2", pc, x - 0.10, T_.num("pc_pin_y0"), x + 0.10, T_.num("pc_pin_y1")};
+        PlanShape m2{"Metal2", pc, x - 0.10, T_.num("pc_pin_y0"), x + 0.10, T_.num("pc_pin_y1")};
         sh.push_back(m2);
         pins.push_back(m2);
     }
@@ -146,23 +216,8 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
           << ", \"y\": " << num(y) << ", \"w\": \"" << w << "\", \"l\": \"" << num(d.l) << "u\", \"ng\": " << d.ng
           << ", \"flip\": " << (p.flip[i] ? "true" : "false") << "}" << (i + 1 < c.devs.size() ? "," : "") << "\n";
     }
-    double th = T_.num("tap_height");
-    // taps: one ptap1 and one ntap1 PCell per site (0.48 um each, one contact 0.16 um from each
-    // end), so that contacts keep Cnt.b across every abutment whatever the cell width
-    o << "  ],\n  \"taps\": [\n";
-    for (int i = 0; i < rp.sites; ++i)
-        for (const std::string pc : {"ptap1", "ntap1"})
-            o << "    {\"pcell\": \"" << pc << "\", \"x\": " << num(i * g.site) << ", \"y\": "
-              << num(pc == "ptap1" ? -th / 2 : H - th / 2) << ", \"w\": \"" << num(g.site) << "u\", \"l\": \"" << num(th)
-              << "u\"}" << (i + 1 < rp.sites || pc == "ptap1" ? "," : "") << "\n";
-    o << "  ],\n  \"shapes\": [\n";
-    for (size_t i = 0; i < sh.size(); ++i)
-        o << "    {\"layer\": \"" << sh[i].layer << "\", \"net\": \"" << sh[i].net << "\", \"box\": " << box(sh[i]) << "}"
-          << (i + 1 < sh.size() ? "," : "") << "\n";
-    o << "  ],\n  \"pins\": [\n";
-    for (size_t i = 0; i < pins.size(); ++i)
-        o << "    {\"name\": \"" << pins[i].net << "\", \"layer\": \"" << pins[i].layer << "\", \"box\": " << box(pins[i])
-          << "}" << (i + 1 < pins.size() ? "," : "") << "\n";
+    o << "  ],\n  \"taps\": [\n" << taps_json(rp.sites) << "  ],\n  \"shapes\": [\n" << shapes_json(sh)
+      << "  ],\n  \"pins\": [\n" << pins_json(pins);
     // pin access, measured on the pin shapes written here: free Metal2 tracks (not a
     // power-clock column) where a Via1 with its Metal1 enclosure fits inside the pin's Metal1
     o << "  ],\n  \"pin_access\": {";
@@ -171,23 +226,11 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
     std::map<std::string, int> counts;
     for (const auto& pin : rp.pin_nets) {
         std::vector<Rect> rects;
-        double ylo = 1e9, yhi = -1e9;
         for (const auto& p : pins)
-            if (p.net == pin && p.layer == "Metal1") {
-                rects.push_back({p.x1, p.y1, p.x2, p.y2});
-                ylo = std::min(ylo, p.y1);
-                yhi = std::max(yhi, p.y2);
-            }
+            if (p.net == pin && p.layer == "Metal1") rects.push_back({p.x1, p.y1, p.x2, p.y2});
         std::vector<int> js;
-        const double vx = g.via / 2 + g.via_end, vy = g.via / 2 + 0.01;
-        for (int j : rp.free_m2) {
-            if (rr.m2_used.count(j)) continue;  // a jumper's track is not free
-            double x = g.m2_x(j);
-            for (int step = 0; ylo + step * 0.005 <= yhi + 1e-9; ++step) {
-                double y = ylo + step * 0.005;
-                if (covered({x - vx, y - vy, x + vx, y + vy}, rects)) { js.push_back(j); break; }
-            }
-        }
+        for (int j : rp.free_m2)  // a jumper's track is not free
+            if (!rr.m2_used.count(j) && !via1_landings(g.m2_x(j), rects).empty()) js.push_back(j);
         o << (first ? "" : ", ") << "\"" << pin << "\": [";
         for (size_t k = 0; k < js.size(); ++k) o << (k ? ", " : "") << js[k];
         o << "]";

@@ -59,9 +59,10 @@ Row load_row(const std::string& build, const std::string& cell) {
     for (const auto& [p, n] : r.pins) r.pins_ok &= n >= 2;
     return r;
 }
-int min_pins(const Row& r) {
+// the fewest free tracks of any pin (-1: no pins)
+int min_pins(const std::map<std::string, int>& pins) {
     int m = -1;
-    for (const auto& [p, n] : r.pins) m = m < 0 ? n : std::min(m, n);
+    for (const auto& [p, n] : pins) m = m < 0 ? n : std::min(m, n);
     return m;
 }
 // SIZE of a macro in a LEF file
@@ -112,11 +113,7 @@ std::string outside_section(const std::string& path, const std::string& cells_di
             if (!d.empty()) drc = std::to_string(std::atoi(d.c_str()));
             if (!l.empty()) lvs = l;
             auto got = read_counts(dir + "pins.result"), want = read_counts(dir + cell + ".pins.solver");
-            if (!got.empty()) {
-                int m = -1;
-                for (const auto& [p, n] : got) m = m < 0 ? n : std::min(m, n);
-                pins = "min " + std::to_string(m) + (got == want ? " (equal)" : " (DIFFERS)");
-            }
+            if (!got.empty()) pins = "min " + std::to_string(min_pins(got)) + (got == want ? " (equal)" : " (DIFFERS)");
         }
         o << "| " << cell << " | " << status << " | " << sites << " | " << drc << " | " << lvs << " | " << pins << " | " << reason << " |\n";
     });
@@ -150,7 +147,7 @@ int cmd_report_cells(const std::vector<std::string>& args) {
         Row r = load_row(build, c);
         total_area += std::atof(r.st["area_um2"].c_str());
         total_t += std::atoi(r.st["transistors"].c_str());
-        int mp = min_pins(r);
+        int mp = min_pins(r.pins);
         o << "| " << c << " | " << r.st["sites"] << " | " << r.st["width_um"] << " | " << r.st["area_um2"] << " | "
           << r.st["transistors"] << " | " << (r.drc_errors < 0 ? "not run" : std::to_string(r.drc_errors)) << " | "
           << (r.lvs.empty() ? "not run" : r.lvs) << " | " << (mp < 0 ? "no signal pin" : std::to_string(mp)) << " | "
@@ -193,7 +190,7 @@ int cmd_verdict(const std::vector<std::string>& args) {
     for (const auto& c : cells) {
         Row r = load_row(build, c);
         bool ok = r.drc_errors == 0 && (r.lvs == "match" || r.lvs == "empty-ok") && r.pins_ok;
-        int mp = min_pins(r);
+        int mp = min_pins(r.pins);
         std::printf("%-12s %-8s %-9s %-10s %s%s\n", c.c_str(), r.drc_errors == 0 ? "clean" : r.drc.c_str(),
                     r.lvs.empty() ? "not-run" : r.lvs.c_str(), mp < 0 ? "-" : std::to_string(mp).c_str(),
                     r.pins == r.solver ? "yes" : "NO", ok ? "" : "   <-- FAIL");

@@ -222,7 +222,7 @@ public:
                 if (!per_j.empty() && (pin || !rp.jumpers)) cp.AddAtMostOne(per_j);
                 all.insert(all.end(), per_j.begin(), per_j.end());
             }
-            if (pin) req(cp.AddGreaterOrEqual(LinearExpr::Sum(all), rp.min_access_of.count(n.name) ? rp.min_access_of.at(n.name) : rp.min_access), "access " + n.name);
+            if (pin) req(cp.AddGreaterOrEqual(LinearExpr::Sum(all), rp.min_access.at(n.name)), "access " + n.name);
             else if (all.empty()) { res.why = "power-clock " + n.name + " column has no room for its Via1"; return res; }
             else if (rp.jumpers) req(cp.AddGreaterOrEqual(LinearExpr::Sum(all), 1), "column " + n.name);  // Via1s anywhere on its bar
             else if (!diag) cp.AddEquality(LinearExpr::Sum(all), 1);

@@ -46,7 +46,6 @@ RouteProblem make_route_problem(const CellModel& c, const Placement& p, int site
     Geom g;
     RouteProblem rp;
     rp.min_access = c.pin_access;
-    rp.min_access_of = c.pin_access_of;
     rp.cell = &c;
     rp.place = &p;
     rp.sites = sites;

@@ -28,8 +28,7 @@ struct RouteProblem {
     std::vector<Term> terms;
     std::vector<std::string> nets;        // nets that get a trunk
     std::set<std::string> pin_nets;       // signal pins: need >= min_access free Metal2 tracks
-    int min_access = 2;                   // the generator input's pin_access
-    std::map<std::string, int> min_access_of;  // ... per pin where it names one
+    std::map<std::string, int> min_access;  // signal pin -> free Metal2 tracks (the generator input's pin_access)
     std::map<std::string, int> pc_track;  // power-clock pin -> Metal2 track index
     std::vector<double> track_y;          // usable channel tracks, bottom to top
     std::vector<int> free_m2;             // Metal2 tracks not taken by power-clock pins
