@@ -24,7 +24,7 @@ NPROC    := $(shell nproc)
 
 
 .PHONY: pex post energy
-.PHONY: all test cells checks report tools unit faults abut spice-test lef lef-test xor twins clean $(addprefix cell-,$(CELLS)) \
+.PHONY: all test cells checks report tools unit faults abut spice-test lef lef-test xor twins straps clean $(addprefix cell-,$(CELLS)) \
         $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix pins-,$(CELLS))
 .DELETE_ON_ERROR:
 
@@ -112,7 +112,7 @@ reports/cells.md: checks $(B)/abut/drc.result cells/outside.txt $(foreach c,$(EX
 
 # ---- tests ----
 # verdict: every cell DRC-clean, LVS-matched, pin access >= 2 and equal to the solver's count
-test: all unit faults spice-test lef-test xor energy twins
+test: all unit faults spice-test lef-test xor energy twins straps
 	$(SENREC) verdict --build $(B) --abut $(B)/abut/drc.result $(CELLS)
 	@bash scripts/ci_summary.sh $(B) $(CELLS)
 
@@ -131,6 +131,13 @@ xor: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 TWINS    := $(foreach c,$(CELLS) $(EXTRA),$(if $(shell grep -l '^twins:' cells/$(c)/$(c).yaml),$(if $(call parts_of,$(c)),,$(c))))
 twins: $(foreach c,$(TWINS),$(B)/$(c)/$(c).plan.json)
 	$(ST) twins bash -c 'for p in $^; do python3 tests/check_twins.py $$p || exit 1; done'
+
+# the block's power-clock straps (tech/template.txt strap_tracks): every laid-out cell leaves them
+# room, the gate's just-past cases (tests/cases/straps), the composed cells strapped (DRC, LVS)
+# and a damaged copy shorted through a strap (tests/run_straps.sh)
+COMPOSED := $(foreach c,$(CELLS) $(EXTRA),$(if $(call parts_of,$(c)),$(c)))
+straps: $(foreach c,$(CELLS) $(EXTRA),$(B)/$(c)/$(c).gds) $(B)/inv/inv.gds $(B)/fill4/fill4.gds $(SENREC) klayout/straps.py klayout/damage.py
+	$(ST) straps bash tests/run_straps.sh $(B) $(SENREC) $(COMPOSED) -- $(CELLS) $(EXTRA) 2>&1 | tee $(B)/straps.log; exit $${PIPESTATUS[0]}
 
 spice-test: $(SENREC)
 	$(ST) spice-schem $(MAKE) -C spice -j$(NPROC) test

@@ -1,6 +1,9 @@
 # Abutment array: every cell beside every other (each ordered pair once) in four rows:
 # R0, mirrored in y (MX, sharing VDD with the row below), mirrored in x (M90, sharing VSS),
-# and rotated (R180, sharing VDD). Cells are read from build/<cell>/<cell>.gds.
+# and rotated (R180, sharing VDD). Cells are read from build/<cell>/<cell>.gds. Over every row the
+# block's power-clock straps are drawn as a block draws them (klayout/straps.py: one Metal3 strap
+# per phase on its track, a Via2 on every power-clock bar of that phase), so the kit's DRC of the
+# array also checks the straps against every cell in every orientation.
 #   klayout -zz -r abut.py -rd cells="a b c" -rd build=BUILD -rd out=abut.gds
 import os
 import sys
@@ -8,6 +11,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import straps  # noqa: E402
 import template  # noqa: E402
 
 T = template.load()
@@ -41,7 +45,8 @@ for code, y in rows:
         t = pya.DTrans(code, pya.DVector(x + (w if mirrored_x else 0.0), y))
         top.insert(pya.DCellInstArray(ly.cell(n).cell_index(), t))
         x += w
+nstraps, nvias = straps.add(ly, top)
 tmp = out + '.tmp.gds'  # noqa: F821
 ly.write(tmp)
 os.replace(tmp, out)  # noqa: F821
-print(f'abut: {len(seq)} cells per row, 4 rows')
+print(f'abut: {len(seq)} cells per row, 4 rows, {nstraps} straps, {nvias} Via2s on power-clock bars')

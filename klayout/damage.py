@@ -9,6 +9,12 @@
 #              (LVS must see an open)
 #   jumper_on_pin  copy one Metal2 jumper onto the first free Metal2 track pin NAME counts
 #              (the pin-access checker must count one track fewer for NAME)
+#   m3_box     add a Metal3 rectangle box="x1 y1 x2 y2" (um): the strap checks (tests/run_straps.sh)
+#   pc_bar     add a Metal2 bar box="x1 y1 x2 y2" labelled as power-clock pin NAME (Metal2.pin and
+#              Metal2.text): a bar that does or does not cover a strap's Via2 landing
+#   pc_on_strap  a Via2 and a Metal3 pad on power-clock pin NAME's first bar, on the strap track of
+#              the next phase (a cell's own Metal3 on a strap track: the strap then shorts NAME to
+#              that phase, which only LVS of the strapped copy sees)
 #   squeeze    move the rightmost Metal1 trunk piece of the pin NAME 0.10 um towards its left
 #              neighbour of another net... (DRC must flag a Metal1 spacing rule)
 import os
@@ -125,6 +131,30 @@ elif kind in ('drop_jumper', 'jumper_on_pin'):  # noqa: F821
             j += 1
         dx = int(round(x / dbu)) - victim.bbox().center().x
         top.shapes(L['Metal2']).insert(victim.moved(dx, 0))
+elif kind in ('m3_box', 'pc_bar'):  # noqa: F821
+    x1, y1, x2, y2 = (float(v) for v in box.split())  # noqa: F821
+    b = pya.DBox(x1, y1, x2, y2)
+    if kind == 'm3_box':  # noqa: F821
+        top.shapes(L['Metal3']).insert(b)
+    else:
+        top.shapes(L['Metal2']).insert(b)
+        top.shapes(L['Metal2.pin']).insert(b)
+        top.shapes(L['Metal2.text']).insert(pya.DText(pin, pya.DTrans(b.center().x, b.center().y)))  # noqa: F821
+elif kind == 'pc_on_strap':  # noqa: F821
+    pins2 = pya.Region(top.begin_shapes_rec(L['Metal2.pin'])).merged()
+    pts = [pya.Point(sh.text_pos.x, sh.text_pos.y) for sh in top.shapes(L['Metal2.text']).each()
+           if sh.is_text() and sh.text_string == pin]  # noqa: F821
+    bars = sorted((p.bbox() for p in pins2.each() if any(p.inside(q) for q in pts)), key=lambda b: b.left)
+    if not bars:
+        raise SystemExit(f'damage: no Metal2 pin {pin}')  # noqa: F821
+    tracks = T['strap_tracks']
+    phase = int(pin[2:] or 1)  # noqa: F821
+    k = int(tracks[phase % len(tracks)])  # the next phase's strap track
+    x = bars[0].center().x * dbu
+    y = T['m1_offset'] + k * T['m1_pitch']
+    top.shapes(L['Via2']).insert(pya.DBox(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+    top.shapes(L['Metal3']).insert(pya.DBox(x - 0.145, y - 0.1, x + 0.145, y + 0.1))
+    print(f'{pin} bar at x {x:.3f} joined to Metal3 on strap track {k} (phase {phase % len(tracks) + 1})')  # noqa: F821
 else:
     raise SystemExit(f'damage: unknown kind {kind}')  # noqa: F821
 tmp = out + '.tmp.gds'  # noqa: F821

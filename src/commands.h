@@ -18,6 +18,7 @@ int cmd_spice(const std::vector<std::string>& args);         // src/netlist/
 int cmd_report_cells(const std::vector<std::string>& args);  // src/plan/
 int cmd_verdict(const std::vector<std::string>& args);       // src/plan/
 int cmd_lef_check(const std::vector<std::string>& args);     // src/views/
+int cmd_strap_check(const std::vector<std::string>& args);   // src/views/
 int cmd_sim_check(const std::vector<std::string>& args);    // src/sim/
 int cmd_measure(const std::vector<std::string>& args);       // src/measure/
 int cmd_fit(const std::vector<std::string>& args);           // src/measure/

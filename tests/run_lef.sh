@@ -26,6 +26,28 @@ elif grep -q "is not on the pin's GDS shapes" $d/moved.log; then
 else
     echo "FAIL lef-check failed for another reason:"; cat $d/moved.log; fail=1
 fi
+# the straps (tests/cases/straps/lef.txt): the LEF alone shows the strap tracks free of Metal3 and
+# every power-clock bar covering each strap's Via2 landing; a case at each limit passes, a grid
+# step past it fails
+if build/cmake/senrec lef-check --lef lib/senrec.lef --straps-only > $d/straps.log 2>&1; then
+    echo "ok   lef-check --straps-only: $(tail -1 $d/straps.log | sed 's/^lef-check: //')"
+else
+    echo "FAIL lef-check --straps-only on lib/senrec.lef:"; cat $d/straps.log; fail=1
+fi
+i=0
+while IFS='|' read -r macro edit rect want; do
+    macro=$(echo $macro); [ -z "$macro" ] || [ "${macro:0:1}" = "#" ] && continue
+    edit=$(echo $edit); rect=$(echo $rect); want=$(echo $want); i=$((i+1))
+    awk -v m="$macro" -v e="$edit" -v r="$rect" '
+        $1 == "MACRO" {inm = ($2 == m)} $1 == "PIN" {pin = $2}
+        inm && e == "obs" && $1 == "OBS" {print; print "    LAYER Metal3 ;"; print "      RECT " r " ;"; next}
+        inm && e == "pin " pin && $1 == "RECT" && !done {print "        RECT " r " ;"; done = 1; next}
+        {print}' lib/senrec.lef > $d/strap$i.lef
+    if cmp -s lib/senrec.lef $d/strap$i.lef; then echo "FAIL strap case $i: $macro $edit not found"; fail=1; continue; fi
+    if build/cmake/senrec lef-check --lef $d/strap$i.lef --straps-only > $d/strap$i.log 2>&1; then got=pass; else got=fail; fi
+    if [ $got = $want ]; then echo "ok   strap case $i: $macro $edit [$rect]: $got"
+    else echo "FAIL strap case $i: $macro $edit [$rect]: $got, want $want"; cat $d/strap$i.log; fail=1; fi
+done < tests/cases/straps/lef.txt
 # the committed LEF equals the regenerated one (in a git checkout)
 if git rev-parse --git-dir > /dev/null 2>&1 && git ls-files --error-unmatch lib/senrec.lef > /dev/null 2>&1; then
     if git diff --quiet -- lib/senrec.lef; then echo "ok   lib/senrec.lef equals the committed one"

@@ -107,5 +107,28 @@ expect "outside: unlisted folder" 1 "missing.txt: cell folder 'c' is in neither 
 expect "outside: in both lists" 1 "both.txt:1: 'a' is in the library list too" "$senrec" report-cells --build $o/build --outside $o/both.txt --cells-dir $o/cells --out "$out/o2" a
 expect "outside: no reason" 1 "noreason.txt:1: no reason given for 'b'" "$senrec" report-cells --build $o/build --outside $o/noreason.txt --cells-dir $o/cells --out "$out/on" a
 for x in ob om o2 on; do [ -e "$out/$x" ] && { echo "FAIL outside: bad list left $x"; fail=1; }; done
+# the block's power-clock straps (tech/template.txt strap_tracks): the composed c2's Metal3 keeps
+# M3.b from every strap; a template whose strap misses the power-clock bars, or that names a track
+# twice, is refused with its file:line
+n=$((n+1))
+if python3 -c "
+import json, sys
+t = {}
+for l in open('tech/template.txt'):
+    f = l.split('#')[0].split()
+    if f: t[f[0]] = [float(v) for v in f[1:]]
+ys = [t['m1_offset'][0] + k * t['m1_pitch'][0] for k in t['strap_tracks']]
+lo, hi = min(ys) - t['strap_width'][0] / 2 - t['m3_space'][0], max(ys) + t['strap_width'][0] / 2 + t['m3_space'][0]
+m3 = [s['box'] for s in json.load(open(sys.argv[1]))['shapes'] if s['layer'] == 'Metal3']
+sys.exit(0 if m3 and all(b[3] <= lo + 1e-6 or b[1] >= hi - 1e-6 for b in m3) else 1)" "$out/c2/c2.plan.json"; then
+    echo "ok   compose: c2's Metal3 keeps clear of the straps"
+else
+    echo "FAIL compose: c2's Metal3 within the straps' keep-out (or none)"; fail=1
+fi
+sed 's/^strap_tracks .*/strap_tracks 1 2 3 4 5 6/' tech/template.txt > "$out/t_span.txt"
+sed 's/^strap_tracks .*/strap_tracks 3 4 4 5 6 7/' tech/template.txt > "$out/t_twice.txt"
+line=$(grep -n '^strap_tracks' tech/template.txt | cut -d: -f1)
+expect "straps: a strap off the bars" 1 "t_span.txt:$line: strap_tracks: track 1: its Via2 does not land on the power-clock bar" env SENREC_TEMPLATE="$out/t_span.txt" "$senrec" strap-check --gds none.gds --cell none
+expect "straps: a track named twice" 1 "t_twice.txt:$line: strap_tracks: '4' is not a distinct whole Metal3 track" env SENREC_TEMPLATE="$out/t_twice.txt" "$senrec" strap-check --gds none.gds --cell none
 echo "unit: $n cases, $([ $fail = 0 ] && echo all passed || echo FAILURES)"
 exit $fail

@@ -6,8 +6,9 @@
 // its free Metal2 tracks (Via1 on the pin's Metal1, Via2 on the wire); a power-clock bar takes a
 // Via2 where the wire crosses it. CP-SAT chooses the Metal3 track of every net and the stub track
 // of every part pin such that wires of different nets on one Metal3 track, and stubs of different
-// nets on one Metal2 track, keep their spacing, and every signal pin of the cell keeps at least
-// pin_access (2) Metal2 tracks that no Metal2 touches.
+// nets on one Metal2 track, keep their spacing, no wire comes near a block's power-clock strap
+// (tech/template.txt strap_tracks), and every signal pin of the cell keeps at least pin_access (2)
+// Metal2 tracks that no Metal2 touches.
 #include "commands.h"
 #include "netlist/cdl.h"
 #include "netlist/genin.h"
@@ -17,6 +18,7 @@
 #include "util/error.h"
 #include "util/json_lite.h"
 #include "util/rect.h"
+#include "util/straps.h"
 #include "util/template.h"
 #include "ortools/sat/cp_model.h"
 #include <algorithm>
@@ -232,6 +234,7 @@ int cmd_compose(const std::vector<std::string>& args) {
     const double via = g.via, v1_end = g.via_end, v2 = T.num("via2_size"), v2_end = T.num("via2_endcap");
     const double m2s = T.num("m2_space"), m3w = T.num("m3_width"), m3s = T.num("m3_space"), m2_len = T.num("m2_min_area") / g.m2w;
     const int n3 = (int)std::lround(H / g.m1p);  // Metal3 tracks in the cell height
+    const Straps& straps = Straps::get();
     auto y3 = [&](int k) { return g.m1o + g.m1p * k; };
     std::vector<End> ends;
     std::map<std::string, std::vector<int>> net_ends;
@@ -321,18 +324,14 @@ int cmd_compose(const std::vector<std::string>& args) {
             // abutment: a stub keeps half the Metal2 spacing from the cell's top and bottom (a
             // flipped row's cell has its own Metal2 beyond), so the wire's Via2 does too
             if (y3(k) - v2 / 2 - v2_end < m2s / 2 - 1e-9 || y3(k) + v2 / 2 + v2_end > H - m2s / 2 + 1e-9) continue;
+            // the block's power-clock straps run on their tracks across every cell (tech/template.txt)
+            if (straps.violates(y3(k) - m3w / 2, y3(k) + m3w / 2)) continue;
             tk[n][k] = cp.NewBoolVar();
             all.push_back(tk[n][k]);
         }
-        if (all.empty()) throw Error(sizes, gi.parts_line, "net " + n + ": no Metal3 track where its Via2s fit");
+        if (all.empty()) throw Error(sizes, gi.parts_line, "net " + n + ": no Metal3 track where its Via2s fit" + (pc ? " off the straps" : ""));
         cp.AddExactlyOne(all);
     }
-    // wires of different nets on one track keep m3_space
-    for (auto a = span.begin(); a != span.end(); ++a)
-        for (auto b = std::next(a); b != span.end(); ++b)
-            if (a->second.first < b->second.second + m3s && b->second.first < a->second.second + m3s)
-                for (const auto& [k, va] : tk[a->first])
-                    if (tk[b->first].count(k)) cp.AddBoolOr({va.Not(), tk[b->first].at(k).Not()});
     // stubs: one option per signal end
     std::vector<std::vector<BoolVar>> uo(ends.size());
     std::map<int, std::vector<std::pair<int, int>>> on_track;  // global Metal2 track -> (end, option)
@@ -347,6 +346,35 @@ int cmd_compose(const std::vector<std::string>& args) {
         }
         cp.AddExactlyOne(uo[e]);
     }
+    // wires of different nets on one track keep m3_space. A wire runs between its outermost
+    // chosen ends (lo..hi: Metal2 centres in nm, bounded by the ends' chosen stub tracks and bars),
+    // so two nets share a track when one wire ends before the other starts
+    const auto nm = [](double x) { return (int64_t)std::llround(x * 1000); };
+    const int64_t gap = nm(v2 + 2 * v2_end + m3s);
+    std::map<std::string, std::pair<IntVar, IntVar>> ext;  // net -> (lo, hi)
+    for (const auto& [n, es] : net_ends) {
+        const operations_research::Domain dom(nm(span[n].first + v2 / 2 + v2_end), nm(span[n].second - v2 / 2 - v2_end));
+        IntVar lo = cp.NewIntVar(dom), hi = cp.NewIntVar(dom);
+        for (int e : es) {
+            LinearExpr x;
+            if (ends[e].bar) x = LinearExpr(nm(ends[e].bar_x));
+            else
+                for (size_t o = 0; o < uo[e].size(); ++o) x += uo[e][o] * nm(g.m2_x(ends[e].opts[o].first));
+            cp.AddLessOrEqual(lo, x);
+            cp.AddGreaterOrEqual(hi, x);
+        }
+        ext.emplace(n, std::make_pair(lo, hi));
+    }
+    for (auto a = span.begin(); a != span.end(); ++a)
+        for (auto b = std::next(a); b != span.end(); ++b) {
+            if (!(a->second.first < b->second.second + m3s && b->second.first < a->second.second + m3s)) continue;
+            const auto &A = ext.at(a->first), &B = ext.at(b->first);
+            BoolVar ab = cp.NewBoolVar(), ba = cp.NewBoolVar();  // a's wire ends before b's starts, or b's before a's
+            cp.AddLessOrEqual(A.second + gap, B.first).OnlyEnforceIf(ab);
+            cp.AddLessOrEqual(B.second + gap, A.first).OnlyEnforceIf(ba);
+            for (const auto& [k, va] : tk[a->first])
+                if (tk[b->first].count(k)) cp.AddBoolOr({va.Not(), tk[b->first].at(k).Not(), ab, ba});
+        }
     // twin rails (generator input `twins`) with mirrored parts: the join is the mirror image of
     // itself. Each part has a mirror image (the pairs of `twin_parts`, else part N+1-i): the same
     // cell, mirrored the other way, carrying the twin nets on the same pins; every stub has its

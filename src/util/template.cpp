@@ -31,6 +31,7 @@ Template Template::load(const std::string& path) {
         if (vals.empty()) throw Error(path, lineno, "key '" + key + "' has no value");
         if (t.values_.count(key)) throw Error(path, lineno, "key '" + key + "' given twice");
         t.values_[key] = vals;
+        t.lines_[key] = lineno;
     }
     return t;
 }
@@ -47,6 +48,11 @@ std::vector<double> Template::list(const std::string& key) const {
     auto it = values_.find(key);
     if (it == values_.end()) throw Error(path_ + ": missing template key '" + key + "'");
     return it->second;
+}
+
+int Template::line(const std::string& key) const {
+    auto it = lines_.find(key);
+    return it == lines_.end() ? 0 : it->second;
 }
 
 double Template::num(const std::string& key) const { return list(key).front(); }

@@ -12,8 +12,10 @@ public:
     double num(const std::string& key) const;
     std::vector<double> list(const std::string& key) const;
     const std::string& path() const { return path_; }
+    int line(const std::string& key) const;  // the line a key is on (for file:line errors)
 private:
     std::string path_;
+    std::map<std::string, int> lines_;
     std::map<std::string, std::vector<double>> values_;
 };
 }  // namespace senrec

@@ -1,9 +1,12 @@
 // lef-check: every LEF pin rectangle against the GDS shapes of that pin (both ways), and the
-// macro SIZE against the GDS boundary. Reads the LEF text and the GDS directly.
+// macro SIZE against the GDS boundary; and the block's power-clock straps (tech/template.txt
+// strap_tracks): no Metal3 of a macro (OBS or pin) within m3_space of a strap track, and every
+// power-clock pin's Metal2 covering each strap's Via2 landing. Reads the LEF text and the GDS.
 #include "commands.h"
 #include "util/cli.h"
 #include "util/error.h"
 #include "util/rect.h"
+#include "util/straps.h"
 #include "views/gds.h"
 #include <cmath>
 #include <cstdio>
@@ -19,6 +22,7 @@ namespace {
 struct LefMacro {
     double w = 0, h = 0;
     std::map<std::string, std::map<std::string, std::vector<Rect>>> pins;  // pin -> layer -> rects
+    std::map<std::string, std::vector<Rect>> obs;                          // layer -> OBS rects
     int line = 0;
 };
 std::map<std::string, LefMacro> read_lef(const std::string& path) {
@@ -46,10 +50,11 @@ std::map<std::string, LefMacro> read_lef(const std::string& path) {
             if (what.empty()) { in_port = false; in_obs = false; }
             else if (what == macro) macro.clear();
         } else if (k == "LAYER") { ss >> layer; }
-        else if (k == "RECT" && in_port && !in_obs && !macro.empty()) {
+        else if (k == "RECT" && (in_port || in_obs) && !macro.empty()) {
             Rect r;
             if (!(ss >> r.x1 >> r.y1 >> r.x2 >> r.y2)) throw Error(path, n, "malformed RECT");
-            out[macro].pins[pin][layer].push_back(r);
+            if (in_obs) out[macro].obs[layer].push_back(r);
+            else out[macro].pins[pin][layer].push_back(r);
         }
     }
     return out;
@@ -58,10 +63,12 @@ bool touch(const Rect& a, const Rect& b) { return a.x1 <= b.x2 + 1e-6 && b.x1 <=
 }  // namespace
 
 int cmd_lef_check(const std::vector<std::string>& args) {
-    Options op = parse_options("lef-check", args, {"--lef", "--build"});
+    Options op = parse_options("lef-check", args, {"--lef", "--build"}, {"--straps-only"});
     std::string lef = op.get("--lef"), build = op.get("--build");
-    const std::vector<std::string>& cells = op.positional;
-    if (lef.empty() || build.empty() || cells.empty()) throw Error("lef-check needs --lef FILE --build DIR CELL...");
+    const bool straps_only = op.flags.count("--straps-only") > 0;  // the LEF alone: its strap room
+    const std::vector<std::string> cells = straps_only ? std::vector<std::string>() : op.positional;
+    if (lef.empty() || (!straps_only && (build.empty() || cells.empty())))
+        throw Error("lef-check needs --lef FILE --build DIR CELL... (or --lef FILE --straps-only)");
     auto macros = read_lef(lef);
     const std::map<std::string, std::pair<int, int>> pin_layer{{"Metal1", {8, 2}}, {"Metal2", {10, 2}}};
     const std::map<std::string, int> text_layer{{"Metal1", 8}, {"Metal2", 10}};
@@ -119,7 +126,32 @@ int cmd_lef_check(const std::vector<std::string>& args) {
             }
         }
     }
+    // the straps, on the LEF alone (what a block's strap script sees)
+    for (const auto& [name, m] : macros) {
+        std::vector<Rect> m3 = m.obs.count("Metal3") ? m.obs.at("Metal3") : std::vector<Rect>();
+        std::map<std::string, std::vector<std::vector<Rect>>> pc;
+        for (const auto& [p, lv] : m.pins) {
+            if (lv.count("Metal3")) m3.insert(m3.end(), lv.at("Metal3").begin(), lv.at("Metal3").end());
+            if (!is_power_clock(p) || !lv.count("Metal2")) continue;
+            // connected pieces of the pin's Metal2 rectangles
+            const auto& rs = lv.at("Metal2");
+            std::vector<int> par(rs.size());
+            for (size_t i = 0; i < rs.size(); ++i) par[i] = (int)i;
+            std::function<int(int)> find = [&](int x) { return par[x] == x ? x : par[x] = find(par[x]); };
+            for (size_t i = 0; i < rs.size(); ++i)
+                for (size_t j = i + 1; j < rs.size(); ++j)
+                    if (touch(rs[i], rs[j])) par[find((int)i)] = find((int)j);
+            std::map<int, std::vector<Rect>> pieces;
+            for (size_t i = 0; i < rs.size(); ++i) pieces[find((int)i)].push_back(rs[i]);
+            for (auto& [root, v] : pieces) pc[p].push_back(v);
+        }
+        for (const auto& msg : strap_problems("MACRO " + name, m3, pc)) {
+            std::fprintf(stderr, "lef-check: %s (%s:%d)\n", msg.c_str(), lef.c_str(), m.line);
+            ++bad;
+        }
+    }
     if (bad) { std::fprintf(stderr, "lef-check: %d problem(s)\n", bad); return 1; }
-    std::printf("lef-check: %zu cells, %d pin rectangles, all on their GDS shapes\n", cells.size(), checked);
+    std::printf("lef-check: %zu cells, %d pin rectangles, all on their GDS shapes; %zu strap tracks free, every power-clock bar lands their Via2\n",
+                cells.size(), checked, Straps::get().tracks.size());
     return 0;
 }

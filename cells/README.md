@@ -23,8 +23,11 @@ its own). With `twins: [[a, ab], [y, yb]]` and mirrored parts the join is its ow
 (part N+1-i is part i mirrored, carrying the twin nets; or the pairs `twin_parts: [[1, 2], [3, 4]]`). The cell's own CDL stays the hand-written
 LVS reference; the parts must make up its devices. Parts route with `pin_access: 3` (free Metal2
 tracks per signal pin, default 2, or `{pin: N}` per pin), so that a joined pin keeps two after the
-composer's Metal2 stub takes one. scrb_buf, nsrb_buf and scrb_tg6 are composed of an input part
-and a restoration part per rail (docs/design.md).
+composer's Metal2 stub takes one. The join keeps clear of the block's power-clock straps
+(tech/template.txt `strap_tracks`), which leaves it Metal3 tracks 1, 2, 9 and 10: scrb_buf, nsrb_buf
+and scrb_tg6 are therefore composed of five parts that each hold both rails of one stage of the
+circuit (cells/parts/in_tg2, iso_tg2, ... ), so that each power-clock but PC1 stays inside one part
+and at most three nets cross any part boundary (docs/design.md).
 
 ## Taps
 Every cell carries a ptap1 strip under VSS and an ntap1 strip under VDD, drawn from the

@@ -23,6 +23,23 @@
   y = 0.62 to 4.42. Track 0 stays free for signals and the power-clocks' Via1 windows do not
   crowd each other (with pins on tracks 0, 1, 2 the cross-coupled cells did not route).
   Signal pins are Metal1.
+- **Power-clock straps** (`strap_tracks 3 4 5 6 7 8`, `strap_width 0.20`): in a block each phase
+  is one Metal3 strap along every row on the Metal3 track of its phase (phase 1 on track 3, y =
+  1.47, ... phase 6 on track 8, y = 3.57), joined by a Via2 to every power-clock bar of that phase
+  it crosses. Every track lies where the Via2 (0.19) with the 0.05 Metal2 endcap (V2.c1) lands on
+  the bar 0.62 .. 4.42 (tracks 2..9); the six in the middle leave tracks 1, 2 and 9, 10 to the
+  cells. No cell draws Metal3 within M3.b (0.21) of a strap: Metal3 stays out of y = 1.16 .. 3.88.
+  A strap crossing a cell's own Metal3 shorts the power-clocks through the cell, which neither
+  OpenROAD's router nor the kit's DRC sees (shared/KIT-NOTES.md); LVS does. `senrec strap-check`
+  (GDS) and `senrec lef-check` (LEF) enforce both sides: no Metal3 in the keep-out, every labelled
+  power-clock bar covering each strap's Via2 landing. `klayout/straps.py` draws the straps as a
+  block will (over one cell or every instance of an array, each in its own frame); the abutment
+  array carries them, so its DRC checks them against every cell in all four orientations, and
+  `tests/run_straps.sh` runs the kit's DRC and LVS on every composed cell with its straps drawn.
+  The keep-out and the landing equal the kit's rules: at each limit the strapped copy is DRC-clean,
+  a grid step past it the kit's DRC reports M3.b or V2.c1 (tests/cases/straps/expect.txt).
+  Left for the block: a cell's Metal3 on tracks 2 and 9 couples to the straps of phases 1 and 6
+  beside it (about 0.2 fF/um at minimum spacing), which a cell measured alone does not see.
 
 ## Flow of one cell
 1. `senrec place-route` (C++, OR-Tools CP-SAT, one worker, deterministic time budgets: the same
@@ -169,9 +186,14 @@
      the cell that appears in more than one part gets one horizontal Metal3 wire on a Metal3 track
      (y = 0.21 + 0.42 k, the tech LEF's pitch); each part pin on it drops a Metal2 stub from a Via1 on
      its Metal1 to a Via2 under the wire, and each power-clock bar takes a Via2 where its wire
-     crosses it (tracks k = 2..9, where the Via2 fits the bar). A CP-SAT model chooses the Metal3
+     crosses it (tracks k = 2..9, where the Via2 fits the bar). No wire comes within M3.b of a
+     power-clock strap (Template, above): the join has tracks 1, 2, 9 and 10, power-clock wires
+     only 2 and 9. A CP-SAT model chooses the Metal3
      track of every net and the Metal2 track of every stub: wires of different nets on one track
-     keep M3.b (over the extent of every option), stubs keep M2.b from each other and from the
+     keep M3.b, each wire running between its outermost chosen stubs and bars (integer extents
+     bounded by the chosen stub tracks, and an order literal per pair of nets sharing a track;
+     until the straps took six tracks the extents were taken over every option, which with four
+     tracks made every join of the new parts infeasible), stubs keep M2.b from each other and from the
      parts' own Metal2 (jumpers, bars), stubs grow to M2.d, and every signal pin of the cell keeps
      `pin_access` (2) Metal2 tracks that no Metal2 touches, counted over all its parts' pieces (a
      stub takes its track). Budget `compose_det_limit`. The parts therefore route with `pin_access:
@@ -185,7 +207,7 @@
      the bars where they cross. Within a composed cell the Metal3 tracks its wires use are taken
      (LEF OBS). When the join is infeasible, the pins' access requirements are assumptions and
      the error names the pins of the infeasible core. Abutment: a stub keeps half the Metal2
-     spacing from the cell's top and bottom (so Metal3 tracks k = 1..10) and a wire end half the
+     spacing from the cell's top and bottom (so Metal3 tracks k = 1..10, less the straps') and a wire end half the
      Metal3 spacing from the sides (no Via2 on the first or last Metal2 track), whatever stands
      beside or above the cell. The composed cell draws its own rails, wells, implants and taps
      over its whole width.
