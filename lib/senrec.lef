@@ -1198,7 +1198,7 @@ MACRO nsrb_buf
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN nsrb_buf 0 0 ;
-  SIZE 18.240 BY 5.040 ;
+  SIZE 15.360 BY 5.040 ;
   SYMMETRY X Y ;
   SITE senrec_site ;
   PIN a
@@ -1206,11 +1206,13 @@ MACRO nsrb_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 10.175 2.205 11.200 2.415 ;
-        RECT 10.940 1.785 12.475 1.995 ;
-        RECT 10.990 1.995 11.150 2.205 ;
-        RECT 15.365 2.625 16.900 2.835 ;
-        RECT 17.150 1.785 17.665 1.995 ;
+        RECT 1.370 2.625 3.670 2.835 ;
+        RECT 3.410 1.365 3.670 1.575 ;
+        RECT 3.410 1.785 3.670 1.995 ;
+        RECT 3.410 2.205 3.670 2.415 ;
+        RECT 3.460 1.575 3.620 1.785 ;
+        RECT 3.460 1.995 3.620 2.205 ;
+        RECT 3.460 2.415 3.620 2.625 ;
     END
   END a
   PIN ab
@@ -1218,11 +1220,8 @@ MACRO nsrb_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 10.175 1.785 10.690 1.995 ;
-        RECT 10.940 2.625 12.475 2.835 ;
-        RECT 15.365 1.785 16.900 1.995 ;
-        RECT 16.640 2.205 17.665 2.415 ;
-        RECT 16.690 1.995 16.850 2.205 ;
+        RECT 0.860 2.205 1.375 2.415 ;
+        RECT 2.390 3.045 3.670 3.255 ;
     END
   END ab
   PIN z
@@ -1230,16 +1229,7 @@ MACRO nsrb_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.785 0.610 1.995 ;
-        RECT 0.860 2.625 2.395 2.835 ;
-        RECT 7.205 1.785 8.740 1.995 ;
-        RECT 8.225 3.045 9.505 3.255 ;
-        RECT 8.480 2.205 9.250 2.415 ;
-        RECT 8.530 1.995 8.690 2.205 ;
-        RECT 8.990 2.625 9.505 2.835 ;
-        RECT 9.040 2.415 9.200 2.625 ;
-        RECT 9.040 2.835 9.200 3.045 ;
-        RECT 9.295 2.835 9.455 3.045 ;
+        RECT 12.830 3.045 14.875 3.255 ;
     END
   END z
   PIN zb
@@ -1247,16 +1237,7 @@ MACRO nsrb_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 2.625 0.610 2.835 ;
-        RECT 0.095 3.045 1.375 3.255 ;
-        RECT 0.145 2.835 0.305 3.045 ;
-        RECT 0.350 2.205 1.120 2.415 ;
-        RECT 0.400 2.415 0.560 2.625 ;
-        RECT 0.400 2.835 0.560 3.045 ;
-        RECT 0.860 1.785 2.395 1.995 ;
-        RECT 0.910 1.995 1.070 2.205 ;
-        RECT 7.205 2.625 8.740 2.835 ;
-        RECT 8.990 1.785 9.505 1.995 ;
+        RECT 13.340 2.205 14.875 2.415 ;
     END
   END zb
   PIN y
@@ -1264,39 +1245,23 @@ MACRO nsrb_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.880 3.465 2.395 3.675 ;
-        RECT 2.135 1.365 4.180 1.575 ;
-        RECT 2.135 3.045 2.905 3.255 ;
-        RECT 2.185 3.255 2.345 3.465 ;
-        RECT 2.645 2.625 4.180 2.835 ;
-        RECT 2.695 2.835 2.855 3.045 ;
-        RECT 3.920 1.785 4.180 1.995 ;
-        RECT 3.970 1.575 4.130 1.785 ;
-        RECT 4.910 1.365 5.170 1.575 ;
-        RECT 4.910 1.785 5.170 1.995 ;
-        RECT 4.910 2.205 6.190 2.415 ;
-        RECT 4.910 2.625 5.170 2.835 ;
-        RECT 4.910 3.045 5.680 3.255 ;
-        RECT 4.960 1.575 5.120 1.785 ;
-        RECT 4.960 1.995 5.120 2.205 ;
-        RECT 4.960 2.415 5.120 2.625 ;
-        RECT 4.960 2.835 5.120 3.045 ;
-        RECT 5.930 1.785 6.700 1.995 ;
-        RECT 5.980 1.995 6.140 2.205 ;
-        RECT 10.940 3.045 12.475 3.255 ;
-        RECT 12.215 1.365 12.730 1.575 ;
-        RECT 12.215 3.465 13.495 3.675 ;
-        RECT 12.265 3.255 12.425 3.465 ;
-        RECT 12.980 2.625 13.750 2.835 ;
-        RECT 12.980 3.045 13.750 3.255 ;
-        RECT 13.030 2.835 13.190 3.045 ;
-        RECT 13.285 3.255 13.445 3.465 ;
-        RECT 13.490 1.365 13.750 1.575 ;
-        RECT 13.490 1.785 13.750 1.995 ;
-        RECT 13.490 2.205 13.750 2.415 ;
-        RECT 13.540 1.575 13.700 1.785 ;
-        RECT 13.540 1.995 13.700 2.205 ;
-        RECT 13.540 2.835 13.700 3.045 ;
+        RECT 5.465 3.045 6.235 3.255 ;
+        RECT 5.465 3.465 5.725 3.675 ;
+        RECT 5.515 3.255 5.675 3.465 ;
+        RECT 5.975 1.365 6.745 1.575 ;
+        RECT 5.975 2.625 6.490 2.835 ;
+        RECT 6.025 2.835 6.185 3.045 ;
+        RECT 7.295 1.365 7.555 1.575 ;
+        RECT 7.295 1.785 8.575 1.995 ;
+        RECT 7.345 1.575 7.505 1.785 ;
+        RECT 10.745 2.625 11.770 2.835 ;
+        RECT 10.745 3.045 11.005 3.255 ;
+        RECT 10.745 3.465 11.005 3.675 ;
+        RECT 10.795 2.835 10.955 3.045 ;
+        RECT 10.795 3.255 10.955 3.465 ;
+        RECT 11.255 1.365 12.025 1.575 ;
+        RECT 11.510 2.205 11.770 2.415 ;
+        RECT 11.560 2.415 11.720 2.625 ;
     END
   END y
   PIN yb
@@ -1304,39 +1269,23 @@ MACRO nsrb_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.900 1.785 3.670 1.995 ;
-        RECT 3.410 2.205 4.690 2.415 ;
-        RECT 3.460 1.995 3.620 2.205 ;
-        RECT 3.920 3.045 4.690 3.255 ;
-        RECT 4.430 1.365 4.690 1.575 ;
-        RECT 4.430 1.785 4.690 1.995 ;
-        RECT 4.430 2.625 4.690 2.835 ;
-        RECT 4.480 1.575 4.640 1.785 ;
-        RECT 4.480 1.995 4.640 2.205 ;
-        RECT 4.480 2.415 4.640 2.625 ;
-        RECT 4.480 2.835 4.640 3.045 ;
-        RECT 5.420 1.365 7.465 1.575 ;
-        RECT 5.420 1.785 5.680 1.995 ;
-        RECT 5.420 2.625 6.955 2.835 ;
-        RECT 5.470 1.575 5.630 1.785 ;
-        RECT 6.695 3.045 7.465 3.255 ;
-        RECT 6.745 2.835 6.905 3.045 ;
-        RECT 7.205 3.465 7.720 3.675 ;
-        RECT 7.255 3.255 7.415 3.465 ;
-        RECT 14.090 1.365 14.350 1.575 ;
-        RECT 14.090 1.785 14.350 1.995 ;
-        RECT 14.090 2.205 14.350 2.415 ;
-        RECT 14.090 2.625 14.860 2.835 ;
-        RECT 14.090 3.045 14.860 3.255 ;
-        RECT 14.140 1.575 14.300 1.785 ;
-        RECT 14.140 1.995 14.300 2.205 ;
-        RECT 14.140 2.835 14.300 3.045 ;
-        RECT 14.345 3.465 15.625 3.675 ;
-        RECT 14.395 3.255 14.555 3.465 ;
-        RECT 14.650 2.835 14.810 3.045 ;
-        RECT 15.110 1.365 15.625 1.575 ;
-        RECT 15.365 3.045 16.900 3.255 ;
-        RECT 15.415 3.255 15.575 3.465 ;
+        RECT 3.935 1.365 4.705 1.575 ;
+        RECT 4.700 3.045 5.215 3.255 ;
+        RECT 4.955 3.465 5.215 3.675 ;
+        RECT 5.005 3.255 5.165 3.465 ;
+        RECT 7.295 2.205 8.830 2.415 ;
+        RECT 8.315 1.365 8.830 1.575 ;
+        RECT 9.215 1.365 9.985 1.575 ;
+        RECT 9.470 1.785 9.730 1.995 ;
+        RECT 9.470 2.205 10.240 2.415 ;
+        RECT 9.520 1.575 9.680 1.785 ;
+        RECT 9.520 1.995 9.680 2.205 ;
+        RECT 9.980 2.625 10.495 2.835 ;
+        RECT 10.030 2.415 10.190 2.625 ;
+        RECT 10.235 3.045 10.495 3.255 ;
+        RECT 10.235 3.465 10.495 3.675 ;
+        RECT 10.285 2.835 10.445 3.045 ;
+        RECT 10.285 3.255 10.445 3.465 ;
     END
   END yb
   PIN PC1
@@ -1345,9 +1294,7 @@ MACRO nsrb_buf
     PORT
       LAYER Metal2 ;
         RECT 0.620 0.620 0.820 4.420 ;
-        RECT 8.780 0.620 8.980 4.420 ;
-        RECT 10.700 0.620 10.900 4.420 ;
-        RECT 16.940 0.620 17.140 4.420 ;
+        RECT 13.100 0.620 13.300 4.420 ;
     END
   END PC1
   PIN PC2
@@ -1355,8 +1302,7 @@ MACRO nsrb_buf
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 11.660 0.620 11.860 4.420 ;
-        RECT 15.980 0.620 16.180 4.420 ;
+        RECT 4.460 0.620 4.660 4.420 ;
     END
   END PC2
   PIN PC3
@@ -1364,8 +1310,7 @@ MACRO nsrb_buf
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 1.580 0.620 1.780 4.420 ;
-        RECT 7.820 0.620 8.020 4.420 ;
+        RECT 9.740 0.620 9.940 4.420 ;
     END
   END PC3
   PIN PC5
@@ -1373,8 +1318,7 @@ MACRO nsrb_buf
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 12.620 0.620 12.820 4.420 ;
-        RECT 15.020 0.620 15.220 4.420 ;
+        RECT 5.420 0.620 5.620 4.420 ;
     END
   END PC5
   PIN PC6
@@ -1382,8 +1326,7 @@ MACRO nsrb_buf
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 2.540 0.620 2.740 4.420 ;
-        RECT 6.860 0.620 7.060 4.420 ;
+        RECT 10.700 0.620 10.900 4.420 ;
     END
   END PC6
   PIN VDD
@@ -1392,7 +1335,7 @@ MACRO nsrb_buf
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 18.240 5.260 ;
+        RECT 0.000 4.820 15.360 5.260 ;
     END
   END VDD
   PIN VSS
@@ -1401,112 +1344,135 @@ MACRO nsrb_buf
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 18.240 0.220 ;
+        RECT 0.000 -0.220 15.360 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.095 1.365 1.885 1.575 ;
-      RECT 0.095 3.465 1.120 3.675 ;
-      RECT 0.145 0.480 0.305 1.365 ;
+      RECT 0.095 3.045 1.885 3.255 ;
+      RECT 0.095 3.465 0.355 3.675 ;
+      RECT 0.145 3.255 0.305 3.465 ;
       RECT 0.145 3.675 0.305 4.560 ;
-      RECT 0.305 2.835 0.400 3.045 ;
-      RECT 0.615 0.635 0.825 0.925 ;
-      RECT 0.615 4.115 0.825 4.405 ;
-      RECT 0.655 0.480 0.815 0.635 ;
-      RECT 0.655 0.925 0.815 1.080 ;
-      RECT 0.655 3.960 0.815 4.115 ;
-      RECT 0.655 4.405 0.815 4.560 ;
-      RECT 1.370 2.205 2.140 2.415 ;
+      RECT 0.350 1.365 0.865 1.575 ;
+      RECT 0.350 1.785 2.140 1.995 ;
+      RECT 0.350 2.205 0.610 2.415 ;
+      RECT 0.350 2.625 0.610 2.835 ;
+      RECT 0.400 2.415 0.560 2.625 ;
+      RECT 0.400 2.835 0.560 3.045 ;
+      RECT 0.605 3.465 1.375 3.675 ;
+      RECT 0.655 0.480 0.815 1.365 ;
+      RECT 0.655 3.675 0.815 4.560 ;
+      RECT 1.115 1.365 1.375 1.575 ;
+      RECT 1.165 0.480 1.325 1.365 ;
+      RECT 1.165 1.575 1.325 1.785 ;
+      RECT 1.165 3.675 1.325 4.560 ;
+      RECT 1.625 1.365 3.160 1.575 ;
+      RECT 1.625 3.465 3.415 3.675 ;
       RECT 1.675 0.480 1.835 1.365 ;
-      RECT 2.185 0.480 2.345 1.365 ;
-      RECT 2.185 3.675 2.345 4.560 ;
-      RECT 2.390 2.205 3.160 2.415 ;
-      RECT 2.645 3.465 3.670 3.675 ;
-      RECT 2.695 0.220 2.855 1.080 ;
-      RECT 2.695 3.675 2.855 4.560 ;
-      RECT 3.410 3.045 3.670 3.255 ;
-      RECT 3.460 3.255 3.620 3.465 ;
-      RECT 5.930 3.045 6.190 3.255 ;
-      RECT 5.930 3.465 6.955 3.675 ;
-      RECT 5.980 3.255 6.140 3.465 ;
-      RECT 6.440 2.205 7.210 2.415 ;
-      RECT 6.745 0.220 6.905 1.080 ;
-      RECT 6.745 3.675 6.905 4.560 ;
-      RECT 7.255 0.480 7.415 1.365 ;
-      RECT 7.255 3.675 7.415 4.560 ;
-      RECT 7.460 2.205 8.230 2.415 ;
-      RECT 7.715 1.365 9.505 1.575 ;
-      RECT 7.765 0.480 7.925 1.365 ;
-      RECT 8.480 3.465 9.505 3.675 ;
-      RECT 8.775 0.635 8.985 0.925 ;
-      RECT 8.775 4.115 8.985 4.405 ;
-      RECT 8.785 0.480 8.945 0.635 ;
-      RECT 8.785 0.925 8.945 1.080 ;
-      RECT 8.785 3.960 8.945 4.115 ;
-      RECT 8.785 4.405 8.945 4.560 ;
-      RECT 9.200 2.835 9.295 3.045 ;
-      RECT 9.295 0.480 9.455 1.365 ;
-      RECT 9.295 3.675 9.455 4.560 ;
-      RECT 10.175 1.365 11.965 1.575 ;
-      RECT 10.175 3.465 11.965 3.675 ;
-      RECT 10.225 0.480 10.385 1.365 ;
-      RECT 10.225 3.675 10.385 4.560 ;
-      RECT 10.695 0.635 10.905 0.925 ;
-      RECT 10.695 4.115 10.905 4.405 ;
-      RECT 10.735 0.480 10.895 0.635 ;
-      RECT 10.735 0.925 10.895 1.080 ;
-      RECT 10.735 3.960 10.895 4.115 ;
-      RECT 10.735 4.405 10.895 4.560 ;
-      RECT 11.450 2.205 12.220 2.415 ;
-      RECT 11.755 0.480 11.915 1.365 ;
-      RECT 11.755 3.675 11.915 4.560 ;
-      RECT 12.265 0.480 12.425 1.365 ;
-      RECT 12.265 3.675 12.425 4.560 ;
-      RECT 12.470 2.205 12.985 2.415 ;
-      RECT 14.855 2.205 15.370 2.415 ;
-      RECT 15.415 0.480 15.575 1.365 ;
-      RECT 15.415 3.675 15.575 4.560 ;
-      RECT 15.620 2.205 16.390 2.415 ;
-      RECT 15.875 1.365 17.665 1.575 ;
-      RECT 15.875 3.465 17.665 3.675 ;
-      RECT 15.925 0.480 16.085 1.365 ;
-      RECT 15.925 3.675 16.085 4.560 ;
-      RECT 16.935 0.635 17.145 0.925 ;
-      RECT 16.935 4.115 17.145 4.405 ;
-      RECT 16.945 0.480 17.105 0.635 ;
-      RECT 16.945 0.925 17.105 1.080 ;
-      RECT 16.945 3.960 17.105 4.115 ;
-      RECT 16.945 4.405 17.105 4.560 ;
-      RECT 17.455 0.480 17.615 1.365 ;
-      RECT 17.455 3.675 17.615 4.560 ;
+      RECT 1.675 3.675 1.835 4.560 ;
+      RECT 1.880 2.205 2.140 2.415 ;
+      RECT 1.930 1.995 2.090 2.205 ;
+      RECT 2.900 1.785 3.160 1.995 ;
+      RECT 2.900 2.205 3.160 2.415 ;
+      RECT 2.950 1.575 3.110 1.785 ;
+      RECT 2.950 1.995 3.110 2.205 ;
+      RECT 3.935 3.465 4.705 3.675 ;
+      RECT 4.190 1.785 4.705 1.995 ;
+      RECT 4.190 2.205 4.450 2.415 ;
+      RECT 4.190 2.625 4.960 2.835 ;
+      RECT 4.190 3.045 4.450 3.255 ;
+      RECT 4.240 1.995 4.400 2.205 ;
+      RECT 4.240 2.835 4.400 3.045 ;
+      RECT 4.240 3.255 4.400 3.465 ;
+      RECT 4.495 0.480 4.655 1.365 ;
+      RECT 4.495 3.675 4.655 4.560 ;
+      RECT 4.700 2.205 5.215 2.415 ;
+      RECT 4.750 2.415 4.910 2.625 ;
+      RECT 4.955 1.365 5.215 1.575 ;
+      RECT 4.955 1.785 5.215 1.995 ;
+      RECT 5.005 0.480 5.165 1.365 ;
+      RECT 5.005 1.575 5.165 1.785 ;
+      RECT 5.005 1.995 5.165 2.205 ;
+      RECT 5.005 3.675 5.165 4.560 ;
+      RECT 5.210 2.625 5.725 2.835 ;
+      RECT 5.465 1.365 5.725 1.575 ;
+      RECT 5.465 1.785 6.235 1.995 ;
+      RECT 5.515 0.480 5.675 1.365 ;
+      RECT 5.515 1.575 5.675 1.785 ;
+      RECT 5.515 3.675 5.675 4.560 ;
+      RECT 5.975 3.465 6.745 3.675 ;
+      RECT 6.025 0.480 6.185 1.365 ;
+      RECT 6.025 3.675 6.185 4.560 ;
+      RECT 7.345 0.480 7.505 1.365 ;
+      RECT 7.855 0.220 8.015 1.080 ;
+      RECT 8.365 0.480 8.525 1.365 ;
+      RECT 9.215 3.465 9.985 3.675 ;
+      RECT 9.470 2.625 9.730 2.835 ;
+      RECT 9.470 3.045 9.985 3.255 ;
+      RECT 9.520 2.835 9.680 3.045 ;
+      RECT 9.775 0.480 9.935 1.365 ;
+      RECT 9.775 3.675 9.935 4.560 ;
+      RECT 9.980 1.785 10.495 1.995 ;
+      RECT 10.235 1.365 10.495 1.575 ;
+      RECT 10.285 0.480 10.445 1.365 ;
+      RECT 10.285 1.575 10.445 1.785 ;
+      RECT 10.285 3.675 10.445 4.560 ;
+      RECT 10.490 2.205 11.005 2.415 ;
+      RECT 10.745 1.365 11.005 1.575 ;
+      RECT 10.745 1.785 11.515 1.995 ;
+      RECT 10.795 0.480 10.955 1.365 ;
+      RECT 10.795 1.575 10.955 1.785 ;
+      RECT 10.795 3.675 10.955 4.560 ;
+      RECT 11.255 3.045 11.515 3.255 ;
+      RECT 11.255 3.465 12.025 3.675 ;
+      RECT 11.305 0.480 11.465 1.365 ;
+      RECT 11.305 3.255 11.465 3.465 ;
+      RECT 11.305 3.675 11.465 4.560 ;
+      RECT 12.575 1.365 12.835 1.575 ;
+      RECT 12.575 1.785 14.875 1.995 ;
+      RECT 12.575 3.465 13.090 3.675 ;
+      RECT 12.625 0.480 12.785 1.365 ;
+      RECT 12.625 1.575 12.785 1.785 ;
+      RECT 12.625 3.675 12.785 4.560 ;
+      RECT 12.830 2.205 13.090 2.415 ;
+      RECT 12.830 2.625 13.345 2.835 ;
+      RECT 12.880 2.415 13.040 2.625 ;
+      RECT 13.095 0.635 13.305 0.925 ;
+      RECT 13.095 4.115 13.305 4.405 ;
+      RECT 13.135 0.480 13.295 0.635 ;
+      RECT 13.135 0.925 13.295 1.080 ;
+      RECT 13.135 3.960 13.295 4.115 ;
+      RECT 13.135 4.405 13.295 4.560 ;
+      RECT 13.340 1.365 15.130 1.575 ;
+      RECT 13.340 3.465 13.855 3.675 ;
+      RECT 13.645 0.480 13.805 1.365 ;
+      RECT 13.645 3.675 13.805 4.560 ;
+      RECT 14.105 3.465 15.130 3.675 ;
+      RECT 14.155 3.675 14.315 4.560 ;
     LAYER Metal2 ;
-      RECT 1.100 1.325 1.300 2.045 ;
-      RECT 2.060 2.165 2.260 2.885 ;
-      RECT 3.020 0.905 3.220 1.625 ;
-      RECT 3.980 2.165 4.180 2.885 ;
-      RECT 5.420 0.905 5.620 2.455 ;
-      RECT 6.380 1.325 6.580 2.875 ;
-      RECT 7.340 1.325 7.540 2.875 ;
-      RECT 8.300 1.745 8.500 2.465 ;
-      RECT 10.220 1.325 10.420 2.045 ;
-      RECT 11.180 1.745 11.380 2.465 ;
-      RECT 13.100 0.905 13.300 2.875 ;
-      RECT 14.540 2.585 14.740 3.305 ;
-      RECT 16.460 1.325 16.660 2.045 ;
-      RECT 17.420 1.745 17.620 2.465 ;
+      RECT 1.580 3.005 1.780 4.555 ;
+      RECT 3.020 0.905 3.220 3.715 ;
+      RECT 3.980 3.425 4.180 4.555 ;
+      RECT 4.940 3.005 5.140 4.555 ;
+      RECT 5.900 0.485 6.100 3.295 ;
+      RECT 6.380 0.905 6.580 3.715 ;
+      RECT 7.340 0.485 7.540 2.035 ;
+      RECT 8.300 2.165 8.500 4.555 ;
+      RECT 10.220 0.905 10.420 2.035 ;
+      RECT 10.220 2.585 10.420 4.555 ;
+      RECT 11.660 0.485 11.860 1.615 ;
+      RECT 11.660 3.425 11.860 4.555 ;
+      RECT 12.620 1.720 12.820 3.740 ;
+      RECT 14.540 0.905 14.740 2.035 ;
+      RECT 14.540 3.425 14.740 4.555 ;
     LAYER Metal3 ;
-      RECT 0.575 3.890 17.185 4.090 ;
-      RECT 1.055 1.370 7.585 1.570 ;
-      RECT 1.535 1.790 8.065 1.990 ;
-      RECT 2.015 2.210 8.545 2.410 ;
-      RECT 2.495 3.470 7.105 3.670 ;
-      RECT 2.975 0.950 13.345 1.150 ;
-      RECT 3.935 2.630 14.785 2.830 ;
-      RECT 10.175 1.370 16.705 1.570 ;
-      RECT 11.135 2.210 17.665 2.410 ;
-      RECT 11.615 1.790 16.225 1.990 ;
-      RECT 12.575 3.470 15.265 3.670 ;
+      RECT 0.575 3.890 13.345 4.090 ;
+      RECT 1.535 4.310 4.225 4.510 ;
+      RECT 2.975 0.950 6.625 1.150 ;
+      RECT 4.895 4.310 10.465 4.510 ;
+      RECT 5.855 0.530 11.905 0.730 ;
+      RECT 10.175 0.950 14.785 1.150 ;
+      RECT 11.615 4.310 14.785 4.510 ;
   END
 END nsrb_buf
 
