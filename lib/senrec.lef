@@ -1,6 +1,9 @@
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
+# power-clock straps (tech/template.txt strap_tracks): phase 1..6 on Metal3 at y = 1.470 1.890 2.310 2.730 3.150 3.570,
+# 0.200 wide, a Via2 on every power-clock bar of the phase; no macro has Metal3 within
+# 0.210 of them, and every power-clock pin's Metal2 covers each strap's Via2 landing
 
 SITE senrec_site
   CLASS CORE ;
