@@ -1232,7 +1232,7 @@ MACRO nsrb_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 12.830 3.045 14.875 3.255 ;
+        RECT 7.550 3.045 9.595 3.255 ;
     END
   END z
   PIN zb
@@ -1240,7 +1240,7 @@ MACRO nsrb_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 13.340 2.205 14.875 2.415 ;
+        RECT 8.060 2.205 9.595 2.415 ;
     END
   END zb
   PIN y
@@ -1252,19 +1252,15 @@ MACRO nsrb_buf
         RECT 5.465 3.465 5.725 3.675 ;
         RECT 5.515 3.255 5.675 3.465 ;
         RECT 5.975 1.365 6.745 1.575 ;
-        RECT 5.975 2.625 6.490 2.835 ;
-        RECT 6.025 2.835 6.185 3.045 ;
-        RECT 7.295 1.365 7.555 1.575 ;
-        RECT 7.295 1.785 8.575 1.995 ;
-        RECT 7.345 1.575 7.505 1.785 ;
-        RECT 10.745 2.625 11.770 2.835 ;
-        RECT 10.745 3.045 11.005 3.255 ;
-        RECT 10.745 3.465 11.005 3.675 ;
-        RECT 10.795 2.835 10.955 3.045 ;
-        RECT 10.795 3.255 10.955 3.465 ;
-        RECT 11.255 1.365 12.025 1.575 ;
-        RECT 11.510 2.205 11.770 2.415 ;
-        RECT 11.560 2.415 11.720 2.625 ;
+        RECT 11.705 3.045 12.475 3.255 ;
+        RECT 11.705 3.465 11.965 3.675 ;
+        RECT 11.755 3.255 11.915 3.465 ;
+        RECT 12.215 1.365 12.985 1.575 ;
+        RECT 12.215 1.785 12.475 1.995 ;
+        RECT 12.265 1.575 12.425 1.785 ;
+        RECT 13.535 1.365 13.795 1.575 ;
+        RECT 13.535 1.785 14.815 1.995 ;
+        RECT 13.585 1.575 13.745 1.785 ;
     END
   END y
   PIN yb
@@ -1273,22 +1269,22 @@ MACRO nsrb_buf
     PORT
       LAYER Metal1 ;
         RECT 3.935 1.365 4.705 1.575 ;
-        RECT 4.700 3.045 5.215 3.255 ;
+        RECT 4.190 1.785 4.450 1.995 ;
+        RECT 4.190 2.205 4.960 2.415 ;
+        RECT 4.240 1.575 4.400 1.785 ;
+        RECT 4.240 1.995 4.400 2.205 ;
+        RECT 4.700 2.625 5.215 2.835 ;
+        RECT 4.750 2.415 4.910 2.625 ;
+        RECT 4.955 3.045 5.215 3.255 ;
         RECT 4.955 3.465 5.215 3.675 ;
+        RECT 5.005 2.835 5.165 3.045 ;
         RECT 5.005 3.255 5.165 3.465 ;
-        RECT 7.295 2.205 8.830 2.415 ;
-        RECT 8.315 1.365 8.830 1.575 ;
-        RECT 9.215 1.365 9.985 1.575 ;
-        RECT 9.470 1.785 9.730 1.995 ;
-        RECT 9.470 2.205 10.240 2.415 ;
-        RECT 9.520 1.575 9.680 1.785 ;
-        RECT 9.520 1.995 9.680 2.205 ;
-        RECT 9.980 2.625 10.495 2.835 ;
-        RECT 10.030 2.415 10.190 2.625 ;
-        RECT 10.235 3.045 10.495 3.255 ;
-        RECT 10.235 3.465 10.495 3.675 ;
-        RECT 10.285 2.835 10.445 3.045 ;
-        RECT 10.285 3.255 10.445 3.465 ;
+        RECT 10.175 1.365 10.945 1.575 ;
+        RECT 10.940 3.045 11.455 3.255 ;
+        RECT 11.195 3.465 11.455 3.675 ;
+        RECT 11.245 3.255 11.405 3.465 ;
+        RECT 13.535 2.205 15.070 2.415 ;
+        RECT 14.555 1.365 15.070 1.575 ;
     END
   END yb
   PIN PC1
@@ -1297,7 +1293,7 @@ MACRO nsrb_buf
     PORT
       LAYER Metal2 ;
         RECT 0.620 0.620 0.820 4.420 ;
-        RECT 13.100 0.620 13.300 4.420 ;
+        RECT 7.820 0.620 8.020 4.420 ;
     END
   END PC1
   PIN PC2
@@ -1305,7 +1301,7 @@ MACRO nsrb_buf
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 4.460 0.620 4.660 4.420 ;
+        RECT 5.420 0.620 5.620 4.420 ;
     END
   END PC2
   PIN PC3
@@ -1313,7 +1309,7 @@ MACRO nsrb_buf
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 9.740 0.620 9.940 4.420 ;
+        RECT 11.660 0.620 11.860 4.420 ;
     END
   END PC3
   PIN PC5
@@ -1321,7 +1317,7 @@ MACRO nsrb_buf
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 5.420 0.620 5.620 4.420 ;
+        RECT 4.460 0.620 4.660 4.420 ;
     END
   END PC5
   PIN PC6
@@ -1380,102 +1376,106 @@ MACRO nsrb_buf
       RECT 2.950 1.575 3.110 1.785 ;
       RECT 2.950 1.995 3.110 2.205 ;
       RECT 3.935 3.465 4.705 3.675 ;
-      RECT 4.190 1.785 4.705 1.995 ;
-      RECT 4.190 2.205 4.450 2.415 ;
-      RECT 4.190 2.625 4.960 2.835 ;
-      RECT 4.190 3.045 4.450 3.255 ;
-      RECT 4.240 1.995 4.400 2.205 ;
+      RECT 4.190 2.625 4.450 2.835 ;
+      RECT 4.190 3.045 4.705 3.255 ;
       RECT 4.240 2.835 4.400 3.045 ;
-      RECT 4.240 3.255 4.400 3.465 ;
       RECT 4.495 0.480 4.655 1.365 ;
       RECT 4.495 3.675 4.655 4.560 ;
-      RECT 4.700 2.205 5.215 2.415 ;
-      RECT 4.750 2.415 4.910 2.625 ;
+      RECT 4.700 1.785 5.215 1.995 ;
       RECT 4.955 1.365 5.215 1.575 ;
-      RECT 4.955 1.785 5.215 1.995 ;
       RECT 5.005 0.480 5.165 1.365 ;
       RECT 5.005 1.575 5.165 1.785 ;
-      RECT 5.005 1.995 5.165 2.205 ;
       RECT 5.005 3.675 5.165 4.560 ;
-      RECT 5.210 2.625 5.725 2.835 ;
+      RECT 5.210 2.205 5.725 2.415 ;
       RECT 5.465 1.365 5.725 1.575 ;
       RECT 5.465 1.785 6.235 1.995 ;
       RECT 5.515 0.480 5.675 1.365 ;
       RECT 5.515 1.575 5.675 1.785 ;
       RECT 5.515 3.675 5.675 4.560 ;
+      RECT 5.975 2.205 6.490 2.415 ;
       RECT 5.975 3.465 6.745 3.675 ;
       RECT 6.025 0.480 6.185 1.365 ;
+      RECT 6.025 1.995 6.185 2.205 ;
       RECT 6.025 3.675 6.185 4.560 ;
+      RECT 7.295 1.365 7.555 1.575 ;
+      RECT 7.295 1.785 9.595 1.995 ;
+      RECT 7.295 3.465 7.810 3.675 ;
       RECT 7.345 0.480 7.505 1.365 ;
-      RECT 7.855 0.220 8.015 1.080 ;
+      RECT 7.345 1.575 7.505 1.785 ;
+      RECT 7.345 3.675 7.505 4.560 ;
+      RECT 7.550 2.205 7.810 2.415 ;
+      RECT 7.550 2.625 8.065 2.835 ;
+      RECT 7.600 2.415 7.760 2.625 ;
+      RECT 7.815 0.635 8.025 0.925 ;
+      RECT 7.815 4.115 8.025 4.405 ;
+      RECT 7.855 0.480 8.015 0.635 ;
+      RECT 7.855 0.925 8.015 1.080 ;
+      RECT 7.855 3.960 8.015 4.115 ;
+      RECT 7.855 4.405 8.015 4.560 ;
+      RECT 8.060 1.365 9.850 1.575 ;
+      RECT 8.060 3.465 8.575 3.675 ;
       RECT 8.365 0.480 8.525 1.365 ;
-      RECT 9.215 3.465 9.985 3.675 ;
-      RECT 9.470 2.625 9.730 2.835 ;
-      RECT 9.470 3.045 9.985 3.255 ;
-      RECT 9.520 2.835 9.680 3.045 ;
-      RECT 9.775 0.480 9.935 1.365 ;
-      RECT 9.775 3.675 9.935 4.560 ;
-      RECT 9.980 1.785 10.495 1.995 ;
-      RECT 10.235 1.365 10.495 1.575 ;
-      RECT 10.285 0.480 10.445 1.365 ;
-      RECT 10.285 1.575 10.445 1.785 ;
-      RECT 10.285 3.675 10.445 4.560 ;
-      RECT 10.490 2.205 11.005 2.415 ;
-      RECT 10.745 1.365 11.005 1.575 ;
-      RECT 10.745 1.785 11.515 1.995 ;
-      RECT 10.795 0.480 10.955 1.365 ;
-      RECT 10.795 1.575 10.955 1.785 ;
-      RECT 10.795 3.675 10.955 4.560 ;
-      RECT 11.255 3.045 11.515 3.255 ;
-      RECT 11.255 3.465 12.025 3.675 ;
-      RECT 11.305 0.480 11.465 1.365 ;
-      RECT 11.305 3.255 11.465 3.465 ;
-      RECT 11.305 3.675 11.465 4.560 ;
-      RECT 12.575 1.365 12.835 1.575 ;
-      RECT 12.575 1.785 14.875 1.995 ;
-      RECT 12.575 3.465 13.090 3.675 ;
-      RECT 12.625 0.480 12.785 1.365 ;
-      RECT 12.625 1.575 12.785 1.785 ;
-      RECT 12.625 3.675 12.785 4.560 ;
-      RECT 12.830 2.205 13.090 2.415 ;
-      RECT 12.830 2.625 13.345 2.835 ;
-      RECT 12.880 2.415 13.040 2.625 ;
-      RECT 13.095 0.635 13.305 0.925 ;
-      RECT 13.095 4.115 13.305 4.405 ;
-      RECT 13.135 0.480 13.295 0.635 ;
-      RECT 13.135 0.925 13.295 1.080 ;
-      RECT 13.135 3.960 13.295 4.115 ;
-      RECT 13.135 4.405 13.295 4.560 ;
-      RECT 13.340 1.365 15.130 1.575 ;
-      RECT 13.340 3.465 13.855 3.675 ;
-      RECT 13.645 0.480 13.805 1.365 ;
-      RECT 13.645 3.675 13.805 4.560 ;
-      RECT 14.105 3.465 15.130 3.675 ;
-      RECT 14.155 3.675 14.315 4.560 ;
+      RECT 8.365 3.675 8.525 4.560 ;
+      RECT 8.825 3.465 9.850 3.675 ;
+      RECT 8.875 3.675 9.035 4.560 ;
+      RECT 10.175 3.465 10.945 3.675 ;
+      RECT 10.430 1.785 10.945 1.995 ;
+      RECT 10.430 2.205 10.690 2.415 ;
+      RECT 10.430 2.625 11.200 2.835 ;
+      RECT 10.430 3.045 10.690 3.255 ;
+      RECT 10.480 1.995 10.640 2.205 ;
+      RECT 10.480 2.835 10.640 3.045 ;
+      RECT 10.480 3.255 10.640 3.465 ;
+      RECT 10.735 0.480 10.895 1.365 ;
+      RECT 10.735 3.675 10.895 4.560 ;
+      RECT 10.940 2.205 11.455 2.415 ;
+      RECT 10.990 2.415 11.150 2.625 ;
+      RECT 11.195 1.365 11.455 1.575 ;
+      RECT 11.195 1.785 11.455 1.995 ;
+      RECT 11.245 0.480 11.405 1.365 ;
+      RECT 11.245 1.575 11.405 1.785 ;
+      RECT 11.245 1.995 11.405 2.205 ;
+      RECT 11.245 3.675 11.405 4.560 ;
+      RECT 11.450 2.625 11.965 2.835 ;
+      RECT 11.705 1.365 11.965 1.575 ;
+      RECT 11.705 1.785 11.965 1.995 ;
+      RECT 11.705 2.205 12.475 2.415 ;
+      RECT 11.755 0.480 11.915 1.365 ;
+      RECT 11.755 1.575 11.915 1.785 ;
+      RECT 11.755 1.995 11.915 2.205 ;
+      RECT 11.755 3.675 11.915 4.560 ;
+      RECT 12.215 2.625 12.730 2.835 ;
+      RECT 12.215 3.465 12.985 3.675 ;
+      RECT 12.265 0.480 12.425 1.365 ;
+      RECT 12.265 2.415 12.425 2.625 ;
+      RECT 12.265 3.675 12.425 4.560 ;
+      RECT 13.585 0.480 13.745 1.365 ;
+      RECT 14.095 0.220 14.255 1.080 ;
+      RECT 14.605 0.480 14.765 1.365 ;
     LAYER Metal2 ;
-      RECT 1.580 3.005 1.780 4.555 ;
-      RECT 3.020 0.905 3.220 3.715 ;
-      RECT 3.980 3.425 4.180 4.555 ;
-      RECT 4.940 3.005 5.140 4.555 ;
-      RECT 5.900 0.485 6.100 3.295 ;
-      RECT 6.380 0.905 6.580 3.715 ;
-      RECT 7.340 0.485 7.540 2.035 ;
-      RECT 8.300 2.165 8.500 4.555 ;
-      RECT 10.220 0.905 10.420 2.035 ;
-      RECT 10.220 2.585 10.420 4.555 ;
-      RECT 11.660 0.485 11.860 1.615 ;
-      RECT 11.660 3.425 11.860 4.555 ;
-      RECT 12.620 1.720 12.820 3.740 ;
-      RECT 14.540 0.905 14.740 2.035 ;
-      RECT 14.540 3.425 14.740 4.555 ;
+      RECT 1.580 3.005 1.780 4.135 ;
+      RECT 3.020 3.425 3.220 4.555 ;
+      RECT 3.980 3.425 4.180 4.145 ;
+      RECT 4.940 2.585 5.140 4.135 ;
+      RECT 6.380 0.485 6.580 1.615 ;
+      RECT 6.380 3.425 6.580 4.555 ;
+      RECT 7.340 1.720 7.540 3.740 ;
+      RECT 9.260 0.905 9.460 2.035 ;
+      RECT 9.260 3.425 9.460 4.555 ;
+      RECT 11.180 0.905 11.380 2.455 ;
+      RECT 11.180 3.005 11.380 4.135 ;
+      RECT 12.620 0.485 12.820 1.615 ;
+      RECT 12.620 3.425 12.820 4.555 ;
+      RECT 13.580 2.165 13.780 4.135 ;
+      RECT 14.060 0.485 14.260 2.035 ;
     LAYER Metal3 ;
-      RECT 0.575 3.890 13.345 4.090 ;
-      RECT 1.535 4.310 4.225 4.510 ;
-      RECT 2.975 0.950 6.625 1.150 ;
-      RECT 4.895 4.310 10.465 4.510 ;
-      RECT 5.855 0.530 11.905 0.730 ;
-      RECT 10.175 0.950 14.785 1.150 ;
-      RECT 11.615 4.310 14.785 4.510 ;
+      RECT 0.575 0.950 8.065 1.150 ;
+      RECT 1.535 3.890 4.225 4.090 ;
+      RECT 2.975 4.310 6.625 4.510 ;
+      RECT 4.895 3.890 13.825 4.090 ;
+      RECT 6.335 0.530 14.305 0.730 ;
+      RECT 9.215 0.950 11.425 1.150 ;
+      RECT 9.215 4.310 12.865 4.510 ;
   END
 END nsrb_buf
 

@@ -27,7 +27,7 @@ composer's Metal2 stub takes one. The join keeps clear of the block's power-cloc
 (tech/template.txt `strap_tracks`), which leaves it Metal3 tracks 1, 2, 9 and 10: scrb_buf, nsrb_buf
 and scrb_tg6 are therefore composed of five parts that each hold both rails of one stage of the
 circuit (cells/parts/in_tg2, iso_tg2, ... ), so that each power-clock but PC1 stays inside one part
-and at most three nets cross any part boundary (docs/design.md).
+and at most four nets cross any part boundary (docs/design.md).
 
 ## Taps
 Every cell carries a ptap1 strip under VSS and an ntap1 strip under VDD, drawn from the

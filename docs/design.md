@@ -236,13 +236,28 @@
      (parts in rail order, no mirror) the extracted a/ab and y/yb differed by 0.9 and 1.6 fF in
      scrb_buf, 17-20 % clock-charge imbalance (bound 10 %); mirrored without matched neighbours
      still 12-17 %; with both 2.5 % (scrb_buf), 8.6 % (nsrb_buf), 3.2 % (scrb_tg6) at mos_tt.
-     scrb_buf, nsrb_buf and scrb_tg6 are composed of an input part and a restoration part per rail,
-     each beside its mirror image ([rest, rest mirrored, in, in mirrored], `twin_parts: [[1, 2],
-     [3, 4]]`): as one 16- or 18-device cell no placement routed in any stage, nor as two halves of
-     8 devices with two free tracks per pin left after joining (the halves' a/ab and y/yb pins
-     shared their only tracks). One mirror axis for the whole cell ([in, rest, rest mirrored, in
-     mirrored]) made every rail cross the cell: scrb_buf 8.1 % against 3.9 %, and no join at all
-     for nsrb_buf within the keep-outs.
+     Until the power-clock straps (issue 12), scrb_buf, nsrb_buf and scrb_tg6 were composed of an
+     input part and a restoration part per rail, each beside its mirror image ([rest, rest
+     mirrored, in, in mirrored]): balance 3.9 / 2.1 / 3.3 %. As one 16- or 18-device cell no
+     placement routed, nor as two halves of 8 devices with two free tracks per pin left after
+     joining. That join needed up to seven Metal3 tracks at once (a rail's parts share every
+     power-clock and control net with the other rail's), and the straps leave four.
+     **Two-rail parts** (now): each part holds one stage of the circuit for both rails
+     (`cells/parts/`: in_tg2 the input gates, iso_tg2 / iso_p2 the isolation devices, set_tg2,
+     ctl_tg2, keep2 the restoration path of nsrb_buf, cross_p2, kr2, rst_tg2 that of the scrb
+     cells), routed on its own with `twins` where that routes (iso_tg2, keep2, ctl_tg2, iso_p2,
+     cross_p2, kr2), so that every power-clock but PC1 stays inside one part and at most four nets
+     (two twin pairs, or a twin pair and PC1) cross a part boundary: nsrb_buf [in_tg2, iso_tg2,
+     set_tg2, ctl_tg2, keep2] (32 sites, was 38), scrb_tg6 [in_tg2, iso_tg2, kr2, cross_p2,
+     rst_tg2] (33), scrb_buf [in_tg2, iso_p2, kr2, cross_p2, rst_tg2] (31). The orders are those a
+     search over all part orders found joinable (`compose` proves the others infeasible).
+     A part holding both rails has its power-clock bars on its left (the column rule), so a bar at
+     the side couples to one rail's wiring more than to the other's: in ctl_tg2 with PC3 on track
+     1, yb-PC3 0.23 fF against y-PC3 0.02 fF (the part extracted alone), nsrb_buf's PC3 charge
+     9.7 % apart between inputs (bound 10 %); with PC6 first (PC3's bar on track 3, nearer the
+     middle) and likewise PC2 on track 3 in iso_tg2: 3.4 % (mos_tt and mos_ss). Matching twin
+     wires' Metal3 neighbours without mirrored parts (the twin cost above, tried on these parts)
+     moved it by less than 0.2 %, and was not kept.
 2. `klayout/assemble.py`: PCells placed and flattened, shapes, pins (Metal1.pin / Metal2.pin),
    one label per connected pin piece (Metal1.text / Metal2.text).
 2a. Shapes of one net on one layer closer than the spacing (a contact pad beside a gate branch)
