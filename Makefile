@@ -20,7 +20,9 @@ CELLS    := $(shell grep -v "^\#" cells/library.txt)
 # stage rules (`make cell-lpal_inv`), not the library targets; reports/cells.md lists them with
 # their DRC and LVS, and the twin-rails check (`make twins`) uses lpal_inv
 EXTRA    := $(shell awk '$$2 == "laid-out" {print $$1}' cells/outside.txt)
-NPROC    := $(shell nproc)
+# cores for the parallel stages: nproc honours OMP_NUM_THREADS (exported above as 1 for ngspice),
+# so ask it without (with it, every sub-make and the senrec build ran with -j1)
+NPROC    := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 
 .PHONY: pex post energy
@@ -38,7 +40,7 @@ $(B)/tools.ok: scripts/setup.sh
 
 $(SENREC): $(B)/tools.ok CMakeLists.txt $(shell find src -name '*.cpp' -o -name '*.h')
 	cmake -S $(ROOT) -B $(B)/cmake -DCMAKE_PREFIX_PATH=/opt/or-tools -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build $(B)/cmake -j$(NPROC)
+	+cmake --build $(B)/cmake -j$(NPROC)
 	@touch $@
 
 # ---- parts of composed cells (cells/parts/<part>.cdl/.yaml): routed like a cell, never a cell alone ----

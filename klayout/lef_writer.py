@@ -26,7 +26,12 @@ def f(v):
     return f'{v:.3f}'
 
 
-lines = ['VERSION 5.8 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', '',
+straps = T['strap_tracks'] if isinstance(T['strap_tracks'], list) else [T['strap_tracks']]
+strap_y = ' '.join(f(T['m1_offset'] + k * T['m1_pitch']) for k in straps)
+lines = ['VERSION 5.8 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
+         f"# power-clock straps (tech/template.txt strap_tracks): phase 1..{len(straps)} on Metal3 at y = {strap_y},",
+         f"# {f(T['strap_width'])} wide, a Via2 on every power-clock bar of the phase; no macro has Metal3 within",
+         f"# {f(T['m3_space'])} of them, and every power-clock pin's Metal2 covers each strap's Via2 landing", '',
          'SITE senrec_site', '  CLASS CORE ;', '  SYMMETRY Y ;',
          f"  SIZE {f(T['site_width'])} BY {f(T['cell_height'])} ;", 'END senrec_site', '']
 for n in names:

@@ -32,7 +32,10 @@ sf=$(ls -d "$B"/spice/*/caught 2>/dev/null | wc -l); sfm=$(ls -d "$B"/spice/*.sw
 pfm=$(grep -cE '\.(swap|iso|cut|dummy|damaged)/done$' "$exp" 2>/dev/null); pf=0
 for f in $(grep -E '\.(swap|iso|cut|dummy|damaged)/done$' "$exp" 2>/dev/null); do [ -e "$f" ] && pf=$((pf+1)); done
 lef=$(grep -c "^ok   lef-check caught" "$B/lef-test.log" 2>/dev/null); xor=$(grep -c "^ok   xor caught" "$B/xor.log" 2>/dev/null)
-caught=$(( ${fc:-0} + sf + pf + lef + xor )); made=$(( ${fm:-0} + sfm + pfm + 2 ))
+# the power-clock straps (tests/run_straps.sh): every check, and the damaged copy shorted through a strap
+st=$(grep -c "^ok " "$B/straps.log" 2>/dev/null); stn=$(grep -cE "^(ok|FAIL) " "$B/straps.log" 2>/dev/null)
+sd=$(grep -c "^ok .* damaged" "$B/straps.log" 2>/dev/null)
+caught=$(( ${fc:-0} + sf + pf + lef + xor + sd )); made=$(( ${fm:-0} + sfm + pfm + 3 ))
 printf '\n== senrec CI summary ==\n'
 printf '%-44s %s\n' "cells rebuilt from source (GDS)" "$gds of $n"
 printf '%-44s %s\n' "DRC-clean (run_drc.py --no_density)" "$drc of $n; abutment array: ${abut:-?} errors"
@@ -41,10 +44,11 @@ printf '%-44s %s\n' "extracted (Magic, parasitic C)" "$pex of $n"
 printf '%-44s %s\n' "simulation-matched, schematic (tt, ss)" "$sch benches x corners"
 printf '%-44s %s\n' "simulation-matched, extracted (tt, ss)" "$post of $postb bench x corner runs"
 printf '%-44s %s\n' "DC test, no-logic cells, extracted (tt, ss)" "$dc of ${dcb:-0} runs"
-printf '%-44s %s\n' "damage cases caught" "$caught of $made (layout ${fc:-?}/${fm:-?}, schematic $sf/$sfm, post-layout $pf/$pfm, LEF $lef/1, XOR $xor/1)"
+printf '%-44s %s\n' "power-clock straps (strap-check, DRC, LVS)" "${st:-0} of ${stn:-0} checks pass"
+printf '%-44s %s\n' "damage cases caught" "$caught of $made (layout ${fc:-?}/${fm:-?}, schematic $sf/$sfm, post-layout $pf/$pfm, LEF $lef/1, XOR $xor/1, strap short $sd/1)"
 if [ -f "$B/times.log" ]; then
     printf '\n%-14s %10s %12s %6s\n' stage "wall s" "summed s" runs
     awk '{ s=$1; if (!(s in a) || $2 < a[s]) a[s]=$2; if (!(s in z) || $3 > z[s]) z[s]=$3; t[s]+=$3-$2; n[s]++ }
          END { for (s in a) printf "%-14s %10.1f %12.1f %6d\n", s, z[s]-a[s], t[s], n[s] }' "$B/times.log" | sort -k2 -nr
 fi
-[ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ "$dc" = "${dcb:-0}" ] && [ $caught = $made ]
+[ "${stn:-0}" -gt 0 ] && [ "$st" = "$stn" ] && [ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ "$dc" = "${dcb:-0}" ] && [ $caught = $made ]

@@ -66,7 +66,7 @@ run_one() {  # kind name cell gds
     return 0
 }
 export -f run_one; export d
-printf '%s\n' "${jobs[@]}" | xargs -P "$(nproc)" -L 1 bash -c 'run_one "$@"' _
+printf '%s\n' "${jobs[@]}" | xargs -P "$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)" -L 1 bash -c 'run_one "$@"' _
 
 for f in $(ls $d/case*.case 2>/dev/null | sort -V); do
     IFS='|' read -r cell edit box want drcwant got < $f

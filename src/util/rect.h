@@ -1,6 +1,7 @@
 #pragma once
 // Axis-aligned rectangles in micrometres and the one geometric test the checks need.
 #include <algorithm>
+#include <numeric>
 #include <vector>
 
 namespace senrec {
@@ -29,5 +30,22 @@ inline bool covered(const Rect& r, const std::vector<Rect>& by, double eps = 1e-
         if (left.empty()) return true;
     }
     return left.empty();
+}
+// Do a and b touch or overlap (shared edges count)?
+inline bool touch(const Rect& a, const Rect& b, double eps = 1e-6) {
+    return a.x1 <= b.x2 + eps && b.x1 <= a.x2 + eps && a.y1 <= b.y2 + eps && b.y1 <= a.y2 + eps;
+}
+// Connected pieces of a set of rectangles (touching ones joined): the piece index of every
+// rectangle, pieces numbered by their first rectangle
+inline std::vector<int> pieces_of(const std::vector<Rect>& rs) {
+    std::vector<int> par(rs.size());
+    std::iota(par.begin(), par.end(), 0);
+    auto find = [&](int x) { while (par[x] != x) x = par[x] = par[par[x]]; return x; };
+    for (size_t i = 0; i < rs.size(); ++i)
+        for (size_t j = i + 1; j < rs.size(); ++j)
+            if (touch(rs[i], rs[j])) par[find((int)i)] = find((int)j);
+    std::vector<int> out(rs.size());
+    for (size_t i = 0; i < rs.size(); ++i) out[i] = find((int)i);
+    return out;
 }
 }  // namespace senrec

@@ -11,7 +11,6 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
-#include <functional>
 #include <map>
 #include <set>
 #include <sstream>
@@ -59,7 +58,6 @@ std::map<std::string, LefMacro> read_lef(const std::string& path) {
     }
     return out;
 }
-bool touch(const Rect& a, const Rect& b) { return a.x1 <= b.x2 + 1e-6 && b.x1 <= a.x2 + 1e-6 && a.y1 <= b.y2 + 1e-6 && b.y1 <= a.y2 + 1e-6; }
 }  // namespace
 
 int cmd_lef_check(const std::vector<std::string>& args) {
@@ -85,23 +83,17 @@ int cmd_lef_check(const std::vector<std::string>& args) {
         }
         for (const auto& [layer, ld] : pin_layer) {
             const auto& rs = g.shapes[ld];
-            // connected pieces of the pin layer (union-find over touching rectangles)
-            std::vector<int> par(rs.size());
-            for (size_t i = 0; i < rs.size(); ++i) par[i] = (int)i;
-            std::function<int(int)> find = [&](int x) { return par[x] == x ? x : par[x] = find(par[x]); };
-            for (size_t i = 0; i < rs.size(); ++i)
-                for (size_t j = i + 1; j < rs.size(); ++j)
-                    if (touch(rs[i], rs[j])) par[find((int)i)] = find((int)j);
+            const std::vector<int> piece = pieces_of(rs);  // connected pieces of the pin layer
             std::map<std::string, std::vector<Rect>> gds_pin;
             std::map<std::string, std::set<int>> roots;
             for (const auto& t : g.texts) {
                 if (t.layer != text_layer.at(layer) || t.datatype != 25) continue;
                 for (size_t i = 0; i < rs.size(); ++i)
-                    if (rs[i].contains(t.x, t.y)) roots[t.text].insert(find((int)i));
+                    if (rs[i].contains(t.x, t.y)) roots[t.text].insert(piece[i]);
             }
             for (const auto& [pin, rt] : roots)
                 for (size_t i = 0; i < rs.size(); ++i)
-                    if (rt.count(find((int)i))) gds_pin[pin].push_back(rs[i]);
+                    if (rt.count(piece[i])) gds_pin[pin].push_back(rs[i]);
             std::set<std::string> names;
             for (const auto& [p, v] : gds_pin) names.insert(p);
             for (const auto& [p, lv] : it->second.pins)
@@ -133,16 +125,10 @@ int cmd_lef_check(const std::vector<std::string>& args) {
         for (const auto& [p, lv] : m.pins) {
             if (lv.count("Metal3")) m3.insert(m3.end(), lv.at("Metal3").begin(), lv.at("Metal3").end());
             if (!is_power_clock(p) || !lv.count("Metal2")) continue;
-            // connected pieces of the pin's Metal2 rectangles
-            const auto& rs = lv.at("Metal2");
-            std::vector<int> par(rs.size());
-            for (size_t i = 0; i < rs.size(); ++i) par[i] = (int)i;
-            std::function<int(int)> find = [&](int x) { return par[x] == x ? x : par[x] = find(par[x]); };
-            for (size_t i = 0; i < rs.size(); ++i)
-                for (size_t j = i + 1; j < rs.size(); ++j)
-                    if (touch(rs[i], rs[j])) par[find((int)i)] = find((int)j);
+            const auto& rs = lv.at("Metal2");  // the pin's Metal2, by connected piece
+            const std::vector<int> piece = pieces_of(rs);
             std::map<int, std::vector<Rect>> pieces;
-            for (size_t i = 0; i < rs.size(); ++i) pieces[find((int)i)].push_back(rs[i]);
+            for (size_t i = 0; i < rs.size(); ++i) pieces[piece[i]].push_back(rs[i]);
             for (auto& [root, v] : pieces) pc[p].push_back(v);
         }
         for (const auto& msg : strap_problems("MACRO " + name, m3, pc)) {
@@ -151,7 +137,8 @@ int cmd_lef_check(const std::vector<std::string>& args) {
         }
     }
     if (bad) { std::fprintf(stderr, "lef-check: %d problem(s)\n", bad); return 1; }
-    std::printf("lef-check: %zu cells, %d pin rectangles, all on their GDS shapes; %zu strap tracks free, every power-clock bar lands their Via2\n",
-                cells.size(), checked, Straps::get().tracks.size());
+    if (!straps_only) std::printf("lef-check: %zu cells, %d pin rectangles, all on their GDS shapes\n", cells.size(), checked);
+    std::printf("lef-check: %zu macros leave the %zu strap tracks free of Metal3, every power-clock bar lands their Via2\n",
+                macros.size(), Straps::get().tracks.size());
     return 0;
 }

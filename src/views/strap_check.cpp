@@ -9,35 +9,27 @@
 #include "util/straps.h"
 #include "views/gds.h"
 #include <cstdio>
-#include <functional>
 
 using namespace senrec;
 
 namespace {
-bool touch(const Rect& a, const Rect& b) { return a.x1 <= b.x2 + 1e-6 && b.x1 <= a.x2 + 1e-6 && a.y1 <= b.y2 + 1e-6 && b.y1 <= a.y2 + 1e-6; }
-
 std::vector<std::string> check_gds(const std::string& path, const std::string& cell) {
     GdsCell g = read_gds_cell(path, cell);
     std::vector<Rect> m3 = g.shapes[{30, 0}];
     for (const auto& r : g.shapes[{30, 2}]) m3.push_back(r);
     // labelled pieces of Metal2.pin (touching rectangles joined)
     const auto& rs = g.shapes[{10, 2}];
-    std::vector<int> par(rs.size());
-    for (size_t i = 0; i < rs.size(); ++i) par[i] = (int)i;
-    std::function<int(int)> find = [&](int x) { return par[x] == x ? x : par[x] = find(par[x]); };
-    for (size_t i = 0; i < rs.size(); ++i)
-        for (size_t j = i + 1; j < rs.size(); ++j)
-            if (touch(rs[i], rs[j])) par[find((int)i)] = find((int)j);
+    const std::vector<int> piece = pieces_of(rs);
     std::map<std::string, std::map<int, std::vector<Rect>>> by_root;
     for (const auto& t : g.texts) {
         if (t.layer != 10 || t.datatype != 25 || !is_power_clock(t.text)) continue;
         for (size_t i = 0; i < rs.size(); ++i)
-            if (rs[i].contains(t.x, t.y)) by_root[t.text][find((int)i)];
+            if (rs[i].contains(t.x, t.y)) by_root[t.text][piece[i]];
     }
     std::map<std::string, std::vector<std::vector<Rect>>> pieces;
     for (auto& [pin, roots] : by_root) {
         for (size_t i = 0; i < rs.size(); ++i) {
-            auto it = roots.find(find((int)i));
+            auto it = roots.find(piece[i]);
             if (it != roots.end()) it->second.push_back(rs[i]);
         }
         for (auto& [root, v] : roots) pieces[pin].push_back(v);

@@ -18,8 +18,9 @@ and LVS and the pin-access checker on each, builds the abutment array, writes th
 signal pin reachable from two free Metal2 tracks as counted both by the solver and by the
 independent checker, abutment array DRC-clean), the input-syntax tests, the damage tests and
 the schematic benches (`make -C spice test`), and the LEF tests (every LEF pin rectangle on
-its GDS shapes, OpenROAD `read_lef`, a moved pin caught, the committed LEF equal to the
-regenerated one), and the post-layout measurements (`make energy`, below), which rewrite
+its GDS shapes, OpenROAD `read_lef`, a moved pin caught, the strap tracks free in every macro,
+the committed LEF equal to the regenerated one), the power-clock strap tests (`make straps`,
+below), and the post-layout measurements (`make energy`, below), which rewrite
 `reports/energy.md`.
 
 ## Post-layout energy (`make energy`, part of `make test`)
@@ -107,7 +108,8 @@ energy), `senrec report-cells`, `senrec verdict`.
    instead runs `senrec compose`: its parts (`cells/parts/`, each routed by `place-route` into
    `build/parts/<part>/`) are placed side by side, mirrored where asked, and joined on Metal3 by
    a CP-SAT track assignment (a Metal2 stub per part pin, every cell pin keeping two free Metal2
-   tracks; for twin rails a mirror-symmetric join, docs/design.md) -> the same plan file.
+   tracks, no Metal3 near a power-clock strap track; for twin rails a mirror-symmetric join,
+   docs/design.md) -> the same plan file.
 2. **gds** (`klayout/assemble.py`): SG13_dev nmos/pmos/ptap1/ntap1 PCells, rails, wells, pSD,
    contacts, vias, Metal1/Metal2, pins and labels on the kit's pin layers; PCells flattened (no
    library cell travels with the GDS).
@@ -116,12 +118,24 @@ energy), `senrec report-cells`, `senrec verdict`.
    its output ("Netlists match" and "Status PASS"), never from its exit code.
 5. **pins** (`klayout/pin_access.py`): recounts pin access on the GDS alone.
 
+**Power-clock straps.** A block straps each power-clock phase on Metal3 along every row: phase
+p on Metal3 track `strap_tracks[p]` (`tech/template.txt`: tracks 3..8, y = 1.47 .. 3.57), with a
+Via2 on every power-clock bar of that phase. Every cell leaves those tracks free (no Metal3
+within M3.b, 0.21 um) and every power-clock bar covers each strap's Via2 landing: `senrec
+strap-check` proves it on the GDS, `senrec lef-check` on the LEF, `klayout/straps.py` draws the
+straps as a block will, and `make straps` (part of `make test`, `tests/run_straps.sh`) runs the
+kit's DRC and LVS on the composed cells with their straps drawn, the gate's just-past cases
+(`tests/cases/straps/`, each judged by the checker and by the kit's DRC of the strapped copy) and
+a damaged copy whose own Metal3 ties a bar to another phase's strap (the checker names it, the
+strapped copy's LVS mismatches; the kit's DRC would not see it). The abutment array carries the
+straps too.
+
 Placers and routers sit behind one interface each (`src/place/placer.h`, `src/route/router.h`).
 
 ## Layout
 ```
 src/        C++17 core: util/ netlist/ place/ route/ plan/ sim/ measure/ views/
-klayout/    assemble.py, pin_access.py, abut.py, damage.py, empty_check.py, template.py
+klayout/    assemble.py, pin_access.py, abut.py, damage.py, empty_check.py, template.py, straps.py
 cells/      one folder per cell: hand-written CDL + generator input; library.txt lists the library,
             outside.txt every other cell with the reason it is out; parts/ the parts of composed
             cells (CDL + generator input each, never a cell alone)
@@ -144,25 +158,29 @@ channel tracks at 0.40 um (generator input `knots: true`, `channel_pitch: 0.40`;
 other way; every node reset through PC3 and PC2 in series, so no reset conducts against PC1's
 ramps; docs/circuits.md): clock charge within 2.8 % (schematic) and 6.6 % (extracted) across
 inputs (all four input combinations measured), where the former 9-device circuit spread 30 % and
-39 %. nsrb_buf is the first **composed cell** (`senrec compose`, docs/design.md): four parts (an
-input and a restoration part per rail, each beside its mirror image) routed on their own and
-joined on Metal3, 38 sites; as one 18-device cell no placement routed. Extracted balance 2.1 %
-(bound 10 %), E(T) fit 8.4 % / 12.1 % (bound 30 %), harness and faults pass at both corners.
+39 %. nsrb_buf is the first **composed cell** (`senrec compose`, docs/design.md): five parts,
+each holding both rails of one stage of the circuit, routed on their own and joined on Metal3
+tracks 1, 2, 9 and 10, clear of the block's power-clock straps: 32 sites (38 with the former
+four one-rail parts, which the straps no longer leave room to join); as one 18-device cell no
+placement routed. Extracted balance 3.43 % / 3.41 % (bound 10 %; 2.1 % before the straps), E(T)
+fit 6.6 % / 9.5 % (bound 30 %), E/cycle 12.9 fJ at T = 10 ns (11.4 before), harness and faults
+pass at both corners.
 The other cells are in `cells/outside.txt` with the reason each is out, and
 `reports/cells.md` lists them (the laid-out ones with their DRC and LVS):
 - cal_inv and lpal_inv are laid out DRC- and LVS-clean but fail a post-layout acceptance:
   cal_inv's energy grows with the ramp time (a crowbar path in the circuit); lpal_inv fails the
   harness at mos_ss for ramps of 3 ns and less (the schematic too), so its mos_ss E(T) fit is
   70 % off (bound 30 %).
-- scrb_buf and scrb_tg6 are now laid out (composed like nsrb_buf: DRC 0, LVS match, pin access
-  2, harness, balance 3.9 % and 3.3 %, faults caught) but their energy grows with the ramp time
-  in the schematic as well (scrb_buf 15 / 81 / 794 fJ at T = 10 ns / 100 ns / 1 us): the output
-  reset conducts against PC1's falling ramp while the rail recovers, so E(T) does not fit a/T + b.
-  A series reset to PC1 as in ecrl_and2 was tried in the schematic and crowbars through the
-  keeper instead (72 fJ at 100 ns). A circuit finding for the circuits issue.
-- ecrl_xor2 is laid out from nine parts (three per AND2, 86 sites; DRC 0, LVS match, pin access
-  2, harness passes) but its extracted balance is 18.5 % / 23.9 % (bound 10 %; schematic 2.75 %):
-  long Metal3 wires of one rail run beside clock wires the other rail's do not.
+- scrb_buf and scrb_tg6 are laid out (composed like nsrb_buf, 31 and 33 sites: DRC 0, LVS match,
+  pin access 2, clean with the straps drawn) but their energy grows with the ramp time in the
+  schematic as well (scrb_buf 15 / 81 / 794 fJ at T = 10 ns / 100 ns / 1 us): the output reset
+  conducts against PC1's falling ramp while the rail recovers, so E(T) does not fit a/T + b. A
+  series reset to PC1 as in ecrl_and2 was tried in the schematic and crowbars through the keeper
+  instead (72 fJ at 100 ns). A circuit finding for the circuits issue.
+- ecrl_xor2 has no layout since the straps: PC2 and PC3 reach every part of its three AND2s, so
+  its join needs more power-clock wires side by side than the two Metal3 tracks (2 and 9) the
+  straps leave them. Before, laid out from nine parts on ten tracks, its extracted balance was
+  18.5 % / 23.9 % (bound 10 %).
 
 Where the template and the kit differ: our cells are 5.04 um high (the kit's 3.78 um), so they
 cannot share rows with the kit's cells; the inverter is 3 sites wide like `sg13g2_inv_1`.
