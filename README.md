@@ -171,8 +171,8 @@ The other cells are in `cells/outside.txt` with the reason each is out, and
   cal_inv's energy grows with the ramp time (a crowbar path in the circuit); lpal_inv fails the
   harness at mos_ss for ramps of 3 ns and less (the schematic too), so its mos_ss E(T) fit is
   70 % off (bound 30 %).
-- scrb_buf and scrb_tg6 are laid out (composed like nsrb_buf, 31 and 33 sites: DRC 0, LVS match,
-  pin access 2, clean with the straps drawn) but their energy grows with the ramp time in the
+- scrb_buf and scrb_tg6 are laid out (composed like nsrb_buf, 32 and 34 sites: DRC 0, LVS match,
+  pin access 2, clean with the straps drawn, balance 6.3 % and 6.3 %) but their energy grows with the ramp time in the
   schematic as well (scrb_buf 15 / 81 / 794 fJ at T = 10 ns / 100 ns / 1 us): the output reset
   conducts against PC1's falling ramp while the rail recovers, so E(T) does not fit a/T + b. A
   series reset to PC1 as in ecrl_and2 was tried in the schematic and crowbars through the keeper

@@ -245,17 +245,17 @@
      **Two-rail parts** (now): each part holds one stage of the circuit for both rails
      (`cells/parts/`: in_tg2 the input gates, iso_tg2 / iso_p2 the isolation devices, set_tg2,
      ctl_tg2, keep2 the restoration path of nsrb_buf, cross_p2, kr2, rst_tg2 that of the scrb
-     cells), routed on its own with `twins` where that routes (iso_tg2, keep2, ctl_tg2, iso_p2,
-     cross_p2, kr2), so that every power-clock but PC1 stays inside one part and at most four nets
+     cells), routed on its own with `twins` where that routes (all but in_tg2 and set_tg2), so that every power-clock but PC1 stays inside one part and at most four nets
      (two twin pairs, or a twin pair and PC1) cross a part boundary: nsrb_buf [in_tg2, iso_tg2,
      set_tg2, ctl_tg2, keep2] (32 sites, was 38), scrb_tg6 [in_tg2, iso_tg2, kr2, cross_p2,
-     rst_tg2] (33), scrb_buf [in_tg2, iso_p2, kr2, cross_p2, rst_tg2] (31). The orders are those a
+     rst_tg2] (34), scrb_buf [in_tg2, iso_p2, kr2, cross_p2, rst_tg2] (32). The orders are those a
      search over all part orders found joinable (`compose` proves the others infeasible).
      A part holding both rails has its power-clock bars on its left (the column rule), so a bar at
      the side couples to one rail's wiring more than to the other's: in ctl_tg2 with PC3 on track
      1, yb-PC3 0.23 fF against y-PC3 0.02 fF (the part extracted alone), nsrb_buf's PC3 charge
      9.7 % apart between inputs (bound 10 %); with PC6 first (PC3's bar on track 3, nearer the
-     middle) and likewise PC2 on track 3 in iso_tg2: 3.4 % (mos_tt and mos_ss). Matching twin
+     middle) and likewise PC2 on track 3 in iso_tg2: 3.4 % (mos_tt and mos_ss). rst_tg2 (twins, PC3's
+     bar on track 5 rather than 3): scrb_tg6 6.3 % (10.1 % with PC3 on track 3), scrb_buf 6.3 %. Matching twin
      wires' Metal3 neighbours without mirrored parts (the twin cost above, tried on these parts)
      moved it by less than 0.2 %, and was not kept.
 2. `klayout/assemble.py`: PCells placed and flattened, shapes, pins (Metal1.pin / Metal2.pin),
