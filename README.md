@@ -46,15 +46,16 @@ below), and the post-layout measurements (`make energy`, below), which rewrite
    `spice/bounds.txt`.
 
 Measured on this machine, clean clone with `../shared` beside it, `.ci/run` pinned to 2 cores
-(`taskset -c 0,1`, so `nproc` = 2) while other work loaded the other cores: **22 min 39 s
-wall, 40 min CPU** (2026-12-16, 16 library cells and the five laid-out cells outside it, the
-composed ones with their 13 routed parts; 22 min 43 s with 15 cells before). Earlier runs were much slower because ngspice
+(`taskset -c 0,1`, so `nproc` = 2), empty `HOME`: **16 min 23 s wall** (2026-12-16, 16 library
+cells, the four laid-out cells outside it and the 9 routed parts, the strap tests; 22 min 39 s
+before, when every sub-make ran with -j1: `nproc` counts `OMP_NUM_THREADS`, which the Makefile
+exports as 1, so NPROC now asks it without). Earlier runs were much slower because ngspice
 started one OpenMP thread per core and its threads spin-wait: with parallel make jobs on two busy
 cores a post-layout run took 91 s instead of 2.9 s. Every ngspice run is now single-threaded
 (`set num_threads=1` in the generated `.spiceinit`, `OMP_NUM_THREADS=1` exported by the
 Makefiles) and make runs them side by side. The routing budget is deterministic, so the layouts
-do not depend on speed. The longest single run is ecrl_and2's routing (about 10 CPU minutes:
-placement 83 s, routing 515 s), then tamper_pc's (about 2-4 minutes) and the DRC of the
+do not depend on speed. The longest single run is ecrl_and2's routing (6-10 CPU minutes by load:
+placement 53-83 s, routing 330-515 s), then tamper_pc's (about 1.5-4 minutes) and the DRC of the
 abutment array. `make test` ends with a summary table
 (cells rebuilt, DRC/LVS-clean, simulation-matched, DC-tested, damage caught, wall time per
 stage).
@@ -144,7 +145,7 @@ lib/        Verilog models (senrec.v)
 tech/       template.txt: the template's numbers, read by C++, KLayout and the rest
 reports/    committed reports (cells.md, circuits.md, energy.md)
 magic/      extract.tcl (parasitic extraction)
-tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh
+tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh, run_lef.sh, run_straps.sh
 ```
 
 ## Status
