@@ -23,6 +23,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import straps  # noqa: E402
 import template  # noqa: E402
 
 T = template.load()
@@ -147,14 +148,13 @@ elif kind == 'pc_on_strap':  # noqa: F821
     bars = sorted((p.bbox() for p in pins2.each() if any(p.inside(q) for q in pts)), key=lambda b: b.left)
     if not bars:
         raise SystemExit(f'damage: no Metal2 pin {pin}')  # noqa: F821
-    tracks = T['strap_tracks']
     phase = int(pin[2:] or 1)  # noqa: F821
-    k = int(tracks[phase % len(tracks)])  # the next phase's strap track
-    x = bars[0].center().x * dbu
-    y = T['m1_offset'] + k * T['m1_pitch']
-    top.shapes(L['Via2']).insert(pya.DBox(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
-    top.shapes(L['Metal3']).insert(pya.DBox(x - 0.145, y - 0.1, x + 0.145, y + 0.1))
-    print(f'{pin} bar at x {x:.3f} joined to Metal3 on strap track {k} (phase {phase % len(tracks) + 1})')  # noqa: F821
+    k = straps.TRACKS[phase % len(straps.TRACKS)]  # the next phase's strap track
+    x, y = bars[0].center().x * dbu, straps.strap_y(k)
+    hv, hw, end = T['via2_size'] / 2, T['m3_width'] / 2, T['via2_endcap']
+    top.shapes(L['Via2']).insert(pya.DBox(x - hv, y - hv, x + hv, y + hv))
+    top.shapes(L['Metal3']).insert(pya.DBox(x - hv - end, y - hw, x + hv + end, y + hw))
+    print(f'{pin} bar at x {x:.3f} joined to Metal3 on strap track {k} (phase {phase % len(straps.TRACKS) + 1})')  # noqa: F821
 else:
     raise SystemExit(f'damage: unknown kind {kind}')  # noqa: F821
 tmp = out + '.tmp.gds'  # noqa: F821

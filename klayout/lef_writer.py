@@ -8,6 +8,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import straps  # noqa: E402
 import template  # noqa: E402
 
 T = template.load()
@@ -26,10 +27,9 @@ def f(v):
     return f'{v:.3f}'
 
 
-straps = T['strap_tracks'] if isinstance(T['strap_tracks'], list) else [T['strap_tracks']]
-strap_y = ' '.join(f(T['m1_offset'] + k * T['m1_pitch']) for k in straps)
+strap_y = ' '.join(f(straps.strap_y(k)) for k in straps.TRACKS)
 lines = ['VERSION 5.8 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
-         f"# power-clock straps (tech/template.txt strap_tracks): phase 1..{len(straps)} on Metal3 at y = {strap_y},",
+         f"# power-clock straps (tech/template.txt strap_tracks): phase 1..{len(straps.TRACKS)} on Metal3 at y = {strap_y},",
          f"# {f(T['strap_width'])} wide, a Via2 on every power-clock bar of the phase; no macro has Metal3 within",
          f"# {f(T['m3_space'])} of them, and every power-clock pin's Metal2 covers each strap's Via2 landing", '',
          'SITE senrec_site', '  CLASS CORE ;', '  SYMMETRY Y ;',

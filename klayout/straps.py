@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import template  # noqa: E402
 
 T = template.load()
-TRACKS = [int(round(k)) for k in (T['strap_tracks'] if isinstance(T['strap_tracks'], list) else [T['strap_tracks']])]
+TRACKS = [int(round(k)) for k in (T['strap_tracks'] if isinstance(T['strap_tracks'], list) else [T['strap_tracks']])]  # phase 1, 2, ...
 PC = re.compile(r'^PC([1-9]?)$')
 
 
@@ -80,12 +80,11 @@ def add(ly, top):
     return len(spans), vias
 
 
-if __name__ == '__main__' or 'gds' in globals():
-    if 'gds' in globals() and 'out' in globals():
-        lay = pya.Layout()
-        lay.read(gds)  # noqa: F821
-        n, v = add(lay, lay.top_cell())
-        tmp = out + '.tmp.gds'  # noqa: F821
-        lay.write(tmp)
-        os.replace(tmp, out)  # noqa: F821
-        print(f'straps: {n} straps, {v} Via2s on power-clock bars')
+if 'gds' in globals() and 'out' in globals():  # run as a script (-rd gds=... -rd out=...)
+    lay = pya.Layout()
+    lay.read(gds)  # noqa: F821
+    n, v = add(lay, lay.top_cell())
+    tmp = out + '.tmp.gds'  # noqa: F821
+    lay.write(tmp)
+    os.replace(tmp, out)  # noqa: F821
+    print(f'straps: {n} straps, {v} Via2s on power-clock bars')

@@ -35,11 +35,8 @@ while IFS='|' read -r cell edit box want drcwant; do
     cell=$(echo $cell); [ -z "$cell" ] || [ "${cell:0:1}" = "#" ] && continue
     edit=$(echo $edit); box=$(echo $box); want=$(echo $want); drcwant=$(echo $drcwant)
     i=$((i+1)); c=$d/case$i
-    if [ "$edit" = m3 ]; then
-        $K -r klayout/damage.py -rd gds=$B/$cell/$cell.gds -rd out=$c.gds -rd kind=m3_box -rd box="$box" || { bad "case $i: no copy"; continue; }
-    else
-        $K -r klayout/damage.py -rd gds=$B/$cell/$cell.gds -rd out=$c.gds -rd kind=pc_bar -rd pin="${edit#bar }" -rd box="$box" || { bad "case $i: no copy"; continue; }
-    fi
+    if [ "$edit" = m3 ]; then kind=(-rd kind=m3_box); else kind=(-rd kind=pc_bar -rd pin="${edit#bar }"); fi
+    $K -r klayout/damage.py -rd gds=$B/$cell/$cell.gds -rd out=$c.gds "${kind[@]}" -rd box="$box" || { bad "case $i: no copy"; continue; }
     $K -r klayout/straps.py -rd gds=$c.gds -rd out=$c.strapped.gds > /dev/null
     if $S strap-check --gds $c.gds --cell $cell > $c.check 2>&1; then got=pass; else got=fail; fi
     echo "$cell|$edit|$box|$want|$drcwant|$got" > $c.case

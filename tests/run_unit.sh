@@ -113,12 +113,11 @@ for x in ob om o2 on; do [ -e "$out/$x" ] && { echo "FAIL outside: bad list left
 n=$((n+1))
 if python3 -c "
 import json, sys
-t = {}
-for l in open('tech/template.txt'):
-    f = l.split('#')[0].split()
-    if f: t[f[0]] = [float(v) for v in f[1:]]
-ys = [t['m1_offset'][0] + k * t['m1_pitch'][0] for k in t['strap_tracks']]
-lo, hi = min(ys) - t['strap_width'][0] / 2 - t['m3_space'][0], max(ys) + t['strap_width'][0] / 2 + t['m3_space'][0]
+sys.path.insert(0, 'klayout')
+import template
+t = template.load('tech/template.txt')
+ys = [t['m1_offset'] + k * t['m1_pitch'] for k in t['strap_tracks']]
+lo, hi = min(ys) - t['strap_width'] / 2 - t['m3_space'], max(ys) + t['strap_width'] / 2 + t['m3_space']
 m3 = [s['box'] for s in json.load(open(sys.argv[1]))['shapes'] if s['layer'] == 'Metal3']
 sys.exit(0 if m3 and all(b[3] <= lo + 1e-6 or b[1] >= hi - 1e-6 for b in m3) else 1)" "$out/c2/c2.plan.json"; then
     echo "ok   compose: c2's Metal3 keeps clear of the straps"

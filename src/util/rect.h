@@ -35,8 +35,8 @@ inline bool covered(const Rect& r, const std::vector<Rect>& by, double eps = 1e-
 inline bool touch(const Rect& a, const Rect& b, double eps = 1e-6) {
     return a.x1 <= b.x2 + eps && b.x1 <= a.x2 + eps && a.y1 <= b.y2 + eps && b.y1 <= a.y2 + eps;
 }
-// Connected pieces of a set of rectangles (touching ones joined): the piece index of every
-// rectangle, pieces numbered by their first rectangle
+// Connected pieces of a set of rectangles (touching ones joined): the piece of every rectangle,
+// numbered 0, 1, ... in the order of each piece's first rectangle
 inline std::vector<int> pieces_of(const std::vector<Rect>& rs) {
     std::vector<int> par(rs.size());
     std::iota(par.begin(), par.end(), 0);
@@ -44,8 +44,22 @@ inline std::vector<int> pieces_of(const std::vector<Rect>& rs) {
     for (size_t i = 0; i < rs.size(); ++i)
         for (size_t j = i + 1; j < rs.size(); ++j)
             if (touch(rs[i], rs[j])) par[find((int)i)] = find((int)j);
-    std::vector<int> out(rs.size());
-    for (size_t i = 0; i < rs.size(); ++i) out[i] = find((int)i);
+    std::vector<int> num(rs.size(), -1), out(rs.size());
+    int n = 0;
+    for (size_t i = 0; i < rs.size(); ++i) {
+        int& k = num[find((int)i)];
+        if (k < 0) k = n++;
+        out[i] = k;
+    }
+    return out;
+}
+// The same pieces as lists of their rectangles
+inline std::vector<std::vector<Rect>> grouped_pieces(const std::vector<Rect>& rs, const std::vector<int>& piece) {
+    std::vector<std::vector<Rect>> out;
+    for (size_t i = 0; i < rs.size(); ++i) {
+        if (piece[i] >= (int)out.size()) out.resize(piece[i] + 1);
+        out[piece[i]].push_back(rs[i]);
+    }
     return out;
 }
 }  // namespace senrec

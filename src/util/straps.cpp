@@ -16,7 +16,7 @@ const Straps& Straps::get() {
         r.width = T.num("strap_width");
         r.keep = T.num("m3_space");
         r.land_half_y = v2 / 2 + v2e;
-        r.land_half_x = v2 / 2 + 0.005;  // V2.c: Metal2 enclosure of Via2 on the bar's sides
+        r.land_half_x = v2 / 2 + T.num("via2_enclosure");
         std::set<int> seen;
         const int ln = T.line("strap_tracks");
         for (double v : T.list("strap_tracks")) {
@@ -52,9 +52,6 @@ Rect Straps::landing(int phase, double x) const {
     return {x - land_half_x, yc - land_half_y, x + land_half_x, yc + land_half_y};
 }
 
-}  // namespace senrec
-
-namespace senrec {
 bool is_power_clock(const std::string& pin) {
     return pin == "PC" || (pin.size() == 3 && pin[0] == 'P' && pin[1] == 'C' && pin[2] >= '1' && pin[2] <= '9');
 }

@@ -5,6 +5,7 @@
 // Every cell keeps its Metal3 m3_space away from every strap, and every power-clock bar covers
 // every strap's Via2 landing (the Via2 with via2_endcap of Metal2 above and below).
 #include "util/rect.h"
+#include <map>
 #include <string>
 #include <vector>
 
@@ -14,7 +15,7 @@ struct Straps {
     std::vector<double> y;     // their centre lines
     double width = 0, keep = 0;  // strap width; a cell's Metal3 keeps `keep` (m3_space) from its edges
     double land_half_y = 0;    // Via2 landing: half height of the Metal2 a bar needs (via2/2 + via2_endcap)
-    double land_half_x = 0;    //   and half width (via2/2 + the 0.005 side enclosure, V2.c)
+    double land_half_x = 0;    //   and half width (via2/2 + via2_enclosure, V2.c)
     // read and validated from the template: tracks integral, distinct, within the cell, and each
     // strap's Via2 landing inside the bar pc_pin_y0..pc_pin_y1 (template error otherwise)
     static const Straps& get();
@@ -24,10 +25,6 @@ struct Straps {
     // the Metal2 a bar centred at x needs for the Via2 of phase p's strap
     Rect landing(int phase, double x) const;
 };
-}  // namespace senrec
-
-#include <map>
-namespace senrec {
 // One cell's strap problems, as messages: every Metal3 rectangle `m3` that comes within the keep-out
 // of a strap, and every power-clock pin piece (pin -> connected pieces, each its rectangles) that
 // does not cover every strap's Via2 landing at its centre. `where` names the cell (and view).

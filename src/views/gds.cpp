@@ -103,4 +103,21 @@ GdsCell read_gds_cell(const std::string& path, const std::string& cell) {
     if (!found) throw Error(path + ": no cell '" + cell + "'");
     return out;
 }
+std::map<std::string, std::vector<std::vector<Rect>>> labelled_pieces(const GdsCell& g, int layer) {
+    std::map<std::string, std::vector<std::vector<Rect>>> out;
+    auto it = g.shapes.find({layer, 2});
+    if (it == g.shapes.end()) return out;
+    const std::vector<Rect>& rs = it->second;
+    const std::vector<int> piece = pieces_of(rs);
+    const std::vector<std::vector<Rect>> grouped = grouped_pieces(rs, piece);
+    std::map<std::string, std::set<int>> named;  // label -> the pieces it falls on
+    for (const auto& t : g.texts)
+        if (t.layer == layer && t.datatype == 25)
+            for (size_t i = 0; i < rs.size(); ++i)
+                if (rs[i].contains(t.x, t.y)) named[t.text].insert(piece[i]);
+    for (const auto& [name, ks] : named)
+        for (int k : ks) out[name].push_back(grouped[k]);
+    return out;
+}
+
 }  // namespace senrec

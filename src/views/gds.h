@@ -17,4 +17,7 @@ struct GdsCell {
 };
 // Reads the cell `cell` of a GDS file (all cells if a cell has references: refused).
 GdsCell read_gds_cell(const std::string& path, const std::string& cell);
+// The pins drawn on `layer`: its pin shapes (datatype 2) joined into connected pieces, each
+// piece named by the labels (datatype 25) that fall on it: label -> its pieces' rectangles
+std::map<std::string, std::vector<std::vector<Rect>>> labelled_pieces(const GdsCell& g, int layer);
 }  // namespace senrec

@@ -68,8 +68,7 @@ int cmd_lef_check(const std::vector<std::string>& args) {
     if (lef.empty() || (!straps_only && (build.empty() || cells.empty())))
         throw Error("lef-check needs --lef FILE --build DIR CELL... (or --lef FILE --straps-only)");
     auto macros = read_lef(lef);
-    const std::map<std::string, std::pair<int, int>> pin_layer{{"Metal1", {8, 2}}, {"Metal2", {10, 2}}};
-    const std::map<std::string, int> text_layer{{"Metal1", 8}, {"Metal2", 10}};
+    const std::map<std::string, int> pin_layer{{"Metal1", 8}, {"Metal2", 10}};  // GDS layer of each LEF pin layer
     int bad = 0, checked = 0;
     for (const auto& c : cells) {
         auto it = macros.find(c);
@@ -82,18 +81,9 @@ int cmd_lef_check(const std::vector<std::string>& args) {
             ++bad;
         }
         for (const auto& [layer, ld] : pin_layer) {
-            const auto& rs = g.shapes[ld];
-            const std::vector<int> piece = pieces_of(rs);  // connected pieces of the pin layer
-            std::map<std::string, std::vector<Rect>> gds_pin;
-            std::map<std::string, std::set<int>> roots;
-            for (const auto& t : g.texts) {
-                if (t.layer != text_layer.at(layer) || t.datatype != 25) continue;
-                for (size_t i = 0; i < rs.size(); ++i)
-                    if (rs[i].contains(t.x, t.y)) roots[t.text].insert(piece[i]);
-            }
-            for (const auto& [pin, rt] : roots)
-                for (size_t i = 0; i < rs.size(); ++i)
-                    if (rt.count(piece[i])) gds_pin[pin].push_back(rs[i]);
+            std::map<std::string, std::vector<Rect>> gds_pin;  // label -> every rectangle of its pieces
+            for (const auto& [pin, ps] : labelled_pieces(g, ld))
+                for (const auto& v : ps) gds_pin[pin].insert(gds_pin[pin].end(), v.begin(), v.end());
             std::set<std::string> names;
             for (const auto& [p, v] : gds_pin) names.insert(p);
             for (const auto& [p, lv] : it->second.pins)
@@ -126,10 +116,7 @@ int cmd_lef_check(const std::vector<std::string>& args) {
             if (lv.count("Metal3")) m3.insert(m3.end(), lv.at("Metal3").begin(), lv.at("Metal3").end());
             if (!is_power_clock(p) || !lv.count("Metal2")) continue;
             const auto& rs = lv.at("Metal2");  // the pin's Metal2, by connected piece
-            const std::vector<int> piece = pieces_of(rs);
-            std::map<int, std::vector<Rect>> pieces;
-            for (size_t i = 0; i < rs.size(); ++i) pieces[piece[i]].push_back(rs[i]);
-            for (auto& [root, v] : pieces) pc[p].push_back(v);
+            pc[p] = grouped_pieces(rs, pieces_of(rs));
         }
         for (const auto& msg : strap_problems("MACRO " + name, m3, pc)) {
             std::fprintf(stderr, "lef-check: %s (%s:%d)\n", msg.c_str(), lef.c_str(), m.line);

@@ -17,23 +17,9 @@ std::vector<std::string> check_gds(const std::string& path, const std::string& c
     GdsCell g = read_gds_cell(path, cell);
     std::vector<Rect> m3 = g.shapes[{30, 0}];
     for (const auto& r : g.shapes[{30, 2}]) m3.push_back(r);
-    // labelled pieces of Metal2.pin (touching rectangles joined)
-    const auto& rs = g.shapes[{10, 2}];
-    const std::vector<int> piece = pieces_of(rs);
-    std::map<std::string, std::map<int, std::vector<Rect>>> by_root;
-    for (const auto& t : g.texts) {
-        if (t.layer != 10 || t.datatype != 25 || !is_power_clock(t.text)) continue;
-        for (size_t i = 0; i < rs.size(); ++i)
-            if (rs[i].contains(t.x, t.y)) by_root[t.text][piece[i]];
-    }
-    std::map<std::string, std::vector<std::vector<Rect>>> pieces;
-    for (auto& [pin, roots] : by_root) {
-        for (size_t i = 0; i < rs.size(); ++i) {
-            auto it = roots.find(piece[i]);
-            if (it != roots.end()) it->second.push_back(rs[i]);
-        }
-        for (auto& [root, v] : roots) pieces[pin].push_back(v);
-    }
+    std::map<std::string, std::vector<std::vector<Rect>>> pieces;  // the power-clock pins' Metal2
+    for (auto& [pin, ps] : labelled_pieces(g, 10))
+        if (is_power_clock(pin)) pieces[pin] = ps;
     return strap_problems(cell, m3, pieces);
 }
 }  // namespace
