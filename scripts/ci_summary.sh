@@ -51,4 +51,9 @@ if [ -f "$B/times.log" ]; then
     awk '{ s=$1; if (!(s in a) || $2 < a[s]) a[s]=$2; if (!(s in z) || $3 > z[s]) z[s]=$3; t[s]+=$3-$2; n[s]++ }
          END { for (s in a) printf "%-14s %10.1f %12.1f %6d\n", s, z[s]-a[s], t[s], n[s] }' "$B/times.log" | sort -k2 -nr
 fi
+# the figures not met: every cell outside the library, with its status and measured reason
+if [ -f cells/outside.txt ]; then
+    printf '\nunmet (cells/outside.txt: %s rows)\n' "$(grep -vc '^#' cells/outside.txt)"
+    grep -v '^#' cells/outside.txt | sed 's/^/  /'
+fi
 [ "${stn:-0}" -gt 0 ] && [ "$st" = "$stn" ] && [ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ "$dc" = "${dcb:-0}" ] && [ $caught = $made ]
