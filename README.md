@@ -57,8 +57,8 @@ Makefiles) and make runs them side by side. The routing budget is deterministic,
 do not depend on speed. The longest single run is ecrl_and2's routing (6-10 CPU minutes by load:
 placement 53-83 s, routing 330-515 s), then tamper_pc's (about 1.5-4 minutes) and the DRC of the
 abutment array. `make test` ends with a summary table
-(cells rebuilt, DRC/LVS-clean, simulation-matched, DC-tested, damage caught, wall time per
-stage).
+(cells rebuilt, DRC/LVS-clean, simulation-matched, DC-tested, strap checks, damage caught, wall time per
+stage) and, last, the unmet rows: every cell of `cells/outside.txt` with its status and reason.
 
 ### What it needs, and what it installs
 `scripts/setup.sh` runs on first use (target `tools`) and names anything missing:
