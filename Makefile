@@ -26,7 +26,7 @@ NPROC    := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 
 .PHONY: pex post energy
-.PHONY: all test cells checks report tools unit faults abut spice-test lef lef-test xor twins straps clean $(addprefix cell-,$(CELLS)) \
+.PHONY: all test cells checks report tools unit faults abut spice-test lef lef-test xor twins straps block clean $(addprefix cell-,$(CELLS)) \
         $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix pins-,$(CELLS))
 .DELETE_ON_ERROR:
 
@@ -104,6 +104,44 @@ lef-test: lib/senrec.lef $(SENREC)
 	$(SENREC) lef-check --lef lib/senrec.lef --build $(B) $(CELLS)
 	$(ST) lef-test bash tests/run_lef.sh $(B) 2>&1 | tee $(B)/lef-test.log; exit $${PIPESTATUS[0]}
 
+# ---- blocks (block/): each design of block/designs.txt placed, power-clock-strapped and routed by
+#      OpenROAD (block/flow/1_floorplan .. 4_route), its merged GDS filled from the cells' own GDS
+#      (klayout/def2gds.py), signed off by the kit's DRC and deep LVS against a CDL written from its
+#      Verilog (block/flow/cdl.tcl); run folder build/block/<design>/, reports/block.md ----
+BLOCKS   := $(shell awk '!/^\#/ && NF {print $$1}' block/designs.txt)
+BB       := $(B)/block
+OR       := openroad -exit -no_init
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+FLOW_TCL := block/flow/common.tcl tech/template.txt block/designs.txt lib/senrec.lef block/run.sh
+# the cells a design instantiates (block/<design>.v: "cell name (" lines), and the fills
+block_cells = $(sort $(shell block/cells.sh $(1)) fill1 fill2 fill4)
+define BLOCK_RULES
+$(BB)/$(1)/1_floorplan.odb: block/$(1).v block/flow/1_floorplan.tcl $(FLOW_TCL)
+	@mkdir -p $(BB)/$(1)
+	$(ST) block-floorplan block/run.sh $(BB)/$(1) 1_floorplan $(OR) block/flow/1_floorplan.tcl
+$(BB)/$(1)/2_place.odb: $(BB)/$(1)/1_floorplan.odb block/flow/2_place.tcl
+	$(ST) block-place block/run.sh $(BB)/$(1) 2_place $(OR) block/flow/2_place.tcl
+$(BB)/$(1)/3_power.odb: $(BB)/$(1)/2_place.odb block/flow/3_power.tcl
+	$(ST) block-power block/run.sh $(BB)/$(1) 3_power $(OR) block/flow/3_power.tcl
+$(BB)/$(1)/$(1).def: $(BB)/$(1)/3_power.odb block/flow/4_route.tcl
+	$(ST) block-route block/run.sh $(BB)/$(1) 4_route $(OR) block/flow/4_route.tcl
+$(BB)/$(1)/$(1).gds: $(BB)/$(1)/$(1).def klayout/def2gds.py $(foreach c,$(call block_cells,$(1)),$(B)/$(c)/$(c).gds)
+	$(ST) block-gds block/run.sh $(BB)/$(1) 5_gds $(KLAYOUT) -r klayout/def2gds.py -rd def=$$< \
+	    -rd lefs="$(TECH_LEF) $(ROOT)/lib/senrec.lef" -rd build=$(B) -rd out=$$@
+$(BB)/$(1)/$(1).cdl: block/$(1).v block/flow/cdl.tcl $(FLOW_TCL) $(foreach c,$(call block_cells,$(1)),cells/$(c)/$(c).cdl)
+	@mkdir -p $(BB)/$(1)
+	$(ST) block-cdl block/run.sh $(BB)/$(1) cdl $(OR) block/flow/cdl.tcl
+$(BB)/$(1)/drc.result: $(BB)/$(1)/$(1).gds scripts/drc.sh
+	$(ST) block-drc block/run.sh $(BB)/$(1) 6_drc scripts/drc.sh $$< $(1) $(BB)/$(1)/drc $$@ || [ -f $$@ ]
+$(BB)/$(1)/lvs.result: $(BB)/$(1)/$(1).gds $(BB)/$(1)/$(1).cdl scripts/lvs.sh
+	$(ST) block-lvs block/run.sh $(BB)/$(1) 7_lvs scripts/lvs.sh $$< $(BB)/$(1)/$(1).cdl $(1) $(BB)/$(1)/lvs $$@ deep || [ -f $$@ ]
+block-$(1): $(BB)/$(1)/drc.result $(BB)/$(1)/lvs.result
+endef
+$(foreach d,$(BLOCKS),$(eval $(call BLOCK_RULES,$(d))))
+# the sign-off of every design and its damaged copies (tests/run_block.sh), then reports/block.md
+block: $(foreach d,$(BLOCKS),block-$(d)) klayout/block_damage.py block/report.py
+	$(ST) block-test bash tests/run_block.sh $(B) $(BLOCKS) 2>&1 | tee $(B)/block.log; exit $${PIPESTATUS[0]}
+
 # ---- report (committed) ----
 report: reports/cells.md lib/senrec.lef
 # the cells outside the library (cells/outside.txt) are listed too; the laid-out ones among
@@ -114,7 +152,7 @@ reports/cells.md: checks $(B)/abut/drc.result cells/outside.txt $(foreach c,$(EX
 
 # ---- tests ----
 # verdict: every cell DRC-clean, LVS-matched, pin access >= 2 and equal to the solver's count
-test: all unit faults spice-test lef-test xor energy twins straps
+test: all unit faults spice-test lef-test xor energy twins straps block
 	$(SENREC) verdict --build $(B) --abut $(B)/abut/drc.result $(CELLS)
 	@bash scripts/ci_summary.sh $(B) $(CELLS)
 

@@ -1,9 +1,11 @@
 #!/usr/bin/env bash
 # Kit LVS of a GDS against a hand-written CDL, judged from the LVS output (its exit code is 0
 # even on a mismatch). Writes RESULT: "match" or "mismatch".
-# usage: scripts/lvs.sh GDS CDL TOPCELL RUNDIR RESULT   exit 0 match, 1 mismatch, 2 tool failure
+# usage: scripts/lvs.sh GDS CDL TOPCELL RUNDIR RESULT [deep]   exit 0 match, 1 mismatch, 2 tool failure
+# (deep: the kit's --run_mode=deep, for blocks: its flat mode merges cell labels into top nets)
 set -u
-gds=$1 cdl=$2 top=$3 dir=$4 result=$5
+gds=$1 cdl=$2 top=$3 dir=$4 result=$5 mode=${6:-}
+case $mode in '') ;; deep) mode=--run_mode=deep ;; *) echo "lvs.sh: unknown mode '$mode'" >&2; exit 2 ;; esac
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 py=${SENREC_KIT_PYTHON:-/opt/eda/bin/python}
 [ -x "$py" ] || { echo "lvs.sh: kit python '$py' not found" >&2; exit 2; }
@@ -16,7 +18,7 @@ if ! grep -qiE '^[[:space:]]*[mxr]' "$cdl"; then
     exit $?
 fi
 PDK=ihp-sg13g2 "$py" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py" \
-    --layout="$gds" --netlist="$cdl" --topcell="$top" --run_dir="$dir" > "$dir/lvs.log" 2>&1
+    --layout="$gds" --netlist="$cdl" --topcell="$top" --run_dir="$dir" $mode > "$dir/lvs.log" 2>&1
 if grep -q "Netlists match" "$dir/lvs.log" && grep -q "Status.*PASS" "$dir/lvs.log"; then
     echo match > "$result.tmp" && mv "$result.tmp" "$result"; exit 0
 elif grep -q "Netlists don't match\|Status.*FAIL\|ERROR : Netlists don't match" "$dir/lvs.log"; then

@@ -1,0 +1,17 @@
+# Step 2, place: global and detailed placement, legal (check_placement), gaps filled with
+# fill4/fill2/fill1 (no tap cells: every senrec cell carries its own ptap1/ntap1).
+source [file dirname [info script]]/common.tcl
+step_start place
+read_lef $tech_lef
+read_lef $lib_lef
+read_db $run/1_floorplan.odb
+set block [ord::get_db_block]
+global_placement -skip_io -density [expr {[lindex [design_row $design] 1] + 0.1}]
+detailed_placement
+check_placement -verbose
+filler_placement {fill4 fill2 fill1}
+check_placement -verbose
+set count [dict create]
+foreach inst [$block getInsts] { dict incr count [[$inst getMaster] getName] }
+foreach m [lsort [dict keys $count]] { metric place cell:$m [dict get $count $m] }
+write_db $run/2_place.odb

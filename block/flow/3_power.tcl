@@ -1,0 +1,120 @@
+# Step 3, power: VDD/VSS by pdngen (Metal1 follow-pins on the cells' rails, Metal4 straps joining
+# the rows), then the power-clock straps, which pdngen cannot draw (KIT-NOTES): in every row one
+# Metal3 strap per phase on its track (tech/template.txt strap_tracks, mirrored in a flipped row),
+# a Via2 wherever it crosses a Metal2 bar of a pin of that phase, and a Via3 onto the phase's
+# Metal4 spine in the left margin, which runs down to the phase's pin on the bottom edge.
+source [file dirname [info script]]/common.tcl
+step_start power
+read_lef $tech_lef
+read_lef $lib_lef
+read_db $run/2_place.odb
+set block [ord::get_db_block]
+set tech [ord::get_db_tech]
+
+# ---- VDD/VSS ----
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -power VDD -ground VSS
+define_pdn_grid -name core -voltage_domains CORE
+add_pdn_stripe -grid core -layer Metal1 -width [tv rail_width] -followpins
+add_pdn_stripe -grid core -layer Metal4 -width [tv pdn_strap_width] -pitch [tv pdn_strap_pitch] \
+    -offset [tv pdn_strap_offset]
+add_pdn_connect -grid core -layers {Metal1 Metal4}
+pdngen
+
+# ---- power-clock straps ----
+set m2 [$tech findLayer Metal2]
+set m3 [$tech findLayer Metal3]
+set m4 [$tech findLayer Metal4]
+set hv2 [dbu [expr {[tv via2_size] / 2}]]
+set end [dbu [tv via2_endcap]]
+set enc [dbu [tv via2_enclosure]]
+set hw [dbu [expr {[tv strap_width] / 2}]]
+set hs [dbu [expr {[tv spine_width] / 2}]]
+# Via2 onto a bar: its Metal2 and Metal3 lie within the bar (enclosure / endcap) and the strap
+set v2 [odb::dbVia_create $block senrec_pc_via2]
+odb::dbBox_create $v2 $m2 [expr {-$hv2 - $enc}] [expr {-$hv2 - $end}] [expr {$hv2 + $enc}] [expr {$hv2 + $end}]
+odb::dbBox_create $v2 [$tech findLayer Via2] -$hv2 -$hv2 $hv2 $hv2
+odb::dbBox_create $v2 $m3 [expr {-$hv2 - $end}] [expr {-$hv2 - $enc}] [expr {$hv2 + $end}] [expr {$hv2 + $enc}]
+# Via3 onto a spine: Metal3 within the strap (its end), Metal4 within the spine
+set v3 [odb::dbVia_create $block senrec_pc_via3]
+odb::dbBox_create $v3 $m3 [expr {-$hv2 - $end}] [expr {-$hv2 - $enc}] [expr {$hv2 + $end}] [expr {$hv2 + $enc}]
+odb::dbBox_create $v3 [$tech findLayer Via3] -$hv2 -$hv2 $hv2 $hv2
+odb::dbBox_create $v3 $m4 [expr {-$hv2 - $enc}] [expr {-$hv2 - $end}] [expr {$hv2 + $enc}] [expr {$hv2 + $end}]
+
+set tracks [tv strap_tracks]
+set H [dbu [tv cell_height]]
+# strap centre y of track k in a row: its own frame, or mirrored in a flipped (MX) row
+proc strap_y {row k} {
+    global H
+    set y [dbu [expr {[tv m1_offset] + $k * [tv m1_pitch]}]]
+    set y0 [lindex [$row getOrigin] 1]
+    return [expr {[$row getOrient] eq "MX" ? $y0 + $H - $y : $y0 + $y}]
+}
+# a master's pin box in the block: the instance's orientation about its placed box
+proc place_box {inst box} {
+    set bb [$inst getBBox]
+    set xl [$bb xMin]; set yl [$bb yMin]
+    set w [[$inst getMaster] getWidth]; set h [[$inst getMaster] getHeight]
+    set x1 [$box xMin]; set x2 [$box xMax]; set y1 [$box yMin]; set y2 [$box yMax]
+    switch [$inst getOrient] {
+        R0   { return [list [expr {$xl + $x1}] [expr {$yl + $y1}] [expr {$xl + $x2}] [expr {$yl + $y2}]] }
+        MX   { return [list [expr {$xl + $x1}] [expr {$yl + $h - $y2}] [expr {$xl + $x2}] [expr {$yl + $h - $y1}]] }
+        MY   { return [list [expr {$xl + $w - $x2}] [expr {$yl + $y1}] [expr {$xl + $w - $x1}] [expr {$yl + $y2}]] }
+        R180 { return [list [expr {$xl + $w - $x2}] [expr {$yl + $h - $y2}] [expr {$xl + $w - $x1}] [expr {$yl + $h - $y1}]] }
+        default { puts stderr "power: [$inst getName]: orientation [$inst getOrient] not handled"; exit 2 }
+    }
+}
+# the row an instance sits in
+proc row_of {inst} {
+    set y [[$inst getBBox] yMin]
+    foreach row [[ord::get_db_block] getRows] { if {[lindex [$row getOrigin] 1] == $y} { return $row } }
+    puts stderr "power: [$inst getName] is in no row"; exit 2
+}
+
+set core [$block getCoreArea]
+set rows [$block getRows]
+set nvia2 0
+set nstrap 0
+foreach pn [pc_nets] {
+    lassign $pn p net
+    if {$p > [llength $tracks]} { puts stderr "power: $design has phase PC$p, the template only [llength $tracks] strap tracks"; exit 2 }
+    set k [lindex $tracks [expr {$p - 1}]]
+    set sx [dbu [spine_x $p]]
+    set sw [odb::dbSWire_create $net ROUTED]
+    set ytop 0
+    foreach row $rows {
+        set y [strap_y $row $k]
+        set ytop [expr {max($ytop, $y)}]
+        odb::dbSBox_create $sw $m3 [expr {$sx - $hv2 - $end}] [expr {$y - $hw}] [$core xMax] [expr {$y + $hw}] STRIPE
+        odb::dbSBox_create $sw $v3 $sx $y STRIPE
+        incr nstrap
+    }
+    # the spine: from the die's bottom edge (the pin) to the top row's strap
+    odb::dbSBox_create $sw $m4 [expr {$sx - $hs}] 0 [expr {$sx + $hs}] [expr {$ytop + $hv2 + $end}] STRIPE
+    # a Via2 on every bar of this phase, at the strap of its row
+    foreach it [$net getITerms] {
+        set inst [$it getInst]
+        set row [row_of $inst]
+        set y [strap_y $row $k]
+        set bars 0
+        foreach mp [[$it getMTerm] getMPins] {
+            foreach box [$mp getGeometry] {
+                if {[[$box getTechLayer] getName] ne "Metal2"} continue
+                lassign [place_box $inst $box] x1 y1 x2 y2
+                if {$y - $hv2 - $end < $y1 || $y + $hv2 + $end > $y2} {
+                    puts stderr "power: [$inst getName]/[[$it getMTerm] getName]: bar $y1..$y2 does not cover the PC$p strap landing at y $y (a library bug: tech/template.txt strap_tracks)"
+                    exit 1
+                }
+                odb::dbSBox_create $sw $v2 [expr {($x1 + $x2) / 2}] $y STRIPE
+                incr nvia2
+                incr bars
+            }
+        }
+        if {$bars == 0} { puts stderr "power: [$inst getName]/[[$it getMTerm] getName]: no Metal2 bar"; exit 1 }
+    }
+}
+metric power pc_straps $nstrap
+metric power pc_via2 $nvia2
+write_db $run/3_power.odb
