@@ -2,7 +2,7 @@
 // s(n) = a(n) xor s(n-1), on a four-phase power-clock PC1..PC4 (dual-rail throughout).
 // Three dual-rail AND2/NAND2 (ecrl_and2: y = a.b, yb = NAND(a,b)) form the XOR, two ECRL buffers
 // (ecrl_inv: out = NOT in, outb = NOT inb) fit it to the four phases and close the loop.
-// ecrl_and2's PC1 is its own phase, PC2 the next, PC3 the one after (docs/cells.md).
+// ecrl_and2's PC1 is its own phase, PC2 the next, PC3 the one after (docs/circuits.md, Pin roles).
 // The input a/ab is valid in phase 4 (as a phase-4 gate's output), s/sb is the phase-4 output.
 module serial_adder (a, ab, s, sb, PC1, PC2, PC3, PC4);
   input a, ab;

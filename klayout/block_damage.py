@@ -109,6 +109,8 @@ elif kind == 'wire_cut':
 else:
     die(f'block_damage: unknown kind {kind!r} (via2_removed, straps_swapped, m3_in_cell, wire_cut)')
 tmp = out + '.tmp.gds'  # noqa: F821
-ly.write(tmp)
+so = pya.SaveLayoutOptions()
+so.gds2_write_timestamps = False  # the same input gives the same bytes
+ly.write(tmp, so)
 os.replace(tmp, out)  # noqa: F821
 print(f'block_damage {kind}: {what}')

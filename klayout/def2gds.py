@@ -51,12 +51,23 @@ cfg.macro_layouts = macros
 main = pya.Layout()
 main.read(globals()['def'], opt)
 top = main.top_cell()
-# every placed macro must have come from its GDS: same bounding box and devices' layers present
-for cell in sorted(used):
-    c = main.cell(cell)
+# every placed macro must be its cell's GDS, layer by layer (an XOR of the two is empty)
+for src in macros:
+    name = [c for c in sorted(used) if src.has_cell(c)][0]
+    c = main.cell(name)
     if c is None or c.is_empty():
-        die(f'def2gds: cell {cell} came out empty in the merged layout')
+        die(f'def2gds: cell {name} came out empty in the merged layout')
+    s = src.cell(name)
+    for li in src.layer_indexes():
+        info = src.get_info(li)
+        mi = main.find_layer(info)
+        a = pya.Region(s.begin_shapes_rec(li))
+        b = pya.Region(c.begin_shapes_rec(mi)) if mi is not None else pya.Region()
+        if not (a ^ b).is_empty():
+            die(f'def2gds: cell {name} in the merged layout differs from {build}/{name}/{name}.gds on layer {info}')  # noqa: F821
 tmp = out + '.tmp.gds'  # noqa: F821
-main.write(tmp)
+so = pya.SaveLayoutOptions()
+so.gds2_write_timestamps = False  # the same input gives the same bytes
+main.write(tmp, so)
 os.replace(tmp, out)  # noqa: F821
 print(f'def2gds: {top.name}: {len(used)} cells from {build}')  # noqa: F821

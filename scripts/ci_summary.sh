@@ -35,7 +35,10 @@ lef=$(grep -c "^ok   lef-check caught" "$B/lef-test.log" 2>/dev/null); xor=$(gre
 # the power-clock straps (tests/run_straps.sh): every check, and the damaged copy shorted through a strap
 st=$(grep -c "^ok " "$B/straps.log" 2>/dev/null); stn=$(grep -cE "^(ok|FAIL) " "$B/straps.log" 2>/dev/null)
 sd=$(grep -c "^ok .* damaged" "$B/straps.log" 2>/dev/null)
-caught=$(( ${fc:-0} + sf + pf + lef + xor + sd )); made=$(( ${fm:-0} + sfm + pfm + 3 ))
+# the blocks (tests/run_block.sh): sign-off checks, and the damaged copies each caught by LVS
+bk=$(grep -c "^ok " "$B/block.log" 2>/dev/null); bkn=$(grep -cE "^(ok|FAIL) " "$B/block.log" 2>/dev/null)
+bd=$(grep -c "^ok .* damaged" "$B/block.log" 2>/dev/null); bdn=$(grep -cE "^(ok|FAIL) .*damaged" "$B/block.log" 2>/dev/null)
+caught=$(( ${fc:-0} + sf + pf + lef + xor + sd + bd )); made=$(( ${fm:-0} + sfm + pfm + 3 + bdn ))
 printf '\n== senrec CI summary ==\n'
 printf '%-44s %s\n' "cells rebuilt from source (GDS)" "$gds of $n"
 printf '%-44s %s\n' "DRC-clean (run_drc.py --no_density)" "$drc of $n; abutment array: ${abut:-?} errors"
@@ -45,7 +48,8 @@ printf '%-44s %s\n' "simulation-matched, schematic (tt, ss)" "$sch benches x cor
 printf '%-44s %s\n' "simulation-matched, extracted (tt, ss)" "$post of $postb bench x corner runs"
 printf '%-44s %s\n' "DC test, no-logic cells, extracted (tt, ss)" "$dc of ${dcb:-0} runs"
 printf '%-44s %s\n' "power-clock straps (strap-check, DRC, LVS)" "${st:-0} of ${stn:-0} checks pass"
-printf '%-44s %s\n' "damage cases caught" "$caught of $made (layout ${fc:-?}/${fm:-?}, schematic $sf/$sfm, post-layout $pf/$pfm, LEF $lef/1, XOR $xor/1, strap short $sd/1)"
+printf '%-44s %s\n' "blocks (DRT 0, kit DRC 0, deep LVS, damages)" "${bk:-0} of ${bkn:-0} checks pass (reports/block.md)"
+printf '%-44s %s\n' "damage cases caught" "$caught of $made (layout ${fc:-?}/${fm:-?}, schematic $sf/$sfm, post-layout $pf/$pfm, LEF $lef/1, XOR $xor/1, strap short $sd/1, block ${bd:-0}/${bdn:-0})"
 if [ -f "$B/times.log" ]; then
     printf '\n%-14s %10s %12s %6s\n' stage "wall s" "summed s" runs
     awk '{ s=$1; if (!(s in a) || $2 < a[s]) a[s]=$2; if (!(s in z) || $3 > z[s]) z[s]=$3; t[s]+=$3-$2; n[s]++ }
@@ -56,4 +60,4 @@ if [ -f cells/outside.txt ]; then
     printf '\nunmet (cells/outside.txt: %s rows)\n' "$(grep -vc '^#' cells/outside.txt)"
     grep -v '^#' cells/outside.txt | sed 's/^/  /'
 fi
-[ "${stn:-0}" -gt 0 ] && [ "$st" = "$stn" ] && [ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ "$dc" = "${dcb:-0}" ] && [ $caught = $made ]
+[ "${stn:-0}" -gt 0 ] && [ "$st" = "$stn" ] && [ "${bkn:-0}" -gt 0 ] && [ "$bk" = "$bkn" ] && [ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ "$dc" = "${dcb:-0}" ] && [ $caught = $made ]

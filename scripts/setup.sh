@@ -12,6 +12,7 @@ need magic "parasitic extraction (scripts/extract.sh)"
 need iverilog "Verilog models"
 need vvp "Verilog models"
 need python3 "bench scripts"
+need openroad "block placement and routing (block/flow, make block)"
 : "${PDK_ROOT:=/opt/pdk}"
 [ -d "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout" ] || { echo "setup: IHP SG13G2 kit not found under PDK_ROOT=$PDK_ROOT" >&2; miss=1; }
 [ -x /opt/eda/bin/python ] || { echo "setup: /opt/eda/bin/python (kit DRC/LVS python with klayout) not found" >&2; miss=1; }

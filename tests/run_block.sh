@@ -6,7 +6,9 @@
 #     LVS must report as a mismatch: a power-clock strap's Via2 removed, two phases' straps
 #     exchanged on one row, a Metal3 shape over two strap tracks inside a cell (a short between
 #     phases that the router and the DRC do not see: shared/KIT-NOTES.md), a signal wire cut;
-#  3. reports/block.md (block/report.py).
+#  3. bad input (tests/cases/block, expect.txt): the floorplan step stops with the file:line
+#     message and writes no database;
+#  4. reports/block.md (block/report.py).
 # usage: tests/run_block.sh BUILD DESIGN...
 set -u
 B=$1; shift
@@ -46,6 +48,17 @@ for d in "${designs[@]}"; do
     done
     mv "$r/damage.txt.tmp" "$r/damage.txt"
 done
+# bad input: each case's floorplan stops with its message, nothing written
+cases=$PWD/tests/cases/block
+while IFS='|' read -r d want; do
+    d=$(echo $d); want=$(echo $want); [ -z "$d" ] || [ "${d:0:1}" = "#" ] && continue
+    r=$B/block/cases/$d; rm -rf "$r"; mkdir -p "$r"
+    if SENREC_BLOCK_DIR=$cases block/run.sh "$r" 1_floorplan openroad -exit -no_init block/flow/1_floorplan.tcl > "$r/err" 2>&1; then
+        bad "input $d: the floorplan did not stop"
+    elif ! grep -qF "$want" "$r/err"; then bad "input $d: message not '$want':"; head -3 "$r/err"
+    elif [ -e "$r/1_floorplan.odb" ]; then bad "input $d: stopped but wrote 1_floorplan.odb"
+    else ok "input $d: $(grep -F "$want" "$r/err" | head -1 | sed "s|$PWD/||")"; fi
+done < "$cases/expect.txt"
 python3 block/report.py "$B" reports/block.md "${designs[@]}" || bad "reports/block.md not written"
 echo "block: $pass of $n checks pass"
 exit $fail

@@ -4,8 +4,10 @@ source [file dirname [info script]]/common.tcl
 step_start floorplan
 read_lef $tech_lef
 read_lef $lib_lef
-read_verilog $root/block/$design.v
-link_design $design
+if {![file exists $bdir/$design.v]} { puts stderr "block: no design $bdir/$design.v"; exit 1 }
+check_masters $bdir/$design.v
+read_verilog $bdir/$design.v
+if {[catch {link_design $design} err]} { puts stderr "$bdir/$design.v: $err"; exit 1 }
 set block [ord::get_db_block]
 lassign [design_row $design] rows util
 

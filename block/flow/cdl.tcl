@@ -4,14 +4,15 @@
 source [file dirname [info script]]/common.tcl
 read_lef $tech_lef
 read_lef $lib_lef
-read_verilog $root/block/$design.v
-link_design $design
+check_masters $bdir/$design.v
+read_verilog $bdir/$design.v
+if {[catch {link_design $design} err]} { puts stderr "$bdir/$design.v: $err"; exit 1 }
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set masters {}
 foreach m [lsort -unique [lmap inst [[ord::get_db_block] getInsts] {[$inst getMaster] getName}]] {
-    if {![file exists $root/cells/$m/$m.cdl]} { puts stderr "$root/block/$design.v: cell $m has no CDL cells/$m/$m.cdl"; exit 1 }
+    if {![file exists $root/cells/$m/$m.cdl]} { puts stderr "$bdir/$design.v: cell $m has no CDL cells/$m/$m.cdl"; exit 1 }
     lappend masters $root/cells/$m/$m.cdl
 }
 write_cdl -masters $masters $run/$design.top.cdl

@@ -7,6 +7,8 @@ foreach v {SENREC_ROOT DESIGN RUN} {
 set root $::env(SENREC_ROOT)
 set design $::env(DESIGN)
 set run $::env(RUN)
+# the designs' folder (block/DESIGN.v, block/designs.txt); tests point it at tests/cases/block
+set bdir [expr {[info exists ::env(SENREC_BLOCK_DIR)] ? $::env(SENREC_BLOCK_DIR) : "$root/block"}]
 set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 set lib_lef $root/lib/senrec.lef
 
@@ -39,8 +41,8 @@ proc tv {name} {
 
 # block/designs.txt: "design rows utilisation" (the floorplan of each design)
 proc design_row {name} {
-    global root
-    set path $root/block/designs.txt
+    global bdir
+    set path $bdir/designs.txt
     set f [open $path]
     set n 0
     while {[gets $f line] >= 0} {
@@ -64,11 +66,19 @@ proc design_row {name} {
 proc dbu {um} { return [expr {int(round($um * [[ord::get_db_tech] getDbUnitsPerMicron]))}] }
 proc um {d} { return [expr {double($d) / [[ord::get_db_tech] getDbUnitsPerMicron]}] }
 
-# the power-clock nets of the design: top-level ports named PC<phase>, phase 1..
+# the power-clock nets of the design: top-level ports named PC<phase>, phase 1.., at most one
+# per strap track of the template
 proc pc_nets {} {
+    global bdir design
     set out {}
     foreach bt [[ord::get_db_block] getBTerms] {
-        if {[regexp {^PC([1-9])$} [$bt getName] -> p]} { lappend out [list $p [$bt getNet]] }
+        if {[regexp {^PC([0-9]+)$} [$bt getName] -> p]} {
+            if {$p < 1 || $p > [llength [tv strap_tracks]]} {
+                puts stderr "$bdir/$design.v: power-clock port PC$p: the template has strap tracks for PC1..PC[llength [tv strap_tracks]] (tech/template.txt strap_tracks)"
+                exit 1
+            }
+            lappend out [list $p [$bt getNet]]
+        }
     }
     return [lsort -integer -index 0 $out]
 }
@@ -89,3 +99,22 @@ proc step_start {step} {
 
 # x of the Metal4 spine of phase p (1..): in the left margin, phase 1 leftmost, on the Metal2/4 grid
 proc spine_x {p} { return [expr {[tv block_margin_x] + ($p - 1) * [tv spine_pitch] + [tv m2_offset]}] }
+
+# every cell the design's Verilog instantiates must be a macro of the LEFs read: checked before
+# link_design, with the file and line (block/DESIGN.v lines "cell instance (...")
+proc check_masters {path} {
+    set f [open $path]
+    set n 0
+    while {[gets $f line] >= 0} {
+        incr n
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+([A-Za-z_][A-Za-z0-9_]*)\s*\(} $line -> cell inst]
+            && $cell ni {module input output inout wire assign}} {
+            if {[[ord::get_db] findMaster $cell] eq "NULL"} {
+                close $f
+                puts stderr "$path:$n: cell $cell (instance $inst) is not in the library (lib/senrec.lef)"
+                exit 1
+            }
+        }
+    }
+    close $f
+}

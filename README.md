@@ -20,8 +20,8 @@ independent checker, abutment array DRC-clean), the input-syntax tests, the dama
 the schematic benches (`make -C spice test`), and the LEF tests (every LEF pin rectangle on
 its GDS shapes, OpenROAD `read_lef`, a moved pin caught, the strap tracks free in every macro,
 the committed LEF equal to the regenerated one), the power-clock strap tests (`make straps`,
-below), and the post-layout measurements (`make energy`, below), which rewrite
-`reports/energy.md`.
+below), the blocks (`make block`, below), and the post-layout measurements (`make energy`,
+below), which rewrite `reports/energy.md`.
 
 ## Post-layout energy (`make energy`, part of `make test`)
 1. **pex** (`scripts/extract.sh`, `magic/extract.tcl`): **Magic** with the kit's magicrc extracts
@@ -62,7 +62,7 @@ stage) and, last, the unmet rows: every cell of `cells/outside.txt` with its sta
 
 ### What it needs, and what it installs
 `scripts/setup.sh` runs on first use (target `tools`) and names anything missing:
-cmake, g++ (C++17), KLayout, Magic, ngspice, Icarus Verilog, python3 with PyYAML and
+cmake, g++ (C++17), KLayout, Magic, ngspice, Icarus Verilog, OpenROAD, python3 with PyYAML and
 matplotlib (installed with pip if absent), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), the kit's DRC/LVS
 Python `/opt/eda/bin/python`, and **OR-Tools CP-SAT** in `/opt/or-tools`.
 
@@ -71,6 +71,56 @@ name beside z3. It is already on machines of this kind (nothing to download), it
 placement and routing models below in seconds, and run with one worker and a deterministic
 time budget (`route_det_limit` in `tech/template.txt`) it gives the same layout on every
 machine, which the committed LEF/Liberty comparison needs.
+
+## Blocks (`make block`, part of `make test`)
+The designs of `block/designs.txt` (`design rows utilisation`), structural Verilog with their
+power-clocks as top-level ports:
+- `block/serial_adder.v`: Ye & Roy's mod-2 serial adder (sec.3, Figure 5): three `ecrl_and2`
+  (two on phase 1 form a & ~s and ~a & s, one on phase 2 their NOR/OR) and two `ecrl_inv` buffers
+  on phases 3 and 4, whose output s/sb feeds phase 1 of the next cycle; four-phase PC1..PC4.
+- `block/rev_chain6.v`: the six-buffer reversible chain (sec.4, Figure 6(c)): six `nsrb_buf` on a
+  six-phase PC1..PC6, each stage's set-up gate on the next stage's output; which cell pin takes
+  which phase is in docs/circuits.md (Pin roles).
+
+Each runs through `block/flow/` in its run folder `build/block/<design>/`, one make target per
+step (`block/run.sh` logs each to `STEP.log` and times it):
+1. **1_floorplan** (`openroad`): the Verilog linked against `lib/senrec.lef` (no Liberty needed),
+   rows of `senrec_site`, as wide as the cells / rows / utilisation; tracks at the tech LEF's
+   pitches offset onto the cells' grid; the power-clock nets special, each with its Metal4 pin at
+   the foot of its spine on the bottom edge; the signal pins on the top and bottom edges.
+2. **2_place**: global and detailed placement, `check_placement` (the step fails on any
+   violation), fill1/fill2/fill4 in the gaps.
+3. **3_power**: VDD/VSS by pdngen (Metal1 follow-pins on the rails, Metal4 straps,
+   `pdn_strap_*` in `tech/template.txt`); then the **power-clock straps**, which pdngen cannot
+   draw (shared/KIT-NOTES.md), as odb special wiring: in every row one Metal3 strap per phase on
+   its track (`strap_tracks`, mirrored in a flipped row), a Via2 on every Metal2 bar of a pin of
+   that phase (the step fails if a bar does not cover its landing), and a Via3 onto the phase's
+   Metal4 spine in the left margin (`spine_*`), which runs down to the phase's one pin. Never a
+   Via2 to VDD/VSS.
+4. **4_route**: global and detailed routing of the signals on Metal2..Metal5, one thread; the
+   step fails if a violation is left; `<design>.def`.
+5. **5_gds** (`klayout/def2gds.py`): the merged GDS, every instance filled from its cell's GDS in
+   `build/` (checked layer by layer by an XOR; a cell without a GDS stops it).
+6. **cdl** (`block/flow/cdl.tcl`): the schematic, from the Verilog alone (never the routed
+   design): `write_cdl` of the linked netlist with VDD/VSS joined, over the cells' hand CDLs.
+7. **6_drc / 7_lvs**: the kit's `run_drc.py --no_density` and `run_lvs.py --run_mode=deep` (flat
+   mode merges cell labels into top-level nets), judged from its output.
+
+`tests/run_block.sh` then checks DRT 0, DRC 0 and LVS match for each design and makes four
+damaged copies of each merged GDS (`klayout/block_damage.py`: one strap Via2 removed, two phases'
+straps exchanged on one row, a Metal3 shape over two strap tracks inside a cell, a signal wire
+cut), each of which the block's LVS must report as a mismatch (the router and the DRC do not
+see a power-clock short: only LVS does), and writes `reports/block.md` (die and core, utilisation,
+instances per cell, wire length, straps and Via2s, DRT, DRC, LVS, wall time per step, damages).
+Both blocks take under a minute together (routing 5 and 13 s, the kit's DRC 15 s each).
+
+Plain `openroad` Tcl, not ORFS: a block of these cells needs its own tracks, PDN, site and
+power-clock straps, and ORFS on this platform needs each of them overridden besides
+`PLACE_SITE` on the command line, `DONT_BUFFER_PORTS` (its port buffers are the kit's 3.78 um
+cells) and `SKIP_REPORT_METRICS`, with the straps hooked before global routing so that CTS
+cannot undo them (shared/KIT-NOTES.md). Five short scripts that each do one step, on the
+template's numbers, are smaller than those overrides, and each step's database
+(`N_step.odb`) can be opened on its own. The timing views (Liberty, SDC) come with later issues.
 
 ## Generating a cell from any CDL
 
@@ -136,16 +186,19 @@ Placers and routers sit behind one interface each (`src/place/placer.h`, `src/ro
 ## Layout
 ```
 src/        C++17 core: util/ netlist/ place/ route/ plan/ sim/ measure/ views/
-klayout/    assemble.py, pin_access.py, abut.py, damage.py, empty_check.py, template.py, straps.py
+klayout/    assemble.py, pin_access.py, abut.py, damage.py, empty_check.py, template.py, straps.py,
+            def2gds.py, block_damage.py
+block/      the block designs (*.v, designs.txt), flow/ (OpenROAD Tcl steps), run.sh, report.py
 cells/      one folder per cell: hand-written CDL + generator input; library.txt lists the library,
             outside.txt every other cell with the reason it is out; parts/ the parts of composed
             cells (CDL + generator input each, never a cell alone)
 spice/      schematic benches, power-clock waveforms, harness (see docs/circuits.md)
 lib/        Verilog models (senrec.v)
 tech/       template.txt: the template's numbers, read by C++, KLayout and the rest
-reports/    committed reports (cells.md, circuits.md, energy.md)
+reports/    committed reports (cells.md, circuits.md, energy.md, block.md)
 magic/      extract.tcl (parasitic extraction)
-tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh, run_lef.sh, run_straps.sh
+tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh, run_lef.sh, run_straps.sh,
+            run_block.sh
 ```
 
 ## Status
@@ -166,6 +219,10 @@ four one-rail parts, which the straps no longer leave room to join); as one 18-d
 placement routed. Extracted balance 3.43 % / 3.41 % (bound 10 %; 2.1 % before the straps), E(T)
 fit 6.6 % / 9.5 % (bound 30 %), E/cycle 12.9 fJ at T = 10 ns (11.4 before), harness and faults
 pass at both corners.
+**Blocks** (`reports/block.md`): the serial adder (3 ecrl_and2, 2 ecrl_inv; 49.9 x 20.2 um die,
+2 rows) and the six-buffer chain (6 nsrb_buf; 66.7 x 25.2 um, 3 rows) are placed, strapped and
+routed with 0 DRT violations, 0 kit DRC errors and a deep LVS match; the four damaged copies of
+each are caught by LVS.
 The other cells are in `cells/outside.txt` with the reason each is out, and
 `reports/cells.md` lists them (the laid-out ones with their DRC and LVS):
 - cal_inv and lpal_inv are laid out DRC- and LVS-clean but fail a post-layout acceptance:

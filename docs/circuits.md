@@ -11,6 +11,13 @@ Hand schematics of the dual-rail, security and converter cells (issue 3): `cells
   and waits); `PC4` = the
   previous phase, e.g. CAL's CX). Six-phase cells: `PC5` = phase-2, `PC6` = phase-1 (Ye & Roy's
   IS = Phi(i-2), ISbar = Phi(i+1), C = Phi(i+2), Cbar = Phi(i-1)).
+- In a block (block/*.v, Use case 4) a cell whose own phase is k takes, on its pin `PCn`, the
+  block's phase net `PC((k + n - 2) mod P + 1)` of P phases. nsrb_buf at stage i of the six-phase
+  chain (Ye & Roy sec.4, Fig.6(c)): `PC1` = Phi(i) (input and set-up gates' source), `PC2` =
+  Phi(i+1) = ISbar (gate of the isolation pmos MPI), `PC3` = Phi(i+2) = C (gate of the control
+  nmos MNC), `PC5` = Phi(i-2) = IS (gate of the isolation nmos MNI), `PC6` = Phi(i-1) = Cbar (gate
+  of the control pmos MPC); its `z`/`zb` take the next stage's output y(i+1). ecrl_and2 on phase k:
+  `PC1` = Phi(k), `PC2` = Phi(k+1), `PC3` = Phi(k+2); ecrl_inv's `PC` = Phi(k).
 - tamper_pc: `mon` is the monitored phase-1 line (a signal pin), `PC1` the clean reference.
   Two stages: a ratioed cross-coupled pmos pair on `PC2` with the sense nmos directly on its
   nodes (gate `mon` 0.50u against gate `PC1` 0.30u, 5:3) decides during `PC2`'s ramp while

@@ -280,6 +280,24 @@
   ours, moves one pin rectangle in a copy (must be caught), and checks the committed LEF equals
   the regenerated one.
 
+## Blocks (block/, issue 13)
+- OpenROAD in five steps (block/flow, README "Blocks"); the numbers (margins, spine width and
+  pitch, the VDD/VSS strap width, pitch and offset) are in tech/template.txt beside the strap
+  tracks, the floorplan of each design (rows, utilisation) in block/designs.txt.
+- Power-clock straps as odb special wiring (dbSWire/dbSBox) with two via definitions of the
+  block's own: `senrec_pc_via2` (its Metal2 within the bar: 0.005 side enclosure, 0.05 endcap;
+  its Metal3 within the strap) and `senrec_pc_via3` (onto the spine). The straps are drawn after
+  the last placement change and before global routing, so the router sees them as obstacles.
+  Phase p's spine lies at `spine_x(p)` in the left margin (phase 1 leftmost); each row's strap of
+  phase p runs from its spine to the core's right edge, crossing the other phases' spines without
+  a via.
+- The power-clock nets are special from the floorplan on: neither the pin placer nor the routers
+  touch them; each has one Metal4 pin at the foot of its spine.
+- The merged GDS takes each cell from `build/<cell>/<cell>.gds` through KLayout's LEF/DEF reader
+  (`macro_layouts`, FOREIGN cells) on the kit's layer map; it is checked against the source GDS
+  by an XOR per layer. LVS runs in deep mode against `write_cdl` of the Verilog netlist (not of
+  the routed design) over the cells' hand CDLs.
+
 ## Tests
 - `tests/run_unit.sh`: input syntax (tests/cases/cdl, expected file:line messages, nothing left
   written), a good input end to end, and a missing tool named by scripts/setup.sh.
@@ -306,6 +324,8 @@
   swapped in the schematic, Metal1 pushed under spacing, a Metal2 jumper removed (LVS), a jumper
   copied onto a track a pin counts (the checker must count one track fewer)), each caught by the
   named check for the stated reason.
+- `tests/run_block.sh` (`make block`): each block's DRT 0, kit DRC 0 and deep LVS match, and four
+  damaged copies of its merged GDS (klayout/block_damage.py), each caught by the block's LVS.
 - `senrec verdict`: one row per cell, exit 1 on any failure; abutment array (klayout/abut.py,
   every ordered pair of cells, four orientations, rows sharing rails) DRC-clean.
 - `make -C spice test`: schematic benches (docs/circuits.md).

@@ -15,8 +15,8 @@ Wall time per step (s, one core per step; this machine):
 
 | design | 1_floorplan | 2_place | 3_power | 4_route | 5_gds | cdl | 6_drc | 7_lvs |
 |---|---|---|---|---|---|---|---|---|
-| serial_adder | 0.2 | 0.1 | 0.1 | 4.6 | 2.0 | 0.2 | 15.3 | 3.6 |
-| rev_chain6 | 0.2 | 0.1 | 0.1 | 13.3 | 2.2 | 0.2 | 15.5 | 3.7 |
+| serial_adder | 0.1 | 0.2 | 0.2 | 6.6 | 2.9 | 0.1 | 16.7 | 4.2 |
+| rev_chain6 | 0.2 | 0.2 | 0.2 | 15.5 | 2.6 | 0.2 | 17.5 | 4.4 |
 
 Damaged copies of the merged GDS (klayout/block_damage.py), each to be caught by the block's LVS:
 
