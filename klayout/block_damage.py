@@ -7,6 +7,8 @@
 #   m3_in_cell      inside a cell the block uses, a Metal3 shape over strap tracks 5 and 6 (phases
 #                   3 and 4 in either row orientation): those straps shorted in every instance
 #   wire_cut        the longest Metal2 segment of the routing cut in its middle
+#   m2_pair         the DRC gate's cases: two lone Metal2 bars (0.20 x 1.00) in the bottom margin,
+#                   `gap` apart (-rd gap=0.205: one M2.b error; 0.21: at the rule, clean)
 #   klayout -zz -r block_damage.py -rd gds=IN.gds -rd kind=KIND -rd out=OUT.gds
 import os
 import sys
@@ -106,8 +108,27 @@ elif kind == 'wire_cut':
         top.shapes(L['Metal2']).insert(pya.DBox(s.left, s.bottom, c.x - 0.2, s.top))
         top.shapes(L['Metal2']).insert(pya.DBox(c.x + 0.2, s.bottom, s.right, s.top))
     what = f'Metal2 segment {s} cut at {c}'
+elif kind == 'm2_pair':
+    g = float(globals().get('gap', 'nan'))
+    if not g > 0:
+        die('block_damage: m2_pair needs -rd gap=<um> (a number > 0)')
+    w, h = T['m2_width'], 1.0
+    allm2 = pya.Region(top.begin_shapes_rec(L['Metal2'])) + pya.Region(top.begin_shapes_rec(ly.layer(10, 2)))
+    y1 = T['block_margin_y'] / 2 - h / 2
+    x = T['block_margin_x'] + 8 * T['spine_pitch']
+    bb = top.dbbox()
+    while x < bb.right - 3:
+        probe = pya.DBox(x - 1, y1 - 1, x + 2 * w + g + 1, y1 + h + 1).to_itype(um)
+        if allm2.interacting(pya.Region(probe)).is_empty():
+            break
+        x += T['m2_pitch']
+    else:
+        die(f'block_damage: {gds}: no free place in the bottom margin')  # noqa: F821
+    top.shapes(L['Metal2']).insert(pya.DBox(x, y1, x + w, y1 + h))
+    top.shapes(L['Metal2']).insert(pya.DBox(x + w + g, y1, x + 2 * w + g, y1 + h))
+    what = f'two Metal2 bars {g:.3f} apart at x {x:.3f}, y {y1:.3f}'
 else:
-    die(f'block_damage: unknown kind {kind!r} (via2_removed, straps_swapped, m3_in_cell, wire_cut)')
+    die(f'block_damage: unknown kind {kind!r} (via2_removed, straps_swapped, m3_in_cell, wire_cut, m2_pair)')
 tmp = out + '.tmp.gds'  # noqa: F821
 so = pya.SaveLayoutOptions()
 so.gds2_write_timestamps = False  # the same input gives the same bytes

@@ -6,9 +6,17 @@
 #     LVS must report as a mismatch: a power-clock strap's Via2 removed, two phases' straps
 #     exchanged on one row, a Metal3 shape over two strap tracks inside a cell (a short between
 #     phases that the router and the DRC do not see: shared/KIT-NOTES.md), a signal wire cut;
-#  3. bad input (tests/cases/block, expect.txt): the floorplan step stops with the file:line
+#  3. the gates' own cases: the placed serial adder with one cell moved one site onto its
+#     neighbour must fail check_placement (tests/cases/block/overlap.tcl); the route step with the detailed router stopped after its first
+#     iteration (one violation left on rev_chain6) must fail and write no DEF; the kit's DRC of a
+#     merged GDS with two lone Metal2 bars 0.205 apart (M2.b 0.21) must report one error, and
+#     0.21 apart none; the library LEF with a Metal3 obstruction in ecrl_inv 0.205 from the strap
+#     of track 3 must stop the power step, and 0.21 from it (M3.b) must not (the clean blocks are
+#     the just-inside case of every other gate); ecrl_inv's power-clock bar cut to end 0.005
+#     short of the Via2 landings of tracks 5 and 6 must stop it, and ending at them must not;
+#  4. bad input (tests/cases/block, expect.txt): the floorplan step stops with the file:line
 #     message and writes no database;
-#  4. reports/block.md (block/report.py).
+#  5. reports/block.md (block/report.py).
 # usage: tests/run_block.sh BUILD DESIGN...
 set -u
 B=$1; shift
@@ -48,6 +56,92 @@ for d in "${designs[@]}"; do
     done
     mv "$r/damage.txt.tmp" "$r/damage.txt"
 done
+# the gates' just-past cases (and the DRC's at-limit case)
+r=$B/block/cases/overlap; rm -rf "$r"; mkdir -p "$r"; cp "$B/block/serial_adder/2_place.odb" "$r/" 2>/dev/null
+if SENREC_ROOT=$PWD RUN=$r openroad -exit -no_init tests/cases/block/overlap.tcl > "$r/log" 2>&1; then
+    bad "gate placement: a cell moved onto its neighbour passed check_placement"
+elif grep -q "DPL-0033" "$r/log"; then ok "gate placement: $(grep -o 'moved .*' "$r/log"): check_placement fails ($(grep -m1 overlaps "$r/log" | sed 's/^ *//'))"
+else bad "gate placement: $(tail -2 "$r/log")"; fi
+if [ -f "$B/block/rev_chain6/3_power.odb" ]; then
+    r=$B/block/cases/drt_past/rev_chain6; rm -rf "$r"; mkdir -p "$r"; cp "$B/block/rev_chain6/3_power.odb" "$r/"
+    if SENREC_DRT_END_ITER=1 block/run.sh "$r" 4_route openroad -exit -no_init block/flow/4_route.tcl > "$r/err" 2>&1; then
+        bad "gate DRT: the route with the router stopped early passed"
+    elif v=$(grep -o "[0-9]* detailed-routing violation(s) left" "$r/err") && [ ! -e "$r/rev_chain6.def" ] && [ ! -e "$r/4_route.odb" ]; then
+        ok "gate DRT: router stopped after one iteration: $v, no DEF written"
+    else bad "gate DRT: $(tail -2 "$r/err")"; fi
+else bad "gate DRT: no rev_chain6 run"; fi
+g=$B/block/cases/drc_gate; rm -rf "$g"; mkdir -p "$g"
+for gap in 0.205 0.21; do
+    ( $K -r klayout/block_damage.py -rd gds="$B/block/serial_adder/serial_adder.gds" -rd kind=m2_pair -rd gap=$gap \
+          -rd out="$g/m2_$gap.gds" > "$g/m2_$gap.what" 2>&1 &&
+      scripts/drc.sh "$g/m2_$gap.gds" serial_adder "$g/drc_$gap" "$g/drc_$gap.result" > /dev/null 2>&1 ) &
+done
+wait
+r1=$(cat "$g/drc_0.205.result" 2>/dev/null); r0=$(cat "$g/drc_0.21.result" 2>/dev/null)
+[ "$r1" = "1 M2.b:1" ] && ok "gate DRC: Metal2 0.205 apart: one error ($r1)" || bad "gate DRC: Metal2 0.205 apart: '$r1' (want 1 M2.b:1)"
+[ "${r0%% *}" = 0 ] && ok "gate DRC: Metal2 0.21 apart (the rule): clean" || bad "gate DRC: Metal2 0.21 apart: '$r0' (want 0)"
+
+for sp in 0.205 0.21; do
+    r=$B/block/cases/lef_m3_$sp/serial_adder; rm -rf "$r"; mkdir -p "$r"
+    python3 - "$sp" "$r/senrec.lef" <<'PY'
+import sys
+sys.path.insert(0, 'klayout')
+import template
+T = template.load()
+sp, out = float(sys.argv[1]), sys.argv[2]
+k = int(T['strap_tracks'][0])
+top = T['m1_offset'] + k * T['m1_pitch'] - T['strap_width'] / 2 - sp  # the obstruction's top edge
+lef = open('lib/senrec.lef').read()
+i = lef.index('MACRO ecrl_inv')
+j = lef.index('  OBS\n', i) + len('  OBS\n')
+lef = lef[:j] + f'    LAYER Metal3 ;\n      RECT 1.000 {top - 0.2:.3f} 2.000 {top:.3f} ;\n' + lef[j:]
+open(out, 'w').write(lef)
+PY
+    ( for st in 1_floorplan 2_place 3_power; do
+          SENREC_LIB_LEF=$r/senrec.lef block/run.sh "$r" $st openroad -exit -no_init block/flow/$st.tcl || exit 1
+      done ) > "$r/err" 2>&1; rc=$?
+    if [ $sp = 0.205 ]; then
+        if [ $rc != 0 ] && grep -q "macro ecrl_inv has Metal3" "$r/err" && [ ! -e "$r/3_power.odb" ]; then
+            ok "gate straps (LEF): ecrl_inv Metal3 $sp from a strap stops the power step"
+        else bad "gate straps (LEF): ecrl_inv Metal3 $sp from a strap: rc $rc, $(tail -1 "$r/err")"; fi
+    else
+        [ $rc = 0 ] && ok "gate straps (LEF): ecrl_inv Metal3 $sp from a strap (M3.b): power step passes" \
+                    || bad "gate straps (LEF): ecrl_inv Metal3 $sp from a strap failed: $(tail -1 "$r/err")"
+    fi
+done
+
+for short in 0.005 0; do
+    r=$B/block/cases/lef_bar_$short/serial_adder; rm -rf "$r"; mkdir -p "$r"
+    python3 - "$short" "$r/senrec.lef" <<'PY'
+import re
+import sys
+sys.path.insert(0, 'klayout')
+import template
+T = template.load()
+short, out = float(sys.argv[1]), sys.argv[2]
+y = lambda k: T['m1_offset'] + k * T['m1_pitch']  # noqa: E731
+land = T['via2_size'] / 2 + T['via2_endcap']
+lo, hi = y(5) - land + short, y(6) + land - short  # the bar of ecrl_inv's PC, 0.005 short of both
+lef = open('lib/senrec.lef').read()
+i = lef.index('MACRO ecrl_inv')
+j = lef.index('  PIN PC\n', i)
+k = lef.index('  END PC\n', j)
+pin = re.sub(r'RECT (\S+) \S+ (\S+) \S+ ;', lambda m: f'RECT {m.group(1)} {lo:.3f} {m.group(2)} {hi:.3f} ;', lef[j:k])
+open(out, 'w').write(lef[:j] + pin + lef[k:])
+PY
+    ( for st in 1_floorplan 2_place 3_power; do
+          SENREC_LIB_LEF=$r/senrec.lef block/run.sh "$r" $st openroad -exit -no_init block/flow/$st.tcl || exit 1
+      done ) > "$r/err" 2>&1; rc=$?
+    if [ $short != 0 ]; then
+        if [ $rc != 0 ] && grep -q "does not cover the PC. strap landing" "$r/err" && [ ! -e "$r/3_power.odb" ]; then
+            ok "gate straps (bar): ecrl_inv's bar $short short of the landings stops the power step"
+        else bad "gate straps (bar): ecrl_inv's bar $short short: rc $rc, $(tail -1 "$r/err")"; fi
+    else
+        [ $rc = 0 ] && ok "gate straps (bar): ecrl_inv's bar ending at the landings: power step passes" \
+                    || bad "gate straps (bar): ecrl_inv's bar ending at the landings failed: $(tail -1 "$r/err")"
+    fi
+done
+
 # bad input: each case's floorplan stops with its message, nothing written
 cases=$PWD/tests/cases/block
 while IFS='|' read -r d want; do

@@ -2,8 +2,6 @@
 # fill4/fill2/fill1 (no tap cells: every senrec cell carries its own ptap1/ntap1).
 source [file dirname [info script]]/common.tcl
 step_start place
-read_lef $tech_lef
-read_lef $lib_lef
 read_db $run/1_floorplan.odb
 set block [ord::get_db_block]
 global_placement -skip_io -density [expr {[lindex [design_row $design] 1] + 0.1}]

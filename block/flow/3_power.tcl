@@ -5,8 +5,6 @@
 # Metal4 spine in the left margin, which runs down to the phase's pin on the bottom edge.
 source [file dirname [info script]]/common.tcl
 step_start power
-read_lef $tech_lef
-read_lef $lib_lef
 read_db $run/2_place.odb
 set block [ord::get_db_block]
 set tech [ord::get_db_tech]
@@ -71,6 +69,26 @@ proc row_of {inst} {
     set y [[$inst getBBox] yMin]
     foreach row [[ord::get_db_block] getRows] { if {[lindex [$row getOrigin] 1] == $y} { return $row } }
     puts stderr "power: [$inst getName] is in no row"; exit 2
+}
+
+# a macro with Metal3 within m3_space of a strap track would short the straps (a library bug,
+# which lef-check also catches): refuse it here too, by its LEF
+set keep [dbu [expr {[tv strap_width] / 2 + [tv m3_space]}]]
+set masters [lsort -unique [lmap inst [$block getInsts] {[$inst getMaster] getName}]]
+foreach m $masters {
+    set master [[ord::get_db] findMaster $m]
+    set boxes [$master getObstructions]
+    foreach mt [$master getMTerms] { foreach mp [$mt getMPins] { lappend boxes {*}[$mp getGeometry] } }
+    foreach box $boxes {
+        if {[$box getTechLayer] eq "NULL" || [[$box getTechLayer] getName] ne "Metal3"} continue
+        foreach k $tracks {
+            set yk [dbu [expr {[tv m1_offset] + $k * [tv m1_pitch]}]]
+            if {[$box yMin] < $yk + $keep && [$box yMax] > $yk - $keep} {
+                puts stderr "power: $lib_lef: macro $m has Metal3 ([$box yMin]..[$box yMax]) within [tv m3_space] um of strap track $k (a library bug: the straps would short)"
+                exit 1
+            }
+        }
+    }
 }
 
 set core [$block getCoreArea]

@@ -10,7 +10,8 @@ set run $::env(RUN)
 # the designs' folder (block/DESIGN.v, block/designs.txt); tests point it at tests/cases/block
 set bdir [expr {[info exists ::env(SENREC_BLOCK_DIR)] ? $::env(SENREC_BLOCK_DIR) : "$root/block"}]
 set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-set lib_lef $root/lib/senrec.lef
+# the library LEF; SENREC_LIB_LEF (tests only) reads an altered copy instead
+set lib_lef [expr {[info exists ::env(SENREC_LIB_LEF)] ? $::env(SENREC_LIB_LEF) : "$root/lib/senrec.lef"}]
 
 # tech/template.txt: "name value..." lines, # comments (the one place of the template's numbers)
 proc template_load {path} {

@@ -15,8 +15,8 @@ Wall time per step (s, one core per step; this machine):
 
 | design | 1_floorplan | 2_place | 3_power | 4_route | 5_gds | cdl | 6_drc | 7_lvs |
 |---|---|---|---|---|---|---|---|---|
-| serial_adder | 0.1 | 0.2 | 0.2 | 6.6 | 2.9 | 0.1 | 16.7 | 4.2 |
-| rev_chain6 | 0.2 | 0.2 | 0.2 | 15.5 | 2.6 | 0.2 | 17.5 | 4.4 |
+| serial_adder | 0.1 | 0.1 | 0.1 | 3.7 | 1.5 | 0.1 | 10.3 | 2.5 |
+| rev_chain6 | 0.1 | 0.1 | 0.1 | 9.7 | 1.5 | 0.1 | 10.6 | 2.6 |
 
 Damaged copies of the merged GDS (klayout/block_damage.py), each to be caught by the block's LVS:
 
