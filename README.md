@@ -46,8 +46,9 @@ below), which rewrite `reports/energy.md`.
    `spice/bounds.txt`.
 
 Measured on this machine, clean clone with `../shared` beside it, `.ci/run` pinned to 2 cores
-(`taskset -c 0,1`, so `nproc` = 2), empty `HOME`: **16 min 23 s wall** (2026-12-16, 16 library
-cells, the four laid-out cells outside it and the 9 routed parts, the strap tests; 22 min 39 s
+(`taskset -c 0,1`, so `nproc` = 2), empty `HOME`: **16 min 3 s wall** (2026-12-16, 16 library
+cells, the four laid-out cells outside it and the 9 routed parts, the strap tests, the two blocks
+and their 26 checks, about 1.5 min of it; 16 min 23 s before the blocks, 22 min 39 s
 before, when every sub-make ran with -j1: `nproc` counts `OMP_NUM_THREADS`, which the Makefile
 exports as 1, so NPROC now asks it without). Earlier runs were much slower because ngspice
 started one OpenMP thread per core and its threads spin-wait: with parallel make jobs on two busy
