@@ -26,6 +26,19 @@ fail=0 n=0 pass=0
 ok()  { echo "ok   $*"; n=$((n+1)); pass=$((pass+1)); }
 bad() { echo "FAIL $*"; n=$((n+1)); fail=1; }
 KINDS="via2_removed straps_swapped m3_in_cell wire_cut"
+# a strap gate's case: steps 1-3 of the serial adder on an altered library LEF (DIR/senrec.lef),
+# which must stop the power step with GREP's message (PAST = 1) or pass (PAST = 0)
+lef_gate() {  # DIR PAST GREP LABEL
+    local r=$1 past=$2 want=$3 label=$4 rc
+    ( for st in 1_floorplan 2_place 3_power; do
+          SENREC_LIB_LEF=$r/senrec.lef block/run.sh "$r" $st openroad -exit -no_init block/flow/$st.tcl || exit 1
+      done ) > "$r/err" 2>&1; rc=$?
+    if [ "$past" = 1 ]; then
+        if [ $rc != 0 ] && grep -q "$want" "$r/err" && [ ! -e "$r/3_power.odb" ]; then ok "$label stops the power step"
+        else bad "$label: rc $rc, $(tail -1 "$r/err")"; fi
+    elif [ $rc = 0 ]; then ok "$label: power step passes"
+    else bad "$label failed: $(tail -1 "$r/err")"; fi
+}
 
 for d in "${designs[@]}"; do
     r=$B/block/$d
@@ -97,17 +110,7 @@ j = lef.index('  OBS\n', i) + len('  OBS\n')
 lef = lef[:j] + f'    LAYER Metal3 ;\n      RECT 1.000 {top - 0.2:.3f} 2.000 {top:.3f} ;\n' + lef[j:]
 open(out, 'w').write(lef)
 PY
-    ( for st in 1_floorplan 2_place 3_power; do
-          SENREC_LIB_LEF=$r/senrec.lef block/run.sh "$r" $st openroad -exit -no_init block/flow/$st.tcl || exit 1
-      done ) > "$r/err" 2>&1; rc=$?
-    if [ $sp = 0.205 ]; then
-        if [ $rc != 0 ] && grep -q "macro ecrl_inv has Metal3" "$r/err" && [ ! -e "$r/3_power.odb" ]; then
-            ok "gate straps (LEF): ecrl_inv Metal3 $sp from a strap stops the power step"
-        else bad "gate straps (LEF): ecrl_inv Metal3 $sp from a strap: rc $rc, $(tail -1 "$r/err")"; fi
-    else
-        [ $rc = 0 ] && ok "gate straps (LEF): ecrl_inv Metal3 $sp from a strap (M3.b): power step passes" \
-                    || bad "gate straps (LEF): ecrl_inv Metal3 $sp from a strap failed: $(tail -1 "$r/err")"
-    fi
+    lef_gate "$r" $([ $sp = 0.205 ] && echo 1 || echo 0) "macro ecrl_inv has Metal3" "gate straps (LEF): ecrl_inv Metal3 $sp from a strap"
 done
 
 for short in 0.005 0; do
@@ -129,17 +132,7 @@ k = lef.index('  END PC\n', j)
 pin = re.sub(r'RECT (\S+) \S+ (\S+) \S+ ;', lambda m: f'RECT {m.group(1)} {lo:.3f} {m.group(2)} {hi:.3f} ;', lef[j:k])
 open(out, 'w').write(lef[:j] + pin + lef[k:])
 PY
-    ( for st in 1_floorplan 2_place 3_power; do
-          SENREC_LIB_LEF=$r/senrec.lef block/run.sh "$r" $st openroad -exit -no_init block/flow/$st.tcl || exit 1
-      done ) > "$r/err" 2>&1; rc=$?
-    if [ $short != 0 ]; then
-        if [ $rc != 0 ] && grep -q "does not cover the PC. strap landing" "$r/err" && [ ! -e "$r/3_power.odb" ]; then
-            ok "gate straps (bar): ecrl_inv's bar $short short of the landings stops the power step"
-        else bad "gate straps (bar): ecrl_inv's bar $short short: rc $rc, $(tail -1 "$r/err")"; fi
-    else
-        [ $rc = 0 ] && ok "gate straps (bar): ecrl_inv's bar ending at the landings: power step passes" \
-                    || bad "gate straps (bar): ecrl_inv's bar ending at the landings failed: $(tail -1 "$r/err")"
-    fi
+    lef_gate "$r" $([ $short != 0 ] && echo 1 || echo 0) "does not cover the PC. strap landing" "gate straps (bar): ecrl_inv's bar $short short of the Via2 landings"
 done
 
 # bad input: each case's floorplan stops with its message, nothing written

@@ -22,7 +22,6 @@ add_pdn_connect -grid core -layers {Metal1 Metal4}
 pdngen
 
 # ---- power-clock straps ----
-set m2 [$tech findLayer Metal2]
 set m3 [$tech findLayer Metal3]
 set m4 [$tech findLayer Metal4]
 set hv2 [dbu [expr {[tv via2_size] / 2}]]
@@ -30,23 +29,26 @@ set end [dbu [tv via2_endcap]]
 set enc [dbu [tv via2_enclosure]]
 set hw [dbu [expr {[tv strap_width] / 2}]]
 set hs [dbu [expr {[tv spine_width] / 2}]]
-# Via2 onto a bar: its Metal2 and Metal3 lie within the bar (enclosure / endcap) and the strap
-set v2 [odb::dbVia_create $block senrec_pc_via2]
-odb::dbBox_create $v2 $m2 [expr {-$hv2 - $enc}] [expr {-$hv2 - $end}] [expr {$hv2 + $enc}] [expr {$hv2 + $end}]
-odb::dbBox_create $v2 [$tech findLayer Via2] -$hv2 -$hv2 $hv2 $hv2
-odb::dbBox_create $v2 $m3 [expr {-$hv2 - $end}] [expr {-$hv2 - $enc}] [expr {$hv2 + $end}] [expr {$hv2 + $enc}]
-# Via3 onto a spine: Metal3 within the strap (its end), Metal4 within the spine
-set v3 [odb::dbVia_create $block senrec_pc_via3]
-odb::dbBox_create $v3 $m3 [expr {-$hv2 - $end}] [expr {-$hv2 - $enc}] [expr {$hv2 + $end}] [expr {$hv2 + $enc}]
-odb::dbBox_create $v3 [$tech findLayer Via3] -$hv2 -$hv2 $hv2 $hv2
-odb::dbBox_create $v3 $m4 [expr {-$hv2 - $enc}] [expr {-$hv2 - $end}] [expr {$hv2 + $enc}] [expr {$hv2 + $end}]
+# a via of the straps: its metal on the vertical layer (a bar, a spine) with the side enclosure in
+# x and the endcap in y, its metal on the strap (Metal3) the other way round: both within the
+# shapes they join, so the via adds no geometry of its own
+proc pc_via {name vertical cut} {
+    global block tech hv2 enc end
+    set v [odb::dbVia_create $block $name]
+    odb::dbBox_create $v [$tech findLayer $vertical] [expr {-$hv2 - $enc}] [expr {-$hv2 - $end}] [expr {$hv2 + $enc}] [expr {$hv2 + $end}]
+    odb::dbBox_create $v [$tech findLayer $cut] -$hv2 -$hv2 $hv2 $hv2
+    odb::dbBox_create $v [$tech findLayer Metal3] [expr {-$hv2 - $end}] [expr {-$hv2 - $enc}] [expr {$hv2 + $end}] [expr {$hv2 + $enc}]
+    return $v
+}
+set v2 [pc_via senrec_pc_via2 Metal2 Via2]   ;# onto a power-clock bar
+set v3 [pc_via senrec_pc_via3 Metal4 Via3]   ;# onto a spine, at the strap's end
 
 set tracks [tv strap_tracks]
 set H [dbu [tv cell_height]]
 # strap centre y of track k in a row: its own frame, or mirrored in a flipped (MX) row
 proc strap_y {row k} {
     global H
-    set y [dbu [expr {[tv m1_offset] + $k * [tv m1_pitch]}]]
+    set y [track_y $k]
     set y0 [lindex [$row getOrigin] 1]
     return [expr {[$row getOrient] eq "MX" ? $y0 + $H - $y : $y0 + $y}]
 }
@@ -82,7 +84,7 @@ foreach m $masters {
     foreach box $boxes {
         if {[$box getTechLayer] eq "NULL" || [[$box getTechLayer] getName] ne "Metal3"} continue
         foreach k $tracks {
-            set yk [dbu [expr {[tv m1_offset] + $k * [tv m1_pitch]}]]
+            set yk [track_y $k]
             if {[$box yMin] < $yk + $keep && [$box yMax] > $yk - $keep} {
                 puts stderr "power: $lib_lef: macro $m has Metal3 ([$box yMin]..[$box yMax]) within [tv m3_space] um of strap track $k (a library bug: the straps would short)"
                 exit 1
@@ -97,7 +99,6 @@ set nvia2 0
 set nstrap 0
 foreach pn [pc_nets] {
     lassign $pn p net
-    if {$p > [llength $tracks]} { puts stderr "power: $design has phase PC$p, the template only [llength $tracks] strap tracks"; exit 2 }
     set k [lindex $tracks [expr {$p - 1}]]
     set sx [dbu [spine_x $p]]
     set sw [odb::dbSWire_create $net ROUTED]

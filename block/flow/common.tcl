@@ -66,6 +66,8 @@ proc design_row {name} {
 # micrometres <-> database units
 proc dbu {um} { return [expr {int(round($um * [[ord::get_db_tech] getDbUnitsPerMicron]))}] }
 proc um {d} { return [expr {double($d) / [[ord::get_db_tech] getDbUnitsPerMicron]}] }
+# y of Metal1/Metal3 track k in a cell's own frame, in database units
+proc track_y {k} { return [dbu [expr {[tv m1_offset] + $k * [tv m1_pitch]}]] }
 
 # the power-clock nets of the design: top-level ports named PC<phase>, phase 1.., at most one
 # per strap track of the template

@@ -15,8 +15,8 @@ Wall time per step (s, one core per step; this machine):
 
 | design | 1_floorplan | 2_place | 3_power | 4_route | 5_gds | cdl | 6_drc | 7_lvs |
 |---|---|---|---|---|---|---|---|---|
-| serial_adder | 0.1 | 0.1 | 0.1 | 3.7 | 1.5 | 0.1 | 10.3 | 2.5 |
-| rev_chain6 | 0.1 | 0.1 | 0.1 | 9.7 | 1.5 | 0.1 | 10.6 | 2.6 |
+| serial_adder | 0.4 | 0.1 | 0.1 | 4.5 | 2.1 | 0.4 | 12.8 | 3.2 |
+| rev_chain6 | 0.4 | 0.1 | 0.1 | 11.3 | 1.8 | 0.4 | 12.9 | 3.2 |
 
 Damaged copies of the merged GDS (klayout/block_damage.py), each to be caught by the block's LVS:
 
