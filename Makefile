@@ -26,7 +26,7 @@ NPROC    := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 
 .PHONY: pex post energy
-.PHONY: all test cells checks report tools unit faults abut spice-test lef lef-test xor twins straps block clean $(addprefix cell-,$(CELLS)) \
+.PHONY: all test cells checks report tools unit faults abut spice-test lef lef-test xor twins straps block gen clean $(addprefix cell-,$(CELLS)) \
         $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix pins-,$(CELLS))
 .DELETE_ON_ERROR:
 
@@ -56,6 +56,19 @@ parts_of = $(shell sed -n 's/^parts: *\[\(.*\)\]/\1/p' cells/$(1)/$(1).yaml | tr
 part_plan = $(if $(wildcard cells/parts/$(1).cdl),$(B)/parts/$(1)/$(1).plan.json,$(B)/$(1)/$(1).plan.json)
 
 # ---- per-cell stages ----
+# the stages after the plan, for a cell NAME with run folder DIR and hand CDL: LAYOUT_RULES NAME,DIR,CDL
+define LAYOUT_RULES
+$(2)/$(1).gds: $(2)/$(1).plan.json klayout/assemble.py klayout/template.py
+	$(ST) assemble $(KLAYOUT) -r klayout/assemble.py -rd plan=$$< -rd out=$$@
+$(2)/drc.result: $(2)/$(1).gds scripts/drc.sh
+	$(ST) drc scripts/drc.sh $$< $(1) $(2)/drc $$@ || [ $$$$? = 1 ]
+$(2)/lvs.result: $(2)/$(1).gds $(3) scripts/lvs.sh
+	$(ST) lvs scripts/lvs.sh $$< $(3) $(1) $(2)/lvs $$@ || [ $$$$? = 1 ]
+$(2)/pins.result: $(2)/$(1).gds klayout/pin_access.py
+	$(ST) pin-access $(KLAYOUT) -r klayout/pin_access.py -rd gds=$$< -rd out=$$@ || [ -f $$@ ]
+$(2)/pex/$(1).pex.sp: $(2)/$(1).gds $(3) scripts/extract.sh magic/extract.tcl
+	$(ST) extract scripts/extract.sh $$< $(1) $(3) $(2)/pex
+endef
 define CELL_RULES
 ifeq ($(strip $(call parts_of,$(1))),)
 $(B)/$(1)/$(1).plan.json: cells/$(1)/$(1).cdl cells/$(1)/$(1).yaml tech/template.txt $(SENREC)
@@ -66,16 +79,7 @@ $(B)/$(1)/$(1).plan.json: cells/$(1)/$(1).cdl cells/$(1)/$(1).yaml tech/template
 	@mkdir -p $(B)/$(1)
 	$(ST) compose $(SENREC) compose --cdl cells/$(1)/$(1).cdl --sizes cells/$(1)/$(1).yaml --cell $(1) --cells cells --build $(B) --out $(B)/$(1)
 endif
-$(B)/$(1)/$(1).gds: $(B)/$(1)/$(1).plan.json klayout/assemble.py klayout/template.py
-	$(ST) assemble $(KLAYOUT) -r klayout/assemble.py -rd plan=$$< -rd out=$$@
-$(B)/$(1)/drc.result: $(B)/$(1)/$(1).gds scripts/drc.sh
-	$(ST) drc scripts/drc.sh $$< $(1) $(B)/$(1)/drc $$@ || [ $$$$? = 1 ]
-$(B)/$(1)/lvs.result: $(B)/$(1)/$(1).gds cells/$(1)/$(1).cdl scripts/lvs.sh
-	$(ST) lvs scripts/lvs.sh $$< cells/$(1)/$(1).cdl $(1) $(B)/$(1)/lvs $$@ || [ $$$$? = 1 ]
-$(B)/$(1)/pins.result: $(B)/$(1)/$(1).gds klayout/pin_access.py
-	$(ST) pin-access $(KLAYOUT) -r klayout/pin_access.py -rd gds=$$< -rd out=$$@ || [ -f $$@ ]
-$(B)/$(1)/pex/$(1).pex.sp: $(B)/$(1)/$(1).gds cells/$(1)/$(1).cdl scripts/extract.sh magic/extract.tcl
-	$(ST) extract scripts/extract.sh $$< $(1) cells/$(1)/$(1).cdl $(B)/$(1)/pex
+$(call LAYOUT_RULES,$(1),$(B)/$(1),cells/$(1)/$(1).cdl)
 drc-$(1): $(B)/$(1)/drc.result
 lvs-$(1): $(B)/$(1)/lvs.result
 pins-$(1): $(B)/$(1)/pins.result
@@ -86,6 +90,22 @@ $(foreach c,$(CELLS) $(EXTRA),$(eval $(call CELL_RULES,$(c))))
 cells: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 pex: $(foreach c,$(CELLS),$(B)/$(c)/pex/$(c).pex.sp)
 checks: $(foreach c,$(CELLS),cell-$(c))
+
+# ---- generator test cells (tests/cases/gen/<cell>.cdl and .yaml: the CDL and a generator input
+#      holding only the pin order and power-clock phases): each routed by place-route's ladder alone,
+#      laid out and checked by the kit's DRC and LVS like a library cell, in its run folder
+#      build/gen/<cell>/; tests/run_gen.sh checks every row and writes reports/generator.md ----
+GEN      := $(basename $(notdir $(wildcard tests/cases/gen/*.cdl)))
+GB       := $(B)/gen
+define GEN_RULES
+$(GB)/$(1)/$(1).plan.json: tests/cases/gen/$(1).cdl tests/cases/gen/$(1).yaml tech/template.txt $(SENREC)
+	@mkdir -p $(GB)/$(1)
+	$(ST) gen-place-route $(SENREC) place-route --cdl tests/cases/gen/$(1).cdl --sizes tests/cases/gen/$(1).yaml --cell $(1) --out $(GB)/$(1)
+$(call LAYOUT_RULES,$(1),$(GB)/$(1),tests/cases/gen/$(1).cdl)
+endef
+$(foreach c,$(GEN),$(eval $(call GEN_RULES,$(c))))
+gen: $(foreach c,$(GEN),$(GB)/$(c)/drc.result $(GB)/$(c)/lvs.result $(GB)/$(c)/pins.result) tests/run_gen.sh tests/cases/gen/expect.txt
+	$(ST) gen bash tests/run_gen.sh $(GB) $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef 2>&1 | tee $(B)/gen.log; exit $${PIPESTATUS[0]}
 
 # ---- abutment array: every cell beside every other, four orientations, rows sharing rails ----
 $(B)/abut/abut.gds: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) klayout/abut.py
@@ -152,7 +172,7 @@ reports/cells.md: checks $(B)/abut/drc.result cells/outside.txt $(foreach c,$(EX
 
 # ---- tests ----
 # verdict: every cell DRC-clean, LVS-matched, pin access >= 2 and equal to the solver's count
-test: all unit faults spice-test lef-test xor energy twins straps block
+test: all unit faults spice-test lef-test xor energy twins straps block gen
 	$(SENREC) verdict --build $(B) --abut $(B)/abut/drc.result $(CELLS)
 	@bash scripts/ci_summary.sh $(B) $(CELLS)
 

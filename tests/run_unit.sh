@@ -129,5 +129,23 @@ sed 's/^strap_tracks .*/strap_tracks 3 4 4 5 6 7/' tech/template.txt > "$out/t_t
 line=$(grep -n '^strap_tracks' tech/template.txt | cut -d: -f1)
 expect "straps: a strap off the bars" 1 "t_span.txt:$line: strap_tracks: track 1: its Via2 does not land on the power-clock bar" env SENREC_TEMPLATE="$out/t_span.txt" "$senrec" strap-check --gds none.gds --cell none
 expect "straps: a track named twice" 1 "t_twice.txt:$line: strap_tracks: '4' is not a distinct whole Metal3 track" env SENREC_TEMPLATE="$out/t_twice.txt" "$senrec" strap-check --gds none.gds --cell none
+# place-route's ladder (docs/design.md): a cell that no rung routes is refused with its CDL's
+# file:line, every rung tried and the nets in conflict, and nothing is written; the good input
+# records the rung that routed it; the narrow channel pitch of the template is checked as a
+# generator input's is (0.39 just under the rules' 0.395 refused, 0.395 accepted)
+expect "ladder: nothing routes" 1 "unroutable.cdl:4: cell c could not be routed; rungs tried: plain (30 placements, 30 proved unroutable); jumpers (2 placements, 2 proved unroutable); knots (20 placements, 20 proved unroutable); knots-narrow (20 placements, 20 proved unroutable); knots-wider (10 placements, 10 proved unroutable); in conflict at placement 1 (10 sites): connect flag, connect flagb against the rules m1-neighbour, poly-neighbour" "$senrec" place-route --cdl $dir/unroutable.cdl --sizes $dir/unroutable.yaml --cell c --out "$out/unr"
+[ -e "$out/unr" ] && { echo "FAIL ladder: the unroutable cell left output"; fail=1; }
+n=$((n+1))
+if grep -q '"stage": "plain", "ladder": "plain (1 placement, routed)", "channel_pitch": "grid"' "$out/good/c.plan.json" \
+   && grep -qx 'stage plain' "$out/good/c.stats" && grep -qx 'ladder plain (1 placement, routed)' "$out/good/c.stats"; then
+    echo "ok   ladder: the plan and the stats name the rung that routed good.cdl"
+else
+    echo "FAIL ladder: no rung recorded for good.cdl"; fail=1
+fi
+line=$(grep -n '^channel_pitch_narrow' tech/template.txt | cut -d: -f1)
+sed 's/^channel_pitch_narrow .*/channel_pitch_narrow 0.39/' tech/template.txt > "$out/t_narrow.txt"
+sed 's/^channel_pitch_narrow .*/channel_pitch_narrow 0.395/' tech/template.txt > "$out/t_narrow_ok.txt"
+expect "ladder: narrow pitch under the rules" 1 "t_narrow.txt:$line: channel_pitch_narrow 0.390 is outside 0.395 .. 0.420" env SENREC_TEMPLATE="$out/t_narrow.txt" "$senrec" place-route --cdl $dir/good.cdl --sizes $dir/c.yaml --cell c --out "$out/nar"
+expect "ladder: narrow pitch at the rules' limit" 0 "rung plain" env SENREC_TEMPLATE="$out/t_narrow_ok.txt" "$senrec" place-route --cdl $dir/good.cdl --sizes $dir/c.yaml --cell c --out "$out/nar_ok"
 echo "unit: $n cases, $([ $fail = 0 ] && echo all passed || echo FAILURES)"
 exit $fail

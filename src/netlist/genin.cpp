@@ -23,6 +23,20 @@ static int to_int(const YNode& n, const std::string& file, const std::string& wh
     return to_int(n.scalar, n.line, file, what);
 }
 
+std::string channel_pitch_problem(double v) {
+    const Template& T = Template::get();
+    // neighbouring tracks: Metal1 trunks keep M1.b, a contact pad keeps Gat.b from a GatPoly
+    // wire of another net on the next track; no wider than the Metal1 grid
+    const double lo = std::max(T.num("trunk_width") + T.num("m1_space"),
+                               (T.num("poly_pad") + T.num("gate_length")) / 2 + T.num("poly_space"));
+    const double grid = T.num("mfg_grid");
+    char b[96];
+    std::snprintf(b, sizeof b, "%.3f .. %.3f", lo, T.num("m1_pitch"));
+    if (!(v >= lo - 1e-9 && v <= T.num("m1_pitch") + 1e-9)) return std::string("is outside ") + b + " (spacing rules, Metal1 pitch)";
+    if (std::fabs(v / grid - std::round(v / grid)) > 1e-6) return "is not on the manufacturing grid";
+    return "";
+}
+
 GenInput read_genin(const std::string& path) {
     YNode root = parse_yaml_lite(path);
     GenInput g;
@@ -68,22 +82,12 @@ GenInput read_genin(const std::string& path) {
                 if (g.pin_access < 1 || g.pin_access > 4) throw Error(path, n.line, "pin_access must be 1..4");
             }
         } else if (key == "channel_pitch") {
-            const Template& T = Template::get();
             char* end = nullptr;
             double v = std::strtod(n.scalar.c_str(), &end);
             if (n.kind != YNode::Scalar || end == n.scalar.c_str() || *end)
                 throw Error(path, n.line, "channel_pitch must be a number (um), got '" + n.scalar + "'");
-            // neighbouring tracks: Metal1 trunks keep M1.b, a contact pad keeps Gat.b from a
-            // GatPoly wire of another net on the next track; no wider than the Metal1 grid
-            const double lo = std::max(T.num("trunk_width") + T.num("m1_space"),
-                                       (T.num("poly_pad") + T.num("gate_length")) / 2 + T.num("poly_space"));
-            const double grid = T.num("mfg_grid");
-            char b[96];
-            std::snprintf(b, sizeof b, "%.3f .. %.3f", lo, T.num("m1_pitch"));
-            if (v < lo - 1e-9 || v > T.num("m1_pitch") + 1e-9)
-                throw Error(path, n.line, "channel_pitch " + n.scalar + " is outside " + b + " (spacing rules, Metal1 pitch)");
-            if (std::fabs(v / grid - std::round(v / grid)) > 1e-6)
-                throw Error(path, n.line, "channel_pitch " + n.scalar + " is not on the manufacturing grid");
+            const std::string bad = channel_pitch_problem(v);
+            if (!bad.empty()) throw Error(path, n.line, "channel_pitch " + n.scalar + " " + bad);
             g.channel_pitch = v;
         } else if (key == "parts") {
             if (n.kind != YNode::List || n.list.empty()) throw Error(path, n.line, "parts must be a list [cell, cell, ...]");

@@ -57,4 +57,6 @@ struct GenInput {
     int twins_line = 0;
 };
 GenInput read_genin(const std::string& path);
+// Why a channel track pitch (um) breaks the spacing rules or the grid; "" when it is legal.
+std::string channel_pitch_problem(double v);
 }  // namespace senrec

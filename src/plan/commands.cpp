@@ -30,67 +30,152 @@ int cmd_place_route(const std::vector<std::string>& args) {
 
     Geom g;
     auto router = make_cpsat_router();
+    const Template& TT = Template::get();
     PlanStats st;
     Placement first, pl;
-    int min_cols = 1;
-    const int kTriesPerWidth = 6, kExtraSites = 4;
     bool done = false;
     RouteProblem rp;
     RouteResult rr;
-    std::string last_why;
-    // Stage 0: Metal1/GatPoly channel only. Widths in order: the minimal placement width first;
-    // for each width a few placements.
-    // Stage 1 (only when stage 0 finds nothing): cross-coupled pairs placed nested, Metal2
-    // jumpers on free Metal2 tracks, several Via1s on a power-clock's bar, and the larger
-    // routing budget route_det_limit_jumpers; a few placements at the minimal width.
-    const int kStage1Tries = 2;
-    // (a generator input with `second_stage: true` starts there: stage 0 is known to fail)
-    // Stage 2, the knot-aware stage, only for a generator input with `knots: true` (and then
-    // only it): the knot-aware placer (fewest enclosed gates), power-clock source/drains joined
-    // to their bar in the row (use_bar_vias), jumpers, budget route_det_limit_knots;
-    // knot_tries placements at the minimal width (docs/design.md).
-    const Template& TT = Template::get();
-    const int kTries2 = cm.knots ? (int)TT.num("knot_tries") : 0;
-    for (int stage = cm.knots ? 2 : cm.second_stage ? 1 : 0; stage < (cm.knots ? 3 : 2) && !done; ++stage)
-    for (int extra = 0; extra <= (stage == 0 ? kExtraSites : 0) && !done; ++extra) {
-        auto placer_w = make_cpsat_placer(cm, stage == 1, stage == 2);
-        for (int t = 0; t < (stage == 0 ? kTriesPerWidth : stage == 1 ? kStage1Tries : kTries2) && !done; ++t) {
-            Placement p;
-            // a wider try spreads the devices: at least `extra` more columns than the first
-            // placement, so the placer opens diffusion breaks where wires need room
-            if (!placer_w->next(p, extra == 0 || st.placements_tried == 0 ? min_cols : first.columns + extra)) break;
-            st.place_seconds += p.seconds;
-            ++st.placements_tried;
-            if (st.placements_tried == 1) first = p;
-            int sites = std::max({g.sites_for(p.columns), g.sites_for_pcs((int)cm.pcs.size()), cm.min_sites}) + extra;
-            if (sites < 1) sites = 1;
-            rp = make_route_problem(cm, p, sites);
-            rp.jumpers = stage >= 1;
-            if (stage == 2) {
-                use_bar_vias(rp);
-                rp.det_limit = TT.num("route_det_limit_knots");
-            }
-            // SENREC_ROUTE_DIAG=N (a debugging aid, docs/design.md): diagnose placements N, N+1, ...
-            // (counted over all stages from 1) instead of routing them
-            if (const char* dg = std::getenv("SENREC_ROUTE_DIAG")) rp.diagnose = st.placements_tried >= std::max(1, std::atoi(dg));
-            rr = router->route(rp);
-            st.route_seconds += rr.seconds;
-            if (verbose && std::getenv("SENREC_VERBOSE_PLACE"))
-                for (size_t i = 0; i < cm.devs.size(); ++i)
-                    std::fprintf(stderr, "    %s %s col %d flip %d: %s\n", cm.devs[i].name.c_str(), cm.devs[i].pmos ? "P" : "N",
-                                 p.col[i], (int)p.flip[i], [&] { std::string s; for (int k = 0; k <= cm.devs[i].ng; ++k) s += cm.devs[i].sd(k, p.flip[i]) + " "; return s; }().c_str());
-            if (verbose)
-                std::fprintf(stderr, "  placement %d (stage %d): %d columns, %d sites, %zu tracks%s: %s (%.2f s)\n",
-                             st.placements_tried, stage, p.columns, sites, rp.track_y.size(),
-                             p.enclosed >= 0 ? (", " + std::to_string(p.enclosed) + " enclosed gates").c_str() : "",
-                             rr.ok ? "routed" : rr.why.c_str(), rr.seconds);
-            if (rr.ok) { pl = p; done = true; st.sites = sites; }
-            else last_why = rr.why;
+    const int min_cols = 1;
+    // The routing ladder (docs/design.md): rungs in a fixed order, each with a count of
+    // placements; the next rung runs only when every placement of this one was proved
+    // unroutable or ran out of its routing budget (or the placer had no more).
+    //   plain         stage 0: Metal1/GatPoly channel only; the minimal width and up to 4 more
+    //                 sites (a wider placement must use more columns), 6 placements per width
+    //   jumpers       stage 1: cross-coupled pairs nested, Metal2 jumpers, several Via1s on a
+    //                 power-clock's bar, budget route_det_limit_jumpers; 2 placements
+    //   knots         stage 2, knot-aware: the placer avoids enclosed gates, power-clock
+    //                 source/drains join their bar in the row, budget route_det_limit_knots;
+    //                 knot_tries placements
+    //   knots-narrow  as knots with the channel tracks channel_pitch_narrow apart (only when
+    //                 that gives more tracks than the Metal1 grid)
+    //   knots-wider   as knots (narrow channel when it has more tracks), one site wider;
+    //                 ladder_wider_tries placements
+    // A generator input's `second_stage: true` starts the ladder at jumpers, `knots: true` at
+    // knots (experiments: no library cell needs them); its `channel_pitch` holds on every rung.
+    struct Rung { const char* name; int stage; bool narrow; int widths, tries, extra_sites; };
+    const int kTries2 = (int)TT.num("knot_tries");
+    const std::vector<Rung> ladder = {
+        {"plain", 0, false, 5, 6, 0},
+        {"jumpers", 1, false, 1, 2, 0},
+        {"knots", 2, false, 1, kTries2, 0},
+        {"knots-narrow", 2, true, 1, kTries2, 0},
+        {"knots-wider", 2, true, 1, (int)TT.num("ladder_wider_tries"), 1},
+    };
+    const size_t start = cm.knots ? 2 : cm.second_stage ? 1 : 0;
+    const double narrow = TT.num("channel_pitch_narrow");
+    if (const std::string bad = channel_pitch_problem(narrow); !bad.empty())
+        throw Error(TT.path(), TT.line("channel_pitch_narrow"), "channel_pitch_narrow " + plan_num(narrow) + " " + bad);
+    // channel tracks at a pitch (the rows' devices set them; any placement will do)
+    auto tracks_at = [&](double pitch) {
+        Placement any;
+        any.col.assign(cm.devs.size(), 0);
+        any.flip.assign(cm.devs.size(), false);
+        return make_route_problem(cm, any, 1, pitch).track_y.size();
+    };
+    const size_t grid_tracks = tracks_at(cm.channel_pitch), narrow_tracks = cm.channel_pitch > 0 ? 0 : tracks_at(narrow);
+    struct RungLog { std::string name, note; int placements = 0, unroutable = 0, budget = 0; bool routed = false; };
+    std::vector<RungLog> trail;
+    // the first placement the plain rung proved unroutable: diagnosed when nothing routes
+    Placement diag_p;
+    int diag_sites = 0, diag_n = 0;
+    for (size_t ri = start; ri < ladder.size() && !done; ++ri) {
+        const Rung& R = ladder[ri];
+        RungLog lg;
+        lg.name = R.name;
+        double pitch = cm.channel_pitch;
+        if (R.narrow && cm.channel_pitch == 0 && narrow_tracks > grid_tracks) pitch = narrow;
+        if (R.narrow && !R.extra_sites) {
+            if (cm.channel_pitch > 0) lg.note = "skipped: the generator input sets channel_pitch";
+            else if (narrow_tracks <= grid_tracks) lg.note = "skipped: no more channel tracks than the Metal1 grid";
+            if (!lg.note.empty()) { trail.push_back(lg); continue; }
         }
+        const int stage = R.stage;
+        for (int extra = 0; extra < R.widths && !done; ++extra) {
+            auto placer_w = make_cpsat_placer(cm, stage == 1, stage == 2);
+            for (int t = 0; t < R.tries && !done; ++t) {
+                Placement p;
+                // a wider try spreads the devices: at least `extra` more columns than the first
+                // placement, so the placer opens diffusion breaks where wires need room
+                if (!placer_w->next(p, extra == 0 || st.placements_tried == 0 ? min_cols : first.columns + extra)) break;
+                st.place_seconds += p.seconds;
+                ++st.placements_tried;
+                ++lg.placements;
+                if (st.placements_tried == 1) first = p;
+                int sites = std::max({g.sites_for(p.columns), g.sites_for_pcs((int)cm.pcs.size()), cm.min_sites}) + extra +
+                            R.extra_sites;
+                if (sites < 1) sites = 1;
+                rp = make_route_problem(cm, p, sites, pitch);
+                rp.jumpers = stage >= 1;
+                if (stage == 2) {
+                    use_bar_vias(rp);
+                    rp.det_limit = TT.num("route_det_limit_knots");
+                }
+                // SENREC_ROUTE_DIAG=N (a debugging aid, docs/design.md): diagnose placements N, N+1, ...
+                // (counted over all rungs from 1) instead of routing them
+                if (const char* dg = std::getenv("SENREC_ROUTE_DIAG")) rp.diagnose = st.placements_tried >= std::max(1, std::atoi(dg));
+                rr = router->route(rp);
+                st.route_seconds += rr.seconds;
+                if (verbose && std::getenv("SENREC_VERBOSE_PLACE"))
+                    for (size_t i = 0; i < cm.devs.size(); ++i)
+                        std::fprintf(stderr, "    %s %s col %d flip %d: %s\n", cm.devs[i].name.c_str(), cm.devs[i].pmos ? "P" : "N",
+                                     p.col[i], (int)p.flip[i], [&] { std::string s; for (int k = 0; k <= cm.devs[i].ng; ++k) s += cm.devs[i].sd(k, p.flip[i]) + " "; return s; }().c_str());
+                if (verbose)
+                    std::fprintf(stderr, "  placement %d (%s): %d columns, %d sites, %zu tracks%s: %s (%.2f s)\n",
+                                 st.placements_tried, R.name, p.columns, sites, rp.track_y.size(),
+                                 p.enclosed >= 0 ? (", " + std::to_string(p.enclosed) + " enclosed gates").c_str() : "",
+                                 rr.ok ? "routed" : rr.why.c_str(), rr.seconds);
+                if (rr.ok) {
+                    pl = p;
+                    done = true;
+                    st.sites = sites;
+                    st.pitch = pitch;
+                    lg.routed = true;
+                } else {
+                    lg.unroutable += rr.infeasible;
+                    lg.budget += rr.out_of_budget;
+                    if (stage == 0 && rr.infeasible && diag_n == 0) { diag_p = p; diag_sites = sites; diag_n = st.placements_tried; }
+                }
+            }
+        }
+        trail.push_back(lg);
     }
-    if (!done && st.placements_tried == 0) last_why = "the placer found no placement within its budget";
-    if (!done) throw Error(cdl + ": cell " + cell + " could not be routed (" + last_why + ") after " +
-                           std::to_string(st.placements_tried) + " placements");
+    // the trail: which rung routed and why the earlier ones did not
+    std::string ladder_txt;
+    for (const auto& lg : trail) {
+        std::string t = lg.name + " ";
+        if (!lg.note.empty()) t += "(" + lg.note + ")";
+        else {
+            t += "(" + std::to_string(lg.placements) + " placement" + (lg.placements == 1 ? "" : "s");
+            if (lg.unroutable) t += ", " + std::to_string(lg.unroutable) + " proved unroutable";
+            if (lg.budget) t += ", " + std::to_string(lg.budget) + " out of budget";
+            if (lg.placements == 0) t += ": the placer found none within its budget";
+            t += lg.routed ? ", routed)" : ")";
+        }
+        ladder_txt += (ladder_txt.empty() ? "" : "; ") + t;
+    }
+    if (!done) {
+        const Subckt& sc = nl.subckts.at(cell);
+        std::string msg = "cell " + cell + " could not be routed; rungs tried: " + ladder_txt;
+        if (diag_n > 0) {
+            // the pins and nets in conflict: the router's diagnosis of the first placement the
+            // plain rung proved unroutable
+            RouteProblem dp = make_route_problem(cm, diag_p, diag_sites, cm.channel_pitch);
+            dp.diagnose = true;
+            RouteResult dr = router->route(dp);
+            if (!dr.conflict.empty()) {
+                msg += "; in conflict at placement " + std::to_string(diag_n) + " (" + std::to_string(diag_sites) + " sites):";
+                for (size_t i = 0; i < dr.conflict.size(); ++i) msg += (i ? ", " : " ") + dr.conflict[i];
+                if (!dr.conflict_rules.empty()) {
+                    msg += " against the rules";
+                    for (size_t i = 0; i < dr.conflict_rules.size(); ++i) msg += (i ? ", " : " ") + dr.conflict_rules[i];
+                }
+            }
+        }
+        throw Error(sc.file, sc.line, msg);
+    }
+    st.stage = trail.back().name;
+    st.ladder = ladder_txt;
     // a min_sites that widens a cell with devices beyond its placement is a choice, not a proof
     const int placed_sites = std::max(g.sites_for(first.columns), g.sites_for_pcs((int)cm.pcs.size()));
     st.width_proved_min = first.width_proved_min && st.sites == std::max(placed_sites, cm.min_sites) &&
@@ -99,9 +184,9 @@ int cmd_place_route(const std::vector<std::string>& args) {
     auto counts = write_plan(out + "/" + cell + ".plan.json", cm, pl, rp, rr, st);
     for (const auto& [pin, n] : counts) st.min_access = st.min_access < 0 ? n : std::min(st.min_access, n);
     write_plan_stats(out, cell, st, cm.cdl_devices, counts);
-    std::printf("%s: %d sites (%s), %zu fingers, placed in %.2f s, routed in %.2f s, %d placement(s), min pin access %d\n",
+    std::printf("%s: %d sites (%s), %zu fingers, placed in %.2f s, routed in %.2f s, %d placement(s), rung %s, min pin access %d\n",
                 cell.c_str(), st.sites, st.width_proved_min ? "proved minimal" : "not proved minimal", pl.col.size(),
-                st.place_seconds, st.route_seconds, st.placements_tried, st.min_access);
+                st.place_seconds, st.route_seconds, st.placements_tried, st.stage.c_str(), st.min_access);
     return 0;
 }
 

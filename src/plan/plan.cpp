@@ -99,7 +99,9 @@ void write_plan_stats(const std::string& dir, const std::string& cell, const Pla
                   "place_seconds %.2f\nroute_seconds %.2f\nplacements_tried %d\nmin_access %d\n",
                   cell.c_str(), st.sites, st.sites * g.site, st.sites * g.site * g.H, transistors,
                   st.width_proved_min ? 1 : 0, st.place_seconds, st.route_seconds, st.placements_tried, st.min_access);
-    write_file_atomic(dir + "/" + cell + ".stats", buf + extra);
+    std::string lad;
+    if (!st.stage.empty()) lad = "stage " + st.stage + "\nladder " + st.ladder + "\nchannel_pitch " + (st.pitch > 0 ? plan_num(st.pitch) : "grid") + "\n";
+    write_file_atomic(dir + "/" + cell + ".stats", buf + lad + extra);
 }
 
 std::map<std::string, int> write_plan(const std::string& path, const CellModel& c, const Placement& p, const RouteProblem& rp,
@@ -259,7 +261,11 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
         return f;
     }() << ", \"sites\": " << st.sites << ", \"width_proved_min\": " << (st.width_proved_min ? "true" : "false")
       << ", \"place_seconds\": " << num(st.place_seconds) << ", \"route_seconds\": " << num(st.route_seconds)
-      << ", \"placements_tried\": " << st.placements_tried << ", \"min_access\": " << min_access << "}\n}\n";
+      << ", \"placements_tried\": " << st.placements_tried << ", \"min_access\": " << min_access;
+    if (!st.stage.empty())
+        o << ", \"stage\": \"" << st.stage << "\", \"ladder\": \"" << st.ladder << "\", \"channel_pitch\": "
+          << (st.pitch > 0 ? plan_num(st.pitch) : "\"grid\"");
+    o << "}\n}\n";
     write_file_atomic(path, o.str());
     return counts;
 }

@@ -14,6 +14,9 @@ struct PlanStats {
     double place_seconds = 0, route_seconds = 0;
     int placements_tried = 0;
     int min_access = -1;
+    std::string stage;   // the routing ladder's rung that routed the cell (place-route; docs/design.md)
+    std::string ladder;  // every rung tried, its placements and why it did not route
+    double pitch = 0;    // channel track pitch used (0: the Metal1 grid)
 };
 // The LEF use of a pin, for the plan's "pin_use": a pin on a source/drain drives (OUTPUT), one on
 // gates only is an INPUT; power-clocks are clock inputs; the rails are power and ground. Devs:

@@ -17,6 +17,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cstdio>
+#include <cstdlib>
 
 namespace senrec {
 using namespace operations_research::sat;
@@ -70,13 +71,14 @@ int diag_solve(const CpModelProto& base, const std::vector<BoolVar>& on) {
     return 2;
 }
 void diagnose(CpModelBuilder& cp, const std::vector<BoolVar>& rule_on, const char* const* rule_name,
-              const std::vector<std::pair<std::string, BoolVar>>& reqs, const RouteProblem& rp, RouteResult& res) {
+              const std::vector<std::pair<std::string, BoolVar>>& reqs, RouteResult& res) {
+    const bool print = std::getenv("SENREC_ROUTE_DIAG") != nullptr;
     const CpModelProto base = cp.Build();
     std::vector<BoolVar> all = rule_on;
     for (const auto& [n, b] : reqs) all.push_back(b);
     int st = diag_solve(base, all);
     const char* sname[] = {"INFEASIBLE", "FEASIBLE", "UNKNOWN"};
-    std::fprintf(stderr, "  diag: %d requirements, all rules on: %s\n", (int)reqs.size(), sname[st]);
+    if (print) std::fprintf(stderr, "  diag: %d requirements, all rules on: %s\n", (int)reqs.size(), sname[st]);
     res.why = "diagnosis only";
     if (st != 0) return;
     // requirements: delete one at a time, keep it when the rest is no longer proved infeasible
@@ -88,15 +90,18 @@ void diagnose(CpModelBuilder& cp, const std::vector<BoolVar>& rule_on, const cha
         if (diag_solve(base, on) == 0) keep.erase(keep.begin() + q);
         else ++q;
     }
-    std::fprintf(stderr, "  diag: minimal conflicting requirements (every rule on):");
-    for (size_t i : keep) std::fprintf(stderr, " [%s]", reqs[i].first.c_str());
-    std::fprintf(stderr, "\n");
-    // rule classes, with every requirement on: which single relaxation routes?
-    for (size_t q = 0; q < rule_on.size(); ++q) {
-        std::vector<BoolVar> on;
-        for (size_t r = 0; r < rule_on.size(); ++r) if (r != q) on.push_back(rule_on[r]);
-        for (const auto& [n, b] : reqs) on.push_back(b);
-        std::fprintf(stderr, "  diag: without rule %-15s %s\n", rule_name[q], sname[diag_solve(base, on)]);
+    for (size_t i : keep) res.conflict.push_back(reqs[i].first);
+    if (print) {
+        std::fprintf(stderr, "  diag: minimal conflicting requirements (every rule on):");
+        for (size_t i : keep) std::fprintf(stderr, " [%s]", reqs[i].first.c_str());
+        std::fprintf(stderr, "\n");
+        // rule classes, with every requirement on: which single relaxation routes?
+        for (size_t q = 0; q < rule_on.size(); ++q) {
+            std::vector<BoolVar> on;
+            for (size_t r = 0; r < rule_on.size(); ++r) if (r != q) on.push_back(rule_on[r]);
+            for (const auto& [n, b] : reqs) on.push_back(b);
+            std::fprintf(stderr, "  diag: without rule %-15s %s\n", rule_name[q], sname[diag_solve(base, on)]);
+        }
     }
     // minimal set of rule classes in conflict with the minimal requirement set
     std::vector<size_t> rk;
@@ -108,10 +113,12 @@ void diagnose(CpModelBuilder& cp, const std::vector<BoolVar>& rule_on, const cha
         if (diag_solve(base, on) == 0) rk.erase(rk.begin() + q);
         else ++q;
     }
-    std::fprintf(stderr, "  diag: rule classes needed for that conflict:");
-    for (size_t q : rk) std::fprintf(stderr, " %s", rule_name[q]);
-    std::fprintf(stderr, "\n");
-    (void)rp;
+    for (size_t q : rk) res.conflict_rules.push_back(rule_name[q]);
+    if (print) {
+        std::fprintf(stderr, "  diag: rule classes needed for that conflict:");
+        for (size_t q : rk) std::fprintf(stderr, " %s", rule_name[q]);
+        std::fprintf(stderr, "\n");
+    }
 }
 
 class CpSatGridRouter : public Router {
@@ -123,7 +130,7 @@ public:
         const int T = (int)rp.track_y.size();
         const int hmax = g.h_max(rp.sites);
         if (rp.nets.empty()) { res.ok = true; return res; }
-        if (T == 0) { res.why = "no channel track between the rows"; return res; }
+        if (T == 0) { res.why = "no channel track between the rows"; res.infeasible = true; return res; }
         CpModelBuilder cp;
         // Diagnosis (rp.diagnose, SENREC_ROUTE_DIAG): every rule class and every net's requirement
         // gets an enforcement literal, and the solver names a small set of them that cannot hold
@@ -158,7 +165,7 @@ public:
             for (const auto& t : rp.terms) {
                 if (!idx.count(t.net)) continue;
                 if (!seen.insert({t.net, t.prow, t.gate, t.h}).second) continue;
-                if (t.h > hmax) { res.why = "terminal outside the cell"; return res; }
+                if (t.h > hmax) { res.why = "terminal outside the cell"; res.infeasible = true; return res; }
                 terms[idx[t.net]].push_back({t.prow, t.gate, t.h});
             }
         }
@@ -223,7 +230,7 @@ public:
                 all.insert(all.end(), per_j.begin(), per_j.end());
             }
             if (pin) req(cp.AddGreaterOrEqual(LinearExpr::Sum(all), rp.min_access.at(n.name)), "access " + n.name);
-            else if (all.empty()) { res.why = "power-clock " + n.name + " column has no room for its Via1"; return res; }
+            else if (all.empty()) { res.why = "power-clock " + n.name + " column has no room for its Via1"; res.infeasible = true; return res; }
             else if (rp.jumpers) req(cp.AddGreaterOrEqual(LinearExpr::Sum(all), 1), "column " + n.name);  // Via1s anywhere on its bar
             else if (!diag) cp.AddEquality(LinearExpr::Sum(all), 1);
             else { cp.AddLessOrEqual(LinearExpr::Sum(all), 1); req(cp.AddGreaterOrEqual(LinearExpr::Sum(all), 1), "column " + n.name); }
@@ -568,7 +575,7 @@ public:
                 }
             }
         }
-        if (diag) { diagnose(cp, rule_on, kRule, reqs, rp, res); return res; }
+        if (diag) { diagnose(cp, rule_on, kRule, reqs, res); return res; }
         // Two solves: first any routing (no objective: the search goes straight for a feasible
         // one), then shorter wires from that routing as a hint, each within its budget.
         SatParameters params;
@@ -594,7 +601,9 @@ public:
         }
         res.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
         if (r.status() != CpSolverStatus::OPTIMAL && r.status() != CpSolverStatus::FEASIBLE) {
-            res.why = r.status() == CpSolverStatus::INFEASIBLE ? "infeasible" : "no routing found in the time limit";
+            res.infeasible = r.status() == CpSolverStatus::INFEASIBLE;
+            res.out_of_budget = !res.infeasible;
+            res.why = res.infeasible ? "infeasible" : "no routing found within the budget";
             return res;
         }
         res.ok = true;

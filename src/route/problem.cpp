@@ -42,7 +42,7 @@ void use_bar_vias(RouteProblem& rp) {
     rp.nets = nets;
 }
 
-RouteProblem make_route_problem(const CellModel& c, const Placement& p, int sites) {
+RouteProblem make_route_problem(const CellModel& c, const Placement& p, int sites, double channel_pitch) {
     Geom g;
     RouteProblem rp;
     rp.min_access = c.pin_access;
@@ -108,11 +108,11 @@ RouteProblem make_route_problem(const CellModel& c, const Placement& p, int site
         return y + g.trunk_w / 2 + g.m1s <= ptop + 1e-9 && y + g.pad / 2 + 0.07 <= pact + 1e-9 &&
                y + g.cont / 2 + 0.14 <= pact + 1e-9;
     };
-    if (c.channel_pitch > 0) {
-        // generator input channel_pitch: from the lowest legal y on the manufacturing grid
+    if (channel_pitch > 0) {
+        // a channel pitch: from the lowest legal y on the manufacturing grid
         const double y0 = g.on_grid(std::max({ntop + g.trunk_w / 2 + g.m1s, nact + g.pad / 2 + 0.07, nact + g.cont / 2 + 0.14}), true);
         for (int t = 0;; ++t) {
-            const double y = std::round((y0 + t * c.channel_pitch) / g.grid) * g.grid;
+            const double y = std::round((y0 + t * channel_pitch) / g.grid) * g.grid;
             if (!hi_ok(y)) break;
             if (lo_ok(y)) rp.track_y.push_back(y);
         }

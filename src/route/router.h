@@ -33,8 +33,9 @@ struct RouteProblem {
     std::vector<double> track_y;          // usable channel tracks, bottom to top
     std::vector<int> free_m2;             // Metal2 tracks not taken by power-clock pins
     bool jumpers = false;                 // allow Metal2 jumpers on free Metal2 tracks
-    // diagnosis (SENREC_ROUTE_DIAG): do not route; name a deletion-minimal set of requirements
-    // and rule classes that cannot hold together (printed on stderr; why = "diagnosis only")
+    // diagnosis: do not route; name a deletion-minimal set of requirements and rule classes that
+    // cannot hold together (RouteResult::conflict, conflict_rules; why = "diagnosis only"),
+    // printed on stderr too when SENREC_ROUTE_DIAG is set
     bool diagnose = false;
     double det_limit = 0;                 // feasibility budget (0: route_det_limit, or _jumpers with jumpers)
     // twin rails: half-column h mirrors onto mirror2 - h; the router prices every piece of
@@ -64,9 +65,17 @@ struct RouteResult {
     std::map<std::string, std::vector<int>> pc_track_k;  // power-clock -> channel tracks of its Via1s on its bar
     std::set<int> m2_used;                           // free Metal2 tracks taken by jumpers
     double seconds = 0;
+    // the feasibility solve's verdict: proved unroutable, or out of its budget (neither when routed)
+    bool infeasible = false, out_of_budget = false;
+    // diagnosis (rp.diagnose): a deletion-minimal set of requirements that cannot hold together
+    // ("connect y", "access a", "column PC1") and the rule classes that conflict needs; empty
+    // when the diagnosis could not prove a conflict within its budget
+    std::vector<std::string> conflict, conflict_rules;
 };
 
-RouteProblem make_route_problem(const CellModel& c, const Placement& p, int sites);
+// channel_pitch: channel tracks that far apart from the lowest legal y on the manufacturing grid
+// (place-route's narrow-channel rungs, or the generator input's channel_pitch); 0: the Metal1 grid
+RouteProblem make_route_problem(const CellModel& c, const Placement& p, int sites, double channel_pitch = 0);
 
 // Knot-aware stage: a power-clock source/drain whose column lies within bar_reach of its pin's
 // Metal2 bar is joined to the bar by a Via1 on a Metal1 pad inside the row; those terminals leave

@@ -1,0 +1,2 @@
+cell: and2
+pin_order: [A, B, X, VDD, VSS]

@@ -1,0 +1,4 @@
+cell: ecrl_ao21
+pin_order: [a, ab, b, bb, c, cb, y, yb, PC, VDD, VSS]
+power_clocks: {PC: 1}
+phases: 4

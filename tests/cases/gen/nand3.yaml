@@ -1,0 +1,2 @@
+cell: nand3
+pin_order: [A, B, C, Y, VDD, VSS]

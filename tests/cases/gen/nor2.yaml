@@ -1,0 +1,2 @@
+cell: nor2
+pin_order: [A, B, Y, VDD, VSS]

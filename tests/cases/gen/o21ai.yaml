@@ -1,0 +1,2 @@
+cell: o21ai
+pin_order: [A1, A2, B1, Y, VDD, VSS]

@@ -1,0 +1,2 @@
+cell: or2
+pin_order: [A, B, X, VDD, VSS]

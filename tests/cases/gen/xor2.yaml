@@ -1,0 +1,2 @@
+cell: xor2
+pin_order: [A, B, X, VDD, VSS]

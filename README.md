@@ -20,8 +20,19 @@ independent checker, abutment array DRC-clean), the input-syntax tests, the dama
 the schematic benches (`make -C spice test`), and the LEF tests (every LEF pin rectangle on
 its GDS shapes, OpenROAD `read_lef`, a moved pin caught, the strap tracks free in every macro,
 the committed LEF equal to the regenerated one), the power-clock strap tests (`make straps`,
-below), the blocks (`make block`, below), and the post-layout measurements (`make energy`,
-below), which rewrite `reports/energy.md`.
+below), the blocks (`make block`, below), the generator test cells (`make gen`, below), and the
+post-layout measurements (`make energy`, below), which rewrite `reports/energy.md`.
+
+## Generator test cells (`make gen`, part of `make test`)
+`tests/cases/gen/` holds cells that are not in the library, each a plain CDL and a generator
+input with only its pin order (and power-clock phases): static CMOS NAND2, NOR2, NAND3, NOR3,
+AOI21, OAI21, AND2, OR2, XOR2 and MUX2 sized as the kit's, and dual-rail ECRL AND3/NAND3,
+OR2/NOR2, XOR2, AO21, MUX2, AND4 and majority (6 to 12 devices on one power-clock). Each is
+routed by the ladder alone, laid out, checked by the kit's DRC and LVS and the pin-access
+checker in `build/gen/<cell>/`; `tests/run_gen.sh` fails on any error and on a static cell wider
+than the kit's cell of the same function and transistor count, unless
+`tests/cases/gen/expect.txt` marks it unmet with the width measured (those rows are printed with
+the unmet figures at the end of CI). One row per cell in `reports/generator.md`.
 
 ## Post-layout energy (`make energy`, part of `make test`)
 1. **pex** (`scripts/extract.sh`, `magic/extract.tcl`): **Magic** with the kit's magicrc extracts
@@ -151,11 +162,17 @@ energy), `senrec report-cells`, `senrec verdict`.
    wire length; records whether the width is proved minimal) -> CP-SAT grid routing of Metal1 and
    GatPoly in the channel between the rows (contacts, design rules as constraints, every signal
    pin spanning the Via1 windows of two free Metal2 tracks, every power-clock reaching its Metal2
-   pin column); when no placement routes, a second stage nests cross-coupled pairs and adds
-   Metal2 jumpers on free Metal2 tracks (those tracks no longer count for pin access) and
-   several Via1s per power-clock bar (docs/design.md); a cell whose generator input says
-   `knots: true` routes with a third stage instead (a placer that avoids gates enclosed by other
-   nets' branches, power-clock source/drains joined to their Metal2 bar inside the row) -> plan
+   pin column). Which routing model runs is the generator's choice, not the user's: a fixed
+   **ladder** of rungs, each with a count of placements, climbed only while every placement of
+   a rung is proved unroutable or runs out of its budget (docs/design.md): *plain* (Metal1 and
+   GatPoly only, the minimal width and up to 4 sites more), *jumpers* (cross-coupled pairs
+   nested, Metal2 jumpers on free Metal2 tracks, several Via1s per power-clock bar), *knots* (a
+   placer that avoids gates enclosed by other nets' branches, power-clock source/drains joined
+   to their Metal2 bar inside the row), *knots-narrow* (channel tracks 0.40 um apart where that
+   gives one more track), *knots-wider* (one site more). The plan and `<cell>.stats` name the
+   rung that routed and what every earlier rung tried; a cell no rung routes is refused with its
+   CDL's file:line, the rungs tried and the nets in conflict (the router's diagnosis) ->
+   plan
    file. A **composed cell** (generator input `parts: [..]`, `part_nets`, `mirrored`, `twins`)
    instead runs `senrec compose`: its parts (`cells/parts/`, each routed by `place-route` into
    `build/parts/<part>/`) are placed side by side, mirrored where asked, and joined on Metal3 by
@@ -196,10 +213,10 @@ cells/      one folder per cell: hand-written CDL + generator input; library.txt
 spice/      schematic benches, power-clock waveforms, harness (see docs/circuits.md)
 lib/        Verilog models (senrec.v)
 tech/       template.txt: the template's numbers, read by C++, KLayout and the rest
-reports/    committed reports (cells.md, circuits.md, energy.md, block.md)
+reports/    committed reports (cells.md, circuits.md, energy.md, block.md, generator.md)
 magic/      extract.tcl (parasitic extraction)
 tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh, run_lef.sh, run_straps.sh,
-            run_block.sh
+            run_block.sh, run_gen.sh
 ```
 
 ## Status
@@ -207,9 +224,9 @@ See `reports/cells.md` for every laid-out cell (width, area, DRC, LVS, pin acces
 times), `reports/energy.md` for the post-layout energy figures and `reports/circuits.md` for
 the schematic-level results. The library (`cells/library.txt`, every check passing, 16 of 21
 cells): inv, buf, tiehi, tielo, decap, fill1/2/4, ecrl_inv, ecrl_and2, puf_bit, trng_bit,
-conv_c2dr, conv_dr2c, tamper_pc, nsrb_buf. tamper_pc routes in the knot-aware third routing stage with six
-channel tracks at 0.40 um (generator input `knots: true`, `channel_pitch: 0.40`; docs/design.md):
-14 sites, about 160 CPU s of routing; its post-layout harness passes at both corners (T = 10 ns). ecrl_and2 is the balanced 16-device AND2 (a dummy node fully connected the
+conv_c2dr, conv_dr2c, tamper_pc, nsrb_buf. No generator input of the library names a routing
+stage: tamper_pc climbs the ladder to the knots-narrow rung (six channel tracks at 0.40 um where
+the Metal1 grid leaves five; docs/design.md): 14 sites; its post-layout harness passes at both corners (T = 10 ns). ecrl_and2 is the balanced 16-device AND2 (a dummy node fully connected the
 other way; every node reset through PC3 and PC2 in series, so no reset conducts against PC1's
 ramps; docs/circuits.md): clock charge within 2.8 % (schematic) and 6.6 % (extracted) across
 inputs (all four input combinations measured), where the former 9-device circuit spread 30 % and

@@ -53,6 +53,30 @@
      with shared diffusion (nets must agree under the chosen flips, equal finger widths) or a
      break; minimise columns (optimal = width proved minimal), then the sum of net spans; a
      power-clock net also spans its pin column. Each call excludes the orders returned before.
+   - **the routing ladder** (`src/plan/commands.cpp`): the routing models below are rungs of one
+     fixed ladder, climbed by place-route itself; no library cell's generator input names a
+     stage (issue 14). Each rung has a count of placements (deterministic, never seconds) and a
+     deterministic routing budget per placement; the next rung runs only when every placement
+     of this one was proved unroutable or ran out of its budget (or its placer had no more):
+
+     | rung | routing model | placements | budget per feasibility solve |
+     |---|---|---|---|
+     | plain | stage 0: Metal1 and GatPoly in the channel | 6 per width; the minimal width and 1..4 sites more (a wider placement uses more columns) | `route_det_limit` 6 |
+     | jumpers | stage 1: nested cross-coupled pairs, Metal2 jumpers, several Via1s per power-clock bar | 2 at the minimal width | `route_det_limit_jumpers` 150 |
+     | knots | stage 2: knot-aware placer, power-clock source/drains on their bar | `knot_tries` 20 | `route_det_limit_knots` 10 |
+     | knots-narrow | stage 2 with the channel tracks `channel_pitch_narrow` (0.40) apart; skipped when that gives no more tracks than the Metal1 grid | 20 | 10 |
+     | knots-wider | stage 2 one site wider (narrow channel where it has more tracks) | `ladder_wider_tries` 10 | 10 |
+
+     The plan's `stats` and `<cell>.stats` record the rung that routed (`stage`), every rung
+     tried with its placements, how many were proved unroutable and how many ran out of budget
+     (`ladder`), and the channel pitch. When no rung routes, the error names the CDL's
+     `.SUBCKT` line, the rungs tried, and the pins and nets in conflict: the router's diagnosis
+     (below) of the first placement the plain rung proved unroutable, e.g. `connect flag,
+     connect flagb against the rules m1-neighbour, poly-neighbour` (tests/cases/cdl/unroutable).
+     The plain rung and its widths come first, as before the ladder, so every cell that routed
+     there keeps its layout. The generator-input keys `second_stage: true` (start at jumpers),
+     `knots: true` (start at knots) and `channel_pitch` (every rung at that pitch) stay for
+     experiments; `min_sites` is a width, not a stage (fill cells; ecrl_and2's balanced layout).
    - **routing** (`src/route/cpsat_router.cpp`): a grid of half-columns (0.255 um) by channel
      tracks (y = 0.21 + 0.42 k, those clear of both rows); Metal1 and GatPoly nodes and edges,
      contacts; one net per node and layer; no two nets on neighbouring half-columns of a track;
@@ -67,7 +91,7 @@
      cell whose placement must use more columns (the placer opens diffusion breaks where the
      wires need room). The budget is `route_det_limit` CP-SAT deterministic time units per
      solve (machine independent).
-   - **second stage** (only when every placement and width above fails): the placer nests the
+   - **second stage, rung jumpers** (only when every placement and width above fails): the placer nests the
      nets of every cross-coupled pair (two single-finger devices of one row, the gate of each
      on a source/drain of the other: the source/drain that carries the partner's gate sits on
      the same side of both gates, so the pair does not share its middle diffusion with the two
@@ -85,8 +109,8 @@
        and P-row pieces need no Metal1 between them).
      Two placements at the minimal width, budget `route_det_limit_jumpers` (150) for the
      feasibility solve, `route_det_limit`/2 for the wire-length solve. ecrl_and2 routes here.
-     A generator input may start here (`second_stage: true`: stage 0 is known to fail) and
-     widen the cell (`min_sites`; the width is then not reported as proved minimal).
+     A generator input may widen the cell (`min_sites`; the width is then not reported as proved
+     minimal).
      ecrl_and2's balanced forms: for the 12-device one stage 0 proves all 30 placements
      unroutable (12 to 20 sites) and stage 2 proves 12 sites unroutable (pin access: with the
      input pins, y and yb each on two free Metal2 tracks; without that requirement it routes);
@@ -95,8 +119,8 @@
      its extracted balance depends on the layout (width, device order: 6.6 % to 22 %,
      docs/circuits.md).
      The 9-device form routed at 40.
-   - **knot-aware third stage** (generator input `knots: true`, and then only this stage: stages 0
-     and 1 are known to fail; from route7 fa18ef7/901cf9d, without their environment knobs). A
+   - **knot-aware third stage, rungs knots, knots-narrow, knots-wider** (after the jumpers rung;
+     from route7 fa18ef7/901cf9d, without their environment knobs). A
      gate whose two neighbouring source/drains both carry other routed nets is *enclosed*: its
      GatPoly cannot reach a contact beside their Metal1 branches until one of them ends. The
      placer counts, per gate finger, whether a neighbour frees it (a rail, the gate's own net,
@@ -113,13 +137,14 @@
      part is needed: with the plain placer (no bar vias) all 20 placements are proved
      unroutable, with the knot-aware placer but no bar vias none of the first 18 routes (10 proved
      unroutable, 8 out of budget).
-   - **channel pitch** (generator input `channel_pitch: 0.40`): the channel tracks start at the
+   - **channel pitch** (rung knots-narrow: `channel_pitch_narrow` 0.40; or a generator input's
+     `channel_pitch`): the channel tracks start at the
      lowest y that keeps the trunk M1.b from the source/drain strips, the contact pad Gat.d and
      the contact Cnt.e from Activ (rounded up to `mfg_grid`, 5 nm) and follow every
      `channel_pitch` um instead of the Metal1 grid (0.21 + 0.42 k), so a cell whose rows leave
      2.01 um between those limits gets 6 tracks instead of 5. The reader refuses a pitch under
      max(trunk 0.21 + M1.b 0.18, (pad 0.30 + GatPoly 0.13) / 2 + Gat.b 0.18) = 0.395 or over
-     0.42, or off the grid (file:line). Below `via1_size` + `via1_space` (0.41) two Via1s on
+     0.42, or off the grid (file:line; the template's `channel_pitch_narrow` likewise). Below `via1_size` + `via1_space` (0.41) two Via1s on
      neighbouring tracks of one Metal2 track would break V1.b, so the router then allows at
      most one Via1 (jumper ends, a power-clock's Via1s on its bar) on any two neighbouring
      tracks of a Metal2 track (rule class V1.b in the diagnosis). Everything else the router
@@ -301,10 +326,15 @@
 ## Tests
 - `tests/run_unit.sh`: input syntax (tests/cases/cdl, expected file:line messages, nothing left
   written), a good input end to end, and a missing tool named by scripts/setup.sh.
-- knot-aware stage and channel pitch: tests/cases/cdl has a malformed `knots` (not true/false)
-  and `channel_pitch` inputs (under the 0.395 the spacing rules allow, off the 5 nm grid, not a
-  number), each with its file:line message; tamper_pc (in the library) exercises both keys
-  through DRC, LVS, pin access, LEF and the post-layout benches.
+- the routing ladder: tests/cases/cdl has a malformed `knots` (not true/false) and
+  `channel_pitch` inputs (under the 0.395 the spacing rules allow, off the 5 nm grid, not a
+  number), each with its file:line message; the template's `channel_pitch_narrow` at 0.39 is
+  refused with its file:line and 0.395 accepted; `unroutable.cdl` (tamper_pc's circuit at the
+  widest fingers, 3 channel tracks) climbs every rung and is refused with its `.SUBCKT` line,
+  the rungs and the nets in conflict, nothing written; the good input's plan and stats name
+  rung plain. tamper_pc (in the library) climbs to knots-narrow and goes through DRC, LVS, pin
+  access, LEF and the post-layout benches; `make gen` (tests/run_gen.sh) routes the generator
+  test cells of tests/cases/gen from plain generator inputs (reports/generator.md).
 - twin rails: tests/cases/cdl has the malformed `twins` inputs (not a list, not a pair, a net
   named twice, a net not in the cell, a rail, a device with no mirror image), each with its
   file:line message, and `twins.cdl` (two inverters on twin rails) whose plan must carry the
