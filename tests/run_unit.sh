@@ -133,7 +133,7 @@ expect "straps: a track named twice" 1 "t_twice.txt:$line: strap_tracks: '4' is 
 # file:line, every rung tried and the nets in conflict, and nothing is written; the good input
 # records the rung that routed it; the narrow channel pitch of the template is checked as a
 # generator input's is (0.39 just under the rules' 0.395 refused, 0.395 accepted)
-expect "ladder: nothing routes" 1 "unroutable.cdl:4: cell c could not be routed; rungs tried: plain (30 placements, 30 proved unroutable); jumpers (2 placements, 2 proved unroutable); knots (20 placements, 20 proved unroutable); knots-narrow (20 placements, 20 proved unroutable); knots-wider (10 placements, 10 proved unroutable); in conflict at placement 1 (10 sites): connect flag, connect flagb against the rules m1-neighbour, poly-neighbour" "$senrec" place-route --cdl $dir/unroutable.cdl --sizes $dir/unroutable.yaml --cell c --out "$out/unr"
+expect "ladder: nothing routes" 1 "unroutable.cdl:4: cell c could not be routed; rungs tried: plain (6 placements, 6 proved unroutable); plain-narrow (6 placements, 6 proved unroutable); plain-wider (24 placements, 24 proved unroutable); jumpers (2 placements, 2 proved unroutable); knots (20 placements, 20 proved unroutable); knots-narrow (20 placements, 20 proved unroutable); knots-wider (10 placements, 10 proved unroutable); in conflict at placement 1 (10 sites): connect flag, connect flagb against the rules m1-neighbour, poly-neighbour" "$senrec" place-route --cdl $dir/unroutable.cdl --sizes $dir/unroutable.yaml --cell c --out "$out/unr"
 [ -e "$out/unr" ] && { echo "FAIL ladder: the unroutable cell left output"; fail=1; }
 n=$((n+1))
 if grep -q '"stage": "plain", "ladder": "plain (1 placement, routed)", "channel_pitch": "grid"' "$out/good/c.plan.json" \
