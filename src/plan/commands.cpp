@@ -40,34 +40,34 @@ int cmd_place_route(const std::vector<std::string>& args) {
     // The routing ladder (docs/design.md): rungs in a fixed order, each with a count of
     // placements; the next rung runs only when every placement of this one was proved
     // unroutable or ran out of its routing budget (or the placer had no more).
+    // Every rung at the minimal width comes before a wider one:
     //   plain         stage 0: Metal1/GatPoly channel only, the minimal width, 6 placements
     //   plain-narrow  as plain with the channel tracks channel_pitch_narrow apart (only when that
     //                 gives more tracks than the Metal1 grid)
-    //   plain-wider   as plain, 1 to 4 sites wider (a wider placement must use more columns),
-    //                 6 placements per width
     //   jumpers       stage 1: cross-coupled pairs nested, Metal2 jumpers, several Via1s on a
     //                 power-clock's bar, budget route_det_limit_jumpers; 2 placements
     //   knots         stage 2, knot-aware: the placer avoids enclosed gates, power-clock
     //                 source/drains join their bar in the row, budget route_det_limit_knots;
     //                 knot_tries placements
     //   knots-narrow  as knots with the narrow channel (only when it gives more tracks)
+    //   plain-wider   as plain, 1 to 4 sites wider (a wider placement must use more columns),
+    //                 6 placements per width
     //   knots-wider   as knots (narrow channel when it has more tracks), one site wider;
     //                 ladder_wider_tries placements
     // A generator input's `second_stage: true` starts the ladder at jumpers, `knots: true` at
     // knots (experiments: no library cell needs them); its `channel_pitch` holds on every rung.
-    // The plain rungs come first, so a cell that routed there before the ladder keeps its layout.
     struct Rung { const char* name; int stage; bool narrow; int extra_lo, extra_hi, tries, extra_sites; };
     const int kTries2 = (int)TT.num("knot_tries");
     const std::vector<Rung> ladder = {
         {"plain", 0, false, 0, 0, 6, 0},
         {"plain-narrow", 0, true, 0, 0, 6, 0},
-        {"plain-wider", 0, false, 1, 4, 6, 0},
         {"jumpers", 1, false, 0, 0, 2, 0},
         {"knots", 2, false, 0, 0, kTries2, 0},
         {"knots-narrow", 2, true, 0, 0, kTries2, 0},
+        {"plain-wider", 0, false, 1, 4, 6, 0},
         {"knots-wider", 2, true, 0, 0, (int)TT.num("ladder_wider_tries"), 1},
     };
-    const size_t start = cm.knots ? 4 : cm.second_stage ? 3 : 0;
+    const size_t start = cm.knots ? 3 : cm.second_stage ? 2 : 0;
     const double narrow = TT.num("channel_pitch_narrow");
     if (const std::string bad = channel_pitch_problem(narrow); !bad.empty())
         throw Error(TT.path(), TT.line("channel_pitch_narrow"), "channel_pitch_narrow " + plan_num(narrow) + " " + bad);

@@ -2,13 +2,15 @@
 
 One folder per cell: `<cell>.cdl` (the LVS reference, written by hand, never derived from the
 layout) and `<cell>.yaml` (the generator input: pin order, power-clock pins and phases, and
-per-device width overrides `w`; `min_sites` widens a cell, `second_stage: true` starts the
-router at its second stage, `knots: true` routes with the knot-aware third stage only,
-`channel_pitch: 0.40` spaces the channel tracks 0.40 um apart instead of the Metal1 grid's 0.42
-(one track more where the rows leave just too little room; docs/design.md); for a dual-rail cell its twin rails, e.g.
+per-device width overrides `w`; `min_sites` widens a cell (fill cells; ecrl_and2's balanced
+layout). No routing flag: `senrec place-route` climbs its routing ladder by itself (plain,
+plain-narrow, plain-wider, jumpers, knots, knots-narrow, knots-wider; docs/design.md) and the
+plan names the rung that routed. The keys that force a stage, `second_stage: true`, `knots: true`
+and `channel_pitch: 0.40`, stay for experiments only; no cell here uses them. For a dual-rail cell the generator input may
+name its twin rails, e.g.
 `twins: [[in, inb], [out, outb]]`: the placer mirrors the devices of one rail onto those of the
 other and the router makes the rails mirror images, so that both see the same parasitics
-(docs/design.md)). `library.txt` lists the cells that `make` lays out; `outside.txt` lists every other cell
+(docs/design.md). `library.txt` lists the cells that `make` lays out; `outside.txt` lists every other cell
 folder with its status (`laid-out`: DRC- and LVS-clean, built for the report, but failing a
 post-layout acceptance; `no-layout`) and the reason. `senrec report-cells` refuses a folder in
 neither list or in both.

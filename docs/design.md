@@ -63,22 +63,25 @@
      |---|---|---|---|
      | plain | stage 0: Metal1 and GatPoly in the channel, the minimal width | 6 | `route_det_limit` 6 |
      | plain-narrow | stage 0 with the channel tracks `channel_pitch_narrow` (0.40) apart; skipped when that gives no more tracks than the Metal1 grid | 6 | 6 |
-     | plain-wider | stage 0, 1 to 4 sites wider (a wider placement uses more columns) | 6 per width | 6 |
-     | jumpers | stage 1: nested cross-coupled pairs, Metal2 jumpers, several Via1s per power-clock bar | 2 at the minimal width | `route_det_limit_jumpers` 150 |
+     | jumpers | stage 1: nested cross-coupled pairs, Metal2 jumpers, several Via1s per power-clock bar | 2 | `route_det_limit_jumpers` 150 |
      | knots | stage 2: knot-aware placer, power-clock source/drains on their bar | `knot_tries` 20 | `route_det_limit_knots` 10 |
      | knots-narrow | stage 2 with the narrow channel (skipped likewise) | 20 | 10 |
+     | plain-wider | stage 0, 1 to 4 sites wider (a wider placement uses more columns) | 6 per width | 6 |
      | knots-wider | stage 2 one site wider (narrow channel where it has more tracks) | `ladder_wider_tries` 10 | 10 |
 
+     Every rung at the minimal width comes before a wider one, so a cell is as narrow as any
+     rung can route it.
      The plan's `stats` and `<cell>.stats` record the rung that routed (`stage`), every rung
      tried with its placements, how many were proved unroutable and how many ran out of budget
      (`ladder`), and the channel pitch. When no rung routes, the error names the CDL's
      `.SUBCKT` line, the rungs tried, and the pins and nets in conflict: the router's diagnosis
      (below) of the first placement the plain rung proved unroutable, e.g. `connect flag,
      connect flagb against the rules m1-neighbour, poly-neighbour` (tests/cases/cdl/unroutable).
-     The plain rungs come first, so every cell that routed there before the ladder keeps its
-     layout (the library cells that gain a track at the narrow pitch, inv, buf, decap, conv_dr2c,
-     route at the minimal width on the grid already; conv_c2dr and tamper_pc do not route at it
-     narrow either). The narrow channel gives kit-sized static cells (pmos 1.12u, nmos 0.74u) 5
+     Cells that routed on stage 0 at the minimal width keep their layout. Before the ladder a
+     cell whose stage 0 failed at the minimal width went wider on stage 0 before any other
+     stage; on the ladder ecrl_inv (8 -> 6 sites), conv_c2dr (9 -> 7) and the part in_tg2 (8 -> 6)
+     route at the minimal width on the knots rung instead. The narrow channel gives kit-sized
+     static cells (pmos 1.12u, nmos 0.74u) 5
      tracks instead of 4: AOI21, OAI21 and MUX2 route at the kit's width there (tests/cases/gen). The generator-input keys `second_stage: true` (start at jumpers),
      `knots: true` (start at knots) and `channel_pitch` (every rung at that pitch) stay for
      experiments; `min_sites` is a width, not a stage (fill cells; ecrl_and2's balanced layout).
