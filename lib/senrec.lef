@@ -353,7 +353,7 @@ MACRO ecrl_inv
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ecrl_inv 0 0 ;
-  SIZE 3.840 BY 5.040 ;
+  SIZE 2.880 BY 5.040 ;
   SYMMETRY X Y ;
   SITE senrec_site ;
   PIN in
@@ -361,9 +361,9 @@ MACRO ecrl_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.390 3.045 3.415 3.255 ;
-        RECT 2.645 2.625 2.905 2.835 ;
-        RECT 2.695 2.835 2.855 3.045 ;
+        RECT 0.860 2.625 1.630 2.835 ;
+        RECT 1.370 3.045 2.395 3.255 ;
+        RECT 1.420 2.835 1.580 3.045 ;
     END
   END in
   PIN inb
@@ -371,8 +371,9 @@ MACRO ecrl_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.785 0.865 1.995 ;
-        RECT 2.390 1.785 2.905 1.995 ;
+        RECT 1.370 2.205 2.650 2.415 ;
+        RECT 2.390 1.785 2.650 1.995 ;
+        RECT 2.440 1.995 2.600 2.205 ;
     END
   END inb
   PIN out
@@ -380,16 +381,10 @@ MACRO ecrl_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.115 3.465 3.670 3.675 ;
-        RECT 1.625 1.365 3.415 1.575 ;
-        RECT 1.625 3.045 1.885 3.255 ;
-        RECT 1.675 3.255 1.835 3.465 ;
-        RECT 3.155 1.785 3.670 1.995 ;
-        RECT 3.205 1.575 3.365 1.785 ;
-        RECT 3.410 2.205 3.670 2.415 ;
-        RECT 3.410 2.625 3.670 2.835 ;
-        RECT 3.460 1.995 3.620 2.205 ;
-        RECT 3.460 2.415 3.620 2.625 ;
+        RECT 0.350 3.045 1.120 3.255 ;
+        RECT 0.605 1.365 1.375 1.575 ;
+        RECT 0.860 3.465 2.395 3.675 ;
+        RECT 0.910 3.255 1.070 3.465 ;
     END
   END out
   PIN outb
@@ -397,19 +392,14 @@ MACRO ecrl_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 2.625 0.865 2.835 ;
-        RECT 0.095 3.045 0.355 3.255 ;
-        RECT 0.095 3.465 0.355 3.675 ;
-        RECT 0.145 2.835 0.305 3.045 ;
-        RECT 0.145 3.255 0.305 3.465 ;
-        RECT 0.605 1.365 1.375 1.575 ;
-        RECT 1.115 1.785 1.630 1.995 ;
-        RECT 1.165 1.575 1.325 1.785 ;
-        RECT 1.880 1.785 2.140 1.995 ;
-        RECT 1.880 2.205 2.395 2.415 ;
-        RECT 1.930 1.995 2.090 2.205 ;
-        RECT 2.135 2.625 2.395 2.835 ;
-        RECT 2.185 2.415 2.345 2.625 ;
+        RECT 0.095 2.625 0.610 2.835 ;
+        RECT 0.095 3.465 0.610 3.675 ;
+        RECT 0.350 2.205 1.120 2.415 ;
+        RECT 0.400 2.415 0.560 2.625 ;
+        RECT 0.860 1.785 2.140 1.995 ;
+        RECT 0.910 1.995 1.070 2.205 ;
+        RECT 1.625 1.365 2.395 1.575 ;
+        RECT 1.930 1.575 2.090 1.785 ;
     END
   END outb
   PIN PC
@@ -426,7 +416,7 @@ MACRO ecrl_inv
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 3.840 5.260 ;
+        RECT 0.000 4.820 2.880 5.260 ;
     END
   END VDD
   PIN VSS
@@ -435,26 +425,24 @@ MACRO ecrl_inv
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 3.840 0.220 ;
+        RECT 0.000 -0.220 2.880 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.145 0.220 0.305 1.080 ;
       RECT 0.145 3.675 0.305 4.560 ;
-      RECT 0.350 2.205 1.630 2.415 ;
-      RECT 0.605 3.045 1.375 3.255 ;
-      RECT 0.605 3.465 0.865 3.675 ;
+      RECT 0.615 4.115 0.825 4.405 ;
       RECT 0.655 0.480 0.815 1.365 ;
-      RECT 0.655 3.255 0.815 3.465 ;
-      RECT 0.655 3.675 0.815 4.560 ;
-      RECT 1.115 2.625 1.630 2.835 ;
+      RECT 0.655 3.960 0.815 4.115 ;
+      RECT 0.655 4.405 0.815 4.560 ;
       RECT 1.165 0.220 1.325 1.080 ;
-      RECT 1.165 2.835 1.325 3.045 ;
       RECT 1.165 3.675 1.325 4.560 ;
-      RECT 1.420 2.415 1.580 2.625 ;
       RECT 1.675 0.480 1.835 1.365 ;
       RECT 2.185 0.220 2.345 1.080 ;
+    LAYER Metal2 ;
+      RECT 0.140 2.560 0.340 3.740 ;
+      RECT 1.100 1.300 1.300 3.740 ;
   END
 END ecrl_inv
 
@@ -757,7 +745,7 @@ MACRO conv_c2dr
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN conv_c2dr 0 0 ;
-  SIZE 4.320 BY 5.040 ;
+  SIZE 3.360 BY 5.040 ;
   SYMMETRY X Y ;
   SITE senrec_site ;
   PIN d
@@ -765,7 +753,7 @@ MACRO conv_c2dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.900 2.625 3.925 2.835 ;
+        RECT 0.860 2.205 3.160 2.415 ;
     END
   END d
   PIN y
@@ -773,12 +761,15 @@ MACRO conv_c2dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 2.205 0.610 2.415 ;
-        RECT 0.095 2.625 0.355 2.835 ;
+        RECT 0.095 1.365 0.865 1.575 ;
+        RECT 0.095 1.785 0.355 1.995 ;
+        RECT 0.095 2.205 0.355 2.415 ;
+        RECT 0.095 2.625 1.375 2.835 ;
         RECT 0.095 3.045 0.355 3.255 ;
+        RECT 0.145 1.575 0.305 1.785 ;
+        RECT 0.145 1.995 0.305 2.205 ;
         RECT 0.145 2.415 0.305 2.625 ;
         RECT 0.145 2.835 0.305 3.045 ;
-        RECT 0.350 1.365 1.375 1.575 ;
     END
   END y
   PIN yb
@@ -786,15 +777,10 @@ MACRO conv_c2dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.115 3.045 1.630 3.255 ;
-        RECT 1.370 2.205 2.395 2.415 ;
-        RECT 1.370 2.625 1.630 2.835 ;
-        RECT 1.420 2.415 1.580 2.625 ;
-        RECT 1.420 2.835 1.580 3.045 ;
-        RECT 2.135 1.365 2.905 1.575 ;
-        RECT 2.135 1.785 2.395 1.995 ;
-        RECT 2.185 1.575 2.345 1.785 ;
-        RECT 2.185 1.995 2.345 2.205 ;
+        RECT 0.860 3.045 1.885 3.255 ;
+        RECT 1.625 1.365 2.395 1.575 ;
+        RECT 1.625 2.625 2.905 2.835 ;
+        RECT 1.675 2.835 1.835 3.045 ;
     END
   END yb
   PIN PC1
@@ -819,7 +805,7 @@ MACRO conv_c2dr
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 4.320 5.260 ;
+        RECT 0.000 4.820 3.360 5.260 ;
     END
   END VDD
   PIN VSS
@@ -828,36 +814,33 @@ MACRO conv_c2dr
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 4.320 0.220 ;
+        RECT 0.000 -0.220 3.360 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 0.145 0.220 0.305 1.080 ;
       RECT 0.145 3.255 0.305 4.560 ;
-      RECT 0.350 1.785 1.120 1.995 ;
-      RECT 0.605 2.625 1.120 2.835 ;
-      RECT 0.605 3.045 0.865 3.255 ;
-      RECT 0.655 0.220 0.815 1.080 ;
-      RECT 0.655 2.835 0.815 3.045 ;
-      RECT 0.655 3.255 0.815 4.560 ;
-      RECT 0.860 2.205 1.120 2.415 ;
-      RECT 0.910 1.995 1.070 2.205 ;
-      RECT 0.910 2.415 1.070 2.625 ;
-      RECT 1.165 0.480 1.325 1.365 ;
+      RECT 0.615 4.115 0.825 4.405 ;
+      RECT 0.655 0.480 0.815 1.365 ;
+      RECT 0.655 3.960 0.815 4.115 ;
+      RECT 0.655 4.405 0.815 4.560 ;
+      RECT 1.115 1.365 1.375 1.575 ;
+      RECT 1.115 1.785 1.885 1.995 ;
+      RECT 1.165 0.220 1.325 1.080 ;
+      RECT 1.165 1.575 1.325 1.785 ;
       RECT 1.165 3.255 1.325 4.560 ;
-      RECT 1.370 1.785 1.885 1.995 ;
-      RECT 1.625 1.365 1.885 1.575 ;
-      RECT 1.675 0.220 1.835 1.080 ;
-      RECT 1.675 1.575 1.835 1.785 ;
-      RECT 2.185 0.480 2.345 1.365 ;
-      RECT 2.645 1.785 3.415 1.995 ;
-      RECT 2.695 0.220 2.855 1.080 ;
-      RECT 2.695 3.660 2.855 4.820 ;
-      RECT 3.155 1.365 4.180 1.575 ;
-      RECT 3.155 3.045 4.180 3.255 ;
-      RECT 3.205 0.480 3.365 1.365 ;
-      RECT 3.205 1.575 3.365 1.785 ;
-      RECT 3.205 3.255 3.365 4.560 ;
+      RECT 1.675 0.480 1.835 1.365 ;
+      RECT 1.675 3.660 1.835 4.820 ;
+      RECT 2.135 3.045 2.650 3.255 ;
+      RECT 2.185 0.220 2.345 1.080 ;
+      RECT 2.185 3.255 2.345 4.560 ;
+      RECT 2.390 1.785 2.905 1.995 ;
+      RECT 2.645 1.365 2.905 1.575 ;
+      RECT 2.695 0.480 2.855 1.365 ;
+      RECT 2.695 1.575 2.855 1.785 ;
+    LAYER Metal2 ;
+      RECT 2.060 1.300 2.260 2.900 ;
   END
 END conv_c2dr
 
@@ -1201,7 +1184,7 @@ MACRO nsrb_buf
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN nsrb_buf 0 0 ;
-  SIZE 15.360 BY 5.040 ;
+  SIZE 14.400 BY 5.040 ;
   SYMMETRY X Y ;
   SITE senrec_site ;
   PIN a
@@ -1209,13 +1192,8 @@ MACRO nsrb_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.370 2.625 3.670 2.835 ;
-        RECT 3.410 1.365 3.670 1.575 ;
-        RECT 3.410 1.785 3.670 1.995 ;
-        RECT 3.410 2.205 3.670 2.415 ;
-        RECT 3.460 1.575 3.620 1.785 ;
-        RECT 3.460 1.995 3.620 2.205 ;
-        RECT 3.460 2.415 3.620 2.625 ;
+        RECT 0.350 3.045 1.630 3.255 ;
+        RECT 1.370 1.785 2.395 1.995 ;
     END
   END a
   PIN ab
@@ -1223,8 +1201,7 @@ MACRO nsrb_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.860 2.205 1.375 2.415 ;
-        RECT 2.390 3.045 3.670 3.255 ;
+        RECT 0.860 2.205 2.395 2.415 ;
     END
   END ab
   PIN z
@@ -1232,7 +1209,7 @@ MACRO nsrb_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.550 3.045 9.595 3.255 ;
+        RECT 6.590 3.045 8.635 3.255 ;
     END
   END z
   PIN zb
@@ -1240,7 +1217,7 @@ MACRO nsrb_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.060 2.205 9.595 2.415 ;
+        RECT 7.100 2.205 8.635 2.415 ;
     END
   END zb
   PIN y
@@ -1248,19 +1225,19 @@ MACRO nsrb_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.465 3.045 6.235 3.255 ;
-        RECT 5.465 3.465 5.725 3.675 ;
-        RECT 5.515 3.255 5.675 3.465 ;
-        RECT 5.975 1.365 6.745 1.575 ;
-        RECT 11.705 3.045 12.475 3.255 ;
-        RECT 11.705 3.465 11.965 3.675 ;
-        RECT 11.755 3.255 11.915 3.465 ;
-        RECT 12.215 1.365 12.985 1.575 ;
-        RECT 12.215 1.785 12.475 1.995 ;
-        RECT 12.265 1.575 12.425 1.785 ;
-        RECT 13.535 1.365 13.795 1.575 ;
-        RECT 13.535 1.785 14.815 1.995 ;
-        RECT 13.585 1.575 13.745 1.785 ;
+        RECT 4.505 3.045 5.275 3.255 ;
+        RECT 4.505 3.465 4.765 3.675 ;
+        RECT 4.555 3.255 4.715 3.465 ;
+        RECT 5.015 1.365 5.785 1.575 ;
+        RECT 10.745 3.045 11.515 3.255 ;
+        RECT 10.745 3.465 11.005 3.675 ;
+        RECT 10.795 3.255 10.955 3.465 ;
+        RECT 11.255 1.365 12.025 1.575 ;
+        RECT 11.255 1.785 11.515 1.995 ;
+        RECT 11.305 1.575 11.465 1.785 ;
+        RECT 12.575 1.365 12.835 1.575 ;
+        RECT 12.575 1.785 13.855 1.995 ;
+        RECT 12.625 1.575 12.785 1.785 ;
     END
   END y
   PIN yb
@@ -1268,23 +1245,23 @@ MACRO nsrb_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.935 1.365 4.705 1.575 ;
-        RECT 4.190 1.785 4.450 1.995 ;
-        RECT 4.190 2.205 4.960 2.415 ;
-        RECT 4.240 1.575 4.400 1.785 ;
-        RECT 4.240 1.995 4.400 2.205 ;
-        RECT 4.700 2.625 5.215 2.835 ;
-        RECT 4.750 2.415 4.910 2.625 ;
-        RECT 4.955 3.045 5.215 3.255 ;
-        RECT 4.955 3.465 5.215 3.675 ;
-        RECT 5.005 2.835 5.165 3.045 ;
-        RECT 5.005 3.255 5.165 3.465 ;
-        RECT 10.175 1.365 10.945 1.575 ;
-        RECT 10.940 3.045 11.455 3.255 ;
-        RECT 11.195 3.465 11.455 3.675 ;
-        RECT 11.245 3.255 11.405 3.465 ;
-        RECT 13.535 2.205 15.070 2.415 ;
-        RECT 14.555 1.365 15.070 1.575 ;
+        RECT 2.975 1.365 3.745 1.575 ;
+        RECT 3.230 1.785 3.490 1.995 ;
+        RECT 3.230 2.205 4.000 2.415 ;
+        RECT 3.280 1.575 3.440 1.785 ;
+        RECT 3.280 1.995 3.440 2.205 ;
+        RECT 3.740 2.625 4.255 2.835 ;
+        RECT 3.790 2.415 3.950 2.625 ;
+        RECT 3.995 3.045 4.255 3.255 ;
+        RECT 3.995 3.465 4.255 3.675 ;
+        RECT 4.045 2.835 4.205 3.045 ;
+        RECT 4.045 3.255 4.205 3.465 ;
+        RECT 9.215 1.365 9.985 1.575 ;
+        RECT 9.980 3.045 10.495 3.255 ;
+        RECT 10.235 3.465 10.495 3.675 ;
+        RECT 10.285 3.255 10.445 3.465 ;
+        RECT 12.575 2.205 14.110 2.415 ;
+        RECT 13.595 1.365 14.110 1.575 ;
     END
   END yb
   PIN PC1
@@ -1293,7 +1270,7 @@ MACRO nsrb_buf
     PORT
       LAYER Metal2 ;
         RECT 0.620 0.620 0.820 4.420 ;
-        RECT 7.820 0.620 8.020 4.420 ;
+        RECT 6.860 0.620 7.060 4.420 ;
     END
   END PC1
   PIN PC2
@@ -1301,7 +1278,7 @@ MACRO nsrb_buf
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 5.420 0.620 5.620 4.420 ;
+        RECT 4.460 0.620 4.660 4.420 ;
     END
   END PC2
   PIN PC3
@@ -1309,7 +1286,7 @@ MACRO nsrb_buf
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 11.660 0.620 11.860 4.420 ;
+        RECT 10.700 0.620 10.900 4.420 ;
     END
   END PC3
   PIN PC5
@@ -1317,7 +1294,7 @@ MACRO nsrb_buf
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 4.460 0.620 4.660 4.420 ;
+        RECT 3.500 0.620 3.700 4.420 ;
     END
   END PC5
   PIN PC6
@@ -1325,7 +1302,7 @@ MACRO nsrb_buf
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 10.700 0.620 10.900 4.420 ;
+        RECT 9.740 0.620 9.940 4.420 ;
     END
   END PC6
   PIN VDD
@@ -1334,7 +1311,7 @@ MACRO nsrb_buf
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 15.360 5.260 ;
+        RECT 0.000 4.820 14.400 5.260 ;
     END
   END VDD
   PIN VSS
@@ -1343,139 +1320,135 @@ MACRO nsrb_buf
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 15.360 0.220 ;
+        RECT 0.000 -0.220 14.400 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.095 3.045 1.885 3.255 ;
-      RECT 0.095 3.465 0.355 3.675 ;
-      RECT 0.145 3.255 0.305 3.465 ;
+      RECT 0.095 1.365 0.610 1.575 ;
+      RECT 0.095 1.785 0.865 1.995 ;
+      RECT 0.095 2.205 0.610 2.415 ;
+      RECT 0.095 2.625 2.140 2.835 ;
+      RECT 0.095 3.465 0.610 3.675 ;
+      RECT 0.145 0.480 0.305 1.365 ;
+      RECT 0.145 1.995 0.305 2.205 ;
       RECT 0.145 3.675 0.305 4.560 ;
-      RECT 0.350 1.365 0.865 1.575 ;
-      RECT 0.350 1.785 2.140 1.995 ;
-      RECT 0.350 2.205 0.610 2.415 ;
-      RECT 0.350 2.625 0.610 2.835 ;
-      RECT 0.400 2.415 0.560 2.625 ;
-      RECT 0.400 2.835 0.560 3.045 ;
-      RECT 0.605 3.465 1.375 3.675 ;
-      RECT 0.655 0.480 0.815 1.365 ;
-      RECT 0.655 3.675 0.815 4.560 ;
-      RECT 1.115 1.365 1.375 1.575 ;
+      RECT 0.615 0.635 0.825 0.925 ;
+      RECT 0.615 4.115 0.825 4.405 ;
+      RECT 0.655 0.480 0.815 0.635 ;
+      RECT 0.655 0.925 0.815 1.080 ;
+      RECT 0.655 3.960 0.815 4.115 ;
+      RECT 0.655 4.405 0.815 4.560 ;
+      RECT 0.860 1.365 2.395 1.575 ;
+      RECT 0.860 3.465 1.375 3.675 ;
       RECT 1.165 0.480 1.325 1.365 ;
-      RECT 1.165 1.575 1.325 1.785 ;
       RECT 1.165 3.675 1.325 4.560 ;
-      RECT 1.625 1.365 3.160 1.575 ;
-      RECT 1.625 3.465 3.415 3.675 ;
-      RECT 1.675 0.480 1.835 1.365 ;
+      RECT 1.625 3.465 2.650 3.675 ;
       RECT 1.675 3.675 1.835 4.560 ;
-      RECT 1.880 2.205 2.140 2.415 ;
-      RECT 1.930 1.995 2.090 2.205 ;
-      RECT 2.900 1.785 3.160 1.995 ;
-      RECT 2.900 2.205 3.160 2.415 ;
-      RECT 2.950 1.575 3.110 1.785 ;
-      RECT 2.950 1.995 3.110 2.205 ;
-      RECT 3.935 3.465 4.705 3.675 ;
-      RECT 4.190 2.625 4.450 2.835 ;
-      RECT 4.190 3.045 4.705 3.255 ;
-      RECT 4.240 2.835 4.400 3.045 ;
-      RECT 4.495 0.480 4.655 1.365 ;
-      RECT 4.495 3.675 4.655 4.560 ;
-      RECT 4.700 1.785 5.215 1.995 ;
-      RECT 4.955 1.365 5.215 1.575 ;
-      RECT 5.005 0.480 5.165 1.365 ;
-      RECT 5.005 1.575 5.165 1.785 ;
-      RECT 5.005 3.675 5.165 4.560 ;
-      RECT 5.210 2.205 5.725 2.415 ;
-      RECT 5.465 1.365 5.725 1.575 ;
-      RECT 5.465 1.785 6.235 1.995 ;
-      RECT 5.515 0.480 5.675 1.365 ;
-      RECT 5.515 1.575 5.675 1.785 ;
-      RECT 5.515 3.675 5.675 4.560 ;
-      RECT 5.975 2.205 6.490 2.415 ;
-      RECT 5.975 3.465 6.745 3.675 ;
-      RECT 6.025 0.480 6.185 1.365 ;
-      RECT 6.025 1.995 6.185 2.205 ;
-      RECT 6.025 3.675 6.185 4.560 ;
-      RECT 7.295 1.365 7.555 1.575 ;
-      RECT 7.295 1.785 9.595 1.995 ;
-      RECT 7.295 3.465 7.810 3.675 ;
-      RECT 7.345 0.480 7.505 1.365 ;
-      RECT 7.345 1.575 7.505 1.785 ;
-      RECT 7.345 3.675 7.505 4.560 ;
-      RECT 7.550 2.205 7.810 2.415 ;
-      RECT 7.550 2.625 8.065 2.835 ;
-      RECT 7.600 2.415 7.760 2.625 ;
-      RECT 7.815 0.635 8.025 0.925 ;
-      RECT 7.815 4.115 8.025 4.405 ;
-      RECT 7.855 0.480 8.015 0.635 ;
-      RECT 7.855 0.925 8.015 1.080 ;
-      RECT 7.855 3.960 8.015 4.115 ;
-      RECT 7.855 4.405 8.015 4.560 ;
-      RECT 8.060 1.365 9.850 1.575 ;
-      RECT 8.060 3.465 8.575 3.675 ;
-      RECT 8.365 0.480 8.525 1.365 ;
-      RECT 8.365 3.675 8.525 4.560 ;
-      RECT 8.825 3.465 9.850 3.675 ;
-      RECT 8.875 3.675 9.035 4.560 ;
-      RECT 10.175 3.465 10.945 3.675 ;
-      RECT 10.430 1.785 10.945 1.995 ;
-      RECT 10.430 2.205 10.690 2.415 ;
-      RECT 10.430 2.625 11.200 2.835 ;
-      RECT 10.430 3.045 10.690 3.255 ;
-      RECT 10.480 1.995 10.640 2.205 ;
-      RECT 10.480 2.835 10.640 3.045 ;
-      RECT 10.480 3.255 10.640 3.465 ;
-      RECT 10.735 0.480 10.895 1.365 ;
-      RECT 10.735 3.675 10.895 4.560 ;
-      RECT 10.940 2.205 11.455 2.415 ;
-      RECT 10.990 2.415 11.150 2.625 ;
-      RECT 11.195 1.365 11.455 1.575 ;
-      RECT 11.195 1.785 11.455 1.995 ;
-      RECT 11.245 0.480 11.405 1.365 ;
-      RECT 11.245 1.575 11.405 1.785 ;
-      RECT 11.245 1.995 11.405 2.205 ;
-      RECT 11.245 3.675 11.405 4.560 ;
-      RECT 11.450 2.625 11.965 2.835 ;
-      RECT 11.705 1.365 11.965 1.575 ;
-      RECT 11.705 1.785 11.965 1.995 ;
-      RECT 11.705 2.205 12.475 2.415 ;
-      RECT 11.755 0.480 11.915 1.365 ;
-      RECT 11.755 1.575 11.915 1.785 ;
-      RECT 11.755 1.995 11.915 2.205 ;
-      RECT 11.755 3.675 11.915 4.560 ;
-      RECT 12.215 2.625 12.730 2.835 ;
-      RECT 12.215 3.465 12.985 3.675 ;
-      RECT 12.265 0.480 12.425 1.365 ;
-      RECT 12.265 2.415 12.425 2.625 ;
-      RECT 12.265 3.675 12.425 4.560 ;
-      RECT 13.585 0.480 13.745 1.365 ;
-      RECT 14.095 0.220 14.255 1.080 ;
-      RECT 14.605 0.480 14.765 1.365 ;
+      RECT 1.880 3.045 2.395 3.255 ;
+      RECT 1.930 2.835 2.090 3.045 ;
+      RECT 2.975 3.465 3.745 3.675 ;
+      RECT 3.230 2.625 3.490 2.835 ;
+      RECT 3.230 3.045 3.745 3.255 ;
+      RECT 3.280 2.835 3.440 3.045 ;
+      RECT 3.535 0.480 3.695 1.365 ;
+      RECT 3.535 3.675 3.695 4.560 ;
+      RECT 3.740 1.785 4.255 1.995 ;
+      RECT 3.995 1.365 4.255 1.575 ;
+      RECT 4.045 0.480 4.205 1.365 ;
+      RECT 4.045 1.575 4.205 1.785 ;
+      RECT 4.045 3.675 4.205 4.560 ;
+      RECT 4.250 2.205 4.765 2.415 ;
+      RECT 4.505 1.365 4.765 1.575 ;
+      RECT 4.505 1.785 5.275 1.995 ;
+      RECT 4.555 0.480 4.715 1.365 ;
+      RECT 4.555 1.575 4.715 1.785 ;
+      RECT 4.555 3.675 4.715 4.560 ;
+      RECT 5.015 2.205 5.530 2.415 ;
+      RECT 5.015 3.465 5.785 3.675 ;
+      RECT 5.065 0.480 5.225 1.365 ;
+      RECT 5.065 1.995 5.225 2.205 ;
+      RECT 5.065 3.675 5.225 4.560 ;
+      RECT 6.335 1.365 6.595 1.575 ;
+      RECT 6.335 1.785 8.635 1.995 ;
+      RECT 6.335 3.465 6.850 3.675 ;
+      RECT 6.385 0.480 6.545 1.365 ;
+      RECT 6.385 1.575 6.545 1.785 ;
+      RECT 6.385 3.675 6.545 4.560 ;
+      RECT 6.590 2.205 6.850 2.415 ;
+      RECT 6.590 2.625 7.105 2.835 ;
+      RECT 6.640 2.415 6.800 2.625 ;
+      RECT 6.855 0.635 7.065 0.925 ;
+      RECT 6.855 4.115 7.065 4.405 ;
+      RECT 6.895 0.480 7.055 0.635 ;
+      RECT 6.895 0.925 7.055 1.080 ;
+      RECT 6.895 3.960 7.055 4.115 ;
+      RECT 6.895 4.405 7.055 4.560 ;
+      RECT 7.100 1.365 8.890 1.575 ;
+      RECT 7.100 3.465 7.615 3.675 ;
+      RECT 7.405 0.480 7.565 1.365 ;
+      RECT 7.405 3.675 7.565 4.560 ;
+      RECT 7.865 3.465 8.890 3.675 ;
+      RECT 7.915 3.675 8.075 4.560 ;
+      RECT 9.215 3.465 9.985 3.675 ;
+      RECT 9.470 1.785 9.985 1.995 ;
+      RECT 9.470 2.205 9.730 2.415 ;
+      RECT 9.470 2.625 10.240 2.835 ;
+      RECT 9.470 3.045 9.730 3.255 ;
+      RECT 9.520 1.995 9.680 2.205 ;
+      RECT 9.520 2.835 9.680 3.045 ;
+      RECT 9.520 3.255 9.680 3.465 ;
+      RECT 9.775 0.480 9.935 1.365 ;
+      RECT 9.775 3.675 9.935 4.560 ;
+      RECT 9.980 2.205 10.495 2.415 ;
+      RECT 10.030 2.415 10.190 2.625 ;
+      RECT 10.235 1.365 10.495 1.575 ;
+      RECT 10.235 1.785 10.495 1.995 ;
+      RECT 10.285 0.480 10.445 1.365 ;
+      RECT 10.285 1.575 10.445 1.785 ;
+      RECT 10.285 1.995 10.445 2.205 ;
+      RECT 10.285 3.675 10.445 4.560 ;
+      RECT 10.490 2.625 11.005 2.835 ;
+      RECT 10.745 1.365 11.005 1.575 ;
+      RECT 10.745 1.785 11.005 1.995 ;
+      RECT 10.745 2.205 11.515 2.415 ;
+      RECT 10.795 0.480 10.955 1.365 ;
+      RECT 10.795 1.575 10.955 1.785 ;
+      RECT 10.795 1.995 10.955 2.205 ;
+      RECT 10.795 3.675 10.955 4.560 ;
+      RECT 11.255 2.625 11.770 2.835 ;
+      RECT 11.255 3.465 12.025 3.675 ;
+      RECT 11.305 0.480 11.465 1.365 ;
+      RECT 11.305 2.415 11.465 2.625 ;
+      RECT 11.305 3.675 11.465 4.560 ;
+      RECT 12.625 0.480 12.785 1.365 ;
+      RECT 13.135 0.220 13.295 1.080 ;
+      RECT 13.645 0.480 13.805 1.365 ;
     LAYER Metal2 ;
-      RECT 1.580 3.005 1.780 4.135 ;
+      RECT 0.140 1.300 0.340 3.740 ;
+      RECT 2.060 0.905 2.260 1.625 ;
+      RECT 2.060 3.005 2.260 4.555 ;
+      RECT 3.020 0.485 3.220 1.615 ;
       RECT 3.020 3.425 3.220 4.555 ;
-      RECT 3.980 3.425 4.180 4.145 ;
-      RECT 4.940 2.585 5.140 4.135 ;
-      RECT 6.380 0.485 6.580 1.615 ;
-      RECT 6.380 3.425 6.580 4.555 ;
-      RECT 7.340 1.720 7.540 3.740 ;
-      RECT 9.260 0.905 9.460 2.035 ;
-      RECT 9.260 3.425 9.460 4.555 ;
-      RECT 11.180 0.905 11.380 2.455 ;
-      RECT 11.180 3.005 11.380 4.135 ;
-      RECT 12.620 0.485 12.820 1.615 ;
-      RECT 12.620 3.425 12.820 4.555 ;
-      RECT 13.580 2.165 13.780 4.135 ;
-      RECT 14.060 0.485 14.260 2.035 ;
+      RECT 4.940 0.905 5.140 2.035 ;
+      RECT 4.940 3.005 5.140 4.555 ;
+      RECT 6.380 1.720 6.580 3.740 ;
+      RECT 8.300 0.905 8.500 2.035 ;
+      RECT 8.300 3.425 8.500 4.145 ;
+      RECT 9.260 0.485 9.460 1.615 ;
+      RECT 10.220 0.905 10.420 2.455 ;
+      RECT 11.180 2.165 11.380 4.135 ;
+      RECT 11.660 1.325 11.860 4.555 ;
+      RECT 12.620 0.485 12.820 2.455 ;
+      RECT 13.580 1.745 13.780 4.555 ;
     LAYER Metal3 ;
-      RECT 0.575 0.950 8.065 1.150 ;
-      RECT 1.535 3.890 4.225 4.090 ;
-      RECT 2.975 4.310 6.625 4.510 ;
-      RECT 4.895 3.890 13.825 4.090 ;
-      RECT 6.335 0.530 14.305 0.730 ;
-      RECT 9.215 0.950 11.425 1.150 ;
-      RECT 9.215 4.310 12.865 4.510 ;
+      RECT 0.575 3.890 7.105 4.090 ;
+      RECT 2.015 0.950 5.185 1.150 ;
+      RECT 2.015 4.310 3.265 4.510 ;
+      RECT 2.975 0.530 12.865 0.730 ;
+      RECT 4.895 4.310 13.825 4.510 ;
+      RECT 8.255 0.950 10.465 1.150 ;
+      RECT 8.255 3.890 11.425 4.090 ;
   END
 END nsrb_buf
 

@@ -40,18 +40,21 @@ int cmd_place_route(const std::vector<std::string>& args) {
     // The routing ladder (docs/design.md): rungs in a fixed order, each with a count of
     // placements; the next rung runs only when every placement of this one was proved
     // unroutable or ran out of its routing budget (or the placer had no more).
-    // Every rung at the minimal width comes before a wider one:
+    // The rungs at the minimal width come before the wider ones, except that stage 0 one site
+    // wider comes before the stages that add Metal2 (jumpers, bar vias): a dual-rail cell's
+    // balance rests on its rails' parasitics, and ecrl_inv's stage-0 layout one site wider
+    // measures 6.0 % where its knots layout at the minimal width measures 18.6 % (bound 10 %).
     //   plain         stage 0: Metal1/GatPoly channel only, the minimal width, 6 placements
     //   plain-narrow  as plain with the channel tracks channel_pitch_narrow apart (only when that
     //                 gives more tracks than the Metal1 grid)
+    //   plain+1       as plain, one site wider (the placement must use a column more), 6
     //   jumpers       stage 1: cross-coupled pairs nested, Metal2 jumpers, several Via1s on a
     //                 power-clock's bar, budget route_det_limit_jumpers; 2 placements
     //   knots         stage 2, knot-aware: the placer avoids enclosed gates, power-clock
     //                 source/drains join their bar in the row, budget route_det_limit_knots;
     //                 knot_tries placements
     //   knots-narrow  as knots with the narrow channel (only when it gives more tracks)
-    //   plain-wider   as plain, 1 to 4 sites wider (a wider placement must use more columns),
-    //                 6 placements per width
+    //   plain+2..4    as plain, 2 to 4 sites wider, 6 placements per width
     //   knots-wider   as knots (narrow channel when it has more tracks), one site wider;
     //                 ladder_wider_tries placements
     // A generator input's `second_stage: true` starts the ladder at jumpers, `knots: true` at
@@ -61,13 +64,14 @@ int cmd_place_route(const std::vector<std::string>& args) {
     const std::vector<Rung> ladder = {
         {"plain", 0, false, 0, 0, 6, 0},
         {"plain-narrow", 0, true, 0, 0, 6, 0},
+        {"plain+1", 0, false, 1, 1, 6, 0},
         {"jumpers", 1, false, 0, 0, 2, 0},
         {"knots", 2, false, 0, 0, kTries2, 0},
         {"knots-narrow", 2, true, 0, 0, kTries2, 0},
-        {"plain-wider", 0, false, 1, 4, 6, 0},
+        {"plain+2..4", 0, false, 2, 4, 6, 0},
         {"knots-wider", 2, true, 0, 0, (int)TT.num("ladder_wider_tries"), 1},
     };
-    const size_t start = cm.knots ? 3 : cm.second_stage ? 2 : 0;
+    const size_t start = cm.knots ? 4 : cm.second_stage ? 3 : 0;
     const double narrow = TT.num("channel_pitch_narrow");
     if (const std::string bad = channel_pitch_problem(narrow); !bad.empty())
         throw Error(TT.path(), TT.line("channel_pitch_narrow"), "channel_pitch_narrow " + plan_num(narrow) + " " + bad);
@@ -90,6 +94,14 @@ int cmd_place_route(const std::vector<std::string>& args) {
         lg.name = R.name;
         double pitch = cm.channel_pitch;
         if (R.narrow && cm.channel_pitch == 0 && narrow_tracks > grid_tracks) pitch = narrow;
+        // twin rails (generator input `twins`): the router mirrors stage 0's Metal1 and GatPoly,
+        // not the Metal2 jumpers and bar vias of stages 1 and 2 (tests/check_twins.py found an
+        // unmirrored jumper window on lpal_inv), so a cell with twins climbs the plain rungs only
+        if (cm.has_twins() && R.stage > 0) {
+            lg.note = "skipped: twin rails are mirrored on plain rungs only";
+            trail.push_back(lg);
+            continue;
+        }
         if (R.narrow && !R.extra_sites) {
             if (cm.channel_pitch > 0) lg.note = "skipped: the generator input sets channel_pitch";
             else if (narrow_tracks <= grid_tracks) lg.note = "skipped: no more channel tracks than the Metal1 grid";

@@ -1,4 +1,4 @@
-* tests/cases/gen/ecrl_maj3: ECRL dual-rail majority (y = a.b + c.(a+b)): 12 devices
+* tests/cases/gen/unmet/ecrl_maj3 (not run by make gen: tests/cases/gen/expect.txt says why): ECRL dual-rail majority (y = a.b + c.(a+b)): 12 devices
 * A generator test cell (issue 14): routed from this CDL and a generator input holding only its
 * pin order (and power-clock phase); laid out, DRC- and LVS-checked by the kit's decks (make gen).
 .SUBCKT ecrl_maj3 a ab b bb c cb y yb PC VDD VSS

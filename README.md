@@ -166,10 +166,10 @@ energy), `senrec report-cells`, `senrec verdict`.
    **ladder** of rungs, each with a count of placements, climbed only while every placement of
    a rung is proved unroutable or runs out of its budget (docs/design.md): *plain* (Metal1 and
    GatPoly only, the minimal width), *plain-narrow* (channel tracks 0.40 um apart where that gives
-   one more track), *jumpers* (cross-coupled pairs nested, Metal2 jumpers on free Metal2 tracks,
+   one more track), *plain+1* (one site wider), *jumpers* (cross-coupled pairs nested, Metal2 jumpers on free Metal2 tracks,
    several Via1s per power-clock bar), *knots* (a placer that avoids gates enclosed by other
    nets' branches, power-clock source/drains joined to their Metal2 bar inside the row),
-   *knots-narrow*, then wider: *plain-wider* (1 to 4 sites more), *knots-wider* (one site more). The plan and `<cell>.stats` name the
+   *knots-narrow*, then wider: *plain+2..4* (2 to 4 sites more), *knots-wider* (one site more). The plan and `<cell>.stats` name the
    rung that routed and what every earlier rung tried; a cell no rung routes is refused with its
    CDL's file:line, the rungs tried and the nets in conflict (the router's diagnosis) ->
    plan

@@ -4,7 +4,7 @@ One folder per cell: `<cell>.cdl` (the LVS reference, written by hand, never der
 layout) and `<cell>.yaml` (the generator input: pin order, power-clock pins and phases, and
 per-device width overrides `w`; `min_sites` widens a cell (fill cells; ecrl_and2's balanced
 layout). No routing flag: `senrec place-route` climbs its routing ladder by itself (plain,
-plain-narrow, plain-wider, jumpers, knots, knots-narrow, knots-wider; docs/design.md) and the
+plain-narrow, plain+1, jumpers, knots, knots-narrow, plain+2..4, knots-wider; docs/design.md) and the
 plan names the rung that routed. The keys that force a stage, `second_stage: true`, `knots: true`
 and `channel_pitch: 0.40`, stay for experiments only; no cell here uses them. For a dual-rail cell the generator input may
 name its twin rails, e.g.

@@ -63,25 +63,31 @@
      |---|---|---|---|
      | plain | stage 0: Metal1 and GatPoly in the channel, the minimal width | 6 | `route_det_limit` 6 |
      | plain-narrow | stage 0 with the channel tracks `channel_pitch_narrow` (0.40) apart; skipped when that gives no more tracks than the Metal1 grid | 6 | 6 |
+     | plain+1 | stage 0, one site wider (the placement uses a column more) | 6 | 6 |
      | jumpers | stage 1: nested cross-coupled pairs, Metal2 jumpers, several Via1s per power-clock bar | 2 | `route_det_limit_jumpers` 150 |
      | knots | stage 2: knot-aware placer, power-clock source/drains on their bar | `knot_tries` 20 | `route_det_limit_knots` 10 |
      | knots-narrow | stage 2 with the narrow channel (skipped likewise) | 20 | 10 |
-     | plain-wider | stage 0, 1 to 4 sites wider (a wider placement uses more columns) | 6 per width | 6 |
+     | plain+2..4 | stage 0, 2 to 4 sites wider | 6 per width | 6 |
      | knots-wider | stage 2 one site wider (narrow channel where it has more tracks) | `ladder_wider_tries` 10 | 10 |
 
-     Every rung at the minimal width comes before a wider one, so a cell is as narrow as any
-     rung can route it.
+     The rungs at the minimal width come before the wider ones, except plain+1: stage 0 one site
+     wider before the stages that add Metal2 in the cell (jumpers, bar vias). A dual-rail cell's
+     balance rests on its rails' parasitics: ecrl_inv's stage-0 layout at 8 sites measures 6.0 %
+     (extracted, mos_tt), its knots layout at 6 sites 18.6 % and a twin-rail stage-0 layout at 6
+     sites 13.7 % (bound 10 %). A cell with twin rails (`twins`) climbs the plain rungs only: the
+     router mirrors stage 0's Metal1 and GatPoly, not the jumpers and bar vias (lpal_inv's knots
+     layout left a jumper window unmirrored, tests/check_twins.py).
      The plan's `stats` and `<cell>.stats` record the rung that routed (`stage`), every rung
      tried with its placements, how many were proved unroutable and how many ran out of budget
      (`ladder`), and the channel pitch. When no rung routes, the error names the CDL's
      `.SUBCKT` line, the rungs tried, and the pins and nets in conflict: the router's diagnosis
      (below) of the first placement the plain rung proved unroutable, e.g. `connect flag,
      connect flagb against the rules m1-neighbour, poly-neighbour` (tests/cases/cdl/unroutable).
-     Cells that routed on stage 0 at the minimal width keep their layout. Before the ladder a
-     cell whose stage 0 failed at the minimal width went wider on stage 0 before any other
-     stage; on the ladder ecrl_inv (8 -> 6 sites), conv_c2dr (9 -> 7) and the part in_tg2 (8 -> 6)
-     route at the minimal width on the knots rung instead. The narrow channel gives kit-sized
-     static cells (pmos 1.12u, nmos 0.74u) 5
+     Against the stages before the ladder (stage 0 at 0 to 4 sites more, then stage 1, and
+     stage 2 only by a flag): the library cells keep their layouts but for the part in_tg2,
+     which the knots rung now routes at 6 sites instead of stage 0 at 8 (nsrb_buf 32 -> 30 sites,
+     extracted balance 7.7 % / 7.3 %); set_tg2 and tamper_pc reach their former knots layouts
+     without a flag. The narrow channel gives kit-sized static cells (pmos 1.12u, nmos 0.74u) 5
      tracks instead of 4: AOI21, OAI21 and MUX2 route at the kit's width there (tests/cases/gen). The generator-input keys `second_stage: true` (start at jumpers),
      `knots: true` (start at knots) and `channel_pitch` (every rung at that pitch) stay for
      experiments; `min_sites` is a width, not a stage (fill cells; ecrl_and2's balanced layout).
