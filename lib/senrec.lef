@@ -353,7 +353,7 @@ MACRO ecrl_inv
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ecrl_inv 0 0 ;
-  SIZE 2.880 BY 5.040 ;
+  SIZE 3.840 BY 5.040 ;
   SYMMETRY X Y ;
   SITE senrec_site ;
   PIN in
@@ -361,9 +361,9 @@ MACRO ecrl_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.860 2.625 1.630 2.835 ;
-        RECT 1.370 3.045 2.395 3.255 ;
-        RECT 1.420 2.835 1.580 3.045 ;
+        RECT 2.390 3.045 3.415 3.255 ;
+        RECT 2.645 2.625 2.905 2.835 ;
+        RECT 2.695 2.835 2.855 3.045 ;
     END
   END in
   PIN inb
@@ -371,9 +371,8 @@ MACRO ecrl_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.370 2.205 2.650 2.415 ;
-        RECT 2.390 1.785 2.650 1.995 ;
-        RECT 2.440 1.995 2.600 2.205 ;
+        RECT 0.095 1.785 0.865 1.995 ;
+        RECT 2.390 1.785 2.905 1.995 ;
     END
   END inb
   PIN out
@@ -381,10 +380,16 @@ MACRO ecrl_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.350 3.045 1.120 3.255 ;
-        RECT 0.605 1.365 1.375 1.575 ;
-        RECT 0.860 3.465 2.395 3.675 ;
-        RECT 0.910 3.255 1.070 3.465 ;
+        RECT 1.115 3.465 3.670 3.675 ;
+        RECT 1.625 1.365 3.415 1.575 ;
+        RECT 1.625 3.045 1.885 3.255 ;
+        RECT 1.675 3.255 1.835 3.465 ;
+        RECT 3.155 1.785 3.670 1.995 ;
+        RECT 3.205 1.575 3.365 1.785 ;
+        RECT 3.410 2.205 3.670 2.415 ;
+        RECT 3.410 2.625 3.670 2.835 ;
+        RECT 3.460 1.995 3.620 2.205 ;
+        RECT 3.460 2.415 3.620 2.625 ;
     END
   END out
   PIN outb
@@ -392,14 +397,19 @@ MACRO ecrl_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 2.625 0.610 2.835 ;
-        RECT 0.095 3.465 0.610 3.675 ;
-        RECT 0.350 2.205 1.120 2.415 ;
-        RECT 0.400 2.415 0.560 2.625 ;
-        RECT 0.860 1.785 2.140 1.995 ;
-        RECT 0.910 1.995 1.070 2.205 ;
-        RECT 1.625 1.365 2.395 1.575 ;
-        RECT 1.930 1.575 2.090 1.785 ;
+        RECT 0.095 2.625 0.865 2.835 ;
+        RECT 0.095 3.045 0.355 3.255 ;
+        RECT 0.095 3.465 0.355 3.675 ;
+        RECT 0.145 2.835 0.305 3.045 ;
+        RECT 0.145 3.255 0.305 3.465 ;
+        RECT 0.605 1.365 1.375 1.575 ;
+        RECT 1.115 1.785 1.630 1.995 ;
+        RECT 1.165 1.575 1.325 1.785 ;
+        RECT 1.880 1.785 2.140 1.995 ;
+        RECT 1.880 2.205 2.395 2.415 ;
+        RECT 1.930 1.995 2.090 2.205 ;
+        RECT 2.135 2.625 2.395 2.835 ;
+        RECT 2.185 2.415 2.345 2.625 ;
     END
   END outb
   PIN PC
@@ -416,7 +426,7 @@ MACRO ecrl_inv
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 2.880 5.260 ;
+        RECT 0.000 4.820 3.840 5.260 ;
     END
   END VDD
   PIN VSS
@@ -425,24 +435,26 @@ MACRO ecrl_inv
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 2.880 0.220 ;
+        RECT 0.000 -0.220 3.840 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.145 0.220 0.305 1.080 ;
       RECT 0.145 3.675 0.305 4.560 ;
-      RECT 0.615 4.115 0.825 4.405 ;
+      RECT 0.350 2.205 1.630 2.415 ;
+      RECT 0.605 3.045 1.375 3.255 ;
+      RECT 0.605 3.465 0.865 3.675 ;
       RECT 0.655 0.480 0.815 1.365 ;
-      RECT 0.655 3.960 0.815 4.115 ;
-      RECT 0.655 4.405 0.815 4.560 ;
+      RECT 0.655 3.255 0.815 3.465 ;
+      RECT 0.655 3.675 0.815 4.560 ;
+      RECT 1.115 2.625 1.630 2.835 ;
       RECT 1.165 0.220 1.325 1.080 ;
+      RECT 1.165 2.835 1.325 3.045 ;
       RECT 1.165 3.675 1.325 4.560 ;
+      RECT 1.420 2.415 1.580 2.625 ;
       RECT 1.675 0.480 1.835 1.365 ;
       RECT 2.185 0.220 2.345 1.080 ;
-    LAYER Metal2 ;
-      RECT 0.140 2.560 0.340 3.740 ;
-      RECT 1.100 1.300 1.300 3.740 ;
   END
 END ecrl_inv
 
@@ -745,7 +757,7 @@ MACRO conv_c2dr
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN conv_c2dr 0 0 ;
-  SIZE 3.360 BY 5.040 ;
+  SIZE 4.320 BY 5.040 ;
   SYMMETRY X Y ;
   SITE senrec_site ;
   PIN d
@@ -753,7 +765,7 @@ MACRO conv_c2dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.860 2.205 3.160 2.415 ;
+        RECT 2.900 2.625 3.925 2.835 ;
     END
   END d
   PIN y
@@ -761,15 +773,12 @@ MACRO conv_c2dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.365 0.865 1.575 ;
-        RECT 0.095 1.785 0.355 1.995 ;
-        RECT 0.095 2.205 0.355 2.415 ;
-        RECT 0.095 2.625 1.375 2.835 ;
+        RECT 0.095 2.205 0.610 2.415 ;
+        RECT 0.095 2.625 0.355 2.835 ;
         RECT 0.095 3.045 0.355 3.255 ;
-        RECT 0.145 1.575 0.305 1.785 ;
-        RECT 0.145 1.995 0.305 2.205 ;
         RECT 0.145 2.415 0.305 2.625 ;
         RECT 0.145 2.835 0.305 3.045 ;
+        RECT 0.350 1.365 1.375 1.575 ;
     END
   END y
   PIN yb
@@ -777,10 +786,15 @@ MACRO conv_c2dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.860 3.045 1.885 3.255 ;
-        RECT 1.625 1.365 2.395 1.575 ;
-        RECT 1.625 2.625 2.905 2.835 ;
-        RECT 1.675 2.835 1.835 3.045 ;
+        RECT 1.115 3.045 1.630 3.255 ;
+        RECT 1.370 2.205 2.395 2.415 ;
+        RECT 1.370 2.625 1.630 2.835 ;
+        RECT 1.420 2.415 1.580 2.625 ;
+        RECT 1.420 2.835 1.580 3.045 ;
+        RECT 2.135 1.365 2.905 1.575 ;
+        RECT 2.135 1.785 2.395 1.995 ;
+        RECT 2.185 1.575 2.345 1.785 ;
+        RECT 2.185 1.995 2.345 2.205 ;
     END
   END yb
   PIN PC1
@@ -805,7 +819,7 @@ MACRO conv_c2dr
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 3.360 5.260 ;
+        RECT 0.000 4.820 4.320 5.260 ;
     END
   END VDD
   PIN VSS
@@ -814,33 +828,36 @@ MACRO conv_c2dr
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 3.360 0.220 ;
+        RECT 0.000 -0.220 4.320 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.145 0.220 0.305 1.080 ;
       RECT 0.145 3.255 0.305 4.560 ;
-      RECT 0.615 4.115 0.825 4.405 ;
-      RECT 0.655 0.480 0.815 1.365 ;
-      RECT 0.655 3.960 0.815 4.115 ;
-      RECT 0.655 4.405 0.815 4.560 ;
-      RECT 1.115 1.365 1.375 1.575 ;
-      RECT 1.115 1.785 1.885 1.995 ;
-      RECT 1.165 0.220 1.325 1.080 ;
-      RECT 1.165 1.575 1.325 1.785 ;
+      RECT 0.350 1.785 1.120 1.995 ;
+      RECT 0.605 2.625 1.120 2.835 ;
+      RECT 0.605 3.045 0.865 3.255 ;
+      RECT 0.655 0.220 0.815 1.080 ;
+      RECT 0.655 2.835 0.815 3.045 ;
+      RECT 0.655 3.255 0.815 4.560 ;
+      RECT 0.860 2.205 1.120 2.415 ;
+      RECT 0.910 1.995 1.070 2.205 ;
+      RECT 0.910 2.415 1.070 2.625 ;
+      RECT 1.165 0.480 1.325 1.365 ;
       RECT 1.165 3.255 1.325 4.560 ;
-      RECT 1.675 0.480 1.835 1.365 ;
-      RECT 1.675 3.660 1.835 4.820 ;
-      RECT 2.135 3.045 2.650 3.255 ;
-      RECT 2.185 0.220 2.345 1.080 ;
-      RECT 2.185 3.255 2.345 4.560 ;
-      RECT 2.390 1.785 2.905 1.995 ;
-      RECT 2.645 1.365 2.905 1.575 ;
-      RECT 2.695 0.480 2.855 1.365 ;
-      RECT 2.695 1.575 2.855 1.785 ;
-    LAYER Metal2 ;
-      RECT 2.060 1.300 2.260 2.900 ;
+      RECT 1.370 1.785 1.885 1.995 ;
+      RECT 1.625 1.365 1.885 1.575 ;
+      RECT 1.675 0.220 1.835 1.080 ;
+      RECT 1.675 1.575 1.835 1.785 ;
+      RECT 2.185 0.480 2.345 1.365 ;
+      RECT 2.645 1.785 3.415 1.995 ;
+      RECT 2.695 0.220 2.855 1.080 ;
+      RECT 2.695 3.660 2.855 4.820 ;
+      RECT 3.155 1.365 4.180 1.575 ;
+      RECT 3.155 3.045 4.180 3.255 ;
+      RECT 3.205 0.480 3.365 1.365 ;
+      RECT 3.205 1.575 3.365 1.785 ;
+      RECT 3.205 3.255 3.365 4.560 ;
   END
 END conv_c2dr
 

@@ -5,13 +5,13 @@
 MP0 sb S VDD VDD sg13_lv_pmos W=0.84u L=0.13u ng=1 m=1
 MN0 sb S VSS VSS sg13_lv_nmos W=0.55u L=0.13u ng=1 m=1
 MP1 p1 A0 VDD VDD sg13_lv_pmos W=1.00u L=0.13u ng=1 m=1
-MP2 x sb p1 VDD sg13_lv_pmos W=1.00u L=0.13u ng=1 m=1
+MP2 xi sb p1 VDD sg13_lv_pmos W=1.00u L=0.13u ng=1 m=1
 MP3 p2 A1 VDD VDD sg13_lv_pmos W=1.00u L=0.13u ng=1 m=1
-MP4 x S p2 VDD sg13_lv_pmos W=1.00u L=0.13u ng=1 m=1
+MP4 xi S p2 VDD sg13_lv_pmos W=1.00u L=0.13u ng=1 m=1
 MN1 n1 A0 VSS VSS sg13_lv_nmos W=0.74u L=0.13u ng=1 m=1
-MN2 x S n1 VSS sg13_lv_nmos W=0.74u L=0.13u ng=1 m=1
+MN2 xi S n1 VSS sg13_lv_nmos W=0.74u L=0.13u ng=1 m=1
 MN3 n2 A1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u ng=1 m=1
-MN4 x sb n2 VSS sg13_lv_nmos W=0.74u L=0.13u ng=1 m=1
-MP5 X x VDD VDD sg13_lv_pmos W=1.12u L=0.13u ng=1 m=1
-MN5 X x VSS VSS sg13_lv_nmos W=0.74u L=0.13u ng=1 m=1
+MN4 xi sb n2 VSS sg13_lv_nmos W=0.74u L=0.13u ng=1 m=1
+MP5 X xi VDD VDD sg13_lv_pmos W=1.12u L=0.13u ng=1 m=1
+MN5 X xi VSS VSS sg13_lv_nmos W=0.74u L=0.13u ng=1 m=1
 .ENDS

@@ -2,10 +2,10 @@
 * A generator test cell (issue 14): routed from this CDL and a generator input holding only its
 * pin order (and power-clock phase); laid out, DRC- and LVS-checked by the kit's decks (make gen).
 .SUBCKT or2 A B X VDD VSS
-MN1 x A VSS VSS sg13_lv_nmos W=0.55u L=0.13u ng=1 m=1
-MN2 x B VSS VSS sg13_lv_nmos W=0.55u L=0.13u ng=1 m=1
-MP1 x A p1 VDD sg13_lv_pmos W=0.84u L=0.13u ng=1 m=1
+MN1 xi A VSS VSS sg13_lv_nmos W=0.55u L=0.13u ng=1 m=1
+MN2 xi B VSS VSS sg13_lv_nmos W=0.55u L=0.13u ng=1 m=1
+MP1 xi A p1 VDD sg13_lv_pmos W=0.84u L=0.13u ng=1 m=1
 MP2 p1 B VDD VDD sg13_lv_pmos W=0.84u L=0.13u ng=1 m=1
-MP3 X x VDD VDD sg13_lv_pmos W=1.12u L=0.13u ng=1 m=1
-MN3 X x VSS VSS sg13_lv_nmos W=0.74u L=0.13u ng=1 m=1
+MP3 X xi VDD VDD sg13_lv_pmos W=1.12u L=0.13u ng=1 m=1
+MN3 X xi VSS VSS sg13_lv_nmos W=0.74u L=0.13u ng=1 m=1
 .ENDS

@@ -91,6 +91,38 @@
      tracks instead of 4: AOI21, OAI21 and MUX2 route at the kit's width there (tests/cases/gen). The generator-input keys `second_stage: true` (start at jumpers),
      `knots: true` (start at knots) and `channel_pitch` (every rung at that pitch) stay for
      experiments; `min_sites` is a width, not a stage (fill cells; ecrl_and2's balanced layout).
+
+     Place and route seconds of the library cells and parts before the ladder (99b2f5d, flags
+     set by hand) and on it (no flags), both from `make -j8` on the same 8-core machine; the
+     seconds vary by about 30 % with the load, so only tamper_pc (2.3x: it climbs plain, plain+1,
+     jumpers and knots before knots-narrow, where its flags sent it straight) and ecrl_and2 (1.5x:
+     six plain placements of 16 devices before jumpers, 257 s of placement) are slower:
+
+     | cell | sites before | sites now | place s before / now | route s before / now | placements before / now | rung | (place + route) now / before |
+     |---|---|---|---|---|---|---|---|
+     | inv | 3 | 3 | 0.01 / 0.00 | 0.22 / 0.16 | 1 / 1 | plain | 0.7x |
+     | buf | 5 | 5 | 0.01 / 0.01 | 10.07 / 7.31 | 1 / 1 | plain | 0.7x |
+     | tiehi | 3 | 3 | 0.01 / 0.00 | 2.68 / 1.92 | 1 / 1 | plain | 0.7x |
+     | tielo | 3 | 3 | 0.02 / 0.00 | 2.45 / 1.62 | 1 / 1 | plain | 0.7x |
+     | decap | 6 | 6 | 0.02 / 0.00 | 11.40 / 8.33 | 1 / 1 | plain | 0.7x |
+     | ecrl_inv | 8 | 8 | 0.29 / 0.21 | 31.69 / 23.02 | 9 / 9 | plain+1 | 0.7x |
+     | puf_bit | 6 | 6 | 0.09 / 0.06 | 21.54 / 13.63 | 3 / 3 | plain | 0.6x |
+     | trng_bit | 8 | 8 | 0.02 / 0.01 | 21.47 / 14.66 | 1 / 1 | plain | 0.7x |
+     | conv_dr2c | 9 | 9 | 0.08 / 0.07 | 22.08 / 15.04 | 3 / 3 | plain | 0.7x |
+     | conv_c2dr | 9 | 9 | 0.34 / 0.47 | 18.78 / 22.23 | 7 / 13 | plain+1 | 1.2x |
+     | ecrl_and2 | 20 | 20 | 59.87 / 257.25 | 336.42 / 349.41 | 1 / 7 | jumpers | 1.5x |
+     | tamper_pc | 14 | 14 | 1.79 / 17.61 | 99.44 / 210.20 | 3 / 43 | knots-narrow | 2.3x |
+     | nsrb_buf | 32 | 30 | 0.63 / 0.60 | 123.12 / 82.66 | 47 / 63 | composed | 0.7x |
+     | cross_p2 | 5 | 5 | 0.01 / 0.01 | 16.91 / 19.99 | 1 / 1 | plain | 1.2x |
+     | ctl_tg2 | 7 | 7 | 0.12 / 0.09 | 28.68 / 21.39 | 12 / 12 | plain+1 | 0.7x |
+     | in_tg2 | 8 | 6 | 0.22 / 0.21 | 28.49 / 12.23 | 17 / 19 | knots | 0.4x |
+     | iso_p2 | 5 | 5 | 0.01 / 0.01 | 17.01 / 14.53 | 1 / 1 | plain | 0.9x |
+     | iso_tg2 | 7 | 7 | 0.12 / 0.09 | 35.34 / 26.85 | 12 / 12 | plain+1 | 0.8x |
+     | keep2 | 4 | 4 | 0.01 / 0.01 | 13.49 / 8.79 | 1 / 1 | plain | 0.7x |
+     | kr2 | 6 | 6 | 0.03 / 0.02 | 17.69 / 14.73 | 1 / 1 | plain | 0.8x |
+     | rst_tg2 | 8 | 8 | 0.15 / 0.14 | 27.49 / 30.14 | 13 / 13 | plain+2..4 | 1.1x |
+     | set_tg2 | 6 | 6 | 0.15 / 0.19 | 17.06 / 13.38 | 5 / 19 | knots | 0.8x |
+
    - **routing** (`src/route/cpsat_router.cpp`): a grid of half-columns (0.255 um) by channel
      tracks (y = 0.21 + 0.42 k, those clear of both rows); Metal1 and GatPoly nodes and edges,
      contacts; one net per node and layer; no two nets on neighbouring half-columns of a track;
@@ -173,7 +205,9 @@
      its 2 (30 tried, 6 at 6 tracks), the knot-aware stage at 5 tracks all 20. With 6 tracks at
      0.40 the knot-aware stage routes its third placement at 14 sites (13 columns, 0 enclosed
      gates): placements 1 and 2 run out of budget; about 160 CPU s in all (the same layout at
-     budget 40, 450 s).
+     budget 40, 450 s). On the ladder, with no flag: plain 6, plain-narrow 6 (6 tracks, all
+     proved unroutable), plain+1 6, jumpers 2, knots 20, knots-narrow 3 (the same layout):
+     43 placements, about 230 CPU s.
    - **twin rails** (generator input `twins: [[in, inb], [out, outb]]`, lpal_inv): a
      dual-rail cell's clock charge must not depend on which rail rises, so both rails need the
      same parasitics. sigma maps each named net to its twin; every device on a twin net needs a
