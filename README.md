@@ -232,13 +232,13 @@ ramps; docs/circuits.md): clock charge within 2.8 % (schematic) and 6.6 % (extra
 inputs (all four input combinations measured), where the former 9-device circuit spread 30 % and
 39 %. nsrb_buf is the first **composed cell** (`senrec compose`, docs/design.md): five parts,
 each holding both rails of one stage of the circuit, routed on their own and joined on Metal3
-tracks 1, 2, 9 and 10, clear of the block's power-clock straps: 32 sites (38 with the former
-four one-rail parts, which the straps no longer leave room to join); as one 18-device cell no
-placement routed. Extracted balance 3.43 % / 3.41 % (bound 10 %; 2.1 % before the straps), E(T)
-fit 6.6 % / 9.5 % (bound 30 %), E/cycle 12.9 fJ at T = 10 ns (11.4 before), harness and faults
-pass at both corners.
+tracks 1, 2, 9 and 10, clear of the block's power-clock straps: 30 sites (32 before the routing
+ladder routed its part in_tg2 at 6 sites instead of 8; 38 with the former four one-rail parts);
+as one 18-device cell no placement routed. Extracted balance 7.73 % / 7.31 % (bound 10 %; 3.4 %
+with the 8-site in_tg2), E(T) fit 6.6 % / 9.4 % (bound 30 %), E/cycle 13.3 fJ at T = 10 ns,
+harness and faults pass at both corners.
 **Blocks** (`reports/block.md`): the serial adder (3 ecrl_and2, 2 ecrl_inv; 49.9 x 20.2 um die,
-2 rows) and the six-buffer chain (6 nsrb_buf; 66.7 x 25.2 um, 3 rows) are placed, strapped and
+2 rows) and the six-buffer chain (6 nsrb_buf; 63.4 x 25.2 um, 3 rows) are placed, strapped and
 routed with 0 DRT violations, 0 kit DRC errors and a deep LVS match; the four damaged copies of
 each are caught by LVS.
 The other cells are in `cells/outside.txt` with the reason each is out, and

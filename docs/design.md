@@ -320,8 +320,10 @@
      ctl_tg2, keep2 the restoration path of nsrb_buf, cross_p2, kr2, rst_tg2 that of the scrb
      cells), routed on its own with `twins` where that routes (all but in_tg2 and set_tg2), so that every power-clock but PC1 stays inside one part and at most four nets
      (two twin pairs, or a twin pair and PC1) cross a part boundary: nsrb_buf [in_tg2, iso_tg2,
-     set_tg2, ctl_tg2, keep2] (32 sites, was 38), scrb_tg6 [in_tg2, iso_tg2, kr2, cross_p2,
-     rst_tg2] (34), scrb_buf [in_tg2, iso_p2, kr2, cross_p2, rst_tg2] (32). The orders are those a
+     set_tg2, ctl_tg2, keep2] (32 sites, was 38; 30 since the routing ladder lays in_tg2 out at
+     6 sites), scrb_tg6 [in_tg2, iso_tg2, kr2, cross_p2, rst_tg2] (34; now 32), scrb_buf [in_tg2,
+     iso_p2, kr2, cross_p2, rst_tg2] (32; now 30). The balance figures below are those of the
+     32/34-site forms; nsrb_buf at 30 sites measures 7.7 % / 7.3 % (reports/energy.md). The orders are those a
      search over all part orders found joinable (`compose` proves the others infeasible).
      A part holding both rails has its power-clock bars on its left (the column rule), so a bar at
      the side couples to one rail's wiring more than to the other's: in ctl_tg2 with PC3 on track
