@@ -32,10 +32,27 @@ def place(pcell, params, x, y, mirror=False):
     # a mirrored part of a composed cell: the PCell mirrored at the y axis, then moved to x
     tr = pya.DTrans(pya.DTrans.M90, pya.DVector(x, y)) if mirror else pya.DTrans(pya.DVector(x, y))
     top.insert(pya.DCellInstArray(c.cell_index(), tr))
+    return c, tr
 
 
+def dbox(b):
+    return pya.Box.from_dbox(pya.DBox(*b).transformed(pya.DCplxTrans(1 / ly.dbu)))
+
+
+placed = {}
 for d in P['devices']:
-    place(d['pcell'], {'w': d['w'], 'l': d['l'], 'ng': str(d['ng'])}, d['x'], d['y'], d.get('mirror', False))
+    placed[d['name']] = place(d['pcell'], {'w': d['w'], 'l': d['l'], 'ng': str(d['ng'])}, d['x'], d['y'], d.get('mirror', False))
+# width steps (plan "steps"): the narrower device's contacts in the shared column, before flattening
+keep_cont = []
+for st in P.get('steps', []):
+    c, tr = placed[st['keep']]
+    col = dbox(st['column'])
+    it = c.begin_shapes_rec(ly.layer(*template.LAYERS['Cont']))
+    while not it.at_end():
+        b = it.shape().box.transformed(it.trans()).transformed(tr.to_itype(ly.dbu))
+        if col.contains(b.center()):
+            keep_cont.append(b)
+        it.next()
 for t in P['taps']:
     place(t['pcell'], {'w': t['w'], 'l': t['l']}, t['x'], t['y'], t.get('mirror', False))
 # flatten the PCells into the cell so that no library cell travels with the GDS, and drop
@@ -46,6 +63,19 @@ top.flatten(True)
 # nBuLay (32/0), 0.78 um tall in a tap strip (under NBL.a's 1.00 um width), is not drawn.
 for L in [(8, 2), (5, 2), (31, 2), (1, 2), (63, 0), (32, 0)]:
     top.shapes(ly.layer(*L)).clear()
+# width steps: the wider device's Activ cut back beside the narrower gate, and the column's
+# contacts replaced by the narrower device's alone
+if P.get('steps'):
+    act, cont = lay['Activ'], lay['Cont']
+    reg = pya.Region(top.shapes(act)) - pya.Region([dbox(st['cut']) for st in P['steps']])
+    top.shapes(act).clear()
+    top.shapes(act).insert(reg.merged())
+    cols = [dbox(st['column']) for st in P['steps']]
+    for sh in list(top.shapes(cont).each()):
+        if any(cb.contains(sh.box.center()) for cb in cols):
+            top.shapes(cont).erase(sh)
+    for b in keep_cont:
+        top.shapes(cont).insert(b)
 
 # Shapes of one net on one layer closer than the layer's spacing (a contact pad beside a gate
 # branch, two branches of a net on neighbouring half-columns) are joined: a closing by half the

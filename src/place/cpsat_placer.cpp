@@ -295,8 +295,13 @@ private:
         const auto& b = cell_.devs[j];
         cp.AddEquality(p[j], p[i] + a.ng).OnlyEnforceIf(share);
         cp.AddGreaterOrEqual(p[j], p[i] + a.ng + 1).OnlyEnforceIf(gap);
-        bool same_size = std::abs(a.wf - b.wf) < 1e-9 && std::abs(a.l - b.l) < 1e-9;
-        if (!same_size) { cp.FixVariable(share, false); return; }
+        // devices of one gate length share a diffusion column; of two finger widths only in a cell
+        // without power-clocks (static CMOS): the plan writer steps the wider one's diffusion away
+        // from the narrower one's gate there (write_plan: "steps"), as the kit's cells do. A
+        // power-clocked cell's balance rests on its rails' parasitics: conv_dr2c with two width
+        // steps (7 sites) measured 15.5 % extracted, 6.0 % without (9 sites; bound 10 %).
+        const bool same_w = std::abs(a.wf - b.wf) < 1e-9;
+        if (std::abs(a.l - b.l) > 1e-9 || (!same_w && !cell_.pcs.empty())) { cp.FixVariable(share, false); return; }
         for (int fa = 0; fa < 2; ++fa)
             for (int fb = 0; fb < 2; ++fb)
                 if (a.sd(a.ng, fa) != b.sd(0, fb))

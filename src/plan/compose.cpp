@@ -188,7 +188,8 @@ int cmd_compose(const std::vector<std::string>& args) {
 
     // ---- everything the parts draw, moved and renamed ----
     std::vector<PlanShape> sh, pins;
-    std::ostringstream devs;
+    std::ostringstream devs, steps;
+    int nstep = 0;
     int ndev = 0, fingers = 0, transistors = 0;
     double place_s = 0, route_s = 0;
     int tried = 0;
@@ -203,6 +204,14 @@ int cmd_compose(const std::vector<std::string>& args) {
                  << d.at("l").string() << "\", \"ng\": " << (int)d.at("ng").number() << ", \"flip\": " << (d.at("flip").b ? "true" : "false") << "}";
         }
 
+        // a part's width steps (static parts only: the placer makes none in a power-clocked cell)
+        if (p.P.has("steps"))
+            for (const auto& stp : p.P.at("steps").array()) {
+                Rect c = p.rect(stp.at("column")), k = p.rect(stp.at("cut"));
+                steps << (nstep++ ? ",\n" : "\n") << "    {\"keep\": \"" << p.name << (i + 1) << "/" << stp.at("keep").string()
+                      << "\", \"column\": [" << num(c.x1) << ", " << num(c.y1) << ", " << num(c.x2) << ", " << num(c.y2)
+                      << "], \"cut\": [" << num(k.x1) << ", " << num(k.y1) << ", " << num(k.x2) << ", " << num(k.y2) << "]}";
+            }
         for (const auto& s : p.P.at("shapes").array()) {
             std::string layer = s.at("layer").string();
             if (layer == "prBoundary") continue;
@@ -629,7 +638,8 @@ int cmd_compose(const std::vector<std::string>& args) {
     for (size_t i = 0; i < parts.size(); ++i)
         o << (i ? ", " : "") << "{\"cell\": \"" << parts[i].name << "\", \"x\": " << num(parts[i].x0) << ", \"sites\": " << parts[i].sites
           << ", \"mirrored\": " << (parts[i].mirror ? "true" : "false") << "}";
-    o << "],\n  \"devices\": [\n" << devs.str() << "\n  ],\n  \"taps\": [\n" << taps_json(sites) << "  ],\n  \"shapes\": [\n"
+    o << "],\n  \"devices\": [\n" << devs.str() << "\n  ],\n  \"steps\": [" << steps.str() << (nstep ? "\n" : "")
+      << "  ],\n  \"taps\": [\n" << taps_json(sites) << "  ],\n  \"shapes\": [\n"
       << shapes_json(sh) << "  ],\n  \"pins\": [\n" << pins_json(pins) << "  ],\n  \"pin_access\": {";
     PlanStats st;
     st.sites = sites;

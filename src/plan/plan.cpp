@@ -218,6 +218,34 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
           << ", \"y\": " << num(y) << ", \"w\": \"" << w << "\", \"l\": \"" << num(d.l) << "u\", \"ng\": " << d.ng
           << ", \"flip\": " << (p.flip[i] ? "true" : "false") << "}" << (i + 1 < c.devs.size() ? "," : "") << "\n";
     }
+    // width steps: two devices of different finger widths sharing a diffusion column. The
+    // wider one's diffusion steps back by step_depth from the narrower one's gate side beyond
+    // the narrower width (Gat.d: the narrower gate's endcap and branch keep 0.07 from Activ; the
+    // kit's cells put the step 0.15 from that gate), and the column keeps the narrower device's
+    // contacts only (the wider one's would overlap them, and those beyond the step would lose
+    // their Activ enclosure). klayout/assemble.py cuts and drops them.
+    o << "  ],\n  \"steps\": [";
+    {
+        const double depth = T_.num("step_depth"), sdw = g.sdw;
+        bool f = true;
+        for (size_t i = 0; i < c.devs.size(); ++i)
+            for (size_t j = 0; j < c.devs.size(); ++j) {
+                const PDev &a = c.devs[i], &b = c.devs[j];
+                if (i == j || a.pmos != b.pmos || p.col[j] != p.col[i] + a.ng || std::fabs(a.wf - b.wf) < 1e-9) continue;
+                const bool left_narrow = a.wf < b.wf;  // device i (left of the column) is the narrower
+                const PDev& n = left_narrow ? a : b;
+                const PDev& w = left_narrow ? b : a;
+                const double xc = g.x0 + g.colp * p.col[j];
+                const double cx1 = left_narrow ? xc : xc + sdw - depth, cx2 = left_narrow ? xc + depth : xc + sdw;
+                const double y1 = n.pmos ? g.py1 - w.wf : g.ny0 + n.wf, y2 = n.pmos ? g.py1 - n.wf : g.ny0 + w.wf;
+                const double wy1 = w.pmos ? g.py1 - w.wf : g.ny0, wy2 = w.pmos ? g.py1 : g.ny0 + w.wf;
+                o << (f ? "\n" : ",\n") << "    {\"keep\": \"" << n.name << "\", \"column\": [" << num(xc) << ", " << num(wy1) << ", "
+                  << num(xc + sdw) << ", " << num(wy2) << "], \"cut\": [" << num(cx1) << ", " << num(y1) << ", " << num(cx2)
+                  << ", " << num(y2) << "]}";
+                f = false;
+            }
+        if (!f) o << "\n";
+    }
     o << "  ],\n  \"taps\": [\n" << taps_json(rp.sites) << "  ],\n  \"shapes\": [\n" << shapes_json(sh)
       << "  ],\n  \"pins\": [\n" << pins_json(pins);
     // pin access, measured on the pin shapes written here: free Metal2 tracks (not a
