@@ -104,8 +104,9 @@ $(GB)/$(1)/$(1).plan.json: tests/cases/gen/$(1).cdl tests/cases/gen/$(1).yaml te
 $(call LAYOUT_RULES,$(1),$(GB)/$(1),tests/cases/gen/$(1).cdl)
 endef
 $(foreach c,$(GEN),$(eval $(call GEN_RULES,$(c))))
-gen: $(foreach c,$(GEN),$(GB)/$(c)/drc.result $(GB)/$(c)/lvs.result $(GB)/$(c)/pins.result) tests/run_gen.sh tests/cases/gen/expect.txt
-	$(ST) gen bash tests/run_gen.sh $(GB) $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef 2>&1 | tee $(B)/gen.log; exit $${PIPESTATUS[0]}
+KIT_LEF  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+gen: $(foreach c,$(GEN),$(GB)/$(c)/drc.result $(GB)/$(c)/lvs.result $(GB)/$(c)/pins.result) tests/run_gen.sh tests/run_gen_gates.sh tests/cases/gen/expect.txt
+	$(ST) gen bash -c 'bash tests/run_gen.sh $(GB) $(KIT_LEF) && bash tests/run_gen_gates.sh $(GB) $(KIT_LEF)' 2>&1 | tee $(B)/gen.log; exit $${PIPESTATUS[0]}
 
 # ---- abutment array: every cell beside every other, four orientations, rows sharing rails ----
 $(B)/abut/abut.gds: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) klayout/abut.py

@@ -6,9 +6,9 @@
 # signal pin on >= 2 free Metal2 tracks, the checker's count equal to the solver's; the width no
 # more than the kit's cell of the same function (tests/cases/gen/expect.txt), or the row marked
 # unmet there with the width measured now (a marked row that meets the kit fails as stale).
-# usage: tests/run_gen.sh BUILD/gen KIT_LEF
+# usage: tests/run_gen.sh BUILD/gen KIT_LEF [EXPECT [REPORT]]   (tests/run_gen_gates.sh passes its own)
 set -u
-GB=$1 kitlef=$2
+GB=$1 kitlef=$2 expect=${3:-tests/cases/gen/expect.txt} report=${4:-reports/generator.md}
 C=tests/cases/gen
 fail=0 n=0
 kit_sites() {  # the kit cell's width in sites (0.48 um) from its LEF SIZE
@@ -17,8 +17,8 @@ kit_sites() {  # the kit cell's width in sites (0.48 um) from its LEF SIZE
 rows=""
 for cdl in $C/*.cdl; do
     c=$(basename "$cdl" .cdl); d=$GB/$c; n=$((n+1))
-    row=$(awk -v c="$c" '$1 == c' $C/expect.txt)
-    if [ -z "$row" ]; then echo "FAIL $c: no row in $C/expect.txt"; fail=1; continue; fi
+    row=$(awk -v c="$c" '$1 == c' "$expect")
+    if [ -z "$row" ]; then echo "FAIL $c: no row in $expect"; fail=1; continue; fi
     kit=$(echo "$row" | awk '{print $2}')
     unmet=$(echo "$row" | awk '$3 == "unmet" {$1 = $2 = $3 = ""; sub(/^ +/, ""); print}')
     why=""
@@ -64,6 +64,6 @@ done
     echo "| cell | transistors | sites | kit cell | kit sites | rung | placements | place s | route s | DRC errors | LVS | min pin access | |"
     echo "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     printf '%s' "$rows"
-} > reports/generator.md.tmp && mv reports/generator.md.tmp reports/generator.md
+} > "$report.tmp" && mv "$report.tmp" "$report"
 echo "gen: $n cells checked"
 exit $fail

@@ -33,6 +33,8 @@ checker in `build/gen/<cell>/`; `tests/run_gen.sh` fails on any error and on a s
 than the kit's cell of the same function and transistor count, unless
 `tests/cases/gen/expect.txt` marks it unmet with the width measured (those rows are printed with
 the unmet figures at the end of CI). One row per cell in `reports/generator.md`.
+`tests/run_gen_gates.sh` shows the width gate failing just past its limit (the kit's NAND2 made
+one site narrower than ours) and passing at it, and a stale or mis-measured unmet row failing.
 
 ## Post-layout energy (`make energy`, part of `make test`)
 1. **pex** (`scripts/extract.sh`, `magic/extract.tcl`): **Magic** with the kit's magicrc extracts
@@ -216,7 +218,7 @@ tech/       template.txt: the template's numbers, read by C++, KLayout and the r
 reports/    committed reports (cells.md, circuits.md, energy.md, block.md, generator.md)
 magic/      extract.tcl (parasitic extraction)
 tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh, run_lef.sh, run_straps.sh,
-            run_block.sh, run_gen.sh
+            run_block.sh, run_gen.sh, run_gen_gates.sh
 ```
 
 ## Status
