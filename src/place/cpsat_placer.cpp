@@ -20,7 +20,12 @@ class CpSatPlacer : public Placer {
 public:
     CpSatPlacer(const CellModel& c, bool nest, bool knots)
         : cell_(c), nest_(c.devs.size() > 0 && nest), knots_(knots),
-          knot_slack_(knots ? (int)Template::get().num("knot_slack") : 0) {}
+          knot_slack_(knots ? (int)Template::get().num("knot_slack") : 0) {
+        static_cmos_ = c.pcs.empty();
+        for (const auto& pn : c.pins)
+            for (const auto& q : c.pins)
+                if (q == pn + "b") static_cmos_ = false;
+    }
 
     bool next(Placement& out, int min_columns) override {
         auto t0 = std::chrono::steady_clock::now();
@@ -295,13 +300,14 @@ private:
         const auto& b = cell_.devs[j];
         cp.AddEquality(p[j], p[i] + a.ng).OnlyEnforceIf(share);
         cp.AddGreaterOrEqual(p[j], p[i] + a.ng + 1).OnlyEnforceIf(gap);
-        // devices of one gate length share a diffusion column; of two finger widths only in a cell
-        // without power-clocks (static CMOS): the plan writer steps the wider one's diffusion away
-        // from the narrower one's gate there (write_plan: "steps"), as the kit's cells do. A
-        // power-clocked cell's balance rests on its rails' parasitics: conv_dr2c with two width
-        // steps (7 sites) measured 15.5 % extracted, 6.0 % without (9 sites; bound 10 %).
+        // devices of one gate length share a diffusion column; of two finger widths only in a
+        // static CMOS cell (no power-clock, no dual-rail pin pair x/xb): the plan writer steps the
+        // wider one's diffusion away from the narrower one's gate there (write_plan: "steps"), as
+        // the kit's cells do. A dual-rail cell's balance rests on its rails' parasitics:
+        // conv_dr2c (inputs a/ab) with three width steps (7 sites) measured 15.5 % extracted,
+        // 6.0 % without (9 sites; bound 10 %).
         const bool same_w = std::abs(a.wf - b.wf) < 1e-9;
-        if (std::abs(a.l - b.l) > 1e-9 || (!same_w && !cell_.pcs.empty())) { cp.FixVariable(share, false); return; }
+        if (std::abs(a.l - b.l) > 1e-9 || (!same_w && !static_cmos_)) { cp.FixVariable(share, false); return; }
         for (int fa = 0; fa < 2; ++fa)
             for (int fb = 0; fb < 2; ++fb)
                 if (a.sd(a.ng, fa) != b.sd(0, fb))
@@ -321,6 +327,7 @@ private:
     const CellModel& cell_;
     bool nest_ = false;
     bool knots_ = false;
+    bool static_cmos_ = true;  // no power-clock, no dual-rail pin pair: width steps allowed
     int knot_slack_ = 0;
     std::vector<std::vector<std::pair<int, bool>>> nogoods_;
 };

@@ -160,7 +160,7 @@ energy), `senrec report-cells`, `senrec verdict`.
 
 ## The flow of one cell (each stage a make target, run folder `build/<cell>/`)
 1. **plan** (`senrec place-route`): netlist -> folded devices -> CP-SAT placement (NMOS row below
-   2.52 um, PMOS row above; diffusion sharing with device flipping, across finger widths in static cells (a width step as in the kit's cells); fewest columns first, then
+   2.52 um, PMOS row above; diffusion sharing with device flipping, across finger widths in static CMOS cells (a width step as in the kit's cells); fewest columns first, then
    wire length; records whether the width is proved minimal) -> CP-SAT grid routing of Metal1 and
    GatPoly in the channel between the rows (contacts, design rules as constraints, every signal
    pin spanning the Via1 windows of two free Metal2 tracks, every power-clock reaching its Metal2

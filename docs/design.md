@@ -51,9 +51,9 @@
      choice, and a finger wider than `finger_max_n/p` is an input error.
    - **placement** (`src/place/cpsat_placer.cpp`): per row, every pair of devices is ordered
      with shared diffusion (nets must agree under the chosen flips; one gate length; equal finger
-     widths in a power-clocked cell) or a break; minimise columns (optimal = width proved minimal), then the sum of net spans; a
+     widths in a dual-rail or power-clocked cell) or a break; minimise columns (optimal = width proved minimal), then the sum of net spans; a
      power-clock net also spans its pin column. Each call excludes the orders returned before.
-     **Width steps**: in a cell without power-clocks (static CMOS) two devices of different
+     **Width steps**: in a static CMOS cell (no power-clock, no dual-rail pin pair x/xb) two devices of different
      finger widths may share a column, as in the kit's cells (sg13g2_and2_1 shares its output
      inverter's 0.74u column with the NAND's 0.64u). The plan lists each such column
      (`steps`); klayout/assemble.py cuts the wider device's Activ back by `step_depth` (0.11 um)
@@ -62,8 +62,9 @@
      wider diffusion, and keeps the narrower device's contacts alone in that column (the wider
      one's would overlap them, and those beyond the step would lose their Activ enclosure).
      Static AND2 and OR2 route at the kit's 5 sites with it (6 without), decap at 5 (6). A
-     power-clocked cell keeps one width per shared column: conv_dr2c with two steps (7 sites)
-     measured an extracted balance of 15.5 %, without (9 sites) 6.0 % (bound 10 %).
+     dual-rail cell keeps one width per shared column: conv_dr2c (inputs a/ab, no power-clock)
+     with three steps (7 sites) measured an extracted balance of 15.5 %, without (9 sites) 6.0 %
+     (bound 10 %).
    - **the routing ladder** (`src/plan/commands.cpp`): the routing models below are rungs of one
      fixed ladder, climbed by place-route itself; no library cell's generator input names a
      stage (issue 14). Each rung has a count of placements (deterministic, never seconds) and a

@@ -8,19 +8,19 @@ same function and transistor count, whose width (sites of 0.48 um) the cell must
 
 | cell | transistors | sites | kit cell | kit sites | rung | placements | place s | route s | DRC errors | LVS | min pin access | |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a21oi | 6 | 5 | sg13g2_a21oi_1 | 5 | plain-narrow | 7 | 0.26 | 17.33 | 0 | match | 2 |
-| and2 | 6 | 6 | sg13g2_and2_1 | 5 | plain | 2 | 0.03 | 15.80 | 0 | match | 2 | unmet: 6 sites: the placer shares diffusion only between devices of one finger width, so the output inverter (1.12u/0.74u) stands apart from the NAND2 (0.84u/0.64u): 5 columns where the kit's cell shares them in 4. Sharing across widths needs the Activ step and the contacts of the shared column trimmed where the narrower gate's endcap meets the wider diffusion (Gat.d)
-| ecrl_and3 | 8 | 10 | - | - | plain+1 | 7 | 0.24 | 42.04 | 0 | match | 2 |
-| ecrl_and4 | 10 | 12 | - | - | plain+1 | 7 | 0.83 | 60.18 | 0 | match | 2 |
-| ecrl_ao21 | 8 | 12 | - | - | knots | 15 | 0.65 | 98.86 | 0 | match | 2 |
-| ecrl_mux2 | 10 | 10 | - | - | jumpers | 13 | 2.05 | 141.29 | 0 | match | 2 |
-| ecrl_or2 | 6 | 7 | - | - | knots | 15 | 0.27 | 54.42 | 0 | match | 2 |
-| ecrl_xor2n | 10 | 10 | - | - | plain | 5 | 0.65 | 102.42 | 0 | match | 2 |
-| mux2 | 12 | 10 | sg13g2_mux2_1 | 10 | plain-narrow | 7 | 0.74 | 24.68 | 0 | match | 2 |
-| nand2 | 4 | 4 | sg13g2_nand2_1 | 4 | plain | 1 | 0.01 | 1.32 | 0 | match | 2 |
-| nand3 | 6 | 5 | sg13g2_nand3_1 | 5 | plain | 2 | 0.02 | 1.52 | 0 | match | 2 |
-| nor2 | 4 | 4 | sg13g2_nor2_1 | 4 | plain | 1 | 0.01 | 1.07 | 0 | match | 2 |
-| nor3 | 6 | 5 | sg13g2_nor3_1 | 5 | plain | 2 | 0.02 | 1.35 | 0 | match | 2 |
-| o21ai | 6 | 5 | sg13g2_o21ai_1 | 5 | plain-narrow | 7 | 0.10 | 15.11 | 0 | match | 2 |
-| or2 | 6 | 6 | sg13g2_or2_1 | 5 | plain | 2 | 0.02 | 14.20 | 0 | match | 2 | unmet: 6 sites: as and2, the output inverter (1.12u/0.74u) shares no diffusion with the NOR2 (0.84u/0.55u): 5 columns where the kit's cell has 4
-| xor2 | 10 | 8 | sg13g2_xor2_1 | 8 | plain | 4 | 0.30 | 13.39 | 0 | match | 2 |
+| a21oi | 6 | 5 | sg13g2_a21oi_1 | 5 | plain-narrow | 7 | 0.15 | 14.82 | 0 | match | 2 |
+| and2 | 6 | 5 | sg13g2_and2_1 | 5 | plain-narrow | 7 | 0.08 | 3.08 | 0 | match | 2 |
+| ecrl_and3 | 8 | 10 | - | - | plain+1 | 7 | 0.21 | 36.21 | 0 | match | 2 |
+| ecrl_and4 | 10 | 12 | - | - | plain+1 | 7 | 0.81 | 49.63 | 0 | match | 2 |
+| ecrl_ao21 | 8 | 12 | - | - | knots | 15 | 0.62 | 78.93 | 0 | match | 2 |
+| ecrl_mux2 | 10 | 10 | - | - | jumpers | 13 | 1.75 | 109.53 | 0 | match | 2 |
+| ecrl_or2 | 6 | 7 | - | - | knots | 15 | 0.22 | 42.61 | 0 | match | 2 |
+| ecrl_xor2n | 10 | 10 | - | - | plain | 5 | 0.53 | 78.75 | 0 | match | 2 |
+| mux2 | 12 | 10 | sg13g2_mux2_1 | 10 | knots | 21 | 1.55 | 24.52 | 0 | match | 2 |
+| nand2 | 4 | 4 | sg13g2_nand2_1 | 4 | plain | 1 | 0.01 | 1.18 | 0 | match | 2 |
+| nand3 | 6 | 5 | sg13g2_nand3_1 | 5 | plain | 2 | 0.02 | 1.35 | 0 | match | 2 |
+| nor2 | 4 | 4 | sg13g2_nor2_1 | 4 | plain | 1 | 0.01 | 0.97 | 0 | match | 2 |
+| nor3 | 6 | 5 | sg13g2_nor3_1 | 5 | plain | 2 | 0.02 | 1.22 | 0 | match | 2 |
+| o21ai | 6 | 5 | sg13g2_o21ai_1 | 5 | plain-narrow | 7 | 0.09 | 11.89 | 0 | match | 2 |
+| or2 | 6 | 5 | sg13g2_or2_1 | 5 | plain-narrow | 7 | 0.06 | 2.40 | 0 | match | 2 |
+| xor2 | 10 | 8 | sg13g2_xor2_1 | 8 | plain-narrow | 12 | 0.76 | 22.93 | 0 | match | 2 |
