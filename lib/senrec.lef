@@ -667,7 +667,7 @@ MACRO conv_dr2c
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN conv_dr2c 0 0 ;
-  SIZE 3.360 BY 5.040 ;
+  SIZE 4.320 BY 5.040 ;
   SYMMETRY X Y ;
   SITE senrec_site ;
   PIN a
@@ -675,7 +675,7 @@ MACRO conv_dr2c
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.880 2.260 2.905 2.470 ;
+        RECT 1.370 2.625 2.395 2.835 ;
     END
   END a
   PIN ab
@@ -683,7 +683,7 @@ MACRO conv_dr2c
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.860 0.865 2.070 ;
+        RECT 1.370 2.205 2.395 2.415 ;
     END
   END ab
   PIN q
@@ -691,10 +691,13 @@ MACRO conv_dr2c
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.880 2.660 3.160 2.870 ;
-        RECT 2.645 1.460 3.160 1.670 ;
-        RECT 2.645 3.060 2.905 3.270 ;
-        RECT 2.695 2.870 2.855 3.060 ;
+        RECT 0.095 1.785 0.355 1.995 ;
+        RECT 0.095 2.205 0.355 2.415 ;
+        RECT 0.095 2.625 0.865 2.835 ;
+        RECT 0.095 3.045 0.355 3.255 ;
+        RECT 0.145 1.995 0.305 2.205 ;
+        RECT 0.145 2.415 0.305 2.625 ;
+        RECT 0.145 2.835 0.305 3.045 ;
     END
   END q
   PIN VDD
@@ -703,7 +706,7 @@ MACRO conv_dr2c
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 3.360 5.260 ;
+        RECT 0.000 4.820 4.320 5.260 ;
     END
   END VDD
   PIN VSS
@@ -712,37 +715,36 @@ MACRO conv_dr2c
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 3.360 0.220 ;
+        RECT 0.000 -0.220 4.320 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.145 0.220 0.305 1.280 ;
-      RECT 0.350 2.260 1.375 2.470 ;
-      RECT 0.350 2.660 0.610 2.870 ;
-      RECT 0.350 3.060 0.865 3.270 ;
-      RECT 0.400 2.470 0.560 2.660 ;
-      RECT 0.400 2.870 0.560 3.060 ;
-      RECT 0.605 1.460 1.375 1.670 ;
-      RECT 0.655 0.480 0.815 1.460 ;
-      RECT 0.655 3.270 0.815 4.560 ;
-      RECT 0.860 2.660 1.375 2.870 ;
-      RECT 1.115 1.860 1.630 2.070 ;
-      RECT 1.115 3.060 2.395 3.270 ;
-      RECT 1.165 0.220 1.325 0.780 ;
-      RECT 1.165 1.670 1.325 1.860 ;
-      RECT 1.165 2.070 1.325 2.260 ;
-      RECT 1.165 2.870 1.325 3.060 ;
-      RECT 1.165 4.260 1.325 4.820 ;
-      RECT 1.625 1.460 2.395 1.670 ;
-      RECT 1.675 0.480 1.835 1.460 ;
-      RECT 1.675 3.270 1.835 4.560 ;
-      RECT 2.135 1.860 2.650 2.070 ;
-      RECT 2.185 0.220 2.345 1.280 ;
-      RECT 2.185 1.670 2.345 1.860 ;
-      RECT 2.185 3.660 2.345 4.820 ;
-      RECT 2.695 0.480 2.855 1.460 ;
-      RECT 2.695 3.270 2.855 4.560 ;
+      RECT 0.145 0.480 0.305 1.785 ;
+      RECT 0.145 3.255 0.305 4.560 ;
+      RECT 0.605 1.785 1.375 1.995 ;
+      RECT 0.655 0.220 0.815 1.080 ;
+      RECT 0.655 3.660 0.815 4.820 ;
+      RECT 1.165 0.480 1.325 1.785 ;
+      RECT 1.675 0.220 1.835 1.280 ;
+      RECT 2.135 1.785 2.905 1.995 ;
+      RECT 2.135 3.045 2.905 3.255 ;
+      RECT 2.185 0.480 2.345 1.785 ;
+      RECT 2.185 3.255 2.345 4.560 ;
+      RECT 2.645 2.205 2.905 2.415 ;
+      RECT 2.645 2.625 4.180 2.835 ;
+      RECT 2.695 0.480 2.855 1.785 ;
+      RECT 2.695 1.995 2.855 2.205 ;
+      RECT 2.695 2.415 2.855 2.625 ;
+      RECT 2.695 2.835 2.855 3.045 ;
+      RECT 2.695 4.260 2.855 4.820 ;
+      RECT 3.155 3.045 3.670 3.255 ;
+      RECT 3.205 0.220 3.365 0.780 ;
+      RECT 3.205 3.255 3.365 4.560 ;
+      RECT 3.410 1.785 3.925 1.995 ;
+      RECT 3.410 2.205 3.670 2.415 ;
+      RECT 3.460 1.995 3.620 2.205 ;
+      RECT 3.715 0.480 3.875 1.785 ;
   END
 END conv_dr2c
 
