@@ -106,34 +106,35 @@
 
      Place and route seconds of the library cells and parts before the ladder (99b2f5d, flags
      set by hand) and on it (no flags), both from `make -j8` on the same 8-core machine; the
-     seconds vary by about 30 % with the load, so only tamper_pc (2.3x: it climbs plain, plain+1,
-     jumpers and knots before knots-narrow, where its flags sent it straight) and ecrl_and2 (1.5x:
-     six plain placements of 16 devices before jumpers, 257 s of placement) are slower:
+     seconds vary by about 30 % with the load, so only tamper_pc (it climbs plain, plain-narrow,
+     plain+1, jumpers and knots before knots-narrow, where its flags sent it straight: 1.8x in
+     this run, 2.3x in another under more load, a finding) and ecrl_and2 (six plain and six plain+1 placements of 16 devices before
+     jumpers) are slower. decap is a site narrower (width steps, below):
 
      | cell | sites before | sites now | place s before / now | route s before / now | placements before / now | rung | (place + route) now / before |
      |---|---|---|---|---|---|---|---|
-     | inv | 3 | 3 | 0.01 / 0.00 | 0.22 / 0.16 | 1 / 1 | plain | 0.7x |
-     | buf | 5 | 5 | 0.01 / 0.01 | 10.07 / 7.31 | 1 / 1 | plain | 0.7x |
-     | tiehi | 3 | 3 | 0.01 / 0.00 | 2.68 / 1.92 | 1 / 1 | plain | 0.7x |
-     | tielo | 3 | 3 | 0.02 / 0.00 | 2.45 / 1.62 | 1 / 1 | plain | 0.7x |
-     | decap | 6 | 6 | 0.02 / 0.00 | 11.40 / 8.33 | 1 / 1 | plain | 0.7x |
-     | ecrl_inv | 8 | 8 | 0.29 / 0.21 | 31.69 / 23.02 | 9 / 9 | plain+1 | 0.7x |
-     | puf_bit | 6 | 6 | 0.09 / 0.06 | 21.54 / 13.63 | 3 / 3 | plain | 0.6x |
-     | trng_bit | 8 | 8 | 0.02 / 0.01 | 21.47 / 14.66 | 1 / 1 | plain | 0.7x |
-     | conv_dr2c | 9 | 9 | 0.08 / 0.07 | 22.08 / 15.04 | 3 / 3 | plain | 0.7x |
-     | conv_c2dr | 9 | 9 | 0.34 / 0.47 | 18.78 / 22.23 | 7 / 13 | plain+1 | 1.2x |
-     | ecrl_and2 | 20 | 20 | 59.87 / 257.25 | 336.42 / 349.41 | 1 / 7 | jumpers | 1.5x |
-     | tamper_pc | 14 | 14 | 1.79 / 17.61 | 99.44 / 210.20 | 3 / 43 | knots-narrow | 2.3x |
-     | nsrb_buf | 32 | 30 | 0.63 / 0.60 | 123.12 / 82.66 | 47 / 63 | composed | 0.7x |
-     | cross_p2 | 5 | 5 | 0.01 / 0.01 | 16.91 / 19.99 | 1 / 1 | plain | 1.2x |
-     | ctl_tg2 | 7 | 7 | 0.12 / 0.09 | 28.68 / 21.39 | 12 / 12 | plain+1 | 0.7x |
-     | in_tg2 | 8 | 6 | 0.22 / 0.21 | 28.49 / 12.23 | 17 / 19 | knots | 0.4x |
-     | iso_p2 | 5 | 5 | 0.01 / 0.01 | 17.01 / 14.53 | 1 / 1 | plain | 0.9x |
-     | iso_tg2 | 7 | 7 | 0.12 / 0.09 | 35.34 / 26.85 | 12 / 12 | plain+1 | 0.8x |
-     | keep2 | 4 | 4 | 0.01 / 0.01 | 13.49 / 8.79 | 1 / 1 | plain | 0.7x |
-     | kr2 | 6 | 6 | 0.03 / 0.02 | 17.69 / 14.73 | 1 / 1 | plain | 0.8x |
-     | rst_tg2 | 8 | 8 | 0.15 / 0.14 | 27.49 / 30.14 | 13 / 13 | plain+2..4 | 1.1x |
-     | set_tg2 | 6 | 6 | 0.15 / 0.19 | 17.06 / 13.38 | 5 / 19 | knots | 0.8x |
+     | inv | 3 | 3 | 0.01 / 0.00 | 0.22 / 0.11 | 1 / 1 | plain | 0.5x |
+     | buf | 5 | 5 | 0.01 / 0.03 | 10.07 / 6.79 | 1 / 6 | plain | 0.7x |
+     | tiehi | 3 | 3 | 0.01 / 0.00 | 2.68 / 2.04 | 1 / 1 | plain | 0.8x |
+     | tielo | 3 | 3 | 0.02 / 0.00 | 2.45 / 1.69 | 1 / 1 | plain | 0.7x |
+     | decap | 6 | 5 | 0.02 / 0.01 | 11.40 / 6.69 | 1 / 1 | plain | 0.6x |
+     | ecrl_inv | 8 | 8 | 0.29 / 0.18 | 31.69 / 20.25 | 9 / 9 | plain+1 | 0.6x |
+     | puf_bit | 6 | 6 | 0.09 / 0.05 | 21.54 / 12.18 | 3 / 3 | plain | 0.6x |
+     | trng_bit | 8 | 8 | 0.02 / 0.01 | 21.47 / 13.37 | 1 / 1 | plain | 0.6x |
+     | conv_dr2c | 9 | 9 | 0.08 / 0.08 | 22.08 / 18.65 | 3 / 3 | plain | 0.8x |
+     | conv_c2dr | 9 | 9 | 0.34 / 0.44 | 18.78 / 20.52 | 7 / 13 | plain+1 | 1.1x |
+     | ecrl_and2 | 20 | 20 | 59.87 / 259.78 | 336.42 / 381.51 | 1 / 13 | jumpers | 1.6x |
+     | tamper_pc | 14 | 14 | 1.79 / 15.43 | 99.44 / 170.16 | 3 / 43 | knots-narrow | 1.8x |
+     | nsrb_buf | 32 | 30 | 0.63 / 0.65 | 123.12 / 73.01 | 47 / 63 | composed | 0.6x |
+     | cross_p2 | 5 | 5 | 0.01 / 0.01 | 16.91 / 17.22 | 1 / 1 | plain | 1.0x |
+     | ctl_tg2 | 7 | 7 | 0.12 / 0.07 | 28.68 / 18.57 | 12 / 12 | plain+1 | 0.6x |
+     | in_tg2 | 8 | 6 | 0.22 / 0.20 | 28.49 / 11.37 | 17 / 19 | knots | 0.4x |
+     | iso_p2 | 5 | 5 | 0.01 / 0.01 | 17.01 / 11.13 | 1 / 1 | plain | 0.7x |
+     | iso_tg2 | 7 | 7 | 0.12 / 0.11 | 35.34 / 22.45 | 12 / 12 | plain+1 | 0.6x |
+     | keep2 | 4 | 4 | 0.01 / 0.00 | 13.49 / 7.61 | 1 / 1 | plain | 0.6x |
+     | kr2 | 6 | 6 | 0.03 / 0.03 | 17.69 / 11.30 | 1 / 1 | plain | 0.6x |
+     | rst_tg2 | 8 | 8 | 0.15 / 0.09 | 27.49 / 23.95 | 13 / 13 | plain+2..4 | 0.9x |
+     | set_tg2 | 6 | 6 | 0.15 / 0.27 | 17.06 / 12.98 | 5 / 19 | knots | 0.8x |
 
    - **routing** (`src/route/cpsat_router.cpp`): a grid of half-columns (0.255 um) by channel
      tracks (y = 0.21 + 0.42 k, those clear of both rows); Metal1 and GatPoly nodes and edges,

@@ -15,8 +15,8 @@ Wall time per step (s, one core per step; this machine):
 
 | design | 1_floorplan | 2_place | 3_power | 4_route | 5_gds | cdl | 6_drc | 7_lvs |
 |---|---|---|---|---|---|---|---|---|
-| serial_adder | 0.2 | 0.1 | 0.1 | 4.0 | 1.5 | 0.2 | 12.3 | 2.7 |
-| rev_chain6 | 0.3 | 0.1 | 0.1 | 6.6 | 1.6 | 0.1 | 12.9 | 3.4 |
+| serial_adder | 0.1 | 0.1 | 0.1 | 6.8 | 2.5 | 0.1 | 30.4 | 5.5 |
+| rev_chain6 | 0.1 | 0.1 | 0.2 | 10.9 | 2.0 | 0.1 | 25.8 | 6.6 |
 
 Damaged copies of the merged GDS (klayout/block_damage.py), each to be caught by the block's LVS:
 
