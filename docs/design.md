@@ -100,7 +100,7 @@
      which the knots rung now routes at 6 sites instead of stage 0 at 8 (nsrb_buf 32 -> 30 sites,
      extracted balance 7.7 % / 7.3 %); set_tg2 and tamper_pc reach their former knots layouts
      without a flag. The narrow channel gives kit-sized static cells (pmos 1.12u, nmos 0.74u) 5
-     tracks instead of 4: AOI21, OAI21 and MUX2 route at the kit's width there (tests/cases/gen). The generator-input keys `second_stage: true` (start at jumpers),
+     tracks instead of 4: AOI21, OAI21, AND2, OR2 and XOR2 route at the kit's width there, MUX2 at it on the knots rung (tests/cases/gen, reports/generator.md). The generator-input keys `second_stage: true` (start at jumpers),
      `knots: true` (start at knots) and `channel_pitch` (every rung at that pitch) stay for
      experiments; `min_sites` is a width, not a stage (fill cells; ecrl_and2's balanced layout).
 
