@@ -67,7 +67,7 @@ fi
 # ... and the generator test cells wider than the kit's cell (tests/cases/gen/expect.txt)
 gu=$(awk '!/^#/ && $3 == "unmet"' tests/cases/gen/expect.txt 2>/dev/null)
 if [ -n "$gu" ]; then
-    printf 'unmet (tests/cases/gen/expect.txt: %s rows, no wider than the kit)\n' "$(echo "$gu" | wc -l)"
+    printf 'unmet (tests/cases/gen/expect.txt: %s rows, generator claims: routed, no wider than the kit)\n' "$(echo "$gu" | wc -l)"
     echo "$gu" | awk '{c = $1; k = $2; $1 = $2 = $3 = ""; sub(/^ +/, ""); print "  " c " (" k "): " $0}'
 fi
 [ "${stn:-0}" -gt 0 ] && [ "$st" = "$stn" ] && [ "${gkn:-0}" -gt 0 ] && [ "$gk" = "$gkn" ] && [ "${ggn:-0}" -gt 0 ] && [ "$gg" = "$ggn" ] && [ "${bkn:-0}" -gt 0 ] && [ "$bk" = "$bkn" ] && [ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ "$dc" = "${dcb:-0}" ] && [ $caught = $made ]

@@ -59,20 +59,22 @@ one site narrower than ours) and passing at it, and a stale or mis-measured unme
    `spice/bounds.txt`.
 
 Measured on this machine, clean clone with `../shared` beside it, `.ci/run` pinned to 2 cores
-(`taskset -c 0,1`, so `nproc` = 2), empty `HOME`: **16 min 3 s wall** (2026-12-16, 16 library
-cells, the four laid-out cells outside it and the 9 routed parts, the strap tests, the two blocks
-and their 26 checks, about 1.5 min of it; 16 min 23 s before the blocks, 22 min 39 s
+(`taskset -c 0,1`, so `nproc` = 2), empty `HOME`: **23 min 30 s wall** (2026-12-17, 16 library
+cells, the four laid-out cells outside it and the 9 routed parts, the 16 generator test cells of
+`make gen`, the strap tests, the two blocks and their 26 checks; 16 min 3 s before the generator
+test cells and the routing ladder, 16 min 23 s before the blocks, 22 min 39 s
 before, when every sub-make ran with -j1: `nproc` counts `OMP_NUM_THREADS`, which the Makefile
 exports as 1, so NPROC now asks it without). Earlier runs were much slower because ngspice
 started one OpenMP thread per core and its threads spin-wait: with parallel make jobs on two busy
 cores a post-layout run took 91 s instead of 2.9 s. Every ngspice run is now single-threaded
 (`set num_threads=1` in the generated `.spiceinit`, `OMP_NUM_THREADS=1` exported by the
 Makefiles) and make runs them side by side. The routing budget is deterministic, so the layouts
-do not depend on speed. The longest single run is ecrl_and2's routing (6-10 CPU minutes by load:
-placement 53-83 s, routing 330-515 s), then tamper_pc's (about 1.5-4 minutes) and the DRC of the
-abutment array. `make test` ends with a summary table
+do not depend on speed. The longest single run is ecrl_and2's routing (about 10 CPU minutes on
+the ladder: placement 240-260 s, routing 380 s), then tamper_pc's (about 3 minutes) and the DRC
+of the abutment array. `make test` ends with a summary table
 (cells rebuilt, DRC/LVS-clean, simulation-matched, DC-tested, strap checks, damage caught, wall time per
-stage) and, last, the unmet rows: every cell of `cells/outside.txt` with its status and reason.
+stage) and, last, the unmet rows: every cell of `cells/outside.txt` with its status and reason,
+and every generator test cell of `tests/cases/gen/expect.txt` marked unmet.
 
 ### What it needs, and what it installs
 `scripts/setup.sh` runs on first use (target `tools`) and names anything missing:
