@@ -96,7 +96,8 @@
      (below) of the first placement the plain rung proved unroutable, e.g. `connect flag,
      connect flagb against the rules m1-neighbour, poly-neighbour` (tests/cases/cdl/unroutable).
      Against the stages before the ladder (stage 0 at 0 to 4 sites more, then stage 1, and
-     stage 2 only by a flag): the library cells keep their layouts but for the part in_tg2,
+     stage 2 only by a flag): the library cells keep their layouts (but decap and buf, re-placed
+     with width steps: decap 6 -> 5 sites, buf 5 as before) but for the part in_tg2,
      which the knots rung now routes at 6 sites instead of stage 0 at 8 (nsrb_buf 32 -> 30 sites,
      extracted balance 7.7 % / 7.3 %); set_tg2 and tamper_pc reach their former knots layouts
      without a flag. The narrow channel gives kit-sized static cells (pmos 1.12u, nmos 0.74u) 5
@@ -109,7 +110,7 @@
      seconds vary by about 30 % with the load, so only tamper_pc (it climbs plain, plain-narrow,
      plain+1, jumpers and knots before knots-narrow, where its flags sent it straight: 1.8x in
      this run, 2.3x in another under more load, a finding) and ecrl_and2 (six plain and six plain+1 placements of 16 devices before
-     jumpers) are slower. decap is a site narrower (width steps, below):
+     jumpers) are slower. decap is a site narrower (width steps, above):
 
      | cell | sites before | sites now | place s before / now | route s before / now | placements before / now | rung | (place + route) now / before |
      |---|---|---|---|---|---|---|---|
