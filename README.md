@@ -59,7 +59,7 @@ one site narrower than ours) and passing at it, and a stale or mis-measured unme
    `spice/bounds.txt`.
 
 Measured on this machine, clean clone with `../shared` beside it, `.ci/run` pinned to 2 cores
-(`taskset -c 0,1`, so `nproc` = 2), empty `HOME`: **23 min 30 s wall** (2026-12-17, 16 library
+(`taskset -c 0,1`, so `nproc` = 2), empty `HOME`: **23 min 30 s and 23 min 54 s wall** in two runs (2026-12-17, 16 library
 cells, the four laid-out cells outside it and the 9 routed parts, the 16 generator test cells of
 `make gen`, the strap tests, the two blocks and their 26 checks; 16 min 3 s before the generator
 test cells and the routing ladder, 16 min 23 s before the blocks, 22 min 39 s
