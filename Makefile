@@ -14,6 +14,7 @@ export OMP_NUM_THREADS := 1   # ngspice: one thread per run, make runs them in p
 export SENREC_TEMPLATE := $(ROOT)/tech/template.txt
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT  := scripts/klayout.sh
+KIT_LEF  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 ST       := scripts/stamp.sh
 CELLS    := $(shell grep -v "^\#" cells/library.txt)
 # laid out but kept out of the library ('laid-out' in cells/outside.txt): they get the per-cell
@@ -104,9 +105,8 @@ $(GB)/$(1)/$(1).plan.json: tests/cases/gen/$(1).cdl tests/cases/gen/$(1).yaml te
 $(call LAYOUT_RULES,$(1),$(GB)/$(1),tests/cases/gen/$(1).cdl)
 endef
 $(foreach c,$(GEN),$(eval $(call GEN_RULES,$(c))))
-KIT_LEF  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
-gen: $(foreach c,$(GEN),$(GB)/$(c)/drc.result $(GB)/$(c)/lvs.result $(GB)/$(c)/pins.result) tests/run_gen.sh tests/run_gen_gates.sh tests/cases/gen/expect.txt
-	$(ST) gen bash -c 'bash tests/run_gen.sh $(GB) $(KIT_LEF) && bash tests/run_gen_gates.sh $(GB) $(KIT_LEF)' 2>&1 | tee $(B)/gen.log; exit $${PIPESTATUS[0]}
+gen: $(foreach c,$(GEN),$(GB)/$(c)/drc.result $(GB)/$(c)/lvs.result $(GB)/$(c)/pins.result) tests/run_gen.sh tests/run_gen_gates.sh tests/cases/gen/expect.txt $(SENREC)
+	$(ST) gen bash -c 'bash tests/run_gen.sh $(SENREC) $(GB) $(KIT_LEF) && bash tests/run_gen_gates.sh $(SENREC) $(GB) $(KIT_LEF)' 2>&1 | tee $(B)/gen.log; exit $${PIPESTATUS[0]}
 
 # ---- abutment array: every cell beside every other, four orientations, rows sharing rails ----
 $(B)/abut/abut.gds: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) klayout/abut.py
@@ -168,7 +168,7 @@ report: reports/cells.md lib/senrec.lef
 # the cells outside the library (cells/outside.txt) are listed too; the laid-out ones among
 # them (EXTRA) are rebuilt and DRC/LVS-checked for it
 reports/cells.md: checks $(B)/abut/drc.result cells/outside.txt $(foreach c,$(EXTRA),$(B)/$(c)/drc.result $(B)/$(c)/lvs.result $(B)/$(c)/pins.result)
-	$(SENREC) report-cells --build $(B) --kit-lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
+	$(SENREC) report-cells --build $(B) --kit-lef $(KIT_LEF) \
 	    --abut $(B)/abut/drc.result --outside cells/outside.txt --cells-dir cells --out $@ $(CELLS)
 
 # ---- tests ----

@@ -36,7 +36,9 @@ def place(pcell, params, x, y, mirror=False):
 
 
 def dbox(b):
-    return pya.Box.from_dbox(pya.DBox(*b).transformed(pya.DCplxTrans(1 / ly.dbu)))
+    """A plan box [x1, y1, x2, y2] or a DBox (um) in database units."""
+    d = b if isinstance(b, pya.DBox) else pya.DBox(*b)
+    return pya.Box.from_dbox(d.transformed(pya.DCplxTrans(1 / ly.dbu)))
 
 
 placed = {}
@@ -85,7 +87,7 @@ groups = {}
 for s in P['shapes']:
     groups.setdefault((s['layer'], s['net']), []).append(pya.DBox(*s['box']))
 for (layer, net), boxes in sorted(groups.items()):
-    reg = pya.Region([pya.Box.from_dbox(b.transformed(pya.DCplxTrans(1 / ly.dbu))) for b in boxes])
+    reg = pya.Region([dbox(b) for b in boxes])
     if layer in CLOSE and net not in ('', 'VDD', 'VSS'):
         d = int(round(CLOSE[layer] / 2 / ly.dbu))
         reg = reg.sized(d).sized(-d)
@@ -96,15 +98,13 @@ for p in P['pins']:
     top.shapes(lay[layer + '.pin']).insert(b)
 # one label on every connected piece of every pin (a pin may be several Metal1 pieces joined
 # through GatPoly), placed at the centre of one of the piece's boxes
-dbu = ly.dbu
 for name in sorted({p['name'] for p in P['pins']}):
     mine = [p for p in P['pins'] if p['name'] == name]
     layer = mine[0]['layer']
     boxes = [pya.DBox(*p['box']) for p in mine]
-    merged = pya.Region([pya.Box.from_dbox(b.transformed(pya.DCplxTrans(1 / dbu))) for b in boxes]).merged()
+    merged = pya.Region([dbox(b) for b in boxes]).merged()
     for poly in merged.each():
-        inside = [b for b in boxes if poly.bbox().contains(pya.Box.from_dbox(b.transformed(pya.DCplxTrans(1 / dbu))).center())
-                  and poly.inside(pya.Box.from_dbox(b.transformed(pya.DCplxTrans(1 / dbu))).center())]
+        inside = [b for b in boxes if poly.bbox().contains(dbox(b).center()) and poly.inside(dbox(b).center())]
         b = max(inside, key=lambda b: b.area())
         top.shapes(lay[layer + '.text']).insert(pya.DText(name, pya.DTrans(pya.DVector(b.center().x, b.center().y))))
 

@@ -2,13 +2,14 @@
 # The generator test cells (tests/cases/gen, make gen): each routed by place-route's ladder from
 # its CDL and a generator input that holds only its pin order and power-clock phases, laid out,
 # DRC- and LVS-checked by the kit's decks. One row per cell in reports/generator.md; a non-zero
-# exit on any failure. Per cell: the generator input has no other key; DRC 0; LVS match; every
-# signal pin on >= 2 free Metal2 tracks, the checker's count equal to the solver's; the width no
+# exit on any failure. Per cell: the generator input has no other key; the library's verdict
+# (senrec verdict: DRC 0, LVS clean, every signal pin on >= 2 free Metal2 tracks, the checker's
+# count equal to the solver's), with LVS a match and signal pins present; the width no
 # more than the kit's cell of the same function (tests/cases/gen/expect.txt), or the row marked
 # unmet there with the width measured now (a marked row that meets the kit fails as stale).
-# usage: tests/run_gen.sh BUILD/gen KIT_LEF [EXPECT [REPORT]]   (tests/run_gen_gates.sh passes its own)
+# usage: tests/run_gen.sh SENREC BUILD/gen KIT_LEF [EXPECT [REPORT]]   (tests/run_gen_gates.sh passes its own)
 set -u
-GB=$1 kitlef=$2 expect=${3:-tests/cases/gen/expect.txt} report=${4:-reports/generator.md}
+senrec=$1 GB=$2 kitlef=$3 expect=${4:-tests/cases/gen/expect.txt} report=${5:-reports/generator.md}
 C=tests/cases/gen
 fail=0 n=0
 kit_sites() {  # the kit cell's width in sites (0.48 um) from its LEF SIZE
@@ -29,13 +30,12 @@ for cdl in $C/*.cdl; do
     if [ ! -f "$st" ]; then echo "FAIL $c: not routed (no $st)"; fail=1; continue; fi
     sites=$(awk '$1 == "sites" {print $2}' "$st"); rung=$(awk '$1 == "stage" {print $2}' "$st")
     dev=$(awk '$1 == "transistors" {print $2}' "$st")
+    v=$("$senrec" verdict --build "$GB" "$c" 2>&1) || why="$why; verdict: $(echo "$v" | awk -v c="$c" '$1 == c')"
     drc=$(cut -d' ' -f1 $d/drc.result 2>/dev/null); lvs=$(cat $d/lvs.result 2>/dev/null)
-    [ "$drc" = 0 ] || why="$why; DRC: $(cat $d/drc.result 2>/dev/null)"
-    [ "$lvs" = match ] || why="$why; LVS: ${lvs:-no result}"
-    pins=$(awk '{print $1, $2}' $d/pins.result 2>/dev/null); solver=$(cat $d/$c.pins.solver 2>/dev/null)
-    [ -n "$pins" ] && [ "$pins" = "$solver" ] || why="$why; pin access: checker '$pins', solver '$solver'"
     minpin=$(awk 'NR == 1 || $2 < m {m = $2} END {print m + 0}' $d/pins.result 2>/dev/null)
-    [ "${minpin:-0}" -ge 2 ] || why="$why; a pin reaches $minpin free Metal2 tracks"
+    # every generator test cell has devices and signal pins: LVS must match (not empty-ok)
+    [ "$lvs" = match ] || why="$why; LVS: ${lvs:-no result}"
+    [ -s $d/pins.result ] || why="$why; no signal pin counted"
     ks="-"
     if [ "$kit" != "-" ]; then
         ks=$(kit_sites "$kit")

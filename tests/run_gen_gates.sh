@@ -3,9 +3,9 @@
 # kit's sg13g2_nand2_1 one site narrower than nand2 (3 sites, nand2 at 4) the run fails naming
 # nand2; at nand2's own width (the kit's 4) it passes; a row marked unmet for a cell that meets
 # the kit fails as stale, and so does an unmet row whose width is not the one measured.
-# usage: tests/run_gen_gates.sh BUILD/gen KIT_LEF
+# usage: tests/run_gen_gates.sh SENREC BUILD/gen KIT_LEF
 set -u
-GB=$1 kitlef=$2
+senrec=$1 GB=$2 kitlef=$3
 t=$(mktemp -d); trap 'rm -rf "$t"' EXIT
 fail=0
 sites=$(awk '$1 == "sites" {print $2}' "$GB/nand2/nand2.stats")
@@ -13,7 +13,7 @@ sites=$(awk '$1 == "sites" {print $2}' "$GB/nand2/nand2.stats")
 kit_at() { awk -v s="$1" '$1 == "MACRO" {m = $2} m == "sg13g2_nand2_1" && $1 == "SIZE" {$2 = sprintf("%.3f", s * 0.48)} {print}' "$kitlef" > "$t/kit_$1.lef"; }
 case_() {  # NAME WANT(pass|fail) PATTERN LEF EXPECT
     local name=$1 want=$2 pat=$3 out rc
-    out=$(bash tests/run_gen.sh "$GB" "$4" "$5" "$t/report.md" 2>&1); rc=$?
+    out=$(bash tests/run_gen.sh "$senrec" "$GB" "$4" "$5" "$t/report.md" 2>&1); rc=$?
     if { [ $want = pass ] && [ $rc = 0 ]; } || { [ $want = fail ] && [ $rc != 0 ] && echo "$out" | grep -q -- "$pat"; }; then
         echo "ok   gen gate: $name"
     else

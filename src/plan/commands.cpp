@@ -75,14 +75,8 @@ int cmd_place_route(const std::vector<std::string>& args) {
     const double narrow = TT.num("channel_pitch_narrow");
     if (const std::string bad = channel_pitch_problem(narrow); !bad.empty())
         throw Error(TT.path(), TT.line("channel_pitch_narrow"), "channel_pitch_narrow " + plan_num(narrow) + " " + bad);
-    // channel tracks at a pitch (the rows' devices set them; any placement will do)
-    auto tracks_at = [&](double pitch) {
-        Placement any;
-        any.col.assign(cm.devs.size(), 0);
-        any.flip.assign(cm.devs.size(), false);
-        return make_route_problem(cm, any, 1, pitch).track_y.size();
-    };
-    const size_t grid_tracks = tracks_at(cm.channel_pitch), narrow_tracks = cm.channel_pitch > 0 ? 0 : tracks_at(narrow);
+    const size_t grid_tracks = channel_track_y(cm, cm.channel_pitch).size(),
+                 narrow_tracks = cm.channel_pitch > 0 ? 0 : channel_track_y(cm, narrow).size();
     struct RungLog { std::string name, note; int placements = 0, unroutable = 0, budget = 0; bool routed = false; };
     std::vector<RungLog> trail;
     // the first placement the plain rung proved unroutable: diagnosed when nothing routes

@@ -42,6 +42,41 @@ void use_bar_vias(RouteProblem& rp) {
     rp.nets = nets;
 }
 
+std::vector<double> channel_track_y(const CellModel& c, double channel_pitch) {
+    Geom g;
+    std::vector<double> ys;
+    double ntop = g.ny0, ptop = g.py1, nact = g.ny0, pact = g.py1;
+    for (const auto& d : c.devs) {
+        if (d.pmos) { pact = std::min(pact, g.py1 - d.wf); ptop = std::min(ptop, g.py1 - g.strip_len(d.wf)); }
+        else { nact = std::max(nact, g.ny0 + d.wf); ntop = std::max(ntop, g.ny0 + g.strip_len(d.wf)); }
+    }
+    // a channel track keeps its trunk M1.b from the source/drain strips, its contact pad Gat.d
+    // (0.07) and its contact Cnt.e (0.14) from the Activ of both rows
+    auto lo_ok = [&](double y) {
+        return y - g.trunk_w / 2 - g.m1s >= ntop - 1e-9 && y - g.pad / 2 - 0.07 >= nact - 1e-9 &&
+               y - g.cont / 2 - 0.14 >= nact - 1e-9;
+    };
+    auto hi_ok = [&](double y) {
+        return y + g.trunk_w / 2 + g.m1s <= ptop + 1e-9 && y + g.pad / 2 + 0.07 <= pact + 1e-9 &&
+               y + g.cont / 2 + 0.14 <= pact + 1e-9;
+    };
+    if (channel_pitch > 0) {
+        // a channel pitch: from the lowest legal y on the manufacturing grid
+        const double y0 = g.on_grid(std::max({ntop + g.trunk_w / 2 + g.m1s, nact + g.pad / 2 + 0.07, nact + g.cont / 2 + 0.14}), true);
+        for (int t = 0;; ++t) {
+            const double y = std::round((y0 + t * channel_pitch) / g.grid) * g.grid;
+            if (!hi_ok(y)) break;
+            if (lo_ok(y)) ys.push_back(y);
+        }
+        return ys;
+    }
+    for (int t = 0; g.track_y(t) < g.H; ++t) {
+        double y = g.track_y(t);
+        if (lo_ok(y) && hi_ok(y)) ys.push_back(y);
+    }
+    return ys;
+}
+
 RouteProblem make_route_problem(const CellModel& c, const Placement& p, int sites, double channel_pitch) {
     Geom g;
     RouteProblem rp;
@@ -50,7 +85,6 @@ RouteProblem make_route_problem(const CellModel& c, const Placement& p, int site
     rp.place = &p;
     rp.sites = sites;
     std::map<std::string, std::set<std::pair<int, int>>> locs;  // net -> (row*2+gate, h)
-    double ntop = g.ny0, ptop = g.py1, nact = g.ny0, pact = g.py1;
     for (size_t i = 0; i < c.devs.size(); ++i) {
         const auto& d = c.devs[i];
         int base = 2 * p.col[i];
@@ -63,8 +97,6 @@ RouteProblem make_route_problem(const CellModel& c, const Placement& p, int site
             rp.terms.push_back({d.g, d.pmos, true, base + 2 * k + 1, (int)i});
             locs[d.g].insert({(d.pmos ? 2 : 0) + 1, base + 2 * k + 1});
         }
-        if (d.pmos) { pact = std::min(pact, g.py1 - d.wf); ptop = std::min(ptop, g.py1 - g.strip_len(d.wf)); }
-        else { nact = std::max(nact, g.ny0 + d.wf); ntop = std::max(ntop, g.ny0 + g.strip_len(d.wf)); }
     }
     for (const auto& pc : c.pcs) locs[pc.first];
     for (const auto& s : c.signal_pins()) locs[s];
@@ -98,30 +130,7 @@ RouteProblem make_route_problem(const CellModel& c, const Placement& p, int site
         for (const auto& [n, t] : rp.pc_track) taken |= t == j;
         if (!taken) rp.free_m2.push_back(j);
     }
-    // a channel track keeps its trunk M1.b from the source/drain strips, its contact pad Gat.d
-    // (0.07) and its contact Cnt.e (0.14) from the Activ of both rows
-    auto lo_ok = [&](double y) {
-        return y - g.trunk_w / 2 - g.m1s >= ntop - 1e-9 && y - g.pad / 2 - 0.07 >= nact - 1e-9 &&
-               y - g.cont / 2 - 0.14 >= nact - 1e-9;
-    };
-    auto hi_ok = [&](double y) {
-        return y + g.trunk_w / 2 + g.m1s <= ptop + 1e-9 && y + g.pad / 2 + 0.07 <= pact + 1e-9 &&
-               y + g.cont / 2 + 0.14 <= pact + 1e-9;
-    };
-    if (channel_pitch > 0) {
-        // a channel pitch: from the lowest legal y on the manufacturing grid
-        const double y0 = g.on_grid(std::max({ntop + g.trunk_w / 2 + g.m1s, nact + g.pad / 2 + 0.07, nact + g.cont / 2 + 0.14}), true);
-        for (int t = 0;; ++t) {
-            const double y = std::round((y0 + t * channel_pitch) / g.grid) * g.grid;
-            if (!hi_ok(y)) break;
-            if (lo_ok(y)) rp.track_y.push_back(y);
-        }
-        return rp;
-    }
-    for (int t = 0; g.track_y(t) < g.H; ++t) {
-        double y = g.track_y(t);
-        if (lo_ok(y) && hi_ok(y)) rp.track_y.push_back(y);
-    }
+    rp.track_y = channel_track_y(c, channel_pitch);
     return rp;
 }
 }  // namespace senrec

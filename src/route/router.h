@@ -73,6 +73,9 @@ struct RouteResult {
     std::vector<std::string> conflict, conflict_rules;
 };
 
+// The channel tracks (y, bottom to top) between the cell's rows, which its devices' widths set:
+// on the Metal1 grid, or channel_pitch apart from the lowest legal y on the manufacturing grid.
+std::vector<double> channel_track_y(const CellModel& c, double channel_pitch = 0);
 // channel_pitch: channel tracks that far apart from the lowest legal y on the manufacturing grid
 // (place-route's narrow-channel rungs, or the generator input's channel_pitch); 0: the Metal1 grid
 RouteProblem make_route_problem(const CellModel& c, const Placement& p, int sites, double channel_pitch = 0);
