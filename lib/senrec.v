@@ -63,6 +63,24 @@ module ecrl_and2 (a, ab, b, bb, y, yb, PC1, PC2, PC3);
   endspecify
 endmodule
 
+// ECRL AND2 / NAND2 with a drain to its own clock (no reset): y = a & b, yb = ~(a & b)
+module ecrl_and2d (a, ab, b, bb, y, yb, PC);
+  input a, ab, b, bb, PC;
+  output y, yb;
+  wire av, bv;
+  reg q;
+  senrec_drcap ca (a, ab, PC, av);
+  senrec_drcap cb (b, bb, PC, bv);
+  always @(posedge PC) q <= av & bv;
+  assign y  = (PC === 1'b1) ? q : 1'bx;
+  assign yb = (PC === 1'b1) ? ~q : 1'bx;
+  specify
+    (PC => y) = 0; (PC => yb) = 0;
+    (a => y) = 0; (ab => y) = 0; (b => y) = 0; (bb => y) = 0;
+    (a => yb) = 0; (ab => yb) = 0; (b => yb) = 0; (bb => yb) = 0;
+  endspecify
+endmodule
+
 // XOR2 from three AND2s: stage 1 on PC1 (P = a & ~b, Q = ~a & b),
 // stage 2 on PC2 (R = ~P & ~Q); y = ~R = a ^ b, valid in PC2's hold.
 module ecrl_xor2 (a, ab, b, bb, y, yb, PC1, PC2, PC3, PC4);

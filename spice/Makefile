@@ -186,6 +186,84 @@ DCDONE  += $(foreach d,$(filter fill1:% tiehi:% decap:%,$(DCCELLS)),$(POST)/dc.$
 post: $(POSTDONE) $(FITS) $(CMOSDONE) $(DCDONE)
 	@printf '%s\n' $(POSTDONE) $(DCDONE) > $(POST)/expected.txt
 	@echo "post-layout: $(words $(POSTDONE)) runs on $(words $(POSTB)) benches, $(words $(FITS)) fits ($(words $(filter $(FITASSERT),$(FITB)))x2 asserted within $(MAX_FIT_RESIDUAL)), $(words $(CMOSDONE)) CMOS references (ours with the harness), $(words $(DCDONE)) DC tests and damaged DC runs"
-energy: post
+energy: post targets
 	python3 energy_report.py --post $(POST) --benches "$(POSTB)" --corners "$(CORNERS)" --sweep "$(SWEEP)" \
-	  --cmos "$(foreach r,$(CMOSREF),$(word 1,$(subst :, ,$(r))))" --bounds bounds.txt --out $(ROOT)/reports/energy.md
+	  --cmos "$(foreach r,$(CMOSREF),$(word 1,$(subst :, ,$(r))))" --bounds bounds.txt --out $(ROOT)/reports/energy.md \
+	  --targets $(OUT)/targets --pairs "$(PAIRS)" --pcorners "$(PCORNERS)" --targets-file $(ROOT)/spice/targets.txt --unmet $(OUT)/unmet.txt
+
+# ---------------------------------------------------------------------------------------------
+# Pair benches (pairs/<cell>.yaml, bench.py's `next:`): a dual-rail cell loaded, beside its 10 fF
+# per rail, with the cell it drives one phase later, whose energy is counted on its own lines; the
+# schematic (pair-sch) and the extracted cells (pair-magic) at the typ and slow corners of
+# specification §3 over the ramp sweep. The harness must pass at T = 10 ns (every point is
+# measured), and E(T) = a/T + b is fitted per pair, path and corner.
+# The targets (targets.txt, `senrec targets`): on each pair, in the schematic and after extraction,
+# the fit (§5.2) and no DC path (§2.6); the energy of the cell alone against the kit's cell of the
+# same function (§6: extracted, typ, 10 fF, the same data, cycle 4T, at T = 10 ns and 100 ns). The
+# ones not met are listed in unmet.txt and printed at the end of CI (build/spice/unmet.txt).
+# Run folders, as `senrec targets` reads them: $(TGT)/<cell>/sim/<path>.<corner>.<T>/ with path
+# pair-sch, pair-magic (the pair), fit-pair-sch, fit-pair-magic (its fit, T "sweep"), magic (the
+# cell alone), kit (the kit's cell).
+PAIRS    := $(basename $(notdir $(wildcard pairs/*.yaml)))
+# after extraction: the pairs of laid-out cells (cells/library.txt); the others in the schematic only
+PAIRSX   := $(foreach b,$(PAIRS),$(if $(filter $(b),$(LAID)),$(b)))
+PCORNERS := typ_1p20V_25C slow_1p08V_125C
+TGT      := $(OUT)/targets
+nextof    = $(shell sed -n '/^next:/,$$p' pairs/$(1).yaml | sed -n 's/^ *cell: *//p' | head -1)
+# one pair run: cell, path (sch|magic), corner, T
+define PAIRRUN
+$(TGT)/$(1)/sim/pair-$(2).$(3).$(4)/done: pairs/$(1).yaml $(SENREC) bench.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v $(ROOT)/tech/corners.txt $(if $(filter magic,$(2)),$(call PEX,$(1)) $(call PEX,$(call nextof,$(1))),$(ROOT)/cells/$(1)/$(1).cdl $(ROOT)/cells/$(call nextof,$(1))/$(call nextof,$(1)).cdl)
+	@d=$(TGT)/$(1)/sim/pair-$(2).$(3).$(4); rm -rf $$$$d; mkdir -p $$$$d; cd $(ROOT) && \
+	BENCH_T=$(4) SENREC=$(SENREC) sh spice/run_bench.sh spice/pairs/$(1).yaml $(3) none $$$$d \
+	  $(if $(filter magic,$(2)),$(call PEX,$(1)) $(if $(filter-out $(1),$(call nextof,$(1))),$(call PEX,$(call nextof,$(1))))) \
+	  > $$$$d.log 2>&1; rc=$$$$?; \
+	case "$(4):$$$$rc" in 10n:0|1n:[03]|3n:[03]|30n:[03]|100n:[03]|300n:[03]|1u:[03]) ;; \
+	  *) cat $$$$d.log; echo "PAIR $(1) $(2) $(3) T=$(4): exit $$$$rc"; exit 1 ;; esac; \
+	[ $$$$rc = 0 ] && echo PASS > $$$$d/function || echo FAIL > $$$$d/function; \
+	[ -s $$$$d/measure.result ] || { cat $$$$d.log; echo "PAIR $(1): no measure result"; exit 1; }; \
+	echo "pair $(1) $(2) $(3) T=$(4): $$$$(tail -1 $$$$d.log | sed 's/ (drawn.*)//')"; touch $$@
+endef
+# its E(T) = a/T + b fit, written where `senrec targets` reads it (PATH fit-pair-<path>, T "sweep")
+define PAIRFIT
+$(TGT)/$(1)/sim/fit-pair-$(2).$(3).sweep/measure.result: $(foreach t,$(SWEEP),$(TGT)/$(1)/sim/pair-$(2).$(3).$(t)/done)
+	@mkdir -p $$(dir $$@) && $(SENREC) fit --out $$@ $(foreach t,$(SWEEP),$(TGT)/$(1)/sim/pair-$(2).$(3).$(t)/measure.result) \
+	  > $$@.log 2>&1 || { cat $$@.log; rm -f $$@; exit 1; }; echo "pair $(2) $(3): $$$$(cat $$@.log)"
+endef
+PAIRDONE :=
+PAIRFITS :=
+$(foreach b,$(PAIRS),$(foreach p,sch $(if $(filter $(b),$(PAIRSX)),magic),$(foreach c,$(PCORNERS),$(foreach t,$(SWEEP),\
+  $(eval $(call PAIRRUN,$(b),$(p),$(c),$(t)))$(eval PAIRDONE += $(TGT)/$(b)/sim/pair-$(p).$(c).$(t)/done))\
+  $(eval $(call PAIRFIT,$(b),$(p),$(c)))$(eval PAIRFITS += $(TGT)/$(b)/sim/fit-pair-$(p).$(c).sweep/measure.result))))
+
+# the specification §6 rows: the cell alone (extracted) and the kit's cell, typ, T = 10 ns and 100 ns
+# kit cell of a bench: name:subckt:drive pins:data (the bench's own data sequences):output
+KIT6     := ecrl_inv:sg13g2_inv_1:A:01101001:Y ecrl_and2:sg13g2_and2_1:A,B:0101100100,0011011000:X
+K6       = $(subst :, ,$(filter $(1):%,$(KIT6)))
+T6       := 10n 100n
+define SIXRUN
+$(TGT)/$(1)/sim/magic.typ_1p20V_25C.$(2)/done: $(call PEX,$(1)) $(SENREC) bench.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v $(ROOT)/tech/corners.txt
+	@d=$(TGT)/$(1)/sim/magic.typ_1p20V_25C.$(2); rm -rf $$$$d; mkdir -p $$$$d; cd $(ROOT) && \
+	BENCH_T=$(2) SENREC=$(SENREC) sh spice/run_bench.sh spice/benches/$(1).yaml typ_1p20V_25C none $$$$d $(call PEX,$(1)) > $$$$d.log 2>&1 \
+	  || { cat $$$$d.log; echo "SIX $(1) T=$(2): the harness or the run failed"; exit 1; }; \
+	echo "alone $(1) typ T=$(2): $$$$(tail -1 $$$$d.log | sed 's/ (drawn.*)//')"; touch $$@
+$(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2)/done: $(KITSP) $(SENREC) cmos_bench.py bench.py $(ROOT)/tech/corners.txt
+	@d=$(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2); rm -rf $$$$d; mkdir -p $$$$d && \
+	python3 cmos_bench.py --netlist $(KITSP) --cell $(word 2,$(call K6,$(1))) $(foreach p,$(subst $(comma), ,$(word 3,$(call K6,$(1)))),--drive $(p)) \
+	  $(foreach x,$(subst $(comma), ,$(word 4,$(call K6,$(1)))),--data $(x)) --out $(word 5,$(call K6,$(1))) \
+	  --corner typ_1p20V_25C --T $(2) --dir $$$$d && sh spiceinit.sh > $$$$d/.spiceinit && \
+	(cd $$$$d && ngspice -b deck.sp > ngspice.log 2>&1) && \
+	$(SENREC) measure --spec $$$$d/measure.txt --wave $$$$d/wave.txt --out $$$$d/measure.result > $$$$d/measure.log && \
+	grep -q '^delay_count [1-9]' $$$$d/measure.result || { echo "KIT $(1) T=$(2): no output transition"; exit 1; }; \
+	rm -f $$$$d/wave.txt; echo "kit $(word 2,$(call K6,$(1))) typ T=$(2): $$$$(sed -n 's/^e_cycle //p' $$$$d/measure.result) J/cycle"; touch $$@
+endef
+comma := ,
+SIXB     := $(foreach k,$(KIT6),$(firstword $(subst :, ,$(k))))
+SIXDONE  := $(foreach b,$(SIXB),$(foreach t,$(T6),$(TGT)/$(b)/sim/magic.typ_1p20V_25C.$(t)/done $(TGT)/$(b)/sim/kit.typ_1p20V_25C.$(t)/done))
+$(foreach b,$(SIXB),$(foreach t,$(T6),$(eval $(call SIXRUN,$(b),$(t)))))
+
+.PHONY: pairs targets
+pairs: $(PAIRDONE) $(PAIRFITS)
+	@echo "pair benches: $(words $(PAIRDONE)) runs on $(words $(PAIRS)) pairs, $(words $(PAIRFITS)) fits"
+# the targets met or listed as unmet (exit 3 on a target neither met nor listed, or listed but met)
+targets: $(PAIRDONE) $(PAIRFITS) $(SIXDONE) targets.txt unmet.txt
+	@$(SENREC) targets --targets targets.txt --runs $(TGT) --unmet unmet.txt --out $(OUT)/unmet.txt

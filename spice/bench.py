@@ -2,8 +2,20 @@
 """Generate one schematic bench: an ngspice deck, an Icarus testbench and the
 window file that `senrec sim-check` reads.
 
-usage: bench.py SPEC --corner mos_tt|mos_ss --out DIR [--fault none|swap|iso|dummy|cut]
-       [--senrec BIN] [--T 10n] [--netlist EXTRACTED.sp]
+usage: bench.py SPEC --corner CORNER --out DIR [--fault none|swap|iso|dummy|cut]
+       [--senrec BIN] [--T 10n] [--netlist EXTRACTED.sp] [--next-netlist EXTRACTED.sp]
+
+CORNER is a section of the kit's cornerMOSlv.lib (mos_tt, mos_ss: Vdd 1.2 V at ngspice's default
+temperature) or a corner of specification §3 (tech/corners.txt: its models, Vdd and temperature).
+
+A spec with `next:` loads the cell with the cell it drives, one phase later (the pair bench):
+  next: {cell: CELL, pins: {ITS_INPUT: OUR_NET, ..}, inputs: [{pins: [..], data: ".."}],
+         outputs: [[ITS_OUT, ITS_OUTB]]}
+The driven cell's pins are named n_<pin> in the deck (its power-clocks n_PC.. on their own
+sources, one phase after ours, so that its energy is counted line by line); inputs of its that
+none of our nets drives are dual-rail lines shaped like our outputs' phase. Its outputs carry the
+load and are checked by the harness beside ours (the Verilog testbench instantiates both).
+--next-netlist gives its extracted netlist when it is another cell than ours.
 
 With --netlist the cell is the extracted (post-layout) netlist instead of the
 schematic; its pins are read from its .subckt line. Faults that name schematic
@@ -32,7 +44,21 @@ import yaml
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-VDD = 1.2
+VDD = 1.2          # the kit sections' benches (mos_tt, mos_ss)
+MOS_SECTIONS = ('mos_tt', 'mos_ss', 'mos_ff', 'mos_sf', 'mos_fs')
+
+
+def corner_of(name):
+    """(models, vdd, temperature or None) of a kit section or a specification §3 corner."""
+    if name in MOS_SECTIONS:
+        return name, VDD, None
+    import blockspec          # the corner table's reader (file:line errors)
+    table = blockspec.corners()
+    if name not in table:
+        sys.exit('bench.py: unknown corner %s (a cornerMOSlv.lib section or one of tech/corners.txt: %s)'
+                 % (name, ', '.join(table)))
+    c = table[name]
+    return c['mos'], c['vdd'], c['temp']
 
 
 def si(s):
@@ -214,7 +240,10 @@ def main():
     ap.add_argument('--senrec', default=os.path.join(ROOT, 'build', 'cmake', 'senrec'))
     ap.add_argument('--T', default='10n')
     ap.add_argument('--netlist', default=None)
+    ap.add_argument('--next-netlist', default=None)
     a = ap.parse_args()
+    global VDD
+    mos, VDD, temp = corner_of(a.corner)
 
     with open(a.spec) as f:
         spec = yaml.safe_load(f)
@@ -256,9 +285,53 @@ def main():
     for inp in inputs:
         for p in inp['pins']:
             pc_pins.pop(p, None)
-    outputs = spec['outputs']
+    outputs = [dict(o) for o in spec['outputs']]
     load = spec.get('load', '10f')
     loads = spec.get('loads', {}) or {}
+
+    # the driven cell (pair bench): its pins, power-clocks one phase after ours, its other inputs
+    nxt = spec.get('next')
+    nconn, nmodule, nsub = {}, None, None
+    if nxt:
+        ncell = nxt['cell']
+        ncdl = os.path.join(ROOT, 'cells', ncell, ncell + '.cdl')
+        npins = subckt_pins(ncdl, ncell)
+        ncy = load_cell_yaml(ncell)
+        nmodule = ncell
+        for p in nxt.get('pins', {}):
+            if p not in npins:
+                sys.exit('bench.py: %s: next: %s has no pin %s' % (a.spec, ncell, p))
+        # the instance's pin order is its netlist's (an extracted netlist orders them its own way)
+        if ncell == cell:
+            npins = list(pins)
+        else:
+            nsub = os.path.join(a.out, ncell + '.sp')
+            if a.next_netlist:
+                if sorted(subckt_pins(a.next_netlist, ncell)) != sorted(npins):
+                    sys.exit('bench.py: %s: pins differ from the schematic %s' % (a.next_netlist, npins))
+                npins = subckt_pins(a.next_netlist, ncell)
+                open(nsub, 'w').write(open(a.next_netlist).read())
+            else:
+                env = dict(os.environ, SENREC_TEMPLATE=os.path.join(ROOT, 'tech', 'template.txt'))
+                subprocess.run([a.senrec, 'spice', '--cdl', ncdl, '--cell', ncell, '--out', os.path.abspath(nsub)],
+                               check=True, cwd=ROOT, env=env)
+        out_phase = int(outputs[0]['phase'])
+        npc = {p: int(k) for p, k in (ncy.get('power_clocks') or {}).items()}
+        shift = out_phase + 1 - min(npc.values())
+        for p in npins:
+            if p in nxt.get('pins', {}):
+                nconn[p] = nxt['pins'][p]
+            elif p in ('VDD', 'VSS'):
+                nconn[p] = p
+            else:
+                nconn[p] = 'n_' + p
+        for p, k in npc.items():
+            if p not in nxt.get('pins', {}):
+                pc_pins['n_' + p] = k + shift
+        for inp in nxt.get('inputs', []) or []:
+            inputs = inputs + [dict(inp, pins=['n_' + p for p in inp['pins']], phase=out_phase, next=True)]
+        for pair in nxt['outputs']:
+            outputs.append({'pins': ['n_' + p for p in pair], 'phase': out_phase + 1})
 
     # the DUT's pin connection (the swap fault exchanges one dual-rail pair)
     conn = {p: p for p in pins}
@@ -268,10 +341,14 @@ def main():
 
     deck = []
     deck.append('* bench %s (%s) corner %s fault %s' % (os.path.basename(a.spec), cell, a.corner, a.fault))
-    deck.append('.lib cornerMOSlv.lib %s' % a.corner)
+    deck.append('.lib cornerMOSlv.lib %s' % mos)
+    if temp is not None:
+        deck.append('.temp %g' % temp)
     deck.append('.param T=%g VDDV=%g' % (T, VDD))
     deck.append('.include %s' % os.path.join(HERE, 'pclock.inc'))
     deck.append('.include %s' % os.path.abspath(sub))
+    if nsub:
+        deck.append('.include %s' % os.path.abspath(nsub))
     deck.append('VVDD VDD 0 {VDDV}')
     deck.append('VVSS VSS 0 0')
     power = [('VDD', 'i(vvdd)')]
@@ -358,6 +435,8 @@ def main():
             vlog_events.append((t1, "%s = 1'b0;" % p))
 
     deck.append('XDUT %s %s' % (' '.join(conn[p] for p in pins), cell))
+    if nxt:
+        deck.append('XNEXT %s %s' % (' '.join(nconn[p] for p in npins), nxt['cell']))
     for o in outputs:
         for pin in o['pins']:
             deck.append('CL_%s %s 0 %s' % (pin, pin, loads.get(pin, load)))
@@ -423,7 +502,8 @@ def main():
         # is no dual-rail one, e.g. the converter); control lines (lpal's mode) are not data
         # an input that `follows` another (nsrb_buf's z: the next stage's output, the same value
         # by construction) is not an independent data input
-        duals = [i for i in inputs if i.get('kind', 'dual') == 'dual' and 'follows' not in i]
+        # (nor are the driven cell's other inputs in a pair bench)
+        duals = [i for i in inputs if i.get('kind', 'dual') == 'dual' and 'follows' not in i and 'next' not in i]
         for inp in (duals or [i for i in inputs if i.get('kind') == 'cmos']):
             b += bits(inp['data'])[c]
         for inp in inputs:
@@ -437,10 +517,15 @@ def main():
     vp = [p for p in pins if p not in ('VDD', 'VSS')]
     outs = [p for o in outputs for p in o['pins']]
     ins = [p for p in vp if p not in outs]
+    if nxt:
+        ins += [n for p, n in nconn.items() if n.startswith('n_') and n not in outs]
     v = ['`timescale 1ps/1ps', 'module tb;']
     v.append('  reg %s;' % ', '.join(ins))
     v.append('  wire %s;' % ', '.join(outs))
     v.append('  %s %s dut(%s);' % (module, spec.get('vparams', ''), ', '.join('.%s(%s)' % (p, p) for p in vp)))
+    if nxt:
+        v.append('  %s nxt(%s);' % (nmodule, ', '.join('.%s(%s)' % (p, n) for p, n in nconn.items()
+                                                       if p not in ('VDD', 'VSS'))))
     for o in outputs:
         k = int(o['phase'])
         for c in range(cycles):

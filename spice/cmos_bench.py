@@ -3,11 +3,13 @@
 netlist) or one of ours (extracted), driven with the same data sequence, cycle length and load
 as the adiabatic benches, so that energy per cycle and delay sit side by side.
 
-usage: cmos_bench.py --netlist F --cell NAME --drive PIN --out Y --tie PIN=0|1 ... --corner C
-                     --dir DIR [--T 10n] [--load 10f] [--data 01101001]
+usage: cmos_bench.py --netlist F --cell NAME --drive PIN [--drive PIN2] --out Y --tie PIN=0|1 ...
+                     --corner C --dir DIR [--T 10n] [--load 10f] [--data 01101001 [--data ...]]
 
-One cycle is 4 T (the four-phase period). Input PIN gets bit c of --data at
-(c+1)*4T + T/2 with 50 ps edges; other inputs are tied (--tie). Writes DIR/deck.sp and
+One cycle is 4 T (the four-phase period). The n-th --drive pin gets bit c of the n-th --data at
+(c+1)*4T + T/2 with 50 ps edges (one --data for several pins: the same bits on each); other
+inputs are tied (--tie). C is a cornerMOSlv.lib section (Vdd 1.2 V) or a corner of
+specification §3 (tech/corners.txt: models, Vdd and temperature). Writes DIR/deck.sp and
 DIR/measure.txt (static lines and 'edge' = the input's 50 % points) for `senrec measure`.
 With --verilog MODULE (one of our cells) it also writes DIR/windows.txt and DIR/tb.v: the
 Verilog model driven with the same data, sampled in the middle of each cycle's settled window
@@ -17,6 +19,9 @@ function check of the static CMOS cells, the same harness as the adiabatic bench
 import argparse
 import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bench import corner_of  # noqa: E402
 
 VDD = 1.2
 
@@ -31,16 +36,24 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('--netlist', required=True)
     ap.add_argument('--cell', required=True)
-    ap.add_argument('--drive', required=True)
+    ap.add_argument('--drive', action='append', required=True)
     ap.add_argument('--out', required=True)
     ap.add_argument('--tie', action='append', default=[])
     ap.add_argument('--corner', default='mos_tt')
     ap.add_argument('--dir', required=True)
     ap.add_argument('--T', default='10n')
     ap.add_argument('--load', default='10f')
-    ap.add_argument('--data', default='01101001')
+    ap.add_argument('--data', action='append')
     ap.add_argument('--verilog', default='', help='Verilog module of the cell: also write windows.txt and tb.v')
     a = ap.parse_args()
+    global VDD
+    mos, VDD, temp = corner_of(a.corner)
+    datas = a.data or ['01101001']
+    if len(datas) not in (1, len(a.drive)):
+        sys.exit('cmos_bench.py: %d --data for %d --drive' % (len(datas), len(a.drive)))
+    datas = [[c for c in d if c in '01'] for d in (datas * len(a.drive))[:len(a.drive)]]
+    if len({len(d) for d in datas}) != 1:
+        sys.exit('cmos_bench.py: the --data sequences differ in length')
     pins = None
     for n, line in enumerate(open(a.netlist), 1):
         t = line.split()
@@ -50,29 +63,31 @@ def main():
     if pins is None:
         sys.exit('cmos_bench.py: no .subckt %s in %s' % (a.cell, a.netlist))
     ties = dict(x.split('=') for x in a.tie)
-    for p in [a.drive, a.out] + list(ties):
+    for p in a.drive + [a.out] + list(ties):
         if p not in pins:
             sys.exit('cmos_bench.py: %s has no pin %s (pins %s)' % (a.cell, p, ' '.join(pins)))
     T = si(a.T)
     P = 4
-    data = [c for c in a.data if c in '01']
-    cycles = len(data)
+    cycles = len(datas[0])
     rise = 50e-12
     os.makedirs(a.dir, exist_ok=True)
     d = ['* CMOS reference bench %s corner %s' % (a.cell, a.corner),
-         '.lib cornerMOSlv.lib %s' % a.corner,
+         '.lib cornerMOSlv.lib %s' % mos] + (['.temp %g' % temp] if temp is not None else []) + [
          '.include %s' % os.path.abspath(a.netlist),
          'VVDD VDD 0 %g' % VDD, 'VVSS VSS 0 0']
-    pts = [(0.0, VDD if data[0] == '1' else 0.0)]
+    vecs = ['v(%s)' % a.out, 'v(VDD)', 'i(vvdd)']
     edges = []
-    for c in range(cycles):
-        v = VDD if data[c] == '1' else 0.0
-        t0 = ((c + 1) * P + 0.5) * T
-        edges.append(t0 + rise / 2)
-        if v != pts[-1][1]:
-            pts += [(t0, pts[-1][1]), (t0 + rise, v)]
-    d.append('VIN_%s %s 0 PWL(%s)' % (a.drive, a.drive, ' '.join('%.6g %.6g' % p for p in pts)))
-    vecs = ['v(%s)' % a.out, 'v(VDD)', 'i(vvdd)', 'v(%s)' % a.drive, 'i(vin_%s)' % a.drive.lower()]
+    for pin, data in zip(a.drive, datas):
+        pts = [(0.0, VDD if data[0] == '1' else 0.0)]
+        edges = []
+        for c in range(cycles):
+            v = VDD if data[c] == '1' else 0.0
+            t0 = ((c + 1) * P + 0.5) * T
+            edges.append(t0 + rise / 2)
+            if v != pts[-1][1]:
+                pts += [(t0, pts[-1][1]), (t0 + rise, v)]
+        d.append('VIN_%s %s 0 PWL(%s)' % (pin, pin, ' '.join('%.6g %.6g' % p for p in pts)))
+        vecs += ['v(%s)' % pin, 'i(vin_%s)' % pin.lower()]
     for p, v in ties.items():
         d.append('VTIE_%s %s 0 %g' % (p, p, VDD if v == '1' else 0.0))
         vecs += ['v(%s)' % p, 'i(vtie_%s)' % p.lower()]
@@ -80,22 +95,27 @@ def main():
     d.append('CL %s 0 %s' % (a.out, a.load))
     tstop = (cycles + 1) * P * T + P * T
     d += ['.options reltol=1e-5', '.control', 'set wr_singlescale', 'set wr_vecnames',
-          'tran %g %g 0 %g' % (1e-12, tstop, 5e-12),
+          # 5 ps steps at T = 10 ns; at longer cycles the quiet time between edges takes longer
+          # steps (ngspice breaks at every PWL corner, so the 50 ps edges are still resolved)
+          'tran %g %g 0 %g' % (1e-12, tstop, 5e-12 * max(1.0, T / 10e-9)),
           'wrdata %s %s' % (os.path.abspath(os.path.join(a.dir, 'wave.txt')), ' '.join(vecs)),
           '.endc', '.end']
     open(os.path.join(a.dir, 'deck.sp'), 'w').write('\n'.join(d) + '\n')
     m = ['cell %s' % a.cell, 'corner %s' % a.corner, 'fault none', 'vdd %g' % VDD, 'T %g' % T,
          'period_T %d' % P, 'hold_T 1', 'cycles %d' % cycles, 'skip 1',
-         'edge %g %g' % (edges[0], P * T),
-         'line v(VDD) i(vvdd) static', 'line v(%s) i(vin_%s) static' % (a.drive, a.drive.lower())]
+         'edge %g %g' % (edges[0], P * T), 'line v(VDD) i(vvdd) static']
+    m += ['line v(%s) i(vin_%s) static' % (p, p.lower()) for p in a.drive]
     for p in ties:
         m.append('line v(%s) i(vtie_%s) static' % (p, p.lower()))
     m.append('output 0 %s' % a.out)
     for c in range(cycles):
-        m.append('cycledata %d %s' % (c, data[c]))
+        m.append('cycledata %d %s' % (c, ''.join(data[c] for data in datas)))
     open(os.path.join(a.dir, 'measure.txt'), 'w').write('\n'.join(m) + '\n')
     if a.verilog:
-        write_check(a, ties, data, edges, T, P)
+        if len(a.drive) != 1:
+            sys.exit('cmos_bench.py: --verilog checks a one-input cell')
+        a.drive = a.drive[0]
+        write_check(a, ties, datas[0], edges, T, P)
 
 
 def write_check(a, ties, data, edges, T, P):

@@ -5,6 +5,10 @@ result files; nothing is computed here but unit conversions and the plots.
 
 usage: energy_report.py --post DIR --benches "B.." --corners "C.." --sweep "T.." --cmos "R.."
                         --bounds bounds.txt --out reports/energy.md
+                        [--targets DIR --pairs "B.." --pcorners "C.." --targets-file F --unmet F]
+With --targets: the pair benches (each cell driving the next, spice/pairs) and the rows of
+specification §6, from DIR/<cell>/sim/<path>.<corner>.<T>/measure.result, and the targets'
+verdicts (`senrec targets --out`, the unmet rows with their figures).
 """
 import argparse
 import os
@@ -37,6 +41,8 @@ def main():
     ap = argparse.ArgumentParser()
     for k in ('post', 'benches', 'corners', 'sweep', 'cmos', 'bounds', 'out'):
         ap.add_argument('--' + k, required=True)
+    for k in ('targets', 'pairs', 'pcorners', 'targets-file', 'unmet'):
+        ap.add_argument('--' + k, default='')
     a = ap.parse_args()
     bounds = {}
     for line in open(a.bounds):
@@ -179,12 +185,55 @@ def main():
         out += [''] if dm else []
         for d in dm:
             out.append('- damaged %s: %s' % (d.split('.')[1], open(os.path.join(P, d)).read().strip().split('\n')[0][:160]))
+    if a.targets:
+        out += targets_section(a, sweep)
     out += ['', 'Plots (regenerated, not committed): `build/spice/post/plots/<bench>.Et.png` (E(t) over the '
             'steady-state cycles at T = 10 ns, mos_tt) and `<bench>.fit.png` (E versus T with the fit).', '']
     tmp = a.out + '.tmp'
     open(tmp, 'w').write('\n'.join(out))
     os.replace(tmp, a.out)
     print('wrote %s' % a.out)
+
+
+def targets_section(a, sweep):
+    """The pair benches and the rows of specification §6, with the targets' verdicts."""
+    D = a.targets
+    res = lambda cell, run: kv(os.path.join(D, cell, 'sim', run, 'measure.result'))
+    o = ['', '## Each cell driving the next (pair benches, spice/pairs)', '',
+         'The cell (10 fF per rail) drives the inputs of the cell it drives in the blocks, one phase '
+         'later (10 fF per rail too); E is the pair\'s energy per cycle over every line of both cells. '
+         'sch: both schematics; magic: both extracted. Corners of specification §3. fit: E(T) = a/T + b '
+         '(§2.5, bound §5.2 30 %); E(1 us) / E(10 ns): no DC path (§2.6, at most 1).', '',
+         '| pair | path | corner | ' + ' | '.join('E %s fJ' % t for t in sweep) +
+         ' | recovered (10 ns) | fit a J*s | fit b fJ | fit residual | E(1 us) / E(10 ns) |',
+         '|---' * (6 + len(sweep) + 3) + '|']
+    for cell in a.pairs.split():
+        for path in ('sch', 'magic'):
+            for c in a.pcorners.split():
+                e = [res(cell, 'pair-%s.%s.%s' % (path, c, t)) for t in sweep]
+                fit = kv(os.path.join(D, cell, 'sim', 'fit-pair-%s.%s.sweep' % (path, c), 'measure.result'))
+                e10, e1u = float(e[sweep.index('10n')]['e_cycle']), float(e[sweep.index('1u')]['e_cycle'])
+                o.append('| %s > %s | %s | %s | %s | %s | %s | %s | %s | %.3f |' % (
+                    cell, cell, path, c, ' | '.join(f(x['e_cycle'], 1e15) for x in e),
+                    f(float(e[sweep.index('10n')]['recovered']) * 100, 1, '%.1f %%'), f(fit['a']), f(fit['b'], 1e15),
+                    f(float(fit['residual']) * 100, 1, '%.1f %%'), e1u / e10))
+    o += ['', '## Against the kit\'s cells (specification §6)', '',
+          'The cell alone, extracted, 10 fF per rail, typ_1p20V_25C; the kit\'s cell from its own netlist '
+          '(no parasitics) with the same data on its inputs (the AND2 both inputs), 10 fF, cycle 4T, '
+          '50 ps edges. recovered: specification §5.5.', '',
+          '| cell | T | E/cycle fJ | recovered | kit cell | kit E/cycle fJ | ratio |', '|---|---|---|---|---|---|---|']
+    for cell in ('ecrl_inv', 'ecrl_and2'):
+        for t in ('10n', '100n'):
+            m, k = res(cell, 'magic.typ_1p20V_25C.%s' % t), res(cell, 'kit.typ_1p20V_25C.%s' % t)
+            o.append('| %s | %s | %s | %s | %s | %s | %.3f |' % (
+                cell, t, f(m['e_cycle'], 1e15), f(float(m['recovered']) * 100, 1, '%.1f %%'), k['cell'],
+                f(k['e_cycle'], 1e15), float(m['e_cycle']) / float(k['e_cycle'])))
+    unmet = [l.strip() for l in open(a.unmet)] if a.unmet and os.path.exists(a.unmet) else []
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    o += ['', 'Targets (%s, `senrec targets`): %d, of which unmet:' % (os.path.relpath(a.targets_file, root), sum(
+        1 for l in open(a.targets_file) if l.strip() and not l.startswith('#'))), '']
+    o += ['- ' + l for l in unmet if l] or ['- none']
+    return o
 
 
 def plot_et(plt, wave, spec, png, title):

@@ -2,18 +2,48 @@
 """The project's copies of the specification's values against the specification itself:
   - tech/corners.txt against the table of specification §3 (corner, MOS models, resistors, Vdd,
     temperature, RC rules), row for row;
-  - every target of a targets file (block/sim/targets.txt): its words appear in the paragraph of
-    its section, and a limit the words state (a factor "0.5x" / "0.5 x", a percentage "95 %") is
-    the target's limit; a target whose words state no number has the limit 1 (a ratio "below it",
-    "E(1 us) <= E(10 ns)") or none (a function).
-usage: check_spec_values.py SPECIFICATION CORNERS TARGETS   (exit 1 with every difference named)
+  - every target of the targets files (block/sim/targets.txt, spice/targets.txt): its words appear
+    in the paragraph of its section, and a limit the words state (a factor "0.5x" / "0.5 x", a
+    percentage "95 %") is the target's limit; a target whose words state no number has the limit 1
+    (a ratio "below it", "E(1 us) <= E(10 ns)") or none (a function). Words "ROW; COLUMN; ENTRY"
+    name an entry of a table of the section (§6): the row whose first cell is ROW, the column
+    headed COLUMN, and the entry must begin with ENTRY. A section without a dot (§6) is the whole
+    of its heading.
+usage: check_spec_values.py SPECIFICATION CORNERS TARGETS...   (exit 1 with every difference named)
 """
 import re
 import sys
 
 
+def section_lines(spec, sec):
+    """The lines under the heading "## N." of a section without a dot."""
+    out, on = [], False
+    for line in spec.split('\n'):
+        if line.startswith('## '):
+            on = line.startswith('## %s.' % sec)
+        elif on:
+            out.append(line)
+    return out
+
+
+def table_entry(lines, row, col):
+    """The entry of the table among LINES in the row whose first cell is ROW, column headed COL."""
+    head = None
+    for line in lines:
+        if not line.startswith('|') or '---' in line:
+            continue
+        cells = [c.strip() for c in line.strip().strip('|').split('|')]
+        if head is None:
+            head = cells
+        elif cells[0] == row and col in head and head.index(col) < len(cells):
+            return cells[head.index(col)]
+    return None
+
+
 def section_text(spec, sec):
     """The paragraph(s) of section N.M ("N.M text..." lines or "| N.M |" table rows)."""
+    if '.' not in sec:
+        return ' '.join(' '.join(section_lines(spec, sec)).split())
     out, on = [], False
     for line in spec.split('\n'):
         m = re.match(r'^(\d+\.\d+)\s', line)
@@ -27,7 +57,7 @@ def section_text(spec, sec):
 
 
 def main():
-    spec_path, corners_path, targets_path = sys.argv[1:4]
+    spec_path, corners_path, targets_paths = sys.argv[1], sys.argv[2], sys.argv[3:]
     spec = open(spec_path).read()
     errs = []
     # §3 corners
@@ -64,7 +94,7 @@ def main():
             errs.append('%s:%d: corner %s is not in specification §3' % (corners_path, ours[name][0], name))
     # targets
     nt = 0
-    for n, line in enumerate(open(targets_path), 1):
+    for targets_path, n, line in ((t, n, line) for t in targets_paths for n, line in enumerate(open(t), 1)):
         s = line.strip()
         if not s or s.startswith('#'):
             continue
@@ -79,7 +109,14 @@ def main():
         if not text:
             errs.append('%s:%d: specification has no section §%s' % (targets_path, n, sec))
             continue
-        if ' '.join(words.split()) not in text:
+        if ';' in words:
+            parts = [w.strip() for w in words.split(';')]
+            entry = table_entry(section_lines(spec, sec), parts[0], parts[1]) if len(parts) == 3 else None
+            if entry is None or not entry.startswith(parts[2]):
+                errs.append('%s:%d: "%s" is not an entry of a table of specification §%s' % (targets_path, n, words, sec))
+                continue
+            words = parts[2]
+        elif ' '.join(words.split()) not in text:
             errs.append('%s:%d: "%s" is not in specification §%s' % (targets_path, n, words, sec))
             continue
         tok = expr.split()

@@ -34,7 +34,7 @@ bad() { echo "FAIL $*"; n=$((n+1)); fail=1; }
 # 1. the specification's values
 if [ ! -f "$SPEC" ]; then bad "specification not found at $SPEC"
 else
-    if msg=$(python3 tests/check_spec_values.py "$SPEC" tech/corners.txt block/sim/targets.txt 2>&1); then
+    if msg=$(python3 tests/check_spec_values.py "$SPEC" tech/corners.txt block/sim/targets.txt spice/targets.txt 2>&1); then
         ok "specification values: $msg"
     else bad "specification values: $msg"; fi
     # drifted copies (tests/cases/block_sim): one corner's Vdd, one target's limit; each named alone
@@ -44,6 +44,13 @@ else
     msg=$(python3 tests/check_spec_values.py "$SPEC" tech/corners.txt tests/cases/block_sim/targets_drift.txt 2>&1)
     [ $? = 1 ] && [ "$(echo "$msg" | wc -l)" = 1 ] && echo "$msg" | grep -q "targets_drift.txt:.*limit 0.6, but specification §8.3 states 0.5" \
         && ok "specification values: a target's limit drifted is caught: ${msg#*: }" || bad "specification values: drifted limit not caught: $msg"
+    # the cells' targets (spice/targets.txt): a §6 limit drifted, a §6 target naming the wrong column
+    msg=$(python3 tests/check_spec_values.py "$SPEC" tech/corners.txt tests/cases/block_sim/targets6_limit.txt 2>&1)
+    [ $? = 1 ] && [ "$(echo "$msg" | wc -l)" = 1 ] && echo "$msg" | grep -q "targets6_limit.txt:.*limit 0.8, but specification §6 states 0.75" \
+        && ok "specification values: a §6 limit drifted is caught: ${msg#*: }" || bad "specification values: drifted §6 limit not caught: $msg"
+    msg=$(python3 tests/check_spec_values.py "$SPEC" tech/corners.txt tests/cases/block_sim/targets6_entry.txt 2>&1)
+    [ $? = 1 ] && [ "$(echo "$msg" | wc -l)" = 1 ] && echo "$msg" | grep -q "targets6_entry.txt:.*is not an entry of a table of specification §6" \
+        && ok "specification values: a §6 target in the wrong column is caught: ${msg#*: }" || bad "specification values: §6 wrong column not caught: $msg"
 fi
 
 # 2. per design: the extractions' checks (scripts/check_extracted.sh) pass on the CDL and fail on

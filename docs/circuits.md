@@ -6,18 +6,17 @@ Hand schematics of the dual-rail, security and converter cells: `cells/<cell>/<c
 
 ### Pin roles
 - `PC` / `PC1` is the cell's own power-clock; `PCn` is the phase n-1 after it (four-phase:
-  `PC3` = two phases later, high in the cell's wait phase, used by reset devices (ecrl_and2
-  resets through PC3 and `PC2`, the next phase, in series: both are up only while PC1 ramps down
-  and waits); `PC4` = the
-  previous phase, e.g. CAL's CX). Six-phase cells: `PC5` = phase-2, `PC6` = phase-1 (Ye & Roy's
-  IS = Phi(i-2), ISbar = Phi(i+1), C = Phi(i+2), Cbar = Phi(i-1)).
+  `PC3` = two phases later, high in the cell's wait phase; `PC4` = the previous phase, e.g.
+  CAL's CX). Six-phase cells: `PC5` = phase-2, `PC6` = phase-1 (Ye & Roy's IS = Phi(i-2),
+  ISbar = Phi(i+1), C = Phi(i+2), Cbar = Phi(i-1)). ecrl_inv and ecrl_and2 have one power-clock
+  pin, `PC`.
 - In a block (block/*.v, Use case 4) a cell whose own phase is k takes, on its pin `PCn`, the
   block's phase net `PC((k + n - 2) mod P + 1)` of P phases. nsrb_buf at stage i of the six-phase
   chain (Ye & Roy sec.4, Fig.6(c)): `PC1` = Phi(i) (input and set-up gates' source), `PC2` =
   Phi(i+1) = ISbar (gate of the isolation pmos MPI), `PC3` = Phi(i+2) = C (gate of the control
   nmos MNC), `PC5` = Phi(i-2) = IS (gate of the isolation nmos MNI), `PC6` = Phi(i-1) = Cbar (gate
-  of the control pmos MPC); its `z`/`zb` take the next stage's output y(i+1). ecrl_and2 on phase k:
-  `PC1` = Phi(k), `PC2` = Phi(k+1), `PC3` = Phi(k+2); ecrl_inv's `PC` = Phi(k).
+  of the control pmos MPC); its `z`/`zb` take the next stage's output y(i+1). ecrl_inv's and
+  ecrl_and2's `PC` = Phi(k).
 - tamper_pc: `mon` is the monitored phase-1 line (a signal pin), `PC1` the clean reference.
   Two stages: a ratioed cross-coupled pmos pair on `PC2` with the sense nmos directly on its
   nodes (gate `mon` 0.50u against gate `PC1` 0.30u, 5:3) decides during `PC2`'s ramp while
@@ -62,9 +61,25 @@ previous phase whose data enable changes only while that phase is low.
   the next period), as nsrb_buf's own bench drives its z.
 - The serial adder has no reset: the bench drives s(-1) = 0 through a switch during the warm-up
   period and lets go before cycle 0 (docs/design.md).
-- In a block an ECRL gate's output is loaded by the gates it drives, not by a capacitor: the
-  serial adder's energy grows with T (44 fJ per cycle at 10 ns, 234 fJ at 1 us after extraction,
-  most of the growth drawn while PC2 and PC3 hold), which no cell bench shows (reports/block.md).
+- In a block an ECRL gate's output is loaded by the gates it drives, not by a capacitor alone:
+  the pair benches (below) load each dual-rail logic cell with the cell it drives.
+
+### Pair benches (spice/pairs/<cell>.yaml, `next:` in spice/bench.py)
+A cell (10 fF per rail) drives the inputs of the cell it drives in the blocks, one phase later
+(10 fF per rail too): ecrl_inv drives ecrl_inv (u_r drives u_s in the serial adder), ecrl_and2
+drives ecrl_and2 (u_p drives u_x) on a, the driven cell's b a line of its own. The driven cell's
+pins are `n_<pin>` in the deck, its power-clock on a source of its own, so the pair's energy is
+counted line by line; the Verilog testbench instantiates both models and the harness checks both
+cells' outputs. Run at the typ and slow corners of specification §3 (bench.py takes a
+cornerMOSlv.lib section or a tech/corners.txt corner), in the schematic and after extraction, over
+the ramp sweep; the fit, E(1 us) <= E(10 ns) and the §6 ratios are targets (spice/targets.txt,
+`senrec targets`; the unmet ones in spice/unmet.txt). A cell bench with a capacitor load cannot
+see a loss that happens in the driven gate: the former ecrl_and2 reset its outputs into its own
+clock through two nmos gated by the next two phases, which lifted its low output to about 0.37 V
+while its clock ramped down and the driven gate held, and the driven gate's pull-down then
+conducted from its clock to VSS for a fixed part of the ramp (schematic pair, typ: 23.9 / 20.7 /
+55.0 fJ per cycle at T = 10 ns / 100 ns / 1 us; 14 fJ alone at 10 ns, where the bench saw
+nothing).
 
 ### Verilog models (lib/senrec.v)
 A power-clock port is 1 during that clock's hold phase. Outputs are valid only then and X
