@@ -92,4 +92,11 @@ if [ -s "$B/block/unmet.txt" ]; then
     printf 'unmet (blocks after extraction, block/sim/targets.txt: %s rows)\n' "$(grep -c . "$B/block/unmet.txt")"
     sed 's/^/  /' "$B/block/unmet.txt"
 fi
-[ "${bsn:-0}" -gt 0 ] && [ "$bs" = "$bsn" ] && [ "${stn:-0}" -gt 0 ] && [ "$st" = "$stn" ] && [ "${gkn:-0}" -gt 0 ] && [ "$gk" = "$gkn" ] && [ "${ggn:-0}" -gt 0 ] && [ "$gg" = "$ggn" ] && [ "${bkn:-0}" -gt 0 ] && [ "$bk" = "$bkn" ] && [ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ "$dc" = "${dcb:-0}" ] && [ $caught = $made ]
+# ... and the cells' targets not met (senrec targets, spice/unmet.txt): the pair benches' fit and
+# no DC path, the specification §6 ratios against the kit's cells
+if [ -s "$B/spice/unmet.txt" ]; then
+    printf 'unmet (dual-rail cells, spice/targets.txt: %s rows)\n' "$(grep -c . "$B/spice/unmet.txt")"
+    sed 's/^/  /' "$B/spice/unmet.txt"
+fi
+[ -f "$B/spice/unmet.txt" ] || echo "the cells' targets did not run (build/spice/unmet.txt missing)"
+[ -f "$B/spice/unmet.txt" ] && [ "${bsn:-0}" -gt 0 ] && [ "$bs" = "$bsn" ] && [ "${stn:-0}" -gt 0 ] && [ "$st" = "$stn" ] && [ "${gkn:-0}" -gt 0 ] && [ "$gk" = "$gkn" ] && [ "${ggn:-0}" -gt 0 ] && [ "$gg" = "$ggn" ] && [ "${bkn:-0}" -gt 0 ] && [ "$bk" = "$bkn" ] && [ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ "$dc" = "${dcb:-0}" ] && [ $caught = $made ]

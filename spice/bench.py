@@ -457,6 +457,13 @@ def main():
     deck.append('set wr_vecnames')
     deck.append('tran %g %g 0 %g' % (T / 200, tstop, T / 100))
     deck.append('wrdata %s %s' % (os.path.abspath(os.path.join(a.out, 'wave.txt')), ' '.join(vecs)))
+    if nxt:
+        # a pair bench: ngspice integrates every line itself too (meas.txt), the second code path
+        # that run_bench.sh holds `senrec measure` to (`senrec agree`)
+        import blockspec
+        skip = int(spec.get('skip', 1))
+        deck += blockspec.meas_control(power, (skip + 1) * tm.P * T, (cycles + 1) * tm.P * T, cycles - skip,
+                                       os.path.abspath(os.path.join(a.out, 'meas.txt')))
     deck.append('.endc')
     deck.append('.end')
     open(os.path.join(a.out, 'deck.sp'), 'w').write('\n'.join(deck) + '\n')

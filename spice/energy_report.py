@@ -209,6 +209,8 @@ def targets_section(a, sweep):
          '|---' * (6 + len(sweep) + 3) + '|']
     for cell in a.pairs.split():
         for path in ('sch', 'magic'):
+            if not os.path.isdir(os.path.join(D, cell, 'sim', 'pair-%s.%s.10n' % (path, a.pcorners.split()[0]))):
+                continue      # a cell without a layout: its pair in the schematic only
             for c in a.pcorners.split():
                 e = [res(cell, 'pair-%s.%s.%s' % (path, c, t)) for t in sweep]
                 fit = kv(os.path.join(D, cell, 'sim', 'fit-pair-%s.%s.sweep' % (path, c), 'measure.result'))

@@ -29,5 +29,10 @@ mb=""; [ -n "${MAX_BALANCE:-}" ] && mb="--max-balance $MAX_BALANCE"
 "$senrec" measure --spec "$out/measure.txt" --wave "$out/wave.txt" --out "$out/measure.result" $mb
 mrc=$?
 [ $mrc -eq 0 ] || [ $mrc -eq 3 ] || exit $mrc
+# a pair bench (meas.txt, ngspice's own integrals): senrec measure's energy must agree within 1 %
+if [ -f "$out/meas.txt" ]; then
+    "$senrec" agree --within 0.01 --keys e_cycle,e_in "$out/measure.result" "$out/meas.txt" > "$out/agree.log" 2>&1 \
+        || { cat "$out/agree.log"; echo "the energy of senrec measure and ngspice's integrals disagree: $out"; exit 2; }
+fi
 [ $rc -eq 0 ] && exit $mrc
 exit $rc

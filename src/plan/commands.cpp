@@ -42,8 +42,8 @@ int cmd_place_route(const std::vector<std::string>& args) {
     // unroutable or ran out of its routing budget (or the placer had no more).
     // The rungs at the minimal width come before the wider ones, except that stage 0 one site
     // wider comes before the stages that add Metal2 (jumpers, bar vias): a dual-rail cell's
-    // balance rests on its rails' parasitics, and ecrl_inv's stage-0 layout one site wider
-    // measures 6.0 % where its knots layout at the minimal width measures 18.6 % (bound 10 %).
+    // balance rests on its rails' parasitics, and the former ecrl_inv's stage-0 layout one site
+    // wider measured 6.0 % where its knots layout at the minimal width measured 18.6 % (bound 10 %).
     //   plain         stage 0: Metal1/GatPoly channel only, the minimal width, 6 placements
     //   plain-narrow  as plain with the channel tracks channel_pitch_narrow apart (only when that
     //                 gives more tracks than the Metal1 grid)

@@ -54,10 +54,19 @@ one site narrower than ours) and passing at it, and a stale or mis-measured unme
    delivered on the ramps up and returned on the ramps down; delay from the ramp midpoint to
    the output crossing Vdd/2; the clock charge per cycle per input combination and the balance
    figure. **fit** (`senrec fit`): E(T) = a/T + b, with the C, R and Vt it implies.
-4. **report** (`spice/energy_report.py`): `reports/energy.md` beside the kit's `sg13g2_inv_1` and
-   `sg13g2_and2_1` (the kit's netlist) and our extracted inv/buf at the same load, with plots in
-   `build/spice/post/plots/`. The bounds asserted (balance, fit residual) are in
-   `spice/bounds.txt`.
+4. **pairs and targets** (`spice/pairs/`, `spice/targets.txt`): each dual-rail logic cell drives
+   the cell it drives in the blocks, one phase later (`next:` in the bench: ecrl_inv drives
+   ecrl_inv, ecrl_and2 drives ecrl_and2 on a), both schematics and both extracted, at the typ and
+   slow corners of specification §3 over the ramp sweep; the pair's energy counts both cells'
+   lines. A bench with a capacitor load cannot see a loss in the gate the cell drives; this one
+   does. `senrec targets` reads the pairs' fit (§5.2) and E(1 us) <= E(10 ns) (§2.6), and the
+   cell alone against the kit's cell with the same data at T = 10 ns and 100 ns (§6, typ);
+   the ones not met are listed in `spice/unmet.txt` and printed, with their figures, at the end
+   of CI.
+5. **report** (`spice/energy_report.py`): `reports/energy.md` beside the kit's `sg13g2_inv_1` and
+   `sg13g2_and2_1` (the kit's netlist) and our extracted inv/buf at the same load, the pairs and
+   the §6 rows, with plots in `build/spice/post/plots/`. The bounds asserted (balance, fit
+   residual) are in `spice/bounds.txt`.
 
 Measured on this machine, clean clone with `../shared` beside it, `.ci/run` pinned to 2 cores
 (`taskset -c 0,1`, so `nproc` = 2), empty `HOME`: **73 min 4 s wall** (2026-12-17, with the blocks
@@ -283,7 +292,7 @@ tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh, run_
 ## Status
 See `reports/cells.md` for every laid-out cell (width, area, DRC, LVS, pin access, solve
 times), `reports/energy.md` for the post-layout energy figures and `reports/circuits.md` for
-the schematic-level results. The library (`cells/library.txt`, every check passing, 16 of 21
+the schematic-level results. The library (`cells/library.txt`, every check passing, 16 of 22
 cells): inv, buf, tiehi, tielo, decap, fill1/2/4, ecrl_inv, ecrl_and2, puf_bit, trng_bit,
 conv_c2dr, conv_dr2c, tamper_pc, nsrb_buf. No generator input of the library names a routing
 stage: tamper_pc climbs the ladder to the knots-narrow rung (six channel tracks at 0.40 um where
@@ -291,7 +300,15 @@ the Metal1 grid leaves five; docs/design.md): 14 sites; its post-layout harness 
 other way; every node reset through PC3 and PC2 in series, so no reset conducts against PC1's
 ramps; docs/circuits.md): clock charge within 2.8 % (schematic) and 6.6 % (extracted) across
 inputs (all four input combinations measured), where the former 9-device circuit spread 30 % and
-39 %. nsrb_buf is the first **composed cell** (`senrec compose`, docs/design.md): five parts,
+39 %. Its output reset lifts its low output while the gate it drives holds, and that gate then
+conducts to VSS: with the cell it drives (the pair benches) its energy grows with T, so its pair
+targets are unmet. ecrl_inv drains each rail into its own clock while the clock is low (a
+device beside each pmos, gated by the input that makes the rail high): no reset, no path to
+VSS, the same clock charge for every data history; 6 sites, extracted balance 6.2 % / 6.4 %,
+1.7 fJ per cycle at 10 ns (0.29x sg13g2_inv_1), and with the cell it drives 4.05 fJ at 10 ns
+and 1.90 fJ at 1 us (typ). The AND2 with the same drain (ecrl_and2d, 10 devices) meets the pair
+targets in the schematic but the routing ladder finds no routing for it (cells/outside.txt).
+nsrb_buf is the first **composed cell** (`senrec compose`, docs/design.md): five parts,
 each holding both rails of one stage of the circuit, routed on their own and joined on Metal3
 tracks 1, 2, 9 and 10, clear of the block's power-clock straps: 30 sites (32 before the routing
 ladder routed its part in_tg2 at 6 sites instead of 8; 38 with the former four one-rail parts);
@@ -308,6 +325,8 @@ xor2 and flop, 51-52 fJ) but 234 fJ at 1 us; the chain 114 fJ per bit at 10 ns, 
 recovering 90.5 % at 150 ns. Four of the specification's block targets are unmet
 (block/sim/unmet.txt, printed at the end of CI): the adder's E(1 us) <= E(10 ns) and 0.5x its
 reference at 100 ns, the chain's 95 % recovered at 150 ns and E(1 us) <= 0.5 E(10 ns).
+The cells' targets (spice/targets.txt: the pairs' fit and E(1 us) <= E(10 ns), the §6 ratios)
+not met are in spice/unmet.txt, printed at the end of CI with their figures.
 The other cells are in `cells/outside.txt` with the reason each is out, and
 `reports/cells.md` lists them (the laid-out ones with their DRC and LVS):
 - cal_inv and lpal_inv are laid out DRC- and LVS-clean but fail a post-layout acceptance:
@@ -324,6 +343,12 @@ The other cells are in `cells/outside.txt` with the reason each is out, and
   its join needs more power-clock wires side by side than the two Metal3 tracks (2 and 9) the
   straps leave them. Before, laid out from nine parts on ten tracks, its extracted balance was
   18.5 % / 23.9 % (bound 10 %).
+- ecrl_and2d (the AND2 with a drain to its own clock, one power-clock, 10 devices) has no layout:
+  each input rail gates a pull-down device and a drain device that share no diffusion node, and
+  the routing ladder proves or budgets out every rung (47 CPU minutes at 11 sites; no better at
+  14 to 20 sites or with six times the knots budget). In the schematic its pair falls with T
+  (4.24 / 2.77 / 2.45 fJ at 10 ns / 100 ns / 1 us, typ) where ecrl_and2's grows (23.9 / 20.7 /
+  55.0 fJ).
 
 Where the template and the kit differ: our cells are 5.04 um high (the kit's 3.78 um), so they
 cannot share rows with the kit's cells; the inverter is 3 sites wide like `sg13g2_inv_1`.

@@ -6,17 +6,17 @@ Hand schematics of the dual-rail, security and converter cells: `cells/<cell>/<c
 
 ### Pin roles
 - `PC` / `PC1` is the cell's own power-clock; `PCn` is the phase n-1 after it (four-phase:
-  `PC3` = two phases later, high in the cell's wait phase; `PC4` = the previous phase, e.g.
-  CAL's CX). Six-phase cells: `PC5` = phase-2, `PC6` = phase-1 (Ye & Roy's IS = Phi(i-2),
-  ISbar = Phi(i+1), C = Phi(i+2), Cbar = Phi(i-1)). ecrl_inv and ecrl_and2 have one power-clock
-  pin, `PC`.
+  `PC3` = two phases later, high in the cell's wait phase, used by reset devices (ecrl_and2
+  resets through PC3 and `PC2`, the next phase, in series: both are up only while PC1 ramps down
+  and waits); `PC4` = the previous phase, e.g. CAL's CX). Six-phase cells: `PC5` = phase-2,
+  `PC6` = phase-1 (Ye & Roy's IS = Phi(i-2), ISbar = Phi(i+1), C = Phi(i+2), Cbar = Phi(i-1)).
 - In a block (block/*.v, Use case 4) a cell whose own phase is k takes, on its pin `PCn`, the
   block's phase net `PC((k + n - 2) mod P + 1)` of P phases. nsrb_buf at stage i of the six-phase
   chain (Ye & Roy sec.4, Fig.6(c)): `PC1` = Phi(i) (input and set-up gates' source), `PC2` =
   Phi(i+1) = ISbar (gate of the isolation pmos MPI), `PC3` = Phi(i+2) = C (gate of the control
   nmos MNC), `PC5` = Phi(i-2) = IS (gate of the isolation nmos MNI), `PC6` = Phi(i-1) = Cbar (gate
-  of the control pmos MPC); its `z`/`zb` take the next stage's output y(i+1). ecrl_inv's and
-  ecrl_and2's `PC` = Phi(k).
+  of the control pmos MPC); its `z`/`zb` take the next stage's output y(i+1). ecrl_and2 on phase k:
+  `PC1` = Phi(k), `PC2` = Phi(k+1), `PC3` = Phi(k+2); ecrl_inv's (and ecrl_and2d's) `PC` = Phi(k).
 - tamper_pc: `mon` is the monitored phase-1 line (a signal pin), `PC1` the clean reference.
   Two stages: a ratioed cross-coupled pmos pair on `PC2` with the sense nmos directly on its
   nodes (gate `mon` 0.50u against gate `PC1` 0.30u, 5:3) decides during `PC2`'s ramp while
@@ -80,6 +80,36 @@ while its clock ramped down and the driven gate held, and the driven gate's pull
 conducted from its clock to VSS for a fixed part of the ramp (schematic pair, typ: 23.9 / 20.7 /
 55.0 fJ per cycle at T = 10 ns / 100 ns / 1 us; 14 fJ alone at 10 ns, where the bench saw
 nothing).
+
+### ecrl_inv and ecrl_and2d: a drain to the cell's own clock
+An ECRL output follows its clock down only to the pmos threshold (about 0.3 V): the rail that was
+high keeps it through the low phase, and the next evaluation starts from it when the data repeats.
+Both cells add, beside each pmos load, nmos from the rail to the cell's own clock gated by the
+input rails that make that rail high (ecrl_inv: MU1 out-[inb]-PC, MU2 outb-[in]-PC; ecrl_and2d:
+the pull-down network's dual, y-[a]-u-[b]-PC, yb-[ab]-u, yb-[bb]-PC). While the clock is low the
+inputs rise and empty both rails, the will-be-low one to VSS through the pull-down and the
+will-be-high one into the clock (at 0 V); in the evaluation and the hold the drain conducts only
+from the clock to the rail it raises, and in the recovery its gate is low. No reset, no path to
+VSS, and the clock charge no longer depends on the data's history:
+
+| ecrl_inv, schematic, T = 10 ns | 2N-2N2P (before) | with the drain, cross-coupled nmos kept | with the drain (the cell) |
+|---|---|---|---|
+| clock charge, data repeated / changed | 12.5 / 20.0 fC | 21.7 / 21.7 fC | 19.7 / 19.7 fC |
+| E per cycle alone, mos_tt | 4.6 fJ | 2.1 fJ | 1.5 fJ |
+| E per cycle of the pair, typ, T = 10 ns / 100 ns / 1 us | 9.75 / 6.31 / 4.74 fJ | 4.39 / 2.77 / 2.23 fJ | 3.37 / 2.01 / 1.57 fJ |
+
+After extraction (6 sites, knots rung): balance 6.2 % / 6.4 % (mos_tt / mos_ss; the device order
+of the CDL, mirrored about the pmos pair; 12.5 % with the plain order), 1.73 fJ per cycle at
+10 ns, 0.91 fJ at 1 us; the pair 4.05 / 2.35 / 1.90 fJ at typ and 4.14 / 2.32 / 3.65 fJ at slow
+(T = 10 ns / 100 ns / 1 us): at 125 C the leakage of the holds grows with T and the E(T) fit
+leaves 28.8 % (20.4 % at typ; the schematic pair at slow 33 %, an unmet row). Against the kit's
+sg13g2_inv_1 (specification §6): 0.29x at 10 ns, 0.17x at 100 ns.
+
+ecrl_and2d (10 devices, one power-clock) is the same idea for the AND2: its schematic pair
+falls with T (4.24 / 2.77 / 2.45 fJ typ) where ecrl_and2's grows (23.9 / 20.7 / 55.0 fJ), at a
+balance of 5.0 % / 5.2 %. Each input rail gates a pull-down device and a drain device that share
+no diffusion node, and the routing ladder finds no routing for it (cells/outside.txt, the CDL's
+header), so ecrl_and2 stays the library's AND2 and its pair targets stay unmet.
 
 ### Verilog models (lib/senrec.v)
 A power-clock port is 1 during that clock's hold phase. Outputs are valid only then and X

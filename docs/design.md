@@ -84,9 +84,11 @@
 
      The rungs at the minimal width come before the wider ones, except plain+1: stage 0 one site
      wider before the stages that add Metal2 in the cell (jumpers, bar vias). A dual-rail cell's
-     balance rests on its rails' parasitics: ecrl_inv's stage-0 layout at 8 sites measures 6.0 %
-     (extracted, mos_tt), its knots layout at 6 sites 18.6 % and a twin-rail stage-0 layout at 6
-     sites 13.7 % (bound 10 %). A cell with twin rails (`twins`) climbs the plain rungs only: the
+     balance rests on its rails' parasitics: the former (2N-2N2P) ecrl_inv's stage-0 layout at 8
+     sites measured 6.0 % (extracted, mos_tt), its knots layout at 6 sites 18.6 % and a twin-rail
+     stage-0 layout at 6 sites 13.7 % (bound 10 %). Today's ecrl_inv (a drain to its own clock,
+     docs/circuits.md) routes on the knots rung at 6 sites: 6.2 % with the CDL's device order,
+     7.5 to 13.5 % with others. A cell with twin rails (`twins`) climbs the plain rungs only: the
      router mirrors stage 0's Metal1 and GatPoly, not the jumpers and bar vias (lpal_inv's knots
      layout left a jumper window unmirrored, tests/check_twins.py).
      The plan's `stats` and `<cell>.stats` record the rung that routed (`stage`), every rung
@@ -119,7 +121,7 @@
      | tiehi | 3 | 3 | 0.01 / 0.00 | 2.68 / 2.04 | 1 / 1 | plain | 0.8x |
      | tielo | 3 | 3 | 0.02 / 0.00 | 2.45 / 1.69 | 1 / 1 | plain | 0.7x |
      | decap | 6 | 5 | 0.02 / 0.01 | 11.40 / 6.69 | 1 / 1 | plain | 0.6x |
-     | ecrl_inv | 8 | 8 | 0.29 / 0.18 | 31.69 / 20.25 | 9 / 9 | plain+1 | 0.6x |
+     | ecrl_inv (former 2N-2N2P form) | 8 | 8 | 0.29 / 0.18 | 31.69 / 20.25 | 9 / 9 | plain+1 | 0.6x |
      | puf_bit | 6 | 6 | 0.09 / 0.05 | 21.54 / 12.18 | 3 / 3 | plain | 0.6x |
      | trng_bit | 8 | 8 | 0.02 / 0.01 | 21.47 / 13.37 | 1 / 1 | plain | 0.6x |
      | conv_dr2c | 9 | 9 | 0.08 / 0.08 | 22.08 / 18.65 | 3 / 3 | plain | 0.8x |
@@ -246,9 +248,9 @@
      balanced after extraction (7.7 % against 3.8 % for the pure mirror, before the stubs were kept).
      Results (Magic extraction, T = 10 ns, mos_tt / mos_ss): lpal_inv 13.4 / 13.8 % before,
      6.9 / 7.1 % with twins (11 sites as before; it stays out of the library for its mos_ss E(T)
-     fit, cells/outside.txt). ecrl_inv keeps no `twins`: at its 6 sites the
-     band covers nearly the whole cell and the mirrored layout measured 13.7 / 14.4 % against its
-     6.0 / 6.2 % today; with a smaller band no placement routes.
+     fit, cells/outside.txt). ecrl_inv keeps no `twins`: with them it climbs to plain+2
+     (10 to 12 sites) and measures 8.9 to 9.2 % (mos_tt), against 6.2 / 6.4 % for its knots layout
+     at 6 sites (the former 2N-2N2P form: 13.7 / 14.4 % mirrored at 6 sites, 6.0 / 6.2 % at 8).
    - **diagnosis** (`SENREC_ROUTE_DIAG=N`, a debugging aid, not a generator input): placements N,
      N+1, ... (counted from 1 over all stages) are not routed but diagnosed: every rule class
      (m1-node, poly-node, Cnt.b, m1-neighbour, poly-neighbour, pad-vertical, pad-diagonal,
