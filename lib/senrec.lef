@@ -348,7 +348,7 @@ MACRO ecrl_inv
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ecrl_inv 0 0 ;
-  SIZE 3.840 BY 5.040 ;
+  SIZE 2.880 BY 5.040 ;
   SYMMETRY X Y ;
   SITE senrec_site ;
   PIN in
@@ -356,9 +356,7 @@ MACRO ecrl_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.390 3.045 3.415 3.255 ;
-        RECT 2.645 2.625 2.905 2.835 ;
-        RECT 2.695 2.835 2.855 3.045 ;
+        RECT 0.860 2.205 2.395 2.415 ;
     END
   END in
   PIN inb
@@ -366,8 +364,7 @@ MACRO ecrl_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.785 0.865 1.995 ;
-        RECT 2.390 1.785 2.905 1.995 ;
+        RECT 0.860 2.625 2.395 2.835 ;
     END
   END inb
   PIN out
@@ -375,16 +372,22 @@ MACRO ecrl_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.115 3.465 3.670 3.675 ;
-        RECT 1.625 1.365 3.415 1.575 ;
-        RECT 1.625 3.045 1.885 3.255 ;
-        RECT 1.675 3.255 1.835 3.465 ;
-        RECT 3.155 1.785 3.670 1.995 ;
-        RECT 3.205 1.575 3.365 1.785 ;
-        RECT 3.410 2.205 3.670 2.415 ;
-        RECT 3.410 2.625 3.670 2.835 ;
-        RECT 3.460 1.995 3.620 2.205 ;
-        RECT 3.460 2.415 3.620 2.625 ;
+        RECT 0.095 1.365 0.865 1.575 ;
+        RECT 0.095 1.785 0.355 1.995 ;
+        RECT 0.095 2.205 0.355 2.415 ;
+        RECT 0.095 2.625 0.355 2.835 ;
+        RECT 0.095 3.045 0.355 3.255 ;
+        RECT 0.095 3.465 0.355 3.675 ;
+        RECT 0.145 1.575 0.305 1.785 ;
+        RECT 0.145 1.995 0.305 2.205 ;
+        RECT 0.145 2.415 0.305 2.625 ;
+        RECT 0.145 2.835 0.305 3.045 ;
+        RECT 0.145 3.255 0.305 3.465 ;
+        RECT 0.605 1.785 2.395 1.995 ;
+        RECT 0.655 1.575 0.815 1.785 ;
+        RECT 1.625 3.465 2.395 3.675 ;
+        RECT 2.135 1.365 2.650 1.575 ;
+        RECT 2.185 1.575 2.345 1.785 ;
     END
   END out
   PIN outb
@@ -392,19 +395,11 @@ MACRO ecrl_inv
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 2.625 0.865 2.835 ;
-        RECT 0.095 3.045 0.355 3.255 ;
-        RECT 0.095 3.465 0.355 3.675 ;
-        RECT 0.145 2.835 0.305 3.045 ;
-        RECT 0.145 3.255 0.305 3.465 ;
-        RECT 0.605 1.365 1.375 1.575 ;
-        RECT 1.115 1.785 1.630 1.995 ;
-        RECT 1.165 1.575 1.325 1.785 ;
-        RECT 1.880 1.785 2.140 1.995 ;
-        RECT 1.880 2.205 2.395 2.415 ;
-        RECT 1.930 1.995 2.090 2.205 ;
-        RECT 2.135 2.625 2.395 2.835 ;
-        RECT 2.185 2.415 2.345 2.625 ;
+        RECT 0.605 3.045 2.395 3.255 ;
+        RECT 0.605 3.465 1.375 3.675 ;
+        RECT 0.655 3.255 0.815 3.465 ;
+        RECT 1.115 1.365 1.885 1.575 ;
+        RECT 1.165 3.255 1.325 3.465 ;
     END
   END outb
   PIN PC
@@ -421,7 +416,7 @@ MACRO ecrl_inv
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 3.840 5.260 ;
+        RECT 0.000 4.820 2.880 5.260 ;
     END
   END VDD
   PIN VSS
@@ -430,26 +425,25 @@ MACRO ecrl_inv
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 3.840 0.220 ;
+        RECT 0.000 -0.220 2.880 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.145 0.220 0.305 1.080 ;
+      RECT 0.145 0.480 0.305 1.365 ;
       RECT 0.145 3.675 0.305 4.560 ;
-      RECT 0.350 2.205 1.630 2.415 ;
-      RECT 0.605 3.045 1.375 3.255 ;
-      RECT 0.605 3.465 0.865 3.675 ;
-      RECT 0.655 0.480 0.815 1.365 ;
-      RECT 0.655 3.255 0.815 3.465 ;
-      RECT 0.655 3.675 0.815 4.560 ;
-      RECT 1.115 2.625 1.630 2.835 ;
-      RECT 1.165 0.220 1.325 1.080 ;
-      RECT 1.165 2.835 1.325 3.045 ;
+      RECT 0.615 0.635 0.825 0.925 ;
+      RECT 0.615 4.115 0.825 4.405 ;
+      RECT 0.655 0.480 0.815 0.635 ;
+      RECT 0.655 0.925 0.815 1.080 ;
+      RECT 0.655 3.960 0.815 4.115 ;
+      RECT 0.655 4.405 0.815 4.560 ;
+      RECT 1.165 0.480 1.325 1.365 ;
       RECT 1.165 3.675 1.325 4.560 ;
-      RECT 1.420 2.415 1.580 2.625 ;
-      RECT 1.675 0.480 1.835 1.365 ;
-      RECT 2.185 0.220 2.345 1.080 ;
+      RECT 1.675 0.220 1.835 1.080 ;
+      RECT 2.185 0.480 2.345 1.365 ;
+    LAYER Metal2 ;
+      RECT 1.580 1.300 1.780 3.320 ;
   END
 END ecrl_inv
 
