@@ -206,7 +206,7 @@ def targets_section(a, sweep):
          '(§2.5, bound §5.2 30 %); E(1 us) / E(10 ns): no DC path (§2.6, at most 1).', '',
          '| pair | path | corner | ' + ' | '.join('E %s fJ' % t for t in sweep) +
          ' | recovered (10 ns) | fit a J*s | fit b fJ | fit residual | E(1 us) / E(10 ns) |',
-         '|---' * (6 + len(sweep) + 3) + '|']
+         '|---' * (3 + len(sweep) + 5) + '|']
     for cell in a.pairs.split():
         for path in ('sch', 'magic'):
             if not os.path.isdir(os.path.join(D, cell, 'sim', 'pair-%s.%s.10n' % (path, a.pcorners.split()[0]))):

@@ -8,24 +8,24 @@ against a CDL written from the design's Verilog and the cells' hand CDLs.
 
 | design | die (um) | core (um) | rows | utilisation | instances | wire length (um) | PC straps / Via2 | DRT violations | DRC errors | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|
-| serial_adder | 49.92 x 20.16 | 36.48 x 10.08 | 2 | 0.500 | ecrl_and2 3, ecrl_inv 2, fill1 4, fill2 2, fill4 17 | 184.94 | 8 / 11 | 0 | 0 | match |
+| serial_adder | 48.00 x 20.16 | 34.56 x 10.08 | 2 | 0.500 | ecrl_and2 3, ecrl_inv 2, fill1 4, fill2 2, fill4 16 | 204.42 | 8 / 11 | 0 | 0 | match |
 | rev_chain6 | 63.36 x 25.20 | 48.00 x 15.12 | 3 | 0.600 | fill1 4, fill2 4, fill4 27, nsrb_buf 6 | 355.22 | 18 / 36 | 0 | 0 | match |
 
 Wall time per step (s, one core per step; this machine):
 
 | design | 1_floorplan | 2_place | 3_power | 4_route | 5_gds | cdl | 6_drc | 7_lvs |
 |---|---|---|---|---|---|---|---|---|
-| serial_adder | 0.8 | 0.5 | 0.4 | 21.6 | 8.6 | 0.4 | 64.6 | 18.1 |
-| rev_chain6 | 0.5 | 0.5 | 0.7 | 30.0 | 8.9 | 0.5 | 58.6 | 17.7 |
+| serial_adder | 0.4 | 0.2 | 0.3 | 8.4 | 4.7 | 0.4 | 39.7 | 10.5 |
+| rev_chain6 | 0.3 | 0.2 | 0.3 | 16.1 | 3.8 | 0.3 | 42.1 | 8.2 |
 
 Damaged copies of the merged GDS (klayout/block_damage.py), each to be caught by the block's LVS:
 
 | design | damage | LVS | what |
 |---|---|---|---|
-| serial_adder | via2_removed | mismatch | Via2 at 22.32,6.93 (ecrl_and2 PC1) removed |
+| serial_adder | via2_removed | mismatch | Via2 at 20.4,6.93 (ecrl_and2 PC1) removed |
 | serial_adder | straps_swapped | mismatch | straps at y 6.510 and 6.930 exchanged between the spines at x 5.040 and 6.000 |
 | serial_adder | m3_in_cell | mismatch | Metal3 over strap tracks 5 and 6 in cell ecrl_and2 |
-| serial_adder | wire_cut | mismatch | Metal2 segment (26.06,11.87;26.26,19.53) cut at 26.16,15.7 |
+| serial_adder | wire_cut | mismatch | Metal2 segment (23.18,11.45;23.38,19.53) cut at 23.28,15.49 |
 | serial_adder | vdd_pin_removed | mismatch | 1 VDD label(s) and 1 pin shape(s) removed |
 | rev_chain6 | via2_removed | mismatch | Via2 at 17.52,13.23 (nsrb_buf PC2) removed |
 | rev_chain6 | straps_swapped | mismatch | straps at y 6.510 and 6.930 exchanged between the spines at x 5.040 and 6.000 |
@@ -52,11 +52,11 @@ data and start, 5 fF on Q).
 
 | design | corner | T | function (levels) | E fJ | drawn fJ | recovered | ramps up / returned / holds fJ (returned/up) | kpex E fJ (kpex/Magic) | static E fJ | E / static |
 |---|---|---|---|---|---|---|---|---|---|---|
-| serial_adder | typ_1p20V_25C | 10n | PASS (1.1999 / 0.0018 V) | 44.0 | 255.9 | 82.8 % | 213.6 / 175.1 / 5.8 (82.0 %) | 35.8 (0.81) | 51.3 | 0.86 |
-| serial_adder | typ_1p20V_25C | 100n | PASS (1.2000 / 0.0002 V) | 44.2 | 257.4 | 82.8 % | 208.4 / 176.6 / 12.6 (84.7 %) | 37.8 (0.86) | 51.9 | 0.85 |
-| serial_adder | typ_1p20V_25C | 150n | PASS (1.2000 / 0.0002 V) | 48.9 | 262.1 | 81.4 % | 207.6 / 176.7 / 18.2 (85.1 %) | 43.3 (0.89) | 52.1 | 0.94 |
-| serial_adder | typ_1p20V_25C | 1u | PASS (1.2000 / 0.0000 V) | 233.6 | 446.2 | 47.7 % | 205.2 / 176.4 / 205.0 (86.0 %) | 247.6 (1.06) | 54.8 | 4.27 |
-| serial_adder | slow_1p08V_125C | 10n | PASS (1.0798 / 0.0025 V) | 38.3 | 208.3 | 81.6 % | 174.3 / 140.5 / 4.7 (80.6 %) | 30.3 (0.79) | 41.4 | 0.93 |
+| serial_adder | typ_1p20V_25C | 10n | PASS (1.1996 / 0.0466 V) | 43.9 | 255.1 | 82.8 % | 213.8 / 175.6 / 5.6 (82.2 %) | 34.6 (0.79) | 51.3 | 0.86 |
+| serial_adder | typ_1p20V_25C | 100n | PASS (1.2000 / 0.0188 V) | 47.4 | 260.4 | 81.8 % | 209.2 / 177.6 / 15.6 (84.9 %) | 40.3 (0.85) | 51.9 | 0.91 |
+| serial_adder | typ_1p20V_25C | 150n | PASS (1.2000 / 0.0180 V) | 54.3 | 267.5 | 79.7 % | 208.4 / 177.8 / 23.6 (85.3 %) | 48.3 (0.89) | 52.1 | 1.04 |
+| serial_adder | typ_1p20V_25C | 1u | PASS (1.2000 / 0.0142 V) | 310.2 | 523.6 | 40.7 % | 205.6 / 178.3 / 282.8 (86.7 %) | 333.4 (1.07) | 54.8 | 5.67 |
+| serial_adder | slow_1p08V_125C | 10n | PASS (1.0794 / 0.0538 V) | 37.8 | 207.1 | 81.7 % | 173.9 / 140.8 / 4.6 (81.0 %) | 29.0 (0.77) | 41.4 | 0.91 |
 | rev_chain6 | typ_1p20V_25C | 10n | PASS (1.1606 / 0.0079 V) | 114.4 | 976.4 | 88.3 % | 607.2 / 561.5 / 68.7 (92.5 %) | 70.1 (0.61) | 37.3 | 3.07 |
 | rev_chain6 | typ_1p20V_25C | 100n | PASS (1.1697 / 0.0011 V) | 93.9 | 971.3 | 90.3 % | 599.5 / 571.0 / 65.3 (95.2 %) | 59.4 (0.63) | 37.8 | 2.49 |
 | rev_chain6 | typ_1p20V_25C | 150n | PASS (1.1712 / 0.0008 V) | 92.2 | 970.6 | 90.5 % | 598.6 / 571.7 / 65.2 (95.5 %) | 58.5 (0.63) | 38.0 | 2.43 |
@@ -67,20 +67,20 @@ Per line (fJ per cycle, Magic; net = up + hold - returned + low, the low part is
 
 | design | T | line | net | drawn | ramp up | hold | returned |
 |---|---|---|---|---|---|---|---|
-| serial_adder | 10n | VDD | -0.3 | 8.8 | - | - | - |
-| serial_adder | 10n | PC1 | -1.4 | 57.7 | 57.6 | -22.4 | 36.7 |
-| serial_adder | 10n | PC2 | 11.7 | 55.7 | 50.4 | 5.3 | 43.9 |
-| serial_adder | 10n | PC3 | 8.5 | 59.6 | 54.9 | 4.7 | 51.0 |
-| serial_adder | 10n | PC4 | 30.5 | 65.2 | 41.8 | 23.3 | 34.6 |
-| serial_adder | 10n | a | -1.6 | 4.3 | 4.1 | -1.6 | 4.0 |
-| serial_adder | 10n | ab | -3.5 | 4.8 | 4.8 | -3.5 | 4.8 |
-| serial_adder | 1u | VDD | -0.2 | 8.0 | - | - | - |
-| serial_adder | 1u | PC1 | -3.6 | 52.9 | 52.9 | -22.5 | 34.0 |
-| serial_adder | 1u | PC2 | 117.4 | 162.1 | 49.0 | 113.1 | 44.6 |
-| serial_adder | 1u | PC3 | 98.0 | 150.4 | 54.1 | 96.3 | 52.4 |
-| serial_adder | 1u | PC4 | 26.9 | 63.6 | 40.1 | 23.4 | 36.6 |
-| serial_adder | 1u | a | -1.5 | 4.3 | 4.2 | -1.7 | 4.0 |
-| serial_adder | 1u | ab | -3.4 | 4.9 | 4.8 | -3.5 | 4.7 |
+| serial_adder | 10n | VDD | 0.1 | 8.1 | - | - | - |
+| serial_adder | 10n | PC1 | -1.1 | 56.5 | 56.5 | -22.1 | 35.5 |
+| serial_adder | 10n | PC2 | 13.1 | 59.3 | 55.5 | 3.3 | 45.8 |
+| serial_adder | 10n | PC3 | 7.6 | 58.9 | 53.9 | 5.0 | 51.2 |
+| serial_adder | 10n | PC4 | 28.5 | 63.7 | 39.3 | 24.4 | 35.1 |
+| serial_adder | 10n | a | -1.3 | 4.3 | 4.1 | -1.6 | 3.8 |
+| serial_adder | 10n | ab | -3.1 | 4.4 | 4.4 | -3.4 | 4.1 |
+| serial_adder | 1u | VDD | 0.1 | 7.6 | - | - | - |
+| serial_adder | 1u | PC1 | -5.0 | 51.5 | 51.5 | -22.1 | 34.4 |
+| serial_adder | 1u | PC2 | 126.4 | 173.5 | 52.6 | 120.5 | 46.8 |
+| serial_adder | 1u | PC3 | 166.5 | 218.7 | 53.8 | 164.9 | 52.2 |
+| serial_adder | 1u | PC4 | 26.6 | 63.7 | 39.1 | 24.6 | 37.0 |
+| serial_adder | 1u | a | -1.3 | 4.2 | 4.1 | -1.7 | 3.7 |
+| serial_adder | 1u | ab | -3.1 | 4.4 | 4.4 | -3.4 | 4.1 |
 | rev_chain6 | 10n | VDD | -0.0 | 28.2 | - | - | - |
 | rev_chain6 | 10n | PC1 | -32.8 | 102.8 | 86.8 | -40.1 | 79.5 |
 | rev_chain6 | 10n | PC2 | 26.9 | 175.0 | 105.1 | 19.7 | 97.9 |
@@ -116,11 +116,11 @@ Targets (block/sim/targets.txt, `senrec targets`; the unmet ones are listed in b
 | met | rev_chain6.function.typ.100n: specification §8.2 "simulated after extraction at T = 10 ns, 100 ns and 1 us (typ) and 10 ns (slow): function, levels as §2.4" | PASS |
 | met | rev_chain6.function.typ.1u: specification §8.2 "simulated after extraction at T = 10 ns, 100 ns and 1 us (typ) and 10 ns (slow): function, levels as §2.4" | PASS |
 | met | rev_chain6.function.slow.10n: specification §8.2 "simulated after extraction at T = 10 ns, 100 ns and 1 us (typ) and 10 ns (slow): function, levels as §2.4" | PASS |
-| unmet | serial_adder.e1u_le_e10n: specification §8.2 "E(1 us) <= E(10 ns)" | 5.304 (2.336e-13 / 4.404e-14) |
+| unmet | serial_adder.e1u_le_e10n: specification §8.2 "E(1 us) <= E(10 ns)" | 7.069 (3.103e-13 / 4.389e-14) |
 | met | rev_chain6.e1u_le_e10n: specification §8.2 "E(1 us) <= E(10 ns)" | 0.7723 (8.834e-14 / 1.144e-13) |
-| unmet | serial_adder.static_100n: specification §8.3 "at most 0.5x its static reference at T = 100 ns" | 0.8518 (4.417e-14 / 5.185e-14) |
-| met | serial_adder.static_10n: specification §8.3 "and below it at T = 10 ns" | 0.859 (4.404e-14 / 5.127e-14) |
+| unmet | serial_adder.static_100n: specification §8.3 "at most 0.5x its static reference at T = 100 ns" | 0.9137 (4.738e-14 / 5.185e-14) |
+| met | serial_adder.static_10n: specification §8.3 "and below it at T = 10 ns" | 0.856 (4.389e-14 / 5.127e-14) |
 | unmet | rev_chain6.recovered_150n: specification §8.4 "recovered fraction >= 95 % at T = 150 ns" | 0.905 |
 | unmet | rev_chain6.e1u_half_e10n: specification §8.4 "E(1 us) <= 0.5 x E(10 ns)" | 0.7723 (8.834e-14 / 1.144e-13) |
 
-Damage: the serial adder with u_p's input rails a/ab exchanged in its Verilog, placed, routed, extracted and simulated like the real one: function FAIL (`FAIL block_serial_adder typ_1p20V_25C fault=none: 14 windows, 8 failing; high >= -0.0001 V, low <= 1`).
+Damage: the serial adder with u_p's input rails a/ab exchanged in its Verilog, placed, routed, extracted and simulated like the real one: function FAIL (`FAIL block_serial_adder typ_1p20V_25C fault=none: 14 windows, 8 failing; high >= -0.0055 V, low <= 1`).
