@@ -320,9 +320,11 @@ harness and faults pass at both corners.
 routed with 0 DRT violations, 0 kit DRC errors and a deep LVS match that includes their VDD and
 VSS pins; the five damaged copies of each are caught by LVS. After extraction both compute their
 function at T = 10, 100, 150 ns and 1 us (typ) and 10 ns (slow) with full levels. The serial adder
-spends 44 fJ per bit at 10 ns and 100 ns (0.86x and 0.85x its static reference from the kit's
-xor2 and flop, 51-52 fJ) but 234 fJ at 1 us; the chain 114 fJ per bit at 10 ns, 88 fJ at 1 us,
-recovering 90.5 % at 150 ns. Four of the specification's block targets are unmet
+spends 43.9 fJ per bit at 10 ns and 47.4 fJ at 100 ns (0.86x and 0.91x its static reference from
+the kit's xor2 and flop, 51-52 fJ) but 310 fJ at 1 us: ecrl_and2's reset lifts the low rail of x
+while u_r holds, and u_r's pull-down and, since its drain, its drain device conduct from PC3 to
+VSS (PC3's hold 165 fJ at 1 us; 96 fJ with the former ecrl_inv, 234 fJ per bit in all); the chain
+114 fJ per bit at 10 ns, 88 fJ at 1 us, recovering 90.5 % at 150 ns. Four of the specification's block targets are unmet
 (block/sim/unmet.txt, printed at the end of CI): the adder's E(1 us) <= E(10 ns) and 0.5x its
 reference at 100 ns, the chain's 95 % recovered at 150 ns and E(1 us) <= 0.5 E(10 ns).
 The cells' targets (spice/targets.txt: the pairs' fit and E(1 us) <= E(10 ns), the §6 ratios)

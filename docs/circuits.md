@@ -103,7 +103,10 @@ of the CDL, mirrored about the pmos pair; 12.5 % with the plain order), 1.73 fJ 
 10 ns, 0.91 fJ at 1 us; the pair 4.05 / 2.35 / 1.90 fJ at typ and 4.14 / 2.32 / 3.65 fJ at slow
 (T = 10 ns / 100 ns / 1 us): at 125 C the leakage of the holds grows with T and the E(T) fit
 leaves 28.8 % (20.4 % at typ; the schematic pair at slow 33 %, an unmet row). Against the kit's
-sg13g2_inv_1 (specification §6): 0.29x at 10 ns, 0.17x at 100 ns.
+sg13g2_inv_1 (specification §6): 0.29x at 10 ns, 0.17x at 100 ns. Driven by ecrl_and2, whose
+reset lifts the low input rail while the inverter holds, the drain is a second path that
+conducts: in the serial adder PC3's hold (u_r) draws 165 fJ per bit at T = 1 us, against 96 fJ
+with the former inverter (reports/block.md); the cure is in the AND2, not the inverter.
 
 ecrl_and2d (10 devices, one power-clock) is the same idea for the AND2: its schematic pair
 falls with T (4.24 / 2.77 / 2.45 fJ typ) where ecrl_and2's grows (23.9 / 20.7 / 55.0 fJ), at a
