@@ -63,17 +63,12 @@ module ecrl_and2 (a, ab, b, bb, y, yb, PC1, PC2, PC3);
   endspecify
 endmodule
 
-// ECRL AND2 / NAND2 with a drain to its own clock (no reset): y = a & b, yb = ~(a & b)
+// ECRL AND2 / NAND2 with a drain to its own clock (no reset): the logic of ecrl_and2, whose
+// PC2 and PC3 only time its reset, on one power-clock
 module ecrl_and2d (a, ab, b, bb, y, yb, PC);
   input a, ab, b, bb, PC;
   output y, yb;
-  wire av, bv;
-  reg q;
-  senrec_drcap ca (a, ab, PC, av);
-  senrec_drcap cb (b, bb, PC, bv);
-  always @(posedge PC) q <= av & bv;
-  assign y  = (PC === 1'b1) ? q : 1'bx;
-  assign yb = (PC === 1'b1) ? ~q : 1'bx;
+  ecrl_and2 g (.a(a), .ab(ab), .b(b), .bb(bb), .y(y), .yb(yb), .PC1(PC), .PC2(1'b0), .PC3(1'b0));
   specify
     (PC => y) = 0; (PC => yb) = 0;
     (a => y) = 0; (ab => y) = 0; (b => y) = 0; (bb => y) = 0;
