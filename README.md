@@ -69,12 +69,12 @@ one site narrower than ours) and passing at it, and a stale or mis-measured unme
    residual) are in `spice/bounds.txt`.
 
 Measured on this machine, clean clone with `../shared` beside it, `.ci/run` pinned to 2 cores
-(`taskset -c 0,1`, so `nproc` = 2), empty `HOME`: **73 min 4 s wall** (2026-12-17, with the blocks
-after extraction; 39 min 31 s on all 8 cores; with the pair benches and the cells' targets, 31 min
-7 s on all 8 cores later that day, 142 CPU minutes, not yet measured on 2 cores), over the 60
-minutes of specification §9.2, and the CI output says so in its
+(`taskset -c 0,1`, so `nproc` = 2), empty `HOME`: **53 min 20 s wall** (2026-12-17, with the pair
+benches and the cells' targets; 101 CPU minutes; 31 min 7 s on all 8 cores), within the 60
+minutes of specification §9.2. Earlier the same day, before the pair benches, the host took
+**73 min 4 s** on 2 cores (39 min 31 s on 8), over the 60 minutes, and the CI output said so in its
 unmet rows (the summary prints the run's wall time and cores; on 2 cores or fewer past 60 minutes
-it adds the row). The host ran the same CPU-bound steps 2.3 times slower than in the earlier
+it adds the row). In that run the host ran the same CPU-bound steps 2.3 times slower than in the earlier
 measurements below: ecrl_and2's placement and routing, whose budget is deterministic (the same
 work on every run), took 548 + 907 s against 260 + 382 s, and the whole run took 138 CPU minutes.
 The blocks after extraction add about 19 CPU minutes of them (30 block bench runs 565 s,
