@@ -136,15 +136,16 @@ KITSP   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.s
 # against lib/senrec.v at both corners: the post-layout function check of the static cells.
 CMOSREF := kit_inv1:$(KITSP):sg13g2_inv_1:A:Y:-:- kit_and2_1:$(KITSP):sg13g2_and2_1:A:X:B=1:- \
            inv:$(ROOT)/build/inv/pex/inv.pex.sp:inv:A:Y:-:inv buf:$(ROOT)/build/buf/pex/buf.pex.sp:buf:A:Y:-:buf
+# one static CMOS bench in the folder $(1): cmos_bench.py with the arguments $(2), ngspice and
+# senrec measure; it fails unless the output switches
+cmos_sim = rm -rf $(1) && mkdir -p $(1) && python3 cmos_bench.py $(2) --dir $(1) && sh spiceinit.sh > $(1)/.spiceinit && \
+	(cd $(1) && ngspice -b deck.sp > ngspice.log 2>&1) && \
+	$(SENREC) measure --spec $(1)/measure.txt --wave $(1)/wave.txt --out $(1)/measure.result && \
+	grep -q '^delay_count [1-9]' $(1)/measure.result
 define CMOSRUN
 $(POST)/cmos.$(1).$(6)/done: $(2) $(SENREC) cmos_bench.py $(ROOT)/lib/senrec.v
-	@rm -rf $(POST)/cmos.$(1).$(6) && mkdir -p $(POST)/cmos.$(1).$(6) && \
-	python3 cmos_bench.py --netlist $(2) --cell $(3) --drive $(4) --out $(5) $(if $(7),--tie $(7)) --corner $(6) \
-	  $(if $(8),--verilog $(8)) --dir $(POST)/cmos.$(1).$(6) && sh spiceinit.sh > $(POST)/cmos.$(1).$(6)/.spiceinit && \
-	(cd $(POST)/cmos.$(1).$(6) && ngspice -b deck.sp > ngspice.log 2>&1) && \
-	$(SENREC) measure --spec $(POST)/cmos.$(1).$(6)/measure.txt --wave $(POST)/cmos.$(1).$(6)/wave.txt \
-	  --out $(POST)/cmos.$(1).$(6)/measure.result && \
-	grep -q '^delay_count [1-9]' $(POST)/cmos.$(1).$(6)/measure.result || { echo "CMOS reference $(1) $(6): no output transition"; exit 1; }
+	@$(call cmos_sim,$(POST)/cmos.$(1).$(6),--netlist $(2) --cell $(3) --drive $(4) --out $(5) $(if $(7),--tie $(7)) --corner $(6) $(if $(8),--verilog $(8))) \
+	  || { echo "CMOS reference $(1) $(6): no output transition"; exit 1; }
 	$(if $(8),@d=$(POST)/cmos.$(1).$(6); iverilog -g2005 -o $$$$d/tb.vvp $$$$d/tb.v $(ROOT)/lib/senrec.v && (cd $$$$d && vvp -n tb.vvp > vvp.log) && \
 	  $(SENREC) sim-check --windows $$$$d/windows.txt --wave $$$$d/wave.txt --verilog $$$$d/verilog.txt --result $$$$d/result.txt \
 	  > $$$$d/check.log 2>&1; rc=$$$$?; cat $$$$d/check.log; [ $$$$rc = 0 ] || { echo "POST $(1) $(6): harness failed (exit $$$$rc)"; exit 1; })
@@ -247,14 +248,11 @@ $(TGT)/$(1)/sim/magic.typ_1p20V_25C.$(2)/done: $(call PEX,$(1)) $(SENREC) bench.
 	  || { cat $$$$d.log; echo "SIX $(1) T=$(2): the harness or the run failed"; exit 1; }; \
 	echo "alone $(1) typ T=$(2): $$$$(tail -1 $$$$d.log | sed 's/ (drawn.*)//')"; touch $$@
 $(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2)/done: $(KITSP) $(SENREC) cmos_bench.py bench.py $(ROOT)/tech/corners.txt
-	@d=$(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2); rm -rf $$$$d; mkdir -p $$$$d && \
-	python3 cmos_bench.py --netlist $(KITSP) --cell $(word 2,$(call K6,$(1))) $(foreach p,$(subst $(comma), ,$(word 3,$(call K6,$(1)))),--drive $(p)) \
+	@$(call cmos_sim,$(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2),--netlist $(KITSP) --cell $(word 2,$(call K6,$(1))) \
+	  $(foreach p,$(subst $(comma), ,$(word 3,$(call K6,$(1)))),--drive $(p)) \
 	  $(foreach x,$(subst $(comma), ,$(word 4,$(call K6,$(1)))),--data $(x)) --out $(word 5,$(call K6,$(1))) \
-	  --corner typ_1p20V_25C --T $(2) --dir $$$$d && sh spiceinit.sh > $$$$d/.spiceinit && \
-	(cd $$$$d && ngspice -b deck.sp > ngspice.log 2>&1) && \
-	$(SENREC) measure --spec $$$$d/measure.txt --wave $$$$d/wave.txt --out $$$$d/measure.result > $$$$d/measure.log && \
-	grep -q '^delay_count [1-9]' $$$$d/measure.result || { echo "KIT $(1) T=$(2): no output transition"; exit 1; }; \
-	rm -f $$$$d/wave.txt; echo "kit $(word 2,$(call K6,$(1))) typ T=$(2): $$$$(sed -n 's/^e_cycle //p' $$$$d/measure.result) J/cycle"; touch $$@
+	  --corner typ_1p20V_25C --T $(2)) || { echo "KIT $(1) T=$(2): no output transition"; exit 1; }
+	@rm -f $(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2)/wave.txt; touch $$@
 endef
 comma := ,
 SIXB     := $(foreach k,$(KIT6),$(firstword $(subst :, ,$(k))))

@@ -231,6 +231,25 @@ def bits(data):
     return [ch for ch in str(data) if ch in '01-']
 
 
+def write_netlist(cell, netlist, path, senrec):
+    """Write the cell's netlist to PATH, the extracted NETLIST (its pins checked against the
+    schematic's) or the schematic converted by `senrec spice`; return its .subckt pin order."""
+    cdl = os.path.join(ROOT, 'cells', cell, cell + '.cdl')
+    if not netlist:
+        env = dict(os.environ, SENREC_TEMPLATE=os.path.join(ROOT, 'tech', 'template.txt'))
+        subprocess.run([senrec, 'spice', '--cdl', cdl, '--cell', cell, '--out', os.path.abspath(path)],
+                       check=True, cwd=ROOT, env=env)
+        return subckt_pins(cdl, cell)
+    pins = subckt_pins(netlist, cell)
+    if sorted(pins) != sorted(subckt_pins(cdl, cell)):
+        sys.exit('bench.py: %s: pins %s differ from the schematic %s' % (netlist, pins, subckt_pins(cdl, cell)))
+    with open(netlist) as f:
+        text = f.read()
+    with open(path, 'w') as f:
+        f.write(text)
+    return pins
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('spec')
@@ -254,22 +273,15 @@ def main():
     T = si(a.T)
     tm = Timing(phases, T)
     cycles = int(spec['cycles'])
+    skip = int(spec.get('skip', 1))
+    # energy over whole periods of the steady-state cycles skip..cycles-1
+    e_from, e_to, e_cycles = (skip + 1) * tm.P * T, (cycles + 1) * tm.P * T, cycles - skip
     cdl = os.path.join(ROOT, 'cells', cell, cell + '.cdl')
-    pins = subckt_pins(cdl, cell)
     os.makedirs(a.out, exist_ok=True)
 
     # netlist of the cell: the schematic converted by senrec, or the extracted one
     sub = os.path.join(a.out, cell + '.sp')
-    if a.netlist:
-        text = open(a.netlist).read()
-        pins = subckt_pins(a.netlist, cell)
-        if sorted(pins) != sorted(subckt_pins(cdl, cell)):
-            sys.exit('bench.py: %s: pins %s differ from the schematic %s' % (a.netlist, pins, subckt_pins(cdl, cell)))
-        open(sub, 'w').write(text)
-    else:
-        env = dict(os.environ, SENREC_TEMPLATE=os.path.join(ROOT, 'tech', 'template.txt'))
-        subprocess.run([a.senrec, 'spice', '--cdl', cdl, '--cell', cell, '--out', os.path.abspath(sub)],
-                       check=True, cwd=ROOT, env=env)
+    pins = write_netlist(cell, a.netlist, sub, a.senrec)
     if a.fault in ('iso', 'dummy', 'cut'):
         what = spec.get(a.fault)
         if not what:
@@ -306,15 +318,7 @@ def main():
             npins = list(pins)
         else:
             nsub = os.path.join(a.out, ncell + '.sp')
-            if a.next_netlist:
-                if sorted(subckt_pins(a.next_netlist, ncell)) != sorted(npins):
-                    sys.exit('bench.py: %s: pins differ from the schematic %s' % (a.next_netlist, npins))
-                npins = subckt_pins(a.next_netlist, ncell)
-                open(nsub, 'w').write(open(a.next_netlist).read())
-            else:
-                env = dict(os.environ, SENREC_TEMPLATE=os.path.join(ROOT, 'tech', 'template.txt'))
-                subprocess.run([a.senrec, 'spice', '--cdl', ncdl, '--cell', ncell, '--out', os.path.abspath(nsub)],
-                               check=True, cwd=ROOT, env=env)
+            npins = write_netlist(ncell, a.next_netlist, nsub, a.senrec)
         out_phase = int(outputs[0]['phase'])
         npc = {p: int(k) for p, k in (ncy.get('power_clocks') or {}).items()}
         shift = out_phase + 1 - min(npc.values())
@@ -461,9 +465,7 @@ def main():
         # a pair bench: ngspice integrates every line itself too (meas.txt), the second code path
         # that run_bench.sh holds `senrec measure` to (`senrec agree`)
         import blockspec
-        skip = int(spec.get('skip', 1))
-        deck += blockspec.meas_control(power, (skip + 1) * tm.P * T, (cycles + 1) * tm.P * T, cycles - skip,
-                                       os.path.abspath(os.path.join(a.out, 'meas.txt')))
+        deck += blockspec.meas_control(power, e_from, e_to, e_cycles, os.path.abspath(os.path.join(a.out, 'meas.txt')))
     deck.append('.endc')
     deck.append('.end')
     open(os.path.join(a.out, 'deck.sp'), 'w').write('\n'.join(deck) + '\n')
@@ -481,9 +483,7 @@ def main():
     if a.netlist and spec.get('post_mode'):
         mode = spec['post_mode']
     w.append('mode %s' % mode)
-    skip = int(spec.get('skip', 1))
-    # energy over whole periods of the steady-state cycles skip..cycles-1
-    w.append('energy %g %g %d' % ((skip + 1) * tm.P * T, (cycles + 1) * tm.P * T, cycles - skip))
+    w.append('energy %g %g %d' % (e_from, e_to, e_cycles))
     for node, cur in power:
         w.append('power v(%s) %s' % (node, cur))
     for o in outputs:

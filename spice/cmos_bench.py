@@ -21,15 +21,9 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bench import corner_of  # noqa: E402
+from bench import corner_of, si, subckt_pins  # noqa: E402
 
 VDD = 1.2
-
-
-def si(s):
-    mult = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3}
-    s = str(s).strip()
-    return float(s[:-1]) * mult[s[-1]] if s and s[-1] in mult else float(s)
 
 
 def main():
@@ -54,14 +48,7 @@ def main():
     datas = [[c for c in d if c in '01'] for d in (datas * len(a.drive))[:len(a.drive)]]
     if len({len(d) for d in datas}) != 1:
         sys.exit('cmos_bench.py: the --data sequences differ in length')
-    pins = None
-    for n, line in enumerate(open(a.netlist), 1):
-        t = line.split()
-        if len(t) > 1 and t[0].lower() == '.subckt' and t[1] == a.cell:
-            pins = t[2:]
-            break
-    if pins is None:
-        sys.exit('cmos_bench.py: no .subckt %s in %s' % (a.cell, a.netlist))
+    pins = subckt_pins(a.netlist, a.cell)
     ties = dict(x.split('=') for x in a.tie)
     for p in a.drive + [a.out] + list(ties):
         if p not in pins:
