@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Strap tests (issue 12). A block straps every power-clock phase on Metal3 along each row
+# Strap tests. A block straps every power-clock phase on Metal3 along each row
 # (tech/template.txt: strap_tracks, strap_width; klayout/straps.py draws them as a block will):
 #  1. every cell's GDS keeps its Metal3 m3_space from every strap track and covers each strap's
 #     Via2 landing on every power-clock bar (`senrec strap-check`);

@@ -1,7 +1,7 @@
 * conv_c2dr: CMOS-to-dual-rail converter: static CMOS input d (stable while
 * PC1 evaluates and holds), power-clocked dual-rail output y = d, yb = NOT d
 * in PC1's hold phase.
-* Source: issue 3 (converters); the output stage is an ECRL gate
+* Source: the requirements (the converters, specification §1.13); the output stage is an ECRL gate
 * (Khandekar III.A) whose pull-downs are driven by d and a static CMOS
 * inverter's d-bar.
 * Choices where the text is silent:

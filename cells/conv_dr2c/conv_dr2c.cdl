@@ -1,8 +1,8 @@
 * conv_dr2c: dual-rail-to-CMOS converter: a static CMOS set/reset latch
 * written by the dual-rail pulses (a sets, ab resets) with a static output
 * buffer, so q = the last valid dual-rail value, held between pulses.
-* Source: issue 3 (converters; "a dual-rail-to-CMOS converter so a block
-* can read results").
+* Source: the requirements (the converters, specification §1.13): a
+* dual-rail-to-CMOS converter, so that a block's static logic can read results.
 * Choices where the text is silent:
 * - Latch inverters MP1/MN1, MP2/MN2 (0.30u pmos, weak) overwritten by write
 *   nmos MW1 (gate a, pulls sb low) and MW2 (gate ab, pulls s low), 0.80u.

@@ -1,5 +1,5 @@
 * tests/cases/gen/a21oi: static CMOS AOI21, Y = !(A1.A2 + B1), sized as the kit's sg13g2_a21oi_1
-* A generator test cell (issue 14): routed from this CDL and a generator input holding only its
+* A generator test cell (specification §6): routed from this CDL and a generator input holding only its
 * pin order (and power-clock phase); laid out, DRC- and LVS-checked by the kit's decks (make gen).
 .SUBCKT a21oi A1 A2 B1 Y VDD VSS
 MN1 Y A1 n1 VSS sg13_lv_nmos W=0.74u L=0.13u ng=1 m=1

@@ -1,5 +1,5 @@
 * tests/cases/gen/and2: static CMOS AND2 (NAND2 + inverter), X = A.B, sized as the kit's sg13g2_and2_1
-* A generator test cell (issue 14): routed from this CDL and a generator input holding only its
+* A generator test cell (specification §6): routed from this CDL and a generator input holding only its
 * pin order (and power-clock phase); laid out, DRC- and LVS-checked by the kit's decks (make gen).
 .SUBCKT and2 A B X VDD VSS
 MP1 xi A VDD VDD sg13_lv_pmos W=0.84u L=0.13u ng=1 m=1

@@ -1,5 +1,5 @@
 * tests/cases/gen/ecrl_mux2: ECRL dual-rail MUX2 (y = s ? a : b): y pulled down by s.ab or sb.bb, yb by s.a or sb.b; 10 devices
-* A generator test cell (issue 14): routed from this CDL and a generator input holding only its
+* A generator test cell (specification §6): routed from this CDL and a generator input holding only its
 * pin order (and power-clock phase); laid out, DRC- and LVS-checked by the kit's decks (make gen).
 .SUBCKT ecrl_mux2 a ab b bb s sb y yb PC VDD VSS
 MP1 y yb PC VDD sg13_lv_pmos W=0.60u L=0.13u ng=1 m=1

@@ -1,5 +1,5 @@
 * tests/cases/gen/mux2: static CMOS MUX2 (X = S ? A1 : A0; inverter on S, a 2x2 stack pair, an output inverter), 12 devices as the kit's sg13g2_mux2_1
-* A generator test cell (issue 14): routed from this CDL and a generator input holding only its
+* A generator test cell (specification §6): routed from this CDL and a generator input holding only its
 * pin order (and power-clock phase); laid out, DRC- and LVS-checked by the kit's decks (make gen).
 .SUBCKT mux2 A0 A1 S X VDD VSS
 MP0 sb S VDD VDD sg13_lv_pmos W=0.84u L=0.13u ng=1 m=1

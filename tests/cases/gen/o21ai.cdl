@@ -1,5 +1,5 @@
 * tests/cases/gen/o21ai: static CMOS OAI21, Y = !((A1+A2).B1), sized as the kit's sg13g2_o21ai_1
-* A generator test cell (issue 14): routed from this CDL and a generator input holding only its
+* A generator test cell (specification §6): routed from this CDL and a generator input holding only its
 * pin order (and power-clock phase); laid out, DRC- and LVS-checked by the kit's decks (make gen).
 .SUBCKT o21ai A1 A2 B1 Y VDD VSS
 MP1 Y A1 p1 VDD sg13_lv_pmos W=1.12u L=0.13u ng=1 m=1

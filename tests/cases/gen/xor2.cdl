@@ -1,5 +1,5 @@
 * tests/cases/gen/xor2: static CMOS XOR2 (NOR2 xi = !(A+B), then X = !(xi + A.B)), 10 devices as the kit's sg13g2_xor2_1
-* A generator test cell (issue 14): routed from this CDL and a generator input holding only its
+* A generator test cell (specification §6): routed from this CDL and a generator input holding only its
 * pin order (and power-clock phase); laid out, DRC- and LVS-checked by the kit's decks (make gen).
 .SUBCKT xor2 A B X VDD VSS
 MP1 p1 A VDD VDD sg13_lv_pmos W=1.00u L=0.13u ng=1 m=1

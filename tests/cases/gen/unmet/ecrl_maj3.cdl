@@ -1,5 +1,5 @@
 * tests/cases/gen/unmet/ecrl_maj3 (not run by make gen: tests/cases/gen/expect.txt says why): ECRL dual-rail majority (y = a.b + c.(a+b)): 12 devices
-* A generator test cell (issue 14): routed from this CDL and a generator input holding only its
+* A generator test cell (specification §6): routed from this CDL and a generator input holding only its
 * pin order (and power-clock phase); laid out, DRC- and LVS-checked by the kit's decks (make gen).
 .SUBCKT ecrl_maj3 a ab b bb c cb y yb PC VDD VSS
 MP1 y yb PC VDD sg13_lv_pmos W=0.60u L=0.13u ng=1 m=1
