@@ -27,7 +27,7 @@ NPROC    := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 
 .PHONY: pex post energy
-.PHONY: all test cells checks report tools unit faults abut spice-test lef lef-test xor twins straps block block-sim gen clean $(addprefix cell-,$(CELLS)) \
+.PHONY: all test cells checks report tools unit faults abut gates release spice-test lef lef-test xor twins straps block block-sim gen clean $(addprefix cell-,$(CELLS)) \
         $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix pins-,$(CELLS))
 .DELETE_ON_ERROR:
 
@@ -206,12 +206,18 @@ reports/cells.md: checks $(B)/abut/drc.result cells/outside.txt $(foreach c,$(EX
 
 # ---- tests ----
 # verdict: every cell DRC-clean, LVS-matched, pin access >= 2 and equal to the solver's count
-test: all unit faults spice-test lef-test xor energy twins straps block block-sim gen
+test: all unit faults spice-test lef-test xor energy twins straps block block-sim gen gates
 	$(SENREC) verdict --build $(B) --abut $(B)/abut/drc.result $(CELLS)
+	python3 tests/check_gates.py docs/gates.md $(GATE_LOGS)
 	@bash scripts/ci_summary.sh $(B) $(CELLS)
 
+# a release: refused while the unmet list (reports/unmet.md, written at the end of `make test`) holds a
+# row (specification §9.1), naming the rows; otherwise the views packed into build/release/
+release: test
+	bash scripts/release.sh reports/unmet.md $(B)/release
+
 unit: $(SENREC)
-	$(ST) unit bash tests/run_unit.sh $(SENREC)
+	$(ST) unit bash tests/run_unit.sh $(SENREC) 2>&1 | tee $(B)/unit.log; exit $${PIPESTATUS[0]}
 
 faults: $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds $(B)/ecrl_and2/pins.result
 	$(ST) damage bash tests/run_faults.sh $(B) 2>&1 | tee $(B)/faults.log; exit $${PIPESTATUS[0]}
@@ -234,14 +240,24 @@ straps: $(foreach c,$(CELLS) $(EXTRA),$(B)/$(c)/$(c).gds) $(B)/inv/inv.gds $(B)/
 	$(ST) straps bash tests/run_straps.sh $(B) $(SENREC) $(COMPOSED) -- $(CELLS) $(EXTRA) 2>&1 | tee $(B)/straps.log; exit $${PIPESTATUS[0]}
 
 spice-test: $(SENREC)
-	$(ST) spice-schem $(MAKE) -C spice -j$(NPROC) test
+	$(ST) spice-schem $(MAKE) -C spice -j$(NPROC) test 2>&1 | tee $(B)/spice-test.log; exit $${PIPESTATUS[0]}
 	$(MAKE) -C spice report   # reports/circuits.md from the runs just made (no new simulation)
 
 # ---- post-layout: extracted netlists, benches, energy figures, reports/energy.md ----
 post: pex $(SENREC)
 	$(MAKE) -C spice -j$(NPROC) post
 energy: pex $(SENREC)
-	$(ST) post-layout $(MAKE) -C spice -j$(NPROC) energy
+	$(ST) post-layout $(MAKE) -C spice -j$(NPROC) energy 2>&1 | tee $(B)/energy.log; exit $${PIPESTATUS[0]}
 
 clean:
 	rm -rf $(B)
+
+# the gates' own cases (docs/gates.md, tests/run_gates.sh): every gate just past its limit and just
+# inside it; tests/check_gates.py then requires every case of docs/gates.md to have passed in the logs
+# of this run (these groups' and the other stages', whose cases carry "gate <id>"; the bench runs that
+# make leaves up to date keep their line in their run folder, gate.log)
+GATE_LOGS = '$(B)/gates/*.log' $(B)/unit.log $(B)/faults.log $(B)/spice-test.log $(B)/lef-test.log \
+            $(B)/xor.log $(B)/straps.log $(B)/block.log $(B)/block-sim.log $(B)/gen.log '$(B)/spice/*/gate.log' '$(B)/spice/post/*/gate.log'
+gates: $(SENREC) $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds $(B)/ecrl_and2/pins.result lib/senrec.lef \
+       $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) $(foreach c,$(TWINS),$(B)/$(c)/$(c).plan.json)
+	$(ST) gates bash tests/run_gates.sh $(SENREC) $(B) 2>&1 | tee $(B)/gates.txt; exit $${PIPESTATUS[0]}

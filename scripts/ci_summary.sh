@@ -71,32 +71,17 @@ wall=$(awk 'NR == 1 || $2 < a { a = $2 } NR == 1 || $3 > z { z = $3 } END { if (
 wall time, first stage to last: %d min %d s on %d cores (specification §9.2: 60 minutes on 2 cores)
 ' \
     $((wall / 60)) $((wall % 60)) "$cores"
-# the figures not met: every cell outside the library, with its status and measured reason
-if [ -f cells/outside.txt ]; then
-    printf '\nunmet (cells/outside.txt: %s rows)\n' "$(grep -vc '^#' cells/outside.txt)"
-    grep -v '^#' cells/outside.txt | sed 's/^/  /'
-fi
-# ... and the generator test cells wider than the kit's cell (tests/cases/gen/expect.txt)
-gu=$(awk '!/^#/ && $3 == "unmet"' tests/cases/gen/expect.txt 2>/dev/null)
-if [ -n "$gu" ]; then
-    printf 'unmet (tests/cases/gen/expect.txt: %s rows, generator claims: routed, no wider than the kit)\n' "$(echo "$gu" | wc -l)"
-    echo "$gu" | awk '{c = $1; k = $2; $1 = $2 = $3 = ""; sub(/^ +/, ""); print "  " c " (" k "): " $0}'
-fi
-# ... CI's time on 2 cores or fewer
-if [ -n "$wall" ] && [ "$cores" -le 2 ] && [ "$wall" -gt 3600 ]; then
-    printf 'unmet (CI time)\n  specification §9.2 "ends within 60 minutes on 2 cores": measured %d min %d s on %d cores\n' \
-        $((wall / 60)) $((wall % 60)) "$cores"
-fi
-# ... and the blocks' targets not met (senrec targets, block/sim/unmet.txt), with their figures
-if [ -s "$B/block/unmet.txt" ]; then
-    printf 'unmet (blocks after extraction, block/sim/targets.txt: %s rows)\n' "$(grep -c . "$B/block/unmet.txt")"
-    sed 's/^/  /' "$B/block/unmet.txt"
-fi
-# ... and the cells' targets not met (senrec targets, spice/unmet.txt): the pair benches' fit and
-# no DC path, the specification §6 ratios against the kit's cells
-if [ -s "$B/spice/unmet.txt" ]; then
-    printf 'unmet (dual-rail cells, spice/targets.txt: %s rows)\n' "$(grep -c . "$B/spice/unmet.txt")"
-    sed 's/^/  /' "$B/spice/unmet.txt"
+# the one list of unmet figures (specification §9.1): scripts/unmet.py writes reports/unmet.md from
+# every source (the cells outside the library, the benches, the targets, the generator's cells, what is
+# not built yet, this run's time against §9.2) and it is printed last, a row a line
+um=${UNMET_MD:-reports/unmet.md}   # (the gates' own case writes elsewhere)
+if python3 scripts/unmet.py --build "$B" --out "$um" ${wall:+--wall "$wall" --cores "$cores"} > "$B/unmet.log" 2>&1; then
+    printf '\nunmet figures (%s, specification §9.1): %s rows\n' "$um" "$(grep -c '^| [0-9]' "$um")"
+    grep '^| [0-9]' "$um" | awk -F' [|] ' '{ sub(/^[|] /, "", $1); printf "  %3d %-6s %s: %s (required: %s; since %s)\n", $1, $2, $3, $4, $5, $6 }' | sed 's/ |)$/)/'
+    unmet_ok=1
+else
+    cat "$B/unmet.log"; echo "the unmet list was not written (scripts/unmet.py)"; unmet_ok=0
 fi
 [ -f "$B/spice/unmet.txt" ] || echo "the cells' targets did not run (build/spice/unmet.txt missing)"
-[ -f "$B/spice/unmet.txt" ] && [ "${bsn:-0}" -gt 0 ] && [ "$bs" = "$bsn" ] && [ "${stn:-0}" -gt 0 ] && [ "$st" = "$stn" ] && [ "${gkn:-0}" -gt 0 ] && [ "$gk" = "$gkn" ] && [ "${ggn:-0}" -gt 0 ] && [ "$gg" = "$ggn" ] && [ "${bkn:-0}" -gt 0 ] && [ "$bk" = "$bkn" ] && [ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ "$dc" = "${dcb:-0}" ] && [ $caught = $made ]
+# (a count of zero runs is a stage that did not run: it fails, it does not match zero expected)
+[ "$unmet_ok" = 1 ] && [ "${postb:-0}" -gt 0 ] && [ "${dcb:-0}" -gt 0 ] && [ "${sch:-0}" -gt 0 ] && [ "$made" -gt 0 ] && [ -f "$B/spice/unmet.txt" ] && [ "${bsn:-0}" -gt 0 ] && [ "$bs" = "$bsn" ] && [ "${stn:-0}" -gt 0 ] && [ "$st" = "$stn" ] && [ "${gkn:-0}" -gt 0 ] && [ "$gk" = "$gkn" ] && [ "${ggn:-0}" -gt 0 ] && [ "$gg" = "$ggn" ] && [ "${bkn:-0}" -gt 0 ] && [ "$bk" = "$bkn" ] && [ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ "$dc" = "${dcb:-0}" ] && [ $caught = $made ]

@@ -42,7 +42,7 @@ $(OUT)/%/caught: $(SENREC) bench.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v
 	mkdir -p $(OUT) && cd $(ROOT) && SENREC=$(SENREC) sh spice/run_bench.sh spice/benches/$$b.yaml $$c $$f $(OUT)/$* > $(OUT)/$*.log 2>&1; rc=$$?; \
 	tail -1 $(OUT)/$*.log; \
 	if [ $$rc -ne 3 ]; then cat $(OUT)/$*.log; echo "FAULT NOT CAUGHT: $* (exit $$rc, want 3)"; exit 1; fi; \
-	echo "caught: $*"; mkdir -p $(dir $@); touch $@
+	mkdir -p $(dir $@); echo "ok   caught: $* (gate fault-sch/$*)" | tee $(dir $@)gate.log; touch $@
 
 # harness self-tests: tests/cases/circuits/NAME.{windows,wave,verilog,expect}
 selftest: $(SENREC)
@@ -54,7 +54,7 @@ selftest: $(SENREC)
 	  grep '^match ' $$t.expect | sed 's/^match //' | while read -r pat; do \
 	    grep -q -- "$$pat" $(OUT)/self.$$t.out || { cat $(OUT)/self.$$t.out; echo "SELFTEST $$t: no '$$pat'"; exit 1; }; \
 	  done || exit 1; \
-	  echo "selftest $$t ok"; \
+	  echo "ok   selftest $$t (gate harness-selftest/$$t)"; \
 	done
 
 report:
@@ -83,7 +83,9 @@ PEX      = $(ROOT)/build/$(call cellof,$(1))/pex/$(call cellof,$(1)).pex.sp
 
 # one run: bench b, corner c, ramp time t, fault f; writes measure.result; $(4)=expect
 #   ok: harness passes (and the balance bound where the bench asserts it, at T = 10n)
-#   any: the run completes and is measured (sweep points; the harness verdict is kept)
+#   any: the run completes and is measured (sweep points); its harness verdict goes to the run's
+#        `function` file, and every sweep point is a target of its own (`harness` below: a point
+#        that fails must be listed in harness-unmet.txt, a listed one that passes fails the run)
 #   fail: the harness must fail (functional fault); unbalanced: the bound must break
 define POSTRUN
 $(POST)/$(1).$(2).$(3).$(4)/done: $(call PEX,$(1)) $(SENREC) bench.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v bounds.txt
@@ -99,7 +101,10 @@ $(POST)/$(1).$(2).$(3).$(4)/done: $(call PEX,$(1)) $(SENREC) bench.py run_bench.
 	  *) cat $$$$log; echo "POST $(1) $(2) T=$(3) fault=$(4): exit $$$$rc, expected $(5)"; exit 1 ;; \
 	esac; \
 	[ -s $(POST)/$(1).$(2).$(3).$(4)/measure.result ] || { echo "POST $(1): no measure result"; exit 1; }; \
-	echo "post $(1) $(2) T=$(3) $(4): $(5) ($$$$(tail -1 $$$$log))"; touch $$@
+	[ $$$$rc = 0 ] && echo PASS > $(POST)/$(1).$(2).$(3).$(4)/function || { echo FAIL > $(POST)/$(1).$(2).$(3).$(4)/function; \
+	  grep -E '^(FAIL|BALANCE BROKEN) ' $$$$log > $(POST)/$(1).$(2).$(3).$(4)/check.log; }; \
+	echo "$(if $(filter none,$(4)),post,ok   post) $(1) $(2) T=$(3) $(4): $(5) ($$$$(tail -1 $$$$log))$(if $(filter none,$(4)),, (gate fault-post/$(1).$(4)))" \
+	  | tee $(if $(filter none,$(4)),/dev/null,$(POST)/$(1).$(2).$(3).$(4)/gate.log); touch $$@
 endef
 POSTDONE :=
 NOSWEEP := $(basename $(notdir $(shell grep -l '^sweep: *false' benches/*.yaml)))
@@ -167,7 +172,7 @@ $(POST)/dc.$(1).$(3).$(4)/done: $(2) dc_check.py spiceinit.sh $(POST)/decap.sch.
 	@rm -rf $(POST)/dc.$(1).$(3).$(4) && mkdir -p $(POST)/dc.$(1).$(3).$(4) && \
 	python3 dc_check.py --netlist $(2) --cell $(1) --kind $(5) --corner $(3) --dir $(POST)/dc.$(1).$(3).$(4) \
 	  --schematic $(POST)/decap.sch.sp > $(POST)/dc.$(1).$(3).$(4).log 2>&1; rc=$$$$?; cat $(POST)/dc.$(1).$(3).$(4).log; \
-	case "$(4):$$$$rc" in none:0) ;; damaged:3) echo "caught: dc $(1) damaged" ;; \
+	case "$(4):$$$$rc" in none:0) ;; damaged:3) echo "ok   caught: dc $(1) damaged (gate dc-damage/$(1))" | tee $(POST)/dc.$(1).$(3).$(4)/gate.log ;; \
 	  *) echo "DC $(1) $(3) $(4): exit $$$$rc, expected $(if $(filter none,$(4)),0,3)"; exit 1 ;; esac
 	@touch $$@
 endef
@@ -183,8 +188,16 @@ $(DMG)/decap.sp: $(ROOT)/build/decap/pex/decap.pex.sp
 $(foreach d,$(filter fill1:% tiehi:% decap:%,$(DCCELLS)),$(eval $(call DCRUN,$(call DCNAME,$(d)),$(DMG)/$(call DCNAME,$(d)).sp,mos_tt,damaged,$(call DCKIND,$(d)))))
 DCDONE  += $(foreach d,$(filter fill1:% tiehi:% decap:%,$(DCCELLS)),$(POST)/dc.$(call DCNAME,$(d)).mos_tt.damaged/done)
 
+# the harness at every sweep point (specification §2.4: every corner and every T of §4.3): each run a
+# target of its own (harness.sh); the points that fail today are listed in harness-unmet.txt, and
+# their rows with the figures go to $(OUT)/harness-unmet.txt for the unmet list
+HARNESS  := $(filter %.none/done,$(POSTDONE))
+.PHONY: harness
+harness: $(HARNESS) harness-unmet.txt harness.sh
+	@bash harness.sh $(SENREC) $(POST) $(OUT) harness-unmet.txt $(patsubst $(POST)/%/done,%,$(HARNESS))
+
 .PHONY: post energy
-post: $(POSTDONE) $(FITS) $(CMOSDONE) $(DCDONE)
+post: $(POSTDONE) $(FITS) $(CMOSDONE) $(DCDONE) harness
 	@printf '%s\n' $(POSTDONE) $(DCDONE) > $(POST)/expected.txt
 	@echo "post-layout: $(words $(POSTDONE)) runs on $(words $(POSTB)) benches, $(words $(FITS)) fits ($(words $(filter $(FITASSERT),$(FITB)))x2 asserted within $(MAX_FIT_RESIDUAL)), $(words $(CMOSDONE)) CMOS references (ours with the harness), $(words $(DCDONE)) DC tests and damaged DC runs"
 energy: post targets

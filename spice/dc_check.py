@@ -14,6 +14,9 @@ The stated tests (Vdd = 1.2 V, one ngspice run per netlist):
                solver's precision (below 1 pA).
 Writes DIR/deck.sp, DIR/ngspice.log, DIR/dc.result (one 'name value' per line) and prints one
 line; exit 0 pass, 3 a test failed, 2 the run itself broke.
+Every test passes only on a number inside its limit: a NaN fails it (each comparison is written
+as `not (x <= limit)`), and so does a figure ngspice did not print (named as not printed).
+tests/gates/dc.sh shows each limit from both sides on netlists of ideal elements.
 """
 import argparse
 import os
@@ -24,6 +27,7 @@ VDD = 1.2
 I_MAX = 1e-9
 I_FILL = 1e-12
 I_LOAD = 10e-6
+C_MIN = 1e-15
 
 
 def subckt_pins(path, cell):
@@ -64,8 +68,50 @@ def run(d, name, netlist, cell, pins, kind, corner):
     for line in open(out):
         t = line.split()
         if len(t) == 2:
-            vals[t[0]] = float(t[1])
+            try:
+                vals[t[0]] = float(t[1])
+            except ValueError:
+                pass  # not a number: left out, so the test that needs it fails as not printed
     return vals
+
+
+def judge(kind, v, s=None):
+    """The stated tests on the figures of one run (v) and, for a decap, the schematic's (s).
+    Returns (figures, failures). A NaN or a missing figure fails the test that reads it."""
+    nan = float('nan')
+    res, fails = {}, []
+
+    def fig(vals, key, test):
+        if key not in vals:
+            fails.append('%s: ngspice printed no %s' % (test, key))
+            return nan
+        return vals[key]
+
+    ivdd = abs(fig(v, 'ivdd', 'supply current'))
+    res['supply_current_A'] = ivdd
+    lim = I_FILL if kind == 'fill' else I_MAX
+    if 'ivdd' in v and not (ivdd < lim):
+        fails.append('supply current %.3g A, not below %.3g A' % (ivdd, lim))
+    if kind in ('tie1', 'tie0'):
+        rail = VDD if kind == 'tie1' else 0.0
+        vout = fig(v, 'vout', 'output unloaded')
+        vload = fig(v, 'vload', 'output at 10 uA')
+        res['v_unloaded'] = vout
+        res['v_10uA'] = vload
+        if 'vout' in v and not (abs(vout - rail) <= 0.01 * VDD):
+            fails.append('output %.4f V unloaded, rail %.2f V' % (vout, rail))
+        if 'vload' in v and not (abs(vload - rail) <= 0.05 * VDD):
+            fails.append('output %.4f V at 10 uA, rail %.2f V' % (vload, rail))
+    if kind == 'decap':
+        c = fig(v, 'c', 'capacitance (extracted)')
+        cs = fig(s or {}, 'c', 'capacitance (schematic)')
+        res['c_extracted_F'] = c
+        res['c_schematic_F'] = cs
+        if 'c' in v and 'c' in (s or {}) and not (c >= cs):
+            fails.append('capacitance %.3g F below the schematic %.3g F' % (c, cs))
+        if 'c' in v and not (c >= C_MIN):
+            fails.append('capacitance %.3g F below %.3g F' % (c, C_MIN))
+    return res, fails
 
 
 def main():
@@ -87,30 +133,15 @@ def main():
                           capture_output=True, text=True).stdout
     open(os.path.join(a.dir, '.spiceinit'), 'w').write(init)
     fails = []
-    res = {}
     ntr = sum(1 for line in open(a.netlist) if 'sg13_lv_' in line and line[:1] in 'XxMm')
     if a.kind == 'fill' and ntr:
         fails.append('%d transistor(s) in a fill cell' % ntr)
     v = run(a.dir, 'ext', a.netlist, a.cell, pins, a.kind, a.corner)
-    ivdd = abs(v['ivdd'])
-    res['supply_current_A'] = ivdd
-    lim = I_FILL if a.kind == 'fill' else I_MAX
-    if not ivdd < lim:
-        fails.append('supply current %.3g A >= %.3g A' % (ivdd, lim))
-    if a.kind in ('tie1', 'tie0'):
-        rail = VDD if a.kind == 'tie1' else 0.0
-        res['v_unloaded'] = v['vout']
-        res['v_10uA'] = v['vload']
-        if abs(v['vout'] - rail) > 0.01 * VDD:
-            fails.append('output %.4f V unloaded, rail %.2f V' % (v['vout'], rail))
-        if abs(v['vload'] - rail) > 0.05 * VDD:
-            fails.append('output %.4f V at 10 uA, rail %.2f V' % (v['vload'], rail))
+    s = None
     if a.kind == 'decap':
         s = run(a.dir, 'sch', a.schematic, a.cell, subckt_pins(a.schematic, a.cell), a.kind, a.corner)
-        res['c_extracted_F'] = v['c']
-        res['c_schematic_F'] = s['c']
-        if not (v['c'] >= s['c'] and v['c'] >= 1e-15):
-            fails.append('capacitance %.3g F below the schematic %.3g F (or 1 fF)' % (v['c'], s['c']))
+    res, more = judge(a.kind, v, s)
+    fails += more
     with open(os.path.join(a.dir, 'dc.result'), 'w') as f:
         f.write('cell %s\ncorner %s\nkind %s\n' % (a.cell, a.corner, a.kind))
         for k, x in res.items():

@@ -42,18 +42,22 @@ lef_gate() {  # DIR PAST GREP LABEL
     else bad "$label failed: $(tail -1 "$r/err")"; fi
 }
 
+# the supply pins of a design: VDD and VSS pins in its DEF, and ports of its CDL (sets sp, ports)
+supply() {  # DEF CDL DESIGN
+    sp=$(grep -cE '^ +- (VDD|VSS) \+ NET (VDD|VSS) \+ SPECIAL \+ DIRECTION INOUT' "$1" 2>/dev/null)
+    ports=$(awk -v c="$3" 'toupper($1)==".SUBCKT" {on = ($2==c); if (on) for(i=3;i<=NF;i++) print $i; next} $1=="+" && on {for(i=2;i<=NF;i++) print $i; next} {on=0}' "$2" 2>/dev/null | grep -cxE 'VDD|VSS')
+    [ "$sp" = 2 ] && [ "$ports" = 2 ]
+}
 for d in "${designs[@]}"; do
     r=$B/block/$d
     drt=$(sed -n 's/^drt_violations //p' "$r/metrics/route.txt" 2>/dev/null)
-    [ "$drt" = 0 ] && ok "$d: detailed routing, 0 violations" || bad "$d: detailed routing violations: ${drt:-none recorded}"
-    sp=$(grep -cE '^ +- (VDD|VSS) \+ NET (VDD|VSS) \+ SPECIAL \+ DIRECTION INOUT' "$r/$d.def" 2>/dev/null)
-    ports=$(awk -v c="$d" 'toupper($1)==".SUBCKT" {on = ($2==c); if (on) for(i=3;i<=NF;i++) print $i; next} $1=="+" && on {for(i=2;i<=NF;i++) print $i; next} {on=0}' "$r/$d.cdl" 2>/dev/null | grep -cxE 'VDD|VSS')
-    [ "$sp" = 2 ] && [ "$ports" = 2 ] && ok "$d: supply pins VDD and VSS in the DEF and ports of the block CDL" \
+    [ "$drt" = 0 ] && ok "$d: detailed routing, 0 violations (gate drt/inside-$d)" || bad "$d: detailed routing violations: ${drt:-none recorded}"
+    supply "$r/$d.def" "$r/$d.cdl" $d && ok "$d: supply pins VDD and VSS in the DEF and ports of the block CDL (gate supply/inside-$d)" \
         || bad "$d: supply pins: $sp of VDD/VSS in the DEF's PINS, $ports of them ports of $r/$d.cdl"
     drc=$(cat "$r/drc.result" 2>/dev/null)
-    [ "${drc%% *}" = 0 ] && ok "$d: kit DRC (--no_density) 0 errors" || bad "$d: kit DRC: ${drc:-no result}"
+    [ "${drc%% *}" = 0 ] && ok "$d: kit DRC (--no_density) 0 errors (gate block-drc/design-$d)" || bad "$d: kit DRC: ${drc:-no result}"
     lvs=$(cat "$r/lvs.result" 2>/dev/null)
-    [ "$lvs" = match ] && ok "$d: kit LVS (deep) matches the CDL from the Verilog" || bad "$d: kit LVS: ${lvs:-no result}"
+    [ "$lvs" = match ] && ok "$d: kit LVS (deep) matches the CDL from the Verilog (gate block-lvs/inside-$d)" || bad "$d: kit LVS: ${lvs:-no result}"
     dd=$r/damage; rm -rf "$dd"; mkdir -p "$dd"
     for k in $KINDS; do
         $K -r klayout/block_damage.py -rd gds="$r/$d.gds" -rd kind=$k -rd out="$dd/$k.gds" > "$dd/$k.what" 2>&1 \
@@ -71,24 +75,35 @@ for d in "${designs[@]}"; do
         v=$(cat "$r/damage/$k.result" 2>/dev/null || echo "no-result")
         what=$(sed 's/^block_damage [a-z0-9_]*: //' "$r/damage/$k.what" | head -1)
         echo "$k $v $what" >> "$r/damage.txt.tmp"
-        [ "$v" = mismatch ] && ok "$d: damaged ($k) caught by LVS: $what" || bad "$d: damaged ($k) NOT caught: LVS $v ($what)"
+        [ "$v" = mismatch ] && ok "$d: damaged ($k) caught by LVS: $what (gate block-lvs/past-$d-$k)" || bad "$d: damaged ($k) NOT caught: LVS $v ($what)"
     done
     mv "$r/damage.txt.tmp" "$r/damage.txt"
 done
 # the gates' just-past cases (and the DRC's at-limit case)
+# the supply pins: the serial adder's DEF without its VSS pin, and its CDL without the VSS port
+r=$B/block/cases/supply; rm -rf "$r"; mkdir -p "$r"; a=$B/block/serial_adder
+grep -vE '^ +- VSS \+ NET VSS \+ SPECIAL' "$a/serial_adder.def" > "$r/no_vss.def" 2>/dev/null
+awk 'toupper($1)==".SUBCKT" && $2=="serial_adder" {on = 1} on && ($1=="+" || toupper($1)==".SUBCKT") {gsub(/ VSS( |$)/, " ")} toupper($1)!=".SUBCKT" && $1!="+" {on = 0} {print}' \
+    "$a/serial_adder.cdl" > "$r/no_vss.cdl" 2>/dev/null
+if supply "$r/no_vss.def" "$a/serial_adder.cdl" serial_adder; then bad "gate supply/past-def: a DEF without its VSS pin passed"
+elif [ "$sp" = 1 ] && [ "$ports" = 2 ]; then ok "gate supply/past-def: the DEF without its VSS pin: $sp supply pin in the DEF, fails"
+else bad "gate supply/past-def: $sp supply pins in the DEF, $ports ports (want 1, 2)"; fi
+if supply "$a/serial_adder.def" "$r/no_vss.cdl" serial_adder; then bad "gate supply/past-cdl: a CDL without its VSS port passed"
+elif [ "$sp" = 2 ] && [ "$ports" = 1 ]; then ok "gate supply/past-cdl: the CDL without its VSS port: $ports supply port, fails"
+else bad "gate supply/past-cdl: $sp supply pins in the DEF, $ports ports (want 2, 1)"; fi
 r=$B/block/cases/overlap; rm -rf "$r"; mkdir -p "$r"; cp "$B/block/serial_adder/2_place.odb" "$r/" 2>/dev/null
 if SENREC_ROOT=$PWD RUN=$r openroad -exit -no_init tests/cases/block/overlap.tcl > "$r/log" 2>&1; then
-    bad "gate placement: a cell moved onto its neighbour passed check_placement"
-elif grep -q "DPL-0033" "$r/log"; then ok "gate placement: $(grep -o 'moved .*' "$r/log"): check_placement fails ($(grep -m1 overlaps "$r/log" | sed 's/^ *//'))"
-else bad "gate placement: $(tail -2 "$r/log")"; fi
+    bad "gate placement/past: a cell moved onto its neighbour passed check_placement"
+elif grep -q "DPL-0033" "$r/log"; then ok "gate placement/past: $(grep -o 'moved .*' "$r/log"): check_placement fails ($(grep -m1 overlaps "$r/log" | sed 's/^ *//'))"
+else bad "gate placement/past: $(tail -2 "$r/log")"; fi
 if [ -f "$B/block/rev_chain6/3_power.odb" ]; then
     r=$B/block/cases/drt_past/rev_chain6; rm -rf "$r"; mkdir -p "$r"; cp "$B/block/rev_chain6/3_power.odb" "$r/"
     if SENREC_DRT_END_ITER=1 block/run.sh "$r" 4_route openroad -exit -no_init block/flow/4_route.tcl > "$r/err" 2>&1; then
-        bad "gate DRT: the route with the router stopped early passed"
+        bad "gate drt/past: the route with the router stopped early passed"
     elif v=$(grep -o "[0-9]* detailed-routing violation(s) left" "$r/err") && [ ! -e "$r/rev_chain6.def" ] && [ ! -e "$r/4_route.odb" ]; then
-        ok "gate DRT: router stopped after one iteration: $v, no DEF written"
-    else bad "gate DRT: $(tail -2 "$r/err")"; fi
-else bad "gate DRT: no rev_chain6 run"; fi
+        ok "gate drt/past: router stopped after one iteration: $v, no DEF written"
+    else bad "gate drt/past: $(tail -2 "$r/err")"; fi
+else bad "gate drt/past: no rev_chain6 run"; fi
 g=$B/block/cases/drc_gate; rm -rf "$g"; mkdir -p "$g"
 for gap in 0.205 0.21; do
     ( $K -r klayout/block_damage.py -rd gds="$B/block/serial_adder/serial_adder.gds" -rd kind=m2_pair -rd gap=$gap \
@@ -97,8 +112,8 @@ for gap in 0.205 0.21; do
 done
 wait
 r1=$(cat "$g/drc_0.205.result" 2>/dev/null); r0=$(cat "$g/drc_0.21.result" 2>/dev/null)
-[ "$r1" = "1 M2.b:1" ] && ok "gate DRC: Metal2 0.205 apart: one error ($r1)" || bad "gate DRC: Metal2 0.205 apart: '$r1' (want 1 M2.b:1)"
-[ "${r0%% *}" = 0 ] && ok "gate DRC: Metal2 0.21 apart (the rule): clean" || bad "gate DRC: Metal2 0.21 apart: '$r0' (want 0)"
+[ "$r1" = "1 M2.b:1" ] && ok "gate block-drc/past: Metal2 0.205 apart: one error ($r1)" || bad "gate block-drc/past: Metal2 0.205 apart: '$r1' (want 1 M2.b:1)"
+[ "${r0%% *}" = 0 ] && ok "gate block-drc/inside: Metal2 0.21 apart (the rule): clean" || bad "gate block-drc/inside: Metal2 0.21 apart: '$r0' (want 0)"
 
 for sp in 0.205 0.21; do
     r=$B/block/cases/lef_m3_$sp/serial_adder; rm -rf "$r"; mkdir -p "$r"
@@ -116,7 +131,7 @@ j = lef.index('  OBS\n', i) + len('  OBS\n')
 lef = lef[:j] + f'    LAYER Metal3 ;\n      RECT 1.000 {top - 0.2:.3f} 2.000 {top:.3f} ;\n' + lef[j:]
 open(out, 'w').write(lef)
 PY
-    lef_gate "$r" $([ $sp = 0.205 ] && echo 1 || echo 0) "macro ecrl_inv has Metal3" "gate straps (LEF): ecrl_inv Metal3 $sp from a strap"
+    lef_gate "$r" $([ $sp = 0.205 ] && echo 1 || echo 0) "macro ecrl_inv has Metal3" "gate block-strap-m3/$([ $sp = 0.205 ] && echo past || echo inside): ecrl_inv Metal3 $sp from a strap"
 done
 
 for short in 0.005 0; do
@@ -138,7 +153,7 @@ k = lef.index('  END PC\n', j)
 pin = re.sub(r'RECT (\S+) \S+ (\S+) \S+ ;', lambda m: f'RECT {m.group(1)} {lo:.3f} {m.group(2)} {hi:.3f} ;', lef[j:k])
 open(out, 'w').write(lef[:j] + pin + lef[k:])
 PY
-    lef_gate "$r" $([ $short != 0 ] && echo 1 || echo 0) "does not cover the PC. strap landing" "gate straps (bar): ecrl_inv's bar $short short of the Via2 landings"
+    lef_gate "$r" $([ $short != 0 ] && echo 1 || echo 0) "does not cover the PC. strap landing" "gate block-strap-bar/$([ $short != 0 ] && echo past || echo inside): ecrl_inv's bar $short short of the Via2 landings"
 done
 
 # bad input: each case's floorplan stops with its message, nothing written

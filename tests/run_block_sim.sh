@@ -35,22 +35,22 @@ bad() { echo "FAIL $*"; n=$((n+1)); fail=1; }
 if [ ! -f "$SPEC" ]; then bad "specification not found at $SPEC"
 else
     if msg=$(python3 tests/check_spec_values.py "$SPEC" tech/corners.txt block/sim/targets.txt spice/targets.txt 2>&1); then
-        ok "specification values: $msg"
+        ok "specification values: $msg (gate spec/inside)"
     else bad "specification values: $msg"; fi
     # drifted copies (tests/cases/block_sim): one corner's Vdd, one target's limit; each named alone
     msg=$(python3 tests/check_spec_values.py "$SPEC" tests/cases/block_sim/corners_drift.txt block/sim/targets.txt 2>&1)
     [ $? = 1 ] && [ "$(echo "$msg" | wc -l)" = 1 ] && echo "$msg" | grep -q "corners_drift.txt:.*1.1, .* differs from specification §3" \
-        && ok "specification values: a corner's Vdd drifted is caught: ${msg#*: }" || bad "specification values: drifted corner not caught: $msg"
+        && ok "specification values: a corner's Vdd drifted is caught: ${msg#*: } (gate spec/past-corner)" || bad "specification values: drifted corner not caught: $msg"
     msg=$(python3 tests/check_spec_values.py "$SPEC" tech/corners.txt tests/cases/block_sim/targets_drift.txt 2>&1)
     [ $? = 1 ] && [ "$(echo "$msg" | wc -l)" = 1 ] && echo "$msg" | grep -q "targets_drift.txt:.*limit 0.6, but specification §8.3 states 0.5" \
-        && ok "specification values: a target's limit drifted is caught: ${msg#*: }" || bad "specification values: drifted limit not caught: $msg"
+        && ok "specification values: a target's limit drifted is caught: ${msg#*: } (gate spec/past-limit)" || bad "specification values: drifted limit not caught: $msg"
     # the cells' targets (spice/targets.txt): a §6 limit drifted, a §6 target naming the wrong column
     msg=$(python3 tests/check_spec_values.py "$SPEC" tech/corners.txt tests/cases/block_sim/targets6_limit.txt 2>&1)
     [ $? = 1 ] && [ "$(echo "$msg" | wc -l)" = 1 ] && echo "$msg" | grep -q "targets6_limit.txt:.*limit 0.8, but specification §6 states 0.75" \
-        && ok "specification values: a §6 limit drifted is caught: ${msg#*: }" || bad "specification values: drifted §6 limit not caught: $msg"
+        && ok "specification values: a §6 limit drifted is caught: ${msg#*: } (gate spec/past-limit6)" || bad "specification values: drifted §6 limit not caught: $msg"
     msg=$(python3 tests/check_spec_values.py "$SPEC" tech/corners.txt tests/cases/block_sim/targets6_entry.txt 2>&1)
     [ $? = 1 ] && [ "$(echo "$msg" | wc -l)" = 1 ] && echo "$msg" | grep -q "targets6_entry.txt:.*is not an entry of a table of specification §6" \
-        && ok "specification values: a §6 target in the wrong column is caught: ${msg#*: }" || bad "specification values: §6 wrong column not caught: $msg"
+        && ok "specification values: a §6 target in the wrong column is caught: ${msg#*: } (gate spec/past-column6)" || bad "specification values: §6 wrong column not caught: $msg"
 fi
 
 # 2. per design: the extractions' checks (scripts/check_extracted.sh) pass on the CDL and fail on
@@ -64,12 +64,12 @@ for d in "${designs[@]}"; do
         "$r/$d.cdl" > "$cx/one_more.cdl"
     for net in "$r/pex/$d.pex.sp" "$r/kpex/$d.kpex.sp"; do
         x=$(basename "$net")
-        if m=$(SENREC=$SENREC bash scripts/check_extracted.sh "$net" $d "$r/$d.cdl" flat 2>&1); then ok "$d: $x: ports and transistors as the CDL ($m)"
+        if m=$(SENREC=$SENREC bash scripts/check_extracted.sh "$net" $d "$r/$d.cdl" flat 2>&1); then ok "$d: $x: ports and transistors as the CDL ($m) (gate extract/inside-$d-${x%%.sp})"
         else bad "$d: $x: $m"; fi
         m=$(SENREC=$SENREC bash scripts/check_extracted.sh "$net" $d "$cx/no_vss.cdl" flat 2>&1)
-        [ $? = 1 ] && echo "$m" | grep -q "extracted pins .* differ" && ok "$d: $x against a CDL without VSS: $m" || bad "$d: $x: a CDL without VSS not caught: $m"
+        [ $? = 1 ] && echo "$m" | grep -q "extracted pins .* differ" && ok "$d: $x against a CDL without VSS: $m (gate extract/past-port-$d-${x%%.sp})" || bad "$d: $x: a CDL without VSS not caught: $m"
         m=$(SENREC=$SENREC bash scripts/check_extracted.sh "$net" $d "$cx/one_more.cdl" flat 2>&1)
-        [ $? = 1 ] && echo "$m" | grep -q "transistors extracted, the schematic has" && ok "$d: $x against a CDL with a transistor more in each ecrl_inv and nsrb_buf: $m" || bad "$d: $x: a transistor more not caught: $m"
+        [ $? = 1 ] && echo "$m" | grep -q "transistors extracted, the schematic has" && ok "$d: $x against a CDL with a transistor more in each ecrl_inv and nsrb_buf: $m (gate extract/past-device-$d-${x%%.sp})" || bad "$d: $x: a transistor more not caught: $m"
     done
 done
 
@@ -82,7 +82,7 @@ for d in "${designs[@]}"; do
         if [ "$(cat "$r/function" 2>/dev/null)" = PASS ]; then ok "$d $c T=$t: static reference computes the function"
         else bad "$d $c T=$t: static reference: $(tail -1 "$r/check.log" 2>/dev/null || echo no run)"; fi
         fm=$(cat "$m/function" 2>/dev/null) fk=$(cat "$k/function" 2>/dev/null)
-        if [ -n "$fm" ] && [ "$fm" = "$fk" ]; then ok "$d $c T=$t: function $fm after Magic and after klayout-pex"
+        if [ -n "$fm" ] && [ "$fm" = "$fk" ]; then ok "$d $c T=$t: function $fm after Magic and after klayout-pex$([ "$fm" = PASS ] && echo " (gate block-function/inside-$d-$c-$t)")"
         else bad "$d $c T=$t: function ${fm:-no run} after Magic, ${fk:-no run} after klayout-pex"; fi
         if a=$("$SENREC" agree --within $KPEX_WITHIN --keys e_cycle,e_in,recovered "$m/measure.result" "$k/measure.result" 2>&1); then
             ok "$d $c T=$t: Magic and klayout-pex: $(echo $a)"
@@ -118,7 +118,7 @@ if printf '%s\n' "${designs[@]}" | grep -qx $d; then
            SENREC=$SENREC scripts/extract.sh "$r/$d.gds" $d "$r/$d.cdl" "$r/pex" flat || exit 1
            SENREC=$SENREC sh spice/run_block_bench.sh block/sim/$d.yaml magic typ_1p20V_25C 10n "$r/sim" "$r/pex/$d.pex.sp" || exit 1
          ) > "$dd/log" 2>&1; then
-        if [ "$(cat "$r/sim/function")" = FAIL ]; then ok "damage inputs_swapped (u_p .a/.ab exchanged): block bench fails function: $(tail -1 "$r/sim/check.log" | cut -c1-120)"
+        if [ "$(cat "$r/sim/function")" = FAIL ]; then ok "damage inputs_swapped (u_p .a/.ab exchanged): block bench fails function: $(tail -1 "$r/sim/check.log" | cut -c1-120) (gate block-function/past)"
         else bad "damage inputs_swapped: the block bench passed the damaged adder"; fi
     else bad "damage inputs_swapped: the damaged block was not built and simulated: $(tail -3 "$dd/log")"; fi
 fi

@@ -45,14 +45,10 @@ while IFS='|' read -r macro edit rect want; do
         {print}' lib/senrec.lef > $d/strap$i.lef
     if cmp -s lib/senrec.lef $d/strap$i.lef; then echo "FAIL strap case $i: $macro $edit not found"; fail=1; continue; fi
     if build/cmake/senrec lef-check --lef $d/strap$i.lef --straps-only > $d/strap$i.log 2>&1; then got=pass; else got=fail; fi
-    if [ $got = $want ]; then echo "ok   strap case $i: $macro $edit [$rect]: $got"
+    if [ $got = $want ]; then echo "ok   strap case $i: $macro $edit [$rect]: $got (gate lef-straps/$([ $want = fail ] && echo past || echo inside)-$i)"
     else echo "FAIL strap case $i: $macro $edit [$rect]: $got, want $want"; cat $d/strap$i.log; fail=1; fi
 done < tests/cases/straps/lef.txt
-# the committed LEF equals the regenerated one (in a git checkout)
-if git rev-parse --git-dir > /dev/null 2>&1 && git ls-files --error-unmatch lib/senrec.lef > /dev/null 2>&1; then
-    if git diff --quiet -- lib/senrec.lef; then echo "ok   lib/senrec.lef equals the committed one"
-    else echo "FAIL lib/senrec.lef differs from the committed one:"; git diff --stat -- lib/senrec.lef; fail=1; fi
-else
-    echo "FAIL lib/senrec.lef is not committed"; fail=1
-fi
+# the committed LEF equals the regenerated one (scripts/committed.sh; its own cases: tests/gates/ci.sh)
+if msg=$(bash scripts/committed.sh lib/senrec.lef 2>&1); then echo "ok   lib/senrec.lef equals the committed one"
+else echo "FAIL $msg"; fail=1; fi
 exit $fail

@@ -72,18 +72,19 @@ for f in $(ls $d/case*.case 2>/dev/null | sort -V); do
     if [ "$drcwant" = clean ]; then [ "${drc%% *}" = 0 ] && drcok=1 || drcok=0
     else case "$drc" in *"$drcwant:"*) drcok=1;; *) drcok=0;; esac; fi
     what="$name $cell $edit [$box]: strap-check $got (want $want), strapped DRC '${drc:-none}' (want $drcwant)"
-    if [ "$got" = "$want" ] && [ $drcok = 1 ]; then ok "$what"; else bad "$what"; cat $d/$name.check; fi
+    tag="gate straps/$([ "$want" = fail ] && echo past || echo inside)-$name"
+    if [ "$got" = "$want" ] && [ $drcok = 1 ]; then ok "$what ($tag)"; else bad "$what ($tag)"; cat $d/$name.check; fi
 done
 for c in "${composed[@]}"; do
     drc=$(cat $d/$c.drc 2>/dev/null) lvs=$(cat $d/$c.lvs 2>/dev/null)
-    if [ "${drc%% *}" = 0 ] && [ "$lvs" = match ]; then ok "$c with the six straps drawn: DRC 0, LVS match"
+    if [ "${drc%% *}" = 0 ] && [ "$lvs" = match ]; then ok "$c with the six straps drawn: DRC 0, LVS match (gate strap-short/inside-$c)"
     else bad "$c with the six straps drawn: DRC '${drc:-none}', LVS '${lvs:-none}'"; fi
 done
 if [ -n "$dmg" ]; then
     if $S strap-check --gds $d/$dmg.short.gds --cell $dmg > $d/$dmg.short.check 2>&1; then
         bad "$dmg damaged ($(cat $d/$dmg.short.txt)): strap-check passed it"
     elif [ "$(cat $d/$dmg.short.lvs 2>/dev/null)" = mismatch ]; then
-        ok "$dmg damaged ($(cat $d/$dmg.short.txt)): strap-check: $(head -1 $d/$dmg.short.check | sed 's/^strap-check: //'); strapped LVS: mismatch"
+        ok "$dmg damaged ($(cat $d/$dmg.short.txt)): strap-check: $(head -1 $d/$dmg.short.check | sed 's/^strap-check: //'); strapped LVS: mismatch (gate strap-short/past)"
     else
         bad "$dmg damaged: strapped LVS '$(cat $d/$dmg.short.lvs 2>/dev/null)', want mismatch"
     fi

@@ -145,16 +145,16 @@ fi
 line=$(grep -n '^channel_pitch_narrow' tech/template.txt | cut -d: -f1)
 sed 's/^channel_pitch_narrow .*/channel_pitch_narrow 0.39/' tech/template.txt > "$out/t_narrow.txt"
 sed 's/^channel_pitch_narrow .*/channel_pitch_narrow 0.395/' tech/template.txt > "$out/t_narrow_ok.txt"
-expect "ladder: narrow pitch under the rules" 1 "t_narrow.txt:$line: channel_pitch_narrow 0.390 is outside 0.395 .. 0.420" env SENREC_TEMPLATE="$out/t_narrow.txt" "$senrec" place-route --cdl $dir/good.cdl --sizes $dir/c.yaml --cell c --out "$out/nar"
-expect "ladder: narrow pitch at the rules' limit" 0 "rung plain" env SENREC_TEMPLATE="$out/t_narrow_ok.txt" "$senrec" place-route --cdl $dir/good.cdl --sizes $dir/c.yaml --cell c --out "$out/nar_ok"
+expect "ladder: narrow pitch under the rules (gate pitch/past)" 1 "t_narrow.txt:$line: channel_pitch_narrow 0.390 is outside 0.395 .. 0.420" env SENREC_TEMPLATE="$out/t_narrow.txt" "$senrec" place-route --cdl $dir/good.cdl --sizes $dir/c.yaml --cell c --out "$out/nar"
+expect "ladder: narrow pitch at the rules' limit (gate pitch/inside)" 0 "rung plain" env SENREC_TEMPLATE="$out/t_narrow_ok.txt" "$senrec" place-route --cdl $dir/good.cdl --sizes $dir/c.yaml --cell c --out "$out/nar_ok"
 # the recovered fraction of specification §5.5 (1 - E / drawn) beside returned / up on the ramps:
 # a synthetic line whose parts are known (tests/cases/measure/recovered.spec)
 expect "measure: recovered fraction and ramp return" 0 "E/cycle 4.201 fJ (drawn 7.201, recovered 41.7 %; ramps up 6.000, returned 3.000 (50.0 %), holds 1.201, lows 0.000" "$senrec" measure --spec $m/recovered.spec --wave $m/recovered.wave --out "$out/mr"
 # senrec agree (two code paths within a tolerance): 1.99 % apart within 2 %, 2.01 % past it, and a
 # result without the key named by file:line
 g=tests/cases/targets
-expect "agree: 1.99 % apart within 2 %" 0 "agree e_cycle" "$senrec" agree --within 0.02 --keys e_cycle,e_in $g/a.result $g/b_inside.result
-expect "agree: 2.01 % apart past 2 %" 3 "DISAGREE e_cycle: 1e-13 against 9.799e-14, 2.01 % apart" "$senrec" agree --within 0.02 --keys e_cycle,e_in $g/a.result $g/b_past.result
+expect "agree: 1.99 % apart within 2 % (gate agree-cmd/inside)" 0 "agree e_cycle" "$senrec" agree --within 0.02 --keys e_cycle,e_in $g/a.result $g/b_inside.result
+expect "agree: 2.01 % apart past 2 % (gate agree-cmd/past)" 3 "DISAGREE e_cycle: 1e-13 against 9.799e-14, 2.01 % apart" "$senrec" agree --within 0.02 --keys e_cycle,e_in $g/a.result $g/b_past.result
 expect "agree: a key missing" 1 "b_nokey.result:1: no 'e_cycle' line" "$senrec" agree --within 0.02 --keys e_cycle $g/a.result $g/b_nokey.result
 # senrec targets (the specification's targets against the unmet list): synthetic runs of design d
 # with each kind of target at its limit (met) and just past it (unmet), one at a time
@@ -171,22 +171,22 @@ tg() {  # NAME WANT_RC PATTERN UNMET-LIST
     expect "targets: $1" "$2" "$3" "$senrec" targets --targets $g/targets.txt --runs "$out/runs" --unmet $g/$4 --out "$out/unmet.txt"
 }
 runs "$out/runs" PASS 1 0.999 0.95
-tg "every target at its limit" 0 "targets: 4, consistent with the unmet list" none.txt
+tg "every target at its limit (gate targets/at-limit)" 0 "targets: 4, consistent with the unmet list" none.txt
 grep -q . "$out/unmet.txt" && { echo "FAIL targets: unmet rows written though every target is met"; fail=1; }
 runs "$out/runs" PASS 1.001 0.999 0.95
-tg "E ratio just past <= 1, unlisted" 3 "UNMET-UNLISTED  d.e_le (d): magic.c.1u:e_cycle / magic.c.10n:e_cycle <= 1, measured 1.001" none.txt
-tg "E ratio just past <= 1, listed" 0 "unmet           d.e_le" e_le.txt
+tg "E ratio just past <= 1, unlisted (gate targets/le-past)" 3 "UNMET-UNLISTED  d.e_le (d): magic.c.1u:e_cycle / magic.c.10n:e_cycle <= 1, measured 1.001" none.txt
+tg "E ratio just past <= 1, listed (gate targets/listed)" 0 "unmet           d.e_le" e_le.txt
 grep -q '^d.e_le (d, specification §8.2 "E(1 us) <= E(10 ns)"): measured 1.001' "$out/unmet.txt" || { echo "FAIL targets: the unmet row lacks its figure"; fail=1; }
 runs "$out/runs" PASS 1 1 0.95
-tg "strict < at equality" 3 "UNMET-UNLISTED  d.below (d): magic.c.10n:e_cycle / static.c.10n:e_cycle < 1, measured 1" none.txt
+tg "strict < at equality (gate targets/lt-past)" 3 "UNMET-UNLISTED  d.below (d): magic.c.10n:e_cycle / static.c.10n:e_cycle < 1, measured 1" none.txt
 runs "$out/runs" PASS 1 0.999 0.9499
-tg "recovered just under >= 0.95" 3 "UNMET-UNLISTED  d.rec (d): magic.c.150n:recovered >= 0.95, measured 0.9499" none.txt
+tg "recovered just under >= 0.95 (gate targets/ge-past)" 3 "UNMET-UNLISTED  d.rec (d): magic.c.150n:recovered >= 0.95, measured 0.9499" none.txt
 runs "$out/runs" FAIL 1 0.999 0.95
-tg "function failed" 3 "UNMET-UNLISTED  d.fn (d): function magic.c.10n" none.txt
+tg "function failed (gate targets/function-past)" 3 "UNMET-UNLISTED  d.fn (d): function magic.c.10n" none.txt
 runs "$out/runs" PASS 1 0.999 0.95
-tg "a listed target met (stale)" 3 "STALE           d.e_le" e_le.txt
+tg "a listed target met, stale (gate targets/stale)" 3 "STALE           d.e_le" e_le.txt
 rm -rf "$out/runs/d/sim/magic.c.150n"
-tg "a run missing" 3 "DID-NOT-RUN     d.rec (d): magic.c.150n:recovered >= 0.95, measured no run" none.txt
+tg "a run missing (gate targets/not-run)" 3 "DID-NOT-RUN     d.rec (d): magic.c.150n:recovered >= 0.95, measured no run" none.txt
 expect "targets: bad operator" 1 "bad_op.txt:2: operator must be <=, <, >= or >, got '=<'" "$senrec" targets --targets $g/bad_op.txt --runs "$out/runs" --unmet $g/none.txt --out "$out/ub"
 expect "targets: unknown target listed" 1 "unknown.txt:2: no target d.zz in" "$senrec" targets --targets $g/targets.txt --runs "$out/runs" --unmet $g/unknown.txt --out "$out/uu"
 for x in ub uu; do [ -e "$out/$x" ] && { echo "FAIL targets: bad input left $x"; fail=1; }; done

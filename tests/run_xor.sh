@@ -8,7 +8,7 @@ d=$B/xor; rm -rf "$d"; mkdir -p "$d"
 gds=""; for c in "$@"; do gds="$gds $B/$c/$c.gds"; done
 fail=0
 if scripts/klayout.sh -r klayout/xor_kit.py -rd gds="$gds" -rd kit=$kit -rd out=$d/cells.result; then
-    echo "ok   xor: $# senrec cells, none equal to a kit cell"
+    echo "ok   xor: $# senrec cells, none equal to a kit cell (gate xor/inside)"
 else
     echo "FAIL xor: a senrec cell equals a kit cell:"; cat $d/cells.result; fail=1
 fi
@@ -16,7 +16,7 @@ scripts/klayout.sh -r klayout/kit_copy.py -rd kit=$kit -rd cell=sg13g2_inv_1 -rd
 if scripts/klayout.sh -r klayout/xor_kit.py -rd gds="$d/copied.gds" -rd kit=$kit -rd out=$d/copied.result > /dev/null 2>&1; then
     echo "FAIL xor: a renamed copy of sg13g2_inv_1 was not caught"; fail=1
 elif grep -q "copied EQUALS .*sg13g2_inv_1" $d/copied.result; then
-    echo "ok   xor caught the renamed kit cell: $(cat $d/copied.result)"
+    echo "ok   xor caught the renamed kit cell: $(cat $d/copied.result) (gate xor/past)"
 else
     echo "FAIL xor: no verdict on the copied cell"; cat $d/copied.result; fail=1
 fi

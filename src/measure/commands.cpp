@@ -1,5 +1,10 @@
 // senrec measure: one post-layout bench's energy figures; senrec fit: E(T) = a/T + b over a sweep.
 // Exit status: 0 within bounds, 3 a stated bound broken (balance or fit residual), 1 bad input.
+// Every bound and every number read (options, result files) must be finite, or it is bad input
+// (exit 1, naming the option or file:line). A figure computed from finite inputs that is not
+// finite itself (a balance or a fit out of range) can be judged against no bound: the check has
+// failed, exit 3, with a line saying which figure. Every comparison with a bound is written so that
+// a NaN fails it: !(figure <= bound) is a failure.
 #include "commands.h"
 #include "measure/measure.h"
 #include "util/cli.h"
@@ -8,6 +13,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <map>
 #include <fstream>
 #include <set>
@@ -15,24 +21,27 @@
 
 using namespace senrec;
 
+// an option's value: "WHAT: 'x' is not a number", or "WHAT is not a finite number: 'nan'" (nan,
+// inf, 1e999: strtod reads an overflow as inf)
 static double number(const std::string& s, const std::string& what) {
-    try {
-        size_t k = 0;
-        double v = std::stod(s, &k);
-        if (k == s.size()) return v;
-    } catch (const std::exception&) {
-    }
-    throw Error(what + ": '" + s + "' is not a number");
+    char* end = nullptr;
+    double v = std::strtod(s.c_str(), &end);
+    if (s.empty() || end == s.c_str() || *end) throw Error(what + ": '" + s + "' is not a number");
+    if (!std::isfinite(v)) throw Error(what + " is not a finite number: '" + s + "'");
+    return v;
 }
 
 int cmd_measure(const std::vector<std::string>& args) {
     auto o = parse_options("measure", args, {"--spec", "--wave", "--out", "--max-balance"});
     if (o.get("--spec").empty() || o.get("--wave").empty() || o.get("--out").empty() || !o.positional.empty())
         throw Error("measure: usage --spec F --wave F --out F [--max-balance X]");
+    // the bound first: a bad bound is refused before anything is measured or written
+    const bool check_balance = !o.get("--max-balance").empty();
+    const double bound = check_balance ? number(o.get("--max-balance"), "measure --max-balance") : 0.0;
     auto s = measure::read_spec(o.get("--spec"));
     auto t = sim::read_wrdata(o.get("--wave"));
     auto r = measure::measure(t, s);
-    if (!o.get("--max-balance").empty()) {
+    if (check_balance) {
         // the balance bound speaks for every input combination only if each one is measured
         std::set<std::string> seen;
         size_t bits = 0;
@@ -78,10 +87,15 @@ int cmd_measure(const std::vector<std::string>& args) {
                 100 * r.recovered, r.e_up * 1e15, r.e_down * 1e15, 100 * r.ramp_return, r.e_hold * 1e15,
                 r.e_low * 1e15, r.e_static * 1e15, r.delay_mean * 1e12,
                 r.balance < 0 ? "n/a" : (std::to_string(100 * r.balance) + " %").c_str());
-    if (!o.get("--max-balance").empty()) {
-        double bound = number(o.get("--max-balance"), "measure --max-balance");
+    if (check_balance) {
         if (r.balance < 0) throw Error("measure: " + o.get("--spec") + " has no history class with two input combinations to balance");
-        if (r.balance > bound) {
+        if (!std::isfinite(r.balance)) {  // measure() keeps a NaN of any phase or class (measure.h)
+            std::printf("BALANCE BROKEN %s %s %s: the balance figure is not a finite number (%g): the clock charge "
+                        "per input combination is out of range\n",
+                        s.cell.c_str(), s.corner.c_str(), s.fault.c_str(), r.balance);
+            return 3;
+        }
+        if (!(r.balance <= bound)) {
             std::printf("BALANCE BROKEN %s %s %s: %.3f %% > bound %.3f %%\n", s.cell.c_str(), s.corner.c_str(),
                         s.fault.c_str(), 100 * r.balance, 100 * bound);
             return 3;
@@ -91,17 +105,17 @@ int cmd_measure(const std::vector<std::string>& args) {
     return 0;
 }
 
-// a result file of `senrec measure`: key value lines
-static std::map<std::string, std::string> read_result(const std::string& path) {
+// a result file of `senrec measure`: key value lines, every key the fit needs present
+static KeyValues read_result(const std::string& path) {
     auto r = read_key_values(path, "measure result");
-    std::map<std::string, std::string> kv;
-    for (const char* k : {"T", "e_cycle", "q_pc", "vdd", "cell"}) kv[k] = r.get(k);
-    return kv;
+    for (const char* k : {"T", "e_cycle", "q_pc", "vdd", "cell"}) r.get(k);
+    return r;
 }
 
 // senrec agree: the same figures from two code paths (e.g. `senrec measure` and ngspice's own
 // integrals, or two extractions) within a relative tolerance: |a - b| <= within * max(|a|, |b|).
-// Exit 0 all agree, 3 any key disagrees, 1 bad input.
+// Exit 0 all agree, 3 any key disagrees, 1 bad input (a value or --within not a finite number
+// among them). A relative difference that is not finite (two values out of range) disagrees: 3.
 int cmd_agree(const std::vector<std::string>& args) {
     auto o = parse_options("agree", args, {"--within", "--keys"});
     if (o.get("--within").empty() || o.get("--keys").empty() || o.positional.size() != 2)
@@ -118,7 +132,13 @@ int cmd_agree(const std::vector<std::string>& args) {
         double x = a.num(k), y = b.num(k);
         double m = std::max(std::fabs(x), std::fabs(y));
         double rel = m > 0 ? std::fabs(x - y) / m : 0.0;
-        bool ok = rel <= within;
+        if (!std::isfinite(rel)) {
+            ++bad;
+            std::printf("DISAGREE %s: %.6g against %.6g, their relative difference is not a finite number (within %.2f %%)\n",
+                        k.c_str(), x, y, 100 * within);
+            continue;
+        }
+        bool ok = rel <= within;  // false for a NaN too (caught above with its own line)
         bad += !ok;
         std::printf("%s %s: %.6g against %.6g, %.2f %% apart (within %.2f %%)\n", ok ? "agree" : "DISAGREE", k.c_str(), x,
                     y, 100 * rel, 100 * within);
@@ -130,17 +150,26 @@ int cmd_fit(const std::vector<std::string>& args) {
     auto o = parse_options("fit", args, {"--out", "--max-residual"});
     if (o.get("--out").empty() || o.positional.empty())
         throw Error("fit: usage --out F [--max-residual X] RESULT...");
+    const bool check_residual = !o.get("--max-residual").empty();
+    const double bound = check_residual ? number(o.get("--max-residual"), "fit --max-residual") : 0.0;
     std::vector<measure::FitPoint> pts;
     double vdd = 0;
     std::string cell;
     for (const auto& p : o.positional) {
-        auto kv = read_result(p);
-        if (!cell.empty() && kv["cell"] != cell) throw Error(p + ": cell " + kv["cell"] + ", expected " + cell);
-        cell = kv["cell"];
-        vdd = number(kv["vdd"], p);
-        pts.push_back({number(kv["T"], p), number(kv["e_cycle"], p), number(kv["q_pc"], p)});
+        auto kv = read_result(p);  // num(): file:line when a value is not a finite number
+        const std::string& c = kv.get("cell");
+        if (!cell.empty() && c != cell) throw Error(p + ": cell " + c + ", expected " + cell);
+        cell = c;
+        vdd = kv.num("vdd");
+        if (!(vdd > 0)) throw Error(p, kv.kv.at("vdd").second, "vdd must be above 0, got '" + kv.get("vdd") + "'");
+        pts.push_back({kv.num("T"), kv.num("e_cycle"), kv.num("q_pc")});
     }
     auto f = measure::fit(pts, vdd);
+    if (!std::isfinite(f.a) || !std::isfinite(f.b) || !std::isfinite(f.residual)) {
+        std::printf("FIT RESIDUAL BROKEN %s: the fit is not a finite number (a %g, b %g, max residual %g): the energies "
+                    "are out of range\n", cell.c_str(), f.a, f.b, f.residual);
+        return 3;
+    }
     std::ostringstream out;
     out << "cell " << cell << "\npoints " << pts.size() << "\na " << f.a << "\nb " << f.b << "\nC " << f.C << "\nR " << f.R
         << "\nVt " << f.Vt << "\nresidual " << f.residual << "\nrms " << f.rms << "\n";
@@ -148,9 +177,8 @@ int cmd_fit(const std::vector<std::string>& args) {
     write_file_atomic(o.get("--out"), out.str());
     std::printf("fit %s: E = %.4g/T + %.4g  (C %.3g F, R %.3g ohm, Vt %.3f V), max residual %.2f %%\n", cell.c_str(),
                 f.a, f.b, f.C, f.R, f.Vt, 100 * f.residual);
-    if (!o.get("--max-residual").empty()) {
-        double bound = number(o.get("--max-residual"), "fit --max-residual");
-        if (f.residual > bound) {
+    if (check_residual) {
+        if (!(f.residual <= bound)) {
             std::printf("FIT RESIDUAL BROKEN %s: %.2f %% > bound %.2f %%\n", cell.c_str(), 100 * f.residual, 100 * bound);
             return 3;
         }

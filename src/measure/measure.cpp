@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <limits>
 #include <sstream>
 
 namespace senrec {
@@ -228,11 +229,18 @@ Result measure(const sim::Table& tab, const Spec& s) {
             for (double x : m.second) mean += x;
             mean /= m.second.size();
             (m.first ? r.spread_repeat : r.spread_change) += mean;
-            if (m.second.size() < 2 || mean <= 0) continue;
+            if (m.second.size() < 2 || (std::isfinite(mean) && mean <= 0)) continue;
             double lo = *std::min_element(m.second.begin(), m.second.end());
             double hi = *std::max_element(m.second.begin(), m.second.end());
             double b = (hi - lo) / mean;
-            if (b > r.balance) {
+            // a charge out of range (inf, NaN) makes the figure NaN, and a NaN never compares
+            // greater: kept here, so that the bound's check sees it and fails (cmd_measure)
+            for (double x : m.second)
+                if (!std::isfinite(x)) b = std::numeric_limits<double>::quiet_NaN();
+            if (!std::isfinite(b)) {
+                r.balance = std::numeric_limits<double>::quiet_NaN();
+                r.balance_phase = ph.first;
+            } else if (!std::isnan(r.balance) && b > r.balance) {
                 r.balance = b;
                 r.balance_phase = ph.first;
             }
@@ -246,7 +254,7 @@ Fit fit(const std::vector<FitPoint>& pts, double vdd) {
     // least squares of E = a x + b with x = 1/T, weighted by 1/E (relative deviations)
     double sw = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
     for (const auto& p : pts) {
-        if (p.T <= 0 || p.E <= 0) throw Error("fit: ramp times and energies must be positive");
+        if (!(p.T > 0 && p.E > 0)) throw Error("fit: ramp times and energies must be positive");
         double w = 1.0 / (p.E * p.E), x = 1.0 / p.T;
         sw += w; sx += w * x; sy += w * p.E; sxx += w * x * x; sxy += w * x * p.E;
     }
@@ -258,7 +266,9 @@ Fit fit(const std::vector<FitPoint>& pts, double vdd) {
     double ss = 0;
     for (const auto& p : pts) {
         double d = std::fabs(f.a / p.T + f.b - p.E) / p.E;
-        f.residual = std::max(f.residual, d);
+        // std::max would drop a NaN (it compares false): a point that cannot be fitted makes the
+        // residual NaN, and the bound's check fails on it (cmd_fit)
+        f.residual = std::isnan(d) || std::isnan(f.residual) ? d + f.residual : std::max(f.residual, d);
         ss += d * d;
     }
     f.rms = std::sqrt(ss / pts.size());

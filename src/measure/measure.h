@@ -65,7 +65,8 @@ struct Result {
     std::map<std::string, std::pair<double, double>> by_data;  // bits -> (q, e)
     std::map<std::string, int> by_data_n;
     // per clock phase and history class (inputs repeated / changed): (max - min) / mean of the
-    // group charges; balance is the worst; -1: no class has two input combinations
+    // group charges; balance is the worst; -1: no class has two input combinations; NaN: a class's
+    // charge is out of range (not finite), which no bound passes
     double balance = -1;
     int balance_phase = -1;                       // the phase where it was found
     double spread_repeat = 0, spread_change = 0;  // mean charge of the repeat / change classes

@@ -10,8 +10,11 @@
 // reads both compares them, tests/run_block_sim.sh).
 // The unmet list (block/sim/unmet.txt) names the IDs not met today, one a line.
 // Exit 0: every target is met or listed, every listed one is unmet; 3: a target not met and not
-// listed, a listed one met (stale), or a run missing (a check that did not run has failed);
-// 1: bad input (file:line). --out writes the unmet rows with their measured figures.
+// listed, a listed one met (stale), a run missing or its figure unreadable (DID-NOT-RUN: a check
+// that did not run has failed; a value that is not a finite number is unreadable), or a ratio of
+// two read figures that is not finite (NOT-FINITE), listed or not: a NaN meets and misses no
+// limit; 1: bad input (file:line; a limit that is not a finite number among them). --out writes the
+// unmet rows with their measured figures.
 #include "commands.h"
 #include "util/cli.h"
 #include "util/error.h"
@@ -20,6 +23,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <map>
 #include <set>
@@ -100,13 +104,11 @@ std::vector<Target> read_targets(const std::string& path) {
             t.op = tok[k];
             if (t.op != "<=" && t.op != "<" && t.op != ">=" && t.op != ">")
                 throw Error(path, n, "operator must be <=, <, >= or >, got '" + t.op + "'");
-            try {
-                size_t used = 0;
-                t.limit = std::stod(tok[k + 1], &used);
-                if (used != tok[k + 1].size()) throw std::invalid_argument("");
-            } catch (const std::exception&) {
-                throw Error(path, n, "limit '" + tok[k + 1] + "' is not a number");
-            }
+            const std::string& lt = tok[k + 1];
+            char* end = nullptr;
+            t.limit = std::strtod(lt.c_str(), &end);
+            if (end == lt.c_str() || *end) throw Error(path, n, "limit '" + lt + "' is not a number");
+            if (!std::isfinite(t.limit)) throw Error(path, n, "limit is not a finite number: '" + lt + "'");
         }
         out.push_back(t);
     }
@@ -140,7 +142,7 @@ int cmd_targets(const std::vector<std::string>& args) {
     int bad = 0;
     std::ostringstream rows;
     for (const auto& t : targets) {
-        bool met = false, ran = true;
+        bool met = false, ran = true, not_finite = false;
         std::string figure;
         if (t.function) {
             std::string v;
@@ -156,21 +158,29 @@ int cmd_targets(const std::vector<std::string>& args) {
                 figure = trim(last);
             }
         } else {
-            // a figure of a run's measure.result; false if the run, its result or the figure is missing
+            // a figure of a run's measure.result; false if the run or its result is missing ("no
+            // run") or the figure is missing or not a finite number (why: the reader's file:line)
+            std::string why = "no run";
             auto num = [&](const Term& x, double* out) {
                 const std::string f = file(t, x, "measure.result");
                 if (!std::ifstream(f)) return false;
                 try {
-                    *out = read_key_values(f, "measure result").num(x.key);
-                } catch (const Error&) {
+                    *out = read_key_values(f, "measure result").num(x.key);  // finite, or it throws
+                } catch (const Error& e) {
+                    why = e.what();
                     return false;
                 }
-                return std::isfinite(*out);
+                return true;
             };
             double a = 0, b = 1;
-            ran = num(t.a, &a) && (!t.ratio || (num(t.b, &b) && b != 0));
+            ran = num(t.a, &a) && (!t.ratio || num(t.b, &b));
             double x = t.ratio ? a / b : a;
-            if (ran) {
+            if (ran && !std::isfinite(x)) {
+                not_finite = true;  // a ratio out of range, or over 0
+                char buf[200];
+                std::snprintf(buf, sizeof buf, "not a finite number (%.4g / %.4g)", a, b);
+                figure = buf;
+            } else if (ran) {
                 met = t.op == "<=" ? x <= t.limit : t.op == "<" ? x < t.limit : t.op == ">=" ? x >= t.limit : x > t.limit;
                 char buf[200];
                 if (t.ratio)
@@ -179,13 +189,16 @@ int cmd_targets(const std::vector<std::string>& args) {
                     std::snprintf(buf, sizeof buf, "%.4g", x);
                 figure = buf;
             } else {
-                figure = "no run";
+                figure = why;
             }
         }
         const char* verdict;
         bool is_listed = listed.count(t.id) > 0;
         if (!ran) {
             verdict = "DID-NOT-RUN";
+            ++bad;
+        } else if (not_finite) {
+            verdict = "NOT-FINITE";
             ++bad;
         } else if (met && is_listed) {
             verdict = "STALE";  // listed unmet but met: the list is out of date
@@ -203,7 +216,7 @@ int cmd_targets(const std::vector<std::string>& args) {
                                             " " + lim;
         std::printf("%-15s %s (%s): %s, measured %s [%s %s]\n", verdict, t.id.c_str(), t.design.c_str(), expr.c_str(),
                     figure.c_str(), t.section.c_str(), t.words.c_str());
-        if (!met || !ran)
+        if (!met || !ran || not_finite)
             rows << t.id << " (" << t.design << ", specification " << t.section << " \"" << t.words << "\"): measured "
                  << figure << "\n";
     }

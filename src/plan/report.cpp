@@ -1,4 +1,15 @@
 // report-cells: reports/cells.md from the run folders; verdict: the pass/fail gate of `make test`.
+// The run folder's result files are read strictly, and a file that is missing or does not read
+// fails its check (a check that did not run has failed):
+//   drc.result      "<errors> <rule:count,...|->" (scripts/drc.sh): passes only as "0" or "0 -"
+//   lvs.result      "match", "mismatch" (scripts/lvs.sh) or "empty-ok" (klayout/empty_check.py):
+//                   passes as exactly "match" or "empty-ok"
+//   pins.result     "PIN COUNT TRACKS" a line (klayout/pin_access.py, TRACKS "-" or COUNT
+//                   comma-separated track numbers); CELL.pins.solver "PIN COUNT" a line (the
+//                   solver, src/plan/plan.cpp). A cell with no signal pin has both files, empty.
+//                   Passes when both files read, name the same pins with equal counts, each >= 2
+//                   (specification §2.3); a malformed line fails naming its file:line.
+// verdict exits 1 when any cell or the abutment array fails, each failure named with its reason.
 #include "commands.h"
 #include "util/cli.h"
 #include "util/error.h"
@@ -10,6 +21,7 @@
 #include <fstream>
 #include <map>
 #include <sstream>
+#include <vector>
 
 using namespace senrec;
 
@@ -22,27 +34,155 @@ std::map<std::string, std::string> read_kv(const std::string& path) {
     while (in >> k && std::getline(in, v)) m[k] = v.substr(v.find_first_not_of(' ') == std::string::npos ? 0 : v.find_first_not_of(' '));
     return m;
 }
-std::string first_line(const std::string& path) {
-    std::ifstream in(path);
-    std::string l;
-    if (!in || !std::getline(in, l)) return "";
-    return l;
+bool whole_number(const std::string& t) {
+    return !t.empty() && t.size() <= 9 && t.find_first_not_of("0123456789") == std::string::npos;
 }
-std::map<std::string, int> read_counts(const std::string& path) {
+// a result file's non-blank lines with their numbers (false: no such file)
+bool read_lines(const std::string& path, std::vector<std::pair<int, std::string>>* out) {
     std::ifstream in(path);
-    std::map<std::string, int> m;
-    std::string name;
-    int n;
-    std::string rest;
-    while (in >> name >> n) { m[name] = n; std::getline(in, rest); }
-    return m;
+    if (!in) return false;
+    std::string l;
+    int n = 0;
+    while (std::getline(in, l)) {
+        ++n;
+        if (!l.empty() && l.back() == '\r') l.pop_back();
+        if (l.find_first_not_of(" \t") != std::string::npos) out->push_back({n, l});
+    }
+    return true;
+}
+std::vector<std::string> tokens(const std::string& l) {
+    std::istringstream ss(l);
+    std::vector<std::string> t;
+    for (std::string x; ss >> x;) t.push_back(x);
+    return t;
+}
+
+// drc.result of scripts/drc.sh
+struct Drc {
+    bool present = false;
+    int errors = -1;      // -1: not run, or the file does not read
+    std::string line;     // its record
+    std::string problem;  // why it fails ("" passes)
+};
+Drc read_drc(const std::string& path) {
+    Drc d;
+    std::vector<std::pair<int, std::string>> ls;
+    if (!(d.present = read_lines(path, &ls))) {
+        d.problem = "not run (no " + path + ")";
+        return d;
+    }
+    if (ls.empty()) {
+        d.problem = path + ": empty, no error count";
+        return d;
+    }
+    d.line = ls[0].second;
+    const std::string where = path + ":" + std::to_string(ls[0].first) + ": ";
+    auto t = tokens(d.line);
+    if (!whole_number(t[0])) {
+        d.problem = where + "the error count is not a whole number: '" + t[0] + "'";
+        return d;
+    }
+    if (t.size() > 2 || ls.size() > 1) {
+        d.problem = ls.size() > 1 ? path + ":" + std::to_string(ls[1].first) + ": a second record"
+                                  : where + "malformed, want '<errors> <rule:count,...|->': '" + d.line + "'";
+        return d;
+    }
+    d.errors = std::stoi(t[0]);
+    if (d.errors == 0 && (t[0] != "0" || (t.size() == 2 && t[1] != "-")))
+        d.problem = where + "0 errors but '" + d.line + "'";
+    else if (d.errors > 0)
+        d.problem = std::to_string(d.errors) + " error(s): " + (t.size() == 2 ? t[1] : "no rule named");
+    return d;
+}
+
+// lvs.result of scripts/lvs.sh (or klayout/empty_check.py)
+struct Lvs {
+    bool present = false;
+    std::string verdict;  // "match", "mismatch", "empty-ok"; "" not run or unreadable
+    std::string problem;
+};
+Lvs read_lvs(const std::string& path) {
+    Lvs v;
+    std::vector<std::pair<int, std::string>> ls;
+    if (!(v.present = read_lines(path, &ls))) {
+        v.problem = "not run (no " + path + ")";
+        return v;
+    }
+    if (ls.size() != 1 || (ls[0].second != "match" && ls[0].second != "mismatch" && ls[0].second != "empty-ok")) {
+        v.problem = ls.empty() ? path + ": empty, no LVS verdict"
+                               : path + ":" + std::to_string(ls[0].first) + ": not an LVS verdict (match, mismatch or empty-ok): '" +
+                                     ls[0].second + "'" + (ls.size() > 1 ? " and more lines" : "");
+        return v;
+    }
+    v.verdict = ls[0].second;
+    if (v.verdict == "mismatch") v.problem = "mismatch";
+    return v;
+}
+
+// pins.result of the checker (tracks = true) or CELL.pins.solver of the solver
+struct Pins {
+    bool present = false;
+    std::map<std::string, int> n;  // pin -> free Metal2 tracks
+    std::string problem;           // not run, or a malformed line with its file:line
+};
+Pins read_pins(const std::string& path, bool tracks) {
+    Pins p;
+    std::vector<std::pair<int, std::string>> ls;
+    if (!(p.present = read_lines(path, &ls))) {
+        p.problem = "not run (no " + path + ")";
+        return p;
+    }
+    for (const auto& [ln, l] : ls) {
+        auto t = tokens(l);
+        const std::string where = path + ":" + std::to_string(ln) + ": ";
+        bool ok = t.size() == (tracks ? 3u : 2u) && whole_number(t[1]);
+        if (ok && tracks) {  // "-" for no track, else COUNT distinct track numbers
+            int count = std::stoi(t[1]);
+            if (t[2] == "-") {
+                ok = count == 0;
+            } else {
+                std::set<std::string> seen;
+                std::stringstream ss(t[2]);
+                for (std::string x; std::getline(ss, x, ',');) ok &= whole_number(x) && seen.insert(x).second;
+                ok &= t[2].back() != ',' && (int)seen.size() == count;
+            }
+        }
+        if (!ok) {
+            p.problem = where + "malformed line '" + l + "' (want " + (tracks ? "PIN COUNT TRACKS" : "PIN COUNT") + ")";
+            return p;
+        }
+        if (!p.n.emplace(t[0], std::stoi(t[1])).second) {
+            p.problem = where + "pin " + t[0] + " twice";
+            return p;
+        }
+    }
+    return p;
+}
+// specification §2.3: every signal pin reaches >= 2 free Metal2 tracks, counted alike by the
+// solver and by the checker; the reasons it fails (none: it passes)
+std::vector<std::string> pin_problems(const Pins& checker, const Pins& solver) {
+    std::vector<std::string> out;
+    if (!checker.problem.empty()) out.push_back("pin access (checker): " + checker.problem);
+    if (!solver.problem.empty()) out.push_back("pin access (solver): " + solver.problem);
+    if (!out.empty()) return out;
+    for (const auto& [pin, n] : checker.n) {
+        auto it = solver.n.find(pin);
+        if (it == solver.n.end()) out.push_back("pin " + pin + ": counted by the checker only");
+        else if (it->second != n)
+            out.push_back("pin " + pin + ": checker " + std::to_string(n) + " free track(s), solver " + std::to_string(it->second));
+        if (!(n >= 2)) out.push_back("pin " + pin + ": " + std::to_string(n) + " free Metal2 track(s), need 2");
+    }
+    for (const auto& [pin, n] : solver.n)
+        if (!checker.n.count(pin)) out.push_back("pin " + pin + ": counted by the solver only");
+    return out;
 }
 struct Row {
     std::string cell;
     std::map<std::string, std::string> st;
-    std::string drc, lvs;
-    int drc_errors = -1;
-    std::map<std::string, int> pins, solver;
+    Drc drc;
+    Lvs lvs;
+    Pins pins, solver;
+    std::vector<std::string> pin_why;
     bool pins_ok = false;
 };
 Row load_row(const std::string& build, const std::string& cell) {
@@ -50,13 +190,12 @@ Row load_row(const std::string& build, const std::string& cell) {
     r.cell = cell;
     std::string dir = build + "/" + cell + "/";
     r.st = read_kv(dir + cell + ".stats");
-    r.drc = first_line(dir + "drc.result");
-    if (!r.drc.empty()) r.drc_errors = std::atoi(r.drc.c_str());
-    r.lvs = first_line(dir + "lvs.result");
-    r.pins = read_counts(dir + "pins.result");
-    r.solver = read_counts(dir + cell + ".pins.solver");
-    r.pins_ok = r.pins == r.solver;
-    for (const auto& [p, n] : r.pins) r.pins_ok &= n >= 2;
+    r.drc = read_drc(dir + "drc.result");
+    r.lvs = read_lvs(dir + "lvs.result");
+    r.pins = read_pins(dir + "pins.result", true);
+    r.solver = read_pins(dir + cell + ".pins.solver", false);
+    r.pin_why = pin_problems(r.pins, r.solver);
+    r.pins_ok = r.pin_why.empty();
     return r;
 }
 // the fewest free tracks of any pin (-1: no pins)
@@ -109,11 +248,15 @@ std::string outside_section(const std::string& path, const std::string& cells_di
         if (status == "laid-out") {
             std::string dir = build + "/" + cell + "/";
             try { sites = read_kv(dir + cell + ".stats")["sites"]; } catch (const Error&) { sites = "not built"; }
-            std::string d = first_line(dir + "drc.result"), l = first_line(dir + "lvs.result");
-            if (!d.empty()) drc = std::to_string(std::atoi(d.c_str()));
-            if (!l.empty()) lvs = l;
-            auto got = read_counts(dir + "pins.result"), want = read_counts(dir + cell + ".pins.solver");
-            if (!got.empty()) pins = "min " + std::to_string(min_pins(got)) + (got == want ? " (equal)" : " (DIFFERS)");
+            Drc d = read_drc(dir + "drc.result");
+            Lvs l = read_lvs(dir + "lvs.result");
+            if (d.present) drc = d.errors >= 0 ? std::to_string(d.errors) : "unreadable";
+            if (l.present) lvs = l.verdict.empty() ? "unreadable" : l.verdict;
+            Pins got = read_pins(dir + "pins.result", true), want = read_pins(dir + cell + ".pins.solver", false);
+            if (got.present && !got.problem.empty()) pins = "unreadable";
+            else if (!got.n.empty())
+                pins = "min " + std::to_string(min_pins(got.n)) +
+                       (want.problem.empty() && got.n == want.n ? " (equal)" : want.present ? " (DIFFERS)" : " (no solver count)");
         }
         o << "| " << cell << " | " << status << " | " << sites << " | " << drc << " | " << lvs << " | " << pins << " | " << reason << " |\n";
     });
@@ -148,10 +291,13 @@ int cmd_report_cells(const std::vector<std::string>& args) {
         Row r = load_row(build, c);
         total_area += std::atof(r.st["area_um2"].c_str());
         total_t += std::atoi(r.st["transistors"].c_str());
-        int mp = min_pins(r.pins);
+        int mp = min_pins(r.pins.n);
+        std::string drc = !r.drc.present ? "not run" : r.drc.errors < 0 ? "unreadable" : std::to_string(r.drc.errors);
+        std::string lvs = !r.lvs.present ? "not run" : r.lvs.verdict.empty() ? "unreadable" : r.lvs.verdict;
+        std::string mps = !r.pins.present ? "not run" : !r.pins.problem.empty() ? "unreadable"
+                          : mp < 0 ? "no signal pin" : std::to_string(mp);
         o << "| " << c << " | " << r.st["sites"] << " | " << r.st["width_um"] << " | " << r.st["area_um2"] << " | "
-          << r.st["transistors"] << " | " << (r.drc_errors < 0 ? "not run" : std::to_string(r.drc_errors)) << " | "
-          << (r.lvs.empty() ? "not run" : r.lvs) << " | " << (mp < 0 ? "no signal pin" : std::to_string(mp)) << " | "
+          << r.st["transistors"] << " | " << drc << " | " << lvs << " | " << mps << " | "
           << (r.pins_ok ? "yes" : "NO") << " | " << r.st["place_seconds"] << " | " << r.st["route_seconds"] << " | "
           << r.st["placements_tried"] << " | " << (r.st.count("stage") ? r.st["stage"] : "composed") << " | "
           << (r.st["width_proved_min"] == "1" ? "yes" : "no") << " |\n";
@@ -160,8 +306,11 @@ int cmd_report_cells(const std::vector<std::string>& args) {
     std::snprintf(buf, sizeof buf, "| **library (%zu cells)** | | | %.2f | %d | | | | | | | | | |\n", cells.size(), total_area, total_t);
     o << buf;
     if (!op.get("--outside").empty()) o << outside_section(op.get("--outside"), op.get("--cells-dir"), build, cells);
-    if (!abut.empty()) o << "\nAbutment array (every cell beside every other, four orientations, rows sharing rails): DRC errors "
-                         << first_line(abut) << ".\n";
+    if (!abut.empty()) {
+        Drc a = read_drc(abut);
+        o << "\nAbutment array (every cell beside every other, four orientations, rows sharing rails): DRC errors "
+          << (!a.present ? "not run" : a.errors < 0 ? "unreadable" : a.line) << ".\n";
+    }
     if (!kit_lef.empty()) {
         o << "\n## Beside the kit's cells (same function)\n\n| senrec cell | sites | area um2 | kit cell | kit sites (0.48 um) | kit area um2 |\n|---|---|---|---|---|---|\n";
         for (auto [mine, kit] : std::vector<std::pair<std::string, std::string>>{
@@ -191,17 +340,27 @@ int cmd_verdict(const std::vector<std::string>& args) {
     std::printf("%-12s %-8s %-9s %-10s %s\n", "cell", "DRC", "LVS", "pins", "checker=solver");
     for (const auto& c : cells) {
         Row r = load_row(build, c);
-        bool ok = r.drc_errors == 0 && (r.lvs == "match" || r.lvs == "empty-ok") && r.pins_ok;
-        int mp = min_pins(r.pins);
-        std::printf("%-12s %-8s %-9s %-10s %s%s\n", c.c_str(), r.drc_errors == 0 ? "clean" : r.drc.c_str(),
-                    r.lvs.empty() ? "not-run" : r.lvs.c_str(), mp < 0 ? "-" : std::to_string(mp).c_str(),
-                    r.pins == r.solver ? "yes" : "NO", ok ? "" : "   <-- FAIL");
+        std::vector<std::string> why;  // every reason the cell fails, each on its own line
+        if (!r.drc.problem.empty()) why.push_back("DRC: " + r.drc.problem);
+        if (!r.lvs.problem.empty()) why.push_back("LVS: " + r.lvs.problem);
+        why.insert(why.end(), r.pin_why.begin(), r.pin_why.end());
+        bool ok = why.empty();
+        int mp = min_pins(r.pins.n);
+        std::string drc = r.drc.problem.empty() ? "clean" : !r.drc.present ? "not-run" : r.drc.errors > 0 ? r.drc.line : "bad-file";
+        std::string lvs = !r.lvs.present ? "not-run" : r.lvs.verdict.empty() ? "bad-file" : r.lvs.verdict;
+        std::string pins = !r.pins.present ? "not-run" : !r.pins.problem.empty() ? "bad-file" : mp < 0 ? "-" : std::to_string(mp);
+        bool equal = r.pins.problem.empty() && r.solver.problem.empty() && r.pins.n == r.solver.n;
+        std::printf("%-12s %-8s %-9s %-10s %s%s\n", c.c_str(), drc.c_str(), lvs.c_str(), pins.c_str(), equal ? "yes" : "NO",
+                    ok ? "" : "   <-- FAIL");
+        for (const auto& w : why) std::printf("    %s: %s\n", c.c_str(), w.c_str());
         bad += !ok;
     }
     if (!abut.empty()) {
-        std::string a = first_line(abut);
-        bool ok = !a.empty() && std::atoi(a.c_str()) == 0 && a[0] == '0';
-        std::printf("abutment array DRC: %s%s\n", a.empty() ? "not run" : a.c_str(), ok ? "" : "   <-- FAIL");
+        Drc a = read_drc(abut);
+        bool ok = a.problem.empty();
+        std::printf("abutment array DRC: %s%s\n", !a.present ? "not run" : a.line.empty() ? "empty" : a.line.c_str(),
+                    ok ? "" : "   <-- FAIL");
+        if (!ok) std::printf("    abutment array: DRC: %s\n", a.problem.c_str());
         bad += !ok;
     }
     if (bad) { std::fprintf(stderr, "verdict: %d failure(s)\n", bad); return 1; }

@@ -3,14 +3,16 @@
 // the bench's window file (written by spice/bench.py) and, in compare mode, the
 // Icarus output of the Verilog model driven by the same input sequence. It
 //  - classifies every output rail in every hold window: '1' when its minimum is
-//    >= 0.9 Vdd, '0' when its maximum is <= 0.1 Vdd, 'x' otherwise;
+//    >= 0.9 Vdd, '0' when its maximum is <= 0.1 Vdd, 'x' otherwise (a level that is not a
+//    finite number is 'x': it passes neither bound); every failing rail is named in its own line;
 //  - compare mode: every rail must equal the Verilog model's value bit for bit
 //    (a model that is undefined in a sampled window is a failure too);
 //    resolve mode: every dual-rail pair must be a full-swing complementary pair;
 //  - integrates the net energy flow E(t) = sum over supply, power-clock and
 //    input lines of the integral of v*i delivered into the cell, and reports
 //    the energy per cycle averaged over the steady-state cycles.
-// Exit status: 0 pass, 3 functional failure (swing or mismatch), 1 bad input.
+// Exit status: 0 pass, 3 functional failure (swing or mismatch), 1 bad input (among them a vdd in
+// the window file that is not a finite number above 0, and a wave value that is not finite).
 #include "sim/simcheck.h"
 
 #include "util/error.h"
@@ -19,6 +21,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <map>
 #include <sstream>
@@ -46,8 +49,14 @@ Table read_wrdata(const std::string& path) {
         if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
         std::istringstream ss(line);
         for (size_t c = 0; c < t.names.size(); ++c) {
-            double v;
-            if (!(ss >> v)) throw Error(path, n, "expected " + std::to_string(t.names.size()) + " numbers");
+            std::string tok;
+            if (!(ss >> tok)) throw Error(path, n, "expected " + std::to_string(t.names.size()) + " numbers");
+            char* end = nullptr;
+            double v = std::strtod(tok.c_str(), &end);
+            if (end == tok.c_str() || *end)
+                throw Error(path, n, "expected " + std::to_string(t.names.size()) + " numbers, got '" + tok + "'");
+            // ngspice writes nan when a run diverged: no level or energy can be judged from it
+            if (!std::isfinite(v)) throw Error(path, n, t.names[c] + " is not a finite number: '" + tok + "'");
             t.cols[c].push_back(v);
         }
     }
@@ -76,7 +85,16 @@ Windows read_windows(const std::string& path) {
         else if (key == "mode") {
             need((bool)(ss >> w.mode));
             if (w.mode != "compare" && w.mode != "resolve") kl.fail("mode must be compare or resolve");
-        } else if (key == "vdd") need((bool)(ss >> w.vdd) && w.vdd > 0);
+        } else if (key == "vdd") {
+            // the levels' bounds are 0.9 and 0.1 of it: it must be a finite number above 0
+            std::string tok;
+            need((bool)(ss >> tok));
+            char* end = nullptr;
+            w.vdd = std::strtod(tok.c_str(), &end);
+            if (end == tok.c_str() || *end) kl.fail("vdd is not a number: '" + tok + "'");
+            if (!std::isfinite(w.vdd)) kl.fail("vdd is not a finite number: '" + tok + "'");
+            if (!(w.vdd > 0)) kl.fail("vdd must be above 0, got '" + tok + "'");
+        }
         else if (key == "period") need((bool)(ss >> w.period) && w.period > 0);
         else if (key == "cycles") need((bool)(ss >> w.cycles) && w.cycles > 0);
         else if (key == "skip") need((bool)(ss >> w.skip) && w.skip >= 0);
@@ -188,12 +206,15 @@ Result check(const Table& t, const Windows& w, const std::map<std::pair<int, std
             window_range(t, t.col("v(" + pin + ")"), win.t0, win.t1, &lo, &hi);
             los.push_back(lo);
             his.push_back(hi);
-            cls.push_back(lo >= hi_th ? '1' : hi <= lo_th ? '0' : 'x');
+            // '1' only when the minimum passes the high bound, '0' only when the maximum passes
+            // the low bound: a NaN passes neither and is 'x'
+            cls.push_back(std::isfinite(lo) && lo >= hi_th ? '1' : std::isfinite(hi) && hi <= lo_th ? '0' : 'x');
         }
         std::string got(cls.begin(), cls.end());
         std::string want;
         bool ok = true;
         std::string why;
+        std::vector<std::string> rail_msgs;  // one line per failing rail, naming it
         if (w.mode == "compare") {
             if (!vlog) throw Error("compare mode needs the Verilog output");
             for (size_t i = 0; i < win.pins.size(); ++i) {
@@ -204,12 +225,27 @@ Result check(const Table& t, const Windows& w, const std::map<std::pair<int, std
                 want += it->second;
             }
             for (size_t i = 0; i < win.pins.size(); ++i) {
+                std::string rwhy;
+                char lv[160];
                 if (want[i] != '0' && want[i] != '1') {
-                    ok = false;
-                    why = "Verilog model undefined";
+                    rwhy = "Verilog model undefined";
+                } else if (got[i] != want[i] && got[i] == 'x' && want[i] == '1') {
+                    std::snprintf(lv, sizeof lv, "swing below bound: minimum %.4f V, high needs >= 0.9 Vdd = %.4f V", los[i], hi_th);
+                    rwhy = lv;
+                } else if (got[i] != want[i] && got[i] == 'x') {
+                    std::snprintf(lv, sizeof lv, "swing below bound: maximum %.4f V, low needs <= 0.1 Vdd = %.4f V", his[i], lo_th);
+                    rwhy = lv;
                 } else if (got[i] != want[i]) {
+                    rwhy = "value differs from Verilog";
+                }
+                if (!rwhy.empty()) {
                     ok = false;
-                    why = got[i] == 'x' ? "swing below bound" : "value differs from Verilog";
+                    why = rwhy;
+                    char buf[512];
+                    std::snprintf(buf, sizeof buf, "cycle %d [%.3g, %.3g] %s: spice %c (min %.3f/max %.3f V) want %c: %s",
+                                  win.cycle, win.t0, win.t1, win.pins[i].c_str(), got[i], los[i], his[i], want[i],
+                                  rwhy.c_str());
+                    rail_msgs.push_back(buf);
                 }
                 if (want[i] == '1') r.hi_min = std::min(r.hi_min, los[i]);
                 if (want[i] == '0') r.lo_max = std::max(r.lo_max, his[i]);
@@ -227,12 +263,21 @@ Result check(const Table& t, const Windows& w, const std::map<std::pair<int, std
             want = "10|01";
         }
         r.windows++;
-        if (!ok) {
+        if (!ok && !rail_msgs.empty()) {
             r.failures++;
+            r.messages.insert(r.messages.end(), rail_msgs.begin(), rail_msgs.end());
+        } else if (!ok) {  // resolve mode: the pair, every rail with its levels
+            r.failures++;
+            std::string levels;
+            for (size_t i = 0; i < win.pins.size(); ++i) {
+                char lv[128];
+                std::snprintf(lv, sizeof lv, "%s%s %c (min %.3f/max %.3f V)", i ? ", " : "", win.pins[i].c_str(), got[i],
+                              los[i], his[i]);
+                levels += lv;
+            }
             char buf[512];
-            std::snprintf(buf, sizeof buf, "cycle %d [%.3g, %.3g] %s: spice %s (min %.3f/max %.3f V) want %s: %s",
-                          win.cycle, win.t0, win.t1, win.pins[0].c_str(), got.c_str(), los[0], his[0], want.c_str(),
-                          why.c_str());
+            std::snprintf(buf, sizeof buf, "cycle %d [%.3g, %.3g] %s: spice %s want %s: %s", win.cycle, win.t0, win.t1,
+                          levels.c_str(), got.c_str(), want.c_str(), why.c_str());
             r.messages.push_back(buf);
         }
     }

@@ -2,6 +2,8 @@
 
 #include "util/error.h"
 
+#include <cmath>
+#include <cstdlib>
 #include <fstream>
 
 namespace senrec {
@@ -33,13 +35,15 @@ const std::string& KeyValues::get(const std::string& key) const {
 
 double KeyValues::num(const std::string& key) const {
     const auto& v = get(key);
-    try {
-        size_t n = 0;
-        double x = std::stod(v, &n);
-        if (n == v.size()) return x;
-    } catch (const std::exception&) {
-    }
-    throw Error(path, kv.at(key).second, "value of '" + key + "' is not a number: '" + v + "'");
+    // strtod, not stod: an overflow (1e999) reads as inf and is refused below as not finite
+    char* end = nullptr;
+    double x = std::strtod(v.c_str(), &end);
+    if (end == v.c_str() || *end)
+        throw Error(path, kv.at(key).second, "value of '" + key + "' is not a number: '" + v + "'");
+    // nan and inf are no measurement: every figure read here is compared with a bound later
+    if (!std::isfinite(x))
+        throw Error(path, kv.at(key).second, "value of '" + key + "' is not a finite number: '" + v + "'");
+    return x;
 }
 
 KeyValues read_key_values(const std::string& path, const std::string& what) {

@@ -26,7 +26,8 @@ struct KeyValues {
     int lines = 0;  // lines read (for end-of-file errors)
     std::map<std::string, std::pair<std::string, int>> kv;
     const std::string& get(const std::string& key) const;  // "path:lines: no 'key' line"
-    double num(const std::string& key) const;              // "path:line: value of 'key' is not a number"
+    // "path:line: value of 'key' is not a number: 'v'", or "... is not a finite number: 'nan'" (nan, inf, 1e999)
+    double num(const std::string& key) const;
 };
 KeyValues read_key_values(const std::string& path, const std::string& what);
 }  // namespace senrec

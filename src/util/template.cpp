@@ -1,5 +1,6 @@
 #include "util/template.h"
 #include "util/error.h"
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -26,6 +27,9 @@ Template Template::load(const std::string& path) {
             char* end = nullptr;
             double v = std::strtod(tok.c_str(), &end);
             if (end == tok.c_str() || *end) throw Error(path, lineno, "value '" + tok + "' of '" + key + "' is not a number");
+            // every template number is a length, a count or a budget compared with others: nan,
+            // inf (and an overflow such as 1e999, which strtod reads as inf) are refused
+            if (!std::isfinite(v)) throw Error(path, lineno, "value of '" + key + "' is not a finite number: '" + tok + "'");
             vals.push_back(v);
         }
         if (vals.empty()) throw Error(path, lineno, "key '" + key + "' has no value");

@@ -40,6 +40,7 @@ std::map<std::string, LefMacro> read_lef(const std::string& path) {
         else if (k == "SIZE" && !macro.empty()) {
             std::string by;
             if (!(ss >> out[macro].w >> by >> out[macro].h)) throw Error(path, n, "malformed SIZE");
+            if (!std::isfinite(out[macro].w) || !std::isfinite(out[macro].h)) throw Error(path, n, "SIZE is not a finite number");
         } else if (k == "PIN" && !macro.empty()) { ss >> pin; }
         else if (k == "PORT") { in_port = true; }
         else if (k == "OBS") { in_obs = true; }
@@ -52,6 +53,8 @@ std::map<std::string, LefMacro> read_lef(const std::string& path) {
         else if (k == "RECT" && (in_port || in_obs) && !macro.empty()) {
             Rect r;
             if (!(ss >> r.x1 >> r.y1 >> r.x2 >> r.y2)) throw Error(path, n, "malformed RECT");
+            if (!std::isfinite(r.x1) || !std::isfinite(r.y1) || !std::isfinite(r.x2) || !std::isfinite(r.y2))
+                throw Error(path, n, "RECT is not a finite number");
             if (in_obs) out[macro].obs[layer].push_back(r);
             else out[macro].pins[pin][layer].push_back(r);
         }
@@ -76,7 +79,14 @@ int cmd_lef_check(const std::vector<std::string>& args) {
         GdsCell g = read_gds_cell(build + "/" + c + "/" + c + ".gds", c);
         const auto& bnd = g.shapes[{189, 0}];
         if (bnd.empty()) { std::fprintf(stderr, "lef-check: %s: no prBoundary in the GDS\n", c.c_str()); ++bad; continue; }
-        if (std::fabs(bnd[0].x2 - bnd[0].x1 - it->second.w) > 1e-4 || std::fabs(bnd[0].y2 - bnd[0].y1 - it->second.h) > 1e-4) {
+        // a coordinate that is no finite number (a broken database unit) would slip through every
+        // geometric test below (each comparison with NaN is false): refused here
+        bool finite = true;
+        for (const auto& [ld, rs] : g.shapes)
+            for (const auto& r : rs) finite &= std::isfinite(r.x1) && std::isfinite(r.y1) && std::isfinite(r.x2) && std::isfinite(r.y2);
+        if (!finite) { std::fprintf(stderr, "lef-check: %s: a GDS coordinate is not a finite number\n", c.c_str()); ++bad; continue; }
+        // written as !(difference <= tolerance): a size that is no finite number differs
+        if (!(std::fabs(bnd[0].x2 - bnd[0].x1 - it->second.w) <= 1e-4) || !(std::fabs(bnd[0].y2 - bnd[0].y1 - it->second.h) <= 1e-4)) {
             std::fprintf(stderr, "lef-check: %s: SIZE %.3f x %.3f differs from the GDS boundary\n", c.c_str(), it->second.w, it->second.h);
             ++bad;
         }

@@ -8,6 +8,7 @@
 #include "util/error.h"
 #include "util/straps.h"
 #include "views/gds.h"
+#include <cmath>
 #include <cstdio>
 
 using namespace senrec;
@@ -20,6 +21,15 @@ std::vector<std::string> check_gds(const std::string& path, const std::string& c
     std::map<std::string, std::vector<std::vector<Rect>>> pieces;  // the power-clock pins' Metal2
     for (auto& [pin, ps] : labelled_pieces(g, 10))
         if (is_power_clock(pin)) pieces[pin] = ps;
+    // a coordinate that is no finite number (a broken database unit) would pass every keep-out and
+    // landing test (each comparison with NaN is false): a problem of its own
+    auto finite = [](const Rect& r) { return std::isfinite(r.x1) && std::isfinite(r.y1) && std::isfinite(r.x2) && std::isfinite(r.y2); };
+    bool ok = true;
+    for (const auto& r : m3) ok &= finite(r);
+    for (const auto& [pin, ps] : pieces)
+        for (const auto& piece : ps)
+            for (const auto& r : piece) ok &= finite(r);
+    if (!ok) return {cell + ": a Metal2 or Metal3 coordinate in " + path + " is not a finite number"};
     return strap_problems(cell, m3, pieces);
 }
 }  // namespace

@@ -1,0 +1,96 @@
+#!/usr/bin/env bash
+# The gates of CI itself, each shown failing just past its limit and passing just inside
+# (docs/gates.md): the harness at every sweep point (spice/harness.sh), the unmet list
+# (scripts/unmet.py: CI's time against specification §9.2, an item of docs/unbuilt.txt that is
+# built, a source that did not run), the release's refusal (scripts/release.sh) and the committed
+# view compared with the regenerated one (scripts/committed.sh).
+# usage: tests/gates/ci.sh SENREC OUTDIR      (from the project root; writes only under OUTDIR)
+set -u
+senrec=$1 out=$2
+rm -rf "$out"; mkdir -p "$out"
+C=tests/cases/gates/ci
+fail=0
+ok()  { echo "ok   gate $1: $2"; }
+bad() { echo "FAIL gate $1: $2"; fail=1; }
+
+# --- the harness at every sweep point: synthetic runs of a bench x, one passing, one failing
+h=$out/harness
+mkdir -p "$h/post/x.mos_tt.1n.none" "$h/post/x.mos_ss.1n.none"
+echo PASS > "$h/post/x.mos_tt.1n.none/function"
+echo FAIL > "$h/post/x.mos_ss.1n.none/function"
+echo "FAIL x mos_ss fault=none: 8 windows, 1 failing; high >= 1.0500 V" > "$h/post/x.mos_ss.1n.none/check.log"
+: > "$h/none.txt"; echo x.harness.mos_ss.1n > "$h/listed.txt"; printf 'x.harness.mos_ss.1n\nx.harness.mos_tt.1n\n' > "$h/stale.txt"
+harness() { bash spice/harness.sh "$senrec" "$h/post" "$h/out" "$h/$1" x.mos_tt.1n.none x.mos_ss.1n.none > "$h/$1.log" 2>&1; }
+harness none.txt; rc=$?
+[ $rc = 3 ] && grep -q "UNMET-UNLISTED  x.harness.mos_ss.1n" "$h/none.txt.log" \
+    && ok harness/past "one sweep point of two fails, unlisted: exit 3, $(grep -m1 UNMET "$h/none.txt.log" | cut -c1-90)" \
+    || bad harness/past "exit $rc: $(cat "$h/none.txt.log")"
+harness listed.txt; rc=$?
+[ $rc = 0 ] && grep -qx 'x.harness.mos_ss.1n (x, specification §2.4 "pass"): measured FAIL x mos_ss fault=none: 8 windows, 1 failing; high >= 1.0500 V' "$h/out/harness-unmet.txt" \
+    && ok harness/inside "the failing point listed: exit 0, its row and figure written for the unmet list" \
+    || bad harness/inside "exit $rc: $(cat "$h/listed.txt.log" "$h/out/harness-unmet.txt" 2>&1)"
+harness stale.txt; rc=$?
+[ $rc = 3 ] && grep -q "STALE           x.harness.mos_tt.1n" "$h/stale.txt.log" \
+    && ok harness/stale "a listed point that passes: exit 3 (stale)" || bad harness/stale "exit $rc: $(cat "$h/stale.txt.log")"
+rm "$h/post/x.mos_tt.1n.none/function"
+harness listed.txt; rc=$?
+[ $rc = 3 ] && grep -q "DID-NOT-RUN     x.harness.mos_tt.1n" "$h/listed.txt.log" \
+    && ok harness/not-run "a point without a verdict: exit 3 (did not run)" || bad harness/not-run "exit $rc: $(cat "$h/listed.txt.log")"
+
+# --- the unmet list: CI's time on 2 cores (§9.2: 60 minutes), from a build that holds nothing
+u=$out/unmet; mkdir -p "$u/build"
+unmet() { python3 scripts/unmet.py --build "$u/build" --out "$u/$1.md" "${@:2}" > "$u/$1.log" 2>&1; }
+unmet past --wall 3601 --cores 2; rc=$?
+[ $rc = 0 ] && grep -q '^| [0-9]* | §9.2 | CI on a clean clone | 60 min 1 s on 2 cores |' "$u/past.md" \
+    && ok citime/past "3601 s on 2 cores: the §9.2 row is listed" || bad citime/past "exit $rc: $(grep '§9.2' "$u/past.md"; cat "$u/past.log")"
+unmet inside --wall 3600 --cores 2; rc=$?
+[ $rc = 0 ] && ! grep -q '§9.2' "$u/inside.md" && ok citime/inside "3600 s on 2 cores: no §9.2 row" \
+    || bad citime/inside "exit $rc: $(grep '§9.2' "$u/inside.md")"
+unmet cores --wall 3601 --cores 3; rc=$?
+[ $rc = 0 ] && ! grep -q '§9.2' "$u/cores.md" && ok citime/cores "3601 s on 3 cores: no §9.2 row (the limit is for 2 cores)" \
+    || bad citime/cores "exit $rc"
+# ... a source that did not run is a row (the build above holds no target run)
+grep -q '| did not run (spice/unmet.txt missing) |' "$u/inside.md" && grep -q '| §2.1 | inv: kit DRC | not run |' "$u/inside.md" \
+    && ok unmet/not-run "a build with no runs: the targets and the cells' DRC listed as not run" \
+    || bad unmet/not-run "$(head -20 "$u/inside.md")"
+# ... an item of the unbuilt list that is built is refused as stale; one that is not is a row
+unmet stale --unbuilt $C/unbuilt_stale.txt; rc=$?
+[ $rc = 3 ] && grep -q "unbuilt_stale.txt:2: readme is built (exists:README.md holds): delete the line" "$u/stale.log" && [ ! -e "$u/stale.md" ] \
+    && ok unmet/stale "an unbuilt item whose proof holds: exit 3, named by file:line, no list written" \
+    || bad unmet/stale "exit $rc: $(cat "$u/stale.log")"
+unmet open --unbuilt $C/unbuilt_open.txt; rc=$?
+[ $rc = 0 ] && grep -q '| nokit-views | not built: views for the nokit corner | built |' "$u/open.md" \
+    && ok unmet/inside "an unbuilt item whose proof does not hold: listed" || bad unmet/inside "exit $rc: $(cat "$u/open.log")"
+
+# --- the CI summary's verdict: a build where no stage ran fails (zero runs never match zero expected)
+mkdir -p "$out/empty"
+UNMET_MD=$out/empty/unmet.md bash scripts/ci_summary.sh "$out/empty" inv > "$out/summary.log" 2>&1; rc=$?
+[ $rc != 0 ] && grep -q "^unmet figures" "$out/summary.log" \
+    && ok summary/not-run "a build where nothing ran: the summary fails (exit $rc) and still prints the unmet list" \
+    || bad summary/not-run "exit $rc: $(tail -3 "$out/summary.log")"
+
+# --- the release: refused while the list holds one row, cut when it holds none
+r=$out/release
+bash scripts/release.sh $C/unmet_one.md "$r/one" > "$r.one.log" 2>&1; rc=$?
+[ $rc = 3 ] && grep -q "holds 1 unmet row" "$r.one.log" && grep -q "1 §9.2 CI on a clean clone" "$r.one.log" && [ ! -e "$r/one" ] \
+    && ok release/past "one unmet row: refused, the row named, nothing written" || bad release/past "exit $rc: $(cat "$r.one.log")"
+bash scripts/release.sh $C/unmet_none.md "$r/none" > "$r.none.log" 2>&1; rc=$?
+[ $rc = 0 ] && ls "$r/none"/senrec-*.tar.gz > /dev/null 2>&1 \
+    && ok release/inside "no unmet row: $(cat "$r.none.log" | sed "s|$out/||")" || bad release/inside "exit $rc: $(cat "$r.none.log")"
+bash scripts/release.sh "$r/nolist.md" "$r/nolist" > "$r.nolist.log" 2>&1; rc=$?
+[ $rc = 1 ] && [ ! -e "$r/nolist" ] && ok release/not-run "no unmet list: refused ($(head -1 "$r.nolist.log" | sed "s|$out/||"))" \
+    || bad release/not-run "exit $rc: $(cat "$r.nolist.log")"
+
+# --- a committed view against the regenerated one: one coordinate 0.005 um off fails, equal passes
+if git rev-parse --git-dir > /dev/null 2>&1 && git cat-file -e HEAD:lib/senrec.lef 2>/dev/null; then
+    git show HEAD:lib/senrec.lef > "$out/same.lef"
+    awk '/^        RECT/ && !d { printf "        RECT %.3f %s %s %s ;\n", $2 + 0.005, $3, $4, $5; d = 1; next } { print }' "$out/same.lef" > "$out/off.lef"
+    bash scripts/committed.sh lib/senrec.lef "$out/off.lef" > "$out/off.log" 2>&1; rc=$?
+    [ $rc = 1 ] && grep -q "differs from the committed" "$out/off.log" \
+        && ok committed/past "one LEF coordinate 0.005 um off: $(head -1 "$out/off.log" | sed "s|$out/||")" || bad committed/past "exit $rc: $(cat "$out/off.log")"
+    bash scripts/committed.sh lib/senrec.lef "$out/same.lef" > "$out/same.log" 2>&1; rc=$?
+    [ $rc = 0 ] && ok committed/inside "the committed LEF itself: equal" || bad committed/inside "exit $rc: $(cat "$out/same.log")"
+else
+    bad committed/past "not a git checkout with lib/senrec.lef committed"
+fi
+exit $fail

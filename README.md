@@ -21,8 +21,34 @@ the schematic benches (`make -C spice test`), and the LEF tests (every LEF pin r
 its GDS shapes, OpenROAD `read_lef`, a moved pin caught, the strap tracks free in every macro,
 the committed LEF equal to the regenerated one), the power-clock strap tests (`make straps`,
 below), the blocks (`make block`, below) and the blocks after extraction (`make block-sim`, below),
-the generator test cells (`make gen`, below), and the
-post-layout measurements (`make energy`, below), which rewrite `reports/energy.md`.
+the generator test cells (`make gen`, below), the
+post-layout measurements (`make energy`, below), which rewrite `reports/energy.md`, and the gates'
+own cases (`make gates`, below); it ends by writing and printing the one list of unmet figures,
+`reports/unmet.md`.
+
+## Gates and the unmet list (`make gates`, part of `make test`)
+Every gate (DRC 0, LVS match, pin access >= 2, checker = solver, the LEF on the GDS, the committed
+views, the hold levels, the balance and fit bounds, the DC tests, the targets, the two extractions,
+the blocks' checks, CI's time) has a case just past its limit that must fail for its reason and one
+just inside it that must pass; a check over several pins, ports, cells or keys has a case where one
+item alone fails. `docs/gates.md` is the table of every gate, its limit, its cases and where they
+run; `tests/run_gates.sh` runs the cases that need no other stage (`tests/gates/<group>.sh`, inputs in
+`tests/cases/gates/`, run folders `build/gates/<group>/`), the other stages tag theirs `gate <id>`, and
+`tests/check_gates.py` requires every case of the table to have passed in this run's logs (a case that
+did not run has failed). The numbers of the specification are read where production reads them
+(`spice/bounds.txt`, the scripts' constants), so a drifted copy fails its case, and every bound and
+measured value is refused unless finite.
+
+`scripts/unmet.py` writes `reports/unmet.md` at the end of every `make test` and CI prints it last, a
+row a line: every row of specification §1, check of §2 per cell and corner, fault of §2.8 and target of
+§6 and §8, and every deliverable of the requirements, not met or not built yet, with the figure
+measured and the commit since which the row has stood. Its sources: `cells/rows.txt` (the §1 rows and
+their cells), `cells/outside.txt`, the bench runs (the corners they ran at, every sweep point's harness
+against `spice/harness-unmet.txt`, the fits, E(1 us) against E(10 ns)), the cells' and the blocks'
+targets (`spice/unmet.txt`, `block/sim/unmet.txt`), `tests/cases/gen/expect.txt`, `docs/unbuilt.txt`
+(what is not built, each item with the proof that would show it built: an item built fails as
+stale) and the run's time against §9.2. A source that did not run is a row. `make release` refuses,
+naming the rows, while the list holds one (`scripts/release.sh`).
 
 ## Generator test cells (`make gen`, part of `make test`)
 `tests/cases/gen/` holds cells that are not in the library, each a plain CDL and a generator
@@ -46,7 +72,9 @@ one site narrower than ours) and passing at it, and a stale or mis-measured unme
 2. **benches** (`spice/bench.py --netlist`, `spice/run_bench.sh`): the schematic benches of
    `spice/benches/` on the extracted netlist: the Verilog-versus-ngspice harness at mos_tt and
    mos_ss (inv and buf too, against their Verilog models; the ties, decap and fills get a stated
-   DC test instead, `spice/dc_check.py`), a ramp-time sweep (1 ns .. 1 us), and post-layout faults (inputs swapped, an inner node
+   DC test instead, `spice/dc_check.py`), a ramp-time sweep (1 ns .. 1 us; the harness verdict of
+   every point is a target of its own, `spice/harness.sh`: the points failing today are listed in
+   `spice/harness-unmet.txt`, and a point that fails unlisted, or passes listed, fails the run), and post-layout faults (inputs swapped, an inner node
    cut, the isolation gates cut, one dummy-branch device deleted) applied to the extracted
    devices, found by their connections.
 3. **measure** (`senrec measure`, C++ `src/measure/`): from ngspice's `wrdata` output, the net
@@ -92,8 +120,7 @@ do not depend on speed. The longest single run is ecrl_and2's routing (about 10 
 the ladder: placement 240-260 s, routing 380 s), then tamper_pc's (about 3 minutes) and the DRC
 of the abutment array. `make test` ends with a summary table
 (cells rebuilt, DRC/LVS-clean, simulation-matched, DC-tested, strap checks, damage caught, wall time per
-stage) and, last, the unmet rows: every cell of `cells/outside.txt` with its status and reason,
-and every generator test cell of `tests/cases/gen/expect.txt` marked unmet.
+stage) and, last, the unmet list (`reports/unmet.md`, below).
 
 ### What it needs, and what it installs
 `scripts/setup.sh` runs on first use (target `tools`) and names anything missing:
@@ -285,13 +312,18 @@ spice/      schematic benches, power-clock waveforms, harness (see docs/circuits
 lib/        Verilog models (senrec.v)
 tech/       template.txt: the template's numbers, read by C++, KLayout and the rest; corners.txt:
             the corners of specification §3
-reports/    committed reports (cells.md, circuits.md, energy.md, block.md, generator.md)
+reports/    committed reports (cells.md, circuits.md, energy.md, block.md, generator.md, unmet.md)
 magic/      extract.tcl (parasitic extraction, of a cell or, flat, of a block)
 tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh, run_lef.sh, run_straps.sh,
-            run_block.sh, run_block_sim.sh, run_gen.sh, run_gen_gates.sh, check_spec_values.py
+            run_block.sh, run_block_sim.sh, run_gen.sh, run_gen_gates.sh, check_spec_values.py,
+            run_gates.sh and gates/ (the gates' own cases), check_gates.py (against docs/gates.md)
+docs/       design.md, circuits.md, gates.md (every gate and its cases), unbuilt.txt (what is not built)
+scripts/    the stage scripts (drc.sh, lvs.sh, extract.sh, ...), ci_summary.sh, unmet.py (the unmet
+            list), release.sh, committed.sh
 ```
 
 ## Status
+What is not met or not built yet is in one list, `reports/unmet.md` (above), printed at the end of CI.
 See `reports/cells.md` for every laid-out cell (width, area, DRC, LVS, pin access, solve
 times), `reports/energy.md` for the post-layout energy figures and `reports/circuits.md` for
 the schematic-level results. The library (`cells/library.txt`, every check passing, 16 of 22

@@ -106,8 +106,8 @@ Stated tests: DC supply current below 1 nA (fills: below 1 pA and no transistor)
 | tielo | mos_ss | 6.59 | 0.0000 | 0.0132 | - | pass |
 | tielo | mos_tt | 24.3 | 0.0000 | 0.0123 | - | pass |
 
-- damaged decap: FAIL dc decap mos_tt: capacitance 3.35e-15 F below the schematic 8.52e-15 F (or 1 fF) (supply_current_A 2.433e-11, c_extracted_F 3.348e-15, c_schematic_F 8.515e
-- damaged fill1: FAIL dc fill1 mos_tt: supply current 1.2e-08 A >= 1e-12 A (supply_current_A 1.2e-08)
+- damaged decap: FAIL dc decap mos_tt: capacitance 3.35e-15 F below the schematic 8.52e-15 F (supply_current_A 2.433e-11, c_extracted_F 3.348e-15, c_schematic_F 8.515e-15)
+- damaged fill1: FAIL dc fill1 mos_tt: supply current 1.2e-08 A, not below 1e-12 A (supply_current_A 1.2e-08)
 - damaged tiehi: FAIL dc tiehi mos_tt: output 0.0000 V unloaded, rail 1.20 V; output -10894500000000.0000 V at 10 uA, rail 1.20 V (supply_current_A 0, v_unloaded 0, v_10uA -1.08
 
 ## Each cell driving the next (pair benches, spice/pairs)

@@ -1,0 +1,92 @@
+# Gates and their own cases
+
+Every gate of `make test` is shown failing just past its limit and passing just inside it
+(specification §5.6), so that a limit that drifted (a bound read in the wrong unit, `>=` written as
+`>`, a NaN that passes every comparison, a check that did not run) is caught. For a check over
+several cells, pins, ports, corners or keys, one case has a single item past the limit while the rest
+pass. A past case must fail *for its reason*: the test checks the exit status and the message.
+
+Where a limit is a number of the specification, the case is built at the specification's number and
+run through the production path with the bound as production reads it (`spice/bounds.txt`, the
+scripts' own constants), so a drifted copy fails its case; `tests/check_spec_values.py` compares the
+copies of the specification's numbers in `tech/corners.txt`, `block/sim/targets.txt` and
+`spice/targets.txt` with its text. Every bound and every measured value is checked finite before it
+is compared (`nan` and `inf` are refused where they are read).
+
+The table is read by `tests/check_gates.py` at the end of `make test`: every case it names (`id`)
+must have passed in this run's logs (a line starting `ok` that holds `gate <id>`), no case may have
+failed, and no log may show a case the table does not name. `GROUP/PREFIX*` names the cases a stage
+makes for each cell, design or file (at least one must run). The cases of `tests/run_gates.sh` run in
+`build/gates/<group>/` (`tests/gates/<group>.sh`, inputs in `tests/cases/gates/`).
+
+## Cells (specification §2.1 to §2.3)
+
+| gate | limit | just past (must fail) | just inside (must pass) | runs in |
+|---|---|---|---|---|
+| DRC of a cell (`senrec verdict` reads `drc.result`) | 0 errors (§2.1) | `drc/past` one error; `drc/garbage` a result that is not a count; `drc/not-run` no result | `drc/inside` 0 errors | tests/gates/senrec.sh |
+| the kit's DRC counts one error as one | 0 errors (§2.1) | `block-drc/past` two Metal2 bars 0.205 um apart in a merged block: exactly `1 M2.b:1` | `block-drc/inside` 0.21 um apart: clean; `block-drc/design-*` the blocks | tests/run_block.sh |
+| DRC of the abutment array | 0 errors (§2.1) | `abut/past` one error | `abut/inside` 0 errors | tests/gates/senrec.sh |
+| LVS of a cell | match (§2.2) | `lvs/past` mismatch; `lvs/not-run` no result | `lvs/inside` match | tests/gates/senrec.sh |
+| damaged cells caught by the kit's LVS, DRC and the pin checker, each for its reason | caught (requirements, CI) | `faults/*` contacts of a node removed, inputs swapped in the schematic, a Metal2 jumper removed, a Metal1 spacing cut, a pin's tracks blocked, a jumper on a counted track; `faults/check-not-run` the kit's Python missing: no damage counts as caught | every library cell's own DRC and LVS (the verdict) | tests/run_faults.sh, tests/gates/faults.sh |
+| pin access, counted by the solver and by the checker | >= 2 free Metal2 tracks a pin (§2.3) | `pins/past` one pin at 1; `pins/one-pin` three pins, one at 1 | `pins/inside` 2 | tests/gates/senrec.sh |
+| the checker on a GDS (`klayout/pin_access.py`) | >= 2 tracks; a track is free beyond M2.b (0.21 um) | `pins-gds/past` inv's A left with 1 free track; `pins-gds/one-pin` one pin of ecrl_inv at 1, the others untouched; `pins-space/past` a blocker 0.205 um from a track's wire | `pins-gds/inside` 2 free tracks; `pins-gds/one-pin-inside` one pin of ecrl_inv from 3 to 2 tracks; `pins-space/inside` 0.21 um | tests/gates/pins.sh |
+| checker = solver | equal counts (§2.3) | `checker/past` 2 against 3 on one pin; `checker/both-missing` neither pin file; `checker/one-missing` one of them | `checker/inside` equal | tests/gates/senrec.sh |
+| the verdict over the library | every cell passes | `verdict/one-cell` three cells, one failing, named | the library (`senrec verdict`) | tests/gates/senrec.sh |
+| twin rails placed as mirror images (`tests/check_twins.py`) | mirrored exactly | `twins/past` one mirrored device moved one column; `twins/past-mfg` moved 0.005 um; `twins/shape-past` one rail's Metal1 shape moved 0.005 um; `twins/cdl-past` the same on the test cell of tests/cases/cdl | `twins/inside` lpal_inv's plan as placed; `twins/cdl-inside` | tests/gates/twins.sh |
+| no cell equal to a kit cell (KLayout XOR of Activ, GatPoly, Metal1) | no equal cell (requirements, CI) | `xor/past` a renamed copy of sg13g2_inv_1 | `xor/inside` every library cell | tests/run_xor.sh |
+| the generator's static cells beside the kit's | no wider than the kit's cell (§6) | `gen-width/past` the kit's NAND2 made one site narrower; `gen-width/stale` an unmet row for a cell that meets; `gen-width/width-row` an unmet row with another width | `gen-width/inside` at the kit's width | tests/run_gen_gates.sh |
+
+## Views (specification §2.10)
+
+| gate | limit | just past (must fail) | just inside (must pass) | runs in |
+|---|---|---|---|---|
+| LEF pins on the GDS shapes (`senrec lef-check`) | every rectangle on its shape, every shape in the LEF | `lef/past` one pin rectangle 0.005 um (one grid step) off its shape; `lef/one-pin` only that pin named among every pin of every macro | `lef/inside` the LEF as written | tests/gates/lef.sh |
+| a regenerated view equal to the committed one (`scripts/committed.sh`) | byte for byte | `committed/past` one LEF coordinate 0.005 um off | `committed/inside` the committed LEF | tests/gates/ci.sh |
+| strap tracks free and power-clock bars under the Via2 landings, on the GDS (`senrec strap-check`, the kit's DRC of the strapped copy) | Metal3 0.21 um (M3.b) from a strap; bar covering 0.145 um past a strap's centre (V2.c1) | `straps/past-*` a grid step past each limit | `straps/inside-*` at each limit and a grid step inside | tests/run_straps.sh |
+| the same on the LEF (`senrec lef-check --straps-only`) | as above | `lef-straps/past-*` | `lef-straps/inside-*` | tests/run_lef.sh |
+| a power-clock tied to another phase's strap, seen only by LVS | LVS match | `strap-short/past` a bar's own Metal3 on another phase's strap | `strap-short/inside-*` the composed cells strapped | tests/run_straps.sh |
+
+## After extraction (specification §2.4 to §2.8)
+
+| gate | limit | just past (must fail) | just inside (must pass) | runs in |
+|---|---|---|---|---|
+| hold level of a high rail (`senrec sim-check`) | >= 0.9 Vdd (§2.4) | `level-high/past` 1.079 V at Vdd 1.2 V; `level/one-port` one of two ports at 1.079 V | `level-high/inside` 1.081 V | tests/gates/senrec.sh |
+| hold level of a low rail | <= 0.1 Vdd (§2.4) | `level-low/past` 0.121 V | `level-low/inside` 0.119 V | tests/gates/senrec.sh |
+| the harness against the Verilog model | every rail equal in every window | `harness-selftest/mismatch`, `harness-selftest/undefined`, `harness-selftest/lowswing` | `harness-selftest/pass` | spice/Makefile (selftest) |
+| the harness at every sweep point (`spice/harness.sh`) | pass, or listed unmet (§2.4, §9.1) | `harness/past` one point of two failing, unlisted; `harness/stale` a listed point that passes; `harness/not-run` a point without a verdict | `harness/inside` the failing point listed, its row written | tests/gates/ci.sh |
+| balance (`senrec measure --max-balance`, `MAX_BALANCE` of spice/bounds.txt) | <= 10 % (§5.1) | `balance/past` 10.1 %; `balance/nan-bound` a bound of nan; `balance/nan-value` a figure that is not finite | `balance/inside` 9.9 % | tests/gates/senrec.sh |
+| E(T) fit (`senrec fit --max-residual`, `MAX_FIT_RESIDUAL`) | <= 30 % (§5.2) | `fit/past` 30.1 %; `fit/nan-value` an e_cycle of nan; `fit/nan-bound` | `fit/inside` 29.9 % | tests/gates/senrec.sh |
+| the specification's targets (`senrec targets`: §2.6, §6, §8) | each operator at its limit | `targets/le-past` 1.001 against <= 1; `targets/lt-past` equality against <; `targets/ge-past` 0.9499 against >= 0.95; `targets/function-past` a function FAIL; `targets/stale` a listed target met; `targets/not-run` a run missing | `targets/at-limit` every target at its limit; `targets/listed` the unmet one listed | tests/run_unit.sh |
+| DC supply current of a no-logic cell (`spice/dc_check.py`) | < 1 nA; a fill < 1 pA, no transistor (§2.4) | `dc-current/past` 1 % over; `dc-fill/past` 1 % over; `dc-fill/transistor`; `dc-nan/*` each figure NaN; `dc-missing/*` each figure not printed by ngspice | `dc-current/inside` 1 % under; `dc-fill/inside` | tests/gates/dc.sh |
+| a tie's output | within 1 % of its rail unloaded, 5 % at 10 uA | `tie-unloaded/past` 12.1 mV off; `tie-loaded/past` 60.1 mV off; `tie0-unloaded/past`; `tie0-loaded/past` | `tie-unloaded/inside` 11.9 mV; `tie-loaded/inside` 59.9 mV; `tie0-unloaded/inside`; `tie0-loaded/inside` | tests/gates/dc.sh |
+| a decap's capacitance | at least the schematic's and 1 fF | `decap/past` 1 % under the schematic's; `decap-1fF/past` 0.99 fF | `decap/inside` equal; `decap-1fF/inside` 1.01 fF | tests/gates/dc.sh |
+| damaged no-logic cells | caught by the DC test | `dc-damage/*` a fill with a leak, a tiehi without its pull-up, a decap without its devices | the cells' own DC tests | spice/Makefile (post) |
+| faults of §2.8 in the schematic | function fails (§2.8) | `fault-sch/*` inputs swapped, the isolation gate cut | the benches' nominal runs | spice/Makefile (test) |
+| faults of §2.8 after extraction | function fails; balance bound broken (§2.8) | `fault-post/*` inputs swapped, an inner node cut, the isolation gates cut, a dummy device deleted | the nominal runs at T = 10 ns | spice/Makefile (post) |
+| two code paths of one figure (`senrec agree`) | the tolerance given | `agree-cmd/past` 2.01 % apart within 2 % | `agree-cmd/inside` 1.99 % | tests/run_unit.sh |
+| senrec measure against ngspice's own integrals (spice/run_bench.sh) | within 1 % | `agree/past` 1.01 %; `agree/one-key` one key of two past; `agree/nan-value` | `agree/inside` 0.99 % | tests/gates/senrec.sh |
+| Magic against klayout-pex (`KPEX_WITHIN` of tests/run_block_sim.sh) | within 45 % | `kpex/past` 45.1 % | `kpex/inside` 44.9 % | tests/gates/senrec.sh |
+| the specification's numbers copied into the project (`tests/check_spec_values.py`) | equal to the specification's | `spec/past-corner` a corner's Vdd; `spec/past-limit` a §8 limit; `spec/past-limit6` a §6 limit; `spec/past-column6` a §6 target in the wrong column | `spec/inside` the project's copies | tests/run_block_sim.sh |
+| the narrow channel pitch of the template | >= 0.395 um (the kit's rules) | `pitch/past` 0.39 | `pitch/inside` 0.395 | tests/run_unit.sh |
+
+## Blocks (specification §2.9, §8)
+
+| gate | limit | just past (must fail) | just inside (must pass) | runs in |
+|---|---|---|---|---|
+| legal placement (`check_placement`) | no overlap | `placement/past` one cell moved one site onto its neighbour | the blocks' own placement | tests/run_block.sh |
+| detailed routing | 0 violations | `drt/past` the router stopped after one iteration: one violation left, no DEF | `drt/inside-*` the blocks | tests/run_block.sh |
+| the kit's deep LVS of a block | match | `block-lvs/past-*` a strap Via2 removed, two phases' straps exchanged, Metal3 over two strap tracks in a cell, a wire cut, the VDD pin removed | `block-lvs/inside-*` the blocks | tests/run_block.sh |
+| supply pins | VDD and VSS in the DEF's pins and the CDL's ports | `supply/past-def` the DEF without its VSS pin; `supply/past-cdl` the CDL without its VSS port | `supply/inside-*` the blocks | tests/run_block.sh |
+| a cell's Metal3 beside the block's straps (the power step) | 0.21 um (M3.b) | `block-strap-m3/past` 0.205 um | `block-strap-m3/inside` 0.21 um | tests/run_block.sh |
+| a power-clock bar under the Via2 landings (the power step) | covers the landing | `block-strap-bar/past` 0.005 um short | `block-strap-bar/inside` ending at it | tests/run_block.sh |
+| the extraction's ports and transistors | as the block's CDL | `extract/past-port-*` a CDL without VSS; `extract/past-device-*` one transistor more | `extract/inside-*` | tests/run_block_sim.sh |
+| the block's function after extraction | every rail in every hold window | `block-function/past` the adder with u_p's input rails exchanged | `block-function/inside-*` every design and point | tests/run_block_sim.sh |
+
+## CI and the unmet list (specification §9)
+
+| gate | limit | just past (must fail) | just inside (must pass) | runs in |
+|---|---|---|---|---|
+| CI's time | 60 minutes on 2 cores (§9.2): an unmet row | `citime/past` 3601 s on 2 cores: the row listed | `citime/inside` 3600 s: no row; `citime/cores` 3601 s on 3 cores: no row | tests/gates/ci.sh |
+| the unmet list (`scripts/unmet.py`) | a check that did not run is a row; an unbuilt item that is built is stale | `unmet/stale` an item whose proof holds; `unmet/not-run` a build with no runs: its checks listed as not run | `unmet/inside` an item not built: listed | tests/gates/ci.sh |
+| the CI summary's verdict (`scripts/ci_summary.sh`) | every stage's count as expected, none zero | `summary/not-run` a build where nothing ran | the run itself | tests/gates/ci.sh |
+| the release (`scripts/release.sh`) | the unmet list empty (§9.1) | `release/past` one row: refused, named; `release/not-run` no list | `release/inside` no row: cut | tests/gates/ci.sh |

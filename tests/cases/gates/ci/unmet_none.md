@@ -1,0 +1,6 @@
+# Unmet figures
+
+**0 rows.**
+
+| # | § | item | measured | required | since |
+|---|---|---|---|---|---|
