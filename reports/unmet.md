@@ -19,20 +19,20 @@ Generated at the end of `make test` (scripts/unmet.py; specification §9.1): eve
 | 11 | §1.11 | row §1.11: tamper_pc | tamper_pc: §2.4, §2.5, §2.7, §2.8, §2.9 | every cell in the library, §2 at every corner of §3 | dd3aee9 |
 | 12 | §1.12 | row §1.12: inv buf tiehi tielo fill1 fill2 fill4 decap | inv: §2.4, §2.9; buf: §2.4, §2.9; tiehi: §2.4, §2.9; tielo: §2.4, §2.9; fill1: §2.4; fill2: §2.4; fill4: §2.4; decap: §2.4, §2.9 | every cell in the library, §2 at every corner of §3 | 4ddce40 |
 | 13 | §1.13 | row §1.13: conv_c2dr conv_dr2c | conv_c2dr: §2.4, §2.5, §2.6, §2.8, §2.9; conv_dr2c: §2.4, §2.5, §2.6, §2.8, §2.9 | every cell in the library, §2 at every corner of §3 | 1ccb9d4 |
-| 14 | §1.14 | row §1.14 | not built: no cell | in the library, §2 at every corner of §3 | - |
-| 15 | §1.15 | row §1.15 | not built: no cell | in the library, §2 at every corner of §3 | - |
-| 16 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at typ_1p20V_25C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | 19d60de |
-| 17 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at slow_1p08V_125C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | 19d60de |
-| 18 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at fast_1p32V_m40C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | 19d60de |
-| 19 | §2.4 | ecrl_and2: the harness after extraction at mos_tt.1n | fails (FAIL ecrl_and2 mos_tt fault=none: 10 windows, 4 failing; high >= 1.0463 V, low <= 0.0124 V; E/cycle 23.464 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | - |
-| 20 | §2.4 | ecrl_and2: the harness after extraction at mos_ss.1n | fails (FAIL ecrl_and2 mos_ss fault=none: 10 windows, 10 failing; high >= 0.8608 V, low <= 0.0190 V; E/cycle 24.496 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | - |
-| 21 | §2.4 | nsrb_buf: the harness after extraction at mos_tt.1n | fails (FAIL nsrb_buf mos_tt fault=none: 8 windows, 8 failing; high >= 0.8336 V, low <= 0.4764 V; E/cycle 24.206 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | - |
-| 22 | §2.4 | nsrb_buf: the harness after extraction at mos_ss.1n | fails (FAIL nsrb_buf mos_ss fault=none: 8 windows, 8 failing; high >= 0.6189 V, low <= 0.7402 V; E/cycle 27.286 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | - |
-| 23 | §2.4 | puf_bit_n: the harness after extraction at mos_tt.1n | fails (FAIL puf_bit_n mos_tt fault=none: 6 windows, 6 failing; high >= 0.6061 V, low <= 0.4554 V; E/cycle 21.515 fJ; ones 0 of 6) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | - |
-| 24 | §2.4 | puf_bit_n: the harness after extraction at mos_ss.1n | fails (FAIL puf_bit_n mos_ss fault=none: 6 windows, 6 failing; high >= 0.5314 V, low <= 0.4383 V; E/cycle 21.204 fJ; ones 0 of 6) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | - |
-| 25 | §2.4 | puf_bit_p: the harness after extraction at mos_tt.1n | fails (FAIL puf_bit_p mos_tt fault=none: 6 windows, 6 failing; high >= 0.7026 V, low <= 0.3601 V; E/cycle 19.186 fJ; ones 0 of 6) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | - |
-| 26 | §2.4 | puf_bit_p: the harness after extraction at mos_ss.1n | fails (FAIL puf_bit_p mos_ss fault=none: 6 windows, 6 failing; high >= 0.5931 V, low <= 0.3691 V; E/cycle 19.321 fJ; ones 0 of 6) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | - |
-| 27 | §2.4 | tamper_pc: the harness after extraction at mos_ss.1n | fails (FAIL tamper_pc mos_ss fault=none: 8 windows, 8 failing; high >= 1.0472 V, low <= 0.0054 V; E/cycle 48.399 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | - |
+| 14 | §1.14 | row §1.14 | not built: no cell | in the library, §2 at every corner of §3 | e6219ac |
+| 15 | §1.15 | row §1.15 | not built: no cell | in the library, §2 at every corner of §3 | e6219ac |
+| 16 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at typ_1p20V_25C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | e6219ac |
+| 17 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at slow_1p08V_125C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | e6219ac |
+| 18 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at fast_1p32V_m40C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | e6219ac |
+| 19 | §2.4 | ecrl_and2: the harness after extraction at mos_tt.1n | fails (FAIL ecrl_and2 mos_tt fault=none: 10 windows, 4 failing; high >= 1.0463 V, low <= 0.0124 V; E/cycle 23.464 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
+| 20 | §2.4 | ecrl_and2: the harness after extraction at mos_ss.1n | fails (FAIL ecrl_and2 mos_ss fault=none: 10 windows, 10 failing; high >= 0.8608 V, low <= 0.0190 V; E/cycle 24.496 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
+| 21 | §2.4 | nsrb_buf: the harness after extraction at mos_tt.1n | fails (FAIL nsrb_buf mos_tt fault=none: 8 windows, 8 failing; high >= 0.8336 V, low <= 0.4764 V; E/cycle 24.206 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
+| 22 | §2.4 | nsrb_buf: the harness after extraction at mos_ss.1n | fails (FAIL nsrb_buf mos_ss fault=none: 8 windows, 8 failing; high >= 0.6189 V, low <= 0.7402 V; E/cycle 27.286 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
+| 23 | §2.4 | puf_bit_n: the harness after extraction at mos_tt.1n | fails (FAIL puf_bit_n mos_tt fault=none: 6 windows, 6 failing; high >= 0.6061 V, low <= 0.4554 V; E/cycle 21.515 fJ; ones 0 of 6) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
+| 24 | §2.4 | puf_bit_n: the harness after extraction at mos_ss.1n | fails (FAIL puf_bit_n mos_ss fault=none: 6 windows, 6 failing; high >= 0.5314 V, low <= 0.4383 V; E/cycle 21.204 fJ; ones 0 of 6) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
+| 25 | §2.4 | puf_bit_p: the harness after extraction at mos_tt.1n | fails (FAIL puf_bit_p mos_tt fault=none: 6 windows, 6 failing; high >= 0.7026 V, low <= 0.3601 V; E/cycle 19.186 fJ; ones 0 of 6) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
+| 26 | §2.4 | puf_bit_p: the harness after extraction at mos_ss.1n | fails (FAIL puf_bit_p mos_ss fault=none: 6 windows, 6 failing; high >= 0.5931 V, low <= 0.3691 V; E/cycle 19.321 fJ; ones 0 of 6) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
+| 27 | §2.4 | tamper_pc: the harness after extraction at mos_ss.1n | fails (FAIL tamper_pc mos_ss fault=none: 8 windows, 8 failing; high >= 1.0472 V, low <= 0.0054 V; E/cycle 48.399 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
 | 28 | §2.4 | trng_bit: the harness at every T of §4.3 | run at T = 10 ns only | every T of §4.3 | b15efa5 |
 | 29 | §2.5 | conv_c2dr at mos_ss: E(T) = a/T + b | worst residual 94.9 % | <= 30 % | 1ccb9d4 |
 | 30 | §2.5 | conv_c2dr at mos_tt: E(T) = a/T + b | worst residual 97.8 % | <= 30 % | 1ccb9d4 |
@@ -66,26 +66,26 @@ Generated at the end of `make test` (scripts/unmet.py; specification §9.1): eve
 | 58 | §2.8 | ecrl_and2: faults | not built: an inner node or the isolation gate cut | each caught for its own reason | dde29ca |
 | 59 | §2.8 | tamper_pc: faults | not built: inputs swapped; an inner node or the isolation gate cut; a dummy-branch device deleted | each caught for its own reason | ace038b |
 | 60 | §2.9 | cells in no routed block: inv, buf, tiehi, tielo, decap, puf_bit, trng_bit, conv_dr2c, conv_c2dr, tamper_pc, nsrb_buf | not placed in a block | placed and routed by OpenROAD, DRC 0, deep LVS match | 042daed |
-| 61 | §2.10 | liberty | not built: Liberty at every corner of §3 (lib/senrec_<corner>.lib) from our own ngspice runs: none written | built | - |
-| 62 | §2.10 | timing-checks | not built: the Verilog models' $setuphold and $width checks of the power-clocked cells: their specify blocks name the paths only | built | - |
-| 63 | §2.10 | datasheets | not built: a one-page datasheet per cell, with PUF bias and random-bit balance from Monte Carlo: none written | built | - |
-| 64 | §2.11 | kit-area-delay | not built: area and delay of the dual-rail, security and converter cells beside the kit's cell of the same function (§6 gives energy only): not reported | built | - |
-| 65 | §3 | block-sta | not built: the blocks timed at the three corners with the RC rules of §3: not timed | built | - |
-| 66 | §4.4 | sdc | not built: the SDC of each block from the one waveform definition: none written | built | - |
+| 61 | §2.10 | liberty | not built: Liberty at every corner of §3 (lib/senrec_<corner>.lib) from our own ngspice runs: none written | built | e6219ac |
+| 62 | §2.10 | timing-checks | not built: the Verilog models' $setuphold and $width checks of the power-clocked cells: their specify blocks name the paths only | built | e6219ac |
+| 63 | §2.10 | datasheets | not built: a one-page datasheet per cell, with PUF bias and random-bit balance from Monte Carlo: none written | built | e6219ac |
+| 64 | §2.11 | kit-area-delay | not built: area and delay of the dual-rail, security and converter cells beside the kit's cell of the same function (§6 gives energy only): not reported | built | e6219ac |
+| 65 | §3 | block-sta | not built: the blocks timed at the three corners with the RC rules of §3: not timed | built | e6219ac |
+| 66 | §4.4 | sdc | not built: the SDC of each block from the one waveform definition: none written | built | e6219ac |
 | 67 | §5.2 | ecrl_inv: ecrl_inv.pair-sch.fit.slow | 0.3315 | <= 30 % | 8399012 |
 | 68 | §5.2 | ecrl_and2: ecrl_and2.pair-sch.fit.typ | 0.5748 | <= 30 % | 8399012 |
 | 69 | §5.2 | ecrl_and2: ecrl_and2.pair-sch.fit.slow | 0.4988 | <= 30 % | 8399012 |
 | 70 | §5.2 | ecrl_and2: ecrl_and2.pair-magic.fit.typ | 0.4636 | <= 30 % | 8399012 |
 | 71 | §5.2 | ecrl_and2: ecrl_and2.pair-magic.fit.slow | 0.3834 | <= 30 % | 8399012 |
-| 72 | §5.3 | liberty-checks | not built: the Liberty checks (one arc per cell re-simulated between table points within 10 %, every entry type against an independent simulation, a halved delay caught): no Liberty to check | built | - |
+| 72 | §5.3 | liberty-checks | not built: the Liberty checks (one arc per cell re-simulated between table points within 10 %, every entry type against an independent simulation, a halved delay caught): no Liberty to check | built | e6219ac |
 | 73 | §6 | ecrl_and2: ecrl_and2.kit.10n | 3.923 (1.399e-14 / 3.568e-15) | ECRL AND2/NAND2; T = 10 ns; <= 1.0x | 8399012 |
 | 74 | §6 | ecrl_and2: ecrl_and2.kit.100n | 3.13 (1.14e-14 / 3.641e-15) | ECRL AND2/NAND2; T = 100 ns; <= 0.75x | 8399012 |
 | 75 | §6 | generator: ecrl_maj3 beside - | not routed: the 12-device majority (tests/cases/gen/unmet): stage 0 proves its placements unroutable (30 placements, 12 to 20 sites), each of the two jumpers placements takes 230 s to prove unroutable at 12 sites and the knots placements run out of their budget (about 45 s each); the whole ladder would take about 35 CPU minutes, more than CI's share on 2 cores, so it is not in make gen | no wider than the kit's cell of the same function and transistor count | dd3aee9 |
-| 76 | §6 | nsrb-kit | not built: the next-stage-controlled reversible buffer against sg13g2_inv_1 (<= 1.0x with 95 % recovered at 10 ns, <= 0.5x at 100 ns): not a target yet (recovered 81.5 % at 10 ns, mos_tt, reports/energy.md) | built | - |
-| 77 | §8.1 | every-cell-block | not built: a block that uses every library cell: the two blocks use ecrl_and2, ecrl_inv and nsrb_buf (and the fills) | built | - |
+| 76 | §6 | nsrb-kit | not built: the next-stage-controlled reversible buffer against sg13g2_inv_1 (<= 1.0x with 95 % recovered at 10 ns, <= 0.5x at 100 ns): not a target yet (recovered 81.5 % at 10 ns, mos_tt, reports/energy.md) | built | e6219ac |
+| 77 | §8.1 | every-cell-block | not built: a block that uses every library cell: the two blocks use ecrl_and2, ecrl_inv and nsrb_buf (and the fills) | built | e6219ac |
 | 78 | §8.2 | serial_adder: serial_adder.e1u_le_e10n | 7.069 (3.103e-13 / 4.389e-14) | E(1 us) <= E(10 ns) | 857f65e |
 | 79 | §8.3 | serial_adder: serial_adder.static_100n | 0.9137 (4.738e-14 / 5.185e-14) | at most 0.5x its static reference at T = 100 ns | 857f65e |
 | 80 | §8.4 | rev_chain6: rev_chain6.recovered_150n | 0.905 | recovered fraction >= 95 % at T = 150 ns | 857f65e |
 | 81 | §8.4 | rev_chain6: rev_chain6.e1u_half_e10n | 0.7723 (8.834e-14 / 1.144e-13) | E(1 us) <= 0.5 x E(10 ns) | 857f65e |
-| 82 | the requirements, CI | opensta | not built: OpenSTA reads the Liberty file: no Liberty | built | - |
-| 83 | the requirements, use case 3 | sizing-loop | not built: the sizing loop (widths against a weighted energy/delay/area objective, every candidate recorded, the final point replayed by CI): the cells are hand-sized | built | - |
+| 82 | the requirements, CI | opensta | not built: OpenSTA reads the Liberty file: no Liberty | built | e6219ac |
+| 83 | the requirements, use case 3 | sizing-loop | not built: the sizing loop (widths against a weighted energy/delay/area objective, every candidate recorded, the final point replayed by CI): the cells are hand-sized | built | e6219ac |
