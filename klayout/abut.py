@@ -26,7 +26,7 @@ for n in names:
     src.read(os.path.join(build, n, n + '.gds'))  # noqa: F821
     sc = src.cell(n)
     if sc is None:
-        raise SystemExit(f'abut: {n}.gds has no cell {n}')
+        template.fail(f'abut: {n}.gds has no cell {n}')
     c = ly.create_cell(n)
     c.copy_tree(sc)
     width[n] = sc.dbbox_per_layer(src.find_layer(189, 0)).width()

@@ -13,7 +13,7 @@ import template  # noqa: E402
 try:
     plan_path, out_path = plan, out  # noqa: F821 (set by -rd)
 except NameError:
-    raise SystemExit('usage: klayout -zz -r assemble.py -rd plan=PLAN.json -rd out=CELL.gds')
+    template.fail('usage: klayout -zz -r assemble.py -rd plan=PLAN.json -rd out=CELL.gds')
 
 with open(plan_path) as f:
     P = json.load(f)
@@ -28,7 +28,7 @@ lay = {k: ly.layer(*v) for k, v in template.LAYERS.items()}
 def place(pcell, params, x, y, mirror=False):
     c = ly.create_cell(pcell, 'SG13_dev', params)
     if c is None:
-        raise SystemExit(f'{plan_path}: SG13_dev PCell {pcell} not found (KLAYOUT_PATH set to the kit?)')
+        template.fail(f'{plan_path}: SG13_dev PCell {pcell} not found (KLAYOUT_PATH set to the kit?)')
     # a mirrored part of a composed cell: the PCell mirrored at the y axis, then moved to x
     tr = pya.DTrans(pya.DTrans.M90, pya.DVector(x, y)) if mirror else pya.DTrans(pya.DVector(x, y))
     top.insert(pya.DCellInstArray(c.cell_index(), tr))

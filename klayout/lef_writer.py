@@ -78,7 +78,7 @@ for n in names:
             lines.append(f'      LAYER {layer} ;')
             lines += [f'        RECT {f(a)} {f(b)} {f(c)} {f(d)} ;' for a, b, c, d in rects(r, dbu)]
         if not found:
-            raise SystemExit(f'lef_writer: {n}: pin {pin} has no labelled shape in the GDS')
+            template.fail(f'lef_writer: {n}: pin {pin} has no labelled shape in the GDS')
         lines += ['    END', f'  END {pin}']
     lines.append('  OBS')
     for layer in ('Metal1', 'Metal2', 'Metal3'):  # Metal3: the wires joining a composed cell's parts

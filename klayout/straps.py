@@ -65,7 +65,7 @@ def add(ly, top):
             cache[cell.cell_index()] = bars(ly, cell)
         for phase, bb in cache[cell.cell_index()]:
             if phase > len(TRACKS):
-                raise SystemExit(f'straps: {cell.name}: power-clock phase {phase}, but only {len(TRACKS)} strap tracks')
+                template.fail(f'straps: {cell.name}: power-clock phase {phase}, but only {len(TRACKS)} strap tracks')
             b = bb.transformed(tr)
             x = b.center().x
             y = (tr * pya.DPoint(0, strap_y(TRACKS[phase - 1]))).y

@@ -301,6 +301,13 @@ def main():
                 'every cell in the library, §2 at every corner of §3',
                 since(None, *['cells/' + c for c in cells]))
 
+    # the cells outside the library that no row of §1 names (a second form of a row's cell)
+    named = {c for _, t in lines('cells/rows.txt') for c in t.split()[1:]}
+    for c, (st, reason, ln) in sorted(outside.items(), key=lambda kv: kv[1][2]):
+        if c not in named:
+            row('§1', '%s: outside the library (%s)' % (c, st), reason, 'in the library, §2 at every corner of §3',
+                since(c + ' ', 'cells/outside.txt'))
+
     # what is not built yet (docs/unbuilt.txt); an item built is stale
     stale = []
     ub = a.unbuilt

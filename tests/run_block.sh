@@ -8,7 +8,9 @@
 #     exchanged on one row, a Metal3 shape over two strap tracks inside a cell (a short between
 #     phases that the router and the DRC do not see: shared/KIT-NOTES.md), a signal wire cut, the
 #     block's VDD pin removed (the CDL has VDD/VSS as ports, so the deep LVS compares them);
-#  3. the gates' own cases: the placed serial adder with one cell moved one site onto its
+#  3. the gates' own cases (docs/gates.md; each line tagged "gate <id>"): the serial adder's DEF
+#     without its VSS pin, and its CDL without its VSS port, must fail the supply-pin check; the
+#     placed serial adder with one cell moved one site onto its
 #     neighbour must fail check_placement (tests/cases/block/overlap.tcl); the route step with the detailed router stopped after its first
 #     iteration (one violation left on rev_chain6) must fail and write no DEF; the kit's DRC of a
 #     merged GDS with two lone Metal2 bars 0.205 apart (M2.b 0.21) must report one error, and

@@ -22,6 +22,7 @@ group pins   tests/gates/pins.sh "$B" "$G/pins"
 group twins  tests/gates/twins.sh "$B" "$G/twins"
 group faults tests/gates/faults.sh "$B" "$G/faults"
 group lef    tests/gates/lef.sh "$senrec" "$B" "$G/lef"
+group klayout tests/gates/klayout.sh "$B" "$G/klayout"
 group ci     tests/gates/ci.sh "$senrec" "$G/ci"
 echo "gates: $(cat "$G"/*.log | grep -c '^ok   gate ') cases pass, $(cat "$G"/*.log | grep -c '^FAIL') fail"
 exit $fail

@@ -7,7 +7,7 @@
 #   balance   senrec measure --max-balance    MAX_BALANCE of spice/bounds.txt
 #   fit       senrec fit --max-residual       MAX_FIT_RESIDUAL of spice/bounds.txt
 #   levels    senrec sim-check                0.9 / 0.1 Vdd (specification §2.4)
-#   agree     senrec agree --within           the tolerance spice/run_bench.sh passes; KPEX_WITHIN of
+#   agree     senrec agree --within           the tolerance spice/run_bench.sh and run_block_bench.sh pass (one value); KPEX_WITHIN of
 #                                             tests/run_block_sim.sh
 #   verdict   senrec verdict                  DRC 0, LVS match, pin access >= 2 by checker and
 #                                             solver alike (specification §2.1-2.3), abutment DRC 0
@@ -62,7 +62,7 @@ bound_of() {  # NAME VALUE FILE ID...
 # ---- the bounds, where production reads them ----
 MAX_BALANCE=$(sed -n 's/^MAX_BALANCE *= *\([^ #]*\).*/\1/p' spice/bounds.txt)
 MAX_FIT=$(sed -n 's/^MAX_FIT_RESIDUAL *= *\([^ #]*\).*/\1/p' spice/bounds.txt)
-AGREE_WITHIN=$(grep -o 'agree --within [^ ]*' spice/run_bench.sh | awk '{print $3}' | sort -u)
+AGREE_WITHIN=$(grep -ho 'agree --within [^ ]*' spice/run_bench.sh spice/run_block_bench.sh | awk '{print $3}' | sort -u)
 KPEX_WITHIN=$(sed -n 's/^KPEX_WITHIN=\([^ #]*\).*/\1/p' tests/run_block_sim.sh)
 # the specification's numbers the inputs are built at, and the step past and inside them
 SPEC_BALANCE=0.10 SPEC_FIT=0.30 SPEC_HIGH=0.9 SPEC_LOW=0.1 VDD=1.2 STEP=0.001
@@ -187,6 +187,9 @@ case_ level-low/past 3 "yb's maximum $lp V in its hold window, Vdd $VDD" "] yb: 
 case_ level-low/inside 0 "yb's maximum $li V, Vdd $VDD" "PASS synthetic" "low <= $(printf %.4f "$li") V" -- sim port low_inside
 case_ level/one-port 3 "two ports, z's minimum $hp V, y full swing" "] z: spice x (min $(printf %.3f "$hp")" \
     "1 failing" '!] y:' '!] yb:' '!] zb:' -- sim two_ports one_port
+levels_wave "$l/one_port_low.wave" zb="$lp"
+case_ level/one-port-low 3 "two ports, zb's maximum $lp V, y/yb and z full swing" "] zb: spice x (min 0.000/max $(printf %.3f "$lp")" \
+    "1 failing" '!] y:' '!] yb:' '!] z:' -- sim two_ports one_port_low
 
 # ---- agree: senrec agree --within, the benches' tolerance and the two extractors' ----
 # pair DIR NAME KEY=FRACTION...: a.result with e_cycle 1e-13, e_in 5e-13, recovered 0.8, and NAME
@@ -205,14 +208,14 @@ with open(os.path.join(d, name), 'w') as f:
 EOF
 }
 g=$O/agree
-if bound_of "agree --within" "$AGREE_WITHIN" spice/run_bench.sh agree/past agree/inside agree/one-key agree/nan-value; then
+if bound_of "agree --within" "$AGREE_WITHIN" "spice/run_bench.sh and spice/run_block_bench.sh" agree/past agree/inside agree/one-key agree/nan-value; then
     past=$(python3 -c "print($DOC_AGREE + $STEP / 10)") inside=$(python3 -c "print($DOC_AGREE - $STEP / 10)")
     pp=$(python3 -c "print('%.2f' % (100 * $past))") ip=$(python3 -c "print('%.2f' % (100 * $inside))")
     pair "$g" past.result e_cycle="$past"; pair "$g" inside.result e_cycle="$inside"
     pair "$g" one_key.result e_cycle="$(python3 -c "print($DOC_AGREE / 2)")" e_in="$past"
     pair "$g" nan.result e_cycle=nan
     agree() { "$S" agree --within "$AGREE_WITHIN" --keys e_cycle,e_in "$g/a.result" "$g/$1"; }
-    case_ agree/past 3 "$pp % apart, --within $AGREE_WITHIN of spice/run_bench.sh" "DISAGREE e_cycle:" "$pp % apart" -- agree past.result
+    case_ agree/past 3 "$pp % apart, --within $AGREE_WITHIN of the benches" "DISAGREE e_cycle:" "$pp % apart" -- agree past.result
     case_ agree/inside 0 "$ip % apart, --within $AGREE_WITHIN" "agree e_cycle:" "$ip % apart" '!DISAGREE' -- agree inside.result
     case_ agree/one-key 3 "two keys, e_in $pp % apart, e_cycle half the tolerance" "DISAGREE e_in:" "agree e_cycle:" '!DISAGREE e_cycle' -- \
         agree one_key.result
@@ -301,4 +304,17 @@ mk verdict.one-cell c2 clean match a:2,y:1 a:2,y:1
 mk verdict.one-cell c3 clean match ''      ''
 case_ verdict/one-cell 1 "c1 passing, c2 with pin y at 1 track, c3 without signal pins (empty pin files)" \
     "c2: pin y: 1 free Metal2 track(s), need 2" "verdict: 1 failure(s)" '!c1: ' '!c3: ' -- verdict verdict.one-cell c1 c2 c3
+# ... and once for each other term of the verdict: DRC, LVS, the checker against the solver
+mk verdict.one-drc c1 clean match a:2,y:2 a:2,y:2
+mk verdict.one-drc c2 one   match a:2,y:2 a:2,y:2
+case_ verdict/one-cell-drc 1 "c1 passing, c2 with one DRC error" "c2: DRC: 1 error(s): M1.b:1" "verdict: 1 failure(s)" '!c1: ' -- \
+    verdict verdict.one-drc c1 c2
+mk verdict.one-lvs c1 clean match    a:2,y:2 a:2,y:2
+mk verdict.one-lvs c2 clean mismatch a:2,y:2 a:2,y:2
+case_ verdict/one-cell-lvs 1 "c1 passing, c2 an LVS mismatch" "c2: LVS: mismatch" "verdict: 1 failure(s)" '!c1: ' -- \
+    verdict verdict.one-lvs c1 c2
+mk verdict.one-checker c1 clean match a:2,y:2 a:2,y:2
+mk verdict.one-checker c2 clean match a:2,y:2 a:2,y:3
+case_ verdict/one-cell-checker 1 "c1 passing, c2's pin y counted 2 by the checker and 3 by the solver" \
+    "c2: pin y: checker 2 free track(s), solver 3" "verdict: 1 failure(s)" '!c1: ' -- verdict verdict.one-checker c1 c2
 exit $fail

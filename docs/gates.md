@@ -31,7 +31,7 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | pin access, counted by the solver and by the checker | >= 2 free Metal2 tracks a pin (§2.3) | `pins/past` one pin at 1; `pins/one-pin` three pins, one at 1 | `pins/inside` 2 | tests/gates/senrec.sh |
 | the checker on a GDS (`klayout/pin_access.py`) | >= 2 tracks; a track is free beyond M2.b (0.21 um) | `pins-gds/past` inv's A left with 1 free track; `pins-gds/one-pin` one pin of ecrl_inv at 1, the others untouched; `pins-space/past` a blocker 0.205 um from a track's wire | `pins-gds/inside` 2 free tracks; `pins-gds/one-pin-inside` one pin of ecrl_inv from 3 to 2 tracks; `pins-space/inside` 0.21 um | tests/gates/pins.sh |
 | checker = solver | equal counts (§2.3) | `checker/past` 2 against 3 on one pin; `checker/both-missing` neither pin file; `checker/one-missing` one of them | `checker/inside` equal | tests/gates/senrec.sh |
-| the verdict over the library | every cell passes | `verdict/one-cell` three cells, one failing, named | the library (`senrec verdict`) | tests/gates/senrec.sh |
+| the verdict over the library | every cell passes | `verdict/one-cell` three cells, one with a pin at 1 track, named; `verdict/one-cell-drc`, `verdict/one-cell-lvs`, `verdict/one-cell-checker` two cells, one failing that term alone | the library (`senrec verdict`) | tests/gates/senrec.sh |
 | twin rails placed as mirror images (`tests/check_twins.py`) | mirrored exactly | `twins/past` one mirrored device moved one column; `twins/past-mfg` moved 0.005 um; `twins/shape-past` one rail's Metal1 shape moved 0.005 um; `twins/cdl-past` the same on the test cell of tests/cases/cdl | `twins/inside` lpal_inv's plan as placed; `twins/cdl-inside` | tests/gates/twins.sh |
 | no cell equal to a kit cell (KLayout XOR of Activ, GatPoly, Metal1) | no equal cell (requirements, CI) | `xor/past` a renamed copy of sg13g2_inv_1 | `xor/inside` every library cell | tests/run_xor.sh |
 | the generator's static cells beside the kit's | no wider than the kit's cell (§6) | `gen-width/past` the kit's NAND2 made one site narrower; `gen-width/stale` an unmet row for a cell that meets; `gen-width/width-row` an unmet row with another width | `gen-width/inside` at the kit's width | tests/run_gen_gates.sh |
@@ -51,7 +51,7 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | gate | limit | just past (must fail) | just inside (must pass) | runs in |
 |---|---|---|---|---|
 | hold level of a high rail (`senrec sim-check`) | >= 0.9 Vdd (§2.4) | `level-high/past` 1.079 V at Vdd 1.2 V; `level/one-port` one of two ports at 1.079 V | `level-high/inside` 1.081 V | tests/gates/senrec.sh |
-| hold level of a low rail | <= 0.1 Vdd (§2.4) | `level-low/past` 0.121 V | `level-low/inside` 0.119 V | tests/gates/senrec.sh |
+| hold level of a low rail | <= 0.1 Vdd (§2.4) | `level-low/past` 0.121 V; `level/one-port-low` one of two ports at 0.121 V | `level-low/inside` 0.119 V | tests/gates/senrec.sh |
 | the harness against the Verilog model | every rail equal in every window | `harness-selftest/mismatch`, `harness-selftest/undefined`, `harness-selftest/lowswing` | `harness-selftest/pass` | spice/Makefile (selftest) |
 | the harness at every sweep point (`spice/harness.sh`) | pass, or listed unmet (§2.4, §9.1) | `harness/past` one point of two failing, unlisted; `harness/stale` a listed point that passes; `harness/not-run` a point without a verdict | `harness/inside` the failing point listed, its row written | tests/gates/ci.sh |
 | balance (`senrec measure --max-balance`, `MAX_BALANCE` of spice/bounds.txt) | <= 10 % (§5.1) | `balance/past` 10.1 %; `balance/nan-bound` a bound of nan; `balance/nan-value` a figure that is not finite | `balance/inside` 9.9 % | tests/gates/senrec.sh |
@@ -89,4 +89,5 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | CI's time | 60 minutes on 2 cores (§9.2): an unmet row | `citime/past` 3601 s on 2 cores: the row listed | `citime/inside` 3600 s: no row; `citime/cores` 3601 s on 3 cores: no row | tests/gates/ci.sh |
 | the unmet list (`scripts/unmet.py`) | a check that did not run is a row; an unbuilt item that is built is stale | `unmet/stale` an item whose proof holds; `unmet/not-run` a build with no runs: its checks listed as not run | `unmet/inside` an item not built: listed | tests/gates/ci.sh |
 | the CI summary's verdict (`scripts/ci_summary.sh`) | every stage's count as expected, none zero | `summary/not-run` a build where nothing ran | the run itself | tests/gates/ci.sh |
+| a KLayout script that stops (`template.fail`; KLayout exits 0 on `raise SystemExit('text')`) | exit 1 with its message | `klayout-exit/past` a template number that is not a number; `klayout-exit/nan` one that is nan | `klayout-exit/inside` the template itself | tests/gates/klayout.sh |
 | the release (`scripts/release.sh`) | the unmet list empty (§9.1) | `release/past` one row: refused, named; `release/not-run` no list | `release/inside` no row: cut | tests/gates/ci.sh |
