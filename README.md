@@ -97,9 +97,11 @@ one site narrower than ours) and passing at it, and a stale or mis-measured unme
    residual) are in `spice/bounds.txt`.
 
 Measured on this machine, clean clone with `../shared` beside it, `.ci/run` pinned to 2 cores
-(`taskset -c 0,1`, so `nproc` = 2), empty `HOME`: **53 min 20 s wall** (2026-12-17, with the pair
-benches and the cells' targets; 101 CPU minutes; 31 min 7 s on all 8 cores), within the 60
-minutes of specification §9.2. Earlier the same day, before the pair benches, the host took
+(`taskset -c 0,1`, so `nproc` = 2), empty `HOME`: **56 min 1 s wall** (2026-12-17, with the gates'
+own cases, the harness at every sweep point and the unmet list; 104 CPU minutes; 25 min 34 s on 6
+cores, `taskset -c 2-7`, alongside it), within the 60 minutes of specification §9.2. Before the
+gates' cases the same host took 53 min 20 s on 2 cores (101 CPU minutes; 31 min 7 s on all 8
+cores). Earlier the same day, before the pair benches, the host took
 **73 min 4 s** on 2 cores (39 min 31 s on 8), over the 60 minutes, and the CI output said so in its
 unmet rows (the summary prints the run's wall time and cores; on 2 cores or fewer past 60 minutes
 it adds the row). In that run the host ran the same CPU-bound steps 2.3 times slower than in the earlier
