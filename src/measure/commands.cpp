@@ -10,10 +10,10 @@
 #include "util/cli.h"
 #include "util/error.h"
 #include "util/keyfile.h"
+#include "util/number.h"
 
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <map>
 #include <fstream>
 #include <set>
@@ -24,10 +24,10 @@ using namespace senrec;
 // an option's value: "WHAT: 'x' is not a number", or "WHAT is not a finite number: 'nan'" (nan,
 // inf, 1e999: strtod reads an overflow as inf)
 static double number(const std::string& s, const std::string& what) {
-    char* end = nullptr;
-    double v = std::strtod(s.c_str(), &end);
-    if (s.empty() || end == s.c_str() || *end) throw Error(what + ": '" + s + "' is not a number");
-    if (!std::isfinite(v)) throw Error(what + " is not a finite number: '" + s + "'");
+    double v;
+    NumberRead r = read_number(s, &v);
+    if (r == NumberRead::not_a_number) throw Error(what + ": '" + s + "' is not a number");
+    if (r == NumberRead::not_finite) throw Error(what + " is not a finite number: '" + s + "'");
     return v;
 }
 

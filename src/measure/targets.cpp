@@ -19,11 +19,11 @@
 #include "util/cli.h"
 #include "util/error.h"
 #include "util/keyfile.h"
+#include "util/number.h"
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <fstream>
 #include <map>
 #include <set>
@@ -105,10 +105,9 @@ std::vector<Target> read_targets(const std::string& path) {
             if (t.op != "<=" && t.op != "<" && t.op != ">=" && t.op != ">")
                 throw Error(path, n, "operator must be <=, <, >= or >, got '" + t.op + "'");
             const std::string& lt = tok[k + 1];
-            char* end = nullptr;
-            t.limit = std::strtod(lt.c_str(), &end);
-            if (end == lt.c_str() || *end) throw Error(path, n, "limit '" + lt + "' is not a number");
-            if (!std::isfinite(t.limit)) throw Error(path, n, "limit is not a finite number: '" + lt + "'");
+            NumberRead r = read_number(lt, &t.limit);
+            if (r == NumberRead::not_a_number) throw Error(path, n, "limit '" + lt + "' is not a number");
+            if (r == NumberRead::not_finite) throw Error(path, n, "limit is not a finite number: '" + lt + "'");
         }
         out.push_back(t);
     }

@@ -17,11 +17,11 @@
 
 #include "util/error.h"
 #include "util/keyfile.h"
+#include "util/number.h"
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <fstream>
 #include <map>
 #include <sstream>
@@ -51,12 +51,12 @@ Table read_wrdata(const std::string& path) {
         for (size_t c = 0; c < t.names.size(); ++c) {
             std::string tok;
             if (!(ss >> tok)) throw Error(path, n, "expected " + std::to_string(t.names.size()) + " numbers");
-            char* end = nullptr;
-            double v = std::strtod(tok.c_str(), &end);
-            if (end == tok.c_str() || *end)
+            double v;
+            NumberRead r = read_number(tok, &v);
+            if (r == NumberRead::not_a_number)
                 throw Error(path, n, "expected " + std::to_string(t.names.size()) + " numbers, got '" + tok + "'");
             // ngspice writes nan when a run diverged: no level or energy can be judged from it
-            if (!std::isfinite(v)) throw Error(path, n, t.names[c] + " is not a finite number: '" + tok + "'");
+            if (r == NumberRead::not_finite) throw Error(path, n, t.names[c] + " is not a finite number: '" + tok + "'");
             t.cols[c].push_back(v);
         }
     }
@@ -89,10 +89,9 @@ Windows read_windows(const std::string& path) {
             // the levels' bounds are 0.9 and 0.1 of it: it must be a finite number above 0
             std::string tok;
             need((bool)(ss >> tok));
-            char* end = nullptr;
-            w.vdd = std::strtod(tok.c_str(), &end);
-            if (end == tok.c_str() || *end) kl.fail("vdd is not a number: '" + tok + "'");
-            if (!std::isfinite(w.vdd)) kl.fail("vdd is not a finite number: '" + tok + "'");
+            NumberRead r = read_number(tok, &w.vdd);
+            if (r == NumberRead::not_a_number) kl.fail("vdd is not a number: '" + tok + "'");
+            if (r == NumberRead::not_finite) kl.fail("vdd is not a finite number: '" + tok + "'");
             if (!(w.vdd > 0)) kl.fail("vdd must be above 0, got '" + tok + "'");
         }
         else if (key == "period") need((bool)(ss >> w.period) && w.period > 0);

@@ -1,9 +1,8 @@
 #include "util/keyfile.h"
 
 #include "util/error.h"
+#include "util/number.h"
 
-#include <cmath>
-#include <cstdlib>
 #include <fstream>
 
 namespace senrec {
@@ -35,13 +34,11 @@ const std::string& KeyValues::get(const std::string& key) const {
 
 double KeyValues::num(const std::string& key) const {
     const auto& v = get(key);
-    // strtod, not stod: an overflow (1e999) reads as inf and is refused below as not finite
-    char* end = nullptr;
-    double x = std::strtod(v.c_str(), &end);
-    if (end == v.c_str() || *end)
+    double x;
+    NumberRead r = read_number(v, &x);
+    if (r == NumberRead::not_a_number)
         throw Error(path, kv.at(key).second, "value of '" + key + "' is not a number: '" + v + "'");
-    // nan and inf are no measurement: every figure read here is compared with a bound later
-    if (!std::isfinite(x))
+    if (r == NumberRead::not_finite)
         throw Error(path, kv.at(key).second, "value of '" + key + "' is not a finite number: '" + v + "'");
     return x;
 }

@@ -1,6 +1,6 @@
 #include "util/template.h"
 #include "util/error.h"
-#include <cmath>
+#include "util/number.h"
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -24,12 +24,11 @@ Template Template::load(const std::string& path) {
         std::vector<double> vals;
         std::string tok;
         while (ss >> tok) {
-            char* end = nullptr;
-            double v = std::strtod(tok.c_str(), &end);
-            if (end == tok.c_str() || *end) throw Error(path, lineno, "value '" + tok + "' of '" + key + "' is not a number");
-            // every template number is a length, a count or a budget compared with others: nan,
-            // inf (and an overflow such as 1e999, which strtod reads as inf) are refused
-            if (!std::isfinite(v)) throw Error(path, lineno, "value of '" + key + "' is not a finite number: '" + tok + "'");
+            double v;
+            NumberRead r = read_number(tok, &v);
+            if (r == NumberRead::not_a_number) throw Error(path, lineno, "value '" + tok + "' of '" + key + "' is not a number");
+            // every template number is a length, a count or a budget compared with others
+            if (r == NumberRead::not_finite) throw Error(path, lineno, "value of '" + key + "' is not a finite number: '" + tok + "'");
             vals.push_back(v);
         }
         if (vals.empty()) throw Error(path, lineno, "key '" + key + "' has no value");
