@@ -22,11 +22,6 @@ import straps  # noqa: E402
 import template  # noqa: E402
 
 
-def die(msg):
-    sys.stderr.write(msg + '\n')  # (KLayout exits 0 on `raise SystemExit('text')`)
-    sys.exit(1)
-
-
 T = template.load()
 ly = pya.Layout()
 ly.read(gds)  # noqa: F821
@@ -60,14 +55,14 @@ if kind == 'via2_removed':
                     groups.setdefault(key, []).append(v)
     single = [k for k in sorted(groups) if len(groups[k]) == 1]
     if not single:
-        die(f'block_damage: {gds}: no power-clock pin with one Via2')  # noqa: F821
+        template.fail(f'block_damage: {gds}: no power-clock pin with one Via2')  # noqa: F821
     victim = groups[single[0]][0]
     what = f'Via2 at {victim.dcplx_trans.disp} ({single[0][0]} PC{single[0][3]}) removed'
     victim.delete()
 elif kind == 'straps_swapped':
     v3 = via('senrec_pc_via3')
     if len(v3) < 2:
-        die(f'block_damage: {gds}: fewer than two spine vias')  # noqa: F821
+        template.fail(f'block_damage: {gds}: fewer than two spine vias')  # noqa: F821
     y0 = min(v.dcplx_trans.disp.y for v in v3)
     row = [v for v in v3 if v.dcplx_trans.disp.y < y0 + T['cell_height']]
     row.sort(key=lambda v: v.dcplx_trans.disp.x)
@@ -85,7 +80,7 @@ elif kind == 'straps_swapped':
 elif kind == 'm3_in_cell':
     names = sorted({i.cell.name for i in cell_insts() if straps.bars(ly, i.cell)})
     if not names:
-        die(f'block_damage: {gds}: no cell with power-clock pins')  # noqa: F821
+        template.fail(f'block_damage: {gds}: no cell with power-clock pins')  # noqa: F821
     cell = ly.cell(names[0])
     bb = cell.dbbox()
     ya, yb = straps.strap_y(5), straps.strap_y(6)
@@ -96,7 +91,7 @@ elif kind == 'wire_cut':
     segs = sorted((s.dbbox() for s in top.shapes(L['Metal2']).each() if s.is_box() or s.is_path()),
                   key=lambda b: (-max(b.width(), b.height()), b.left, b.bottom))
     if not segs:
-        die(f'block_damage: {gds}: no Metal2 routing in the top cell')  # noqa: F821
+        template.fail(f'block_damage: {gds}: no Metal2 routing in the top cell')  # noqa: F821
     s = segs[0]
     for sh in list(top.shapes(L['Metal2']).each()):
         if sh.dbbox() == s:
@@ -118,7 +113,7 @@ elif kind == 'vdd_pin_removed':
                 labels.append((ly.get_info(li), sh.text.x, sh.text.y))
                 sh.delete()
     if not labels:
-        die(f'block_damage: {gds}: no top-level VDD label')  # noqa: F821
+        template.fail(f'block_damage: {gds}: no top-level VDD label')  # noqa: F821
     pins = 0
     for info, x, y in labels:
         pl = ly.find_layer(info.layer, 2)  # the pin purpose of the label's layer (the kit's map: NN/2)
@@ -132,7 +127,7 @@ elif kind == 'vdd_pin_removed':
 elif kind == 'm2_pair':
     g = float(globals().get('gap', 'nan'))
     if not g > 0:
-        die('block_damage: m2_pair needs -rd gap=<um> (a number > 0)')
+        template.fail('block_damage: m2_pair needs -rd gap=<um> (a number > 0)')
     w, h = T['m2_width'], 1.0
     allm2 = pya.Region(top.begin_shapes_rec(L['Metal2'])) + pya.Region(top.begin_shapes_rec(ly.layer(10, 2)))
     y1 = T['block_margin_y'] / 2 - h / 2
@@ -144,12 +139,12 @@ elif kind == 'm2_pair':
             break
         x += T['m2_pitch']
     else:
-        die(f'block_damage: {gds}: no free place in the bottom margin')  # noqa: F821
+        template.fail(f'block_damage: {gds}: no free place in the bottom margin')  # noqa: F821
     top.shapes(L['Metal2']).insert(pya.DBox(x, y1, x + w, y1 + h))
     top.shapes(L['Metal2']).insert(pya.DBox(x + w + g, y1, x + 2 * w + g, y1 + h))
     what = f'two Metal2 bars {g:.3f} apart at x {x:.3f}, y {y1:.3f}'
 else:
-    die(f'block_damage: unknown kind {kind!r} (via2_removed, straps_swapped, m3_in_cell, wire_cut, vdd_pin_removed, m2_pair)')
+    template.fail(f'block_damage: unknown kind {kind!r} (via2_removed, straps_swapped, m3_in_cell, wire_cut, vdd_pin_removed, m2_pair)')
 tmp = out + '.tmp.gds'  # noqa: F821
 so = pya.SaveLayoutOptions()
 so.gds2_write_timestamps = False  # the same input gives the same bytes

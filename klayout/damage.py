@@ -49,12 +49,6 @@ dbu = ly.dbu
 bnd = top.dbbox()
 
 
-def die(msg):
-    # KLayout exits 0 on SystemExit with a message, printing nothing: say it and exit 1
-    print(msg, file=sys.stderr)
-    sys.exit(1)
-
-
 def label_points(name):
     pts = []
     for sh in top.shapes(L['Metal1.text']).each():
@@ -79,7 +73,7 @@ def all_tracks():
 def pin_region(name):
     pts = label_points(name)
     if not pts:
-        die(f'damage: no pin {name}')
+        template.fail(f'damage: no pin {name}')
     pinreg = pya.Region(top.begin_shapes_rec(L['Metal1.pin'])).merged()
     return pya.Region([p for p in pinreg.each() if any(p.inside(q) for q in pts)])
 
@@ -120,14 +114,14 @@ if kind in ('leave_tracks', 'cut_landing', 'near_track'):  # noqa: F821
     names = sorted({sh.text_string for sh in top.shapes(L['Metal1.text']).each()
                     if sh.is_text() and sh.text_string not in ('VDD', 'VSS')})
     if pin not in names:  # noqa: F821
-        die(f'damage: no pin {pin}')  # noqa: F821
+        template.fail(f'damage: no pin {pin}')  # noqa: F821
     reach = {nm: [j for j in landing_tracks(pin_region(nm)) if track_free(j, m2)] for nm in names}
     mine = reach[pin]  # noqa: F821
     hw = int(round(T['m2_width'] / 2 / dbu))
     if kind == 'cut_landing':  # noqa: F821
         n = int(globals().get('n', '2'))
         if len(mine) < n:
-            die(f'damage: pin {pin} reached from {len(mine)} free track(s) {mine}, fewer than {n}')  # noqa: F821
+            template.fail(f'damage: pin {pin} reached from {len(mine)} free track(s) {mine}, fewer than {n}')  # noqa: F821
         keep, cut = mine[:n], mine[n:]
         shape = pin_region(pin)  # noqa: F821
         half = int(round(0.10 / dbu))
@@ -142,7 +136,7 @@ if kind in ('leave_tracks', 'cut_landing', 'near_track'):  # noqa: F821
         new_pin = shape - removed
         if new_pin.merged().count() != shape.merged().count() or \
                 any(not any(p.inside(q) for p in new_pin.merged().each()) for q in label_points(pin)):  # noqa: F821
-            die(f'damage: narrowing pin {pin} over tracks {cut} would split it or drop its label')  # noqa: F821
+            template.fail(f'damage: narrowing pin {pin} over tracks {cut} would split it or drop its label')  # noqa: F821
         for layer in ('Metal1', 'Metal1.pin'):
             rest = pya.Region(top.shapes(L[layer])) - removed
             top.shapes(L[layer]).clear()
@@ -152,7 +146,7 @@ if kind in ('leave_tracks', 'cut_landing', 'near_track'):  # noqa: F821
     elif kind == 'leave_tracks':  # noqa: F821
         n = int(globals().get('n', '2'))
         if len(mine) < n:
-            die(f'damage: pin {pin} reached from {len(mine)} free track(s) {mine}, fewer than {n}')  # noqa: F821
+            template.fail(f'damage: pin {pin} reached from {len(mine)} free track(s) {mine}, fewer than {n}')  # noqa: F821
         shared = {j for nm, js in reach.items() if nm != pin for j in js}  # noqa: F821
         # keep the shared tracks first (blocking one would take it from another pin too)
         keep = sorted(sorted(mine, key=lambda j: (j not in shared, j))[:n])
@@ -167,12 +161,12 @@ if kind in ('leave_tracks', 'cut_landing', 'near_track'):  # noqa: F821
         dist = float(globals().get('dist', 'nan'))
         side = globals().get('side', 'right')
         if not dist >= 0 or side not in ('left', 'right'):
-            die('damage: near_track needs dist=D >= 0 (um) and side=left|right')
+            template.fail('damage: near_track needs dist=D >= 0 (um) and side=left|right')
         if not mine:
-            die(f'damage: pin {pin} reached from no free track')  # noqa: F821
+            template.fail(f'damage: pin {pin} reached from no free track')  # noqa: F821
         j = int(globals().get('track', mine[0]))
         if j not in mine:
-            die(f'damage: track {j} is not a free track that reaches pin {pin} ({mine})')  # noqa: F821
+            template.fail(f'damage: track {j} is not a free track that reaches pin {pin} ({mine})')  # noqa: F821
         xc = int(round(track_x(j) / dbu))
         gap = int(round(dist / dbu))
         w = int(round(T['m2_width'] / dbu))
@@ -186,15 +180,11 @@ if kind in ('leave_tracks', 'cut_landing', 'near_track'):  # noqa: F821
         print(f'near_track: pin {pin} track {j} (x {xc * dbu:.3f}, wire {(xc - hw) * dbu:.3f}..{(xc + hw) * dbu:.3f}): '  # noqa: F821
               f'Metal2 blocker x {x0 * dbu:.3f}..{x1 * dbu:.3f}, {gap * dbu:.3f} um from the wire edge ({side})')
 elif kind == 'block_pin':  # noqa: F821
-    pts = label_points(pin)  # noqa: F821
-    if not pts:
-        die(f'damage: no pin {pin}')  # noqa: F821
-    pinreg = pya.Region(top.begin_shapes_rec(L['Metal1.pin'])).merged()
-    mine = pya.Region([p for p in pinreg.each() if any(p.inside(q) for q in pts)])
+    mine = pin_region(pin)  # noqa: F821
     x0, x1 = mine.bbox().left * dbu, mine.bbox().right * dbu
     j = 0
     while True:
-        x = T['m2_offset'] + j * T['m2_pitch']
+        x = track_x(j)
         if x > bnd.right:
             break
         if x0 - 0.2 <= x <= x1 + 0.2:
@@ -209,7 +199,7 @@ elif kind == 'drop_cont':  # noqa: F821
     net_m1 = pya.Region([p for p in m1.each() if any(p.inside(q) for q in pts)])
     on_act = conts & act & net_m1
     if on_act.is_empty():
-        die('damage: no contact on Activ under the pin net')
+        template.fail('damage: no contact on Activ under the pin net')
     first = sorted(on_act.each(), key=lambda p: (p.bbox().bottom, p.bbox().left))[0]
     col = pya.Region(pya.Box(first.bbox().left, act.bbox().bottom, first.bbox().right, act.bbox().top))
     victims = pya.Region(top.shapes(L['Cont'])) & col & net_m1
@@ -230,7 +220,7 @@ elif kind == 'squeeze':  # noqa: F821
             if dist.count() and best is None:
                 best = (p, q)
     if best is None:
-        die('damage: no other net within 0.40 um of the pin net')
+        template.fail('damage: no other net within 0.40 um of the pin net')
     p, q = best
     pb, qb = p.bbox(), q.bbox()
     grow = int(0.12 / dbu)
@@ -248,7 +238,7 @@ elif kind in ('drop_jumper', 'jumper_on_pin'):  # noqa: F821
     pins2 = pya.Region(top.begin_shapes_rec(L['Metal2.pin']))
     jumpers = [p for p in m2.each() if (pya.Region(p) & pins2).is_empty()]
     if not jumpers:
-        die('damage: the cell has no Metal2 jumper')
+        template.fail('damage: the cell has no Metal2 jumper')
     victim = sorted(jumpers, key=lambda p: (p.bbox().left, p.bbox().bottom))[0]
     if kind == 'drop_jumper':
         vias = pya.Region(top.begin_shapes_rec(L['Via1']))
@@ -266,9 +256,9 @@ elif kind in ('drop_jumper', 'jumper_on_pin'):  # noqa: F821
         used = {int(round((p.bbox().center().x * dbu - T['m2_offset']) / T['m2_pitch'])) for p in m2.each()}
         j = 0
         while True:
-            x = T['m2_offset'] + j * T['m2_pitch']
+            x = track_x(j)
             if x > bnd.right:
-                die(f'damage: no free Metal2 track over pin {pin}')  # noqa: F821
+                template.fail(f'damage: no free Metal2 track over pin {pin}')  # noqa: F821
             if j not in used and bb.left * dbu <= x - 0.145 and x + 0.145 <= bb.right * dbu:
                 break
             j += 1
@@ -289,7 +279,7 @@ elif kind == 'pc_on_strap':  # noqa: F821
            if sh.is_text() and sh.text_string == pin]  # noqa: F821
     bars = sorted((p.bbox() for p in pins2.each() if any(p.inside(q) for q in pts)), key=lambda b: b.left)
     if not bars:
-        die(f'damage: no Metal2 pin {pin}')  # noqa: F821
+        template.fail(f'damage: no Metal2 pin {pin}')  # noqa: F821
     phase = int(pin[2:] or 1)  # noqa: F821
     k = straps.TRACKS[phase % len(straps.TRACKS)]  # the next phase's strap track
     x, y = bars[0].center().x * dbu, straps.strap_y(k)
@@ -298,7 +288,7 @@ elif kind == 'pc_on_strap':  # noqa: F821
     top.shapes(L['Metal3']).insert(pya.DBox(x - hv - end, y - hw, x + hv + end, y + hw))
     print(f'{pin} bar at x {x:.3f} joined to Metal3 on strap track {k} (phase {phase % len(straps.TRACKS) + 1})')  # noqa: F821
 else:
-    die(f'damage: unknown kind {kind}')  # noqa: F821
+    template.fail(f'damage: unknown kind {kind}')  # noqa: F821
 tmp = out + '.tmp.gds'  # noqa: F821
 ly.write(tmp)
 os.replace(tmp, out)  # noqa: F821
