@@ -75,9 +75,9 @@ wall time, first stage to last: %d min %d s on %d cores (specification §9.2: 60
 # every source (the cells outside the library, the benches, the targets, the generator's cells, what is
 # not built yet, this run's time against §9.2) and it is printed last, a row a line
 um=${UNMET_MD:-reports/unmet.md}   # (the gates' own case writes elsewhere)
+echo
 if python3 scripts/unmet.py --build "$B" --out "$um" ${wall:+--wall "$wall" --cores "$cores"} > "$B/unmet.log" 2>&1; then
-    printf '\nunmet figures (%s, specification §9.1): %s rows\n' "$um" "$(grep -c '^| [0-9]' "$um")"
-    grep '^| [0-9]' "$um" | awk -F' [|] ' '{ sub(/^[|] /, "", $1); printf "  %3d %-6s %s: %s (required: %s; since %s)\n", $1, $2, $3, $4, $5, $6 }' | sed 's/ |)$/)/'
+    cat "$B/unmet.log"
     unmet_ok=1
 else
     cat "$B/unmet.log"; echo "the unmet list was not written (scripts/unmet.py)"; unmet_ok=0

@@ -24,12 +24,19 @@ written (whatever it holds), 1 on bad input (file:line), 3 when an item of docs/
 """
 import argparse
 import glob
+import math
 import os
 import re
 import subprocess
 import sys
 
+import yaml
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, 'spice'))
+import bench          # noqa: E402  (the bounds' reader)
+import blockspec      # noqa: E402  (the corners' reader, tech/corners.txt)
+import energy_report  # noqa: E402  (the result files' reader)
 
 
 def die(msg, rc=1):
@@ -62,7 +69,7 @@ def since(pattern, *paths):
         else:
             cmd = ['git', 'log', '--reverse', '--format=%h', '-S', pattern, '--'] + list(paths)
         try:
-            out = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=None).stdout.split()
+            out = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True).stdout.split()
         except OSError:
             out = []
         _since[key] = out[0] if out else '-'
@@ -70,31 +77,17 @@ def since(pattern, *paths):
 
 
 def keyvals(path):
-    d = {}
-    if os.path.exists(path):
-        for line in open(path):
-            t = line.split()
-            if len(t) >= 2 and t[0] not in d:
-                d[t[0]] = t[1]
-    return d
+    """A result file's keys (energy_report.kv), or none when the run did not write it."""
+    return energy_report.kv(path) if os.path.exists(path) else {}
 
 
 def num(s):
+    """A finite number, or None (missing, not a number, nan or inf)."""
     try:
         x = float(s)
     except (TypeError, ValueError):
         return None
-    return x if x == x and abs(x) != float('inf') else None
-
-
-def bench_yaml(path):
-    """The top-level keys of a bench file that this list needs (cell, faults, bounds, sweep)."""
-    keys = {}
-    for line in open(path):
-        m = re.match(r'^([a-z_]+):\s*(.*?)\s*(#.*)?$', line)
-        if m:
-            keys[m.group(1)] = m.group(2)
-    return keys
+    return x if math.isfinite(x) else None
 
 
 def main():
@@ -118,17 +111,11 @@ def main():
         if len(f) < 3:
             die('cells/outside.txt:%d: expected CELL STATUS REASON' % n)
         outside[f[0]] = (f[1], f[2], n)
-    bounds = {}
-    for n, t in lines('spice/bounds.txt'):
-        m = re.match(r'^(\w+)\s*=\s*(\S+)$', t)
-        if not m or num(m.group(2)) is None:
-            die('spice/bounds.txt:%d: expected NAME = number' % n)
-        bounds[m.group(1)] = num(m.group(2))
-    corners = [t.split()[0] for _, t in lines('tech/corners.txt')]
-    benches = {}
-    for p in sorted(glob.glob(os.path.join(ROOT, 'spice/benches/*.yaml'))):
-        y = bench_yaml(p)
-        benches[os.path.basename(p)[:-5]] = y
+    bounds = bench.bounds()
+    corners = list(blockspec.corners())
+    benches = {os.path.basename(p)[:-5]: yaml.safe_load(open(p))
+               for p in sorted(glob.glob(os.path.join(ROOT, 'spice/benches/*.yaml')))}
+    rows_of = [(n, t.split()) for n, t in lines('cells/rows.txt')]   # the §1 rows and their cells
     cell_benches = {}
     for b, y in benches.items():
         cell_benches.setdefault(y.get('cell', ''), []).append(b)
@@ -192,7 +179,7 @@ def main():
                          since(m.group(1), 'spice/harness-unmet.txt'))
     for b, y in sorted(benches.items()):
         c = y.get('cell')
-        if c in library and y.get('sweep') == 'false':
+        if c in library and y.get('sweep') is False:
             cell_row([c], '§2.4', '%s: the harness at every T of §4.3' % b, 'run at T = 10 ns only',
                      'every T of §4.3', since(None, 'spice/benches/%s.yaml' % b))
 
@@ -200,7 +187,7 @@ def main():
     maxfit = bounds.get('MAX_FIT_RESIDUAL')
     for b, y in sorted(benches.items()):
         c = y.get('cell')
-        if c not in library or y.get('sweep') == 'false':
+        if c not in library or y.get('sweep') is False:
             continue
         for k in sorted(ran):
             fit = keyvals(os.path.join(post, '%s.%s.fit' % (b, k)))
@@ -227,7 +214,7 @@ def main():
         if not bs:
             continue
         ys = [benches[b] for b in bs]
-        if not any(y.get('balance') == 'true' for y in ys):
+        if not any(y.get('balance') is True for y in ys):
             cell_row([c], '§2.7', '%s: balance of the clock charge over the input classes' % c,
                      'not asserted by its bench (%s)' % ', '.join(bs), '<= 10 %', since(None, *('spice/benches/%s.yaml' % b for b in bs)))
         missing = []
@@ -278,8 +265,7 @@ def main():
                 since(f[0] + ' ', 'tests/cases/gen/expect.txt'))
 
     # §1: a row counts when every cell of it is in the library and shows §2 at every corner
-    for n, t in lines('cells/rows.txt'):
-        f = t.split()
+    for n, f in rows_of:
         sec, cells = f[0], [c for c in f[1:] if c != '-']
         if not re.match(r'^§1\.\d+$', sec):
             die('cells/rows.txt:%d: expected §1.N CELL...' % n)
@@ -302,7 +288,7 @@ def main():
                 since(None, *['cells/' + c for c in cells]))
 
     # the cells outside the library that no row of §1 names (a second form of a row's cell)
-    named = {c for _, t in lines('cells/rows.txt') for c in t.split()[1:]}
+    named = {c for _, f in rows_of for c in f[1:]}
     for c, (st, reason, ln) in sorted(outside.items(), key=lambda kv: kv[1][2]):
         if c not in named:
             row('§1', '%s: outside the library (%s)' % (c, st), reason, 'in the library, §2 at every corner of §3',
@@ -361,7 +347,10 @@ def main():
     with open(tmp, 'w') as f:
         f.write(text)
     os.replace(tmp, a.out)
-    print('unmet: %d rows (%s)' % (len(rows), os.path.relpath(a.out)))
+    # ... and the same rows on standard output, a row a line (the end of the CI output)
+    print('unmet figures (%s, specification §9.1): %d rows' % (a.out, len(rows)))
+    for i, r in enumerate(rows, 1):
+        print('  %3d %-6s %s: %s (required: %s; since %s)' % ((i,) + r))
 
 
 if __name__ == '__main__':

@@ -34,6 +34,7 @@ spice/pclock.inc. Timing (in units of the ramp time T):
 Cycle c adds c*period. Inputs of phase p carry bit c in cycle c.
 """
 import argparse
+import math
 import os
 import random
 import re
@@ -59,6 +60,26 @@ def corner_of(name):
                  % (name, ', '.join(table)))
     c = table[name]
     return c['mos'], c['vdd'], c['temp']
+
+
+def bounds(path=os.path.join(HERE, 'bounds.txt')):
+    """The bounds of the post-layout measurements (spice/bounds.txt, `NAME = number` lines, the
+    make syntax spice/Makefile includes): name -> finite number; a line that is not one is refused
+    with its file:line."""
+    out = {}
+    for n, line in enumerate(open(path), 1):
+        t = line.split('#', 1)[0].strip()
+        if not t:
+            continue
+        m = re.match(r'^(\w+)\s*=\s*(\S+)$', t)
+        try:
+            v = float(m.group(2)) if m else float('nan')
+        except ValueError:
+            v = float('nan')
+        if not math.isfinite(v):
+            sys.exit('%s:%d: expected NAME = a finite number' % (path, n))
+        out[m.group(1)] = v
+    return out
 
 
 def si(s):

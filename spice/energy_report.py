@@ -15,6 +15,8 @@ import os
 import re
 import sys
 
+import bench  # (spice/bench.py: the bounds' reader)
+
 
 def kv(path):
     d = {}
@@ -44,11 +46,7 @@ def main():
     for k in ('targets', 'pairs', 'pcorners', 'targets-file', 'unmet'):
         ap.add_argument('--' + k, default='')
     a = ap.parse_args()
-    bounds = {}
-    for line in open(a.bounds):
-        if '=' in line and not line.startswith('#'):
-            k, v = line.split('=')
-            bounds[k.strip()] = float(v)
+    bounds = bench.bounds(a.bounds)
     benches, corners, sweep = a.benches.split(), a.corners.split(), a.sweep.split()
     P = a.post
     plots = os.path.join(P, 'plots')
