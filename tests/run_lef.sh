@@ -15,9 +15,7 @@ else
     echo "ok   openroad read_lef: $(grep -c '^MACRO' lib/senrec.lef) macros, no error ($(grep -c WARNING $d/read.log) warnings)"
 fi
 # damage: the first signal pin rectangle of the first macro that has one, moved 1 um to the right
-awk 'BEGIN{done=0} /^  PIN / {pin=$2} /USE SIGNAL/ {sig=1} /^  END / {sig=0}
-     /^        RECT/ && sig && !done {printf "        RECT %.3f %s %.3f %s ;\n", $2+1.0, $3, $4+1.0, $5; done=1; print "moved " pin > "/dev/stderr"; next} {print}' \
-     lib/senrec.lef > $d/moved.lef 2> $d/moved.txt
+awk -v dx=1.0 -f tests/lef_move_pin.awk lib/senrec.lef > $d/moved.lef 2> $d/moved.txt
 cells=$(grep '^MACRO' lib/senrec.lef | awk '{print $2}')
 if build/cmake/senrec lef-check --lef $d/moved.lef --build $B $cells > $d/moved.log 2>&1; then
     echo "FAIL lef-check passed a LEF with a pin moved off its shape ($(cat $d/moved.txt))"; fail=1

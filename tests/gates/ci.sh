@@ -84,10 +84,10 @@ bash scripts/release.sh "$r/nolist.md" "$r/nolist" > "$r.nolist.log" 2>&1; rc=$?
 # --- a committed view against the regenerated one: one coordinate 0.005 um off fails, equal passes
 if git rev-parse --git-dir > /dev/null 2>&1 && git cat-file -e HEAD:lib/senrec.lef 2>/dev/null; then
     git show HEAD:lib/senrec.lef > "$out/same.lef"
-    awk '/^        RECT/ && !d { printf "        RECT %.3f %s %s %s ;\n", $2 + 0.005, $3, $4, $5; d = 1; next } { print }' "$out/same.lef" > "$out/off.lef"
+    awk -v dx=0.005 -f tests/lef_move_pin.awk "$out/same.lef" > "$out/off.lef" 2> /dev/null
     bash scripts/committed.sh lib/senrec.lef "$out/off.lef" > "$out/off.log" 2>&1; rc=$?
     [ $rc = 1 ] && grep -q "differs from the committed" "$out/off.log" \
-        && ok committed/past "one LEF coordinate 0.005 um off: $(head -1 "$out/off.log" | sed "s|$out/||")" || bad committed/past "exit $rc: $(cat "$out/off.log")"
+        && ok committed/past "one LEF pin rectangle moved 0.005 um: $(head -1 "$out/off.log" | sed "s|$out/||")" || bad committed/past "exit $rc: $(cat "$out/off.log")"
     bash scripts/committed.sh lib/senrec.lef "$out/same.lef" > "$out/same.log" 2>&1; rc=$?
     [ $rc = 0 ] && ok committed/inside "the committed LEF itself: equal" || bad committed/inside "exit $rc: $(cat "$out/same.log")"
 else

@@ -12,9 +12,7 @@ ok()  { echo "ok   gate $1: $2"; }
 bad() { echo "FAIL gate $1: $2"; fail=1; }
 cells=$(grep '^MACRO' lib/senrec.lef | awk '{print $2}')
 # the first signal pin rectangle of the first macro with a signal pin, moved 0.005 um to the right
-awk 'BEGIN { done = 0 } $1 == "MACRO" { m = $2 } /^  PIN / { pin = $2 } /USE SIGNAL/ { sig = 1 } /^  END / { sig = 0 }
-     /^        RECT/ && sig && !done { printf "        RECT %.3f %s %.3f %s ;\n", $2 + 0.005, $3, $4 + 0.005, $5; done = 1
-                                       print m " " pin > "/dev/stderr"; next } { print }' lib/senrec.lef > "$out/moved.lef" 2> "$out/moved.txt"
+awk -v dx=0.005 -f tests/lef_move_pin.awk lib/senrec.lef > "$out/moved.lef" 2> "$out/moved.txt"
 read -r macro pin < "$out/moved.txt"
 "$senrec" lef-check --lef "$out/moved.lef" --build "$B" $cells > "$out/moved.log" 2>&1; rc=$?
 named=$(grep -c "^lef-check: [^ ]* pin " "$out/moved.log")

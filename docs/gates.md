@@ -41,7 +41,7 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | gate | limit | just past (must fail) | just inside (must pass) | runs in |
 |---|---|---|---|---|
 | LEF pins on the GDS shapes (`senrec lef-check`) | every rectangle on its shape, every shape in the LEF | `lef/past` one pin rectangle 0.005 um (one grid step) off its shape; `lef/one-pin` only that pin named among every pin of every macro | `lef/inside` the LEF as written | tests/gates/lef.sh |
-| a regenerated view equal to the committed one (`scripts/committed.sh`) | byte for byte | `committed/past` one LEF coordinate 0.005 um off | `committed/inside` the committed LEF | tests/gates/ci.sh |
+| a regenerated view equal to the committed one (`scripts/committed.sh`) | byte for byte | `committed/past` one LEF pin rectangle moved 0.005 um | `committed/inside` the committed LEF | tests/gates/ci.sh |
 | strap tracks free and power-clock bars under the Via2 landings, on the GDS (`senrec strap-check`, the kit's DRC of the strapped copy) | Metal3 0.21 um (M3.b) from a strap; bar covering 0.145 um past a strap's centre (V2.c1) | `straps/past-*` a grid step past each limit | `straps/inside-*` at each limit and a grid step inside | tests/run_straps.sh |
 | the same on the LEF (`senrec lef-check --straps-only`) | as above | `lef-straps/past-*` | `lef-straps/inside-*` | tests/run_lef.sh |
 | a power-clock tied to another phase's strap, seen only by LVS | LVS match | `strap-short/past` a bar's own Metal3 on another phase's strap | `strap-short/inside-*` the composed cells strapped | tests/run_straps.sh |
