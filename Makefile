@@ -27,7 +27,7 @@ NPROC    := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 
 .PHONY: pex post energy
-.PHONY: all test cells checks report tools unit faults abut gates release spice-test lef lef-test xor twins straps block block-sim gen clean $(addprefix cell-,$(CELLS)) \
+.PHONY: all test cells checks report tools unit faults lvs-only abut gates release spice-test lef lef-test xor twins straps block block-sim gen clean $(addprefix cell-,$(CELLS)) \
         $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix pins-,$(CELLS))
 .DELETE_ON_ERROR:
 
@@ -206,7 +206,7 @@ reports/cells.md: checks $(B)/abut/drc.result cells/outside.txt $(foreach c,$(EX
 
 # ---- tests ----
 # verdict: every cell DRC-clean, LVS-matched, pin access >= 2 and equal to the solver's count
-test: all unit faults spice-test lef-test xor energy twins straps block block-sim gen gates
+test: all unit faults lvs-only spice-test lef-test xor energy twins straps block block-sim gen gates
 	$(SENREC) verdict --build $(B) --abut $(B)/abut/drc.result $(CELLS)
 	python3 tests/check_gates.py docs/gates.md $(GATE_LOGS)
 	@bash scripts/ci_summary.sh $(B) $(CELLS)
@@ -221,6 +221,15 @@ unit: $(SENREC)
 
 faults: $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds $(B)/ecrl_and2/pins.result
 	$(ST) damage bash tests/run_faults.sh $(B) 2>&1 | tee $(B)/faults.log; exit $${PIPESTATUS[0]}
+
+# damages that only LVS sees (specification §2.12), each on a copy of a schematic, judged by the kit's
+# LVS for its reason (tests/run_lvs_only.sh): W and L at the setup's tolerance, two ports exchanged in
+# the .SUBCKT line a block reads; and the case given in $(LVS_CASE) (its expected.txt)
+SHARED   ?= $(ROOT)/../shared
+LVS_CASE ?= $(SHARED)/cases/c-lvs-only
+lvs-only: $(foreach c,$(CELLS),$(B)/$(c)/lvs.result) $(foreach d,$(BLOCKS),$(BB)/$(d)/lvs.result) \
+          tests/run_lvs_only.sh tests/lvs_only.py tests/lvs_damage.py klayout/lvs_reason.py scripts/lvs.sh
+	$(ST) lvs-only bash tests/run_lvs_only.sh $(B) $(LVS_CASE) "$(BLOCKS)" $(CELLS) 2>&1 | tee $(B)/lvs-only.log; exit $${PIPESTATUS[0]}
 
 # no senrec cell equals a kit cell (XOR of Activ, GatPoly, Metal1), and a copied one is caught
 xor: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
@@ -256,7 +265,7 @@ clean:
 # inside it; tests/check_gates.py then requires every case of docs/gates.md to have passed in the logs
 # of this run (these groups' and the other stages', whose cases carry "gate <id>"; the bench runs that
 # make leaves up to date keep their line in their run folder, gate.log)
-GATE_LOGS = '$(B)/gates/*.log' $(B)/unit.log $(B)/faults.log $(B)/spice-test.log $(B)/lef-test.log \
+GATE_LOGS = '$(B)/gates/*.log' $(B)/unit.log $(B)/faults.log $(B)/lvs-only.log $(B)/spice-test.log $(B)/lef-test.log \
             $(B)/xor.log $(B)/straps.log $(B)/block.log $(B)/block-sim.log $(B)/gen.log '$(B)/spice/*/gate.log' '$(B)/spice/post/*/gate.log'
 gates: $(SENREC) $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds $(B)/ecrl_and2/pins.result lib/senrec.lef \
        $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) $(foreach c,$(TWINS),$(B)/$(c)/$(c).plan.json)

@@ -41,6 +41,8 @@ bd=$(grep -c "^ok .* damaged" "$B/block.log" 2>/dev/null); bdn=$(grep -cE "^(ok|
 # the blocks after extraction (tests/run_block_sim.sh): function, second path, targets, damage
 bs=$(grep -c "^ok " "$B/block-sim.log" 2>/dev/null); bsn=$(grep -cE "^(ok|FAIL) " "$B/block-sim.log" 2>/dev/null)
 bsd=$(grep -c "^ok .*damage" "$B/block-sim.log" 2>/dev/null); bsdn=$(grep -cE "^(ok|FAIL) .*damage" "$B/block-sim.log" 2>/dev/null)
+# the damages that only LVS sees (tests/run_lvs_only.sh, specification §2.12)
+lo=$(grep -c "^ok " "$B/lvs-only.log" 2>/dev/null); lon=$(grep -cE "^(ok|FAIL) " "$B/lvs-only.log" 2>/dev/null)
 # the generator test cells (tests/run_gen.sh): routed from plain generator inputs, DRC, LVS, width
 gk=$(grep -v "gen gate" "$B/gen.log" 2>/dev/null | grep -c "^ok "); gkn=$(grep -v "gen gate" "$B/gen.log" 2>/dev/null | grep -cE "^(ok|FAIL) ")
 gg=$(grep -c "^ok   gen gate" "$B/gen.log" 2>/dev/null); ggn=$(grep -cE "^(ok|FAIL) +gen gate" "$B/gen.log" 2>/dev/null)
@@ -56,6 +58,7 @@ printf '%-44s %s\n' "DC test, no-logic cells, extracted (tt, ss)" "$dc of ${dcb:
 printf '%-44s %s\n' "power-clock straps (strap-check, DRC, LVS)" "${st:-0} of ${stn:-0} checks pass"
 printf '%-44s %s\n' "blocks (DRT 0, kit DRC 0, deep LVS, damages)" "${bk:-0} of ${bkn:-0} checks pass (reports/block.md)"
 printf '%-44s %s\n' "blocks after extraction (function, kpex, targets)" "${bs:-0} of ${bsn:-0} checks pass (reports/block.md)"
+printf '%-44s %s\n' "damages only LVS sees (W/L, port order)" "${lo:-0} of ${lon:-0} checks pass"
 printf '%-44s %s\n' "generator test cells (ladder alone, DRC, LVS)" "${gk:-0} of ${gkn:-0} cells pass, width gate ${gg:-0} of ${ggn:-0} cases (reports/generator.md)"
 printf '%-44s %s\n' "damage cases caught" "$caught of $made (layout ${fc:-?}/${fm:-?}, schematic $sf/$sfm, post-layout $pf/$pfm, LEF $lef/1, XOR $xor/1, strap short $sd/1, block ${bd:-0}/${bdn:-0}, block bench ${bsd:-0}/${bsdn:-0})"
 if [ -f "$B/times.log" ]; then
@@ -84,4 +87,4 @@ else
 fi
 [ -f "$B/spice/unmet.txt" ] || echo "the cells' targets did not run (build/spice/unmet.txt missing)"
 # (a count of zero runs is a stage that did not run: it fails, it does not match zero expected)
-[ "$unmet_ok" = 1 ] && [ "${postb:-0}" -gt 0 ] && [ "${dcb:-0}" -gt 0 ] && [ "${sch:-0}" -gt 0 ] && [ "$made" -gt 0 ] && [ -f "$B/spice/unmet.txt" ] && [ "${bsn:-0}" -gt 0 ] && [ "$bs" = "$bsn" ] && [ "${stn:-0}" -gt 0 ] && [ "$st" = "$stn" ] && [ "${gkn:-0}" -gt 0 ] && [ "$gk" = "$gkn" ] && [ "${ggn:-0}" -gt 0 ] && [ "$gg" = "$ggn" ] && [ "${bkn:-0}" -gt 0 ] && [ "$bk" = "$bkn" ] && [ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ "$dc" = "${dcb:-0}" ] && [ $caught = $made ]
+[ "$unmet_ok" = 1 ] && [ "${postb:-0}" -gt 0 ] && [ "${dcb:-0}" -gt 0 ] && [ "${sch:-0}" -gt 0 ] && [ "$made" -gt 0 ] && [ -f "$B/spice/unmet.txt" ] && [ "${bsn:-0}" -gt 0 ] && [ "$bs" = "$bsn" ] && [ "${lon:-0}" -gt 0 ] && [ "$lo" = "$lon" ] && [ "${stn:-0}" -gt 0 ] && [ "$st" = "$stn" ] && [ "${gkn:-0}" -gt 0 ] && [ "$gk" = "$gkn" ] && [ "${ggn:-0}" -gt 0 ] && [ "$gg" = "$ggn" ] && [ "${bkn:-0}" -gt 0 ] && [ "$bk" = "$bkn" ] && [ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ "$dc" = "${dcb:-0}" ] && [ $caught = $made ]

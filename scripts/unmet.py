@@ -14,6 +14,7 @@ row has stood. Its sources, each read here and nowhere else:
                           E(1 us) against E(10 ns), and the cells' targets (BUILD/spice/unmet.txt)
   spice/benches/*.yaml    which faults of §2.8 and which bounds each cell's bench asserts
   BUILD/block/unmet.txt   the blocks' targets (§8) not met
+  BUILD/lvs-only/result.txt  the damages that only LVS sees (§2.12), a case a line
   block/*.v               which library cells a routed block holds (§2.9)
   tests/cases/gen/expect.txt  the generator's static cells wider than the kit's (§6)
   docs/unbuilt.txt        what is not built yet (each with the proof that would show it built)
@@ -240,6 +241,41 @@ def main():
     if notin:
         cell_row(notin, '§2.9', 'cells in no routed block: ' + ', '.join(notin), 'not placed in a block',
                  'placed and routed by OpenROAD, DRC 0, deep LVS match', since(None, 'block'))
+
+    # §2.12: the damages that only LVS sees (tests/run_lvs_only.sh): one device's W or L just past the
+    # setup's tolerance in every library cell with devices, and two ports exchanged in the .SUBCKT line
+    # a block reads, for every such cell (only a block that connects it by position can see that)
+    lo = os.path.join(B, 'lvs-only', 'result.txt')
+    with_devices = [c for c in library if bench.schematic_devices(os.path.join(ROOT, 'cells', c, c + '.cdl'), c)]
+    lo_src = ('tests/run_lvs_only.sh', 'tests/lvs_only.py', 'tests/lvs_damage.py', 'klayout/lvs_reason.py')
+    if not os.path.exists(lo):
+        row('§2.12', 'damages that only LVS sees', 'did not run (%s missing)' % os.path.relpath(lo, B),
+            'LVS fails each, for its reason', '-')
+    else:
+        wl, swapped = set(), set()
+        for line in open(lo):
+            f = line.split(None, 3)
+            if len(f) < 3 or f[2] not in ('pass', 'fail'):
+                row('§2.12', 'damages that only LVS sees', 'did not run: %s' % line.strip(),
+                    'LVS fails each, for its reason', '-')
+                continue
+            ident, c, verdict = f[:3]
+            if verdict == 'fail':
+                cell_row([c], '§2.12', '%s: %s' % (c, ident), 'fails: %s' % (f[3].strip() if len(f) > 3 else ''),
+                         'LVS fails each damage, for its reason; matches each reorder', since(None, *lo_src))
+            elif ident.startswith(('lvs-tol/past-', 'lvs-wl/past-')):
+                wl.add(c)
+            elif ident.startswith('lvs-ports/past-'):
+                swapped.add(c)
+        miss = [c for c in with_devices if c not in wl]
+        if miss:
+            cell_row(miss, '§2.12', 'one device\'s W or L just past the LVS tolerance: ' + ', '.join(miss),
+                     'not run', 'LVS fails each, for its reason', since(None, *lo_src))
+        miss = [c for c in with_devices if c not in swapped]
+        if miss:
+            cell_row(miss, '§2.12', 'two ports exchanged in the .SUBCKT line a block reads: ' + ', '.join(miss),
+                     'not built: in no routed block (a cell\'s own LVS pairs ports by name, so only a block that '
+                     'connects the cell by position sees it)', 'LVS fails each, for its reason', since(None, 'block'))
 
     # the cells' targets (spice/targets.txt: the pairs' fit and §2.6, §6 against the kit's cells) and
     # the blocks' (block/sim/targets.txt, §8)

@@ -61,6 +61,21 @@ unmet stale --unbuilt $C/unbuilt_stale.txt; rc=$?
 unmet open --unbuilt $C/unbuilt_open.txt; rc=$?
 [ $rc = 0 ] && grep -q '| nokit-views | not built: views for the nokit corner | built |' "$u/open.md" \
     && ok unmet/inside "an unbuilt item whose proof does not hold: listed" || bad unmet/inside "exit $rc: $(cat "$u/open.log")"
+# ... the damages that only LVS sees (§2.12): not run is a row; a case that failed is a row of its cell,
+# and a cell with devices that no case covered is named (the build above ran none)
+grep -q '| §2.12 | damages that only LVS sees | did not run (lvs-only/result.txt missing) |' "$u/inside.md" \
+    && ok unmet/lvs-only-not-run "no LVS-only run: the §2.12 row says it did not run" \
+    || bad unmet/lvs-only-not-run "$(grep '§2.12' "$u/inside.md")"
+mkdir -p "$u/build/lvs-only"
+printf 'lvs-tol/past-w-up inv fail MN1 W 0.74 -> 0.7400007474: NOT CAUGHT\nlvs-wl/past-buf-w buf pass MN1 W\nlvs-ports/past-serial_adder-ecrl_inv ecrl_inv pass x\n' \
+    > "$u/build/lvs-only/result.txt"
+unmet lvsfail; rc=$?
+[ $rc = 0 ] && grep -q '| §2.12 | inv: lvs-tol/past-w-up | fails: MN1 W 0.74 -> 0.7400007474: NOT CAUGHT |' "$u/lvsfail.md" \
+    && grep -q "| §2.12 | one device's W or L just past the LVS tolerance: inv, tiehi," "$u/lvsfail.md" \
+    && grep "| §2.12 | two ports exchanged in the .SUBCKT line a block reads: " "$u/lvsfail.md" | grep -v ecrl_inv | grep -q 'inv, buf,' \
+    && ok unmet/lvs-only-fail "a failed LVS-only case is a row of its cell; cells no case covered are named" \
+    || bad unmet/lvs-only-fail "exit $rc: $(grep '§2.12' "$u/lvsfail.md"; cat "$u/lvsfail.log")"
+rm -rf "$u/build/lvs-only"
 
 # --- the CI summary's verdict: a build where no stage ran fails (zero runs never match zero expected)
 mkdir -p "$out/empty"

@@ -16,8 +16,8 @@ make -j$(nproc) test     # runs every test; .ci/run calls exactly this
 and LVS and the pin-access checker on each, builds the abutment array, writes the library LEF
 `lib/senrec.lef` (from the GDS; commit it when it changes) and `reports/cells.md`. `make test` adds the verdict (every cell DRC-clean, LVS-matched, every
 signal pin reachable from two free Metal2 tracks as counted both by the solver and by the
-independent checker, abutment array DRC-clean), the input-syntax tests, the damage tests and
-the schematic benches (`make -C spice test`), and the LEF tests (every LEF pin rectangle on
+independent checker, abutment array DRC-clean), the input-syntax tests, the damage tests, the damages
+that only LVS sees (`make lvs-only`, below) and the schematic benches (`make -C spice test`), and the LEF tests (every LEF pin rectangle on
 its GDS shapes, OpenROAD `read_lef`, a moved pin caught, the strap tracks free in every macro,
 the committed LEF equal to the regenerated one), the power-clock strap tests (`make straps`,
 below), the blocks (`make block`, below) and the blocks after extraction (`make block-sim`, below),
@@ -49,6 +49,39 @@ targets (`spice/unmet.txt`, `block/sim/unmet.txt`), `tests/cases/gen/expect.txt`
 (what is not built, each item with the proof that would show it built: an item built fails as
 stale) and the run's time against §9.2. A source that did not run is a row. `make release` refuses,
 naming the rows, while the list holds one (`scripts/release.sh`).
+
+## Damages that only LVS sees (`make lvs-only`, part of `make test`)
+Specification §2.12: a schematic damaged in a way no other check reads, on a copy (the layout is the
+cell's or the block's own, so its DRC and pin access see nothing), must fail the kit's LVS for its
+reason. `tests/run_lvs_only.sh` plans the cases with `tests/lvs_only.py`, makes each copy with
+`tests/lvs_damage.py`, runs the kit's `run_lvs.py` on each (one a core, run folders
+`build/lvs-only/<case>/`) and judges its output text. A damage counts as caught only when the kit's
+LVS says the netlists don't match, the same layout matched the schematic the copy was made from,
+the copy differs from it in the damage alone, and the LVS database (`klayout/lvs_reason.py`) shows
+that damage as the cause; a run with no verdict is a failure, never a catch.
+- **The tolerance.** The kit's LVS deck gives its MOS devices no compare tolerance of their own (its
+  inductor, 5 %, and diode, 1 %, classes have one), so KLayout's default holds: W and L equal within
+  1e-6 of the two values' mean, after devices in parallel are joined (their W added). On inv, MN1's
+  W and MP1's L 1.01 x that tolerance above and below the schematic's value each fail, for that
+  device and parameter alone; 0.99 x above and below match. In every other library cell with
+  devices, the first device's W 1.01 x above fails, for that device alone (in puf_bit and trng_bit,
+  whose cross-coupled pairs leave the compare no way to pair a device that differs, the database
+  shows the value on no layout device, with the same devices and pins on both sides). One 5 nm
+  grid step (W 0.74u to 0.745u) is about 7000 times the tolerance.
+- **Port order.** A cell's own LVS pairs its ports by name: two ports exchanged in a cell's
+  `.SUBCKT` line change nothing it sees (each such copy matches, as it must). A block's netlist
+  connects the cell by position, so the same exchange in the `.SUBCKT` line the block's CDL holds
+  connects the cell differently: for every cell with devices in each block, its first two ports
+  exchanged there fail the block's deep LVS with the cell itself matching, and the same exchange
+  made in the instances too (a reorder) matches. A fill has no device: its ports join nothing, and
+  the LVS drops its empty circuit, so no exchange in it can be seen.
+- **Not built:** a library cell in no routed block (today all but ecrl_and2, ecrl_inv, nsrb_buf and
+  the fills) has no block whose netlist reads its port order; the unmet list says so in one §2.12
+  row until the block that uses every cell (specification §8.1) exists.
+- **The given case** (`../shared/cases/c-lvs-only`, `LVS_CASE=` to point elsewhere): every line of
+  its `expected.txt` is run (a CDL against the built cell of its `.SUBCKT`; `CELL_port_P1P2_swapped_cell_lvs`
+  in the cell's own LVS; `DESIGN_CELL_P1_P2_swapped_deep` in the block's deep LVS) and must give
+  the verdict written there; a line that is none of these stops the run at its file:line.
 
 ## Generator test cells (`make gen`, part of `make test`)
 `tests/cases/gen/` holds cells that are not in the library, each a plain CDL and a generator

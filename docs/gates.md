@@ -28,6 +28,8 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | DRC of the abutment array | 0 errors (§2.1) | `abut/past` one error | `abut/inside` 0 errors | tests/gates/senrec.sh |
 | LVS of a cell | match (§2.2) | `lvs/past` mismatch; `lvs/not-run` no result | `lvs/inside` match | tests/gates/senrec.sh |
 | damaged cells caught by the kit's LVS, DRC and the pin checker, each for its reason | caught (requirements, CI) | `faults/*` contacts of a node removed, inputs swapped in the schematic, a Metal2 jumper removed, a Metal1 spacing cut, a pin's tracks blocked, a jumper on a counted track; `faults/check-not-run` the kit's Python missing: no damage counts as caught | every library cell's own DRC and LVS (the verdict) | tests/run_faults.sh, tests/gates/faults.sh |
+| the kit's LVS at its tolerance of a device's W and L (`tests/run_lvs_only.sh`; the kit's deck gives MOS no tolerance of its own, so KLayout's default, 1e-6 of the two values' mean, holds) | mismatch past the tolerance, for that device and parameter alone (§2.12) | `lvs-tol/past-w-up`, `lvs-tol/past-w-down` inv's MN1 W 1.01 x the tolerance above and below; `lvs-tol/past-l-up`, `lvs-tol/past-l-down` inv's MP1 L the same; `lvs-wl/*` every other library cell with devices: its first device's W 1.01 x above; `lvs-only/not-run` the kit's Python missing: no verdict, not caught; `lvs-only/no-lvsdb` the LVS database removed: no reason, not caught; `lvs-only/other-device` the damage asked to be another device's (the copy does not differ there); `lvs-only/reason-other-device` the LVS database asked for another device; `lvs-only/no-control` the undamaged schematic's LVS result missing; `lvs-only/garbled` a garbled line of the given case's expected.txt: stopped at its file:line | `lvs-tol/inside-up`, `lvs-tol/inside-down` MN1 W and MP1 L each 0.99 x the tolerance above (below): match | tests/run_lvs_only.sh |
+| two ports exchanged in a cell's `.SUBCKT` line, read by a block that connects the cell by position (the block's deep LVS) | mismatch of the block, the cell itself matching (§2.12) | `lvs-ports/past-*` every cell with devices in each block: its first two ports exchanged in the line alone | `lvs-ports/inside-*` the same exchange in the line and in every instance of the cell (a reorder): match | tests/run_lvs_only.sh |
 | pin access, counted by the solver and by the checker | >= 2 free Metal2 tracks a pin (§2.3) | `pins/past` one pin at 1; `pins/one-pin` three pins, one at 1 | `pins/inside` 2 | tests/gates/senrec.sh |
 | the checker on a GDS (`klayout/pin_access.py`) | >= 2 tracks; a track is free beyond M2.b (0.21 um) | `pins-gds/past` inv's A left with 1 free track; `pins-gds/one-pin` one pin of ecrl_inv at 1, the others untouched; `pins-space/past` a blocker 0.205 um from a track's wire | `pins-gds/inside` 2 free tracks; `pins-gds/one-pin-inside` one pin of ecrl_inv from 3 to 2 tracks; `pins-space/inside` 0.21 um | tests/gates/pins.sh |
 | checker = solver | equal counts (§2.3) | `checker/past` 2 against 3 on one pin; `checker/both-missing` neither pin file; `checker/one-missing` one of them | `checker/inside` equal | tests/gates/senrec.sh |
@@ -87,7 +89,7 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | gate | limit | just past (must fail) | just inside (must pass) | runs in |
 |---|---|---|---|---|
 | CI's time | 60 minutes on 2 cores (§9.2): an unmet row | `citime/past` 3601 s on 2 cores: the row listed | `citime/inside` 3600 s: no row; `citime/cores` 3601 s on 3 cores: no row | tests/gates/ci.sh |
-| the unmet list (`scripts/unmet.py`) | a check that did not run is a row; an unbuilt item that is built is stale | `unmet/stale` an item whose proof holds; `unmet/not-run` a build with no runs: its checks listed as not run | `unmet/inside` an item not built: listed | tests/gates/ci.sh |
+| the unmet list (`scripts/unmet.py`) | a check that did not run is a row; an unbuilt item that is built is stale | `unmet/stale` an item whose proof holds; `unmet/not-run` a build with no runs: its checks listed as not run; `unmet/lvs-only-not-run` no LVS-only run: its §2.12 row; `unmet/lvs-only-fail` one LVS-only case failed: a row of its cell, and the cells no case covered named | `unmet/inside` an item not built: listed | tests/gates/ci.sh |
 | the CI summary's verdict (`scripts/ci_summary.sh`) | every stage's count as expected, none zero | `summary/not-run` a build where nothing ran | the run itself | tests/gates/ci.sh |
 | a KLayout script that stops (`template.fail`; KLayout exits 0 on `raise SystemExit('text')`) | exit 1 with its message | `klayout-exit/past` a template number that is not a number; `klayout-exit/nan` one that is nan | `klayout-exit/inside` the template itself | tests/gates/klayout.sh |
 | the release (`scripts/release.sh`) | the unmet list empty (§9.1) | `release/past` one row: refused, named; `release/not-run` no list | `release/inside` no row: cut | tests/gates/ci.sh |
