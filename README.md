@@ -60,8 +60,9 @@ LVS says the netlists don't match, the same layout matched the schematic the cop
 the copy differs from it in the damage alone, and the LVS database (`klayout/lvs_reason.py`) shows
 that damage as the cause; a run with no verdict is a failure, never a catch.
 - **The tolerance.** The kit's LVS deck gives its MOS devices no compare tolerance of their own (its
-  inductor, 5 %, and diode, 1 %, classes have one), so KLayout's default holds: W and L equal within
-  1e-6 of the two values' mean, after devices in parallel are joined (their W added). On inv, MN1's
+  inductor, 5 %, and diode, 1 %, classes have one), so KLayout's default holds (read in KLayout's
+  source, `dbDeviceClass.cc`, and shown by the cases below): W and L equal within 1e-6 of the two
+  values' mean, after devices in parallel are joined (their W added). On inv, MN1's
   W and MP1's L 1.01 x that tolerance above and below the schematic's value each fail, for that
   device and parameter alone; 0.99 x above and below match. In every other library cell with
   devices, the first device's W 1.01 x above fails, for that device alone (in puf_bit and trng_bit,

@@ -2,7 +2,7 @@
 
 Generated at the end of `make test` (scripts/unmet.py; specification §9.1): every row of §1, check of §2 per cell and corner, fault of §2.8 and target of §6 and §8, and every deliverable of the requirements, that is not met or not built yet, with the figure measured. *since*: the commit that first listed the row, or for a measured row the last commit that changed its sources. A check that did not run is a row. `make release` refuses while this list holds a row.
 
-**84 rows.**
+**85 rows.**
 
 | # | § | item | measured | required | since |
 |---|---|---|---|---|---|
@@ -15,11 +15,11 @@ Generated at the end of `make test` (scripts/unmet.py; specification §9.1): eve
 | 7 | §1.6 | row §1.6: cal_inv | cal_inv outside the library (laid-out): energy grows with the ramp time (0.09 pJ at T = 100 ns, 0.9 pJ at 1 us, the schematic too): the CX-gated pull-down conducts against the rising power-clock for the whole ramp, so E(T) does not fit a/T + b (a circuit finding) | every cell in the library, §2 at every corner of §3 | 4ddce40 |
 | 8 | §1.7 | row §1.7: lpal_inv | lpal_inv outside the library (laid-out): twin rails bring the extracted balance to 6.9 % (mos_tt) / 7.1 % (mos_ss), bound 10 %, but at mos_ss the cell fails the harness for T <= 3 ns (the schematic at 1 and 3 ns too, also with every device at 1.2 um), so its mos_ss E(T) fit is 70 % off (bound 30 %) | every cell in the library, §2 at every corner of §3 | d82cddc |
 | 9 | §1.8 | row §1.8: ecrl_xor2 | ecrl_xor2 outside the library (no-layout): the block's power-clock straps (tech/template.txt strap_tracks 3..8) leave a composed cell four Metal3 tracks, and a power-clock wire fits only two of them (2 and 9, where its Via2 lands on the bars): PC2 and PC3 reach every part of its three AND2s, PC1 those of P and Q, PC4 those of R, so its parts (cells/parts/ecrl_ld, ecrl_dum, ecrl_pdn, three per AND2; senrec compose: proved infeasible) or any split of them need three to four power-clock wires side by side besides the inputs a/ab/b/bb that P and Q share; as one 48-device cell the placer finds no placement within its budget. Before the straps (ten Metal3 tracks) it was laid out DRC- and LVS-clean, with an extracted balance of 18.5 % / 23.9 % (bound 10 %) | every cell in the library, §2 at every corner of §3 | 8ccd0c6 |
-| 10 | §1.9 | row §1.9: puf_bit | puf_bit: §2.4, §2.5, §2.6, §2.7, §2.8, §2.9 | every cell in the library, §2 at every corner of §3 | 4ddce40 |
-| 11 | §1.10 | row §1.10: trng_bit | trng_bit: §2.4, §2.7, §2.8, §2.9 | every cell in the library, §2 at every corner of §3 | 4ddce40 |
-| 12 | §1.11 | row §1.11: tamper_pc | tamper_pc: §2.4, §2.5, §2.7, §2.8, §2.9 | every cell in the library, §2 at every corner of §3 | dd3aee9 |
-| 13 | §1.12 | row §1.12: inv buf tiehi tielo fill1 fill2 fill4 decap | inv: §2.4, §2.9; buf: §2.4, §2.9; tiehi: §2.4, §2.9; tielo: §2.4, §2.9; fill1: §2.4; fill2: §2.4; fill4: §2.4; decap: §2.4, §2.9 | every cell in the library, §2 at every corner of §3 | 4ddce40 |
-| 14 | §1.13 | row §1.13: conv_c2dr conv_dr2c | conv_c2dr: §2.4, §2.5, §2.6, §2.8, §2.9; conv_dr2c: §2.4, §2.5, §2.6, §2.8, §2.9 | every cell in the library, §2 at every corner of §3 | 1ccb9d4 |
+| 10 | §1.9 | row §1.9: puf_bit | puf_bit: §2.4, §2.5, §2.6, §2.7, §2.8, §2.9, §2.12 | every cell in the library, §2 at every corner of §3 | 4ddce40 |
+| 11 | §1.10 | row §1.10: trng_bit | trng_bit: §2.4, §2.7, §2.8, §2.9, §2.12 | every cell in the library, §2 at every corner of §3 | 4ddce40 |
+| 12 | §1.11 | row §1.11: tamper_pc | tamper_pc: §2.4, §2.5, §2.7, §2.8, §2.9, §2.12 | every cell in the library, §2 at every corner of §3 | dd3aee9 |
+| 13 | §1.12 | row §1.12: inv buf tiehi tielo fill1 fill2 fill4 decap | inv: §2.4, §2.9, §2.12; buf: §2.4, §2.9, §2.12; tiehi: §2.4, §2.9, §2.12; tielo: §2.4, §2.9, §2.12; fill1: §2.4; fill2: §2.4; fill4: §2.4; decap: §2.4, §2.9, §2.12 | every cell in the library, §2 at every corner of §3 | 4ddce40 |
+| 14 | §1.13 | row §1.13: conv_c2dr conv_dr2c | conv_c2dr: §2.4, §2.5, §2.6, §2.8, §2.9, §2.12; conv_dr2c: §2.4, §2.5, §2.6, §2.8, §2.9, §2.12 | every cell in the library, §2 at every corner of §3 | 1ccb9d4 |
 | 15 | §1.14 | row §1.14 | not built: no cell | in the library, §2 at every corner of §3 | e6219ac |
 | 16 | §1.15 | row §1.15 | not built: no cell | in the library, §2 at every corner of §3 | e6219ac |
 | 17 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at typ_1p20V_25C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | e6219ac |
@@ -71,22 +71,23 @@ Generated at the end of `make test` (scripts/unmet.py; specification §9.1): eve
 | 63 | §2.10 | timing-checks | not built: the Verilog models' $setuphold and $width checks of the power-clocked cells: their specify blocks name the paths only | built | e6219ac |
 | 64 | §2.10 | datasheets | not built: a one-page datasheet per cell, with PUF bias and random-bit balance from Monte Carlo: none written | built | e6219ac |
 | 65 | §2.11 | kit-area-delay | not built: area and delay of the dual-rail, security and converter cells beside the kit's cell of the same function (§6 gives energy only): not reported | built | e6219ac |
-| 66 | §3 | block-sta | not built: the blocks timed at the three corners with the RC rules of §3: not timed | built | e6219ac |
-| 67 | §4.4 | sdc | not built: the SDC of each block from the one waveform definition: none written | built | e6219ac |
-| 68 | §5.2 | ecrl_inv: ecrl_inv.pair-sch.fit.slow | 0.3315 | <= 30 % | 8399012 |
-| 69 | §5.2 | ecrl_and2: ecrl_and2.pair-sch.fit.typ | 0.5748 | <= 30 % | 8399012 |
-| 70 | §5.2 | ecrl_and2: ecrl_and2.pair-sch.fit.slow | 0.4988 | <= 30 % | 8399012 |
-| 71 | §5.2 | ecrl_and2: ecrl_and2.pair-magic.fit.typ | 0.4636 | <= 30 % | 8399012 |
-| 72 | §5.2 | ecrl_and2: ecrl_and2.pair-magic.fit.slow | 0.3834 | <= 30 % | 8399012 |
-| 73 | §5.3 | liberty-checks | not built: the Liberty checks (one arc per cell re-simulated between table points within 10 %, every entry type against an independent simulation, a halved delay caught): no Liberty to check | built | e6219ac |
-| 74 | §6 | ecrl_and2: ecrl_and2.kit.10n | 3.923 (1.399e-14 / 3.568e-15) | ECRL AND2/NAND2; T = 10 ns; <= 1.0x | 8399012 |
-| 75 | §6 | ecrl_and2: ecrl_and2.kit.100n | 3.13 (1.14e-14 / 3.641e-15) | ECRL AND2/NAND2; T = 100 ns; <= 0.75x | 8399012 |
-| 76 | §6 | generator: ecrl_maj3 beside - | not routed: the 12-device majority (tests/cases/gen/unmet): stage 0 proves its placements unroutable (30 placements, 12 to 20 sites), each of the two jumpers placements takes 230 s to prove unroutable at 12 sites and the knots placements run out of their budget (about 45 s each); the whole ladder would take about 35 CPU minutes, more than CI's share on 2 cores, so it is not in make gen | no wider than the kit's cell of the same function and transistor count | dd3aee9 |
-| 77 | §6 | nsrb-kit | not built: the next-stage-controlled reversible buffer against sg13g2_inv_1 (<= 1.0x with 95 % recovered at 10 ns, <= 0.5x at 100 ns): not a target yet (recovered 81.5 % at 10 ns, mos_tt, reports/energy.md) | built | e6219ac |
-| 78 | §8.1 | every-cell-block | not built: a block that uses every library cell: the two blocks use ecrl_and2, ecrl_inv and nsrb_buf (and the fills) | built | e6219ac |
-| 79 | §8.2 | serial_adder: serial_adder.e1u_le_e10n | 7.069 (3.103e-13 / 4.389e-14) | E(1 us) <= E(10 ns) | 857f65e |
-| 80 | §8.3 | serial_adder: serial_adder.static_100n | 0.9137 (4.738e-14 / 5.185e-14) | at most 0.5x its static reference at T = 100 ns | 857f65e |
-| 81 | §8.4 | rev_chain6: rev_chain6.recovered_150n | 0.905 | recovered fraction >= 95 % at T = 150 ns | 857f65e |
-| 82 | §8.4 | rev_chain6: rev_chain6.e1u_half_e10n | 0.7723 (8.834e-14 / 1.144e-13) | E(1 us) <= 0.5 x E(10 ns) | 857f65e |
-| 83 | the requirements, CI | opensta | not built: OpenSTA reads the Liberty file: no Liberty | built | e6219ac |
-| 84 | the requirements, use case 3 | sizing-loop | not built: the sizing loop (widths against a weighted energy/delay/area objective, every candidate recorded, the final point replayed by CI): the cells are hand-sized | built | e6219ac |
+| 66 | §2.12 | two ports exchanged in the .SUBCKT line a block reads: inv, buf, tiehi, tielo, decap, puf_bit, trng_bit, conv_dr2c, conv_c2dr, tamper_pc | not built: in no routed block (a cell's own LVS pairs ports by name, so only a block that connects the cell by position sees it) | LVS fails each, for its reason | 042daed |
+| 67 | §3 | block-sta | not built: the blocks timed at the three corners with the RC rules of §3: not timed | built | e6219ac |
+| 68 | §4.4 | sdc | not built: the SDC of each block from the one waveform definition: none written | built | e6219ac |
+| 69 | §5.2 | ecrl_inv: ecrl_inv.pair-sch.fit.slow | 0.3315 | <= 30 % | 8399012 |
+| 70 | §5.2 | ecrl_and2: ecrl_and2.pair-sch.fit.typ | 0.5748 | <= 30 % | 8399012 |
+| 71 | §5.2 | ecrl_and2: ecrl_and2.pair-sch.fit.slow | 0.4988 | <= 30 % | 8399012 |
+| 72 | §5.2 | ecrl_and2: ecrl_and2.pair-magic.fit.typ | 0.4636 | <= 30 % | 8399012 |
+| 73 | §5.2 | ecrl_and2: ecrl_and2.pair-magic.fit.slow | 0.3834 | <= 30 % | 8399012 |
+| 74 | §5.3 | liberty-checks | not built: the Liberty checks (one arc per cell re-simulated between table points within 10 %, every entry type against an independent simulation, a halved delay caught): no Liberty to check | built | e6219ac |
+| 75 | §6 | ecrl_and2: ecrl_and2.kit.10n | 3.923 (1.399e-14 / 3.568e-15) | ECRL AND2/NAND2; T = 10 ns; <= 1.0x | 8399012 |
+| 76 | §6 | ecrl_and2: ecrl_and2.kit.100n | 3.13 (1.14e-14 / 3.641e-15) | ECRL AND2/NAND2; T = 100 ns; <= 0.75x | 8399012 |
+| 77 | §6 | generator: ecrl_maj3 beside - | not routed: the 12-device majority (tests/cases/gen/unmet): stage 0 proves its placements unroutable (30 placements, 12 to 20 sites), each of the two jumpers placements takes 230 s to prove unroutable at 12 sites and the knots placements run out of their budget (about 45 s each); the whole ladder would take about 35 CPU minutes, more than CI's share on 2 cores, so it is not in make gen | no wider than the kit's cell of the same function and transistor count | dd3aee9 |
+| 78 | §6 | nsrb-kit | not built: the next-stage-controlled reversible buffer against sg13g2_inv_1 (<= 1.0x with 95 % recovered at 10 ns, <= 0.5x at 100 ns): not a target yet (recovered 81.5 % at 10 ns, mos_tt, reports/energy.md) | built | e6219ac |
+| 79 | §8.1 | every-cell-block | not built: a block that uses every library cell: the two blocks use ecrl_and2, ecrl_inv and nsrb_buf (and the fills) | built | e6219ac |
+| 80 | §8.2 | serial_adder: serial_adder.e1u_le_e10n | 7.069 (3.103e-13 / 4.389e-14) | E(1 us) <= E(10 ns) | 857f65e |
+| 81 | §8.3 | serial_adder: serial_adder.static_100n | 0.9137 (4.738e-14 / 5.185e-14) | at most 0.5x its static reference at T = 100 ns | 857f65e |
+| 82 | §8.4 | rev_chain6: rev_chain6.recovered_150n | 0.905 | recovered fraction >= 95 % at T = 150 ns | 857f65e |
+| 83 | §8.4 | rev_chain6: rev_chain6.e1u_half_e10n | 0.7723 (8.834e-14 / 1.144e-13) | E(1 us) <= 0.5 x E(10 ns) | 857f65e |
+| 84 | the requirements, CI | opensta | not built: OpenSTA reads the Liberty file: no Liberty | built | e6219ac |
+| 85 | the requirements, use case 3 | sizing-loop | not built: the sizing loop (widths against a weighted energy/delay/area objective, every candidate recorded, the final point replayed by CI): the cells are hand-sized | built | e6219ac |
