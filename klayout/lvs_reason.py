@@ -135,7 +135,8 @@ if kind == 'device':
     if same:
         why.append('%s %s %.10g is on layout device(s) %s too' % (dev, param, v, ' '.join(same)))
     if why:
-        print('lvs_reason: NOT the damage alone: %s pairs with no layout device, and %s' % (dev, '; '.join(why)))
+        print('lvs_reason: NOT the damage alone: the compare does not show %s as the one device that differs, and %s'
+              % (dev, '; '.join(why)))
         sys.exit(1)
     print('lvs_reason: %s: the compare pairs no device once %s differs (%s); %s %.10g is on no layout %s, '
           'the devices of each class and the pins are the same on both sides' % (cell, dev, '; '.join(wrong[:3]) + (' ...' if len(wrong) > 3 else ''), param, v, cls))

@@ -35,6 +35,7 @@ A line of expected.txt that is not one of these stops the run with FILE:LINE (ex
 """
 import argparse
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -129,7 +130,7 @@ def main():
                 case(ident, c, '', gds_of(c), damaged(ident), c, 'match', '-', what)
 
     # the case given from outside
-    given(a.casedir, designs, cells, devs, case, damaged, cdl_of, gds_of, B)
+    given(a.casedir, designs, cells, case, damaged, cdl_of, gds_of, B)
 
     tmp = os.path.join(O, 'cases.txt.tmp')
     with open(tmp, 'w') as f:
@@ -139,7 +140,6 @@ def main():
 
 def block_cells(d):
     """The cells design D instantiates (block/D.v, as block/cells.sh reads it)."""
-    import re
     out = set()
     path = os.path.join(ROOT, 'block', d + '.v')
     for line in open(path):
@@ -149,7 +149,7 @@ def block_cells(d):
     return sorted(out)
 
 
-def given(casedir, designs, cells, devs, case, damaged, cdl_of, gds_of, B):
+def given(casedir, designs, cells, case, damaged, cdl_of, gds_of, B):
     exp = os.path.join(casedir, 'expected.txt')
     if not os.path.isfile(exp):
         raise Bad('%s: missing (the given case cannot run)' % exp)
@@ -174,12 +174,10 @@ def given(casedir, designs, cells, devs, case, damaged, cdl_of, gds_of, B):
                 raise Bad('%s: %s must hold one .SUBCKT of a library cell (holds %s)' % (where, name, ' '.join(subs) or 'none'))
             c = subs[0]
             reason = '-'
-            if want == 'mismatch':   # the device that differs from the cell's own CDL, if one alone does
-                mine, theirs = devs[c], lvs_damage.devices(src, c)
-                diff = [(k, p) for k in mine if k in theirs for p in ('W', 'L')
-                        if abs(mine[k][p] - theirs[k][p]) > 1e-9 * mine[k][p]]
-                if len(diff) == 1 and set(mine) == set(theirs):
-                    reason = 'device:%s:%s:%s' % (c, diff[0][0], diff[0][1])
+            if want == 'mismatch':   # the cause to find, when the copy differs from the cell's CDL in one value
+                d = lvs_damage.differs(cdl_of(c), src)
+                if len(d) == 1 and d[0].split()[0] in ('W', 'L') and d[0].split()[1] == c:
+                    reason = 'device:%s:%s:%s' % (c, d[0].split()[2], d[0].split()[0])
             case(ident, c, '', gds_of(c), src, c, want, reason, '%s against the built %s' % (name, c))
         elif name.endswith('_swapped_cell_lvs') and '_port_' in name:
             c, _, pp = name[:-len('_swapped_cell_lvs')].partition('_port_')
