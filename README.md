@@ -352,6 +352,7 @@ reports/    committed reports (cells.md, circuits.md, energy.md, block.md, gener
 magic/      extract.tcl (parasitic extraction, of a cell or, flat, of a block)
 tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh, run_lef.sh, run_straps.sh,
             run_block.sh, run_block_sim.sh, run_gen.sh, run_gen_gates.sh, check_spec_values.py,
+            run_lvs_only.sh with lvs_only.py and lvs_damage.py (the damages only LVS sees),
             run_gates.sh and gates/ (the gates' own cases), check_gates.py (against docs/gates.md)
 docs/       design.md, circuits.md, gates.md (every gate and its cases), unbuilt.txt (what is not built)
 scripts/    the stage scripts (drc.sh, lvs.sh, extract.sh, ...), ci_summary.sh, unmet.py (the unmet

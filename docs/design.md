@@ -476,6 +476,16 @@
   swapped in the schematic, Metal1 pushed under spacing, a Metal2 jumper removed (LVS), a jumper
   copied onto a track a pin counts (the checker must count one track fewer)), each caught by the
   named check for the stated reason.
+- `tests/run_lvs_only.sh` (`make lvs-only`): the damages of specification §2.12 that only LVS sees,
+  each on a copy of a schematic (`tests/lvs_damage.py`, planned by `tests/lvs_only.py`): on inv, one
+  device's W and another's L 1.01 x the kit's LVS tolerance (KLayout's default, 1e-6 relative) above
+  and below (caught) and 0.99 x (match); every other library cell's first W 1.01 x above; for every
+  cell with devices in a block, its first two ports exchanged in the `.SUBCKT` line the block's CDL
+  holds (the block's deep LVS fails, the cell matching) beside the same exchange in its instances
+  too (match) and in the cell's own LVS (match: ports paired by name); and every line of the given
+  case's expected.txt. A catch needs the kit's mismatch, a control (the same layout matched the
+  schematic the copy came from), a copy that differs in the damage alone, and the cause in the LVS
+  database (`klayout/lvs_reason.py`).
 - `tests/run_block.sh` (`make block`): each block's DRT 0, supply pins, kit DRC 0 and deep LVS
   match, and five damaged copies of its merged GDS (klayout/block_damage.py, the VDD pin removed
   among them), each caught by the block's LVS.
