@@ -131,7 +131,13 @@ one site narrower than ours) and passing at it, and a stale or mis-measured unme
    residual) are in `spice/bounds.txt`.
 
 Measured on this machine, clean clone with `../shared` beside it, `.ci/run` pinned to 2 cores
-(`taskset -c 0,1`, so `nproc` = 2), empty `HOME`: **56 min 1 s wall** (2026-12-17, with the gates'
+(`taskset -c 0,1`, so `nproc` = 2), empty `HOME`: **85 min 13 s wall** (2026-12-18, commit e6aca02,
+with the damages that only LVS sees: that stage 350 s of it), **over the 60 minutes of
+specification §9.2**; the run is green and its unmet list carries the §9.2 row (`reports/unmet.md`,
+86 rows, as that run wrote it). The host ran the same deterministic work much slower than on the
+day before: ecrl_and2's placement and routing took 625 + 1010 s (548 + 907 s in the 73-minute run
+below, 260 + 382 s on the faster host); on all 8 cores of the same host the first build of that
+day took 1682 s for ecrl_and2 alone. The day before, **56 min 1 s wall** (2026-12-17, with the gates'
 own cases, the harness at every sweep point and the unmet list; 104 CPU minutes; 25 min 34 s on 6
 cores, `taskset -c 2-7`, alongside it), within the 60 minutes of specification §9.2. Before the
 gates' cases the same host took 53 min 20 s on 2 cores (101 CPU minutes; 31 min 7 s on all 8
