@@ -25,11 +25,10 @@ FILE:LINE and exit 1, and OUT is not written; OUT is written whole or not at all
 """
 import math
 import os
-import re
 import sys
 
-SI = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3, 'meg': 1e6, 'g': 1e9, 't': 1e12}
-NUM = re.compile(r'^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$', re.I)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'spice'))
+import bench  # noqa: E402  (its SPICE number reader, bench.si)
 
 
 class Bad(Exception):
@@ -41,11 +40,11 @@ def die(msg):
 
 
 def value(text, where):
-    """A SPICE number with its scale suffix (0.74u, 740n, 7.4e-07), in SI units."""
-    m = NUM.match(text)
-    if not m:
+    """A SPICE number with its scale suffix (0.74u, 740n, 7.4e-07), in SI units (bench.si)."""
+    try:
+        x = bench.si(text)
+    except ValueError:
         die('%s: %r is not a number' % (where, text))
-    x = float(m.group(1)) * SI.get((m.group(2) or '').lower(), 1.0)
     if not math.isfinite(x):
         die('%s: %r is not a finite number' % (where, text))
     return x

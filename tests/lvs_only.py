@@ -35,7 +35,7 @@ A line of expected.txt that is not one of these stops the run with FILE:LINE (ex
 """
 import argparse
 import os
-import re
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -139,14 +139,11 @@ def main():
 
 
 def block_cells(d):
-    """The cells design D instantiates (block/D.v, as block/cells.sh reads it)."""
-    out = set()
-    path = os.path.join(ROOT, 'block', d + '.v')
-    for line in open(path):
-        m = re.match(r'^ *([a-z][a-z0-9_]*) +[a-zA-Z_][a-zA-Z0-9_]* *\(', line)
-        if m and m.group(1) != 'module':
-            out.add(m.group(1))
-    return sorted(out)
+    """The cells design D instantiates (block/cells.sh, as the Makefile reads them)."""
+    r = subprocess.run([os.path.join(ROOT, 'block', 'cells.sh'), d], capture_output=True, text=True)
+    if r.returncode != 0 or not r.stdout.split():
+        raise Bad('block/cells.sh %s: %s' % (d, r.stderr.strip() or 'no cell'))
+    return r.stdout.split()
 
 
 def given(casedir, designs, cells, case, damaged, cdl_of, gds_of, B):
