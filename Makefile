@@ -27,7 +27,7 @@ NPROC    := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 
 .PHONY: pex post energy
-.PHONY: all test cells checks report tools unit faults lvs-only abut gates release spice-test lef lef-test xor twins straps block block-sim gen clean $(addprefix cell-,$(CELLS)) \
+.PHONY: all test cells checks report tools unit faults lvs-only abut gates release spice-test lef lef-test xor twins straps block block-sim gen readme clean $(addprefix cell-,$(CELLS)) \
         $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix pins-,$(CELLS))
 .DELETE_ON_ERROR:
 
@@ -206,10 +206,18 @@ reports/cells.md: checks $(B)/abut/drc.result cells/outside.txt $(foreach c,$(EX
 
 # ---- tests ----
 # verdict: every cell DRC-clean, LVS-matched, pin access >= 2 and equal to the solver's count
-test: all unit faults lvs-only spice-test lef-test xor energy twins straps block block-sim gen gates
+test: all unit faults lvs-only spice-test lef-test xor energy twins straps block block-sim gen gates readme
 	$(SENREC) verdict --build $(B) --abut $(B)/abut/drc.result $(CELLS)
 	python3 tests/check_gates.py docs/gates.md $(GATE_LOGS)
 	@bash scripts/ci_summary.sh $(B) $(CELLS)
+
+# the README's figures (scripts/readme_figures.py, docs/readme-figures.txt): each equal to the report
+# this run wrote it to, after every one of them is written (cells.md by `make`, energy.md by `make
+# energy`, block.md by `make block` and `make block-sim`); no other figure in the README or in
+# cells/library.txt's comments
+readme: reports/cells.md energy block block-sim scripts/readme_figures.py docs/readme-figures.txt
+	$(ST) readme python3 scripts/readme_figures.py --check README.md --shared $(SHARED) --bare cells/library.txt \
+	    2>&1 | tee $(B)/readme.log; exit $${PIPESTATUS[0]}
 
 # a release: refused while the unmet list (reports/unmet.md, written at the end of `make test`) holds a
 # row (specification §9.1), naming the rows; otherwise the views packed into build/release/
@@ -268,5 +276,5 @@ clean:
 GATE_LOGS = '$(B)/gates/*.log' $(B)/unit.log $(B)/faults.log $(B)/lvs-only.log $(B)/spice-test.log $(B)/lef-test.log \
             $(B)/xor.log $(B)/straps.log $(B)/block.log $(B)/block-sim.log $(B)/gen.log '$(B)/spice/*/gate.log' '$(B)/spice/post/*/gate.log'
 gates: $(SENREC) $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds $(B)/ecrl_and2/pins.result lib/senrec.lef \
-       $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) $(foreach c,$(TWINS),$(B)/$(c)/$(c).plan.json)
-	$(ST) gates bash tests/run_gates.sh $(SENREC) $(B) 2>&1 | tee $(B)/gates.txt; exit $${PIPESTATUS[0]}
+       $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) $(foreach c,$(TWINS),$(B)/$(c)/$(c).plan.json) scripts/readme_figures.py
+	$(ST) gates env SHARED=$(SHARED) bash tests/run_gates.sh $(SENREC) $(B) 2>&1 | tee $(B)/gates.txt; exit $${PIPESTATUS[0]}

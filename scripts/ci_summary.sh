@@ -46,6 +46,8 @@ lo=$(grep -c "^ok " "$B/lvs-only.log" 2>/dev/null); lon=$(grep -cE "^(ok|FAIL) "
 # the generator test cells (tests/run_gen.sh): routed from plain generator inputs, DRC, LVS, width
 gk=$(grep -v "gen gate" "$B/gen.log" 2>/dev/null | grep -c "^ok "); gkn=$(grep -v "gen gate" "$B/gen.log" 2>/dev/null | grep -cE "^(ok|FAIL) ")
 gg=$(grep -c "^ok   gen gate" "$B/gen.log" 2>/dev/null); ggn=$(grep -cE "^(ok|FAIL) +gen gate" "$B/gen.log" 2>/dev/null)
+# the README's figures against this run's reports (make readme, scripts/readme_figures.py)
+rf=$(sed -n 's/^readme figures: \([0-9]*\) figures equal.*/\1/p' "$B/readme.log" 2>/dev/null)
 caught=$(( ${fc:-0} + sf + pf + lef + xor + sd + bd + bsd )); made=$(( ${fm:-0} + sfm + pfm + 3 + bdn + bsdn ))
 printf '\n== senrec CI summary ==\n'
 printf '%-44s %s\n' "cells rebuilt from source (GDS)" "$gds of $n"
@@ -60,6 +62,7 @@ printf '%-44s %s\n' "blocks (DRT 0, kit DRC 0, deep LVS, damages)" "${bk:-0} of 
 printf '%-44s %s\n' "blocks after extraction (function, kpex, targets)" "${bs:-0} of ${bsn:-0} checks pass (reports/block.md)"
 printf '%-44s %s\n' "damages only LVS sees (W/L, port order)" "${lo:-0} of ${lon:-0} checks pass"
 printf '%-44s %s\n' "generator test cells (ladder alone, DRC, LVS)" "${gk:-0} of ${gkn:-0} cells pass, width gate ${gg:-0} of ${ggn:-0} cases (reports/generator.md)"
+printf '%-44s %s\n' "README figures (equal to this run's reports)" "${rf:-not checked}"
 printf '%-44s %s\n' "damage cases caught" "$caught of $made (layout ${fc:-?}/${fm:-?}, schematic $sf/$sfm, post-layout $pf/$pfm, LEF $lef/1, XOR $xor/1, strap short $sd/1, block ${bd:-0}/${bdn:-0}, block bench ${bsd:-0}/${bsdn:-0})"
 if [ -f "$B/times.log" ]; then
     printf '\n%-14s %10s %12s %6s\n' stage "wall s" "summed s" runs
@@ -74,6 +77,39 @@ wall=$(awk 'NR == 1 || $2 < a { a = $2 } NR == 1 || $3 > z { z = $3 } END { if (
 wall time, first stage to last: %d min %d s on %d cores (specification §9.2: 60 minutes on 2 cores)
 ' \
     $((wall / 60)) $((wall % 60)) "$cores"
+# the run's time as a file (build/ci-time.md): the commit, date, cores, wall time, its verdict against
+# specification §9.2 and the stages; the clean-clone run's copy is committed as reports/ci-time.md
+if [ -n "$wall" ]; then
+    commit=$(git rev-parse --short HEAD 2>/dev/null || echo none)
+    [ -n "$(git status --porcelain --untracked-files=no 2>/dev/null)" ] && commit="$commit (with uncommitted changes)"
+    if [ "$cores" -gt 2 ]; then verdict="not judged (§9.2 is for 2 cores)"
+    elif [ "$wall" -le 3600 ]; then verdict="within"; else verdict="over"; fi
+    {
+        printf '# CI time
+
+Written by scripts/ci_summary.sh at the end of `make test` (as build/ci-time.md) from the run'"'"'s
+'
+        printf 'build/times.log (scripts/stamp.sh: each stage'"'"'s start and end). The copy committed as
+'
+        printf 'reports/ci-time.md is that of a clean-clone run of `.ci/run` (empty HOME, ../shared beside it),
+'
+        printf 'copied whole. Wall time: first stage start to last stage end. Specification §9.2: 60 minutes on 2 cores.
+
+'
+        printf '| commit | date (UTC) | cores | command | wall | specification §9.2 |
+|---|---|---|---|---|---|
+'
+        printf '| %s | %s | %d | make -j%d test | %d min %d s | %s |
+
+' "$commit" "$(date -u +%F)" "$cores" "$cores" \
+            $((wall / 60)) $((wall % 60)) "$verdict"
+        printf '| stage | wall s | summed s | runs |
+|---|---|---|---|
+'
+        awk '{ s=$1; if (!(s in a) || $2 < a[s]) a[s]=$2; if (!(s in z) || $3 > z[s]) z[s]=$3; t[s]+=$3-$2; n[s]++ }
+             END { for (s in a) printf "| %s | %.1f | %.1f | %d |\n", s, z[s]-a[s], t[s], n[s] }' "$B/times.log" | sort -t'|' -k3 -nr
+    } > "$B/ci-time.md.tmp" && mv "$B/ci-time.md.tmp" "$B/ci-time.md"
+fi
 # the one list of unmet figures (specification §9.1): scripts/unmet.py writes reports/unmet.md from
 # every source (the cells outside the library, the benches, the targets, the generator's cells, what is
 # not built yet, this run's time against §9.2) and it is printed last, a row a line
@@ -87,4 +123,4 @@ else
 fi
 [ -f "$B/spice/unmet.txt" ] || echo "the cells' targets did not run (build/spice/unmet.txt missing)"
 # (a count of zero runs is a stage that did not run: it fails, it does not match zero expected)
-[ "$unmet_ok" = 1 ] && [ "${postb:-0}" -gt 0 ] && [ "${dcb:-0}" -gt 0 ] && [ "${sch:-0}" -gt 0 ] && [ "$made" -gt 0 ] && [ -f "$B/spice/unmet.txt" ] && [ "${bsn:-0}" -gt 0 ] && [ "$bs" = "$bsn" ] && [ "${lon:-0}" -gt 0 ] && [ "$lo" = "$lon" ] && [ "${stn:-0}" -gt 0 ] && [ "$st" = "$stn" ] && [ "${gkn:-0}" -gt 0 ] && [ "$gk" = "$gkn" ] && [ "${ggn:-0}" -gt 0 ] && [ "$gg" = "$ggn" ] && [ "${bkn:-0}" -gt 0 ] && [ "$bk" = "$bkn" ] && [ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ "$dc" = "${dcb:-0}" ] && [ $caught = $made ]
+[ "$unmet_ok" = 1 ] && [ "${rf:-0}" -gt 0 ] && [ "${postb:-0}" -gt 0 ] && [ "${dcb:-0}" -gt 0 ] && [ "${sch:-0}" -gt 0 ] && [ "$made" -gt 0 ] && [ -f "$B/spice/unmet.txt" ] && [ "${bsn:-0}" -gt 0 ] && [ "$bs" = "$bsn" ] && [ "${lon:-0}" -gt 0 ] && [ "$lo" = "$lon" ] && [ "${stn:-0}" -gt 0 ] && [ "$st" = "$stn" ] && [ "${gkn:-0}" -gt 0 ] && [ "$gk" = "$gkn" ] && [ "${ggn:-0}" -gt 0 ] && [ "$gg" = "$ggn" ] && [ "${bkn:-0}" -gt 0 ] && [ "$bk" = "$bkn" ] && [ $gds = $n ] && [ $drc = $n ] && [ $lvs = $n ] && [ "$abut" = 0 ] && [ $post = $postb ] && [ "$dc" = "${dcb:-0}" ] && [ $caught = $made ]

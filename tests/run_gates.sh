@@ -24,5 +24,6 @@ group faults tests/gates/faults.sh "$B" "$G/faults"
 group lef    tests/gates/lef.sh "$senrec" "$B" "$G/lef"
 group klayout tests/gates/klayout.sh "$B" "$G/klayout"
 group ci     tests/gates/ci.sh "$senrec" "$G/ci"
+group readme tests/gates/readme.sh "${SHARED:-../shared}" "$G/readme"
 echo "gates: $(cat "$G"/*.log | grep -c '^ok   gate ') cases pass, $(cat "$G"/*.log | grep -c '^FAIL') fail"
 exit $fail

@@ -2,7 +2,7 @@
 
 senrec sizes and lays out dual-rail energy-recovery (adiabatic) cells, a few security cells
 that need data-independent supply current, and the CMOS cells a row needs around them, for the
-IHP SG13G2 130 nm open kit (`$PDK_ROOT/ihp-sg13g2`). The core is C++17 (`senrec`); KLayout,
+IHP SG13G2 open kit (`$PDK_ROOT/ihp-sg13g2`). The core is C++17 (`senrec`); KLayout,
 ngspice and Icarus Verilog do what they are made for, each called from a script.
 
 ## The two commands
@@ -23,13 +23,14 @@ the committed LEF equal to the regenerated one), the power-clock strap tests (`m
 below), the blocks (`make block`, below) and the blocks after extraction (`make block-sim`, below),
 the generator test cells (`make gen`, below), the
 post-layout measurements (`make energy`, below), which rewrite `reports/energy.md`, and the gates'
-own cases (`make gates`, below); it ends by writing and printing the one list of unmet figures,
-`reports/unmet.md`.
+own cases (`make gates`, below), and the README's figures, each against the report this run
+wrote it to (`make readme`, Status below); it ends by writing and printing the one list of unmet
+figures, `reports/unmet.md`, and the run's time, `build/ci-time.md`.
 
 ## Gates and the unmet list (`make gates`, part of `make test`)
 Every gate (DRC 0, LVS match, pin access >= 2, checker = solver, the LEF on the GDS, the committed
 views, the hold levels, the balance and fit bounds, the DC tests, the targets, the two extractions,
-the blocks' checks, CI's time) has a case just past its limit that must fail for its reason and one
+the blocks' checks, CI's time, the README's figures) has a case just past its limit that must fail for its reason and one
 just inside it that must pass; a check over several pins, ports, cells or keys has a case where one
 item alone fails. `docs/gates.md` is the table of every gate, its limit, its cases and where they
 run; `tests/run_gates.sh` runs the cases that need no other stage (`tests/gates/<group>.sh`, inputs in
@@ -67,8 +68,8 @@ that damage as the cause; a run with no verdict is a failure, never a catch.
   device and parameter alone; 0.99 x above and below match. In every other library cell with
   devices, the first device's W 1.01 x above fails, for that device alone (in puf_bit and trng_bit,
   whose cross-coupled pairs leave the compare no way to pair a device that differs, the database
-  shows the value on no layout device, with the same devices and pins on both sides). One 5 nm
-  grid step (W 0.74u to 0.745u) is about 7000 times the tolerance.
+  shows the value on no layout device, with the same devices and pins on both sides). One step of
+  the manufacturing grid (`mfg_grid` in `tech/template.txt`) is far past the tolerance.
 - **Port order.** A cell's own LVS pairs its ports by name: two ports exchanged in a cell's
   `.SUBCKT` line change nothing it sees (each such copy matches, as it must). A block's netlist
   connects the cell by position, so the same exchange in the `.SUBCKT` line the block's CDL holds
@@ -88,7 +89,7 @@ that damage as the cause; a run with no verdict is a failure, never a catch.
 `tests/cases/gen/` holds cells that are not in the library, each a plain CDL and a generator
 input with only its pin order (and power-clock phases): static CMOS NAND2, NOR2, NAND3, NOR3,
 AOI21, OAI21, AND2, OR2, XOR2 and MUX2 sized as the kit's, and dual-rail ECRL AND3/NAND3,
-OR2/NOR2, XOR2, AO21, MUX2, AND4 and majority (6 to 12 devices on one power-clock). Each is
+OR2/NOR2, XOR2, AO21, MUX2, AND4 and majority (each on one power-clock). Each is
 routed by the ladder alone, laid out, checked by the kit's DRC and LVS and the pin-access
 checker in `build/gen/<cell>/`; `tests/run_gen.sh` fails on any error and on a static cell wider
 than the kit's cell of the same function and transistor count, unless
@@ -130,37 +131,17 @@ one site narrower than ours) and passing at it, and a stale or mis-measured unme
    the §6 rows, with plots in `build/spice/post/plots/`. The bounds asserted (balance, fit
    residual) are in `spice/bounds.txt`.
 
-Measured on this machine, clean clone with `../shared` beside it, `.ci/run` pinned to 2 cores
-(`taskset -c 0,1`, so `nproc` = 2), empty `HOME`: **85 min 13 s wall** (2026-12-18, commit e6aca02,
-with the damages that only LVS sees: that stage 350 s of it), **over the 60 minutes of
-specification §9.2**; the run is green and its unmet list carries the §9.2 row (`reports/unmet.md`,
-86 rows, as that run wrote it). The host ran the same deterministic work much slower than on the
-day before: ecrl_and2's placement and routing took 625 + 1010 s (548 + 907 s in the 73-minute run
-below, 260 + 382 s on the faster host); on all 8 cores of the same host the first build of that
-day took 1682 s for ecrl_and2 alone. The day before, **56 min 1 s wall** (2026-12-17, with the gates'
-own cases, the harness at every sweep point and the unmet list; 104 CPU minutes; 25 min 34 s on 6
-cores, `taskset -c 2-7`, alongside it), within the 60 minutes of specification §9.2. Before the
-gates' cases the same host took 53 min 20 s on 2 cores (101 CPU minutes; 31 min 7 s on all 8
-cores). Earlier the same day, before the pair benches, the host took
-**73 min 4 s** on 2 cores (39 min 31 s on 8), over the 60 minutes, and the CI output said so in its
-unmet rows (the summary prints the run's wall time and cores; on 2 cores or fewer past 60 minutes
-it adds the row). In that run the host ran the same CPU-bound steps 2.3 times slower than in the earlier
-measurements below: ecrl_and2's placement and routing, whose budget is deterministic (the same
-work on every run), took 548 + 907 s against 260 + 382 s, and the whole run took 138 CPU minutes.
-The blocks after extraction add about 19 CPU minutes of them (30 block bench runs 565 s,
-klayout-pex 471 s, its venv 56 s, the damaged adder 40 s). Earlier, on a faster host: 23 min 30 s
-and 23 min 54 s (16 library cells, the four laid-out cells outside it and the 9 routed parts, the
-16 generator test cells of `make gen`, the strap tests, the two blocks and their 26 checks);
-16 min 3 s before the generator test cells and the routing ladder, 16 min 23 s before the blocks,
-22 min 39 s before, when every sub-make ran with -j1: `nproc` counts `OMP_NUM_THREADS`, which the
-Makefile exports as 1, so NPROC now asks it without. Earlier runs were much slower because ngspice
-started one OpenMP thread per core and its threads spin-wait: with parallel make jobs on two busy
-cores a post-layout run took 91 s instead of 2.9 s. Every ngspice run is now single-threaded
-(`set num_threads=1` in the generated `.spiceinit`, `OMP_NUM_THREADS=1` exported by the
-Makefiles) and make runs them side by side. The routing budget is deterministic, so the layouts
-do not depend on speed. The longest single run is ecrl_and2's routing (about 10 CPU minutes on
-the ladder: placement 240-260 s, routing 380 s), then tamper_pc's (about 3 minutes) and the DRC
-of the abutment array. `make test` ends with a summary table
+**CI's time.** The wall time of a clean-clone run of `.ci/run` (empty `HOME`, `../shared` beside
+it) is in `reports/ci-time.md`, written by `scripts/ci_summary.sh` at the end of that run (as
+`build/ci-time.md`: its commit, date, cores, wall time and the time per stage) and copied here
+whole; on 2 cores or fewer past the 60 minutes of specification §9.2 the run's unmet list carries
+the §9.2 row, and the file says whether its run was within §9.2. The routing budget is deterministic (the same work on every run), so the layouts do not
+depend on speed. Every ngspice run is single-threaded (`set num_threads=1` in the generated
+`.spiceinit`, `OMP_NUM_THREADS=1` exported by the Makefiles; ngspice's OpenMP threads spin-wait
+and, one per core beside parallel make jobs, slowed every run many times over) and make runs them
+side by side; `nproc` counts `OMP_NUM_THREADS`, so NPROC asks it without. The longest single
+runs are ecrl_and2's placement and routing, then tamper_pc's and the DRC of the abutment array
+(`reports/cells.md` gives every cell's solve times of the run that wrote it). `make test` ends with a summary table
 (cells rebuilt, DRC/LVS-clean, simulation-matched, DC-tested, strap checks, damage caught, wall time per
 stage) and, last, the unmet list (`reports/unmet.md`, below).
 
@@ -220,7 +201,7 @@ row, a Metal3 shape over two strap tracks inside a cell, a signal wire cut, the 
 each of which the block's LVS must report as a mismatch (the router and the DRC do not
 see a power-clock short: only LVS does), and writes `reports/block.md` (die and core, utilisation,
 instances per cell, wire length, straps and Via2s, DRT, DRC, LVS, wall time per step, damages).
-Both blocks take under a minute together (routing 5 and 13 s, the kit's DRC 15 s each).
+The wall time of each step of the run that wrote it is in `reports/block.md` (it varies from run to run).
 
 ## Blocks after extraction (`make block-sim`, part of `make test`)
 Each design with a block bench (`block/sim/<design>.yaml`: its inputs and their data, outputs,
@@ -255,7 +236,7 @@ function, defined start and static reference) is simulated after extraction, in 
    0.15 ns edges, simulated at every point like the block.
 5. **judge** (`tests/run_block_sim.sh`): the static reference computes the function; the kpex run
    gives Magic's function verdict and an energy per cycle within 45 % of Magic's (docs/design.md:
-   the two extractors' lateral coupling at minimum spacing differs by 2x); `senrec targets`
+   the two extractors' lateral coupling at minimum spacing differs); `senrec targets`
    checks the specification's targets (`block/sim/targets.txt`: function at every point, E(1 us)
    <= E(10 ns), the adder against its reference, the chain's recovered fraction and E(1 us) <=
    0.5 E(10 ns)) against `block/sim/unmet.txt`, the targets not met today, whose rows with the
@@ -354,80 +335,138 @@ spice/      schematic benches, power-clock waveforms, harness (see docs/circuits
 lib/        Verilog models (senrec.v)
 tech/       template.txt: the template's numbers, read by C++, KLayout and the rest; corners.txt:
             the corners of specification §3
-reports/    committed reports (cells.md, circuits.md, energy.md, block.md, generator.md, unmet.md)
+reports/    committed reports (cells.md, circuits.md, energy.md, block.md, generator.md, unmet.md,
+            ci-time.md)
 magic/      extract.tcl (parasitic extraction, of a cell or, flat, of a block)
 tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh, run_lef.sh, run_straps.sh,
             run_block.sh, run_block_sim.sh, run_gen.sh, run_gen_gates.sh, check_spec_values.py,
             run_lvs_only.sh with lvs_only.py and lvs_damage.py (the damages only LVS sees),
             run_gates.sh and gates/ (the gates' own cases), check_gates.py (against docs/gates.md)
-docs/       design.md, circuits.md, gates.md (every gate and its cases), unbuilt.txt (what is not built)
+docs/       design.md, circuits.md, gates.md (every gate and its cases), unbuilt.txt (what is not built),
+            readme-figures.txt (where each of the README's figures is read)
 scripts/    the stage scripts (drc.sh, lvs.sh, extract.sh, ...), ci_summary.sh, unmet.py (the unmet
-            list), release.sh, committed.sh
+            list), release.sh, committed.sh, readme_figures.py (the README's figures table)
 ```
 
 ## Status
-What is not met or not built yet is in one list, `reports/unmet.md` (above), printed at the end of CI.
-See `reports/cells.md` for every laid-out cell (width, area, DRC, LVS, pin access, solve
-times), `reports/energy.md` for the post-layout energy figures and `reports/circuits.md` for
-the schematic-level results. The library (`cells/library.txt`, every check passing, 16 of 22
-cells): inv, buf, tiehi, tielo, decap, fill1/2/4, ecrl_inv, ecrl_and2, puf_bit, trng_bit,
-conv_c2dr, conv_dr2c, tamper_pc, nsrb_buf. No generator input of the library names a routing
-stage: tamper_pc climbs the ladder to the knots-narrow rung (six channel tracks at 0.40 um where
-the Metal1 grid leaves five; docs/design.md): 14 sites; its post-layout harness passes at both corners (T = 10 ns). ecrl_and2 is the balanced 16-device AND2 (a dummy node fully connected the
-other way; every node reset through PC3 and PC2 in series, so no reset conducts against PC1's
-ramps; docs/circuits.md): clock charge within 2.8 % (schematic) and 6.6 % (extracted) across
-inputs (all four input combinations measured), where the former 9-device circuit spread 30 % and
-39 %. Its output reset lifts its low output while the gate it drives holds, and that gate then
-conducts to VSS: with the cell it drives (the pair benches) its energy grows with T, so its pair
-targets are unmet. ecrl_inv drains each rail into its own clock while the clock is low (a
-device beside each pmos, gated by the input that makes the rail high): no reset, no path to
-VSS, the same clock charge for every data history; 6 sites, extracted balance 6.2 % / 6.4 %,
-1.7 fJ per cycle at 10 ns (0.29x sg13g2_inv_1), and with the cell it drives 4.05 fJ at 10 ns
-and 1.90 fJ at 1 us (typ). The AND2 with the same drain (ecrl_and2d, 10 devices) meets the pair
-targets in the schematic but the routing ladder finds no routing for it (cells/outside.txt).
-nsrb_buf is the first **composed cell** (`senrec compose`, docs/design.md): five parts,
-each holding both rails of one stage of the circuit, routed on their own and joined on Metal3
-tracks 1, 2, 9 and 10, clear of the block's power-clock straps: 30 sites (32 before the routing
-ladder routed its part in_tg2 at 6 sites instead of 8; 38 with the former four one-rail parts);
-as one 18-device cell no placement routed. Extracted balance 7.73 % / 7.31 % (bound 10 %; 3.4 %
-with the 8-site in_tg2), E(T) fit 6.6 % / 9.4 % (bound 30 %), E/cycle 13.3 fJ at T = 10 ns,
-harness and faults pass at both corners.
-**Blocks** (`reports/block.md`): the serial adder (3 ecrl_and2, 2 ecrl_inv; 49.9 x 20.2 um die,
-2 rows) and the six-buffer chain (6 nsrb_buf; 63.4 x 25.2 um, 3 rows) are placed, strapped and
-routed with 0 DRT violations, 0 kit DRC errors and a deep LVS match that includes their VDD and
-VSS pins; the five damaged copies of each are caught by LVS. After extraction both compute their
-function at T = 10, 100, 150 ns and 1 us (typ) and 10 ns (slow) with full levels. The serial adder
-spends 43.9 fJ per bit at 10 ns and 47.4 fJ at 100 ns (0.86x and 0.91x its static reference from
-the kit's xor2 and flop, 51-52 fJ) but 310 fJ at 1 us: ecrl_and2's reset lifts the low rail of x
-while u_r holds, and u_r's pull-down and, since its drain, its drain device conduct from PC3 to
-VSS (PC3's hold 165 fJ at 1 us; 96 fJ with the former ecrl_inv, 234 fJ per bit in all); the chain
-114 fJ per bit at 10 ns, 88 fJ at 1 us, recovering 90.5 % at 150 ns. Four of the specification's block targets are unmet
-(block/sim/unmet.txt, printed at the end of CI): the adder's E(1 us) <= E(10 ns) and 0.5x its
-reference at 100 ns, the chain's 95 % recovered at 150 ns and E(1 us) <= 0.5 E(10 ns).
-The cells' targets (spice/targets.txt: the pairs' fit and E(1 us) <= E(10 ns), the §6 ratios)
-not met are in spice/unmet.txt, printed at the end of CI with their figures.
-The other cells are in `cells/outside.txt` with the reason each is out, and
-`reports/cells.md` lists them (the laid-out ones with their DRC and LVS):
-- cal_inv and lpal_inv are laid out DRC- and LVS-clean but fail a post-layout acceptance:
-  cal_inv's energy grows with the ramp time (a crowbar path in the circuit); lpal_inv fails the
-  harness at mos_ss for ramps of 3 ns and less (the schematic too), so its mos_ss E(T) fit is
-  70 % off (bound 30 %).
-- scrb_buf and scrb_tg6 are laid out (composed like nsrb_buf, 32 and 34 sites: DRC 0, LVS match,
-  pin access 2, clean with the straps drawn, balance 6.3 % and 6.3 %) but their energy grows with the ramp time in the
-  schematic as well (scrb_buf 15 / 81 / 794 fJ at T = 10 ns / 100 ns / 1 us): the output reset
-  conducts against PC1's falling ramp while the rail recovers, so E(T) does not fit a/T + b. A
-  series reset to PC1 as in ecrl_and2 was tried in the schematic and crowbars through the keeper
-  instead (72 fJ at 100 ns). A circuit finding for the circuits issue.
-- ecrl_xor2 has no layout since the straps: PC2 and PC3 reach every part of its three AND2s, so
-  its join needs more power-clock wires side by side than the two Metal3 tracks (2 and 9) the
-  straps leave them. Before, laid out from nine parts on ten tracks, its extracted balance was
-  18.5 % / 23.9 % (bound 10 %).
-- ecrl_and2d (the AND2 with a drain to its own clock, one power-clock, 10 devices) has no layout:
-  each input rail gates a pull-down device and a drain device that share no diffusion node, and
-  the routing ladder proves or budgets out every rung (47 CPU minutes at 11 sites; no better at
-  14 to 20 sites or with six times the knots budget). In the schematic its pair falls with T
-  (4.24 / 2.77 / 2.45 fJ at 10 ns / 100 ns / 1 us, typ) where ecrl_and2's grows (23.9 / 20.7 /
-  55.0 fJ).
+What is not met or not built yet is in one list, `reports/unmet.md` (above), printed at the end of
+CI; `make release` refuses while it holds a row. What every library cell passes is `senrec
+verdict`'s checks: the kit's DRC clean, the kit's LVS matched, every signal pin reachable from two
+free Metal2 tracks (solver and checker agreeing), the abutment array DRC-clean. The other checks of
+specification §2 a library cell does not meet yet, at each corner, are the §1 rows of the unmet
+list (`row §1.1: ecrl_inv: §2.4, §5.2` names the sections). `reports/cells.md` gives every
+laid-out cell (width, area, DRC, LVS, pin access, solve times), `reports/energy.md` the
+post-layout energy figures, `reports/circuits.md` the schematic-level results and
+`reports/block.md` the blocks.
 
-Where the template and the kit differ: our cells are 5.04 um high (the kit's 3.78 um), so they
-cannot share rows with the kit's cells; the inverter is 3 sites wide like `sg13g2_inv_1`.
+The library (`cells/library.txt`): inv, buf, tiehi, tielo, decap, fill1/2/4, ecrl_inv, ecrl_and2,
+puf_bit, trng_bit, conv_c2dr, conv_dr2c, tamper_pc, nsrb_buf. No generator input of the library
+names a routing stage: tamper_pc climbs the ladder to the knots-narrow rung (channel tracks
+`channel_pitch_narrow` apart, one more than the Metal1 grid leaves; docs/design.md). ecrl_and2 is
+the balanced 16-device AND2 (a dummy node fully connected the other way; every node reset through
+PC3 and PC2 in series, so no reset conducts against PC1's ramps; docs/circuits.md). Its output
+reset lifts its low output while the gate it drives holds, and that gate then conducts to VSS:
+with the cell it drives (the pair benches) its energy grows with T, so its pair targets are
+unmet. ecrl_inv drains each rail into its own clock while the clock is low (a device beside each
+pmos, gated by the input that makes the rail high): no reset, no path to VSS, the same clock
+charge for every data history. The AND2 with the same drain (ecrl_and2d) meets the pair targets in
+the schematic but the routing ladder finds no routing for it (cells/outside.txt). nsrb_buf is the
+first **composed cell** (`senrec compose`, docs/design.md): five parts, each holding both rails of
+one stage of the circuit, routed on their own and joined on Metal3 tracks 1, 2, 9 and 10, clear of
+the block's power-clock straps; as one 18-device cell no placement routed.
+
+**Blocks** (`reports/block.md`): the serial adder and the six-buffer chain (their instances
+below) are placed, strapped and routed with no DRT violation, no kit DRC error and a
+deep LVS match that includes their VDD and VSS pins; the five damaged copies of each are caught
+by LVS. After extraction both compute their function at every point of the block benches with
+full levels. The serial adder's energy per bit is below its static reference (the kit's xor2 and
+flop) at T = 10 ns but grows at 1 us: ecrl_and2's reset lifts the low rail of x while u_r holds,
+and u_r's pull-down and its drain device conduct from PC3 to VSS (PC3's hold energy below). The
+specification's block targets not met are in `block/sim/unmet.txt`, printed at the end of CI.
+The cells' targets (`spice/targets.txt`: the pairs' fit and E(1 us) <= E(10 ns), the §6 ratios)
+not met are in `spice/unmet.txt`, printed at the end of CI with their figures.
+
+The other cells are in `cells/outside.txt` with the reason each is out (its words, with the
+figures each reason was found with, are the unmet list's rows for them), and `reports/cells.md`
+lists them (the laid-out ones with their DRC and LVS): cal_inv and lpal_inv are laid out DRC- and
+LVS-clean but fail a post-layout acceptance (cal_inv's energy grows with the ramp time; lpal_inv
+fails the harness at mos_ss for the shortest ramps); scrb_buf and scrb_tg6 are composed like
+nsrb_buf and laid out clean, but their energy grows with the ramp time in the schematic as well
+(the output reset conducts against PC1's falling ramp while the rail recovers); ecrl_xor2 has no
+layout since the straps (its join needs more power-clock wires side by side than the two Metal3
+tracks the straps leave); ecrl_and2d has no layout (each input rail gates a pull-down device and
+a drain device that share no diffusion node).
+
+Where the template and the kit differ: our cells are `cell_height` high (`tech/template.txt`), the
+kit's 3.78 um (`reports/cells.md`), so they cannot share rows with the kit's cells; the inverter is
+as many sites wide as `sg13g2_inv_1`.
+
+### Figures
+Each figure below is read from the file named beside it, which `make test` writes at the commit
+this README is in (`make -j$(nproc) test`; the corner or point in *run*: mos_tt and mos_ss are the
+kit's model sections, typ_1p20V_25C and slow_1p08V_125C the corners of specification §3 in
+`tech/corners.txt`). `scripts/readme_figures.py --write README.md` writes the table from
+`docs/readme-figures.txt`; `make readme` (part of `make test`) runs it with `--check` after every
+report is written and fails, naming the row, when a value here differs from the run's, when a
+report, row or column is missing, or when a figure stands in this README outside this table (a
+limit or constant it names must be in `docs/readme-figures.txt` with the words of its source).
+
+<!-- figures -->
+| figure | value | run | read from |
+|---|---|---|---|
+| cells in the library | 16 | `make` | `cells/library.txt`: lines that are not comments |
+| cells in cells/ (the library and cells/outside.txt) | 22 | `make` | `cells/library.txt` and `cells/outside.txt`: lines that are not comments |
+| library cells' area summed, um2 | 309.66 | `make` | `reports/cells.md`: cell library (16 cells); column "area um2" |
+| inv: sites | 3 | `make` | `reports/cells.md`: cell inv; column "sites" |
+| sg13g2_inv_1: sites | 3 | `make` | `reports/cells.md`: senrec cell inv; column "kit sites (0.48 um)" |
+| ecrl_and2: sites | 20 | `make` | `reports/cells.md`: cell ecrl_and2; column "sites" |
+| ecrl_and2: the ladder's rung that routed it | jumpers | `make` | `reports/cells.md`: cell ecrl_and2; column "rung" |
+| tamper_pc: sites | 14 | `make` | `reports/cells.md`: cell tamper_pc; column "sites" |
+| tamper_pc: the ladder's rung that routed it | knots-narrow | `make` | `reports/cells.md`: cell tamper_pc; column "rung" |
+| ecrl_inv: sites | 6 | `make` | `reports/cells.md`: cell ecrl_inv; column "sites" |
+| nsrb_buf: sites | 30 | `make` | `reports/cells.md`: cell nsrb_buf; column "sites" |
+| scrb_buf (outside): sites | 30 | `make` | `reports/cells.md`: cell scrb_buf; column "sites" |
+| scrb_tg6 (outside): sites | 32 | `make` | `reports/cells.md`: cell scrb_tg6; column "sites" |
+| ecrl_and2: balance, extracted | 6.68 % | `make energy`, mos_tt, T = 10 ns | `reports/energy.md`: bench ecrl_and2, corner mos_tt; column "balance" |
+| ecrl_and2: balance, extracted (mos_ss) | 6.85 % | `make energy`, mos_ss, T = 10 ns | `reports/energy.md`: bench ecrl_and2, corner mos_ss; column "balance" |
+| ecrl_and2: E(T) fit residual, alone | 8.7 % (asserted) | `make energy`, mos_tt | `reports/energy.md`: bench ecrl_and2, corner mos_tt; column "fit residual" |
+| ecrl_and2: E(T) fit residual, alone (mos_ss) | 9.6 % (asserted) | `make energy`, mos_ss | `reports/energy.md`: bench ecrl_and2, corner mos_ss; column "fit residual" |
+| ecrl_inv: balance, extracted | 6.18 % | `make energy`, mos_tt, T = 10 ns | `reports/energy.md`: bench ecrl_inv, corner mos_tt; column "balance" |
+| ecrl_inv: balance, extracted (mos_ss) | 6.43 % | `make energy`, mos_ss, T = 10 ns | `reports/energy.md`: bench ecrl_inv, corner mos_ss; column "balance" |
+| ecrl_inv alone: E per cycle, fJ | 1.72 | `make energy`, typ_1p20V_25C, T = 10 ns | `reports/energy.md`: cell ecrl_inv, T 10n; column "E/cycle fJ" |
+| ecrl_inv alone / sg13g2_inv_1 (specification §6) | 0.290 | `make energy`, typ_1p20V_25C, T = 10 ns | `reports/energy.md`: cell ecrl_inv, T 10n; column "ratio" |
+| ecrl_inv alone / sg13g2_inv_1 (specification §6, T = 100 ns) | 0.172 | `make energy`, typ_1p20V_25C, T = 100 ns | `reports/energy.md`: cell ecrl_inv, T 100n; column "ratio" |
+| ecrl_and2 alone / sg13g2_and2_1 (specification §6) | 3.923 | `make energy`, typ_1p20V_25C, T = 10 ns | `reports/energy.md`: cell ecrl_and2, T 10n; column "ratio" |
+| ecrl_inv > ecrl_inv, extracted: E per cycle, fJ | 4.04 | `make energy`, typ_1p20V_25C, T = 10 ns | `reports/energy.md`: pair ecrl_inv > ecrl_inv, path magic, corner typ_1p20V_25C; column "E 10n fJ" |
+| ecrl_inv > ecrl_inv, extracted: E per cycle at 1 us, fJ | 1.89 | `make energy`, typ_1p20V_25C, T = 1 us | `reports/energy.md`: pair ecrl_inv > ecrl_inv, path magic, corner typ_1p20V_25C; column "E 1u fJ" |
+| ecrl_and2 > ecrl_and2, schematic: E per cycle, fJ | 23.9 | `make energy`, typ_1p20V_25C, T = 10 ns | `reports/energy.md`: pair ecrl_and2 > ecrl_and2, path sch, corner typ_1p20V_25C; column "E 10n fJ" |
+| ecrl_and2 > ecrl_and2, schematic: E per cycle at 1 us, fJ | 55 | `make energy`, typ_1p20V_25C, T = 1 us | `reports/energy.md`: pair ecrl_and2 > ecrl_and2, path sch, corner typ_1p20V_25C; column "E 1u fJ" |
+| ecrl_and2d > ecrl_and2d, schematic: E per cycle, fJ | 4.24 | `make energy`, typ_1p20V_25C, T = 10 ns | `reports/energy.md`: pair ecrl_and2d > ecrl_and2d, path sch, corner typ_1p20V_25C; column "E 10n fJ" |
+| ecrl_and2d > ecrl_and2d, schematic: E per cycle at 1 us, fJ | 2.45 | `make energy`, typ_1p20V_25C, T = 1 us | `reports/energy.md`: pair ecrl_and2d > ecrl_and2d, path sch, corner typ_1p20V_25C; column "E 1u fJ" |
+| nsrb_buf: balance, extracted | 7.73 % | `make energy`, mos_tt, T = 10 ns | `reports/energy.md`: bench nsrb_buf, corner mos_tt; column "balance" |
+| nsrb_buf: balance, extracted (mos_ss) | 7.31 % | `make energy`, mos_ss, T = 10 ns | `reports/energy.md`: bench nsrb_buf, corner mos_ss; column "balance" |
+| nsrb_buf: E(T) fit residual | 6.6 % (asserted) | `make energy`, mos_tt | `reports/energy.md`: bench nsrb_buf, corner mos_tt; column "fit residual" |
+| nsrb_buf: E(T) fit residual (mos_ss) | 9.4 % (asserted) | `make energy`, mos_ss | `reports/energy.md`: bench nsrb_buf, corner mos_ss; column "fit residual" |
+| nsrb_buf: E per cycle, fJ | 13.3 | `make energy`, mos_tt, T = 10 ns | `reports/energy.md`: bench nsrb_buf, corner mos_tt; column "E/cycle T=10ns fJ" |
+| serial_adder: instances | ecrl_and2 3, ecrl_inv 2, fill1 4, fill2 2, fill4 16 | `make block` | `reports/block.md`: design serial_adder; column "instances" |
+| serial_adder: die, um | 48.00 x 20.16 | `make block` | `reports/block.md`: design serial_adder; column "die (um)" |
+| serial_adder: rows | 2 | `make block` | `reports/block.md`: design serial_adder; column "rows" |
+| serial_adder: DRT violations | 0 | `make block` | `reports/block.md`: design serial_adder; column "DRT violations" |
+| serial_adder: the kit's DRC errors | 0 | `make block` | `reports/block.md`: design serial_adder; column "DRC errors" |
+| serial_adder: the kit's deep LVS | match | `make block` | `reports/block.md`: design serial_adder; column "LVS" |
+| rev_chain6: instances | fill1 4, fill2 4, fill4 27, nsrb_buf 6 | `make block` | `reports/block.md`: design rev_chain6; column "instances" |
+| rev_chain6: die, um | 63.36 x 25.20 | `make block` | `reports/block.md`: design rev_chain6; column "die (um)" |
+| rev_chain6: rows | 3 | `make block` | `reports/block.md`: design rev_chain6; column "rows" |
+| rev_chain6: DRT violations | 0 | `make block` | `reports/block.md`: design rev_chain6; column "DRT violations" |
+| rev_chain6: the kit's DRC errors | 0 | `make block` | `reports/block.md`: design rev_chain6; column "DRC errors" |
+| rev_chain6: the kit's deep LVS | match | `make block` | `reports/block.md`: design rev_chain6; column "LVS" |
+| serial_adder: E per bit, fJ | 43.9 | `make block-sim`, typ_1p20V_25C, T = 10 ns | `reports/block.md`: design serial_adder, corner typ_1p20V_25C, T 10n; column "E fJ" |
+| serial_adder: E / its static reference | 0.86 | `make block-sim`, typ_1p20V_25C, T = 10 ns | `reports/block.md`: design serial_adder, corner typ_1p20V_25C, T 10n; column "E / static" |
+| serial_adder: E per bit at 100 ns, fJ | 47.4 | `make block-sim`, typ_1p20V_25C, T = 100 ns | `reports/block.md`: design serial_adder, corner typ_1p20V_25C, T 100n; column "E fJ" |
+| serial_adder: E / its static reference at 100 ns | 0.91 | `make block-sim`, typ_1p20V_25C, T = 100 ns | `reports/block.md`: design serial_adder, corner typ_1p20V_25C, T 100n; column "E / static" |
+| serial_adder: E per bit at 1 us, fJ | 310.2 | `make block-sim`, typ_1p20V_25C, T = 1 us | `reports/block.md`: design serial_adder, corner typ_1p20V_25C, T 1u; column "E fJ" |
+| serial_adder: PC3's hold energy at 1 us, fJ per cycle | 164.9 | `make block-sim`, typ_1p20V_25C, T = 1 us | `reports/block.md`: design serial_adder, T 1u, line PC3; column "hold" |
+| rev_chain6: E per bit, fJ | 114.4 | `make block-sim`, typ_1p20V_25C, T = 10 ns | `reports/block.md`: design rev_chain6, corner typ_1p20V_25C, T 10n; column "E fJ" |
+| rev_chain6: E per bit at 1 us, fJ | 88.3 | `make block-sim`, typ_1p20V_25C, T = 1 us | `reports/block.md`: design rev_chain6, corner typ_1p20V_25C, T 1u; column "E fJ" |
+| rev_chain6: recovered fraction at 150 ns | 90.5 % | `make block-sim`, typ_1p20V_25C, T = 150 ns | `reports/block.md`: design rev_chain6, corner typ_1p20V_25C, T 150n; column "recovered" |
+<!-- figures end -->

@@ -510,6 +510,20 @@
   transistor), a tie's output within 1 % of its rail unloaded and within 5 % at 10 uA, the decap's
   VDD-VSS capacitance at 1 MHz at least its schematic's. Three damaged netlists (a fill with a
   100 Mohm leak, tiehi without its pmos, decap without its capacitor devices) must fail it.
+- The README's figures (`make readme`, part of `make test`, after every report is written):
+  the README states no measured figure in its prose. Each is a row of its figures table, written by
+  `scripts/readme_figures.py --write` from `docs/readme-figures.txt`, which names for each the
+  report and the table cell it is read from (the one row whose cells equal the named values, and
+  the column), or a count of a list's lines. `--check` fails when a row differs from the cell
+  this run's report holds, when a report, table, column or row is missing or two rows match, and
+  when a number with a unit of measure, a ratio or an A x B size stands anywhere else in the
+  README (fenced code apart) or in `cells/library.txt`'s comments, unless it is a const of the
+  figures file whose source (the specification, `tech/template.txt`, a script's constant, the
+  kit's deck) holds the words given. A figure that no file of the run carries, such as an earlier
+  run's time or an experiment's, is not in the README; CI's time is in `reports/ci-time.md`, the
+  file a clean-clone run writes (`build/ci-time.md`, from its `build/times.log`). The gates' cases
+  are in tests/gates/readme.sh. Not linted: docs/*.md and cells/outside.txt, whose reasons (the
+  unmet list's rows for the cells outside) carry the figures each reason was found with.
 
 ## Post-layout measurement
 - **Extraction**: Magic with the kit's magicrc (`scripts/extract.sh`, `magic/extract.tcl`):

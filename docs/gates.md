@@ -93,3 +93,4 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | the CI summary's verdict (`scripts/ci_summary.sh`) | every stage's count as expected, none zero | `summary/not-run` a build where nothing ran | the run itself | tests/gates/ci.sh |
 | a KLayout script that stops (`template.fail`; KLayout exits 0 on `raise SystemExit('text')`) | exit 1 with its message | `klayout-exit/past` a template number that is not a number; `klayout-exit/nan` one that is nan | `klayout-exit/inside` the template itself | tests/gates/klayout.sh |
 | the release (`scripts/release.sh`) | the unmet list empty (§9.1) | `release/past` one row: refused, named; `release/not-run` no list | `release/inside` no row: cut | tests/gates/ci.sh |
+| the README's figures (`scripts/readme_figures.py --check`, `make readme`; `docs/readme-figures.txt`) | each figure of the README's table equal to the cell of the file it is read from, one row matching; no figure in the README outside the table, or in `cells/library.txt`'s comments, but the consts, each held by its source | `readme/past-readme-up`, `readme/past-readme-down` ecrl_and2's mos_tt balance in the README one step of its last digit above (below) the report's; `readme/past-report-up`, `readme/past-report-down` the report's the same; `readme/past-last-row` the table's last row alone changed; `readme/row-missing`, `readme/two-rows` the report's row removed (doubled); `readme/report-missing` reports/block.md removed; `readme/column-missing` a column renamed; `readme/garbled` a report row with a cell missing; `readme/count` a line added to cells/library.txt; `readme/untied` a figure written into the README's prose; `readme/untied-bare` one in cells/library.txt's comments; `readme/const-drift` the specification's 60 minutes changed; `readme/no-spec` the specification missing; `readme/no-table` the table's end marker removed; `readme/write-garbled` `--write` on a garbled report: the README untouched | `readme/inside` the copy as committed; `readme/write` `--write` on a stale row gives the committed README | tests/gates/readme.sh |
