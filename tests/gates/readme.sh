@@ -36,6 +36,13 @@ check() {  # NAME [ARGS...]: the check on the copy NAME; its output in $out/NAME
     ( cd "$out/$n" && python3 "$OLDPWD/scripts/readme_figures.py" --check README.md --shared shared \
         --bare cells/library.txt "$@" ) > "$out/$n.log" 2>&1
 }
+past() {  # NAME PATTERN WHAT: the check on the copy NAME must exit 1 with a line matching PATTERN
+    local n=$1 pat=$2 what=$3 rc
+    check "$n"; rc=$?
+    [ $rc = 1 ] && grep -q -- "$pat" "$out/$n.log" \
+        && ok "readme/$n" "$what: exit 1, $(grep -m1 -- "$pat" "$out/$n.log" | cut -c1-110)" \
+        || bad "readme/$n" "exit $rc: $(head -3 "$out/$n.log")"
+}
 # the figure every value case changes: ecrl_and2's balance at mos_tt, its value and lines now
 val=$(sed -n 's/^| ecrl_and2: balance, extracted | \([0-9.]*\) % |.*/\1/p' README.md)
 rline=$(grep -n '^| ecrl_and2: balance, extracted |' README.md | cut -d: -f1)
@@ -82,69 +89,43 @@ check $n; rc=$?
 # a report row removed, or doubled: no figure read
 n=row-missing; fresh $n
 sed -i "${eline}d" "$out/$n/reports/energy.md"
-check $n; rc=$?
-[ $rc = 1 ] && grep -q "reports/energy.md: no rows where bench=ecrl_and2; corner=mos_tt" "$out/$n.log" \
-    && ok readme/$n "the report's row removed: exit 1, $(head -1 "$out/$n.log")" || bad readme/$n "exit $rc: $(head -3 "$out/$n.log")"
+past $n "reports/energy.md: no rows where bench=ecrl_and2; corner=mos_tt" "the report's row removed"
 n=two-rows; fresh $n
 sed -i "${eline}p" "$out/$n/reports/energy.md"
-check $n; rc=$?
-[ $rc = 1 ] && grep -q "reports/energy.md: 2 rows where bench=ecrl_and2; corner=mos_tt" "$out/$n.log" \
-    && ok readme/$n "the report's row doubled: exit 1, $(head -1 "$out/$n.log")" || bad readme/$n "exit $rc: $(head -3 "$out/$n.log")"
+past $n "reports/energy.md: 2 rows where bench=ecrl_and2; corner=mos_tt" "the report's row doubled"
 # a report removed; a column renamed; a row garbled (a cell missing)
 n=report-missing; fresh $n
 rm "$out/$n/reports/block.md"
-check $n; rc=$?
-[ $rc = 1 ] && grep -q "reports/block.md: cannot read" "$out/$n.log" \
-    && ok readme/$n "reports/block.md removed: exit 1, $(head -1 "$out/$n.log")" || bad readme/$n "exit $rc: $(head -3 "$out/$n.log")"
+past $n "reports/block.md: cannot read" "reports/block.md removed"
 n=column-missing; fresh $n
 sed -i 's/| balance | balance bound |/| balanse | balance bound |/' "$out/$n/reports/energy.md"
-check $n; rc=$?
-[ $rc = 1 ] && grep -q "reports/energy.md has no table with the columns bench, corner, balance" "$out/$n.log" \
-    && ok readme/$n "the report's column renamed: exit 1, $(head -1 "$out/$n.log")" || bad readme/$n "exit $rc: $(head -3 "$out/$n.log")"
+past $n "reports/energy.md has no table with the columns bench, corner, balance" "the report's column renamed"
 n=garbled; fresh $n
 sed -i "${eline}s/| 10 % asserted |$//" "$out/$n/reports/energy.md"
-check $n; rc=$?
-[ $rc = 1 ] && grep -q "reports/energy.md:$eline: a table row of" "$out/$n.log" \
-    && ok readme/$n "a report row with a cell missing: exit 1, $(head -1 "$out/$n.log")" || bad readme/$n "exit $rc: $(head -3 "$out/$n.log")"
+past $n "reports/energy.md:$eline: a table row of" "a report row with a cell missing"
 # a count read from a file: one cell more in the library
 n=count; fresh $n
 echo nokit_cell >> "$out/$n/cells/library.txt"
-check $n; rc=$?
-[ $rc = 1 ] && grep -q 'figure "cells in the library" reads [0-9]*; cells/library.txt holds' "$out/$n.log" \
-    && ok readme/$n "a line added to cells/library.txt: exit 1, $(grep -m1 'in the library' "$out/$n.log")" \
-    || bad readme/$n "exit $rc: $(head -3 "$out/$n.log")"
+past $n 'figure "cells in the library" reads [0-9]*; cells/library.txt holds' "a line added to cells/library.txt"
 
 # a figure outside the table: in the README's prose, in cells/library.txt's comments; a const whose
 # source no longer holds it; the table's markers gone
 n=untied; fresh $n
 sed -i 's/^What is not met or not built yet is in one list/What is not met or not built yet (ecrl_and2 6.6 %) is in one list/' "$out/$n/README.md"
 l=$(grep -n '(ecrl_and2 6.6 %)' "$out/$n/README.md" | cut -d: -f1)
-check $n; rc=$?
-[ -n "$l" ] && [ $rc = 1 ] && grep -q "^README.md:$l: figure \"6.6 %\" is neither in the figures table nor a const" "$out/$n.log" \
-    && ok readme/$n "a figure written into the README's prose: exit 1, $(head -1 "$out/$n.log" | cut -c1-80)" \
-    || bad readme/$n "exit $rc: $(head -3 "$out/$n.log")"
+past $n "^README.md:${l:-none}: figure \"6.6 %\" is neither in the figures table nor a const" "a figure written into the README's prose"
 n=untied-bare; fresh $n
 sed -i '1a # ecrl_and2: extracted balance 6.7 % mos_tt' "$out/$n/cells/library.txt"
-check $n; rc=$?
-[ $rc = 1 ] && grep -q '^cells/library.txt:2: figure "6.7 %" is neither' "$out/$n.log" \
-    && ok readme/$n "a figure in cells/library.txt's comments: exit 1, $(head -1 "$out/$n.log" | cut -c1-80)" \
-    || bad readme/$n "exit $rc: $(head -3 "$out/$n.log")"
+past $n '^cells/library.txt:2: figure "6.7 %" is neither' "a figure in cells/library.txt's comments"
 n=const-drift; fresh $n
 sed -i 's/within 60 minutes on 2 cores/within 61 minutes on 2 cores/' "$out/$n/shared/specification.md"
-check $n; rc=$?
-[ $rc = 1 ] && grep -q 'const "60 minutes": \$SHARED/specification.md does not hold "within 60 minutes on 2 cores"' "$out/$n.log" \
-    && ok readme/$n "the specification's 60 minutes changed in its copy: exit 1, $(head -1 "$out/$n.log" | cut -c1-90)" \
-    || bad readme/$n "exit $rc: $(head -3 "$out/$n.log")"
+past $n 'const "60 minutes": \$SHARED/specification.md does not hold "within 60 minutes on 2 cores"' "the specification's 60 minutes changed in its copy"
 n=no-table; fresh $n
 sed -i '/^<!-- figures end -->$/d' "$out/$n/README.md"
-check $n; rc=$?
-[ $rc = 1 ] && grep -q 'README.md: no single figures table' "$out/$n.log" \
-    && ok readme/$n "the table's end marker removed: exit 1" || bad readme/$n "exit $rc: $(head -3 "$out/$n.log")"
+past $n 'README.md: no single figures table' "the table's end marker removed"
 n=no-spec; fresh $n
 rm "$out/$n/shared/specification.md"
-check $n; rc=$?
-[ $rc = 1 ] && grep -q 'shared/specification.md: cannot read' "$out/$n.log" \
-    && ok readme/$n "the specification missing: exit 1, the consts that read it named" || bad readme/$n "exit $rc: $(head -3 "$out/$n.log")"
+past $n 'shared/specification.md: cannot read' "the specification missing"
 
 # --write: on a stale table it writes the files' figures (then --check passes); on a garbled report
 # it leaves the README as it was

@@ -369,7 +369,7 @@ reset lifts its low output while the gate it drives holds, and that gate then co
 with the cell it drives (the pair benches) its energy grows with T, so its pair targets are
 unmet. ecrl_inv drains each rail into its own clock while the clock is low (a device beside each
 pmos, gated by the input that makes the rail high): no reset, no path to VSS, the same clock
-charge for every data history. The AND2 with the same drain (ecrl_and2d) meets the pair targets in
+charge for every data history in the schematic (the extracted cell's balance is in the table). The AND2 with the same drain (ecrl_and2d) meets the pair targets in
 the schematic but the routing ladder finds no routing for it (cells/outside.txt). nsrb_buf is the
 first **composed cell** (`senrec compose`, docs/design.md): five parts, each holding both rails of
 one stage of the circuit, routed on their own and joined on Metal3 tracks 1, 2, 9 and 10, clear of
