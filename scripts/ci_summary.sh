@@ -81,7 +81,8 @@ wall time, first stage to last: %d min %d s on %d cores (specification §9.2: 60
 # specification §9.2 and the stages; the clean-clone run's copy is committed as reports/ci-time.md
 if [ -n "$wall" ]; then
     commit=$(git rev-parse --short HEAD 2>/dev/null || echo none)
-    [ -n "$(git status --porcelain --untracked-files=no 2>/dev/null)" ] && commit="$commit (with uncommitted changes)"
+    # (reports/ are rewritten by the run itself: a change elsewhere is one the commit does not hold)
+    [ -n "$(git status --porcelain --untracked-files=no -- . ':!reports' 2>/dev/null)" ] && commit="$commit (with uncommitted changes)"
     if [ "$cores" -gt 2 ]; then verdict="not judged (§9.2 is for 2 cores)"
     elif [ "$wall" -le 3600 ]; then verdict="within"; else verdict="over"; fi
     {
