@@ -410,6 +410,9 @@ kit's model sections, typ_1p20V_25C and slow_1p08V_125C the corners of specifica
 report is written and fails, naming the row, when a value here differs from the run's, when a
 report, row or column is missing, or when a figure stands in this README outside this table (a
 limit or constant it names must be in `docs/readme-figures.txt` with the words of its source).
+Not held to the run: the figures in `docs/design.md`, `docs/circuits.md` and `cells/outside.txt`
+(whose reasons are the unmet list's rows for the cells outside the library) were written from
+earlier runs and experiments; no check compares them with this build, and some are older than it.
 
 <!-- figures -->
 | figure | value | run | read from |

@@ -2,7 +2,7 @@
 
 Generated at the end of `make test` (scripts/unmet.py; specification §9.1): every row of §1, check of §2 per cell and corner, fault of §2.8 and target of §6 and §8, and every deliverable of the requirements, that is not met or not built yet, with the figure measured. *since*: the commit that first listed the row, or for a measured row the last commit that changed its sources. A check that did not run is a row. `make release` refuses while this list holds a row.
 
-**86 rows.**
+**85 rows.**
 
 | # | § | item | measured | required | since |
 |---|---|---|---|---|---|
@@ -89,6 +89,5 @@ Generated at the end of `make test` (scripts/unmet.py; specification §9.1): eve
 | 81 | §8.3 | serial_adder: serial_adder.static_100n | 0.9137 (4.738e-14 / 5.185e-14) | at most 0.5x its static reference at T = 100 ns | 857f65e |
 | 82 | §8.4 | rev_chain6: rev_chain6.recovered_150n | 0.905 | recovered fraction >= 95 % at T = 150 ns | 857f65e |
 | 83 | §8.4 | rev_chain6: rev_chain6.e1u_half_e10n | 0.7723 (8.834e-14 / 1.144e-13) | E(1 us) <= 0.5 x E(10 ns) | 857f65e |
-| 84 | §9.2 | CI on a clean clone | 85 min 13 s on 2 cores | within 60 minutes on 2 cores | - |
-| 85 | the requirements, CI | opensta | not built: OpenSTA reads the Liberty file: no Liberty | built | e6219ac |
-| 86 | the requirements, use case 3 | sizing-loop | not built: the sizing loop (widths against a weighted energy/delay/area objective, every candidate recorded, the final point replayed by CI): the cells are hand-sized | built | e6219ac |
+| 84 | the requirements, CI | opensta | not built: OpenSTA reads the Liberty file: no Liberty | built | e6219ac |
+| 85 | the requirements, use case 3 | sizing-loop | not built: the sizing loop (widths against a weighted energy/delay/area objective, every candidate recorded, the final point replayed by CI): the cells are hand-sized | built | e6219ac |
