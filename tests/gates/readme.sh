@@ -61,20 +61,20 @@ fresh inside; check inside; rc=$?
     && ok readme/inside "the copy as committed: exit 0, $(cut -c1-90 "$out/inside.log")" \
     || bad readme/inside "exit $rc: $(head -3 "$out/inside.log")"
 
+# one input edited (sed on FILE of the copy), or removed: the check must fail for its reason
+edit() {  # NAME FILE SED-SCRIPT|-rm PATTERN WHAT
+    fresh "$1"
+    if [ "$3" = -rm ]; then rm "$out/$1/$2"; else sed -i "$3" "$out/$1/$2"; fi
+    past "$1" "$4" "$5"
+}
 for dir in up down; do
     v=$([ $dir = up ] && echo "$up" || echo "$down")
-    n=past-readme-$dir; fresh $n
-    sed -i "${rline}s/| $val % |/| $v % |/" "$out/$n/README.md"
-    check $n; rc=$?
-    [ $rc = 1 ] && grep -q "^README.md:$rline: figure \"ecrl_and2: balance, extracted\" reads $v %; reports/energy.md:$eline holds $val %" "$out/$n.log" \
-        && ok readme/$n "the README's figure $v % against the report's $val %: exit 1, $(head -1 "$out/$n.log")" \
-        || bad readme/$n "exit $rc: $(head -3 "$out/$n.log")"
-    n=past-report-$dir; fresh $n
-    sed -i "${eline}s/| $val % | 10 % asserted |$/| $v % | 10 % asserted |/" "$out/$n/reports/energy.md"
-    check $n; rc=$?
-    [ $rc = 1 ] && grep -q "^README.md:$rline: figure \"ecrl_and2: balance, extracted\" reads $val %; reports/energy.md:$eline holds $v %" "$out/$n.log" \
-        && ok readme/$n "the report's figure $v % against the README's $val %: exit 1, $(head -1 "$out/$n.log")" \
-        || bad readme/$n "exit $rc: $(head -3 "$out/$n.log")"
+    edit past-readme-$dir README.md "${rline}s/| $val % |/| $v % |/" \
+        "^README.md:$rline: figure \"ecrl_and2: balance, extracted\" reads $v %; reports/energy.md:$eline holds $val %" \
+        "the README's figure $v % against the report's $val %"
+    edit past-report-$dir reports/energy.md "${eline}s/| $val % | 10 % asserted |\$/| $v % | 10 % asserted |/" \
+        "^README.md:$rline: figure \"ecrl_and2: balance, extracted\" reads $val %; reports/energy.md:$eline holds $v %" \
+        "the report's figure $v % against the README's $val %"
 done
 
 # one figure alone differs: the last row of the table (every other row equal)
@@ -86,46 +86,29 @@ check $n; rc=$?
     && ok readme/$n "the table's last row alone changed: exit 1, that row alone named" \
     || bad readme/$n "exit $rc: $(head -3 "$out/$n.log")"
 
-# a report row removed, or doubled: no figure read
-n=row-missing; fresh $n
-sed -i "${eline}d" "$out/$n/reports/energy.md"
-past $n "reports/energy.md: no rows where bench=ecrl_and2; corner=mos_tt" "the report's row removed"
-n=two-rows; fresh $n
-sed -i "${eline}p" "$out/$n/reports/energy.md"
-past $n "reports/energy.md: 2 rows where bench=ecrl_and2; corner=mos_tt" "the report's row doubled"
-# a report removed; a column renamed; a row garbled (a cell missing)
-n=report-missing; fresh $n
-rm "$out/$n/reports/block.md"
-past $n "reports/block.md: cannot read" "reports/block.md removed"
-n=column-missing; fresh $n
-sed -i 's/| balance | balance bound |/| balanse | balance bound |/' "$out/$n/reports/energy.md"
-past $n "reports/energy.md has no table with the columns bench, corner, balance" "the report's column renamed"
-n=garbled; fresh $n
-sed -i "${eline}s/| 10 % asserted |$//" "$out/$n/reports/energy.md"
-past $n "reports/energy.md:$eline: a table row of" "a report row with a cell missing"
+E=reports/energy.md
+# a report row removed, or doubled; a report removed; a column renamed; a row garbled (a cell missing)
+edit row-missing $E "${eline}d" "$E: no rows where bench=ecrl_and2; corner=mos_tt" "the report's row removed"
+edit two-rows $E "${eline}p" "$E: 2 rows where bench=ecrl_and2; corner=mos_tt" "the report's row doubled"
+edit report-missing reports/block.md -rm "reports/block.md: cannot read" "reports/block.md removed"
+edit column-missing $E 's/| balance | balance bound |/| balanse | balance bound |/' \
+    "$E has no table with the columns bench, corner, balance" "the report's column renamed"
+edit garbled $E "${eline}s/| 10 % asserted |\$//" "$E:$eline: a table row of" "a report row with a cell missing"
 # a count read from a file: one cell more in the library
-n=count; fresh $n
-echo nokit_cell >> "$out/$n/cells/library.txt"
-past $n 'figure "cells in the library" reads [0-9]*; cells/library.txt holds' "a line added to cells/library.txt"
-
-# a figure outside the table: in the README's prose, in cells/library.txt's comments; a const whose
-# source no longer holds it; the table's markers gone
-n=untied; fresh $n
-sed -i 's/^What is not met or not built yet is in one list/What is not met or not built yet (ecrl_and2 6.6 %) is in one list/' "$out/$n/README.md"
-l=$(grep -n '(ecrl_and2 6.6 %)' "$out/$n/README.md" | cut -d: -f1)
-past $n "^README.md:${l:-none}: figure \"6.6 %\" is neither in the figures table nor a const" "a figure written into the README's prose"
-n=untied-bare; fresh $n
-sed -i '1a # ecrl_and2: extracted balance 6.7 % mos_tt' "$out/$n/cells/library.txt"
-past $n '^cells/library.txt:2: figure "6.7 %" is neither' "a figure in cells/library.txt's comments"
-n=const-drift; fresh $n
-sed -i 's/within 60 minutes on 2 cores/within 61 minutes on 2 cores/' "$out/$n/shared/specification.md"
-past $n 'const "60 minutes": \$SHARED/specification.md does not hold "within 60 minutes on 2 cores"' "the specification's 60 minutes changed in its copy"
-n=no-table; fresh $n
-sed -i '/^<!-- figures end -->$/d' "$out/$n/README.md"
-past $n 'README.md: no single figures table' "the table's end marker removed"
-n=no-spec; fresh $n
-rm "$out/$n/shared/specification.md"
-past $n 'shared/specification.md: cannot read' "the specification missing"
+edit count cells/library.txt '$a nokit_cell' 'figure "cells in the library" reads [0-9]*; cells/library.txt holds' \
+    "a line added to cells/library.txt"
+# a figure outside the table: in the README's prose (the line it lands on: the one edited), in
+# cells/library.txt's comments; a const whose source no longer holds it; the table's end marker
+# gone; the specification missing
+l=$(grep -n '^What is not met or not built yet is in one list' README.md | cut -d: -f1)
+edit untied README.md 's/^What is not met or not built yet is in one list/What is not met or not built yet (ecrl_and2 6.6 %) is in one list/' \
+    "^README.md:${l:-none}: figure \"6.6 %\" is neither in the figures table nor a const" "a figure written into the README's prose"
+edit untied-bare cells/library.txt '1a # ecrl_and2: extracted balance 6.7 % mos_tt' \
+    '^cells/library.txt:2: figure "6.7 %" is neither' "a figure in cells/library.txt's comments"
+edit const-drift shared/specification.md 's/within 60 minutes on 2 cores/within 61 minutes on 2 cores/' \
+    'const "60 minutes": \$SHARED/specification.md does not hold "within 60 minutes on 2 cores"' "the specification's 60 minutes changed in its copy"
+edit no-table README.md '/^<!-- figures end -->$/d' 'README.md: no single figures table' "the table's end marker removed"
+edit no-spec shared/specification.md -rm 'shared/specification.md: cannot read' "the specification missing"
 
 # --write: on a stale table it writes the files' figures (then --check passes); on a garbled report
 # it leaves the README as it was
