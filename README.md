@@ -135,8 +135,8 @@ one site narrower than ours) and passing at it, and a stale or mis-measured unme
 it) is in `reports/ci-time.md`, written by `scripts/ci_summary.sh` at the end of that run (as
 `build/ci-time.md`: its commit, date, cores, wall time and the time per stage) and copied here
 whole; on 2 cores or fewer past the 60 minutes of specification §9.2 the run's unmet list carries
-the §9.2 row, and the file says whether its run was within §9.2. The routing budget is deterministic (the same work on every run), so the layouts do not
-depend on speed. Every ngspice run is single-threaded (`set num_threads=1` in the generated
+the §9.2 row, and the file says whether its run was within §9.2. The routing budget is
+deterministic (the same work on every run), so the layouts do not depend on speed. Every ngspice run is single-threaded (`set num_threads=1` in the generated
 `.spiceinit`, `OMP_NUM_THREADS=1` exported by the Makefiles; ngspice's OpenMP threads spin-wait
 and, one per core beside parallel make jobs, slowed every run many times over) and make runs them
 side by side; `nproc` counts `OMP_NUM_THREADS`, so NPROC asks it without. The longest single
@@ -354,7 +354,7 @@ CI; `make release` refuses while it holds a row. What every library cell passes 
 verdict`'s checks: the kit's DRC clean, the kit's LVS matched, every signal pin reachable from two
 free Metal2 tracks (solver and checker agreeing), the abutment array DRC-clean. The other checks of
 specification §2 a library cell does not meet yet, at each corner, are the §1 rows of the unmet
-list (`row §1.1: ecrl_inv: §2.4, §5.2` names the sections). `reports/cells.md` gives every
+list (each names the sections its cells miss). `reports/cells.md` gives every
 laid-out cell (width, area, DRC, LVS, pin access, solve times), `reports/energy.md` the
 post-layout energy figures, `reports/circuits.md` the schematic-level results and
 `reports/block.md` the blocks.
@@ -369,8 +369,8 @@ reset lifts its low output while the gate it drives holds, and that gate then co
 with the cell it drives (the pair benches) its energy grows with T, so its pair targets are
 unmet. ecrl_inv drains each rail into its own clock while the clock is low (a device beside each
 pmos, gated by the input that makes the rail high): no reset, no path to VSS, the same clock
-charge for every data history in the schematic (the extracted cell's balance is in the table). The AND2 with the same drain (ecrl_and2d) meets the pair targets in
-the schematic but the routing ladder finds no routing for it (cells/outside.txt). nsrb_buf is the
+charge for every data history in the schematic (the extracted cell's balance is in the table).
+The AND2 with the same drain (ecrl_and2d) meets the pair targets in the schematic but the routing ladder finds no routing for it (cells/outside.txt). nsrb_buf is the
 first **composed cell** (`senrec compose`, docs/design.md): five parts, each holding both rails of
 one stage of the circuit, routed on their own and joined on Metal3 tracks 1, 2, 9 and 10, clear of
 the block's power-clock straps; as one 18-device cell no placement routed.
