@@ -64,10 +64,13 @@ printf '%-44s %s\n' "damages only LVS sees (W/L, port order)" "${lo:-0} of ${lon
 printf '%-44s %s\n' "generator test cells (ladder alone, DRC, LVS)" "${gk:-0} of ${gkn:-0} cells pass, width gate ${gg:-0} of ${ggn:-0} cases (reports/generator.md)"
 printf '%-44s %s\n' "README figures (equal to this run's reports)" "${rf:-not checked}"
 printf '%-44s %s\n' "damage cases caught" "$caught of $made (layout ${fc:-?}/${fm:-?}, schematic $sf/$sfm, post-layout $pf/$pfm, LEF $lef/1, XOR $xor/1, strap short $sd/1, block ${bd:-0}/${bdn:-0}, block bench ${bsd:-0}/${bsdn:-0})"
-if [ -f "$B/times.log" ]; then
+# per stage, longest wall time first: stage, wall s (first start to last end), summed s, runs; printed
+# here and written into build/ci-time.md below
+stages=$(awk '{ s=$1; if (!(s in a) || $2 < a[s]) a[s]=$2; if (!(s in z) || $3 > z[s]) z[s]=$3; t[s]+=$3-$2; n[s]++ }
+              END { for (s in a) printf "%s %.1f %.1f %d\n", s, z[s]-a[s], t[s], n[s] }' "$B/times.log" 2>/dev/null | sort -k2 -nr)
+if [ -n "$stages" ]; then
     printf '\n%-14s %10s %12s %6s\n' stage "wall s" "summed s" runs
-    awk '{ s=$1; if (!(s in a) || $2 < a[s]) a[s]=$2; if (!(s in z) || $3 > z[s]) z[s]=$3; t[s]+=$3-$2; n[s]++ }
-         END { for (s in a) printf "%-14s %10.1f %12.1f %6d\n", s, z[s]-a[s], t[s], n[s] }' "$B/times.log" | sort -k2 -nr
+    printf '%s\n' "$stages" | awk '{ printf "%-14s %10s %12s %6s\n", $1, $2, $3, $4 }'
 fi
 # the run's wall time, first stage to last (a clean clone's build/times.log holds this run alone),
 # against specification §9.2 (60 minutes on 2 cores), on the cores it had
@@ -107,8 +110,7 @@ Written by scripts/ci_summary.sh at the end of `make test` (as build/ci-time.md)
         printf '| stage | wall s | summed s | runs |
 |---|---|---|---|
 '
-        awk '{ s=$1; if (!(s in a) || $2 < a[s]) a[s]=$2; if (!(s in z) || $3 > z[s]) z[s]=$3; t[s]+=$3-$2; n[s]++ }
-             END { for (s in a) printf "| %s | %.1f | %.1f | %d |\n", s, z[s]-a[s], t[s], n[s] }' "$B/times.log" | sort -t'|' -k3 -nr
+        printf '%s\n' "$stages" | awk '{ printf "| %s | %s | %s | %s |\n", $1, $2, $3, $4 }'
     } > "$B/ci-time.md.tmp" && mv "$B/ci-time.md.tmp" "$B/ci-time.md"
 fi
 # the one list of unmet figures (specification §9.1): scripts/unmet.py writes reports/unmet.md from
