@@ -99,8 +99,8 @@ def read_defs(path):
             fid, what, run, files, row, col = parts
             if row != 'lines' and not col:
                 raise Bad('%s: a table figure names no column' % where)
-            if any(f[0] == fid for f in figs):
-                raise Bad('%s: figure %s named twice' % (where, fid))
+            if any(f[0] == fid or f[1] == what for f in figs):
+                raise Bad('%s: figure %s or "%s" named twice (the table is keyed by WHAT)' % (where, fid, what))
             figs.append((fid, what, run, files.split(), row, col, where))
         elif kind == 'const' and len(parts) == 3 and all(parts):
             consts.append((parts[0], parts[1], parts[2], where))
@@ -147,16 +147,16 @@ def value(fig, root, shared):
     return v, '%s:%d' % (files[0], ln)
 
 
-def render(figs, root, shared, at=None):
-    """the table's lines; at (a dict, if given) gets each figure's WHAT -> (value, file:line)"""
+def render(figs, root, shared):
+    """the table's lines, and each figure's WHAT -> (value, file:line it was read at)"""
+    at = {}
     out = [BEGIN,
            '| figure | value | run | read from |',
            '|---|---|---|---|']
     for fig in figs:
         fid, what, run, files, row, col, where = fig
         v, where_read = value(fig, root, shared)
-        if at is not None:
-            at[what] = (v, where_read)
+        at[what] = (v, where_read)
         if row == 'lines':
             src = ' and '.join('`%s`' % f for f in files) + ': lines that are not comments'
         else:
@@ -164,7 +164,7 @@ def render(figs, root, shared, at=None):
                                                                  if not p.strip().endswith('=*')), col)
         out.append('| %s | %s | %s | %s |' % (what, v, run, src))
     out.append(END)
-    return out
+    return out, at
 
 
 def check_consts(consts, root, shared):
@@ -230,13 +230,12 @@ def main():
         if lines.count(BEGIN) != 1 or lines.count(END) != 1 or lines.index(BEGIN) > lines.index(END):
             raise Bad('%s: no single figures table between "%s" and "%s"' % (path, BEGIN, END))
         i, j = lines.index(BEGIN), lines.index(END)
-        read_at = {}
-        table = render(figs, a.root, a.shared, read_at)
+        table, read_at = render(figs, a.root, a.shared)
         errs = check_consts(consts, a.root, a.shared)
         if a.check:
             have = lines[i:j + 1]
             if have != table:
-                want = {r.split('|')[1].strip(): r for r in table[3:-1]}
+                want = {what: r for what, r in zip(read_at, table[3:-1])}
                 for k, r in enumerate(have[3:-1]):
                     what = r.split('|')[1].strip() if r.count('|') > 2 else r
                     if want.get(what) != r:

@@ -15,17 +15,17 @@ bad() { echo "FAIL gate $1: $2"; fail=1; }
 # every file the figures file reads (fig FILEs and const FILEs inside the project), and the
 # specification: copied into a fresh root for each case
 files=$(python3 - <<'EOF'
-import re
+import sys
+sys.path.insert(0, 'scripts')
+from readme_figures import read_defs
+figs, consts = read_defs('docs/readme-figures.txt')
 fs = {'README.md', 'docs/readme-figures.txt', 'cells/library.txt'}
-for ln in open('docs/readme-figures.txt'):
-    s = ln.strip()
-    if s.startswith('fig '):
-        fs.update(s.split('|')[3].split())
-    elif s.startswith('const '):
-        fs.add(s.split('|')[1].strip())
+fs.update(f for fig in figs for f in fig[3])
+fs.update(c[1] for c in consts)
 print(' '.join(sorted(f for f in fs if not f.startswith('$'))))
 EOF
 )
+[ -n "$files" ] || { bad readme/setup "docs/readme-figures.txt not read"; exit 1; }
 fresh() {  # NAME: a copy of the inputs in $out/NAME
     local r=$out/$1; mkdir -p "$r/shared"
     for f in $files; do mkdir -p "$r/$(dirname "$f")"; cp "$f" "$r/$f"; done
