@@ -264,7 +264,7 @@ spice-test: $(SENREC)
 post: pex $(SENREC)
 	$(MAKE) -C spice -j$(NPROC) post
 energy: pex $(SENREC)
-	$(ST) post-layout $(MAKE) -C spice -j$(NPROC) energy 2>&1 | tee $(B)/energy.log; exit $${PIPESTATUS[0]}
+	$(ST) post-layout $(MAKE) -C spice -j$(NPROC) energy SHARED=$(SHARED) 2>&1 | tee $(B)/energy.log; exit $${PIPESTATUS[0]}
 
 clean:
 	rm -rf $(B)

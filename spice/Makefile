@@ -200,7 +200,7 @@ harness: $(HARNESS) harness-unmet.txt harness.sh
 post: $(POSTDONE) $(FITS) $(CMOSDONE) $(DCDONE) harness
 	@printf '%s\n' $(POSTDONE) $(DCDONE) > $(POST)/expected.txt
 	@echo "post-layout: $(words $(POSTDONE)) runs on $(words $(POSTB)) benches, $(words $(FITS)) fits ($(words $(filter $(FITASSERT),$(FITB)))x2 asserted within $(MAX_FIT_RESIDUAL)), $(words $(CMOSDONE)) CMOS references (ours with the harness), $(words $(DCDONE)) DC tests and damaged DC runs"
-energy: post targets
+energy: post targets $(OUT)/six/gate.log
 	python3 energy_report.py --post $(POST) --benches "$(POSTB)" --corners "$(CORNERS)" --sweep "$(SWEEP)" \
 	  --cmos "$(foreach r,$(CMOSREF),$(word 1,$(subst :, ,$(r))))" --bounds bounds.txt --out $(ROOT)/reports/energy.md \
 	  --targets $(OUT)/targets --pairs "$(PAIRS)" --pcorners "$(PCORNERS)" --targets-file $(ROOT)/spice/targets.txt --unmet $(OUT)/unmet.txt
@@ -249,28 +249,44 @@ $(foreach b,$(PAIRS),$(foreach p,sch $(if $(filter $(b),$(PAIRSX)),magic),$(fore
   $(eval $(call PAIRRUN,$(b),$(p),$(c),$(t)))$(eval PAIRDONE += $(TGT)/$(b)/sim/pair-$(p).$(c).$(t)/done))\
   $(eval $(call PAIRFIT,$(b),$(p),$(c)))$(eval PAIRFITS += $(TGT)/$(b)/sim/fit-pair-$(p).$(c).sweep/measure.result))))
 
-# the specification §6 rows: the cell alone (extracted) and the kit's cell, typ, T = 10 ns and 100 ns
-# kit cell of a bench: name:subckt:drive pins:data (the bench's own data sequences):output
-KIT6     := ecrl_inv:sg13g2_inv_1:A:01101001:Y ecrl_and2:sg13g2_and2_1:A,B:0101100100,0011011000:X
+# the specification §6 rows: the cell alone (extracted) and the kit's cell, typ, T = 10 ns and 100 ns,
+# both given the same data, which meets §6's rule (every transition of each input equally often over
+# the measured cycles, activity one half): the cell alone gets it through bench.py --data in place of
+# its bench's own (which serves the balance classes and does not meet the rule); six_data.py checks
+# both runs' measure specs (what `senrec measure` averaged over) and that they carry the same data
+# kit cell of a bench: name:subckt:drive pins:data (one sequence per input):output
+KIT6     := ecrl_inv:sg13g2_inv_1:A:001100110:Y ecrl_and2:sg13g2_and2_1:A,B:001100110,011001100:X
 K6       = $(subst :, ,$(filter $(1):%,$(KIT6)))
 T6       := 10n 100n
 define SIXRUN
-$(TGT)/$(1)/sim/magic.typ_1p20V_25C.$(2)/done: $(call PEX,$(1)) $(SENREC) bench.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v $(ROOT)/tech/corners.txt
+$(TGT)/$(1)/sim/magic.typ_1p20V_25C.$(2)/done: $(call PEX,$(1)) $(SENREC) bench.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v $(ROOT)/tech/corners.txt Makefile
 	@d=$(TGT)/$(1)/sim/magic.typ_1p20V_25C.$(2); rm -rf $$$$d; mkdir -p $$$$d; cd $(ROOT) && \
-	BENCH_T=$(2) SENREC=$(SENREC) sh spice/run_bench.sh spice/benches/$(1).yaml typ_1p20V_25C none $$$$d $(call PEX,$(1)) > $$$$d.log 2>&1 \
+	BENCH_T=$(2) BENCH_DATA=$(word 4,$(call K6,$(1))) SENREC=$(SENREC) sh spice/run_bench.sh spice/benches/$(1).yaml typ_1p20V_25C none $$$$d $(call PEX,$(1)) > $$$$d.log 2>&1 \
 	  || { cat $$$$d.log; echo "SIX $(1) T=$(2): the harness or the run failed"; exit 1; }; \
 	echo "alone $(1) typ T=$(2): $$$$(tail -1 $$$$d.log | sed 's/ (drawn.*)//')"; touch $$@
-$(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2)/done: $(KITSP) $(SENREC) cmos_bench.py bench.py $(ROOT)/tech/corners.txt
+$(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2)/done: $(KITSP) $(SENREC) cmos_bench.py bench.py $(ROOT)/tech/corners.txt Makefile
 	@$(call cmos_sim,$(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2),--netlist $(KITSP) --cell $(word 2,$(call K6,$(1))) \
 	  $(foreach p,$(subst $(comma), ,$(word 3,$(call K6,$(1)))),--drive $(p)) \
 	  $(foreach x,$(subst $(comma), ,$(word 4,$(call K6,$(1)))),--data $(x)) --out $(word 5,$(call K6,$(1))) \
 	  --corner typ_1p20V_25C --T $(2)) || { echo "KIT $(1) T=$(2): no output transition"; exit 1; }
 	@rm -f $(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2)/wave.txt; touch $$@
+$(TGT)/$(1)/sim/six-data.$(2): $(TGT)/$(1)/sim/magic.typ_1p20V_25C.$(2)/done $(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2)/done six_data.py
+	@python3 six_data.py $(TGT)/$(1)/sim/magic.typ_1p20V_25C.$(2)/measure.txt $(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2)/measure.txt \
+	  > $$@.log 2>&1 || { cat $$@.log; echo "SIX $(1) T=$(2): the data is not that of specification §6"; rm -f $$@; exit 1; }; \
+	cat $$@.log; cp $$@.log $$@
 endef
 comma := ,
 SIXB     := $(foreach k,$(KIT6),$(firstword $(subst :, ,$(k))))
-SIXDONE  := $(foreach b,$(SIXB),$(foreach t,$(T6),$(TGT)/$(b)/sim/magic.typ_1p20V_25C.$(t)/done $(TGT)/$(b)/sim/kit.typ_1p20V_25C.$(t)/done))
+SIXDONE  := $(foreach b,$(SIXB),$(foreach t,$(T6),$(TGT)/$(b)/sim/magic.typ_1p20V_25C.$(t)/done $(TGT)/$(b)/sim/kit.typ_1p20V_25C.$(t)/done $(TGT)/$(b)/sim/six-data.$(t)))
 $(foreach b,$(SIXB),$(foreach t,$(T6),$(eval $(call SIXRUN,$(b),$(t)))))
+# the given case of the §6 data rule (SHARED/cases/c-s6-data, read as it stands): its expected figures
+# of sg13g2_inv_1 and the ECRL inverter, from an independent deck with data of activity one half,
+# against the runs above at T = 10 ns (tests/six_case.py; its table of sequences runs in the gates)
+SHARED   ?= $(ROOT)/../shared
+SIX_CASE := $(SHARED)/cases/c-s6-data
+$(OUT)/six/gate.log: $(SIXDONE) $(ROOT)/tests/six_case.py six_data.py $(SIX_CASE)/README.md
+	@mkdir -p $(dir $@) && python3 $(ROOT)/tests/six_case.py figures $(SIX_CASE) $(TGT) > $@.tmp 2>&1; rc=$$?; cat $@.tmp; \
+	[ $$rc = 0 ] && mv $@.tmp $@ || { rm -f $@.tmp; echo "the §6 runs differ from the case $(SIX_CASE) (exit $$rc)"; exit 1; }
 
 .PHONY: pairs targets
 pairs: $(PAIRDONE) $(PAIRFITS)

@@ -3,7 +3,7 @@
 window file that `senrec sim-check` reads.
 
 usage: bench.py SPEC --corner CORNER --out DIR [--fault none|swap|iso|dummy|cut]
-       [--senrec BIN] [--T 10n] [--netlist EXTRACTED.sp] [--next-netlist EXTRACTED.sp]
+       [--senrec BIN] [--T 10n] [--netlist EXTRACTED.sp] [--next-netlist EXTRACTED.sp] [--data BITS ..]
 
 CORNER is a section of the kit's cornerMOSlv.lib (mos_tt, mos_ss: Vdd 1.2 V at ngspice's default
 temperature) or a corner of specification §3 (tech/corners.txt: its models, Vdd and temperature).
@@ -25,6 +25,9 @@ devices (iso, dummy, cut) find the extracted devices by their connections
   dummy  the devices of one constant-capacitance (dummy) branch deleted (`dummy: [DEV..]`)
   cut    one terminal of some devices moved to a floating node (`cut: {DEV: d|g|s}`)
 Besides deck.sp, tb.v and windows.txt it writes measure.txt for `senrec measure`.
+--data gives the data inputs' bits in place of the spec's (one --data per data input, in the spec's
+order; an input that follows another takes its bits) and one cycle per bit: the specification §6
+runs give the cell the same data as the kit's cell (spice/Makefile KIT6).
 
 SPEC is spice/benches/<bench>.yaml. The cell's netlist is converted by
 `senrec spice` (never by this script); the power-clock waveforms come from
@@ -252,6 +255,43 @@ def bits(data):
     return [ch for ch in str(data) if ch in '01-']
 
 
+def data_inputs(inputs):
+    """The inputs whose bits are the data the cell computes on (measure.txt's cycledata): the
+    dual-rail inputs that follow no other, or without any, the static CMOS ones."""
+    duals = [i for i in inputs if i.get('kind', 'dual') == 'dual' and 'follows' not in i and 'next' not in i]
+    return duals or [i for i in inputs if i.get('kind') == 'cmos']
+
+
+def override_data(spec, path, datas):
+    """--data: the data inputs get the given sequences (in the spec's order), an input that follows
+    one gets its leader's, and the bench runs one cycle per bit."""
+    if spec.get('next'):
+        sys.exit('bench.py: %s: --data is for a bench of one cell, not a pair bench' % path)
+    inputs = spec.get('inputs', [])
+    targets = data_inputs(inputs)
+    if len(datas) != len(targets):
+        sys.exit('bench.py: %s: %d --data for %d data inputs (%s)' % (
+            path, len(datas), len(targets), ', '.join('/'.join(i['pins']) for i in targets)))
+    for d in datas:
+        if not d or set(d) - set('01'):
+            sys.exit('bench.py: --data %r: a sequence of the bits 0 and 1' % d)
+    if len({len(d) for d in datas}) != 1:
+        sys.exit('bench.py: --data: the sequences differ in length (%s)' % ' '.join(datas))
+    for inp, d in zip(targets, datas):
+        inp['data'] = d
+    for inp in inputs:
+        if 'follows' in inp:
+            lead = [i for i in inputs if inp['follows'] in i['pins']]
+            if lead:
+                inp['data'] = lead[0]['data']
+        elif inp not in targets and 'data' in inp:
+            n = len(inp['data']) if inp.get('kind') == 'amp' else len(bits(inp['data']))
+            if n < len(datas[0]):
+                sys.exit('bench.py: %s: --data gives %d cycles, but input %s has %d of its own'
+                         % (path, len(datas[0]), '/'.join(inp['pins']), n))
+    spec['cycles'] = len(datas[0])
+
+
 def write_netlist(cell, netlist, path, senrec):
     """Write the cell's netlist to PATH, the extracted NETLIST (its pins checked against the
     schematic's) or the schematic converted by `senrec spice`; return its .subckt pin order."""
@@ -281,6 +321,9 @@ def main():
     ap.add_argument('--T', default='10n')
     ap.add_argument('--netlist', default=None)
     ap.add_argument('--next-netlist', default=None)
+    ap.add_argument('--data', action='append', default=[],
+                    help="the data inputs' bits instead of the spec's, one --data per input in the spec's "
+                         "order; the bench runs one cycle per bit")
     a = ap.parse_args()
     global VDD
     mos, VDD, temp = corner_of(a.corner)
@@ -293,6 +336,8 @@ def main():
     phases = int(spec.get('phases', cy.get('phases') or 4))
     T = si(a.T)
     tm = Timing(phases, T)
+    if a.data:
+        override_data(spec, a.spec, a.data)
     cycles = int(spec['cycles'])
     skip = int(spec.get('skip', 1))
     # energy over whole periods of the steady-state cycles skip..cycles-1
@@ -531,8 +576,7 @@ def main():
         # an input that `follows` another (nsrb_buf's z: the next stage's output, the same value
         # by construction) is not an independent data input
         # (nor are the driven cell's other inputs in a pair bench)
-        duals = [i for i in inputs if i.get('kind', 'dual') == 'dual' and 'follows' not in i and 'next' not in i]
-        for inp in (duals or [i for i in inputs if i.get('kind') == 'cmos']):
+        for inp in data_inputs(inputs):
             b += bits(inp['data'])[c]
         for inp in inputs:
             if inp.get('kind') == 'amp':

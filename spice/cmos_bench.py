@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Static CMOS reference bench: the kit's sg13g2_inv_1 / sg13g2_and2_1 (from the kit's own
-netlist) or one of ours (extracted), driven with the same data sequence, cycle length and load
-as the adiabatic benches, so that energy per cycle and delay sit side by side.
+netlist) or one of ours (extracted), with the cycle length and load of the adiabatic benches and
+the data given (--data; without it 01101001, the ecrl_inv bench's own), so that energy per cycle
+and delay sit side by side. The specification §6 runs give it §6's data (spice/Makefile KIT6).
 
 usage: cmos_bench.py --netlist F --cell NAME --drive PIN [--drive PIN2] --out Y --tie PIN=0|1 ...
                      --corner C --dir DIR [--T 10n] [--load 10f] [--data 01101001 [--data ...]]

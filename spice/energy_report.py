@@ -31,6 +31,19 @@ def lines(path, key):
     return [l.split()[1:] for l in open(path) if l.split()[:1] == [key]]
 
 
+def run_data(d):
+    """The data a run was given, from its measure spec (DIR/measure.txt): the bits of each input over
+    cycles 0.. ('A, B' sequences joined by ' / ') and the ties of a static bench's deck (DIR/deck.sp)."""
+    spec = os.path.join(d, 'measure.txt')
+    rows = sorted((int(c), b) for c, b in lines(spec, 'cycledata'))
+    if not rows:
+        sys.exit('energy_report.py: %s: no cycledata line' % spec)
+    seqs = ' / '.join(''.join(b[i] for _, b in rows) for i in range(len(rows[0][1])))
+    deck = os.path.join(d, 'deck.sp')
+    ties = re.findall(r'^VTIE_\S+ (\S+) 0 (\S+)', open(deck).read(), re.M) if os.path.exists(deck) else []
+    return seqs, ', '.join('%s = %d' % (n, float(v) > 0) for n, v in ties)
+
+
 def f(x, scale=1.0, fmt='%.3g'):
     try:
         v = float(x)
@@ -144,14 +157,20 @@ def main():
             key = 'BALANCE BROKEN' if parts[3] == 'dummy' else 'FAIL '
             res = [l for l in log if l.startswith(key)]
             out.append('| %s | %s | %s | %s |' % (parts[0], parts[3], exp, (res[-1] if res else 'NOT CAUGHT')[:110]))
-    out += ['', '## Static CMOS beside them (same data, cycle 4T = 40 ns, 10 fF load, 50 ps input edges)', '',
-            '| cell | netlist | corner | E/cycle fJ | delay ps (input 50 % to output 50 %) |', '|---|---|---|---|---|']
+    out += ['', '## Static CMOS beside them (cycle 4T = 40 ns, 10 fF load, 50 ps input edges)', '',
+            'Each row is driven on one input with the bits in its *data* column (one bit a cycle, the first '
+            'cycle not measured), its other inputs tied as listed. This is not the data of specification §6: '
+            'the kit\'s cells with §6\'s data are in "Against the kit\'s cells" below.', '',
+            '| cell | netlist | corner | data | tied | E/cycle fJ | delay ps (input 50 % to output 50 %) |',
+            '|---|---|---|---|---|---|---|']
     for r in a.cmos.split():
         for c in corners:
-            m = kv(os.path.join(P, 'cmos.%s.%s' % (r, c), 'measure.result'))
+            d = os.path.join(P, 'cmos.%s.%s' % (r, c))
+            m = kv(os.path.join(d, 'measure.result'))
+            seqs, ties = run_data(d)
             src = "kit's own netlist (no parasitics)" if r.startswith('kit_') else 'ours, extracted'
-            out.append('| %s | %s | %s | %s | %s |' % (m['cell'], src, c, f(m['e_cycle'], 1e15),
-                                                     f(m['delay_mean'], 1e12, '%.1f')))
+            out.append('| %s | %s | %s | %s | %s | %s | %s |' % (m['cell'], src, c, seqs, ties or '-',
+                                                               f(m['e_cycle'], 1e15), f(m['delay_mean'], 1e12, '%.1f')))
     # harness verdict of our static cells (Verilog model vs ngspice on the extracted netlist)
     hv = []
     for r in a.cmos.split():
@@ -193,6 +212,19 @@ def main():
     print('wrote %s' % a.out)
 
 
+def six_counts(path):
+    """The transition counts spice/six_data.py found (its output, spice/Makefile six-data.T), which
+    must say the rule is met for every run it read."""
+    try:
+        text = open(path).read().splitlines()
+    except OSError:
+        sys.exit('energy_report.py: %s: missing (spice/six_data.py did not pass)' % path)
+    got = [re.search(r'transitions 0>0 0>1 1>0 1>1: (.*): meets specification §6$', l) for l in text]
+    if len(text) < 2 or not all(got) or len({g.group(1) for g in got}) != 1:
+        sys.exit('energy_report.py: %s: not two runs that meet specification §6 with the same counts' % path)
+    return got[0].group(1)
+
+
 def targets_section(a, sweep):
     """The pair benches and the rows of specification §6, with the targets' verdicts."""
     D = a.targets
@@ -219,15 +251,22 @@ def targets_section(a, sweep):
                     f(float(fit['residual']) * 100, 1, '%.1f %%'), e1u / e10))
     o += ['', '## Against the kit\'s cells (specification §6)', '',
           'The cell alone, extracted, 10 fF per rail, typ_1p20V_25C; the kit\'s cell from its own netlist '
-          '(no parasitics) with the same data on its inputs (the AND2 both inputs), 10 fF, cycle 4T, '
-          '50 ps edges. recovered: specification §5.5.', '',
-          '| cell | T | E/cycle fJ | recovered | kit cell | kit E/cycle fJ | ratio |', '|---|---|---|---|---|---|---|']
+          '(no parasitics), 10 fF, cycle 4T, 50 ps edges. Both are given the bits of the *data* column (one '
+          'sequence per input, one bit a cycle; the first cycle is not measured; the cell alone gets them '
+          'through bench.py --data in place of its bench\'s own). Specification §6 asks that every transition '
+          'of each input (0 to 0, 0 to 1, 1 to 0, 1 to 1) occur equally often: `spice/six_data.py` counted '
+          'them in both runs\' measure specs over the measured cycles and found them equal and the two runs\' '
+          'data the same (its counts, per input, are the *transitions* column). recovered: specification §5.5.', '',
+          '| cell | T | data | transitions 0>0 0>1 1>0 1>1 | E/cycle fJ | recovered | kit cell | kit E/cycle fJ | ratio |',
+          '|---|---|---|---|---|---|---|---|---|']
     for cell in ('ecrl_inv', 'ecrl_and2'):
         for t in ('10n', '100n'):
             m, k = res(cell, 'magic.typ_1p20V_25C.%s' % t), res(cell, 'kit.typ_1p20V_25C.%s' % t)
-            o.append('| %s | %s | %s | %s | %s | %s | %.3f |' % (
-                cell, t, f(m['e_cycle'], 1e15), f(float(m['recovered']) * 100, 1, '%.1f %%'), k['cell'],
-                f(k['e_cycle'], 1e15), float(m['e_cycle']) / float(k['e_cycle'])))
+            seqs, _ = run_data(os.path.join(D, cell, 'sim', 'magic.typ_1p20V_25C.%s' % t))
+            o.append('| %s | %s | %s | %s | %s | %s | %s | %s | %.3f |' % (
+                cell, t, seqs, six_counts(os.path.join(D, cell, 'sim', 'six-data.%s' % t)), f(m['e_cycle'], 1e15),
+                f(float(m['recovered']) * 100, 1, '%.1f %%'), k['cell'], f(k['e_cycle'], 1e15),
+                float(m['e_cycle']) / float(k['e_cycle'])))
     unmet = [l.strip() for l in open(a.unmet)] if a.unmet and os.path.exists(a.unmet) else []
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     o += ['', 'Targets (%s, `senrec targets`): %d, of which unmet:' % (os.path.relpath(a.targets_file, root), sum(

@@ -2,7 +2,8 @@
 # run_bench.sh SPEC CORNER FAULT OUTDIR [NETLIST [NEXT_NETLIST]] : generate, simulate (ngspice +
 # Icarus), check, measure. NETLIST: an extracted netlist of the cell (post-layout bench); without
 # it, the schematic. NEXT_NETLIST: a pair bench's driven cell extracted, when another cell.
-# Environment: BENCH_T ramp time (default 10n); MAX_BALANCE a bound on the input-combination
+# Environment: BENCH_T ramp time (default 10n); BENCH_DATA the data inputs' bits instead of the
+# spec's (comma-separated, one sequence per data input: bench.py --data); MAX_BALANCE a bound on the input-combination
 # spread of the power-clock charge (senrec measure --max-balance).
 # Exit: 0 pass, 3 functional failure (sim-check) or a broken balance bound, anything else: the
 # run itself broke. The log says which: "FAIL ..." (sim-check) or "BALANCE BROKEN ..." (measure).
@@ -14,6 +15,7 @@ mkdir -p "$out" || exit 2
 out=$(cd "$out" && pwd)
 nl=""; [ -n "$netlist" ] && nl="--netlist $netlist"
 [ -n "$next" ] && nl="$nl --next-netlist $next"
+for d in $(echo "${BENCH_DATA:-}" | tr ',' ' '); do nl="$nl --data $d"; done
 python3 "$here/bench.py" "$spec" --corner "$corner" --fault "$fault" --out "$out" --senrec "$senrec" \
     --T "${BENCH_T:-10n}" $nl || exit 2
 sh "$here/spiceinit.sh" > "$out/.spiceinit" || exit 2

@@ -25,5 +25,6 @@ group lef    tests/gates/lef.sh "$senrec" "$B" "$G/lef"
 group klayout tests/gates/klayout.sh "$B" "$G/klayout"
 group ci     tests/gates/ci.sh "$senrec" "$G/ci"
 group readme tests/gates/readme.sh "${SHARED:-../shared}" "$G/readme"
+group six    tests/gates/six.sh "$senrec" "${SHARED:-../shared}" "$G/six"
 echo "gates: $(cat "$G"/*.log | grep -c '^ok   gate ') cases pass, $(cat "$G"/*.log | grep -c '^FAIL') fail"
 exit $fail

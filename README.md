@@ -125,10 +125,16 @@ one site narrower than ours) and passing at it, and a stale or mis-measured unme
    does. `senrec targets` reads the pairs' fit (§5.2) and E(1 us) <= E(10 ns) (§2.6), and the
    cell alone against the kit's cell with the same data at T = 10 ns and 100 ns (§6, typ);
    the ones not met are listed in `spice/unmet.txt` and printed, with their figures, at the end
-   of CI.
+   of CI. The §6 data (spice/Makefile `KIT6`) has every transition of each input equally often,
+   as §6 asks; the cell alone gets it through `bench.py --data` in place of its bench's own (which
+   serves the balance classes and does not meet that rule). `spice/six_data.py` counts the
+   transitions in both runs' measure specs and stops the run when they are unequal or the two
+   runs' data differ; the given case c-s6-data's table and figures are run by `make gates` and
+   `make energy` (docs/gates.md).
 5. **report** (`spice/energy_report.py`): `reports/energy.md` beside the kit's `sg13g2_inv_1` and
-   `sg13g2_and2_1` (the kit's netlist) and our extracted inv/buf at the same load, the pairs and
-   the §6 rows, with plots in `build/spice/post/plots/`. The bounds asserted (balance, fit
+   `sg13g2_and2_1` (the kit's netlist) and our extracted inv/buf at the same load (each row
+   names the data it was driven with and its tied inputs: not the §6 data), the pairs and
+   the §6 rows with their data, with plots in `build/spice/post/plots/`. The bounds asserted (balance, fit
    residual) are in `spice/bounds.txt`.
 
 **CI's time.** The wall time of a clean-clone run of `.ci/run` (empty `HOME`, `../shared` beside
@@ -436,10 +442,10 @@ earlier runs and experiments; no check compares them with this build, and some a
 | ecrl_and2: E(T) fit residual, alone (mos_ss) | 9.6 % (asserted) | `make energy`, mos_ss | `reports/energy.md`: bench ecrl_and2, corner mos_ss; column "fit residual" |
 | ecrl_inv: balance, extracted | 6.18 % | `make energy`, mos_tt, T = 10 ns | `reports/energy.md`: bench ecrl_inv, corner mos_tt; column "balance" |
 | ecrl_inv: balance, extracted (mos_ss) | 6.43 % | `make energy`, mos_ss, T = 10 ns | `reports/energy.md`: bench ecrl_inv, corner mos_ss; column "balance" |
-| ecrl_inv alone: E per cycle, fJ | 1.72 | `make energy`, typ_1p20V_25C, T = 10 ns | `reports/energy.md`: cell ecrl_inv, T 10n; column "E/cycle fJ" |
-| ecrl_inv alone / sg13g2_inv_1 (specification §6) | 0.290 | `make energy`, typ_1p20V_25C, T = 10 ns | `reports/energy.md`: cell ecrl_inv, T 10n; column "ratio" |
-| ecrl_inv alone / sg13g2_inv_1 (specification §6, T = 100 ns) | 0.172 | `make energy`, typ_1p20V_25C, T = 100 ns | `reports/energy.md`: cell ecrl_inv, T 100n; column "ratio" |
-| ecrl_and2 alone / sg13g2_and2_1 (specification §6) | 3.923 | `make energy`, typ_1p20V_25C, T = 10 ns | `reports/energy.md`: cell ecrl_and2, T 10n; column "ratio" |
+| ecrl_inv alone: E per cycle, fJ | 1.7 | `make energy`, typ_1p20V_25C, T = 10 ns | `reports/energy.md`: cell ecrl_inv, T 10n; column "E/cycle fJ" |
+| ecrl_inv alone / sg13g2_inv_1 (specification §6) | 0.348 | `make energy`, typ_1p20V_25C, T = 10 ns | `reports/energy.md`: cell ecrl_inv, T 10n; column "ratio" |
+| ecrl_inv alone / sg13g2_inv_1 (specification §6, T = 100 ns) | 0.206 | `make energy`, typ_1p20V_25C, T = 100 ns | `reports/energy.md`: cell ecrl_inv, T 100n; column "ratio" |
+| ecrl_and2 alone / sg13g2_and2_1 (specification §6) | 1.873 | `make energy`, typ_1p20V_25C, T = 10 ns | `reports/energy.md`: cell ecrl_and2, T 10n; column "ratio" |
 | ecrl_inv > ecrl_inv, extracted: E per cycle, fJ | 4.04 | `make energy`, typ_1p20V_25C, T = 10 ns | `reports/energy.md`: pair ecrl_inv > ecrl_inv, path magic, corner typ_1p20V_25C; column "E 10n fJ" |
 | ecrl_inv > ecrl_inv, extracted: E per cycle at 1 us, fJ | 1.89 | `make energy`, typ_1p20V_25C, T = 1 us | `reports/energy.md`: pair ecrl_inv > ecrl_inv, path magic, corner typ_1p20V_25C; column "E 1u fJ" |
 | ecrl_and2 > ecrl_and2, schematic: E per cycle, fJ | 23.9 | `make energy`, typ_1p20V_25C, T = 10 ns | `reports/energy.md`: pair ecrl_and2 > ecrl_and2, path sch, corner typ_1p20V_25C; column "E 10n fJ" |

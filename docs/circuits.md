@@ -103,7 +103,8 @@ of the CDL, mirrored about the pmos pair; 12.5 % with the plain order), 1.73 fJ 
 10 ns, 0.91 fJ at 1 us; the pair 4.05 / 2.35 / 1.90 fJ at typ and 4.14 / 2.32 / 3.65 fJ at slow
 (T = 10 ns / 100 ns / 1 us): at 125 C the leakage of the holds grows with T and the E(T) fit
 leaves 28.8 % (20.4 % at typ; the schematic pair at slow 33 %, an unmet row). Against the kit's
-sg13g2_inv_1 (specification §6): 0.29x at 10 ns, 0.17x at 100 ns. Driven by ecrl_and2, whose
+sg13g2_inv_1 (specification §6, both given data with every transition equally often): the ratios
+are in reports/energy.md, "Against the kit's cells", from the run that wrote it. Driven by ecrl_and2, whose
 reset lifts the low input rail while the inverter holds, the drain is a second path that
 conducts: in the serial adder PC3's hold (u_r) draws 165 fJ per bit at T = 1 us, against 96 fJ
 with the former inverter (reports/block.md); the cure is in the AND2, not the inverter.

@@ -565,6 +565,20 @@
   that 00 is measured too. An input that `follows` another in a bench (nsrb_buf's z, the next
   stage's output) must carry the same data and is not counted as an independent input.
   `reports/energy.md` lists the clock charge of every (previous > current) class.
+- **Against the kit's cells (specification §6)**: the cell alone (extracted) and the kit's cell
+  (its own netlist) at typ, 10 fF, cycle 4T, T = 10 ns and 100 ns, both given the data of
+  spice/Makefile `KIT6`, which has every transition of each input (0>0, 0>1, 1>0, 1>1) equally
+  often, as §6 asks: a static cell spends by how often its input switches, so data of another
+  activity moves the ratio. A bench's own data serves the balance classes (ecrl_and2's covers
+  every input combination repeated and changed) and does not meet that rule, so the cell alone
+  gets the §6 data through `bench.py --data` (one sequence per data input, one cycle per bit).
+  `spice/six_data.py` reads both runs' measure specs (the cycles `senrec measure` averages over,
+  each cycle's transition from the cycle before) and stops the run unless every input's four
+  counts are equal and the two runs carry the same data; `reports/energy.md` prints the data
+  and the counts beside each row. The given case c-s6-data (its table of sequences, and its
+  figures of sg13g2_inv_1 and the ECRL inverter from an independent deck, within its 3 %) is
+  run by `tests/six_case.py`, its gate cases in tests/gates/six.sh. The static CMOS rows beside
+  the post-layout table are not §6 runs: each names its data and tied inputs.
 - **Dummy-branch fault**: the deleted branch must break the balance bound while the harness
   passes. lpal_inv has no spare branch (its two halves are the constant-capacitance pair and
   every device works: deleting MN1, MN2, MP1, MP2 or MNA fails the harness and breaks the bound

@@ -65,6 +65,8 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | damaged no-logic cells | caught by the DC test | `dc-damage/*` a fill with a leak, a tiehi without its pull-up, a decap without its devices | the cells' own DC tests | spice/Makefile (post) |
 | faults of §2.8 in the schematic | function fails (§2.8) | `fault-sch/*` inputs swapped, the isolation gate cut | the benches' nominal runs | spice/Makefile (test) |
 | faults of §2.8 after extraction | function fails; balance bound broken (§2.8) | `fault-post/*` inputs swapped, an inner node cut, the isolation gates cut, a dummy device deleted | the nominal runs at T = 10 ns | spice/Makefile (post) |
+| the data of the specification §6 runs (`spice/six_data.py`, run on both runs' measure specs by spice/Makefile `six-data`) | every transition of each input (0>0, 0>1, 1>0, 1>1) equally often over the measured cycles, at least once; the cell alone and the kit's cell given the same data over the same cycles (§6) | `six/past-00-up`, `six/past-00-down`, `six/past-01-up`, `six/past-01-down`, `six/past-10-up`, `six/past-10-down`, `six/past-11-up`, `six/past-11-down` each transition once more and once fewer than the others; `six/zero`, `six/alternate` two transitions missing; `six/past-window` a qualifying sequence measured from one cycle later; `six/one-input-a`, `six/one-input-b` one input of two failing alone, each of the two; `six/same-past-data` the kit's run given other data that also qualifies; `six/same-past-skip` the kit's run measured from another cycle; `six/past-spec` one bit of the cell's run changed; `six/bench-own` the bench's own data (bench.py without --data); `six/garbled-bit`, `six/garbled-width`, `six/missing-cycle`, `six/no-skip`, `six/unknown-line`, `six/cycle-twice`, `six/empty`, `six/no-file` a spec garbled or missing: refused (exit 2); `six/bench-count` bench.py given one --data for two inputs: refused | `six/inside`, `six/inside-two` one and two inputs; `six/same-inside` the ecrl_inv runs' specs; `six/bench-data`, `six/bench-data-two` the specs bench.py --data and cmos_bench.py --data write; `six/kit6` the sequences of spice/Makefile KIT6; `six-case/table-*` the table of the given case c-s6-data, every sequence's counts and verdict as it gives them (three refused, two accepted) | tests/gates/six.sh |
+| the §6 runs against the given case c-s6-data (`tests/six_case.py figures`): sg13g2_inv_1 and the extracted ECRL inverter at T = 10 ns, data of activity one half | within the case's 3 % of its figures (an independent deck) | `six-fig/kit-past-up`, `six-fig/kit-past-down` the kit's figure 3.01 % above and below, the other figure equal; `six-fig/ecrl-past-up`, `six-fig/ecrl-past-down` the ECRL inverter's the same; `six-fig/nan` a figure that is not a number; `six-fig/data` a run whose data does not meet §6; `six-fig/corner` a run at another corner; `six-fig/not-run` a run missing; `six-fig/garbled-case` the case's figure line changed | `six-fig/kit-inside-up`, `six-fig/kit-inside-down`, `six-fig/ecrl-inside-up`, `six-fig/ecrl-inside-down` 2.99 % above and below; `six-case/kit-inv`, `six-case/ecrl-inv` the project's own §6 runs | tests/gates/six.sh, spice/Makefile (energy) |
 | two code paths of one figure (`senrec agree`) | the tolerance given | `agree-cmd/past` 2.01 % apart within 2 % | `agree-cmd/inside` 1.99 % | tests/run_unit.sh |
 | senrec measure against ngspice's own integrals (spice/run_bench.sh) | within 1 % | `agree/past` 1.01 %; `agree/one-key` one key of two past; `agree/nan-value` | `agree/inside` 0.99 % | tests/gates/senrec.sh |
 | Magic against klayout-pex (`KPEX_WITHIN` of tests/run_block_sim.sh) | within 45 % | `kpex/past` 45.1 % | `kpex/inside` 44.9 % | tests/gates/senrec.sh |

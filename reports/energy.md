@@ -67,18 +67,20 @@ Charge per cycle drawn from all ramped lines (fC), averaged over the cycles of e
 | nsrb_buf | iso | harness fails | FAIL nsrb_buf mos_tt fault=iso: 8 windows, 8 failing; high >= -0.0007 V, low <= 0.7128 V; E/cycle 22.288 fJ |
 | nsrb_buf | swap | harness fails | FAIL nsrb_buf mos_tt fault=swap: 8 windows, 8 failing; high >= -0.0002 V, low <= 1.2309 V; E/cycle 942.994 fJ |
 
-## Static CMOS beside them (same data, cycle 4T = 40 ns, 10 fF load, 50 ps input edges)
+## Static CMOS beside them (cycle 4T = 40 ns, 10 fF load, 50 ps input edges)
 
-| cell | netlist | corner | E/cycle fJ | delay ps (input 50 % to output 50 %) |
-|---|---|---|---|---|
-| sg13g2_inv_1 | kit's own netlist (no parasitics) | mos_tt | 5.94 | 46.3 |
-| sg13g2_inv_1 | kit's own netlist (no parasitics) | mos_ss | 5.96 | 55.3 |
-| sg13g2_and2_1 | kit's own netlist (no parasitics) | mos_tt | 11.3 | 92.3 |
-| sg13g2_and2_1 | kit's own netlist (no parasitics) | mos_ss | 11.2 | 111.1 |
-| inv | ours, extracted | mos_tt | 6.71 | 49.7 |
-| inv | ours, extracted | mos_ss | 6.73 | 59.6 |
-| buf | ours, extracted | mos_tt | 12.1 | 86.3 |
-| buf | ours, extracted | mos_ss | 12.1 | 104.6 |
+Each row is driven on one input with the bits in its *data* column (one bit a cycle, the first cycle not measured), its other inputs tied as listed. This is not the data of specification §6: the kit's cells with §6's data are in "Against the kit's cells" below.
+
+| cell | netlist | corner | data | tied | E/cycle fJ | delay ps (input 50 % to output 50 %) |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | kit's own netlist (no parasitics) | mos_tt | 01101001 | - | 5.94 | 46.3 |
+| sg13g2_inv_1 | kit's own netlist (no parasitics) | mos_ss | 01101001 | - | 5.96 | 55.3 |
+| sg13g2_and2_1 | kit's own netlist (no parasitics) | mos_tt | 01101001 | B = 1 | 11.3 | 92.3 |
+| sg13g2_and2_1 | kit's own netlist (no parasitics) | mos_ss | 01101001 | B = 1 | 11.2 | 111.1 |
+| inv | ours, extracted | mos_tt | 01101001 | - | 6.71 | 49.7 |
+| inv | ours, extracted | mos_ss | 01101001 | - | 6.73 | 59.6 |
+| buf | ours, extracted | mos_tt | 01101001 | - | 12.1 | 86.3 |
+| buf | ours, extracted | mos_ss | 01101001 | - | 12.1 | 104.6 |
 
 Function after extraction (`senrec sim-check` against lib/senrec.v, every cycle):
 
@@ -129,14 +131,14 @@ The cell (10 fF per rail) drives the inputs of the cell it drives in the blocks,
 
 ## Against the kit's cells (specification §6)
 
-The cell alone, extracted, 10 fF per rail, typ_1p20V_25C; the kit's cell from its own netlist (no parasitics) with the same data on its inputs (the AND2 both inputs), 10 fF, cycle 4T, 50 ps edges. recovered: specification §5.5.
+The cell alone, extracted, 10 fF per rail, typ_1p20V_25C; the kit's cell from its own netlist (no parasitics), 10 fF, cycle 4T, 50 ps edges. Both are given the bits of the *data* column (one sequence per input, one bit a cycle; the first cycle is not measured; the cell alone gets them through bench.py --data in place of its bench's own). Specification §6 asks that every transition of each input (0 to 0, 0 to 1, 1 to 0, 1 to 1) occur equally often: `spice/six_data.py` counted them in both runs' measure specs over the measured cycles and found them equal and the two runs' data the same (its counts, per input, are the *transitions* column). recovered: specification §5.5.
 
-| cell | T | E/cycle fJ | recovered | kit cell | kit E/cycle fJ | ratio |
-|---|---|---|---|---|---|---|
-| ecrl_inv | 10n | 1.72 | 89.8 % | sg13g2_inv_1 | 5.94 | 0.290 |
-| ecrl_inv | 100n | 1.03 | 93.8 % | sg13g2_inv_1 | 5.97 | 0.172 |
-| ecrl_and2 | 10n | 14 | 68.3 % | sg13g2_and2_1 | 3.57 | 3.923 |
-| ecrl_and2 | 100n | 11.4 | 72.7 % | sg13g2_and2_1 | 3.64 | 3.130 |
+| cell | T | data | transitions 0>0 0>1 1>0 1>1 | E/cycle fJ | recovered | kit cell | kit E/cycle fJ | ratio |
+|---|---|---|---|---|---|---|---|---|
+| ecrl_inv | 10n | 001100110 | 2 2 2 2 | 1.7 | 89.9 % | sg13g2_inv_1 | 4.89 | 0.348 |
+| ecrl_inv | 100n | 001100110 | 2 2 2 2 | 1.01 | 93.9 % | sg13g2_inv_1 | 4.91 | 0.206 |
+| ecrl_and2 | 10n | 001100110 / 011001100 | 2 2 2 2; 2 2 2 2 | 14 | 68.6 % | sg13g2_and2_1 | 7.47 | 1.873 |
+| ecrl_and2 | 100n | 001100110 / 011001100 | 2 2 2 2; 2 2 2 2 | 11.3 | 72.9 % | sg13g2_and2_1 | 7.54 | 1.504 |
 
 Targets (spice/targets.txt, `senrec targets`): 24, of which unmet:
 
@@ -149,7 +151,7 @@ Targets (spice/targets.txt, `senrec targets`): 24, of which unmet:
 - ecrl_and2.pair-sch.e1u_le_e10n.slow (ecrl_and2, specification §2.6 "E(1 us) <= E(10 ns)"): measured 1.875 (3.916e-14 / 2.089e-14)
 - ecrl_and2.pair-magic.e1u_le_e10n.typ (ecrl_and2, specification §2.6 "E(1 us) <= E(10 ns)"): measured 1.795 (5.318e-14 / 2.962e-14)
 - ecrl_and2.pair-magic.e1u_le_e10n.slow (ecrl_and2, specification §2.6 "E(1 us) <= E(10 ns)"): measured 1.498 (3.889e-14 / 2.596e-14)
-- ecrl_and2.kit.10n (ecrl_and2, specification §6 "ECRL AND2/NAND2; T = 10 ns; <= 1.0x"): measured 3.923 (1.399e-14 / 3.568e-15)
-- ecrl_and2.kit.100n (ecrl_and2, specification §6 "ECRL AND2/NAND2; T = 100 ns; <= 0.75x"): measured 3.13 (1.14e-14 / 3.641e-15)
+- ecrl_and2.kit.10n (ecrl_and2, specification §6 "ECRL AND2/NAND2; T = 10 ns; <= 1.0x"): measured 1.873 (1.398e-14 / 7.466e-15)
+- ecrl_and2.kit.100n (ecrl_and2, specification §6 "ECRL AND2/NAND2; T = 100 ns; <= 0.75x"): measured 1.504 (1.134e-14 / 7.539e-15)
 
 Plots (regenerated, not committed): `build/spice/post/plots/<bench>.Et.png` (E(t) over the steady-state cycles at T = 10 ns, mos_tt) and `<bench>.fit.png` (E versus T with the fit).
