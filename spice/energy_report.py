@@ -158,9 +158,10 @@ def main():
             res = [l for l in log if l.startswith(key)]
             out.append('| %s | %s | %s | %s |' % (parts[0], parts[3], exp, (res[-1] if res else 'NOT CAUGHT')[:110]))
     out += ['', '## Static CMOS beside them (cycle 4T = 40 ns, 10 fF load, 50 ps input edges)', '',
-            'Each row is driven on one input with the bits in its *data* column (one bit a cycle, the first '
-            'cycle not measured), its other inputs tied as listed. This is not the data of specification §6: '
-            'the kit\'s cells with §6\'s data are in "Against the kit\'s cells" below.', '',
+            'Each row is driven with the bits of its *data* column (a sequence per driven input, one bit a '
+            'cycle, the first cycle not measured), its other inputs tied as its *tied* column says. This is '
+            'not the data of specification §6: the kit\'s cells with §6\'s data are in "Against the kit\'s '
+            'cells" below.', '',
             '| cell | netlist | corner | data | tied | E/cycle fJ | delay ps (input 50 % to output 50 %) |',
             '|---|---|---|---|---|---|---|']
     for r in a.cmos.split():
