@@ -22,9 +22,9 @@ Generated at the end of `make test` (scripts/unmet.py; specification §9.1): eve
 | 14 | §1.13 | row §1.13: conv_c2dr conv_dr2c | conv_c2dr: §2.4, §2.5, §2.6, §2.8, §2.9, §2.12; conv_dr2c: §2.4, §2.5, §2.6, §2.8, §2.9, §2.12 | every cell in the library, §2 at every corner of §3 | 1ccb9d4 |
 | 15 | §1.14 | row §1.14 | not built: no cell | in the library, §2 at every corner of §3 | e6219ac |
 | 16 | §1.15 | row §1.15 | not built: no cell | in the library, §2 at every corner of §3 | e6219ac |
-| 17 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at typ_1p20V_25C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | e6219ac |
-| 18 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at slow_1p08V_125C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | e6219ac |
-| 19 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at fast_1p32V_m40C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | e6219ac |
+| 17 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at typ_1p20V_25C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | 3549c13 |
+| 18 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at slow_1p08V_125C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | 3549c13 |
+| 19 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at fast_1p32V_m40C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | 3549c13 |
 | 20 | §2.4 | ecrl_and2: the harness after extraction at mos_tt.1n | fails (FAIL ecrl_and2 mos_tt fault=none: 10 windows, 4 failing; high >= 1.0463 V, low <= 0.0124 V; E/cycle 23.464 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
 | 21 | §2.4 | ecrl_and2: the harness after extraction at mos_ss.1n | fails (FAIL ecrl_and2 mos_ss fault=none: 10 windows, 10 failing; high >= 0.8608 V, low <= 0.0190 V; E/cycle 24.496 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
 | 22 | §2.4 | nsrb_buf: the harness after extraction at mos_tt.1n | fails (FAIL nsrb_buf mos_tt fault=none: 8 windows, 8 failing; high >= 0.8336 V, low <= 0.4764 V; E/cycle 24.206 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
@@ -80,8 +80,8 @@ Generated at the end of `make test` (scripts/unmet.py; specification §9.1): eve
 | 72 | §5.2 | ecrl_and2: ecrl_and2.pair-magic.fit.typ | 0.4636 | <= 30 % | 8399012 |
 | 73 | §5.2 | ecrl_and2: ecrl_and2.pair-magic.fit.slow | 0.3834 | <= 30 % | 8399012 |
 | 74 | §5.3 | liberty-checks | not built: the Liberty checks (one arc per cell re-simulated between table points within 10 %, every entry type against an independent simulation, a halved delay caught): no Liberty to check | built | e6219ac |
-| 75 | §6 | ecrl_and2: ecrl_and2.kit.10n | 3.923 (1.399e-14 / 3.568e-15) | ECRL AND2/NAND2; T = 10 ns; <= 1.0x | 8399012 |
-| 76 | §6 | ecrl_and2: ecrl_and2.kit.100n | 3.13 (1.14e-14 / 3.641e-15) | ECRL AND2/NAND2; T = 100 ns; <= 0.75x | 8399012 |
+| 75 | §6 | ecrl_and2: ecrl_and2.kit.10n | 1.873 (1.398e-14 / 7.466e-15) | ECRL AND2/NAND2; T = 10 ns; <= 1.0x | 8399012 |
+| 76 | §6 | ecrl_and2: ecrl_and2.kit.100n | 1.504 (1.134e-14 / 7.539e-15) | ECRL AND2/NAND2; T = 100 ns; <= 0.75x | 8399012 |
 | 77 | §6 | generator: ecrl_maj3 beside - | not routed: the 12-device majority (tests/cases/gen/unmet): stage 0 proves its placements unroutable (30 placements, 12 to 20 sites), each of the two jumpers placements takes 230 s to prove unroutable at 12 sites and the knots placements run out of their budget (about 45 s each); the whole ladder would take about 35 CPU minutes, more than CI's share on 2 cores, so it is not in make gen | no wider than the kit's cell of the same function and transistor count | dd3aee9 |
 | 78 | §6 | nsrb-kit | not built: the next-stage-controlled reversible buffer against sg13g2_inv_1 (<= 1.0x with 95 % recovered at 10 ns, <= 0.5x at 100 ns): not a target yet (recovered 81.5 % at 10 ns, mos_tt, reports/energy.md) | built | e6219ac |
 | 79 | §8.1 | every-cell-block | not built: a block that uses every library cell: the two blocks use ecrl_and2, ecrl_inv and nsrb_buf (and the fills) | built | e6219ac |
