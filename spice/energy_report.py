@@ -16,6 +16,7 @@ import re
 import sys
 
 import bench  # (spice/bench.py: the bounds' reader)
+import six_data  # (spice/six_data.py: the measure spec's data)
 
 
 def kv(path):
@@ -33,12 +34,14 @@ def lines(path, key):
 
 def run_data(d):
     """The data a run was given, from its measure spec (DIR/measure.txt): the bits of each input over
-    cycles 0.. ('A, B' sequences joined by ' / ') and the ties of a static bench's deck (DIR/deck.sp)."""
-    spec = os.path.join(d, 'measure.txt')
-    rows = sorted((int(c), b) for c, b in lines(spec, 'cycledata'))
-    if not rows:
-        sys.exit('energy_report.py: %s: no cycledata line' % spec)
-    seqs = ' / '.join(''.join(b[i] for _, b in rows) for i in range(len(rows[0][1])))
+    the measured cycles and the one before them, read by spice/six_data.py ('A, B' sequences joined
+    by ' / '), and the ties of a static bench's deck (DIR/deck.sp)."""
+    try:
+        _, _, data, _ = six_data.read_spec(os.path.join(d, 'measure.txt'))
+    except six_data.Bad as e:
+        sys.exit('energy_report.py: %s' % e)
+    rows = [data[c] for c in sorted(data)]
+    seqs = ' / '.join(''.join(b[i] for b in rows) for i in range(len(rows[0])))
     deck = os.path.join(d, 'deck.sp')
     ties = re.findall(r'^VTIE_\S+ (\S+) 0 (\S+)', open(deck).read(), re.M) if os.path.exists(deck) else []
     return seqs, ', '.join('%s = %d' % (n, float(v) > 0) for n, v in ties)

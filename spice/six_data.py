@@ -74,11 +74,11 @@ def read_spec(path):
     if missing:
         raise Bad(path, 'no cycledata for the cycle(s) %s (the measured cycles %d..%d and the one before)'
                   % (' '.join(map(str, missing)), skip, cycles - 1), 2)
-    widths = {len(data[c][0]) for c in need}
-    if len(widths) != 1:
-        c = next(c for c in need if len(data[c][0]) != len(data[skip - 1][0]))
-        raise Bad('%s:%d' % (path, data[c][1]), 'cycle %d has %d bits, cycle %d has %d'
-                  % (c, len(data[c][0]), skip - 1, len(data[skip - 1][0])), 2)
+    width = len(data[skip - 1][0])
+    odd = [c for c in need if len(data[c][0]) != width]
+    if odd:
+        raise Bad('%s:%d' % (path, data[odd[0]][1]), 'cycle %d has %d bits, cycle %d has %d'
+                  % (odd[0], len(data[odd[0]][0]), skip - 1, width), 2)
     at.update({c: data[c][1] for c in need})
     return skip, cycles, {c: data[c][0] for c in need}, at
 

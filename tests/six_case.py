@@ -27,6 +27,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 SIX = os.path.join(os.path.dirname(HERE), 'spice', 'six_data.py')
 sys.path.insert(0, os.path.dirname(SIX))
+import energy_report  # noqa: E402
 import six_data  # noqa: E402
 
 ROW = re.compile(r'^\|\s*([01]+)\s*\|\s*(\d+)\s*\|\s*(\d+) (\d+) (\d+) (\d+)\s*\|\s*(yes|no)\s*\|\s*$')
@@ -69,15 +70,11 @@ def table(case):
 
 
 def result(path):
-    d = {}
+    """A run's measure.result (energy_report.kv, the report's own reader of it)."""
     try:
-        for line in open(path):
-            t = line.split()
-            if len(t) == 2 and t[0] not in d:
-                d[t[0]] = t[1]
+        return energy_report.kv(path)
     except OSError as e:
         raise Unreadable('%s: cannot read: %s' % (path, e.strerror))
-    return d
 
 
 def figures(case, runs):
