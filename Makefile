@@ -188,7 +188,7 @@ endef
 $(foreach d,$(SIMD),$(eval $(call BSIM_RULES,$(d))))
 # one run: design, path, corner, T
 define BSIM_RUN
-$(BB)/$(1)/sim/$(2).$(3).$(4)/done: block/sim/$(1).yaml $(call bsim_net,$(1),$(2)) spice/run_block_bench.sh spice/block_bench.py spice/static_ref.py spice/blockspec.py spice/bench.py spice/pclock.inc tech/corners.txt $(SENREC)
+$(BB)/$(1)/sim/$(2).$(3).$(4)/done: block/sim/$(1).yaml $(call bsim_net,$(1),$(2)) spice/run_block_bench.sh spice/block_bench.py spice/static_ref.py spice/blockspec.py spice/bench.py spice/second.py spice/pclock.inc tech/corners.txt $(SENREC)
 	$(ST) block-sim sh spice/run_block_bench.sh block/sim/$(1).yaml $(2) $(3) $(4) $(BB)/$(1)/sim/$(2).$(3).$(4) $(call bsim_net,$(1),$(2))
 endef
 $(foreach d,$(SIMD),$(foreach p,$(BSIM_PATHS),$(foreach x,$(BSIM_POINTS),$(eval $(call BSIM_RUN,$(d),$(p),$(word 1,$(subst :, ,$(x))),$(word 2,$(subst :, ,$(x))))))))
@@ -275,6 +275,6 @@ clean:
 # make leaves up to date keep their line in their run folder, gate.log)
 GATE_LOGS = '$(B)/gates/*.log' $(B)/unit.log $(B)/faults.log $(B)/lvs-only.log $(B)/spice-test.log $(B)/lef-test.log \
             $(B)/xor.log $(B)/straps.log $(B)/block.log $(B)/block-sim.log $(B)/gen.log '$(B)/spice/*/gate.log' '$(B)/spice/post/*/gate.log'
-gates: $(SENREC) $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds $(B)/ecrl_and2/pins.result lib/senrec.lef \
+gates: $(SENREC) $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds $(B)/ecrl_inv/pex/ecrl_inv.pex.sp $(B)/ecrl_and2/pins.result lib/senrec.lef \
        $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) $(foreach c,$(TWINS),$(B)/$(c)/$(c).plan.json) scripts/readme_figures.py
 	$(ST) gates env SHARED=$(SHARED) bash tests/run_gates.sh $(SENREC) $(B) 2>&1 | tee $(B)/gates.txt; exit $${PIPESTATUS[0]}

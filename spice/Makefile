@@ -18,9 +18,9 @@ FAULTS  := $(foreach b,$(SWAP),$(OUT)/$(b).mos_tt.swap/caught) \
            $(foreach b,$(ISO),$(OUT)/$(b).mos_tt.iso/caught)
 SELF    := $(basename $(notdir $(wildcard $(ROOT)/tests/cases/circuits/*.expect)))
 
-.PHONY: test runs faults selftest report clean
-test: runs faults selftest
-	@echo "spice test: all $(words $(RUNS)) runs, $(words $(FAULTS)) faults and $(words $(SELF)) self-tests passed"
+.PHONY: test runs faults selftest report clean ka
+test: runs faults selftest ka
+	@echo "spice test: all $(words $(RUNS)) runs, $(words $(FAULTS)) faults, $(words $(SELF)) self-tests and $(words $(KA)) known answers passed"
 
 runs: $(RUNS)
 faults: $(FAULTS)
@@ -30,19 +30,42 @@ $(SENREC):
 	cmake --build $(ROOT)/build/cmake -j8
 
 # a nominal run must pass (exit 0)
-$(OUT)/%/ok: $(SENREC) bench.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v
+$(OUT)/%/ok: $(SENREC) bench.py second.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v
 	@b=$$(echo $* | cut -d. -f1); c=$$(echo $* | cut -d. -f2); \
 	mkdir -p $(OUT) && cd $(ROOT) && SENREC=$(SENREC) sh spice/run_bench.sh spice/benches/$$b.yaml $$c none $(OUT)/$* > $(OUT)/$*.log 2>&1; rc=$$?; \
 	tail -1 $(OUT)/$*.log; \
 	if [ $$rc -ne 0 ]; then cat $(OUT)/$*.log; echo "FAILED: $* (exit $$rc)"; exit 1; fi; touch $@
 
 # a fault run must be caught by the harness: exit 3 (functional failure), not a broken run
-$(OUT)/%/caught: $(SENREC) bench.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v
+$(OUT)/%/caught: $(SENREC) bench.py second.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v
 	@b=$$(echo $* | cut -d. -f1); c=$$(echo $* | cut -d. -f2); f=$$(echo $* | cut -d. -f3); \
 	mkdir -p $(OUT) && cd $(ROOT) && SENREC=$(SENREC) sh spice/run_bench.sh spice/benches/$$b.yaml $$c $$f $(OUT)/$* > $(OUT)/$*.log 2>&1; rc=$$?; \
 	tail -1 $(OUT)/$*.log; \
 	if [ $$rc -ne 3 ]; then cat $(OUT)/$*.log; echo "FAULT NOT CAUGHT: $* (exit $$rc, want 3)"; exit 1; fi; \
 	mkdir -p $(dir $@); echo "ok   caught: $* (gate fault-sch/$*)" | tee $(dir $@)gate.log; touch $@
+
+# known answers (ka.py): a power-clock of pclock.inc into R and C, whose figures have a closed form;
+# senrec measure and the second code path (second.py) each within 0.5 % of it on every figure (the
+# tolerance the given case c-delay-ka states for a sampled trapezoid). Points P:k:T:R:C:Vdd, both
+# clockings, phases 0 to 5, RC/T from 0.05 to 1
+KA      := 4:1:10n:100k:10f:1.2 4:3:100n:200k:50f:1.08 6:2:3n:20k:20f:1.2 6:5:1n:100k:10f:1.2 \
+           4:0:30n:10k:100f:1.32 4:2:1u:1meg:50f:1.2
+KAW     := 0.005
+kaname   = $(subst :,_,$(1))
+define KARUN
+$(OUT)/ka/$(call kaname,$(1))/ok: $(SENREC) ka.py second.py pclock.inc spiceinit.sh
+	@d=$(OUT)/ka/$(call kaname,$(1)); rm -rf $$$$d; mkdir -p $$$$d; set -- $(subst :, ,$(1)); \
+	python3 ka.py deck --P $$$$1 --k $$$$2 --T $$$$3 --R $$$$4 --C $$$$5 --vdd $$$$6 --out $$$$d > $$$$d/ka.log 2>&1 && \
+	sh spiceinit.sh > $$$$d/.spiceinit && (cd $$$$d && ngspice -b deck.sp > ngspice.log 2>&1) && \
+	$(SENREC) measure --spec $$$$d/measure.txt --wave $$$$d/wave.txt --out $$$$d/measure.result >> $$$$d/ka.log 2>&1 && \
+	python3 second.py figures $$$$d/meas.txt --out $$$$d/second.result >> $$$$d/ka.log 2>&1 || { cat $$$$d/ka.log; echo "KA $(1): the run failed"; exit 1; }; \
+	for r in measure second; do $(SENREC) agree --within $(KAW) --keys $$$$(python3 ka.py keys) $$$$d/expect.result $$$$d/$$$$r.result \
+	  > $$$$d/$$$$r.agree 2>&1 || { cat $$$$d/$$$$r.agree; echo "KA $(1): $$$$r differs from the closed form"; exit 1; }; done; \
+	echo "ok   known answer $(1) (P:k:T:R:C:Vdd): senrec measure and second.py within $(KAW) of the closed form on every figure (gate ka/$(call kaname,$(1)))" > $$@
+endef
+$(foreach p,$(KA),$(eval $(call KARUN,$(p))))
+ka: $(foreach p,$(KA),$(OUT)/ka/$(call kaname,$(p))/ok)
+	@cat $^ | tee $(OUT)/ka/gate.log
 
 # harness self-tests: tests/cases/circuits/NAME.{windows,wave,verilog,expect}
 selftest: $(SENREC)
@@ -88,7 +111,7 @@ PEX      = $(ROOT)/build/$(call cellof,$(1))/pex/$(call cellof,$(1)).pex.sp
 #        that fails must be listed in harness-unmet.txt, a listed one that passes fails the run)
 #   fail: the harness must fail (functional fault); unbalanced: the bound must break
 define POSTRUN
-$(POST)/$(1).$(2).$(3).$(4)/done: $(call PEX,$(1)) $(SENREC) bench.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v bounds.txt
+$(POST)/$(1).$(2).$(3).$(4)/done: $(call PEX,$(1)) $(SENREC) bench.py second.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v bounds.txt
 	@mkdir -p $(POST); cd $(ROOT) && \
 	BENCH_T=$(3) $(if $(and $(filter $(1),$(BAL)),$(filter 10n,$(3))),MAX_BALANCE=$(MAX_BALANCE)) SENREC=$(SENREC) \
 	  sh spice/run_bench.sh spice/benches/$(1).yaml $(2) $(4) $(POST)/$(1).$(2).$(3).$(4) $(call PEX,$(1)) \
@@ -141,16 +164,13 @@ KITSP   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.s
 # against lib/senrec.v at both corners: the post-layout function check of the static cells.
 CMOSREF := kit_inv1:$(KITSP):sg13g2_inv_1:A:Y:-:- kit_and2_1:$(KITSP):sg13g2_and2_1:A:X:B=1:- \
            inv:$(ROOT)/build/inv/pex/inv.pex.sp:inv:A:Y:-:inv buf:$(ROOT)/build/buf/pex/buf.pex.sp:buf:A:Y:-:buf
-# one static CMOS bench in the folder $(1): cmos_bench.py with the arguments $(2), ngspice and
-# senrec measure; it fails unless the output switches
-cmos_sim = rm -rf $(1) && mkdir -p $(1) && python3 cmos_bench.py $(2) --dir $(1) && sh spiceinit.sh > $(1)/.spiceinit && \
-	(cd $(1) && ngspice -b deck.sp > ngspice.log 2>&1) && \
-	$(SENREC) measure --spec $(1)/measure.txt --wave $(1)/wave.txt --out $(1)/measure.result && \
-	grep -q '^delay_count [1-9]' $(1)/measure.result
+# one static CMOS bench in the folder $(1): cmos_bench.py with the arguments $(2), ngspice, senrec
+# measure and the second code path (run_cmos.sh); it fails unless the output switches and the two agree
+cmos_sim = sh run_cmos.sh $(SENREC) $(1) $(2)
 define CMOSRUN
-$(POST)/cmos.$(1).$(6)/done: $(2) $(SENREC) cmos_bench.py $(ROOT)/lib/senrec.v
+$(POST)/cmos.$(1).$(6)/done: $(2) $(SENREC) cmos_bench.py run_cmos.sh second.py $(ROOT)/lib/senrec.v
 	@$(call cmos_sim,$(POST)/cmos.$(1).$(6),--netlist $(2) --cell $(3) --drive $(4) --out $(5) $(if $(7),--tie $(7)) --corner $(6) $(if $(8),--verilog $(8))) \
-	  || { echo "CMOS reference $(1) $(6): no output transition"; exit 1; }
+	  || { echo "CMOS reference $(1) $(6): the run failed (above)"; exit 1; }
 	$(if $(8),@d=$(POST)/cmos.$(1).$(6); iverilog -g2005 -o $$$$d/tb.vvp $$$$d/tb.v $(ROOT)/lib/senrec.v && (cd $$$$d && vvp -n tb.vvp > vvp.log) && \
 	  $(SENREC) sim-check --windows $$$$d/windows.txt --wave $$$$d/wave.txt --verilog $$$$d/verilog.txt --result $$$$d/result.txt \
 	  > $$$$d/check.log 2>&1; rc=$$$$?; cat $$$$d/check.log; [ $$$$rc = 0 ] || { echo "POST $(1) $(6): harness failed (exit $$$$rc)"; exit 1; })
@@ -226,7 +246,7 @@ TGT      := $(OUT)/targets
 nextof    = $(shell sed -n '/^next:/,$$p' pairs/$(1).yaml | sed -n 's/^ *cell: *//p' | head -1)
 # one pair run: cell, path (sch|magic), corner, T
 define PAIRRUN
-$(TGT)/$(1)/sim/pair-$(2).$(3).$(4)/done: pairs/$(1).yaml $(SENREC) bench.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v $(ROOT)/tech/corners.txt $(if $(filter magic,$(2)),$(call PEX,$(1)) $(call PEX,$(call nextof,$(1))),$(ROOT)/cells/$(1)/$(1).cdl $(ROOT)/cells/$(call nextof,$(1))/$(call nextof,$(1)).cdl)
+$(TGT)/$(1)/sim/pair-$(2).$(3).$(4)/done: pairs/$(1).yaml $(SENREC) bench.py second.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v $(ROOT)/tech/corners.txt $(if $(filter magic,$(2)),$(call PEX,$(1)) $(call PEX,$(call nextof,$(1))),$(ROOT)/cells/$(1)/$(1).cdl $(ROOT)/cells/$(call nextof,$(1))/$(call nextof,$(1)).cdl)
 	@d=$(TGT)/$(1)/sim/pair-$(2).$(3).$(4); rm -rf $$$$d; mkdir -p $$$$d; cd $(ROOT) && \
 	BENCH_T=$(4) SENREC=$(SENREC) sh spice/run_bench.sh spice/pairs/$(1).yaml $(3) none $$$$d \
 	  $(if $(filter magic,$(2)),$(call PEX,$(1)) $(if $(filter-out $(1),$(call nextof,$(1))),$(call PEX,$(call nextof,$(1))))) \
@@ -259,16 +279,16 @@ KIT6     := ecrl_inv:sg13g2_inv_1:A:001100110:Y ecrl_and2:sg13g2_and2_1:A,B:0011
 K6       = $(subst :, ,$(filter $(1):%,$(KIT6)))
 T6       := 10n 100n
 define SIXRUN
-$(TGT)/$(1)/sim/magic.typ_1p20V_25C.$(2)/done: $(call PEX,$(1)) $(SENREC) bench.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v $(ROOT)/tech/corners.txt Makefile
+$(TGT)/$(1)/sim/magic.typ_1p20V_25C.$(2)/done: $(call PEX,$(1)) $(SENREC) bench.py second.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v $(ROOT)/tech/corners.txt Makefile
 	@d=$(TGT)/$(1)/sim/magic.typ_1p20V_25C.$(2); rm -rf $$$$d; mkdir -p $$$$d; cd $(ROOT) && \
 	BENCH_T=$(2) BENCH_DATA=$(word 4,$(call K6,$(1))) SENREC=$(SENREC) sh spice/run_bench.sh spice/benches/$(1).yaml typ_1p20V_25C none $$$$d $(call PEX,$(1)) > $$$$d.log 2>&1 \
 	  || { cat $$$$d.log; echo "SIX $(1) T=$(2): the harness or the run failed"; exit 1; }; \
 	echo "alone $(1) typ T=$(2): $$$$(tail -1 $$$$d.log | sed 's/ (drawn.*)//')"; touch $$@
-$(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2)/done: $(KITSP) $(SENREC) cmos_bench.py bench.py $(ROOT)/tech/corners.txt Makefile
+$(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2)/done: $(KITSP) $(SENREC) cmos_bench.py run_cmos.sh second.py bench.py $(ROOT)/tech/corners.txt Makefile
 	@$(call cmos_sim,$(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2),--netlist $(KITSP) --cell $(word 2,$(call K6,$(1))) \
 	  $(foreach p,$(subst $(comma), ,$(word 3,$(call K6,$(1)))),--drive $(p)) \
 	  $(foreach x,$(subst $(comma), ,$(word 4,$(call K6,$(1)))),--data $(x)) --out $(word 5,$(call K6,$(1))) \
-	  --corner typ_1p20V_25C --T $(2)) || { echo "KIT $(1) T=$(2): no output transition"; exit 1; }
+	  --corner typ_1p20V_25C --T $(2)) || { echo "KIT $(1) T=$(2): the run failed (above)"; exit 1; }
 	@rm -f $(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2)/wave.txt; touch $$@
 $(TGT)/$(1)/sim/six-data.$(2): $(TGT)/$(1)/sim/magic.typ_1p20V_25C.$(2)/done $(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2)/done six_data.py
 	@python3 six_data.py $(TGT)/$(1)/sim/magic.typ_1p20V_25C.$(2)/measure.txt $(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2)/measure.txt \

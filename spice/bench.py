@@ -24,7 +24,8 @@ devices (iso, dummy, cut) find the extracted devices by their connections
   iso    the isolation devices' gates tied off (spec `iso: {DEV: NET}`)
   dummy  the devices of one constant-capacitance (dummy) branch deleted (`dummy: [DEV..]`)
   cut    one terminal of some devices moved to a floating node (`cut: {DEV: d|g|s}`)
-Besides deck.sp, tb.v and windows.txt it writes measure.txt for `senrec measure`.
+Besides deck.sp, tb.v and windows.txt it writes measure.txt for `senrec measure`; the deck has
+ngspice measure the same figures itself into meas.txt (spice/second.py, the second code path).
 --data gives the data inputs' bits in place of the spec's (one --data per data input, in the spec's
 order; an input that follows another takes its bits) and one cycle per bit: the specification §6
 runs give the cell the same data as the kit's cell (spice/Makefile KIT6).
@@ -45,6 +46,9 @@ import subprocess
 import sys
 
 import yaml
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import second  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -513,12 +517,36 @@ def main():
     for pin, nz in (spec.get('noise') or {}).items():
         deck += noise_source(pin, nz, tstop_of(cycles, tm, outputs, T))
 
+    # measure spec for `senrec measure` (post-layout energy, recovery, delay, balance)
+    m = ['cell %s' % cell, 'corner %s' % a.corner, 'fault %s' % a.fault, 'vdd %g' % VDD, 'T %g' % T,
+         'period_T %d' % tm.P, 'hold_T %d' % tm.H, 'cycles %d' % cycles, 'skip %d' % skip]
+    for node, cur in power:
+        m.append('line v(%s) %s %s' % (node, cur, roles[node]))
+    for o in outputs:
+        m.append('output %d %s' % (int(o['phase']), ' '.join(o['pins'])))
+    for c in range(cycles):
+        b = ''
+        # the data the cell computes on: dual-rail inputs (a static CMOS input only when there
+        # is no dual-rail one, e.g. the converter); control lines (lpal's mode) are not data
+        # an input that `follows` another (nsrb_buf's z: the next stage's output, the same value
+        # by construction) is not an independent data input
+        # (nor are the driven cell's other inputs in a pair bench)
+        for inp in data_inputs(inputs):
+            b += bits(inp['data'])[c]
+        for inp in inputs:
+            if inp.get('kind') == 'amp':
+                b += '1' if float(inp['data'][c]) >= float(inp['trip']) else '0'
+        if b and '-' not in b:
+            m.append('cycledata %d %s' % (c, b))
+
     tstop = tstop_of(cycles, tm, outputs, T)
     vecs = []
     for o in outputs:
         vecs += ['v(%s)' % p for p in o['pins']]
     for node, cur in power:
         vecs += ['v(%s)' % node, cur]
+    probes, meas = second.control(m, os.path.abspath(os.path.join(a.out, 'meas.txt')))
+    deck += probes
     # reltol 1e-5: at 1e-4 conv_dr2c's T = 100 ns energy moved 2.6 % with the order of the extracted
     # capacitors alone (484.5 / 471.9 fJ); at 1e-5 the two orders agree within 0.05 % (500.6 / 500.8)
     deck.append('.options reltol=1e-5')
@@ -527,11 +555,9 @@ def main():
     deck.append('set wr_vecnames')
     deck.append('tran %g %g 0 %g' % (T / 200, tstop, T / 100))
     deck.append('wrdata %s %s' % (os.path.abspath(os.path.join(a.out, 'wave.txt')), ' '.join(vecs)))
-    if nxt:
-        # a pair bench: ngspice integrates every line itself too (meas.txt), the second code path
-        # that run_bench.sh holds `senrec measure` to (`senrec agree`)
-        import blockspec
-        deck += blockspec.meas_control(power, e_from, e_to, e_cycles, os.path.abspath(os.path.join(a.out, 'meas.txt')))
+    # every bench: ngspice measures the run itself too (meas.txt), the second code path that
+    # run_bench.sh holds `senrec measure` to (spice/second.py, `senrec agree`)
+    deck += meas
     deck.append('.endc')
     deck.append('.end')
     open(os.path.join(a.out, 'deck.sp'), 'w').write('\n'.join(deck) + '\n')
@@ -562,27 +588,6 @@ def main():
             w.append('window %d %g %g %s' % (c, t0 + margin, t1 - margin, ' '.join(o['pins'])))
     open(os.path.join(a.out, 'windows.txt'), 'w').write('\n'.join(w) + '\n')
 
-    # measure spec for `senrec measure` (post-layout energy, recovery, delay, balance)
-    m = ['cell %s' % cell, 'corner %s' % a.corner, 'fault %s' % a.fault, 'vdd %g' % VDD, 'T %g' % T,
-         'period_T %d' % tm.P, 'hold_T %d' % tm.H, 'cycles %d' % cycles, 'skip %d' % skip]
-    for node, cur in power:
-        m.append('line v(%s) %s %s' % (node, cur, roles[node]))
-    for o in outputs:
-        m.append('output %d %s' % (int(o['phase']), ' '.join(o['pins'])))
-    for c in range(cycles):
-        b = ''
-        # the data the cell computes on: dual-rail inputs (a static CMOS input only when there
-        # is no dual-rail one, e.g. the converter); control lines (lpal's mode) are not data
-        # an input that `follows` another (nsrb_buf's z: the next stage's output, the same value
-        # by construction) is not an independent data input
-        # (nor are the driven cell's other inputs in a pair bench)
-        for inp in data_inputs(inputs):
-            b += bits(inp['data'])[c]
-        for inp in inputs:
-            if inp.get('kind') == 'amp':
-                b += '1' if float(inp['data'][c]) >= float(inp['trip']) else '0'
-        if b and '-' not in b:
-            m.append('cycledata %d %s' % (c, b))
     open(os.path.join(a.out, 'measure.txt'), 'w').write('\n'.join(m) + '\n')
 
     # Icarus testbench

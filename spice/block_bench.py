@@ -8,9 +8,9 @@ usage: block_bench.py SPEC --netlist NETLIST --corner CORNER --T 10n --out DIR
 SPEC is block/sim/<design>.yaml (spice/blockspec.py); NETLIST holds `.subckt <design>` with the
 block's ports (Magic's or klayout-pex's extraction, or the schematic); CORNER a row of
 tech/corners.txt. Writes into DIR:
-  deck.sp      the run; it writes wave.txt (ngspice wrdata) and meas.txt, the energy per cycle
-               and energy drawn per cycle integrated by ngspice itself (`meas ... integ`), the
-               second code path beside `senrec measure`
+  deck.sp      the run; it writes wave.txt (ngspice wrdata) and meas.txt, ngspice's own
+               measurements of every figure `senrec measure` gives (spice/second.py), the second
+               code path beside it
   windows.txt  the hold windows of the outputs (`senrec sim-check`)
   expect.txt   the function's output in every window ("sample CYCLE PIN BIT"), from the design's
                function (blockspec.expected), never from a simulation
@@ -27,6 +27,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blockspec  # noqa: E402
+import second  # noqa: E402
 from bench import Timing, steps  # noqa: E402
 
 HERE = blockspec.HERE
@@ -105,11 +106,17 @@ def main():
     vecs = ['v(%s)' % p for o in spec['outputs'] for p in o['pins']]
     for node, cur, _ in lines:
         vecs += ['v(%s)' % node, cur]
+    m = ['cell %s' % design, 'corner %s' % a.corner, 'fault none', 'vdd %g' % vdd, 'T %g' % T,
+         'period_T %d' % P, 'hold_T %d' % tm.H, 'cycles %d' % cycles, 'skip %d' % skip]
+    m += ['line v(%s) %s %s' % (node, cur, role) for node, cur, role in lines]
+    m += ['output %d %s' % (int(o['phase']), ' '.join(o['pins'])) for o in spec['outputs']]
+    probes, meas = second.control(m, os.path.join(out, 'meas.txt'))
+    d += probes
     d += ['.options reltol=1e-5', '.control', 'set wr_singlescale', 'set wr_vecnames',
           'tran %g %g 0 %g' % (T / 200, tstop, T / 100),
           'wrdata %s %s' % (os.path.join(out, 'wave.txt'), ' '.join(vecs))]
     # the second code path: ngspice integrates each line's v*i itself over the measured cycles
-    d += blockspec.meas_control([(node, cur) for node, cur, _ in lines], ta, tb, nc, os.path.join(out, 'meas.txt'))
+    d += meas
     d += ['.endc', '.end']
     with open(os.path.join(out, 'deck.sp'), 'w') as f:
         f.write('\n'.join(d) + '\n')
@@ -135,10 +142,6 @@ def main():
     with open(os.path.join(out, 'expect.txt'), 'w') as f:
         f.write('\n'.join(e) + '\n')
 
-    m = ['cell %s' % design, 'corner %s' % a.corner, 'fault none', 'vdd %g' % vdd, 'T %g' % T,
-         'period_T %d' % P, 'hold_T %d' % tm.H, 'cycles %d' % cycles, 'skip %d' % skip]
-    m += ['line v(%s) %s %s' % (node, cur, role) for node, cur, role in lines]
-    m += ['output %d %s' % (int(o['phase']), ' '.join(o['pins'])) for o in spec['outputs']]
     with open(os.path.join(out, 'measure.txt'), 'w') as f:
         f.write('\n'.join(m) + '\n')
 

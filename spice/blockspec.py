@@ -137,24 +137,6 @@ def load(path):
     return spec
 
 
-def meas_control(lines, ta, tb, nc, path):
-    """ngspice control lines that integrate each line's v*i over [ta, tb] itself (`meas ... integ`),
-    the second code path beside `senrec measure`, and write the energy per cycle (net and drawn)
-    and each line's net to PATH; lines are (node, current vector) of sources delivering -v*i."""
-    d = []
-    for n, (node, cur) in enumerate(lines):
-        d += ['let p%d = v(%s) * (-%s)' % (n, node, cur), 'let q%d = p%d * (p%d gt 0)' % (n, n, n),
-              'meas tran net%d integ p%d from=%g to=%g' % (n, n, ta, tb),
-              'meas tran in%d integ q%d from=%g to=%g' % (n, n, ta, tb)]
-    d.append('let e_cycle = (%s) / %d' % (' + '.join('net%d' % n for n in range(len(lines))), nc))
-    d.append('let e_in = (%s) / %d' % (' + '.join('in%d' % n for n in range(len(lines))), nc))
-    d.append('echo "e_cycle $&e_cycle" > %s' % path)
-    d.append('echo "e_in $&e_in" >> %s' % path)
-    for n, (node, _) in enumerate(lines):
-        d += ['let ln%d = net%d / %d' % (n, n, nc), 'echo "line %s $&ln%d" >> %s' % (node, n, path)]
-    return d
-
-
 def expected(spec):
     """The function's output bit per data cycle: {cycle: bit}."""
     fn = spec['function']

@@ -11,7 +11,8 @@ One cycle is 4 T (the four-phase period). The n-th --drive pin gets bit c of the
 (c+1)*4T + T/2 with 50 ps edges (one --data for several pins: the same bits on each); other
 inputs are tied (--tie). C is a cornerMOSlv.lib section (Vdd 1.2 V) or a corner of
 specification §3 (tech/corners.txt: models, Vdd and temperature). Writes DIR/deck.sp and
-DIR/measure.txt (static lines and 'edge' = the input's 50 % points) for `senrec measure`.
+DIR/measure.txt (static lines and 'edge' = the input's 50 % points) for `senrec measure`; the deck
+also writes DIR/meas.txt, ngspice's own measurements of the same figures (spice/second.py).
 With --verilog MODULE (one of our cells) it also writes DIR/windows.txt and DIR/tb.v: the
 Verilog model driven with the same data, sampled in the middle of each cycle's settled window
 (from T after the input edge to T/2 before the next), for `senrec sim-check` (post-layout
@@ -23,6 +24,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bench import corner_of, si, subckt_pins  # noqa: E402
+import second  # noqa: E402
 
 VDD = 1.2
 
@@ -81,23 +83,26 @@ def main():
         vecs += ['v(%s)' % p, 'i(vtie_%s)' % p.lower()]
     d.append('XDUT %s %s' % (' '.join(pins), a.cell))
     d.append('CL %s 0 %s' % (a.out, a.load))
-    tstop = (cycles + 1) * P * T + P * T
-    d += ['.options reltol=1e-5', '.control', 'set wr_singlescale', 'set wr_vecnames',
-          # 5 ps steps at T = 10 ns; at longer cycles the quiet time between edges takes longer
-          # steps (ngspice breaks at every PWL corner, so the 50 ps edges are still resolved)
-          'tran %g %g 0 %g' % (1e-12, tstop, 5e-12 * max(1.0, T / 10e-9)),
-          'wrdata %s %s' % (os.path.abspath(os.path.join(a.dir, 'wave.txt')), ' '.join(vecs)),
-          '.endc', '.end']
-    open(os.path.join(a.dir, 'deck.sp'), 'w').write('\n'.join(d) + '\n')
     m = ['cell %s' % a.cell, 'corner %s' % a.corner, 'fault none', 'vdd %g' % VDD, 'T %g' % T,
          'period_T %d' % P, 'hold_T 1', 'cycles %d' % cycles, 'skip 1',
-         'edge %g %g' % (edges[0], P * T), 'line v(VDD) i(vvdd) static']
+         'edge %.9g %.9g' % (edges[0], P * T), 'line v(VDD) i(vvdd) static']
     m += ['line v(%s) i(vin_%s) static' % (p, p.lower()) for p in a.drive]
     for p in ties:
         m.append('line v(%s) i(vtie_%s) static' % (p, p.lower()))
     m.append('output 0 %s' % a.out)
     for c in range(cycles):
         m.append('cycledata %d %s' % (c, ''.join(data[c] for data in datas)))
+    # ngspice measures the same figures itself (meas.txt, spice/second.py): the delay from the driven
+    # inputs' own crossings
+    probes, meas = second.control(m, os.path.abspath(os.path.join(a.dir, 'meas.txt')), origins=a.drive)
+    d += probes
+    tstop = (cycles + 1) * P * T + P * T
+    d += ['.options reltol=1e-5', '.control', 'set wr_singlescale', 'set wr_vecnames',
+          # 5 ps steps at T = 10 ns; at longer cycles the quiet time between edges takes longer
+          # steps (ngspice breaks at every PWL corner, so the 50 ps edges are still resolved)
+          'tran %g %g 0 %g' % (1e-12, tstop, 5e-12 * max(1.0, T / 10e-9)),
+          'wrdata %s %s' % (os.path.abspath(os.path.join(a.dir, 'wave.txt')), ' '.join(vecs))] + meas + ['.endc', '.end']
+    open(os.path.join(a.dir, 'deck.sp'), 'w').write('\n'.join(d) + '\n')
     open(os.path.join(a.dir, 'measure.txt'), 'w').write('\n'.join(m) + '\n')
     if a.verilog:
         if len(a.drive) != 1:

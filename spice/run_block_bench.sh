@@ -6,8 +6,9 @@
 #   senrec sim-check  the outputs in every hold window against the design's function and the levels
 #                     (>= 0.9 Vdd, <= 0.1 Vdd): OUTDIR/function holds PASS or FAIL, OUTDIR/check.log why
 #   senrec measure    energy per cycle, drawn, recovered fraction, ramps/holds: OUTDIR/measure.result
-#   senrec agree      ngspice's own integrals (meas.txt) against senrec measure's, within 1 %: the
-#                     maths of two code paths on the same run (OUTDIR/agree.log)
+#   senrec agree      every figure of senrec measure against ngspice's own measurements of the same
+#                     run (meas.txt, combined by spice/second.py into OUTDIR/second.result), within
+#                     1 %: two code paths on the same run (OUTDIR/agree.log)
 # Exit 0 when the run was made, checked and measured (a function failure is recorded, not an exit:
 # tests/run_block_sim.sh judges it), 2 when the run itself broke, 3 when the two maths disagree.
 set -u
@@ -29,7 +30,10 @@ rc=$?
 case $rc in 0) echo PASS > "$out/function" ;; 3) echo FAIL > "$out/function" ;; *) cat "$out/check.log"; exit 2 ;; esac
 "$senrec" measure --spec "$out/measure.txt" --wave "$out/wave.txt" --out "$out/measure.result" > "$out/measure.log" 2>&1 \
     || { cat "$out/measure.log"; exit 2; }
-"$senrec" agree --within 0.01 --keys e_cycle,e_in "$out/measure.result" "$out/meas.txt" > "$out/agree.log" 2>&1
+python3 "$here/second.py" figures "$out/meas.txt" --out "$out/second.result" > "$out/second.log" 2>&1 \
+    || { cat "$out/second.log"; echo "the second code path could not read ngspice's measurements: $out"; exit 2; }
+"$senrec" agree --within 0.01 --floor 1e-18 --keys "$(python3 "$here/second.py" keys)" --rows data "$out/measure.result" "$out/second.result" \
+    > "$out/agree.log" 2>&1
 arc=$?
 [ $arc = 0 ] || [ $arc = 3 ] || { cat "$out/agree.log"; exit 2; }
 echo "$(basename "$out"): $(cat "$out/function"), $(tail -1 "$out/check.log" | cut -c1-160)"

@@ -19,6 +19,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blockspec  # noqa: E402
+import second  # noqa: E402
 
 KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2', 'libs.ref', 'sg13g2_stdcell', 'spice',
                    'sg13g2_stdcell.spice')
@@ -81,13 +82,20 @@ def main():
     vecs = ['v(%s)' % dst]
     for node, cur in lines:
         vecs += ['v(%s)' % node, cur]
+    m = ['cell %s' % kind, 'corner %s' % a.corner, 'fault none', 'vdd %g' % vdd, 'T %g' % T, 'period_T %d' % P,
+         'hold_T 1', 'cycles %d' % cycles, 'skip %d' % skip, 'edge %.9g %.9g' % (edge0 + EDGE / 2, P * T)]
+    m += ['line v(%s) %s static' % (node, cur) for node, cur in lines]
+    m.append('output 0 %s' % dst)
+    # the delay's origin: the clock's own rising crossing
+    probes, meas = second.control(m, os.path.join(out, 'meas.txt'), origins=['clk'])
+    d += probes
     # Gear integration: with the trapezoidal rule the supply and clock currents ring (their sign
     # alternating every step, +-0.1 to 0.4 uA) through the long steps between the edges at T = 1 us,
     # which moved the net energy by 3 % between two integrations of the same run
     d += ['.options reltol=1e-5 method=gear', '.control', 'set wr_singlescale', 'set wr_vecnames',
           'tran %g %g 0 %g' % (1e-12, tstop, T / 50),
           'wrdata %s %s' % (os.path.join(out, 'wave.txt'), ' '.join(vecs))]
-    d += blockspec.meas_control(lines, ta, tb, nc, os.path.join(out, 'meas.txt'))
+    d += meas
     d += ['.endc', '.end']
     with open(os.path.join(out, 'deck.sp'), 'w') as f:
         f.write('\n'.join(d) + '\n')
@@ -103,10 +111,6 @@ def main():
         f.write('\n'.join(w) + '\n')
     with open(os.path.join(out, 'expect.txt'), 'w') as f:
         f.write('\n'.join('sample %d %s %d' % (c, dst, want[c]) for c in range(cycles)) + '\n')
-    m = ['cell %s' % kind, 'corner %s' % a.corner, 'fault none', 'vdd %g' % vdd, 'T %g' % T, 'period_T %d' % P,
-         'hold_T 1', 'cycles %d' % cycles, 'skip %d' % skip, 'edge %g %g' % (edge0 + EDGE / 2, P * T)]
-    m += ['line v(%s) %s static' % (node, cur) for node, cur in lines]
-    m.append('output 0 %s' % dst)
     with open(os.path.join(out, 'measure.txt'), 'w') as f:
         f.write('\n'.join(m) + '\n')
 

@@ -156,6 +156,14 @@ g=tests/cases/targets
 expect "agree: 1.99 % apart within 2 % (gate agree-cmd/inside)" 0 "agree e_cycle" "$senrec" agree --within 0.02 --keys e_cycle,e_in $g/a.result $g/b_inside.result
 expect "agree: 2.01 % apart past 2 % (gate agree-cmd/past)" 3 "DISAGREE e_cycle: 1e-13 against 9.799e-14, 2.01 % apart" "$senrec" agree --within 0.02 --keys e_cycle,e_in $g/a.result $g/b_past.result
 expect "agree: a key missing" 1 "b_nokey.result:1: no 'e_cycle' line" "$senrec" agree --within 0.02 --keys e_cycle $g/a.result $g/b_nokey.result
+# its rows (--rows: "KEY NAME V.."), floors (--floor, KEY:FLOOR) and their bad inputs
+printf 'data 0>1 1e-14 2e-15 3\n' > "$out/rows_a.result"; printf 'data 0>1 1e-14 2e-15\n' > "$out/rows_b.result"
+printf 'data 0>1 1e-14 2e-15 3\ndata 0>1 1e-14 2e-15 3\n' > "$out/rows_twice.result"
+expect "agree: rows of different lengths" 1 "rows_b.result:1: row 'data 0>1' has 2 values" "$senrec" agree --within 0.01 --rows data "$out/rows_a.result" "$out/rows_b.result"
+expect "agree: a row given twice" 1 "rows_twice.result:2: row 'data 0>1' given twice" "$senrec" agree --within 0.01 --rows data "$out/rows_a.result" "$out/rows_twice.result"
+expect "agree: equal rows" 0 "agree data 0>1 [3]: 3 against 3" "$senrec" agree --within 0.01 --rows data "$out/rows_a.result" "$out/rows_a.result"
+expect "agree: a negative floor" 1 "--floor must not be negative" "$senrec" agree --within 0.01 --floor -1 --keys e_cycle $g/a.result $g/a.result
+expect "agree: a key's floor not a number" 1 "agree --keys e_cycle:x: the floor: 'x' is not a number" "$senrec" agree --within 0.01 --keys e_cycle:x $g/a.result $g/a.result
 # senrec targets (the specification's targets against the unmet list): synthetic runs of design d
 # with each kind of target at its limit (met) and just past it (unmet), one at a time
 runs() {  # DIR FUNCTION E(1u)/E(10n) E(10n)/E(static) RECOVERED

@@ -18,6 +18,7 @@
 #include <fstream>
 #include <set>
 #include <sstream>
+#include <vector>
 
 using namespace senrec;
 
@@ -113,35 +114,115 @@ static KeyValues read_result(const std::string& path) {
 }
 
 // senrec agree: the same figures from two code paths (e.g. `senrec measure` and ngspice's own
-// integrals, or two extractions) within a relative tolerance: |a - b| <= within * max(|a|, |b|).
-// Exit 0 all agree, 3 any key disagrees, 1 bad input (a value or --within not a finite number
-// among them). A relative difference that is not finite (two values out of range) disagrees: 3.
+// measurements combined by spice/second.py, or two extractions) within a relative tolerance:
+// |a - b| <= within * max(|a|, |b|), or |a - b| <= floor (--floor, default 0: for figures that are
+// physically nil, a leakage energy of 1e-19 J, whose relative difference means nothing). --keys names single-value keys (the first value of each);
+// --rows K names rows "K NAME V1 V2 .." (a measure result's `data CLASS Q E N`): the same NAMEs in
+// both files, each value of each row within the tolerance, a NAME in one file alone disagrees.
+// Exit 0 all agree, 3 any key or row disagrees, 1 bad input (a value or --within not a finite
+// number among them, a row with no values, or rows of different lengths).
+// A relative difference that is not finite (two values out of range) disagrees: 3.
+namespace {
+struct Rows {
+    std::map<std::string, std::pair<std::vector<double>, int>> rows;  // name -> (values, line)
+};
+Rows read_rows(const std::string& path, const std::string& key) {
+    Rows r;
+    read_key_lines(path, "result", [&](const KeyLine& kl) {
+        if (kl.key != key) return;
+        std::string name, v;
+        if (!(kl.ss >> name)) kl.fail("a '" + key + "' row without a name");
+        std::vector<double> vals;
+        while (kl.ss >> v) {
+            double x;
+            NumberRead nr = read_number(v, &x);
+            if (nr == NumberRead::not_a_number) kl.fail("row '" + key + " " + name + "': '" + v + "' is not a number");
+            if (nr == NumberRead::not_finite) kl.fail("row '" + key + " " + name + "': '" + v + "' is not a finite number");
+            vals.push_back(x);
+        }
+        if (vals.empty()) kl.fail("row '" + key + " " + name + "' has no value");
+        if (r.rows.count(name)) kl.fail("row '" + key + " " + name + "' given twice");
+        r.rows[name] = {vals, kl.n};
+    });
+    return r;
+}
+}  // namespace
+
 int cmd_agree(const std::vector<std::string>& args) {
-    auto o = parse_options("agree", args, {"--within", "--keys"});
-    if (o.get("--within").empty() || o.get("--keys").empty() || o.positional.size() != 2)
-        throw Error("agree: usage --within X --keys K[,K..] A B");
+    auto o = parse_options("agree", args, {"--within", "--keys", "--rows", "--floor"});
+    if (o.get("--within").empty() || (o.get("--keys").empty() && o.get("--rows").empty()) || o.positional.size() != 2)
+        throw Error("agree: usage --within X [--floor ABS] --keys K[:FLOOR][,K..] [--rows K[,K..]] A B");
     double within = number(o.get("--within"), "agree --within");
     if (!(within > 0 && within < 1)) throw Error("agree: --within must lie between 0 and 1, got " + o.get("--within"));
-    auto a = read_key_values(o.positional[0], "result"), b = read_key_values(o.positional[1], "result");
-    std::vector<std::string> keys;
-    std::stringstream ks(o.get("--keys"));
-    for (std::string k; std::getline(ks, k, ',');)
-        if (!k.empty()) keys.push_back(k);
+    const double floor = o.get("--floor").empty() ? 0.0 : number(o.get("--floor"), "agree --floor");
+    if (!(floor >= 0)) throw Error("agree: --floor must not be negative, got " + o.get("--floor"));
+    auto split = [](const std::string& s) {
+        std::vector<std::string> out;
+        std::stringstream ks(s);
+        for (std::string k; std::getline(ks, k, ',');)
+            if (!k.empty()) out.push_back(k);
+        return out;
+    };
     int bad = 0;
-    for (const auto& k : keys) {
-        double x = a.num(k), y = b.num(k);
+    // one comparison: a line per pair of values
+    auto compare = [&](const std::string& what, double x, double y, double floor) {
         double m = std::max(std::fabs(x), std::fabs(y));
         double rel = m > 0 ? std::fabs(x - y) / m : 0.0;
         if (!std::isfinite(rel)) {
             ++bad;
             std::printf("DISAGREE %s: %.6g against %.6g, their relative difference is not a finite number (within %.2f %%)\n",
-                        k.c_str(), x, y, 100 * within);
-            continue;
+                        what.c_str(), x, y, 100 * within);
+            return;
         }
         bool ok = rel <= within;  // false for a NaN too (caught above with its own line)
-        bad += !ok;
-        std::printf("%s %s: %.6g against %.6g, %.2f %% apart (within %.2f %%)\n", ok ? "agree" : "DISAGREE", k.c_str(), x,
-                    y, 100 * rel, 100 * within);
+        bool nil = !ok && std::fabs(x - y) <= floor;
+        bad += !(ok || nil);
+        if (nil)
+            std::printf("agree %s: %.6g against %.6g, %.3g apart (within the floor %.3g)\n", what.c_str(), x, y,
+                        std::fabs(x - y), floor);
+        else
+            std::printf("%s %s: %.6g against %.6g, %.2f %% apart (within %.2f %%)\n", ok ? "agree" : "DISAGREE", what.c_str(),
+                        x, y, 100 * rel, 100 * within);
+    };
+    auto keys = split(o.get("--keys"));
+    if (!keys.empty()) {
+        auto a = read_key_values(o.positional[0], "result"), b = read_key_values(o.positional[1], "result");
+        for (const auto& kf : keys) {
+            // KEY or KEY:FLOOR, the key's own floor in place of --floor
+            size_t colon = kf.find(':');
+            std::string k = kf.substr(0, colon);
+            double f = floor;
+            if (colon != std::string::npos) {
+                f = number(kf.substr(colon + 1), "agree --keys " + kf + ": the floor");
+                if (!(f >= 0)) throw Error("agree: --keys " + kf + ": the floor must not be negative");
+            }
+            compare(k, a.num(k), b.num(k), f);
+        }
+    }
+    for (const auto& k : split(o.get("--rows"))) {
+        auto a = read_rows(o.positional[0], k), b = read_rows(o.positional[1], k);
+        for (const auto& ra : a.rows) {
+            auto rb = b.rows.find(ra.first);
+            if (rb == b.rows.end()) {
+                ++bad;
+                std::printf("DISAGREE %s %s: in %s (line %d), not in %s\n", k.c_str(), ra.first.c_str(),
+                            o.positional[0].c_str(), ra.second.second, o.positional[1].c_str());
+                continue;
+            }
+            const auto &va = ra.second.first, &vb = rb->second.first;
+            if (va.size() != vb.size())
+                throw Error(o.positional[1], rb->second.second, "row '" + k + " " + ra.first + "' has " + std::to_string(vb.size()) +
+                            " values, " + o.positional[0] + ":" + std::to_string(ra.second.second) + " has " + std::to_string(va.size()));
+            for (size_t i = 0; i < va.size(); ++i)
+                compare(k + " " + ra.first + " [" + std::to_string(i + 1) + "]", va[i], vb[i], floor);
+        }
+        for (const auto& rb : b.rows)
+            if (!a.rows.count(rb.first)) {
+                ++bad;
+                std::printf("DISAGREE %s %s: in %s (line %d), not in %s\n", k.c_str(), rb.first.c_str(),
+                            o.positional[1].c_str(), rb.second.second, o.positional[0].c_str());
+            }
+        if (a.rows.empty() && b.rows.empty()) std::printf("agree %s: no rows in either\n", k.c_str());
     }
     return bad ? 3 : 0;
 }

@@ -62,7 +62,7 @@ bound_of() {  # NAME VALUE FILE ID...
 # ---- the bounds, where production reads them ----
 MAX_BALANCE=$(sed -n 's/^MAX_BALANCE *= *\([^ #]*\).*/\1/p' spice/bounds.txt)
 MAX_FIT=$(sed -n 's/^MAX_FIT_RESIDUAL *= *\([^ #]*\).*/\1/p' spice/bounds.txt)
-AGREE_WITHIN=$(grep -ho 'agree --within [^ ]*' spice/run_bench.sh spice/run_block_bench.sh | awk '{print $3}' | sort -u)
+AGREE_WITHIN=$(grep -ho 'agree --within [^ ]*' spice/run_bench.sh spice/run_block_bench.sh spice/run_cmos.sh | awk '{print $3}' | sort -u)
 KPEX_WITHIN=$(sed -n 's/^KPEX_WITHIN=\([^ #]*\).*/\1/p' tests/run_block_sim.sh)
 # the specification's numbers the inputs are built at, and the step past and inside them
 SPEC_BALANCE=0.10 SPEC_FIT=0.30 SPEC_HIGH=0.9 SPEC_LOW=0.1 VDD=1.2 STEP=0.001

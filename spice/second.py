@@ -1,0 +1,405 @@
+#!/usr/bin/env python3
+"""The second code path of every figure `senrec measure` reports: ngspice measures the run itself
+(`meas tran ... integ` and `meas tran ... when`, on its own vectors), and this file combines what it
+measured into the same figures, for `senrec agree` to hold the two together.
+
+A bench script (bench.py, cmos_bench.py, block_bench.py, static_ref.py, ka_bench.py) builds the lines
+of its measure spec (the file `senrec measure` reads) and asks `control()` for the deck's part:
+  elements  netlist lines to add before .control: an unloaded probe of the power-clock of an
+            output's phase where the bench has no line of that phase (the delay's origin)
+  control   control lines that make ngspice write RAW (meas.txt): per line its energy in every
+            measured cycle and drawn over them, the energy of each part of a ramped line's own
+            phase (ramp up, hold, ramp down, low), its charge on each ramp up; per output pin the
+            first rising crossing of Vdd/2 after its phase's ramp starts, and the power-clock's own
+            rising crossing of Vdd/2 (the ramp midpoint, measured, not computed); on a static CMOS
+            bench the output's first crossing after each input edge and the driven inputs' own
+            crossings (the delay's origin)
+The windows come from the power-clock's definition (spice/pclock.inc: phase k's pulse starts
+rising at k T + n P T; data cycle c is period n = c + 1), not from `senrec measure`'s formulas.
+
+usage: second.py figures RAW --out RESULT
+       second.py keys        the single-value keys `senrec agree` compares (KEYS below)
+  reads RAW and writes RESULT with the keys of `senrec measure`'s result (e_cycle, e_in, e_up,
+  e_down, e_hold, e_low, e_static, recovered, ramp_return, q_pc, delay_mean, delay_max,
+  delay_count, balance) and its `data CLASS Q E N` rows. Exit 0 written; 2 RAW missing, garbled or
+  incomplete (file:line), nothing written.
+"""
+import argparse
+import math
+import os
+import sys
+
+# the keys `senrec agree` compares between `senrec measure`'s result and this file's (spice/run_bench.sh,
+# spice/run_block_bench.sh, spice/run_cmos.sh); the balance with a floor of 1e-4 (two values that
+# close agree): a schematic's balance is 1e-6 or less, where the six digits ngspice echoes a charge
+# with leave nothing to compare, and the reports give it to 1e-4 (two decimals of a per cent)
+KEYS = 'e_cycle,e_in,e_up,e_down,e_hold,recovered,ramp_return,q_pc,delay_mean,delay_max,delay_count,balance:1e-4'
+SPEC_KEYS = {'cell', 'corner', 'fault', 'vdd', 'T', 'period_T', 'hold_T', 'cycles', 'skip', 'line', 'output',
+             'cycledata', 'edge'}
+
+
+class Bad(Exception):
+    pass
+
+
+def parse_spec(lines, where='measure spec'):
+    """The measure spec's lines as a dict (the same keys `senrec measure` reads)."""
+    s = {'lines': [], 'outputs': [], 'cycledata': {}, 'edge': None, 'P': 4, 'H': 1, 'skip': 1}
+    for n, line in enumerate(lines, 1):
+        t = line.split()
+        if not t or t[0].startswith('#'):
+            continue
+        k = t[0]
+        if k not in SPEC_KEYS:
+            raise Bad('%s:%d: unknown line %r' % (where, n, line))
+        try:
+            if k == 'vdd':
+                s['vdd'] = float(t[1])
+            elif k == 'T':
+                s['T'] = float(t[1])
+            elif k == 'period_T':
+                s['P'] = int(t[1])
+            elif k == 'hold_T':
+                s['H'] = int(t[1])
+            elif k in ('cycles', 'skip'):
+                s[k] = int(t[1])
+            elif k == 'edge':
+                s['edge'] = (float(t[1]), float(t[2]))
+            elif k == 'line':
+                if t[3] == 'static' and len(t) == 4:
+                    s['lines'].append({'v': t[1], 'i': t[2], 'ramp': False})
+                elif t[3] == 'ramp' and len(t) == 6 and t[5] in ('pc', 'in'):
+                    s['lines'].append({'v': t[1], 'i': t[2], 'ramp': True, 'phase': int(t[4]), 'role': t[5]})
+                else:
+                    raise ValueError
+            elif k == 'output':
+                s['outputs'].append({'phase': int(t[1]), 'pins': t[2:]})
+                if len(t) < 3:
+                    raise ValueError
+            elif k == 'cycledata':
+                s['cycledata'][int(t[1])] = t[2]
+        except (ValueError, IndexError):
+            raise Bad('%s:%d: malformed %r line' % (where, n, k))
+    for k in ('vdd', 'T', 'cycles'):
+        if k not in s:
+            raise Bad('%s: no %r line' % (where, k))
+    if s['cycles'] <= s['skip']:
+        raise Bad('%s: cycles must exceed skip' % where)
+    return s
+
+
+def node(vcol):
+    """v(NODE) -> NODE"""
+    return vcol[2:-1] if vcol.startswith('v(') and vcol.endswith(')') else vcol
+
+
+def ramp_start(k, n, T, P):
+    """phase k's pulse in period n starts rising (pclock.inc: PULSE delay k T, period P T)"""
+    return (k + n * P) * T
+
+
+def window(cum, name, a, b, label, raw, of=None):
+    """control lines: the running integral CUM (or OF) read at A and B, their difference echoed"""
+    cum = of or cum
+    return ['meas tran %sa find %s at=%.9g' % (name, cum, a), 'meas tran %sb find %s at=%.9g' % (name, cum, b),
+            'let %s = %sb - %sa' % (name, name, name), 'echo "%s $&%s" >> %s' % (label, name, raw)]
+
+
+def control(spec_lines, raw, origins=None):
+    """(elements, control lines) that make ngspice write RAW for the bench whose measure spec is
+    SPEC_LINES. ORIGINS: a static CMOS bench's driven inputs (the nodes whose Vdd/2 crossing is the
+    delay's origin)."""
+    s = parse_spec(spec_lines)
+    T, P, H, vdd = s['T'], s['P'], s['H'], s['vdd']
+    skip, cycles = s['skip'], s['cycles']
+    nc = cycles - skip
+    ta, tb = (skip + 1) * P * T, (cycles + 1) * P * T
+    half = 0.5 * vdd
+    el, d = [], []
+    d.append('echo "vdd %.9g" > %s' % (vdd, raw))
+    d.append('echo "measured %d" >> %s' % (nc, raw))
+    for c in range(skip - 1, cycles):
+        if c in s['cycledata']:
+            d.append('echo "data %d %s" >> %s' % (c, s['cycledata'][c], raw))
+    for n, ln in enumerate(s['lines']):
+        name = node(ln['v'])
+        kind = 'ramp %d' % ln['phase'] if ln['ramp'] else 'static'
+        d.append('echo "kind %s %s" >> %s' % (name, kind, raw))
+        # the source delivers -v*i (ngspice's branch current flows into its + node); ngspice's
+        # running integrals (integ()) of power, its positive part and current, read at each
+        # window's ends (meas find ... at=) and subtracted in ngspice (echo keeps six digits)
+        d += ['let p%d = %s * (-%s)' % (n, ln['v'], ln['i']), 'let pp%d = p%d * (p%d gt 0)' % (n, n, n),
+              'let ep%d = integ(p%d)' % (n, n), 'let epp%d = integ(pp%d)' % (n, n),
+              'let eq%d = integ(-%s)' % (n, ln['i'])]
+        d += window('ep%d' % n, 'dr%d' % n, ta, tb, 'drawn %s' % name, raw, 'epp%d' % n)
+        for c in range(skip, cycles):
+            a, b = (c + 1) * P * T, (c + 2) * P * T
+            d += window('ep%d' % n, 'e%dc%d' % (n, c), a, b, 'e %s %d' % (name, c), raw)
+        if not ln['ramp']:
+            continue
+        k = ln['phase']
+        # the parts of the line's own phase inside [ta, tb]: every pulse from before the first
+        # measured period to after the last, each part cut to the measured time
+        m = 0
+        for per in range(0, cycles + 3):
+            u = ramp_start(k, per, T, P)
+            for part, a, b in (('up', u, u + T), ('hold', u + T, u + T + H * T), ('down', u + T + H * T, u + 2 * T + H * T),
+                               ('low', u + 2 * T + H * T, u + P * T)):
+                a, b = max(a, ta), min(b, tb)
+                if b - a > 1e-6 * T:
+                    d += window('ep%d' % n, 'w%dp%d' % (n, m), a, b, 'part %s %s' % (name, part), raw)
+                    m += 1
+        for c in range(skip, cycles):
+            u = ramp_start(k, c + 1, T, P)
+            d += window('eq%d' % n, 'q%dc%d' % (n, c), u, u + T, 'q %s %d %d' % (name, k, c), raw)
+    if s['edge'] is None:
+        # adiabatic: per output phase, the power-clock of that phase (or a probe of it)
+        refs = {}
+        for ln in s['lines']:
+            if ln['ramp'] and ln['role'] == 'pc':
+                refs.setdefault(ln['phase'], node(ln['v']))
+        for o in s['outputs']:
+            k = o['phase']
+            if k not in refs:
+                refs[k] = 'second_ref%d' % k
+                el.append('XSECOND_REF%d second_ref%d pclock%d k=%d' % (k, k, P, k))
+            for c in range(skip, cycles):
+                u = ramp_start(k, c + 1, T, P)
+                # times are written from the window's start (echo keeps six digits: of 300 ns that
+                # is 1 ps, of the offset 1 fs); a crossing not found leaves the value empty
+                d += ['meas tran r%dc%d when v(%s)=%.9g rise=1 td=%.9g' % (k, c, refs[k], half, u - 0.5 * T),
+                      'let rr%dc%d = r%dc%d - %.9g' % (k, c, k, c, u),
+                      'echo "ref %d %d %.9g $&rr%dc%d" >> %s' % (k, c, u, k, c, raw)]
+            for j, pin in enumerate(o['pins']):
+                for c in range(skip, cycles):
+                    u = ramp_start(k, c + 1, T, P)
+                    d += ['meas tran o%dx%dc%d when v(%s)=%.9g rise=1 td=%.9g' % (k, j, c, pin, half, u),
+                          'let ro%dx%dc%d = o%dx%dc%d - %.9g' % (k, j, c, k, j, c, u),
+                          'echo "rise %s %d %d %.9g %.9g $&ro%dx%dc%d" >> %s' % (pin, k, c, u, u + (1 + H) * T, k, j, c, raw)]
+    else:
+        if not origins:
+            raise Bad('a static CMOS bench (an edge line) needs the inputs whose edges start the delay')
+        e0, per = s['edge']
+        for c in range(skip, cycles):
+            a = e0 + c * per
+            for j, pin in enumerate(origins):
+                # after the previous half period (a clock input's falling edge lies there)
+                d += ['meas tran g%dc%d when v(%s)=%.9g cross=1 td=%.9g' % (j, c, pin, half, a - 0.25 * per),
+                      'let rg%dc%d = g%dc%d - %.9g' % (j, c, j, c, a),
+                      'echo "origin %s %d %.9g $&rg%dc%d" >> %s' % (pin, c, a, j, c, raw)]
+            for o in s['outputs']:
+                for j, pin in enumerate(o['pins']):
+                    d += ['meas tran s%dc%d when v(%s)=%.9g cross=1 td=%.9g' % (j, c, pin, half, a),
+                          'let rs%dc%d = s%dc%d - %.9g' % (j, c, j, c, a),
+                          'echo "cross %s %d %.9g %.9g $&rs%dc%d" >> %s' % (pin, c, a, a + 0.5 * per, j, c, raw)]
+    d.append('echo "end" >> %s' % raw)
+    return el, d
+
+
+def read_raw(path):
+    try:
+        text = open(path).read().splitlines()
+    except OSError as e:
+        raise Bad('%s: cannot read: %s' % (path, e.strerror))
+    r = {'kind': {}, 'drawn': {}, 'e': {}, 'part': [], 'q': {}, 'data': {}, 'ref': {}, 'rise': [],
+         'origin': {}, 'cross': [], 'end': False}
+    arity = {'vdd': 1, 'measured': 1, 'data': 2, 'kind': None, 'drawn': 2, 'e': 3, 'part': 3, 'q': 4, 'ref': 4,
+             'rise': (5, 6), 'origin': (3, 4), 'cross': (4, 5), 'end': 0}
+
+    def num(x, where, what):
+        try:
+            v = float(x)
+        except ValueError:
+            raise Bad('%s: %s is not a number: %r' % (where, what, x))
+        if not math.isfinite(v):
+            raise Bad('%s: %s is not a finite number: %r' % (where, what, x))
+        return v
+
+    for n, line in enumerate(text, 1):
+        t = line.split()
+        where = '%s:%d' % (path, n)
+        if not t:
+            continue
+        k, a = t[0], t[1:]
+        if k not in arity:
+            raise Bad('%s: unknown line %r' % (where, line))
+        if r['end']:
+            raise Bad('%s: a line after the end: %r' % (where, line))
+        want = arity[k]
+        if want is not None and len(a) not in (want if isinstance(want, tuple) else (want,)):
+            # an integral or a clock crossing that ngspice could not measure leaves its value empty
+            raise Bad('%s: %r has %d fields, expected %s (a measurement ngspice could not make?)'
+                      % (where, line, len(a), want))
+        if k == 'vdd':
+            r['vdd'] = num(a[0], where, 'vdd')
+        elif k == 'measured':
+            if not a[0].isdigit() or int(a[0]) < 1:
+                raise Bad('%s: measured cycles must be a whole number above 0: %r' % (where, a[0]))
+            r['measured'] = int(a[0])
+        elif k == 'data':
+            if not a[0].isdigit() or set(a[1]) - set('01'):
+                raise Bad('%s: malformed data line %r' % (where, line))
+            r['data'][int(a[0])] = a[1]
+        elif k == 'kind':
+            if a[1:] == ['static'] and len(a) == 2:
+                r['kind'][a[0]] = None
+            elif len(a) == 3 and a[1] == 'ramp' and a[2].isdigit():
+                r['kind'][a[0]] = int(a[2])
+            else:
+                raise Bad('%s: malformed kind line %r' % (where, line))
+        elif k == 'drawn':
+            r['drawn'][a[0]] = num(a[1], where, 'drawn energy')
+        elif k == 'e':
+            r['e'][(a[0], int(a[1]))] = num(a[2], where, 'energy')
+        elif k == 'part':
+            if a[1] not in ('up', 'hold', 'down', 'low'):
+                raise Bad('%s: unknown part %r' % (where, a[1]))
+            r['part'].append((a[0], a[1], num(a[2], where, 'energy')))
+        elif k == 'q':
+            r['q'][(a[0], int(a[1]), int(a[2]))] = num(a[3], where, 'charge')
+        elif k == 'ref':
+            r['ref'][(int(a[0]), int(a[1]))] = num(a[2], where, 'from') + num(a[3], where, 'the power-clock crossing')
+        elif k == 'rise':
+            u = num(a[3], where, 'from')
+            x = u + num(a[5], where, 'crossing') if len(a) == 6 else None
+            r['rise'].append((a[0], int(a[1]), int(a[2]), u, num(a[4], where, 'to'), x))
+        elif k == 'origin':
+            x = num(a[2], where, 'edge') + num(a[3], where, 'crossing') if len(a) == 4 else None
+            r['origin'].setdefault(int(a[1]), []).append(x)
+        elif k == 'cross':
+            u = num(a[2], where, 'from')
+            x = u + num(a[4], where, 'crossing') if len(a) == 5 else None
+            r['cross'].append((a[0], int(a[1]), u, num(a[3], where, 'to'), x))
+        elif k == 'end':
+            r['end'] = True
+    if not r['end']:
+        raise Bad('%s: no end line: ngspice stopped before it measured everything' % path)
+    for k in ('vdd', 'measured'):
+        if k not in r:
+            raise Bad('%s: no %s line' % (path, k))
+    if not r['kind']:
+        raise Bad('%s: no line measured' % path)
+    for name in r['kind']:
+        if name not in r['drawn']:
+            raise Bad('%s: line %s has no drawn energy' % (path, name))
+    return r
+
+
+def figures(r, path):
+    nc = r['measured']
+    f = {}
+    cycles = sorted({c for (_, c) in r['e']})
+    if len(cycles) != nc:
+        raise Bad('%s: energies of %d cycles, %d measured' % (path, len(cycles), nc))
+    for name in r['kind']:
+        for c in cycles:
+            if (name, c) not in r['e']:
+                raise Bad('%s: no energy of line %s in cycle %d' % (path, name, c))
+    f['e_cycle'] = sum(r['e'].values()) / nc
+    f['e_in'] = sum(r['drawn'].values()) / nc
+    f['e_static'] = sum(v for (name, _), v in r['e'].items() if r['kind'][name] is None) / nc
+    parts = {'up': 0.0, 'hold': 0.0, 'down': 0.0, 'low': 0.0}
+    for name, part, v in r['part']:
+        if r['kind'].get(name) is None:
+            raise Bad('%s: a part of %s, which is not a ramped line' % (path, name))
+        parts[part] += v
+    f['e_up'], f['e_hold'], f['e_down'], f['e_low'] = (parts['up'] / nc, parts['hold'] / nc, -parts['down'] / nc,
+                                                      parts['low'] / nc)
+    f['recovered'] = 1 - f['e_cycle'] / f['e_in'] if f['e_in'] > 0 else 0.0
+    f['ramp_return'] = f['e_down'] / f['e_up'] if f['e_up'] > 0 else 0.0
+    ramped = [n for n, k in r['kind'].items() if k is not None]
+    for name in ramped:
+        for c in cycles:
+            if (name, r['kind'][name], c) not in r['q']:
+                raise Bad('%s: no charge of line %s in cycle %d' % (path, name, c))
+    f['q_pc'] = sum(r['q'].values()) / nc
+    # delays: adiabatic (the output's rising crossing in its phase's ramp and hold, from the clock's
+    # own crossing), static (the output's crossing after an edge, from the input's own crossing)
+    ds = []
+    for pin, k, c, a, b, x in r['rise']:
+        if x is None or not (a <= x <= b):
+            continue
+        if (k, c) not in r['ref']:
+            raise Bad('%s: %s rises in cycle %d, but the phase-%d power-clock crossing was not measured' % (path, pin, c, k))
+        ds.append(x - r['ref'][(k, c)])
+    for pin, c, a, b, x in r['cross']:
+        if x is None or not (a <= x <= b):
+            continue
+        before = [g for g in r['origin'].get(c, []) if g is not None and g <= x]
+        if not before:
+            raise Bad('%s: %s switches in cycle %d with no input crossing before it' % (path, pin, c))
+        ds.append(x - max(before))
+    f['delay_count'] = len(ds)
+    f['delay_mean'] = sum(ds) / len(ds) if ds else -1
+    f['delay_max'] = max(ds) if ds else -1
+    # clock charge by input history: per (bits of the cycle before > bits), over every ramped line;
+    # the balance figure: per phase and history class (repeat, change), (max - min) / mean of the
+    # class's group means, the greatest over phases and classes; -1 when no class has two groups
+    rows, balance = {}, -1.0
+    qsum = {}
+    for (name, k, c), v in r['q'].items():
+        qsum[c] = qsum.get(c, 0.0) + v
+    esum = {}
+    for (name, c), v in r['e'].items():
+        esum[c] = esum.get(c, 0.0) + v
+    for c in cycles:
+        if c in r['data'] and c - 1 in r['data']:
+            key = '%s>%s' % (r['data'][c - 1], r['data'][c])
+            row = rows.setdefault(key, [0.0, 0.0, 0])
+            row[0] += qsum.get(c, 0.0)
+            row[1] += esum[c]
+            row[2] += 1
+    for phase in sorted({k for (_, k, _) in r['q']}):
+        groups = {}
+        for c in cycles:
+            if c in r['data'] and c - 1 in r['data']:
+                g = groups.setdefault('%s>%s' % (r['data'][c - 1], r['data'][c]), [])
+                g.append(sum(v for (name, k, cc), v in r['q'].items() if k == phase and cc == c))
+        for repeat in (True, False):
+            means = [sum(v) / len(v) for key, v in groups.items() if (key.split('>')[0] == key.split('>')[1]) == repeat]
+            if len(means) < 2:
+                continue
+            mean = sum(means) / len(means)
+            if mean <= 0:
+                continue
+            balance = max(balance, (max(means) - min(means)) / mean)
+    f['balance'] = balance
+    f['rows'] = {k: (v[0] / v[2], v[1] / v[2], v[2]) for k, v in rows.items()}
+    return f
+
+
+def write_result(f, out):
+    keys = ['e_cycle', 'e_in', 'e_up', 'e_down', 'e_hold', 'e_low', 'e_static', 'recovered', 'ramp_return', 'q_pc',
+            'delay_mean', 'delay_max', 'delay_count', 'balance']
+    text = ''.join('%s %.9g\n' % (k, f[k]) for k in keys)
+    text += ''.join('data %s %.9g %.9g %d\n' % (k, q, e, n) for k, (q, e, n) in sorted(f['rows'].items()))
+    tmp = out + '.tmp'
+    with open(tmp, 'w') as fh:
+        fh.write(text)
+    os.replace(tmp, out)
+
+
+def main():
+    ap = argparse.ArgumentParser(description='the second code path of the figures of `senrec measure`')
+    sub = ap.add_subparsers(dest='cmd', required=True)
+    fp = sub.add_parser('figures')
+    fp.add_argument('raw')
+    fp.add_argument('--out', required=True)
+    sub.add_parser('keys', help='print the keys senrec agree compares')
+    a = ap.parse_args()
+    if a.cmd == 'keys':
+        print(KEYS)
+        return
+    try:
+        f = figures(read_raw(a.raw), a.raw)
+    except Bad as e:
+        print('second.py: %s' % e, file=sys.stderr)
+        sys.exit(2)
+    write_result(f, a.out)
+    print('second path %s: E/cycle %.3f fJ (drawn %.3f, recovered %.1f %%), q %.3f fC, delay %.1f ps (%d), balance %s'
+          % (a.raw, f['e_cycle'] * 1e15, f['e_in'] * 1e15, 100 * f['recovered'], f['q_pc'] * 1e15,
+             f['delay_mean'] * 1e12, f['delay_count'], 'n/a' if f['balance'] < 0 else '%.3f %%' % (100 * f['balance'])))
+
+
+if __name__ == '__main__':
+    main()
