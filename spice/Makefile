@@ -149,10 +149,16 @@ $(foreach b,$(filter $(POSTB),$(DUMMY)),$(eval $(call POSTRUN,$(b),mos_tt,10n,du
 # asserted for the dual-rail logic cells (`fit: true`); the others (converters with a static
 # CMOS part, PUF/TRNG) are fitted and reported, not asserted
 FITASSERT := $(basename $(notdir $(shell grep -l '^fit: *true' benches/*.yaml)))
+# each fit's figures held to the second code path's (second.py fit: numpy's least squares on the same
+# results) within 1 % (fit_agree); a fit that disagrees is removed and the run fails
+fit_agree = python3 second.py fit $(2) --out $(1).second > $(1).second.log 2>&1 && \
+	$(SENREC) agree --within 0.01 --keys $$$$(python3 second.py fit-keys) $(1) $(1).second > $(1).agree 2>&1 \
+	|| { cat $(1).second.log $(1).agree; echo "senrec fit and second.py fit disagree: $(1)"; rm -f $(1); exit 1; }
 define POSTFIT
-$(POST)/$(1).$(2).fit: $(foreach t,$(SWEEP),$(POST)/$(1).$(2).$(t).none/done)
+$(POST)/$(1).$(2).fit: $(foreach t,$(SWEEP),$(POST)/$(1).$(2).$(t).none/done) second.py
 	@$(SENREC) fit $(if $(filter $(1),$(FITASSERT)),--max-residual $(MAX_FIT_RESIDUAL)) --out $$@ $(foreach t,$(SWEEP),$(POST)/$(1).$(2).$(t).none/measure.result) \
 	  > $$@.log 2>&1 || { cat $$@.log; rm -f $$@; exit 1; }; cat $$@.log
+	@$(call fit_agree,$$@,$(foreach t,$(SWEEP),$(POST)/$(1).$(2).$(t).none/measure.result))
 endef
 FITS := $(foreach b,$(FITB),$(foreach c,$(CORNERS),$(POST)/$(b).$(c).fit))
 $(foreach b,$(FITB),$(foreach c,$(CORNERS),$(eval $(call POSTFIT,$(b),$(c)))))
@@ -259,9 +265,10 @@ $(TGT)/$(1)/sim/pair-$(2).$(3).$(4)/done: pairs/$(1).yaml $(SENREC) bench.py sec
 endef
 # its E(T) = a/T + b fit, written where `senrec targets` reads it (PATH fit-pair-<path>, T "sweep")
 define PAIRFIT
-$(TGT)/$(1)/sim/fit-pair-$(2).$(3).sweep/measure.result: $(foreach t,$(SWEEP),$(TGT)/$(1)/sim/pair-$(2).$(3).$(t)/done)
+$(TGT)/$(1)/sim/fit-pair-$(2).$(3).sweep/measure.result: $(foreach t,$(SWEEP),$(TGT)/$(1)/sim/pair-$(2).$(3).$(t)/done) second.py
 	@mkdir -p $$(dir $$@) && $(SENREC) fit --out $$@ $(foreach t,$(SWEEP),$(TGT)/$(1)/sim/pair-$(2).$(3).$(t)/measure.result) \
 	  > $$@.log 2>&1 || { cat $$@.log; rm -f $$@; exit 1; }; echo "pair $(2) $(3): $$$$(cat $$@.log)"
+	@$(call fit_agree,$$@,$(foreach t,$(SWEEP),$(TGT)/$(1)/sim/pair-$(2).$(3).$(t)/measure.result))
 endef
 PAIRDONE :=
 PAIRFITS :=

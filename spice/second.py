@@ -1,24 +1,29 @@
 #!/usr/bin/env python3
 """The second code path of every figure `senrec measure` reports: ngspice measures the run itself
-(`meas tran ... integ` and `meas tran ... when`, on its own vectors), and this file combines what it
-measured into the same figures, for `senrec agree` to hold the two together.
+(`meas tran`, on its own vectors), and this file combines what it measured into the same figures,
+for `senrec agree` to hold the two together.
 
-A bench script (bench.py, cmos_bench.py, block_bench.py, static_ref.py, ka_bench.py) builds the lines
-of its measure spec (the file `senrec measure` reads) and asks `control()` for the deck's part:
+A bench script (bench.py, cmos_bench.py, block_bench.py, static_ref.py, ka.py) builds the lines of
+its measure spec (the file `senrec measure` reads) and asks `control()` for the deck's part:
   elements  netlist lines to add before .control: an unloaded probe of the power-clock of an
             output's phase where the bench has no line of that phase (the delay's origin)
-  control   control lines that make ngspice write RAW (meas.txt): per line its energy in every
-            measured cycle and drawn over them, the energy of each part of a ramped line's own
-            phase (ramp up, hold, ramp down, low), its charge on each ramp up; per output pin the
-            first rising crossing of Vdd/2 after its phase's ramp starts, and the power-clock's own
-            rising crossing of Vdd/2 (the ramp midpoint, measured, not computed); on a static CMOS
-            bench the output's first crossing after each input edge and the driven inputs' own
-            crossings (the delay's origin)
+  control   control lines that make ngspice write RAW (meas.txt): per line the integral of its
+            power (v*i of the source) in every measured cycle, of its positive part over them all,
+            of each part of a ramped line's own phase (ramp up, hold, ramp down, low) and of its
+            current over each ramp up (running integrals, integ(), read at each window's ends);
+            per output pin and cycle its first rising crossing of Vdd/2 after its phase's ramp
+            starts and the delay to it from that phase's power-clock crossing Vdd/2 (meas trig ..
+            targ: the ramp midpoint measured on the clock, not computed); on a static CMOS bench
+            the output's first crossing after each input edge and the delay to it from each driven
+            input's own crossing
 The windows come from the power-clock's definition (spice/pclock.inc: phase k's pulse starts
 rising at k T + n P T; data cycle c is period n = c + 1), not from `senrec measure`'s formulas.
 
 usage: second.py figures RAW --out RESULT
        second.py keys        the single-value keys `senrec agree` compares (KEYS below)
+       second.py fit RESULT.. --out FIT   E(T) = a/T + b over senrec measure's results, as `senrec fit`
+                             computes it (its second code path: numpy's least squares)
+       second.py fit-keys    the keys `senrec agree` compares on a fit
   reads RAW and writes RESULT with the keys of `senrec measure`'s result (e_cycle, e_in, e_up,
   e_down, e_hold, e_low, e_static, recovered, ramp_return, q_pc, delay_mean, delay_max,
   delay_count, balance) and its `data CLASS Q E N` rows. Exit 0 written; 2 RAW missing, garbled or
@@ -98,11 +103,15 @@ def ramp_start(k, n, T, P):
     return (k + n * P) * T
 
 
-def window(cum, name, a, b, label, raw, of=None):
-    """control lines: the running integral CUM (or OF) read at A and B, their difference echoed"""
-    cum = of or cum
-    return ['meas tran %sa find %s at=%.9g' % (name, cum, a), 'meas tran %sb find %s at=%.9g' % (name, cum, b),
-            'let %s = %sb - %sa' % (name, name, name), 'echo "%s $&%s" >> %s' % (label, name, raw)]
+def window(vec, name, a, b, T, label, raw):
+    """control lines: the integral of VEC over [A, B], echoed with LABEL. ngspice keeps the result of
+    a `meas` to seven digits (it prints it and reads it back), so the running integral is started
+    just before the window (VEC masked to times from A - T/10: at least five steps of the benches'
+    T/50 or finer, so that the mask's own step lies before A), read at A and at B, and the two
+    subtracted in ngspice: seven digits of the window's integral, not of the run's"""
+    return ['let cw = integ(%s * (time ge %.9g))' % (vec, a - 0.1 * T),
+            'meas tran %sa find cw at=%.9g' % (name, a), 'meas tran %sb find cw at=%.9g' % (name, b),
+            'let %s = %sb - %sa' % (name, name, name), 'echo "%s $&%s" >> %s' % (label, name, raw), 'unlet cw']
 
 
 def control(spec_lines, raw, origins=None):
@@ -125,16 +134,13 @@ def control(spec_lines, raw, origins=None):
         name = node(ln['v'])
         kind = 'ramp %d' % ln['phase'] if ln['ramp'] else 'static'
         d.append('echo "kind %s %s" >> %s' % (name, kind, raw))
-        # the source delivers -v*i (ngspice's branch current flows into its + node); ngspice's
-        # running integrals (integ()) of power, its positive part and current, read at each
-        # window's ends (meas find ... at=) and subtracted in ngspice (echo keeps six digits)
+        # the source delivers -v*i (ngspice's branch current flows into its + node)
         d += ['let p%d = %s * (-%s)' % (n, ln['v'], ln['i']), 'let pp%d = p%d * (p%d gt 0)' % (n, n, n),
-              'let ep%d = integ(p%d)' % (n, n), 'let epp%d = integ(pp%d)' % (n, n),
-              'let eq%d = integ(-%s)' % (n, ln['i'])]
-        d += window('ep%d' % n, 'dr%d' % n, ta, tb, 'drawn %s' % name, raw, 'epp%d' % n)
+              'let i%d = -%s' % (n, ln['i'])]
+        d += window('pp%d' % n, 'dr%d' % n, ta, tb, T, 'drawn %s' % name, raw)
         for c in range(skip, cycles):
             a, b = (c + 1) * P * T, (c + 2) * P * T
-            d += window('ep%d' % n, 'e%dc%d' % (n, c), a, b, 'e %s %d' % (name, c), raw)
+            d += window('p%d' % n, 'e%dc%d' % (n, c), a, b, T, 'e %s %d' % (name, c), raw)
         if not ln['ramp']:
             continue
         k = ln['phase']
@@ -147,13 +153,17 @@ def control(spec_lines, raw, origins=None):
                                ('low', u + 2 * T + H * T, u + P * T)):
                 a, b = max(a, ta), min(b, tb)
                 if b - a > 1e-6 * T:
-                    d += window('ep%d' % n, 'w%dp%d' % (n, m), a, b, 'part %s %s' % (name, part), raw)
+                    d += window('p%d' % n, 'w%dp%d' % (n, m), a, b, T, 'part %s %s' % (name, part), raw)
                     m += 1
         for c in range(skip, cycles):
             u = ramp_start(k, c + 1, T, P)
-            d += window('eq%d' % n, 'q%dc%d' % (n, c), u, u + T, 'q %s %d %d' % (name, k, c), raw)
+            d += window('i%d' % n, 'q%dc%d' % (n, c), u, u + T, T, 'q %s %d %d' % (name, k, c), raw)
+    # delays: the crossing (meas when) to see whether it lies in its window, the delay itself from
+    # its origin's crossing (meas trig .. targ: their difference, kept to seven digits of itself);
+    # a crossing ngspice does not find leaves its value empty
     if s['edge'] is None:
-        # adiabatic: per output phase, the power-clock of that phase (or a probe of it)
+        # adiabatic: the output's first rising crossing of Vdd/2 from its phase's ramp start, the
+        # delay from that phase's power-clock crossing Vdd/2 (a probe of it where the bench has none)
         refs = {}
         for ln in s['lines']:
             if ln['ramp'] and ln['role'] == 'pc':
@@ -163,35 +173,34 @@ def control(spec_lines, raw, origins=None):
             if k not in refs:
                 refs[k] = 'second_ref%d' % k
                 el.append('XSECOND_REF%d second_ref%d pclock%d k=%d' % (k, k, P, k))
-            for c in range(skip, cycles):
-                u = ramp_start(k, c + 1, T, P)
-                # times are written from the window's start (echo keeps six digits: of 300 ns that
-                # is 1 ps, of the offset 1 fs); a crossing not found leaves the value empty
-                d += ['meas tran r%dc%d when v(%s)=%.9g rise=1 td=%.9g' % (k, c, refs[k], half, u - 0.5 * T),
-                      'let rr%dc%d = r%dc%d - %.9g' % (k, c, k, c, u),
-                      'echo "ref %d %d %.9g $&rr%dc%d" >> %s' % (k, c, u, k, c, raw)]
             for j, pin in enumerate(o['pins']):
                 for c in range(skip, cycles):
                     u = ramp_start(k, c + 1, T, P)
-                    d += ['meas tran o%dx%dc%d when v(%s)=%.9g rise=1 td=%.9g' % (k, j, c, pin, half, u),
-                          'let ro%dx%dc%d = o%dx%dc%d - %.9g' % (k, j, c, k, j, c, u),
-                          'echo "rise %s %d %d %.9g %.9g $&ro%dx%dc%d" >> %s' % (pin, k, c, u, u + (1 + H) * T, k, j, c, raw)]
+                    x, dl = 'o%dx%dc%d' % (k, j, c), 'd%dx%dc%d' % (k, j, c)
+                    d += ['meas tran %s when v(%s)=%.9g rise=1 td=%.9g' % (x, pin, half, u),
+                          'meas tran %s trig v(%s) val=%.9g rise=1 td=%.9g targ v(%s) val=%.9g rise=1 td=%.9g'
+                          % (dl, refs[k], half, u - 0.5 * T, pin, half, u),
+                          'echo "rise %s %d %d %.9g %.9g $&%s" >> %s' % (pin, k, c, u, u + (1 + H) * T, x, raw),
+                          'echo "rdelay %s %d %d $&%s" >> %s' % (pin, k, c, dl, raw)]
     else:
+        # static CMOS: the output's first crossing of Vdd/2 either way after the edge, the delay from
+        # each driven input's own crossing (after the previous half period: a clock input's falling
+        # edge lies there)
         if not origins:
             raise Bad('a static CMOS bench (an edge line) needs the inputs whose edges start the delay')
         e0, per = s['edge']
         for c in range(skip, cycles):
             a = e0 + c * per
-            for j, pin in enumerate(origins):
-                # after the previous half period (a clock input's falling edge lies there)
-                d += ['meas tran g%dc%d when v(%s)=%.9g cross=1 td=%.9g' % (j, c, pin, half, a - 0.25 * per),
-                      'let rg%dc%d = g%dc%d - %.9g' % (j, c, j, c, a),
-                      'echo "origin %s %d %.9g $&rg%dc%d" >> %s' % (pin, c, a, j, c, raw)]
             for o in s['outputs']:
                 for j, pin in enumerate(o['pins']):
-                    d += ['meas tran s%dc%d when v(%s)=%.9g cross=1 td=%.9g' % (j, c, pin, half, a),
-                          'let rs%dc%d = s%dc%d - %.9g' % (j, c, j, c, a),
-                          'echo "cross %s %d %.9g %.9g $&rs%dc%d" >> %s' % (pin, c, a, a + 0.5 * per, j, c, raw)]
+                    x = 's%dc%d' % (j, c)
+                    d += ['meas tran %s when v(%s)=%.9g cross=1 td=%.9g' % (x, pin, half, a),
+                          'echo "cross %s %d %.9g %.9g $&%s" >> %s' % (pin, c, a, a + 0.5 * per, x, raw)]
+                    for g, src in enumerate(origins):
+                        dl = 'g%dx%dc%d' % (g, j, c)
+                        d += ['meas tran %s trig v(%s) val=%.9g cross=1 td=%.9g targ v(%s) val=%.9g cross=1 td=%.9g'
+                              % (dl, src, half, a - 0.25 * per, pin, half, a),
+                              'echo "from %s %s %d $&%s" >> %s' % (pin, src, c, dl, raw)]
     d.append('echo "end" >> %s' % raw)
     return el, d
 
@@ -201,10 +210,10 @@ def read_raw(path):
         text = open(path).read().splitlines()
     except OSError as e:
         raise Bad('%s: cannot read: %s' % (path, e.strerror))
-    r = {'kind': {}, 'drawn': {}, 'e': {}, 'part': [], 'q': {}, 'data': {}, 'ref': {}, 'rise': [],
-         'origin': {}, 'cross': [], 'end': False}
-    arity = {'vdd': 1, 'measured': 1, 'data': 2, 'kind': None, 'drawn': 2, 'e': 3, 'part': 3, 'q': 4, 'ref': 4,
-             'rise': (5, 6), 'origin': (3, 4), 'cross': (4, 5), 'end': 0}
+    r = {'kind': {}, 'drawn': {}, 'e': {}, 'part': [], 'q': {}, 'data': {}, 'rise': [], 'rdelay': {}, 'cross': [],
+         'from': {}, 'end': False}
+    arity = {'vdd': 1, 'measured': 1, 'data': 2, 'kind': None, 'drawn': 2, 'e': 3, 'part': 3, 'q': 4,
+             'rise': (5, 6), 'rdelay': (3, 4), 'cross': (4, 5), 'from': (3, 4), 'end': 0}
 
     def num(x, where, what):
         try:
@@ -257,19 +266,16 @@ def read_raw(path):
             r['part'].append((a[0], a[1], num(a[2], where, 'energy')))
         elif k == 'q':
             r['q'][(a[0], int(a[1]), int(a[2]))] = num(a[3], where, 'charge')
-        elif k == 'ref':
-            r['ref'][(int(a[0]), int(a[1]))] = num(a[2], where, 'from') + num(a[3], where, 'the power-clock crossing')
         elif k == 'rise':
-            u = num(a[3], where, 'from')
-            x = u + num(a[5], where, 'crossing') if len(a) == 6 else None
-            r['rise'].append((a[0], int(a[1]), int(a[2]), u, num(a[4], where, 'to'), x))
-        elif k == 'origin':
-            x = num(a[2], where, 'edge') + num(a[3], where, 'crossing') if len(a) == 4 else None
-            r['origin'].setdefault(int(a[1]), []).append(x)
+            x = num(a[5], where, 'crossing') if len(a) == 6 else None
+            r['rise'].append((a[0], int(a[1]), int(a[2]), num(a[3], where, 'from'), num(a[4], where, 'to'), x, where))
+        elif k == 'rdelay':
+            r['rdelay'][(a[0], int(a[1]), int(a[2]))] = num(a[3], where, 'delay') if len(a) == 4 else None
         elif k == 'cross':
-            u = num(a[2], where, 'from')
-            x = u + num(a[4], where, 'crossing') if len(a) == 5 else None
-            r['cross'].append((a[0], int(a[1]), u, num(a[3], where, 'to'), x))
+            x = num(a[4], where, 'crossing') if len(a) == 5 else None
+            r['cross'].append((a[0], int(a[1]), num(a[2], where, 'from'), num(a[3], where, 'to'), x, where))
+        elif k == 'from':
+            r['from'].setdefault((a[0], int(a[2])), []).append(num(a[3], where, 'delay') if len(a) == 4 else None)
         elif k == 'end':
             r['end'] = True
     if not r['end']:
@@ -316,19 +322,21 @@ def figures(r, path):
     # delays: adiabatic (the output's rising crossing in its phase's ramp and hold, from the clock's
     # own crossing), static (the output's crossing after an edge, from the input's own crossing)
     ds = []
-    for pin, k, c, a, b, x in r['rise']:
+    for pin, k, c, a, b, x, where in r['rise']:
         if x is None or not (a <= x <= b):
             continue
-        if (k, c) not in r['ref']:
-            raise Bad('%s: %s rises in cycle %d, but the phase-%d power-clock crossing was not measured' % (path, pin, c, k))
-        ds.append(x - r['ref'][(k, c)])
-    for pin, c, a, b, x in r['cross']:
+        dl = r['rdelay'].get((pin, k, c))
+        if dl is None:
+            raise Bad('%s: %s rises in cycle %d, but its delay from the phase-%d power-clock was not measured' % (where, pin, c, k))
+        ds.append(dl)
+    for pin, c, a, b, x, where in r['cross']:
         if x is None or not (a <= x <= b):
             continue
-        before = [g for g in r['origin'].get(c, []) if g is not None and g <= x]
-        if not before:
-            raise Bad('%s: %s switches in cycle %d with no input crossing before it' % (path, pin, c))
-        ds.append(x - max(before))
+        # the driven input that crossed last before the output: the least delay that is not negative
+        cand = [g for g in r['from'].get((pin, c), []) if g is not None and g >= 0]
+        if not cand:
+            raise Bad('%s: %s switches in cycle %d with no input crossing before it' % (where, pin, c))
+        ds.append(min(cand))
     f['delay_count'] = len(ds)
     f['delay_mean'] = sum(ds) / len(ds) if ds else -1
     f['delay_max'] = max(ds) if ds else -1
@@ -379,6 +387,49 @@ def write_result(f, out):
     os.replace(tmp, out)
 
 
+FIT_KEYS = 'a,b,C,R,Vt,residual,rms'
+
+
+def fit(results):
+    """E(T) = a/T + b over the results of senrec measure (their T, e_cycle, q_pc and vdd), the
+    relative deviations weighted equally (least squares of (a/T + b - E) / E), solved here by the
+    normal equations of numpy's lstsq; C = q / Vdd at the slowest point, a = R C^2 Vdd^2,
+    b = C Vt^2 / 2; residual the greatest |a/T + b - E| / E, rms their root mean square"""
+    import numpy as np
+    pts = []
+    vdd = None
+    for path in results:
+        kv = {}
+        for n, line in enumerate(open(path), 1):
+            t = line.split()
+            if len(t) >= 2 and t[0] not in kv:
+                kv[t[0]] = (t[1], n)
+        for k in ('T', 'e_cycle', 'q_pc', 'vdd'):
+            if k not in kv:
+                raise Bad('%s: no %s line' % (path, k))
+        try:
+            vals = {k: float(kv[k][0]) for k in ('T', 'e_cycle', 'q_pc', 'vdd')}
+        except ValueError:
+            raise Bad('%s: a value of T, e_cycle, q_pc or vdd is not a number' % path)
+        if not all(math.isfinite(v) for v in vals.values()) or vals['T'] <= 0 or vals['e_cycle'] <= 0:
+            raise Bad('%s: T and e_cycle must be finite and positive' % path)
+        pts.append(vals)
+        vdd = vals['vdd']
+    if len(pts) < 3:
+        raise Bad('a fit needs three ramp times, got %d' % len(pts))
+    x = np.array([1 / p['T'] for p in pts])
+    e = np.array([p['e_cycle'] for p in pts])
+    A = np.column_stack([x / e, 1 / e])
+    (a, b), *_ = np.linalg.lstsq(A, np.ones(len(pts)), rcond=None)
+    dev = np.abs(a * x + b - e) / e
+    f = {'a': a, 'b': b, 'residual': float(dev.max()), 'rms': float(np.sqrt((dev ** 2).mean()))}
+    slow = max(pts, key=lambda p: p['T'])
+    f['C'] = slow['q_pc'] / vdd
+    f['R'] = a / (f['C'] ** 2 * vdd ** 2) if f['C'] > 0 else 0.0
+    f['Vt'] = math.sqrt(2 * b / f['C']) if f['C'] > 0 and b > 0 else 0.0
+    return f
+
+
 def main():
     ap = argparse.ArgumentParser(description='the second code path of the figures of `senrec measure`')
     sub = ap.add_subparsers(dest='cmd', required=True)
@@ -386,9 +437,27 @@ def main():
     fp.add_argument('raw')
     fp.add_argument('--out', required=True)
     sub.add_parser('keys', help='print the keys senrec agree compares')
+    tp = sub.add_parser('fit', help='E(T) = a/T + b over results of senrec measure, as senrec fit')
+    tp.add_argument('results', nargs='+')
+    tp.add_argument('--out', required=True)
+    sub.add_parser('fit-keys', help='print the keys senrec agree compares on a fit')
     a = ap.parse_args()
     if a.cmd == 'keys':
         print(KEYS)
+        return
+    if a.cmd == 'fit-keys':
+        print(FIT_KEYS)
+        return
+    if a.cmd == 'fit':
+        try:
+            f = fit(a.results)
+        except (Bad, OSError) as e:
+            print('second.py: %s' % e, file=sys.stderr)
+            sys.exit(2)
+        with open(a.out + '.tmp', 'w') as fh:
+            fh.write(''.join('%s %.12g\n' % (k, f[k]) for k in FIT_KEYS.split(',')))
+        os.replace(a.out + '.tmp', a.out)
+        print('second path fit: E = %.4g/T + %.4g, max residual %.2f %%' % (f['a'], f['b'], 100 * f['residual']))
         return
     try:
         f = figures(read_raw(a.raw), a.raw)

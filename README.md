@@ -117,6 +117,25 @@ one site narrower than ours) and passing at it, and a stale or mis-measured unme
    delivered on the ramps up and returned on the ramps down; delay from the ramp midpoint to
    the output crossing Vdd/2; the clock charge per cycle per input combination and the balance
    figure. **fit** (`senrec fit`): E(T) = a/T + b, with the C, R and Vt it implies.
+   **The second code path**, on every bench run (adiabatic, pair, static CMOS and block benches):
+   the deck has ngspice measure the run itself (`spice/second.py`): its running integrals of each
+   line's power, positive power and current read at each window's ends; the delay's origin at the
+   power-clock's own rising crossing of Vdd/2 (for a static CMOS bench, the driven input's own
+   crossing) and the output's first crossing after it. `second.py figures` combines them into the
+   same figures, and `senrec agree` requires each of them (energy per cycle and drawn, ramps up,
+   returned and holds, recovered fraction, returned / up, clock charge, mean and greatest delay and
+   their count, balance, and the charge and energy of every input combination) within 1 % of
+   `senrec measure`'s, two values within 1e-18 of each other (a nil energy or charge) or balances
+   within 1e-4 agreeing; `spice/run_bench.sh`, `run_cmos.sh` and `run_block_bench.sh` break the run
+   (exit 2) when they disagree or when ngspice wrote no measurements. Each fit is held the same way
+   to `second.py fit` (numpy's least squares on the same results). **Known answers**
+   (`spice/ka.py`): a power-clock of `spice/pclock.inc` into R and C has a closed form (Ye & Roy
+   §5.1); six such decks (both clockings, phases 0 to 5, RC/T 0.05 to 1, `make -C spice ka`) and
+   the given case c-delay-ka (its wave and the figures its README states) are held to it within
+   0.5 %. `tests/gates/second.sh` plants deliberate faults in a copy of `src/measure/measure.cpp`
+   (tests/cases/mutants: the delay from the ramp start, the falling edge, the least for the
+   greatest, doubled energy, ...), builds it and requires each to be caught by the case or by the
+   bench's second code path.
 4. **pairs and targets** (`spice/pairs/`, `spice/targets.txt`): each dual-rail logic cell drives
    the cell it drives in the blocks, one phase later (`next:` in the bench: ecrl_inv drives
    ecrl_inv, ecrl_and2 drives ecrl_and2 on a), both schematics and both extracted, at the typ and
@@ -234,8 +253,8 @@ function, defined start and static reference) is simulated after extraction, in 
      drawn (the positive part of v*i per line), the recovered fraction 1 - E / drawn
      (specification §5.5), and the net energy on the ramps up, the ramps down and the holds
      (returned / up on the ramps beside it, labelled);
-   - the same deck integrates each line's v*i in ngspice itself (`meas ... integ`): `senrec agree`
-     requires both maths within 1 %.
+   - the same deck has ngspice measure every one of those figures itself (`spice/second.py`, as
+     for the cells' benches above): `senrec agree` requires both within 1 %.
 4. **static** (`spice/static_ref.py`): the same function from the kit's cells at the same
    throughput, the kit's own netlists (serial adder: `sg13g2_xor2_1` into `sg13g2_dfrbpq_1`, clock
    period 4T; the chain: one `sg13g2_dfrbpq_1` at 6T), the same data and start, 5 fF on Q,

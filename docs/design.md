@@ -426,9 +426,18 @@
   klayout-pex's, and its energy per cycle differs by up to 39 % (reports/block.md); the adder
   (four straps) by up to 21 %. The agreement bound is 45 %: a factor of 2 (50 % apart) fails.
   The reported figures stay Magic's, as every cell's.
-- **The bench's maths twice**: each deck also integrates every line's v*i in ngspice (`meas tran
-  ... integ`, `let` of the positive part) and writes `meas.txt`; `senrec agree` requires
-  `senrec measure`'s figures (trapezoid over the wrdata points) within 1 % of them. It found the
+- **The bench's maths twice**: each deck (every bench: the cells', the pairs', the static CMOS
+  benches and the blocks') also has ngspice measure the run (spice/second.py): running integrals
+  (`integ()`) of every line's v*i, its positive part and its current, read at each window's ends
+  (`meas tran ... find ... at=`) and subtracted in ngspice; the power-clock's own rising crossing of
+  Vdd/2 as the delay's origin and the output's crossings (`meas tran ... when`). second.py combines
+  them into every figure `senrec measure` gives, with the windows taken from the power-clock's
+  PULSE definition rather than from measure's formulas, and `senrec agree` requires all of them
+  within 1 % (a floor of 1e-18 for nil energies and charges, 1e-4 for the balance). ngspice's own
+  `meas ... integ` was tried first: on the extracted conv_dr2c its charge per ramp differed from the
+  trapezoid over the same points by 0.3 % (the input lines' currents ring from step to step, and
+  it treats the window's ends its own way), which moved the balance by 2 %; the running integral
+  read at the ends agrees with the trapezoid to six digits. The comparison of energy alone found the
   static reference's currents ringing under the trapezoidal rule at T = 1 us (the sign of the
   supply and clock currents alternating every 20 ns step, +-0.1 to 0.4 uA): the two integrals
   were 3 % apart and the drawn energy 30 times too large. The static reference now runs with
