@@ -188,7 +188,7 @@ endef
 $(foreach d,$(SIMD),$(eval $(call BSIM_RULES,$(d))))
 # one run: design, path, corner, T
 define BSIM_RUN
-$(BB)/$(1)/sim/$(2).$(3).$(4)/done: block/sim/$(1).yaml $(call bsim_net,$(1),$(2)) spice/run_block_bench.sh spice/block_bench.py spice/static_ref.py spice/blockspec.py spice/bench.py spice/second.py spice/pclock.inc tech/corners.txt $(SENREC)
+$(BB)/$(1)/sim/$(2).$(3).$(4)/done: block/sim/$(1).yaml $(call bsim_net,$(1),$(2)) spice/run_block_bench.sh spice/block_bench.py spice/static_ref.py spice/blockspec.py spice/bench.py spice/second.py spice/second_check.sh spice/pclock.inc tech/corners.txt $(SENREC)
 	$(ST) block-sim sh spice/run_block_bench.sh block/sim/$(1).yaml $(2) $(3) $(4) $(BB)/$(1)/sim/$(2).$(3).$(4) $(call bsim_net,$(1),$(2))
 endef
 $(foreach d,$(SIMD),$(foreach p,$(BSIM_PATHS),$(foreach x,$(BSIM_POINTS),$(eval $(call BSIM_RUN,$(d),$(p),$(word 1,$(subst :, ,$(x))),$(word 2,$(subst :, ,$(x))))))))

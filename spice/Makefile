@@ -30,14 +30,14 @@ $(SENREC):
 	cmake --build $(ROOT)/build/cmake -j8
 
 # a nominal run must pass (exit 0)
-$(OUT)/%/ok: $(SENREC) bench.py second.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v
+$(OUT)/%/ok: $(SENREC) bench.py second.py second_check.sh run_bench.sh pclock.inc $(ROOT)/lib/senrec.v
 	@b=$$(echo $* | cut -d. -f1); c=$$(echo $* | cut -d. -f2); \
 	mkdir -p $(OUT) && cd $(ROOT) && SENREC=$(SENREC) sh spice/run_bench.sh spice/benches/$$b.yaml $$c none $(OUT)/$* > $(OUT)/$*.log 2>&1; rc=$$?; \
 	tail -1 $(OUT)/$*.log; \
 	if [ $$rc -ne 0 ]; then cat $(OUT)/$*.log; echo "FAILED: $* (exit $$rc)"; exit 1; fi; touch $@
 
 # a fault run must be caught by the harness: exit 3 (functional failure), not a broken run
-$(OUT)/%/caught: $(SENREC) bench.py second.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v
+$(OUT)/%/caught: $(SENREC) bench.py second.py second_check.sh run_bench.sh pclock.inc $(ROOT)/lib/senrec.v
 	@b=$$(echo $* | cut -d. -f1); c=$$(echo $* | cut -d. -f2); f=$$(echo $* | cut -d. -f3); \
 	mkdir -p $(OUT) && cd $(ROOT) && SENREC=$(SENREC) sh spice/run_bench.sh spice/benches/$$b.yaml $$c $$f $(OUT)/$* > $(OUT)/$*.log 2>&1; rc=$$?; \
 	tail -1 $(OUT)/$*.log; \
@@ -111,7 +111,7 @@ PEX      = $(ROOT)/build/$(call cellof,$(1))/pex/$(call cellof,$(1)).pex.sp
 #        that fails must be listed in harness-unmet.txt, a listed one that passes fails the run)
 #   fail: the harness must fail (functional fault); unbalanced: the bound must break
 define POSTRUN
-$(POST)/$(1).$(2).$(3).$(4)/done: $(call PEX,$(1)) $(SENREC) bench.py second.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v bounds.txt
+$(POST)/$(1).$(2).$(3).$(4)/done: $(call PEX,$(1)) $(SENREC) bench.py second.py second_check.sh run_bench.sh pclock.inc $(ROOT)/lib/senrec.v bounds.txt
 	@mkdir -p $(POST); cd $(ROOT) && \
 	BENCH_T=$(3) $(if $(and $(filter $(1),$(BAL)),$(filter 10n,$(3))),MAX_BALANCE=$(MAX_BALANCE)) SENREC=$(SENREC) \
 	  sh spice/run_bench.sh spice/benches/$(1).yaml $(2) $(4) $(POST)/$(1).$(2).$(3).$(4) $(call PEX,$(1)) \
@@ -174,7 +174,7 @@ CMOSREF := kit_inv1:$(KITSP):sg13g2_inv_1:A:Y:-:- kit_and2_1:$(KITSP):sg13g2_and
 # measure and the second code path (run_cmos.sh); it fails unless the output switches and the two agree
 cmos_sim = sh run_cmos.sh $(SENREC) $(1) $(2)
 define CMOSRUN
-$(POST)/cmos.$(1).$(6)/done: $(2) $(SENREC) cmos_bench.py run_cmos.sh second.py $(ROOT)/lib/senrec.v
+$(POST)/cmos.$(1).$(6)/done: $(2) $(SENREC) cmos_bench.py run_cmos.sh second.py second_check.sh $(ROOT)/lib/senrec.v
 	@$(call cmos_sim,$(POST)/cmos.$(1).$(6),--netlist $(2) --cell $(3) --drive $(4) --out $(5) $(if $(7),--tie $(7)) --corner $(6) $(if $(8),--verilog $(8))) \
 	  || { echo "CMOS reference $(1) $(6): the run failed (above)"; exit 1; }
 	$(if $(8),@d=$(POST)/cmos.$(1).$(6); iverilog -g2005 -o $$$$d/tb.vvp $$$$d/tb.v $(ROOT)/lib/senrec.v && (cd $$$$d && vvp -n tb.vvp > vvp.log) && \
@@ -252,7 +252,7 @@ TGT      := $(OUT)/targets
 nextof    = $(shell sed -n '/^next:/,$$p' pairs/$(1).yaml | sed -n 's/^ *cell: *//p' | head -1)
 # one pair run: cell, path (sch|magic), corner, T
 define PAIRRUN
-$(TGT)/$(1)/sim/pair-$(2).$(3).$(4)/done: pairs/$(1).yaml $(SENREC) bench.py second.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v $(ROOT)/tech/corners.txt $(if $(filter magic,$(2)),$(call PEX,$(1)) $(call PEX,$(call nextof,$(1))),$(ROOT)/cells/$(1)/$(1).cdl $(ROOT)/cells/$(call nextof,$(1))/$(call nextof,$(1)).cdl)
+$(TGT)/$(1)/sim/pair-$(2).$(3).$(4)/done: pairs/$(1).yaml $(SENREC) bench.py second.py second_check.sh run_bench.sh pclock.inc $(ROOT)/lib/senrec.v $(ROOT)/tech/corners.txt $(if $(filter magic,$(2)),$(call PEX,$(1)) $(call PEX,$(call nextof,$(1))),$(ROOT)/cells/$(1)/$(1).cdl $(ROOT)/cells/$(call nextof,$(1))/$(call nextof,$(1)).cdl)
 	@d=$(TGT)/$(1)/sim/pair-$(2).$(3).$(4); rm -rf $$$$d; mkdir -p $$$$d; cd $(ROOT) && \
 	BENCH_T=$(4) SENREC=$(SENREC) sh spice/run_bench.sh spice/pairs/$(1).yaml $(3) none $$$$d \
 	  $(if $(filter magic,$(2)),$(call PEX,$(1)) $(if $(filter-out $(1),$(call nextof,$(1))),$(call PEX,$(call nextof,$(1))))) \
@@ -286,12 +286,12 @@ KIT6     := ecrl_inv:sg13g2_inv_1:A:001100110:Y ecrl_and2:sg13g2_and2_1:A,B:0011
 K6       = $(subst :, ,$(filter $(1):%,$(KIT6)))
 T6       := 10n 100n
 define SIXRUN
-$(TGT)/$(1)/sim/magic.typ_1p20V_25C.$(2)/done: $(call PEX,$(1)) $(SENREC) bench.py second.py run_bench.sh pclock.inc $(ROOT)/lib/senrec.v $(ROOT)/tech/corners.txt Makefile
+$(TGT)/$(1)/sim/magic.typ_1p20V_25C.$(2)/done: $(call PEX,$(1)) $(SENREC) bench.py second.py second_check.sh run_bench.sh pclock.inc $(ROOT)/lib/senrec.v $(ROOT)/tech/corners.txt Makefile
 	@d=$(TGT)/$(1)/sim/magic.typ_1p20V_25C.$(2); rm -rf $$$$d; mkdir -p $$$$d; cd $(ROOT) && \
 	BENCH_T=$(2) BENCH_DATA=$(word 4,$(call K6,$(1))) SENREC=$(SENREC) sh spice/run_bench.sh spice/benches/$(1).yaml typ_1p20V_25C none $$$$d $(call PEX,$(1)) > $$$$d.log 2>&1 \
 	  || { cat $$$$d.log; echo "SIX $(1) T=$(2): the harness or the run failed"; exit 1; }; \
 	echo "alone $(1) typ T=$(2): $$$$(tail -1 $$$$d.log | sed 's/ (drawn.*)//')"; touch $$@
-$(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2)/done: $(KITSP) $(SENREC) cmos_bench.py run_cmos.sh second.py bench.py $(ROOT)/tech/corners.txt Makefile
+$(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2)/done: $(KITSP) $(SENREC) cmos_bench.py run_cmos.sh second.py second_check.sh bench.py $(ROOT)/tech/corners.txt Makefile
 	@$(call cmos_sim,$(TGT)/$(1)/sim/kit.typ_1p20V_25C.$(2),--netlist $(KITSP) --cell $(word 2,$(call K6,$(1))) \
 	  $(foreach p,$(subst $(comma), ,$(word 3,$(call K6,$(1)))),--drive $(p)) \
 	  $(foreach x,$(subst $(comma), ,$(word 4,$(call K6,$(1)))),--data $(x)) --out $(word 5,$(call K6,$(1))) \

@@ -22,8 +22,8 @@ python3 "$here/bench.py" "$spec" --corner "$corner" --fault "$fault" --out "$out
 sh "$here/spiceinit.sh" > "$out/.spiceinit" || exit 2
 (cd "$out" && ngspice -b deck.sp > ngspice.log 2>&1) || { echo "ngspice failed: $out/ngspice.log"; exit 2; }
 # ngspice's errors, but for the crossings its measurements did not find (an output rail that does
-# not rise in a cycle: second.py reads the empty value as no crossing)
-grep -i "error" "$out/ngspice.log" | grep -v -e 'when(WHEN) : out of interval' -e 'no such variable' -e 'RHS ".*" invalid' | head -3
+# not rise again after the last cycle: second.py reads the empty value as no crossing)
+grep -i "error" "$out/ngspice.log" | grep -v -e ' : out of interval' -e 'no such variable' | head -3
 [ -s "$out/wave.txt" ] || { echo "no waves: $out/ngspice.log"; exit 2; }
 iverilog -g2005 -o "$out/tb.vvp" "$out/tb.v" "$root/lib/senrec.v" > "$out/iverilog.log" 2>&1 || { cat "$out/iverilog.log"; exit 2; }
 (cd "$out" && vvp -n tb.vvp > vvp.log 2>&1) || { cat "$out/vvp.log"; exit 2; }
@@ -35,16 +35,8 @@ mb=""; [ -n "${MAX_BALANCE:-}" ] && mb="--max-balance $MAX_BALANCE"
 mrc=$?
 [ $mrc -eq 0 ] || [ $mrc -eq 3 ] || exit $mrc
 # the second code path (every bench): ngspice's own measurements of the run (meas.txt, written by the
-# deck) combined by spice/second.py into the same figures; senrec measure's must agree within 1 %.
-# No meas.txt, or one second.py cannot read, is a broken run (exit 2), never a skipped comparison.
-# --floor 1e-18: two values within 1e-18 of each other agree although more than 1 % apart (a leakage
-# energy of 1e-19 J per cycle, or a charge of that size, is nil; its relative difference means
-# nothing); every figure a report gives is far above it (energies from 1e-15 J, charges from 1e-15 C).
-[ -s "$out/meas.txt" ] || { echo "no ngspice measurements (meas.txt): $out/ngspice.log"; exit 2; }
-python3 "$here/second.py" figures "$out/meas.txt" --out "$out/second.result" > "$out/second.log" 2>&1 \
-    || { cat "$out/second.log"; echo "the second code path could not read ngspice's measurements: $out"; exit 2; }
-"$senrec" agree --within 0.01 --floor 1e-18 --keys "$(python3 "$here/second.py" keys)" --rows data "$out/measure.result" "$out/second.result" \
-    > "$out/agree.log" 2>&1 \
-    || { cat "$out/agree.log"; echo "senrec measure and the second code path (ngspice's own measurements) disagree: $out"; exit 2; }
+# deck) combined by spice/second.py into the same figures; senrec measure's must agree within 1 %
+# (spice/second_check.sh). A disagreement, or no meas.txt to compare with, breaks the run (exit 2).
+sh "$here/second_check.sh" "$senrec" "$out" || exit 2
 [ $rc -eq 0 ] && exit $mrc
 exit $rc

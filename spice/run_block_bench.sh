@@ -30,12 +30,9 @@ rc=$?
 case $rc in 0) echo PASS > "$out/function" ;; 3) echo FAIL > "$out/function" ;; *) cat "$out/check.log"; exit 2 ;; esac
 "$senrec" measure --spec "$out/measure.txt" --wave "$out/wave.txt" --out "$out/measure.result" > "$out/measure.log" 2>&1 \
     || { cat "$out/measure.log"; exit 2; }
-python3 "$here/second.py" figures "$out/meas.txt" --out "$out/second.result" > "$out/second.log" 2>&1 \
-    || { cat "$out/second.log"; echo "the second code path could not read ngspice's measurements: $out"; exit 2; }
-"$senrec" agree --within 0.01 --floor 1e-18 --keys "$(python3 "$here/second.py" keys)" --rows data "$out/measure.result" "$out/second.result" \
-    > "$out/agree.log" 2>&1
+sh "$here/second_check.sh" "$senrec" "$out" > "$out/second_check.log" 2>&1
 arc=$?
-[ $arc = 0 ] || [ $arc = 3 ] || { cat "$out/agree.log"; exit 2; }
+[ $arc = 0 ] || [ $arc = 3 ] || { cat "$out/second_check.log"; exit 2; }
 echo "$(basename "$out"): $(cat "$out/function"), $(tail -1 "$out/check.log" | cut -c1-160)"
-[ $arc = 0 ] || { cat "$out/agree.log"; exit 3; }
+[ $arc = 0 ] || { cat "$out/second_check.log"; exit 3; }
 touch "$out/done"

@@ -15,9 +15,4 @@ sh "$here/spiceinit.sh" > "$dir/.spiceinit" || exit 2
     || { cat "$dir/measure.log"; echo "senrec measure failed: $dir"; exit 2; }
 cat "$dir/measure.log"
 grep -q '^delay_count [1-9]' "$dir/measure.result" || { echo "no output transition: $dir"; exit 2; }
-[ -s "$dir/meas.txt" ] || { echo "no ngspice measurements (meas.txt): $dir/ngspice.log"; exit 2; }
-python3 "$here/second.py" figures "$dir/meas.txt" --out "$dir/second.result" > "$dir/second.log" 2>&1 \
-    || { cat "$dir/second.log"; echo "the second code path could not read ngspice's measurements: $dir"; exit 2; }
-"$senrec" agree --within 0.01 --floor 1e-18 --keys "$(python3 "$here/second.py" keys)" --rows data "$dir/measure.result" "$dir/second.result" \
-    > "$dir/agree.log" 2>&1 \
-    || { cat "$dir/agree.log"; echo "senrec measure and the second code path (ngspice's own measurements) disagree: $dir"; exit 2; }
+sh "$here/second_check.sh" "$senrec" "$dir" || exit 2

@@ -15,7 +15,7 @@
 #              src/measure/measure.cpp, built here): every one must be caught by the checks CI runs,
 #              the given case (as above) or the bench's second code path (run_bench.sh exit 2); the
 #              copy built without an edit must pass both
-# The tolerances are read where production reads them (spice/run_bench.sh's senrec agree line,
+# The tolerances are read where production reads them (spice/second_check.sh's senrec agree line,
 # spice/second.py keys); the case's from its README.
 # The bench is ecrl_inv after extraction (BUILD/ecrl_inv/pex/ecrl_inv.pex.sp), mos_tt, T = 10 ns: its
 # figures (a balance of 6 %, delays that differ from cycle to cycle) are large enough against the floors
@@ -32,28 +32,8 @@ rm -rf "$O"; mkdir -p "$O"
 O=$(cd "$O" && pwd)
 S=$(cd "$(dirname "$S")" && pwd)/$(basename "$S")
 fail=0
-ok()  { echo "ok   gate $1: $2"; }
-bad() { echo "FAIL gate $1: $2"; fail=1; }
-one() { tr '\n' ' ' <<< "$1" | tr -s ' ' | sed 's/ $//'; }
-# case_ ID WANT_RC WHAT PATTERN... -- CMD...: the command must exit WANT_RC and its output hold every
-# PATTERN (fixed strings; "!TEXT" must not be in it)
-case_() {
-    local id=$1 want=$2 what=$3; shift 3
-    local pats=() p out rc
-    while [ $# -gt 0 ] && [ "$1" != -- ]; do pats+=("$1"); shift; done
-    shift
-    out=$("$@" 2>&1); rc=$?
-    echo "$out" > "$O/${id//\//.}.log"
-    if [ "$rc" != "$want" ]; then bad "$id" "$what: exit $rc, want $want: $(one "$out" | cut -c1-400)"; return; fi
-    for p in "${pats[@]}"; do
-        if [ "${p:0:1}" = '!' ]; then
-            grep -qF -- "${p:1}" <<< "$out" && { bad "$id" "$what: exit $rc, but the output shows '${p:1}': $(one "$out" | cut -c1-400)"; return; }
-        else
-            grep -qF -- "$p" <<< "$out" || { bad "$id" "$what: exit $rc, but no '$p' in: $(one "$out" | cut -c1-400)"; return; }
-        fi
-    done
-    ok "$id" "$what: exit $rc, $(grep -m1 -F -- "${pats[0]}" <<< "$out" | sed 's/^ *//')"
-}
+# ok, bad, one and case_ (tests/gates/lib.sh): logs under $O, failures set fail
+. tests/gates/lib.sh
 # a result file with KEY's value moved so that it lies FRAC (relative to the larger, as senrec
 # agree measures) above (up) or below (down) the value in REF: move REF OUT KEY up|down FRAC
 move() {
@@ -120,7 +100,7 @@ case_ ka-case/garbled-wave 1 "a time on line 500 of the wave garbled" "garbled.w
 
 # ---- the second code path of the benches ----
 # the tolerance and floor of production's comparison, and its keys
-line=$(grep -o 'agree --within [^ ]* --floor [^ ]*' spice/run_bench.sh)
+line=$(grep -o 'agree --within [^ ]* --floor [^ ]*' spice/second_check.sh)
 AW=$(awk '{print $3}' <<< "$line") AF=$(awk '{print $5}' <<< "$line")
 KEYS=$(python3 spice/second.py keys)
 b=$O/bench
@@ -182,7 +162,6 @@ for name, f in (('past', 1.02), ('inside', 0.98)):
     open('%s/row.%s' % (out, name), 'w').write('\n'.join(l2) + '\n')
 open('%s/row.missing' % out, 'w').write('\n'.join(l for j, l in enumerate(lines) if j != i) + '\n')
 open('%s/row.added' % out, 'w').write('\n'.join(lines + ['data 9>9 1e-14 1e-15 1']) + '\n')
-print(t[1])
 EOF
     case_ second/past-row 3 "the first class's charge moved up by 1.02 x $AW" "DISAGREE data" "[1]" -- agree_ "$O/row.past"
     case_ second/inside-row 0 "the first class's charge moved up by 0.98 x $AW" "agree data" '!DISAGREE' -- agree_ "$O/row.inside"

@@ -7,7 +7,7 @@
 #   balance   senrec measure --max-balance    MAX_BALANCE of spice/bounds.txt
 #   fit       senrec fit --max-residual       MAX_FIT_RESIDUAL of spice/bounds.txt
 #   levels    senrec sim-check                0.9 / 0.1 Vdd (specification §2.4)
-#   agree     senrec agree --within           the tolerance spice/run_bench.sh and run_block_bench.sh pass (one value); KPEX_WITHIN of
+#   agree     senrec agree --within           the tolerance of spice/second_check.sh (every bench runs it); KPEX_WITHIN of
 #                                             tests/run_block_sim.sh
 #   verdict   senrec verdict                  DRC 0, LVS match, pin access >= 2 by checker and
 #                                             solver alike (specification §2.1-2.3), abutment DRC 0
@@ -23,33 +23,8 @@ O=${2:?usage: tests/gates/senrec.sh SENREC OUTDIR}
 C=tests/cases/gates/senrec
 rm -rf "$O"; mkdir -p "$O"
 fail=0
-ok()  { echo "ok   gate $1: $2"; }
-bad() { echo "FAIL gate $1: $2"; fail=1; }
-one() { tr '\n' ' ' <<< "$1" | tr -s ' ' | sed 's/ $//'; }
-
-# case ID WANT_RC WHAT PATTERN... -- CMD...: the command must exit WANT_RC and its output (stdout
-# and stderr) hold every PATTERN (fixed strings); a PATTERN "!TEXT" must not be in it, and a PATTERN
-# "@PATH" names a file the command must not have written. The ok line shows the output's line
-# holding the first PATTERN.
-case_() {
-    local id=$1 want=$2 what=$3; shift 3
-    local pats=() p out rc
-    while [ $# -gt 0 ] && [ "$1" != -- ]; do pats+=("$1"); shift; done
-    shift
-    out=$("$@" 2>&1); rc=$?
-    echo "$out" > "$O/${id//\//.}.log"
-    if [ "$rc" != "$want" ]; then bad "$id" "$what: exit $rc, want $want: $(one "$out")"; return; fi
-    for p in "${pats[@]}"; do
-        if [ "${p:0:1}" = '@' ]; then
-            [ -e "${p:1}" ] && { bad "$id" "$what: exit $rc, but ${p:1} was written: $(one "$out")"; return; }
-        elif [ "${p:0:1}" = '!' ]; then
-            grep -qF -- "${p:1}" <<< "$out" && { bad "$id" "$what: exit $rc, but the output shows '${p:1}': $(one "$out")"; return; }
-        else
-            grep -qF -- "$p" <<< "$out" || { bad "$id" "$what: exit $rc, but no '$p' in: $(one "$out")"; return; }
-        fi
-    done
-    ok "$id" "$what: exit $rc, $(grep -m1 -F -- "${pats[0]}" <<< "$out" | sed 's/^ *//')"
-}
+# ok, bad, one and case_ (tests/gates/lib.sh): logs under $O, failures set fail
+. tests/gates/lib.sh
 # a bound read from a production file: one finite number, or every case that needs it fails
 bound_of() {  # NAME VALUE FILE ID...
     local name=$1 v=$2 file=$3 id; shift 3
@@ -62,7 +37,7 @@ bound_of() {  # NAME VALUE FILE ID...
 # ---- the bounds, where production reads them ----
 MAX_BALANCE=$(sed -n 's/^MAX_BALANCE *= *\([^ #]*\).*/\1/p' spice/bounds.txt)
 MAX_FIT=$(sed -n 's/^MAX_FIT_RESIDUAL *= *\([^ #]*\).*/\1/p' spice/bounds.txt)
-AGREE_WITHIN=$(grep -ho 'agree --within [^ ]*' spice/run_bench.sh spice/run_block_bench.sh spice/run_cmos.sh | awk '{print $3}' | sort -u)
+AGREE_WITHIN=$(grep -ho 'agree --within [^ ]*' spice/second_check.sh | awk '{print $3}' | sort -u)
 KPEX_WITHIN=$(sed -n 's/^KPEX_WITHIN=\([^ #]*\).*/\1/p' tests/run_block_sim.sh)
 # the specification's numbers the inputs are built at, and the step past and inside them
 SPEC_BALANCE=0.10 SPEC_FIT=0.30 SPEC_HIGH=0.9 SPEC_LOW=0.1 VDD=1.2 STEP=0.001
@@ -208,7 +183,7 @@ with open(os.path.join(d, name), 'w') as f:
 EOF
 }
 g=$O/agree
-if bound_of "agree --within" "$AGREE_WITHIN" "spice/run_bench.sh and spice/run_block_bench.sh" agree/past agree/inside agree/one-key agree/nan-value; then
+if bound_of "agree --within" "$AGREE_WITHIN" "spice/second_check.sh" agree/past agree/inside agree/one-key agree/nan-value; then
     past=$(python3 -c "print($DOC_AGREE + $STEP / 10)") inside=$(python3 -c "print($DOC_AGREE - $STEP / 10)")
     pp=$(python3 -c "print('%.2f' % (100 * $past))") ip=$(python3 -c "print('%.2f' % (100 * $inside))")
     pair "$g" past.result e_cycle="$past"; pair "$g" inside.result e_cycle="$inside"

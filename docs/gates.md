@@ -68,8 +68,8 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | the data of the specification §6 runs (`spice/six_data.py`, run on both runs' measure specs by spice/Makefile `six-data`) | every transition of each input (0>0, 0>1, 1>0, 1>1) equally often over the measured cycles, at least once; the cell alone and the kit's cell given the same data over the same cycles (§6) | `six/past-00-up`, `six/past-00-down`, `six/past-01-up`, `six/past-01-down`, `six/past-10-up`, `six/past-10-down`, `six/past-11-up`, `six/past-11-down` each transition once more and once fewer than the others; `six/zero`, `six/alternate` two transitions missing; `six/past-window` a qualifying sequence measured from one cycle later; `six/one-input-a`, `six/one-input-b` one input of two failing alone, each of the two; `six/same-past-data` the kit's run given other data that also qualifies; `six/same-past-skip` the kit's run measured from another cycle; `six/past-spec` one bit of the cell's run changed; `six/bench-own` the bench's own data (bench.py without --data); `six/garbled-bit`, `six/garbled-width`, `six/missing-cycle`, `six/no-skip`, `six/unknown-line`, `six/cycle-twice`, `six/empty`, `six/no-file` a spec garbled or missing: refused (exit 2); `six/bench-count` bench.py given one --data for two inputs: refused | `six/inside`, `six/inside-two` one and two inputs; `six/same-inside` the ecrl_inv runs' specs; `six/bench-data`, `six/bench-data-two` the specs bench.py --data and cmos_bench.py --data write; `six/kit6` the sequences of spice/Makefile KIT6; `six-case/table-*` the table of the given case c-s6-data, every sequence's counts and verdict as it gives them (three refused, two accepted) | tests/gates/six.sh |
 | the §6 runs against the given case c-s6-data (`tests/six_case.py figures`): sg13g2_inv_1 and the extracted ECRL inverter at T = 10 ns, data of activity one half | within the case's 3 % of its figures (an independent deck) | `six-fig/kit-past-up`, `six-fig/kit-past-down` the kit's figure 3.01 % above and below, the other figure equal; `six-fig/ecrl-past-up`, `six-fig/ecrl-past-down` the ECRL inverter's the same; `six-fig/nan` a figure that is not a number; `six-fig/data` a run whose data does not meet §6; `six-fig/corner` a run at another corner; `six-fig/not-run` a run missing; `six-fig/garbled-case` the case's figure line changed | `six-fig/kit-inside-up`, `six-fig/kit-inside-down`, `six-fig/ecrl-inside-up`, `six-fig/ecrl-inside-down` 2.99 % above and below; `six-case/kit-inv`, `six-case/ecrl-inv` the project's own §6 runs | tests/gates/six.sh, spice/Makefile (energy) |
 | two code paths of one figure (`senrec agree`) | the tolerance given | `agree-cmd/past` 2.01 % apart within 2 % | `agree-cmd/inside` 1.99 % | tests/run_unit.sh |
-| senrec measure's e_cycle and e_in against a second result (the agree line of spice/run_bench.sh, run_cmos.sh, run_block_bench.sh) | within 1 % | `agree/past` 1.01 %; `agree/one-key` one key of two past; `agree/nan-value` | `agree/inside` 0.99 % | tests/gates/senrec.sh |
-| every figure of senrec measure against the second code path, on every bench run (spice/run_bench.sh, run_cmos.sh, run_block_bench.sh: ngspice's own measurements of the run, meas.txt, combined by spice/second.py; `senrec agree` on the keys of `second.py keys` and the rows of the charge by input combination) | within 1 % of the larger; two values within 1e-18 of each other agree (a nil energy or charge), a balance within 1e-4 | `second/past-e_cycle-up`, `second/past-e_cycle-down`, `second/past-e_in-up`, `second/past-e_in-down`, `second/past-e_up-up`, `second/past-e_up-down`, `second/past-e_down-up`, `second/past-e_down-down`, `second/past-e_hold-up`, `second/past-e_hold-down`, `second/past-recovered-up`, `second/past-recovered-down`, `second/past-ramp_return-up`, `second/past-ramp_return-down`, `second/past-q_pc-up`, `second/past-q_pc-down`, `second/past-delay_mean-up`, `second/past-delay_mean-down`, `second/past-delay_max-up`, `second/past-delay_max-down`, `second/past-delay_count-up`, `second/past-delay_count-down`, `second/past-balance-up`, `second/past-balance-down` each key alone 1.02 % apart, above and below; `second/past-row` one class's charge 1.02 % apart; `second/row-missing`, `second/row-added` a class in one path alone; `second/floor-past` nil values 1.1 x the floors apart; `second/no-meas` meas.txt removed, `second/cut-meas` cut short, `second/empty-value` one value emptied (each by a stand-in for ngspice): the run breaks (exit 2); `second/no-raw` second.py on a missing file | `second/inside` ecrl_inv's extracted bench as production runs it; `second/inside-e_cycle-up`, `second/inside-e_cycle-down`, `second/inside-e_in-up`, `second/inside-e_in-down`, `second/inside-e_up-up`, `second/inside-e_up-down`, `second/inside-e_down-up`, `second/inside-e_down-down`, `second/inside-e_hold-up`, `second/inside-e_hold-down`, `second/inside-recovered-up`, `second/inside-recovered-down`, `second/inside-ramp_return-up`, `second/inside-ramp_return-down`, `second/inside-q_pc-up`, `second/inside-q_pc-down`, `second/inside-delay_mean-up`, `second/inside-delay_mean-down`, `second/inside-delay_max-up`, `second/inside-delay_max-down`, `second/inside-delay_count-up`, `second/inside-delay_count-down`, `second/inside-balance-up`, `second/inside-balance-down` 0.98 % apart; `second/inside-row`; `second/floor-inside` 0.9 x the floors | tests/gates/second.sh |
+| senrec measure's e_cycle and e_in against a second result (the tolerance of spice/second_check.sh) | within 1 % | `agree/past` 1.01 %; `agree/one-key` one key of two past; `agree/nan-value` | `agree/inside` 0.99 % | tests/gates/senrec.sh |
+| every figure of senrec measure against the second code path, on every bench run (spice/second_check.sh, run by run_bench.sh, run_cmos.sh and run_block_bench.sh: ngspice's own measurements of the run, meas.txt, combined by spice/second.py; `senrec agree` on the keys of `second.py keys` and the rows of the charge by input combination) | within 1 % of the larger; two values within 1e-18 of each other agree (a nil energy or charge), a balance within 1e-4 | `second/past-e_cycle-up`, `second/past-e_cycle-down`, `second/past-e_in-up`, `second/past-e_in-down`, `second/past-e_up-up`, `second/past-e_up-down`, `second/past-e_down-up`, `second/past-e_down-down`, `second/past-e_hold-up`, `second/past-e_hold-down`, `second/past-recovered-up`, `second/past-recovered-down`, `second/past-ramp_return-up`, `second/past-ramp_return-down`, `second/past-q_pc-up`, `second/past-q_pc-down`, `second/past-delay_mean-up`, `second/past-delay_mean-down`, `second/past-delay_max-up`, `second/past-delay_max-down`, `second/past-delay_count-up`, `second/past-delay_count-down`, `second/past-balance-up`, `second/past-balance-down` each key alone 1.02 % apart, above and below; `second/past-row` one class's charge 1.02 % apart; `second/row-missing`, `second/row-added` a class in one path alone; `second/floor-past` nil values 1.1 x the floors apart; `second/no-meas` meas.txt removed, `second/cut-meas` cut short, `second/empty-value` one value emptied (each by a stand-in for ngspice): the run breaks (exit 2); `second/no-raw` second.py on a missing file | `second/inside` ecrl_inv's extracted bench as production runs it; `second/inside-e_cycle-up`, `second/inside-e_cycle-down`, `second/inside-e_in-up`, `second/inside-e_in-down`, `second/inside-e_up-up`, `second/inside-e_up-down`, `second/inside-e_down-up`, `second/inside-e_down-down`, `second/inside-e_hold-up`, `second/inside-e_hold-down`, `second/inside-recovered-up`, `second/inside-recovered-down`, `second/inside-ramp_return-up`, `second/inside-ramp_return-down`, `second/inside-q_pc-up`, `second/inside-q_pc-down`, `second/inside-delay_mean-up`, `second/inside-delay_mean-down`, `second/inside-delay_max-up`, `second/inside-delay_max-down`, `second/inside-delay_count-up`, `second/inside-delay_count-down`, `second/inside-balance-up`, `second/inside-balance-down` 0.98 % apart; `second/inside-row`; `second/floor-inside` 0.9 x the floors | tests/gates/second.sh |
 | the figures against known answers: the given case c-delay-ka (`spice/ka.py case`: its README's figures, from Ye & Roy §5.1) and the closed form of a power-clock into R and C (`spice/ka.py deck`, six points in spice/Makefile `ka`) | within 0.5 % (the case's tolerance for a sampled trapezoid) | `ka-case/past-e_cycle-up`, `ka-case/past-e_cycle-down`, `ka-case/past-e_in-up`, `ka-case/past-e_in-down`, `ka-case/past-recovered-up`, `ka-case/past-recovered-down`, `ka-case/past-q_pc-up`, `ka-case/past-q_pc-down`, `ka-case/past-delay_mean-up`, `ka-case/past-delay_mean-down` each of the case's figures 1.02 x the tolerance off, above and below; `ka-case/no-figure`, `ka-case/figure-twice`, `ka-case/no-tolerance` the README garbled, `ka-case/no-spec` the spec missing (refused); `ka-case/short-wave` the wave cut at 60 %, `ka-case/garbled-wave` one time garbled (senrec measure refuses them) | `ka-case/figures` senrec measure on the case's wave; `ka-case/closed-form` the closed form against the README; `ka-case/inside-e_cycle-up`, `ka-case/inside-e_cycle-down`, `ka-case/inside-e_in-up`, `ka-case/inside-e_in-down`, `ka-case/inside-recovered-up`, `ka-case/inside-recovered-down`, `ka-case/inside-q_pc-up`, `ka-case/inside-q_pc-down`, `ka-case/inside-delay_mean-up`, `ka-case/inside-delay_mean-down` 0.98 x the tolerance; `ka/*` senrec measure and second.py on each known-answer deck | tests/gates/second.sh, spice/Makefile (test) |
 | deliberate faults in senrec measure (tests/cases/mutants: a sed edit each, applied to a copy of src/measure/measure.cpp and built there) | each caught by the given case or by the bench's second code path | `mutant/balance-least`, `mutant/charge-on-hold`, `mutant/class-reversed`, `mutant/delay-falling-edge`, `mutant/delay-from-ramp-start`, `mutant/delay-max-is-min`, `mutant/drawn-is-net`, `mutant/energy-doubled`, `mutant/recovered-inverted` | `mutant/none` the copy built without an edit passes both | tests/gates/second.sh |
 | Magic against klayout-pex (`KPEX_WITHIN` of tests/run_block_sim.sh) | within 45 % | `kpex/past` 45.1 % | `kpex/inside` 44.9 % | tests/gates/senrec.sh |
