@@ -553,6 +553,10 @@ def main():
     deck.append('.control')
     deck.append('set wr_singlescale')
     deck.append('set wr_vecnames')
+    # wrdata writes numdgt digits (default 9: at T = 1 us a time near 30 us to 0.1 ps, so that two
+    # points 1e-21 s apart at a clock corner came out with one time and their values in either
+    # order; senrec measure's e_hold of conv_c2dr was 9 % off the second code path's): 16 digits
+    deck.append('set numdgt=15')
     deck.append('tran %g %g 0 %g' % (T / 200, tstop, T / 100))
     deck.append('wrdata %s %s' % (os.path.abspath(os.path.join(a.out, 'wave.txt')), ' '.join(vecs)))
     # every bench: ngspice measures the run itself too (meas.txt), the second code path that

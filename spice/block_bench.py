@@ -112,7 +112,7 @@ def main():
     m += ['output %d %s' % (int(o['phase']), ' '.join(o['pins'])) for o in spec['outputs']]
     probes, meas = second.control(m, os.path.join(out, 'meas.txt'))
     d += probes
-    d += ['.options reltol=1e-5', '.control', 'set wr_singlescale', 'set wr_vecnames',
+    d += ['.options reltol=1e-5', '.control', 'set wr_singlescale', 'set wr_vecnames', 'set numdgt=15',
           'tran %g %g 0 %g' % (T / 200, tstop, T / 100),
           'wrdata %s %s' % (os.path.join(out, 'wave.txt'), ' '.join(vecs))]
     # the second code path: ngspice integrates each line's v*i itself over the measured cycles

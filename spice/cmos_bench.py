@@ -97,7 +97,7 @@ def main():
     probes, meas = second.control(m, os.path.abspath(os.path.join(a.dir, 'meas.txt')), origins=a.drive)
     d += probes
     tstop = (cycles + 1) * P * T + P * T
-    d += ['.options reltol=1e-5', '.control', 'set wr_singlescale', 'set wr_vecnames',
+    d += ['.options reltol=1e-5', '.control', 'set wr_singlescale', 'set wr_vecnames', 'set numdgt=15',
           # 5 ps steps at T = 10 ns; at longer cycles the quiet time between edges takes longer
           # steps (ngspice breaks at every PWL corner, so the 50 ps edges are still resolved)
           'tran %g %g 0 %g' % (1e-12, tstop, 5e-12 * max(1.0, T / 10e-9)),

@@ -168,7 +168,7 @@ def deck(a):
     d = ['* known answer: pclock%d phase %d, T = %g s, into R = %g ohm and C = %g F' % (P, k, T, R, C),
          '.param T=%.9g VDDV=%.9g' % (T, vdd), '.include %s' % os.path.join(HERE, 'pclock.inc'),
          'XPC pc pclock%d k=%d' % (P, k), 'R1 pc n %.9g' % R, 'C1 n 0 %.9g' % C] + probes + [
-         '.options reltol=1e-5', '.control', 'set wr_singlescale', 'set wr_vecnames',
+         '.options reltol=1e-5', '.control', 'set wr_singlescale', 'set wr_vecnames', 'set numdgt=15',
          'tran %g %g 0 %g' % (T / 200, max(tb, last) + T, T / 100),
          'wrdata %s v(n) v(pc) i(v.xpc.v1)' % os.path.join(out, 'wave.txt')] + meas + ['.endc', '.end']
     with open(os.path.join(out, 'deck.sp'), 'w') as fh:

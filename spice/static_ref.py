@@ -92,7 +92,7 @@ def main():
     # Gear integration: with the trapezoidal rule the supply and clock currents ring (their sign
     # alternating every step, +-0.1 to 0.4 uA) through the long steps between the edges at T = 1 us,
     # which moved the net energy by 3 % between two integrations of the same run
-    d += ['.options reltol=1e-5 method=gear', '.control', 'set wr_singlescale', 'set wr_vecnames',
+    d += ['.options reltol=1e-5 method=gear', '.control', 'set wr_singlescale', 'set wr_vecnames', 'set numdgt=15',
           'tran %g %g 0 %g' % (1e-12, tstop, T / 50),
           'wrdata %s %s' % (os.path.join(out, 'wave.txt'), ' '.join(vecs))]
     d += meas
