@@ -437,7 +437,17 @@
   `meas ... integ` was tried first: on the extracted conv_dr2c its charge per ramp differed from the
   trapezoid over the same points by 0.3 % (the input lines' currents ring from step to step, and
   it treats the window's ends its own way), which moved the balance by 2 %; the running integral
-  read at the ends agrees with the trapezoid to six digits. The comparison of energy alone found the
+  read at the ends agrees with the trapezoid to six digits. ngspice keeps a `meas` result to seven
+  digits (it prints it and reads it back): a crossing time of 30 us to 10 ps, so delays are measured
+  as trig .. targ (their difference to seven digits of itself) and each window's integral from a
+  running integral started just before the window. The second path then found the same limit in
+  `senrec measure`'s input: wrdata wrote nine digits by default, and at T = 1 us two points 1e-21 s
+  apart at a clock corner came out with one time and their values in either order; conv_c2dr's
+  hold energy there was 9 % off. The benches now write 16 digits (`set numdgt=15`). In the run of
+  7094c2a (`make -k spice-test energy block-sim`, every corner and T of the benches): 285 runs
+  compared, every figure above its floor within 0.05 % (balances of 1e-5 and less, under the
+  floor of 1e-4, up to 0.9 %), and the 26 fits with `second.py fit` within 0.00 %.
+  The comparison of energy alone found the
   static reference's currents ringing under the trapezoidal rule at T = 1 us (the sign of the
   supply and clock currents alternating every 20 ns step, +-0.1 to 0.4 uA): the two integrals
   were 3 % apart and the drawn energy 30 times too large. The static reference now runs with
