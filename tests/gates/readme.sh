@@ -12,8 +12,9 @@ fail=0
 ok()  { echo "ok   gate $1: $2"; }
 bad() { echo "FAIL gate $1: $2"; fail=1; }
 
-# every file the figures file reads (fig FILEs and const FILEs inside the project), and the
-# specification: copied into a fresh root for each case
+# every file the figures file reads (fig FILEs and const FILEs inside the project), and the files of
+# the specification's folder it reads (the specification, a given case's README): copied into a
+# fresh root for each case
 files=$(python3 - <<'EOF'
 import sys
 sys.path.insert(0, 'scripts')
@@ -25,11 +26,20 @@ fs.update(c[1] for c in consts)
 print(' '.join(sorted(f for f in fs if not f.startswith('$'))))
 EOF
 )
+sfiles=$(python3 - <<'EOF'
+import sys
+sys.path.insert(0, 'scripts')
+from readme_figures import read_defs
+figs, consts = read_defs('docs/readme-figures.txt')
+fs = {'specification.md'} | {c[1][len('$SHARED/'):] for c in consts if c[1].startswith('$SHARED/')}
+print(' '.join(sorted(fs)))
+EOF
+)
 [ -n "$files" ] || { bad readme/setup "docs/readme-figures.txt not read"; exit 1; }
 fresh() {  # NAME: a copy of the inputs in $out/NAME
     local r=$out/$1; mkdir -p "$r/shared"
     for f in $files; do mkdir -p "$r/$(dirname "$f")"; cp "$f" "$r/$f"; done
-    cp "$shared/specification.md" "$r/shared/"
+    for f in $sfiles; do mkdir -p "$r/shared/$(dirname "$f")"; cp "$shared/$f" "$r/shared/$f"; done
 }
 check() {  # NAME [ARGS...]: the check on the copy NAME; its output in $out/NAME.log
     local n=$1; shift
