@@ -103,15 +103,41 @@ def ramp_start(k, n, T, P):
     return (k + n * P) * T
 
 
-def window(vec, name, a, b, T, label, raw):
-    """control lines: the integral of VEC over [A, B], echoed with LABEL. ngspice keeps the result of
-    a `meas` to seven digits (it prints it and reads it back), so the running integral is started
-    just before the window (VEC masked to times from A - T/10: at least five steps of the benches'
-    T/50 or finer, so that the mask's own step lies before A), read at A and at B, and the two
-    subtracted in ngspice: seven digits of the window's integral, not of the run's"""
-    return ['let cw = integ(%s * (time ge %.9g))' % (vec, a - 0.1 * T),
-            'meas tran %sa find cw at=%.9g' % (name, a), 'meas tran %sb find cw at=%.9g' % (name, b),
-            'let %s = %sb - %sa' % (name, name, name), 'echo "%s $&%s" >> %s' % (label, name, raw), 'unlet cw']
+class Windows:
+    """control lines for the integrals of one vector over windows, echoed with their labels.
+    ngspice keeps the result of a `meas` to seven digits (it prints it and reads it back), so the
+    windows are read off running integrals that start again for each segment (a cycle, or one pulse
+    of a ramped line): the vector masked to times from the segment's first window start - T/10 (at
+    least five steps of the benches' T/50 or finer, so that the mask's own step lies before the
+    window), integrated (integ()), read once at each window end (meas find .. at=), and each
+    window's integral the difference of its two ends, taken in ngspice. A segment's running
+    integral stays within that line's energy or charge over about one cycle, so seven digits of it
+    leave a cycle's figure at least five (one running integral over all the cycles did not: a
+    supply line drawing 4.5 pJ a cycle put 1 % errors on a cycle that drew 0.55 fJ)."""
+
+    def __init__(self, vec, tag, T, raw):
+        self.vec, self.tag, self.T, self.raw = vec, tag, T, raw
+        self.segs = {}  # segment -> [(a, b, label)]
+
+    def add(self, seg, a, b, label):
+        self.segs.setdefault(seg, []).append((a, b, label))
+
+    def lines(self):
+        d = []
+        for si, (seg, wins) in enumerate(self.segs.items()):
+            start = min(a for a, _, _ in wins)
+            ends = {}
+            for a, b, _ in wins:
+                for x in (a, b):
+                    ends.setdefault('%.9g' % x, '%ss%dt%d' % (self.tag, si, len(ends)))
+            d.append('let cw = integ(%s * (time ge %.9g))' % (self.vec, start - 0.1 * self.T))
+            d += ['meas tran %s find cw at=%s' % (name, at) for at, name in ends.items()]
+            for j, (a, b, label) in enumerate(wins):
+                w = '%ss%dw%d' % (self.tag, si, j)
+                d += ['let %s = %s - %s' % (w, ends['%.9g' % b], ends['%.9g' % a]),
+                      'echo "%s $&%s" >> %s' % (label, w, self.raw)]
+            d.append('unlet cw')
+        return d
 
 
 def control(spec_lines, raw, origins=None):
@@ -137,27 +163,32 @@ def control(spec_lines, raw, origins=None):
         # the source delivers -v*i (ngspice's branch current flows into its + node)
         d += ['let p%d = %s * (-%s)' % (n, ln['v'], ln['i']), 'let pp%d = p%d * (p%d gt 0)' % (n, n, n),
               'let i%d = -%s' % (n, ln['i'])]
-        d += window('pp%d' % n, 'dr%d' % n, ta, tb, T, 'drawn %s' % name, raw)
+        drawn = Windows('pp%d' % n, 'dr%d' % n, T, raw)
+        drawn.add(0, ta, tb, 'drawn %s' % name)
+        d += drawn.lines()
+        energy = Windows('p%d' % n, 'e%d' % n, T, raw)
         for c in range(skip, cycles):
             a, b = (c + 1) * P * T, (c + 2) * P * T
-            d += window('p%d' % n, 'e%dc%d' % (n, c), a, b, T, 'e %s %d' % (name, c), raw)
+            energy.add(('cycle', c), a, b, 'e %s %d' % (name, c))
         if not ln['ramp']:
+            d += energy.lines()
             continue
         k = ln['phase']
         # the parts of the line's own phase inside [ta, tb]: every pulse from before the first
         # measured period to after the last, each part cut to the measured time
-        m = 0
         for per in range(0, cycles + 3):
             u = ramp_start(k, per, T, P)
             for part, a, b in (('up', u, u + T), ('hold', u + T, u + T + H * T), ('down', u + T + H * T, u + 2 * T + H * T),
                                ('low', u + 2 * T + H * T, u + P * T)):
                 a, b = max(a, ta), min(b, tb)
                 if b - a > 1e-6 * T:
-                    d += window('p%d' % n, 'w%dp%d' % (n, m), a, b, T, 'part %s %s' % (name, part), raw)
-                    m += 1
+                    energy.add(('pulse', per), a, b, 'part %s %s' % (name, part))
+        d += energy.lines()
+        charge = Windows('i%d' % n, 'q%d' % n, T, raw)
         for c in range(skip, cycles):
             u = ramp_start(k, c + 1, T, P)
-            d += window('i%d' % n, 'q%dc%d' % (n, c), u, u + T, T, 'q %s %d %d' % (name, k, c), raw)
+            charge.add(c, u, u + T, 'q %s %d %d' % (name, k, c))
+        d += charge.lines()
     # delays: the crossing (meas when) to see whether it lies in its window, the delay itself from
     # its origin's crossing (meas trig .. targ: their difference, kept to seven digits of itself);
     # a crossing ngspice does not find leaves its value empty
