@@ -440,13 +440,16 @@
   read at the ends agrees with the trapezoid to six digits. ngspice keeps a `meas` result to seven
   digits (it prints it and reads it back): a crossing time of 30 us to 10 ps, so delays are measured
   as trig .. targ (their difference to seven digits of itself) and each window's integral from a
-  running integral started just before the window. The second path then found the same limit in
+  running integral started again just before each cycle and each pulse (one per window doubled a
+  pair bench's time; one over all cycles left a supply line's 4.5 pJ a cycle in the seven digits of
+  a cycle that drew 0.55 fJ, 1 % off). The second path then found the same limit in
   `senrec measure`'s input: wrdata wrote nine digits by default, and at T = 1 us two points 1e-21 s
   apart at a clock corner came out with one time and their values in either order; conv_c2dr's
   hold energy there was 9 % off. The benches now write 16 digits (`set numdgt=15`). In the run of
-  7094c2a (`make -k spice-test energy block-sim`, every corner and T of the benches): 285 runs
-  compared, every figure above its floor within 0.05 % (balances of 1e-5 and less, under the
-  floor of 1e-4, up to 0.9 %), and the 26 fits with `second.py fit` within 0.00 %.
+  352a241 (`make -k spice-test energy block-sim`, every corner and T of the benches): 285 runs
+  compared, every figure within 0.16 % (the largest a hold energy of 3e-17 J), balances above the
+  floor of 1e-4 within 0.05 % (those under it, 1e-5 and less, up to 0.9 %), and the 26 fits with
+  `second.py fit` within 0.00 %.
   The comparison of energy alone found the
   static reference's currents ringing under the trapezoidal rule at T = 1 us (the sign of the
   supply and clock currents alternating every 20 ns step, +-0.1 to 0.4 uA): the two integrals
