@@ -15,8 +15,8 @@ Wall time per step (s, one core per step; this machine):
 
 | design | 1_floorplan | 2_place | 3_power | 4_route | 5_gds | cdl | 6_drc | 7_lvs |
 |---|---|---|---|---|---|---|---|---|
-| serial_adder | 0.4 | 0.2 | 0.3 | 8.4 | 4.7 | 0.4 | 39.7 | 10.5 |
-| rev_chain6 | 0.3 | 0.2 | 0.3 | 16.1 | 3.8 | 0.3 | 42.1 | 8.2 |
+| serial_adder | 0.4 | 0.2 | 0.1 | 4.3 | 3.8 | 0.1 | 18.5 | 3.5 |
+| rev_chain6 | 0.1 | 0.1 | 0.1 | 7.4 | 2.3 | 0.1 | 18.7 | 4.4 |
 
 Damaged copies of the merged GDS (klayout/block_damage.py), each to be caught by the block's LVS:
 

@@ -7,42 +7,42 @@ copied whole. Wall time: first stage start to last stage end. Specification §9.
 
 | commit | date (UTC) | cores | command | wall | specification §9.2 |
 |---|---|---|---|---|---|
-| 3549c13 | 2026-12-18 | 2 | make -j2 test | 35 min 50 s | within |
+| 1dd4d1a | 2026-12-18 | 2 | make -j2 test | 44 min 6 s | within |
 
 | stage | wall s | summed s | runs |
 |---|---|---|---|
-| block-sim | 1327.1 | 249.6 | 30 |
-| place-route | 742.6 | 1204.9 | 26 |
-| lvs | 520.5 | 128.3 | 36 |
-| pin-access | 519.5 | 89.0 | 36 |
-| drc | 517.2 | 501.6 | 36 |
-| gen-place-route | 289.1 | 494.4 | 16 |
-| post-layout | 242.9 | 242.9 | 1 |
-| assemble | 212.3 | 75.7 | 36 |
-| straps | 205.0 | 205.0 | 1 |
-| extract | 197.4 | 4.6 | 16 |
-| lvs-only | 144.6 | 144.6 | 1 |
-| block-kpex | 142.2 | 182.6 | 2 |
-| gates | 120.1 | 120.1 | 1 |
-| drc-abut | 118.4 | 118.4 | 1 |
-| unit | 110.2 | 110.2 | 1 |
-| block-test | 106.9 | 106.9 | 1 |
-| spice-schem | 60.5 | 60.5 | 1 |
-| block-drc | 42.8 | 42.7 | 2 |
-| damage | 42.4 | 42.4 | 1 |
-| kpex-setup | 34.9 | 34.9 | 1 |
-| block-sim-test | 13.5 | 13.5 | 1 |
-| block-route | 12.0 | 12.0 | 2 |
-| block-lvs | 6.8 | 6.8 | 2 |
-| block-gds | 6.6 | 6.6 | 2 |
-| xor | 6.5 | 6.5 | 1 |
-| gen | 6.0 | 6.0 | 1 |
-| block-pex | 4.9 | 3.1 | 2 |
-| compose | 2.3 | 0.2 | 3 |
-| block-power | 0.5 | 0.5 | 2 |
-| block-place | 0.5 | 0.5 | 2 |
-| block-floorplan | 0.5 | 0.3 | 2 |
+| block-sim | 1681.2 | 329.6 | 30 |
+| place-route | 832.5 | 1363.1 | 26 |
+| pin-access | 519.0 | 88.6 | 36 |
+| lvs | 518.7 | 127.9 | 36 |
+| drc | 515.5 | 493.4 | 36 |
+| post-layout | 446.6 | 446.6 | 1 |
+| gates | 399.6 | 399.6 | 1 |
+| gen-place-route | 330.9 | 622.8 | 16 |
+| straps | 203.4 | 203.4 | 1 |
+| assemble | 197.0 | 81.0 | 36 |
+| lvs-only | 186.3 | 186.3 | 1 |
+| extract | 181.4 | 4.8 | 16 |
+| block-kpex | 173.1 | 206.7 | 2 |
+| block-test | 134.2 | 134.2 | 1 |
+| drc-abut | 125.5 | 125.5 | 1 |
+| unit | 118.2 | 118.2 | 1 |
+| spice-schem | 102.3 | 102.3 | 1 |
+| block-drc | 77.1 | 37.2 | 2 |
+| block-lvs | 59.1 | 8.0 | 2 |
+| damage | 39.8 | 39.8 | 1 |
+| kpex-setup | 37.6 | 37.6 | 1 |
+| block-pex | 17.4 | 3.6 | 2 |
+| block-sim-test | 15.0 | 15.0 | 1 |
+| block-route | 11.7 | 11.7 | 2 |
+| gen | 8.6 | 8.6 | 1 |
+| xor | 5.9 | 5.9 | 1 |
+| block-gds | 3.8 | 6.1 | 2 |
+| compose | 2.5 | 0.2 | 3 |
+| block-floorplan | 0.8 | 0.6 | 2 |
+| block-cdl | 0.5 | 0.3 | 2 |
 | lef-test | 0.4 | 0.4 | 1 |
-| block-cdl | 0.4 | 0.3 | 2 |
+| block-place | 0.4 | 0.4 | 2 |
+| block-power | 0.3 | 0.3 | 2 |
 | twins | 0.2 | 0.2 | 1 |
 | readme | 0.1 | 0.1 | 1 |

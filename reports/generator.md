@@ -8,19 +8,19 @@ same function and transistor count, whose width (sites of 0.48 um) the cell must
 
 | cell | transistors | sites | kit cell | kit sites | rung | placements | place s | route s | DRC errors | LVS | min pin access | |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a21oi | 6 | 5 | sg13g2_a21oi_1 | 5 | plain-narrow | 7 | 0.15 | 14.82 | 0 | match | 2 |
-| and2 | 6 | 5 | sg13g2_and2_1 | 5 | plain-narrow | 7 | 0.08 | 3.08 | 0 | match | 2 |
-| ecrl_and3 | 8 | 10 | - | - | plain+1 | 7 | 0.21 | 36.21 | 0 | match | 2 |
-| ecrl_and4 | 10 | 12 | - | - | plain+1 | 7 | 0.81 | 49.63 | 0 | match | 2 |
-| ecrl_ao21 | 8 | 12 | - | - | knots | 15 | 0.62 | 78.93 | 0 | match | 2 |
-| ecrl_mux2 | 10 | 10 | - | - | jumpers | 13 | 1.75 | 109.53 | 0 | match | 2 |
-| ecrl_or2 | 6 | 7 | - | - | knots | 15 | 0.22 | 42.61 | 0 | match | 2 |
-| ecrl_xor2n | 10 | 10 | - | - | plain | 5 | 0.53 | 78.75 | 0 | match | 2 |
-| mux2 | 12 | 10 | sg13g2_mux2_1 | 10 | knots | 21 | 1.55 | 24.52 | 0 | match | 2 |
-| nand2 | 4 | 4 | sg13g2_nand2_1 | 4 | plain | 1 | 0.01 | 1.18 | 0 | match | 2 |
-| nand3 | 6 | 5 | sg13g2_nand3_1 | 5 | plain | 2 | 0.02 | 1.35 | 0 | match | 2 |
-| nor2 | 4 | 4 | sg13g2_nor2_1 | 4 | plain | 1 | 0.01 | 0.97 | 0 | match | 2 |
-| nor3 | 6 | 5 | sg13g2_nor3_1 | 5 | plain | 2 | 0.02 | 1.22 | 0 | match | 2 |
-| o21ai | 6 | 5 | sg13g2_o21ai_1 | 5 | plain-narrow | 7 | 0.09 | 11.89 | 0 | match | 2 |
-| or2 | 6 | 5 | sg13g2_or2_1 | 5 | plain-narrow | 7 | 0.06 | 2.40 | 0 | match | 2 |
-| xor2 | 10 | 8 | sg13g2_xor2_1 | 8 | plain-narrow | 12 | 0.76 | 22.93 | 0 | match | 2 |
+| a21oi | 6 | 5 | sg13g2_a21oi_1 | 5 | plain-narrow | 7 | 0.10 | 13.17 | 0 | match | 2 |
+| and2 | 6 | 5 | sg13g2_and2_1 | 5 | plain-narrow | 7 | 0.10 | 3.60 | 0 | match | 2 |
+| ecrl_and3 | 8 | 10 | - | - | plain+1 | 7 | 0.28 | 46.27 | 0 | match | 2 |
+| ecrl_and4 | 10 | 12 | - | - | plain+1 | 7 | 0.92 | 61.24 | 0 | match | 2 |
+| ecrl_ao21 | 8 | 12 | - | - | knots | 15 | 0.65 | 98.86 | 0 | match | 2 |
+| ecrl_mux2 | 10 | 10 | - | - | jumpers | 13 | 2.00 | 150.32 | 0 | match | 2 |
+| ecrl_or2 | 6 | 7 | - | - | knots | 15 | 0.26 | 57.25 | 0 | match | 2 |
+| ecrl_xor2n | 10 | 10 | - | - | plain | 5 | 0.60 | 102.13 | 0 | match | 2 |
+| mux2 | 12 | 10 | sg13g2_mux2_1 | 10 | knots | 21 | 1.95 | 28.04 | 0 | match | 2 |
+| nand2 | 4 | 4 | sg13g2_nand2_1 | 4 | plain | 1 | 0.01 | 1.27 | 0 | match | 2 |
+| nand3 | 6 | 5 | sg13g2_nand3_1 | 5 | plain | 2 | 0.02 | 1.74 | 0 | match | 2 |
+| nor2 | 4 | 4 | sg13g2_nor2_1 | 4 | plain | 1 | 0.01 | 1.08 | 0 | match | 2 |
+| nor3 | 6 | 5 | sg13g2_nor3_1 | 5 | plain | 2 | 0.03 | 1.23 | 0 | match | 2 |
+| o21ai | 6 | 5 | sg13g2_o21ai_1 | 5 | plain-narrow | 7 | 0.11 | 15.19 | 0 | match | 2 |
+| or2 | 6 | 5 | sg13g2_or2_1 | 5 | plain-narrow | 7 | 0.10 | 4.20 | 0 | match | 2 |
+| xor2 | 10 | 8 | sg13g2_xor2_1 | 8 | plain-narrow | 12 | 1.04 | 28.09 | 0 | match | 2 |

@@ -22,9 +22,9 @@ Generated at the end of `make test` (scripts/unmet.py; specification §9.1): eve
 | 14 | §1.13 | row §1.13: conv_c2dr conv_dr2c | conv_c2dr: §2.4, §2.5, §2.6, §2.8, §2.9, §2.12; conv_dr2c: §2.4, §2.5, §2.6, §2.8, §2.9, §2.12 | every cell in the library, §2 at every corner of §3 | 1ccb9d4 |
 | 15 | §1.14 | row §1.14 | not built: no cell | in the library, §2 at every corner of §3 | e6219ac |
 | 16 | §1.15 | row §1.15 | not built: no cell | in the library, §2 at every corner of §3 | e6219ac |
-| 17 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at typ_1p20V_25C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | 3549c13 |
-| 18 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at slow_1p08V_125C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | 3549c13 |
-| 19 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at fast_1p32V_m40C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | 3549c13 |
+| 17 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at typ_1p20V_25C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | 76cff03 |
+| 18 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at slow_1p08V_125C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | 76cff03 |
+| 19 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at fast_1p32V_m40C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | 76cff03 |
 | 20 | §2.4 | ecrl_and2: the harness after extraction at mos_tt.1n | fails (FAIL ecrl_and2 mos_tt fault=none: 10 windows, 4 failing; high >= 1.0463 V, low <= 0.0124 V; E/cycle 23.464 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
 | 21 | §2.4 | ecrl_and2: the harness after extraction at mos_ss.1n | fails (FAIL ecrl_and2 mos_ss fault=none: 10 windows, 10 failing; high >= 0.8608 V, low <= 0.0190 V; E/cycle 24.496 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
 | 22 | §2.4 | nsrb_buf: the harness after extraction at mos_tt.1n | fails (FAIL nsrb_buf mos_tt fault=none: 8 windows, 8 failing; high >= 0.8336 V, low <= 0.4764 V; E/cycle 24.206 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
@@ -45,8 +45,8 @@ Generated at the end of `make test` (scripts/unmet.py; specification §9.1): eve
 | 37 | §2.5 | puf_bit_p at mos_tt: E(T) = a/T + b | worst residual 97.6 % | <= 30 % | 022fbb4 |
 | 38 | §2.5 | tamper_pc at mos_ss: E(T) = a/T + b | worst residual 99.4 % | <= 30 % | dd3aee9 |
 | 39 | §2.5 | tamper_pc at mos_tt: E(T) = a/T + b | worst residual 99.4 % | <= 30 % | dd3aee9 |
-| 40 | §2.6 | conv_c2dr at mos_ss: E(1 us) against E(10 ns) | 302 fJ against 12.2 fJ (24.75x) | E(1 us) <= E(10 ns) | 1ccb9d4 |
-| 41 | §2.6 | conv_c2dr at mos_tt: E(1 us) against E(10 ns) | 912 fJ against 16.8 fJ (54.23x) | E(1 us) <= E(10 ns) | 1ccb9d4 |
+| 40 | §2.6 | conv_c2dr at mos_ss: E(1 us) against E(10 ns) | 302 fJ against 12.2 fJ (24.76x) | E(1 us) <= E(10 ns) | 1ccb9d4 |
+| 41 | §2.6 | conv_c2dr at mos_tt: E(1 us) against E(10 ns) | 912 fJ against 16.8 fJ (54.24x) | E(1 us) <= E(10 ns) | 1ccb9d4 |
 | 42 | §2.6 | conv_dr2c at mos_ss: E(1 us) against E(10 ns) | 3.42e+03 fJ against 63.2 fJ (54.10x) | E(1 us) <= E(10 ns) | 1ccb9d4 |
 | 43 | §2.6 | conv_dr2c at mos_tt: E(1 us) against E(10 ns) | 4.51e+03 fJ against 75.2 fJ (59.98x) | E(1 us) <= E(10 ns) | 1ccb9d4 |
 | 44 | §2.6 | puf_bit_n at mos_ss: E(1 us) against E(10 ns) | 271 fJ against 14.5 fJ (18.64x) | E(1 us) <= E(10 ns) | 022fbb4 |
