@@ -47,7 +47,7 @@ $(OUT)/%/caught: $(SENREC) bench.py second.py second_check.sh run_bench.sh pcloc
 # known answers (ka.py): a power-clock of pclock.inc into R and C, whose figures have a closed form;
 # senrec measure and the second code path (second.py) each within 0.5 % of it on every figure (the
 # tolerance the given case c-delay-ka states for a sampled trapezoid). Points P:k:T:R:C:Vdd, both
-# clockings, phases 0 to 5, RC/T from 0.05 to 1
+# clockings, phases 0, 1, 2, 3 and 5, RC/T from 0.033 to 1
 KA      := 4:1:10n:100k:10f:1.2 4:3:100n:200k:50f:1.08 6:2:3n:20k:20f:1.2 6:5:1n:100k:10f:1.2 \
            4:0:30n:10k:100f:1.32 4:2:1u:1meg:50f:1.2
 KAW     := 0.005

@@ -130,9 +130,9 @@ one site narrower than ours) and passing at it, and a stale or mis-measured unme
    (exit 2) when they disagree or when ngspice wrote no measurements. Each fit is held the same way
    to `second.py fit` (numpy's least squares on the same results). **Known answers**
    (`spice/ka.py`): a power-clock of `spice/pclock.inc` into R and C has a closed form (Ye & Roy
-   §5.1); six such decks (both clockings, phases 0 to 5, RC/T 0.05 to 1, `make -C spice ka`) and
-   the given case c-delay-ka (its wave and the figures its README states) are held to it within
-   0.5 %. `tests/gates/second.sh` plants deliberate faults in a copy of `src/measure/measure.cpp`
+   §5.1); six such decks (both clockings, phases 0, 1, 2, 3 and 5, RC/T from 0.033 to 1,
+   `make -C spice ka`) and the given case c-delay-ka (its wave and the figures its README states)
+   are held to it within 0.5 %. `tests/gates/second.sh` plants deliberate faults in a copy of `src/measure/measure.cpp`
    (tests/cases/mutants: the delay from the ramp start, the falling edge, the least for the
    greatest, doubled energy, ...), builds it and requires each to be caught by the case or by the
    bench's second code path.
