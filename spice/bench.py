@@ -90,8 +90,11 @@ def bounds(path=os.path.join(HERE, 'bounds.txt')):
 
 
 def si(s):
+    """A SPICE number with its scale suffix: f p n u m, k, meg."""
     s = str(s).strip()
-    mult = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3}
+    if s.lower().endswith('meg'):
+        return float(s[:-3]) * 1e6
+    mult = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3}
     if s and s[-1] in mult:
         return float(s[:-1]) * mult[s[-1]]
     return float(s)

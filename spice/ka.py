@@ -25,17 +25,10 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import second  # noqa: E402
+from bench import si  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 KEYS = 'e_cycle,e_in,e_up,e_down,e_hold,recovered,ramp_return,q_pc,delay_mean,delay_max,delay_count'
-
-
-def si(s):
-    mult = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3, 'meg': 1e6}
-    for suf in ('meg', 'f', 'p', 'n', 'u', 'm', 'k'):
-        if s.endswith(suf):
-            return float(s[:-len(suf)]) * mult[suf]
-    return float(s)
 
 
 class Trapezoid:
@@ -69,10 +62,6 @@ class Trapezoid:
     def v(self, t):
         p = self.piece(t)
         return self._v(*p, t)
-
-    def s(self, t):
-        t0, _, s0, m, _ = self.piece(t)
-        return s0 + m * (t - t0)
 
     def integral(self, f, a, b, n=2000):
         """the integral of f(s, v, i) over [a, b], piece by piece"""

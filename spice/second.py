@@ -375,9 +375,10 @@ def figures(r, path):
     # the balance figure: per phase and history class (repeat, change), (max - min) / mean of the
     # class's group means, the greatest over phases and classes; -1 when no class has two groups
     rows, balance = {}, -1.0
-    qsum = {}
+    qsum, qk = {}, {}  # charge per cycle over every ramped line; per (phase, cycle)
     for (name, k, c), v in r['q'].items():
         qsum[c] = qsum.get(c, 0.0) + v
+        qk[(k, c)] = qk.get((k, c), 0.0) + v
     esum = {}
     for (name, c), v in r['e'].items():
         esum[c] = esum.get(c, 0.0) + v
@@ -388,12 +389,11 @@ def figures(r, path):
             row[0] += qsum.get(c, 0.0)
             row[1] += esum[c]
             row[2] += 1
-    for phase in sorted({k for (_, k, _) in r['q']}):
+    for phase in sorted({k for (k, _) in qk}):
         groups = {}
         for c in cycles:
             if c in r['data'] and c - 1 in r['data']:
-                g = groups.setdefault('%s>%s' % (r['data'][c - 1], r['data'][c]), [])
-                g.append(sum(v for (name, k, cc), v in r['q'].items() if k == phase and cc == c))
+                groups.setdefault('%s>%s' % (r['data'][c - 1], r['data'][c]), []).append(qk.get((phase, c), 0.0))
         for repeat in (True, False):
             means = [sum(v) / len(v) for key, v in groups.items() if (key.split('>')[0] == key.split('>')[1]) == repeat]
             if len(means) < 2:
@@ -427,19 +427,16 @@ def fit(results):
     normal equations of numpy's lstsq; C = q / Vdd at the slowest point, a = R C^2 Vdd^2,
     b = C Vt^2 / 2; residual the greatest |a/T + b - E| / E, rms their root mean square"""
     import numpy as np
+    from energy_report import kv  # the reader of a measure result's first value per key
     pts = []
     vdd = None
     for path in results:
-        kv = {}
-        for n, line in enumerate(open(path), 1):
-            t = line.split()
-            if len(t) >= 2 and t[0] not in kv:
-                kv[t[0]] = (t[1], n)
+        res = kv(path)
         for k in ('T', 'e_cycle', 'q_pc', 'vdd'):
-            if k not in kv:
-                raise Bad('%s: no %s line' % (path, k))
+            if not isinstance(res.get(k), str):
+                raise Bad('%s: no %s line with one value' % (path, k))
         try:
-            vals = {k: float(kv[k][0]) for k in ('T', 'e_cycle', 'q_pc', 'vdd')}
+            vals = {k: float(res[k]) for k in ('T', 'e_cycle', 'q_pc', 'vdd')}
         except ValueError:
             raise Bad('%s: a value of T, e_cycle, q_pc or vdd is not a number' % path)
         if not all(math.isfinite(v) for v in vals.values()) or vals['T'] <= 0 or vals['e_cycle'] <= 0:

@@ -116,16 +116,15 @@ static KeyValues read_result(const std::string& path) {
 // senrec agree: the same figures from two code paths (e.g. `senrec measure` and ngspice's own
 // measurements combined by spice/second.py, or two extractions) within a relative tolerance:
 // |a - b| <= within * max(|a|, |b|), or |a - b| <= floor (--floor, default 0: for figures that are
-// physically nil, a leakage energy of 1e-19 J, whose relative difference means nothing). --keys names single-value keys (the first value of each);
+// physically nil, a leakage energy of 1e-19 J, whose relative difference means nothing). --keys
+// names single-value keys (the first value of each), each KEY or KEY:FLOOR (its own floor);
 // --rows K names rows "K NAME V1 V2 .." (a measure result's `data CLASS Q E N`): the same NAMEs in
 // both files, each value of each row within the tolerance, a NAME in one file alone disagrees.
 // Exit 0 all agree, 3 any key or row disagrees, 1 bad input (a value or --within not a finite
 // number among them, a row with no values, or rows of different lengths).
 // A relative difference that is not finite (two values out of range) disagrees: 3.
 namespace {
-struct Rows {
-    std::map<std::string, std::pair<std::vector<double>, int>> rows;  // name -> (values, line)
-};
+using Rows = std::map<std::string, std::pair<std::vector<double>, int>>;  // name -> (values, line)
 Rows read_rows(const std::string& path, const std::string& key) {
     Rows r;
     read_key_lines(path, "result", [&](const KeyLine& kl) {
@@ -141,8 +140,8 @@ Rows read_rows(const std::string& path, const std::string& key) {
             vals.push_back(x);
         }
         if (vals.empty()) kl.fail("row '" + key + " " + name + "' has no value");
-        if (r.rows.count(name)) kl.fail("row '" + key + " " + name + "' given twice");
-        r.rows[name] = {vals, kl.n};
+        if (r.count(name)) kl.fail("row '" + key + " " + name + "' given twice");
+        r[name] = {vals, kl.n};
     });
     return r;
 }
@@ -165,7 +164,7 @@ int cmd_agree(const std::vector<std::string>& args) {
     };
     int bad = 0;
     // one comparison: a line per pair of values
-    auto compare = [&](const std::string& what, double x, double y, double floor) {
+    auto compare = [&](const std::string& what, double x, double y, double nil_within) {
         double m = std::max(std::fabs(x), std::fabs(y));
         double rel = m > 0 ? std::fabs(x - y) / m : 0.0;
         if (!std::isfinite(rel)) {
@@ -175,11 +174,11 @@ int cmd_agree(const std::vector<std::string>& args) {
             return;
         }
         bool ok = rel <= within;  // false for a NaN too (caught above with its own line)
-        bool nil = !ok && std::fabs(x - y) <= floor;
+        bool nil = !ok && std::fabs(x - y) <= nil_within;
         bad += !(ok || nil);
         if (nil)
             std::printf("agree %s: %.6g against %.6g, %.3g apart (within the floor %.3g)\n", what.c_str(), x, y,
-                        std::fabs(x - y), floor);
+                        std::fabs(x - y), nil_within);
         else
             std::printf("%s %s: %.6g against %.6g, %.2f %% apart (within %.2f %%)\n", ok ? "agree" : "DISAGREE", what.c_str(),
                         x, y, 100 * rel, 100 * within);
@@ -199,14 +198,17 @@ int cmd_agree(const std::vector<std::string>& args) {
             compare(k, a.num(k), b.num(k), f);
         }
     }
+    // a row in one file alone
+    auto alone = [&](const std::string& k, const std::string& name, int line, const std::string& in, const std::string& not_in) {
+        ++bad;
+        std::printf("DISAGREE %s %s: in %s (line %d), not in %s\n", k.c_str(), name.c_str(), in.c_str(), line, not_in.c_str());
+    };
     for (const auto& k : split(o.get("--rows"))) {
         auto a = read_rows(o.positional[0], k), b = read_rows(o.positional[1], k);
-        for (const auto& ra : a.rows) {
-            auto rb = b.rows.find(ra.first);
-            if (rb == b.rows.end()) {
-                ++bad;
-                std::printf("DISAGREE %s %s: in %s (line %d), not in %s\n", k.c_str(), ra.first.c_str(),
-                            o.positional[0].c_str(), ra.second.second, o.positional[1].c_str());
+        for (const auto& ra : a) {
+            auto rb = b.find(ra.first);
+            if (rb == b.end()) {
+                alone(k, ra.first, ra.second.second, o.positional[0], o.positional[1]);
                 continue;
             }
             const auto &va = ra.second.first, &vb = rb->second.first;
@@ -216,13 +218,9 @@ int cmd_agree(const std::vector<std::string>& args) {
             for (size_t i = 0; i < va.size(); ++i)
                 compare(k + " " + ra.first + " [" + std::to_string(i + 1) + "]", va[i], vb[i], floor);
         }
-        for (const auto& rb : b.rows)
-            if (!a.rows.count(rb.first)) {
-                ++bad;
-                std::printf("DISAGREE %s %s: in %s (line %d), not in %s\n", k.c_str(), rb.first.c_str(),
-                            o.positional[1].c_str(), rb.second.second, o.positional[0].c_str());
-            }
-        if (a.rows.empty() && b.rows.empty()) std::printf("agree %s: no rows in either\n", k.c_str());
+        for (const auto& rb : b)
+            if (!a.count(rb.first)) alone(k, rb.first, rb.second.second, o.positional[1], o.positional[0]);
+        if (a.empty() && b.empty()) std::printf("agree %s: no rows in either\n", k.c_str());
     }
     return bad ? 3 : 0;
 }
