@@ -26,6 +26,7 @@ group klayout tests/gates/klayout.sh "$B" "$G/klayout"
 group ci     tests/gates/ci.sh "$senrec" "$G/ci"
 group readme tests/gates/readme.sh "${SHARED:-../shared}" "$G/readme"
 group six    tests/gates/six.sh "$senrec" "${SHARED:-../shared}" "$G/six"
+group order  tests/gates/order.sh "$senrec" "${SHARED:-../shared}" "$G/order"
 group second tests/gates/second.sh "$senrec" "${SHARED:-../shared}" "$B" "$G/second"
 echo "gates: $(cat "$G"/*.log | grep -c '^ok   gate ') cases pass, $(cat "$G"/*.log | grep -c '^FAIL') fail"
 exit $fail

@@ -193,7 +193,7 @@ int cmd_place_route(const std::vector<std::string>& args) {
                           (cm.devs.empty() || cm.min_sites <= placed_sites);
     mkdir(out.c_str(), 0777);
     auto counts = write_plan(out + "/" + cell + ".plan.json", cm, pl, rp, rr, st);
-    for (const auto& [pin, n] : counts) st.min_access = st.min_access < 0 ? n : std::min(st.min_access, n);
+    st.min_access = least_access(counts);
     write_plan_stats(out, cell, st, cm.cdl_devices, counts);
     std::printf("%s: %d sites (%s), %zu fingers, placed in %.2f s, routed in %.2f s, %d placement(s), rung %s, min pin access %d\n",
                 cell.c_str(), st.sites, st.width_proved_min ? "proved minimal" : "not proved minimal", pl.col.size(),

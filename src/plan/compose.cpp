@@ -653,8 +653,8 @@ int cmd_compose(const std::vector<std::string>& args) {
         o << "]";
         first = false;
         counts[n] = (int)js.size();
-        st.min_access = st.min_access < 0 ? (int)js.size() : std::min(st.min_access, (int)js.size());
     }
+    st.min_access = least_access(counts);
     // the parts' routing time and this join's (a composed width is never proved minimal)
     st.route_seconds = route_s + std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     o << "},\n  \"stats\": {\"transistors\": " << transistors << ", \"fingers\": " << fingers << ", \"sites\": " << sites

@@ -17,6 +17,12 @@ std::string plan_num(double v) {
     std::snprintf(b, sizeof b, "%.3f", v + 0.0);
     return b;
 }
+int least_access(const std::map<std::string, int>& counts) {
+    int least = -1;
+    for (const auto& [pin, n] : counts)
+        if (least < 0 || n < least) least = n;
+    return least;
+}
 namespace {
 const auto num = plan_num;
 std::string box(const PlanShape& s) {
@@ -252,7 +258,6 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
     // power-clock column) where a Via1 with its Metal1 enclosure fits inside the pin's Metal1
     o << "  ],\n  \"pin_access\": {";
     bool first = true;
-    int min_access = -1;
     std::map<std::string, int> counts;
     for (const auto& pin : rp.pin_nets) {
         std::vector<Rect> rects;
@@ -266,7 +271,6 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
         o << "]";
         first = false;
         counts[pin] = (int)js.size();
-        min_access = min_access < 0 ? (int)js.size() : std::min(min_access, (int)js.size());
     }
     o << "},\n";
     // twin rails: the pairs, the mirrored devices, the axis and the band where the rails cross
@@ -289,7 +293,7 @@ std::map<std::string, int> write_plan(const std::string& path, const CellModel& 
         return f;
     }() << ", \"sites\": " << st.sites << ", \"width_proved_min\": " << (st.width_proved_min ? "true" : "false")
       << ", \"place_seconds\": " << num(st.place_seconds) << ", \"route_seconds\": " << num(st.route_seconds)
-      << ", \"placements_tried\": " << st.placements_tried << ", \"min_access\": " << min_access;
+      << ", \"placements_tried\": " << st.placements_tried << ", \"min_access\": " << least_access(counts);
     if (!st.stage.empty())
         o << ", \"stage\": \"" << st.stage << "\", \"ladder\": \"" << st.ladder << "\", \"channel_pitch\": "
           << (st.pitch > 0 ? plan_num(st.pitch) : "\"grid\"");

@@ -30,6 +30,9 @@ std::string pin_use(const std::string& pn, bool power_clock, const Devs& devs) {
         if (d.s == pn || d.d == pn) return "OUTPUT SIGNAL";
     return "INPUT SIGNAL";
 }
+// The fewest free Metal2 tracks of any signal pin (specification §2.3) in a pin -> count map: the
+// one least of every report and log that gives it; -1 for a cell without signal pins.
+int least_access(const std::map<std::string, int>& counts);
 // One rectangle of a plan (um): a shape or a pin, its layer and net.
 struct PlanShape { std::string layer, net; double x1, y1, x2, y2; };
 // A plan file's number ("%.3f").

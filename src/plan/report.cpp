@@ -11,6 +11,7 @@
 //                   (specification §2.3); a malformed line fails naming its file:line.
 // verdict exits 1 when any cell or the abutment array fails, each failure named with its reason.
 #include "commands.h"
+#include "plan/plan.h"
 #include "util/cli.h"
 #include "util/error.h"
 #include "util/keyfile.h"
@@ -198,12 +199,6 @@ Row load_row(const std::string& build, const std::string& cell) {
     r.pins_ok = r.pin_why.empty();
     return r;
 }
-// the fewest free tracks of any pin (-1: no pins)
-int min_pins(const std::map<std::string, int>& pins) {
-    int m = -1;
-    for (const auto& [p, n] : pins) m = m < 0 ? n : std::min(m, n);
-    return m;
-}
 // SIZE of a macro in a LEF file
 bool lef_size(const std::string& lef, const std::string& macro, double* w, double* h) {
     std::ifstream in(lef);
@@ -255,7 +250,7 @@ std::string outside_section(const std::string& path, const std::string& cells_di
             Pins got = read_pins(dir + "pins.result", true), want = read_pins(dir + cell + ".pins.solver", false);
             if (got.present && !got.problem.empty()) pins = "unreadable";
             else if (!got.n.empty())
-                pins = "min " + std::to_string(min_pins(got.n)) +
+                pins = "min " + std::to_string(least_access(got.n)) +
                        (want.problem.empty() && got.n == want.n ? " (equal)" : want.present ? " (DIFFERS)" : " (no solver count)");
         }
         o << "| " << cell << " | " << status << " | " << sites << " | " << drc << " | " << lvs << " | " << pins << " | " << reason << " |\n";
@@ -291,7 +286,7 @@ int cmd_report_cells(const std::vector<std::string>& args) {
         Row r = load_row(build, c);
         total_area += std::atof(r.st["area_um2"].c_str());
         total_t += std::atoi(r.st["transistors"].c_str());
-        int mp = min_pins(r.pins.n);
+        int mp = least_access(r.pins.n);
         std::string drc = !r.drc.present ? "not run" : r.drc.errors < 0 ? "unreadable" : std::to_string(r.drc.errors);
         std::string lvs = !r.lvs.present ? "not run" : r.lvs.verdict.empty() ? "unreadable" : r.lvs.verdict;
         std::string mps = !r.pins.present ? "not run" : !r.pins.problem.empty() ? "unreadable"
@@ -345,7 +340,7 @@ int cmd_verdict(const std::vector<std::string>& args) {
         if (!r.lvs.problem.empty()) why.push_back("LVS: " + r.lvs.problem);
         why.insert(why.end(), r.pin_why.begin(), r.pin_why.end());
         bool ok = why.empty();
-        int mp = min_pins(r.pins.n);
+        int mp = least_access(r.pins.n);
         std::string drc = r.drc.problem.empty() ? "clean" : !r.drc.present ? "not-run" : r.drc.errors > 0 ? r.drc.line : "bad-file";
         std::string lvs = !r.lvs.present ? "not-run" : r.lvs.verdict.empty() ? "bad-file" : r.lvs.verdict;
         std::string pins = !r.pins.present ? "not-run" : !r.pins.problem.empty() ? "bad-file" : mp < 0 ? "-" : std::to_string(mp);

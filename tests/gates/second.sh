@@ -11,10 +11,11 @@
 #              value emptied by a stand-in for ngspice the run must break (exit 2), never skip the
 #              comparison; each compared key moved just past the tolerance (up and down, one key
 #              alone) must disagree and just inside agree, with the floors at their limits too
-#   mutant/*   deliberate test faults (tests/cases/mutants/*.sed, each a sed edit of a copy of
-#              src/measure/measure.cpp, built here): every one must be caught by the checks CI runs,
-#              the given case (as above) or the bench's second code path (run_bench.sh exit 2); the
-#              copy built without an edit must pass both
+#   mutant/*   deliberate test faults (tests/cases/mutants/*.sed, each a sed edit of a copy of the
+#              source of src/ its first line names, built here): every one must be caught by the
+#              checks CI runs, the given case (as above), the gate groups order and senrec
+#              (tests/gates/order.sh, senrec.sh) or the bench's second code path (run_bench.sh
+#              exit 2); the copy built without an edit must pass them all
 # The tolerances are read where production reads them (spice/second_check.sh's senrec agree line,
 # spice/second.py keys); the case's from its README.
 # The bench is ecrl_inv after extraction (BUILD/ecrl_inv/pex/ecrl_inv.pex.sp), mos_tt, T = 10 ns: its
@@ -187,11 +188,25 @@ cp -r src CMakeLists.txt "$m/tree/"
 jobs=$(env -u OMP_NUM_THREADS nproc)
 if cmake -S "$m/tree" -B "$m/build" -DCMAKE_PREFIX_PATH=/opt/or-tools -DCMAKE_BUILD_TYPE=Release > "$m/cmake.log" 2>&1 \
    && cmake --build "$m/build" -j"$jobs" >> "$m/cmake.log" 2>&1; then
-    caught() {  # NAME: runs the case and the bench with the copy; prints what caught it
-        local name=$1 why=""
+    # NAME [all]: runs the copy through the checks CI runs that could catch a fault in these sources,
+    # the cheapest first: the given case c-delay-ka, the gate groups order and senrec (synthetic
+    # inputs of known answer, in both orders), ecrl_inv's bench and its second code path; prints
+    # what caught it, stopping at the first unless "all" (the copy without an edit must pass each)
+    caught() {
+        local name=$1 all=${2:-} why=""
         "$m/build/senrec" measure --spec "$CASE/spec.txt" --wave "$CASE/wave.txt" --out "$m/$name.case.result" > "$m/$name.case.log" 2>&1 \
             && "$m/build/senrec" agree --within "$W" --keys $KEYS_CASE "$c/expected.result" "$m/$name.case.result" >> "$m/$name.case.log" 2>&1 \
             || why="the case c-delay-ka ($(grep -m1 DISAGREE "$m/$name.case.log" | cut -d: -f1))"
+        [ -n "$why" ] && [ -z "$all" ] && { echo "$why"; return; }
+        local g
+        for g in order senrec; do
+            if [ $g = order ]; then bash tests/gates/order.sh "$m/build/senrec" "$SHARED" "$m/$name.order" > "$m/$name.order.log" 2>&1
+            else bash tests/gates/senrec.sh "$m/build/senrec" "$m/$name.senrec" > "$m/$name.senrec.log" 2>&1; fi
+            if [ $? != 0 ] || grep -q '^FAIL' "$m/$name.$g.log"; then
+                why="${why:+$why; }the gate group $g ($(grep '^FAIL' "$m/$name.$g.log" | sed 's/^FAIL gate \([^:]*\):.*/\1/' | head -3 | tr '\n' ',' | sed 's/,$//'))"
+                [ -z "$all" ] && { echo "$why"; return; }
+            fi
+        done
         SENREC=$m/build/senrec sh spice/run_bench.sh spice/benches/ecrl_inv.yaml mos_tt none "$m/$name.bench" "$PEX" > "$m/$name.bench.log" 2>&1
         local rc=$?
         if [ $rc = 2 ] && grep -q 'disagree' "$m/$name.bench.log"; then
@@ -201,14 +216,19 @@ if cmake -S "$m/tree" -B "$m/build" -DCMAKE_PREFIX_PATH=/opt/or-tools -DCMAKE_BU
         fi
         echo "$why"
     }
-    w=$(caught none)
-    if [ -z "$w" ]; then ok mutant/none "the copy built without an edit passes the case and the bench"
+    w=$(caught none all)
+    if [ -z "$w" ]; then ok mutant/none "the copy built without an edit passes the case, the gate groups order and senrec, and the bench"
     else bad mutant/none "the copy built without an edit fails: $w"; fi
+    last=""   # the source the previous edit was made in, restored before the next
     for f in tests/cases/mutants/*.sed; do
         name=$(basename "$f" .sed)
-        cp src/measure/measure.cpp "$m/tree/src/measure/measure.cpp"
-        sed -i -f "$f" "$m/tree/src/measure/measure.cpp"
-        if cmp -s src/measure/measure.cpp "$m/tree/src/measure/measure.cpp"; then
+        [ -n "$last" ] && cp "$last" "$m/tree/$last"
+        last=$(sed -n '1s/.* in a copy of \(src\/[^ ]*\)$/\1/p' "$f")
+        if [ -z "$last" ] || [ ! -f "$last" ]; then
+            bad "mutant/$name" "its first line names no source of src/ to edit ('$(sed -n 1p "$f")')"; last=""; continue
+        fi
+        sed -i -f "$f" "$m/tree/$last"
+        if cmp -s "$last" "$m/tree/$last"; then
             bad "mutant/$name" "the edit changed nothing (the source moved on): $(grep -v '^#' "$f")"; continue
         fi
         if ! cmake --build "$m/build" -j"$jobs" > "$m/$name.build.log" 2>&1; then
@@ -216,9 +236,9 @@ if cmake -S "$m/tree" -B "$m/build" -DCMAKE_PREFIX_PATH=/opt/or-tools -DCMAKE_BU
         fi
         w=$(caught "$name")
         if [ -n "$w" ]; then ok "mutant/$name" "$(sed -n 2p "$f" | sed 's/^# (sed -f), never in the product: //'): caught by $w"
-        else bad "mutant/$name" "not caught by the case or the bench's second code path: $(grep -v '^#' "$f")"; fi
+        else bad "mutant/$name" "not caught by the case, the gate groups order and senrec or the bench's second code path: $(grep -v '^#' "$f")"; fi
     done
-    cp src/measure/measure.cpp "$m/tree/src/measure/measure.cpp"
+    [ -n "$last" ] && cp "$last" "$m/tree/$last"
 else
     bad mutant/none "the copy of senrec does not build: $(tail -3 "$m/cmake.log" | tr '\n' ' ')"
 fi

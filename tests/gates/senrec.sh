@@ -45,28 +45,12 @@ SPEC_BALANCE=0.10 SPEC_FIT=0.30 SPEC_HIGH=0.9 SPEC_LOW=0.1 VDD=1.2 STEP=0.001
 DOC_AGREE=0.01
 
 # ---- balance: senrec measure --max-balance ----
-# wave BALANCE FILE [HUGE]: the spec's one phase-1 line, a triangle current on every ramp up (phase 1
-# of cycle c ramps up over [(1 + (c+1) 4) T, +T]); the charge is Q0 in the cycles whose input
-# changed and Q0 (1 +- BALANCE/2) in the two repeat classes (1>1 in cycle 2, 0>0 in cycle 4): the
-# figure is BALANCE. HUGE: cycle 2's pulse at 1e308 A on three samples, a charge out of range
+# wave BALANCE FILE [HUGE] (tests/synth.py balance): the spec's one phase-1 line, a triangle current
+# on every ramp up; the charge is Q0 in the cycles whose input changed and Q0 (1 +- BALANCE/2) in the
+# two repeat classes (1>1 in cycle 2, 0>0 in cycle 4): the figure is BALANCE. HUGE: cycle 2's pulse
+# at 1e308 A, a charge out of range
 balance_wave() {
-    python3 - "$1" "$2" "${3:-}" <<'EOF'
-import sys
-d, out, huge = float(sys.argv[1]), sys.argv[2], sys.argv[3] == 'huge'
-T, P, q0 = 1e-8, 4, 1e-14
-q = {0: q0, 1: q0, 2: q0 * (1 + d / 2), 3: q0, 4: q0 * (1 - d / 2), 5: q0, 6: q0}
-cur = [0.0] * (4 * P * 8 + 1)  # the current into the cell at k T/4 (one time expression for all)
-for c, qc in q.items():
-    u = 4 * (1 + (c + 1) * P)  # the ramp up, in quarters of T
-    if huge and c == 2:
-        cur[u + 1] = cur[u + 2] = cur[u + 3] = 1e308
-    else:
-        cur[u + 2] = 2 * qc / T  # triangle 0 .. peak .. 0 over T: charge peak T / 2
-with open(out, 'w') as f:
-    f.write('time v(PC) i(vpc)\n')
-    for k, i in enumerate(cur):
-        f.write('%r 0.6 %r\n' % (k * T / 4, -i))  # ngspice's branch current flows into the source
-EOF
+    python3 tests/synth.py balance $C/balance.spec "$2" --spread "v(PC):repeat=$1" ${3:+--huge 2}
 }
 if bound_of MAX_BALANCE "$MAX_BALANCE" spice/bounds.txt balance/past balance/inside balance/nan-bound balance/nan-value; then
     b=$O/balance; mkdir -p "$b"
@@ -85,31 +69,11 @@ if bound_of MAX_BALANCE "$MAX_BALANCE" spice/bounds.txt balance/past balance/ins
 fi
 
 # ---- fit: senrec fit --max-residual ----
-# results DIR RESIDUAL [nan]: the sweep of specification §4.3, E = a/T + b exactly except at 1, 10
-# and 100 ns, whose relative deviations r solve r (1 + r) = lambda c f with c the three points'
-# second differences in 1/T: the weighted least squares (weights 1/E^2) then fits a/T + b
-# exactly, and its worst residual is that of 10 ns, set to RESIDUAL. nan: 30 ns's energy is nan
+# results DIR RESIDUAL [nan] (tests/synth.py fit): the sweep of specification §4.3, E = a/T + b
+# exactly but for relative deviations that leave the weighted least squares (weights 1/E^2) exact,
+# the worst of them at 10 ns (point 2) set to RESIDUAL. nan: 30 ns's energy is nan
 fit_results() {
-    python3 - "$1" "$2" "${3:-}" <<'EOF'
-import math, os, sys
-out, rmax, nan = sys.argv[1], float(sys.argv[2]), sys.argv[3] == 'nan'
-os.makedirs(out, exist_ok=True)
-a, b = 1e-23, 1e-15
-Ts = [1e-9, 3e-9, 1e-8, 3e-8, 1e-7, 3e-7, 1e-6]
-x = [1 / T for T in Ts]
-f = [a * xi + b for xi in x]
-i, j, k = 0, 2, 4
-c = {i: x[k] - x[j], j: -(x[k] - x[i]), k: x[j] - x[i]}
-lam = rmax * (1 + rmax) / (c[j] * f[j])
-r = [0.0] * len(Ts)
-for n, cn in c.items():
-    r[n] = (-1 + math.sqrt(1 + 4 * lam * cn * f[n])) / 2
-assert max(abs(v) for v in r) == abs(r[j])
-for n, T in enumerate(Ts):
-    e = 'nan' if nan and n == 3 else repr(f[n] / (1 + r[n]))
-    with open(os.path.join(out, 'syn.%d.result' % n), 'w') as fh:
-        fh.write('cell syn\nT %r\nvdd 1.2\ne_cycle %s\nq_pc 2e-14\n' % (T, e))
-EOF
+    python3 tests/synth.py fit "$1" "$2" 2 ${3:+nan}
 }
 if bound_of MAX_FIT_RESIDUAL "$MAX_FIT" spice/bounds.txt fit/past fit/inside fit/nan-value fit/nan-bound; then
     f=$O/fit
@@ -128,24 +92,12 @@ if bound_of MAX_FIT_RESIDUAL "$MAX_FIT" spice/bounds.txt fit/past fit/inside fit
 fi
 
 # ---- levels: senrec sim-check, high >= 0.9 Vdd and low <= 0.1 Vdd in the hold window ----
-# levels_wave FILE PIN=LEVEL...: time 0 .. 40 ns, 1 ns apart; every true rail (y, z) high (Vdd) and
-# every complement (yb, zb) 0 during 20 .. 30 ns, and PIN at LEVEL at 25 ns (inside the window)
+# levels_wave FILE PIN=LEVEL... (tests/synth.py levels): time 0 .. 40 ns, 1 ns apart; every true rail
+# (y, z) high (Vdd) and every complement (yb, zb) 0 during 20 .. 30 ns, and PIN at LEVEL at 25 ns
+# (inside the window)
 levels_wave() {
-    python3 - "$VDD" "$@" <<'EOF'
-import sys
-vdd, out, dips = float(sys.argv[1]), sys.argv[2], dict(a.split('=') for a in sys.argv[3:])
-pins = ['y', 'yb', 'z', 'zb']
-with open(out, 'w') as f:
-    f.write('time ' + ' '.join('v(%s)' % p for p in pins) + ' v(PC1) i(v.pc1)\n')
-    for k in range(41):
-        row = []
-        for p in pins:
-            v = vdd if 20 <= k <= 30 and not p.endswith('b') else 0.0
-            if k == 25 and p in dips:
-                v = float(dips[p])
-            row.append(repr(v))
-        f.write('%r %s 1 -0.001\n' % (k * 1e-9, ' '.join(row)))
-EOF
+    local f=$1; shift
+    python3 tests/synth.py levels "$f" "$VDD" "$@"
 }
 l=$O/levels; mkdir -p "$l"
 hp=$(python3 -c "print(round($SPEC_HIGH * $VDD - $STEP, 6))") hi=$(python3 -c "print(round($SPEC_HIGH * $VDD + $STEP, 6))")

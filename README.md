@@ -32,7 +32,12 @@ Every gate (DRC 0, LVS match, pin access >= 2, checker = solver, the LEF on the 
 views, the hold levels, the balance and fit bounds, the DC tests, the targets, the two extractions,
 the blocks' checks, CI's time, the README's figures) has a case just past its limit that must fail for its reason and one
 just inside it that must pass; a check over several pins, ports, cells or keys has a case where one
-item alone fails. `docs/gates.md` is the table of every gate, its limit, its cases and where they
+item alone fails. Every worst, least or greatest value judged or reported (the balance over clock
+phases and history classes, the fit's worst residual and the slowest point its C is taken from, the
+greatest delay, the worst hold levels, the least pin access) has cases on unequal inputs with the item
+that decides it evaluated first and then last (`tests/gates/order.sh`, synthetic inputs of known
+answer made by `tests/synth.py`, and the given case c-balance-order), and copies of senrec built with
+the last, the first or the least taken instead are caught (`tests/gates/second.sh`, below). `docs/gates.md` is the table of every gate, its limit, its cases and where they
 run; `tests/run_gates.sh` runs the cases that need no other stage (`tests/gates/<group>.sh`, inputs in
 `tests/cases/gates/`, run folders `build/gates/<group>/`), the other stages tag theirs `gate <id>`, and
 `tests/check_gates.py` requires every case of the table to have passed in this run's logs (a case that
@@ -132,10 +137,11 @@ one site narrower than ours) and passing at it, and a stale or mis-measured unme
    (`spice/ka.py`): a power-clock of `spice/pclock.inc` into R and C has a closed form (Ye & Roy
    §5.1); six such decks (both clockings, phases 0, 1, 2, 3 and 5, RC/T from 0.033 to 1,
    `make -C spice ka`) and the given case c-delay-ka (its wave and the figures its README states)
-   are held to it within 0.5 %. `tests/gates/second.sh` plants deliberate faults in a copy of `src/measure/measure.cpp`
-   (tests/cases/mutants: the delay from the ramp start, the falling edge, the least for the
-   greatest, doubled energy, ...), builds it and requires each to be caught by the case or by the
-   bench's second code path.
+   are held to it within 0.5 %. `tests/gates/second.sh` plants deliberate faults in a copy of senrec's sources
+   (tests/cases/mutants, each a sed edit of the source its first line names: the delay from the ramp
+   start, the falling edge, the least for the greatest, the last phase's balance for the worst,
+   doubled energy, ...), builds it and requires each to be caught by the case, by the gate groups
+   order and senrec, or by the bench's second code path.
 4. **pairs and targets** (`spice/pairs/`, `spice/targets.txt`): each dual-rail logic cell drives
    the cell it drives in the blocks, one phase later (`next:` in the bench: ecrl_inv drives
    ecrl_inv, ecrl_and2 drives ecrl_and2 on a), both schematics and both extracted, at the typ and
@@ -366,7 +372,8 @@ magic/      extract.tcl (parasitic extraction, of a cell or, flat, of a block)
 tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh, run_lef.sh, run_straps.sh,
             run_block.sh, run_block_sim.sh, run_gen.sh, run_gen_gates.sh, check_spec_values.py,
             run_lvs_only.sh with lvs_only.py and lvs_damage.py (the damages only LVS sees),
-            run_gates.sh and gates/ (the gates' own cases), check_gates.py (against docs/gates.md)
+            run_gates.sh and gates/ (the gates' own cases), check_gates.py (against docs/gates.md),
+            synth.py (synthetic inputs of known answer for the gates)
 docs/       design.md, circuits.md, gates.md (every gate and its cases), unbuilt.txt (what is not built),
             readme-figures.txt (where each of the README's figures is read)
 scripts/    the stage scripts (drc.sh, lvs.sh, extract.sh, ...), ci_summary.sh, unmet.py (the unmet

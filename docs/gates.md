@@ -4,7 +4,11 @@ Every gate of `make test` is shown failing just past its limit and passing just 
 (specification §5.6), so that a limit that drifted (a bound read in the wrong unit, `>=` written as
 `>`, a NaN that passes every comparison, a check that did not run) is caught. For a check over
 several cells, pins, ports, corners or keys, one case has a single item past the limit while the rest
-pass. A past case must fail *for its reason*: the test checks the exit status and the message.
+pass. Every worst, least or greatest value that is judged or reported (the balance over phases and
+history classes, the fit's worst residual and its slowest point, the greatest delay, the worst hold
+levels, the least pin access) has cases on unequal inputs with the item that decides it evaluated
+first and last (`tests/gates/order.sh`), and copies of senrec that take the first, the last or the
+least for the greatest must be caught (`mutant/*`). A past case must fail *for its reason*: the test checks the exit status and the message.
 
 Where a limit is a number of the specification, the case is built at the specification's number and
 run through the production path with the bound as production reads it (`spice/bounds.txt`, the
@@ -58,6 +62,11 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | the harness at every sweep point (`spice/harness.sh`) | pass, or listed unmet (§2.4, §9.1) | `harness/past` one point of two failing, unlisted; `harness/stale` a listed point that passes; `harness/not-run` a point without a verdict | `harness/inside` the failing point listed, its row written | tests/gates/ci.sh |
 | balance (`senrec measure --max-balance`, `MAX_BALANCE` of spice/bounds.txt) | <= 10 % (§5.1) | `balance/past` 10.1 %; `balance/nan-bound` a bound of nan; `balance/nan-value` a figure that is not finite | `balance/inside` 9.9 % | tests/gates/senrec.sh |
 | E(T) fit (`senrec fit --max-residual`, `MAX_FIT_RESIDUAL`) | <= 30 % (§5.2) | `fit/past` 30.1 %; `fit/nan-value` an e_cycle of nan; `fit/nan-bound` | `fit/inside` 29.9 % | tests/gates/senrec.sh |
+| the balance figure is the worst phase and history class, whichever is evaluated first (`senrec measure --max-balance`; spice/second.py on the same planted charges) | <= 10 % (§5.1) | `order-balance/case-class_first_past`, `order-balance/case-phase_first_past`, `order-balance/case-phase_last_past` the given case c-balance-order's 10.1 % files (its README's figure and verdict); `order-balance/case-garbled` a row's figure garbled, `order-balance/case-no-row` a row removed: the case's reader stops, naming the file (and line); `order-balance/class-first-past`, `order-balance/class-last-past`, `order-balance/phase-first-past`, `order-balance/phase-last-past` 10.1 % in the history class or clock phase evaluated first (last), beside 5 % in the other: the figure, its phase and exit 3 | `order-balance/case-class_first_inside`, `order-balance/case-phase_first_inside`, `order-balance/case-phase_last_inside`, `order-balance/class-first-inside`, `order-balance/class-last-inside`, `order-balance/phase-first-inside`, `order-balance/phase-last-inside` 9.9 %: exit 0; `order-balance/second-class-first-past`, `order-balance/second-class-last-past`, `order-balance/second-phase-first-past`, `order-balance/second-phase-last-past`, `order-balance/second-class-first-inside`, `order-balance/second-class-last-inside`, `order-balance/second-phase-first-inside`, `order-balance/second-phase-last-inside` second.py gives the planted figure | tests/gates/order.sh |
+| the fit's worst residual is the worst point, whichever comes first, and its C the slowest point's charge (`senrec fit --max-residual`; `second.py fit`) | <= 30 % (§5.2) | `order-fit/fastest-past-up`, `order-fit/fastest-past-down`, `order-fit/slowest-past-up`, `order-fit/slowest-past-down` 30.1 % at the fastest (slowest) point, the results given fastest first (up) and slowest first (down), every other residual smaller and unequal, the charge different at each point: exit 3, the residual and C | `order-fit/fastest-inside-up`, `order-fit/fastest-inside-down`, `order-fit/slowest-inside-up`, `order-fit/slowest-inside-down` 29.9 %; `order-fit/second-fastest-past`, `order-fit/second-slowest-past`, `order-fit/second-fastest-inside`, `order-fit/second-slowest-inside` second.py gives the same residual and C | tests/gates/order.sh |
+| the greatest delay (`senrec measure`, `second.py figures`: results and the second code path's comparison) | the planted greatest of seven unequal delays | `mutant/delay-max-first`, `mutant/delay-max-last`, `mutant/delay-max-is-min` a copy that takes the first, the last or the least delay: caught | `order-delay/first`, `order-delay/second-first`, `order-delay/last`, `order-delay/second-last` the longest delay in the first (last) measured cycle: delay_max, delay_mean and the count | tests/gates/order.sh, tests/gates/second.sh |
+| the worst hold level over ports and windows (`senrec sim-check`, compare and resolve mode; reported in docs/circuits.md) | high >= 0.9 Vdd, low <= 0.1 Vdd (§2.4) | `order-levels/port-first-high-past`, `order-levels/port-last-high-past`, `order-levels/port-first-low-past`, `order-levels/port-last-low-past`, `order-levels/windows-first-high-past`, `order-levels/windows-last-high-past`, `order-levels/windows-first-low-past`, `order-levels/windows-last-low-past`, `order-levels/resolve-first-high-past`, `order-levels/resolve-last-high-past`, `order-levels/resolve-first-low-past`, `order-levels/resolve-last-low-past` 1.079 V (0.121 V) on the port or window evaluated first (last), the other passing at 1.101 V (0.099 V): exit 3, the level reported the failing one | `order-levels/port-first-high-inside`, `order-levels/port-last-high-inside`, `order-levels/port-first-low-inside`, `order-levels/port-last-low-inside`, `order-levels/windows-first-high-inside`, `order-levels/windows-last-high-inside`, `order-levels/windows-first-low-inside`, `order-levels/windows-last-low-inside`, `order-levels/resolve-first-high-inside`, `order-levels/resolve-last-high-inside`, `order-levels/resolve-first-low-inside`, `order-levels/resolve-last-low-inside` 1.081 V (0.119 V): exit 0, the level reported that one | tests/gates/order.sh |
+| the least pin access reported (`senrec verdict`, both tables of `senrec report-cells`, reports/cells.md) | the fewest free tracks of any pin | `mutant/pins-least-first`, `mutant/pins-least-last`, `mutant/pins-least-greatest` a copy that takes the first pin, the last pin or the most tracks: caught | `order-pins/verdict-first`, `order-pins/verdict-last`, `order-pins/report` three pins at 2, 4, 3 and at 4, 3, 2 tracks (the fewest on the first and on the last pin by name), a cell outside the library at 5, 3: 2, 2 and 3 | tests/gates/order.sh, tests/gates/second.sh |
 | the specification's targets (`senrec targets`: §2.6, §6, §8) | each operator at its limit | `targets/le-past` 1.001 against <= 1; `targets/lt-past` equality against <; `targets/ge-past` 0.9499 against >= 0.95; `targets/function-past` a function FAIL; `targets/stale` a listed target met; `targets/not-run` a run missing | `targets/at-limit` every target at its limit; `targets/listed` the unmet one listed | tests/run_unit.sh |
 | DC supply current of a no-logic cell (`spice/dc_check.py`) | < 1 nA; a fill < 1 pA, no transistor (§2.4) | `dc-current/past` 1 % over; `dc-fill/past` 1 % over; `dc-fill/transistor`; `dc-nan/*` each figure NaN; `dc-missing/*` each figure not printed by ngspice | `dc-current/inside` 1 % under; `dc-fill/inside` | tests/gates/dc.sh |
 | a tie's output | within 1 % of its rail unloaded, 5 % at 10 uA | `tie-unloaded/past` 12.1 mV off; `tie-loaded/past` 60.1 mV off; `tie0-unloaded/past`; `tie0-loaded/past` | `tie-unloaded/inside` 11.9 mV; `tie-loaded/inside` 59.9 mV; `tie0-unloaded/inside`; `tie0-loaded/inside` | tests/gates/dc.sh |
@@ -71,7 +80,7 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | senrec measure's e_cycle and e_in against a second result (the tolerance of spice/second_check.sh) | within 1 % | `agree/past` 1.01 %; `agree/one-key` one key of two past; `agree/nan-value` | `agree/inside` 0.99 % | tests/gates/senrec.sh |
 | every figure of senrec measure against the second code path, on every bench run (spice/second_check.sh, run by run_bench.sh, run_cmos.sh and run_block_bench.sh: ngspice's own measurements of the run, meas.txt, combined by spice/second.py; `senrec agree` on the keys of `second.py keys` and the rows of the charge by input combination) | within 1 % of the larger; two values within 1e-18 of each other agree (a nil energy or charge), a balance within 1e-4 | `second/past-e_cycle-up`, `second/past-e_cycle-down`, `second/past-e_in-up`, `second/past-e_in-down`, `second/past-e_up-up`, `second/past-e_up-down`, `second/past-e_down-up`, `second/past-e_down-down`, `second/past-e_hold-up`, `second/past-e_hold-down`, `second/past-recovered-up`, `second/past-recovered-down`, `second/past-ramp_return-up`, `second/past-ramp_return-down`, `second/past-q_pc-up`, `second/past-q_pc-down`, `second/past-delay_mean-up`, `second/past-delay_mean-down`, `second/past-delay_max-up`, `second/past-delay_max-down`, `second/past-delay_count-up`, `second/past-delay_count-down`, `second/past-balance-up`, `second/past-balance-down` each key alone 1.02 % apart, above and below; `second/past-row` one class's charge 1.02 % apart; `second/row-missing`, `second/row-added` a class in one path alone; `second/floor-past` nil values 1.1 x the floors apart; `second/no-meas` meas.txt removed, `second/cut-meas` cut short, `second/empty-value` one value emptied (each by a stand-in for ngspice): the run breaks (exit 2); `second/no-raw` second.py on a missing file | `second/inside` ecrl_inv's extracted bench as production runs it; `second/inside-e_cycle-up`, `second/inside-e_cycle-down`, `second/inside-e_in-up`, `second/inside-e_in-down`, `second/inside-e_up-up`, `second/inside-e_up-down`, `second/inside-e_down-up`, `second/inside-e_down-down`, `second/inside-e_hold-up`, `second/inside-e_hold-down`, `second/inside-recovered-up`, `second/inside-recovered-down`, `second/inside-ramp_return-up`, `second/inside-ramp_return-down`, `second/inside-q_pc-up`, `second/inside-q_pc-down`, `second/inside-delay_mean-up`, `second/inside-delay_mean-down`, `second/inside-delay_max-up`, `second/inside-delay_max-down`, `second/inside-delay_count-up`, `second/inside-delay_count-down`, `second/inside-balance-up`, `second/inside-balance-down` 0.98 % apart; `second/inside-row`; `second/floor-inside` 0.9 x the floors | tests/gates/second.sh |
 | the figures against known answers: the given case c-delay-ka (`spice/ka.py case`: its README's figures, from Ye & Roy §5.1) and the closed form of a power-clock into R and C (`spice/ka.py deck`, six points in spice/Makefile `ka`) | within 0.5 % (the case's tolerance for a sampled trapezoid) | `ka-case/past-e_cycle-up`, `ka-case/past-e_cycle-down`, `ka-case/past-e_in-up`, `ka-case/past-e_in-down`, `ka-case/past-recovered-up`, `ka-case/past-recovered-down`, `ka-case/past-q_pc-up`, `ka-case/past-q_pc-down`, `ka-case/past-delay_mean-up`, `ka-case/past-delay_mean-down` each of the case's figures 1.02 x the tolerance off, above and below; `ka-case/no-figure`, `ka-case/figure-twice`, `ka-case/no-tolerance` the README garbled, `ka-case/no-spec` the spec missing (refused); `ka-case/short-wave` the wave cut at 60 %, `ka-case/garbled-wave` one time garbled (senrec measure refuses them) | `ka-case/figures` senrec measure on the case's wave; `ka-case/closed-form` the closed form against the README; `ka-case/inside-e_cycle-up`, `ka-case/inside-e_cycle-down`, `ka-case/inside-e_in-up`, `ka-case/inside-e_in-down`, `ka-case/inside-recovered-up`, `ka-case/inside-recovered-down`, `ka-case/inside-q_pc-up`, `ka-case/inside-q_pc-down`, `ka-case/inside-delay_mean-up`, `ka-case/inside-delay_mean-down` 0.98 x the tolerance; `ka/*` senrec measure and second.py on each known-answer deck | tests/gates/second.sh, spice/Makefile (test) |
-| deliberate faults in senrec measure (tests/cases/mutants: a sed edit each, applied to a copy of src/measure/measure.cpp and built there) | each caught by the given case or by the bench's second code path | `mutant/balance-least`, `mutant/charge-on-hold`, `mutant/class-reversed`, `mutant/delay-falling-edge`, `mutant/delay-from-ramp-start`, `mutant/delay-max-is-min`, `mutant/drawn-is-net`, `mutant/energy-doubled`, `mutant/recovered-inverted` | `mutant/none` the copy built without an edit passes both | tests/gates/second.sh |
+| deliberate faults in senrec (tests/cases/mutants: a sed edit each, applied to a copy of the source of src/ its first line names and built there: the measure, the fit, sim-check's levels, the least pin access) | each caught by a check CI runs: the given case c-delay-ka, the gate groups order and senrec, or ecrl_inv's bench and its second code path (the cheapest first) | `mutant/balance-first`, `mutant/balance-last`, `mutant/balance-least`, `mutant/balance-spread-swapped`, `mutant/charge-on-hold`, `mutant/class-reversed`, `mutant/delay-falling-edge`, `mutant/delay-from-ramp-start`, `mutant/drawn-is-net`, `mutant/energy-doubled`, `mutant/fit-residual-first`, `mutant/fit-residual-last`, `mutant/fit-residual-least`, `mutant/fit-slowest-is-fastest`, `mutant/level-high-first`, `mutant/level-high-last`, `mutant/level-low-last`, `mutant/level-low-least`, `mutant/level-resolve-high-last`, `mutant/level-resolve-low-first`, `mutant/recovered-inverted` | `mutant/none` the copy built without an edit passes them all | tests/gates/second.sh |
 | Magic against klayout-pex (`KPEX_WITHIN` of tests/run_block_sim.sh) | within 45 % | `kpex/past` 45.1 % | `kpex/inside` 44.9 % | tests/gates/senrec.sh |
 | the specification's numbers copied into the project (`tests/check_spec_values.py`) | equal to the specification's | `spec/past-corner` a corner's Vdd; `spec/past-limit` a §8 limit; `spec/past-limit6` a §6 limit; `spec/past-column6` a §6 target in the wrong column | `spec/inside` the project's copies | tests/run_block_sim.sh |
 | the narrow channel pitch of the template | >= 0.395 um (the kit's rules) | `pitch/past` 0.39 | `pitch/inside` 0.395 | tests/run_unit.sh |
