@@ -18,6 +18,10 @@
       greatest relative residual, RESIDUAL, is that of point WORST (0 the fastest, 6 the slowest);
       every other point's is smaller and no two are equal; the clock charge of point n is
       20 fC (1 + n/10), so that C (the slowest point's over Vdd) is 26.7 fF. nan: point 3's energy is nan.
+  static MEAS C:D,D...
+      meas.txt of a static CMOS bench for second.py: the output y switches once in each cycle C,
+      each driven input crossing D seconds before it (negative: after); second.py's delay of the
+      cycle is the least D that is not negative.
   levels WAVE VDD PIN=LEVEL[@K]...
       Rails y, yb, z, zb from 0 to 40 ns, 1 ns apart; every true rail (y, z) at VDD and every
       complement (yb, zb) at 0 during 20 .. 30 ns, else 0; PIN at LEVEL at K ns (25 unless given).
@@ -201,6 +205,23 @@ def fit(argv):
             fh.write('cell syn\nT %r\nvdd 1.2\ne_cycle %s\nq_pc %r\n' % (T, e, 2e-14 * (1 + n / 10)))
 
 
+def static(argv):
+    """static MEAS C:D,D...: meas.txt of a static CMOS bench (spice/second.py) whose output y
+    switches once in each cycle C, the driven inputs a, b, ... crossing D seconds before it (one D
+    an input; a negative D: that input crossed after the output)"""
+    out, cyc = argv[0], []
+    for a in argv[1:]:
+        c, ds = a.split(':')
+        cyc.append((int(c), [float(d) for d in ds.split(',')]))
+    lines = ['vdd 1.2', 'measured %d' % len(cyc), 'kind VDD static', 'drawn VDD 1e-15']
+    for c, ds in cyc:
+        x = 1e-8 * (c + 0.5)
+        lines += ['e VDD %d 1e-15' % c, 'cross y %d %r %r %r' % (c, 1e-8 * c, 1e-8 * (c + 1), x)]
+        lines += ['from y %s %d %r' % (chr(ord('a') + i), c, d) for i, d in enumerate(ds)]
+    lines.append('end')
+    open(out, 'w').write('\n'.join(lines) + '\n')
+
+
 def levels(argv):
     out, vdd = argv[0], float(argv[1])
     dips = {}
@@ -223,7 +244,7 @@ def levels(argv):
             f.write('%r %s 1 -0.001\n' % (k * 1e-9, ' '.join(row)))
 
 
-COMMANDS = {'balance': balance, 'fit': fit, 'levels': levels}
+COMMANDS = {'balance': balance, 'fit': fit, 'static': static, 'levels': levels}
 
 
 def batch(argv):

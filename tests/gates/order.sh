@@ -14,7 +14,9 @@
 #                          at the fastest or the slowest point, the results given fastest first and
 #                          slowest first; C from the slowest point's clock charge; second.py fit
 #   order-delay/*          the greatest delay of senrec measure and of second.py: the longest
-#                          delay in the first cycle, then in the last
+#                          delay in the first cycle, then in the last; second.py's delay of a static
+#                          bench (the least of the inputs' that is not negative) with the least
+#                          first, then last
 #   order-levels/*         senrec sim-check's worst high and low levels (§2.4, reported in
 #                          docs/circuits.md): the lowest high (highest low) on the first or the last
 #                          port, window and, in resolve mode, window, just past and inside
@@ -226,6 +228,19 @@ delay_cases() {
             "delay_mean = $want_mean." "delay_count = 7." -- dm_
         second_ "order-delay/second-$at" "$y/$at.second" "spice/second.py, the longest delay in the $at cycle" \
             "delay_max=$want_max" "delay_mean=$want_mean" "delay_count=7"
+    done
+    # a static CMOS bench's delay in the second code path: from the driven input that crossed last
+    # before the output, the least delay that is not negative, among three inputs; least first, then last
+    for at in first last; do
+        if [ $MODE = plan ]; then
+            if [ $at = first ]; then ds="1:1e-10,3e-10,-2e-10 2:2e-10,5e-10,4e-10"; else ds="1:-2e-10,3e-10,1e-10 2:4e-10,5e-10,2e-10"; fi
+            job static "$y/static-$at.meas" $ds
+            sjob figures "$y/static-$at.meas" --out "$y/static-$at.second"
+            continue
+        fi
+        second_ "order-delay/static-least-$at" "$y/static-$at.second" \
+            "spice/second.py, a static bench: three inputs' delays (one negative), the least in the $at place" \
+            "delay_mean=1.5e-10" "delay_max=2e-10" "delay_count=2"
     done
 }
 

@@ -64,7 +64,7 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | E(T) fit (`senrec fit --max-residual`, `MAX_FIT_RESIDUAL`) | <= 30 % (§5.2) | `fit/past` 30.1 %; `fit/nan-value` an e_cycle of nan; `fit/nan-bound` | `fit/inside` 29.9 % | tests/gates/senrec.sh |
 | the balance figure is the worst phase and history class, whichever is evaluated first (`senrec measure --max-balance`; spice/second.py on the same planted charges) | <= 10 % (§5.1) | `order-balance/case-class_first_past`, `order-balance/case-phase_first_past`, `order-balance/case-phase_last_past` the given case c-balance-order's 10.1 % files (its README's figure and verdict); `order-balance/case-garbled` a row's figure garbled, `order-balance/case-no-row` a row removed: the case's reader stops, naming the file (and line); `order-balance/class-first-past`, `order-balance/class-last-past`, `order-balance/phase-first-past`, `order-balance/phase-last-past` 10.1 % in the history class or clock phase evaluated first (last), beside 5 % in the other: the figure, its phase and exit 3 | `order-balance/case-class_first_inside`, `order-balance/case-phase_first_inside`, `order-balance/case-phase_last_inside`, `order-balance/class-first-inside`, `order-balance/class-last-inside`, `order-balance/phase-first-inside`, `order-balance/phase-last-inside` 9.9 %: exit 0; `order-balance/second-class-first-past`, `order-balance/second-class-last-past`, `order-balance/second-phase-first-past`, `order-balance/second-phase-last-past`, `order-balance/second-class-first-inside`, `order-balance/second-class-last-inside`, `order-balance/second-phase-first-inside`, `order-balance/second-phase-last-inside` second.py gives the planted figure | tests/gates/order.sh |
 | the fit's worst residual is the worst point, whichever comes first, and its C the slowest point's charge (`senrec fit --max-residual`; `second.py fit`) | <= 30 % (§5.2) | `order-fit/fastest-past-up`, `order-fit/fastest-past-down`, `order-fit/slowest-past-up`, `order-fit/slowest-past-down` 30.1 % at the fastest (slowest) point, the results given fastest first (up) and slowest first (down), every other residual smaller and unequal, the charge different at each point: exit 3, the residual and C | `order-fit/fastest-inside-up`, `order-fit/fastest-inside-down`, `order-fit/slowest-inside-up`, `order-fit/slowest-inside-down` 29.9 %; `order-fit/second-fastest-past`, `order-fit/second-slowest-past`, `order-fit/second-fastest-inside`, `order-fit/second-slowest-inside` second.py gives the same residual and C | tests/gates/order.sh |
-| the greatest delay (`senrec measure`, `second.py figures`: results and the second code path's comparison) | the planted greatest of seven unequal delays | `mutant/delay-max-first`, `mutant/delay-max-last`, `mutant/delay-max-is-min` a copy that takes the first, the last or the least delay: caught | `order-delay/first`, `order-delay/second-first`, `order-delay/last`, `order-delay/second-last` the longest delay in the first (last) measured cycle: delay_max, delay_mean and the count | tests/gates/order.sh, tests/gates/second.sh |
+| the greatest delay (`senrec measure`, `second.py figures`: results and the second code path's comparison) | the planted greatest of seven unequal delays | `mutant/delay-max-first`, `mutant/delay-max-last`, `mutant/delay-max-is-min` a copy that takes the first, the last or the least delay: caught | `order-delay/first`, `order-delay/second-first`, `order-delay/last`, `order-delay/second-last` the longest delay in the first (last) measured cycle: delay_max, delay_mean and the count; `order-delay/static-least-first`, `order-delay/static-least-last` second.py's delay of a static bench, the least of three inputs' delays that is not negative, in the first (last) place | tests/gates/order.sh, tests/gates/second.sh |
 | the worst hold level over ports and windows (`senrec sim-check`, compare and resolve mode; reported in docs/circuits.md) | high >= 0.9 Vdd, low <= 0.1 Vdd (§2.4) | `order-levels/port-first-high-past`, `order-levels/port-last-high-past`, `order-levels/port-first-low-past`, `order-levels/port-last-low-past`, `order-levels/windows-first-high-past`, `order-levels/windows-last-high-past`, `order-levels/windows-first-low-past`, `order-levels/windows-last-low-past`, `order-levels/resolve-first-high-past`, `order-levels/resolve-last-high-past`, `order-levels/resolve-first-low-past`, `order-levels/resolve-last-low-past` 1.079 V (0.121 V) on the port or window evaluated first (last), the other passing at 1.101 V (0.099 V): exit 3, the level reported the failing one | `order-levels/port-first-high-inside`, `order-levels/port-last-high-inside`, `order-levels/port-first-low-inside`, `order-levels/port-last-low-inside`, `order-levels/windows-first-high-inside`, `order-levels/windows-last-high-inside`, `order-levels/windows-first-low-inside`, `order-levels/windows-last-low-inside`, `order-levels/resolve-first-high-inside`, `order-levels/resolve-last-high-inside`, `order-levels/resolve-first-low-inside`, `order-levels/resolve-last-low-inside` 1.081 V (0.119 V): exit 0, the level reported that one | tests/gates/order.sh |
 | the least pin access reported (`senrec verdict`, both tables of `senrec report-cells`, reports/cells.md) | the fewest free tracks of any pin | `mutant/pins-least-first`, `mutant/pins-least-last`, `mutant/pins-least-greatest` a copy that takes the first pin, the last pin or the most tracks: caught | `order-pins/verdict-first`, `order-pins/verdict-last`, `order-pins/report` three pins at 2, 4, 3 and at 4, 3, 2 tracks (the fewest on the first and on the last pin by name), a cell outside the library at 5, 3: 2, 2 and 3 | tests/gates/order.sh, tests/gates/second.sh |
 | the specification's targets (`senrec targets`: §2.6, §6, §8) | each operator at its limit | `targets/le-past` 1.001 against <= 1; `targets/lt-past` equality against <; `targets/ge-past` 0.9499 against >= 0.95; `targets/function-past` a function FAIL; `targets/stale` a listed target met; `targets/not-run` a run missing | `targets/at-limit` every target at its limit; `targets/listed` the unmet one listed | tests/run_unit.sh |
