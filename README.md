@@ -166,7 +166,11 @@ one site narrower than ours) and passing at it, and a stale or mis-measured unme
 it) is in `reports/ci-time.md`, written by `scripts/ci_summary.sh` at the end of that run (as
 `build/ci-time.md`: its commit, date, cores, wall time and the time per stage) and copied here
 whole; on 2 cores or fewer past the 60 minutes of specification §9.2 the run's unmet list carries
-the §9.2 row, and the file says whether its run was within §9.2. The routing budget is
+the §9.2 row, and the file says whether its run was within §9.2. The run committed now is over
+§9.2 and the unmet list has that row: the machine it ran on took two to three times as long for
+every stage as the one of the run before it (the same work: ecrl_and2's placement and routing,
+the block simulations); of the work itself only the gates' changed, grown by the order group and
+the mutants added with it. The routing budget is
 deterministic (the same work on every run), so the layouts do not depend on speed. Every ngspice run is single-threaded (`set num_threads=1` in the generated
 `.spiceinit`, `OMP_NUM_THREADS=1` exported by the Makefiles; ngspice's OpenMP threads spin-wait
 and, one per core beside parallel make jobs, slowed every run many times over) and make runs them

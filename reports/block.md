@@ -15,8 +15,8 @@ Wall time per step (s, one core per step; this machine):
 
 | design | 1_floorplan | 2_place | 3_power | 4_route | 5_gds | cdl | 6_drc | 7_lvs |
 |---|---|---|---|---|---|---|---|---|
-| serial_adder | 0.4 | 0.2 | 0.1 | 4.3 | 3.8 | 0.1 | 18.5 | 3.5 |
-| rev_chain6 | 0.1 | 0.1 | 0.1 | 7.4 | 2.3 | 0.1 | 18.7 | 4.4 |
+| serial_adder | 0.3 | 0.4 | 0.2 | 11.8 | 3.6 | 0.2 | 30.3 | 7.8 |
+| rev_chain6 | 0.2 | 0.3 | 0.4 | 14.2 | 3.6 | 0.2 | 35.1 | 8.6 |
 
 Damaged copies of the merged GDS (klayout/block_damage.py), each to be caught by the block's LVS:
 

@@ -8,19 +8,19 @@ same function and transistor count, whose width (sites of 0.48 um) the cell must
 
 | cell | transistors | sites | kit cell | kit sites | rung | placements | place s | route s | DRC errors | LVS | min pin access | |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a21oi | 6 | 5 | sg13g2_a21oi_1 | 5 | plain-narrow | 7 | 0.10 | 13.17 | 0 | match | 2 |
-| and2 | 6 | 5 | sg13g2_and2_1 | 5 | plain-narrow | 7 | 0.10 | 3.60 | 0 | match | 2 |
-| ecrl_and3 | 8 | 10 | - | - | plain+1 | 7 | 0.28 | 46.27 | 0 | match | 2 |
-| ecrl_and4 | 10 | 12 | - | - | plain+1 | 7 | 0.92 | 61.24 | 0 | match | 2 |
-| ecrl_ao21 | 8 | 12 | - | - | knots | 15 | 0.65 | 98.86 | 0 | match | 2 |
-| ecrl_mux2 | 10 | 10 | - | - | jumpers | 13 | 2.00 | 150.32 | 0 | match | 2 |
-| ecrl_or2 | 6 | 7 | - | - | knots | 15 | 0.26 | 57.25 | 0 | match | 2 |
-| ecrl_xor2n | 10 | 10 | - | - | plain | 5 | 0.60 | 102.13 | 0 | match | 2 |
-| mux2 | 12 | 10 | sg13g2_mux2_1 | 10 | knots | 21 | 1.95 | 28.04 | 0 | match | 2 |
-| nand2 | 4 | 4 | sg13g2_nand2_1 | 4 | plain | 1 | 0.01 | 1.27 | 0 | match | 2 |
-| nand3 | 6 | 5 | sg13g2_nand3_1 | 5 | plain | 2 | 0.02 | 1.74 | 0 | match | 2 |
-| nor2 | 4 | 4 | sg13g2_nor2_1 | 4 | plain | 1 | 0.01 | 1.08 | 0 | match | 2 |
-| nor3 | 6 | 5 | sg13g2_nor3_1 | 5 | plain | 2 | 0.03 | 1.23 | 0 | match | 2 |
-| o21ai | 6 | 5 | sg13g2_o21ai_1 | 5 | plain-narrow | 7 | 0.11 | 15.19 | 0 | match | 2 |
-| or2 | 6 | 5 | sg13g2_or2_1 | 5 | plain-narrow | 7 | 0.10 | 4.20 | 0 | match | 2 |
-| xor2 | 10 | 8 | sg13g2_xor2_1 | 8 | plain-narrow | 12 | 1.04 | 28.09 | 0 | match | 2 |
+| a21oi | 6 | 5 | sg13g2_a21oi_1 | 5 | plain-narrow | 7 | 0.19 | 22.18 | 0 | match | 2 |
+| and2 | 6 | 5 | sg13g2_and2_1 | 5 | plain-narrow | 7 | 0.18 | 7.75 | 0 | match | 2 |
+| ecrl_and3 | 8 | 10 | - | - | plain+1 | 7 | 0.49 | 95.63 | 0 | match | 2 |
+| ecrl_and4 | 10 | 12 | - | - | plain+1 | 7 | 1.60 | 127.14 | 0 | match | 2 |
+| ecrl_ao21 | 8 | 12 | - | - | knots | 15 | 1.26 | 207.69 | 0 | match | 2 |
+| ecrl_mux2 | 10 | 10 | - | - | jumpers | 13 | 4.63 | 312.50 | 0 | match | 2 |
+| ecrl_or2 | 6 | 7 | - | - | knots | 15 | 0.55 | 132.61 | 0 | match | 2 |
+| ecrl_xor2n | 10 | 10 | - | - | plain | 5 | 1.08 | 189.73 | 0 | match | 2 |
+| mux2 | 12 | 10 | sg13g2_mux2_1 | 10 | knots | 21 | 2.85 | 50.14 | 0 | match | 2 |
+| nand2 | 4 | 4 | sg13g2_nand2_1 | 4 | plain | 1 | 0.01 | 2.58 | 0 | match | 2 |
+| nand3 | 6 | 5 | sg13g2_nand3_1 | 5 | plain | 2 | 0.04 | 2.77 | 0 | match | 2 |
+| nor2 | 4 | 4 | sg13g2_nor2_1 | 4 | plain | 1 | 0.02 | 2.51 | 0 | match | 2 |
+| nor3 | 6 | 5 | sg13g2_nor3_1 | 5 | plain | 2 | 0.03 | 2.54 | 0 | match | 2 |
+| o21ai | 6 | 5 | sg13g2_o21ai_1 | 5 | plain-narrow | 7 | 0.16 | 27.87 | 0 | match | 2 |
+| or2 | 6 | 5 | sg13g2_or2_1 | 5 | plain-narrow | 7 | 0.18 | 7.20 | 0 | match | 2 |
+| xor2 | 10 | 8 | sg13g2_xor2_1 | 8 | plain-narrow | 12 | 1.70 | 50.80 | 0 | match | 2 |

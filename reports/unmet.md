@@ -2,7 +2,7 @@
 
 Generated at the end of `make test` (scripts/unmet.py; specification §9.1): every row of §1, check of §2 per cell and corner, fault of §2.8 and target of §6 and §8, and every deliverable of the requirements, that is not met or not built yet, with the figure measured. *since*: the commit that first listed the row, or for a measured row the last commit that changed its sources. A check that did not run is a row. `make release` refuses while this list holds a row.
 
-**85 rows.**
+**86 rows.**
 
 | # | § | item | measured | required | since |
 |---|---|---|---|---|---|
@@ -22,9 +22,9 @@ Generated at the end of `make test` (scripts/unmet.py; specification §9.1): eve
 | 14 | §1.13 | row §1.13: conv_c2dr conv_dr2c | conv_c2dr: §2.4, §2.5, §2.6, §2.8, §2.9, §2.12; conv_dr2c: §2.4, §2.5, §2.6, §2.8, §2.9, §2.12 | every cell in the library, §2 at every corner of §3 | 1ccb9d4 |
 | 15 | §1.14 | row §1.14 | not built: no cell | in the library, §2 at every corner of §3 | e6219ac |
 | 16 | §1.15 | row §1.15 | not built: no cell | in the library, §2 at every corner of §3 | e6219ac |
-| 17 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at typ_1p20V_25C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | 76cff03 |
-| 18 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at slow_1p08V_125C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | 76cff03 |
-| 19 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at fast_1p32V_m40C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | 76cff03 |
+| 17 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at typ_1p20V_25C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | b5d230f |
+| 18 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at slow_1p08V_125C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | b5d230f |
+| 19 | §2.4 | §2.4 harness or DC test, §2.5 fit, §2.7 balance at fast_1p32V_m40C: inv, buf, tiehi, tielo, decap, fill1, fill2, fill4, ecrl_inv, puf_bit, trng_bit, conv_dr2c, conv_c2dr, ecrl_and2, tamper_pc, nsrb_buf | not run: the cell benches run at mos_ss, mos_tt (Vdd 1.2 V, 27 C) | every corner of §3 | b5d230f |
 | 20 | §2.4 | ecrl_and2: the harness after extraction at mos_tt.1n | fails (FAIL ecrl_and2 mos_tt fault=none: 10 windows, 4 failing; high >= 1.0463 V, low <= 0.0124 V; E/cycle 23.464 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
 | 21 | §2.4 | ecrl_and2: the harness after extraction at mos_ss.1n | fails (FAIL ecrl_and2 mos_ss fault=none: 10 windows, 10 failing; high >= 0.8608 V, low <= 0.0190 V; E/cycle 24.496 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
 | 22 | §2.4 | nsrb_buf: the harness after extraction at mos_tt.1n | fails (FAIL nsrb_buf mos_tt fault=none: 8 windows, 8 failing; high >= 0.8336 V, low <= 0.4764 V; E/cycle 24.206 fJ) | pass; high >= 0.9 Vdd, low <= 0.1 Vdd | e6219ac |
@@ -89,5 +89,6 @@ Generated at the end of `make test` (scripts/unmet.py; specification §9.1): eve
 | 81 | §8.3 | serial_adder: serial_adder.static_100n | 0.9137 (4.738e-14 / 5.185e-14) | at most 0.5x its static reference at T = 100 ns | 857f65e |
 | 82 | §8.4 | rev_chain6: rev_chain6.recovered_150n | 0.905 | recovered fraction >= 95 % at T = 150 ns | 857f65e |
 | 83 | §8.4 | rev_chain6: rev_chain6.e1u_half_e10n | 0.7723 (8.834e-14 / 1.144e-13) | E(1 us) <= 0.5 x E(10 ns) | 857f65e |
-| 84 | the requirements, CI | opensta | not built: OpenSTA reads the Liberty file: no Liberty | built | e6219ac |
-| 85 | the requirements, use case 3 | sizing-loop | not built: the sizing loop (widths against a weighted energy/delay/area objective, every candidate recorded, the final point replayed by CI): the cells are hand-sized | built | e6219ac |
+| 84 | §9.2 | CI on a clean clone | 87 min 11 s on 2 cores | within 60 minutes on 2 cores | - |
+| 85 | the requirements, CI | opensta | not built: OpenSTA reads the Liberty file: no Liberty | built | e6219ac |
+| 86 | the requirements, use case 3 | sizing-loop | not built: the sizing loop (widths against a weighted energy/delay/area objective, every candidate recorded, the final point replayed by CI): the cells are hand-sized | built | e6219ac |
