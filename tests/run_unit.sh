@@ -7,6 +7,12 @@ dir=tests/cases/cdl
 out=$(mktemp -d)
 trap 'rm -rf "$out"' EXIT
 fail=0 n=0
+expect() {  # NAME WANT_RC PATTERN CMD...
+    local name=$1 want=$2 pat=$3; shift 3; n=$((n+1))
+    local msg; msg=$("$@" 2>&1); local rc=$?
+    if [ $rc != "$want" ]; then echo "FAIL $name: exit $rc, want $want: $msg"; fail=1; return; fi
+    case "$msg" in *"$pat"*) echo "ok   $name: $pat";; *) echo "FAIL $name: '$msg' lacks '$pat'"; fail=1;; esac
+}
 while IFS='|' read -r case cmd want; do
     case=$(echo $case); cmd=$(echo $cmd); want=$(echo "$want" | sed 's/^ *//; s/ *$//')
     [ -z "$case" ] || [ "${case:0:1}" = "#" ] && continue
@@ -23,6 +29,22 @@ while IFS='|' read -r case cmd want; do
     if [ -e "$out/run" ]; then echo "FAIL $case ($cmd): left output behind"; fail=1; continue; fi
     echo "ok   $case ($cmd): $want"
 done < "$dir/expect.txt"
+# the library's inverter with its pmos given the nmos's name, placed as the library's cell is
+n=$((n+1)); rm -rf "$out/run"
+msg=$("$senrec" place-route --cdl $dir/dup_inv.cdl --sizes cells/inv/inv.yaml --cell inv --out "$out/run" 2>&1); rc=$?
+if [ $rc != 0 ] && [ ! -e "$out/run" ] && case "$msg" in *"dup_inv.cdl:3: device 'MN1' already defined at line 2 in subckt 'inv'"*) true;; *) false;; esac; then
+    echo "ok   dup_inv.cdl (place cells/inv/inv.yaml): refused, nothing written"
+else
+    echo "FAIL dup_inv.cdl: exit $rc, '$msg'"; fail=1
+fi
+# senrec spice writes '/' of a flattened name as '_': a name it would write twice is refused
+n=$((n+1)); rm -f "$out/spice.sp"
+msg=$("$senrec" spice --cdl $dir/spice_name.cdl --cell c --out "$out/spice.sp" 2>&1); rc=$?
+if [ $rc != 0 ] && [ ! -e "$out/spice.sp" ] && case "$msg" in *"spice_name.cdl:3: device 'X1/MN1' would be written as XX1_MN1, the name of device 'X1_MN1' ($dir/spice_name.cdl:7)"*) true;; *) false;; esac; then
+    echo "ok   spice_name.cdl (spice): refused, nothing written"
+else
+    echo "FAIL spice_name.cdl (spice): exit $rc, '$msg'"; fail=1
+fi
 # the good input works end to end (continuations, comments, n/u units, lower-case cards)
 if "$senrec" place-route --cdl $dir/good.cdl --sizes $dir/c.yaml --cell c --out "$out/good" > /dev/null 2>&1 \
    && grep -q '"w": "0.600u"' "$out/good/c.plan.json"; then
@@ -67,6 +89,18 @@ while IFS='|' read -r y want; do
     [ -e "$out/cbad" ] && { echo "FAIL compose $y: left output behind"; fail=1; continue; }
     echo "ok   compose $y: $want"
 done < $C/expect.txt
+# a malformed CDL of the composed cell or of a part is refused as place-route refuses it: the
+# cell's own (two devices of one name), then a part's (the copy of pinv.cdl with its pmos given
+# the nmos's name, and a copy that lacks the part's subckt)
+rm -rf "$out/cbad"
+expect "compose: two devices of one name in the cell" 1 "dup_c2.cdl:5: device 'MN1' already defined at line 3 in subckt 'c2'" "$senrec" compose --cdl $C/dup_c2.cdl --sizes $C/cells/c2/c2.yaml --cell c2 --cells $C/cells --build "$out/build" --out "$out/cbad"
+[ -e "$out/cbad" ] && { echo "FAIL compose: dup_c2.cdl left output behind"; fail=1; }
+mkdir -p "$out/pcells/parts" "$out/pcells/c2" && cp $C/cells/c2/* "$out/pcells/c2/"
+sed 's/^MP /MN /' $C/cells/parts/pinv.cdl > "$out/pcells/parts/pinv.cdl"
+expect "compose: two devices of one name in a part" 1 "pcells/parts/pinv.cdl:4: device 'MN' already defined at line 3 in subckt 'pinv'" "$senrec" compose --cdl $C/cells/c2/c2.cdl --sizes $C/cells/c2/c2.yaml --cell c2 --cells "$out/pcells" --build "$out/build" --out "$out/cbad"
+sed 's/pinv/pinw/' $C/cells/parts/pinv.cdl > "$out/pcells/parts/pinv.cdl"
+expect "compose: a part's CDL without its subckt" 1 "pcells/parts/pinv.cdl:5: no .SUBCKT 'pinv' in the file (it defines pinw)" "$senrec" compose --cdl $C/cells/c2/c2.cdl --sizes $C/cells/c2/c2.yaml --cell c2 --cells "$out/pcells" --build "$out/build" --out "$out/cbad"
+[ -e "$out/cbad" ] && { echo "FAIL compose: a bad part CDL left output behind"; fail=1; }
 n=$((n+1)); rm -rf "$out/cbad"
 msg=$("$senrec" compose --cdl $C/cells/c2/c2.cdl --sizes $C/cells/c2/c2.yaml --cell c2 --cells $C/cells --build "$out/nobuild" --out "$out/cbad" 2>&1)
 case "$msg" in *"plan $out/nobuild/parts/pinv/pinv.plan.json not built"*) echo "ok   compose: an unbuilt part named";; *) echo "FAIL compose: unbuilt part: '$msg'"; fail=1;; esac
@@ -80,12 +114,6 @@ else
 fi
 # measurement maths (senrec measure / fit) on synthetic inputs in tests/cases/measure
 m=tests/cases/measure
-expect() {  # NAME WANT_RC PATTERN CMD...
-    local name=$1 want=$2 pat=$3; shift 3; n=$((n+1))
-    local msg; msg=$("$@" 2>&1); local rc=$?
-    if [ $rc != "$want" ]; then echo "FAIL $name: exit $rc, want $want: $msg"; fail=1; return; fi
-    case "$msg" in *"$pat"*) echo "ok   $name: $pat";; *) echo "FAIL $name: '$msg' lacks '$pat'"; fail=1;; esac
-}
 expect "measure: balanced clock charge" 0 "balance ok: 0.000 %" "$senrec" measure --spec $m/balanced.spec --wave $m/balanced.wave --out "$out/mb" --max-balance 0.10
 expect "measure: energy of the synthetic pulse" 0 "E/cycle 12.000 fJ" "$senrec" measure --spec $m/balanced.spec --wave $m/balanced.wave --out "$out/mb2"
 expect "measure: unbalanced clock charge" 3 "BALANCE BROKEN" "$senrec" measure --spec $m/unbalanced.spec --wave $m/unbalanced.wave --out "$out/mu" --max-balance 0.10

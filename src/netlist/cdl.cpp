@@ -48,7 +48,7 @@ double parse_si(const std::string& v, bool* ok) {
 namespace {
 struct Line { std::string text; int line; };
 
-std::vector<Line> logical_lines(const std::string& path) {
+std::vector<Line> logical_lines(const std::string& path, int* physical) {
     std::ifstream in(path);
     if (!in) throw Error("cannot open CDL file '" + path + "'");
     std::vector<Line> out;
@@ -71,6 +71,7 @@ std::vector<Line> logical_lines(const std::string& path) {
         }
         out.push_back({t, n});
     }
+    *physical = n;
     return out;
 }
 
@@ -146,28 +147,66 @@ void parse_mos(const std::vector<std::string>& tok, size_t model_at, DevType typ
     for (double a : T.list("l_allowed")) l_ok |= std::fabs(a - d.l) < 1e-6;
     if (!l_ok) throw Error(path, line, "device '" + d.name + "' L=" + std::to_string(d.l) + "u is not an allowed length (tech/template.txt l_allowed)");
 }
+
+// Names as SPICE reads them: ngspice folds a deck to lower case and the kit's LVS reads a CDL
+// without regard to case, so two names that differ only in case are one name.
+struct Names {
+    struct First { std::string spelling; int line; };
+    std::map<std::string, First> seen;
+    // nullptr when the name is new; otherwise the first spelling and its line
+    const First* add(const std::string& name, int line) {
+        auto [it, fresh] = seen.emplace(lower(name), First{name, line});
+        return fresh ? nullptr : &it->second;
+    }
+};
+
+// " as 'Name'" when the first spelling differs in case
+std::string spelt(const std::string& name, const Names::First& f) {
+    return f.spelling == name ? "" : " as '" + f.spelling + "'";
+}
+const char* const kIgnoreCase = "SPICE names ignore case";
 }  // namespace
 
 Netlist read_cdl(const std::string& path) {
     Netlist nl;
+    nl.path = path;
     Subckt* cur = nullptr;
-    for (const auto& ln : logical_lines(path)) {
+    Names subckt_names, inst_names, net_names;
+    auto add_net = [&](const std::string& net, int line) {
+        const Names::First* f = net_names.add(net, line);
+        if (f && f->spelling != net)
+            throw Error(path, line, "net '" + net + "' and net '" + f->spelling + "' of line " + std::to_string(f->line) +
+                                        " differ only in case: SPICE reads them as one net");
+    };
+    auto add_inst = [&](const char* what, const std::string& name, int line) {
+        if (const Names::First* f = inst_names.add(name, line))
+            throw Error(path, line, std::string(what) + " '" + name + "' already defined at line " + std::to_string(f->line) +
+                                        spelt(name, *f) + " in subckt '" + cur->name + "' (instance names are unique in a subckt" +
+                                        (f->spelling == name ? "" : std::string("; ") + kIgnoreCase) + ")");
+    };
+    const auto lines = logical_lines(path, &nl.lines);
+    for (const auto& ln : lines) {
         auto tok = tokens(ln.text);
         std::string head = lower(tok[0]);
         if (head == ".subckt") {
             if (cur) throw Error(path, ln.line, ".SUBCKT inside .SUBCKT '" + cur->name + "' (missing .ENDS)");
             if (tok.size() < 2) throw Error(path, ln.line, ".SUBCKT without a name");
-            if (nl.subckts.count(tok[1]))
-                throw Error(path, ln.line, "duplicate subckt '" + tok[1] + "' (first at line " +
-                                               std::to_string(nl.subckts[tok[1]].line) + ")");
+            if (const Names::First* f = subckt_names.add(tok[1], ln.line))
+                throw Error(path, ln.line, "duplicate subckt '" + tok[1] + "' (first at line " + std::to_string(f->line) +
+                                               spelt(tok[1], *f) + (f->spelling == tok[1] ? "" : std::string("; ") + kIgnoreCase) + ")");
             Subckt s;
             s.name = tok[1];
             s.file = path;
             s.line = ln.line;
+            inst_names = Names();
+            net_names = Names();
+            Names pin_names;
             for (size_t i = 2; i < tok.size(); ++i) {
                 if (tok[i].find('=') != std::string::npos) break;
-                if (std::find(s.pins.begin(), s.pins.end(), tok[i]) != s.pins.end())
-                    throw Error(path, ln.line, "pin '" + tok[i] + "' listed twice");
+                if (const Names::First* f = pin_names.add(tok[i], ln.line))
+                    throw Error(path, ln.line, "pin '" + tok[i] + "' listed twice" +
+                                                   (f->spelling == tok[i] ? "" : spelt(tok[i], *f) + " (" + kIgnoreCase + ")"));
+                add_net(tok[i], ln.line);
                 s.pins.push_back(tok[i]);
             }
             nl.subckts[s.name] = s;
@@ -192,6 +231,8 @@ Netlist read_cdl(const std::string& path) {
             const std::string& model = tok[model_at];
             DevType t;
             char kind = (char)std::toupper((unsigned char)tok[0][0]);
+            add_inst(kind == 'X' && !is_mos_model(model, &t) && !is_tap_model(model, &t) ? "instance" : "device", tok[0], ln.line);
+            for (size_t i = 1; i < model_at; ++i) add_net(tok[i], ln.line);
             if (kind == 'M' || (kind == 'X' && is_mos_model(model, &t))) {
                 if (!is_mos_model(model, &t))
                     throw Error(path, ln.line, "unknown device model '" + model + "' (expected sg13_lv_nmos or sg13_lv_pmos)");
@@ -218,6 +259,7 @@ Netlist read_cdl(const std::string& path) {
         }
     }
     if (cur) throw Error(path, cur->line, "subckt '" + cur->name + "' has no .ENDS");
+    if (nl.subckts.empty()) throw Error(path, std::max(nl.lines, 1), "no .SUBCKT in the file");
     // instances must refer to known subckts with the right net count
     for (auto& [name, s] : nl.subckts)
         for (auto& inst : s.instances) {
@@ -231,9 +273,16 @@ Netlist read_cdl(const std::string& path) {
     return nl;
 }
 
-std::vector<Device> Netlist::flatten(const std::string& cell) const {
-    auto it = subckts.find(cell);
-    if (it == subckts.end()) throw Error("no subckt '" + cell + "' in the netlist");
+const Subckt& Netlist::cell(const std::string& name) const {
+    auto it = subckts.find(name);
+    if (it != subckts.end()) return it->second;
+    std::string have;
+    for (const auto& [n, s] : subckts) have += (have.empty() ? "" : ", ") + n;
+    throw Error(path, std::max(lines, 1), "no .SUBCKT '" + name + "' in the file (it defines " + have + ")");
+}
+
+std::vector<Device> Netlist::flatten(const std::string& cell_name) const {
+    const Subckt& top = cell(cell_name);
     std::vector<Device> out;
     std::function<void(const Subckt&, const std::string&, const std::map<std::string, std::string>&, int)> rec =
         [&](const Subckt& s, const std::string& prefix, const std::map<std::string, std::string>& map, int depth) {
@@ -257,7 +306,14 @@ std::vector<Device> Netlist::flatten(const std::string& cell) const {
                 rec(sub, prefix.empty() ? inst.name : prefix + "/" + inst.name, m2, depth + 1);
             }
         };
-    rec(it->second, "", {}, 0);
+    rec(top, "", {}, 0);
+    // the hierarchical names joined by '/' must stay distinct (a device named 'X1/M1' beside an
+    // instance X1 holding M1 would give two devices one name)
+    Names flat;
+    for (const auto& d : out)
+        if (const Names::First* f = flat.add(d.name, d.line))
+            throw Error(d.file, d.line, "flattening " + cell_name + " gives two devices named '" + d.name + "': this one and the one of line " +
+                                            std::to_string(f->line) + spelt(d.name, *f) + " (hierarchical names are joined by '/')");
     return out;
 }
 

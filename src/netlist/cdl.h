@@ -1,6 +1,8 @@
 #pragma once
 // CDL reader: .SUBCKT/.ENDS, M and X device lines (w, l, ng/nf, m), R tap lines (ptap1/ntap1),
-// '+' continuations, '*' comments. Every error names file:line.
+// '+' continuations, '*' comments. Every error names file:line. Names are compared as SPICE
+// reads them, without regard to case: device and instance names are unique in a subckt, subckt
+// names in the file, and two nets of a subckt may not differ only in case.
 #include <map>
 #include <string>
 #include <vector>
@@ -37,6 +39,10 @@ struct Subckt {
 
 struct Netlist {
     std::map<std::string, Subckt> subckts;
+    std::string path;  // the file read
+    int lines = 0;     // its physical lines
+    // The subckt of that name; an error naming the file and what it defines when there is none.
+    const Subckt& cell(const std::string& name) const;
     // Flattened devices of a cell (instances of other subckts expanded, names joined by '/').
     std::vector<Device> flatten(const std::string& cell) const;
 };

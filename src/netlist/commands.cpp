@@ -3,7 +3,9 @@
 #include "netlist/cdl.h"
 #include "util/cli.h"
 #include "util/error.h"
+#include <cctype>
 #include <cstdio>
+#include <map>
 #include <fstream>
 #include <sstream>
 
@@ -32,17 +34,23 @@ int cmd_spice(const std::vector<std::string>& args) {
     std::string cdl = op.get("--cdl"), cell = op.get("--cell"), out = op.get("--out");
     if (cdl.empty() || cell.empty()) throw Error("spice needs --cdl FILE --cell NAME");
     Netlist nl = read_cdl(cdl);
-    auto it = nl.subckts.find(cell);
-    if (it == nl.subckts.end()) throw Error(cdl + ": no subckt '" + cell + "'");
+    const Subckt& sc = nl.cell(cell);
     std::ostringstream o;
     o << "* " << cell << " from " << cdl << " (senrec spice: M-lines as X-lines; taps are well ties, omitted)\n";
     o << ".subckt " << cell;
-    for (const auto& p : it->second.pins) o << " " << p;
+    for (const auto& p : sc.pins) o << " " << p;
     o << "\n";
+    std::map<std::string, const Device*> written;  // the names written, as ngspice reads them
     for (const auto& d : nl.flatten(cell)) {
         if (!d.is_mos()) continue;
         std::string name = d.name;
         for (auto& c : name) if (c == '/') c = '_';
+        std::string key = name;
+        for (auto& c : key) c = (char)std::tolower((unsigned char)c);
+        auto [w, fresh] = written.emplace(key, &d);
+        if (!fresh)
+            throw Error(d.file, d.line, "device '" + d.name + "' would be written as X" + name + ", the name of device '" +
+                                            w->second->name + "' (" + w->second->file + ":" + std::to_string(w->second->line) + ")");
         o << "X" << name << " " << d.d << " " << d.g << " " << d.s << " " << d.b << " " << model_name(d.type)
           << " w=" << fmt(d.w) << " l=" << fmt(d.l) << " ng=" << d.ng << " m=" << d.m << "\n";
     }

@@ -31,9 +31,7 @@ bool CellModel::mirror_ok(int i, int j, bool fi, bool fj) const {
 
 CellModel build_cell(const Netlist& nl, const GenInput& gi, const std::string& cell) {
     const Template& T = Template::get();
-    auto it = nl.subckts.find(cell);
-    if (it == nl.subckts.end()) throw Error("the CDL has no subckt '" + cell + "'");
-    const Subckt& sc = it->second;
+    const Subckt& sc = nl.cell(cell);
     CellModel m;
     m.name = cell;
     m.pins = gi.pin_order;

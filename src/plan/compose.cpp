@@ -98,9 +98,7 @@ int cmd_compose(const std::vector<std::string>& args) {
     GenInput gi = read_genin(sizes);
     if (gi.cell != cell) throw Error(sizes, 1, "cell: '" + gi.cell + "' does not match --cell " + cell);
     if (gi.parts.empty()) throw Error(sizes, 1, "cell " + cell + " has no parts: (compose is for composed cells; place-route lays out the others)");
-    auto sit = nl.subckts.find(cell);
-    if (sit == nl.subckts.end()) throw Error(cdl + ": no .SUBCKT " + cell);
-    const Subckt& top = sit->second;
+    const Subckt& top = nl.cell(cell);
     std::set<std::string> top_pins(top.pins.begin(), top.pins.end());
     std::set<std::string> pcs;
     for (const auto& [pc, ph] : gi.power_clocks) {
@@ -139,9 +137,7 @@ int cmd_compose(const std::vector<std::string>& args) {
         }
         if (!exists(p.plan)) throw Error(sizes, gi.parts_line, "part " + p.name + ": plan " + p.plan + " not built (make it first)");
         part_nl[i] = read_cdl(p.cdl);
-        auto ps = part_nl[i].subckts.find(p.name);
-        if (ps == part_nl[i].subckts.end()) throw Error(p.cdl + ": no .SUBCKT " + p.name);
-        p.sc = &ps->second;
+        p.sc = &part_nl[i].cell(p.name);
         std::set<std::string> ppins(p.sc->pins.begin(), p.sc->pins.end());
         auto pm = gi.part_nets.find((int)i + 1);
         for (const auto& pin : p.sc->pins) p.net[pin] = pin;

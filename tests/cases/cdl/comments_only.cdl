@@ -1,0 +1,3 @@
+* only comments: no subckt
+* the second line
+

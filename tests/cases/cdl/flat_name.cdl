@@ -1,0 +1,8 @@
+* bad: a device named X1/MN1 beside an instance X1 holding MN1: flattened, two devices of one name
+.SUBCKT half A Y VDD VSS
+MN1 Y A VSS VSS sg13_lv_nmos W=0.6u L=0.13u
+.ENDS
+.SUBCKT c A Y VDD VSS
+X1 A Y VDD VSS half
+X1/MN1 Y A VDD VDD sg13_lv_pmos W=0.6u L=0.13u
+.ENDS

@@ -300,7 +300,10 @@ KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r klayout/assem
 continuations, `*` comments) and a sizes file (the generator input, see `cells/README.md`),
 writes `DIR/NAME.plan.json` (PCells with origins, shapes by layer and net, pins, pin access),
 `DIR/NAME.stats` and `DIR/NAME.pins.solver`. Bad input stops with `file:line: message` and a
-non-zero exit, and nothing is written. For a cell in `cells/`, `make build/NAME/NAME.gds`
+non-zero exit, and nothing is written. Names are read as SPICE reads them, without regard to
+case: two devices or instances of one name in a subckt (`MN1` and `mn1` too), two subckts of one
+name, two nets of a subckt that differ only in case, two devices that would share a name once the
+cell is flattened, and a file without the named `.SUBCKT` are bad input. For a cell in `cells/`, `make build/NAME/NAME.gds`
 does both steps; `make cell-NAME` also runs DRC, LVS and the pin-access check.
 
 A composed cell: `build/cmake/senrec compose --cdl C.cdl --sizes C.yaml --cell C --cells cells

@@ -469,7 +469,17 @@
 
 ## Tests
 - `tests/run_unit.sh`: input syntax (tests/cases/cdl, expected file:line messages, nothing left
-  written), a good input end to end, and a missing tool named by scripts/setup.sh.
+  written), a good input end to end, and a missing tool named by scripts/setup.sh. The names of
+  a CDL are compared as SPICE reads them (ngspice folds a deck to lower case; the kit's LVS reads a
+  CDL without regard to case): tests/cases/cdl has two devices of one name (the library's
+  inverter with its pmos given the nmos's name, run with `cells/inv/inv.yaml`; the first and the
+  last of four devices across a continuation line; `MN1` and `mn1`; two taps; two instances; an
+  instance and an X-line device; a duplicate inside a subckt the cell instantiates), a device
+  `X1/MN1` beside an instance `X1` holding `MN1` (one name once flattened), a name `senrec spice`
+  would write twice (`X1_MN1` beside `X1/MN1`), subckts `c` and `C`, pins `A` and `a`, nets `Y`
+  and `y`, an empty file, a file of comments only and a file without the named subckt, each
+  refused by `check-cdl` or `place-route` with its file:line and nothing written; `compose`
+  refuses the same faults in the composed cell's CDL and in a part's.
 - the routing ladder: tests/cases/cdl has a malformed `knots` (not true/false) and
   `channel_pitch` inputs (under the 0.395 the spacing rules allow, off the 5 nm grid, not a
   number), each with its file:line message; the template's `channel_pitch_narrow` at 0.39 is
