@@ -30,21 +30,12 @@ while IFS='|' read -r case cmd want; do
     echo "ok   $case ($cmd): $want"
 done < "$dir/expect.txt"
 # the library's inverter with its pmos given the nmos's name, placed as the library's cell is
-n=$((n+1)); rm -rf "$out/run"
-msg=$("$senrec" place-route --cdl $dir/dup_inv.cdl --sizes cells/inv/inv.yaml --cell inv --out "$out/run" 2>&1); rc=$?
-if [ $rc != 0 ] && [ ! -e "$out/run" ] && case "$msg" in *"dup_inv.cdl:3: device 'MN1' already defined at line 2 in subckt 'inv'"*) true;; *) false;; esac; then
-    echo "ok   dup_inv.cdl (place cells/inv/inv.yaml): refused, nothing written"
-else
-    echo "FAIL dup_inv.cdl: exit $rc, '$msg'"; fail=1
-fi
+rm -rf "$out/run"
+expect "dup_inv.cdl (place cells/inv/inv.yaml)" 1 "dup_inv.cdl:3: device 'MN1' already defined at line 2 in subckt 'inv'" "$senrec" place-route --cdl $dir/dup_inv.cdl --sizes cells/inv/inv.yaml --cell inv --out "$out/run"
+[ -e "$out/run" ] && { echo "FAIL dup_inv.cdl: left output behind"; fail=1; }
 # senrec spice writes '/' of a flattened name as '_': a name it would write twice is refused
-n=$((n+1)); rm -f "$out/spice.sp"
-msg=$("$senrec" spice --cdl $dir/spice_name.cdl --cell c --out "$out/spice.sp" 2>&1); rc=$?
-if [ $rc != 0 ] && [ ! -e "$out/spice.sp" ] && case "$msg" in *"spice_name.cdl:3: device 'X1/MN1' would be written as XX1_MN1, the name of device 'X1_MN1' ($dir/spice_name.cdl:7)"*) true;; *) false;; esac; then
-    echo "ok   spice_name.cdl (spice): refused, nothing written"
-else
-    echo "FAIL spice_name.cdl (spice): exit $rc, '$msg'"; fail=1
-fi
+expect "spice_name.cdl (spice)" 1 "spice_name.cdl:3: device 'X1/MN1' would be written as XX1_MN1, the name of device 'X1_MN1' ($dir/spice_name.cdl:7)" "$senrec" spice --cdl $dir/spice_name.cdl --cell c --out "$out/spice.sp"
+[ -e "$out/spice.sp" ] && { echo "FAIL spice_name.cdl: left output behind"; fail=1; }
 # the good input works end to end (continuations, comments, n/u units, lower-case cards)
 if "$senrec" place-route --cdl $dir/good.cdl --sizes $dir/c.yaml --cell c --out "$out/good" > /dev/null 2>&1 \
    && grep -q '"w": "0.600u"' "$out/good/c.plan.json"; then

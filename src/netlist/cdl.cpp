@@ -25,6 +25,8 @@ static std::string lower(std::string s) {
     return s;
 }
 
+std::string spice_name_key(const std::string& name) { return lower(name); }
+
 // Returns the value in micrometres. "0.6u" = 0.6; "740.00n" = 0.74; "6e-7" = 0.6.
 double parse_si(const std::string& v, bool* ok) {
     *ok = false;
@@ -148,14 +150,13 @@ void parse_mos(const std::vector<std::string>& tok, size_t model_at, DevType typ
     if (!l_ok) throw Error(path, line, "device '" + d.name + "' L=" + std::to_string(d.l) + "u is not an allowed length (tech/template.txt l_allowed)");
 }
 
-// Names as SPICE reads them: ngspice folds a deck to lower case and the kit's LVS reads a CDL
-// without regard to case, so two names that differ only in case are one name.
+// Names as SPICE reads them (spice_name_key)
 struct Names {
     struct First { std::string spelling; int line; };
     std::map<std::string, First> seen;
     // nullptr when the name is new; otherwise the first spelling and its line
     const First* add(const std::string& name, int line) {
-        auto [it, fresh] = seen.emplace(lower(name), First{name, line});
+        auto [it, fresh] = seen.emplace(spice_name_key(name), First{name, line});
         return fresh ? nullptr : &it->second;
     }
 };
@@ -184,8 +185,7 @@ Netlist read_cdl(const std::string& path) {
                                         spelt(name, *f) + " in subckt '" + cur->name + "' (instance names are unique in a subckt" +
                                         (f->spelling == name ? "" : std::string("; ") + kIgnoreCase) + ")");
     };
-    const auto lines = logical_lines(path, &nl.lines);
-    for (const auto& ln : lines) {
+    for (const auto& ln : logical_lines(path, &nl.lines)) {
         auto tok = tokens(ln.text);
         std::string head = lower(tok[0]);
         if (head == ".subckt") {
@@ -200,13 +200,12 @@ Netlist read_cdl(const std::string& path) {
             s.line = ln.line;
             inst_names = Names();
             net_names = Names();
-            Names pin_names;
             for (size_t i = 2; i < tok.size(); ++i) {
                 if (tok[i].find('=') != std::string::npos) break;
-                if (const Names::First* f = pin_names.add(tok[i], ln.line))
+                // the pins are the subckt's first nets: a pin already among them is listed twice
+                if (const Names::First* f = net_names.add(tok[i], ln.line))
                     throw Error(path, ln.line, "pin '" + tok[i] + "' listed twice" +
                                                    (f->spelling == tok[i] ? "" : spelt(tok[i], *f) + " (" + kIgnoreCase + ")"));
-                add_net(tok[i], ln.line);
                 s.pins.push_back(tok[i]);
             }
             nl.subckts[s.name] = s;

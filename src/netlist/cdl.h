@@ -49,6 +49,9 @@ struct Netlist {
 
 Netlist read_cdl(const std::string& path);
 const char* model_name(DevType t);
-double parse_si(const std::string& v, bool* ok);  // "0.6u" -> 0.6 (um); plain numbers are metres
+double parse_si(const std::string& v, bool* ok);
+// A name as SPICE compares it: ngspice folds a deck to lower case and the kit's LVS reads a CDL
+// without regard to case, so two names with one key are one name.
+std::string spice_name_key(const std::string& name);  // "0.6u" -> 0.6 (um); plain numbers are metres
 
 }  // namespace senrec

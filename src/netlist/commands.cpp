@@ -3,7 +3,6 @@
 #include "netlist/cdl.h"
 #include "util/cli.h"
 #include "util/error.h"
-#include <cctype>
 #include <cstdio>
 #include <map>
 #include <fstream>
@@ -45,9 +44,7 @@ int cmd_spice(const std::vector<std::string>& args) {
         if (!d.is_mos()) continue;
         std::string name = d.name;
         for (auto& c : name) if (c == '/') c = '_';
-        std::string key = name;
-        for (auto& c : key) c = (char)std::tolower((unsigned char)c);
-        auto [w, fresh] = written.emplace(key, &d);
+        auto [w, fresh] = written.emplace(spice_name_key(name), &d);
         if (!fresh)
             throw Error(d.file, d.line, "device '" + d.name + "' would be written as X" + name + ", the name of device '" +
                                             w->second->name + "' (" + w->second->file + ":" + std::to_string(w->second->line) + ")");
