@@ -27,7 +27,7 @@ NPROC    := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 
 .PHONY: pex post energy
-.PHONY: all test cells checks report tools unit faults lvs-only abut gates release spice-test lef lef-test xor twins straps block block-sim gen readme clean $(addprefix cell-,$(CELLS)) \
+.PHONY: all test cells checks report tools unit faults lvs-only abut flip gates release spice-test lef lef-test xor twins straps block block-sim gen readme clean $(addprefix cell-,$(CELLS)) \
         $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix pins-,$(CELLS))
 .DELETE_ON_ERROR:
 
@@ -109,12 +109,19 @@ gen: $(foreach c,$(GEN),$(GB)/$(c)/drc.result $(GB)/$(c)/lvs.result $(GB)/$(c)/p
 	$(ST) gen bash -c 'bash tests/run_gen.sh $(SENREC) $(GB) $(KIT_LEF) && bash tests/run_gen_gates.sh $(SENREC) $(GB) $(KIT_LEF)' 2>&1 | tee $(B)/gen.log; exit $${PIPESTATUS[0]}
 
 # ---- abutment array: every cell beside every other, four orientations, rows sharing rails ----
-$(B)/abut/abut.gds: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) klayout/abut.py
+#      (and the mixed rows: a cell flipped about the y axis beside an unflipped one, where the LEF allows it)
+$(B)/abut/abut.gds: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) klayout/abut.py klayout/rows.py lib/senrec.lef
 	@mkdir -p $(B)/abut
-	$(KLAYOUT) -r klayout/abut.py -rd cells="$(CELLS)" -rd build=$(B) -rd out=$@
+	$(KLAYOUT) -r klayout/abut.py -rd cells="$(CELLS)" -rd build=$(B) -rd lef=lib/senrec.lef -rd out=$@
 $(B)/abut/drc.result: $(B)/abut/abut.gds scripts/drc.sh
 	$(ST) drc-abut scripts/drc.sh $< abut $(B)/abut/drc $@ || [ $$? = 1 ]
 abut: $(B)/abut/drc.result
+# every ordered pair N beside FN, FN beside N, FS beside S and S beside FS, whatever the LEF allows
+# (the given case c-abut-flip):
+# a DRC item only where the LEF forbids the flip (tests/run_flip.sh)
+FLIP_CASE := inv buf ecrl_inv ecrl_and2 tiehi decap conv_dr2c puf_bit
+flip: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) lib/senrec.lef klayout/abut.py klayout/rows.py tests/run_flip.sh tests/flip_pairs.py tests/flip_judge.py scripts/drc.sh
+	$(ST) flip bash tests/run_flip.sh $(B) "$(FLIP_CASE)" $(CELLS) 2>&1 | tee $(B)/flip.log; exit $${PIPESTATUS[0]}
 
 # ---- LEF of the library (committed; written from the GDS) ----
 lef: lib/senrec.lef
@@ -206,7 +213,7 @@ reports/cells.md: checks $(B)/abut/drc.result cells/outside.txt $(foreach c,$(EX
 
 # ---- tests ----
 # verdict: every cell DRC-clean, LVS-matched, pin access >= 2 and equal to the solver's count
-test: all unit faults lvs-only spice-test lef-test xor energy twins straps block block-sim gen gates readme
+test: all unit faults lvs-only spice-test lef-test flip xor energy twins straps block block-sim gen gates readme
 	$(SENREC) verdict --build $(B) --abut $(B)/abut/drc.result $(CELLS)
 	python3 tests/check_gates.py docs/gates.md $(GATE_LOGS)
 	@bash scripts/ci_summary.sh $(B) $(CELLS)
@@ -273,7 +280,7 @@ clean:
 # inside it; tests/check_gates.py then requires every case of docs/gates.md to have passed in the logs
 # of this run (these groups' and the other stages', whose cases carry "gate <id>"; the bench runs that
 # make leaves up to date keep their line in their run folder, gate.log)
-GATE_LOGS = '$(B)/gates/*.log' $(B)/unit.log $(B)/faults.log $(B)/lvs-only.log $(B)/spice-test.log $(B)/lef-test.log \
+GATE_LOGS = '$(B)/gates/*.log' $(B)/unit.log $(B)/faults.log $(B)/lvs-only.log $(B)/spice-test.log $(B)/lef-test.log $(B)/flip.log \
             $(B)/xor.log $(B)/straps.log $(B)/block.log $(B)/block-sim.log $(B)/gen.log '$(B)/spice/*/gate.log' '$(B)/spice/post/*/gate.log'
 gates: $(SENREC) $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds $(B)/ecrl_inv/pex/ecrl_inv.pex.sp $(B)/ecrl_and2/pins.result lib/senrec.lef \
        $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) $(foreach c,$(TWINS),$(B)/$(c)/$(c).plan.json) scripts/readme_figures.py

@@ -1,5 +1,9 @@
 # LEF of the library, written from the generated GDS (pins and obstructions are the layout's
 # shapes, so the LEF cannot drift from it); pin directions and uses come from the plan.
+# SYMMETRY: every cell may be flipped about the x axis (X: rows alternate N and FS, sharing rails);
+# about the y axis (Y: FN and S, which OpenROAD's optimize_mirroring uses beside unflipped cells)
+# only a cell whose Activ off the tap strips keeps half of Act.b (template activ_space) from both
+# sides, since flipped beside an unflipped neighbour two left or two right sides meet.
 #   klayout -zz -r lef_writer.py -rd cells="a b" -rd build=BUILD -rd out=senrec.lef
 import json
 import os
@@ -27,11 +31,27 @@ def f(v):
     return f'{v:.3f}'
 
 
+def symmetry(activ, bnd, dbu):
+    """The LEF SYMMETRY of a cell: 'X Y' if its Activ off the tap strips (which run across both
+    sides under the rails and join the neighbours') keeps activ_space / 2 from both sides, else 'X'."""
+    half = round(T['tap_height'] / 2 / dbu)
+    dev = activ & pya.Region(pya.Box(bnd.left - 1, bnd.bottom + half, bnd.right + 1, bnd.top - half))
+    if dev.is_empty():
+        return 'X Y'
+    b = dev.bbox()
+    need = round(T['activ_space'] / 2 / dbu)
+    return 'X Y' if b.left - bnd.left >= need and bnd.right - b.right >= need else 'X'
+
+
+
 strap_y = ' '.join(f(straps.strap_y(k)) for k in straps.TRACKS)
 lines = ['VERSION 5.8 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
          f"# power-clock straps (tech/template.txt strap_tracks): phase 1..{len(straps.TRACKS)} on Metal3 at y = {strap_y},",
          f"# {f(T['strap_width'])} wide, a Via2 on every power-clock bar of the phase; no macro has Metal3 within",
-         f"# {f(T['m3_space'])} of them, and every power-clock pin's Metal2 covers each strap's Via2 landing", '',
+         f"# {f(T['m3_space'])} of them, and every power-clock pin's Metal2 covers each strap's Via2 landing",
+         f"# SYMMETRY X Y: the cell's Activ off the tap strips keeps {f(T['activ_space'] / 2)} (half of Act.b) from",
+         '# both sides, so it may stand flipped about the y axis (FN, S) beside an unflipped cell; SYMMETRY X:',
+         '# it does not, and is placed N or FS only', '',
          'SITE senrec_site', '  CLASS CORE ;', '  SYMMETRY Y ;',
          f"  SIZE {f(T['site_width'])} BY {f(T['cell_height'])} ;", 'END senrec_site', '']
 for n in names:
@@ -49,7 +69,7 @@ for n in names:
     bnd = reg('prBoundary').bbox()
     w, h = bnd.width() * dbu, bnd.height() * dbu
     lines += [f'MACRO {n}', '  CLASS CORE ;', '  ORIGIN 0 0 ;', f'  FOREIGN {n} 0 0 ;', f'  SIZE {f(w)} BY {f(h)} ;',
-              '  SYMMETRY X Y ;', '  SITE senrec_site ;']
+              f"  SYMMETRY {symmetry(reg('Activ'), bnd, dbu)} ;", '  SITE senrec_site ;']
     pin_regs = {}
     for layer in ('Metal1', 'Metal2'):
         pins = reg(layer + '.pin').merged()

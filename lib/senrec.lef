@@ -4,6 +4,9 @@ DIVIDERCHAR "/" ;
 # power-clock straps (tech/template.txt strap_tracks): phase 1..6 on Metal3 at y = 1.470 1.890 2.310 2.730 3.150 3.570,
 # 0.200 wide, a Via2 on every power-clock bar of the phase; no macro has Metal3 within
 # 0.210 of them, and every power-clock pin's Metal2 covers each strap's Via2 landing
+# SYMMETRY X Y: the cell's Activ off the tap strips keeps 0.105 (half of Act.b) from
+# both sides, so it may stand flipped about the y axis (FN, S) beside an unflipped cell; SYMMETRY X:
+# it does not, and is placed N or FS only
 
 SITE senrec_site
   CLASS CORE ;
@@ -16,7 +19,7 @@ MACRO inv
   ORIGIN 0 0 ;
   FOREIGN inv 0 0 ;
   SIZE 1.440 BY 5.040 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE senrec_site ;
   PIN A
     DIRECTION INPUT ;
@@ -67,7 +70,7 @@ MACRO buf
   ORIGIN 0 0 ;
   FOREIGN buf 0 0 ;
   SIZE 2.400 BY 5.040 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE senrec_site ;
   PIN A
     DIRECTION INPUT ;
@@ -129,7 +132,7 @@ MACRO tiehi
   ORIGIN 0 0 ;
   FOREIGN tiehi 0 0 ;
   SIZE 1.440 BY 5.040 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE senrec_site ;
   PIN HI
     DIRECTION OUTPUT ;
@@ -174,7 +177,7 @@ MACRO tielo
   ORIGIN 0 0 ;
   FOREIGN tielo 0 0 ;
   SIZE 1.440 BY 5.040 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE senrec_site ;
   PIN LO
     DIRECTION OUTPUT ;
@@ -219,7 +222,7 @@ MACRO decap
   ORIGIN 0 0 ;
   FOREIGN decap 0 0 ;
   SIZE 2.400 BY 5.040 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE senrec_site ;
   PIN VDD
     DIRECTION INOUT ;
@@ -349,7 +352,7 @@ MACRO ecrl_inv
   ORIGIN 0 0 ;
   FOREIGN ecrl_inv 0 0 ;
   SIZE 2.880 BY 5.040 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE senrec_site ;
   PIN in
     DIRECTION INPUT ;
@@ -452,7 +455,7 @@ MACRO puf_bit
   ORIGIN 0 0 ;
   FOREIGN puf_bit 0 0 ;
   SIZE 2.880 BY 5.040 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE senrec_site ;
   PIN y
     DIRECTION OUTPUT ;
@@ -551,7 +554,7 @@ MACRO trng_bit
   ORIGIN 0 0 ;
   FOREIGN trng_bit 0 0 ;
   SIZE 3.840 BY 5.040 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE senrec_site ;
   PIN y
     DIRECTION OUTPUT ;
@@ -662,7 +665,7 @@ MACRO conv_dr2c
   ORIGIN 0 0 ;
   FOREIGN conv_dr2c 0 0 ;
   SIZE 4.320 BY 5.040 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE senrec_site ;
   PIN a
     DIRECTION INPUT ;
@@ -747,7 +750,7 @@ MACRO conv_c2dr
   ORIGIN 0 0 ;
   FOREIGN conv_c2dr 0 0 ;
   SIZE 4.320 BY 5.040 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE senrec_site ;
   PIN d
     DIRECTION INPUT ;
@@ -855,7 +858,7 @@ MACRO ecrl_and2
   ORIGIN 0 0 ;
   FOREIGN ecrl_and2 0 0 ;
   SIZE 9.600 BY 5.040 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE senrec_site ;
   PIN a
     DIRECTION INPUT ;
@@ -1038,7 +1041,7 @@ MACRO tamper_pc
   ORIGIN 0 0 ;
   FOREIGN tamper_pc 0 0 ;
   SIZE 6.720 BY 5.040 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE senrec_site ;
   PIN mon
     DIRECTION INPUT ;
@@ -1191,7 +1194,7 @@ MACRO nsrb_buf
   ORIGIN 0 0 ;
   FOREIGN nsrb_buf 0 0 ;
   SIZE 14.400 BY 5.040 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE senrec_site ;
   PIN a
     DIRECTION INPUT ;

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Block sign-off, after `make block-<design>` for every design:
-#  1. each design: legal placement (step 2 ran check_placement), zero detailed-routing violations
+#  1. each design: legal placement (step 2 ran check_placement), the instances flipped about the y
+#     axis in its DEF as many as step 2 counted and none whose LEF forbids it, zero detailed-routing violations
 #     (step 4), supply pins (VDD and VSS pins in the DEF, ports of the block's CDL), the kit's DRC of
 #     the merged GDS clean, the kit's deep LVS matched;
 #  2. five damaged copies of each merged GDS (klayout/block_damage.py), each of which the block's
@@ -10,7 +11,8 @@
 #     block's VDD pin removed (the CDL has VDD/VSS as ports, so the deep LVS compares them);
 #  3. the gates' own cases (docs/gates.md; each line tagged "gate <id>"): the serial adder's DEF
 #     without its VSS pin, and its CDL without its VSS port, must fail the supply-pin check; the
-#     placed serial adder with one cell moved one site onto its
+#     serial adder's DEF with u_x flipped about the y axis (FN) must be named as a flip its LEF
+#     forbids; the placed serial adder with one cell moved one site onto its
 #     neighbour must fail check_placement (tests/cases/block/overlap.tcl); the route step with the detailed router stopped after its first
 #     iteration (one violation left on rev_chain6) must fail and write no DEF; the kit's DRC of a
 #     merged GDS with two lone Metal2 bars 0.205 apart (M2.b 0.21) must report one error, and
@@ -50,8 +52,28 @@ supply() {  # DEF CDL DESIGN
     ports=$(awk -v c="$3" 'toupper($1)==".SUBCKT" {on = ($2==c); if (on) for(i=3;i<=NF;i++) print $i; next} $1=="+" && on {for(i=2;i<=NF;i++) print $i; next} {on=0}' "$2" 2>/dev/null | grep -cxE 'VDD|VSS')
     [ "$sp" = 2 ] && [ "$ports" = 2 ]
 }
+# the instances of a DEF flipped about the y axis (FN, S): sets nf (their count) and badf (those whose
+# LEF macro lacks SYMMETRY Y, which no placer may flip so)
+flipped() {  # DEF LEF
+    read -r nf badf <<< "$(awk 'NR == FNR { if ($1 == "MACRO") m = $2
+                                           if ($1 == "SYMMETRY" && m != "") { y[m] = 0; for (i = 2; i <= NF; i++) if ($i == "Y") y[m] = 1 }
+                                           next }
+        /^COMPONENTS/ {on = 1; next} /^END COMPONENTS/ {on = 0}
+        on { line = line " " $0
+             if ($0 ~ /;[ \t]*$/) { n = split(line, t, " "); o = ""
+                 for (i = 1; i <= n; i++) if (t[i] == ")") { o = t[i + 1]; break }
+                 if (o == "FN" || o == "S") { c++; if (!y[t[3]]) bad = bad " " t[2] "(" t[3] "," o ")" }
+                 line = "" } }
+        END { print c + 0, bad }' "$2" "$1" 2>/dev/null)"
+}
 for d in "${designs[@]}"; do
     r=$B/block/$d
+    # the place step's count of cells flipped about the y axis (reports/block.md) against the DEF's
+    m=$(sed -n 's/^mirrored //p' "$r/metrics/place.txt" 2>/dev/null)
+    flipped "$r/$d.def" lib/senrec.lef
+    [ -n "$m" ] && [ "$nf" = "$m" ] && [ -z "$badf" ] \
+        && ok "$d: $nf instance(s) flipped about the y axis in the DEF, as the place step counted, none the LEF forbids (gate flipped/inside-$d)" \
+        || bad "$d: flipped about the y axis: ${nf:-?} in the DEF, ${m:-none} counted by the place step; forbidden by the LEF:${badf:- none}"
     drt=$(sed -n 's/^drt_violations //p' "$r/metrics/route.txt" 2>/dev/null)
     [ "$drt" = 0 ] && ok "$d: detailed routing, 0 violations (gate drt/inside-$d)" || bad "$d: detailed routing violations: ${drt:-none recorded}"
     supply "$r/$d.def" "$r/$d.cdl" $d && ok "$d: supply pins VDD and VSS in the DEF and ports of the block CDL (gate supply/inside-$d)" \
@@ -93,6 +115,12 @@ else bad "gate supply/past-def: $sp supply pins in the DEF, $ports ports (want 1
 if supply "$a/serial_adder.def" "$r/no_vss.cdl" serial_adder; then bad "gate supply/past-cdl: a CDL without its VSS port passed"
 elif [ "$sp" = 2 ] && [ "$ports" = 1 ]; then ok "gate supply/past-cdl: the CDL without its VSS port: $ports supply port, fails"
 else bad "gate supply/past-cdl: $sp supply pins in the DEF, $ports ports (want 2, 1)"; fi
+# a cell flipped about the y axis that its LEF forbids: the serial adder's DEF with u_x (ecrl_and2) FN
+r=$B/block/cases/flipped; rm -rf "$r"; mkdir -p "$r"
+awk '$1 == "-" && $2 == "u_x" {hit = 1} hit && /\)/ {sub(/\) +(N|FS|FN|S) /, ") FN "); hit = 0} {print}' "$a/serial_adder.def" > "$r/u_x_fn.def" 2>/dev/null
+flipped "$r/u_x_fn.def" lib/senrec.lef
+[[ "$badf" == *"u_x(ecrl_and2,FN)"* ]] && ok "gate flipped/past: the serial adder's DEF with u_x FN: forbidden by the LEF:$badf" \
+    || bad "gate flipped/past: the DEF with u_x FN: nf ${nf:-?}, forbidden '${badf}' (want u_x)"
 r=$B/block/cases/overlap; rm -rf "$r"; mkdir -p "$r"; cp "$B/block/serial_adder/2_place.odb" "$r/" 2>/dev/null
 if SENREC_ROOT=$PWD RUN=$r openroad -exit -no_init tests/cases/block/overlap.tcl > "$r/log" 2>&1; then
     bad "gate placement/past: a cell moved onto its neighbour passed check_placement"

@@ -1,5 +1,7 @@
-// lef-check: every LEF pin rectangle against the GDS shapes of that pin (both ways), and the
-// macro SIZE against the GDS boundary; and the block's power-clock straps (tech/template.txt
+// lef-check: every LEF pin rectangle against the GDS shapes of that pin (both ways), the macro
+// SIZE against the GDS boundary, and SYMMETRY: a macro the LEF lets a placer flip about the y axis
+// (Y: FN or S beside an unflipped neighbour, where two left or two right sides meet) must keep its
+// Activ off the tap strips half of Act.b (template activ_space) from both sides; and the block's power-clock straps (tech/template.txt
 // strap_tracks): no Metal3 of a macro (OBS or pin) within m3_space of a strap track, and every
 // power-clock pin's Metal2 covering each strap's Via2 landing. Reads the LEF text and the GDS.
 #include "commands.h"
@@ -7,7 +9,9 @@
 #include "util/error.h"
 #include "util/rect.h"
 #include "util/straps.h"
+#include "util/template.h"
 #include "views/gds.h"
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -20,6 +24,8 @@ using namespace senrec;
 namespace {
 struct LefMacro {
     double w = 0, h = 0;
+    bool flip_y = false;  // SYMMETRY names Y
+    int sym_line = 0;     // line of its SYMMETRY (0: none, no flip allowed)
     std::map<std::string, std::map<std::string, std::vector<Rect>>> pins;  // pin -> layer -> rects
     std::map<std::string, std::vector<Rect>> obs;                          // layer -> OBS rects
     int line = 0;
@@ -41,6 +47,17 @@ std::map<std::string, LefMacro> read_lef(const std::string& path) {
             std::string by;
             if (!(ss >> out[macro].w >> by >> out[macro].h)) throw Error(path, n, "malformed SIZE");
             if (!std::isfinite(out[macro].w) || !std::isfinite(out[macro].h)) throw Error(path, n, "SIZE is not a finite number");
+        } else if (k == "SYMMETRY" && !macro.empty()) {
+            if (out[macro].sym_line) throw Error(path, n, "a second SYMMETRY in MACRO " + macro + " (the first at line " + std::to_string(out[macro].sym_line) + ")");
+            out[macro].sym_line = n;
+            std::string t;
+            bool end = false;
+            while (ss >> t) {
+                if (t == ";") { end = true; break; }
+                if (t == "Y") out[macro].flip_y = true;
+                else if (t != "X") throw Error(path, n, "SYMMETRY '" + t + "' in MACRO " + macro + ": a senrec cell takes X and Y only (R90 would turn it across the rows)");
+            }
+            if (!end) throw Error(path, n, "SYMMETRY without its ';'");
         } else if (k == "PIN" && !macro.empty()) { ss >> pin; }
         else if (k == "PORT") { in_port = true; }
         else if (k == "OBS") { in_obs = true; }
@@ -72,7 +89,7 @@ int cmd_lef_check(const std::vector<std::string>& args) {
         throw Error("lef-check needs --lef FILE --build DIR CELL... (or --lef FILE --straps-only)");
     auto macros = read_lef(lef);
     const std::map<std::string, int> pin_layer{{"Metal1", 8}, {"Metal2", 10}};  // GDS layer of each LEF pin layer
-    int bad = 0, checked = 0;
+    int bad = 0, checked = 0, flippable = 0;
     for (const auto& c : cells) {
         auto it = macros.find(c);
         if (it == macros.end()) { std::fprintf(stderr, "lef-check: %s: no MACRO %s\n", lef.c_str(), c.c_str()); ++bad; continue; }
@@ -89,6 +106,26 @@ int cmd_lef_check(const std::vector<std::string>& args) {
         if (!(std::fabs(bnd[0].x2 - bnd[0].x1 - it->second.w) <= 1e-4) || !(std::fabs(bnd[0].y2 - bnd[0].y1 - it->second.h) <= 1e-4)) {
             std::fprintf(stderr, "lef-check: %s: SIZE %.3f x %.3f differs from the GDS boundary\n", c.c_str(), it->second.w, it->second.h);
             ++bad;
+        }
+        if (it->second.flip_y) {
+            // the Activ off the tap strips (0.5 tap_height about each rail, running across both sides)
+            const double half_tap = Template::get().num("tap_height") / 2, need = Template::get().num("activ_space") / 2;
+            const Rect& b = bnd[0];
+            double left = 1e9, right = 1e9;
+            auto act = g.shapes.find({1, 0});
+            if (act != g.shapes.end())
+                for (const auto& r : act->second)
+                    if (r.y2 > b.y1 + half_tap + 1e-6 && r.y1 < b.y2 - half_tap - 1e-6) {
+                        left = std::min(left, r.x1 - b.x1);
+                        right = std::min(right, b.x2 - r.x2);
+                    }
+            for (const auto& [side, m] : {std::make_pair("left", left), std::make_pair("right", right)})
+                if (m < need - 1e-6) {
+                    std::fprintf(stderr, "lef-check: %s: SYMMETRY (%s:%d) lets a placer flip it about the y axis, but its Activ keeps %.3f um from its %s side, under half of Act.b (%.3f): flipped beside an unflipped neighbour, two %s sides stand %.3f apart\n",
+                                 c.c_str(), lef.c_str(), it->second.sym_line, m, side, need, side, 2 * m);
+                    ++bad;
+                }
+            ++flippable;
         }
         for (const auto& [layer, ld] : pin_layer) {
             std::map<std::string, std::vector<Rect>> gds_pin;  // label -> every rectangle of its pieces
@@ -134,7 +171,9 @@ int cmd_lef_check(const std::vector<std::string>& args) {
         }
     }
     if (bad) { std::fprintf(stderr, "lef-check: %d problem(s)\n", bad); return 1; }
-    if (!straps_only) std::printf("lef-check: %zu cells, %d pin rectangles, all on their GDS shapes\n", cells.size(), checked);
+    if (!straps_only)
+        std::printf("lef-check: %zu cells, %d pin rectangles, all on their GDS shapes; %d cells flippable about the y axis (SYMMETRY Y), each with its Activ half of Act.b from both sides\n",
+                    cells.size(), checked, flippable);
     std::printf("lef-check: %zu macros leave the %zu strap tracks free of Metal3, every power-clock bar lands their Via2\n",
                 macros.size(), Straps::get().tracks.size());
     return 0;

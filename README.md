@@ -19,7 +19,9 @@ signal pin reachable from two free Metal2 tracks as counted both by the solver a
 independent checker, abutment array DRC-clean), the input-syntax tests, the damage tests, the damages
 that only LVS sees (`make lvs-only`, below) and the schematic benches (`make -C spice test`), and the LEF tests (every LEF pin rectangle on
 its GDS shapes, OpenROAD `read_lef`, a moved pin caught, the strap tracks free in every macro,
-the committed LEF equal to the regenerated one), the power-clock strap tests (`make straps`,
+a flip about the y axis allowed only where the kit's DRC accepts it, the committed LEF equal to the
+regenerated one), the cells flipped about the y axis beside unflipped ones (`make flip`, Orientations
+below), the power-clock strap tests (`make straps`,
 below), the blocks (`make block`, below) and the blocks after extraction (`make block-sim`, below),
 the generator test cells (`make gen`, below), the
 post-layout measurements (`make energy`, below), which rewrite `reports/energy.md`, and the gates'
@@ -192,6 +194,32 @@ placement and routing models below in seconds, and run with one worker and a det
 time budget (`route_det_limit` in `tech/template.txt`) it gives the same layout on every
 machine, which the committed LEF/Liberty comparison needs.
 
+## Orientations a placer may give the cells
+Every cell may be flipped about the x axis (LEF `SYMMETRY X`: rows alternate N and FS, sharing
+their rails). A cell with transistors may **not** be flipped about the y axis (FN, or S in an FS
+row): its Activ keeps less than half of Act.b from its left side (`x_margin` in
+`tech/template.txt`, so that the first Metal2 track reaches the first column) and more than half
+from its right, so two cells side by side in one orientation keep Act.b, but a cell flipped beside an
+unflipped one puts two left sides (or two right sides) together, and the kit's DRC reports Act.b
+there. `klayout/lef_writer.py` therefore writes `SYMMETRY X Y` only for a cell whose Activ off the
+tap strips keeps half of Act.b from both sides (today the fill cells) and `SYMMETRY X` for every
+other; OpenROAD's `optimize_mirroring` and detailed placement then leave those unflipped. Equal
+margins on both sides were tried and not taken: they shift every column against the Metal2 tracks,
+and the routing ladder then needs two more sites for in_tg2 and finds no routing for iso_tg2 (parts
+of nsrb_buf). What checks it, each part of `make test`:
+- `senrec lef-check` refuses a macro whose SYMMETRY names Y while its Activ keeps less than half of
+  Act.b from either side, naming the side (cases in `tests/gates/lef.sh`, one grid step past the
+  limit on each side and at it, also for `klayout/lef_writer.py`).
+- The abutment array (`klayout/abut.py`) has four rows of one orientation each (N, FS, FN, S) and
+  four mixed rows, where every cell the LEF lets a placer flip stands flipped beside every other
+  cell unflipped, on either side; the kit's DRC must find nothing in it.
+- `make flip` (`tests/run_flip.sh`, the given case c-abut-flip among its pairs) puts every ordered
+  pair of the library's cells N beside FN, FN beside N, FS beside S and S beside FS, in four rows
+  sharing rails, whatever the LEF allows, runs the kit's DRC and places each item it reports at its
+  abutment: every item must lie where the LEF forbids the flip. A copy of the LEF that lets a placer flip inv must fail it, and so must the abutment array
+  with that copy.
+- The blocks run `optimize_mirroring` (below).
+
 ## Blocks (`make block`, part of `make test`)
 The designs of `block/designs.txt` (`design rows utilisation`), structural Verilog with their
 power-clocks as top-level ports:
@@ -209,8 +237,10 @@ step (`block/run.sh` logs each to `STEP.log` and times it):
    pitches offset onto the cells' grid; the power-clock nets special, each with its Metal4 pin at
    the foot of its spine on the bottom edge; the supply nets VDD and VSS special, each a port of
    the block (whether or not the Verilog names them); the signal pins on the top and bottom edges.
-2. **2_place**: global and detailed placement, `check_placement` (the step fails on any
-   violation), fill1/fill2/fill4 in the gaps.
+2. **2_place**: global and detailed placement, `optimize_mirroring` (as a user's flow runs it: it
+   flips a cell about the y axis where the LEF allows it and wires get shorter; the count of cells
+   it left flipped is the block report's "flipped about y" column), `check_placement` (the step fails
+   on any violation), fill1/fill2/fill4 in the gaps.
 3. **3_power**: VDD/VSS by pdngen (Metal1 follow-pins on the rails, Metal4 straps,
    `pdn_strap_*` in `tech/template.txt`, run to the die's top and bottom edges, where they are the
    block's VDD and VSS pins); then the **power-clock straps**, which pdngen cannot
@@ -361,8 +391,8 @@ Placers and routers sit behind one interface each (`src/place/placer.h`, `src/ro
 ## Layout
 ```
 src/        C++17 core: util/ netlist/ place/ route/ plan/ sim/ measure/ views/
-klayout/    assemble.py, pin_access.py, abut.py, damage.py, empty_check.py, template.py, straps.py,
-            def2gds.py, block_damage.py, flatten.py
+klayout/    assemble.py, pin_access.py, abut.py, rows.py, damage.py, empty_check.py, template.py,
+            straps.py, lef_writer.py, def2gds.py, block_damage.py, flatten.py
 block/      the block designs (*.v, designs.txt), flow/ (OpenROAD Tcl steps), run.sh, report.py,
             sim/ (the block benches, the specification's targets and the ones unmet today)
 cells/      one folder per cell: hand-written CDL + generator input; library.txt lists the library,
@@ -376,7 +406,8 @@ tech/       template.txt: the template's numbers, read by C++, KLayout and the r
 reports/    committed reports (cells.md, circuits.md, energy.md, block.md, generator.md, unmet.md,
             ci-time.md)
 magic/      extract.tcl (parasitic extraction, of a cell or, flat, of a block)
-tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh, run_lef.sh, run_straps.sh,
+tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh, run_lef.sh, run_flip.sh
+            with flip_pairs.py and flip_judge.py (cells flipped about the y axis), run_straps.sh,
             run_block.sh, run_block_sim.sh, run_gen.sh, run_gen_gates.sh, check_spec_values.py,
             run_lvs_only.sh with lvs_only.py and lvs_damage.py (the damages only LVS sees),
             run_gates.sh and gates/ (the gates' own cases), check_gates.py (against docs/gates.md),

@@ -17,7 +17,15 @@
 - Columns: the SG13_dev PCell's shared-diffusion gate pitch is 0.51 um (0.30 S/D + 0.21);
   a diffusion break costs one column. Activ keeps 0.075 um from the left cell side and
   0.135 um from the right (0.21 = Act.b across an abutment), so Metal2 track 0 reaches the
-  first column.
+  first column. The margins differ, so a cell with transistors must not stand flipped about the y
+  axis beside an unflipped one (two left sides would be 0.15 apart): its LEF says `SYMMETRY X`
+  (N and FS); only a cell whose Activ off the tap strips keeps 0.105 from both sides (the fills)
+  gets `SYMMETRY X Y` (klayout/lef_writer.py; `senrec lef-check` checks it against the GDS).
+  Equal margins were tried once (7a54a2e with `x_margin` and `x_margin_right` both 0.105, `make
+  cells checks`): every column then sits 0.03 further from its Metal2 track; in_tg2 and set_tg2 took
+  8 sites on rung plain+2..4 (6 sites on rung knots with the margins as they are) and iso_tg2 did not
+  route on any rung (in conflict at the access of yb; 7 sites on plain+1 as they are), so nsrb_buf
+  could not be composed. Not taken.
 - Power-clock pins (the fixed column rule, in the LEF): pin k of the generator input's
   `power_clocks` (in order) is a Metal2 bar on Metal2 track 1 + 2k (x = 0.72 + 0.96 k), from
   y = 0.62 to 4.42. Track 0 stays free for signals and the power-clocks' Via1 windows do not
@@ -531,7 +539,14 @@
   function), a listed target met (stale), a run missing, and bad input with file:line; the
   recovered fraction on a synthetic line whose parts are known (41.7 % against 50 % returned / up).
 - `senrec verdict`: one row per cell, exit 1 on any failure; abutment array (klayout/abut.py,
-  every ordered pair of cells, four orientations, rows sharing rails) DRC-clean.
+  every ordered pair of cells, four rows of one orientation each, rows sharing rails, and four
+  mixed rows where each cell the LEF lets a placer flip about the y axis stands flipped beside every
+  cell unflipped, on either side) DRC-clean.
+- Orientations (`make flip`, tests/run_flip.sh): every ordered pair of library cells N beside FN,
+  FN beside N, FS beside S and S beside FS (four rows sharing rails), whatever the LEF allows,
+  through the kit's DRC; each item is placed at its abutment (tests/flip_judge.py, the result
+  database's markers) and must lie beside a flipped cell whose LEF forbids the flip. `senrec lef-check` refuses SYMMETRY Y on a macro whose Activ off the
+  tap strips keeps less than half of Act.b from either side.
 - `make -C spice test`: schematic benches (docs/circuits.md).
 - Post-layout function of the static cells: inv and buf run through the same Verilog-versus-
   ngspice harness as the adiabatic benches (`spice/cmos_bench.py --verilog`, `senrec sim-check`,

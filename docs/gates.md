@@ -30,6 +30,8 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | DRC of a cell (`senrec verdict` reads `drc.result`) | 0 errors (§2.1) | `drc/past` one error; `drc/garbage` a result that is not a count; `drc/not-run` no result | `drc/inside` 0 errors | tests/gates/senrec.sh |
 | the kit's DRC counts one error as one | 0 errors (§2.1) | `block-drc/past` two Metal2 bars 0.205 um apart in a merged block: exactly `1 M2.b:1` | `block-drc/inside` 0.21 um apart: clean; `block-drc/design-*` the blocks | tests/run_block.sh |
 | DRC of the abutment array | 0 errors (§2.1) | `abut/past` one error | `abut/inside` 0 errors | tests/gates/senrec.sh |
+| the abutment array's mixed rows (`klayout/abut.py`: a cell the LEF lets a placer flip about the y axis, flipped beside every cell unflipped) | 0 errors (§2.1) | `abut-mixed/past` inv and fill1 with a LEF copy that lets inv flip: the kit's DRC reports Act.b | `abut-mixed/inside` inv and fill1 with the LEF as written (fill1 flipped beside inv): 0 | tests/run_flip.sh |
+| cells flipped about the y axis beside unflipped ones (`make flip`: every ordered pair N beside FN, FN beside N, FS beside S and S beside FS, the given case c-abut-flip among them) | every item of the kit's DRC at an abutment of a flipped cell the LEF forbids to flip | `flip/past` a LEF copy that lets inv flip; `flip/no-rdb` no result database; `flip/garbage` one cut after 2000 bytes | `flip/inside` the LEF as written | tests/run_flip.sh |
 | LVS of a cell | match (§2.2) | `lvs/past` mismatch; `lvs/not-run` no result | `lvs/inside` match | tests/gates/senrec.sh |
 | damaged cells caught by the kit's LVS, DRC and the pin checker, each for its reason | caught (requirements, CI) | `faults/*` contacts of a node removed, inputs swapped in the schematic, a Metal2 jumper removed, a Metal1 spacing cut, a pin's tracks blocked, a jumper on a counted track; `faults/check-not-run` the kit's Python missing: no damage counts as caught | every library cell's own DRC and LVS (the verdict) | tests/run_faults.sh, tests/gates/faults.sh |
 | the kit's LVS at its tolerance of a device's W and L (`tests/run_lvs_only.sh`; the kit's deck gives MOS no tolerance of its own, so KLayout's default, 1e-6 of the two values' mean, holds) | mismatch past the tolerance, for that device and parameter alone (§2.12) | `lvs-tol/past-w-up`, `lvs-tol/past-w-down` inv's MN1 W 1.01 x the tolerance above and below; `lvs-tol/past-l-up`, `lvs-tol/past-l-down` inv's MP1 L the same; `lvs-wl/*` every other library cell with devices: its first device's W 1.01 x above; `lvs-only/not-run` the kit's Python missing: no verdict, not caught; `lvs-only/no-lvsdb` the LVS database removed: no reason, not caught; `lvs-only/other-device` the damage asked to be another device's (the copy does not differ there); `lvs-only/reason-other-device` the LVS database asked for another device; `lvs-only/no-control` the undamaged schematic's LVS result missing; `lvs-only/garbled` a garbled line of the given case's expected.txt: stopped at its file:line | `lvs-tol/inside-up`, `lvs-tol/inside-down` MN1 W and MP1 L each 0.99 x the tolerance above (below): match | tests/run_lvs_only.sh |
@@ -47,6 +49,8 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | gate | limit | just past (must fail) | just inside (must pass) | runs in |
 |---|---|---|---|---|
 | LEF pins on the GDS shapes (`senrec lef-check`) | every rectangle on its shape, every shape in the LEF | `lef/past` one pin rectangle 0.005 um (one grid step) off its shape; `lef/one-pin` only that pin named among every pin of every macro | `lef/inside` the LEF as written | tests/gates/lef.sh |
+| LEF SYMMETRY Y, a flip about the y axis (`senrec lef-check`) | the macro's Activ off the tap strips >= half of Act.b (0.105 um) from each side | `lef-flip/past-left`, `lef-flip/past-right` Activ 0.100 um from that side (one grid step past); `lef-flip/least-flip_np`, `lef-flip/least-flip_pn` an NMOS and a PMOS Activ 0.100 and 0.110 um from each side, in both orders: both sides named; `lef-flip/one-cell` inv alone made flippable among every macro of the library LEF; `lef-flip/garbage` SYMMETRY X R90, refused at its line | `lef-flip/inside` 0.105 um from both sides | tests/gates/lef.sh |
+| the LEF writer's SYMMETRY (`klayout/lef_writer.py`) | X Y only at >= 0.105 um from both sides, else X | `lef-writer-flip/past-left`, `lef-writer-flip/past-right` 0.100 um from that side: X; `lef-writer-flip/least-flip_np`, `lef-writer-flip/least-flip_pn` the two-device cells above: X | `lef-writer-flip/inside` 0.105 um from both: X Y | tests/gates/lef.sh |
 | a regenerated view equal to the committed one (`scripts/committed.sh`) | byte for byte | `committed/past` one LEF pin rectangle moved 0.005 um | `committed/inside` the committed LEF | tests/gates/ci.sh |
 | strap tracks free and power-clock bars under the Via2 landings, on the GDS (`senrec strap-check`, the kit's DRC of the strapped copy) | Metal3 0.21 um (M3.b) from a strap; bar covering 0.145 um past a strap's centre (V2.c1) | `straps/past-*` a grid step past each limit | `straps/inside-*` at each limit and a grid step inside | tests/run_straps.sh |
 | the same on the LEF (`senrec lef-check --straps-only`) | as above | `lef-straps/past-*` | `lef-straps/inside-*` | tests/run_lef.sh |
@@ -90,6 +94,7 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | gate | limit | just past (must fail) | just inside (must pass) | runs in |
 |---|---|---|---|---|
 | legal placement (`check_placement`) | no overlap | `placement/past` one cell moved one site onto its neighbour | the blocks' own placement | tests/run_block.sh |
+| cells flipped about the y axis in a block's DEF (tests/run_block.sh) | as many as the place step counted (reports/block.md), none whose LEF lacks SYMMETRY Y | `flipped/past` the serial adder's DEF with u_x (ecrl_and2) FN | `flipped/inside-*` the blocks | tests/run_block.sh |
 | detailed routing | 0 violations | `drt/past` the router stopped after one iteration: one violation left, no DEF | `drt/inside-*` the blocks | tests/run_block.sh |
 | the kit's deep LVS of a block | match | `block-lvs/past-*` a strap Via2 removed, two phases' straps exchanged, Metal3 over two strap tracks in a cell, a wire cut, the VDD pin removed | `block-lvs/inside-*` the blocks | tests/run_block.sh |
 | supply pins | VDD and VSS in the DEF's pins and the CDL's ports | `supply/past-def` the DEF without its VSS pin; `supply/past-cdl` the CDL without its VSS port | `supply/inside-*` the blocks | tests/run_block.sh |
