@@ -147,7 +147,7 @@ define BLOCK_RULES
 $(BB)/$(1)/1_floorplan.odb: block/$(1).v block/flow/1_floorplan.tcl $(FLOW_TCL)
 	@mkdir -p $(BB)/$(1)
 	$(ST) block-floorplan block/run.sh $(BB)/$(1) 1_floorplan $(OR) block/flow/1_floorplan.tcl
-$(BB)/$(1)/2_place.odb: $(BB)/$(1)/1_floorplan.odb block/flow/2_place.tcl
+$(BB)/$(1)/2_place.odb: $(BB)/$(1)/1_floorplan.odb block/flow/2_place.tcl block/flow/unflip.tcl
 	$(ST) block-place block/run.sh $(BB)/$(1) 2_place $(OR) block/flow/2_place.tcl
 $(BB)/$(1)/3_power.odb: $(BB)/$(1)/2_place.odb block/flow/3_power.tcl
 	$(ST) block-power block/run.sh $(BB)/$(1) 3_power $(OR) block/flow/3_power.tcl

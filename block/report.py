@@ -146,12 +146,12 @@ def main():
          '(`block/flow/`), the merged GDS filled from the cells\' own GDS, the kit\'s DRC',
          '(`run_drc.py --no_density`) and LVS (`run_lvs.py --run_mode=deep`, judged from its output)',
          'against a CDL written from the design\'s Verilog and the cells\' hand CDLs.', '']
-    L.append('| design | die (um) | core (um) | rows | utilisation | instances | flipped about y (MY, R180) | wire length (um) | PC straps / Via2 | DRT violations | DRC errors | LVS |')
+    L.append('| design | die (um) | core (um) | rows | utilisation | instances | flipped about y (MY, R180): left / put back | wire length (um) | PC straps / Via2 | DRT violations | DRC errors | LVS |')
     L.append('|---|---|---|---|---|---|---|---|---|---|---|---|')
     for d, m, cells, times, drc, lvs, dmg in rows:
         inst = ', '.join(f'{c} {n}' for c, n in sorted(cells.items()))
         L.append(f"| {d} | {m.get('die_um', '-')} | {m.get('core_um', '-')} | {m.get('rows', '-')} | "
-                 f"{m.get('utilisation', '-')} | {inst} | {m.get('mirrored', '-')} | {m.get('wire_length_um', '-')} | "
+                 f"{m.get('utilisation', '-')} | {inst} | {m.get('mirrored', '-')} / {m.get('unflipped', '-')} | {m.get('wire_length_um', '-')} | "
                  f"{m.get('pc_straps', '-')} / {m.get('pc_via2', '-')} | {m.get('drt_violations', '-')} | "
                  f"{drc[0] if drc else '-'} | {lvs} |")
     L += ['', 'Wall time per step (s, one core per step; this machine):', '',

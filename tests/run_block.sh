@@ -12,8 +12,10 @@
 #  3. the gates' own cases (docs/gates.md; each line tagged "gate <id>"): the serial adder's DEF
 #     without its VSS pin, and its CDL without its VSS port, must fail the supply-pin check; the
 #     serial adder's DEF with u_x flipped about the y axis (FN) must be named as a flip its LEF
-#     forbids; the placed serial adder with one cell moved one site onto its
-#     neighbour must fail check_placement (tests/cases/block/overlap.tcl); the route step with the detailed router stopped after its first
+#     forbids; the placed serial adder with a cell of each row kind flipped and a fill flipped must
+#     come out of block/flow/unflip.tcl with the two cells put back and the fill left
+#     (tests/cases/block/unflip.tcl), and with only the fill flipped nothing put back; the placed
+#     serial adder with one cell moved one site onto its neighbour must fail check_placement (tests/cases/block/overlap.tcl); the route step with the detailed router stopped after its first
 #     iteration (one violation left on rev_chain6) must fail and write no DEF; the kit's DRC of a
 #     merged GDS with two lone Metal2 bars 0.205 apart (M2.b 0.21) must report one error, and
 #     0.21 apart none; the library LEF with a Metal3 obstruction in ecrl_inv 0.205 from the strap
@@ -70,10 +72,11 @@ for d in "${designs[@]}"; do
     r=$B/block/$d
     # the place step's count of cells flipped about the y axis (reports/block.md) against the DEF's
     m=$(sed -n 's/^mirrored //p' "$r/metrics/place.txt" 2>/dev/null)
+    u=$(sed -n 's/^unflipped //p' "$r/metrics/place.txt" 2>/dev/null)
     flipped "$r/$d.def" lib/senrec.lef
-    [ -n "$m" ] && [ "$nf" = "$m" ] && [ -z "$badf" ] \
-        && ok "$d: $nf instance(s) flipped about the y axis in the DEF, as the place step counted, none the LEF forbids (gate flipped/inside-$d)" \
-        || bad "$d: flipped about the y axis: ${nf:-?} in the DEF, ${m:-none} counted by the place step; forbidden by the LEF:${badf:- none}"
+    [ -n "$m" ] && [ -n "$u" ] && [ "$nf" = "$m" ] && [ -z "$badf" ] \
+        && ok "$d: $nf instance(s) flipped about the y axis in the DEF, as the place step counted, none the LEF forbids ($u put back after optimize_mirroring) (gate flipped/inside-$d)" \
+        || bad "$d: flipped about the y axis: ${nf:-?} in the DEF, ${m:-none} counted by the place step (${u:-none} put back); forbidden by the LEF:${badf:- none}"
     drt=$(sed -n 's/^drt_violations //p' "$r/metrics/route.txt" 2>/dev/null)
     [ "$drt" = 0 ] && ok "$d: detailed routing, 0 violations (gate drt/inside-$d)" || bad "$d: detailed routing violations: ${drt:-none recorded}"
     supply "$r/$d.def" "$r/$d.cdl" $d && ok "$d: supply pins VDD and VSS in the DEF and ports of the block CDL (gate supply/inside-$d)" \
@@ -121,6 +124,24 @@ awk '$1 == "-" && $2 == "u_x" {hit = 1} hit && /\)/ {sub(/\) +(N|FS|FN|S) /, ") 
 flipped "$r/u_x_fn.def" lib/senrec.lef
 [[ "$badf" == *"u_x(ecrl_and2,FN)"* ]] && ok "gate flipped/past: the serial adder's DEF with u_x FN: forbidden by the LEF:$badf" \
     || bad "gate flipped/past: the DEF with u_x FN: nf ${nf:-?}, forbidden '${badf}' (want u_x)"
+# the un-flip step (block/flow/unflip.tcl): a cell of an N row flipped to MY and one of an FS row to
+# R180 are put back, a fill flipped to MY (its LEF allows it) is left (tests/cases/block/unflip.tcl)
+r=$B/block/cases/unflip; rm -rf "$r"; mkdir -p "$r"; cp "$B/block/serial_adder/2_place.odb" "$r/" 2>/dev/null
+SENREC_ROOT=$PWD RUN=$r openroad -exit -no_init tests/cases/block/unflip.tcl > "$r/log" 2>&1; rc=$?
+cases=$(grep "^case " "$r/log" | sed 's/^case //' | tr '\n' ';')
+after=$(grep "^after " "$r/log" | awk '{print $3}' | tr '\n' ' ')
+if [ $rc = 0 ] && [ "$after" = "R0 MX MY " ] && grep -q "^senrec unflip: 2 instance(s) .* put back, 1 left flipped" "$r/log" \
+   && grep -q "^check_placement passed" "$r/log"; then
+    ok "gate unflip/past: $cases the two senrec cells put back (R0, MX), the fill left MY; check_placement passes"
+else bad "gate unflip/past: exit $rc, cases: $cases after: $after; $(grep -m1 '^senrec unflip\|rror' "$r/log")"; fi
+r=$B/block/cases/unflip_fill; rm -rf "$r"; mkdir -p "$r"; cp "$B/block/serial_adder/2_place.odb" "$r/" 2>/dev/null
+UNFLIP_FILL_ONLY=1 SENREC_ROOT=$PWD RUN=$r openroad -exit -no_init tests/cases/block/unflip.tcl > "$r/log" 2>&1; rc=$?
+cases=$(grep "^case " "$r/log" | sed 's/^case //' | tr '\n' ';')
+after=$(grep "^after " "$r/log" | awk '{print $3}' | tr '\n' ' ')
+if [ $rc = 0 ] && [ "$after" = "MY " ] && grep -q "^senrec unflip: 0 instance(s) .* put back, 1 left flipped" "$r/log" \
+   && grep -q "^check_placement passed" "$r/log"; then
+    ok "gate unflip/inside: $cases the fill left MY, nothing put back; check_placement passes"
+else bad "gate unflip/inside: exit $rc, cases: $cases after: $after; $(grep -m1 '^senrec unflip\|rror' "$r/log")"; fi
 r=$B/block/cases/overlap; rm -rf "$r"; mkdir -p "$r"; cp "$B/block/serial_adder/2_place.odb" "$r/" 2>/dev/null
 if SENREC_ROOT=$PWD RUN=$r openroad -exit -no_init tests/cases/block/overlap.tcl > "$r/log" 2>&1; then
     bad "gate placement/past: a cell moved onto its neighbour passed check_placement"

@@ -203,10 +203,18 @@ from its right, so two cells side by side in one orientation keep Act.b, but a c
 unflipped one puts two left sides (or two right sides) together, and the kit's DRC reports Act.b
 there. `klayout/lef_writer.py` therefore writes `SYMMETRY X Y` only for a cell whose Activ off the
 tap strips keeps half of Act.b from both sides (today the fill cells) and `SYMMETRY X` for every
-other; OpenROAD's `optimize_mirroring` and detailed placement then leave those unflipped. Equal
-margins on both sides were tried and not taken: they shift every column against the Metal2 tracks,
-and the routing ladder then needs two more sites for in_tg2 and finds no routing for iso_tg2 (parts
-of nsrb_buf). What checks it, each part of `make test`:
+other. OpenROAD's detailed placement put every cell of the blocks in its row's orientation (N or
+FS), but its `optimize_mirroring` (version 26Q2 here; OpenROAD-flow-scripts' `detail_place` runs it)
+flips cells about the y axis without reading `SYMMETRY`: with the LEF as it is now it flipped u_r
+and u_s in the serial adder and u1 (S) in rev_chain6, and the kit's DRC found 3 and 6 Act.b items in
+the merged GDS. `block/flow/unflip.tcl` puts back every cell that stands so flipped against its LEF
+(in place, so the placement stays legal); the project's place step sources it after
+`optimize_mirroring`. A user's flow that runs `optimize_mirroring` must do the same (in
+OpenROAD-flow-scripts `POST_DETAIL_PLACE_TCL` would source it; that was not tried here) or leave
+`optimize_mirroring` out; otherwise the kit's DRC reports Act.b. Equal margins on both sides were
+tried and not taken: they shift every column against the Metal2 tracks, and the routing ladder then
+needs two more sites for in_tg2 and finds no routing for iso_tg2 (parts of nsrb_buf). What checks
+it, each part of `make test`:
 - `senrec lef-check` refuses a macro whose SYMMETRY names Y while its Activ keeps less than half of
   Act.b from either side, naming the side (cases in `tests/gates/lef.sh`, one grid step past the
   limit on each side and at it, also for `klayout/lef_writer.py`).
@@ -216,9 +224,11 @@ of nsrb_buf). What checks it, each part of `make test`:
 - `make flip` (`tests/run_flip.sh`, the given case c-abut-flip among its pairs) puts every ordered
   pair of the library's cells N beside FN, FN beside N, FS beside S and S beside FS, in four rows
   sharing rails, whatever the LEF allows, runs the kit's DRC and places each item it reports at its
-  abutment: every item must lie where the LEF forbids the flip. A copy of the LEF that lets a placer flip inv must fail it, and so must the abutment array
-  with that copy.
-- The blocks run `optimize_mirroring` (below).
+  abutment: every item must lie where the LEF forbids the flip. A copy of the LEF that lets a
+  placer flip inv must fail it, and so must the abutment array with that copy.
+- The blocks run `optimize_mirroring` and `unflip.tcl` (below); `make block` checks that no cell in
+  a block's DEF stands flipped against its LEF, and that `unflip.tcl` puts back a cell of an N row
+  and one of an FS row flipped in the placed serial adder while leaving a flipped fill.
 
 ## Blocks (`make block`, part of `make test`)
 The designs of `block/designs.txt` (`design rows utilisation`), structural Verilog with their
@@ -238,9 +248,10 @@ step (`block/run.sh` logs each to `STEP.log` and times it):
    the foot of its spine on the bottom edge; the supply nets VDD and VSS special, each a port of
    the block (whether or not the Verilog names them); the signal pins on the top and bottom edges.
 2. **2_place**: global and detailed placement, `optimize_mirroring` (as a user's flow runs it: it
-   flips a cell about the y axis where the LEF allows it and wires get shorter; the count of cells
-   it left flipped is the block report's "flipped about y" column), `check_placement` (the step fails
-   on any violation), fill1/fill2/fill4 in the gaps.
+   flips cells about the y axis where wires get shorter, whatever the LEF allows) and
+   `block/flow/unflip.tcl` (puts back each cell whose LEF forbids the flip; the block report's
+   "flipped about y" column gives the cells left flipped and those put back), `check_placement` (the
+   step fails on any violation), fill1/fill2/fill4 in the gaps.
 3. **3_power**: VDD/VSS by pdngen (Metal1 follow-pins on the rails, Metal4 straps,
    `pdn_strap_*` in `tech/template.txt`, run to the die's top and bottom edges, where they are the
    block's VDD and VSS pins); then the **power-clock straps**, which pdngen cannot

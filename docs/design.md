@@ -21,6 +21,8 @@
   axis beside an unflipped one (two left sides would be 0.15 apart): its LEF says `SYMMETRY X`
   (N and FS); only a cell whose Activ off the tap strips keeps 0.105 from both sides (the fills)
   gets `SYMMETRY X Y` (klayout/lef_writer.py; `senrec lef-check` checks it against the GDS).
+  OpenROAD's `optimize_mirroring` (26Q2) does not read SYMMETRY, so the place step sources
+  block/flow/unflip.tcl after it, which puts back every cell flipped against its LEF.
   Equal margins were tried once (7a54a2e with `x_margin` and `x_margin_right` both 0.105, `make
   cells checks`): every column then sits 0.03 further from its Metal2 track; in_tg2 and set_tg2 took
   8 sites on rung plain+2..4 (6 sites on rung knots with the margins as they are) and iso_tg2 did not
