@@ -68,15 +68,23 @@ flipped() {  # DEF LEF
                  line = "" } }
         END { print c + 0, bad }' "$2" "$1" 2>/dev/null)"
 }
+# a design's flips: OpenROAD's own count of the cells optimize_mirroring flipped (DPL-0020 in the
+# place log; no such line when none, so the log must hold the un-flip step's line) equal to those
+# the un-flip step left flipped and put back (metrics/place.txt, reports/block.md), the DEF's
+# flipped instances as many as it left, and none the LEF forbids; sets why
+flipcheck() {  # RUN DESIGN
+    local m u om=
+    m=$(sed -n 's/^mirrored //p' "$1/metrics/place.txt" 2>/dev/null)
+    u=$(sed -n 's/^unflipped //p' "$1/metrics/place.txt" 2>/dev/null)
+    if grep -q "^senrec unflip:" "$1/2_place.log" 2>/dev/null; then
+        om=$(sed -n 's/.*DPL-0020\] Mirrored \([0-9]*\) instances.*/\1/p' "$1/2_place.log"); om=${om:-0}; fi
+    flipped "$1/$2.def" lib/senrec.lef
+    why="optimize_mirroring flipped ${om:-?} instance(s) about the y axis (its log), the place step left ${m:-?} and put back ${u:-?}; ${nf:-?} flipped in the DEF; forbidden by the LEF:${badf:- none}"
+    [ -n "$m" ] && [ -n "$u" ] && [ -n "$om" ] && [ "$nf" = "$m" ] && [ "$om" = $((m + u)) ] && [ -z "$badf" ]
+}
 for d in "${designs[@]}"; do
     r=$B/block/$d
-    # the place step's count of cells flipped about the y axis (reports/block.md) against the DEF's
-    m=$(sed -n 's/^mirrored //p' "$r/metrics/place.txt" 2>/dev/null)
-    u=$(sed -n 's/^unflipped //p' "$r/metrics/place.txt" 2>/dev/null)
-    flipped "$r/$d.def" lib/senrec.lef
-    [ -n "$m" ] && [ -n "$u" ] && [ "$nf" = "$m" ] && [ -z "$badf" ] \
-        && ok "$d: $nf instance(s) flipped about the y axis in the DEF, as the place step counted, none the LEF forbids ($u put back after optimize_mirroring) (gate flipped/inside-$d)" \
-        || bad "$d: flipped about the y axis: ${nf:-?} in the DEF, ${m:-none} counted by the place step (${u:-none} put back); forbidden by the LEF:${badf:- none}"
+    flipcheck "$r" $d && ok "$d: $why (gate flipped/inside-$d)" || bad "$d: $why"
     drt=$(sed -n 's/^drt_violations //p' "$r/metrics/route.txt" 2>/dev/null)
     [ "$drt" = 0 ] && ok "$d: detailed routing, 0 violations (gate drt/inside-$d)" || bad "$d: detailed routing violations: ${drt:-none recorded}"
     supply "$r/$d.def" "$r/$d.cdl" $d && ok "$d: supply pins VDD and VSS in the DEF and ports of the block CDL (gate supply/inside-$d)" \
@@ -124,6 +132,25 @@ awk '$1 == "-" && $2 == "u_x" {hit = 1} hit && /\)/ {sub(/\) +(N|FS|FN|S) /, ") 
 flipped "$r/u_x_fn.def" lib/senrec.lef
 [[ "$badf" == *"u_x(ecrl_and2,FN)"* ]] && ok "gate flipped/past: the serial adder's DEF with u_x FN: forbidden by the LEF:$badf" \
     || bad "gate flipped/past: the DEF with u_x FN: nf ${nf:-?}, forbidden '${badf}' (want u_x)"
+# each other term of the flip check alone, on a copy of the serial adder's run folder: the place
+# step's count of cells left flipped one more than the DEF holds (and than OpenROAD flipped); its
+# count put back one more than OpenROAD flipped; OpenROAD's count one more; the un-flip step's line
+# missing from the place log
+fc=$B/block/cases/flipcheck
+for k in left put-back openroad no-unflip; do
+    c=$fc/$k; rm -rf "$c"; mkdir -p "$c/metrics"
+    cp "$a/serial_adder.def" "$a/2_place.log" "$c/" 2>/dev/null; cp "$a/metrics/place.txt" "$c/metrics/" 2>/dev/null
+    case $k in
+        left)      awk '$1 == "mirrored" {$2++} {print}' "$a/metrics/place.txt" > "$c/metrics/place.txt" ;;
+        put-back)  awk '$1 == "unflipped" {$2++} {print}' "$a/metrics/place.txt" > "$c/metrics/place.txt" ;;
+        openroad)  sed 's/\(DPL-0020\] Mirrored \)\([0-9]*\)/\1X\2/' "$a/2_place.log" | awk '{ if (match($0, /Mirrored X[0-9]+/)) { n = substr($0, RSTART + 10, RLENGTH - 10) + 1; sub(/Mirrored X[0-9]+/, "Mirrored " n) } print }' > "$c/2_place.log" ;;
+        no-unflip) grep -v "^senrec unflip:" "$a/2_place.log" > "$c/2_place.log" ;;
+    esac
+    if cmp -s "$a/metrics/place.txt" "$c/metrics/place.txt" && cmp -s "$a/2_place.log" "$c/2_place.log"; then
+        bad "gate flipped/past-$k: the copy does not differ"
+    elif flipcheck "$c" serial_adder; then bad "gate flipped/past-$k: passed: $why"
+    else ok "gate flipped/past-$k: fails: $why"; fi
+done
 # the un-flip step (block/flow/unflip.tcl): a cell of an N row flipped to MY and one of an FS row to
 # R180 are put back, a fill flipped to MY (its LEF allows it) is left (tests/cases/block/unflip.tcl)
 r=$B/block/cases/unflip; rm -rf "$r"; mkdir -p "$r"; cp "$B/block/serial_adder/2_place.odb" "$r/" 2>/dev/null

@@ -94,7 +94,7 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | gate | limit | just past (must fail) | just inside (must pass) | runs in |
 |---|---|---|---|---|
 | legal placement (`check_placement`) | no overlap | `placement/past` one cell moved one site onto its neighbour | the blocks' own placement | tests/run_block.sh |
-| cells flipped about the y axis in a block's DEF (tests/run_block.sh) | as many as the place step counted (reports/block.md), none whose LEF lacks SYMMETRY Y | `flipped/past` the serial adder's DEF with u_x (ecrl_and2) FN | `flipped/inside-*` the blocks | tests/run_block.sh |
+| cells flipped about the y axis in a block (tests/run_block.sh) | OpenROAD's count of the cells optimize_mirroring flipped (DPL-0020) = those the place step left + put back (reports/block.md); the DEF's flipped instances = those left; none whose LEF lacks SYMMETRY Y | `flipped/past` the serial adder's DEF with u_x (ecrl_and2) FN; `flipped/past-left`, `flipped/past-put-back` the place step's count left, put back one more; `flipped/past-openroad` OpenROAD's count one more; `flipped/past-no-unflip` the un-flip step's line missing from the place log | `flipped/inside-*` the blocks | tests/run_block.sh |
 | the place step's un-flip (`block/flow/unflip.tcl`, after OpenROAD's `optimize_mirroring`, which does not read SYMMETRY) | every cell flipped about the y axis whose LEF lacks SYMMETRY Y put back, one whose LEF has it left | `unflip/past` the placed serial adder with a cell of an N row flipped to MY, one of an FS row to R180 and a fill to MY: the two cells put back, the fill left, check_placement passes | `unflip/inside` only the fill flipped: nothing put back | tests/run_block.sh |
 | detailed routing | 0 violations | `drt/past` the router stopped after one iteration: one violation left, no DEF | `drt/inside-*` the blocks | tests/run_block.sh |
 | the kit's deep LVS of a block | match | `block-lvs/past-*` a strap Via2 removed, two phases' straps exchanged, Metal3 over two strap tracks in a cell, a wire cut, the VDD pin removed | `block-lvs/inside-*` the blocks | tests/run_block.sh |
