@@ -152,23 +152,21 @@ for k in left put-back openroad no-unflip; do
     else ok "gate flipped/past-$k: fails: $why"; fi
 done
 # the un-flip step (block/flow/unflip.tcl): a cell of an N row flipped to MY and one of an FS row to
-# R180 are put back, a fill flipped to MY (its LEF allows it) is left (tests/cases/block/unflip.tcl)
-r=$B/block/cases/unflip; rm -rf "$r"; mkdir -p "$r"; cp "$B/block/serial_adder/2_place.odb" "$r/" 2>/dev/null
-SENREC_ROOT=$PWD RUN=$r openroad -exit -no_init tests/cases/block/unflip.tcl > "$r/log" 2>&1; rc=$?
-cases=$(grep "^case " "$r/log" | sed 's/^case //' | tr '\n' ';')
-after=$(grep "^after " "$r/log" | awk '{print $3}' | tr '\n' ' ')
-if [ $rc = 0 ] && [ "$after" = "R0 MX MY " ] && grep -q "^senrec unflip: 2 instance(s) .* put back, 1 left flipped" "$r/log" \
-   && grep -q "^check_placement passed" "$r/log"; then
-    ok "gate unflip/past: $cases the two senrec cells put back (R0, MX), the fill left MY; check_placement passes"
-else bad "gate unflip/past: exit $rc, cases: $cases after: $after; $(grep -m1 '^senrec unflip\|rror' "$r/log")"; fi
-r=$B/block/cases/unflip_fill; rm -rf "$r"; mkdir -p "$r"; cp "$B/block/serial_adder/2_place.odb" "$r/" 2>/dev/null
-UNFLIP_FILL_ONLY=1 SENREC_ROOT=$PWD RUN=$r openroad -exit -no_init tests/cases/block/unflip.tcl > "$r/log" 2>&1; rc=$?
-cases=$(grep "^case " "$r/log" | sed 's/^case //' | tr '\n' ';')
-after=$(grep "^after " "$r/log" | awk '{print $3}' | tr '\n' ' ')
-if [ $rc = 0 ] && [ "$after" = "MY " ] && grep -q "^senrec unflip: 0 instance(s) .* put back, 1 left flipped" "$r/log" \
-   && grep -q "^check_placement passed" "$r/log"; then
-    ok "gate unflip/inside: $cases the fill left MY, nothing put back; check_placement passes"
-else bad "gate unflip/inside: exit $rc, cases: $cases after: $after; $(grep -m1 '^senrec unflip\|rror' "$r/log")"; fi
+# R180 are put back, a fill flipped to MY (its LEF allows it) is left; with the fill alone flipped,
+# nothing is put back (tests/cases/block/unflip.tcl)
+for v in "past|0|R0 MX MY |2|the two senrec cells put back (R0, MX), the fill left MY" "inside|1|MY |0|the fill left MY, nothing put back"; do
+    IFS='|' read -r k only want nback what <<< "$v"
+    r=$B/block/cases/unflip_$k; rm -rf "$r"; mkdir -p "$r"; cp "$B/block/serial_adder/2_place.odb" "$r/" 2>/dev/null
+    if [ $only = 1 ]; then export UNFLIP_FILL_ONLY=1; else unset UNFLIP_FILL_ONLY; fi
+    SENREC_ROOT=$PWD RUN=$r openroad -exit -no_init tests/cases/block/unflip.tcl > "$r/log" 2>&1; rc=$?
+    cases=$(grep "^case " "$r/log" | sed 's/^case //' | tr '\n' ';')
+    after=$(grep "^after " "$r/log" | awk '{print $3}' | tr '\n' ' ')
+    if [ $rc = 0 ] && [ "$after" = "$want" ] && grep -q "^senrec unflip: $nback instance(s) .* put back, 1 left flipped" "$r/log" \
+       && grep -q "^check_placement passed" "$r/log"; then
+        ok "gate unflip/$k: $cases $what; check_placement passes"
+    else bad "gate unflip/$k: exit $rc, cases: $cases after: $after; $(grep -m1 '^senrec unflip\|rror' "$r/log")"; fi
+done
+unset UNFLIP_FILL_ONLY
 r=$B/block/cases/overlap; rm -rf "$r"; mkdir -p "$r"; cp "$B/block/serial_adder/2_place.odb" "$r/" 2>/dev/null
 if SENREC_ROOT=$PWD RUN=$r openroad -exit -no_init tests/cases/block/overlap.tcl > "$r/log" 2>&1; then
     bad "gate placement/past: a cell moved onto its neighbour passed check_placement"
