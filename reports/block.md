@@ -6,17 +6,17 @@ designs of `block/designs.txt` placed, power-clock-strapped and routed by OpenRO
 (`run_drc.py --no_density`) and LVS (`run_lvs.py --run_mode=deep`, judged from its output)
 against a CDL written from the design's Verilog and the cells' hand CDLs.
 
-| design | die (um) | core (um) | rows | utilisation | instances | wire length (um) | PC straps / Via2 | DRT violations | DRC errors | LVS |
-|---|---|---|---|---|---|---|---|---|---|---|
-| serial_adder | 48.00 x 20.16 | 34.56 x 10.08 | 2 | 0.500 | ecrl_and2 3, ecrl_inv 2, fill1 4, fill2 2, fill4 16 | 204.42 | 8 / 11 | 0 | 0 | match |
-| rev_chain6 | 63.36 x 25.20 | 48.00 x 15.12 | 3 | 0.600 | fill1 4, fill2 4, fill4 27, nsrb_buf 6 | 355.22 | 18 / 36 | 0 | 0 | match |
+| design | die (um) | core (um) | rows | utilisation | instances | flipped about y (MY, R180): left / put back | wire length (um) | PC straps / Via2 | DRT violations | DRC errors | LVS |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| serial_adder | 48.00 x 20.16 | 34.56 x 10.08 | 2 | 0.500 | ecrl_and2 3, ecrl_inv 2, fill1 4, fill2 2, fill4 16 | 0 / 2 | 204.42 | 8 / 11 | 0 | 0 | match |
+| rev_chain6 | 63.36 x 25.20 | 48.00 x 15.12 | 3 | 0.600 | fill1 4, fill2 4, fill4 27, nsrb_buf 6 | 0 / 1 | 355.22 | 18 / 36 | 0 | 0 | match |
 
 Wall time per step (s, one core per step; this machine):
 
 | design | 1_floorplan | 2_place | 3_power | 4_route | 5_gds | cdl | 6_drc | 7_lvs |
 |---|---|---|---|---|---|---|---|---|
-| serial_adder | 0.3 | 0.4 | 0.2 | 11.8 | 3.6 | 0.2 | 30.3 | 7.8 |
-| rev_chain6 | 0.2 | 0.3 | 0.4 | 14.2 | 3.6 | 0.2 | 35.1 | 8.6 |
+| serial_adder | 0.7 | 0.5 | 0.6 | 16.7 | 6.7 | 0.6 | 66.3 | 15.9 |
+| rev_chain6 | 0.4 | 0.6 | 0.6 | 32.7 | 8.0 | 0.3 | 66.5 | 15.6 |
 
 Damaged copies of the merged GDS (klayout/block_damage.py), each to be caught by the block's LVS:
 
