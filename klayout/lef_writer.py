@@ -1,9 +1,10 @@
 # LEF of the library, written from the generated GDS (pins and obstructions are the layout's
 # shapes, so the LEF cannot drift from it); pin directions and uses come from the plan.
 # SYMMETRY: every cell may be flipped about the x axis (X: rows alternate N and FS, sharing rails);
-# about the y axis (Y: FN and S, which OpenROAD's optimize_mirroring uses beside unflipped cells)
-# only a cell whose Activ off the tap strips keeps half of Act.b (template activ_space) from both
-# sides, since flipped beside an unflipped neighbour two left or two right sides meet.
+# about the y axis (Y: FN and S) only a cell whose Activ off the tap strips keeps half of Act.b
+# (template activ_space) from both sides, since flipped beside an unflipped neighbour two left or two
+# right sides meet. (OpenROAD's optimize_mirroring flips cells without reading SYMMETRY;
+# block/flow/unflip.tcl puts back those whose SYMMETRY lacks Y.)
 #   klayout -zz -r lef_writer.py -rd cells="a b" -rd build=BUILD -rd out=senrec.lef
 import json
 import os
@@ -41,7 +42,6 @@ def symmetry(activ, bnd, dbu):
     b = dev.bbox()
     need = round(T['activ_space'] / 2 / dbu)
     return 'X Y' if b.left - bnd.left >= need and bnd.right - b.right >= need else 'X'
-
 
 
 strap_y = ' '.join(f(straps.strap_y(k)) for k in straps.TRACKS)
