@@ -2,6 +2,8 @@
 flip test (tests/flip_pairs.py): cells side by side from x = 0, row r in y = r*H .. (r+1)*H,
 each cell in its own orientation (a y-mirrored one, MX or R180, with its VDD rail at the bottom,
 so that neighbouring rows share a rail)."""
+import os
+
 import pya
 
 import template
@@ -50,7 +52,6 @@ def place_row(ly, top, r, seq, codes, width, H):
 
 def load_cells(ly, build, names):
     """Copies build/<cell>/<cell>.gds of every name into ly; returns cell -> width (prBoundary)."""
-    import os
     width = {}
     for n in names:
         src = pya.Layout()

@@ -143,7 +143,8 @@ for k in left put-back openroad no-unflip; do
     case $k in
         left)      awk '$1 == "mirrored" {$2++} {print}' "$a/metrics/place.txt" > "$c/metrics/place.txt" ;;
         put-back)  awk '$1 == "unflipped" {$2++} {print}' "$a/metrics/place.txt" > "$c/metrics/place.txt" ;;
-        openroad)  sed 's/\(DPL-0020\] Mirrored \)\([0-9]*\)/\1X\2/' "$a/2_place.log" | awk '{ if (match($0, /Mirrored X[0-9]+/)) { n = substr($0, RSTART + 10, RLENGTH - 10) + 1; sub(/Mirrored X[0-9]+/, "Mirrored " n) } print }' > "$c/2_place.log" ;;
+        openroad)  awk 'match($0, /DPL-0020\] Mirrored [0-9]+ /) { n = substr($0, RSTART + 19, RLENGTH - 20) + 1
+                                                                   sub(/DPL-0020\] Mirrored [0-9]+ /, "DPL-0020] Mirrored " n " ") } {print}' "$a/2_place.log" > "$c/2_place.log" ;;
         no-unflip) grep -v "^senrec unflip:" "$a/2_place.log" > "$c/2_place.log" ;;
     esac
     if cmp -s "$a/metrics/place.txt" "$c/metrics/place.txt" && cmp -s "$a/2_place.log" "$c/2_place.log"; then

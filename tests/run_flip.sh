@@ -16,7 +16,7 @@ ok()  { echo "ok   $1"; }
 bad() { echo "FAIL $1"; fail=1; }
 kl=scripts/klayout.sh
 # a copy of the LEF whose inv may be flipped about the y axis
-awk '$1 == "MACRO" {m = $2} m == "inv" && $1 == "SYMMETRY" {print "  SYMMETRY X Y ;"; next} {print}' lib/senrec.lef > $d/inv_y.lef
+awk -v macro=inv -v sym="X Y" -f tests/lef_symmetry.awk lib/senrec.lef > $d/inv_y.lef
 if cmp -s lib/senrec.lef $d/inv_y.lef; then bad "flip: inv's SYMMETRY is X Y in lib/senrec.lef already (no copy to damage)"; fi
 
 # ---- the pairs, the kit's DRC and the verdict ----

@@ -1,9 +1,10 @@
 // lef-check: every LEF pin rectangle against the GDS shapes of that pin (both ways), the macro
 // SIZE against the GDS boundary, and SYMMETRY: a macro the LEF lets a placer flip about the y axis
 // (Y: FN or S beside an unflipped neighbour, where two left or two right sides meet) must keep its
-// Activ off the tap strips half of Act.b (template activ_space) from both sides; and the block's power-clock straps (tech/template.txt
-// strap_tracks): no Metal3 of a macro (OBS or pin) within m3_space of a strap track, and every
-// power-clock pin's Metal2 covering each strap's Via2 landing. Reads the LEF text and the GDS.
+// Activ off the tap strips half of Act.b (template activ_space) from both sides; and the block's
+// power-clock straps (tech/template.txt strap_tracks): no Metal3 of a macro (OBS or pin) within
+// m3_space of a strap track, and every power-clock pin's Metal2 covering each strap's Via2 landing.
+// Reads the LEF text and the GDS.
 #include "commands.h"
 #include "util/cli.h"
 #include "util/error.h"

@@ -69,14 +69,14 @@ done
 [ $rc = 0 ] && ok lef-flip/inside "Activ 0.105 um from both sides with SYMMETRY X Y: $(head -1 "$out/flip_in.log" | sed 's/^lef-check: //')" \
     || bad lef-flip/inside "exit $rc: $(head -3 "$out/flip_in.log")"
 # the library LEF with inv alone made flippable: inv alone named
-awk '$1 == "MACRO" {m = $2} m == "inv" && $1 == "SYMMETRY" {print "  SYMMETRY X Y ;"; next} {print}' lib/senrec.lef > "$out/inv_y.lef"
+awk -v macro=inv -v sym="X Y" -f tests/lef_symmetry.awk lib/senrec.lef > "$out/inv_y.lef"
 "$senrec" lef-check --lef "$out/inv_y.lef" --build "$B" $cells > "$out/inv_y.log" 2>&1; rc=$?
 n=$(grep -c "SYMMETRY" "$out/inv_y.log")
 [ $rc != 0 ] && [ "$n" = 1 ] && grep -q "^lef-check: inv: SYMMETRY .* from its left side" "$out/inv_y.log" \
     && ok lef-flip/one-cell "of $(echo $cells | wc -w) macros only inv made flippable: $(grep -m1 SYMMETRY "$out/inv_y.log" | sed 's/^lef-check: //')" \
     || bad lef-flip/one-cell "exit $rc, $n SYMMETRY line(s): $(head -3 "$out/inv_y.log")"
 # a SYMMETRY that is not X or Y: refused at its line
-awk '$1 == "MACRO" {m = $2} m == "inv" && $1 == "SYMMETRY" {print "  SYMMETRY X R90 ;"; next} {print}' lib/senrec.lef > "$out/r90.lef"
+awk -v macro=inv -v sym="X R90" -f tests/lef_symmetry.awk lib/senrec.lef > "$out/r90.lef"
 line=$(awk '$1 == "MACRO" {m = $2} m == "inv" && $1 == "SYMMETRY" {print NR}' "$out/r90.lef")
 "$senrec" lef-check --lef "$out/r90.lef" --build "$B" $cells > "$out/r90.log" 2>&1; rc=$?
 [ $rc != 0 ] && grep -q "$out/r90.lef:$line: SYMMETRY 'R90'" "$out/r90.log" && ok lef-flip/garbage "$(head -1 "$out/r90.log")" \

@@ -418,7 +418,8 @@ reports/    committed reports (cells.md, circuits.md, energy.md, block.md, gener
             ci-time.md)
 magic/      extract.tcl (parasitic extraction, of a cell or, flat, of a block)
 tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh, run_lef.sh, run_flip.sh
-            with flip_pairs.py and flip_judge.py (cells flipped about the y axis), run_straps.sh,
+            with flip_pairs.py and flip_judge.py (cells flipped about the y axis), lef_symmetry.awk
+            (a LEF copy with one macro's SYMMETRY replaced), run_straps.sh,
             run_block.sh, run_block_sim.sh, run_gen.sh, run_gen_gates.sh, check_spec_values.py,
             run_lvs_only.sh with lvs_only.py and lvs_damage.py (the damages only LVS sees),
             run_gates.sh and gates/ (the gates' own cases), check_gates.py (against docs/gates.md),
