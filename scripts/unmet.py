@@ -15,7 +15,8 @@ row has stood. Its sources, each read here and nowhere else:
   spice/benches/*.yaml    which faults of §2.8 and which bounds each cell's bench asserts
   BUILD/block/unmet.txt   the blocks' targets (§8) not met
   BUILD/lvs-only/result.txt  the damages that only LVS sees (§2.12), a case a line
-  block/*.v               which library cells a routed block holds (§2.9)
+  BUILD/block/<design>/   which library cells each design of block/designs.txt placed (metrics/
+                          place.txt) and whether it signed off: route.txt, drc.result, lvs.result (§2.9)
   tests/cases/gen/expect.txt  the generator's static cells wider than the kit's (§6)
   docs/unbuilt.txt        what is not built yet (each with the proof that would show it built)
   --wall/--cores          this CI run's wall time against §9.2
@@ -82,6 +83,11 @@ def keyvals(path):
     return energy_report.kv(path) if os.path.exists(path) else {}
 
 
+def result(path):
+    """A result file's text, stripped, or '' when the run did not write it."""
+    return open(path).read().strip() if os.path.exists(path) else ''
+
+
 def num(s):
     """A finite number, or None (missing, not a number, nan or inf)."""
     try:
@@ -133,10 +139,10 @@ def main():
     # §2.1-§2.3: the layout checks (make test fails on any; a row here only if one did not pass)
     for c in library:
         d = os.path.join(B, c)
-        drc = open(os.path.join(d, 'drc.result')).read().split() if os.path.exists(os.path.join(d, 'drc.result')) else []
+        drc = result(os.path.join(d, 'drc.result')).split()
         if not drc or drc[0] != '0':
             cell_row([c], '§2.1', '%s: kit DRC' % c, ' '.join(drc) or 'not run', '0 errors', since(None, 'cells/' + c))
-        lvs = open(os.path.join(d, 'lvs.result')).read().strip() if os.path.exists(os.path.join(d, 'lvs.result')) else ''
+        lvs = result(os.path.join(d, 'lvs.result'))
         if lvs not in ('match', 'empty-ok'):
             cell_row([c], '§2.2', '%s: kit LVS' % c, lvs or 'not run', 'match', since(None, 'cells/' + c))
 
@@ -229,17 +235,40 @@ def main():
             cell_row([c], '§2.8', '%s: faults' % c, 'not built: ' + '; '.join(missing),
                      'each caught for its own reason', since(None, *('spice/benches/%s.yaml' % b for b in bs)))
 
-    # §2.9: every library cell placed, routed and signed off in a block
+    # §2.9: every library cell placed and routed by OpenROAD in a block (block/designs.txt) whose run
+    # signed off: its DEF written, zero detailed-routing violations, the kit's DRC 0 and deep LVS
+    # match. A design's cells are those the place step counted in its database (metrics/place.txt,
+    # "cell:MASTER N", the instances column of reports/block.md), whatever the instances are named;
+    # a design whose run is missing or did not sign off is a row, and its cells count only if another
+    # design that signed off holds them
     inblock = set()
-    for v in glob.glob(os.path.join(ROOT, 'block', '*.v')):
-        for line in open(v):
-            m = re.match(r'^\s*([a-z_0-9]+)\s+u_', line)
-            if m:
-                inblock.add(m.group(1))
-    inblock |= {'fill1', 'fill2', 'fill4'}   # the place step fills every gap of every block
+    for n, t in lines('block/designs.txt'):
+        d = t.split()[0]
+        run = os.path.join(B, 'block', d)
+        drc = result(os.path.join(run, 'drc.result')).split()
+        lvs = result(os.path.join(run, 'lvs.result'))
+        drt = keyvals(os.path.join(run, 'metrics', 'route.txt')).get('drt_violations')
+        placed = {k[5:]: v for k, v in keyvals(os.path.join(run, 'metrics', 'place.txt')).items() if k.startswith('cell:')}
+        placed = {c: v for c, v in placed.items() if isinstance(v, str) and v.isdigit() and int(v) > 0}
+        why = []
+        if not placed:
+            why.append('no cell counted by the place step (metrics/place.txt)')
+        if not os.path.exists(os.path.join(run, d + '.def')):
+            why.append('no routed DEF')
+        if drt != '0':
+            why.append('detailed routing %s' % ('%s violations' % drt if drt else 'not recorded'))
+        if not drc or drc[0] != '0':
+            why.append('kit DRC %s' % (' '.join(drc) if drc else 'not run'))
+        if lvs != 'match':
+            why.append('kit LVS %s' % (lvs or 'not run'))
+        if why:
+            row('§2.9', 'block %s (block/designs.txt:%d)' % (d, n), 'not signed off: ' + '; '.join(why),
+                'placed and routed by OpenROAD, DRC 0, deep LVS match', since(None, 'block'))
+        else:
+            inblock |= set(placed)
     notin = [c for c in library if c not in inblock]
     if notin:
-        cell_row(notin, '§2.9', 'cells in no routed block: ' + ', '.join(notin), 'not placed in a block',
+        cell_row(notin, '§2.9', 'cells in no routed block: ' + ', '.join(notin), 'not placed in a block that signed off',
                  'placed and routed by OpenROAD, DRC 0, deep LVS match', since(None, 'block'))
 
     # §2.12: the damages that only LVS sees (tests/run_lvs_only.sh): one device's W or L just past the

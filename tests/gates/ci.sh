@@ -76,6 +76,52 @@ unmet lvsfail; rc=$?
     && ok unmet/lvs-only-fail "a failed LVS-only case is a row of its cell; cells no case covered are named" \
     || bad unmet/lvs-only-fail "exit $rc: $(grep '§2.12' "$u/lvsfail.md"; cat "$u/lvsfail.log")"
 rm -rf "$u/build/lvs-only"
+# ... §2.9: a library cell counts as in a routed block when a design of block/designs.txt that placed
+# it (metrics/place.txt, whatever its instances are named) signed off: DEF, DRT 0, DRC 0, LVS match.
+# The first design places ecrl_inv and fill1, the second nsrb_buf and fill4 (as rev_chain6's u1..u6);
+# each term of the verdict fails alone in each design, and a garbled DRC result counts as not run
+read -r d1 d2 <<< "$(awk '!/^#/ && NF {print $1}' block/designs.txt | head -2 | tr '\n' ' ')"
+signed() {  # DESIGN CELL...: a run folder that signed off, placing each CELL
+    local r=$u/build/block/$1; rm -rf "$r"; mkdir -p "$r/metrics"; : > "$r/$1.def"
+    shift; for c in "$@"; do echo "cell:$c 6"; done > "$r/metrics/place.txt"
+    echo "drt_violations 0" > "$r/metrics/route.txt"; echo "0 errors" > "$r/drc.result"; echo match > "$r/lvs.result"
+}
+notin() {  # LIST CELL...: the no-block row names no CELL
+    ! grep '| §2.9 | cells in no routed block: ' "$u/$1.md" | grep -qE "[ ,]($(echo "${@:2}" | tr ' ' '|'))(,| \|)"
+}
+hasrow() {  # LIST DESIGN WHY CELL...: the design's row with WHY, and the no-block row naming each CELL
+    local row; row=$(grep '| §2.9 | cells in no routed block: ' "$u/$1.md")
+    grep -qF "| §2.9 | block $2 (block/designs.txt:" "$u/$1.md" && grep "| §2.9 | block $2 " "$u/$1.md" | grep -qF "$3" || return 1
+    for c in "${@:4}"; do echo "$row" | grep -qE "[ ,]$c(,| \|)" || return 1; done
+    [ "$(grep -c '| §2.9 | block ' "$u/$1.md")" = 1 ]
+}
+signed "$d1" ecrl_inv fill1; signed "$d2" nsrb_buf fill4
+unmet blocks; rc=$?
+[ $rc = 0 ] && notin blocks ecrl_inv fill1 nsrb_buf fill4 && ! grep -q '| §2.9 | block ' "$u/blocks.md" && grep -q '| §2.9 | cells in no routed block: inv, buf,' "$u/blocks.md" \
+    && ! grep '| §1.5 | row §1.5: nsrb_buf |' "$u/blocks.md" | grep -q '§2.9' \
+    && ok unmet/block-inside "$d1 and $d2 signed off: their cells (nsrb_buf, ecrl_inv, fill1, fill4) in no §2.9 row, nor in their §1 rows' §2.9; inv listed" \
+    || bad unmet/block-inside "exit $rc: $(grep -E '§2.9|§1.5 ' "$u/blocks.md"; cat "$u/blocks.log")"
+for d in "$d1" "$d2"; do
+    [ "$d" = "$d1" ] && own="ecrl_inv fill1" || own="nsrb_buf fill4"
+    [ "$d" = "$d1" ] && other="nsrb_buf fill4" || other="ecrl_inv fill1"
+    for term in def drt drc lvs place garbled; do
+        signed "$d1" ecrl_inv fill1; signed "$d2" nsrb_buf fill4; r=$u/build/block/$d
+        case $term in
+            def) rm "$r/$d.def"; why="no routed DEF" ;;
+            drt) echo "drt_violations 1" > "$r/metrics/route.txt"; why="detailed routing 1 violations" ;;
+            drc) echo "1 errors" > "$r/drc.result"; why="kit DRC 1 errors" ;;
+            lvs) echo mismatch > "$r/lvs.result"; why="kit LVS mismatch" ;;
+            place) rm "$r/metrics/place.txt"; why="no cell counted by the place step" ;;
+            garbled) echo "errors" > "$r/drc.result"; why="kit DRC errors" ;;
+        esac
+        unmet "block-$term-$d"; rc=$?
+        # shellcheck disable=SC2086
+        [ $rc = 0 ] && hasrow "block-$term-$d" "$d" "$why" $own && notin "block-$term-$d" $other \
+            && ok "unmet/block-$term-$d" "$d alone with $why: its row, and its cells ($own) in the no-block row; $other not" \
+            || bad "unmet/block-$term-$d" "exit $rc: $(grep '§2.9' "$u/block-$term-$d.md"; cat "$u/block-$term-$d.log")"
+    done
+done
+rm -rf "$u/build/block"
 
 # --- the CI summary's verdict: a build where no stage ran fails (zero runs never match zero expected)
 mkdir -p "$out/empty"

@@ -53,7 +53,10 @@ row a line: every row of specification §1, check of §2 per cell and corner, fa
 measured and the commit since which the row has stood. Its sources: `cells/rows.txt` (the §1 rows and
 their cells), `cells/outside.txt`, the bench runs (the corners they ran at, every sweep point's harness
 against `spice/harness-unmet.txt`, the fits, E(1 us) against E(10 ns)), the cells' and the blocks'
-targets (`spice/unmet.txt`, `block/sim/unmet.txt`), `tests/cases/gen/expect.txt`, `docs/unbuilt.txt`
+targets (`spice/unmet.txt`, `block/sim/unmet.txt`), the block runs (§2.9: a library cell is in a
+routed block when a design of `block/designs.txt` whose place step counted it, whatever its instances
+are named, has its DEF, zero routing violations, DRC 0 and a deep LVS match; a design that has not is
+a row of its own), `tests/cases/gen/expect.txt`, `docs/unbuilt.txt`
 (what is not built, each item with the proof that would show it built: an item built fails as
 stale) and the run's time against §9.2. A source that did not run is a row. `make release` refuses,
 naming the rows, while the list holds one (`scripts/release.sh`).

@@ -110,6 +110,7 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 |---|---|---|---|---|
 | CI's time | 60 minutes on 2 cores (§9.2): an unmet row | `citime/past` 3601 s on 2 cores: the row listed | `citime/inside` 3600 s: no row; `citime/cores` 3601 s on 3 cores: no row | tests/gates/ci.sh |
 | the unmet list (`scripts/unmet.py`) | a check that did not run is a row; an unbuilt item that is built is stale | `unmet/stale` an item whose proof holds; `unmet/not-run` a build with no runs: its checks listed as not run; `unmet/lvs-only-not-run` no LVS-only run: its §2.12 row; `unmet/lvs-only-fail` one LVS-only case failed: a row of its cell, and the cells no case covered named | `unmet/inside` an item not built: listed | tests/gates/ci.sh |
+| the unmet list's §2.9 rows (`scripts/unmet.py`) | a library cell counts as in a routed block only when a design of block/designs.txt whose place step counted it (metrics/place.txt, whatever the instances are named) has a DEF, DRT 0, DRC 0 and deep LVS match; a design that did not is a row | for each design alone: `unmet/block-def-*` its DEF removed; `unmet/block-drt-*` DRT 1; `unmet/block-drc-*` DRC 1; `unmet/block-lvs-*` LVS mismatch; `unmet/block-place-*` its place metrics removed; `unmet/block-garbled-*` its DRC result without a number: each its row, its cells in the no-block row, the other design's not | `unmet/block-inside` both designs signed off, one placing nsrb_buf as rev_chain6 does: their cells in no §2.9 row | tests/gates/ci.sh |
 | the CI summary's verdict (`scripts/ci_summary.sh`) | every stage's count as expected, none zero | `summary/not-run` a build where nothing ran | the run itself | tests/gates/ci.sh |
 | a KLayout script that stops (`template.fail`; KLayout exits 0 on `raise SystemExit('text')`) | exit 1 with its message | `klayout-exit/past` a template number that is not a number; `klayout-exit/nan` one that is nan | `klayout-exit/inside` the template itself | tests/gates/klayout.sh |
 | the release (`scripts/release.sh`) | the unmet list empty (§9.1) | `release/past` one row: refused, named; `release/not-run` no list | `release/inside` no row: cut | tests/gates/ci.sh |
