@@ -11,7 +11,7 @@ Generated at the end of `make test` (scripts/unmet.py; specification §9.1): eve
 | 3 | §1.2 | row §1.2: ecrl_and2 | ecrl_and2: §2.4, §2.6, §2.8, §5.2, §6 | every cell in the library, §2 at every corner of §3 | dd3aee9 |
 | 4 | §1.3 | row §1.3: scrb_buf | scrb_buf outside the library (laid-out): composed of five two-rail parts (30 sites since the routing ladder lays in_tg2 out at 6 sites; the figures here were measured at 32; cells/parts/in_tg2, iso_p2, kr2, cross_p2, rst_tg2), DRC 0, LVS match, pin access 2, clean with the power-clock straps drawn, harness passes at mos_tt/mos_ss (T = 10 ns), balance 6.3 % / 6.5 % (bound 10 %), swap, iso and dummy faults caught; but its energy grows with the ramp time (extracted 20 fJ at T = 10 ns, 84 fJ at 100 ns, 795 fJ at 1 us mos_tt; the schematic 15 / 81 / 794 fJ), so the E(T) fit is 97 % off (bound 30 %): the reset MR (gate PC3, to VSS) conducts against PC1's falling ramp through the restoration path (a circuit finding, as cal_inv) | every cell in the library, §2 at every corner of §3 | 65a81bf |
 | 5 | §1.4 | row §1.4: scrb_tg6 | scrb_tg6 outside the library (laid-out): composed of five two-rail parts (32 sites since the routing ladder lays in_tg2 out at 6 sites; the figures here were measured at 34; cells/parts/in_tg2, iso_tg2, kr2, cross_p2, rst_tg2), DRC 0, LVS match, pin access 2, clean with the power-clock straps drawn, harness passes at mos_tt/mos_ss (T = 10 ns), balance 6.3 % / 6.5 %, swap, iso and dummy faults caught; but its energy grows with the ramp time (extracted 64 fJ at T = 10 ns, 516 fJ at 100 ns, 5.1 pJ at 1 us; the schematic 58 / 511 / 5080 fJ), so the E(T) fit fails (99 % off): its reset and restoration paths conduct between clock phases (a circuit finding) | every cell in the library, §2 at every corner of §3 | 65a81bf |
-| 6 | §1.5 | row §1.5: nsrb_buf | nsrb_buf: §2.4, §2.9 | every cell in the library, §2 at every corner of §3 | 65a81bf |
+| 6 | §1.5 | row §1.5: nsrb_buf | nsrb_buf: §2.4 | every cell in the library, §2 at every corner of §3 | 65a81bf |
 | 7 | §1.6 | row §1.6: cal_inv | cal_inv outside the library (laid-out): energy grows with the ramp time (0.09 pJ at T = 100 ns, 0.9 pJ at 1 us, the schematic too): the CX-gated pull-down conducts against the rising power-clock for the whole ramp, so E(T) does not fit a/T + b (a circuit finding) | every cell in the library, §2 at every corner of §3 | 4ddce40 |
 | 8 | §1.7 | row §1.7: lpal_inv | lpal_inv outside the library (laid-out): twin rails bring the extracted balance to 6.9 % (mos_tt) / 7.1 % (mos_ss), bound 10 %, but at mos_ss the cell fails the harness for T <= 3 ns (the schematic at 1 and 3 ns too, also with every device at 1.2 um), so its mos_ss E(T) fit is 70 % off (bound 30 %) | every cell in the library, §2 at every corner of §3 | d82cddc |
 | 9 | §1.8 | row §1.8: ecrl_xor2 | ecrl_xor2 outside the library (no-layout): the block's power-clock straps (tech/template.txt strap_tracks 3..8) leave a composed cell four Metal3 tracks, and a power-clock wire fits only two of them (2 and 9, where its Via2 lands on the bars): PC2 and PC3 reach every part of its three AND2s, PC1 those of P and Q, PC4 those of R, so its parts (cells/parts/ecrl_ld, ecrl_dum, ecrl_pdn, three per AND2; senrec compose: proved infeasible) or any split of them need three to four power-clock wires side by side besides the inputs a/ab/b/bb that P and Q share; as one 48-device cell the placer finds no placement within its budget. Before the straps (ten Metal3 tracks) it was laid out DRC- and LVS-clean, with an extracted balance of 18.5 % / 23.9 % (bound 10 %) | every cell in the library, §2 at every corner of §3 | 8ccd0c6 |
@@ -66,12 +66,12 @@ Generated at the end of `make test` (scripts/unmet.py; specification §9.1): eve
 | 58 | §2.8 | conv_c2dr: faults | not built: inputs swapped | each caught for its own reason | 022fbb4 |
 | 59 | §2.8 | ecrl_and2: faults | not built: an inner node or the isolation gate cut | each caught for its own reason | dde29ca |
 | 60 | §2.8 | tamper_pc: faults | not built: inputs swapped; an inner node or the isolation gate cut; a dummy-branch device deleted | each caught for its own reason | ace038b |
-| 61 | §2.9 | cells in no routed block: inv, buf, tiehi, tielo, decap, puf_bit, trng_bit, conv_dr2c, conv_c2dr, tamper_pc, nsrb_buf | not placed in a block | placed and routed by OpenROAD, DRC 0, deep LVS match | 042daed |
+| 61 | §2.9 | cells in no routed block: inv, buf, tiehi, tielo, decap, puf_bit, trng_bit, conv_dr2c, conv_c2dr, tamper_pc | not placed in a block that signed off | placed and routed by OpenROAD, DRC 0, deep LVS match | 6cb3f86 |
 | 62 | §2.10 | liberty | not built: Liberty at every corner of §3 (lib/senrec_<corner>.lib) from our own ngspice runs: none written | built | e6219ac |
 | 63 | §2.10 | timing-checks | not built: the Verilog models' $setuphold and $width checks of the power-clocked cells: their specify blocks name the paths only | built | e6219ac |
 | 64 | §2.10 | datasheets | not built: a one-page datasheet per cell, with PUF bias and random-bit balance from Monte Carlo: none written | built | e6219ac |
 | 65 | §2.11 | kit-area-delay | not built: area and delay of the dual-rail, security and converter cells beside the kit's cell of the same function (§6 gives energy only): not reported | built | e6219ac |
-| 66 | §2.12 | two ports exchanged in the .SUBCKT line a block reads: inv, buf, tiehi, tielo, decap, puf_bit, trng_bit, conv_dr2c, conv_c2dr, tamper_pc | not built: in no routed block (a cell's own LVS pairs ports by name, so only a block that connects the cell by position sees it) | LVS fails each, for its reason | 042daed |
+| 66 | §2.12 | two ports exchanged in the .SUBCKT line a block reads: inv, buf, tiehi, tielo, decap, puf_bit, trng_bit, conv_dr2c, conv_c2dr, tamper_pc | not built: in no routed block (a cell's own LVS pairs ports by name, so only a block that connects the cell by position sees it) | LVS fails each, for its reason | 6cb3f86 |
 | 67 | §3 | block-sta | not built: the blocks timed at the three corners with the RC rules of §3: not timed | built | e6219ac |
 | 68 | §4.4 | sdc | not built: the SDC of each block from the one waveform definition: none written | built | e6219ac |
 | 69 | §5.2 | ecrl_inv: ecrl_inv.pair-sch.fit.slow | 0.3315 | <= 30 % | 8399012 |
