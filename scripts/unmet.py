@@ -241,15 +241,15 @@ def main():
     # "cell:MASTER N", the instances column of reports/block.md), whatever the instances are named;
     # a design whose run is missing or did not sign off is a row, and its cells count only if another
     # design that signed off holds them
-    inblock = set()
+    inblock, signed_off = set(), 'placed and routed by OpenROAD, DRC 0, deep LVS match'
     for n, t in lines('block/designs.txt'):
         d = t.split()[0]
         run = os.path.join(B, 'block', d)
         drc = result(os.path.join(run, 'drc.result')).split()
         lvs = result(os.path.join(run, 'lvs.result'))
         drt = keyvals(os.path.join(run, 'metrics', 'route.txt')).get('drt_violations')
-        placed = {k[5:]: v for k, v in keyvals(os.path.join(run, 'metrics', 'place.txt')).items() if k.startswith('cell:')}
-        placed = {c: v for c, v in placed.items() if isinstance(v, str) and v.isdigit() and int(v) > 0}
+        placed = {k[5:] for k, v in keyvals(os.path.join(run, 'metrics', 'place.txt')).items()
+                  if k.startswith('cell:') and isinstance(v, str) and v.isdigit() and int(v) > 0}
         why = []
         if not placed:
             why.append('no cell counted by the place step (metrics/place.txt)')
@@ -263,13 +263,13 @@ def main():
             why.append('kit LVS %s' % (lvs or 'not run'))
         if why:
             row('§2.9', 'block %s (block/designs.txt:%d)' % (d, n), 'not signed off: ' + '; '.join(why),
-                'placed and routed by OpenROAD, DRC 0, deep LVS match', since(None, 'block'))
+                signed_off, since(None, 'block'))
         else:
-            inblock |= set(placed)
+            inblock |= placed
     notin = [c for c in library if c not in inblock]
     if notin:
         cell_row(notin, '§2.9', 'cells in no routed block: ' + ', '.join(notin), 'not placed in a block that signed off',
-                 'placed and routed by OpenROAD, DRC 0, deep LVS match', since(None, 'block'))
+                 signed_off, since(None, 'block'))
 
     # §2.12: the damages that only LVS sees (tests/run_lvs_only.sh): one device's W or L just past the
     # setup's tolerance in every library cell with devices, and two ports exchanged in the .SUBCKT line

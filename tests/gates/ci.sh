@@ -95,17 +95,17 @@ hasrow() {  # LIST DESIGN WHY CELL...: the design's row with WHY, and the no-blo
     for c in "${@:4}"; do echo "$row" | grep -qE "[ ,]$c(,| \|)" || return 1; done
     [ "$(grep -c '| §2.9 | block ' "$u/$1.md")" = 1 ]
 }
-signed "$d1" ecrl_inv fill1; signed "$d2" nsrb_buf fill4
+both() { signed "$d1" ecrl_inv fill1; signed "$d2" nsrb_buf fill4; }
+both
 unmet blocks; rc=$?
 [ $rc = 0 ] && notin blocks ecrl_inv fill1 nsrb_buf fill4 && ! grep -q '| §2.9 | block ' "$u/blocks.md" && grep -q '| §2.9 | cells in no routed block: inv, buf,' "$u/blocks.md" \
     && ! grep '| §1.5 | row §1.5: nsrb_buf |' "$u/blocks.md" | grep -q '§2.9' \
     && ok unmet/block-inside "$d1 and $d2 signed off: their cells (nsrb_buf, ecrl_inv, fill1, fill4) in no §2.9 row, nor in their §1 rows' §2.9; inv listed" \
     || bad unmet/block-inside "exit $rc: $(grep -E '§2.9|§1.5 ' "$u/blocks.md"; cat "$u/blocks.log")"
 for d in "$d1" "$d2"; do
-    [ "$d" = "$d1" ] && own="ecrl_inv fill1" || own="nsrb_buf fill4"
-    [ "$d" = "$d1" ] && other="nsrb_buf fill4" || other="ecrl_inv fill1"
+    if [ "$d" = "$d1" ]; then own="ecrl_inv fill1" other="nsrb_buf fill4"; else own="nsrb_buf fill4" other="ecrl_inv fill1"; fi
     for term in def drt drc lvs place garbled; do
-        signed "$d1" ecrl_inv fill1; signed "$d2" nsrb_buf fill4; r=$u/build/block/$d
+        both; r=$u/build/block/$d
         case $term in
             def) rm "$r/$d.def"; why="no routed DEF" ;;
             drt) echo "drt_violations 1" > "$r/metrics/route.txt"; why="detailed routing 1 violations" ;;
