@@ -48,8 +48,21 @@ class Bad(Exception):
 
 
 def parse_spec(lines, where='measure spec'):
-    """The measure spec's lines as a dict (the same keys `senrec measure` reads)."""
+    """The measure spec's lines as a dict (the same keys `senrec measure` reads), refusing what
+    `senrec measure` refuses (src/measure/measure.h): a key other than line, output and cycledata
+    given twice; two lines of one current or voltage column; an output pin or a cycle's data given
+    twice; cycledata bits other than 0/1 or of unequal width; no cell, corner, vdd, T or cycles
+    line; hold_T + 2 > period_T; a power-clock phase outside 0..period_T, an input's outside
+    0..period_T + 1; an output phase outside 0..period_T, or without a power-clock line of its
+    phase where the spec has power-clock lines, or other than 0 in a static bench (edge)."""
     s = {'lines': [], 'outputs': [], 'cycledata': {}, 'edge': None, 'P': 4, 'H': 1, 'skip': 1}
+    seen, cols, pins = {}, {}, {}  # key, column, pin -> the line that gave it
+
+    def once(at, name, what, n):
+        if name in at:
+            raise Bad('%s:%d: %s %r given twice (first on line %d)' % (where, n, what, name, at[name]))
+        at[name] = n
+
     for n, line in enumerate(lines, 1):
         t = line.split()
         if not t or t[0].startswith('#'):
@@ -57,8 +70,12 @@ def parse_spec(lines, where='measure spec'):
         k = t[0]
         if k not in SPEC_KEYS:
             raise Bad('%s:%d: unknown line %r' % (where, n, line))
+        if k not in ('line', 'output', 'cycledata'):
+            once(seen, k, 'key', n)
         try:
-            if k == 'vdd':
+            if k in ('cell', 'corner', 'fault'):
+                s[k] = t[1]
+            elif k == 'vdd':
                 s['vdd'] = float(t[1])
             elif k == 'T':
                 s['T'] = float(t[1])
@@ -72,24 +89,57 @@ def parse_spec(lines, where='measure spec'):
                 s['edge'] = (float(t[1]), float(t[2]))
             elif k == 'line':
                 if t[3] == 'static' and len(t) == 4:
-                    s['lines'].append({'v': t[1], 'i': t[2], 'ramp': False})
+                    s['lines'].append({'v': t[1], 'i': t[2], 'ramp': False, 'n': n})
                 elif t[3] == 'ramp' and len(t) == 6 and t[5] in ('pc', 'in'):
-                    s['lines'].append({'v': t[1], 'i': t[2], 'ramp': True, 'phase': int(t[4]), 'role': t[5]})
+                    s['lines'].append({'v': t[1], 'i': t[2], 'ramp': True, 'phase': int(t[4]), 'role': t[5], 'n': n})
                 else:
                     raise ValueError
+                once(cols, t[2], 'the current column', n)
+                once(cols, t[1], 'the voltage column', n)
             elif k == 'output':
-                s['outputs'].append({'phase': int(t[1]), 'pins': t[2:]})
+                s['outputs'].append({'phase': int(t[1]), 'pins': t[2:], 'n': n})
                 if len(t) < 3:
                     raise ValueError
+                for p in t[2:]:
+                    once(pins, p, 'the output pin', n)
             elif k == 'cycledata':
-                s['cycledata'][int(t[1])] = t[2]
+                c, bits = int(t[1]), t[2]
+                if c < 0 or not bits or set(bits) - set('01'):
+                    raise ValueError
+                once(pins, ('cycle', c), 'the cycle', n)
+                widths = {len(b) for b in s['cycledata'].values()}
+                if widths and len(bits) not in widths:
+                    raise Bad('%s:%d: cycledata %d has %d bits, the others %d' % (where, n, c, len(bits), widths.pop()))
+                s['cycledata'][c] = bits
         except (ValueError, IndexError):
             raise Bad('%s:%d: malformed %r line' % (where, n, k))
-    for k in ('vdd', 'T', 'cycles'):
-        if k not in s:
+    for k in ('cell', 'corner', 'vdd', 'T', 'cycles'):
+        if k not in seen:
             raise Bad('%s: no %r line' % (where, k))
     if s['cycles'] <= s['skip']:
         raise Bad('%s: cycles must exceed skip' % where)
+    P = s['P']
+    if s['H'] + 2 > P:
+        raise Bad('%s: hold_T %d leaves no room for the ramps up and down in period_T %d (hold_T + 2 <= period_T)'
+                  % (where, s['H'], P))
+    clocks = set()
+    for ln in s['lines']:
+        if ln['ramp']:
+            top = P if ln['role'] == 'pc' else P + 1
+            if not 0 <= ln['phase'] <= top:
+                raise Bad("%s:%d: ramp phase %d of a '%s' line outside 0..%d (period_T %d)"
+                          % (where, ln['n'], ln['phase'], ln['role'], top, P))
+            if ln['role'] == 'pc':
+                clocks.add(ln['phase'])
+    for o in s['outputs']:
+        k = o['phase']
+        if s['edge'] is not None and k != 0:
+            raise Bad("%s:%d: output phase %d in a static bench (an 'edge' line): it must be 0" % (where, o['n'], k))
+        if s['edge'] is None and not 0 <= k <= P:
+            raise Bad('%s:%d: output phase %d outside 0..%d (period_T %d)' % (where, o['n'], k, P, P))
+        if s['edge'] is None and clocks and k not in clocks:
+            raise Bad("%s:%d: output phase %d: no power-clock line ('ramp K pc') of that phase; the spec's are %s"
+                      % (where, o['n'], k, ' '.join(str(c) for c in sorted(clocks))))
     return s
 
 
@@ -427,22 +477,35 @@ def fit(results):
     normal equations of numpy's lstsq; C = q / Vdd at the slowest point, a = R C^2 Vdd^2,
     b = C Vt^2 / 2; residual the greatest |a/T + b - E| / E, rms their root mean square"""
     import numpy as np
-    from energy_report import kv  # the reader of a measure result's first value per key
+    from energy_report import lines  # every line of a key in a measure result
     pts = []
-    vdd = None
+    first = None
+    at_T = {}
     for path in results:
-        res = kv(path)
-        for k in ('T', 'e_cycle', 'q_pc', 'vdd'):
-            if not isinstance(res.get(k), str):
-                raise Bad('%s: no %s line with one value' % (path, k))
+        res = {}
+        for k in ('cell', 'corner', 'fault', 'vdd', 'T', 'e_cycle', 'q_pc'):
+            got = lines(path, k)
+            if len(got) != 1 or len(got[0]) != 1:
+                raise Bad('%s: %d %s lines, a fit needs one with one value' % (path, len(got), k))
+            res[k] = got[0][0]
         try:
             vals = {k: float(res[k]) for k in ('T', 'e_cycle', 'q_pc', 'vdd')}
         except ValueError:
             raise Bad('%s: a value of T, e_cycle, q_pc or vdd is not a number' % path)
-        if not all(math.isfinite(v) for v in vals.values()) or vals['T'] <= 0 or vals['e_cycle'] <= 0:
-            raise Bad('%s: T and e_cycle must be finite and positive' % path)
+        if not all(math.isfinite(v) for v in vals.values()) or vals['T'] <= 0 or vals['e_cycle'] <= 0 or vals['vdd'] <= 0:
+            raise Bad('%s: T, e_cycle and vdd must be finite and positive' % path)
+        # a sweep is one cell at one corner, fault and Vdd, one result per ramp time
+        first = first or (path, res, vals)
+        for k in ('cell', 'corner', 'fault', 'vdd'):
+            same = vals[k] == first[2][k] if k == 'vdd' else res[k] == first[1][k]
+            if not same:
+                raise Bad('%s: %s %s, but %s has %s: a fit is over one cell at one corner, fault and vdd'
+                          % (path, k, res[k], first[0], first[1][k]))
+        if vals['T'] in at_T:
+            raise Bad('%s: T %s given already by %s: a fit takes one result per ramp time' % (path, res['T'], at_T[vals['T']]))
+        at_T[vals['T']] = path
         pts.append(vals)
-        vdd = vals['vdd']
+    vdd = first[2]['vdd'] if first else None
     if len(pts) < 3:
         raise Bad('a fit needs three ramp times, got %d' % len(pts))
     x = np.array([1 / p['T'] for p in pts])
@@ -456,6 +519,14 @@ def fit(results):
     f['R'] = a / (f['C'] ** 2 * vdd ** 2) if f['C'] > 0 else 0.0
     f['Vt'] = math.sqrt(2 * b / f['C']) if f['C'] > 0 and b > 0 else 0.0
     return f
+
+
+def refuse(e, out):
+    """bad input: the message, exit 2, and no result at OUT (an earlier run's removed)"""
+    print('second.py: %s' % e, file=sys.stderr)
+    if os.path.exists(out):
+        os.remove(out)
+    sys.exit(2)
 
 
 def main():
@@ -480,8 +551,7 @@ def main():
         try:
             f = fit(a.results)
         except (Bad, OSError) as e:
-            print('second.py: %s' % e, file=sys.stderr)
-            sys.exit(2)
+            refuse(e, a.out)
         with open(a.out + '.tmp', 'w') as fh:
             fh.write(''.join('%s %.12g\n' % (k, f[k]) for k in FIT_KEYS.split(',')))
         os.replace(a.out + '.tmp', a.out)
@@ -490,8 +560,7 @@ def main():
     try:
         f = figures(read_raw(a.raw), a.raw)
     except Bad as e:
-        print('second.py: %s' % e, file=sys.stderr)
-        sys.exit(2)
+        refuse(e, a.out)
     write_result(f, a.out)
     print('second path %s: E/cycle %.3f fJ (drawn %.3f, recovered %.1f %%), q %.3f fC, delay %.1f ps (%d), balance %s'
           % (a.raw, f['e_cycle'] * 1e15, f['e_in'] * 1e15, 100 * f['recovered'], f['q_pc'] * 1e15,

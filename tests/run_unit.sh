@@ -115,7 +115,7 @@ expect "measure: unknown key" 1 "bad_key.txt:4: unknown key 'colour'" "$senrec" 
 expect "measure: malformed line" 1 "bad_line.txt:4: malformed 'line' line" "$senrec" measure --spec $m/bad_line.txt --wave $m/balanced.wave --out "$out/ml"
 expect "fit: a/T + b data within 30 %" 0 "max residual 6.22 %" "$senrec" fit --max-residual 0.30 --out "$out/fa" $m/adiabatic.*.result
 expect "fit: energy growing with T" 3 "FIT RESIDUAL BROKEN" "$senrec" fit --max-residual 0.30 --out "$out/fc" $m/crowbar.*.result
-expect "fit: result without energy" 1 "bad_result.result:4: no 'e_cycle' line" "$senrec" fit --out "$out/fb" $m/bad_result.result $m/adiabatic.0.result
+expect "fit: result without energy" 1 "bad_result.result:6: no 'e_cycle' line" "$senrec" fit --out "$out/fb" $m/bad_result.result $m/adiabatic.0.result
 [ -e "$out/fb" ] && { echo "FAIL fit: bad input left output"; fail=1; }
 # cells/outside.txt: every cell folder in exactly one of the two lists, a status and a reason
 o=tests/cases/outside

@@ -202,7 +202,7 @@ def fit(argv):
     for n, T in enumerate(Ts):
         e = 'nan' if nan and n == 3 else repr(float(f[n] / (1 + r[n])))
         with open(os.path.join(out, 'syn.%d.result' % n), 'w') as fh:
-            fh.write('cell syn\nT %r\nvdd 1.2\ne_cycle %s\nq_pc %r\n' % (T, e, 2e-14 * (1 + n / 10)))
+            fh.write('cell syn\ncorner none\nfault none\nT %r\nvdd 1.2\ne_cycle %s\nq_pc %r\n' % (T, e, 2e-14 * (1 + n / 10)))
 
 
 def static(argv):

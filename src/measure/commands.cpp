@@ -36,6 +36,7 @@ int cmd_measure(const std::vector<std::string>& args) {
     auto o = parse_options("measure", args, {"--spec", "--wave", "--out", "--max-balance"});
     if (o.get("--spec").empty() || o.get("--wave").empty() || o.get("--out").empty() || !o.positional.empty())
         throw Error("measure: usage --spec F --wave F --out F [--max-balance X]");
+    RemovedOnError out_file(o.get("--out"));
     // the bound first: a bad bound is refused before anything is measured or written
     const bool check_balance = !o.get("--max-balance").empty();
     const double bound = check_balance ? number(o.get("--max-balance"), "measure --max-balance") : 0.0;
@@ -82,11 +83,14 @@ int cmd_measure(const std::vector<std::string>& args) {
         out << "cycle " << r.q_per_cycle[i].first << " " << r.q_per_cycle[i].second << " " << r.e_per_cycle[i].second
             << "\n";
     write_file_atomic(o.get("--out"), out.str());
+    // no output crossing measured (delay_mean -1 in the result): no delay figure
+    char delay[64] = "delay n/a (no output crossing)";
+    if (r.delay_count > 0) std::snprintf(delay, sizeof delay, "delay %.1f ps", r.delay_mean * 1e12);
     std::printf("%s %s %s T=%g: E/cycle %.3f fJ (drawn %.3f, recovered %.1f %%; ramps up %.3f, returned %.3f "
-                "(%.1f %%), holds %.3f, lows %.3f, static %.3f), delay %.1f ps, balance %s\n",
+                "(%.1f %%), holds %.3f, lows %.3f, static %.3f), %s, balance %s\n",
                 s.cell.c_str(), s.corner.c_str(), s.fault.c_str(), s.T, r.e_cycle * 1e15, r.e_in * 1e15,
                 100 * r.recovered, r.e_up * 1e15, r.e_down * 1e15, 100 * r.ramp_return, r.e_hold * 1e15,
-                r.e_low * 1e15, r.e_static * 1e15, r.delay_mean * 1e12,
+                r.e_low * 1e15, r.e_static * 1e15, delay,
                 r.balance < 0 ? "n/a" : (std::to_string(100 * r.balance) + " %").c_str());
     if (check_balance) {
         if (r.balance < 0) throw Error("measure: " + o.get("--spec") + " has no history class with two input combinations to balance");
@@ -106,10 +110,13 @@ int cmd_measure(const std::vector<std::string>& args) {
     return 0;
 }
 
-// a result file of `senrec measure`: key value lines, every key the fit needs present
+// a result file of `senrec measure`: key value lines, every key the fit needs present, once
 static KeyValues read_result(const std::string& path) {
     auto r = read_key_values(path, "measure result");
-    for (const char* k : {"T", "e_cycle", "q_pc", "vdd", "cell"}) r.get(k);
+    for (const char* k : {"cell", "corner", "fault", "vdd", "T", "e_cycle", "q_pc"}) {
+        r.get(k);
+        r.once(k);
+    }
     return r;
 }
 
@@ -229,19 +236,37 @@ int cmd_fit(const std::vector<std::string>& args) {
     auto o = parse_options("fit", args, {"--out", "--max-residual"});
     if (o.get("--out").empty() || o.positional.empty())
         throw Error("fit: usage --out F [--max-residual X] RESULT...");
+    RemovedOnError out_file(o.get("--out"));
     const bool check_residual = !o.get("--max-residual").empty();
     const double bound = check_residual ? number(o.get("--max-residual"), "fit --max-residual") : 0.0;
+    // a sweep is one cell at one corner, fault and Vdd, one result per ramp time: each result is
+    // held to the first one, and a ramp time given twice is refused
     std::vector<measure::FitPoint> pts;
     double vdd = 0;
     std::string cell;
+    std::map<double, std::string> at_T;  // ramp time -> the result that gave it
+    KeyValues first;
     for (const auto& p : o.positional) {
         auto kv = read_result(p);  // num(): file:line when a value is not a finite number
-        const std::string& c = kv.get("cell");
-        if (!cell.empty() && c != cell) throw Error(p + ": cell " + c + ", expected " + cell);
-        cell = c;
-        vdd = kv.num("vdd");
-        if (!(vdd > 0)) throw Error(p, kv.kv.at("vdd").second, "vdd must be above 0, got '" + kv.get("vdd") + "'");
-        pts.push_back({kv.num("T"), kv.num("e_cycle"), kv.num("q_pc")});
+        const double v = kv.num("vdd"), T = kv.num("T");
+        if (!(v > 0)) throw Error(p, kv.kv.at("vdd").second, "vdd must be above 0, got '" + kv.get("vdd") + "'");
+        if (pts.empty()) {
+            first = kv;
+            cell = kv.get("cell");
+            vdd = v;
+        }
+        for (const char* k : {"cell", "corner", "fault", "vdd"}) {
+            bool same = std::string(k) == "vdd" ? v == vdd : kv.get(k) == first.get(k);
+            if (!same)
+                throw Error(p, kv.kv.at(k).second, std::string(k) + " " + kv.get(k) + ", but " + first.path + ":" +
+                            std::to_string(first.kv.at(k).second) + " has " + first.get(k) +
+                            ": a fit is over one cell at one corner, fault and vdd");
+        }
+        auto seen = at_T.emplace(T, p);
+        if (!seen.second)
+            throw Error(p, kv.kv.at("T").second, "T " + kv.get("T") + " given already by " + seen.first->second +
+                        ": a fit takes one result per ramp time");
+        pts.push_back({T, kv.num("e_cycle"), kv.num("q_pc")});
     }
     auto f = measure::fit(pts, vdd);
     if (!std::isfinite(f.a) || !std::isfinite(f.b) || !std::isfinite(f.residual)) {

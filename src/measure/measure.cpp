@@ -8,6 +8,7 @@
 #include <cmath>
 #include <fstream>
 #include <limits>
+#include <set>
 #include <sstream>
 
 namespace senrec {
@@ -16,10 +17,19 @@ namespace measure {
 Spec read_spec(const std::string& path) {
     Spec s;
     s.path = path;
+    std::map<std::string, int> seen;            // single-valued key -> its line
+    std::map<std::string, int> vcols, icols, pins, cycles_at;  // -> the line that gave it
     int n = read_key_lines(path, "measure spec", [&](const KeyLine& kl) {
         const std::string& key = kl.key;
         std::istringstream& ss = kl.ss;
         auto need = [&](bool ok) { kl.need(ok); };
+        // a name given on two lines: the second would count twice or replace the first unseen
+        auto once = [&](std::map<std::string, int>& at, const std::string& name, const std::string& what) {
+            auto it = at.emplace(name, kl.n);
+            if (!it.second)
+                kl.fail(what + " '" + name + "' given twice (first on line " + std::to_string(it.first->second) + ")");
+        };
+        if (key != "line" && key != "output" && key != "cycledata") once(seen, key, "key");
         if (key == "cell") need((bool)(ss >> s.cell));
         else if (key == "corner") need((bool)(ss >> s.corner));
         else if (key == "fault") need((bool)(ss >> s.fault));
@@ -32,34 +42,80 @@ Spec read_spec(const std::string& path) {
         else if (key == "edge") need((bool)(ss >> s.edge0 >> s.edge_period) && s.edge0 >= 0 && s.edge_period > 0);
         else if (key == "line") {
             Line l;
-            std::string kind, role;
+            l.n = kl.n;
+            std::string kind;
             need((bool)(ss >> l.vcol >> l.icol >> kind));
             if (kind == "ramp") {
-                need((bool)(ss >> l.phase >> role) && (role == "pc" || role == "in") && l.phase >= 0);
-                l.ramp = true;  // pc/in is the line's role for a reader; both count as clock charge
+                need((bool)(ss >> l.phase >> l.role) && (l.role == "pc" || l.role == "in"));
+                l.ramp = true;  // both roles count as clock charge
             } else if (kind != "static") {
                 kl.fail("line kind must be 'ramp K pc|in' or 'static'");
             }
+            // one line per supply: the same source's current (or the same net) on two lines
+            // would count its energy twice
+            once(icols, l.icol, "the current column");
+            once(vcols, l.vcol, "the voltage column");
             s.lines.push_back(l);
         } else if (key == "output") {
             Output o;
+            o.n = kl.n;
             std::string p;
             need((bool)(ss >> o.phase));
-            while (ss >> p) o.pins.push_back(p);
+            while (ss >> p) {
+                once(pins, p, "the output pin");
+                o.pins.push_back(p);
+            }
             need(!o.pins.empty());
             s.outputs.push_back(o);
         } else if (key == "cycledata") {
             int c;
             std::string bits;
-            need((bool)(ss >> c >> bits) && c >= 0);
+            need((bool)(ss >> c >> bits) && c >= 0 && bits.find_first_not_of("01") == std::string::npos);
+            once(cycles_at, std::to_string(c), "the cycle");
+            if (!s.cycledata.empty() && s.cycledata.begin()->second.size() != bits.size())
+                kl.fail("cycledata " + std::to_string(c) + " has " + std::to_string(bits.size()) + " bits, cycle " +
+                        std::to_string(s.cycledata.begin()->first) + " " + std::to_string(s.cycledata.begin()->second.size()));
             s.cycledata[c] = bits;
         } else {
             kl.fail("unknown key '" + key + "'");
         }
     });
-    if (s.T <= 0) throw Error(path, n, "no 'T' line");
+    for (const char* k : {"cell", "corner", "vdd", "T", "cycles"})
+        if (!seen.count(k)) throw Error(path, n, std::string("no '") + k + "' line");
     if (s.cycles <= s.skip) throw Error(path, n, "cycles must exceed skip");
     if (s.lines.empty()) throw Error(path, n, "no 'line' entries");
+    // phase K ramps up over T, holds H T and ramps down over T within its period of P T
+    if (s.H + 2 > s.P)
+        throw Error(path, seen.count("hold_T") ? seen["hold_T"] : n, "hold_T " + std::to_string(s.H) + " leaves no room for the ramps "
+                    "up and down in period_T " + std::to_string(s.P) + " (hold_T + 2 <= period_T)");
+    // phases name times on the period grid (phase K of cycle C ramps up at (K + (C+1)P) T): a
+    // power-clock is one of the period's phases 0..P (0: the previous period's phase P, as
+    // spice/pclock.inc's k = 0); an input is driven like the phase before its stage, 0..P, or like
+    // the next period's phase 1 (P + 1: an input following the last stage's output, as
+    // block/sim/rev_chain6.yaml's z). An output is evaluated by one of the period's phases 0..P,
+    // and where the bench drives power-clocks, by one of theirs; a static bench (an edge line)
+    // has no clock phase: its outputs are 0.
+    const std::string period = " (period_T " + std::to_string(s.P) + ")";
+    std::set<int> clocks;
+    for (const auto& l : s.lines) {
+        if (!l.ramp) continue;
+        const int top = l.role == "pc" ? s.P : s.P + 1;
+        if (l.phase < 0 || l.phase > top)
+            throw Error(path, l.n, "ramp phase " + std::to_string(l.phase) + " of a '" + l.role + "' line outside 0.." +
+                        std::to_string(top) + period);
+        if (l.role == "pc") clocks.insert(l.phase);
+    }
+    for (const auto& o : s.outputs) {
+        const std::string ph = "output phase " + std::to_string(o.phase);
+        if (s.edge0 >= 0 && o.phase != 0) throw Error(path, o.n, ph + " in a static bench (an 'edge' line): it must be 0");
+        if (s.edge0 >= 0) continue;
+        if (o.phase < 0 || o.phase > s.P) throw Error(path, o.n, ph + " outside 0.." + std::to_string(s.P) + period);
+        if (!clocks.empty() && !clocks.count(o.phase)) {
+            std::string have;
+            for (int k : clocks) have += (have.empty() ? "" : " ") + std::to_string(k);
+            throw Error(path, o.n, ph + ": no power-clock line ('ramp K pc') of that phase; the spec's are " + have);
+        }
+    }
     return s;
 }
 
@@ -108,6 +164,16 @@ Result measure(const sim::Table& tab, const Spec& s) {
     int nc = s.cycles - s.skip;
     // steady-state cycles skip..cycles-1; cycle c spans [(c+1)P T, (c+2)P T]
     double ta = (s.skip + 1) * period, tb = (s.cycles + 1) * period;
+    // the wave must hold every window read: the cycles, and the last ramp up of each ramped line
+    double need = tb;
+    for (const auto& l : s.lines)
+        if (l.ramp) need = std::max(need, (l.phase + s.cycles * s.P + 1) * s.T);
+    if (t.front() > ta + 1e-15 || t.back() < need - 1e-15) {
+        std::ostringstream m;
+        m << "the wave spans " << t.front() << " .. " << t.back() << " s, the spec's windows " << ta << " .. " << need
+          << " s (" << s.path << "): time beyond the simulated time";
+        throw Error(tab.path, 1, m.str());
+    }
     std::map<int, double> qc, ec;  // per cycle: ramped-line charge, net energy
     std::map<int, std::map<int, double>> qk;  // per phase, per cycle: charge of that phase's lines
     for (const auto& l : s.lines) {

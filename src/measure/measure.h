@@ -10,6 +10,13 @@
 //   cycledata C BITS              the input bits the cell sees in cycle C
 //   edge T0 PERIOD                static CMOS benches: input edge times T0 + c*PERIOD (delay origin)
 // Timing: phase K of cycle C ramps up over [(K + (C+1)P) T, +T], holds H*T, ramps down over T.
+// read_spec refuses (file:line) a spec it cannot use as one bench: a key other than line, output
+// and cycledata given twice; two lines of one current or voltage column (a supply counted twice);
+// an output pin or a cycle's data given twice; cycledata bits other than 0/1 or of unequal width;
+// no cell, corner, vdd, T or cycles line; hold_T + 2 > period_T; a power-clock phase outside
+// 0..period_T, an input's outside 0..period_T + 1; an output phase outside 0..period_T, or
+// without a power-clock line of its phase where the spec has power-clock lines, or other than 0
+// in a static bench (an edge line). spice/second.py's parse_spec refuses the same.
 #include <map>
 #include <string>
 #include <vector>
@@ -23,9 +30,12 @@ struct Line {
     std::string vcol, icol;
     bool ramp = false;
     int phase = 0;
+    std::string role;  // a ramped line's: pc (a power-clock) or in (a dual-rail input)
+    int n = 0;         // its line in the spec
 };
 struct Output {
     int phase = 0;
+    int n = 0;
     std::vector<std::string> pins;
 };
 struct Spec {

@@ -33,6 +33,7 @@ Table read_wrdata(const std::string& path) {
     std::ifstream in(path);
     if (!in) throw Error("cannot open wave file '" + path + "'");
     Table t;
+    t.path = path;
     std::string line;
     if (!std::getline(in, line)) throw Error(path, 1, "empty wave file");
     {
@@ -69,7 +70,8 @@ Table read_wrdata(const std::string& path) {
 int Table::col(const std::string& name) const {
     for (size_t i = 0; i < names.size(); ++i)
         if (names[i] == name) return (int)i;
-    throw Error("wave table has no column '" + name + "'");
+    if (path.empty()) throw Error("wave table has no column '" + name + "'");
+    throw Error(path, 1, "the wave has no column '" + name + "'");
 }
 
 Windows read_windows(const std::string& path) {

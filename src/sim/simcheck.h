@@ -10,6 +10,7 @@ namespace senrec {
 namespace sim {
 
 struct Table {                       // ngspice wrdata, one time scale
+    std::string path;                // the file read (for errors)
     std::vector<std::string> names;  // names[0] == "time"
     std::vector<std::vector<double>> cols;
     int col(const std::string& name) const;

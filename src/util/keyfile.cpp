@@ -43,13 +43,19 @@ double KeyValues::num(const std::string& key) const {
     return x;
 }
 
+void KeyValues::once(const std::string& key) const {
+    auto it = again.find(key);
+    if (it != again.end())
+        throw Error(path, it->second, "'" + key + "' given twice (first on line " + std::to_string(kv.at(key).second) + ")");
+}
+
 KeyValues read_key_values(const std::string& path, const std::string& what) {
     KeyValues r;
     r.path = path;
     r.lines = read_key_lines(path, what, [&](const KeyLine& kl) {
         std::string v;
         if (!(kl.ss >> v)) kl.fail("key '" + kl.key + "' has no value");
-        r.kv.emplace(kl.key, std::make_pair(v, kl.n));
+        if (!r.kv.emplace(kl.key, std::make_pair(v, kl.n)).second) r.again.emplace(kl.key, kl.n);
     });
     return r;
 }

@@ -25,9 +25,12 @@ struct KeyValues {
     std::string path;
     int lines = 0;  // lines read (for end-of-file errors)
     std::map<std::string, std::pair<std::string, int>> kv;
+    std::map<std::string, int> again;  // a key given on more than one line -> its second line
     const std::string& get(const std::string& key) const;  // "path:lines: no 'key' line"
     // "path:line: value of 'key' is not a number: 'v'", or "... is not a finite number: 'nan'" (nan, inf, 1e999)
     double num(const std::string& key) const;
+    // "path:line: 'key' given twice (first on line N)" for a key meant to stand once
+    void once(const std::string& key) const;
 };
 KeyValues read_key_values(const std::string& path, const std::string& what);
 }  // namespace senrec

@@ -84,7 +84,7 @@ if bound_of MAX_FIT_RESIDUAL "$MAX_FIT" spice/bounds.txt fit/past fit/inside fit
         "$S" fit --max-residual "$MAX_FIT" --out "$f/past.fit" "$f"/past/*.result
     case_ fit/inside 0 "worst residual $ic % against MAX_FIT_RESIDUAL $MAX_FIT" "max residual $ic %" '!BROKEN' -- \
         "$S" fit --max-residual "$MAX_FIT" --out "$f/inside.fit" "$f"/inside/*.result
-    case_ fit/nan-value 1 "e_cycle nan in one result of seven" "syn.3.result:4: value of 'e_cycle' is not a finite number: 'nan'" \
+    case_ fit/nan-value 1 "e_cycle nan in one result of seven" "syn.3.result:6: value of 'e_cycle' is not a finite number: 'nan'" \
         '!max residual' "@$f/nan.fit" -- \
         "$S" fit --max-residual "$MAX_FIT" --out "$f/nan.fit" "$f"/nan/*.result
     case_ fit/nan-bound 1 "--max-residual nan" "fit --max-residual is not a finite number: 'nan'" '!max residual' "@$f/nan-bound.fit" -- \
