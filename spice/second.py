@@ -56,7 +56,7 @@ def parse_spec(lines, where='measure spec'):
     0..period_T + 1; an output phase outside 0..period_T, or without a power-clock line of its
     phase where the spec has power-clock lines, or other than 0 in a static bench (edge)."""
     s = {'lines': [], 'outputs': [], 'cycledata': {}, 'edge': None, 'P': 4, 'H': 1, 'skip': 1}
-    seen, cols, pins = {}, {}, {}  # key, column, pin -> the line that gave it
+    seen, cols, pins, cyc = {}, {}, {}, {}  # key, column, pin, cycle -> the line that gave it
 
     def once(at, name, what, n):
         if name in at:
@@ -106,29 +106,31 @@ def parse_spec(lines, where='measure spec'):
                 c, bits = int(t[1]), t[2]
                 if c < 0 or not bits or set(bits) - set('01'):
                     raise ValueError
-                once(pins, ('cycle', c), 'the cycle', n)
-                widths = {len(b) for b in s['cycledata'].values()}
-                if widths and len(bits) not in widths:
-                    raise Bad('%s:%d: cycledata %d has %d bits, the others %d' % (where, n, c, len(bits), widths.pop()))
+                once(cyc, str(c), 'the cycle', n)
+                first = min(s['cycledata'], default=None)
+                if first is not None and len(bits) != len(s['cycledata'][first]):
+                    raise Bad('%s:%d: cycledata %d has %d bits, cycledata %d has %d'
+                              % (where, n, c, len(bits), first, len(s['cycledata'][first])))
                 s['cycledata'][c] = bits
         except (ValueError, IndexError):
             raise Bad('%s:%d: malformed %r line' % (where, n, k))
+    end = len(lines)  # an error of the whole file stands on its last line
     for k in ('cell', 'corner', 'vdd', 'T', 'cycles'):
         if k not in seen:
-            raise Bad('%s: no %r line' % (where, k))
+            raise Bad('%s:%d: no %r line' % (where, end, k))
     if s['cycles'] <= s['skip']:
-        raise Bad('%s: cycles must exceed skip' % where)
+        raise Bad('%s:%d: cycles must exceed skip' % (where, end))
     P = s['P']
     if s['H'] + 2 > P:
-        raise Bad('%s: hold_T %d leaves no room for the ramps up and down in period_T %d (hold_T + 2 <= period_T)'
-                  % (where, s['H'], P))
+        raise Bad('%s:%d: hold_T %d leaves no room for the ramps up and down in period_T %d (hold_T + 2 <= period_T)'
+                  % (where, seen.get('hold_T', end), s['H'], P))
     clocks = set()
     for ln in s['lines']:
         if ln['ramp']:
             top = P if ln['role'] == 'pc' else P + 1
             if not 0 <= ln['phase'] <= top:
-                raise Bad("%s:%d: ramp phase %d of a '%s' line outside 0..%d (period_T %d)"
-                          % (where, ln['n'], ln['phase'], ln['role'], top, P))
+                raise Bad('%s:%d: ramp phase %d of %s outside 0..%d (period_T %d)'
+                          % (where, ln['n'], ln['phase'], "a power-clock ('pc')" if ln['role'] == 'pc' else "an input ('in')", top, P))
             if ln['role'] == 'pc':
                 clocks.add(ln['phase'])
     for o in s['outputs']:

@@ -27,6 +27,7 @@ group ci     tests/gates/ci.sh "$senrec" "$G/ci"
 group readme tests/gates/readme.sh "${SHARED:-../shared}" "$G/readme"
 group six    tests/gates/six.sh "$senrec" "${SHARED:-../shared}" "$G/six"
 group order  tests/gates/order.sh "$senrec" "${SHARED:-../shared}" "$G/order"
+group measure-input tests/gates/measure_input.sh "$senrec" "${SHARED:-../shared}" "$G/measure-input"
 group second tests/gates/second.sh "$senrec" "${SHARED:-../shared}" "$B" "$G/second"
 echo "gates: $(cat "$G"/*.log | grep -c '^ok   gate ') cases pass, $(cat "$G"/*.log | grep -c '^FAIL') fail"
 exit $fail

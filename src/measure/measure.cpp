@@ -73,8 +73,8 @@ Spec read_spec(const std::string& path) {
             need((bool)(ss >> c >> bits) && c >= 0 && bits.find_first_not_of("01") == std::string::npos);
             once(cycles_at, std::to_string(c), "the cycle");
             if (!s.cycledata.empty() && s.cycledata.begin()->second.size() != bits.size())
-                kl.fail("cycledata " + std::to_string(c) + " has " + std::to_string(bits.size()) + " bits, cycle " +
-                        std::to_string(s.cycledata.begin()->first) + " " + std::to_string(s.cycledata.begin()->second.size()));
+                kl.fail("cycledata " + std::to_string(c) + " has " + std::to_string(bits.size()) + " bits, cycledata " +
+                        std::to_string(s.cycledata.begin()->first) + " has " + std::to_string(s.cycledata.begin()->second.size()));
             s.cycledata[c] = bits;
         } else {
             kl.fail("unknown key '" + key + "'");
@@ -101,7 +101,8 @@ Spec read_spec(const std::string& path) {
         if (!l.ramp) continue;
         const int top = l.role == "pc" ? s.P : s.P + 1;
         if (l.phase < 0 || l.phase > top)
-            throw Error(path, l.n, "ramp phase " + std::to_string(l.phase) + " of a '" + l.role + "' line outside 0.." +
+            throw Error(path, l.n, "ramp phase " + std::to_string(l.phase) + " of " +
+                        (l.role == "pc" ? "a power-clock ('pc')" : "an input ('in')") + " outside 0.." +
                         std::to_string(top) + period);
         if (l.role == "pc") clocks.insert(l.phase);
     }
@@ -164,10 +165,14 @@ Result measure(const sim::Table& tab, const Spec& s) {
     int nc = s.cycles - s.skip;
     // steady-state cycles skip..cycles-1; cycle c spans [(c+1)P T, (c+2)P T]
     double ta = (s.skip + 1) * period, tb = (s.cycles + 1) * period;
-    // the wave must hold every window read: the cycles, and the last ramp up of each ramped line
+    // the wave must hold every window read: the cycles, the last ramp up of each ramped line and
+    // the last delay window of each output (below)
     double need = tb;
     for (const auto& l : s.lines)
         if (l.ramp) need = std::max(need, (l.phase + s.cycles * s.P + 1) * s.T);
+    for (const auto& o : s.outputs)
+        need = std::max(need, s.edge0 >= 0 ? s.edge0 + (s.cycles - 0.5) * s.edge_period
+                                           : (o.phase + s.cycles * s.P + 1 + s.H) * s.T);
     if (t.front() > ta + 1e-15 || t.back() < need - 1e-15) {
         std::ostringstream m;
         m << "the wave spans " << t.front() << " .. " << t.back() << " s, the spec's windows " << ta << " .. " << need

@@ -127,6 +127,25 @@ one site narrower than ours) and passing at it, and a stale or mis-measured unme
    delivered on the ramps up and returned on the ramps down; delay from the ramp midpoint to
    the output crossing Vdd/2; the clock charge per cycle per input combination and the balance
    figure. **fit** (`senrec fit`): E(T) = a/T + b, with the C, R and Vt it implies.
+   **Inconsistent input is refused** (file:line, exit 1, no result left, and an earlier run's
+   result at `--out` removed), by `senrec measure` and by `spice/second.py`'s spec reader, which
+   every bench's deck is built through (exit 2): a spec key given twice (but `line`, `output`,
+   `cycledata`); two lines of one current or voltage column (a supply counted twice); an output
+   pin or a cycle's data given twice; cycledata bits other than 0/1 or of unequal width; no `cell`,
+   `corner`, `vdd`, `T` or `cycles` line; `hold_T` + 2 > `period_T`; a power-clock's phase outside
+   0..`period_T` (0 is the previous period's phase `period_T`, as `spice/pclock.inc` allows), an
+   input's outside 0..`period_T` + 1 (the next period's phase 1: rev_chain6's bench drives z so);
+   an output's phase outside 0..`period_T`, or without a power-clock line of that phase where the
+   spec has power-clock lines, or other than 0 on a static bench (an `edge` line); a wave that
+   does not span the spec's windows (the wave's file named). `senrec fit` and `second.py fit`
+   refuse a sweep that is not one cell at one corner, fault and `vdd`, a ramp time given twice,
+   and a result without one of cell, corner, fault, vdd, T, e_cycle and q_pc or with one given
+   twice. A delay is printed "n/a" when no output crossing was measured (the result's
+   `delay_mean` is -1). What does not hold: an output labelled with a phase that is not the one
+   evaluating it goes unseen on a bench without power-clock lines (conv_dr2c's: its output is
+   timed by a phase no line drives), and a power-clock labelled with the wrong phase is not
+   checked against the wave. The given case c-measure-input and the cases of
+   `tests/cases/measure-input` run in `tests/gates/measure_input.sh`.
    **The second code path**, on every bench run (adiabatic, pair, static CMOS and block benches):
    the deck has ngspice measure the run itself (`spice/second.py`): its running integrals of each
    line's power, positive power and current read at each window's ends; the delay's origin at the

@@ -84,6 +84,7 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 | senrec measure's e_cycle and e_in against a second result (the tolerance of spice/second_check.sh) | within 1 % | `agree/past` 1.01 %; `agree/one-key` one key of two past; `agree/nan-value` | `agree/inside` 0.99 % | tests/gates/senrec.sh |
 | every figure of senrec measure against the second code path, on every bench run (spice/second_check.sh, run by run_bench.sh, run_cmos.sh and run_block_bench.sh: ngspice's own measurements of the run, meas.txt, combined by spice/second.py; `senrec agree` on the keys of `second.py keys` and the rows of the charge by input combination) | within 1 % of the larger; two values within 1e-18 of each other agree (a nil energy or charge), a balance within 1e-4 | `second/past-e_cycle-up`, `second/past-e_cycle-down`, `second/past-e_in-up`, `second/past-e_in-down`, `second/past-e_up-up`, `second/past-e_up-down`, `second/past-e_down-up`, `second/past-e_down-down`, `second/past-e_hold-up`, `second/past-e_hold-down`, `second/past-recovered-up`, `second/past-recovered-down`, `second/past-ramp_return-up`, `second/past-ramp_return-down`, `second/past-q_pc-up`, `second/past-q_pc-down`, `second/past-delay_mean-up`, `second/past-delay_mean-down`, `second/past-delay_max-up`, `second/past-delay_max-down`, `second/past-delay_count-up`, `second/past-delay_count-down`, `second/past-balance-up`, `second/past-balance-down` each key alone 1.02 % apart, above and below; `second/past-row` one class's charge 1.02 % apart; `second/row-missing`, `second/row-added` a class in one path alone; `second/floor-past` nil values 1.1 x the floors apart; `second/no-meas` meas.txt removed, `second/cut-meas` cut short, `second/empty-value` one value emptied (each by a stand-in for ngspice): the run breaks (exit 2); `second/no-raw` second.py on a missing file | `second/inside` ecrl_inv's extracted bench as production runs it; `second/inside-e_cycle-up`, `second/inside-e_cycle-down`, `second/inside-e_in-up`, `second/inside-e_in-down`, `second/inside-e_up-up`, `second/inside-e_up-down`, `second/inside-e_down-up`, `second/inside-e_down-down`, `second/inside-e_hold-up`, `second/inside-e_hold-down`, `second/inside-recovered-up`, `second/inside-recovered-down`, `second/inside-ramp_return-up`, `second/inside-ramp_return-down`, `second/inside-q_pc-up`, `second/inside-q_pc-down`, `second/inside-delay_mean-up`, `second/inside-delay_mean-down`, `second/inside-delay_max-up`, `second/inside-delay_max-down`, `second/inside-delay_count-up`, `second/inside-delay_count-down`, `second/inside-balance-up`, `second/inside-balance-down` 0.98 % apart; `second/inside-row`; `second/floor-inside` 0.9 x the floors | tests/gates/second.sh |
 | the figures against known answers: the given case c-delay-ka (`spice/ka.py case`: its README's figures, from Ye & Roy §5.1) and the closed form of a power-clock into R and C (`spice/ka.py deck`, six points in spice/Makefile `ka`) | within 0.5 % (the case's tolerance for a sampled trapezoid) | `ka-case/past-e_cycle-up`, `ka-case/past-e_cycle-down`, `ka-case/past-e_in-up`, `ka-case/past-e_in-down`, `ka-case/past-recovered-up`, `ka-case/past-recovered-down`, `ka-case/past-q_pc-up`, `ka-case/past-q_pc-down`, `ka-case/past-delay_mean-up`, `ka-case/past-delay_mean-down` each of the case's figures 1.02 x the tolerance off, above and below; `ka-case/no-figure`, `ka-case/figure-twice`, `ka-case/no-tolerance` the README garbled, `ka-case/no-spec` the spec missing (refused); `ka-case/short-wave` the wave cut at 60 %, `ka-case/garbled-wave` one time garbled (senrec measure refuses them) | `ka-case/figures` senrec measure on the case's wave; `ka-case/closed-form` the closed form against the README; `ka-case/inside-e_cycle-up`, `ka-case/inside-e_cycle-down`, `ka-case/inside-e_in-up`, `ka-case/inside-e_in-down`, `ka-case/inside-recovered-up`, `ka-case/inside-recovered-down`, `ka-case/inside-q_pc-up`, `ka-case/inside-q_pc-down`, `ka-case/inside-delay_mean-up`, `ka-case/inside-delay_mean-down` 0.98 x the tolerance; `ka/*` senrec measure and second.py on each known-answer deck | tests/gates/second.sh, spice/Makefile (test) |
+| inconsistent input to senrec measure and senrec fit and to their second code path (spice/second.py's spec reader, which every bench's deck is built through, and `second.py fit`): the given case c-measure-input and the project's cases (tests/cases/measure-input: c-delay-ka's spec with one change each, its second line saying what must happen; results of c-measure-input's sweep with one changed) | refused with file:line and the inconsistency, a non-zero exit, no result left (an earlier one removed): a spec key other than line, output and cycledata twice; a current or voltage column on two lines; an output pin or cycle twice; cycledata bits not 0/1 or of unequal width; no cell, corner, vdd, T or cycles; hold_T + 2 > period_T; a power-clock phase outside 0..period_T, an input's outside 0..period_T + 1; an output phase outside 0..period_T, without a power-clock line of it where there are some, or not 0 with an edge line; a fit over results of more than one cell, corner, fault or vdd, a ramp time twice, a key missing or twice. The case's two runs with figures within its README's tolerance (0.5 %) and 0.1 % | `measure-input/case-readme-no-row`, `measure-input/case-readme-row-twice`, `measure-input/case-readme-no-figure`, `measure-input/case-line-twice`, `measure-input/case-second-line-twice`, `measure-input/case-phase7`, `measure-input/case-second-phase7`, `measure-input/case-fit-corner`, `measure-input/case-second-fit-corner`, `measure-input/case-fit-fault`, `measure-input/case-second-fit-fault`, `measure-input/case-fit-vdd`, `measure-input/case-second-fit-vdd`, `measure-input/spec-cycle-bits`, `measure-input/second-spec-cycle-bits`, `measure-input/spec-cycle-twice`, `measure-input/second-spec-cycle-twice`, `measure-input/spec-cycle-width`, `measure-input/second-spec-cycle-width`, `measure-input/spec-edge-past`, `measure-input/second-spec-edge-past`, `measure-input/spec-hold-past`, `measure-input/second-spec-hold-past`, `measure-input/spec-in-phase-past`, `measure-input/second-spec-in-phase-past`, `measure-input/spec-key-twice`, `measure-input/second-spec-key-twice`, `measure-input/spec-no-T`, `measure-input/second-spec-no-T`, `measure-input/spec-no-cell`, `measure-input/second-spec-no-cell`, `measure-input/spec-no-corner`, `measure-input/second-spec-no-corner`, `measure-input/spec-no-cycles`, `measure-input/second-spec-no-cycles`, `measure-input/spec-no-vdd`, `measure-input/second-spec-no-vdd`, `measure-input/spec-out-no-clock`, `measure-input/second-spec-out-no-clock`, `measure-input/spec-out-phase-past-down`, `measure-input/second-spec-out-phase-past-down`, `measure-input/spec-out-phase-past-up`, `measure-input/second-spec-out-phase-past-up`, `measure-input/spec-pc-phase-below`, `measure-input/second-spec-pc-phase-below`, `measure-input/spec-pc-phase-past`, `measure-input/second-spec-pc-phase-past`, `measure-input/spec-pin-twice`, `measure-input/second-spec-pin-twice`, `measure-input/spec-vcol-twice`, `measure-input/second-spec-vcol-twice`, `measure-input/fit-cell`, `measure-input/second-fit-cell`, `measure-input/fit-key-twice`, `measure-input/second-fit-key-twice`, `measure-input/fit-no-key`, `measure-input/second-fit-no-key`, `measure-input/fit-T-twice`, `measure-input/second-fit-T-twice`, `measure-input/fit-odd-first`, `measure-input/second-fit-odd-first` (the case's refused runs, each through senrec and second.py; the case's README garbled: a row removed, a row twice, a figure removed; each spec case refused, through both; the fit cases, through both) | `measure-input/case-measure`, `measure-input/case-fit`, `measure-input/case-fit-second`, `measure-input/spec-edge-inside`, `measure-input/second-spec-edge-inside`, `measure-input/spec-hold-inside`, `measure-input/second-spec-hold-inside`, `measure-input/spec-in-phase-inside`, `measure-input/second-spec-in-phase-inside`, `measure-input/spec-out-phase-inside-down`, `measure-input/second-spec-out-phase-inside-down`, `measure-input/spec-out-phase-inside-up`, `measure-input/second-spec-out-phase-inside-up`, `measure-input/spec-pc-phase-inside`, `measure-input/second-spec-pc-phase-inside`, `measure-input/spec-pc-phase-zero`, `measure-input/second-spec-pc-phase-zero` (the case's runs with figures: c-delay-ka's spec, the sweep by senrec fit and second.py fit; each spec case at the edge of a rule: hold_T 2 in period_T 4, a power-clock of phase 4 and 0, an input of phase 5, outputs of phase 4 and 0 without a power-clock line, an edge bench's output 0) | tests/gates/measure_input.sh |
 | deliberate faults in senrec (tests/cases/mutants: a sed edit each, applied to a copy of the source of src/ its first line names and built there: the measure, the fit, sim-check's levels, the least pin access) | each caught by a check CI runs: the given case c-delay-ka, the gate groups order and senrec, or ecrl_inv's bench and its second code path (the cheapest first) | `mutant/balance-first`, `mutant/balance-last`, `mutant/balance-least`, `mutant/balance-spread-swapped`, `mutant/charge-on-hold`, `mutant/class-reversed`, `mutant/delay-falling-edge`, `mutant/delay-from-ramp-start`, `mutant/drawn-is-net`, `mutant/energy-doubled`, `mutant/fit-residual-first`, `mutant/fit-residual-last`, `mutant/fit-residual-least`, `mutant/fit-slowest-is-fastest`, `mutant/level-high-first`, `mutant/level-high-last`, `mutant/level-low-last`, `mutant/level-low-least`, `mutant/level-resolve-high-last`, `mutant/level-resolve-low-first`, `mutant/recovered-inverted` | `mutant/none` the copy built without an edit passes them all | tests/gates/second.sh |
 | Magic against klayout-pex (`KPEX_WITHIN` of tests/run_block_sim.sh) | within 45 % | `kpex/past` 45.1 % | `kpex/inside` 44.9 % | tests/gates/senrec.sh |
 | the specification's numbers copied into the project (`tests/check_spec_values.py`) | equal to the specification's | `spec/past-corner` a corner's Vdd; `spec/past-limit` a §8 limit; `spec/past-limit6` a §6 limit; `spec/past-column6` a §6 target in the wrong column | `spec/inside` the project's copies | tests/run_block_sim.sh |
