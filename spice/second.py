@@ -56,7 +56,7 @@ def parse_spec(lines, where='measure spec'):
     0..period_T + 1; an output phase outside 0..period_T, or without a power-clock line of its
     phase where the spec has power-clock lines, or other than 0 in a static bench (edge)."""
     s = {'lines': [], 'outputs': [], 'cycledata': {}, 'edge': None, 'P': 4, 'H': 1, 'skip': 1}
-    seen, cols, pins, cyc = {}, {}, {}, {}  # key, column, pin, cycle -> the line that gave it
+    seen, icols, vcols, pins, cyc = {}, {}, {}, {}, {}  # key, column, pin, cycle -> the line that gave it
 
     def once(at, name, what, n):
         if name in at:
@@ -94,8 +94,8 @@ def parse_spec(lines, where='measure spec'):
                     s['lines'].append({'v': t[1], 'i': t[2], 'ramp': True, 'phase': int(t[4]), 'role': t[5], 'n': n})
                 else:
                     raise ValueError
-                once(cols, t[2], 'the current column', n)
-                once(cols, t[1], 'the voltage column', n)
+                once(icols, t[2], 'the current column', n)
+                once(vcols, t[1], 'the voltage column', n)
             elif k == 'output':
                 s['outputs'].append({'phase': int(t[1]), 'pins': t[2:], 'n': n})
                 if len(t) < 3:

@@ -242,19 +242,14 @@ int cmd_fit(const std::vector<std::string>& args) {
     // a sweep is one cell at one corner, fault and Vdd, one result per ramp time: each result is
     // held to the first one, and a ramp time given twice is refused
     std::vector<measure::FitPoint> pts;
-    double vdd = 0;
-    std::string cell;
     std::map<double, std::string> at_T;  // ramp time -> the result that gave it
     KeyValues first;
+    double vdd = 0;
     for (const auto& p : o.positional) {
         auto kv = read_result(p);  // num(): file:line when a value is not a finite number
         const double v = kv.num("vdd"), T = kv.num("T");
         if (!(v > 0)) throw Error(p, kv.kv.at("vdd").second, "vdd must be above 0, got '" + kv.get("vdd") + "'");
-        if (pts.empty()) {
-            first = kv;
-            cell = kv.get("cell");
-            vdd = v;
-        }
+        if (pts.empty()) first = kv, vdd = v;
         for (const char* k : {"cell", "corner", "fault", "vdd"}) {
             bool same = std::string(k) == "vdd" ? v == vdd : kv.get(k) == first.get(k);
             if (!same)
@@ -268,6 +263,7 @@ int cmd_fit(const std::vector<std::string>& args) {
                         ": a fit takes one result per ramp time");
         pts.push_back({T, kv.num("e_cycle"), kv.num("q_pc")});
     }
+    const std::string cell = first.get("cell");
     auto f = measure::fit(pts, vdd);
     if (!std::isfinite(f.a) || !std::isfinite(f.b) || !std::isfinite(f.residual)) {
         std::printf("FIT RESIDUAL BROKEN %s: the fit is not a finite number (a %g, b %g, max residual %g): the energies "
