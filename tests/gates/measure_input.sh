@@ -46,6 +46,24 @@ EOF
 }
 # an earlier run's result at OUT, which a refused run must remove
 stale() { echo "e_cycle 1e-15" > "$1"; }
+# a spec both readers must refuse with WANT (senrec measure on c-delay-ka's wave, exit 1, the
+# earlier result removed; second.py, exit 2): refused_spec ID SECOND_ID WHAT WANT SPEC
+refused_spec() {
+    local id=$1 id2=$2 what=$3 want=$4 spec=$5
+    stale "$O/$id.result"
+    case_ "measure-input/$id" 1 "senrec measure, $what" "$want" '!E/cycle' "@$O/$id.result" \
+        -- "$S" measure --spec "$spec" --wave "$KA/wave.txt" --out "$O/$id.result"
+    case_ "measure-input/$id2" 2 "second.py's spec reader, $what" "$want" -- second_spec "$spec"
+}
+# results both fits must refuse, senrec fit with WANT (exit 1) and second.py fit with WANT2 (exit
+# 2), neither leaving a result: refused_fit ID SECOND_ID WHAT WANT WANT2 RESULT...
+refused_fit() {
+    local id=$1 id2=$2 what=$3 want=$4 want2=$5; shift 5
+    stale "$O/$id.result"; stale "$O/$id.second"
+    case_ "measure-input/$id" 1 "senrec fit, $what" "$want" '!E = ' "@$O/$id.result" -- "$S" fit --out "$O/$id.result" "$@"
+    case_ "measure-input/$id2" 2 "second.py fit, $what" "$want2" "@$O/$id.second" \
+        -- python3 spice/second.py fit --out "$O/$id.second" "$@"
+}
 
 # ---- the given case ----
 sweep=() six=()
@@ -116,20 +134,12 @@ fi
 for r in "spec_line_twice.txt:10:the current column 'i(v1)' given twice:line-twice" \
          "spec_phase7.txt:10:output phase 7 outside 0..4:phase7"; do
     IFS=: read -r spec line text id <<< "$r"
-    stale "$O/$id.result"
-    case_ "measure-input/case-$id" 1 "senrec measure, $spec" "$spec:$line: $text" '!E/cycle' "@$O/$id.result" \
-        -- "$S" measure --spec "$CASE/$spec" --wave "$KA/wave.txt" --out "$O/$id.result"
-    case_ "measure-input/case-second-$id" 2 "second.py's spec reader, $spec" "$spec:$line: $text" -- second_spec "$CASE/$spec"
+    refused_spec "case-$id" "case-second-$id" "$spec" "$spec:$line: $text" "$CASE/$spec"
 done
 for r in corner:2:mos_ss fault:3:dummy vdd:5:1.08; do
     IFS=: read -r key line value <<< "$r"
-    stale "$O/fit-$key.result"; stale "$O/fit-$key.second"
-    case_ "measure-input/case-fit-$key" 1 "senrec fit, sweep0, 1, 3..6 and other_$key.result" \
-        "other_$key.result:$line: $key $value, but" '!E = ' "@$O/fit-$key.result" \
-        -- "$S" fit --out "$O/fit-$key.result" "${six[@]}" "$CASE/other_$key.result"
-    case_ "measure-input/case-second-fit-$key" 2 "second.py fit, sweep0, 1, 3..6 and other_$key.result" \
-        "other_$key.result: $key $value, but" "@$O/fit-$key.second" \
-        -- python3 spice/second.py fit --out "$O/fit-$key.second" "${six[@]}" "$CASE/other_$key.result"
+    refused_fit "case-fit-$key" "case-second-fit-$key" "sweep0, 1, 3..6 and other_$key.result" \
+        "other_$key.result:$line: $key $value, but" "other_$key.result: $key $value, but" "${six[@]}" "$CASE/other_$key.result"
 done
 
 # ---- the project's spec cases: senrec measure and second.py's reader, each as its second line says ----
@@ -137,17 +147,14 @@ n=0
 for spec in "$OWN"/*.spec; do
     name=$(basename "$spec" .spec)
     expect=$(sed -n '2s/^# expect: //p' "$spec")
+    what=$(sed -n '1s/.*: //p' "$spec")
     n=$((n + 1))
     if [ "$expect" = measured ]; then
-        case_ "measure-input/spec-$name" 0 "$(sed -n '1s/.*: //p' "$spec")" "E/cycle" \
+        case_ "measure-input/spec-$name" 0 "$what" "E/cycle" \
             -- "$S" measure --spec "$spec" --wave "$KA/wave.txt" --out "$O/spec-$name.result"
-        case_ "measure-input/second-spec-$name" 0 "$(sed -n '1s/.*: //p' "$spec")" "spec read" -- second_spec "$spec"
+        case_ "measure-input/second-spec-$name" 0 "$what" "spec read" -- second_spec "$spec"
     elif [[ $expect =~ ^refused\ at\ line\ ([0-9]+):\ (.+)$ ]]; then
-        want="$name.spec:${BASH_REMATCH[1]}: ${BASH_REMATCH[2]}"
-        stale "$O/spec-$name.result"
-        case_ "measure-input/spec-$name" 1 "$(sed -n '1s/.*: //p' "$spec")" "$want" '!E/cycle' "@$O/spec-$name.result" \
-            -- "$S" measure --spec "$spec" --wave "$KA/wave.txt" --out "$O/spec-$name.result"
-        case_ "measure-input/second-spec-$name" 2 "$(sed -n '1s/.*: //p' "$spec")" "$want" -- second_spec "$spec"
+        refused_spec "spec-$name" "second-spec-$name" "$what" "$name.spec:${BASH_REMATCH[1]}: ${BASH_REMATCH[2]}" "$spec"
     else
         bad "measure-input/spec-$name" "$spec: its second line says neither '# expect: measured' nor '# expect: refused at line N: TEXT'"
     fi
@@ -155,21 +162,14 @@ done
 [ $n -gt 0 ] || bad measure-input/spec-cases "no spec case in $OWN"
 
 # ---- the project's fit cases ----
-fitcase() {  # ID WHAT SENREC_TEXT SECOND_TEXT RESULT...
-    local id=$1 what=$2 t1=$3 t2=$4; shift 4
-    stale "$O/$id.result"; stale "$O/$id.second"
-    case_ "measure-input/$id" 1 "senrec fit, $what" "$t1" '!E = ' "@$O/$id.result" -- "$S" fit --out "$O/$id.result" "$@"
-    case_ "measure-input/second-$id" 2 "second.py fit, $what" "$t2" "@$O/$id.second" \
-        -- python3 spice/second.py fit --out "$O/$id.second" "$@"
-}
-fitcase fit-cell "sweep0, 1, 3..6 and a result of another cell" "other_cell.result:2: cell other, but" \
+refused_fit fit-cell second-fit-cell "sweep0, 1, 3..6 and a result of another cell" "other_cell.result:2: cell other, but" \
     "other_cell.result: cell other, but" "${six[@]}" "$OWN/other_cell.result"
-fitcase fit-key-twice "sweep0, 1, 3..6 and a result giving vdd twice" "vdd_twice.result:29: 'vdd' given twice (first on line 6)" \
+refused_fit fit-key-twice second-fit-key-twice "sweep0, 1, 3..6 and a result giving vdd twice" "vdd_twice.result:29: 'vdd' given twice (first on line 6)" \
     "vdd_twice.result: 2 vdd lines" "${six[@]}" "$OWN/vdd_twice.result"
-fitcase fit-no-key "sweep0, 1, 3..6 and a result without its corner" "no_corner.result:27: no 'corner' line" \
+refused_fit fit-no-key second-fit-no-key "sweep0, 1, 3..6 and a result without its corner" "no_corner.result:27: no 'corner' line" \
     "no_corner.result: 0 corner lines" "${six[@]}" "$OWN/no_corner.result"
-fitcase fit-T-twice "sweep0..6 and sweep3 again" "sweep3.result:4: T 3e-08 given already by $CASE/sweep3.result" \
+refused_fit fit-T-twice second-fit-T-twice "sweep0..6 and sweep3 again" "sweep3.result:4: T 3e-08 given already by $CASE/sweep3.result" \
     "sweep3.result: T 3e-08 given already by $CASE/sweep3.result" "${sweep[@]}" "$CASE/sweep3.result"
-fitcase fit-odd-first "other_corner.result first, then sweep0, 1, 3..6" "sweep0.result:2: corner none, but $CASE/other_corner.result:2 has mos_ss" \
+refused_fit fit-odd-first second-fit-odd-first "other_corner.result first, then sweep0, 1, 3..6" "sweep0.result:2: corner none, but $CASE/other_corner.result:2 has mos_ss" \
     "sweep0.result: corner none, but $CASE/other_corner.result has mos_ss" "$CASE/other_corner.result" "${six[@]}"
 exit $fail
