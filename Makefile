@@ -16,6 +16,8 @@ export PDK_ROOT ?= /opt/pdk
 KLAYOUT  := scripts/klayout.sh
 KIT_LEF  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 ST       := scripts/stamp.sh
+# the kit's DRC and the check that a run held its full rule set (scripts/drc.sh)
+DRC      := scripts/drc.sh scripts/drc_rules.py scripts/kit_drc_rules.tsv
 CELLS    := $(shell grep -v "^\#" cells/library.txt)
 # laid out but kept out of the library ('laid-out' in cells/outside.txt): they get the per-cell
 # stage rules (`make cell-lpal_inv`), not the library targets; reports/cells.md lists them with
@@ -61,7 +63,7 @@ part_plan = $(if $(wildcard cells/parts/$(1).cdl),$(B)/parts/$(1)/$(1).plan.json
 define LAYOUT_RULES
 $(2)/$(1).gds: $(2)/$(1).plan.json klayout/assemble.py klayout/template.py
 	$(ST) assemble $(KLAYOUT) -r klayout/assemble.py -rd plan=$$< -rd out=$$@
-$(2)/drc.result: $(2)/$(1).gds scripts/drc.sh
+$(2)/drc.result: $(2)/$(1).gds $(DRC)
 	$(ST) drc scripts/drc.sh $$< $(1) $(2)/drc $$@ || [ $$$$? = 1 ]
 $(2)/lvs.result: $(2)/$(1).gds $(3) scripts/lvs.sh
 	$(ST) lvs scripts/lvs.sh $$< $(3) $(1) $(2)/lvs $$@ || [ $$$$? = 1 ]
@@ -113,14 +115,14 @@ gen: $(foreach c,$(GEN),$(GB)/$(c)/drc.result $(GB)/$(c)/lvs.result $(GB)/$(c)/p
 $(B)/abut/abut.gds: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) klayout/abut.py klayout/rows.py lib/senrec.lef
 	@mkdir -p $(B)/abut
 	$(KLAYOUT) -r klayout/abut.py -rd cells="$(CELLS)" -rd build=$(B) -rd lef=lib/senrec.lef -rd out=$@
-$(B)/abut/drc.result: $(B)/abut/abut.gds scripts/drc.sh
+$(B)/abut/drc.result: $(B)/abut/abut.gds $(DRC)
 	$(ST) drc-abut scripts/drc.sh $< abut $(B)/abut/drc $@ || [ $$? = 1 ]
 abut: $(B)/abut/drc.result
 # every ordered pair N beside FN, FN beside N, FS beside S and S beside FS, whatever the LEF allows
 # (the given case c-abut-flip):
 # a DRC item only where the LEF forbids the flip (tests/run_flip.sh)
 FLIP_CASE := inv buf ecrl_inv ecrl_and2 tiehi decap conv_dr2c puf_bit
-flip: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) lib/senrec.lef klayout/abut.py klayout/rows.py tests/run_flip.sh tests/flip_pairs.py tests/flip_judge.py scripts/drc.sh
+flip: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) lib/senrec.lef klayout/abut.py klayout/rows.py tests/run_flip.sh tests/flip_pairs.py tests/flip_judge.py $(DRC)
 	$(ST) flip bash tests/run_flip.sh $(B) "$(FLIP_CASE)" $(CELLS) 2>&1 | tee $(B)/flip.log; exit $${PIPESTATUS[0]}
 
 # ---- LEF of the library (committed; written from the GDS) ----
@@ -159,7 +161,7 @@ $(BB)/$(1)/$(1).gds: $(BB)/$(1)/$(1).def klayout/def2gds.py $(foreach c,$(call b
 $(BB)/$(1)/$(1).cdl: block/$(1).v block/flow/cdl.tcl $(FLOW_TCL) $(foreach c,$(call block_cells,$(1)),cells/$(c)/$(c).cdl)
 	@mkdir -p $(BB)/$(1)
 	$(ST) block-cdl block/run.sh $(BB)/$(1) cdl $(OR) block/flow/cdl.tcl
-$(BB)/$(1)/drc.result: $(BB)/$(1)/$(1).gds scripts/drc.sh
+$(BB)/$(1)/drc.result: $(BB)/$(1)/$(1).gds $(DRC)
 	$(ST) block-drc block/run.sh $(BB)/$(1) 6_drc scripts/drc.sh $$< $(1) $(BB)/$(1)/drc $$@ || [ -f $$@ ]
 $(BB)/$(1)/lvs.result: $(BB)/$(1)/$(1).gds $(BB)/$(1)/$(1).cdl scripts/lvs.sh
 	$(ST) block-lvs block/run.sh $(BB)/$(1) 7_lvs scripts/lvs.sh $$< $(BB)/$(1)/$(1).cdl $(1) $(BB)/$(1)/lvs $$@ deep || [ -f $$@ ]
@@ -282,6 +284,6 @@ clean:
 # make leaves up to date keep their line in their run folder, gate.log)
 GATE_LOGS = '$(B)/gates/*.log' $(B)/unit.log $(B)/faults.log $(B)/lvs-only.log $(B)/spice-test.log $(B)/lef-test.log $(B)/flip.log \
             $(B)/xor.log $(B)/straps.log $(B)/block.log $(B)/block-sim.log $(B)/gen.log '$(B)/spice/*/gate.log' '$(B)/spice/post/*/gate.log'
-gates: $(SENREC) $(B)/inv/inv.gds $(B)/ecrl_inv/ecrl_inv.gds $(B)/ecrl_inv/pex/ecrl_inv.pex.sp $(B)/ecrl_and2/pins.result lib/senrec.lef \
+gates: $(SENREC) $(B)/inv/inv.gds $(B)/inv/drc.result $(DRC) tests/feol_damage.py $(B)/ecrl_inv/ecrl_inv.gds $(B)/ecrl_inv/pex/ecrl_inv.pex.sp $(B)/ecrl_and2/pins.result lib/senrec.lef \
        $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) $(foreach c,$(TWINS),$(B)/$(c)/$(c).plan.json) scripts/readme_figures.py
 	$(ST) gates env SHARED=$(SHARED) bash tests/run_gates.sh $(SENREC) $(B) 2>&1 | tee $(B)/gates.txt; exit $${PIPESTATUS[0]}

@@ -51,7 +51,7 @@ rf=$(sed -n 's/^readme figures: \([0-9]*\) figures equal.*/\1/p' "$B/readme.log"
 caught=$(( ${fc:-0} + sf + pf + lef + xor + sd + bd + bsd )); made=$(( ${fm:-0} + sfm + pfm + 3 + bdn + bsdn ))
 printf '\n== senrec CI summary ==\n'
 printf '%-44s %s\n' "cells rebuilt from source (GDS)" "$gds of $n"
-printf '%-44s %s\n' "DRC-clean (run_drc.py --no_density)" "$drc of $n; abutment array: ${abut:-?} errors"
+printf '%-44s %s\n' "DRC-clean (run_drc.py --no_density)" "$drc of $n, each holding the kit's $(grep -vc "^#" scripts/kit_drc_rules.tsv) rules; abutment array: ${abut:-?} errors"
 printf '%-44s %s\n' "LVS-clean (kit LVS vs hand CDL; fills: empty-ok)" "$lvs of $n"
 printf '%-44s %s\n' "extracted (Magic, parasitic C)" "$pex of $n"
 printf '%-44s %s\n' "simulation-matched, schematic (tt, ss)" "$sch benches x corners"

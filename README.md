@@ -402,7 +402,25 @@ energy), `senrec report-cells`, `senrec verdict`.
 2. **gds** (`klayout/assemble.py`): SG13_dev nmos/pmos/ptap1/ntap1 PCells, rails, wells, pSD,
    contacts, vias, Metal1/Metal2, pins and labels on the kit's pin layers; PCells flattened (no
    library cell travels with the GDS).
-3. **drc** (`scripts/drc.sh`): the kit's `run_drc.py --no_density`, full rule set.
+3. **drc** (`scripts/drc.sh`): the kit's `run_drc.py --no_density`, full rule set. Every rule the
+   kit's DRC checks is a category of its result database, with the description its deck prints (the
+   rule and its value), found or not; drc.sh holds that list to `scripts/kit_drc_rules.tsv` (862
+   rules, written by `scripts/drc_rules.py list` from the kit's own run with `--no_density` alone) and
+   writes no result, exit 2, where a rule did not run, ran beyond the list, or ran with another
+   description: a run with a deck or a switch left out or added (`--no_feol`, `--no_beol`,
+   `--disable_extra_rules`, `--table=...`, `--antenna`, ...) is no DRC of specification §2.1. Every
+   DRC of the project goes through drc.sh (cells, the abutment array, the flips, the blocks, the
+   damaged copies). The gate group `drc-rules` (`tests/gates/drc_rules.sh`) runs the given case
+   c-feol-drc through drc.sh (a GatPoly rectangle beside inv's gate poly, placed from the GDS by
+   `tests/feol_damage.py`: `2 Gat.b:2`, as the case's README says; at the kit's Gat.b space, clean),
+   copies of drc.sh with `--no_feol`, `--disable_extra_rules`, `--table=main` and `--antenna`
+   planted (each refused), and the kit's `run_drc.py --no_density` run directly, whose rules must be
+   the list's. What does not hold: the list shows which rules ran and the value each printed, not
+   that a rule's code finds what it should; a rule whose value its description does not print could
+   change unseen. CI plants only the four switches above; `--no_beol`, `--no_offgrid`, `--no_angle`,
+   `--no_recommended` and `--precheck_drc` were each run once, outside CI (`run_drc.py --no_density`
+   and the switch, on inv's GDS of the clean-clone CI build of commit fbcb7c8), and left 117, 193,
+   210, 18 and 106 of the 862 rules out, which `scripts/drc_rules.py check` named.
 4. **lvs** (`scripts/lvs.sh`): the kit's `run_lvs.py` against the hand-written CDL, judged from
    its output ("Netlists match" and "Status PASS"), never from its exit code.
 5. **pins** (`klayout/pin_access.py`): recounts pin access on the GDS alone.

@@ -29,6 +29,7 @@ makes for each cell, design or file (at least one must run). The cases of `tests
 |---|---|---|---|---|
 | DRC of a cell (`senrec verdict` reads `drc.result`) | 0 errors (§2.1) | `drc/past` one error; `drc/garbage` a result that is not a count; `drc/not-run` no result | `drc/inside` 0 errors | tests/gates/senrec.sh |
 | the kit's DRC counts one error as one | 0 errors (§2.1) | `block-drc/past` two Metal2 bars 0.205 um apart in a merged block: exactly `1 M2.b:1` | `block-drc/inside` 0.21 um apart: clean; `block-drc/design-*` the blocks | tests/run_block.sh |
+| the kit's DRC holds its full rule set (`scripts/drc.sh`, specification §2.1: `run_drc.py`, full rule set, `--no_density` only) | the run's result database lists exactly the rules of `scripts/kit_drc_rules.tsv` (862, the kit's `run_drc.py --no_density` alone), each with its description and value, or drc.sh writes no result and exits 2; the given case c-feol-drc (a GatPoly rectangle 0.15 um from inv's gate poly, placed from the GDS) reported as its README says, `2 Gat.b:2` | `c-feol-drc/past` the case through drc.sh: 2 Gat.b (its README's count), the DRC failing; `c-feol-drc/no-feol` a copy of drc.sh with `--no_feol` planted: refused; `c-feol-drc/no-feol-unseen` the kit's database of that run holds 0 items (the README's count for the reduced set); `drc-rules/planted-disable_extra_rules`, `drc-rules/planted-table_main`, `drc-rules/planted-antenna` copies of drc.sh with those switches planted, on inv: refused; `drc-rules/kit-list-short` the list without Gat.b against the kit's own run; `drc-rules/db-drop`, `drc-rules/db-extra`, `drc-rules/db-twice`, `drc-rules/db-value` inv's database with Gat.b left out, a rule added, Gat.b twice, Gat.b's 0.18 written 0.17; `drc-rules/db-empty`, `drc-rules/db-cut`, `drc-rules/db-none` a database without rules, cut short, missing; `drc-rules/ref-garbled`, `drc-rules/ref-twice`, `drc-rules/ref-none` the list with a line without its tab, a rule twice, missing; `c-feol-drc/readme-no-rect`, `c-feol-drc/readme-no-count` the case's README without its rectangle, without its count | `c-feol-drc/inside` the rectangle at the kit's Gat.b space (0.18 um, its `sg13g2_tech_default.json`): clean; `drc-rules/kit` the kit's `run_drc.py --no_density`, run by the gate directly on inv, lists the list's rules; `drc-rules/db-inside` make's database of inv | tests/gates/drc_rules.sh |
 | DRC of the abutment array | 0 errors (§2.1) | `abut/past` one error | `abut/inside` 0 errors | tests/gates/senrec.sh |
 | the abutment array's mixed rows (`klayout/abut.py`: a cell the LEF lets a placer flip about the y axis, flipped beside every cell unflipped) | 0 errors (§2.1) | `abut-mixed/past` inv and fill1 with a LEF copy that lets inv flip: the kit's DRC reports Act.b | `abut-mixed/inside` inv and fill1 with the LEF as written (fill1 flipped beside inv): 0 | tests/run_flip.sh |
 | cells flipped about the y axis beside unflipped ones (`make flip`: every ordered pair N beside FN, FN beside N, FS beside S and S beside FS, the given case c-abut-flip among them) | every item of the kit's DRC at an abutment of a flipped cell the LEF forbids to flip | `flip/past` a LEF copy that lets inv flip; `flip/no-rdb` no result database; `flip/garbage` one cut after 2000 bytes | `flip/inside` the LEF as written | tests/run_flip.sh |
