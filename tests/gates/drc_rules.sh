@@ -39,7 +39,7 @@ done
 inv_db=$(ls "$B"/inv/drc/*_full.lyrdb 2>/dev/null | head -1)
 [ -n "$inv_db" ] || { bad drc-rules/files "no result database of make's DRC run in $B/inv/drc"; exit 1; }
 
-# the given case's README: "GAP WIDTH Y0 Y1 CELL COUNT RULE REDUCED", or exit 2 naming what is missing
+# the given case's README: "GAP WIDTH Y0 Y1 CELL COUNT RULE REDUCED", or exit 1 naming what is missing
 read_case() {  # README
     python3 - "$1" <<'EOF'
 import re, sys
@@ -82,7 +82,7 @@ plant() {  # NAME
     ! cmp -s scripts/drc.sh "$d/drc.sh"
 }
 # the result of a refused run must be gone: an earlier one is placed first
-stale() { echo "0 -" > "$1"; }
+stale() { echo "stale result" > "$1"; }
 np=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 # ---- the given case's README, and garbled copies of it ----
