@@ -463,10 +463,12 @@ tests/      cases/ (inputs the project writes), run_unit.sh, run_faults.sh, run_
             run_block.sh, run_block_sim.sh, run_gen.sh, run_gen_gates.sh, check_spec_values.py,
             run_lvs_only.sh with lvs_only.py and lvs_damage.py (the damages only LVS sees),
             run_gates.sh and gates/ (the gates' own cases), check_gates.py (against docs/gates.md),
-            synth.py (synthetic inputs of known answer for the gates)
+            synth.py (synthetic inputs of known answer for the gates), feol_damage.py (the given
+            case c-feol-drc's GatPoly rectangle, on a copy of a cell's GDS)
 docs/       design.md, circuits.md, gates.md (every gate and its cases), unbuilt.txt (what is not built),
             readme-figures.txt (where each of the README's figures is read)
-scripts/    the stage scripts (drc.sh, lvs.sh, extract.sh, ...), ci_summary.sh, unmet.py (the unmet
+scripts/    the stage scripts (drc.sh, lvs.sh, extract.sh, ...), drc_rules.py and kit_drc_rules.tsv
+            (the kit's full DRC rule set each run must hold), ci_summary.sh, unmet.py (the unmet
             list), release.sh, committed.sh, readme_figures.py (the README's figures table)
 ```
 
