@@ -3,7 +3,7 @@
 # The run must have held the kit's full rule set: the rules its result database lists (each rule it
 # checked, with its value) must be those of scripts/kit_drc_rules.tsv (scripts/drc_rules.py check),
 # or there is no RESULT and the exit is 2: a run with a rule deck or a rule left out (--no_feol,
-# --no_beol, --disable_extra_rules, --table=..., ...) or another rule's value is no DRC of §2.1.
+# --no_beol, --disable_extra_rules, --table=..., ...) or another rule's value is no DRC of specification §2.1.
 # usage: scripts/drc.sh GDS TOPCELL RUNDIR RESULT      exit 0 clean, 1 violations, 2 tool failure
 set -u
 gds=$1 top=$2 dir=$3 result=$4

@@ -64,14 +64,17 @@ print(g0, round(g1 - g0, 6), y0, y1, got['the cell'][0], *got["the full set's an
       got["the reduced set's answer"][0])
 EOF
 }
-# a run kept for judging: its output in DIR/out, its exit status in DIR/rc
+# a run kept for judging: its output in DIR/out, its exit status in DIR/rc; ran shows them again with
+# the result file's content in [] (a run that was never made exits 99)
+ran() {  # RUNDIR RESULT
+    cat "$1/out"; echo "result: [$(cat "$2" 2>/dev/null || echo none)]"; return "$(cat "$1/rc" 2>/dev/null || echo 99)"
+}
 run_bg() {  # DIR CMD...
     local d=$1; shift
     mkdir -p "$d"
     ( "$@" > "$d/out" 2>&1; echo $? > "$d/rc" ) &
     while [ "$(jobs -rp | wc -l)" -ge "$np" ]; do wait -n; done
 }
-replay() { cat "$1/out"; return "$(cat "$1/rc" 2>/dev/null || echo 99)"; }
 # a copy of scripts/drc.sh (with drc_rules.py and the list beside it) with a planted fault:
 # $O/planted/NAME/drc.sh, or exit 1 when the fault changes nothing in the script
 plant() {  # NAME
@@ -124,26 +127,23 @@ run_bg "$O/run/kit" env PDK=ihp-sg13g2 "$py" "$PDK_ROOT/ihp-sg13g2/libs.tech/kla
 wait
 
 # ---- the given case through scripts/drc.sh ----
-ran() {  # RUNDIR RESULT: the run's output and its result in [], the run's exit status
-    cat "$1/out"; echo "result: [$(cat "$2" 2>/dev/null || echo none)]"; return "$(cat "$1/rc")"
-}
 case_ c-feol-drc/past 1 "the case's rectangle (gap $gap um) through scripts/drc.sh: the README's $want_n $want_rule" \
     "result: [$want_n $want_rule:$want_n]" -- ran "$O/run/past" "$O/past.result"
 case_ c-feol-drc/inside 0 "the rectangle at the kit's Gat.b space ($gat_b um) through scripts/drc.sh: clean" \
     "result: [0 -]" -- ran "$O/run/inside" "$O/inside.result"
 case_ c-feol-drc/no-feol 2 "the case through a copy of scripts/drc.sh with --no_feol planted: refused" \
-    "rules did not run" "@$O/no_feol.result" -- replay "$O/run/no_feol"
-items() { local db; db=$(ls "$1"/*_full.lyrdb 2>/dev/null | head -1); [ -n "$db" ] || { echo "no database in $1"; return 2; }; echo "items: $(grep -c '<item>' "$db")"; }
+    "rules did not run" "@$O/no_feol.result" -- ran "$O/run/no_feol" "$O/no_feol.result"
+items() { local db; db=$(ls "$1"/*_full.lyrdb 2>/dev/null | head -1); [ -n "$db" ] || { echo "no database in $1"; return 2; }; echo "items: [$(grep -c "<item>" "$db")]"; }
 case_ c-feol-drc/no-feol-unseen 0 "the kit's database of the --no_feol run holds the README's count for the reduced set" \
-    "items: $want_reduced" -- items "$O/drc_no_feol"
+    "items: [$want_reduced]" -- items "$O/drc_no_feol"
 
 # ---- other rule sets planted in drc.sh, on inv ----
 case_ drc-rules/planted-disable_extra_rules 2 "--disable_extra_rules (no sg13g2_maximal deck): refused" \
-    "rules did not run" "@$O/disable_extra_rules.result" -- replay "$O/run/disable_extra_rules"
+    "rules did not run" "@$O/disable_extra_rules.result" -- ran "$O/run/disable_extra_rules" "$O/disable_extra_rules.result"
 case_ drc-rules/planted-table_main 2 "--table=main (the kit's table mode): refused" \
-    "rules did not run" "@$O/table_main.result" -- replay "$O/run/table_main"
+    "rules did not run" "@$O/table_main.result" -- ran "$O/run/table_main" "$O/table_main.result"
 case_ drc-rules/planted-antenna 2 "--antenna (rules beyond --no_density alone): refused" \
-    "rule(s) ran beyond the list" "Ant.a" "@$O/antenna.result" -- replay "$O/run/antenna"
+    "rule(s) ran beyond the list" "Ant.a" "@$O/antenna.result" -- ran "$O/run/antenna" "$O/antenna.result"
 
 # ---- the list against the kit's own run ----
 kit_db=$(ls "$O"/drc_kit/*_full.lyrdb 2>/dev/null | head -1)
