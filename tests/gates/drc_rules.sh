@@ -36,7 +36,9 @@ fail=0
 for f in "$CASE" "$B/inv/inv.gds" "$REF" "$KITJSON"; do
     [ -f "$f" ] || { bad drc-rules/files "input $f is missing"; exit 1; }
 done
-inv_db=$(ls "$B"/inv/drc/*_full.lyrdb 2>/dev/null | head -1)
+# the merged result database the kit's run_drc.py left in a run folder, or nothing
+db_of() { ls "$1"/*_full.lyrdb 2>/dev/null | head -1; }
+inv_db=$(db_of "$B/inv/drc")
 [ -n "$inv_db" ] || { bad drc-rules/files "no result database of make's DRC run in $B/inv/drc"; exit 1; }
 
 # the given case's README: "GAP WIDTH Y0 Y1 CELL COUNT RULE REDUCED", or exit 1 naming what is missing
@@ -133,7 +135,7 @@ case_ c-feol-drc/inside 0 "the rectangle at the kit's Gat.b space ($gat_b um) th
     "result: [0 -]" -- ran "$O/run/inside" "$O/inside.result"
 case_ c-feol-drc/no-feol 2 "the case through a copy of scripts/drc.sh with --no_feol planted: refused" \
     "rules did not run" "@$O/no_feol.result" -- ran "$O/run/no_feol" "$O/no_feol.result"
-items() { local db; db=$(ls "$1"/*_full.lyrdb 2>/dev/null | head -1); [ -n "$db" ] || { echo "no database in $1"; return 2; }; echo "items: [$(grep -c "<item>" "$db")]"; }
+items() { local db; db=$(db_of "$1"); [ -n "$db" ] || { echo "no database in $1"; return 2; }; echo "items: [$(grep -c "<item>" "$db")]"; }
 case_ c-feol-drc/no-feol-unseen 0 "the kit's database of the --no_feol run holds the README's count for the reduced set" \
     "items: [$want_reduced]" -- items "$O/drc_no_feol"
 
@@ -146,7 +148,7 @@ case_ drc-rules/planted-antenna 2 "--antenna (rules beyond --no_density alone): 
     "rule(s) ran beyond the list" "Ant.a" "@$O/antenna.result" -- ran "$O/run/antenna" "$O/antenna.result"
 
 # ---- the list against the kit's own run ----
-kit_db=$(ls "$O"/drc_kit/*_full.lyrdb 2>/dev/null | head -1)
+kit_db=$(db_of "$O/drc_kit")
 case_ drc-rules/kit 0 "the kit's run_drc.py --no_density alone, run here, lists the rules of $REF" \
     "the kit's full rule set, " -- python3 scripts/drc_rules.py check "${kit_db:-$O/drc_kit/none}" "$REF"
 grep -v "^Gat\.b	" "$REF" > "$O/ref-drop.tsv"
